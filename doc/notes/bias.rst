@@ -1,0 +1,220 @@
+.. ============================================================================
+.. bias.rst      Bias cell for the DCO head source
+.. ============================================================================
+
+Bias
+====
+
+1 Design
+--------
+
+The bias is a beta multiplier on an ``rppd`` resistor. A diode-connected
+PMOS unit (``xmp_ref``, w=2u l=0.5u ng=1, source at ``vdda``) carries the
+reference current, and its gate is filtered to the output ``vbp``. A second
+unit copies the
+current into an NMOS diode, whose gate drives an NMOS four times wider with
+the resistor in its source. The loop settles where the gate-source difference
+of the two NMOS devices equals the drop across the resistor, which sets the
+current at 25 uA at the typical corner. The DCO head is built from the same
+PMOS unit, so its current is that multiple of the unit current.
+
+The gate of the reference unit (``vg``) reaches ``vbp`` through a 270 kohm
+``rppd`` resistor, with 1 pF of MIM from ``vbp`` to ``vdda``. Together with
+about 2 pF of head gate this is a low-pass filter at about 200 kHz. The
+filter is needed because the flicker noise of the reference pair is copied
+into every head unit at once, while the head's own noise averages over its
+units. A transmission gate shorts the resistor during start-up, and a timer
+opens it once the loop has settled.
+
+The current roughly follows 1/(mobility R^2). It rises with temperature, which
+offsets part of the speed loss of the ring at high temperature.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``en``
+     - input
+     - Enable from the chip pin, active high. Never driven by the logic.
+   * - ``vbp``
+     - output
+     - Gate of the PMOS reference unit, to the DCO head
+   * - ``vdda``
+     - supply
+     - 1.2 V analog supply, shared with the DCO
+   * - ``vss``
+     - ground
+     -
+
+2 Operation
+-----------
+
+2.1 Enable
+~~~~~~~~~~
+
+With ``en`` low, ``vg`` and ``vbp`` are held at ``vdda`` and the NMOS diode
+node is held at ground, so the DCO head is off and the cell draws leakage
+only. The timer capacitor is discharged, which closes the bypass. When
+``en`` rises, a weak PMOS (about 0.4 uA) charges the start-up node, which
+turns on an NMOS that sinks about 0.2 mA from ``vg``. Current then flows in
+both branches, the NMOS diode node rises past 0.4 V, and the start-up node
+is pulled below 20 mV, releasing ``vg``. The start-up PMOS is the only
+standing current outside the two branches.
+
+2.2 Settling
+~~~~~~~~~~~~
+
+While the bypass is closed, the output carries the gate capacitance of the
+DCO head (about 2 pF for 80 units) and the 1 pF filter capacitor, and the
+diode's own transconductance sets the dominant pole. The timer is a 1 pF
+capacitor charged by a PMOS copy of 1/16 of the unit in w/l, so it tracks
+the bias current and opens the bypass 0.30 to 0.56 us after ``en`` rises.
+The loop is within 1 % before the bypass opens at every corner, and the
+step that the opening gate leaves on the unit current is under 0.1 % (tt).
+
+The timer also runs while the supply ramps. With ``en`` tied to a supply that
+ramps in 1 us, the unit current is within 1 % 0.14 to 0.78 us after the ramp
+ends (tt, slow, fast and ss at -40 C), because part of the settling then
+happens through the filter.
+
+With the DCO cell itself as the load (tt, band 16, fine code 128), the head
+current was within 1 % 0.21 us after ``en`` rose (0.26 us at ss, 1.14 V and
+-40 C). The ring couples 5.5 mV
+peak to peak at its own frequency onto ``vbp`` through the gate-drain
+capacitance of the head.
+
+Note that any leakage into ``vbp`` flows through the filter resistor. A
+leakage of 1 nA moves ``vbp`` by 0.27 mV, about 0.14 % of the head current,
+so no pull-up device is connected to ``vbp`` itself.
+
+2.3 Noise
+~~~~~~~~~
+
+The noise at ``vbp`` at the typical corner with 2 pF of head gate is listed
+below. A change of ``vbp`` moved the DCO at band 16 and fine code 128 by
+745 MHz/V (tt, 755 MHz). With that gain the bias alone gives the phase
+noise and the jitter from 2 to 25 MHz shown, before the loop acts on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Without filter
+     - With filter
+   * - ``vbp`` noise at 100 kHz
+     - 266 nV/rtHz
+     - 241 nV/rtHz
+   * - ``vbp`` noise at 1 MHz
+     - 91.5 nV/rtHz
+     - 20.9 nV/rtHz
+   * - ``vbp`` noise at 10 MHz
+     - 21.1 nV/rtHz
+     - 1.54 nV/rtHz
+   * - DCO phase noise at 1 MHz from the bias
+     - -86 dBc/Hz
+     - -99 dBc/Hz
+   * - Jitter from 2 to 25 MHz, 900 MHz
+     - 4.2 ps
+     - 0.5 ps
+
+3 Results
+---------
+
+The figures below come from ``benches/bias_startup.spice`` run with ngspice
+45 and the kit's corner sections. The deck was not run through ``signoff``
+because the bench is not yet listed in the configuration. ``settle_us`` is
+the time from ``en`` at half supply until the copied unit current stays
+within 1 % of its final value. ``bias_uw`` excludes the copied unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Corner
+     - ``settle_us``
+     - ``bias_uw``
+     - ``ref_ua``
+     - ``off_nw``
+   * - tt, 1.20 V, 25 C
+     - 0.348
+     - 60.5
+     - 24.9
+     - 4.0
+   * - slow: ss, 1.14 V, 125 C, wcs
+     - 0.383
+     - 61.7
+     - 26.9
+     - 53
+   * - fast: ff, 1.26 V, -40 C, bcs
+     - 0.265
+     - 61.9
+     - 24.1
+     - 0.94
+   * - ss, 1.14 V, -40 C, wcs
+     - 0.410
+     - 39.1
+     - 16.9
+     - 0.04
+   * - ff, 1.14 V, 125 C, bcs
+     - 0.279
+     - 84.0
+     - 36.6
+     - 422
+   * - ss, 1.14 V, -40 C, bcs
+     - 0.358
+     - 51.1
+     - 22.2
+     - 0.04
+   * - ff, 1.26 V, 125 C, wcs
+     - 0.359
+     - 80.0
+     - 31.4
+     - 483
+
+At the typical corner the unit current moves by 3 % for a 5 % change of
+``vdda``, because neither branch is cascoded. There is no headroom for a
+cascode at 1.14 V.
+
+4 Design notes
+--------------
+
+4.1 Start-up node near threshold at -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first sizing (start-up pull-down 1 um wide, pull-up 8 um long) the
+start-up node settled at 0.25 V at ss and -40 C, because the NMOS diode
+voltage there is only 0.53 V. The kick device stayed off, but with little
+margin. The pull-down was widened to 2 um and the pull-up lengthened to
+10 um, which holds the node below 20 mV at every corner.
+
+4.2 Bias noise above the loop bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cell drove ``vbp`` straight from the diode. Its noise was
+91.5 nV/rtHz at 1 MHz, which puts the DCO at -86 dBc/Hz at 1 MHz and adds
+4.2 ps of jitter above the loop bandwidth. The noise is flicker noise of
+the reference pair, copied into all head units together. The RC filter and
+its start-up bypass were added.
+
+4.3 NMOS bypass did not conduct at start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bypass was a single NMOS. While disabled, ``vbp`` sits at
+``vdda``, so the NMOS had almost no gate drive when ``en`` rose and the
+filter capacitance discharged through the resistor. The bias took 1.6 us to
+settle. A PMOS was added in parallel, which conducts while ``vbp`` is high.
+
+4.4 Large filter capacitor slowed start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 3 pF of MIM and 155 kohm, the start-up kick was released when the diode
+node reached about 0.68 V, and the loop then had to discharge 5 pF from
+``vdda`` with its own small currents. This took about 0.5 us at tt, and the
+bypass opened before the loop had settled. The capacitor was reduced to
+1 pF and the resistor raised to 270 kohm for the same corner frequency.

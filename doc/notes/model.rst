@@ -1,0 +1,474 @@
+.. ============================================================================
+.. model.rst      Behavioural loop model and logic cosimulation
+.. ============================================================================
+
+Behavioural loop model
+======================
+
+1 Design
+--------
+
+The behavioural loop runs the whole PLL in ngspice with the DCO, the TDC, the
+counter and the retimer replaced by models fitted at one corner. The DCO is a
+Verilog-A model compiled by OpenVAF, the TDC, counter and retimer are XSPICE
+gates and flops, and the logic in ``rtl/`` runs inside the deck through
+``d_cosim`` as a Verilator library. The reference buffer, the bias and the
+output buffer stay transistors. Each behavioural block has the ports of its
+transistor cell, so the deck can swap the blocks one at a time.
+
+The files are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Content
+   * - ``model/dco.va``
+     - Modules ``dco_behavioural`` and ``edge_guard``
+   * - ``model/behavioural.spice``
+     - Subcircuits ``tdc_behavioural``, ``counter_behavioural``,
+       ``retimer_behavioural``
+   * - ``model/pll_cosim.sv``
+     - Cosimulated top ``pll_cosim``: ``pll_logic`` and a register host
+   * - ``model/cosim.py``
+     - ``build(release_cycles, out_dir)``, the Verilator build
+   * - ``model/behavioural_loop.py``
+     - ``write_deck(...)`` and ``run(folder)``
+
+The build commands are listed below. Both libraries are built from the same
+sources, and ``RELEASE`` sets ``RELEASE_CYCLES`` of ``pll_logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Command
+     - Result
+   * - ``openvaf model/dco.va -o build/dco.osdi``
+     - DCO and edge guard
+   * - ``python3 -m model.cosim --release 64 --out build``
+     - ``build/pll_cosim_release64.so``, cold start
+   * - ``python3 -m model.cosim --release 2 --out build``
+     - ``build/pll_cosim_release2.so``, runs that start in preset
+
+2 DCO model
+-----------
+
+The band and fine pins are read as bits through a tanh of width 30 mV about
+vdd/2, so a pin in transit gives a fractional code. The frequency is
+
+.. math::
+
+   f = \left(f_c + k_1 (n - 128) + k_2 (n - 128)^2\right)
+       (1 + r)^{b - b_c}
+
+with band code *b* and fine code *n*. The fine terms scale with the band
+factor, so ``k_fine`` holds exactly at ``band_center`` only.
+
+The phase is integrated on an internal node as the drift from ``f_center``
+(the node holds the phase minus ``f_center`` times time, in cycles), which
+keeps the node small and its tolerance tight. In the operating point the
+frequency source is off and the node is tied to ground, so every run starts
+at zero phase. The output is a sine of the phase shaped by tanh into 0 to
+V(vdda) through 100 ohm. The threshold of the tanh is cos(pi duty), which
+gives the fitted duty cycle, and its slope is set from the frequency so
+that the 10 to 90 % edges last ``t_edge``.
+
+The parameters are listed below. The first six come from the fits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``f_center``
+     - 900 MHz
+     - Frequency at ``band_center`` and fine code 128
+   * - ``band_center``
+     - 16
+     - Band of the fit
+   * - ``k_fine``
+     - 0.28 MHz
+     - Gain per fine code
+   * - ``k_fine2``
+     - 0
+     - Quadratic term, Hz per code squared
+   * - ``band_ratio``
+     - 0.04
+     - Relative frequency step per band code
+   * - ``duty``
+     - 0.5
+     - High fraction of ckv
+   * - ``vdd``
+     - 1.2 V
+     - Supply for the pin thresholds
+   * - ``t_edge``
+     - 50 ps
+     - 10 to 90 % edge of ckv
+   * - ``edge_step``
+     - 2.5 ps
+     - Largest time step while ckv is in transit
+
+An XSPICE bridge sees an analog edge only at an accepted time point, so it
+can place an edge up to one time step late. The DCO therefore bounds the step
+to ``edge_step`` (``$bound_step``) while the tanh argument is below 2.5 in
+magnitude, which starts about 57 ps before each threshold crossing at any
+frequency, longer than the largest step (1/50 of a period). The module
+``edge_guard`` does the same on any node while it lies between 2 % and 98 %
+of vdd. It can act only from the first time point inside that window, so it
+relies on the edge taking longer than one step to reach vdd/2. The deck
+places one on ``fref_b`` and, with the transistor DCO, on ``ckv_tdc`` and
+``ckv_cnt``. In run R3 (Section 6) the reference buffer gave 30 ps edges and
+every step at a ``fref_b`` crossing was 2.5 ps. The bridge error is then at
+most 2.5 ps per edge, a tenth of the fastest TDC step (26 ps), at the cost
+of about 140 time points a DCO period instead of 50.
+
+3 XSPICE blocks
+---------------
+
+Each block has an ``adc_bridge`` on its inputs (threshold vdd/2) and a
+``dac_bridge`` on its outputs (0 to vdd, 50 ps edges). Every gate and bridge
+has its delays given, 1 ps where the cell has no counterpart. The
+subcircuits and their parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 32 44
+
+   * - Subcircuit
+     - Parameters
+     - Model
+   * - ``tdc_behavioural``
+     - ``step`` (45 ps), ``clk_to_q`` (500 ps)
+     - 41 ``d_inverter`` of delay ``step`` from ckv. Flop k (``d_dff``)
+       samples tap k on the rising edge of fref.
+   * - ``counter_behavioural``
+     - ``clk_to_q`` (60 ps), ``sample_to_q`` (80 ps)
+     - 5-bit synchronous count of ``d_tff`` on the ckv rising edge, sample
+       register of ``d_dff`` on the ckr rising edge
+   * - ``retimer_behavioural``
+     - ``clk_to_q`` (80 ps)
+     - Two ``d_dff`` on consecutive ckv falling edges, fref into the first,
+       ckr out of the second
+
+In the transistor TDC, sense amplifier k compares tap k with tap k+1. Away
+from an edge the two taps are complementary, so the behavioural flop k
+samples tap k alone and its q follows the polarity of the cell. A scratch
+run drove the three blocks from the DCO model at 903.3 MHz with a 45 ps
+step. Over 10 reference edges the ckv level recovered as q[k] XOR (k even)
+matched the delayed ckv at all 400 taps, ckr rose 108 ps after the second
+ckv falling edge after fref, and ``cnt`` equalled the number of ckv rising
+edges before the ckr edge, modulo 32, every time.
+
+4 Cosimulation
+--------------
+
+``d_cosim`` maps the ports of the Verilated header in header order, which
+is not the source order, so ``pll_cosim`` has one input vector and one output
+vector. Bit 0 of each ``d_cosim`` port list is the most significant bit of
+its vector. The vectors are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Vector
+     - Width
+     - Fields, most significant first
+   * - ``inputs``
+     - 47
+     - ``rst_n``, ``ckr``, ``cnt[4:0]``, ``q[39:0]``
+   * - ``outputs``
+     - 32
+     - ``band[4:0]``, ``fine[7:0]``, ``lock``, ``error``,
+       ``phase_error[16:0]``
+
+The register host in ``pll_cosim`` is bench logic clocked by ckr, which also
+serves as ``reg_clk``. It reads ``host.mem`` from the run folder at time 0,
+so one library serves every corner and run. The word order is given in the
+module.
+
+``cosim.build`` runs Verilator directly (``--no-timing``, ``-O1``, no
+``-march``) on ``rtl/*.sv`` and ``model/pll_cosim.sv``. It uses a private copy
+of the ngspice shim ``verilator_shim.cpp`` with the fixes of Section 8, and
+stops with ``CosimError`` when Verilator, g++, the RTL or the shim is
+missing or when the ports of the header differ from the two vectors.
+
+5 Loop deck
+-----------
+
+``write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
+transistor=set())`` writes ``loop.cir`` and ``host.mem``. ``fit`` holds the
+DCO parameters of Section 2 (``f_center``, ``band_center``, ``k_fine``,
+``k_fine2``, ``band_ratio``, ``duty``), ``tdc_step``, and optionally
+``tdc_clk_to_q``, ``counter_clk_to_q``, ``counter_sample_to_q`` and
+``retimer_clk_to_q``, all in SI units. ``preset`` holds ``band``, ``fine``,
+``high`` and ``low`` (TDC steps), ``kdco`` (Hz per fine code) and optionally
+``phase_offset`` (0.25) and ``preset_phase`` (0.3), in cycles.
+``transistor`` names the blocks taken from their cells (``dco``, ``tdc``,
+``counter``, ``retimer``). The keyword arguments are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Argument
+     - Default
+     - Use
+   * - ``release_cycles``
+     - 2
+     - Library ``build/pll_cosim_release<N>.so`` and host start cycle
+   * - ``header``
+     - kit, typical corner
+     - File with models, ``.temp``, ``.param vdd`` and the kit standard
+       cells (``$SIGNOFF_HEADER``)
+   * - ``cells``
+     - ``cells/<name>.spice``
+     - Files holding the transistor blocks (``$SIGNOFF_NETLIST``)
+   * - ``cosim_library``, ``osdi``
+     - ``build/``
+     - Paths of the built libraries
+   * - ``edge_step``
+     - 2.5 ps
+     - Step bound of the DCO and the edge guards
+   * - ``bank_drivers``
+     - True
+     - False joins the bridges to the bank pins through 1 ohm (behavioural
+       DCO only)
+   * - ``host_start``
+     - ``release_cycles`` + 4
+     - ckr cycle of the first register write. A transistor DCO needs the
+       bias settled before the preset load.
+
+The deck follows the joins of ``cells/pll_analog.spice``: the same wire
+loads, 50 pF of MIM on each supply, and each supply fed from ``{vdd}``
+through 1 ohm and 1 nH. fref is a 50 MHz pulse with 100 ps edges through
+50 ohm with its first edge at 2 ns. The enable pin rises at t = 0 through
+50 ohm and drives both ``en`` of the bias and ``rst_n`` of the logic. Each
+bank pin is driven by ``sg13g2_inv_1`` then ``sg13g2_inv_2`` from vdd, and
+``clk_out`` is loaded with 1 pF. The time step is at most 1/50 of the
+period at the highest frequency the run can reach (reset code, preset code,
+start and step FCW), with trap integration and one thread.
+
+``run(folder)`` copies the kit's ``.spiceinit`` beside the deck, runs
+``ngspice -b`` in the folder and raises ``LoopError`` on a non-zero exit, on
+any error line in the log, or on a missing result. It returns the paths
+below with the CPU time (``cpu_s``) and wall time (``wall_s``) of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - File
+     - Content
+   * - ``waves.txt``
+     - ``v(clk_out)``, ``v(fref_b)``, ``wrdata`` with one time column
+   * - ``supplies.txt``
+     - ``i(v_vdda)``, ``i(v_vdd)``, ``i(v_vddo)`` (negative when the
+       supply delivers current)
+   * - ``logic.vcd``
+     - Every output bit of the logic (``d_band*``, ``d_fine*``, ``d_lock``,
+       ``d_error``, ``d_pe16`` to ``d_pe0``), VCD in fs
+   * - ``ngspice.log``
+     - Log of the run
+
+6 Results
+---------
+
+Every run below is at the typical corner (``mos_tt``, ``res_typ``,
+``cap_typ``, 1.2 V, 25 C) on one ngspice thread, with ``rtl/`` built with
+``RELEASE_CYCLES`` = 2 unless noted. The behavioural DCO is fitted as
+``f_center`` 897 MHz at band 16, ``k_fine`` 0.28 MHz, ``band_ratio`` 0.04,
+duty 0.5, with a 45 ps TDC step, which puts 900 MHz between fine codes 138
+and 139. The preset is band 16, fine 139, high and low 12.35 steps each,
+``kdco`` 0.28 MHz, ``phase_offset`` 0.25 and ``preset_phase`` 0.3, at FCW
+18.0. The step to 18.06 is written at ckr cycle 50 (40 in the swap runs).
+Where a cell of ``cells/`` did not yet exist, a kit inverter chain stood in
+for it (``sg13g2_inv_1`` and ``inv_2`` for the reference buffer, one
+``inv_1`` for the bias, ``inv_2`` and ``inv_16`` for the output buffer).
+
+The runs are listed below with their length in simulated time and their CPU
+time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 12 12 12 12
+
+   * - Run
+     - Blocks
+     - Logic
+     - Bank drivers
+     - Simulated
+     - CPU
+   * - B1
+     - Behavioural, stand-in buffers and bias
+     - Stand-in
+     - Yes
+     - 1.7 us
+     - 383 s
+   * - R1
+     - Behavioural, stand-in buffers and bias
+     - ``rtl/``
+     - Yes
+     - 1.7 us
+     - 419 s
+   * - R2
+     - Behavioural, stand-in buffers and bias
+     - ``rtl/``
+     - No
+     - 1.7 us
+     - 97 s
+   * - R3
+     - Behavioural, cells of the buffers and bias
+     - ``rtl/``
+     - No
+     - 3.2 us
+     - 757 s
+   * - S0
+     - Behavioural, cells of the buffers and bias
+     - ``rtl/``
+     - No
+     - 1.3 us
+     - 254 s
+   * - S1
+     - Transistor retimer, stand-in output buffer
+     - ``rtl/``
+     - No
+     - 1.3 us
+     - 408 s
+   * - S2
+     - Transistor counter, stand-in output buffer
+     - ``rtl/``
+     - No
+     - 1.3 us
+     - 1637 s
+   * - S3
+     - Transistor DCO, cells of the buffers and bias
+     - ``rtl/``
+     - Yes
+     - 1.3 us
+     - 1311 s
+
+B1 ran a scratch stand-in of ``pll_logic`` written to the same interface
+before ``rtl/`` existed. The 26 kit inverters of the bank drivers take about
+three quarters of the CPU time of a behavioural run (R1 against R2), since
+every PSP device is evaluated at every time point.
+
+The loop figures are listed below. The phase error is the ``phase_error``
+output of the logic, and the frequency comes from a straight-line fit of
+the rising edges of ``clk_out`` over the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 30 40
+
+   * - Run
+     - Window
+     - Phase error (cycle)
+     - Frequency
+   * - R1
+     - 0.72 to 1.10 us
+     - 0.226, constant
+     - 900.080 MHz (+89 ppm), fine 139
+   * - R1
+     - 1.50 to 1.70 us
+     - 0.513 to 0.588
+     - 903.248 MHz, fine 150 and 151
+   * - R3
+     - 0.72 to 1.10 us
+     - 0.186 to 0.226, mean 0.222
+     - 900.069 MHz (+77 ppm), fine 138 and 139
+   * - R3
+     - 2.60 to 3.20 us
+     - 0.374 falling to 0.305
+     - 903.090 MHz (+99 ppm against 903.0), fine 149 and 150
+
+The preset load gives the first tracking update at 0.55 cycle (0.25 plus
+0.3), and the loop pulls it to within one TDC step (0.041 cycle) of 0.25 in
+about 0.24 us. After the step to FCW 18.06 the phase error peaks at 0.59
+cycle 0.25 us later and then decays with a time constant of about 1.2 us,
+which matches the integral path of the filter (alpha/rho = 61 reference
+cycles), so it is still 0.057 cycle above 0.25 at 3.1 us.
+
+At integer FCW every sample reads the same TDC code while the phase moves
+less than one step. In R1 the fine code stays at 139 (900.08 MHz) for the
+whole window and the phase error holds at 0.226, so a window shorter than
+the dither period of the fine code reads up to one fine step in error (311
+ppm at 0.28 MHz). This is a property of the loop, not of the model, and
+must be allowed for by any lock figure taken over a short window.
+
+R2 and R1 differ only by the bank drivers. Their phase errors differ in 10
+of 63 cycles, by one TDC step each time.
+
+7 Transistor swaps
+------------------
+
+Each swap replaces one behavioural block by its cell and is compared with
+S0 cycle by cycle from 0.45 us, where tracking has started. The outcomes are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Outcome
+   * - Retimer (S1)
+     - Locks and follows the step. Over 43 cycles the phase error differs
+       from S0 in 6, by at most one TDC step (0.041 cycle, rms 0.012).
+   * - Counter (S2)
+     - Locks and follows the step. Over 43 cycles the phase error differs
+       from S0 in 5, by at most one TDC step (rms 0.014). The run is four
+       times slower than S1 because the TSPC counter switches at the DCO
+       rate.
+   * - DCO (S3)
+     - Fails. DCO_PLACEHOLDER
+   * - TDC
+     - Not run. The cell holds 41 delay stages and 40 sense amplifiers,
+       about ten times the device count of the bank drivers, so a run of
+       1 us would take over an hour of CPU.
+
+8 Failures and fixes
+--------------------
+
+The failures met while building the model are listed below with their
+cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - What broke
+     - Cause
+     - Fix
+   * - OpenVAF rejected the DCO
+     - The parameter ``vdd`` and a port ``vdd`` share one name space
+     - The supply port is named ``vdda``, the net it connects to
+   * - Phase node floated in the operating point
+     - ``ddt`` gives no DC path
+     - The frequency source is off and the node tied to ground while
+       ``$abstime`` is 0
+   * - 2 of 400 TDC taps wrong in the block check
+     - The bridge saw the fref edge at the next time point, 20 ps late
+     - ``edge_guard`` on fref bounds the step to 2.5 ps, after which all
+       400 taps matched
+   * - Input bits above 31 lost in ``d_cosim``
+     - The ngspice shim shifts a 32-bit int (``1 << n``) for the 47-bit
+       input vector
+     - Private copy of the shim with 64-bit shifts
+   * - Verilator context freed after setup
+     - The shim holds the context in a ``unique_ptr`` local to
+       ``Cosim_setup``
+     - The private shim keeps the context for the life of the library
+   * - Shadow registers not reset in the model
+     - No falling edge of ``rst_n`` reaches the model at time 0
+     - The host writes all nine registers before the first load
+   * - Verilator stopped on a comment
+     - A comment starting with the word Verilator is read as a pragma
+     - Comment reworded
+   * - ngspice loaded the wrong kit
+     - ``PDK`` was set to another kit in the environment
+     - ``run`` sets ``PDK=ihp-sg13g2`` for ngspice

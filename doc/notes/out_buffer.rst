@@ -1,0 +1,144 @@
+.. ============================================================================
+.. out_buffer.rst      Output clock buffer
+.. ============================================================================
+
+Output buffer
+=============
+
+1 Design
+--------
+
+The output buffer carries the DCO clock from the ``ckv_out`` tap to
+``clk_out``, a clock-tree root of 1 pF. It is a chain of four inverters, so
+the output has the polarity of the input. The first stage presents about
+5 fF to the DCO tap, and each stage is about 3.6 times wider than the one
+before. The last stage (wn=48u, wp=96u) was sized by extending the inverter
+table from 500 fF to 1 pF, for 20 to 80 % edges under 100 ps at the slow
+corner with some margin. Every PMOS is
+twice its NMOS, and the chain has an even number of stages, so a rise and
+fall imbalance in one stage is largely undone by the next.
+
+The stage widths are listed below. Every device has L = 0.13 um and fingers
+of 2 um or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Stage
+     - wn (um)
+     - wp (um)
+     - Load
+   * - 1
+     - 1
+     - 2
+     - stage 2
+   * - 2
+     - 3.5
+     - 7
+     - stage 3
+   * - 3
+     - 13
+     - 26
+     - stage 4 and 8 fF of wire
+   * - 4
+     - 48
+     - 96
+     - ``clk_out``, 1 pF
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``in``
+     - input
+     - DCO tap ``ckv_out``
+   * - ``out``
+     - output
+     - ``clk_out``, 1 pF clock-tree root
+   * - ``vddo``
+     - supply
+     - 1.2 V output supply, kept apart from ``vdda`` and ``vdd``
+   * - ``vss``
+     - ground
+     -
+
+2 Operation
+-----------
+
+The load alone takes 1.3 mW at 900 MHz and 1.2 V. The chain's own gate and
+junction capacitance and the crossover current of the last stage take the
+rest. The duty cycle at the output is that of the DCO tap, moved by less
+than 0.5 % by the chain at every corner checked.
+
+3 Results
+---------
+
+The figures below come from ``benches/out_buffer.spice`` run with ngspice 45
+and the kit's corner sections. The deck was not run through ``signoff``
+because the bench is not yet listed in the configuration. The bench drives
+the input at 960 MHz with 150 ps edges through 1 kohm and 4 fF of wire, and
+loads the output with 1 pF and 10 fF of wire. The supply enters through
+1 ohm. ``edge_ps`` is the worse of the 20 to 80 % rise and fall times, and
+``duty_pct`` and ``power_mw`` are taken over four cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - ``edge_ps``
+     - ``duty_pct``
+     - ``power_mw``
+   * - tt, 1.20 V, 25 C
+     - 61.2
+     - 50.16
+     - 2.08
+   * - slow: ss, 1.14 V, 125 C, wcs
+     - 84.8
+     - 50.27
+     - 1.86
+   * - fast: ff, 1.26 V, -40 C, bcs
+     - 44.2
+     - 49.88
+     - 2.32
+   * - ss, 1.14 V, -40 C, wcs
+     - 76.6
+     - 50.27
+     - 1.86
+   * - ff, 1.14 V, 125 C, bcs
+     - 57.2
+     - 49.80
+     - 1.91
+   * - sf, 1.14 V, 125 C, wcs
+     - 70.6
+     - 49.78
+     - 1.88
+   * - fs, 1.14 V, 125 C, wcs
+     - 76.2
+     - 50.29
+     - 1.88
+
+At 900 MHz the power is 1.95 mW (tt), 1.74 mW (slow) and 2.17 mW (fast),
+against the 2.3 mW budget at the typical corner. With 300 ps input edges the
+figures at tt and at the slow corner change by less than 0.5 ps and 0.3 %.
+The required values are edges under 100 ps and a duty cycle of 50 +- 5 %.
+
+4 Design notes
+--------------
+
+4.1 Wide single-finger devices switch slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first inverter table drew every device as one finger, and its 16 um
+inverter (wp = 32 um) took 1.6 times as long as its 8 um one to rise into
+the same fan-out of four. In the kit's PMOS model the drive per micron of a
+single finger is nearly flat up to 12 um and falls beyond it, so a 32 um finger carries about the current of 16 um. A
+32 um PMOS in eight fingers carries twice the current of the same width in
+one. The table now splits every device into fingers of at most 2 um, and the
+buffer is drawn the same way.

@@ -1,0 +1,350 @@
+# ============================================================================
+# behavioural_loop.py      Deck writer and runner of the behavioural loop
+# ============================================================================
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 50e6
+SWAPPABLE = {"dco", "tdc", "counter", "retimer"}
+ALWAYS_TRANSISTOR = ("ref_buffer", "bias", "out_buffer")
+
+BANDS = [f"band{k}" for k in range(4, -1, -1)]
+FINES = [f"fine{k}" for k in range(7, -1, -1)]
+COUNTS = [f"cnt{k}" for k in range(4, -1, -1)]
+QS = [f"q{k}" for k in range(40)]
+PHASE_BITS = [f"pe{k}" for k in range(16, -1, -1)]
+
+# Fitted values used where the fit leaves them out
+FIT_DEFAULTS = {
+    "band_center":         16,
+    "k_fine2":             0.0,
+    "duty":                0.5,
+    "tdc_clk_to_q":        500e-12,
+    "counter_clk_to_q":    60e-12,
+    "counter_sample_to_q": 80e-12,
+    "retimer_clk_to_q":    80e-12,
+}
+
+KIT_HEADER = """.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.param vdd=1.2
+.temp 25"""
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+def _wrap(words, first, width=79):
+    lines, line = [], first
+    for word in words:
+        if len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = line + " " + word
+    lines.append(line)
+    return lines
+
+
+def _section(title):
+    rule = "* " + "-" * 76
+    return ["", rule, f"* {title}", rule, ""]
+
+
+def dco_frequency(fit, band, fine):
+    """Frequency of the behavioural DCO at a code, the law of model/dco.va."""
+    fit = {**FIT_DEFAULTS, **fit}
+    offset = fine - 128
+    return ((fit["f_center"] + fit["k_fine"] * offset + fit["k_fine2"] * offset ** 2)
+            * (1 + fit["band_ratio"]) ** (band - fit["band_center"]))
+
+
+def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle):
+    """The twelve words of host.mem, in the order read by model/pll_cosim.sv."""
+    def signed12(cycles):
+        return round(cycles * 4096) & 0x1FFF
+
+    kdco = round(preset["kdco"] / F_REF * 2 ** 20)
+    if not 0 < kdco < 2 ** 16:
+        raise LoopError(f"kdco register {kdco} is out of range")
+    words = [
+        start_cycle,
+        step_cycle,
+        round(fcw_start * 2 ** 16),
+        1,
+        int(preset["band"]),
+        int(preset["fine"]),
+        round(preset["high"] * 256),
+        round(preset["low"] * 256),
+        kdco,
+        signed12(preset.get("phase_offset", 0.25)),
+        signed12(preset.get("preset_phase", 0.3)),
+        round(fcw_step * 2 ** 16),
+    ]
+    for word in words:
+        if not 0 <= word < 2 ** 24:
+            raise LoopError(f"host word {word} does not fit 24 bits")
+    return words
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
+               transistor=set(), *, release_cycles=2, header=None, cells=None,
+               cosim_library=None, osdi=None, edge_step=2.5e-12,
+               bank_drivers=True, host_start=None):
+    """Write loop.cir and host.mem into folder and return the deck's path.
+
+    fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
+    band_ratio, duty), the TDC step tdc_step and optional clock-to-output
+    delays (tdc_clk_to_q, counter_clk_to_q, counter_sample_to_q,
+    retimer_clk_to_q), all in SI units. preset holds band, fine, high and
+    low (TDC steps), kdco (Hz per fine code) and optional phase_offset and
+    preset_phase (cycles). header is a file with the models, temperature,
+    the parameter vdd and the kit standard cells (default: the typical
+    corner of the kit). cells lists SPICE files holding the transistor
+    blocks (default: cells/NAME.spice of each block used). bank_drivers
+    False joins the bridges straight to the bank pins, which saves about
+    three quarters of the CPU time with the behavioural DCO. host_start is
+    the ckr cycle of the first register write (default release_cycles + 4).
+    """
+    if not bank_drivers and "dco" in transistor:
+        raise LoopError("the transistor DCO needs its bank drivers")
+    transistor = set(transistor)
+    unknown = transistor - SWAPPABLE
+    if unknown:
+        raise LoopError(f"no transistor swap for {sorted(unknown)}")
+    fit = {**FIT_DEFAULTS, **fit}
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    osdi = Path(osdi or ROOT / "build" / "dco.osdi").resolve()
+    if cosim_library is None:
+        cosim_library = ROOT / "build" / f"pll_cosim_release{release_cycles}.so"
+    cosim_library = Path(cosim_library).resolve()
+    if cells is None:
+        names = list(ALWAYS_TRANSISTOR) + sorted(transistor)
+        cells = [ROOT / "cells" / f"{name}.spice" for name in names]
+    for path in [osdi, cosim_library] + [Path(cell) for cell in cells]:
+        if not Path(path).is_file():
+            raise LoopError(f"{path} is missing")
+
+    # Time step
+    f_max = max(dco_frequency(fit, 16, 128),
+                dco_frequency(fit, preset["band"], preset["fine"]),
+                fcw_start * F_REF, fcw_step * F_REF)
+    max_step = 1.0 / (50 * f_max)
+    stop = stop_ns * 1e-9
+
+    # Host
+    start_cycle = release_cycles + 4 if host_start is None else host_start
+    if start_cycle <= release_cycles:
+        raise LoopError(f"host start {start_cycle} falls in the reset release")
+    if step_cycle <= start_cycle + 12:
+        raise LoopError(f"step cycle {step_cycle} falls before the preset load")
+    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle)
+    (folder / "host.mem").write_text("".join(f"{word:06x}\n" for word in words))
+
+    rule = "* " + "=" * 76
+    lines = ["kitdcsynth behavioural loop", rule,
+             "* loop.cir      Behavioural loop, written by behavioural_loop.py", rule, ""]
+    if header is None:
+        lines += KIT_HEADER.splitlines()
+    else:
+        lines.append(f".include {Path(header).resolve()}")
+    lines += [f".include {Path(cell).resolve()}" for cell in cells]
+    lines.append(f".include {ROOT / 'model' / 'behavioural.spice'}")
+
+    # Supplies
+    lines += _section("Supplies")
+    for supply in ("vdda", "vdd", "vddo"):
+        lines += [f"v_{supply:<5s} {supply}_pin  0  {{vdd}}",
+                  f"r_{supply:<5s} {supply}_pin  {supply}_l  1",
+                  f"l_{supply:<5s} {supply}_l    {supply}    1n"]
+    lines.append("* 50 pF MIM on each supply as four 12.5 pF plates of 91.3 um square")
+    for supply in ("vdda", "vdd", "vddo"):
+        for plate in range(4):
+            lines.append(f"xdec_{supply}{plate} {supply} 0 cap_cmim w=91.3u l=91.3u")
+
+    # Reference and enable pins
+    lines += _section("Reference and enable")
+    lines += ["v_fref  fref_src  0  PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)",
+              "r_fref  fref_src  fref  50",
+              "xref    fref  fref_b  vdd  0  ref_buffer",
+              "v_en    en_src  0  PWL(0 0 100p {vdd})",
+              "r_en    en_src  en  50",
+              "xbias   en  vbp  vdda  0  bias"]
+
+    # Oscillator
+    lines += _section("Oscillator")
+    pins = BANDS + FINES
+    if "dco" in transistor:
+        ckv_tdc, ckv_cnt, ckv_out = "ckv_tdc", "ckv_cnt", "ckv_out"
+        lines += _wrap(["vbp"] + pins + ["ckv_tdc", "ckv_cnt", "ckv_out", "vdda", "0", "dco"],
+                       "xdco")
+    else:
+        ckv_tdc = ckv_cnt = ckv_out = "ckv"
+        lines += _wrap(pins + ["ckv", "vdda", "0", "dco_fit"], "ndco")
+        lines += [".model dco_fit dco_behavioural"]
+        for key in ("f_center", "band_center", "k_fine", "k_fine2", "band_ratio", "duty"):
+            lines.append(f"+ {key:<12s}= {fit[key]:.9g}")
+        lines += ["+ vdd         = {vdd}", f"+ edge_step   = {edge_step:.4g}"]
+
+    # Phase measurement
+    lines += _section("Phase measurement")
+    if "tdc" in transistor:
+        lines += _wrap([ckv_tdc, "fref_b"] + QS + ["vdd", "0", "tdc"], "xtdc")
+    else:
+        lines += _wrap([ckv_tdc, "fref_b"] + QS +
+                       ["vdd", "0", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
+                        f"clk_to_q={fit['tdc_clk_to_q']:.6g}"], "xtdc")
+    if "counter" in transistor:
+        lines += _wrap([ckv_cnt, "ckr"] + COUNTS + ["vdd", "0", "counter"], "xcnt")
+    else:
+        lines += _wrap([ckv_cnt, "ckr"] + COUNTS +
+                       ["vdd", "0", "counter_behavioural",
+                        f"clk_to_q={fit['counter_clk_to_q']:.6g}",
+                        f"sample_to_q={fit['counter_sample_to_q']:.6g}"], "xcnt")
+    if "retimer" in transistor:
+        lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer")
+    else:
+        lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer_behavioural"
+                     f" clk_to_q={fit['retimer_clk_to_q']:.6g}")
+
+    # Edge guards on the sampled clocks
+    lines.append("")
+    lines.append("* Step guards on the clocks that the bridges sample")
+    guarded = ["fref_b"] + ([ckv_tdc, ckv_cnt] if "dco" in transistor else [])
+    for node in guarded:
+        lines.append(f"nguard_{node} {node} 0 step_guard")
+    lines.append(f".model step_guard edge_guard vdd={{vdd}} edge_step={edge_step:.4g}")
+
+    # Output
+    lines += _section("Output")
+    lines += [f"xout    {ckv_out}  clk_out  vddo  0  out_buffer",
+              "cload   clk_out  0  1p"]
+
+    # Wires
+    lines += _section("Wires between blocks, 0.2 fF/um")
+    lines += ["cw_fref_b   fref_b   0  8f     $ 40 um, buffer to TDC driver and retimer",
+              "cw_ckr      ckr      0  20f    $ 100 um, retimer to counter register and logic"]
+    if "dco" in transistor:
+        lines += ["cw_ckv_cnt  ckv_cnt  0  6f     $ 30 um, DCO tap to counter and retimer",
+                  "cw_ckv_tdc  ckv_tdc  0  4f     $ 20 um, DCO tap to TDC chain",
+                  "cw_ckv_out  ckv_out  0  4f     $ 20 um, DCO tap to output buffer"]
+    else:
+        lines += ["cw_ckv      ckv      0  14f    $ 70 um, DCO to TDC, counter, retimer, output"]
+
+    # Logic
+    lines += _section("Logic")
+    inputs = ["en", "ckr"] + COUNTS + QS[::-1]
+    outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS
+    lines += _wrap(["[" ] + inputs + ["]"], "alogic_in")
+    lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]", "logic_adc"], "+")
+    lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]"], "alogic")
+    lines += _wrap(["["] + [f"d_{name}" for name in outputs] + ["]", "logic_core"], "+")
+    lines += _wrap(["["] + [f"d_{name}" for name in pins] + ["]"], "alogic_out")
+    lines += _wrap(["["] + [f"b_{name}" for name in pins] + ["]", "logic_dac"], "+")
+    lines += ["",
+              ".model logic_adc  adc_bridge (in_low={vdd/2} in_high={vdd/2}"
+              " rise_delay=1p fall_delay=1p)",
+              f".model logic_core d_cosim    (simulation=\"{cosim_library}\""
+              " delay=100p queue_size=512)",
+              ".model logic_dac  dac_bridge (out_low=0 out_high={vdd}"
+              " t_rise=50p t_fall=50p)"]
+
+    # Bank drivers
+    lines += _section("Bank drivers")
+    for name in pins:
+        if bank_drivers:
+            lines.append(f"xdrv1_{name:<6s} drv_{name:<6s} b_{name:<6s} vdd 0 sg13g2_inv_1")
+            lines.append(f"xdrv2_{name:<6s} {name:<10s} drv_{name:<6s} vdd 0 sg13g2_inv_2")
+        else:
+            lines.append(f"r_{name:<6s} b_{name:<6s} {name:<6s} 1")
+
+    # Analysis
+    lines += _section("Analysis")
+    digital = " ".join(f"d_{name}" for name in outputs)
+    lines += [".control",
+              "set num_threads=1",
+              "set rndseed=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option method=trap",
+              f"pre_osdi {osdi}",
+              "save v(clk_out) v(fref_b) i(v_vdda) i(v_vdd) i(v_vddo)",
+              f"tran 10p {stop:.6g} 0 {max_step:.4g}",
+              f"eprvcd {digital} > logic.vcd",
+              "wrdata waves.txt v(clk_out) v(fref_b)",
+              "wrdata supplies.txt i(v_vdda) i(v_vdd) i(v_vddo)",
+              ".endc",
+              "",
+              ".end"]
+
+    deck = folder / "loop.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    return str(deck)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation interrupted"
+                           r"|doanalyses|cannot|not found|unknown", re.IGNORECASE)
+
+
+def run(folder, spiceinit=True):
+    """Run ngspice on folder/loop.cir and return the paths of its results."""
+    folder = Path(folder).resolve()
+    deck = folder / "loop.cir"
+    if not deck.is_file():
+        raise LoopError(f"{deck} is missing")
+    environment = dict(os.environ)
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment["PDK"] = "ihp-sg13g2"
+    if spiceinit:
+        source = Path(environment["PDK_ROOT"]) / environment["PDK"] / \
+            "libs.tech" / "ngspice" / ".spiceinit"
+        shutil.copy(source, folder / ".spiceinit")
+    for name in ("waves.txt", "supplies.txt", "logic.vcd", "ngspice.log"):
+        (folder / name).unlink(missing_ok=True)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.time()
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+    wall = time.time() - wall
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if ERROR_PATTERN.search(line)]
+    paths = {name.split(".")[0]: str(folder / name)
+             for name in ("waves.txt", "supplies.txt", "logic.vcd")}
+    missing = [path for path in paths.values() if not Path(path).is_file()]
+    if result.returncode != 0 or errors or missing:
+        raise LoopError(f"ngspice failed in {folder} (exit {result.returncode}):\n"
+                        + "\n".join(errors[:20] + [f"missing {path}" for path in missing]))
+    paths["log"] = str(folder / "ngspice.log")
+    paths["cpu_s"] = cpu
+    paths["wall_s"] = wall
+    return paths

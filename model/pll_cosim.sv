@@ -1,0 +1,115 @@
+// ============================================================================
+// pll_cosim.sv      Loop logic and register host for d_cosim
+// ============================================================================
+
+// The host is bench logic, not product logic. It reads twelve 24-bit words
+// from host.mem in the run folder at time 0, in this order:
+//
+//   word  0      ckr cycle after rst_n rises at which the writes start
+//   word  1      ckr cycle of the FCW step
+//   words 2-10   values of registers 0 to 8 (fcw, mode, preset_band,
+//                preset_fine, preset_high, preset_low, kdco, phase_offset,
+//                preset_phase), written at consecutive cycles in that order
+//   word  11     fcw after the step
+//
+// reg_load is toggled two cycles after the last register write and again two
+// cycles after the step write.
+//
+// The Verilated model starts every flop at zero and sees no falling edge of
+// rst_n at time 0, so the shadow registers never take their reset values.
+// The host writes all nine registers before the first load for that reason.
+
+module pll_cosim #(parameter int RELEASE = 64) (
+  input  logic [46:0] inputs,
+  output logic [31:0] outputs
+);
+
+  // --------------------------------------------------------------------------
+  // Port vectors
+  // --------------------------------------------------------------------------
+
+  // d_cosim takes the ports in the order of the Verilated header, which is
+  // not the source order, so the pins travel as one vector each way.
+  logic        rst_n, ckr;
+  logic [4:0]  cnt;
+  logic [39:0] q;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic        lock, error;
+  logic [16:0] phase_error;
+
+  assign {rst_n, ckr, cnt, q} = inputs;
+  assign outputs = {band, fine, lock, error, phase_error};
+
+  // --------------------------------------------------------------------------
+  // Register host
+  // --------------------------------------------------------------------------
+
+  localparam int WORDS = 12;
+
+  logic [23:0] host [WORDS];
+  logic [15:0] cycle;
+  logic        reg_write, reg_load;
+  logic [3:0]  reg_addr;
+  logic [23:0] reg_wdata;
+  logic [15:0] start_cycle, step_cycle;
+
+  initial $readmemh("host.mem", host);
+
+  assign start_cycle = host[0][15:0];
+  assign step_cycle  = host[1][15:0];
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle     <= '0;
+      reg_write <= 1'b0;
+      reg_addr  <= '0;
+      reg_wdata <= '0;
+      reg_load  <= 1'b0;
+    end else begin
+      if (cycle != 16'hffff)
+        cycle <= cycle + 16'd1;
+      reg_write <= 1'b0;
+
+      // Preset writes
+      if (cycle >= start_cycle && cycle < start_cycle + 16'd9) begin
+        reg_write <= 1'b1;
+        reg_addr  <= 4'(cycle - start_cycle);
+        reg_wdata <= host[4'(cycle - start_cycle + 16'd2)];
+      end
+      if (cycle == start_cycle + 16'd10)
+        reg_load <= ~reg_load;
+
+      // FCW step
+      if (cycle == step_cycle) begin
+        reg_write <= 1'b1;
+        reg_addr  <= 4'd0;
+        reg_wdata <= host[11];
+      end
+      if (cycle == step_cycle + 16'd2)
+        reg_load <= ~reg_load;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Loop logic
+  // --------------------------------------------------------------------------
+
+  pll_logic #(.RELEASE_CYCLES(RELEASE)) logic_core (
+    .ckr        (ckr),
+    .rst_n      (rst_n),
+    .q          (q),
+    .cnt        (cnt),
+    .reg_clk    (ckr),
+    .reg_write  (reg_write),
+    .reg_addr   (reg_addr),
+    .reg_wdata  (reg_wdata),
+    .reg_load   (reg_load),
+    .band       (band),
+    .fine       (fine),
+    .lock       (lock),
+    .error      (error),
+    .phase_error(phase_error)
+  );
+
+endmodule

@@ -1,0 +1,114 @@
+// ============================================================================
+// loop_filter.sv      Proportional-integral filter in fine codes
+// ============================================================================
+
+module loop_filter (
+  input  logic        ckr,
+  input  logic        rst_n,
+  input  logic [15:0] kdco,
+  input  logic        preset,
+  input  logic [7:0]  preset_fine,
+  input  logic        update,
+  input  logic [16:0] error,
+  output logic [7:0]  code,
+  output logic        ready
+);
+
+  // Gains in fixed point: alpha 0.149 as n / 2^16, rho 0.00245 as n / 2^24
+  localparam logic [13:0] ALPHA = 14'd9765;
+  localparam logic [15:0] RHO   = 16'd41104;
+
+  // Integrator held to +-256 codes (32 fraction bits)
+  localparam logic signed [47:0] INTEGRAL_LIMIT = 48'sd1 <<< 40;
+
+  // --------------------------------------------------------------------------
+  // Gains scaled by fR / K_DCO
+  // --------------------------------------------------------------------------
+
+  // inverse_gain is 2^32 / kdco, which is fR / K_DCO with 12 fraction bits.
+  logic [15:0] divided_kdco;
+  logic [23:0] inverse_gain;
+  logic        divider_ready;
+  logic        gains_current;
+  logic [21:0] proportional_gain;
+  logic [23:0] integral_gain;
+
+  serial_reciprocal #(
+    .DIVISOR_WIDTH  (16),
+    .QUOTIENT_WIDTH (24),
+    .START_LOG2     (8),
+    .BITS_PER_CYCLE (2),
+    .MINIMUM_DIVISOR(1024)
+  ) reciprocal (
+    .ckr     (ckr),
+    .rst_n   (rst_n),
+    .restart (kdco != divided_kdco),
+    .divisor (kdco),
+    .quotient(inverse_gain),
+    .ready   (divider_ready)
+  );
+
+  // proportional_gain has 12 fraction bits, integral_gain 20.
+  always_ff @(negedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      divided_kdco      <= '0;
+      gains_current     <= 1'b0;
+      proportional_gain <= '0;
+      integral_gain     <= '0;
+    end else begin
+      divided_kdco      <= kdco;
+      gains_current     <= divider_ready;
+      proportional_gain <= 22'(({14'd0, inverse_gain} * {24'd0, ALPHA}) >> 16);
+      integral_gain     <= 24'(({16'd0, inverse_gain} * {24'd0, RHO}) >> 16);
+    end
+  end
+
+  assign ready = divider_ready && gains_current;
+
+  // --------------------------------------------------------------------------
+  // Proportional and integral paths
+  // --------------------------------------------------------------------------
+
+  logic        [7:0]  base;
+  logic signed [47:0] integral;
+  logic signed [39:0] proportional;
+  logic signed [41:0] increment;
+  logic signed [47:0] integral_sum;
+  logic signed [47:0] integral_next;
+  logic signed [15:0] offset;
+  logic signed [16:0] code_wide;
+
+  assign proportional = $signed(error) * $signed({1'b0, proportional_gain});
+  assign increment    = $signed(error) * $signed({1'b0, integral_gain});
+  assign integral_sum = integral + 48'(increment);
+
+  always_comb begin
+    if (integral_sum > INTEGRAL_LIMIT)       integral_next = INTEGRAL_LIMIT;
+    else if (integral_sum < -INTEGRAL_LIMIT) integral_next = -INTEGRAL_LIMIT;
+    else                                     integral_next = integral_sum;
+  end
+
+  // The integral already holds the present sample, so a step in the phase
+  // error moves the code through both paths on the same update.
+  assign offset    = 16'(((48'(proportional) <<< 8) + integral_next + (48'sd1 <<< 31)) >>> 32);
+  assign code_wide = $signed({9'd0, base}) + 17'(offset);
+
+  always_comb begin
+    if (code_wide < 0)          code = 8'd0;
+    else if (code_wide > 255)   code = 8'd255;
+    else                        code = 8'(code_wide);
+  end
+
+  always_ff @(negedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      base     <= 8'd128;
+      integral <= '0;
+    end else if (preset) begin
+      base     <= preset_fine;
+      integral <= '0;
+    end else if (update) begin
+      integral <= integral_next;
+    end
+  end
+
+endmodule

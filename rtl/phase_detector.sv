@@ -1,0 +1,95 @@
+// ============================================================================
+// phase_detector.sv      Reference accumulator and phase error
+// ============================================================================
+
+module phase_detector (
+  input  logic        ckr,
+  input  logic        rst_n,
+  input  logic        sample_valid,
+  input  logic [20:0] fcw,
+  input  logic [4:0]  count,
+  input  logic [14:0] rise_delay,
+  input  logic        falling_newer,
+  input  logic [19:0] inverse_period,
+  input  logic        align,
+  input  logic [12:0] phase_offset,
+  input  logic [12:0] preset_phase,
+  output logic [16:0] phase,
+  output logic [16:0] error
+);
+
+  // Phases are 5.16 cycles modulo 32 inside, 5.12 at the ports.
+  localparam logic [20:0] ONE_CYCLE        = 21'h10000;
+  localparam logic [20:0] HALF_CYCLE       = 21'h08000;
+  localparam logic [20:0] ONE_AND_A_HALF   = 21'h18000;
+
+  logic [20:0] reference_phase;
+  logic [20:0] previous_phase;
+  logic        previous_valid;
+
+  // --------------------------------------------------------------------------
+  // Variable phase at the reference edge
+  // --------------------------------------------------------------------------
+
+  // ckr samples the counter on the second ckv fall after fref, which leaves
+  // one rising edge after fref when ckv was high at fref and two when low.
+  logic [4:0]  edges_before;
+  logic [20:0] variable_phase;
+
+  assign edges_before     = count - (falling_newer ? 5'd2 : 5'd1);
+  assign variable_phase   = {edges_before, 16'd0}
+                          + 21'(({20'd0, rise_delay} * {15'd0, inverse_period}) >> 14);
+
+  // --------------------------------------------------------------------------
+  // Count repair
+  // --------------------------------------------------------------------------
+
+  // A reference edge near the retimer's decision point can move the count
+  // by one. The candidate nearest the previous phase error is kept. A step
+  // of 1.5 cycles or more is taken as it stands, and so is the first real
+  // sample after reset, because repairing those would leave a lasting offset of
+  // one cycle.
+  logic [20:0] raw_phase;
+  logic [20:0] step;
+  logic [20:0] repaired_phase;
+
+  assign raw_phase = reference_phase - variable_phase;
+  assign step      = raw_phase - previous_phase;
+
+  always_comb begin
+    repaired_phase = raw_phase;
+    if (previous_valid) begin
+      if ($signed(step) > $signed(HALF_CYCLE) && $signed(step) < $signed(ONE_AND_A_HALF))
+        repaired_phase = raw_phase - ONE_CYCLE;
+      else if ($signed(step) < -$signed(HALF_CYCLE) && $signed(step) > -$signed(ONE_AND_A_HALF))
+        repaired_phase = raw_phase + ONE_CYCLE;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Alignment and outputs
+  // --------------------------------------------------------------------------
+
+  logic [13:0] target_short;
+  logic [20:0] target;
+  logic [20:0] chosen_phase;
+
+  assign target_short = {phase_offset[12], phase_offset} + {preset_phase[12], preset_phase};
+  assign target       = {{3{target_short[13]}}, target_short, 4'd0};
+  assign chosen_phase = align ? target : repaired_phase;
+  assign phase        = 17'((chosen_phase + 21'd8) >> 4);
+  assign error        = phase - {{4{phase_offset[12]}}, phase_offset};
+
+  always_ff @(negedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      reference_phase <= '0;
+      previous_phase  <= '0;
+      previous_valid  <= 1'b0;
+    end else begin
+      reference_phase <= (align ? variable_phase + target : reference_phase) + fcw;
+      previous_phase  <= chosen_phase;
+      previous_valid  <= sample_valid;
+    end
+  end
+
+endmodule

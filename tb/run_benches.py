@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run_benches.py      Compiles and runs the logic benches in Icarus
+# ============================================================================
+"""Run every logic bench and print the failure and unknown-output figures."""
+
+import re
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# Run name, bench module and plus arguments
+BENCHES = {
+    "decoder_bench": ("decoder_bench", []),
+    "period_bench":  ("period_bench", []),
+    "count_bench":   ("count_bench", []),
+    "reset_bench":   ("reset_bench", []),
+    "loop_bench":    ("loop_bench", []),
+    "loop_fast_720": ("loop_bench", ["+step_ps=26", "+duty=0.55", "+band=7", "+fcw_start=943718",
+                                     "+fcw_step=947651", "+high=7521", "+low=6154"]),
+    "loop_fast_900": ("loop_bench", ["+step_ps=26", "+duty=0.55", "+high=5470", "+low=4475"]),
+    "loop_slow_960": ("loop_bench", ["+step_ps=80", "+band=19", "+fcw_start=1258291",
+                                     "+fcw_step=1262223", "+high=1667", "+low=1667"]),
+}
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+
+
+@dataclass
+class BenchResult:
+    name: str
+    compiled: bool
+    compile_log: str = ""
+    output: str = ""
+    passes: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+    summary: tuple = None
+    unknown_outputs: int = None
+
+    @property
+    def complete(self):
+        return (self.compiled and self.summary is not None
+                and self.summary == (len(self.passes), len(self.failures)))
+
+
+def sources():
+    # Bench files first, so that their timescale also covers the RTL.
+    return sorted(str(path) for path in (ROOT / "tb").glob("*.sv")) + \
+        sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+
+
+def run_bench(name, folder):
+    module, arguments = BENCHES[name]
+    image = Path(folder) / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", module, *sources()],
+                           capture_output=True, text=True, cwd=ROOT)
+    if build.returncode != 0:
+        return BenchResult(name, False, build.stdout + build.stderr)
+    run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True,
+                         cwd=folder, timeout=600)
+    result = BenchResult(name, True, build.stdout + build.stderr, run.stdout + run.stderr)
+    lines = [line.strip() for line in run.stdout.splitlines() if line.strip()]
+    for line in lines:
+        if line.startswith("PASS "):
+            result.passes.append(line[5:])
+        elif line.startswith("FAIL "):
+            result.failures.append(line[5:])
+        elif UNKNOWN.match(line):
+            result.unknown_outputs = int(UNKNOWN.match(line).group(1))
+    # The tally must be the last line before the simulator's own $finish note.
+    tally = [line for line in lines if not line.startswith(("PASS ", "FAIL "))
+             and "$finish" not in line]
+    if tally and SUMMARY.match(tally[-1]):
+        match = SUMMARY.match(tally[-1])
+        result.summary = (int(match.group(1)), int(match.group(2)))
+    return result
+
+
+def main():
+    failures = 0
+    unknown = 0
+    with tempfile.TemporaryDirectory(prefix="logic_benches_") as folder:
+        for name in BENCHES:
+            result = run_bench(name, folder)
+            if not result.complete:
+                failures += 1
+                print(f"{name}: incomplete run")
+                print(result.compile_log + result.output)
+            for text in result.failures:
+                print(f"{name}: FAIL {text}")
+            failures += len(result.failures)
+            if name == "reset_bench":
+                unknown = result.unknown_outputs if result.unknown_outputs is not None else -1
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

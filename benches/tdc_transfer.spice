@@ -16,7 +16,6 @@ TDC transfer: step, span, power and sampler decisions
 .param edge   = 100p
 .param tckv0  = 0.2n
 .param tref0  = 6.2n
-.param twave  = {tckv0 + 2*tckv}
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -138,13 +137,21 @@ cw_q39 q39 0 10f
 
 .control
 set num_threads=1
-tran 10p 18.2n
+
+* Start from zero without an operating point, because the forty bistable
+* latches and their loads defeat gmin and source stepping at ss and -40 C.
+tran 10p 18.2n uic
 
 let tckv  = 1/900e6
 let tref  = 2.2*tckv
 let tref0 = 6.2e-9
 let twave = 0.2e-9 + 2*tckv
-let vmid  = 0.5*mean(v(vsup))
+let vsupply = mean(v(vsup))
+let vmid  = 0.5*vsupply
+
+* A failed meas keeps its previous value, so each result is preset to a
+* sentinel and the figures are withheld if any one is missed.
+let missing = 0
 
 * Step from one rising and one falling ckv wave, each tap found after the
 * previous one because two or three waves travel the chain at once
@@ -152,11 +159,15 @@ let steps = vector(2)
 let wave = 0
 while wave < 2
   let tfrom = twave + wave*tckv/2
+  let tap_first = -1
   meas tran tap_first when v(xtdc.tap0)=$&vmid cross=1 td=$&tfrom
+  let missing = missing + (tap_first lt 0)
   let tprev = tap_first
   let k = 1
   while k < 41
+    let tap_cross = -1
     meas tran tap_cross when v(xtdc.tap$&k)=$&vmid cross=1 td=$&tprev
+    let missing = missing + (tap_cross lt 0)
     let tprev = tap_cross
     let k = k + 1
   end
@@ -169,12 +180,16 @@ let span_ps = 40*step_ps
 * Power with fref idle and with fref running, scaled to a 50 MHz reference
 let tidle = twave + 0.6e-9
 let tidle_end = tidle + 2*tckv
+let i_idle = 1
 meas tran i_idle avg i(vsup) from=$&tidle to=$&tidle_end
+let missing = missing + (i_idle gt 0)
 let tbusy = tref0 - 0.3e-9
 let tbusy_end = tbusy + 5*tref
+let i_busy = 1
 meas tran i_busy avg i(vsup) from=$&tbusy to=$&tbusy_end
-let p_idle = -vmid*2*i_idle
-let e_conv = -vmid*2*(i_busy - i_idle)*tref
+let missing = missing + (i_busy gt 0)
+let p_idle = -vsupply*i_idle
+let e_conv = -vsupply*(i_busy - i_idle)*tref
 let power_mw = 1e3*(p_idle + e_conv*50e6)
 
 * Decisions: every bit whose two taps hold their order from one step before
@@ -186,21 +201,32 @@ let q_checked = 0
 let conv = 0
 while conv < 5
   let tfrom = tref0 - 0.2e-9 + conv*tref
+  let ref_edge = -1
+  let clk_edge = -1
   meas tran ref_edge when v(fref)=$&vmid rise=1 td=$&tfrom
   meas tran clk_edge when v(xtdc.clk0)=$&vmid rise=1 td=$&tfrom
+  let missing = missing + (ref_edge lt 0) + (clk_edge lt 0)
   let tearly = clk_edge - step_ps*1e-12
   let tlate  = clk_edge + 3*step_ps*1e-12
   let tread  = ref_edge + 1e-9
   let k = 0
   while k < 40
     let kn = k + 1
+    let va = -9
+    let vb = -9
     meas tran va find v(xtdc.tap$&k) at=$&tearly
     meas tran vb find v(xtdc.tap$&kn) at=$&tearly
+    let missing = missing + (va lt -1) + (vb lt -1)
     let early = va gt vb
+    let va = -9
+    let vb = -9
     meas tran va find v(xtdc.tap$&k) at=$&tlate
     meas tran vb find v(xtdc.tap$&kn) at=$&tlate
+    let missing = missing + (va lt -1) + (vb lt -1)
     let late = va gt vb
+    let vq = -9
     meas tran vq find v(q$&k) at=$&tread
+    let missing = missing + (vq lt -1)
     let bit = vq gt vmid
     if early eq late
       let q_checked = q_checked + 1
@@ -213,11 +239,15 @@ while conv < 5
   let conv = conv + 1
 end
 
-echo "step_ps = $&step_ps"
-echo "span_ps = $&span_ps"
-echo "power_mw = $&power_mw"
-echo "q_errors = $&q_errors"
-echo "q_checked = $&q_checked"
+if missing eq 0
+  echo "step_ps = $&step_ps"
+  echo "span_ps = $&span_ps"
+  echo "power_mw = $&power_mw"
+  echo "q_errors = $&q_errors"
+  echo "q_checked = $&q_checked"
+else
+  echo "tdc_transfer: $&missing measurements missed, no figures printed"
+end
 .endc
 
 .end

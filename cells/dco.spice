@@ -8,7 +8,7 @@
 * Head source and ring supply
 * ----------------------------------------------------------------------------
 
-xhead      vring    vbp    vdda   vdda   sg13_lv_pmos w=180u    l=0.5u   ng=90  as=34.8p   ad=34.2p   ps=218.8u   pd=214.2u  $ 90 bias units, about 150 mV drop at 900 MHz
+xhead      vring    vbp    vdda   vdda   sg13_lv_pmos w=200u    l=0.5u   ng=100 as=38.6p   ad=38p     ps=242.6u   pd=238u  $ 100 bias units, about 150 mV drop at 900 MHz
 xdecap     vring    vss    cap_cmim w=45u l=45u  $ 3.0 pF holds the ring supply between edges
 cw_vring   vring    vss    10f  $ 50 um, head to ring
 
@@ -16,12 +16,12 @@ cw_vring   vring    vss    10f  $ 50 um, head to ring
 * Ring
 * ----------------------------------------------------------------------------
 
-xrn0       n1       n0     vss    vss    sg13_lv_nmos w=15.6u   l=0.26u  ng=8   as=3.549p  ad=2.964p  ps=23.14u   pd=18.64u  $ twice minimum length for lower flicker noise
-xrp0       n1       n0     vring  vring  sg13_lv_pmos w=31.2u   l=0.26u  ng=16  as=6.513p  ad=5.928p  ps=41.78u   pd=37.28u  $ twice the NMOS width for balanced edges
-xrn1       n2       n1     vss    vss    sg13_lv_nmos w=15.6u   l=0.26u  ng=8   as=3.549p  ad=2.964p  ps=23.14u   pd=18.64u
-xrp1       n2       n1     vring  vring  sg13_lv_pmos w=31.2u   l=0.26u  ng=16  as=6.513p  ad=5.928p  ps=41.78u   pd=37.28u
-xrn2       n0       n2     vss    vss    sg13_lv_nmos w=15.6u   l=0.26u  ng=8   as=3.549p  ad=2.964p  ps=23.14u   pd=18.64u
-xrp2       n0       n2     vring  vring  sg13_lv_pmos w=31.2u   l=0.26u  ng=16  as=6.513p  ad=5.928p  ps=41.78u   pd=37.28u
+xrn0       n1       n0     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   as=3.822p  ad=3.192p  ps=24.64u   pd=19.84u  $ twice minimum length for lower flicker noise
+xrp0       n1       n0     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u  $ twice the NMOS width for balanced edges
+xrn1       n2       n1     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   as=3.822p  ad=3.192p  ps=24.64u   pd=19.84u
+xrp1       n2       n1     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u
+xrn2       n0       n2     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   as=3.822p  ad=3.192p  ps=24.64u   pd=19.84u
+xrp2       n0       n2     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u
 
 * Wire loads
 cw_n0      n0       vss    8f  $ 40 um across the banks
@@ -45,41 +45,41 @@ xbn4       bon4     band4  vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   
 xbp4       bon4     band4  vdda   vdda   sg13_lv_pmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 
 * Band bit 0, 1 unit a node
-xcb0_0     n0       bb0_0  cap_cmim w=3.6u l=3.96u  $ 22 fF
-xcb0_1     n1       bb0_1  cap_cmim w=3.6u l=3.96u
-xcb0_2     n2       bb0_2  cap_cmim w=3.6u l=3.96u
+xcb0_0     n0       bb0_0  cap_cmim w=3.6u l=4.2u  $ 23 fF
+xcb0_1     n1       bb0_1  cap_cmim w=3.6u l=4.2u
+xcb0_2     n2       bb0_2  cap_cmim w=3.6u l=4.2u
 xsw0_0     bb0_0    bon0   vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u  $ width follows the unit count, RC near 40 ps
 xsw0_1     bb0_1    bon0   vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u
 xsw0_2     bb0_2    bon0   vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u
 
 * Band bit 1, 2 units a node
-xcb1_0     n0       bb1_0  cap_cmim w=3.6u l=7.92u  $ 44 fF
-xcb1_1     n1       bb1_1  cap_cmim w=3.6u l=7.92u
-xcb1_2     n2       bb1_2  cap_cmim w=3.6u l=7.92u
+xcb1_0     n0       bb1_0  cap_cmim w=3.6u l=8.4u  $ 46 fF
+xcb1_1     n1       bb1_1  cap_cmim w=3.6u l=8.4u
+xcb1_2     n2       bb1_2  cap_cmim w=3.6u l=8.4u
 xsw1_0     bb1_0    bon1   vss    vss    sg13_lv_nmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 xsw1_1     bb1_1    bon1   vss    vss    sg13_lv_nmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 xsw1_2     bb1_2    bon1   vss    vss    sg13_lv_nmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 
 * Band bit 2, 4 units a node
-xcb2_0     n0       bb2_0  cap_cmim w=3.6u l=15.84u  $ 87 fF
-xcb2_1     n1       bb2_1  cap_cmim w=3.6u l=15.84u
-xcb2_2     n2       bb2_2  cap_cmim w=3.6u l=15.84u
+xcb2_0     n0       bb2_0  cap_cmim w=3.6u l=16.8u  $ 92 fF
+xcb2_1     n1       bb2_1  cap_cmim w=3.6u l=16.8u
+xcb2_2     n2       bb2_2  cap_cmim w=3.6u l=16.8u
 xsw2_0     bb2_0    bon2   vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
 xsw2_1     bb2_1    bon2   vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
 xsw2_2     bb2_2    bon2   vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
 
 * Band bit 3, 8 units a node
-xcb3_0     n0       bb3_0  cap_cmim w=3.6u l=31.68u  $ 174 fF
-xcb3_1     n1       bb3_1  cap_cmim w=3.6u l=31.68u
-xcb3_2     n2       bb3_2  cap_cmim w=3.6u l=31.68u
+xcb3_0     n0       bb3_0  cap_cmim w=3.6u l=33.6u  $ 184 fF
+xcb3_1     n1       bb3_1  cap_cmim w=3.6u l=33.6u
+xcb3_2     n2       bb3_2  cap_cmim w=3.6u l=33.6u
 xsw3_0     bb3_0    bon3   vss    vss    sg13_lv_nmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
 xsw3_1     bb3_1    bon3   vss    vss    sg13_lv_nmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
 xsw3_2     bb3_2    bon3   vss    vss    sg13_lv_nmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
 
 * Band bit 4, 16 units a node
-xcb4_0     n0       bb4_0  cap_cmim w=3.6u l=63.36u  $ 348 fF
-xcb4_1     n1       bb4_1  cap_cmim w=3.6u l=63.36u
-xcb4_2     n2       bb4_2  cap_cmim w=3.6u l=63.36u
+xcb4_0     n0       bb4_0  cap_cmim w=3.6u l=67.2u  $ 369 fF
+xcb4_1     n1       bb4_1  cap_cmim w=3.6u l=67.2u
+xcb4_2     n2       bb4_2  cap_cmim w=3.6u l=67.2u
 xsw4_0     bb4_0    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   as=3.64p   ad=3.04p   ps=23.64u   pd=19.04u
 xsw4_1     bb4_1    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   as=3.64p   ad=3.04p   ps=23.64u   pd=19.04u
 xsw4_2     bb4_2    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   as=3.64p   ad=3.04p   ps=23.64u   pd=19.04u
@@ -88,16 +88,25 @@ xsw4_2     bb4_2    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   
 * Fine bank
 * ----------------------------------------------------------------------------
 
-* Every bit is one varactor (gate on a ring node, source and drain on its
-* pin). The bits are spread over the three nodes to balance their loads.
-xfv7       fine7    n0     fine7  vss    sg13_lv_nmos w=120.32u l=0.13u  ng=61  as=23.157p ad=23.157p ps=145.772u pd=145.772u
-xfv6       fine6    n1     fine6  vss    sg13_lv_nmos w=60.16u  l=0.13u  ng=31  as=11.721p ad=11.721p ps=74.181u  pd=74.181u
-xfv5       fine5    n2     fine5  vss    sg13_lv_nmos w=30.08u  l=0.13u  ng=16  as=6.279p  ad=5.715p  ps=40.52u   pd=36.16u
-xfv4       fine4    n2     fine4  vss    sg13_lv_nmos w=15.04u  l=0.13u  ng=8   as=3.422p  ad=2.858p  ps=22.44u   pd=18.08u
-xfv3       fine3    n2     fine3  vss    sg13_lv_nmos w=7.52u   l=0.13u  ng=4   as=1.993p  ad=1.429p  ps=13.4u    pd=9.04u
-xfv2       fine2    n2     fine2  vss    sg13_lv_nmos w=3.76u   l=0.13u  ng=2   as=1.278p  ad=0.714p  ps=8.88u    pd=4.52u
-xfv1       fine1    n1     fine1  vss    sg13_lv_nmos w=1.88u   l=0.13u  ng=1   as=0.639p  ad=0.639p  ps=4.44u    pd=4.44u
-xfv0       fine0    n1     fine0  vss    sg13_lv_nmos w=0.94u   l=0.13u  ng=1   as=0.32p   ad=0.32p   ps=2.56u    pd=2.56u  $ LSB, about 0.25 fF switched
+* Every bit is one varactor, gate on n1 and source and drain on its pin.
+* All bits sit on one node because the nodes differ slightly in weight, and
+* an MSB on another node made the bank non-monotonic at code 128.
+xfv7       fine7    n1     fine7  vss    sg13_lv_nmos w=62.72u  l=0.26u  ng=32  as=12.505p ad=11.917p ps=79.4u    pd=74.88u
+xfv6       fine6    n1     fine6  vss    sg13_lv_nmos w=31.36u  l=0.26u  ng=16  as=6.546p  ad=5.958p  ps=41.96u   pd=37.44u
+xfv5       fine5    n1     fine5  vss    sg13_lv_nmos w=15.68u  l=0.26u  ng=8   as=3.567p  ad=2.979p  ps=23.24u   pd=18.72u
+xfv4       fine4    n1     fine4  vss    sg13_lv_nmos w=7.84u   l=0.26u  ng=4   as=2.078p  ad=1.49p   ps=13.88u   pd=9.36u
+xfv3       fine3    n1     fine3  vss    sg13_lv_nmos w=3.92u   l=0.26u  ng=2   as=1.333p  ad=0.745p  ps=9.2u     pd=4.68u
+xfv2       fine2    n1     fine2  vss    sg13_lv_nmos w=1.96u   l=0.26u  ng=1   as=0.666p  ad=0.666p  ps=4.6u     pd=4.6u
+xfv1       fine1    n1     fine1  vss    sg13_lv_nmos w=0.98u   l=0.26u  ng=1   as=0.333p  ad=0.333p  ps=2.64u    pd=2.64u
+xfv0       fine0    n1     fine0  vss    sg13_lv_nmos w=0.49u   l=0.26u  ng=1   as=0.167p  ad=0.167p  ps=1.66u    pd=1.66u  $ LSB, sets 0.2 to 0.25 MHz a step near 900 MHz
+
+* Pin decoupling
+* The channel charge of the large bits flows through the pin. Without these
+* capacitors the bank drivers bounce with it and the MSB loses about 3 LSB.
+xcf7       fine7    vss    cap_cmim w=48u l=48u  $ 3.46 pF
+xcf6       fine6    vss    cap_cmim w=33.5u l=33.5u  $ 1.68 pF
+xcf5       fine5    vss    cap_cmim w=24u l=24u  $ 0.86 pF
+xcf4       fine4    vss    cap_cmim w=17u l=17u  $ 0.43 pF
 
 * ----------------------------------------------------------------------------
 * Output taps and dummy loads
@@ -118,7 +127,7 @@ xt1p_out   tp_out   n2     vring  vring  sg13_lv_pmos w=2.5u    l=0.13u  ng=1   
 xt2n_out   ckv_out  tp_out vss    vss    sg13_lv_nmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
 xt2p_out   ckv_out  tp_out vdda   vdda   sg13_lv_pmos w=12u     l=0.13u  ng=5   as=2.64p   ad=2.64p   ps=16.6u    pd=16.6u
 
-xdn0       dm0      n0     vss    vss    sg13_lv_nmos w=6u      l=0.13u  ng=3   as=1.44p   ad=1.44p   ps=9.44u    pd=9.44u  $ three first tap stages
+xdn0       dm0      n0     vss    vss    sg13_lv_nmos w=6u      l=0.13u  ng=3   as=1.44p   ad=1.44p   ps=9.44u    pd=9.44u  $ matches the three first tap stages
 xdp0       dm0      n0     vring  vring  sg13_lv_pmos w=7.5u    l=0.13u  ng=3   as=1.8p    ad=1.8p    ps=11.44u   pd=11.44u
 xdn1       dm1      n1     vss    vss    sg13_lv_nmos w=6u      l=0.13u  ng=3   as=1.44p   ad=1.44p   ps=9.44u    pd=9.44u
 xdp1       dm1      n1     vring  vring  sg13_lv_pmos w=7.5u    l=0.13u  ng=3   as=1.8p    ad=1.8p    ps=11.44u   pd=11.44u

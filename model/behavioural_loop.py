@@ -108,7 +108,8 @@ def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle):
 def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
-               bank_drivers=True, host_start=None):
+               bank_drivers=True, host_start=None, bias_on=False, kick=None,
+               probes=()):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -122,7 +123,14 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     blocks (default: cells/NAME.spice of each block used). bank_drivers
     False joins the bridges straight to the bank pins, which saves about
     three quarters of the CPU time with the behavioural DCO. host_start is
-    the ckr cycle of the first register write (default release_cycles + 4).
+    the ckr cycle of the first register write (default release_cycles + 4);
+    writes during the release count land in the shadow registers, which
+    rst_n alone resets. bias_on holds the bias enabled from the operating
+    point and gives the logic its own reset pin, for runs that start at the
+    preset codes. kick is a ring node held at 0 V in the operating point, so
+    that a transistor DCO starts. With every block a transistor, the deck
+    instantiates cells/pll_analog.spice. probes are more vectors for
+    waves.txt.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -154,8 +162,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
 
     # Host
     start_cycle = release_cycles + 4 if host_start is None else host_start
-    if start_cycle <= release_cycles:
-        raise LoopError(f"host start {start_cycle} falls in the reset release")
+    if start_cycle < 0:
+        raise LoopError(f"host start {start_cycle} is negative")
     if step_cycle <= start_cycle + 12:
         raise LoopError(f"step cycle {step_cycle} falls before the preset load")
     words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle)
@@ -168,6 +176,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         lines += KIT_HEADER.splitlines()
     else:
         lines.append(f".include {Path(header).resolve()}")
+    joined = transistor == SWAPPABLE
+    if joined:
+        cells = list(cells) + [ROOT / "cells" / "pll_analog.spice"]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     lines.append(f".include {ROOT / 'model' / 'behavioural.spice'}")
 
@@ -177,83 +188,100 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         lines += [f"v_{supply:<5s} {supply}_pin  0  {{vdd}}",
                   f"r_{supply:<5s} {supply}_pin  {supply}_l  1",
                   f"l_{supply:<5s} {supply}_l    {supply}    1n"]
-    lines.append("* 50 pF MIM on each supply as four 12.5 pF plates of 91.3 um square")
-    for supply in ("vdda", "vdd", "vddo"):
-        for plate in range(4):
-            lines.append(f"xdec_{supply}{plate} {supply} 0 cap_cmim w=91.3u l=91.3u")
+    if not joined:
+        lines.append("* 50 pF MIM on each supply as four 12.5 pF plates of 91.3 um square")
+        for supply in ("vdda", "vdd", "vddo"):
+            for plate in range(4):
+                lines.append(f"xdec_{supply}{plate} {supply} 0 cap_cmim w=91.3u l=91.3u")
 
     # Reference and enable pins
     lines += _section("Reference and enable")
     lines += ["v_fref  fref_src  0  PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)",
-              "r_fref  fref_src  fref  50",
-              "xref    fref  fref_b  vdd  0  ref_buffer",
-              "v_en    en_src  0  PWL(0 0 100p {vdd})",
-              "r_en    en_src  en  50",
-              "xbias   en  vbp  vdda  0  bias"]
-
-    # Oscillator
-    lines += _section("Oscillator")
-    pins = BANDS + FINES
-    if "dco" in transistor:
-        ckv_tdc, ckv_cnt, ckv_out = "ckv_tdc", "ckv_cnt", "ckv_out"
-        lines += _wrap(["vbp"] + pins + ["ckv_tdc", "ckv_cnt", "ckv_out", "vdda", "0", "dco"],
-                       "xdco")
+              "r_fref  fref_src  fref  50"]
+    if bias_on:
+        lines += ["v_en    en_src  0  {vdd}",
+                  "r_en    en_src  en  50",
+                  "v_rst   rst_src  0  PWL(0 0 100p {vdd})",
+                  "r_rst   rst_src  rst  50"]
+        reset = "rst"
     else:
-        ckv_tdc = ckv_cnt = ckv_out = "ckv"
-        lines += _wrap(pins + ["ckv", "vdda", "0", "dco_fit"], "ndco")
-        lines += [".model dco_fit dco_behavioural"]
-        for key in ("f_center", "band_center", "k_fine", "k_fine2", "band_ratio", "duty"):
-            lines.append(f"+ {key:<12s}= {fit[key]:.9g}")
-        lines += ["+ vdd         = {vdd}", f"+ edge_step   = {edge_step:.4g}"]
-
-    # Phase measurement
-    lines += _section("Phase measurement")
-    if "tdc" in transistor:
-        lines += _wrap([ckv_tdc, "fref_b"] + QS + ["vdd", "0", "tdc"], "xtdc")
+        lines += ["v_en    en_src  0  PWL(0 0 100p {vdd})",
+                  "r_en    en_src  en  50"]
+        reset = "en"
+    if joined:
+        lines += _wrap(["fref", "en"] + BANDS + FINES + QS + COUNTS +
+                       ["ckr", "clk_out", "vdda", "vdd", "vddo", "0", "pll_analog"], "xpll")
     else:
-        lines += _wrap([ckv_tdc, "fref_b"] + QS +
-                       ["vdd", "0", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
-                        f"clk_to_q={fit['tdc_clk_to_q']:.6g}"], "xtdc")
-    if "counter" in transistor:
-        lines += _wrap([ckv_cnt, "ckr"] + COUNTS + ["vdd", "0", "counter"], "xcnt")
-    else:
-        lines += _wrap([ckv_cnt, "ckr"] + COUNTS +
-                       ["vdd", "0", "counter_behavioural",
-                        f"clk_to_q={fit['counter_clk_to_q']:.6g}",
-                        f"sample_to_q={fit['counter_sample_to_q']:.6g}"], "xcnt")
-    if "retimer" in transistor:
-        lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer")
-    else:
-        lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer_behavioural"
-                     f" clk_to_q={fit['retimer_clk_to_q']:.6g}")
+        lines += ["xref    fref  fref_b  vdd  0  ref_buffer",
+                  "xbias   en  vbp  vdda  0  bias"]
 
-    # Edge guards on the sampled clocks
-    lines.append("")
-    lines.append("* Step guards on the clocks that the bridges sample")
-    guarded = ["fref_b"] + ([ckv_tdc, ckv_cnt] if "dco" in transistor else [])
-    for node in guarded:
-        lines.append(f"nguard_{node} {node} 0 step_guard")
-    lines.append(f".model step_guard edge_guard vdd={{vdd}} edge_step={edge_step:.4g}")
+    if not joined:
+        # Oscillator
+        lines += _section("Oscillator")
+        pins = BANDS + FINES
+        if "dco" in transistor:
+            ckv_tdc, ckv_cnt, ckv_out = "ckv_tdc", "ckv_cnt", "ckv_out"
+            lines += _wrap(["vbp"] + pins + ["ckv_tdc", "ckv_cnt", "ckv_out", "vdda", "0", "dco"],
+                           "xdco")
+        else:
+            ckv_tdc = ckv_cnt = ckv_out = "ckv"
+            lines += _wrap(pins + ["ckv", "vdda", "0", "dco_fit"], "ndco")
+            lines += [".model dco_fit dco_behavioural"]
+            for key in ("f_center", "band_center", "k_fine", "k_fine2", "band_ratio", "duty"):
+                lines.append(f"+ {key:<12s}= {fit[key]:.9g}")
+            lines += ["+ vdd         = {vdd}", f"+ edge_step   = {edge_step:.4g}"]
 
-    # Output
-    lines += _section("Output")
-    lines += [f"xout    {ckv_out}  clk_out  vddo  0  out_buffer",
-              "cload   clk_out  0  1p"]
+        # Phase measurement
+        lines += _section("Phase measurement")
+        if "tdc" in transistor:
+            lines += _wrap([ckv_tdc, "fref_b"] + QS + ["vdd", "0", "tdc"], "xtdc")
+        else:
+            lines += _wrap([ckv_tdc, "fref_b"] + QS +
+                           ["vdd", "0", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
+                            f"clk_to_q={fit['tdc_clk_to_q']:.6g}"], "xtdc")
+        if "counter" in transistor:
+            lines += _wrap([ckv_cnt, "ckr"] + COUNTS + ["vdd", "0", "counter"], "xcnt")
+        else:
+            lines += _wrap([ckv_cnt, "ckr"] + COUNTS +
+                           ["vdd", "0", "counter_behavioural",
+                            f"clk_to_q={fit['counter_clk_to_q']:.6g}",
+                            f"sample_to_q={fit['counter_sample_to_q']:.6g}"], "xcnt")
+        if "retimer" in transistor:
+            lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer")
+        else:
+            lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer_behavioural"
+                         f" clk_to_q={fit['retimer_clk_to_q']:.6g}")
 
-    # Wires
-    lines += _section("Wires between blocks, 0.2 fF/um")
-    lines += ["cw_fref_b   fref_b   0  8f     $ 40 um, buffer to TDC driver and retimer",
-              "cw_ckr      ckr      0  20f    $ 100 um, retimer to counter register and logic"]
-    if "dco" in transistor:
-        lines += ["cw_ckv_cnt  ckv_cnt  0  6f     $ 30 um, DCO tap to counter and retimer",
-                  "cw_ckv_tdc  ckv_tdc  0  4f     $ 20 um, DCO tap to TDC chain",
-                  "cw_ckv_out  ckv_out  0  4f     $ 20 um, DCO tap to output buffer"]
+        # Edge guards on the sampled clocks
+        lines.append("")
+        lines.append("* Step guards on the clocks that the bridges sample")
+        guarded = ["fref_b"] + ([ckv_tdc, ckv_cnt] if "dco" in transistor else [])
+        for node in guarded:
+            lines.append(f"nguard_{node} {node} 0 step_guard")
+        lines.append(f".model step_guard edge_guard vdd={{vdd}} edge_step={edge_step:.4g}")
+
+        # Output
+        lines += _section("Output")
+        lines += [f"xout    {ckv_out}  clk_out  vddo  0  out_buffer",
+                  "cload   clk_out  0  1p"]
+
+        # Wires
+        lines += _section("Wires between blocks, 0.2 fF/um")
+        lines += ["cw_fref_b   fref_b   0  8f     $ 40 um, buffer to TDC driver and retimer",
+                  "cw_ckr      ckr      0  20f    $ 100 um, retimer to counter register and logic"]
+        if "dco" in transistor:
+            lines += ["cw_ckv_cnt  ckv_cnt  0  6f     $ 30 um, DCO tap to counter and retimer",
+                      "cw_ckv_tdc  ckv_tdc  0  4f     $ 20 um, DCO tap to TDC chain",
+                      "cw_ckv_out  ckv_out  0  4f     $ 20 um, DCO tap to output buffer"]
+        else:
+            lines += ["cw_ckv      ckv      0  14f    $ 70 um, DCO to TDC, counter, retimer, output"]
+
     else:
-        lines += ["cw_ckv      ckv      0  14f    $ 70 um, DCO to TDC, counter, retimer, output"]
+        lines += ["cload   clk_out  0  1p"]
 
     # Logic
     lines += _section("Logic")
-    inputs = ["en", "ckr"] + COUNTS + QS[::-1]
+    inputs = [reset, "ckr"] + COUNTS + QS[::-1]
     outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS
     lines += _wrap(["[" ] + inputs + ["]"], "alogic_in")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]", "logic_adc"], "+")
@@ -281,6 +309,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     # Analysis
     lines += _section("Analysis")
     digital = " ".join(f"d_{name}" for name in outputs)
+    reference = "xpll.fref_b" if joined else "fref_b"
+    if kick:
+        lines += [f".ic v({kick})=0", ""]
     lines += [".control",
               "set num_threads=1",
               "set rndseed=1",
@@ -288,10 +319,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
               "set wr_vecnames",
               "option method=trap",
               f"pre_osdi {osdi}",
-              "save v(clk_out) v(fref_b) i(v_vdda) i(v_vdd) i(v_vddo)",
+              f"save v(clk_out) v({reference}) i(v_vdda) i(v_vdd) i(v_vddo) "
+              + " ".join(f"v({probe})" for probe in probes),
               f"tran 10p {stop:.6g} 0 {max_step:.4g}",
               f"eprvcd {digital} > logic.vcd",
-              "wrdata waves.txt v(clk_out) v(fref_b)",
+              f"wrdata waves.txt v(clk_out) v({reference}) " + " ".join(f"v({probe})" for probe in probes),
               "wrdata supplies.txt i(v_vdda) i(v_vdd) i(v_vddo)",
               ".endc",
               "",

@@ -1,9 +1,10 @@
 # ============================================================================
-# loop.py      Closed-loop bench: block fits, settling run, transistor run
+# loop.py      Closed-loop bench: block fits, settling and transistor runs
 # ============================================================================
 
 import argparse
 import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,6 +16,7 @@ from measure.edges import edge_times
 from measure.frequency import frequency_error_ppm, phase_error_cycles
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
+from measure.vcd import bus_at, read_vcd
 from measure.waveform import read_wrdata
 from model import behavioural_loop, fit, spice
 
@@ -24,11 +26,17 @@ FCW = 18.0
 FCW_STEP = 18.06
 PRESET_PHASE = 0.3
 PHASE_OFFSET = 0.25
+RELEASE_CYCLES = 2
+TRACKING_CYCLE = 24          # ckr cycle by which the first tracking code is out
 SETTLE_CYCLES = 30
 MEASURE_CYCLES = 30
 STEP_CYCLES = 30
 TRANSISTOR_CYCLES = 10
 ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
+KICK = "xdco.n0"
+PROBES = ["ckr", "xpll.ckv_cnt"] + [f"cnt{bit}" for bit in range(5)]
+FINE_BITS = [f"d_fine{bit}" for bit in range(7, -1, -1)]
+PHASE_BITS = [f"d_pe{bit}" for bit in range(16, -1, -1)]
 
 # ----------------------------------------------------------------------------
 # Preset from the fits
@@ -37,12 +45,10 @@ ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
 
 def preset_from(block_fit):
     """Codes, period and gain that the loop starts from, as the fits predict them."""
-    target = FCW * F_REF
-    fine = int(round(block_fit.fine_for(target)))
+    fine = int(round(block_fit.fine_for(FCW * F_REF)))
     if not 32 <= fine <= 223:
         raise SystemExit(f"the fitted lock code {fine} at band {block_fit.band} lies outside 32 to 223")
-    period = 1 / target
-    steps = period / block_fit.step
+    steps = 1 / (FCW * F_REF) / block_fit.step
     return {
         "band": block_fit.band,
         "fine": fine,
@@ -72,64 +78,164 @@ def model_fit(block_fit):
 # ----------------------------------------------------------------------------
 
 
-def read_run(paths, vdd):
-    waves = read_wrdata(paths["waves"], ["clk_out", "fref_b"])
-    t = waves["time"]
-    return {
-        "t": t,
-        "out": edge_times(t, waves["clk_out"], vdd / 2, "rise"),
-        "ref": edge_times(t, waves["fref_b"], vdd / 2, "rise"),
-    }
+class Run:
+    """Edges, codes and supplies of one loop run."""
 
+    def __init__(self, paths, vdd):
+        waves = read_wrdata(paths["waves"])
+        self.t = waves["time"]
+        reference = [name for name in waves if name.endswith("fref_b)")]
+        if len(reference) != 1:
+            raise SystemExit(f"{paths['waves']} holds no single fref_b vector: {sorted(waves)}")
+        self.out = edge_times(self.t, waves["v(clk_out)"], vdd / 2, "rise")
+        self.ref = edge_times(self.t, waves[reference[0]], vdd / 2, "rise")
+        self.waves = waves
+        self.logic = read_vcd(paths["logic"])
+        self.supplies = read_wrdata(paths["supplies"])
+        self.cpu_s = paths.get("cpu_s")
 
-def trajectory(edges, first_ref, cycles, fcw):
-    """Output phase against FCW times the reference phase over cycles reference edges."""
-    ref = edges["ref"][first_ref:first_ref + cycles + 1]
-    if ref.size < cycles + 1:
-        raise SystemExit(f"the run holds {ref.size} reference edges from edge {first_ref}, not {cycles + 1}")
-    return phase_error_cycles(edges["out"], ref, fcw)
+    def codes_at_edges(self, bits):
+        """A bus of the logic just before each reference edge."""
+        return bus_at(self.logic, bits, self.ref - 1e-12)
 
+    def tracking_edge(self, preset_fine):
+        """Index of the reference edge whose sample made the first tracking code.
 
-def tracking_start(paths, vdd):
-    """The reference edge at which the fine code first leaves its preset value."""
-    fine = read_wrdata(paths["codes"], behavioural_loop.FINES)
-    t = fine["time"]
-    code = sum((fine[name] > vdd / 2).astype(int) << (7 - k) for k, name in enumerate(behavioural_loop.FINES))
-    return t, code
+        The first code off the preset value is registered on the ckr fall 1.5
+        cycles after its sampling edge, so it shows before reference edge k + 2.
+        """
+        fine = self.codes_at_edges(FINE_BITS)
+        at_preset = np.flatnonzero(fine == preset_fine)
+        if at_preset.size == 0:
+            raise SystemExit("the fine code never took its preset value")
+        moved = np.flatnonzero((fine != preset_fine) & (np.arange(fine.size) > at_preset[0]))
+        if moved.size == 0:
+            raise SystemExit("the fine code never left its preset value, so the loop never tracked")
+        return int(moved[0]) - 2
+
+    def phase(self, first, cycles, fcw=FCW):
+        """Output phase against fcw times the reference phase, from reference edge first."""
+        ref = self.ref[first:first + cycles + 1]
+        if ref.size < cycles + 1:
+            raise SystemExit(f"the run holds {ref.size} reference edges from edge {first}, not {cycles + 1}")
+        return phase_error_cycles(self.out, ref, fcw)
+
+    def window(self, first, cycles):
+        start, stop = self.ref[first], self.ref[first + cycles]
+        return self.out[(self.out >= start) & (self.out <= stop)], start, stop
+
+    def power_mw(self, start, stop, vdd):
+        names = [name for name in self.supplies if name != "time"]
+        currents = {name: self.supplies[name] for name in names}
+        volts = {name: np.full(self.supplies["time"].size, vdd) for name in names}
+        return average_power_mw(self.supplies["time"], currents, volts, start, stop)
 
 # ----------------------------------------------------------------------------
-# Stages
+# Runs
 # ----------------------------------------------------------------------------
 
 
-def settling_run(corner, block_fit, preset, release_cycles, log):
-    folder = corner.folder / "settling"
-    host_start = release_cycles + 4
-    step_cycle = host_start + 12 + SETTLE_CYCLES + MEASURE_CYCLES
-    stop_ns = 1000 * (2.5 + (step_cycle + STEP_CYCLES + 4) / F_REF * 1e6 / 1000)
-    behavioural_loop.write_deck(folder, model_fit(block_fit), preset, FCW, FCW_STEP, step_cycle, stop_ns,
-                                transistor=set(), release_cycles=release_cycles, header=corner.header,
-                                cells=[corner.netlist], osdi=ROOT / "build" / "dco.osdi")
+def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log):
+    folder = corner.folder / name
+    behavioural_loop.write_deck(
+        folder, model_fit(block_fit), preset, FCW, FCW_STEP, step_cycle, stop_cycle / F_REF * 1e9 + 5,
+        transistor=transistor, release_cycles=RELEASE_CYCLES, header=corner.header, cells=[corner.netlist],
+        osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
+        kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
+        probes=PROBES if transistor == ALL_BLOCKS else ())
     started = time.process_time()
     paths = behavioural_loop.run(folder, spiceinit=False)
-    log(f"settling run: {paths.get('cpu_s')} s of ngspice CPU")
-    return paths, step_cycle
+    log(f"{name} run: {paths.get('cpu_s')} s of ngspice CPU, {time.process_time() - started:.1f} s here")
+    return Run(paths, corner.vdd)
+
+
+def cpu_seconds():
+    """CPU time of this script and of every ngspice run it waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def count_errors(run, vdd):
+    """Counter samples whose step differs from the ckv rising edges between two ckr edges."""
+    wave = run.waves
+    ckr = edge_times(run.t, wave["v(ckr)"], vdd / 2, "rise")
+    ckv = edge_times(run.t, wave["v(xpll.ckv_cnt)"], vdd / 2, "rise")
+    counts = []
+    for edge in ckr:
+        settled = np.searchsorted(run.t, edge + 1e-9)
+        if settled >= run.t.size:
+            break
+        counts.append(sum(int(wave[f"v(cnt{bit})"][settled] > vdd / 2) << bit for bit in range(5)))
+    errors = 0
+    for index in range(1, len(counts)):
+        expected = np.count_nonzero((ckv > ckr[index - 1]) & (ckv <= ckr[index])) % 32
+        errors += int((counts[index] - counts[index - 1]) % 32 != expected)
+    return errors, len(counts) - 1
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", choices=["loop"], default="loop")
+    parser = argparse.ArgumentParser(description="Closed-loop bench of kitdcsynth at one corner")
+    parser.add_argument("--skip-transistor", action="store_true",
+                        help="fit and settling run only, for work on the model")
     arguments = parser.parse_args(argv)
     corner = spice.Corner.from_environment()
 
     def log(text):
         print(f"# {text}", flush=True)
 
-    block_fit, centre = fit.fit_corner(corner, "xdco.n0", log=log)
-    (corner.folder / "fit.json").write_text(json.dumps(block_fit.as_dict(), indent=1))
+    # Block fits
+    block_fit, _ = fit.fit_corner(corner, KICK, log=log)
     preset = preset_from(block_fit)
+    (corner.folder / "fit.json").write_text(json.dumps({"fit": block_fit.as_dict(), "preset": preset}, indent=1))
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
+
+    # Settling run: behavioural DCO, TDC, counter and retimer
+    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + MEASURE_CYCLES + 6
+    settling = loop_run(corner, "settling", block_fit, preset, set(), step_cycle,
+                        step_cycle + STEP_CYCLES + 6, log)
+    first = settling.tracking_edge(preset["fine"])
+    if first + SETTLE_CYCLES + MEASURE_CYCLES + 2 > step_cycle:
+        raise SystemExit(f"tracking began at reference edge {first}, too late for the window before the step")
+    edges, start, stop = settling.window(first + SETTLE_CYCLES, MEASURE_CYCLES)
+    _, lock_ppm = frequency_error_ppm(edges, FCW * F_REF)
+    spur = reference_spur_dbc(edges, F_REF)
+    phase_codes = settling.codes_at_edges(PHASE_BITS)
+    phase_codes = np.where(phase_codes >= 2**16, phase_codes - 2**17, phase_codes) / 4096
+    settled = phase_codes[first + SETTLE_CYCLES + 2:first + SETTLE_CYCLES + MEASURE_CYCLES + 2]
+    model_track = settling.phase(first, TRANSISTOR_CYCLES)
+
+    print(f"lock_ppm = {abs(lock_ppm):.4g}")
+    print(f"spur_dbc = {spur:.4g}")
+    print(f"settled_phase_cycles = {np.mean(settled):.4g}")
+    print(f"settled_phase_rms_cycles = {np.std(settled):.4g}")
+    print(f"settling_cpu_s = {settling.cpu_s}")
+    if arguments.skip_transistor:
+        return 0
+
+    # Transistor run: every block of pll_analog, started at the fitted lock code
+    transistor = loop_run(corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
+                          TRACKING_CYCLE + TRANSISTOR_CYCLES + 4, log)
+    first_t = transistor.tracking_edge(preset["fine"])
+    track = transistor.phase(first_t, TRANSISTOR_CYCLES)
+    fine = transistor.codes_at_edges(FINE_BITS)
+    correction = int(fine[first_t + 2]) - preset["fine"]
+    errors, samples = count_errors(transistor, corner.vdd)
+    _, start, stop = transistor.window(first_t, TRANSISTOR_CYCLES)
+    power = transistor.power_mw(start, stop, corner.vdd)
+    right_sign = correction > 0 and track[-1] > 0
+
+    print(f"power_mw = {power:.4g}")
+    print(f"agreement_pct = {agreement_pct(model_track, track):.4g}")
+    print(f"transistor_count_errors = {errors}")
+    print(f"transistor_count_samples = {samples}")
+    print(f"transistor_first_correction_codes = {correction}")
+    print(f"transistor_phase_moved_cycles = {track[-1]:.4g}")
+    print(f"transistor_cpu_s = {transistor.cpu_s}")
+    print(f"bench_cpu_s = {cpu_seconds():.4g}")
+    if errors or not right_sign:
+        raise SystemExit("the transistor run shows a wrong count or a correction of the wrong sign, "
+                         "so the settling run's lock stands for nothing")
     return 0
 
 

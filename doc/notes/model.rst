@@ -130,7 +130,8 @@ of about 140 time points a DCO period instead of 50.
 ---------------
 
 Each block has an ``adc_bridge`` on its inputs (threshold vdd/2) and a
-``dac_bridge`` on its outputs (0 to vdd, 50 ps edges). Every gate and bridge
+``dac_bridge`` on its outputs (0 to vdd, 50 ps edges). The bridge levels
+come from the deck parameter ``vdd``, which every deck must define. Every gate and bridge
 has its delays given, 1 ps where the cell has no counterpart. The
 subcircuits and their parameters are listed below.
 
@@ -345,15 +346,35 @@ time.
      - No
      - 1.3 us
      - 1637 s
+   * - F1
+     - Behavioural, cells of the buffers and bias
+     - ``rtl/``
+     - Yes
+     - 1.3 us
+     - 629 s
    * - S3
      - Transistor DCO, cells of the buffers and bias
      - ``rtl/``
      - Yes
      - 1.3 us
      - 1311 s
+   * - S4
+     - Transistor DCO, cells of the buffers and bias
+     - ``rtl/``
+     - Yes
+     - 1.6 us
+     - 1415 s
+   * - S5
+     - Transistor DCO, cells of the buffers and bias
+     - ``rtl/``
+     - Yes
+     - 1.6 us
+     - 1305 s
 
 B1 ran a scratch stand-in of ``pll_logic`` written to the same interface
-before ``rtl/`` existed. The 26 kit inverters of the bank drivers take about
+before ``rtl/`` existed. F1 repeats S0 with the bank drivers, built from the
+final state of the model files. The cells of ``cells/`` changed while these
+runs were made, so runs of different times did not use identical cells. The 26 kit inverters of the bank drivers take about
 three quarters of the CPU time of a behavioural run (R1 against R2), since
 every PSP device is evaluated at every time point.
 
@@ -401,7 +422,9 @@ ppm at 0.28 MHz). This is a property of the loop, not of the model, and
 must be allowed for by any lock figure taken over a short window.
 
 R2 and R1 differ only by the bank drivers. Their phase errors differ in 10
-of 63 cycles, by one TDC step each time.
+of 63 cycles, by one TDC step each time. F1 locks at 0.226 cycle with fine
+code 139 like S0 and follows the step, and its phase error differs from S0
+in 10 of 43 cycles, by one TDC step each time.
 
 7 Transistor swaps
 ------------------
@@ -424,12 +447,50 @@ listed below.
        from S0 in 5, by at most one TDC step (rms 0.014). The run is four
        times slower than S1 because the TSPC counter switches at the DCO
        rate.
-   * - DCO (S3)
-     - Fails. DCO_PLACEHOLDER
+   * - DCO (S3 to S5)
+     - Fails in S3, S4 and S5. Each preset came from a separate run of the
+       cell with its bias, and in the loop the DCO ran away from it by more
+       than the fine bank can reach, so the filter railed at code 0 or 255
+       and the phase error slipped. The table below gives the numbers. The
+       DCO and bias cells were changed during this work, and band 16 with
+       fine code 128 ran at 764.4 MHz in S3 and S4 but at 719.4 MHz in S5.
+       S3 also took its preset from a 40 ns run, before the bias had
+       settled. The fix is to fit the DCO in the loop's own netlist, after
+       the bias and each band change have settled, and to load the preset
+       only after the bias has settled (``host_start``). The DCO swap is
+       open.
    * - TDC
-     - Not run. The cell holds 41 delay stages and 40 sense amplifiers,
-       about ten times the device count of the bank drivers, so a run of
-       1 us would take over an hour of CPU.
+     - Not run. The cell holds about 780 transistors in its delay stages
+       and 40 sense amplifiers, 15 times the 52 of the bank drivers, so a
+       run of 1 us would take well over an hour of CPU.
+
+The presets of the DCO swaps and the frequencies the DCO gave in the loop
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 22 24
+
+   * - Run
+     - Preset (band, fine)
+     - Expected
+     - In the loop
+     - At the rail
+   * - S3
+     - 22, 207
+     - 900 MHz
+     - 984.5 MHz
+     - 944.2 MHz at fine 0
+   * - S4
+     - 21, 114
+     - 900 MHz
+     - 930.5 MHz
+     - 905.1 MHz at fine 0
+   * - S5
+     - 20, 153
+     - 900 MHz
+     - 831.6 MHz
+     - 856 MHz at fine 255
 
 8 Failures and fixes
 --------------------

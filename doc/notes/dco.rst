@@ -1,0 +1,231 @@
+.. ============================================================================
+.. dco.rst      DCO: design, tuning bench and failures
+.. ============================================================================
+
+DCO
+===
+
+1 Design
+--------
+
+The DCO (``cells/dco.spice``) is a three-stage inverter ring at twice the
+minimum length (L = 0.26 um), fed from ``vdda`` through a PMOS head source.
+The head is 100 copies of the bias cell's reference unit (w=2u l=0.5u) in one
+device, with its gate on ``vbp``. It is lightly starved: the ring supply
+``vring`` sits about 155 mV below ``vdda`` at 900 MHz (tt), and 3 pF of MIM
+holds ``vring`` between edges. Every ring PMOS has its bulk on ``vring``.
+
+Two banks load the ring nodes. The band bank is binary, with 1, 2, 4, 8 and
+16 MIM units of 23 fF on each of the three nodes. Each capacitor reaches
+ground through its own NMOS switch, whose width follows the unit count. A
+static inverter per band bit, on ``vdda``, turns the switches off when its
+pin is high, so a higher band code gives a higher frequency.
+
+The fine bank is eight binary NMOS varactors, one device per bit. Each has
+its gate on ring node ``n1`` and its source and drain on its pin. With the
+pin low the channel forms over most of the ring swing, and with the pin high
+it never forms, so a higher fine code also gives a higher frequency. The LSB
+is w=0.49u l=0.26u. Because the whole bank sits on one of three nodes, this
+LSB moves the frequency as much as a device of a third of its capacitance on
+every node would. The full fine range is about 1.8 band steps. The pins
+``fine7`` to ``fine4`` carry MIM decoupling of about 40 fF per LSB (see
+Section 5.2).
+
+Three identical two-inverter buffers tap node ``n2`` and give ``ckv_tdc``,
+``ckv_cnt`` and ``ckv_out``, which rise together. Their first stages run on
+``vring`` to match the ring swing, and their output stages on ``vdda``.
+Nodes ``n0`` and ``n1`` carry dummy inverters equal to the three first stages.
+Junction areas are given for every device, and each ring node and ``vring``
+carries a ``cw_*`` wire load.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vbp``
+     - input
+     - Gate of the head source, from the bias cell
+   * - ``band4`` to ``band0``
+     - input
+     - Band code, MSB first. A pin at ``vdd`` removes its capacitance.
+   * - ``fine7`` to ``fine0``
+     - input
+     - Fine code, MSB first. A pin at ``vdd`` removes its capacitance.
+   * - ``ckv_tdc``
+     - output
+     - Tap to the TDC chain (about 10 fF)
+   * - ``ckv_cnt``
+     - output
+     - Tap to the counter and retimer (about 40 fF)
+   * - ``ckv_out``
+     - output
+     - Tap to the output buffer (about 5 fF)
+   * - ``vdda``
+     - supply
+     - 1.2 V analog supply
+   * - ``vss``
+     - ground
+     -
+
+The main devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Devices
+     - Size
+     - Reason
+   * - Head ``xhead``
+     - w=200u l=0.5u ng=100
+     - 100 bias units, about 155 mV drop at 900 MHz (tt)
+   * - Ring ``xrn*``, ``xrp*``
+     - 16.8u and 33.6u, l=0.26u
+     - Band 31 above 1060 MHz at the slow corner, fine code 0
+   * - Band unit ``xcb0_*``
+     - cap_cmim 3.6u x 4.2u
+     - 23 fF, a band range of about 3 to 1 at tt
+   * - Band switches ``xsw*``
+     - 1u per unit, l=0.13u
+     - RC of a unit near 40 ps
+   * - Fine LSB ``xfv0``
+     - w=0.49u l=0.26u
+     - FINE_LSB_NOTE
+   * - Tap output stages ``xt2*``
+     - 8u and 12u, l=0.13u
+     - Edges under 100 ps into 46 fF at the slow corner
+
+2 Operation
+-----------
+
+The logic holds band 16 and fine code 128 from reset. The band search then
+picks the band whose fine code 128 lies nearest the target, and the fine
+bank tracks within it. The fine bank is monotonic at code 128 only because
+every bit sits on the same node (Section 5.1).
+
+The frequency follows the supply and the bias current as well as the
+codes. At band 16 and fine code 128 a change of ``vbp`` moves it by about
+745 MHz/V, which is why the bias cell filters ``vbp``.
+
+3 Tuning bench
+--------------
+
+``benches/dco_tuning.spice`` instantiates the bias cell and the DCO, feeds
+both from ``{vdd}`` through 1 ohm, and drives every bank pin through
+``sg13g2_inv_1`` then ``sg13g2_inv_2``. The taps are loaded with their next
+stages and wires as in ``pll_analog`` (10, 40 and 5 fF, plus 4, 6 and 4 fF).
+A control loop sweeps all 32 bands at fine codes 0, 128 and 255. Each point
+is a transient of 16 periods of the previous band, with a time step of 1/50
+of that period (trap). The ring starts from ``.ic`` values, the first three
+rising edges of ``ckv_cnt`` are skipped, and the next ten give the
+frequency.
+
+The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - ``f_min_mhz``
+     - Lowest frequency, band 0 and fine code 0
+   * - ``f_max_mhz``
+     - Highest frequency, band 31 and fine code 255
+   * - ``overlap_pct``
+     - Least of (f(b, 255) - f(b+1, 0)) / (f(b, 255) - f(b, 0)) over the
+       pairs of adjacent bands that reach into 720 to 960 MHz, in percent
+   * - ``fine_lsb_mhz``
+     - (f(b, 255) - f(b, 0)) / 255 at the band b whose fine code 128 lies
+       nearest 900 MHz
+   * - ``power_mw``
+     - DCO supply power at that band and fine code 128, bias excluded
+   * - ``band_900``
+     - That band
+
+One run takes 96 transients. It took 7.3 minutes of CPU at the typical
+corner on this machine, which is more than the 3 minutes planned. Most of the
+time goes into evaluating the PSP models of the DCO, the bias and the 26
+driver inverters at 50 points a cycle.
+
+4 Results
+---------
+
+RESULTS_TABLE
+
+5 Design notes
+--------------
+
+5.1 Fine bank split over the nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cell the fine bits were spread over the three ring nodes (the
+MSB on ``n0``, the rest on ``n1`` and ``n2``) to balance the loads. The bank
+was then non-monotonic at code 128. Going from 127 to 128 lowered the
+frequency by 1.9 MHz (tt, band 20, ideal pin drive), because a capacitor
+weighs slightly differently on each node. All eight bits were moved to
+``n1``, and the step from 127 to 128 became +0.23 MHz against a mean step of
+0.20 MHz.
+
+5.2 Bank drivers in series with the fine varactors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel charge of a varactor flows through its pin. With the kit
+inverters driving the pins, the large bits lost part of their weight, and
+the step from 127 to 128 was -0.5 MHz (about -3 LSB, tt, band 20) although
+it was positive with ideal sources. MIM capacitors of about 40 fF per LSB on
+``fine7`` to ``fine4`` now supply that charge locally. The step from 127 to
+128 is then within about 0.3 LSB of the mean. The smaller bits need no
+capacitor because the driver's time constant with them is a few
+picoseconds.
+
+5.3 Fine range too small at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fine range was first sized with ideal pin sources and an ideal 25 uA
+bias, and gave 40 % overlap. Through the bench (real bias, kit drivers) the
+overlap fell to 19 % at tt. Minimum-length varactors (l=0.13u) were widened
+from 0.94 um to 1.5 um and then 1.82 um, but the overlap stayed at 18 % at
+the slow corner (band 30) while the fine step at tt reached the 0.28 MHz
+limit. Widening bought little because most of a short varactor's
+capacitance is overlap and fringe that does not switch, and the switched
+part shrank at the slow corner, where the ring swing lies closer to the
+threshold and the MIM units are 10 % larger. At l=0.26u the switched part
+of the same gate area roughly doubled, and the range at the slow corner kept
+about 0.8 of its multiple of the band step at tt. The LSB was then set to
+w=0.49u l=0.26u.
+
+5.4 Slow tap edges
+~~~~~~~~~~~~~~~~~~
+
+With output stages of 2u and 4u, ``ckv_cnt`` had 150 to 170 ps edges at
+the slow corner. The output stages were widened to 8u and 12u and the first
+stages to 2u and 2.5u, which gives 77 ps rising and 91 ps falling edges
+there (band 31, fine code 255).
+
+5.5 Tap duty cycle
+~~~~~~~~~~~~~~~~~~
+
+First tap stages with a PMOS twice the NMOS width gave a duty cycle of 55 %
+at ``ckv_tdc``, because they switch below the middle of the ring swing. A
+ratio of 1.25 brings it within a few percent of 50 %.
+
+5.6 Bench results lost between transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first bench, ``destroy all`` after each transient also removed the
+vectors that held the results, and every figure came out as the vector's
+initial index. The result vectors are now created in the ``const`` plot,
+which ``destroy all`` leaves in place. Note that ``vector(1)`` is a scalar
+in ngspice and cannot be indexed, so single values are kept in two-element
+vectors.
+
+6 Open items
+------------
+
+OPEN_ITEMS

@@ -121,3 +121,74 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
        flops.
      - Register block in ``rtl/``; a directed case at every fref phase is
        pending.
+
+2 Cases from a second reading
+-----------------------------
+
+A second reading of the plan against the specification gave five more cases,
+each worked by hand and none simulated by the reader. They are kept below with
+their outcome. A part that is not built yet carries the case as a rule in its
+description here and as a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The DCO is judged as a schematic, while its binding rows need the
+       extracted layout. Wiring 50 fF a node above the estimate takes a
+       ring from 1000 MHz to about 909 MHz at the slow corner, and the
+       schematic rows would still pass.
+     - serious
+     - The DCO gets a drawn layout with DRC, LVS and capacitance
+       extraction in a configuration of kind analog, and the
+       ``dco_tuning`` and ``loop`` figures are taken on the extracted
+       netlist. Not built yet.
+     - Pending row ``dco_layout``. The schematic keeps its ``cw_*`` wire
+       estimates until then.
+   * - C2
+     - A slow drift of supply (1.20 to 1.14 V) or temperature in lock moves
+       a lightly starved ring by about 5 %, more than the fine range, so the
+       fine code rails and the sequencer restarts a band search while
+       ``clk_out`` clocks the chip.
+     - serious
+     - Rule for the sequencer: the band step is measured in fine codes
+       during calibration, and in tracking the band moves by one with the
+       fine code shifted by that step in the same update, before the code
+       rails, without leaving tracking. Not built yet.
+     - Pending row ``drift_band_handover``, with a model case that ramps
+       the supply in lock.
+   * - C3
+     - An FCW write of 5 to 18 MHz, meant to stay in tracking, drives the
+       phase error above half a cycle for tens of cycles, so the
+       loss-of-lock detector trips after 8 and a band search follows.
+     - serious
+     - Rule for the lock detector: an FCW write that stays in tracking
+       clears lock and holds the loss-of-lock detector off for 128
+       reference cycles. Not built yet.
+     - Pending row ``fcw_write_holdoff``, with a logic case writing FCW
+       18.0 to 18.2 in lock.
+   * - C4
+     - With a 20 MHz reference the 5-bit count aliases (35.6 counts read as
+       3.6), so the band search settles on an interior band, the error flag
+       stays clear and the loop locks at the wrong frequency.
+     - serious
+     - Rule for the band search: a saturating count of counter wraps per
+       reference cycle joins the 5-bit count in the search's frequency.
+       Not built yet.
+     - Pending row ``band_search_wrap_count``, with a logic case at a
+       20 MHz reference.
+   * - C5
+     - When the rising edge lies past the chain, the visible falling edge
+       came after it, so the interval between them is the high time. The
+       plan's rule added the low time, an error of 0.1 cycle at 55 % duty
+       at the fast corner and FCW 14.4.
+     - serious
+     - Fixed. The decoder takes dt_r = dt_f + T_H.
+     - ``tests/test_logic.py`` case ``decoder_past_chain`` (26 ps step,
+       FCW 14.4, 55 % duty).

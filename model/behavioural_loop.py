@@ -20,6 +20,7 @@ FINES = [f"fine{k}" for k in range(7, -1, -1)]
 COUNTS = [f"cnt{k}" for k in range(4, -1, -1)]
 QS = [f"q{k}" for k in range(40)]
 PHASE_BITS = [f"pe{k}" for k in range(16, -1, -1)]
+PERIOD_BITS = [f"ip{k}" for k in range(19, -1, -1)]
 
 # Fitted values used where the fit leaves them out
 FIT_DEFAULTS = {
@@ -135,6 +136,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
     transistor = set(transistor)
+    pins = BANDS + FINES
     unknown = transistor - SWAPPABLE
     if unknown:
         raise LoopError(f"no transistor swap for {sorted(unknown)}")
@@ -282,7 +284,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     # Logic
     lines += _section("Logic")
     inputs = [reset, "ckr"] + COUNTS + QS[::-1]
-    outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS
+    outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS + PERIOD_BITS
     lines += _wrap(["[" ] + inputs + ["]"], "alogic_in")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]", "logic_adc"], "+")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]"], "alogic")

@@ -30,13 +30,14 @@ RELEASE_CYCLES = 2
 TRACKING_CYCLE = 24          # ckr cycle by which the first tracking code is out
 SETTLE_CYCLES = 30
 MEASURE_CYCLES = 30
-STEP_CYCLES = 30
+STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
 TRANSISTOR_CYCLES = 10
 ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
 KICK = "xdco.n0"
 PROBES = ["ckr", "xpll.ckv_cnt"] + [f"cnt{bit}" for bit in range(5)]
 FINE_BITS = [f"d_fine{bit}" for bit in range(7, -1, -1)]
 PHASE_BITS = [f"d_pe{bit}" for bit in range(16, -1, -1)]
+PERIOD_BITS = [f"d_ip{bit}" for bit in range(19, -1, -1)]
 
 # ----------------------------------------------------------------------------
 # Preset from the fits
@@ -205,10 +206,18 @@ def main(argv=None):
     settled = phase_codes[first + SETTLE_CYCLES + 2:first + SETTLE_CYCLES + MEASURE_CYCLES + 2]
     model_track = settling.phase(first, TRANSISTOR_CYCLES)
 
+    # Period estimate after the step, 2^22 / inverse_period in TDC steps
+    inverse = settling.codes_at_edges(PERIOD_BITS)
+    estimate = 2**22 / inverse[-1]
+    fitted = 1 / (FCW_STEP * F_REF) / block_fit.step
+
     print(f"lock_ppm = {abs(lock_ppm):.4g}")
     print(f"spur_dbc = {spur:.4g}")
     print(f"settled_phase_cycles = {np.mean(settled):.4g}")
     print(f"settled_phase_rms_cycles = {np.std(settled):.4g}")
+    print(f"period_estimate_steps = {estimate:.4g}")
+    print(f"period_fit_steps = {fitted:.4g}")
+    print(f"period_error_pct = {100 * (estimate / fitted - 1):.4g}")
     print(f"settling_cpu_s = {settling.cpu_s}")
     if arguments.skip_transistor:
         return 0

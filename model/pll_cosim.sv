@@ -21,7 +21,7 @@
 
 module pll_cosim #(parameter int RELEASE = 64) (
   input  logic [46:0] inputs,
-  output logic [31:0] outputs
+  output logic [51:0] outputs
 );
 
   // --------------------------------------------------------------------------
@@ -39,7 +39,8 @@ module pll_cosim #(parameter int RELEASE = 64) (
   logic [16:0] phase_error;
 
   assign {rst_n, ckr, cnt, q} = inputs;
-  assign outputs = {band, fine, lock, error, phase_error};
+  // The period estimate is read for the loop bench's own figure.
+  assign outputs = {band, fine, lock, error, phase_error, logic_core.inverse_period};
 
   // --------------------------------------------------------------------------
   // Register host

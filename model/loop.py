@@ -156,10 +156,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def count_errors(run, vdd):
-    """Counter samples whose step differs from the ckv rising edges between two ckr edges."""
+def count_errors(run, vdd, start, stop):
+    """Counter samples from start to stop whose step differs from the ckv rising edges between two ckr edges."""
     wave = run.waves
     ckr = edge_times(run.t, wave["v(ckr)"], vdd / 2, "rise")
+    ckr = ckr[(ckr >= start) & (ckr <= stop)]
     ckv = edge_times(run.t, wave["v(xpll.ckv_cnt)"], vdd / 2, "rise")
     counts = []
     for edge in ckr:
@@ -212,7 +213,9 @@ def main(argv=None):
     fitted = 1 / (FCW_STEP * F_REF) / block_fit.step
 
     print(f"lock_ppm = {abs(lock_ppm):.4g}")
-    print(f"spur_dbc = {spur:.4g}")
+    # The specification reads the spur from a locked transistor run, which the
+    # ten-cycle transistor run is not, so the settling run's spur has a name of its own.
+    print(f"settling_spur_dbc = {spur:.4g}")
     print(f"settled_phase_cycles = {np.mean(settled):.4g}")
     print(f"settled_phase_rms_cycles = {np.std(settled):.4g}")
     print(f"period_estimate_steps = {estimate:.4g}")
@@ -229,8 +232,8 @@ def main(argv=None):
     track = transistor.phase(first_t, TRANSISTOR_CYCLES)
     fine = transistor.codes_at_edges(FINE_BITS)
     correction = int(fine[first_t + 2]) - preset["fine"]
-    errors, samples = count_errors(transistor, corner.vdd)
     _, start, stop = transistor.window(first_t, TRANSISTOR_CYCLES)
+    errors, samples = count_errors(transistor, corner.vdd, start, stop)
     power = transistor.power_mw(start, stop, corner.vdd)
     right_sign = correction > 0 and track[-1] > 0
 

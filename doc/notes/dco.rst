@@ -29,7 +29,7 @@ is w=0.49u l=0.26u. Because the whole bank sits on one of three nodes, this
 LSB moves the frequency as much as a device of a third of its capacitance on
 every node would. The full fine range is about two band steps at tt (1.5
 to 2.8 over the corners of Section 4). The pins
-``fine7`` to ``fine4`` carry MIM decoupling of about 40 fF per LSB (see
+``fine7`` to ``fine4`` carry MIM decoupling of about 27 fF per LSB (see
 Section 5.2).
 
 Three identical two-inverter buffers tap node ``n2`` and give ``ckv_tdc``,
@@ -160,10 +160,11 @@ the DCO, the bias and the 26 driver inverters at 50 points a cycle.
 The figures below come from ``benches/dco_tuning.spice`` run with ngspice 45
 in a scratch folder, with the kit's corner sections, ``.param vdd`` and
 ``.temp`` added in front of the deck and ``cells/bias.spice`` and
-``cells/dco.spice`` included. The deck was not run through ``signoff``
-because it is not yet listed in ``signoff/kitdcsynth.toml``. The rows below
-the first three are the crossings of process, passives, supply and
-temperature. CPU is for one run on one core of a shared machine.
+``cells/dco.spice`` included. The typical row was repeated with
+``signoff sim signoff/kitdcsynth.toml dco_tuning --corner tt`` and gave the
+same figures. The rows below the first three are the crossings of process,
+passives, supply and temperature. CPU is for one run on one core of a shared
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -260,12 +261,16 @@ weighs slightly differently on each node. All eight bits were moved to
 
 The channel charge of a varactor flows through its pin. With the kit
 inverters driving the pins, the large bits lost part of their weight, and
-the step from 127 to 128 was -0.5 MHz (about -3 LSB, tt, band 20) although
-it was positive with ideal sources. MIM capacitors of about 40 fF per LSB on
-``fine7`` to ``fine4`` now supply that charge locally. The step from 127 to
-128 is then within about 0.3 LSB of the mean. The smaller bits need no
-capacitor because the driver's time constant with them is a few
-picoseconds.
+the step from 127 to 128 was -0.49 MHz against a mean step of 0.19 MHz
+(tt, band 20) although it was positive with ideal sources. MIM capacitors
+of about 40 fF per LSB on ``fine7`` to ``fine4`` then supplied that charge
+locally, and the step from 127 to 128 lay 0.3 LSB below the mean. The
+smaller bits need no capacitor because the driver's time constant with them
+is a few picoseconds. These steps were measured on the earlier bank of
+minimum-length varactors. In the final bank (Section 5.3) the pin
+capacitors were scaled with gate area, so they are smaller against the
+switched charge, and its steps at 16, 32, 64 and 128 have not been measured
+yet.
 
 5.3 Fine range too small at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -317,8 +322,8 @@ vectors.
 
 The following items are not yet done or not yet met.
 
-- The tuning deck is not listed in ``signoff/kitdcsynth.toml``, so no figure
-  here comes from ``signoff``. A run takes 6 to 7 minutes of CPU, not 3.
+- Only the typical corner has been run through ``signoff``. A run takes 6
+  to 7 minutes of CPU, not 3.
 - ``f_min_mhz`` at the fast corner is 691.9 MHz, 4 % below the limit. The
   extracted ring will run slower, but the margin must be checked again once
   the layout exists.
@@ -330,5 +335,7 @@ The following items are not yet done or not yet met.
   three cycles, so its frequencies can be high by about 0.1 %, and the
   loop model should allow for this settling.
 - Phase noise has not been estimated.
+- The fine-bank DNL of the final cell is known only through the local gain
+  about code 128 (Section 5.3), not at each major carry.
 - The deck starts the ring with ``.ic`` on ``xdco.n0``, ``xdco.n1`` and
   ``xdco.vring``, which must stay reachable in the extracted netlist.

@@ -30,8 +30,8 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - The decoder places the missing rising edge one high time before the
        visible falling edge, and the lock point sits a quarter cycle from the
        TDC wrap.
-     - ``tests/test_logic.py`` case ``decoder_past_chain`` (26 ps step, FCW
-       14.4, 55 % duty). Fast-corner loop and model rows are pending.
+     - ``tb/decoder_bench.sv``, run by ``tests/test_logic.py`` (26 ps step,
+       FCW 14.4, 55 % duty). Fast-corner loop and model rows are pending.
    * - R2
      - At integer FCW every sample reads the same taps, so a period averaged
        in lock is biased by quantisation and duty cycle, and a preset start
@@ -39,8 +39,9 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - High and low times are averaged apart, only while the reference edge
        sweeps the DCO phase, and can be preset.
-     - ``tests/test_logic.py`` case ``period_hold`` (2000 cycles at FCW
-       18.0). The loop bench presets the period from the block fits.
+     - ``tb/period_bench.sv`` holds FCW 18.0 for 2000 samples. The loop
+       bench presets the period from the block fits. At FCW 18.06 the
+       estimate keeps a 1.08 % quantisation bias, a listed miss.
    * - R3
      - The loop gain error was added as a root sum of squares although every
        part is a fixed offset at a corner, which hid a 2.44 MHz bandwidth.
@@ -63,16 +64,18 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - Two retimer flops on consecutive ckv falling edges, so the first has
        a whole period to resolve, and the detector takes the count candidate
        nearest the predicted phase error.
-     - ``benches/retimer_resolution.spice`` at the slow corner, and
-       ``tests/test_logic.py`` case ``count_error``.
+     - ``benches/retimer_resolution.spice`` (rows ``retimer_resolve`` and
+       ``retimer_errors``) at every corner, and
+       ``tb/count_bench.sv``, run by ``tests/test_logic.py``.
    * - R6
      - The bias wait was clocked by ckr, which needs the DCO, which needs the
        bias, so the logic could hold itself off for ever.
      - serious
      - ``en`` comes from a pin, and the logic leaves reset 64 ckr cycles
        after ckr starts.
-     - ``benches/bias_startup.spice`` at the slow corner and at -40 C. The
-       model's lock time from power-up is pending.
+     - ``benches/bias_startup.spice`` (row ``bias_settle``) at every corner,
+       the fast one at -40 C. The model's lock time from power-up is
+       pending.
    * - R7
      - The 16-cycle count is good to about 3 MHz, so the band search could
        keep a band whose fine range misses the target.
@@ -190,5 +193,5 @@ description here and as a row of ``signoff/pending``.
        at the fast corner and FCW 14.4.
      - serious
      - Fixed. The decoder takes dt_r = dt_f + T_H.
-     - ``tests/test_logic.py`` case ``decoder_past_chain`` (26 ps step,
+     - ``tb/decoder_bench.sv``, run by ``tests/test_logic.py`` (26 ps step,
        FCW 14.4, 55 % duty).

@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import time
@@ -283,7 +282,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
 
     # Logic
     lines += _section("Logic")
-    inputs = [reset, "ckr"] + COUNTS + QS[::-1]
+    inputs = ["clk_out", reset, "ckr"] + COUNTS + QS[::-1]
     outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS + PERIOD_BITS
     lines += _wrap(["[" ] + inputs + ["]"], "alogic_in")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]", "logic_adc"], "+")
@@ -360,15 +359,17 @@ def run(folder, spiceinit=True):
     for name in ("waves.txt", "supplies.txt", "logic.vcd", "ngspice.log"):
         (folder / name).unlink(missing_ok=True)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # The run's own rusage, since two runs may go side by side in one bench.
     wall = time.time()
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                env=environment)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.time() - wall
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = usage.ru_utime + usage.ru_stime
+    result = process
 
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if ERROR_PATTERN.search(line)]

@@ -3,10 +3,10 @@
 # ============================================================================
 
 import argparse
+import concurrent.futures
 import json
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +27,7 @@ FCW_STEP = 18.06
 PRESET_PHASE = 0.3
 PHASE_OFFSET = 0.25
 RELEASE_CYCLES = 2
-TRACKING_CYCLE = 24          # ckr cycle by which the first tracking code is out
+TRACKING_CYCLE = 18          # ckr cycle by which the first tracking code is out
 SETTLE_CYCLES = 30
 MEASURE_CYCLES = 30
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
@@ -144,9 +144,8 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
         osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
         kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
         probes=PROBES if transistor == ALL_BLOCKS else ())
-    started = time.process_time()
     paths = behavioural_loop.run(folder, spiceinit=False)
-    log(f"{name} run: {paths.get('cpu_s')} s of ngspice CPU, {time.process_time() - started:.1f} s here")
+    log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
     return Run(paths, corner.vdd)
 
 
@@ -192,10 +191,20 @@ def main(argv=None):
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
 
-    # Settling run: behavioural DCO, TDC, counter and retimer
+    # Settling run (behavioural DCO, TDC, counter and retimer) and transistor
+    # run (every block of pll_analog, from the fitted lock code). They share no
+    # result, so they run side by side, one ngspice thread each.
     step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + MEASURE_CYCLES + 6
-    settling = loop_run(corner, "settling", block_fit, preset, set(), step_cycle,
-                        step_cycle + STEP_CYCLES + 6, log)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling_job = pool.submit(loop_run, corner, "settling", block_fit, preset, set(), step_cycle,
+                                   step_cycle + STEP_CYCLES + 6, log)
+        transistor_job = None
+        if not arguments.skip_transistor:
+            transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
+                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 3, log)
+        settling = settling_job.result()
+        transistor = transistor_job.result() if transistor_job else None
+
     first = settling.tracking_edge(preset["fine"])
     if first + SETTLE_CYCLES + MEASURE_CYCLES + 2 > step_cycle:
         raise SystemExit(f"tracking began at reference edge {first}, too late for the window before the step")
@@ -225,9 +234,7 @@ def main(argv=None):
     if arguments.skip_transistor:
         return 0
 
-    # Transistor run: every block of pll_analog, started at the fitted lock code
-    transistor = loop_run(corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                          TRACKING_CYCLE + TRANSISTOR_CYCLES + 4, log)
+    # Transistor run checks
     first_t = transistor.tracking_edge(preset["fine"])
     track = transistor.phase(first_t, TRANSISTOR_CYCLES)
     fine = transistor.codes_at_edges(FINE_BITS)

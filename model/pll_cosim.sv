@@ -12,15 +12,19 @@
 //                preset_phase), written at consecutive cycles in that order
 //   word  11     fcw after the step
 //
-// reg_load is toggled two cycles after the last register write and again two
-// cycles after the step write.
+// The host writes on host_clk, the PLL's own output clock, so that the nine
+// preset writes take about 10 ns rather than nine reference cycles, which
+// shortens every run that starts in preset. reg_load is toggled two host
+// cycles after the last register write and again two after the step write.
+// The start and step cycles are counted on ckr and reach host_clk through
+// two flops.
 //
 // The Verilated model starts every flop at zero and sees no falling edge of
 // rst_n at time 0, so the shadow registers never take their reset values.
 // The host writes all nine registers before the first load for that reason.
 
 module pll_cosim #(parameter int RELEASE = 64) (
-  input  logic [46:0] inputs,
+  input  logic [47:0] inputs,
   output logic [51:0] outputs
 );
 
@@ -30,7 +34,7 @@ module pll_cosim #(parameter int RELEASE = 64) (
 
   // d_cosim takes the ports in the order of the Verilated header, which is
   // not the source order, so the pins travel as one vector each way.
-  logic        rst_n, ckr;
+  logic        host_clk, rst_n, ckr;
   logic [4:0]  cnt;
   logic [39:0] q;
   logic [4:0]  band;
@@ -38,7 +42,7 @@ module pll_cosim #(parameter int RELEASE = 64) (
   logic        lock, error;
   logic [16:0] phase_error;
 
-  assign {rst_n, ckr, cnt, q} = inputs;
+  assign {host_clk, rst_n, ckr, cnt, q} = inputs;
   // The period estimate is read for the loop bench's own figure.
   assign outputs = {band, fine, lock, error, phase_error, logic_core.inverse_period};
 
@@ -60,35 +64,75 @@ module pll_cosim #(parameter int RELEASE = 64) (
   assign start_cycle = host[0][15:0];
   assign step_cycle  = host[1][15:0];
 
+  // Cycle count on ckr
+  logic start_due, step_due;
+
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
       cycle     <= '0;
-      reg_write <= 1'b0;
-      reg_addr  <= '0;
-      reg_wdata <= '0;
-      reg_load  <= 1'b0;
+      start_due <= 1'b0;
+      step_due  <= 1'b0;
     end else begin
       if (cycle != 16'hffff)
         cycle <= cycle + 16'd1;
-      reg_write <= 1'b0;
+      start_due <= cycle >= start_cycle;
+      step_due  <= cycle >= step_cycle;
+    end
+  end
 
-      // Preset writes
-      if (cycle >= start_cycle && cycle < start_cycle + 16'd9) begin
-        reg_write <= 1'b1;
-        reg_addr  <= 4'(cycle - start_cycle);
-        reg_wdata <= host[4'(cycle - start_cycle + 16'd2)];
-      end
-      if (cycle == start_cycle + 16'd10)
-        reg_load <= ~reg_load;
+  // Writes on host_clk
+  logic [1:0] start_sync, step_sync;
+  logic [3:0] index;
+  logic [1:0] wait_load;
+  logic       preset_done, step_done;
 
-      // FCW step
-      if (cycle == step_cycle) begin
-        reg_write <= 1'b1;
-        reg_addr  <= 4'd0;
-        reg_wdata <= host[11];
+  always_ff @(posedge host_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_sync  <= '0;
+      step_sync   <= '0;
+      index       <= '0;
+      wait_load   <= '0;
+      preset_done <= 1'b0;
+      step_done   <= 1'b0;
+      reg_write   <= 1'b0;
+      reg_addr    <= '0;
+      reg_wdata   <= '0;
+      reg_load    <= 1'b0;
+    end else begin
+      start_sync <= {start_sync[0], start_due};
+      step_sync  <= {step_sync[0], step_due};
+      reg_write  <= 1'b0;
+
+      // Preset writes, then a load two host cycles later
+      if (start_sync[1] && !preset_done) begin
+        if (index < 4'd9) begin
+          reg_write <= 1'b1;
+          reg_addr  <= index;
+          reg_wdata <= host[index + 4'd2];
+          index     <= index + 4'd1;
+        end else if (wait_load != 2'd2) begin
+          wait_load <= wait_load + 2'd1;
+        end else begin
+          reg_load    <= ~reg_load;
+          preset_done <= 1'b1;
+          wait_load   <= '0;
+        end
       end
-      if (cycle == step_cycle + 16'd2)
-        reg_load <= ~reg_load;
+
+      // FCW step, then a load
+      if (preset_done && step_sync[1] && !step_done) begin
+        if (wait_load == 2'd0) begin
+          reg_write <= 1'b1;
+          reg_addr  <= 4'd0;
+          reg_wdata <= host[11];
+        end
+        if (wait_load != 2'd2) begin
+          wait_load <= wait_load + 2'd1;
+        end else begin
+          reg_load  <= ~reg_load;
+          step_done <= 1'b1;
+        end
+      end
     end
   end
 
@@ -101,7 +145,7 @@ module pll_cosim #(parameter int RELEASE = 64) (
     .rst_n      (rst_n),
     .q          (q),
     .cnt        (cnt),
-    .reg_clk    (ckr),
+    .reg_clk    (host_clk),
     .reg_write  (reg_write),
     .reg_addr   (reg_addr),
     .reg_wdata  (reg_wdata),

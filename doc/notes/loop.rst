@@ -1,0 +1,77 @@
+.. ============================================================================
+.. loop.rst      Closed-loop bench: runs, figures and failures
+.. ============================================================================
+
+Closed-loop bench
+=================
+
+1 Design
+--------
+
+The ``loop`` bench of ``signoff/kitdcsynth.toml`` runs ``model/loop.py`` once
+for each corner, with all seven cells read from ``$SIGNOFF_NETLIST`` and the
+corner's models from ``$SIGNOFF_HEADER``. It has three parts.
+
+1. Block fits. The DCO with its bias, bank drivers and next stages is run at
+   fine code 128 over a binary search of the bands for the one nearest
+   900 MHz, then at fine codes 96, 128 and 160 of that band, and once at the
+   band above. A quadratic in the fine code, the band ratio, the duty cycle
+   of ``ckv_tdc`` and the retimer's delay come from these runs. The TDC is
+   run with a clock of the DCO's period, and its step is the mean delay of
+   the 40 compared stages over rising and falling edges. The preset (band,
+   fine code for 900 MHz, high and low times in TDC steps, K_DCO) follows
+   from the fits.
+2. Settling run. The loop runs with the behavioural DCO (OpenVAF), TDC,
+   counter and retimer fitted above, the transistor reference buffer, bias
+   and output buffer, and the logic through d_cosim. It starts in preset mode
+   at FCW 18.0 with a phase error of 0.3 cycle, settles for 30 reference
+   cycles, is measured over the next 30 and steps to FCW 18.06.
+3. Transistor run. Every block of ``cells/pll_analog.spice`` is a
+   transistor, the bank pins are driven by kit inverters from the bridges,
+   and the logic runs through d_cosim. The run starts from the same preset
+   and phase error and lasts ten reference cycles past the first tracking
+   update.
+
+The whole transistor loop of the architecture (settle, measure and step on
+transistors, about 1.8 us after the preset) would take several hours of CPU
+a corner, against a budget of 25 minutes, so the two shorter runs that the
+specification allows take its place.
+
+2 Figures
+---------
+
+The figures that the bench prints are listed below with the run that makes
+them.
+
+============================  ================  =======================================================
+Figure                        Run               Meaning
+============================  ================  =======================================================
+lock_ppm                      settling          Frequency error of a linear fit of clk_out edges over
+                                                the 30 cycles before the step
+settling_spur_dbc             settling          Reference spur from the phase of those edges
+settled_phase_cycles          settling          Mean phase error of the logic over those cycles
+period_estimate_steps         settling          The logic's T_V, 150 cycles after the step to 18.06
+period_error_pct              settling          T_V against the fitted period at 903 MHz
+power_mw                      transistor        Supply power over the ten tracking cycles
+agreement_pct                 both              RMS difference of the output phase trajectories over
+                                                the ten cycles after the first tracking update, in
+                                                percent of the settling run's peak
+transistor_count_errors       transistor        Counter steps that differ from the ckv edges counted
+                                                between ckr edges
+transistor_first_correction   transistor        Fine-code change of the first tracking update
+============================  ================  =======================================================
+
+The bench exits with an error, so that no figure is taken, when the
+transistor run shows a wrong count or a correction of the wrong sign. The
+spur row of the specification needs a locked transistor run on the extracted
+DCO, which this bench does not have, so ``spur_dbc`` is not printed.
+
+3 Results
+---------
+
+RESULTS
+
+4 Failures and fixes
+--------------------
+
+FAILURES

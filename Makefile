@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 
-.PHONY: all build osdi cosim sizing test loop dco tdc model budget layout datasheet signoff clean
+.PHONY: all build packages osdi cosim sizing test loop dco tdc model budget layout datasheet signoff clean
 
 all: build
 
@@ -15,7 +15,14 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: osdi cosim
+build: packages osdi cosim
+
+packages: $(BUILD)/python-packages.stamp
+
+$(BUILD)/python-packages.stamp:
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest
+	@touch $@
 
 osdi: $(BUILD)/dco.osdi
 

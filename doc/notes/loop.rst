@@ -69,9 +69,65 @@ DCO, which this bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
-RESULTS
+The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
+``.ci/run`` on a clean clone (2026-12-20). The preset came from the block
+fits at each corner.
+
+======================  ==========  ==========  ==========
+Figure                  tt          slow        fast
+======================  ==========  ==========  ==========
+Band, fine preset       19, 173     26, 125     11, 157
+K_DCO (MHz per code)    0.279       0.341       0.245
+TDC step (ps)           47.9        67.6        34.3
+lock_ppm                17.5        126.5       1.0
+settling_spur_dbc       -72.8       -55.3       -79.2
+Settled phase (cycle)   0.243       0.220       0.216
+period_error_pct        -0.76       -0.47       0.24
+Settling run CPU (s)    1141        1077        1218
+TRANSISTOR_ROWS
+======================  ==========  ==========  ==========
+
+At the slow corner ``lock_ppm`` misses its 100 ppm limit. At integer FCW the
+reference edge meets the same TDC taps every cycle, so the phase can wander
+within one 68 ps step (0.061 cycle) unseen, and over the 0.6 us window that
+allows about 110 ppm. A dither of the reference phase or a finer step at the
+slow corner is the fix that the next attempt will take.
 
 4 Failures and fixes
 --------------------
 
-FAILURES
+The failures met while joining the loop are listed below with their cause
+and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What broke
+     - Cause
+     - Fix
+   * - A first transistor run of 38 reference cycles used over 70 minutes
+       of CPU and was stopped unfinished
+     - About 1200 devices, the TDC's 776 among them, at up to 50 time
+       points a DCO period; 24 of the cycles went by before the first
+       tracking update, 9 of them on register writes clocked by ckr
+     - The bench's register host writes on the PLL's own output clock, so
+       the first tracking update comes at reference edge 18, and the run
+       stops 3 cycles after its ten tracking cycles
+   * - The fit of one DCO point took 49 s
+     - The counter's 200 devices switched at the DCO rate as a tap load
+     - Kit inverters with the counter's and the TDC's input capacitance
+       stand in for them in the fit; the frequency moved by 0.16 %
+   * - The loop bench took the settling and the transistor runs one after
+       the other
+     - They share no result
+     - They run side by side, one ngspice thread each, and each run's CPU
+       time is read from its own process
+   * - In the first clean-clone run the loop bench exited at once
+     - The configuration passed an option that the script no longer had
+     - The configuration calls ``python3 -m model.loop`` with no option
+   * - The DCO swap of the model failed three times
+     - The presets came from separate DCO runs, before the bias had
+       settled and with other tap loads, so the fine code railed
+     - The bench fits the DCO on the same netlist, with the bias settled
+       in the operating point, before it presets the loop

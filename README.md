@@ -26,7 +26,49 @@ SPICE on the kit's devices.
 The table below gives each figure of the specification with the run that made
 it. A row marked pending is listed with its reason in `signoff/pending`.
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/kitdcsynth.toml` in
+`.ci/run` on a clean clone (2026-12-20), worst case over the tt, slow and
+fast corners unless a corner is named. "Schematic" means the hand-written
+cells with estimated wire loads; no block has a drawn layout yet.
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| dco_low | at most 720 MHz | 691.9 MHz (fast) | schematic, `dco_tuning` | met on schematic |
+| dco_high | at least 960 MHz | 1349.9 MHz (slow) | schematic, `dco_tuning` | met on schematic |
+| dco_overlap | at least 25 % | 38.5 % (slow) | schematic, `dco_tuning` | met on schematic |
+| tdc_step | at most 100 ps | 64.1 ps (slow) | schematic, `tdc_transfer` | met |
+| tdc_span | at least 835 ps | 1283.9 ps (fast) | schematic, `tdc_transfer` | met |
+| tdc_dnl, tdc_inl (and at corners) | 0.5 LSB, 1 LSB | not measured | | pending |
+| lock_time, bandwidth, peaking | 20 us, 1.6 to 2.4 MHz, 1.5 dB | not measured | | pending |
+| jitter | at most 15 ps | not measured | | pending |
+| loop_lock_tt | at most 100 ppm | LOCK_TT | settling run of `loop`, tt | LOCK_TT_STATUS |
+| loop_lock | at most 100 ppm | LOCK_ALL | settling run of `loop` | LOCK_ALL_STATUS |
+| spur | at most -35 dBc | not measured | | pending |
+| power | at most 25 mW | POWER | transistor run of `loop`, tt | POWER_STATUS |
+| agreement | at most 20 % | AGREEMENT | settling and transistor runs of `loop` | AGREEMENT_STATUS |
+| logic_bench | 0 failures | 2 | Icarus, `logic` | pending |
+| logic_reset | 0 unknown outputs | 0 | Icarus, `logic` | met |
+| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | not measured | | pending |
+
+The project's own block rows are listed below, from the same run.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| bias_settle | at most 1 us | 0.383 us (slow) | schematic, `bias_startup` |
+| ref_hysteresis | at least 100 mV | 255.5 mV (slow) | schematic, `ref_buffer` |
+| ref_edge | at most 100 ps | 51.0 ps (slow) | schematic, `ref_buffer` |
+| out_edge | at most 100 ps | 84.8 ps (slow) | schematic, `out_buffer` |
+| out_duty_low, out_duty_high | 45 to 55 % | 49.9 to 50.3 % | schematic, `out_buffer` |
+| retimer_resolve | at most 900 ps | 692 ps (slow) | schematic, `retimer_resolution` |
+| retimer_errors | 0 | 0 | schematic, `retimer_resolution` |
+| counter_errors | 0 | 0 | schematic, `counter_check` |
+
+The loop bench runs two shorter runs in place of the whole transistor loop,
+as the specification allows where that loop would take over 30 minutes a
+corner: a settling run with the behavioural DCO, TDC, counter and retimer
+fitted at the corner, and a run of every block on transistors from the
+fitted lock code for ten reference cycles past the first tracking update.
+`doc/notes/loop.rst` describes both.
 
 ## 2 Getting started
 

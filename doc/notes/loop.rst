@@ -52,8 +52,8 @@ settling_spur_dbc             settling          Reference spur from the phase of
 settled_phase_cycles          settling          Mean phase error of the logic over those cycles
 period_estimate_steps         settling          The logic's T_V, 150 cycles after the step to 18.06
 period_error_pct              settling          T_V against the fitted period at 903 MHz
-power_mw                      transistor        Supply power over the ten tracking cycles
-agreement_pct                 both              RMS difference of the output phase trajectories over
+power_mw                not read    3.905       not read
+agreement_pct           not read    79.2        not read
                                                 the ten cycles after the first tracking update, in
                                                 percent of the settling run's peak
 transistor_count_errors       transistor        Counter steps that differ from the ckv edges counted
@@ -71,7 +71,9 @@ DCO, which this bench does not have, so ``spur_dbc`` is not printed.
 
 The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
 ``.ci/run`` on a clean clone (2026-12-20). The preset came from the block
-fits at each corner.
+fits at each corner. That run's tt and fast transistor runs had not ended
+when this note was written (over 75 minutes of CPU each), so their figures
+are marked "not read" and CI prints them.
 
 ======================  ==========  ==========  ==========
 Figure                  tt          slow        fast
@@ -84,7 +86,12 @@ settling_spur_dbc       -72.8       -55.3       -79.2
 Settled phase (cycle)   0.243       0.220       0.216
 period_error_pct        -0.76       -0.47       0.24
 Settling run CPU (s)    1141        1077        1218
-TRANSISTOR_ROWS
+power_mw                not read    3.905       not read
+agreement_pct           not read    79.2        not read
+Count errors            not read    0 of 9      not read
+First correction        not read    +7 codes    not read
+Phase move (cycle)      not read    0.837       not read
+Transistor CPU (s)      not read    4013        not read
 ======================  ==========  ==========  ==========
 
 At the slow corner ``lock_ppm`` misses its 100 ppm limit. At integer FCW the
@@ -92,6 +99,14 @@ reference edge meets the same TDC taps every cycle, so the phase can wander
 within one 68 ps step (0.061 cycle) unseen, and over the 0.6 us window that
 allows about 110 ppm. A dither of the reference phase or a finer step at the
 slow corner is the fix that the next attempt will take.
+
+The agreement misses its 20 % limit. In ten tracking cycles the transistor
+run's output phase moves 0.84 cycle at the slow corner against 0.32 cycle in
+the settling run, so the transistor DCO runs about 2.5 MHz off the frequency
+that the fit gave for the preset code. The fit deck stands kit inverters in
+for the counter and the TDC on the DCO's taps and has its own supply
+decoupling, so the DCO in the whole deck is not the one that was fitted. The
+next attempt fits the DCO inside ``pll_analog`` with the real tap loads.
 
 4 Failures and fixes
 --------------------

@@ -41,11 +41,11 @@ cells with estimated wire loads; no block has a drawn layout yet.
 | tdc_dnl, tdc_inl (and at corners) | 0.5 LSB, 1 LSB | not measured | | pending |
 | lock_time, bandwidth, peaking | 20 us, 1.6 to 2.4 MHz, 1.5 dB | not measured | | pending |
 | jitter | at most 15 ps | not measured | | pending |
-| loop_lock_tt | at most 100 ppm | LOCK_TT | settling run of `loop`, tt | LOCK_TT_STATUS |
-| loop_lock | at most 100 ppm | LOCK_ALL | settling run of `loop` | LOCK_ALL_STATUS |
+| loop_lock_tt | at most 100 ppm | 17.5 ppm | settling run of `loop`, tt | met once the transistor run shows the right count and sign (see below) |
+| loop_lock | at most 100 ppm | 126.5 ppm (slow); tt 17.5, fast 1.0 | settling run of `loop` | pending |
 | spur | at most -35 dBc | not measured | | pending |
-| power | at most 25 mW | POWER | transistor run of `loop`, tt | POWER_STATUS |
-| agreement | at most 20 % | AGREEMENT | settling and transistor runs of `loop` | AGREEMENT_STATUS |
+| power | at most 25 mW | 3.9 mW at slow; tt not read (see below) | transistor run of `loop` | expected met |
+| agreement | at most 20 % | 79.2 % (slow) | settling and transistor runs of `loop` | pending |
 | logic_bench | 0 failures | 2 | Icarus, `logic` | pending |
 | logic_reset | 0 unknown outputs | 0 | Icarus, `logic` | met |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | not measured | | pending |
@@ -68,7 +68,11 @@ as the specification allows where that loop would take over 30 minutes a
 corner: a settling run with the behavioural DCO, TDC, counter and retimer
 fitted at the corner, and a run of every block on transistors from the
 fitted lock code for ten reference cycles past the first tracking update.
-`doc/notes/loop.rst` describes both.
+`doc/notes/loop.rst` describes both. At the slow corner the transistor run
+counted right (0 errors in 9 samples) and its first correction had the right
+sign (+7 codes, output phase moving up by 0.84 cycle). The clean-clone run of
+this session ended before the tt and fast transistor runs did, so their
+figures (power among them) are not quoted here; CI prints them.
 
 ## 2 Getting started
 

@@ -155,9 +155,10 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
             raise LoopError(f"{path} is missing")
 
     # Time step
-    f_max = max(dco_frequency(fit, 16, 128),
-                dco_frequency(fit, preset["band"], preset["fine"]),
-                fcw_start * F_REF, fcw_step * F_REF)
+    # The band stays at its preset, so the DCO runs near the preset code or
+    # either FCW; 2 % above the fastest of these covers the loop's swing.
+    f_max = 1.02 * max(dco_frequency(fit, preset["band"], preset["fine"]),
+                       fcw_start * F_REF, fcw_step * F_REF)
     max_step = 1.0 / (50 * f_max)
     stop = stop_ns * 1e-9
 
@@ -319,6 +320,16 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
               "set wr_singlescale",
               "set wr_vecnames",
               "option method=trap",
+              # KLU gave the same clk_out edges as Sparse 1.3 to 0.3 ps over
+              # the first 40 ns of the tt transistor deck, in a quarter of the
+              # CPU time (190 s against 835 s, 2026-12-20).
+              "option klu",
+              # XSPICE cuts trtol to 1 whenever an A device is present; the
+              # fit decks have none and run at the SPICE default of 7, which
+              # the loop decks keep so that both see the same DCO. In the same
+              # 40 ns run, trtol 1 gave a DCO period 0.05 % shorter. The step
+              # stays bounded by 1/50 of a DCO period.
+              "set xtrtol=7",
               f"pre_osdi {osdi}",
               f"save v(clk_out) v({reference}) i(v_vdda) i(v_vdd) i(v_vddo) "
               + " ".join(f"v({probe})" for probe in probes),

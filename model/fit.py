@@ -79,6 +79,7 @@ xtdcload2  tdcload2 tdcload1 vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+option klu
 tran 20p {stop_ns}n
 wrdata ckv.txt v(ckv_tdc) v(ckv_cnt) v(ckr) v(fref_b) i(vsup_vdda)
 echo "ngspice done"
@@ -107,6 +108,7 @@ xtdc       ckv fref_b {q} vdd 0 tdc
 
 .control
 set num_threads=1
+option klu
 tran 10p {stop_ns}n
 wrdata taps.txt {taps}
 echo "ngspice done"

@@ -27,7 +27,7 @@ FCW_STEP = 18.06
 PRESET_PHASE = 0.3
 PHASE_OFFSET = 0.25
 RELEASE_CYCLES = 2
-TRACKING_CYCLE = 18          # ckr cycle by which the first tracking code is out
+TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
 SETTLE_CYCLES = 30
 MEASURE_CYCLES = 30
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
@@ -200,8 +200,10 @@ def main(argv=None):
                                    step_cycle + STEP_CYCLES + 6, log)
         transistor_job = None
         if not arguments.skip_transistor:
+            # The run ends one cycle past the tenth tracking cycle, since
+            # each reference cycle on transistors costs about a minute of CPU.
             transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 3, log)
+                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None
 

@@ -37,7 +37,7 @@ module loop_filter (
     .DIVISOR_WIDTH  (16),
     .QUOTIENT_WIDTH (24),
     .START_LOG2     (8),
-    .BITS_PER_CYCLE (2),
+    .BITS_PER_CYCLE (4),           // six ckr cycles; four subtractions fit one ckr period
     .MINIMUM_DIVISOR(1024)
   ) reciprocal (
     .ckr     (ckr),

@@ -101,7 +101,7 @@ module period_estimate #(
     .DIVISOR_WIDTH  (15),
     .QUOTIENT_WIDTH (20),
     .START_LOG2     (10),
-    .BITS_PER_CYCLE (2),
+    .BITS_PER_CYCLE (4),           // five ckr cycles, so preset mode tracks soon after a load
     .MINIMUM_DIVISOR(2048)
   ) reciprocal (
     .ckr     (ckr),

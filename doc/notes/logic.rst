@@ -166,8 +166,8 @@ newer, and a high time otherwise. Each kind is summed over 64 samples and the
 mean is loaded into T_H or T_L. Samples are taken only while the FCW fraction
 lies at least 1/64 from an integer, and a partial sum is dropped whenever
 that is not so. A preset loads T_H and T_L from the registers. The divider
-forms 2^30 / T_V (T_V in 7.8 steps, held at 8 steps or more) in 10 cycles
-and keeps the previous quotient until then.
+forms 2^30 / T_V (T_V in 7.8 steps, held at 8 steps or more) in 5 cycles,
+four quotient bits a cycle, and keeps the previous quotient until then.
 
 3.4 Loop filter
 ~~~~~~~~~~~~~~~
@@ -181,7 +181,7 @@ the code below, rounded to the nearest code and limited to 0 and 255.
    code[n] = base + alpha * fR/K_DCO * e[n] + I[n]
 
 alpha is 9765 / 2^16 (0.14900) and rho is 41104 / 2^24 (0.0024500). fR /
-K_DCO is 2^32 / ``kdco`` from a second divider (12 cycles), and the scaled
+K_DCO is 2^32 / ``kdco`` from a second divider (6 cycles), and the scaled
 gains are registered one cycle later.
 
 3.5 Preset mode
@@ -206,9 +206,9 @@ changes ``kdco`` (the longest case, as in the loop bench).
    * - Preset codes on ``band`` and ``fine``
      - 0 (end of the preset cycle)
    * - First tracking sample computed
-     - 11
+     - 5
    * - First tracking code on ``fine``
-     - 11 (end of that cycle)
+     - 5 (end of that cycle)
 
 Note that the alignment fixes R_R to the DCO phase at the first tracking
 sample, so in preset mode the lock point relative to the DCO edges depends

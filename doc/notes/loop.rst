@@ -29,13 +29,19 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
 3. Transistor run. Every block of ``cells/pll_analog.spice`` is a
    transistor, the bank pins are driven by kit inverters from the bridges,
    and the logic runs through d_cosim. The run starts from the same preset
-   and phase error and lasts ten reference cycles past the first tracking
-   update.
+   and phase error and ends one reference cycle after the tenth tracking
+   cycle, about 24 cycles (485 ns) in all.
 
-The whole transistor loop of the architecture (settle, measure and step on
-transistors, about 1.8 us after the preset) would take several hours of CPU
-a corner, against a budget of 25 minutes, so the two shorter runs that the
-specification allows take its place.
+Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
+which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On
+the first 40 ns of the tt transistor deck, KLU gave the same clk_out edges as
+Sparse 1.3 to 0.3 ps in 190 s of CPU against 835 s, and trtol 1 gave a DCO
+period 0.05 % shorter. The transistor deck then runs at about 3.4 s of CPU a
+simulated nanosecond at tt. The whole transistor loop of the architecture
+(settle, measure and step on transistors, about 1.8 us after the preset)
+would take about 1.7 hours of CPU a corner, against a budget of 25 minutes,
+so the two shorter runs that the specification allows take its place. Even
+the transistor run alone, at 27 minutes of CPU, is over that budget.
 
 2 Figures
 ---------
@@ -52,10 +58,12 @@ settling_spur_dbc             settling          Reference spur from the phase of
 settled_phase_cycles          settling          Mean phase error of the logic over those cycles
 period_estimate_steps         settling          The logic's T_V, 150 cycles after the step to 18.06
 period_error_pct              settling          T_V against the fitted period at 903 MHz
-power_mw                not read    3.905       not read
-agreement_pct           not read    79.2        not read
+power_mw                      transistor        Average power of the three supplies over the ten
+                                                tracking cycles
+agreement_pct                 both              RMS difference of the two runs' output phase over
                                                 the ten cycles after the first tracking update, in
-                                                percent of the settling run's peak
+                                                percent of the settling run's largest deviation
+                                                from its last value
 transistor_count_errors       transistor        Counter steps that differ from the ckv edges counted
                                                 between ckr edges
 transistor_first_correction   transistor        Fine-code change of the first tracking update
@@ -69,11 +77,13 @@ DCO, which this bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
-The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
-``.ci/run`` on a clean clone (2026-12-20). The preset came from the block
-fits at each corner. That run's tt and fast transistor runs had not ended
-when this note was written (over 75 minutes of CPU each), so their figures
-are marked "not read" and CI prints them.
+The figures below come from two runs. The tt column is from
+``signoff sim signoff/kitdcsynth.toml loop --corner tt`` (2026-12-20, 22:27),
+with the KLU solver and the four-bit divider steps. The slow and fast columns
+are from ``signoff run`` in ``.ci/run`` on a clean clone of commit db7ee38
+(2026-12-20, 18:32), before those changes, whose transistor run started
+tracking at reference edge 18 rather than 12. That run's fast transistor run
+had not ended after 75 minutes of CPU, so its figures are marked "not read".
 
 ======================  ==========  ==========  ==========
 Figure                  tt          slow        fast
@@ -81,32 +91,49 @@ Figure                  tt          slow        fast
 Band, fine preset       19, 173     26, 125     11, 157
 K_DCO (MHz per code)    0.279       0.341       0.245
 TDC step (ps)           47.9        67.6        34.3
-lock_ppm                17.5        126.5       1.0
-settling_spur_dbc       -72.8       -55.3       -79.2
+lock_ppm                17.2        126.5       1.0
+settling_spur_dbc       -68.2       -55.3       -79.2
 Settled phase (cycle)   0.243       0.220       0.216
-period_error_pct        -0.76       -0.47       0.24
-Settling run CPU (s)    1141        1077        1218
-power_mw                not read    3.905       not read
-agreement_pct           not read    79.2        not read
-Count errors            not read    0 of 9      not read
-First correction        not read    +7 codes    not read
-Phase move (cycle)      not read    0.837       not read
-Transistor CPU (s)      not read    4013        not read
+period_error_pct        -0.96       -0.47       0.24
+Settling run CPU (s)    869         1077        1218
+power_mw                4.75        3.91        not read
+agreement_pct           47.9        79.2        not read
+Count errors            0 of 9      0 of 9      not read
+First correction        +8 codes    +7 codes    not read
+Phase move (cycle)      0.477       0.837       not read
+Transistor CPU (s)      1624        4013        not read
+Bench CPU (s)           2686        not read    not read
 ======================  ==========  ==========  ==========
 
-At the slow corner ``lock_ppm`` misses its 100 ppm limit. At integer FCW the
-reference edge meets the same TDC taps every cycle, so the phase can wander
-within one 68 ps step (0.061 cycle) unseen, and over the 0.6 us window that
-allows about 110 ppm. A dither of the reference phase or a finer step at the
-slow corner is the fix that the next attempt will take.
+At the slow corner ``lock_ppm`` misses its 100 ppm limit. The lock point of
+0.25 cycle lies halfway between two TDC readings (0.219 and 0.281 cycle at a
+68 ps step), so the phase error is always +-0.031 cycle and the loop runs a
+bang-bang limit cycle. In the run, the fine code held for 10 to 13 cycles
+between flips while the phase drifted by 0.003 to 0.004 cycle a cycle. An
+estimate from the integral gain (about 4 ppm a cycle of ramp until the
+reading flips) gives a period near 40 reference cycles and a swing near
++-90 ppm, so a 30-cycle window that falls on one ramp reads over 100 ppm. A dither of the lock point by about one
+TDC step, which makes the quantiser act linearly, is the fix that the next
+attempt will take.
 
-The agreement misses its 20 % limit. In ten tracking cycles the transistor
-run's output phase moves 0.84 cycle at the slow corner against 0.32 cycle in
-the settling run, so the transistor DCO runs about 2.5 MHz off the frequency
-that the fit gave for the preset code. The fit deck stands kit inverters in
-for the counter and the TDC on the DCO's taps and has its own supply
-decoupling, so the DCO in the whole deck is not the one that was fitted. The
-next attempt fits the DCO inside ``pll_analog`` with the real tap loads.
+The agreement misses its 20 % limit, for two reasons found in the runs above.
+
+- At tt the transistor DCO at the preset code ran at a period of 1109.0 ps
+  before tracking began, against 1111.0 ps in the settling run, so it was
+  about 1.6 MHz (0.18 %) faster than the fit. The fit deck itself gives
+  900.17 MHz at code 173 (a separate run of it), so the quadratic's
+  extrapolation from codes 96 to 160 accounts for only 0.17 MHz. The rest
+  comes from the stand-in tap loads of the fit deck, which were seen to move
+  the frequency by 0.16 % when they replaced the real counter and TDC. Over
+  ten cycles this offset alone moves the phase by about 0.3 cycle.
+- At the slow corner the fine code went from 129 to 127 in the fourth
+  tracking cycle. The DCO period fell from 1108.7 ps to 1057 ps at once and
+  crept back over about ten DCO cycles, so the ring gained about 0.46 cycle
+  in one reference cycle. Static runs of the same netlist at codes 119, 127,
+  128 and 129 give 898.09, 900.81, 901.18 and 901.56 MHz, so the bank is
+  monotonic and the kick is a transient of the carry: the decoupling on
+  ``fine7`` to ``fine4`` is charged through the bank driver over several ns,
+  while ``fine3`` to ``fine0`` switch in well under 100 ps.
 
 4 Failures and fixes
 --------------------
@@ -129,6 +156,14 @@ and fix.
      - The bench's register host writes on the PLL's own output clock, so
        the first tracking update comes at reference edge 18, and the run
        stops 3 cycles after its ten tracking cycles
+   * - In CI the tt transistor run had not ended after the bench's
+       110-minute time-out, with all benches sharing the cores
+     - Sparse 1.3 as the solver, trtol cut to 1 by XSPICE, and 18
+       reference cycles before the first tracking update, 12 of them
+       waiting for the serial dividers at two quotient bits a cycle
+     - KLU and trtol 7 in both loop decks, four quotient bits a cycle,
+       and the run ends one cycle after its ten tracking cycles, so the
+       tt transistor run took 1624 s of CPU (about 485 ns)
    * - The fit of one DCO point took 49 s
      - The counter's 200 devices switched at the DCO rate as a tap load
      - Kit inverters with the counter's and the TDC's input capacitance

@@ -27,8 +27,10 @@ The table below gives each figure of the specification with the run that made
 it. A row marked pending is listed with its reason in `signoff/pending`.
 
 Every figure below comes from `signoff run signoff/kitdcsynth.toml` in
-`.ci/run` on a clean clone (2026-12-20), worst case over the tt, slow and
-fast corners unless a corner is named. "Schematic" means the hand-written
+`.ci/run` on a clean clone of commit db7ee38 (2026-12-20, 18:32), worst case
+over the tt, slow and fast corners unless a corner is named, except the loop
+figures at tt, which come from `signoff sim signoff/kitdcsynth.toml loop
+--corner tt` after the loop decks moved to the KLU solver (2026-12-20, 22:27). "Schematic" means the hand-written
 cells with estimated wire loads; no block has a drawn layout yet.
 
 | Row | Limit | Figure | Source | Status |
@@ -41,11 +43,11 @@ cells with estimated wire loads; no block has a drawn layout yet.
 | tdc_dnl, tdc_inl (and at corners) | 0.5 LSB, 1 LSB | not measured | | pending |
 | lock_time, bandwidth, peaking | 20 us, 1.6 to 2.4 MHz, 1.5 dB | not measured | | pending |
 | jitter | at most 15 ps | not measured | | pending |
-| loop_lock_tt | at most 100 ppm | 17.5 ppm | settling run of `loop`, tt | met once the transistor run shows the right count and sign (see below) |
-| loop_lock | at most 100 ppm | 126.5 ppm (slow); tt 17.5, fast 1.0 | settling run of `loop` | pending |
+| loop_lock_tt | at most 100 ppm | 17.2 ppm | settling run of `loop`, tt, with the transistor run's count and sign checked | met |
+| loop_lock | at most 100 ppm | 126.5 ppm (slow); tt 17.2, fast 1.0 | settling run of `loop` | pending |
 | spur | at most -35 dBc | not measured | | pending |
-| power | at most 25 mW | 3.9 mW at slow; tt not read (see below) | transistor run of `loop` | expected met |
-| agreement | at most 20 % | 79.2 % (slow) | settling and transistor runs of `loop` | pending |
+| power | at most 25 mW | 4.75 mW | transistor run of `loop`, tt | met |
+| agreement | at most 20 % | 47.9 % (tt), 79.2 % (slow) | settling and transistor runs of `loop` | pending |
 | logic_bench | 0 failures | 2 | Icarus, `logic` | pending |
 | logic_reset | 0 unknown outputs | 0 | Icarus, `logic` | met |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | not measured | | pending |
@@ -68,11 +70,10 @@ as the specification allows where that loop would take over 30 minutes a
 corner: a settling run with the behavioural DCO, TDC, counter and retimer
 fitted at the corner, and a run of every block on transistors from the
 fitted lock code for ten reference cycles past the first tracking update.
-`doc/notes/loop.rst` describes both. At the slow corner the transistor run
-counted right (0 errors in 9 samples) and its first correction had the right
-sign (+7 codes, output phase moving up by 0.84 cycle). The clean-clone run of
-this session ended before the tt and fast transistor runs did, so their
-figures (power among them) are not quoted here; CI prints them.
+`doc/notes/loop.rst` describes both. At tt the transistor run counted right
+(0 errors in 9 samples) and its first correction had the right sign (+8
+codes, output phase moving up by 0.48 cycle); it took 1624 s of CPU and the
+whole bench 2686 s.
 
 ## 2 Getting started
 

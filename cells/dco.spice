@@ -88,25 +88,69 @@ xsw4_2     bb4_2    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   
 * Fine bank
 * ----------------------------------------------------------------------------
 
-* Every bit is one varactor, gate on n1 and source and drain on its pin.
+* Every bit is one varactor, gate on n1 and source and drain on its own node.
 * All bits sit on one node because the nodes differ slightly in weight, and
 * an MSB on another node made the bank non-monotonic at code 128.
-xfv7       fine7    n1     fine7  vss    sg13_lv_nmos w=62.72u  l=0.26u  ng=32  as=12.505p ad=11.917p ps=79.4u    pd=74.88u
-xfv6       fine6    n1     fine6  vss    sg13_lv_nmos w=31.36u  l=0.26u  ng=16  as=6.546p  ad=5.958p  ps=41.96u   pd=37.44u
-xfv5       fine5    n1     fine5  vss    sg13_lv_nmos w=15.68u  l=0.26u  ng=8   as=3.567p  ad=2.979p  ps=23.24u   pd=18.72u
-xfv4       fine4    n1     fine4  vss    sg13_lv_nmos w=7.84u   l=0.26u  ng=4   as=2.078p  ad=1.49p   ps=13.88u   pd=9.36u
-xfv3       fine3    n1     fine3  vss    sg13_lv_nmos w=3.92u   l=0.26u  ng=2   as=1.333p  ad=0.745p  ps=9.2u     pd=4.68u
-xfv2       fine2    n1     fine2  vss    sg13_lv_nmos w=1.96u   l=0.26u  ng=1   as=0.666p  ad=0.666p  ps=4.6u     pd=4.6u
-xfv1       fine1    n1     fine1  vss    sg13_lv_nmos w=0.98u   l=0.26u  ng=1   as=0.333p  ad=0.333p  ps=2.64u    pd=2.64u
-xfv0       fine0    n1     fine0  vss    sg13_lv_nmos w=0.49u   l=0.26u  ng=1   as=0.167p  ad=0.167p  ps=1.66u    pd=1.66u  $ LSB, sets 0.2 to 0.25 MHz a step near 900 MHz
+xfv7       fs7      n1     fs7    vss    sg13_lv_nmos w=60.8u   l=0.26u  ng=32  as=12.122p ad=11.552p ps=77.36u   pd=72.96u
+xfv6       fs6      n1     fs6    vss    sg13_lv_nmos w=30.4u   l=0.26u  ng=16  as=6.346p  ad=5.776p  ps=40.88u   pd=36.48u
+xfv5       fs5      n1     fs5    vss    sg13_lv_nmos w=15.2u   l=0.26u  ng=8   as=3.458p  ad=2.888p  ps=22.64u   pd=18.24u
+xfv4       fs4      n1     fs4    vss    sg13_lv_nmos w=7.6u    l=0.26u  ng=4   as=2.014p  ad=1.444p  ps=13.52u   pd=9.12u
+xfv3       fs3      n1     fs3    vss    sg13_lv_nmos w=3.8u    l=0.26u  ng=2   as=1.292p  ad=0.722p  ps=8.96u    pd=4.56u
+xfv2       fs2      n1     fs2    vss    sg13_lv_nmos w=1.9u    l=0.26u  ng=1   as=0.646p  ad=0.646p  ps=4.48u    pd=4.48u
+xfv1       fs1      n1     fs1    vss    sg13_lv_nmos w=0.95u   l=0.26u  ng=1   as=0.323p  ad=0.323p  ps=2.58u    pd=2.58u
+xfv0       fs0      n1     fs0    vss    sg13_lv_nmos w=0.475u  l=0.26u  ng=1   as=0.162p  ad=0.162p  ps=1.63u    pd=1.63u  $ LSB, 0.276 MHz a step near 900 MHz (tt), under the 0.28 MHz limit
 
-* Pin decoupling
-* The channel charge of the large bits flows through the pin. Without these
-* capacitors the bank drivers bounce with it and the MSB loses about 3 LSB.
-xcf7       fine7    vss    cap_cmim w=48u l=48u  $ 3.46 pF
-xcf6       fine6    vss    cap_cmim w=33.5u l=33.5u  $ 1.68 pF
-xcf5       fine5    vss    cap_cmim w=24u l=24u  $ 0.86 pF
-xcf4       fine4    vss    cap_cmim w=17u l=17u  $ 0.43 pF
+* Pin buffers
+* Every pin sees the same input stage, so the logic's drivers switch all bits
+* together whatever their strength. The stage drives 128 units on the MSB.
+xfan7      fa7      fine7  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u  $ same load on every pin
+xfap7      fa7      fine7  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+xfan6      fa6      fine6  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
+xfap6      fa6      fine6  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+xfan5      fa5      fine5  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
+xfap5      fa5      fine5  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+xfan4      fa4      fine4  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
+xfap4      fa4      fine4  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+xfan3      fa3      fine3  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
+xfap3      fa3      fine3  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+xfan2      fa2      fine2  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
+xfap2      fa2      fine2  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+xfan1      fa1      fine1  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
+xfap1      fa1      fine1  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+xfan0      fa0      fine0  vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
+xfap0      fa0      fine0  vdda   vdda   sg13_lv_pmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
+
+* Varactor drivers and decoupling
+* Each bit node is driven and decoupled by copies of one unit, as many as
+* the bit's weight, so every node follows the same waveform after a code
+* change and the capacitance moves smoothly at a carry. The unit's MIM also
+* takes the varactor's channel charge each cycle, so a large bit does not
+* bounce its driver.
+xfsn7      fs7      fa7    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=128  $ unit RC with its MIM near 0.4 ns, slow corner
+xfsp7      fs7      fa7    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=128  $ rise matches the fall within 5 %, tt and slow
+xfsn6      fs6      fa6    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=64
+xfsp6      fs6      fa6    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=64
+xfsn5      fs5      fa5    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=32
+xfsp5      fs5      fa5    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=32
+xfsn4      fs4      fa4    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=16
+xfsp4      fs4      fa4    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=16
+xfsn3      fs3      fa3    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=8
+xfsp3      fs3      fa3    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=8
+xfsn2      fs2      fa2    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=4
+xfsp2      fs2      fa2    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=4
+xfsn1      fs1      fa1    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=2
+xfsp1      fs1      fa1    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=2
+xfsn0      fs0      fa0    vss    vss    sg13_lv_nmos w=0.15u   l=0.13u  ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u  m=1
+xfsp0      fs0      fa0    vdda   vdda   sg13_lv_pmos w=0.4u    l=0.13u  ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u  m=1
+
+xcf7       fs7      vss    cap_cmim w=3.6u l=3.6u m=128  $ 20 fF a unit, 2.6 pF
+xcf6       fs6      vss    cap_cmim w=3.6u l=3.6u m=64
+xcf5       fs5      vss    cap_cmim w=3.6u l=3.6u m=32
+xcf4       fs4      vss    cap_cmim w=3.6u l=3.6u m=16
+xcf3       fs3      vss    cap_cmim w=3.6u l=3.6u m=8
+xcf2       fs2      vss    cap_cmim w=3.6u l=3.6u m=4
+xcf1       fs1      vss    cap_cmim w=3.6u l=3.6u m=2
+xcf0       fs0      vss    cap_cmim w=3.6u l=3.6u m=1
 
 * ----------------------------------------------------------------------------
 * Output taps and dummy loads

@@ -109,7 +109,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
-               probes=()):
+               ring_supply=None, probes=()):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -128,9 +128,10 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     rst_n alone resets. bias_on holds the bias enabled from the operating
     point and gives the logic its own reset pin, for runs that start at the
     preset codes. kick is a ring node held at 0 V in the operating point, so
-    that a transistor DCO starts. With every block a transistor, the deck
-    instantiates cells/pll_analog.spice. probes are more vectors for
-    waves.txt.
+    that a transistor DCO starts, and ring_supply a (node, volts) pair that
+    starts the ring's supply at its running level. With every block a
+    transistor, the deck instantiates cells/pll_analog.spice. probes are
+    more vectors for waves.txt.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -313,7 +314,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     digital = " ".join(f"d_{name}" for name in outputs)
     reference = "xpll.fref_b" if joined else "fref_b"
     if kick:
-        lines += [f".ic v({kick})=0", ""]
+        supply = f" v({ring_supply[0]})={ring_supply[1]:.4f}" if ring_supply else ""
+        lines += [f".ic v({kick})=0{supply}", ""]
     lines += [".control",
               "set num_threads=1",
               "set rndseed=1",

@@ -49,7 +49,7 @@ def bank_drivers(band, fine):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_deck(corner, band, fine, stop_ns, kick):
+def oscillator_deck(corner, band, fine, stop_ns, kick, vring):
     """The DCO with its bias, drivers and next stages; fref_b runs at 50 MHz."""
     pins = " ".join(BAND_PINS + FINE_PINS)
     return f"""* DCO at band {band}, fine {fine}
@@ -75,13 +75,13 @@ xcntload   cntload ckv_cnt vdd 0 sg13g2_inv_1
 ccntload   cntload 0 5f
 xtdcload1  tdcload1 ckv_tdc vdd 0 sg13g2_inv_1
 xtdcload2  tdcload2 tdcload1 vdd 0 sg13g2_inv_1
-.ic v({kick})=0
+.ic v({kick})=0 v(xdco.vring)={vring:.4f}
 
 .control
 set num_threads=1
 option klu
 tran 20p {stop_ns}n
-wrdata ckv.txt v(ckv_tdc) v(ckv_cnt) v(ckr) v(fref_b) i(vsup_vdda)
+wrdata ckv.txt v(ckv_tdc) v(ckv_cnt) v(ckr) v(fref_b) i(vsup_vdda) v(xdco.vring)
 echo "ngspice done"
 .endc
 .end
@@ -126,6 +126,7 @@ class Oscillation:
     frequency: float
     duty: float
     current: float
+    vring: float
 
 
 @dataclass
@@ -139,6 +140,7 @@ class Fit:
     duty: float
     step: float
     retimer_delay: float
+    ring_supply: float
 
     def fine_for(self, frequency):
         """The fine code, as a real number, that the fitted curve gives for frequency."""
@@ -154,12 +156,12 @@ class Fit:
         return asdict(self)
 
 
-def oscillate(corner, band, fine, kick, name):
+def oscillate(corner, band, fine, kick, name, vring):
     """Frequency, duty and supply current of ckv_tdc over its last 20 cycles."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(oscillator_deck(corner, band, fine, 28, kick), folder, "dco")
-    wave = read_wrdata(folder / "ckv.txt", ["ckv_tdc", "ckv_cnt", "ckr", "fref_b", "i_vdda"])
+    spice.run(oscillator_deck(corner, band, fine, 28, kick, vring), folder, "dco")
+    wave = read_wrdata(folder / "ckv.txt", ["ckv_tdc", "ckv_cnt", "ckr", "fref_b", "i_vdda", "vring"])
     t = wave["time"]
     level = corner.vdd / 2
     rises = edge_times(t, wave["ckv_tdc"], level, "rise")
@@ -172,12 +174,13 @@ def oscillate(corner, band, fine, kick, name):
     high = np.mean([fall - rises[rises < fall][-1] for fall in falls])
     window = (t >= rises[0]) & (t <= rises[-1])
     current = -np.trapezoid(wave["i_vdda"][window], t[window]) / (rises[-1] - rises[0])
-    return Oscillation(1 / period, high / period, current)
+    vring = np.trapezoid(wave["vring"][window], t[window]) / (rises[-1] - rises[0])
+    return Oscillation(1 / period, high / period, current, float(vring))
 
 
 def retimer_delay(corner, folder):
     """ckv_cnt falling edge to ckr rising edge, from the oscillator run's waveform."""
-    wave = read_wrdata(folder / "ckv.txt", ["ckv_tdc", "ckv_cnt", "ckr", "fref_b", "i_vdda"])
+    wave = read_wrdata(folder / "ckv.txt", ["ckv_tdc", "ckv_cnt", "ckr", "fref_b", "i_vdda", "vring"])
     level = corner.vdd / 2
     falls = edge_times(wave["time"], wave["ckv_cnt"], level, "fall")
     delays = [rise - falls[falls < rise][-1] for rise in edge_times(wave["time"], wave["ckr"], level, "rise")]
@@ -214,9 +217,15 @@ def fit_corner(corner, kick, target=900e6, log=print):
     """Pick the band nearest the target at fine 128, then fit the fine curve there."""
     runs = {}
 
+    # The ring's supply starts at the running level of the last run. A step
+    # of it at the start reaches vbp through the head's gate-drain
+    # capacitance, and vbp then drifts for microseconds behind the bias filter.
+    vring = [corner.vdd - 0.15]
+
     def at(band, fine):
         if (band, fine) not in runs:
-            runs[band, fine] = oscillate(corner, band, fine, kick, f"dco_b{band}_f{fine}")
+            runs[band, fine] = oscillate(corner, band, fine, kick, f"dco_b{band}_f{fine}", vring[-1])
+            vring.append(runs[band, fine].vring)
             log(f"fit: band {band:2d} fine {fine:3d}: {runs[band, fine].frequency / 1e6:8.2f} MHz")
         return runs[band, fine]
 
@@ -230,12 +239,19 @@ def fit_corner(corner, kick, target=900e6, log=print):
     band = min((low, high), key=lambda b: abs(at(b, 128).frequency - target))
     neighbour = band + 1 if band < BANDS - 1 else band - 1
 
-    codes = np.array([96, 128, 160])
-    frequencies = np.array([at(band, code).frequency for code in codes])
-    k_fine2, k_fine, f_center = np.polyfit(codes - 128, frequencies, 2)
     band_ratio = (at(neighbour, 128).frequency / at(band, 128).frequency - 1) * (1 if neighbour > band else -1)
-    centre = at(band, 128)
+
+    # The fine curve is run again from the band's own running level
+    settled = at(band, 128).vring
+    curve = {}
+    for code in (128, 96, 160):
+        curve[code] = oscillate(corner, band, code, kick, f"dco_b{band}_f{code}_curve", settled)
+        log(f"fit: band {band:2d} fine {code:3d}: {curve[code].frequency / 1e6:8.2f} MHz from its running supply")
+    codes = np.array([96, 128, 160])
+    frequencies = np.array([curve[code].frequency for code in codes])
+    k_fine2, k_fine, f_center = np.polyfit(codes - 128, frequencies, 2)
+    centre = curve[128]
     step = tdc_step(corner, 1 / centre.frequency)
-    delay = retimer_delay(corner, corner.folder / f"dco_b{band}_f128")
+    delay = retimer_delay(corner, corner.folder / f"dco_b{band}_f128_curve")
     return Fit(corner.name, band, float(f_center), float(k_fine), float(k_fine2), float(band_ratio),
-               float(centre.duty), step, delay), centre
+               float(centre.duty), step, delay, centre.vring), centre

@@ -143,6 +143,7 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
         transistor=transistor, release_cycles=RELEASE_CYCLES, header=corner.header, cells=[corner.netlist],
         osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
         kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
+        ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if transistor == ALL_BLOCKS else None,
         probes=PROBES if transistor == ALL_BLOCKS else ())
     paths = behavioural_loop.run(folder, spiceinit=False)
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")

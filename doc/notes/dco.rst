@@ -22,15 +22,22 @@ static inverter per band bit, on ``vdda``, turns the switches off when its
 pin is high, so a higher band code gives a higher frequency.
 
 The fine bank is eight binary NMOS varactors, one device per bit. Each has
-its gate on ring node ``n1`` and its source and drain on its pin. With the
-pin low the channel forms over most of the ring swing, and with the pin high
-it never forms, so a higher fine code also gives a higher frequency. The LSB
-is w=0.49u l=0.26u. Because the whole bank sits on one of three nodes, this
-LSB moves the frequency as much as a device of a third of its capacitance on
-every node would. The full fine range is about two band steps at tt (1.5
-to 2.8 over the corners of Section 4). The pins
-``fine7`` to ``fine4`` carry MIM decoupling of about 27 fF per LSB (see
-Section 5.2).
+its gate on ring node ``n1`` and its source and drain on its own bit node
+(``fs7`` to ``fs0``). With the bit node low the channel forms over most of
+the ring swing, and with it high the channel never forms, so a higher fine
+code also gives a higher frequency. The LSB is w=0.475u l=0.26u. Because the
+whole bank sits on one of three nodes, this LSB moves the frequency as much
+as a device of a third of its capacitance on every node would. The full
+fine range is about two band steps at tt (1.5 to 2.8 over the corners of
+Section 4).
+
+Each pin drives its bit node through two inverters on ``vdda``. The first
+(4u and 8u) is the same on every pin. The second inverter and the bit
+node's MIM decoupling are built from one unit (NMOS 0.15u, PMOS 0.4u and a
+20 fF MIM), repeated as many times as the bit's weight. Every bit node
+therefore has the same time constant, near 0.4 ns at the slow corner, and
+follows the same waveform after a code change. The MIM also supplies the
+varactor's channel charge each ring cycle (Sections 5.2 and 5.7).
 
 Three identical two-inverter buffers tap node ``n2`` and give ``ckv_tdc``,
 ``ckv_cnt`` and ``ckv_out``, which rise together. Their first stages run on
@@ -95,8 +102,14 @@ The main devices are listed below.
      - 1u per unit, l=0.13u
      - RC of a unit near 40 ps
    * - Fine LSB ``xfv0``
-     - w=0.49u l=0.26u
-     - 0.27 MHz a step near 900 MHz (tt), fine range twice a band step
+     - w=0.475u l=0.26u
+     - 0.276 MHz a step near 900 MHz (tt), fine range twice a band step
+   * - Pin inverters ``xfan*``, ``xfap*``
+     - 4u and 8u, l=0.13u
+     - Same load on every pin, drive 128 units on the MSB
+   * - Bit units ``xfsn*``, ``xfsp*``, ``xcf*``
+     - 0.15u and 0.4u, l=0.13u, MIM 3.6u x 3.6u, m = weight
+     - Equal rise and fall within 5 % (tt, slow), RC near 0.4 ns (slow)
    * - Tap output stages ``xt2*``
      - 8u and 12u, l=0.13u
      - Edges under 100 ps into 46 fF at the slow corner
@@ -107,15 +120,21 @@ The main devices are listed below.
 The logic holds band 16 and fine code 128 from reset. The band search then
 picks the band whose fine code 128 lies nearest the target, and the fine
 bank tracks within it. The fine bank is monotonic at code 128 only because
-every bit sits on the same node and the large bits have pin decoupling
-(Sections 5.1 and 5.2).
+every bit sits on the same node and every bit node is driven and decoupled
+in proportion to its weight (Sections 5.1 and 5.2). A code change moves the
+capacitance from the old code to the new one with a time constant near
+0.4 ns at the slow corner, and at a carry all bits move together
+(Section 5.7).
 
 The frequency follows ``vdda`` and the bias current as well as the codes,
 because the head is only lightly starved. Noise on ``vbp`` moves the
 frequency as well, so the bias cell filters it.
 
-3 Tuning bench
---------------
+3 Benches
+---------
+
+3.1 Tuning bench
+~~~~~~~~~~~~~~~~
 
 ``benches/dco_tuning.spice`` instantiates the bias cell and the DCO, feeds
 both from ``{vdd}`` through 1 ohm, and drives every bank pin through
@@ -150,21 +169,107 @@ The figures are listed below.
    * - ``band_900``
      - That band
 
-One run takes 96 transients and 6 to 7 minutes of CPU (Section 4), about
-twice the 3 minutes planned. Most of the time goes into the PSP models of
+One run takes 96 transients and 6 to 7 minutes of CPU on the earlier cell
+(Section 4) and about 9 minutes on the current one, against the 3 minutes
+planned. Most of the time goes into the PSP models of
 the DCO, the bias and the 26 driver inverters at 50 points a cycle.
+
+3.2 Step bench
+~~~~~~~~~~~~~~
+
+``benches/dco_step.spice`` has the supplies, tap loads and pin drivers of
+the tuning bench. It first finds the band whose fine code 127 lies nearest
+900 MHz, by bisection over short transients. A 30 ns run at that band
+gives the running level of the ring's supply, and the circuit is reloaded to
+start from it, because a supply step at the start reaches ``vbp`` through the
+head's gate-drain capacitance and drifts the period for microseconds behind
+the bias filter. One transient of 280 ns then
+steps the fine code through 127, 128, 127, 63, 64 and 63, at 60, 100, 140,
+200 and 240 ns, with a time step of at most 1/100 of the period at code
+127. The deck writes ``v(ckv_out)`` and the code sources to
+``dco_step.txt``, and ``benches/dco_step.py`` reads it with
+``measure/kick.py``.
+
+For every step, lines of edge time against edge index are fitted to the
+rising edges of ``ckv_out`` in the 20 ns before the step and from 20 ns
+after it to the next step. The kick is the phase of the second line less
+that of the first at the step time, so an ideal instant step gives 0 and a
+positive kick means the ring gained phase. The settling time runs from the
+step to the end of the last period that lies more than one LSB from the
+period of the second line. The LSB is the period change of the 127 to 63
+step divided by 64. The bench prints the figures below, taken over the four
+carries (127 to 128, 128 to 127, 63 to 64 and 64 to 63).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - ``carry_kick_cycles``
+     - Largest kick magnitude over the carries, in DCO cycles
+   * - ``code_settle_ns``
+     - Longest settling time over the carries
+   * - ``band_900``
+     - Band used, nearest 900 MHz at fine code 127
+
+A time step of 1/50 of the period leaves about 0.3 ps of timing noise on
+each edge, close to the period LSB of 0.41 ps at the slow corner, and the
+settling times then read tens of nanoseconds. At 1/100 the period of a
+settled ring repeats within 0.1 ps. One run takes 3 to 4 minutes of CPU.
 
 4 Results
 ---------
 
-The figures below come from ``benches/dco_tuning.spice`` run with ngspice 45
-in a scratch folder, with the kit's corner sections, ``.param vdd`` and
-``.temp`` added in front of the deck and ``cells/bias.spice`` and
-``cells/dco.spice`` included. The typical row was repeated with
-``signoff sim signoff/kitdcsynth.toml dco_tuning --corner tt`` and gave the
-same figures. The rows below the first three are the crossings of process,
-passives, supply and temperature. CPU is for one run on one core of a shared
-machine.
+4.1 Tuning
+~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/kitdcsynth.toml
+dco_tuning --corner C`` (schematic, ngspice 45) on the current cell, with
+its bit buffers and the LSB of w=0.475u (Section 5.7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 8
+
+   * - Corner
+     - ``f_min_mhz``
+     - ``f_max_mhz``
+     - ``overlap_pct``
+     - ``fine_lsb_mhz``
+     - ``power_mw``
+     - ``band_900``
+   * - tt, 1.20 V, 25 C
+     - 500.4
+     - 1789.8
+     - 49.9
+     - 0.276
+     - 2.19
+     - 19
+   * - slow: ss, 1.14 V, 125 C, wcs
+     - 344.9
+     - 1355.3
+     - 37.4
+     - 0.344
+     - 1.56
+     - 26
+   * - fast: ff, 1.26 V, -40 C, bcs
+     - 692.1
+     - 2224.9
+     - 61.1
+     - 0.245
+     - 2.94
+     - 10
+
+The earlier cell, with MIM on the pins ``fine7`` to ``fine4`` and the LSB
+of w=0.49u, gave the figures below. They come from
+``benches/dco_tuning.spice`` run with ngspice 45 in a scratch folder, with
+the kit's corner sections, ``.param vdd`` and ``.temp`` added in front of
+the deck and ``cells/bias.spice`` and ``cells/dco.spice`` included. The
+typical row was repeated with ``signoff sim`` and gave the same figures.
+The rows below the first three are the crossings of process, passives,
+supply and temperature, which have not been repeated on the current cell.
+CPU is for one run on one core of a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -235,12 +340,99 @@ machine.
      - 18
      - 436 s
 
-Band 31 at fine code 0 reaches 1195 MHz at the slow corner and 1320 MHz at
-ss and -40 C. The reset code (band 16, fine code 128) gives 801 MHz at tt,
-564 MHz at the slow corner and 1079 MHz at the fast corner.
+On the earlier cell, band 31 at fine code 0 reaches 1195 MHz at the slow
+corner and 1320 MHz at ss and -40 C. The reset code (band 16, fine code
+128) gives 801 MHz at tt, 564 MHz at the slow corner and 1079 MHz at the
+fast corner.
 
-Note that ``f_min_mhz`` at the fast corner is only 4 % below 720 MHz. The
-extracted ring will run slower, which moves it away from the limit.
+Note that ``f_min_mhz`` at the fast corner is only 4 % below 720 MHz on both
+cells. The extracted ring will run slower, which moves it away from the
+limit.
+
+4.2 Code steps
+~~~~~~~~~~~~~~
+
+The figures below come from ``benches/dco_step.spice`` and
+``benches/dco_step.py``, run with ngspice 45 in a scratch folder in the
+same way as the earlier tuning runs, one thread a run. Kicks are in DCO
+cycles and positive when the ring gained phase. The 127 to 63 step is a
+single bit and is not a carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 9 9 9 9 9 11 11 9
+
+   * - Cell, corner
+     - Band
+     - 127 to 128
+     - 128 to 127
+     - 63 to 64
+     - 64 to 63
+     - 127 to 63
+     - ``carry_kick_cycles``
+     - ``code_settle_ns``
+     - CPU
+   * - earlier, tt
+     - 19
+     - -0.005
+     - 0.235
+     - 0.004
+     - 0.051
+     - 0.058
+     - 0.235
+     - 15.5
+     - 179 s
+   * - earlier, slow
+     - 26
+     - 0.010
+     - 0.465
+     - -0.004
+     - 0.108
+     - 0.114
+     - 0.465
+     - 22.3
+     - 166 s
+   * - current, tt
+     - 19
+     - 0.006
+     - 0.036
+     - -0.002
+     - 0.002
+     - -0.001
+     - 0.036
+     - 2.1
+     - 225 s
+   * - current, slow
+     - 26
+     - 0.003
+     - 0.038
+     - 0.014
+     - -0.005
+     - 0.018
+     - 0.038
+     - 2.4
+     - 159 s
+   * - current, fast
+     - 10
+     - 0.000
+     - -0.001
+     - 0.004
+     - 0.007
+     - 0.008
+     - 0.0065
+     - 1.7
+     - not read
+
+The tt and slow rows come from runs that started the ring's supply at
+vdd - 0.15 V. The fast row comes from ``signoff sim signoff/kitdcsynth.toml
+dco_step --corner fast`` (2026-12-20, 23:41) with the supply started at its
+running level. The same bench with the supply started at vdd - 0.15 V at
+fast gave a settling time of 39.9 ns, all of it the slow drift of ``vbp``
+and none of it the code step. The period LSB from the 127 to 63 step is
+0.33 ps at tt and 0.41 ps at the slow corner on the earlier cell, and
+0.34 ps, 0.40 ps and 0.30 ps at tt, slow and fast on the current one. Every
+carry of the current cell settles within 2.5 ns, against up to 22 ns
+before.
 
 5 Design notes
 --------------
@@ -270,7 +462,8 @@ is a few picoseconds. These steps were measured on the earlier bank of
 minimum-length varactors. In the final bank (Section 5.3) the pin
 capacitors were scaled with gate area, so they are smaller against the
 switched charge, and its steps at 16, 32, 64 and 128 have not been measured
-yet.
+yet. The pin capacitors have since been replaced by MIM on every bit node,
+in proportion to the bit's weight (Section 5.7).
 
 5.3 Fine range too small at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -317,19 +510,71 @@ which ``destroy all`` leaves in place. Note that ``vector(1)`` is a scalar
 in ngspice and cannot be indexed, so single values are kept in two-element
 vectors.
 
+5.7 Phase kick at the fine-code carries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the closed loop on transistors at the slow corner (band 26), a step of
+the fine code from 129 to 127 shortened the DCO period from 1108.7 ps to
+1057 ps at once. The period crept back over about 11 ns, and the ring gained
+about 0.46 cycle in one reference cycle. Static runs at codes 119, 127, 128
+and 129 were monotonic, so the weights were right and the fault lay in the
+transition.
+
+The earlier cell had MIM decoupling on the pins ``fine7`` to ``fine4``
+(3.46, 1.68, 0.86 and 0.43 pF) and none on ``fine3`` to ``fine0``. Each pin
+charged through the on-resistance of its ``sg13g2_inv_2``, so the four
+large bits settled with time constants of several nanoseconds in
+proportion to their weight, and the small bits within 100 ps. At 128 to 127
+the bits 6 to 0 remove their capacitance long before bit 7 has added its
+own, and for some nanoseconds the bank sits near code 255. The step bench
+reproduced the fault (Section 4.2), a kick of 0.465 cycle at 128 to 127 at
+the slow corner against the 0.46 cycle seen in the loop.
+
+The pins no longer carry any decoupling. Each pin drives its bit node
+through a fixed inverter and a second inverter of as many units as the
+bit's weight, and each unit carries its own 20 fF MIM (Section 1). Every
+bit node then has the same time constant, set inside the cell, and the
+pin drivers of the logic see 4u and 8u of gate on every pin. The MIM
+decoupling of the bank fell from 6.4 pF to 5.1 pF.
+
+A series ``rppd`` and a MIM per bit, both scaled with the weight, was
+considered first and not built. With the kit inverter on the pin, the
+series resistance would have to exceed the driver's resistance (near
+1 kOhm, from the creep above) on every bit, and with the MSB's 2.5 pF the
+time constant would exceed 10 ns.
+
+With the bit buffers the fine step at tt rose from 0.274 to 0.281 MHz,
+above the 0.28 MHz allowed at 900 MHz. Every varactor was narrowed
+by 3 % (LSB w=0.475u), which gave the figures of Section 4.
+
+The kick that remains on the current cell (0.036 cycle at tt and 0.038
+cycle at the slow corner, Section 4.2) comes mostly from one ring period
+that is tens of picoseconds short or long right at the step (1062 ps among
+1106 ps at 128 to 127, slow), while the bit nodes are still moving. Its
+size and sign appear to depend on the ring phase at the step. The cell
+before the 3 % narrowing gave -0.012 cycle at the same step, against
++0.038 after it, and its ring ran 3.7 MHz slower, so it reached the step at
+100 ns about 0.4 cycle later in phase. A likely cause, not yet confirmed,
+is the charge that the moving bit nodes couple into ``n1`` through the
+varactors. It does not cancel between the bits that turn on and those that
+turn off, because only a bit whose node is low has a channel.
+
 6 Open items
 ------------
 
 The following items are not yet done or not yet met.
 
-- Only the typical corner has been run through ``signoff``. A run takes 6
-  to 7 minutes of CPU, not 3.
-- ``f_min_mhz`` at the fast corner is 691.9 MHz, 4 % below the limit. The
+- The tuning bench of the current cell has been run through ``signoff`` at
+  tt, slow and fast only, not at the crossings. A run takes about 9 minutes
+  of CPU on the current cell, not 3.
+- ``f_min_mhz`` at the fast corner is 692.1 MHz, 4 % below the limit. The
   extracted ring will run slower, but the margin must be checked again once
   the layout exists.
-- The MIM decoupling (3 pF on ``vring`` and 6.4 pF on ``fine7`` to
-  ``fine4``) dominates the area. The pin capacitors could shrink if the
-  bits were driven by stronger local inverters.
+- The step bench samples one ring phase for each step, and the kick at a
+  carry depends on that phase (Section 5.7). The worst case over the phase
+  is not known, and the loop has not been rerun on the current cell.
+- The MIM decoupling (3 pF on ``vring`` and 5.1 pF on the bit nodes)
+  dominates the area.
 - After a code change ``vring`` settles with a time constant of several
   nanoseconds through the head and its decoupling. The bench skips only
   three cycles, so its frequencies can be high by about 0.1 %, and the

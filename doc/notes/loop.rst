@@ -119,21 +119,27 @@ attempt will take.
 The agreement misses its 20 % limit, for two reasons found in the runs above.
 
 - At tt the transistor DCO at the preset code ran at a period of 1109.0 ps
-  before tracking began, against 1111.0 ps in the settling run, so it was
-  about 1.6 MHz (0.18 %) faster than the fit. The fit deck itself gives
-  900.17 MHz at code 173 (a separate run of it), so the quadratic's
-  extrapolation from codes 96 to 160 accounts for only 0.17 MHz. The rest
-  comes from the stand-in tap loads of the fit deck, which were seen to move
-  the frequency by 0.16 % when they replaced the real counter and TDC. Over
-  ten cycles this offset alone moves the phase by about 0.3 cycle.
+  when tracking began, against 1111.0 ps in the settling run, and it was
+  still getting faster. Neither the stand-in tap loads nor the fit's
+  extrapolation is the cause: separate runs of the fit deck at code 173 gave
+  900.17 MHz with the stand-in loads and 900.19 MHz with every block of
+  ``pll_analog`` in place, over the same 8 to 28 ns window. A 400 ns run of
+  the fit deck showed the cause. The ring's start from the operating point
+  pulls its supply node, and the head's gate-drain capacitance carries that
+  step onto ``vbp``, which sits behind the bias's 270 kohm filter. ``vbp``
+  started 6 mV above the bias's own gate and relaxed over microseconds, so
+  the period fell from 1110.7 ps at 34 ns to 1107.9 ps at 367 ns. The fit
+  reads the DCO early in this drift and the transistor run tracks it later.
+  With the ring supply started 8 mV above its running level instead, the
+  drift over the same 400 ns was under 0.1 %.
 - At the slow corner the fine code went from 129 to 127 in the fourth
   tracking cycle. The DCO period fell from 1108.7 ps to 1057 ps at once and
   crept back over about ten DCO cycles, so the ring gained about 0.46 cycle
-  in one reference cycle. Static runs of the same netlist at codes 119, 127,
-  128 and 129 give 898.09, 900.81, 901.18 and 901.56 MHz, so the bank is
-  monotonic and the kick is a transient of the carry: the decoupling on
-  ``fine7`` to ``fine4`` is charged through the bank driver over several ns,
-  while ``fine3`` to ``fine0`` switch in well under 100 ps.
+  in one reference cycle. The decoupling on ``fine7`` to ``fine4`` was
+  charged through the bank driver over several ns, while ``fine3`` to
+  ``fine0`` switched in well under 100 ps. The DCO now drives every bit node
+  through copies of one unit driver and MIM, and the ``dco_step`` bench
+  holds the kick at a carry to 0.1 cycle (``doc/notes/dco.rst``).
 
 4 Failures and fixes
 --------------------

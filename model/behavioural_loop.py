@@ -321,6 +321,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
               "set rndseed=1",
               "set wr_singlescale",
               "set wr_vecnames",
+              # Nine digits of time collapse steps under 10 fs late in a
+              # microsecond run, and the edge reader stops on equal times.
+              "set numdgt=14",
               "option method=trap",
               # KLU gave the same clk_out edges as Sparse 1.3 to 0.3 ps over
               # the first 40 ns of the tt transistor deck, in a quarter of the

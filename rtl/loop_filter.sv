@@ -21,6 +21,9 @@ module loop_filter (
   // Integrator held to +-256 codes (32 fraction bits)
   localparam logic signed [47:0] INTEGRAL_LIMIT = 48'sd1 <<< 40;
 
+  // Updates after a preset with the integral held
+  localparam logic [4:0] PULL_IN_CYCLES = 5'd16;
+
   // --------------------------------------------------------------------------
   // Gains scaled by fR / K_DCO
   // --------------------------------------------------------------------------
@@ -75,6 +78,10 @@ module loop_filter (
   logic signed [41:0] increment;
   logic signed [47:0] integral_sum;
   logic signed [47:0] integral_next;
+  logic signed [47:0] code_sum;
+  logic        [15:0] residue;
+  logic        [4:0]  pull_in;
+  logic               integrating;
   logic signed [15:0] offset;
   logic signed [16:0] code_wide;
 
@@ -88,9 +95,20 @@ module loop_filter (
     else                                     integral_next = integral_sum;
   end
 
+  // The proportional path alone pulls in the phase error of a preset. An
+  // integral fed with that error would carry a frequency offset that decays
+  // over some 60 cycles, and at integer FCW it parks the phase inside one TDC
+  // step while it ramps. 16 updates take 0.3 cycle to within half a step.
+  assign integrating = (pull_in == PULL_IN_CYCLES);
+
   // The integral already holds the present sample, so a step in the phase
   // error moves the code through both paths on the same update.
-  assign offset    = 16'(((48'(proportional) <<< 8) + integral_next + (48'sd1 <<< 31)) >>> 32);
+  assign code_sum  = (48'(proportional) <<< 8) + (integrating ? integral_next : integral)
+                   + 48'({residue, 16'd0});
+
+  // First-order sigma-delta on the code fraction, so that the mean code
+  // follows the filter between codes (a code moves the DCO by 250 to 400 ppm).
+  assign offset    = 16'(code_sum >>> 32);
   assign code_wide = $signed({9'd0, base}) + 17'(offset);
 
   always_comb begin
@@ -103,11 +121,17 @@ module loop_filter (
     if (!rst_n) begin
       base     <= 8'd128;
       integral <= '0;
+      residue  <= 16'h8000;
+      pull_in  <= '0;
     end else if (preset) begin
       base     <= preset_fine;
       integral <= '0;
+      residue  <= 16'h8000;
+      pull_in  <= '0;
     end else if (update) begin
-      integral <= integral_next;
+      if (integrating) integral <= integral_next;
+      else             pull_in  <= pull_in + 5'd1;
+      residue <= code_sum[31:16];
     end
   end
 

@@ -14,6 +14,7 @@ module phase_detector (
   input  logic        align,
   input  logic [12:0] phase_offset,
   input  logic [12:0] preset_phase,
+  input  logic        sweeping,
   output logic [16:0] phase,
   output logic [16:0] error
 );
@@ -78,7 +79,35 @@ module phase_detector (
   assign target       = {{3{target_short[13]}}, target_short, 4'd0};
   assign chosen_phase = align ? target : repaired_phase;
   assign phase        = 17'((chosen_phase + 21'd8) >> 4);
-  assign error        = phase - {{4{phase_offset[12]}}, phase_offset};
+
+  // --------------------------------------------------------------------------
+  // Error at a still FCW fraction
+  // --------------------------------------------------------------------------
+
+  // When the reference edge meets the DCO at the same phase every cycle, the
+  // TDC reading stands still and phase_offset lies anywhere between two
+  // readings. Each of those two readings is given as half a TDC step of its
+  // own sign, so the loop holds the phase on the edge between them with an
+  // even bang-bang error, rather than parking it inside one step while the
+  // integral ramps. Readings further out keep their value.
+  logic [16:0] offset_error;
+  logic [16:0] half_step;
+  logic [16:0] near_limit;
+  logic        negative;
+  logic        near;
+
+  assign offset_error = phase - {{4{phase_offset[12]}}, phase_offset};
+  assign half_step    = 17'(inverse_period >> 11);
+  assign near_limit   = 17'(inverse_period >> 10) + 17'd2;     // one step, plus rounding of the readings
+  assign negative     = offset_error[16];
+  assign near         = negative ? ($signed(offset_error) >= -$signed(near_limit))
+                                 : ($signed(offset_error) <= $signed(near_limit));
+
+  always_comb begin
+    if (sweeping || align || !near) error = offset_error;
+    else if (negative)              error = -half_step;
+    else                            error = half_step;
+  end
 
   always_ff @(negedge ckr or negedge rst_n) begin
     if (!rst_n) begin

@@ -181,6 +181,7 @@ module pll_logic #(
     .align         (align),
     .phase_offset  (phase_offset),
     .preset_phase  (preset_phase),
+    .sweeping      (sweeping),
     .phase         (phase),
     .error         (loop_error)
   );

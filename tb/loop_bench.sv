@@ -72,6 +72,24 @@ module loop_bench;
     return (cycles / (last - first) / fcw_value - 1.0) * 1.0e6;
   endfunction
 
+  // Slope of a least-squares line through the DCO phase at the reference edges
+  function automatic real fitted_ppm(input int first, input int last, input real fcw_value);
+    real count = $itor(last - first + 1);
+    real mean_index = 0.0;
+    real mean_phase = 0.0;
+    real covariance = 0.0;
+    real variance   = 0.0;
+    for (int index = first; index <= last; index++) begin
+      mean_index += $itor(index) / count;
+      mean_phase += front.true_phase[index] / count;
+    end
+    for (int index = first; index <= last; index++) begin
+      covariance += ($itor(index) - mean_index) * (front.true_phase[index] - mean_phase);
+      variance   += ($itor(index) - mean_index) * ($itor(index) - mean_index);
+    end
+    return (covariance / variance / fcw_value - 1.0) * 1.0e6;
+  endfunction
+
   // --------------------------------------------------------------------------
   // Sequence
   // --------------------------------------------------------------------------
@@ -79,6 +97,10 @@ module loop_bench;
   // Typical corner unless overridden (+step_ps=26 +duty=0.55 ...)
   real         step_ps    = 45.0;
   real         duty       = 0.5;
+  real         gain_mhz   = 0.28;
+  real         band16_mhz = 897.3;
+  int          kdco       = 5872;
+  int          fine_code  = 138;
   int          band_code  = 16;
   int          fcw_start  = 1179648;
   int          fcw_step   = 1183580;
@@ -95,6 +117,10 @@ module loop_bench;
   initial begin
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("duty=%f", duty));
+    void'($value$plusargs("gain_mhz=%f", gain_mhz));
+    void'($value$plusargs("band16_mhz=%f", band16_mhz));
+    void'($value$plusargs("kdco=%d", kdco));
+    void'($value$plusargs("fine=%d", fine_code));
     void'($value$plusargs("band=%d", band_code));
     void'($value$plusargs("fcw_start=%d", fcw_start));
     void'($value$plusargs("fcw_step=%d", fcw_step));
@@ -106,6 +132,8 @@ module loop_bench;
     rst_n             = 1'b0;
     front.step_ps     = step_ps;
     front.duty        = duty;
+    front.gain_mhz    = gain_mhz;
+    front.band16_mhz  = band16_mhz;
     front.start_phase = 0.37;
     front.running     = 1'b1;
     #110.0;
@@ -114,10 +142,10 @@ module loop_bench;
     // Preset codes, period and a 0.3-cycle phase error
     host.write(4'd0, 24'(fcw_start));
     host.write(4'd2, 24'(band_code));
-    host.write(4'd3, 24'd138);
+    host.write(4'd3, 24'(fine_code));
     host.write(4'd4, 24'(high_code));
     host.write(4'd5, 24'(low_code));
-    host.write(4'd6, 24'd5872);
+    host.write(4'd6, 24'(kdco));
     host.write(4'd7, 24'd1024);
     host.write(4'd8, 24'd1229);
     host.write(4'd1, 24'd1);
@@ -130,7 +158,13 @@ module loop_bench;
       $sformatf("step %.1f ps, duty %.2f, band %0d: first tracking update at sample %0d reads %0d (expected 2253, 0.55 cycle)",
                 step_ps, duty, band_code, first_tracking, $signed(phase_error)));
 
-    // Settle at 18.0
+    // Lock over 30 cycles from the 30th tracking cycle
+    wait (front.sample == first_tracking + 62);
+    ppm = fitted_ppm(first_tracking + 30, first_tracking + 60, start_fcw);
+    log.check(ppm < 100.0 && ppm > -100.0,
+      $sformatf("FCW %.4f frequency error %.2f ppm over tracking cycles 30 to 60 (limit 100)", start_fcw, ppm));
+
+    // Settle at the first FCW
     wait (front.sample == first_tracking + 602);
     deviation = worst_deviation(first_tracking + 300, first_tracking + 599, 0.25);
     log.check(deviation < 0.05,

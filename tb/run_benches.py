@@ -18,12 +18,16 @@ BENCHES = {
     "period_bench":  ("period_bench", []),
     "count_bench":   ("count_bench", []),
     "reset_bench":   ("reset_bench", []),
+    "filter_bench":  ("filter_bench", []),
     "loop_bench":    ("loop_bench", []),
     "loop_fast_720": ("loop_bench", ["+step_ps=26", "+duty=0.55", "+band=7", "+fcw_start=943718",
                                      "+fcw_step=947651", "+high=7521", "+low=6154"]),
     "loop_fast_900": ("loop_bench", ["+step_ps=26", "+duty=0.55", "+high=5470", "+low=4475"]),
     "loop_slow_960": ("loop_bench", ["+step_ps=80", "+band=19", "+fcw_start=1258291",
                                      "+fcw_step=1262223", "+high=1667", "+low=1667"]),
+    "loop_slow_900": ("loop_bench", ["+step_ps=67.6", "+duty=0.524", "+gain_mhz=0.342", "+kdco=7153",
+                                     "+band16_mhz=901.163", "+fine=125", "+high=2204",
+                                     "+low=2002"]),
 }
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")

@@ -16,7 +16,7 @@ KNOWN_MISSES = {
     ("period_bench", "FCW 18.06: period estimate"):
         "in lock at FCW 18.06 the reference visits a lattice of phases about half a "
         "TDC step apart, so the 64-sample averages keep a quantization bias of up to "
-        "1.5 % of T_V",
+        "2 % of T_V",
 }
 
 

@@ -105,16 +105,22 @@ Transistor CPU (s)      1624        4013        not read
 Bench CPU (s)           2686        not read    not read
 ======================  ==========  ==========  ==========
 
-At the slow corner ``lock_ppm`` misses its 100 ppm limit. The lock point of
-0.25 cycle lies halfway between two TDC readings (0.219 and 0.281 cycle at a
-68 ps step), so the phase error is always +-0.031 cycle and the loop runs a
-bang-bang limit cycle. In the run, the fine code held for 10 to 13 cycles
-between flips while the phase drifted by 0.003 to 0.004 cycle a cycle. An
-estimate from the integral gain (about 4 ppm a cycle of ramp until the
-reading flips) gives a period near 40 reference cycles and a swing near
-+-90 ppm, so a 30-cycle window that falls on one ramp reads over 100 ppm. A dither of the lock point by about one
-TDC step, which makes the quantiser act linearly, is the fix that the next
-attempt will take.
+At the slow corner the settling run read ``lock_ppm`` 113.7 against 100 ppm
+(clean-clone run of commit 2824350). At FCW 18.0 the TDC reading stands
+still, so while the phase stays inside one 0.061-cycle step the filter sees a
+constant error and the integral ramps. Code rounding, at 380 ppm a code, then
+held one code for 10 to 13 cycles, and the integral carried the 0.3-cycle
+preset error into the window. A dither of the lock point cannot fix this,
+because it does not move the DCO phase at the TDC. The logic now passes the
+two readings around ``phase_offset`` as plus or minus half a step while the
+FCW fraction is still, so the phase sits on the edge between them. It also
+carries the code fraction as a first-order sigma-delta, and holds the
+integral for 16 updates after a preset (``doc/notes/logic.rst``). In
+settling runs of ``python3 -m model.loop --skip-transistor`` on one clone
+before and after the change, ``lock_ppm`` went from 113.7 to 17.5 at slow,
+15.5 to 7.2 at tt and 1.1 to 3.9 at fast. ``period_error_pct`` after the
+step to 18.06 went from 0.29 to 1.63 % at slow, which is the open
+period-estimate bias.
 
 The agreement misses its 20 % limit, for two reasons found in the runs above.
 

@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 
-.PHONY: all build packages osdi cosim sizing test loop dco tdc model budget layout datasheet signoff clean
+.PHONY: all build packages osdi cosim sizing test loop dco dco_step tdc model budget layout datasheet signoff clean
 
 all: build
 
@@ -55,6 +55,9 @@ loop: build
 
 dco:
 	signoff sim $(CONFIG) dco_tuning --corner $(CORNER)
+
+dco_step:
+	signoff sim $(CONFIG) dco_step --corner $(CORNER)
 
 tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER)

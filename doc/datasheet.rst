@@ -31,6 +31,11 @@ Loop latency                   1.5 reference cycles
 Proportional gain alpha        0.149, times fR / K_DCO
 Integral gain rho              0.00245, times fR / K_DCO
 Lock point                     phase error of a quarter cycle
+Error at a still FCW fraction  readings next to the lock point count as
+                               plus or minus half a TDC step
+Fine code                      filter output with its fraction carried by
+                               a first-order sigma-delta
+Pull-in after a preset         16 updates on the proportional path alone
 =============================  ==============================================
 
 2 Changes from the 40 nm design
@@ -102,7 +107,32 @@ loop is started in preset mode.
 5 Results
 ---------
 
-RESULTS
+The figures below come from ``signoff run signoff/kitdcsynth.toml`` in
+``.ci/run`` on a clean clone of commit 3a2607e (2026-12-21, 00:43), the worst
+case over the tt, slow and fast corners unless a corner is named. Every
+block is a schematic with estimated wire loads. The loop figures come from
+the two shorter runs of the loop bench (``doc/notes/loop.rst``).
+
+==============================  ==================  ==========================  ========
+Row                             Limit               Figure                      Status
+==============================  ==================  ==========================  ========
+DCO lowest frequency            at most 720 MHz     692.1 MHz (fast)            met
+DCO highest frequency           at least 960 MHz    1355.3 MHz (slow)           met
+Band overlap                    at least 25 %       37.4 % (slow)               met
+TDC step                        at most 100 ps      64.1 ps (slow)              met
+TDC span                        at least 835 ps     1283.9 ps (fast)            met
+Locked frequency, tt            at most 100 ppm     1.3 ppm                     met
+Locked frequency                at most 100 ppm     15.3 ppm (slow)             met
+Power, tt                       at most 25 mW       4.76 mW                     met
+Model against transistors       at most 20 %        39.7 % (slow), 24.2 % (tt)  not met
+Logic reset, unknown outputs    0                   0                           met
+Carry kick (own row)            at most 0.1 cycle   0.029 cycle (slow)          met
+Code settling (own row)         at most 5 ns        2.25 ns (tt)                met
+==============================  ==================  ==========================  ========
+
+TDC linearity, lock time, loop bandwidth and peaking, jitter, the spur, the
+logic's flow rows and the logic bench's period-estimate checks are not met
+or not measured yet. Each stands in ``signoff/pending`` with its reason.
 
 6 Open items
 ------------

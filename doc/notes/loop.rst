@@ -14,9 +14,12 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
 
 1. Block fits. The DCO with its bias, bank drivers and next stages is run at
    fine code 128 over a binary search of the bands for the one nearest
-   900 MHz, then at fine codes 96, 128 and 160 of that band, and once at the
-   band above. A quadratic in the fine code, the band ratio, the duty cycle
-   of ``ckv_tdc`` and the retimer's delay come from these runs. The TDC is
+   900 MHz, and once at the band above. Each run starts the ring's supply at
+   the running level of the run before it. The fine codes 96, 128 and 160 of
+   the chosen band are then run from that band's own running level, which
+   the transistor run also starts from. A quadratic in the fine code, the
+   band ratio, the duty cycle of ``ckv_tdc`` and the retimer's delay come
+   from these runs. The TDC is
    run with a clock of the DCO's period, and its step is the mean delay of
    the 40 compared stages over rising and falling edges. The preset (band,
    fine code for 900 MHz, high and low times in TDC steps, K_DCO) follows
@@ -77,33 +80,36 @@ DCO, which this bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
-The figures below come from two runs. The tt column is from
-``signoff sim signoff/kitdcsynth.toml loop --corner tt`` (2026-12-20, 22:27),
-with the KLU solver and the four-bit divider steps. The slow and fast columns
-are from ``signoff run`` in ``.ci/run`` on a clean clone of commit db7ee38
-(2026-12-20, 18:32), before those changes, whose transistor run started
-tracking at reference edge 18 rather than 12. That run's fast transistor run
-had not ended after 75 minutes of CPU, so its figures are marked "not read".
+The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
+``.ci/run`` on a clean clone of commit 3a2607e (2026-12-21, 00:43). The
+preset and the ring's starting supply came from the block fits at each
+corner.
 
 ======================  ==========  ==========  ==========
 Figure                  tt          slow        fast
 ======================  ==========  ==========  ==========
-Band, fine preset       19, 173     26, 125     11, 157
-K_DCO (MHz per code)    0.279       0.341       0.245
+Band, fine preset       19, 147     26, 109     11, 107
+K_DCO (MHz per code)    0.277       0.332       0.241
 TDC step (ps)           47.9        67.6        34.3
-lock_ppm                17.2        126.5       1.0
-settling_spur_dbc       -68.2       -55.3       -79.2
-Settled phase (cycle)   0.243       0.220       0.216
-period_error_pct        -0.96       -0.47       0.24
-Settling run CPU (s)    869         1077        1218
-power_mw                4.75        3.91        not read
-agreement_pct           47.9        79.2        not read
-Count errors            0 of 9      0 of 9      not read
-First correction        +8 codes    +7 codes    not read
-Phase move (cycle)      0.477       0.837       not read
-Transistor CPU (s)      1624        4013        not read
-Bench CPU (s)           2686        not read    not read
+Ring supply start (V)   1.040       1.025       1.021
+lock_ppm                1.3         15.3        3.2
+settling_spur_dbc       -71.7       -65.2       -71.2
+Settled phase (cycle)   0.263       0.244       0.259
+period_error_pct        0.18        0.00        0.24
+Settling run CPU (s)    884         820         897
+power_mw                4.76        3.86        5.73
+agreement_pct           24.2        39.7        7.1
+Count errors            0 of 9      0 of 9      0 of 9
+First correction        +8 codes    +7 codes    +9 codes
+Phase move (cycle)      0.162       0.114       0.224
+Transistor CPU (s)      1524        1351        1803
+Bench CPU (s)           2620        2370        2946
 ======================  ==========  ==========  ==========
+
+The same CI run of commit 2824350 (2026-12-20, 23:02), before the DCO's bit
+drivers, the running-level start and the filter's changes at integer FCW,
+read ``lock_ppm`` 17.2, 113.7 and 1.1 and ``agreement_pct`` 47.9, 59.4 and
+127.1 at tt, slow and fast.
 
 At the slow corner the settling run read ``lock_ppm`` 113.7 against 100 ppm
 (clean-clone run of commit 2824350). At FCW 18.0 the TDC reading stands
@@ -122,7 +128,12 @@ before and after the change, ``lock_ppm`` went from 113.7 to 17.5 at slow,
 step to 18.06 went from 0.29 to 1.63 % at slow, which is the open
 period-estimate bias.
 
-The agreement misses its 20 % limit, for two reasons found in the runs above.
+The agreement misses its 20 % limit at tt and slow. Two causes were found in
+the runs of commit 2824350 and fixed, as below. The remaining difference was
+not traced. In a tt run of commit 99d6805 (``signoff sim``, 2026-12-20,
+23:27) the transistor DCO ran at 1112.0 ps at the preset code against
+1111.2 ps in the settling run (0.07 %), and its TDC reading changed every
+third cycle where the settling run's changed every cycle.
 
 - At tt the transistor DCO at the preset code ran at a period of 1109.0 ps
   when tracking began, against 1111.0 ps in the settling run, and it was

@@ -199,8 +199,12 @@ The coverage of each file is listed below.
    * - ``test_measure_agreement.py``
      - positive and negative peaks in both orders, final value offset, swapped
        arguments
+   * - ``test_measure_kick.py``
+     - kicks of +-0.46 cycle against an instant step, a factor of 2 and a
+       swapped sign, settling time to one period LSB
 
-The result of ``python3 -m pytest tests/test_measure_*.py -q`` is given below.
+The result of ``python3 -m pytest tests/test_measure_*.py -q`` on commit
+3a2607e (2026-12-21) is given below.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +213,7 @@ The result of ``python3 -m pytest tests/test_measure_*.py -q`` is given below.
    * - Command
      - Result
    * - ``python3 -m pytest tests/test_measure_*.py -q``
-     - 122 passed in 0.7 s
+     - 141 passed in 1.7 s
 
 Fifteen planted errors were applied one at a time to a scratch copy of the
 package, among them a factor of 2 in the sideband, in the DFT scale and in the

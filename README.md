@@ -27,27 +27,26 @@ The table below gives each figure of the specification with the run that made
 it. A row marked pending is listed with its reason in `signoff/pending`.
 
 Every figure below comes from `signoff run signoff/kitdcsynth.toml` in
-`.ci/run` on a clean clone of commit db7ee38 (2026-12-20, 18:32), worst case
-over the tt, slow and fast corners unless a corner is named, except the loop
-figures at tt, which come from `signoff sim signoff/kitdcsynth.toml loop
---corner tt` after the loop decks moved to the KLU solver (2026-12-20, 22:27). "Schematic" means the hand-written
-cells with estimated wire loads; no block has a drawn layout yet.
+`.ci/run` on a clean clone of commit 3a2607e (2026-12-21, 00:43), worst case
+over the tt, slow and fast corners unless a corner is named. "Schematic"
+means the hand-written cells with estimated wire loads; no block has a drawn
+layout yet.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| dco_low | at most 720 MHz | 691.9 MHz (fast) | schematic, `dco_tuning` | met on schematic |
-| dco_high | at least 960 MHz | 1349.9 MHz (slow) | schematic, `dco_tuning` | met on schematic |
-| dco_overlap | at least 25 % | 38.5 % (slow) | schematic, `dco_tuning` | met on schematic |
+| dco_low | at most 720 MHz | 692.1 MHz (fast) | schematic, `dco_tuning` | met on schematic |
+| dco_high | at least 960 MHz | 1355.3 MHz (slow) | schematic, `dco_tuning` | met on schematic |
+| dco_overlap | at least 25 % | 37.4 % (slow) | schematic, `dco_tuning` | met on schematic |
 | tdc_step | at most 100 ps | 64.1 ps (slow) | schematic, `tdc_transfer` | met |
 | tdc_span | at least 835 ps | 1283.9 ps (fast) | schematic, `tdc_transfer` | met |
 | tdc_dnl, tdc_inl (and at corners) | 0.5 LSB, 1 LSB | not measured | | pending |
 | lock_time, bandwidth, peaking | 20 us, 1.6 to 2.4 MHz, 1.5 dB | not measured | | pending |
 | jitter | at most 15 ps | not measured | | pending |
-| loop_lock_tt | at most 100 ppm | 17.2 ppm | settling run of `loop`, tt, with the transistor run's count and sign checked | met |
-| loop_lock | at most 100 ppm | 126.5 ppm (slow); tt 17.2, fast 1.0 | settling run of `loop` | pending |
+| loop_lock_tt | at most 100 ppm | 1.3 ppm | settling run of `loop`, tt, with the transistor run's count and sign checked | met |
+| loop_lock | at most 100 ppm | 15.3 ppm (slow); tt 1.3, fast 3.2 | settling run of `loop` | met |
 | spur | at most -35 dBc | not measured | | pending |
-| power | at most 25 mW | 4.75 mW | transistor run of `loop`, tt | met |
-| agreement | at most 20 % | 47.9 % (tt), 79.2 % (slow) | settling and transistor runs of `loop` | pending |
+| power | at most 25 mW | 4.76 mW | transistor run of `loop`, tt | met |
+| agreement | at most 20 % | 39.7 % (slow); tt 24.2, fast 7.1 | settling and transistor runs of `loop` | pending |
 | logic_bench | 0 failures | 2 | Icarus, `logic` | pending |
 | logic_reset | 0 unknown outputs | 0 | Icarus, `logic` | met |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | not measured | | pending |
@@ -64,16 +63,19 @@ The project's own block rows are listed below, from the same run.
 | retimer_resolve | at most 900 ps | 692 ps (slow) | schematic, `retimer_resolution` |
 | retimer_errors | 0 | 0 | schematic, `retimer_resolution` |
 | counter_errors | 0 | 0 | schematic, `counter_check` |
+| dco_carry_kick | at most 0.1 cycle | 0.029 cycle (slow) | schematic, `dco_step` |
+| dco_code_settle | at most 5 ns | 2.25 ns (tt) | schematic, `dco_step` |
 
 The loop bench runs two shorter runs in place of the whole transistor loop,
 as the specification allows where that loop would take over 30 minutes a
 corner: a settling run with the behavioural DCO, TDC, counter and retimer
 fitted at the corner, and a run of every block on transistors from the
 fitted lock code for ten reference cycles past the first tracking update.
-`doc/notes/loop.rst` describes both. At tt the transistor run counted right
-(0 errors in 9 samples) and its first correction had the right sign (+8
-codes, output phase moving up by 0.48 cycle); it took 1624 s of CPU and the
-whole bench 2686 s.
+`doc/notes/loop.rst` describes both. At every corner the transistor run
+counted right (0 errors in 9 samples) and its first correction had the right
+sign (+8, +7 and +9 codes at tt, slow and fast). At tt it took 1524 s of CPU
+and the whole bench 2620 s, over the 25-minute budget (listed in
+`signoff/pending`).
 
 ## 2 Getting started
 
@@ -87,7 +89,7 @@ by `.ci/run`.
 On a fresh machine two commands do all the set-up and the first checks:
 
 ```
-make loop CORNER=tt     # builds the models, prints lock, spur and power from the closed loop
+make loop CORNER=tt     # builds the models, prints lock, the settling run's spur and power from the closed loop
 make test               # the test command: measurement and logic tests
 ```
 
@@ -96,8 +98,9 @@ The other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make build` | Compiles the Verilog-A DCO with OpenVAF and the logic with Verilator for d_cosim |
-| `make loop CORNER=ss` | Fits the blocks at the corner, runs the settling loop and the transistor loop, prints lock, spur and power |
+| `make loop CORNER=slow` | Fits the blocks at the corner (tt, slow or fast), runs the settling loop and the transistor loop, prints lock, the settling run's spur and power |
 | `make dco` | Prints band coverage (`dco_tuning` bench) |
+| `make dco_step` | Prints the phase kick and settling of fine-code carries (`dco_step` bench) |
 | `make tdc` | Prints TDC step and span (`tdc_transfer` bench) |
 | `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` |
 | `make signoff` | Runs `signoff run` on every configuration and prints `signoff/pending` |

@@ -49,6 +49,17 @@ def bank_drivers(band, fine):
     return "\n".join(lines) + "\n"
 
 
+# Vectors of the oscillator run, as read back and as written by the deck
+OSCILLATOR_WAVES = {
+    "ckv_tdc": "v(ckv_tdc)",
+    "ckv_cnt": "v(ckv_cnt)",
+    "ckr":     "v(ckr)",
+    "fref_b":  "v(fref_b)",
+    "i_vdda":  "i(vsup_vdda)",
+    "vring":   "v(xdco.vring)",
+}
+
+
 def oscillator_deck(corner, band, fine, stop_ns, kick, vring):
     """The DCO with its bias, drivers and next stages; fref_b runs at 50 MHz."""
     pins = " ".join(BAND_PINS + FINE_PINS)
@@ -81,7 +92,7 @@ xtdcload2  tdcload2 tdcload1 vdd 0 sg13g2_inv_1
 set num_threads=1
 option klu
 tran 20p {stop_ns}n
-wrdata ckv.txt v(ckv_tdc) v(ckv_cnt) v(ckr) v(fref_b) i(vsup_vdda) v(xdco.vring)
+wrdata ckv.txt {' '.join(OSCILLATOR_WAVES.values())}
 echo "ngspice done"
 .endc
 .end
@@ -161,7 +172,7 @@ def oscillate(corner, band, fine, kick, name, vring):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(oscillator_deck(corner, band, fine, 28, kick, vring), folder, "dco")
-    wave = read_wrdata(folder / "ckv.txt", ["ckv_tdc", "ckv_cnt", "ckr", "fref_b", "i_vdda", "vring"])
+    wave = read_wrdata(folder / "ckv.txt", list(OSCILLATOR_WAVES))
     t = wave["time"]
     level = corner.vdd / 2
     rises = edge_times(t, wave["ckv_tdc"], level, "rise")
@@ -180,7 +191,7 @@ def oscillate(corner, band, fine, kick, name, vring):
 
 def retimer_delay(corner, folder):
     """ckv_cnt falling edge to ckr rising edge, from the oscillator run's waveform."""
-    wave = read_wrdata(folder / "ckv.txt", ["ckv_tdc", "ckv_cnt", "ckr", "fref_b", "i_vdda", "vring"])
+    wave = read_wrdata(folder / "ckv.txt", list(OSCILLATOR_WAVES))
     level = corner.vdd / 2
     falls = edge_times(wave["time"], wave["ckv_cnt"], level, "fall")
     delays = [rise - falls[falls < rise][-1] for rise in edge_times(wave["time"], wave["ckr"], level, "rise")]

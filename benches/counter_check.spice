@@ -46,7 +46,7 @@ cw_ref fref vss 8f                  $ 40 um, buffer to TDC driver and retimer
 * ----------------------------------------------------------------------------
 
 xretimer fref ckv ckr vdd_ret vss retimer
-xcounter ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 vdd_cnt vss counter
+xcounter ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd_cnt vss counter
 
 * Logic inputs
 cw_ckr   ckr  vss 20f               $ 100 um, retimer to counter and logic
@@ -56,6 +56,8 @@ c_cnt3   cnt3 vss 5f
 c_cnt2   cnt2 vss 5f
 c_cnt1   cnt1 vss 5f
 c_cnt0   cnt0 vss 5f
+c_wrap1  wrap1 vss 5f
+c_wrap0  wrap0 vss 5f
 
 .option method=trap
 

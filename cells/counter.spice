@@ -1,5 +1,5 @@
 * ============================================================================
-* counter.spice      Five-bit TSPC counter with static sample register
+* counter.spice      Five-bit TSPC counter with wrap count and sample register
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -57,14 +57,14 @@ xmn_ks    nks    q      vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p 
 * Counter
 * ----------------------------------------------------------------------------
 
-.subckt counter ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 vdd vss
+.subckt counter ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd vss
 
 * Count clock buffer
 xmp_ck1   ckvb   ckv    vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ light load on the DCO tap
 xmn_ck1   ckvb   ckv    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2/3 of the PMOS, equal edges
-xmp_ck2   ck     ckvb   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ edges under 100 ps slow into 20 clock gates
-xmn_ck2   ck     ckvb   vss    vss  sg13_lv_nmos w=2.4u  l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 2/3 of the PMOS, equal edges
-cw_ck     ck     vss 3f      $ 15 um clock spine along five flops
+xmp_ck2   ck     ckvb   vdd    vdd  sg13_lv_pmos w=5.4u  l=0.13u ng=1 as=1.836p ad=1.836p ps=11.5u pd=11.5u $ edges under 100 ps slow into 32 clock gates
+xmn_ck2   ck     ckvb   vss    vss  sg13_lv_nmos w=3.6u  l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ 2/3 of the PMOS, equal edges
+cw_ck     ck     vss 5f      $ 24 um clock spine along eight flops
 
 * Count flops
 * Bit 0 toggles from its own qb, which floats while ck is low, so nothing but gates may load qb.
@@ -140,11 +140,71 @@ xmn_o4a   d4     q4     no4    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p 
 xmn_o4b   d4     cb4    no4    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parallel pair, logic unit
 xmn_o4c   no4    t4     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
 
+* Wrap count
+* The carry out of bit 4 is taken at the edge that leaves 11111. The count
+* restarts at the first ckv edge after a ckr rise, when ckr is high and the
+* ckr flop still holds low, so the edge it restarts on lands in the new sample.
+xmp_q4i   q4b    q4     vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
+xmn_q4i   q4b    q4     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmp_cya   pcy    cb4    vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, doubled for the NOR
+xmp_cyb   carry  q4b    pcy    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, as xmp_cya
+xmn_cya   carry  cb4    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmn_cyb   carry  q4b    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmp_cyi   carryb carry  vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
+xmn_cyi   carryb carry  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+
+* Restart, ckr high while its flop is still low
+xrise     ckrd   rq     rqb    ck vdd vss counter_tspc
+xmp_rsa   prs    ckrb   vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, doubled for the NOR
+xmp_rsb   clr    rq     prs    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, as xmp_rsa
+xmn_rsa   clr    ckrb   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmn_rsb   clr    rq     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmp_rsi   hold   clr    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
+xmn_rsi   hold   clr    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+
+* Wrap flops
+xwrap1    dw1    w1     w1b    ck vdd vss counter_tspc
+xwrap0    dw0    w0     w0b    ck vdd vss counter_tspc
+
+* Wrap bit 1, set by a carry at count 1, cleared on restart
+xmp_x1a   px1    w0     vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series, doubled for the AOI
+xmp_x1b   px1    carry  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series, doubled for the AOI
+xmp_x1c   x1     w1     px1    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series, doubled for the AOI
+xmn_x1a   x1     w0     nx1    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_x1b   nx1    carry  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_x1c   x1     w1     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmp_d1a   pd1    clr    vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, doubled for the NOR
+xmp_d1b   dw1    x1     pd1    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, as xmp_d1a
+xmn_d1a   dw1    clr    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmn_d1b   dw1    x1     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+
+* Wrap bit 0, the carry on restart, else toggled by a carry below 3
+xmp_a0a   ha0    hold   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmp_a0b   ha0    w0     vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmn_a0a   ha0    hold   na0    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_a0b   na0    w0     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmp_a0i   keep0  ha0    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
+xmn_a0i   keep0  ha0    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmp_b0a   step0  keep0  vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmp_b0b   step0  w1b    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmn_b0a   step0  keep0  nb0    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_b0b   nb0    w1b    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmp_m0a   pm0a   carry  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ AOI22, doubled for the series pairs
+xmp_m0b   pm0a   step0  vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ AOI22, as xmp_m0a
+xmp_m0c   dw0b   carryb pm0a   vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ AOI22, as xmp_m0a
+xmp_m0d   dw0b   keep0  pm0a   vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ AOI22, as xmp_m0a
+xmn_m0a   dw0b   carry  nm0a   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_m0b   nm0a   step0  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_m0c   dw0b   carryb nm0c   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_m0d   nm0c   keep0  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmp_m0i   dw0    dw0b   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
+xmn_m0i   dw0    dw0b   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+
 * Sample clock, both phases local
-xmp_r1    ckrb   ckr    vdd    vdd  sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ ten pass and keeper gates a phase
-xmn_r1    ckrb   ckr    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2/3 of the PMOS, equal edges
-xmp_r2    ckrd   ckrb   vdd    vdd  sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ ten pass and keeper gates a phase
-xmn_r2    ckrd   ckrb   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2/3 of the PMOS, equal edges
+xmp_r1    ckrb   ckr    vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates and the restart NOR
+xmn_r1    ckrb   ckr    vss    vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 2/3 of the PMOS, equal edges
+xmp_r2    ckrd   ckrb   vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates and the restart flop
+xmn_r2    ckrd   ckrb   vss    vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 2/3 of the PMOS, equal edges
 
 * Sample register
 xsample4  q4 cnt4 ckrd ckrb vdd vss counter_sample
@@ -152,5 +212,7 @@ xsample3  q3 cnt3 ckrd ckrb vdd vss counter_sample
 xsample2  q2 cnt2 ckrd ckrb vdd vss counter_sample
 xsample1  q1 cnt1 ckrd ckrb vdd vss counter_sample
 xsample0  q0 cnt0 ckrd ckrb vdd vss counter_sample
+xsamplew1 w1 wrap1 ckrd ckrb vdd vss counter_sample
+xsamplew0 w0 wrap0 ckrd ckrb vdd vss counter_sample
 
 .ends counter

@@ -6,7 +6,7 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
 + q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36
 + q37 q38 q39
-+ cnt4 cnt3 cnt2 cnt1 cnt0 ckr clk_out vdda vdd vddo vss
++ cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 ckr clk_out vdda vdd vddo vss
 
 * Reference path
 xref   fref fref_b vdd vss ref_buffer
@@ -23,7 +23,7 @@ xtdc   ckv_tdc fref_b
 + q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36
 + q37 q38 q39
 + vdd vss tdc
-xcnt   ckv_cnt ckr cnt4 cnt3 cnt2 cnt1 cnt0 vdd vss counter
+xcnt   ckv_cnt ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd vss counter
 
 * Output
 xout   ckv_out clk_out vddo vss out_buffer

@@ -1,14 +1,30 @@
-Counter check at 1.2 GHz
+Counter check: every sample and the wrap count
 * ============================================================================
-* counter_check.spice      Count errors and power of the counter
+* counter_check.spice      Counter samples, wrap count and power
 * ============================================================================
 
-.param fckv  = 1.2g
-.param fref  = 50meg
+.param fckv  = 961.3meg
 .param tckv  = {1/fckv}
-.param tref  = {1/fref}
 .param tedge = 150p
 .param tlead = {10*tckv - 0.25*tckv}
+
+* Reference gaps in DCO periods, none a whole number
+.param gap1 = 19.23
+.param gap2 = 25.67
+.param gap3 = 9.38
+.param gap4 = 6.91
+.param gap5 = 33.14
+.param gap6 = 12.52
+
+* Rising edges of fref
+.param edge1 = {tlead}
+.param edge2 = {edge1 + gap1*tckv}
+.param edge3 = {edge2 + gap2*tckv}
+.param edge4 = {edge3 + gap3*tckv}
+.param edge5 = {edge4 + gap4*tckv}
+.param edge6 = {edge5 + gap5*tckv}
+.param edge7 = {edge6 + gap6*tckv}
+.param tstop = {edge7 + 12*tckv}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -21,8 +37,9 @@ vss         vss       0 0
 
 * Constants read back by the control block
 vhalf       half      0 {vdd/2}
-vratio      ratio     0 {fckv/fref}
 vlead       lead      0 {tlead}
+vperiod     period    0 {tckv}
+vstop       stop      0 {tstop}
 
 * ----------------------------------------------------------------------------
 * Clocks
@@ -35,8 +52,15 @@ rckv   ckv_src ckv_in 100
 xckv   ckv ckv_in vdd vss sg13g2_inv_1
 cw_ckv ckv vss 6f                   $ 30 um, DCO tap to counter and retimer
 
-* Reference buffer stand-in, rising a quarter period ahead of a ckv fall
-vref   ref_src 0 pulse({vdd} 0 {tlead} 200p 200p {tref/2 - 200p} {tref})
+* Reference buffer stand-in. Each fref pulse is high for 8 DCO periods.
+vref   ref_src 0 pwl(0 {vdd}
++ {edge1} {vdd} {edge1 + 200p} 0 {edge1 + 8*tckv} 0 {edge1 + 8*tckv + 200p} {vdd}
++ {edge2} {vdd} {edge2 + 200p} 0 {edge2 + 8*tckv} 0 {edge2 + 8*tckv + 200p} {vdd}
++ {edge3} {vdd} {edge3 + 200p} 0 {edge3 + 8*tckv} 0 {edge3 + 8*tckv + 200p} {vdd}
++ {edge4} {vdd} {edge4 + 200p} 0 {edge4 + 3*tckv} 0 {edge4 + 3*tckv + 200p} {vdd}
++ {edge5} {vdd} {edge5 + 200p} 0 {edge5 + 8*tckv} 0 {edge5 + 8*tckv + 200p} {vdd}
++ {edge6} {vdd} {edge6 + 200p} 0 {edge6 + 8*tckv} 0 {edge6 + 8*tckv + 200p} {vdd}
++ {edge7} {vdd} {edge7 + 200p} 0 {edge7 + 8*tckv} 0 {edge7 + 8*tckv + 200p} {vdd})
 rref   ref_src ref_in 100
 xref   fref ref_in vdd vss sg13g2_inv_1
 cw_ref fref vss 8f                  $ 40 um, buffer to TDC driver and retimer
@@ -49,86 +73,78 @@ xretimer fref ckv ckr vdd_ret vss retimer
 xcounter ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd_cnt vss counter
 
 * Logic inputs
-cw_ckr   ckr  vss 20f               $ 100 um, retimer to counter and logic
-c_ckr    ckr  vss 10f
-c_cnt4   cnt4 vss 5f
-c_cnt3   cnt3 vss 5f
-c_cnt2   cnt2 vss 5f
-c_cnt1   cnt1 vss 5f
-c_cnt0   cnt0 vss 5f
+cw_ckr   ckr   vss 20f              $ 100 um, retimer to counter and logic
+c_ckr    ckr   vss 10f
+c_cnt4   cnt4  vss 5f
+c_cnt3   cnt3  vss 5f
+c_cnt2   cnt2  vss 5f
+c_cnt1   cnt1  vss 5f
+c_cnt0   cnt0  vss 5f
 c_wrap1  wrap1 vss 5f
 c_wrap0  wrap0 vss 5f
 
 .option method=trap
 
 * ----------------------------------------------------------------------------
-* Run
+* Runs
 * ----------------------------------------------------------------------------
 
+* Cases, each written for benches/counter_check.py:
+*   960    961.3 MHz at the corner's temperature
+*   low    345 MHz, the lowest band at the slow corner
+*   cold   961.3 MHz at -40 C, with gaps up to 98 periods for wrap counts of
+*          0 to 3 and saturation
+* Edges of ckr before the first fref edge come from the retimer's power-up
+* state, and the script skips them. The operating point of the TSPC flops'
+* floating nodes does not always converge, so every run starts from zero
+* with its supplies up.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
 
-* Ten samples at 1.2 GHz. Edges of ckr before the first fref edge come from
-* the retimer's power-up state and are skipped.
-tran 16p 202n
-let half  = v(half)[0]
-let ratio = v(ratio)[0]
-let start = v(lead)[0]
-let offsets = vector(10)
-let k = 0
-while k < 10
-  let n = k + 1
-  meas tran t_sample when v(ckr)=$&half fall=$&n td=$&start
-  let t_read = t_sample - 50e-12
-  meas tran b4 find v(cnt4) at=$&t_read
-  meas tran b3 find v(cnt3) at=$&t_read
-  meas tran b2 find v(cnt2) at=$&t_read
-  meas tran b1 find v(cnt1) at=$&t_read
-  meas tran b0 find v(cnt0) at=$&t_read
-  let code = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
-  let offset = code - ratio*n
-  let offsets[k] = offset - 32*floor(offset/32)
-  echo "sample $&n code $&code"
-  let k = k + 1
-end
+tran 1p 2p uic
+let step = v(period)[0]/40
+let stop = v(stop)[0]
+set stop = "$&stop"
+tran $&step $&stop uic
+wrdata counter_960.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
 
-* The offset that most samples share comes from the counter's start state.
-let votes = vector(32)*0
-let k = 0
-while k < 10
-  let j = offsets[k]
-  let votes[j] = votes[j] + 1
-  let k = k + 1
-end
-let best = 0
-let j = 0
-while j < 32
-  if votes[j] gt votes[best]
-    let best = j
-  end
-  let j = j + 1
-end
-let count_errors = 10 - votes[best]
-set count_errors = "$&count_errors"
-
-meas tran i_fast avg i(vdd_counter) from=20n to=200n
-let power_fast = -1000*i_fast*2*half
-set power_fast = "$&power_fast"
-
-* Power at 900 MHz, two reference periods after settling
-alterparam fckv = 900meg
-reset
-tran 20p 62n
+* Supply power over the whole run at 961.3 MHz
+meas tran i_counter avg i(vdd_counter) from=5n to=$stop
+meas tran i_retimer avg i(vdd_retimer) from=5n to=$stop
 let half = v(half)[0]
-meas tran i_counter avg i(vdd_counter) from=20n to=60n
-meas tran i_retimer avg i(vdd_retimer) from=20n to=60n
 let power_mw = -1000*i_counter*2*half
 let retimer_power_mw = -1000*i_retimer*2*half
+set power_mw = "$&power_mw"
+set retimer_power_mw = "$&retimer_power_mw"
+destroy all
 
-echo "count_errors = $count_errors"
-echo "power_mw = $&power_mw"
-echo "power_1g2_mw = $power_fast"
-echo "retimer_power_mw = $&retimer_power_mw"
+alterparam fckv = 345meg
+reset
+tran 1p 2p uic
+let step = v(period)[0]/40
+let stop = v(stop)[0]
+tran $&step $&stop uic
+wrdata counter_low.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
+destroy all
+
+* The temperature is set after the reset, which would restore the corner's.
+alterparam fckv = 961.3meg
+alterparam gap2 = 32.61
+alterparam gap3 = 97.86
+alterparam gap5 = 63.52
+reset
+option temp=-40
+tran 1p 2p uic
+let step = v(period)[0]/40
+let stop = v(stop)[0]
+tran $&step $&stop uic
+wrdata counter_cold.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
+
+echo "power_mw = $power_mw"
+echo "retimer_power_mw = $retimer_power_mw"
 .endc
 
 .end

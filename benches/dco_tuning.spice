@@ -29,6 +29,19 @@ xdco    vbp    band4 band3 band2 band1 band0
 * its supply near the running level because the decoupling settles slowly
 .ic v(xdco.n0)=0 v(xdco.n1)={vdd} v(xdco.vring)={vdd-0.15}
 
+* Margin for the drawn ring's wiring, added only in the margin run
+.param cmargin = 1e-18
+cw_margin0 xdco.n0 0 {cmargin}
+cw_margin1 xdco.n1 0 {cmargin}
+cw_margin2 xdco.n2 0 {cmargin}
+
+* Copy of the DCO head, biased from the head's measured voltages to read its
+* saturation voltage. Its geometry must equal xhead in cells/dco.spice.
+vprobe_s probe_s 0 {vdd}
+vprobe_g probe_g 0 {vdd}
+vprobe_d probe_d 0 {vdd}
+xprobe  probe_d probe_g probe_s probe_s sg13_lv_pmos w=200u l=0.5u ng=100 as=38.6p ad=38p ps=242.6u pd=238u
+
 * ----------------------------------------------------------------------------
 * Tap loads
 * ----------------------------------------------------------------------------
@@ -194,17 +207,24 @@ end
 let f_min_mhz = vecmin(freq0)
 let f_max_mhz = vecmax(freq255)
 
-* Overlap of each pair of bands that reaches into 720 to 960 MHz
-let overlap_pct = 1000
+* Overlap of each pair of bands that reaches into 720 to 960 MHz, over the
+* larger fine range of the pair. With no such pair nothing is printed.
+let overlap_pct = 0
+let pairs = 0
 let band = 0
 while band < 31
   let upper = band + 1
   if freq255[upper] ge 720 and freq0[band] le 960
     let range = freq255[band] - freq0[band]
+    let range_upper = freq255[upper] - freq0[upper]
+    if range_upper > range
+      let range = range_upper
+    end
     let ovl = 100*(freq255[band] - freq0[upper])/range
-    if ovl < overlap_pct
+    if pairs eq 0 or ovl < overlap_pct
       let overlap_pct = ovl
     end
+    let pairs = pairs + 1
   end
   let band = band + 1
 end
@@ -222,12 +242,193 @@ let fine_lsb_mhz = (freq255[best] - freq0[best])/255
 let power_mw = pwr128[best]
 let band_900 = best
 
+* ----------------------------------------------------------------------------
+* Supply pushing, head margin and wiring margin
+* ----------------------------------------------------------------------------
+
+* Band nearest 960 MHz at fine code 128
+let band_960 = 0
+let band = 0
+while band < 32
+  if abs(freq128[band] - 960) < abs(freq128[band_960] - 960)
+    let band_960 = band
+  end
+  let band = band + 1
+end
+
+* Fine code 128 from here on
+let rest = 128
+let j = 0
+while j < 8
+  let level = vsupply[0]*(rest - 2*floor(rest/2))
+  alter vfine$&j dc = $&level
+  let rest = floor(rest/2)
+  let j = j + 1
+end
+
+* Pushing at the band nearest 900 MHz, supply 50 mV either side
+let push = vector(2)
+let side = 0
+while side < 2
+  let level = vsupply[0] + 0.1*side - 0.05
+  alter vsup dc = $&level
+  let rest = band_900
+  let j = 0
+  while j < 5
+    let level = vsupply[0]*(rest - 2*floor(rest/2))
+    alter vband$&j dc = $&level
+    let rest = floor(rest/2)
+    let j = j + 1
+  end
+  let period = 1e-6/freq128[band_900]
+  let tstep = period/50
+  let tstop = 16*period
+  tran $&tstep $&tstop 0 $&tstep
+  meas tran t_first when v(ckv_cnt)=$&vmid rise=4
+  meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
+  let push[side] = 10e-6/(t_last - t_first)
+  destroy all
+  let side = side + 1
+end
+let level = vsupply[0]
+alter vsup dc = $&level
+let pushing_mhz_per_100mv = push[1] - push[0]
+
+* Head voltage against its saturation voltage near 960 MHz, at the corner's
+* temperature and then at -40 C, where the band is stepped until the
+* frequency crosses 960 MHz. The option is set after any reset, which would
+* restore the corner's temperature.
+let margin = vector(2)
+let vds = vector(2)
+let vdsat = vector(2)
+let fhead = vector(2)
+let bandhead = vector(2)
+
+* Values kept across the destroy after each run: frequency, supply, ring
+* supply, gate and distance from 960 MHz of the nearest band
+let here = vector(1)
+let held = vector(5)
+let cold = 0
+while cold < 2
+  if cold eq 1
+    option temp=-40
+  end
+  let band = band_960
+  let held[4] = 1e9
+  let direction = 0
+  let tries = 0
+  while tries < 6
+    let rest = band
+    let j = 0
+    while j < 5
+      let level = vsupply[0]*(rest - 2*floor(rest/2))
+      alter vband$&j dc = $&level
+      let rest = floor(rest/2)
+      let j = j + 1
+    end
+    let period = 1e-6/freq128[band]
+    let tstep = period/60
+    let tstop = 16*period
+    tran $&tstep $&tstop 0 $&tstep
+    meas tran t_first when v(ckv_cnt)=$&vmid rise=4
+    meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
+    meas tran v_top  avg v(vdda_dco) from=t_first to=t_last
+    meas tran v_ring avg v(xdco.vring) from=t_first to=t_last
+    meas tran v_gate avg v(vbp) from=t_first to=t_last
+    let here[0] = 10e-6/(t_last - t_first)
+    if abs(here[0] - 960) < held[4]
+      let held[0] = here[0]
+      let held[1] = v_top
+      let held[2] = v_ring
+      let held[3] = v_gate
+      let held[4] = abs(here[0] - 960)
+      let bandhead[cold] = band
+    end
+    destroy all
+
+    let tries = tries + 1
+    let heading = 1
+    if here[0] > 960
+      let heading = -1
+    end
+    if cold eq 0 or (direction ne 0 and heading ne direction)
+      let tries = 6
+    end
+    let direction = heading
+    let band = band + heading
+    if band < 0 or band > 31
+      let tries = 6
+    end
+  end
+  let fhead[cold] = held[0]
+  let vds[cold] = held[1] - held[2]
+
+  * Saturation voltage of the copy at the same terminal voltages
+  let probe_top = held[1]
+  let probe_ring = held[2]
+  let probe_gate = held[3]
+  alter vprobe_s dc = $&probe_top
+  alter vprobe_g dc = $&probe_gate
+  alter vprobe_d dc = $&probe_ring
+  op
+  let vdsat[cold] = abs(@n.xprobe.nsg13_lv_pmos[vdss])
+  destroy all
+  let margin[cold] = 1000*(vds[cold] - vdsat[cold])
+  let cold = cold + 1
+end
+
+* Band 31 and fine code 255 with 150 fF more on each ring node
+alterparam cmargin = 150f
+reset
+let level = vsupply[0]
+let j = 0
+while j < 5
+  alter vband$&j dc = $&level
+  let j = j + 1
+end
+let j = 0
+while j < 8
+  alter vfine$&j dc = $&level
+  let j = j + 1
+end
+let period = 1e-6/freq255[31]
+let tstep = period/50
+let tstop = 20*period
+tran $&tstep $&tstop 0 $&tstep
+meas tran t_first when v(ckv_cnt)=$&vmid rise=4
+meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
+let f_max_margin_mhz = 10e-6/(t_last - t_first)
+set f_max_margin_mhz = "$&f_max_margin_mhz"
+destroy all
+
+let head_vds_mv = 1000*vds[0]
+let head_vdsat_mv = 1000*vdsat[0]
+let head_margin_mv = margin[0]
+let head_freq_mhz = fhead[0]
+let head_vds_cold_mv = 1000*vds[1]
+let head_vdsat_cold_mv = 1000*vdsat[1]
+let head_margin_cold_mv = margin[1]
+let head_freq_cold_mhz = fhead[1]
+
 echo "f_min_mhz = $&f_min_mhz"
 echo "f_max_mhz = $&f_max_mhz"
-echo "overlap_pct = $&overlap_pct"
+if pairs > 0
+  echo "overlap_pct = $&overlap_pct"
+end
+echo "overlap_pairs = $&pairs"
 echo "fine_lsb_mhz = $&fine_lsb_mhz"
 echo "power_mw = $&power_mw"
 echo "band_900 = $&band_900"
+echo "pushing_mhz_per_100mv = $&pushing_mhz_per_100mv"
+echo "head_vds_mv = $&head_vds_mv"
+echo "head_vdsat_mv = $&head_vdsat_mv"
+echo "head_margin_mv = $&head_margin_mv"
+echo "head_freq_mhz = $&head_freq_mhz"
+echo "head_vds_cold_mv = $&head_vds_cold_mv"
+echo "head_vdsat_cold_mv = $&head_vdsat_cold_mv"
+echo "head_margin_cold_mv = $&head_margin_cold_mv"
+echo "head_freq_cold_mhz = $&head_freq_cold_mhz"
+echo "f_max_margin_mhz = $f_max_margin_mhz"
 .endc
 
 .end

@@ -60,11 +60,11 @@ xmn_ks    nks    q      vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p 
 .subckt counter ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd vss
 
 * Count clock buffer
-xmp_ck1   ckvb   ckv    vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ light load on the DCO tap
-xmn_ck1   ckvb   ckv    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2/3 of the PMOS, equal edges
-xmp_ck2   ck     ckvb   vdd    vdd  sg13_lv_pmos w=5.4u  l=0.13u ng=1 as=1.836p ad=1.836p ps=11.5u pd=11.5u $ edges under 100 ps slow into 32 clock gates
-xmn_ck2   ck     ckvb   vss    vss  sg13_lv_nmos w=3.6u  l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ 2/3 of the PMOS, equal edges
-cw_ck     ck     vss 5f      $ 24 um clock spine along eight flops
+xmp_ck1   ckvb   ckv    vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ light load on the DCO tap
+xmn_ck1   ckvb   ckv    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2/3 of the PMOS, equal edges
+xmp_ck2   ck     ckvb   vdd    vdd  sg13_lv_pmos w=7.2u  l=0.13u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u $ edges under 100 ps slow into 44 clock gates
+xmn_ck2   ck     ckvb   vss    vss  sg13_lv_nmos w=4.8u  l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 2/3 of the PMOS, equal edges
+cw_ck     ck     vss 7f      $ 33 um clock spine along eleven flops
 
 * Count flops
 * Bit 0 toggles from its own qb, which floats while ck is low, so nothing but gates may load qb.
@@ -141,9 +141,9 @@ xmn_o4b   d4     cb4    no4    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p 
 xmn_o4c   no4    t4     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
 
 * Wrap count
-* The carry out of bit 4 is taken at the edge that leaves 11111. The count
-* restarts at the first ckv edge after a ckr rise, when ckr is high and the
-* ckr flop still holds low, so the edge it restarts on lands in the new sample.
+* A restart within the half period between a ckr rise and the next ckv edge
+* missed that edge at 1.2 GHz, so the count restarts one edge later from
+* flops, and loads the carry of the edge it skipped as well as its own.
 xmp_q4i   q4b    q4     vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
 xmn_q4i   q4b    q4     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
 xmp_cya   pcy    cb4    vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, doubled for the NOR
@@ -152,15 +152,17 @@ xmn_cya   carry  cb4    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p 
 xmn_cyb   carry  q4b    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
 xmp_cyi   carryb carry  vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
 xmn_cyi   carryb carry  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xcarried  carry  cd     cdb    ck vdd vss counter_tspc
 
-* Restart, ckr high while its flop is still low
-xrise     ckrd   rq     rqb    ck vdd vss counter_tspc
-xmp_rsa   prs    ckrb   vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, doubled for the NOR
-xmp_rsb   clr    rq     prs    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ series pair, as xmp_rsa
-xmn_rsa   clr    ckrb   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
-xmn_rsb   clr    rq     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
-xmp_rsi   hold   clr    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
-xmn_rsi   hold   clr    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+* Restart, one ckv edge after the first edge that sees ckr high
+xrise1    ckrd   rq1    rq1b   ck vdd vss counter_tspc
+xrise2    rq1    rq2    rq2b   ck vdd vss counter_tspc
+xmp_rsa   hold   rq1    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmp_rsb   hold   rq2b   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmn_rsa   hold   rq1    nrs    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_rsb   nrs    rq2b   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmp_rsi   clr    hold   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
+xmn_rsi   clr    hold   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
 
 * Wrap flops
 xwrap1    dw1    w1     w1b    ck vdd vss counter_tspc
@@ -178,7 +180,7 @@ xmp_d1b   dw1    x1     pd1    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p 
 xmn_d1a   dw1    clr    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
 xmn_d1b   dw1    x1     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
 
-* Wrap bit 0, the carry on restart, else toggled by a carry below 3
+* Wrap bit 0, either carry on restart, else toggled by a carry below 3
 xmp_a0a   ha0    hold   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
 xmp_a0b   ha0    w0     vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
 xmn_a0a   ha0    hold   na0    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
@@ -197,13 +199,19 @@ xmn_m0a   dw0b   carry  nm0a   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p 
 xmn_m0b   nm0a   step0  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
 xmn_m0c   dw0b   carryb nm0c   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
 xmn_m0d   nm0c   keep0  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
-xmp_m0i   dw0    dw0b   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ logic unit
-xmn_m0i   dw0    dw0b   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic unit
+xmp_l0a   lcd    clr    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmp_l0b   lcd    cd     vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmn_l0a   lcd    clr    nl0    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_l0b   nl0    cd     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmp_o0a   dw0    dw0b   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmp_o0b   dw0    lcd    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ parallel pair, logic unit
+xmn_o0a   dw0    dw0b   no0    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
+xmn_o0b   no0    lcd    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
 
 * Sample clock, both phases local
-xmp_r1    ckrb   ckr    vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates and the restart NOR
+xmp_r1    ckrb   ckr    vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates a phase
 xmn_r1    ckrb   ckr    vss    vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 2/3 of the PMOS, equal edges
-xmp_r2    ckrd   ckrb   vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates and the restart flop
+xmp_r2    ckrd   ckrb   vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates a phase
 xmn_r2    ckrd   ckrb   vss    vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 2/3 of the PMOS, equal edges
 
 * Sample register

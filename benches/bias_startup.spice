@@ -1,4 +1,4 @@
-Bias start-up, power and unit current
+Bias start-up, power and unit current with the DCO as load
 * ============================================================================
 * bias_startup.spice      Start-up time, power and unit current of the bias
 * ============================================================================
@@ -30,9 +30,35 @@ cw_en    en       vss    20f    $ 100 um, pad to bias
 
 xbias    en vbp vdda vss bias
 
-* Gates of 80 head units in the DCO
-chead    vbp      vdda   2p
+* The DCO as the load of vbp, at the reset codes (band 16, fine code 128).
+* Its head's gate and gate-drain capacitance to the running ring are what
+* vbp sees.
+xdco     vbp  band4 band3 band2 band1 band0
++        fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++        ckv_tdc ckv_cnt ckv_out vdda_dco vss dco
+vprobe   vdda     vdda_dco 0
 cw_vbp   vbp      vss    10f    $ 50 um, bias to DCO head
+rband4   vdda     band4  1k
+rband3   band3    vss    1k
+rband2   band2    vss    1k
+rband1   band1    vss    1k
+rband0   band0    vss    1k
+rfine7   vdda     fine7  1k
+rfine6   fine6    vss    1k
+rfine5   fine5    vss    1k
+rfine4   fine4    vss    1k
+rfine3   fine3    vss    1k
+rfine2   fine2    vss    1k
+rfine1   fine1    vss    1k
+rfine0   fine0    vss    1k
+
+* Tap loads as in pll_analog
+cl_tdc   ckv_tdc  vss    14f    $ TDC first inverter and 20 um
+cl_cnt   ckv_cnt  vss    46f    $ counter and retimer clocks and 30 um
+cl_out   ckv_out  vss    9f     $ output buffer input and 20 um
+
+* Break the ring's symmetry so it starts once its supply comes up
+.ic v(xdco.n0)=0 v(xdco.n1)={vdd}
 
 * One head unit copied out. Its drain sits near the diode's own source-drain
 * voltage, so it carries the unit current.
@@ -51,17 +77,28 @@ let half = v(level)[0]/2
 meas tran t_en     when v(en)=half rise=1
 meas tran i_final  avg i(vcopy) from=1.8u to=2.05u
 meas tran i_supply avg i(vsupply) from=1.8u to=2.05u
+meas tran i_dco    avg i(vprobe) from=1.8u to=2.05u
 meas tran i_off    avg i(vsupply) from=10n to=45n
+meas tran i_dco_off avg i(vprobe) from=10n to=45n
 
-* A run that never enters the band gives a settling time of 100 us.
-let error = abs(i(vcopy)/i_final - 1)
-let t_settle = 100u
-meas tran t_settle when error=0.01 cross=last
+* The ring's ripple reaches the copy through vbp, so its current is averaged
+* over windows of 10 ns, about eight ring periods. The settling time ends
+* with the last window more than 1 % from the final current.
+let t_settle = t_en
+let window_start = t_en
+while window_start < 1.8u
+  let window_end = window_start + 10n
+  meas tran i_window avg i(vcopy) from=$&window_start to=$&window_end
+  if abs(i_window/i_final - 1) > 0.01
+    let t_settle = window_end
+  end
+  let window_start = window_end
+end
 
 let settle_us = (t_settle - t_en)*1e6
-let bias_uw   = (-i_supply - i_final)*v(level)[0]*1e6
+let bias_uw   = (-i_supply - i_dco - i_final)*v(level)[0]*1e6
 let ref_ua    = i_final*1e6
-let off_nw    = -i_off*v(level)[0]*1e9
+let off_nw    = (-i_off - i_dco_off)*v(level)[0]*1e9
 echo "settle_us = $&settle_us"
 echo "bias_uw = $&bias_uw"
 echo "ref_ua = $&ref_ua"

@@ -306,7 +306,7 @@ let bandhead = vector(2)
 
 * Values kept across the destroy after each run: frequency, supply, ring
 * supply, gate and distance from 960 MHz of the nearest band
-let here = vector(1)
+let here = vector(2)
 let held = vector(5)
 let cold = 0
 while cold < 2
@@ -393,7 +393,7 @@ while j < 8
 end
 let period = 1e-6/freq255[31]
 let tstep = period/50
-let tstop = 20*period
+let tstop = 32*period
 tran $&tstep $&tstop 0 $&tstep
 meas tran t_first when v(ckv_cnt)=$&vmid rise=4
 meas tran t_last  when v(ckv_cnt)=$&vmid rise=14

@@ -9,9 +9,10 @@ Counter
 --------
 
 The counter (``cells/counter.spice``) counts rising edges of ckv in a 5-bit
-synchronous binary count held in five TSPC flops. A static register of five
-transmission-gate master-slave flops samples the count on the rising edge of
-ckr and drives ``cnt[4:0]`` into the logic. Every device is a kit
+synchronous binary count held in five TSPC flops. A static register of
+seven transmission-gate master-slave flops samples the count and the wrap
+count on the rising edge of ckr and drives ``cnt[4:0]`` and ``wrap[1:0]``
+into the logic. Every device is a kit
 ``sg13_lv`` transistor at the minimum length of 0.13 um.
 
 ckv enters through two inverters that give the flops edges well under
@@ -24,10 +25,28 @@ NOR), and bits 2 to 4 are the XNOR of the bit with the NAND of the lower
 bits (an OAI21 with a NAND). ckr is buffered inside the cell into both
 phases of the register clock.
 
+A wrap count beside the binary count tells the band search how many times
+the count passed 31 between two ckr edges, so that 50 edges never read as
+18. It is a 2-bit saturating count of the carries out of bit 4, held in two
+TSPC flops on the same clock as the count. A carry is decoded as the state
+11111 (the NAND of bits 0 to 3 that bit 4 uses, with bit 4), so the flops
+see it a whole ckv period before the edge that wraps. The wrap count is
+sampled with the count on the rising edge of ckr, and then restarts.
+
+The restart is taken one ckv edge after the first edge that sees ckr high.
+Two TSPC flops clocked by ckv hold ckr and its delayed copy, and their AND
+holds the wrap flops' input at the restart value for exactly one ckv period.
+A third TSPC flop holds the carry of the previous edge, so the restart
+loads that carry or the present one (two carries are 32 edges apart). Every
+input of the wrap flops then has a whole ckv period to settle, and only the
+first ckr flop sees ckr half a period before its edge, as the sample
+register does.
+
 The count changes a little after each ckv rising edge, and ckr rises about
 the same time after a ckv falling edge (see the retimer). The register
-therefore samples about half a DCO period away from any change of the count,
-and the two delays track over process, supply and temperature.
+therefore samples about half a DCO period away from any change of the count
+or the wrap count, and the two delays track over process, supply and
+temperature.
 
 The ports are listed below.
 
@@ -47,79 +66,117 @@ The ports are listed below.
    * - ``cnt4`` to ``cnt0``
      - output
      - Sampled count, ``cnt4`` is the MSB, each loaded by about 5 fF
+   * - ``wrap1``, ``wrap0``
+     - output
+     - Sampled wrap count, min(3, carries out of bit 4 since the previous
+       ckr edge), ``wrap1`` is the MSB
    * - ``vdd``, ``vss``
      - supply
      - 1.2 V digital supply and ground
 
-The cell holds 201 transistors: 55 in the count flops, 58 in the carry
-logic, 8 in the two clock buffers and 80 in the register. One wire load is
-estimated (``cw_ck``, 3 fF for the 15 um clock spine).
+The cell holds 338 transistors: 55 in the count flops, 58 in the carry
+logic, 105 in the wrap count (five TSPC flops and 50 logic devices), 8 in
+the two clock buffers and 112 in the seven register flops. The ckv buffer
+drives the 44 clock gates of eleven flops. One wire load is estimated
+(``cw_ck``, 7 fF for the 33 um clock spine).
 
 2 Bench
 -------
 
-``benches/counter_check.spice`` drives ckv at 1.2 GHz from a pulse source
-through 100 ohm and a kit inverter (``sg13g2_inv_1``), with 6 fF of wire.
-ckr comes from the retimer cell, fed by a 50 MHz reference through another
-kit inverter, so the sample instant is the real one. The counts are loaded
-with 5 fF each and ckr with 30 fF. The count is read just before each of ten
-ckr falling edges, where the logic captures it.
+``benches/counter_check.spice`` drives ckv from a pulse source through
+100 ohm and a kit inverter (``sg13g2_inv_1``), with 6 fF of wire. ckr comes
+from the retimer cell, fed through another kit inverter by a reference whose
+rising edges are spaced by gaps that are not whole numbers of DCO periods.
+The sample instant is therefore the real one, and every bit of the count
+changes between samples. The counts and wrap bits are loaded with 5 fF each
+and ckr with 30 fF. The deck runs three cases and writes the waveforms of
+each for ``benches/counter_check.py``, which reads them with
+``measure/counter.py``.
 
-The reference is exactly 24 DCO periods, so every sample must advance the
-count by 24 modulo 32. The offset shared by most samples is taken as the
-start state, and ``count_errors`` is the number of samples that differ from
-it. Edges of ckr before the first reference edge come from the retimer's
-power-up state and are skipped. ``power_mw`` is the counter's own supply
-power at 900 MHz over two reference periods of a second run, and
-``power_1g2_mw`` is the same over the ten samples at 1.2 GHz. The deck also
-prints the retimer's supply power at 900 MHz as ``retimer_power_mw``.
+The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Case
+     - ckv
+     - Temperature
+     - Reference gaps (DCO periods)
+   * - ``960``
+     - 961.3 MHz
+     - corner's
+     - 19.23, 25.67, 9.38, 6.91, 33.14, 12.52
+   * - ``low``
+     - 345 MHz
+     - corner's
+     - as ``960``
+   * - ``cold``
+     - 961.3 MHz
+     - -40 C
+     - 19.23, 32.61, 97.86, 6.91, 63.52, 12.52
+
+The 345 MHz case is the lowest band at the slow corner. The cold case at the
+slow corner is ss, 1.14 V and -40 C, and its gaps give wrap counts of 0 to 3,
+and a saturated count after 98 periods.
+
+For every sample the script counts the rising edges of ckv between the
+previous ckr rising edge and this one, in the waveform. The count must move
+by that number modulo 32, and the wrap count must equal min(3, carries),
+where the carries are the previous count plus the edges, divided by 32. The
+count and wrap bits are read just before the ckr falling edge that follows
+each sample, where the logic captures them. Edges of ckr before the first
+reference edge come from the retimer's power-up state and are skipped. The
+figures are listed below. The script fails, and prints neither error count,
+if a case gives fewer than six checked samples or if the expected wrap
+counts over all cases do not include 0, 1, 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - ``count_errors``
+     - Samples whose count is off, over all three cases
+   * - ``wrap_errors``
+     - Samples whose wrap count is off, over all three cases
+   * - ``power_mw``
+     - Counter supply power over the 961.3 MHz case
+   * - ``retimer_power_mw``
+     - Retimer supply power over the same case
+
+The operating point of the TSPC flops' floating nodes did not converge in
+some decks (Section 4), so every run starts with ``uic``, from zero with its
+supplies up.
 
 3 Results
 ---------
 
-The figures below come from ngspice runs of the bench outside signoff, with
-the kit models of the named corner, ``.param vdd`` and ``.temp`` set as
-listed. The tt and slow rows were run with an earlier retimer, whose clock
-came through three inverters, and the fast rows with the present one. The
-crossing of slow transistors cold has not been run.
+The figures below come from ``signoff sim signoff/kitdcsynth.toml
+counter_check --corner C`` on commit b324e32 or later with the same cell
+and bench. CPU is for one run on one core.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
+RESULTS_TABLE
 
-   * - Corner
-     - ``count_errors``
-     - ``power_mw``
-     - ``power_1g2_mw``
-     - ``retimer_power_mw``
-   * - tt, 1.20 V, 25 C
-     - 0
-     - 0.092
-     - 0.121
-     - 0.030
-   * - slow, ss 1.14 V 125 C
-     - 0
-     - 0.080
-     - 0.107
-     - 0.023
-   * - fast, ff 1.26 V -40 C
-     - 0
-     - 0.105
-     - 0.138
-     - 0.027
-   * - fast hot, ff 1.14 V 125 C
-     - 0
-     - 0.088
-     - 0.116
-     - 0.023
-
-The budget is 0.4 mW at 900 MHz, so the counter runs at about a quarter of
-it. The fast corner at 1.4 GHz and the slow corner at 1.2 GHz were also run
-with a 100 MHz ckr in a scratch deck, with no wrong increment of the internal
-count over 40 cycles.
+The budget is 0.4 mW at 900 MHz.
 
 4 Failures met
 --------------
+
+The first wrap count restarted at the first ckv edge after a ckr rise, with
+the restart decoded from ckr through four gates. At 1.2 GHz and 961 MHz
+(tt) that path took longer than the half period between the ckr rise and
+the ckv edge, the restart was missed, and six of eighteen wrap counts read
+one high. The restart now comes from flops one edge later, and the carry of
+the skipped edge is kept (Section 1).
+
+The operating point of the bench did not converge at tt and ss with the
+PWL reference, both with the present counter and with the earlier one, and
+converged or not with small changes of the clock buffer. The TSPC flops
+leave nodes that float at DC. The bench now starts every run with ``uic``.
+A deck that instantiates the counter and needs an operating point may meet
+the same failure.
 
 The first clock buffer (0.4/0.6 um then 1.2/1.8 um) gave the flops edges of
 74 ps and a delay of 96 ps at the typical corner, which would pass 100 ps at

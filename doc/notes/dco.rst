@@ -11,9 +11,12 @@ DCO
 The DCO (``cells/dco.spice``) is a three-stage inverter ring at twice the
 minimum length (L = 0.26 um), fed from ``vdda`` through a PMOS head source.
 The head is 100 copies of the bias cell's reference unit (w=2u l=0.5u) in one
-device, with its gate on ``vbp``. It is lightly starved: the ring supply
-``vring`` sits about 157 mV below ``vdda`` at 900 MHz (tt), and 3 pF of MIM
-holds ``vring`` between edges. Every ring PMOS has its bulk on ``vring``.
+device, with its gate on ``vbp``. The head is drawn as a lightly starved
+current source, but it works in triode. Near 960 MHz it has 156 mV across it
+at tt and 114 mV at the slow corner, against a saturation voltage (the
+model's ``vdss``) of 324 mV and 392 mV, so the ring's frequency follows
+``vdda`` closely (Section 5.8). 3 pF of MIM holds ``vring`` between edges.
+Every ring PMOS has its bulk on ``vring``.
 
 Two banks load the ring nodes. The band bank is binary, with 1, 2, 4, 8 and
 16 MIM units of 23 fF on each of the three nodes. Each capacitor reaches
@@ -91,7 +94,7 @@ The main devices are listed below.
      - Reason
    * - Head ``xhead``
      - w=200u l=0.5u ng=100
-     - 100 bias units, about 157 mV drop at 900 MHz (tt)
+     - 100 bias units, in triode near 960 MHz (Section 5.8)
    * - Ring ``xrn*``, ``xrp*``
      - 16.8u and 33.6u, l=0.26u
      - Band 31 near 1200 MHz at the slow corner, fine code 0
@@ -159,8 +162,11 @@ The figures are listed below.
    * - ``f_max_mhz``
      - Highest frequency, band 31 and fine code 255
    * - ``overlap_pct``
-     - Least of (f(b, 255) - f(b+1, 0)) / (f(b, 255) - f(b, 0)) over the
-       pairs of adjacent bands that reach into 720 to 960 MHz, in percent
+     - Least of (f(b, 255) - f(b+1, 0)) over the larger of the two bands'
+       fine ranges, over the pairs of adjacent bands that reach into 720 to
+       960 MHz, in percent. Nothing is printed when no pair qualifies.
+   * - ``overlap_pairs``
+     - Number of those pairs
    * - ``fine_lsb_mhz``
      - (f(b, 255) - f(b, 0)) / 255 at the band b whose fine code 128 lies
        nearest 900 MHz
@@ -168,10 +174,32 @@ The figures are listed below.
      - DCO supply power at that band and fine code 128, bias excluded
    * - ``band_900``
      - That band
+   * - ``pushing_mhz_per_100mv``
+     - Frequency at ``band_900`` and fine code 128 with the supply 50 mV
+       high, less that with it 50 mV low
+   * - ``head_vds_mv``, ``head_vdsat_mv``
+     - Mean voltage across the head, and the saturation voltage (``vdss``)
+       of a copy of the head biased at the head's mean terminal voltages,
+       at the band whose fine code 128 lies nearest 960 MHz
+   * - ``head_margin_mv``
+     - ``head_vds_mv`` less ``head_vdsat_mv``
+   * - ``head_freq_mhz``
+     - Frequency of that run
+   * - ``head_*_cold_*``
+     - The same at -40 C, with the band stepped from there until the
+       frequency crosses 960 MHz, taking the band nearest 960 MHz
+   * - ``f_max_margin_mhz``
+     - Band 31 and fine code 255 with 150 fF more on each ring node
 
-One run takes 96 transients and 6 to 7 minutes of CPU on the earlier cell
-(Section 4) and about 9 minutes on the current one, against the 3 minutes
-planned. Most of the time goes into the PSP models of
+The last runs set the temperature with ``option temp`` after any ``reset``,
+because a reset restores the corner's. The wiring margin comes from three
+capacitors (``cw_margin*``) on the ring nodes, at 1 aF until the last run
+sets them to 150 fF with ``alterparam``. The copy of the head in the deck
+must keep the geometry of ``xhead``.
+
+One run takes 96 transients for the sweep and 6 to 10 more for the last
+figures, 6.8 to 7.2 minutes of CPU on the current cell (Section 4.1), against
+the 3 minutes planned. Most of the time goes into the PSP models of
 the DCO, the bias and the 26 driver inverters at 50 points a cycle.
 
 3.2 Step bench
@@ -559,14 +587,60 @@ is the charge that the moving bit nodes couple into ``n1`` through the
 varactors. It does not cancel between the bits that turn on and those that
 turn off, because only a bit whose node is low has a channel.
 
+5.8 Head in triode
+~~~~~~~~~~~~~~~~~~
+
+The head must keep \|Vds\| at least 50 mV above \|Vdsat\| near 960 MHz at
+ss and 1.14 V at both ends of the temperature range, so that gain, supply
+pushing and bias noise keep one regime over the corners. It does not. The
+tuning bench (Section 3.1) gives the head voltages below. The saturation
+voltage is the model's ``vdss`` for a copy of the head at the head's mean
+terminal voltages.
+
+HEAD_TABLE
+
+The head was not resized. A saturated head is a current source, and the
+ring's frequency then follows the head current rather than ``vdda``. That
+current is a multiple of the bias cell's unit current, which rises from
+16.9 uA at ss, 1.14 V and -40 C to 26.9 uA at the slow corner (bias note,
+Section 3), so the DCO's range at ss and -40 C would fall against the slow
+corner by roughly that ratio, and band 31 there would end well below
+960 MHz (estimate, not run). The head also needs more than the planned
+150 mV across it. A single PMOS swept in ngspice at ss (27 C, L = 0.5 um)
+gave a ``vdss`` of 0.129 V at gm/ID 18 and 0.145 V at gm/ID 14.5, with a
+floor near 0.10 V in weak inversion, and the weak-inversion part grows with
+temperature. A scratch run at the slow corner with the bias unit widened to
+w=20u (l=0.5u) and a head of 40 such units ran at 959 MHz (band 28) with
+150 mV across the head and a ``vdss`` of 200 mV (gm/ID 9.5), still in
+triode. The fix needs a head current that does not follow the beta
+multiplier's temperature drift, and a head near gm/ID 16 (about
+0.4 uA/um at the slow corner, some 3000 um at L = 0.5 um and about 10 pF of
+gate for 1.2 mA), and it moves every DCO figure. It is listed as open.
+
+5.9 Wiring margin
+~~~~~~~~~~~~~~~~~
+
+With 150 fF more on each ring node, band 31 at fine code 255 reaches
+1166 MHz at tt but only 869.8 MHz at the slow corner, against 960 MHz
+(Section 4.1). From the tt figures the node capacitance at band 31 is about
+280 fF, so the slow corner needs about 10 % more drive for the same
+capacitance. The ring was not resized. By the same estimate (not run),
+ring devices 15 % wider would raise the margin case by about 11 %, but they
+would also raise ``f_min_mhz`` at the fast corner by about 13 %, past the
+720 MHz limit (692.1 MHz today). Keeping ``f_min_mhz`` needs larger band
+units, which lowers the overlap at the slow corner (33.3 %) below 25 %, and
+a larger fine bank to restore it raises ``fine_lsb_mhz`` at tt (0.2757 MHz)
+past 0.28 MHz. The row is listed as open.
+
 6 Open items
 ------------
 
 The following items are not yet done or not yet met.
 
-- The tuning bench of the current cell has been run through ``signoff`` at
-  tt, slow and fast only, not at the crossings. A run takes about 9 minutes
-  of CPU on the current cell, not 3.
+- The head works in triode near 960 MHz at every corner (Section 5.8), so
+  ``dco_head_margin`` and ``dco_head_margin_cold`` are missed.
+- ``f_max_margin_mhz`` at the slow corner is 869.8 MHz against 960 MHz
+  (Section 5.9), so ``dco_margin`` is missed.
 - ``f_min_mhz`` at the fast corner is 692.1 MHz, 4 % below the limit. The
   extracted ring will run slower, but the margin must be checked again once
   the layout exists.

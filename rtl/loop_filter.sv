@@ -10,7 +10,10 @@ module loop_filter (
   input  logic [7:0]  preset_fine,
   input  logic        update,
   input  logic [16:0] error,
+  input  logic        shift,
+  input  logic signed [9:0] shift_codes,
   output logic [7:0]  code,
+  output logic [23:0] inverse_gain,
   output logic        ready
 );
 
@@ -30,7 +33,6 @@ module loop_filter (
 
   // inverse_gain is 2^32 / kdco, which is fR / K_DCO with 12 fraction bits.
   logic [15:0] divided_kdco;
-  logic [23:0] inverse_gain;
   logic        divider_ready;
   logic        gains_current;
   logic [21:0] proportional_gain;
@@ -72,7 +74,8 @@ module loop_filter (
   // Proportional and integral paths
   // --------------------------------------------------------------------------
 
-  logic        [7:0]  base;
+  // A band hand-over moves the base by a band step, so it may leave 0 to 255.
+  logic signed [9:0]  base;
   logic signed [47:0] integral;
   logic signed [39:0] proportional;
   logic signed [41:0] increment;
@@ -109,7 +112,7 @@ module loop_filter (
   // First-order sigma-delta on the code fraction, so that the mean code
   // follows the filter between codes (a code moves the DCO by 250 to 400 ppm).
   assign offset    = 16'(code_sum >>> 32);
-  assign code_wide = $signed({9'd0, base}) + 17'(offset);
+  assign code_wide = 17'(base) + 17'(offset);
 
   always_comb begin
     if (code_wide < 0)          code = 8'd0;
@@ -119,12 +122,12 @@ module loop_filter (
 
   always_ff @(negedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      base     <= 8'd128;
+      base     <= 10'sd128;
       integral <= '0;
       residue  <= 16'h8000;
       pull_in  <= '0;
     end else if (preset) begin
-      base     <= preset_fine;
+      base     <= $signed({2'b00, preset_fine});
       integral <= '0;
       residue  <= 16'h8000;
       pull_in  <= '0;
@@ -132,6 +135,7 @@ module loop_filter (
       if (integrating) integral <= integral_next;
       else             pull_in  <= pull_in + 5'd1;
       residue <= code_sum[31:16];
+      if (shift) base <= base + shift_codes;
     end
   end
 

@@ -16,7 +16,9 @@ module phase_detector (
   input  logic [12:0] preset_phase,
   input  logic        sweeping,
   output logic [16:0] phase,
-  output logic [16:0] error
+  output logic [16:0] deviation,
+  output logic [16:0] error,
+  output logic signed [20:0] phase_step
 );
 
   // Phases are 5.16 cycles modulo 32 inside, 5.12 at the ports.
@@ -71,14 +73,22 @@ module phase_detector (
   // Alignment and outputs
   // --------------------------------------------------------------------------
 
+  // Alignment moves R_R by whole cycles only, so that its fraction keeps the
+  // reference edge a quarter cycle from the DCO's rising edge at integer FCW.
+  // The phase then starts within half a cycle of the target.
   logic [13:0] target_short;
   logic [20:0] target;
+  logic [20:0] whole_cycles;
+  logic [20:0] aligned_phase;
   logic [20:0] chosen_phase;
 
-  assign target_short = {phase_offset[12], phase_offset} + {preset_phase[12], preset_phase};
-  assign target       = {{3{target_short[13]}}, target_short, 4'd0};
-  assign chosen_phase = align ? target : repaired_phase;
-  assign phase        = 17'((chosen_phase + 21'd8) >> 4);
+  assign target_short  = {phase_offset[12], phase_offset} + {preset_phase[12], preset_phase};
+  assign target        = {{3{target_short[13]}}, target_short, 4'd0};
+  assign whole_cycles  = (target - raw_phase + HALF_CYCLE) & 21'h1F0000;
+  assign aligned_phase = raw_phase + whole_cycles;
+  assign chosen_phase  = align ? aligned_phase : repaired_phase;
+  assign phase         = 17'((chosen_phase + 21'd8) >> 4);
+  assign phase_step    = $signed(chosen_phase - previous_phase);
 
   // --------------------------------------------------------------------------
   // Error at a still FCW fraction
@@ -86,18 +96,20 @@ module phase_detector (
 
   // When the reference edge meets the DCO at the same phase every cycle, the
   // TDC reading stands still and phase_offset lies anywhere between two
-  // readings. Each of those two readings is given as half a TDC step of its
-  // own sign, so the loop holds the phase on the edge between them with an
-  // even bang-bang error, rather than parking it inside one step while the
-  // integral ramps. Readings further out keep their value.
+  // readings. Each of those two readings is given as 1/16 of a TDC step of
+  // its own sign, so the loop holds the phase on the edge between them. A
+  // kick of half a step set up a limit cycle of 5 to 7 MHz, and the kick of
+  // 1/16 step, a tenth of a fine code, reaches the DCO through the filter's
+  // sigma-delta code. Readings further out keep their value.
   logic [16:0] offset_error;
-  logic [16:0] half_step;
+  logic [16:0] kick;
   logic [16:0] near_limit;
   logic        negative;
   logic        near;
 
   assign offset_error = phase - {{4{phase_offset[12]}}, phase_offset};
-  assign half_step    = 17'(inverse_period >> 11);
+  assign deviation    = offset_error;
+  assign kick         = 17'(inverse_period >> 14);
   assign near_limit   = 17'(inverse_period >> 10) + 17'd2;     // one step, plus rounding of the readings
   assign negative     = offset_error[16];
   assign near         = negative ? ($signed(offset_error) >= -$signed(near_limit))
@@ -105,8 +117,8 @@ module phase_detector (
 
   always_comb begin
     if (sweeping || align || !near) error = offset_error;
-    else if (negative)              error = -half_step;
-    else                            error = half_step;
+    else if (negative)              error = -kick;
+    else                            error = kick;
   end
 
   always_ff @(negedge ckr or negedge rst_n) begin
@@ -115,7 +127,7 @@ module phase_detector (
       previous_phase  <= '0;
       previous_valid  <= 1'b0;
     end else begin
-      reference_phase <= (align ? variable_phase + target : reference_phase) + fcw;
+      reference_phase <= reference_phase + (align ? whole_cycles : 21'd0) + fcw;
       previous_phase  <= chosen_phase;
       previous_valid  <= sample_valid;
     end

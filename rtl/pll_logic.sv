@@ -9,11 +9,13 @@ module pll_logic #(
   input  logic        rst_n,
   input  logic [39:0] q,
   input  logic [4:0]  cnt,
+  input  logic [1:0]  wrap,
   input  logic        reg_clk,
   input  logic        reg_write,
   input  logic [3:0]  reg_addr,
   input  logic [23:0] reg_wdata,
   input  logic        reg_load,
+  output logic [23:0] reg_rdata,
   output logic [4:0]  band,
   output logic [7:0]  fine,
   output logic        lock,
@@ -58,11 +60,15 @@ module pll_logic #(
   logic [7:0]  preset_fine;
   logic [13:0] preset_high;
   logic [13:0] preset_low;
-  logic [15:0] kdco;
+  logic [15:0] kdco_register;
+  logic        kdco_override;
   logic [12:0] phase_offset;
   logic [12:0] preset_phase;
   logic        load;
   logic        preset;
+  logic        lost_sticky;
+  logic [2:0]  state_code;
+  logic [15:0] kdco;
 
   register_block #(
     .RESET_FCW         (RESET_FCW),
@@ -73,25 +79,34 @@ module pll_logic #(
     .RESET_KDCO        (RESET_KDCO),
     .RESET_PHASE_OFFSET(RESET_PHASE_OFFSET)
   ) registers (
-    .ckr         (ckr),
-    .rst_n       (rst_n),
-    .core_rst_n  (core_rst_n),
-    .reg_clk     (reg_clk),
-    .reg_write   (reg_write),
-    .reg_addr    (reg_addr),
-    .reg_wdata   (reg_wdata),
-    .reg_load    (reg_load),
-    .fcw         (fcw),
-    .preset_mode (preset_mode),
-    .preset_band (preset_band),
-    .preset_fine (preset_fine),
-    .preset_high (preset_high),
-    .preset_low  (preset_low),
-    .kdco        (kdco),
-    .phase_offset(phase_offset),
-    .preset_phase(preset_phase),
-    .load        (load),
-    .preset      (preset)
+    .ckr          (ckr),
+    .rst_n        (rst_n),
+    .core_rst_n   (core_rst_n),
+    .reg_clk      (reg_clk),
+    .reg_write    (reg_write),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_load     (reg_load),
+    .reg_rdata    (reg_rdata),
+    .status_lock  (lock),
+    .status_lost  (lost_sticky),
+    .status_error (error),
+    .status_state (state_code),
+    .status_band  (band),
+    .status_fine  (fine),
+    .status_kdco  (kdco),
+    .fcw          (fcw),
+    .preset_mode  (preset_mode),
+    .preset_band  (preset_band),
+    .preset_fine  (preset_fine),
+    .preset_high  (preset_high),
+    .preset_low   (preset_low),
+    .kdco         (kdco_register),
+    .kdco_override(kdco_override),
+    .phase_offset (phase_offset),
+    .preset_phase (preset_phase),
+    .load         (load),
+    .preset       (preset)
   );
 
   // --------------------------------------------------------------------------
@@ -100,16 +115,19 @@ module pll_logic #(
 
   logic [39:0] q_sample;
   logic [4:0]  cnt_sample;
+  logic [1:0]  wrap_sample;
   logic        sample_valid;
 
   always_ff @(negedge ckr or negedge core_rst_n) begin
     if (!core_rst_n) begin
       q_sample     <= '0;
       cnt_sample   <= '0;
+      wrap_sample  <= '0;
       sample_valid <= 1'b0;
     end else begin
       q_sample     <= q;
       cnt_sample   <= cnt;
+      wrap_sample  <= wrap;
       sample_valid <= 1'b1;
     end
   end
@@ -118,14 +136,20 @@ module pll_logic #(
   // TDC decoder and period estimate
   // --------------------------------------------------------------------------
 
-  logic [13:0] high_time;
-  logic [14:0] rise_delay;
-  logic        falling_newer;
-  logic        both_seen;
-  logic [5:0]  edge_spacing;
-  logic [19:0] inverse_period;
-  logic        period_ready;
-  logic        sweeping;
+  logic [13:0]        high_time;
+  logic [14:0]        rise_delay;
+  logic               falling_newer;
+  logic               both_seen;
+  logic [5:0]         edge_spacing;
+  logic [19:0]        inverse_period;
+  logic               period_ready;
+  logic               period_fresh;
+  logic               sweeping;
+  logic               measuring;
+  logic               trim;
+  logic signed [20:0] phase_step;
+  logic [14:0]        previous_rise;
+  logic signed [15:0] rise_step;
 
   tdc_decoder decoder (
     .ckr          (ckr),
@@ -140,34 +164,154 @@ module pll_logic #(
 
   assign sweeping = (fcw[15:0] >= SWEEP_LOW) && (fcw[15:0] <= SWEEP_HIGH);
 
+  // Fractions within 1/64 of k / m for m up to 8 (14.4, 18.5, 19.2) leave the
+  // reference edge on a few DCO phases. The quantization of those few
+  // readings then biases the 1/T_V trim by several percent, so the trim
+  // runs only on wider lattices and T_V otherwise stays as calibrated.
+  logic small_lattice;
+  logic trim_allowed;
+
+  logic [15:0] fraction;
+  logic [15:0] multiple [2:8];
+
+  assign fraction = fcw[15:0];
+
+  always_comb begin
+    small_lattice = 1'b0;
+    for (int denominator = 2; denominator <= 8; denominator++) begin
+      multiple[denominator] = 16'(fraction * 16'(denominator));
+      if (multiple[denominator] < SWEEP_LOW || multiple[denominator] > SWEEP_HIGH) small_lattice = 1'b1;
+    end
+  end
+
+  assign trim_allowed = sweeping && !small_lattice;
+
+  always_ff @(negedge ckr or negedge core_rst_n) begin
+    if (!core_rst_n) previous_rise <= '0;
+    else             previous_rise <= rise_delay;
+  end
+
+  assign rise_step = $signed({1'b0, rise_delay}) - $signed({1'b0, previous_rise});
+
   period_estimate #(
     .RESET_HIGH(RESET_HIGH),
     .RESET_LOW (RESET_LOW)
   ) period (
     .ckr           (ckr),
     .rst_n         (core_rst_n),
-    .sweeping      (sweeping),
+    .measuring     (measuring),
     .preset        (preset),
     .preset_high   (preset_high),
     .preset_low    (preset_low),
     .both_seen     (both_seen),
     .falling_newer (falling_newer),
     .edge_spacing  (edge_spacing),
+    .trim          (trim),
+    .phase_step    (phase_step),
+    .rise_step     (rise_step),
     .high_time     (high_time),
     .inverse_period(inverse_period),
-    .ready         (period_ready)
+    .ready         (period_ready),
+    .fresh         (period_fresh)
   );
 
   // --------------------------------------------------------------------------
-  // Phase detector, control and loop filter
+  // Frequency meter, band search and gain estimate
   // --------------------------------------------------------------------------
 
-  logic        align;
-  logic        update;
-  logic        filter_ready;
-  logic [16:0] phase;
-  logic [16:0] loop_error;
-  logic [7:0]  code;
+  logic        meter_start;
+  logic        meter_long;
+  logic        meter_done;
+  logic [22:0] meter_frequency;
+  logic        search_enable;
+  logic        search_start;
+  logic        search_meter_start;
+  logic        search_meter_long;
+  logic [4:0]  search_band;
+  logic [22:0] search_frequency;
+  logic [22:0] search_step;
+  logic        search_done;
+  logic        gain_enable;
+  logic        gain_start;
+  logic [7:0]  gain_centre;
+  logic        gain_meter_start;
+  logic        gain_measuring;
+  logic [7:0]  gain_fine;
+  logic [15:0] gain_kdco;
+  logic [22:0] gain_frequency;
+  logic        gain_done;
+
+  assign meter_start = search_meter_start || gain_meter_start;
+  assign meter_long  = search_meter_long || gain_meter_start;
+  assign measuring   = gain_measuring;
+
+  frequency_meter meter (
+    .ckr           (ckr),
+    .rst_n         (core_rst_n),
+    .sample_valid  (sample_valid),
+    .count         (cnt_sample),
+    .wrap          (wrap_sample),
+    .falling_newer (falling_newer),
+    .rise_delay    (rise_delay),
+    .inverse_period(inverse_period),
+    .start         (meter_start),
+    .long_window   (meter_long),
+    .frequency     (meter_frequency),
+    .done          (meter_done)
+  );
+
+  band_search search (
+    .ckr            (ckr),
+    .rst_n          (core_rst_n),
+    .enable         (search_enable),
+    .start          (search_start),
+    .fcw            (fcw),
+    .meter_done     (meter_done),
+    .meter_frequency(meter_frequency),
+    .meter_start    (search_meter_start),
+    .meter_long     (search_meter_long),
+    .band           (search_band),
+    .band_frequency (search_frequency),
+    .band_step      (search_step),
+    .done           (search_done)
+  );
+
+  gain_estimate gain (
+    .ckr             (ckr),
+    .rst_n           (core_rst_n),
+    .enable          (gain_enable),
+    .start           (gain_start),
+    .centre          (gain_centre),
+    .period_fresh    (period_fresh),
+    .meter_done      (meter_done),
+    .meter_frequency (meter_frequency),
+    .meter_start     (gain_meter_start),
+    .measuring       (gain_measuring),
+    .fine            (gain_fine),
+    .kdco            (gain_kdco),
+    .centre_frequency(gain_frequency),
+    .done            (gain_done)
+  );
+
+  // --------------------------------------------------------------------------
+  // Phase detector, loop filter and lock detector
+  // --------------------------------------------------------------------------
+
+  logic               align;
+  logic               update;
+  logic               filter_ready;
+  logic               filter_start;
+  logic [7:0]         start_fine;
+  logic               shift;
+  logic signed [9:0]  shift_codes;
+  logic [23:0]        inverse_gain;
+  logic [16:0]        phase;
+  logic [16:0]        deviation;
+  logic [16:0]        loop_error;
+  logic [7:0]         code;
+  logic               lock_clear;
+  logic               lock_hold_off;
+  logic               lost;
 
   phase_detector detector (
     .ckr           (ckr),
@@ -183,57 +327,96 @@ module pll_logic #(
     .preset_phase  (preset_phase),
     .sweeping      (sweeping),
     .phase         (phase),
-    .error         (loop_error)
-  );
-
-  preset_control control (
-    .ckr         (ckr),
-    .rst_n       (core_rst_n),
-    .load        (load),
-    .preset      (preset),
-    .preset_mode (preset_mode),
-    .period_ready(period_ready),
-    .filter_ready(filter_ready),
-    .align       (align),
-    .update      (update)
+    .deviation     (deviation),
+    .error         (loop_error),
+    .phase_step    (phase_step)
   );
 
   loop_filter filter (
-    .ckr        (ckr),
-    .rst_n      (core_rst_n),
-    .kdco       (kdco),
-    .preset     (preset),
-    .preset_fine(preset_fine),
-    .update     (update),
-    .error      (loop_error),
-    .code       (code),
-    .ready      (filter_ready)
+    .ckr         (ckr),
+    .rst_n       (core_rst_n),
+    .kdco        (kdco),
+    .preset      (filter_start),
+    .preset_fine (start_fine),
+    .update      (update),
+    .error       (loop_error),
+    .shift       (shift),
+    .shift_codes (shift_codes),
+    .code        (code),
+    .inverse_gain(inverse_gain),
+    .ready       (filter_ready)
+  );
+
+  lock_detector lock_check (
+    .ckr         (ckr),
+    .rst_n       (core_rst_n),
+    .clear       (lock_clear),
+    .hold_off    (lock_hold_off),
+    .clear_sticky(load),
+    .update      (update),
+    .deviation   (deviation),
+    .lock        (lock),
+    .lost        (lost),
+    .lost_sticky (lost_sticky)
   );
 
   // --------------------------------------------------------------------------
-  // Outputs
+  // Sequencer
+  // --------------------------------------------------------------------------
+
+  sequencer control (
+    .ckr             (ckr),
+    .rst_n           (core_rst_n),
+    .load            (load),
+    .preset          (preset),
+    .preset_mode     (preset_mode),
+    .preset_band     (preset_band),
+    .preset_fine     (preset_fine),
+    .fcw             (fcw),
+    .kdco_register   (kdco_register),
+    .kdco_override   (kdco_override),
+    .search_band     (search_band),
+    .search_frequency(search_frequency),
+    .search_step     (search_step),
+    .search_done     (search_done),
+    .gain_fine       (gain_fine),
+    .gain_kdco       (gain_kdco),
+    .gain_frequency  (gain_frequency),
+    .gain_done       (gain_done),
+    .search_enable   (search_enable),
+    .search_start    (search_start),
+    .gain_enable     (gain_enable),
+    .gain_start      (gain_start),
+    .gain_centre     (gain_centre),
+    .period_ready    (period_ready),
+    .filter_ready    (filter_ready),
+    .inverse_gain    (inverse_gain),
+    .code            (code),
+    .sweeping        (trim_allowed),
+    .lost            (lost),
+    .kdco            (kdco),
+    .filter_start    (filter_start),
+    .start_fine      (start_fine),
+    .align           (align),
+    .update          (update),
+    .trim            (trim),
+    .shift           (shift),
+    .shift_codes     (shift_codes),
+    .lock_clear      (lock_clear),
+    .lock_hold_off   (lock_hold_off),
+    .band            (band),
+    .fine            (fine),
+    .error           (error),
+    .state_code      (state_code)
+  );
+
+  // --------------------------------------------------------------------------
+  // Phase error output
   // --------------------------------------------------------------------------
 
   always_ff @(negedge ckr or negedge core_rst_n) begin
-    if (!core_rst_n) begin
-      band        <= RESET_BAND;
-      fine        <= RESET_FINE;
-      phase_error <= '0;
-    end else begin
-      phase_error <= phase;
-      if (preset) begin
-        band <= preset_band;
-        fine <= preset_fine;
-      end else if (load && !preset_mode) begin
-        band <= RESET_BAND;
-        fine <= RESET_FINE;
-      end else if (update) begin
-        fine <= code;
-      end
-    end
+    if (!core_rst_n) phase_error <= '0;
+    else             phase_error <= phase;
   end
-
-  assign lock  = 1'b0;
-  assign error = 1'b0;
 
 endmodule

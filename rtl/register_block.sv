@@ -23,6 +23,15 @@ module register_block #(
   input  logic [23:0] reg_wdata,
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic        reg_load,
+  output logic [23:0] reg_rdata,
+
+  input  logic        status_lock,
+  input  logic        status_lost,
+  input  logic        status_error,
+  input  logic [2:0]  status_state,
+  input  logic [4:0]  status_band,
+  input  logic [7:0]  status_fine,
+  input  logic [15:0] status_kdco,
 
   output logic [20:0] fcw,
   output logic        preset_mode,
@@ -31,6 +40,7 @@ module register_block #(
   output logic [13:0] preset_high,
   output logic [13:0] preset_low,
   output logic [15:0] kdco,
+  output logic        kdco_override,
   output logic [12:0] phase_offset,
   output logic [12:0] preset_phase,
   output logic        load,
@@ -51,10 +61,21 @@ module register_block #(
   logic [12:0] shadow_phase_offset;
   logic [12:0] shadow_preset_phase;
 
-  // The host must not raise rst_n on a rising edge of reg_clk, since the
-  // shadows take rst_n without a synchroniser.
+  logic        shadow_override;
+
+  // Reset synchroniser, so that rst_n may rise at any phase of reg_clk
+  logic [1:0] reg_reset;
+  logic       reg_rst_n;
+
   always_ff @(posedge reg_clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n) reg_reset <= '0;
+    else        reg_reset <= {reg_reset[0], 1'b1};
+  end
+
+  assign reg_rst_n = reg_reset[1];
+
+  always_ff @(posedge reg_clk or negedge reg_rst_n) begin
+    if (!reg_rst_n) begin
       shadow_fcw          <= RESET_FCW;
       shadow_mode         <= 1'b0;
       shadow_band         <= RESET_BAND;
@@ -64,6 +85,7 @@ module register_block #(
       shadow_kdco         <= RESET_KDCO;
       shadow_phase_offset <= RESET_PHASE_OFFSET;
       shadow_preset_phase <= '0;
+      shadow_override     <= 1'b0;
     end else if (reg_write) begin
       case (reg_addr)
         4'd0:    shadow_fcw          <= reg_wdata[20:0];
@@ -75,7 +97,45 @@ module register_block #(
         4'd6:    shadow_kdco         <= reg_wdata[15:0];
         4'd7:    shadow_phase_offset <= reg_wdata[12:0];
         4'd8:    shadow_preset_phase <= reg_wdata[12:0];
+        4'd9:    shadow_override     <= reg_wdata[0];
         default: ;
+      endcase
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Read port (reg_clk)
+  // --------------------------------------------------------------------------
+
+  // Status crosses through two reg_clk flops. The multi-bit fields can be
+  // read torn while they change, so the host reads them twice.
+  logic [34:0] status_meta;
+  logic [34:0] status_held;
+
+  always_ff @(posedge reg_clk or negedge reg_rst_n) begin
+    if (!reg_rst_n) begin
+      status_meta <= '0;
+      status_held <= '0;
+      reg_rdata   <= '0;
+    end else begin
+      status_meta <= {status_lock, status_lost, status_error, status_state,
+                      status_band, status_fine, status_kdco};
+      status_held <= status_meta;
+      case (reg_addr)
+        4'd0:    reg_rdata <= {3'd0, shadow_fcw};
+        4'd1:    reg_rdata <= {23'd0, shadow_mode};
+        4'd2:    reg_rdata <= {19'd0, shadow_band};
+        4'd3:    reg_rdata <= {16'd0, shadow_fine};
+        4'd4:    reg_rdata <= {10'd0, shadow_high};
+        4'd5:    reg_rdata <= {10'd0, shadow_low};
+        4'd6:    reg_rdata <= {8'd0, shadow_kdco};
+        4'd7:    reg_rdata <= {11'd0, shadow_phase_offset};
+        4'd8:    reg_rdata <= {11'd0, shadow_preset_phase};
+        4'd9:    reg_rdata <= {23'd0, shadow_override};
+        4'd10:   reg_rdata <= {18'd0, status_held[34:29]};
+        4'd11:   reg_rdata <= {11'd0, status_held[28:16]};
+        4'd12:   reg_rdata <= {8'd0, status_held[15:0]};
+        default: reg_rdata <= '0;
       endcase
     end
   end
@@ -122,6 +182,7 @@ module register_block #(
       preset_high  <= RESET_HIGH;
       preset_low   <= RESET_LOW;
       kdco         <= RESET_KDCO;
+      kdco_override <= 1'b0;
       phase_offset <= RESET_PHASE_OFFSET;
       preset_phase <= '0;
       load         <= 1'b0;
@@ -137,6 +198,7 @@ module register_block #(
         preset_high  <= shadow_high;
         preset_low   <= shadow_low;
         kdco         <= shadow_kdco;
+        kdco_override <= shadow_override;
         phase_offset <= shadow_phase_offset;
         preset_phase <= shadow_preset_phase;
       end

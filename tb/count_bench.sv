@@ -8,25 +8,7 @@ module count_bench;
 
   localparam int SAMPLES = 3000;
 
-  logic        rst_n;
-  logic        ckr;
-  logic [39:0] q;
-  logic [4:0]  cnt;
-  logic        reg_clk;
-  logic        reg_write;
-  logic [3:0]  reg_addr;
-  logic [23:0] reg_wdata;
-  logic        reg_load;
-  logic [4:0]  band;
-  logic [7:0]  fine;
-  logic        lock;
-  logic        error;
-  logic [16:0] phase_error;
-
-  pll_logic #(.RELEASE_CYCLES(4)) dut (.*);
-  front_end_model #(.SAMPLES(SAMPLES)) front (.band(band), .fine(fine), .ckr(ckr), .q(q), .cnt(cnt));
-  register_host host (.*);
-  check_log log ();
+  logic_harness #(.SAMPLES(SAMPLES)) h ();
 
   // --------------------------------------------------------------------------
   // Phase error against the true DCO phase
@@ -51,26 +33,26 @@ module count_bench;
     return $itor($signed(value)) / 4096.0;
   endfunction
 
-  always @(negedge ckr) begin
+  always @(negedge h.ckr) begin
     #0.5;
-    index = front.sample - 1;
+    index = h.front.sample - 1;
     if (watching && index >= 0) begin
-      sum_now = cycles(phase_error) + front.true_phase[index] - 18.0 * index;
+      sum_now = cycles(h.phase_error) + h.front.true_phase[index] - 18.0 * index;
       if (first_sample < 0) begin
         first_sample     = index;
         first_sum        = sum_now;
-        last_phase_error = cycles(phase_error);
+        last_phase_error = cycles(h.phase_error);
       end
       offset = sum_now - first_sum;
       offset = offset - 32.0 * $floor(offset / 32.0 + 0.5);
       if (offset < 0.0) offset = -offset;
       if (offset > worst_offset) worst_offset = offset;
-      step_now = cycles(phase_error) - last_phase_error;
+      step_now = cycles(h.phase_error) - last_phase_error;
       if (step_now < 0.0) step_now = -step_now;
       if (step_now > worst_step) worst_step = step_now;
-      last_phase_error = cycles(phase_error);
+      last_phase_error = cycles(h.phase_error);
       observed = observed + 1;
-      if (front.count_error[index] != 0) errored = errored + 1;
+      if (h.front.count_error[index] != 0) errored = errored + 1;
     end
   end
 
@@ -83,69 +65,69 @@ module count_bench;
   int  fine_worst;
 
   initial begin
-    rst_n             = 1'b0;
-    front.step_ps     = 45.0;
-    front.window_ps   = 30.0;
-    front.seed        = 7;
+    h.rst_n             = 1'b0;
+    h.front.step_ps     = 45.0;
+    h.front.window_ps   = 30.0;
+    h.front.seed        = 7;
 
     // 900.05 MHz drifts the reference across the falling edge at 0.5 cycle
     // in about 100 cycles.
-    front.fixed_mhz   = 900.05;
-    front.start_phase = 0.85;
-    front.running     = 1'b1;
+    h.front.fixed_mhz   = 900.05;
+    h.front.start_phase = 0.85;
+    h.front.running     = 1'b1;
     #110.0;
-    rst_n = 1'b1;
+    h.rst_n = 1'b1;
 
     // Normal mode: the loop is open and phi_E runs on its own
-    wait (front.sample == 40);
+    wait (h.front.sample == 40);
     watching = 1'b1;
-    wait (front.sample == 360);
+    wait (h.front.sample == 360);
     watching = 1'b0;
-    log.check(errored >= 10,
+    h.log.check(errored >= 10,
       $sformatf("open loop: %0d of %0d samples carry a count error of one", errored, observed));
-    log.check(worst_offset < 0.06,
+    h.log.check(worst_offset < 0.06,
       $sformatf("open loop: phi_E follows the true phase within %.4f cycle (limit 0.06)", worst_offset));
-    log.check(worst_step < 0.06,
+    h.log.check(worst_step < 0.06,
       $sformatf("open loop: largest step of phi_E between samples %.4f cycle (limit 0.06)", worst_step));
 
     // Closed loop: errors forced in both directions while tracking
-    front.window_ps = 0.0;
-    front.set_fixed(0.0);
-    host.write(4'd3, 24'd138);
-    host.write(4'd1, 24'd1);
-    host.load();
-    wait (dut.align);
-    start_sample = front.sample;
-    wait (front.sample == start_sample + 400);
-    fine_before = int'(fine);
+    h.front.window_ps = 0.0;
+    h.front.set_fixed(0.0);
+    h.host.write(4'd3, 24'd138);
+    h.host.write(4'd1, 24'd1);
+    h.host.load();
+    wait (h.dut.align);
+    start_sample = h.front.sample;
+    wait (h.front.sample == start_sample + 400);
+    fine_before = int'(h.fine);
     fine_worst  = 0;
     worst_step  = 0.0;
-    last_phase_error = cycles(phase_error);
+    last_phase_error = cycles(h.phase_error);
     for (int repeat_index = 0; repeat_index < 20; repeat_index++) begin
-      @(posedge ckr);
-      front.forced_count = (repeat_index % 2 == 0) ? 1 : -1;
+      @(posedge h.ckr);
+      h.front.forced_count = (repeat_index % 2 == 0) ? 1 : -1;
       repeat (5) begin
-        @(negedge ckr);
+        @(negedge h.ckr);
         #0.5;
-        step_now = cycles(phase_error) - last_phase_error;
+        step_now = cycles(h.phase_error) - last_phase_error;
         if (step_now < 0.0) step_now = -step_now;
         if (step_now > worst_step) worst_step = step_now;
-        last_phase_error = cycles(phase_error);
-        if (int'(fine) - fine_before > fine_worst)  fine_worst = int'(fine) - fine_before;
-        if (fine_before - int'(fine) > fine_worst)  fine_worst = fine_before - int'(fine);
+        last_phase_error = cycles(h.phase_error);
+        if (int'(h.fine) - fine_before > fine_worst)  fine_worst = int'(h.fine) - fine_before;
+        if (fine_before - int'(h.fine) > fine_worst)  fine_worst = fine_before - int'(h.fine);
       end
     end
-    log.check(worst_step < 0.06,
+    h.log.check(worst_step < 0.06,
       $sformatf("closed loop: 20 forced count errors, largest step of phi_E %.4f cycle (limit 0.06)", worst_step));
-    log.check(fine_worst <= 3,
+    h.log.check(fine_worst <= 3,
       $sformatf("closed loop: fine code moved at most %0d codes (limit 3)", fine_worst));
-    log.finish();
+    h.log.finish();
   end
 
   initial begin
     #100000.0;
     $display("FAIL bench timed out");
-    log.finish();
+    h.log.finish();
   end
 
 endmodule

@@ -14,25 +14,7 @@ module decoder_bench;
   localparam real DUTY      = 0.55;
   localparam real PERIOD    = 1.0e6 / DCO_MHZ / STEP_PS;
 
-  logic        rst_n;
-  logic        ckr;
-  logic [39:0] q;
-  logic [4:0]  cnt;
-  logic        reg_clk;
-  logic        reg_write;
-  logic [3:0]  reg_addr;
-  logic [23:0] reg_wdata;
-  logic        reg_load;
-  logic [4:0]  band;
-  logic [7:0]  fine;
-  logic        lock;
-  logic        error;
-  logic [16:0] phase_error;
-
-  pll_logic #(.RELEASE_CYCLES(4)) dut (.*);
-  front_end_model #(.SAMPLES(SAMPLES)) front (.band(band), .fine(fine), .ckr(ckr), .q(q), .cnt(cnt));
-  register_host host (.*);
-  check_log log ();
+  logic_harness #(.SAMPLES(SAMPLES)) h ();
 
   // --------------------------------------------------------------------------
   // Decoder against the true delay, one comparison a sample
@@ -47,16 +29,16 @@ module decoder_bench;
   real decoded;
   real deviation;
 
-  always @(negedge ckr) begin
+  always @(negedge h.ckr) begin
     #0.5;
     if (checking) begin
-      decoded   = $itor(dut.rise_delay) / 256.0;
-      deviation = decoded - front.true_rise_steps[front.sample];
+      decoded   = $itor(h.dut.rise_delay) / 256.0;
+      deviation = decoded - h.front.true_rise_steps[h.front.sample];
       if (deviation < 0.0) deviation = -deviation;
       if (deviation > worst) worst = deviation;
       compared = compared + 1;
       if (deviation > 1.0) missed = missed + 1;
-      if (front.true_rise_steps[front.sample] > 40.0) begin
+      if (h.front.true_rise_steps[h.front.sample] > 40.0) begin
         derived = derived + 1;
         if (deviation > 1.0) derived_missed = derived_missed + 1;
       end
@@ -72,45 +54,45 @@ module decoder_bench;
   real         estimate;
 
   initial begin
-    rst_n             = 1'b0;
-    front.step_ps     = STEP_PS;
-    front.duty        = DUTY;
-    front.fixed_mhz   = DCO_MHZ;
-    front.start_phase = 0.1;
-    front.running     = 1'b1;
+    h.rst_n             = 1'b0;
+    h.front.step_ps     = STEP_PS;
+    h.front.duty        = DUTY;
+    h.front.fixed_mhz   = DCO_MHZ;
+    h.front.start_phase = 0.1;
+    h.front.running     = 1'b1;
     #110.0;
-    rst_n = 1'b1;
+    h.rst_n = 1'b1;
 
     // Preset the true high and low times, then let the estimate run on
     high_code = 24'($rtoi(DUTY * PERIOD * 256.0 + 0.5));
     low_code  = 24'($rtoi((1.0 - DUTY) * PERIOD * 256.0 + 0.5));
-    host.write(4'd0, 24'd943718);      // FCW 14.4
-    host.write(4'd4, high_code);
-    host.write(4'd5, low_code);
-    host.write(4'd1, 24'd1);
-    host.load();
-    wait (dut.preset);
-    @(negedge ckr);
+    h.host.write(4'd0, 24'd943718);      // FCW 14.4
+    h.host.write(4'd4, high_code);
+    h.host.write(4'd5, low_code);
+    h.host.write(4'd1, 24'd1);
+    h.host.load();
+    wait (h.dut.preset);
+    @(negedge h.ckr);
     checking = 1'b1;
 
-    wait (front.sample == SAMPLES - 10);
+    wait (h.front.sample == SAMPLES - 10);
     checking = 1'b0;
-    log.check(missed == 0,
+    h.log.check(missed == 0,
       $sformatf("rise delay within one step on %0d of %0d samples, worst %.3f step",
                 compared - missed, compared, worst));
-    log.check(derived > compared / 10 && derived_missed == 0,
+    h.log.check(derived > compared / 10 && derived_missed == 0,
       $sformatf("rising edge past tap 40 on %0d samples, all within one step", derived));
-    estimate = $itor(dut.period.high_time + dut.period.low_time) / 256.0;
-    log.check(estimate > 0.99 * PERIOD && estimate < 1.01 * PERIOD,
+    estimate = $itor(h.dut.period.high_time + h.dut.period.low_time) / 256.0;
+    h.log.check(estimate > 0.99 * PERIOD && estimate < 1.01 * PERIOD,
       $sformatf("period estimate %.3f steps against %.3f (high time %.3f against %.3f)", estimate, PERIOD,
-                $itor(dut.period.high_time) / 256.0, DUTY * PERIOD));
-    log.finish();
+                $itor(h.dut.period.high_time) / 256.0, DUTY * PERIOD));
+    h.log.finish();
   end
 
   initial begin
     #100000.0;
     $display("FAIL bench timed out");
-    log.finish();
+    h.log.finish();
   end
 
 endmodule

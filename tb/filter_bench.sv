@@ -10,7 +10,7 @@ module filter_bench;
   localparam logic [19:0] INVERSE_PERIOD = 20'd262144;
   localparam logic [20:0] FCW            = 21'd1179648;
   localparam logic [12:0] PHASE_OFFSET   = 13'd1024;
-  localparam logic [14:0] FIRST_RISE     = 15'd2048;
+  localparam logic [14:0] FIRST_RISE     = 15'd3072;       // 0.75 cycle, so that R_R's fraction meets the offset
   localparam logic [15:0] KDCO           = 16'd7153;       // 0.341 MHz a code
   localparam logic [7:0]  PRESET_FINE    = 8'd125;
 
@@ -28,7 +28,9 @@ module filter_bench;
   logic        align;
   logic        sweeping;
   logic [16:0] phase;
+  logic [16:0] deviation;
   logic [16:0] detector_error;
+  logic signed [20:0] phase_step;
 
   phase_detector detector (
     .ckr           (ckr),
@@ -44,7 +46,9 @@ module filter_bench;
     .preset_phase  (13'd0),
     .sweeping      (sweeping),
     .phase         (phase),
-    .error         (detector_error)
+    .deviation     (deviation),
+    .error         (detector_error),
+    .phase_step    (phase_step)
   );
 
   // --------------------------------------------------------------------------
@@ -55,6 +59,7 @@ module filter_bench;
   logic        update;
   logic [16:0] filter_error;
   logic [7:0]  code;
+  logic [23:0] inverse_gain;
   logic        ready;
 
   loop_filter filter (
@@ -64,9 +69,12 @@ module filter_bench;
     .preset     (preset),
     .preset_fine(PRESET_FINE),
     .update     (update),
-    .error      (filter_error),
-    .code       (code),
-    .ready      (ready)
+    .error       (filter_error),
+    .shift       (1'b0),
+    .shift_codes (10'sd0),
+    .code        (code),
+    .inverse_gain(inverse_gain),
+    .ready       (ready)
   );
 
   always #10.0 ckr = ~ckr;
@@ -119,11 +127,11 @@ module filter_bench;
     count <= count + 5'd18;
     align <= 1'b0;
 
-    // Readings next to phase_offset become half a step, others stand
-    sample(FIRST_RISE,           1'b1,  128, "reading on the offset");
-    sample(FIRST_RISE + 15'd100, 1'b1, -128, "reading 0.4 step below");
-    sample(FIRST_RISE + 15'd256, 1'b1, -128, "reading one step below");
-    sample(FIRST_RISE - 15'd256, 1'b1,  128, "reading one step above");
+    // Readings next to phase_offset become 1/16 step, others stand
+    sample(FIRST_RISE,           1'b1,   16, "reading on the offset");
+    sample(FIRST_RISE + 15'd100, 1'b1,  -16, "reading 0.4 step below");
+    sample(FIRST_RISE + 15'd256, 1'b1,  -16, "reading one step below");
+    sample(FIRST_RISE - 15'd256, 1'b1,   16, "reading one step above");
     sample(FIRST_RISE + 15'd512, 1'b1, -512, "reading two steps below");
     sample(FIRST_RISE - 15'd300, 1'b1,  300, "reading 1.2 steps above");
     sample(FIRST_RISE + 15'd100, 1'b0, -100, "sweeping, reading 0.4 step below");

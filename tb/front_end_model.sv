@@ -11,7 +11,8 @@ module front_end_model #(
   input  logic [7:0]  fine,
   output logic        ckr,
   output logic [39:0] q,
-  output logic [4:0]  cnt
+  output logic [4:0]  cnt,
+  output logic [1:0]  wrap
 );
 
   // --------------------------------------------------------------------------
@@ -28,9 +29,27 @@ module front_end_model #(
   int  forced_count  = 0;
   int  seed          = 1;
   bit  running       = 1'b0;
+  real reference_ns  = 20.0;
 
   // Open loop when above zero
   real fixed_mhz     = 0.0;
+
+  // Fitted corner (load_fit), band table at fine code 128
+  bit  use_table      = 1'b0;
+  bit  fine_dead      = 1'b0;
+  real band_mhz [0:31];
+  real gain2_mhz      = 0.0;
+  int  fit_band       = 16;
+  real fit_centre_mhz = 897.3;
+  real retimer_ps     = 0.0;
+
+  // Supply, moving the DCO and the TDC step
+  real nominal_vdd    = 1.2;
+  real vdd            = 1.2;
+  real push_per_volt  = 0.0;
+  real step_per_volt  = 0.0;
+
+  `include "front_end_fits.svh"
 
   // --------------------------------------------------------------------------
   // DCO phase in cycles, rising edges at integers
@@ -46,12 +65,44 @@ module front_end_model #(
   real true_rise_steps [0:SAMPLES-1];
   int  count_error     [0:SAMPLES-1];
 
+  // The fine bank's gain follows f^2 from band to band.
   function automatic real dco_mhz(input logic [4:0] band_code, input logic [7:0] fine_code);
-    if (fixed_mhz > 0.0)                   return fixed_mhz;
+    real base;
+    real scale;
+    real offset;
+    if (fixed_mhz > 0.0)                       return fixed_mhz;
     if ((^{band_code, fine_code}) === 1'bx)    return band16_mhz;
-    return band16_mhz + band_step_mhz * ($itor(int'(band_code)) - 16.0)
-         + gain_mhz * ($itor(int'(fine_code)) - 128.0);
+    offset = fine_dead ? 0.0 : $itor(int'(fine_code)) - 128.0;
+    if (use_table) begin
+      base  = band_mhz[band_code];
+      scale = (base / fit_centre_mhz) * (base / fit_centre_mhz);
+      return (base + scale * (gain_mhz * offset + gain2_mhz * offset * offset))
+           * (1.0 + push_per_volt * (vdd - nominal_vdd));
+    end
+    return band16_mhz + band_step_mhz * ($itor(int'(band_code)) - 16.0) + gain_mhz * offset;
   endfunction
+
+  function automatic real step_now_ps;
+    return step_ps * (1.0 + step_per_volt * (vdd - nominal_vdd));
+  endfunction
+
+  task automatic use_fit(input string corner);
+    load_fit(corner);
+    use_table = 1'b1;
+    vdd       = nominal_vdd;
+  endtask
+
+  // Supply moved in 10 ns steps
+  task automatic ramp_supply(input real target, input real duration_ns);
+    int  steps = $rtoi(duration_ns / 10.0);
+    real start = vdd;
+    for (int index = 1; index <= steps; index++) begin
+      #10.0;
+      advance();
+      vdd           = start + (target - start) * index / steps;
+      frequency_mhz = dco_mhz(band, fine);
+    end
+  endtask
 
   task automatic advance;
     phase     = phase + frequency_mhz * 1.0e-3 * ($realtime - last_time);
@@ -70,7 +121,7 @@ module front_end_model #(
     frequency_mhz = dco_mhz(band, fine);
   end
 
-  function automatic real wrap(input real cycles);
+  function automatic real fraction(input real cycles);
     return cycles - $floor(cycles);
   endfunction
 
@@ -84,13 +135,17 @@ module front_end_model #(
   real         ckr_phase;
   real         before_ps;
   real         after_ps;
+  real         step_used;
   int          error_now;
+  longint      edges_now;
+  longint      edges_before = 0;
   logic [39:0] word;
 
   initial begin
     ckr           = 1'b0;
     q             = '0;
     cnt           = '0;
+    wrap          = '0;
     phase         = 0.0;
     last_time     = 0.0;
     frequency_mhz = band16_mhz;
@@ -106,12 +161,13 @@ module front_end_model #(
       advance();
       sample = sample + 1;
       true_phase[sample]      = phase;
-      true_rise_steps[sample] = wrap(phase) / frequency_mhz * 1.0e6 / step_ps;
+      step_used = step_now_ps();
+      true_rise_steps[sample] = fraction(phase) / frequency_mhz * 1.0e6 / step_used;
 
       // TDC taps, later taps older
       for (int tap = 0; tap < 40; tap++) begin
-        sample_phase = phase - tap * step_ps * frequency_mhz * 1.0e-6;
-        word[tap]    = (wrap(sample_phase) < duty) ^ (tap % 2 == 0);
+        sample_phase = phase - tap * step_used * frequency_mhz * 1.0e-6;
+        word[tap]    = (fraction(sample_phase) < duty) ^ (tap % 2 == 0);
       end
       q <= #1.0 word;
 
@@ -131,17 +187,20 @@ module front_end_model #(
       ckr_phase = first_fall + 1.0 + error_now;
       #((ckr_phase - phase) / frequency_mhz * 1.0e3);
       advance();
-      ckr = 1'b1;
-      cnt = 5'($rtoi($floor(ckr_phase)) % 32);
+      ckr       = 1'b1;
+      edges_now = longint'($floor(ckr_phase));
+      cnt       = 5'(edges_now % 32);
+      wrap      = (edges_now / 32 - edges_before / 32 > 3) ? 2'd3 : 2'(edges_now / 32 - edges_before / 32);
+      edges_before = edges_now;
 
       // fref falls, ckr follows on the second ckv fall
-      #(next_edge + 10.0 - $realtime);
+      #(next_edge + reference_ns / 2.0 - $realtime);
       advance();
       first_fall = $floor(phase - duty) + 1.0 + duty;
       #((first_fall + 1.0 - phase) / frequency_mhz * 1.0e3);
       ckr = 1'b0;
 
-      next_edge = next_edge + 20.0;
+      next_edge = next_edge + reference_ns;
     end
   end
 

@@ -10,11 +10,13 @@ module reset_bench;
   logic        ckr;
   logic [39:0] q;
   logic [4:0]  cnt;
+  logic [1:0]  wrap;
   logic        reg_clk;
   logic        reg_write;
   logic [3:0]  reg_addr;
   logic [23:0] reg_wdata;
   logic        reg_load;
+  logic [23:0] reg_rdata;
   logic [4:0]  band;
   logic [7:0]  fine;
   logic        lock;
@@ -44,11 +46,13 @@ module reset_bench;
 
   always @(posedge ckr) begin
     if (inputs_known) begin
-      q   <= #1.0 {$random(seed), $random(seed)};
-      cnt <= #1.0 5'($random(seed));
+      q    <= #1.0 {$random(seed), $random(seed)};
+      cnt  <= #1.0 5'($random(seed));
+      wrap <= #1.0 2'($random(seed));
     end else begin
-      q   <= 'x;
-      cnt <= 'x;
+      q    <= 'x;
+      cnt  <= 'x;
+      wrap <= 'x;
     end
   end
 
@@ -65,7 +69,7 @@ module reset_bench;
   always #1.0 begin
     if (watching) begin
       looks = looks + 1;
-      if ((^{band, fine, lock, error, phase_error}) === 1'bx) unknown_count = unknown_count + 1;
+      if ((^{band, fine, lock, error, phase_error, reg_rdata}) === 1'bx) unknown_count = unknown_count + 1;
       if (expect_reset && (band !== 5'd16 || fine !== 8'd128 || lock !== 1'b0 || error !== 1'b0))
         reset_wrong = reset_wrong + 1;
     end
@@ -79,6 +83,7 @@ module reset_bench;
     rst_n = 1'b0;
     q     = 'x;
     cnt   = 'x;
+    wrap  = 'x;
     #0.5;
     watching     = 1'b1;
     expect_reset = 1'b1;

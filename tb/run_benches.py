@@ -59,7 +59,7 @@ def sources():
 def run_bench(name, folder):
     module, arguments = BENCHES[name]
     image = Path(folder) / f"{name}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", module, *sources()],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image), "-s", module, *sources()],
                            capture_output=True, text=True, cwd=ROOT)
     if build.returncode != 0:
         return BenchResult(name, False, build.stdout + build.stderr)

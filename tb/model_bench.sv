@@ -1,0 +1,327 @@
+// ============================================================================
+// model_bench.sv      Start-up and tracking around the fitted front end
+// ============================================================================
+
+`timescale 1ns / 1fs
+
+module model_bench;
+
+  localparam int SAMPLES = 6000;
+
+  logic_harness #(.SAMPLES(SAMPLES), .RELEASE_CYCLES(64)) h ();
+
+  // Sequencer states, as in sequencer.sv
+  localparam logic [2:0] SEARCH = 3'd1;
+  localparam logic [2:0] TRACK  = 3'd5;
+  localparam logic [2:0] FAILED = 3'd6;
+
+  // --------------------------------------------------------------------------
+  // Watches
+  // --------------------------------------------------------------------------
+
+  real     release_time;
+  real     lock_time   = -1.0;
+  bit      ever_locked = 1'b0;
+  bit      ever_error  = 1'b0;
+  bit      searched    = 1'b0;
+  bit      watch_lost  = 1'b0;
+  int      lost_count  = 0;
+  int      handovers   = 0;
+  int      last_band   = -1;
+
+  always @(posedge h.lock) begin
+    ever_locked = 1'b1;
+    if (lock_time < 0.0) lock_time = ($realtime - release_time) / 1000.0;
+  end
+  always @(posedge h.error)                    ever_error = 1'b1;
+  always @(posedge h.dut.lost)                 if (watch_lost) lost_count = lost_count + 1;
+  always @(h.dut.state_code) if (h.dut.state_code == SEARCH) searched = 1'b1;
+  always @(negedge h.ckr) begin
+    #0.6;
+    if (h.dut.state_code == TRACK && last_band >= 0 && int'(h.band) != last_band) handovers = handovers + 1;
+    last_band = int'(h.band);
+  end
+
+  // --------------------------------------------------------------------------
+  // Truths of the model at the present codes
+  // --------------------------------------------------------------------------
+
+  function automatic real true_period_steps;
+    return 1.0e6 / h.front.dco_mhz(h.band, h.fine) / h.front.step_now_ps();
+  endfunction
+
+  function automatic real used_period_steps;
+    return 1073741824.0 / $itor(h.dut.inverse_period) / 256.0;
+  endfunction
+
+  // kdco of the model: MHz a code over fR, times 2^20, at the given code
+  function automatic real true_kdco(input int band_code, input int fine_code);
+    real upper = h.front.dco_mhz(5'(band_code), 8'(fine_code + 4));
+    real lower = h.front.dco_mhz(5'(band_code), 8'(fine_code - 4));
+    return (upper - lower) / 8.0 / 50.0 * 1048576.0;
+  endfunction
+
+  function automatic int fcw_code(input real fcw_value);
+    return $rtoi(fcw_value * 65536.0 + 0.5);
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Steps shared by the cases
+  // --------------------------------------------------------------------------
+
+  string case_name = "cold";
+  string corner    = "tt";
+  real   fcw_value = 18.0;
+  int    tracked_at;
+
+  task automatic power_up(input real fcw_start);
+    h.rst_n           = 1'b0;
+    h.front.use_fit(corner);
+    h.front.start_phase = 0.37;
+    h.front.running     = 1'b1;
+    #110.0;
+    h.rst_n      = 1'b1;
+    release_time = $realtime;
+
+    // The register port leaves reset two reg_clk edges after rst_n.
+    repeat (3) @(posedge h.reg_clk);
+    if (fcw_code(fcw_start) != 1179648) begin
+      h.host.write(4'd0, 24'(fcw_code(fcw_start)));
+      h.host.load();
+    end
+  endtask
+
+  // Preset mode at the model's own lock codes, true period and gain, which
+  // needs no band search or gain estimate.
+  task automatic preset_at(input real fcw_start);
+    real best = 1.0e9;
+    real miss;
+    int  band_code = 0;
+    int  fine_code = 128;
+    h.front.use_fit(corner);
+    for (int band_index = 0; band_index < 32; band_index++)
+      for (int code = 32; code < 224; code++) begin
+        miss = h.front.dco_mhz(5'(band_index), 8'(code)) - fcw_start * 50.0;
+        if (miss < 0.0) miss = -miss;
+        if (miss + 0.01 * (code > 128 ? code - 128 : 128 - code) < best) begin
+          best      = miss + 0.01 * (code > 128 ? code - 128 : 128 - code);
+          band_code = band_index;
+          fine_code = code;
+        end
+      end
+    power_up(fcw_start);
+    h.host.write(4'd2, 24'(band_code));
+    h.host.write(4'd3, 24'(fine_code));
+    h.front.vdd = h.front.nominal_vdd;
+    h.host.write(4'd4, 24'($rtoi(h.front.duty * 1.0e6 / (fcw_start * 50.0) / h.front.step_now_ps() * 256.0 + 0.5)));
+    h.host.write(4'd5, 24'($rtoi((1.0 - h.front.duty) * 1.0e6 / (fcw_start * 50.0) / h.front.step_now_ps() * 256.0 + 0.5)));
+    h.host.write(4'd6, 24'($rtoi(true_kdco(band_code, fine_code) + 0.5)));
+    h.host.write(4'd1, 24'd1);
+    h.host.load();
+    wait (h.first_tracking >= 0);
+  endtask
+
+  // Lock within the 20 us limit, then 200 tracking cycles
+  task automatic expect_lock(input string label, input real fcw_now);
+    real ppm;
+    real deviation;
+    int  first;
+    fork
+      wait (h.lock);
+      #25000.0;
+    join_any
+    disable fork;
+    h.log.check(h.lock && lock_time > 0.0 && lock_time < 20.0,
+      $sformatf("%s %s: lock %.2f us after reset or write (limit 20)", corner, label, lock_time));
+    h.wait_samples(230);
+    first = h.front.sample - 205;
+    ppm = h.fitted_ppm(first + 100, first + 200, fcw_now);
+    h.log.check(ppm < 100.0 && ppm > -100.0,
+      $sformatf("%s %s: frequency error %.2f ppm over 100 locked cycles (limit 100)", corner, label, ppm));
+    deviation = h.worst_deviation(first + 100, first + 200, 0.25);
+    h.log.check(deviation < 0.125,
+      $sformatf("%s %s: phase error within %.4f cycle of 0.25 (limit 0.125)", corner, label, deviation));
+    h.log.check(!ever_error, $sformatf("%s %s: error flag low", corner, label));
+  endtask
+
+  task automatic check_calibration(input string label);
+    real truth    = true_kdco(int'(h.band), int'(h.fine));
+    real estimate = $itor(h.dut.kdco);
+    real period_error = (used_period_steps() / true_period_steps() - 1.0) * 100.0;
+    h.log.check(estimate > 0.97 * truth && estimate < 1.03 * truth,
+      $sformatf("%s %s: kdco estimate %0.0f against %.1f at band %0d code %0d, %+.2f %% (limit 3 %%)",
+                corner, label, estimate, truth, h.band, h.fine, (estimate / truth - 1.0) * 100.0));
+    h.log.check(period_error > -1.0 && period_error < 1.0,
+      $sformatf("%s %s: T_V in use %.3f steps against %.3f, %+.2f %% (limit 1 %%)",
+                corner, label, used_period_steps(), true_period_steps(), period_error));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Cases
+  // --------------------------------------------------------------------------
+
+  real fcw_edge;
+  real fcw_high;
+  real tone;
+  real start_mhz;
+  real sag_mhz;
+  real shift_codes;
+  int  band_before;
+  int  lock_code;
+
+  initial begin
+    void'($value$plusargs("case=%s", case_name));
+    void'($value$plusargs("corner=%s", corner));
+    void'($value$plusargs("fcw=%f", fcw_value));
+
+      // Cold start to lock
+      if (case_name == "cold") begin
+        power_up(fcw_value);
+        expect_lock($sformatf("FCW %.2f cold start", fcw_value), fcw_value);
+        check_calibration($sformatf("FCW %.2f", fcw_value));
+      end
+
+      // Targets 8 codes inside each end of the fitted band's fine range
+      else if (case_name == "band_ends") begin
+        h.front.use_fit(corner);
+        fcw_edge = h.front.dco_mhz(5'(h.front.fit_band), 8'd8) / 50.0;
+        fcw_high = h.front.dco_mhz(5'(h.front.fit_band), 8'd247) / 50.0;
+        power_up(fcw_edge);
+        expect_lock($sformatf("FCW %.4f (band %0d code 8)", fcw_edge, h.front.fit_band), fcw_edge);
+        h.log.check(h.fine > 8'd15 && h.fine < 8'd240,
+          $sformatf("%s FCW %.4f: locked at band %0d code %0d, inside 16 to 239", corner, fcw_edge, h.band, h.fine));
+        ever_locked = 1'b0;
+        lock_time   = -1.0;
+        release_time = $realtime;
+        h.host.write(4'd0, 24'(fcw_code(fcw_high)));
+        h.host.load();
+        wait (h.dut.fcw == 21'(fcw_code(fcw_high)));
+        repeat (3) @(negedge h.ckr);
+        expect_lock($sformatf("FCW %.4f (band %0d code 247)", fcw_high, h.front.fit_band), fcw_high);
+        h.log.check(h.fine > 8'd15 && h.fine < 8'd240,
+          $sformatf("%s FCW %.4f: locked at band %0d code %0d, inside 16 to 239", corner, fcw_high, h.band, h.fine));
+      end
+
+      // FCW 18.0 to 18.2 in lock: stays in tracking, no loss of lock
+      else if (case_name == "small_write") begin
+        power_up(18.0);
+        expect_lock("FCW 18.0", 18.0);
+        watch_lost = 1'b1;
+        searched   = 1'b0;
+        h.host.write(4'd0, 24'(fcw_code(18.2)));
+        h.host.load();
+        wait (h.dut.fcw == 21'(fcw_code(18.2)));
+        tracked_at = h.front.sample;
+        h.wait_samples(400);
+        h.log.check(!searched && h.dut.state_code == TRACK,
+          $sformatf("%s FCW 18.0 to 18.2: stayed in tracking (state %0d)", corner, h.dut.state_code));
+        h.log.check(lost_count == 0 && !h.dut.lost_sticky,
+          $sformatf("%s FCW 18.0 to 18.2: no loss of lock (%0d)", corner, lost_count));
+        h.log.check(h.lock, $sformatf("%s FCW 18.0 to 18.2: lock asserted 400 cycles after the write", corner));
+        tone = h.fitted_ppm(tracked_at + 300, tracked_at + 399, 18.2);
+        h.log.check(tone < 100.0 && tone > -100.0,
+          $sformatf("%s FCW 18.2: frequency error %.2f ppm (limit 100)", corner, tone));
+      end
+
+      // FCW 14.4 to 19.2 in lock: back through the band search
+      else if (case_name == "large_write") begin
+        power_up(14.4);
+        expect_lock("FCW 14.4", 14.4);
+        searched = 1'b0;
+        ever_locked = 1'b0;
+        lock_time   = -1.0;
+        h.host.write(4'd0, 24'(fcw_code(19.2)));
+        h.host.load();
+        release_time = $realtime;
+        wait (h.dut.fcw == 21'(fcw_code(19.2)));
+        repeat (3) @(negedge h.ckr);
+        expect_lock("FCW 14.4 to 19.2", 19.2);
+        h.log.check(searched, $sformatf("%s FCW 14.4 to 19.2: band search rerun", corner));
+      end
+
+      // Supply sag of 5 % in lock, lock code placed so that the drift
+      // crosses code 239 and needs a band hand-over
+      else if (case_name == "supply_ramp") begin
+        h.front.use_fit(corner);
+        start_mhz = h.front.dco_mhz(5'(h.front.fit_band), 8'd128);
+        h.front.vdd = 0.95 * h.front.nominal_vdd;
+        sag_mhz = h.front.dco_mhz(5'(h.front.fit_band), 8'd128);
+        h.front.vdd = h.front.nominal_vdd;
+        shift_codes = (start_mhz - sag_mhz) / h.front.gain_mhz;
+        h.log.check(shift_codes > 12.0,
+          $sformatf("%s supply sag of 5 %% moves the lock code by %.1f codes (needs more than 12)", corner, shift_codes));
+        lock_code = 239 - $rtoi(shift_codes / 2.0);
+        if (lock_code > 230) lock_code = 230;
+        fcw_value = h.front.dco_mhz(5'(h.front.fit_band), 8'(lock_code)) / 50.0;
+
+        // A fraction near an integer would stop the 1/T_V trim.
+        if (fcw_value - $floor(fcw_value) < 0.03)      fcw_value = fcw_value + 0.03;
+        else if ($ceil(fcw_value) - fcw_value < 0.03)  fcw_value = fcw_value - 0.03;
+        power_up(fcw_value);
+        expect_lock($sformatf("FCW %.4f", fcw_value), fcw_value);
+        band_before = int'(h.band);
+        watch_lost  = 1'b1;
+        handovers   = 0;
+        tracked_at  = h.front.sample;
+        h.front.ramp_supply(0.95 * h.front.nominal_vdd, 40000.0);
+        h.wait_samples(600);
+        h.log.check(handovers == 1 && int'(h.band) == band_before + 1,
+          $sformatf("%s supply ramp: %0d band hand-over, band %0d to %0d (expected one, upward)",
+                    corner, handovers, band_before, h.band));
+        h.log.check(lost_count == 0 && h.lock,
+          $sformatf("%s supply ramp: lock held, %0d losses of lock", corner, lost_count));
+        tone = h.worst_deviation(tracked_at, h.front.sample - 5, 0.25);
+        h.log.check(tone < 0.25,
+          $sformatf("%s supply ramp: phase error within %.4f cycle of 0.25 throughout (limit 0.25)", corner, tone));
+        check_calibration("after the supply ramp");
+      end
+
+      // 20 MHz reference: no band reaches FCW 18 x 20 MHz
+      else if (case_name == "slow_reference") begin
+        h.front.reference_ns = 50.0;
+        power_up(18.0);
+        #40000.0;
+        h.log.check(ever_error && h.error && h.dut.state_code == FAILED,
+          $sformatf("%s 20 MHz reference: error flag set (state %0d, band %0d)", corner, h.dut.state_code, h.band));
+        h.log.check(!ever_locked, $sformatf("%s 20 MHz reference: lock never asserted", corner));
+      end
+
+      // Fine bank without effect: the gain estimate reads no gain
+      else if (case_name == "dead_fine") begin
+        h.front.fine_dead = 1'b1;
+        power_up(18.0);
+        #25000.0;
+        h.log.check(ever_error && h.error,
+          $sformatf("%s dead fine bank: error flag set (kdco %0d)", corner, h.dut.kdco));
+        h.log.check(!ever_locked, $sformatf("%s dead fine bank: lock never asserted", corner));
+      end
+
+      // Preset at FCW 19.2 with the true period: 1000 cycles in lock
+      else if (case_name == "preset_period") begin
+        preset_at(19.2);
+        h.wait_samples(1000);
+        check_calibration("FCW 19.2 preset, 1000 cycles");
+      end
+
+      // Integer-FCW limit cycle: largest tone of the settled DCO phase
+      else if (case_name == "tone") begin
+        preset_at(fcw_value);
+        h.wait_samples(600);
+        tone = h.largest_tone_dbc(h.front.sample - 530, 512);
+        h.log.check(tone < -40.0,
+          $sformatf("%s FCW %.1f: largest phase tone %.1f dBc at %.2f MHz over 512 cycles (limit -40)",
+                    corner, fcw_value, tone, h.tone_mhz));
+      end
+
+      else h.log.check(1'b0, $sformatf("unknown case %s", case_name));
+
+    h.log.finish();
+  end
+
+  initial begin
+    #150000.0;
+    $display("FAIL bench timed out");
+    h.log.finish();
+  end
+
+endmodule

@@ -103,9 +103,11 @@ module sequencer (
   // --------------------------------------------------------------------------
 
   // codes = (FCW difference in 7.16) x inverse_gain / 2^28
-  function automatic logic signed [20:0] to_codes(input logic signed [24:0] difference);
+  // The gain is an argument, so that every caller is sensitive to it.
+  function automatic logic signed [20:0] to_codes(input logic signed [24:0] difference,
+                                                  input logic [23:0] gain);
     logic signed [49:0] product;
-    product = difference * $signed({1'b0, inverse_gain});
+    product = difference * $signed({1'b0, gain});
     return 21'(product >>> 28);
   endfunction
 
@@ -124,9 +126,9 @@ module sequencer (
 
   assign offset_from_band   = $signed({4'd0, fcw}) - $signed({2'd0, search_frequency});
   assign offset_from_centre = $signed({4'd0, fcw}) - $signed({2'd0, gain_frequency});
-  assign centre_codes       = 21'sd128 + to_codes(offset_from_band);
-  assign predicted          = $signed({13'd0, gain_centre}) + to_codes(offset_from_centre);
-  assign step_wide          = to_codes($signed({2'd0, search_step}));
+  assign centre_codes       = 21'sd128 + to_codes(offset_from_band, inverse_gain);
+  assign predicted          = $signed({13'd0, gain_centre}) + to_codes(offset_from_centre, inverse_gain);
+  assign step_wide          = to_codes($signed({2'd0, search_step}), inverse_gain);
 
   always_comb begin
     if (centre_codes < STEP_LOW)       centre_clamped = 8'(STEP_LOW);

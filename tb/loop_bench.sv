@@ -34,6 +34,10 @@ module loop_bench;
   real deviation;
   real ppm;
 
+  // The lock point sits on R_R's lattice, a quarter cycle from a rising
+  // edge, so a settled reading lies up to one TDC step from it.
+  real limit;
+
   initial begin
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("duty=%f", duty));
@@ -47,6 +51,7 @@ module loop_bench;
     void'($value$plusargs("high=%d", high_code));
     void'($value$plusargs("low=%d", low_code));
     start_fcw = $itor(fcw_start) / 65536.0;
+    limit     = step_ps * start_fcw * 50.0 * 1.0e-6 + 0.02;
     step_fcw  = $itor(fcw_step) / 65536.0;
 
     h.rst_n             = 1'b0;
@@ -87,8 +92,9 @@ module loop_bench;
     // Settle at the first FCW
     wait (h.front.sample == h.first_tracking + 602);
     deviation = h.worst_deviation(h.first_tracking + 300, h.first_tracking + 599, 0.25);
-    h.log.check(deviation < 0.05,
-      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 300 to 599 (limit 0.05)", start_fcw, deviation));
+    h.log.check(deviation < limit,
+      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 300 to 599 (limit %.4f, a step and 0.02)",
+                start_fcw, deviation, limit));
     ppm = h.frequency_ppm(h.first_tracking + 300, h.first_tracking + 599, start_fcw);
     h.log.check(ppm < 100.0 && ppm > -100.0,
       $sformatf("FCW %.4f frequency error %.2f ppm (limit 100)", start_fcw, ppm));
@@ -99,14 +105,14 @@ module loop_bench;
     wait (h.dut.fcw == 21'(fcw_step));
     step_sample = h.front.sample;
     wait (h.front.sample == step_sample + 902);
-    settled = h.settle_sample(step_sample, step_sample + 899, 0.25, 0.05);
+    settled = h.settle_sample(step_sample, step_sample + 899, 0.25, limit);
     h.log.check(settled <= step_sample + 500,
-      $sformatf("FCW %.4f phase error settles within 0.05 of 0.25 after %0d samples (limit 500)",
-                step_fcw, settled - step_sample));
+      $sformatf("FCW %.4f phase error settles within %.4f of 0.25 after %0d samples (limit 500)",
+                step_fcw, limit, settled - step_sample));
     deviation = h.worst_deviation(step_sample + 500, step_sample + 899, 0.25);
-    h.log.check(deviation < 0.05,
-      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 500 to 899 (limit 0.05)",
-                step_fcw, deviation));
+    h.log.check(deviation < limit,
+      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 500 to 899 (limit %.4f)",
+                step_fcw, deviation, limit));
     ppm = h.frequency_ppm(step_sample + 500, step_sample + 899, step_fcw);
     h.log.check(ppm < 100.0 && ppm > -100.0,
       $sformatf("FCW %.4f frequency error %.2f ppm (limit 100)", step_fcw, ppm));

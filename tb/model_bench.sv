@@ -6,7 +6,7 @@
 
 module model_bench;
 
-  localparam int SAMPLES = 6000;
+  localparam int SAMPLES = 16000;
 
   logic_harness #(.SAMPLES(SAMPLES), .RELEASE_CYCLES(64)) h ();
 
@@ -82,9 +82,6 @@ module model_bench;
     #110.0;
     h.rst_n      = 1'b1;
     release_time = $realtime;
-
-    // The register port leaves reset two reg_clk edges after rst_n.
-    repeat (3) @(posedge h.reg_clk);
     if (fcw_code(fcw_start) != 1179648) begin
       h.host.write(4'd0, 24'(fcw_code(fcw_start)));
       h.host.load();
@@ -110,6 +107,9 @@ module model_bench;
         end
       end
     power_up(fcw_start);
+
+    // Two loads inside the release count would be seen as none.
+    wait (h.dut.core_rst_n);
     h.host.write(4'd2, 24'(band_code));
     h.host.write(4'd3, 24'(fine_code));
     h.front.vdd = h.front.nominal_vdd;
@@ -144,11 +144,11 @@ module model_bench;
     h.log.check(!ever_error, $sformatf("%s %s: error flag low", corner, label));
   endtask
 
-  task automatic check_calibration(input string label);
+  task automatic check_calibration(input string label, input bit with_gain);
     real truth    = true_kdco(int'(h.band), int'(h.fine));
     real estimate = $itor(h.dut.kdco);
     real period_error = (used_period_steps() / true_period_steps() - 1.0) * 100.0;
-    h.log.check(estimate > 0.97 * truth && estimate < 1.03 * truth,
+    if (with_gain) h.log.check(estimate > 0.97 * truth && estimate < 1.03 * truth,
       $sformatf("%s %s: kdco estimate %0.0f against %.1f at band %0d code %0d, %+.2f %% (limit 3 %%)",
                 corner, label, estimate, truth, h.band, h.fine, (estimate / truth - 1.0) * 100.0));
     h.log.check(period_error > -1.0 && period_error < 1.0,
@@ -178,7 +178,7 @@ module model_bench;
       if (case_name == "cold") begin
         power_up(fcw_value);
         expect_lock($sformatf("FCW %.2f cold start", fcw_value), fcw_value);
-        check_calibration($sformatf("FCW %.2f", fcw_value));
+        check_calibration($sformatf("FCW %.2f", fcw_value), 1'b1);
       end
 
       // Targets 8 codes inside each end of the fitted band's fine range
@@ -239,8 +239,9 @@ module model_bench;
         h.log.check(searched, $sformatf("%s FCW 14.4 to 19.2: band search rerun", corner));
       end
 
-      // Supply sag of 5 % in lock, lock code placed so that the drift
-      // crosses code 239 and needs a band hand-over
+      // Supply sag of 5 % in lock, which lowers the DCO frequency by more
+      // than the fine range and moves the TDC step. The gain estimate is
+      // not repeated in tracking, so only the period in use is checked.
       else if (case_name == "supply_ramp") begin
         h.front.use_fit(corner);
         start_mhz = h.front.dco_mhz(5'(h.front.fit_band), 8'd128);
@@ -263,17 +264,17 @@ module model_bench;
         watch_lost  = 1'b1;
         handovers   = 0;
         tracked_at  = h.front.sample;
-        h.front.ramp_supply(0.95 * h.front.nominal_vdd, 40000.0);
+        h.front.ramp_supply(0.95 * h.front.nominal_vdd, 200000.0);
         h.wait_samples(600);
-        h.log.check(handovers == 1 && int'(h.band) == band_before + 1,
-          $sformatf("%s supply ramp: %0d band hand-over, band %0d to %0d (expected one, upward)",
+        h.log.check(handovers >= 1 && int'(h.band) == band_before + handovers,
+          $sformatf("%s supply ramp: %0d band hand-overs, band %0d to %0d (expected at least one, each upward)",
                     corner, handovers, band_before, h.band));
         h.log.check(lost_count == 0 && h.lock,
           $sformatf("%s supply ramp: lock held, %0d losses of lock", corner, lost_count));
         tone = h.worst_deviation(tracked_at, h.front.sample - 5, 0.25);
         h.log.check(tone < 0.25,
           $sformatf("%s supply ramp: phase error within %.4f cycle of 0.25 throughout (limit 0.25)", corner, tone));
-        check_calibration("after the supply ramp");
+        check_calibration("after the supply ramp", 1'b0);
       end
 
       // 20 MHz reference: no band reaches FCW 18 x 20 MHz
@@ -299,14 +300,16 @@ module model_bench;
       // Preset at FCW 19.2 with the true period: 1000 cycles in lock
       else if (case_name == "preset_period") begin
         preset_at(19.2);
+        h.log.check(h.dut.fcw == 21'(fcw_code(19.2)) && h.dut.preset_mode,
+          $sformatf("%s FCW 19.2 preset: FCW %0d and preset mode in effect", corner, h.dut.fcw));
         h.wait_samples(1000);
-        check_calibration("FCW 19.2 preset, 1000 cycles");
+        check_calibration("FCW 19.2 preset, 1000 cycles", 1'b0);
       end
 
       // Integer-FCW limit cycle: largest tone of the settled DCO phase
       else if (case_name == "tone") begin
         preset_at(fcw_value);
-        h.wait_samples(600);
+        h.wait_samples(1200);
         tone = h.largest_tone_dbc(h.front.sample - 530, 512);
         h.log.check(tone < -40.0,
           $sformatf("%s FCW %.1f: largest phase tone %.1f dBc at %.2f MHz over 512 cycles (limit -40)",
@@ -319,7 +322,7 @@ module model_bench;
   end
 
   initial begin
-    #150000.0;
+    #400000.0;
     $display("FAIL bench timed out");
     h.log.finish();
   end

@@ -14,21 +14,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 # Run name, bench module and plus arguments
 BENCHES = {
-    "decoder_bench": ("decoder_bench", []),
-    "period_bench":  ("period_bench", []),
-    "count_bench":   ("count_bench", []),
-    "reset_bench":   ("reset_bench", []),
-    "filter_bench":  ("filter_bench", []),
-    "loop_bench":    ("loop_bench", []),
-    "loop_fast_720": ("loop_bench", ["+step_ps=26", "+duty=0.55", "+band=7", "+fcw_start=943718",
-                                     "+fcw_step=947651", "+high=7521", "+low=6154"]),
-    "loop_fast_900": ("loop_bench", ["+step_ps=26", "+duty=0.55", "+high=5470", "+low=4475"]),
-    "loop_slow_960": ("loop_bench", ["+step_ps=80", "+band=19", "+fcw_start=1258291",
-                                     "+fcw_step=1262223", "+high=1667", "+low=1667"]),
-    "loop_slow_900": ("loop_bench", ["+step_ps=67.6", "+duty=0.524", "+gain_mhz=0.342", "+kdco=7153",
-                                     "+band16_mhz=901.163", "+fine=125", "+high=2204",
-                                     "+low=2002"]),
+    "decoder_bench":  ("decoder_bench", []),
+    "period_bench":   ("period_bench", []),
+    "count_bench":    ("count_bench", []),
+    "reset_bench":    ("reset_bench", []),
+    "register_bench": ("register_bench", []),
+    "filter_bench":   ("filter_bench", []),
+    "loop_bench":     ("loop_bench", []),
+    "loop_fast_720":  ("loop_bench", ["+step_ps=26", "+duty=0.55", "+band=7", "+fcw_start=943718",
+                                      "+fcw_step=947651", "+high=7521", "+low=6154"]),
+    "loop_fast_900":  ("loop_bench", ["+step_ps=26", "+duty=0.55", "+high=5470", "+low=4475"]),
+    "loop_slow_960":  ("loop_bench", ["+step_ps=80", "+band=19", "+fcw_start=1258291",
+                                      "+fcw_step=1262223", "+high=1667", "+low=1667"]),
+    "loop_slow_900":  ("loop_bench", ["+step_ps=67.6", "+duty=0.524", "+gain_mhz=0.342", "+kdco=7153",
+                                      "+band16_mhz=901.163", "+fine=125", "+high=2204",
+                                      "+low=2002"]),
 }
+
+# Cases around the fitted front end (tb/front_end_fits.svh)
+for corner in ("tt", "slow", "fast"):
+    for fcw in ("14.4", "18.0", "19.2"):
+        BENCHES[f"model_cold_{fcw.replace('.', '_')}_{corner}"] = \
+            ("model_bench", ["+case=cold", f"+fcw={fcw}", f"+corner={corner}"])
+    BENCHES[f"model_band_ends_{corner}"] = ("model_bench", ["+case=band_ends", f"+corner={corner}"])
+    BENCHES[f"model_supply_ramp_{corner}"] = ("model_bench", ["+case=supply_ramp", f"+corner={corner}"])
+    BENCHES[f"model_tone_{corner}"] = ("model_bench", ["+case=tone", "+fcw=18.0", f"+corner={corner}"])
+    BENCHES[f"model_preset_period_{corner}"] = ("model_bench", ["+case=preset_period", f"+corner={corner}"])
+for name in ("small_write", "large_write", "slow_reference", "dead_fine"):
+    BENCHES[f"model_{name}_tt"] = ("model_bench", [f"+case={name}", "+corner=tt"])
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 
@@ -58,14 +71,18 @@ def sources():
 
 def run_bench(name, folder):
     module, arguments = BENCHES[name]
-    image = Path(folder) / f"{name}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image), "-s", module, *sources()],
-                           capture_output=True, text=True, cwd=ROOT)
-    if build.returncode != 0:
-        return BenchResult(name, False, build.stdout + build.stderr)
+    image = Path(folder) / f"{module}.vvp"
+    build_log = ""
+    if not image.exists():
+        build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image), "-s", module,
+                                *sources()], capture_output=True, text=True, cwd=ROOT)
+        build_log = build.stdout + build.stderr
+        if build.returncode != 0:
+            image.unlink(missing_ok=True)
+            return BenchResult(name, False, build_log)
     run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True,
                          cwd=folder, timeout=600)
-    result = BenchResult(name, True, build.stdout + build.stderr, run.stdout + run.stderr)
+    result = BenchResult(name, True, build_log, run.stdout + run.stderr)
     lines = [line.strip() for line in run.stdout.splitlines() if line.strip()]
     for line in lines:
         if line.startswith("PASS "):

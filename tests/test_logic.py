@@ -1,5 +1,5 @@
 # ============================================================================
-# test_logic.py      Logic benches in Icarus, one test a bench
+# test_logic.py      Logic benches in Icarus, one test a run
 # ============================================================================
 
 import sys
@@ -11,16 +11,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 import run_benches  # noqa: E402
 
-# Checks that fail today, kept as listed misses (bench, start of the check text)
+# Checks that fail today, kept as listed misses: run, start of the check text, reason
 KNOWN_MISSES = {
-    ("period_bench", "FCW 18.06: period estimate"):
-        "in lock at FCW 18.06 the reference visits a lattice of phases about half a "
-        "TDC step apart, so the 64-sample averages keep a quantization bias of up to "
-        "2 % of T_V",
+    ("loop_fast_900", "FCW 18.0600 phase error"):
+        "the preset T_H and T_L lie 9 % under the truth at 26 ps; preset mode trims 1/T_V only, and the "
+        "rising edge past the chain is still placed with the preset T_H, so the trim stalls about 5 % low",
+    ("model_supply_ramp_slow", "slow supply ramp: phase error"):
+        "the band step in fine codes is measured at code 128 of the lower band, while the next band's gain "
+        "is about 13 % higher at the slow corner, so the hand-over at code 240 lands some 13 codes off and "
+        "the phase error peaks near 0.79 cycle (lock is held)",
 }
 
 
-@pytest.mark.parametrize("name", run_benches.BENCHES)
+class KnownMiss(Exception):
+    pass
+
+
+def cases():
+    for name in run_benches.BENCHES:
+        reasons = sorted({reason for (run, _), reason in KNOWN_MISSES.items() if run == name})
+        if reasons:
+            yield pytest.param(name, marks=pytest.mark.xfail(raises=KnownMiss, strict=True,
+                                                              reason="; ".join(reasons)))
+        else:
+            yield name
+
+
+@pytest.mark.parametrize("name", list(cases()))
 def test_bench(name, tmp_path):
     result = run_benches.run_bench(name, tmp_path)
     assert result.compiled, result.compile_log
@@ -31,12 +48,9 @@ def test_bench(name, tmp_path):
     if name == "reset_bench":
         assert result.unknown_outputs == 0, result.output
 
-    misses = []
-    unexpected = []
-    for text in result.failures:
-        reasons = [reason for (bench, start), reason in KNOWN_MISSES.items()
-                   if bench == name and text.startswith(start)]
-        (misses if reasons else unexpected).append((text, reasons))
-    assert not unexpected, "\n".join(text for text, _ in unexpected)
-    if misses:
-        pytest.xfail("; ".join(sorted({reason for _, reasons in misses for reason in reasons})))
+    # A listed run must fail its listed checks and nothing else.
+    listed = [start for (run, start) in KNOWN_MISSES if run == name]
+    unexpected = [text for text in result.failures if not any(text.startswith(start) for start in listed)]
+    assert not unexpected, "\n".join(unexpected)
+    if result.failures:
+        raise KnownMiss("\n".join(result.failures))

@@ -15,6 +15,7 @@ module band_search (
   output logic [4:0]  band,
   output logic [22:0] band_frequency,
   output logic [22:0] band_step,
+  output logic [23:0] pair_sum,
   output logic        done
 );
 
@@ -63,6 +64,7 @@ module band_search (
       band            <= 5'd16;
       band_frequency  <= '0;
       band_step       <= '0;
+      pair_sum        <= '0;
       meter_start     <= 1'b0;
       done            <= 1'b0;
     end else begin
@@ -105,6 +107,7 @@ module band_search (
             state     <= IDLE;
             done      <= 1'b1;
             band_step <= meter_frequency - lower_frequency;
+            pair_sum  <= {1'b0, meter_frequency} + {1'b0, lower_frequency};
             if (lower_distance <= upper_distance) begin
               band           <= lower;
               band_frequency <= lower_frequency;

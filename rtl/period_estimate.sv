@@ -18,7 +18,9 @@ module period_estimate #(
   input  logic               trim,
   input  logic signed [20:0] phase_step,
   input  logic signed [15:0] rise_step,
-  output logic [13:0]        high_time,
+  input  logic               derived,
+  input  logic signed [16:0] deviation,
+  output logic [13:0]        rise_high,
   output logic [19:0]        inverse_period,
   output logic               ready,
   output logic               fresh
@@ -28,7 +30,8 @@ module period_estimate #(
   localparam int TRIM_SHIFT = 8;
 
   // Steps larger than a quarter cycle (count slips, FCW writes) are not used
-  localparam logic signed [20:0] TRIM_LIMIT = 21'sd16384;
+  localparam logic signed [20:0] TRIM_LIMIT      = 21'sd16384;
+  localparam logic signed [16:0] DEVIATION_LIMIT = 17'sd1024;
 
   // 2^30 / T_V stays between 8 and 64 steps
   localparam logic [27:0] INVERSE_HIGH = {20'd524287, 8'd0};
@@ -47,6 +50,7 @@ module period_estimate #(
   logic [4:0]  low_count;
   logic [10:0] high_total;
   logic [10:0] low_total;
+  logic [13:0] high_time;
   logic [13:0] low_time;
   logic [13:0] high_next;
   logic [13:0] low_next;
@@ -171,6 +175,32 @@ module period_estimate #(
         else if (inverse_sum < $signed({2'b00, INVERSE_LOW})) inverse_fine <= INVERSE_LOW;
         else                                                  inverse_fine <= 28'(inverse_sum);
       end
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Trim of the high time that places a rising edge past the chain
+  // --------------------------------------------------------------------------
+
+  // A rising edge past the chain is placed one high time before the visible
+  // falling edge, so an error in T_H offsets the phase error of those samples
+  // alone. Their mean phase error is driven to zero against the loop's. The
+  // trimmed copy feeds the decoder only, and the divider keeps its own.
+  logic signed [15:0] deviation_step;
+  logic signed [15:0] high_sum_trim;
+
+  assign deviation_step = 16'(deviation >>> 2);
+  assign high_sum_trim  = $signed({2'b00, rise_high}) + deviation_step;
+
+  always_ff @(negedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      rise_high <= RESET_HIGH;
+    end else if (high_next != high_time) begin
+      rise_high <= high_next;
+    end else if (trim && derived && (deviation < DEVIATION_LIMIT) && (deviation > -DEVIATION_LIMIT)) begin
+      if (high_sum_trim < 16'sd256)        rise_high <= 14'd256;
+      else if (high_sum_trim > 16'sd16383) rise_high <= 14'd16383;
+      else                                 rise_high <= 14'(high_sum_trim);
     end
   end
 

@@ -136,7 +136,9 @@ module pll_logic #(
   // TDC decoder and period estimate
   // --------------------------------------------------------------------------
 
-  logic [13:0]        high_time;
+  logic [13:0]        rise_high;
+  logic               derived;
+  logic [16:0]        deviation;
   logic [14:0]        rise_delay;
   logic               falling_newer;
   logic               both_seen;
@@ -155,10 +157,11 @@ module pll_logic #(
     .ckr          (ckr),
     .rst_n        (core_rst_n),
     .q            (q_sample),
-    .high_time    (high_time),
+    .high_time    (rise_high),
     .rise_delay   (rise_delay),
     .falling_newer(falling_newer),
     .both_seen    (both_seen),
+    .derived      (derived),
     .edge_spacing (edge_spacing)
   );
 
@@ -209,7 +212,9 @@ module pll_logic #(
     .trim          (trim),
     .phase_step    (phase_step),
     .rise_step     (rise_step),
-    .high_time     (high_time),
+    .derived       (derived),
+    .deviation     (deviation),
+    .rise_high     (rise_high),
     .inverse_period(inverse_period),
     .ready         (period_ready),
     .fresh         (period_fresh)
@@ -230,6 +235,7 @@ module pll_logic #(
   logic [4:0]  search_band;
   logic [22:0] search_frequency;
   logic [22:0] search_step;
+  logic [23:0] search_pair_sum;
   logic        search_done;
   logic        gain_enable;
   logic        gain_start;
@@ -273,6 +279,7 @@ module pll_logic #(
     .band           (search_band),
     .band_frequency (search_frequency),
     .band_step      (search_step),
+    .pair_sum       (search_pair_sum),
     .done           (search_done)
   );
 
@@ -306,7 +313,6 @@ module pll_logic #(
   logic signed [9:0]  shift_codes;
   logic [23:0]        inverse_gain;
   logic [16:0]        phase;
-  logic [16:0]        deviation;
   logic [16:0]        loop_error;
   logic [7:0]         code;
   logic               lock_clear;
@@ -378,6 +384,7 @@ module pll_logic #(
     .search_band     (search_band),
     .search_frequency(search_frequency),
     .search_step     (search_step),
+    .search_pair_sum (search_pair_sum),
     .search_done     (search_done),
     .gain_fine       (gain_fine),
     .gain_kdco       (gain_kdco),

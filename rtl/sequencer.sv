@@ -20,6 +20,7 @@ module sequencer (
   input  logic [4:0]  search_band,
   input  logic [22:0] search_frequency,
   input  logic [22:0] search_step,
+  input  logic [23:0] search_pair_sum,
   input  logic        search_done,
   input  logic [7:0]  gain_fine,
   input  logic [15:0] gain_kdco,
@@ -129,6 +130,25 @@ module sequencer (
   assign centre_codes       = 21'sd128 + to_codes(offset_from_band, inverse_gain);
   assign predicted          = $signed({13'd0, gain_centre}) + to_codes(offset_from_centre, inverse_gain);
   assign step_wide          = to_codes($signed({2'd0, search_step}), inverse_gain);
+
+  // The fine bank and the band bank are capacitors, so a band step is a fixed
+  // number of fine codes when both are counted in capacitance. The gain was
+  // measured at the lock frequency f and the step between f_low and f_high,
+  // so the step in codes is scaled by f^2 / (f_low f_high), taken as
+  // 1 + (2 f - f_low - f_high) / f with f near 18. Without it the hand-over
+  // landed 13 codes off at the slow corner, where the next band's gain is
+  // 13 % higher.
+  localparam logic signed [17:0] ONE_EIGHTEENTH = 18'sd3641;    // 2^16 / 18
+
+  logic signed [25:0] pair_offset;
+  logic signed [43:0] scale_product;
+  logic signed [27:0] step_product;
+  logic signed [20:0] step_scaled;
+
+  assign pair_offset   = $signed({4'd0, fcw, 1'b0}) - $signed({2'd0, search_pair_sum});
+  assign scale_product = pair_offset * ONE_EIGHTEENTH;
+  assign step_product  = step_wide * (28'sd65536 + 28'(scale_product >>> 16));
+  assign step_scaled   = 21'(step_product >>> 16);
 
   always_comb begin
     if (centre_codes < STEP_LOW)       centre_clamped = 8'(STEP_LOW);
@@ -283,7 +303,7 @@ module sequencer (
             if (settle_count != GAIN_SETTLE) begin
               settle_count <= settle_count + 3'd1;
             end else if (filter_ready) begin
-              step_codes <= (step_wide < 21'sd0) ? 10'sd0 : (step_wide > CODE_HIGH) ? 10'sd255 : 10'(step_wide);
+              step_codes <= (step_scaled < 21'sd0) ? 10'sd0 : (step_scaled > CODE_HIGH) ? 10'sd255 : 10'(step_scaled);
               if (kdco_estimate < KDCO_MINIMUM
                   || ((band == 5'd0 || band == 5'd31) && (predicted < ERROR_LOW || predicted > ERROR_HIGH))) begin
                 state <= FAILED;

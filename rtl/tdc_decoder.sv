@@ -10,6 +10,7 @@ module tdc_decoder (
   output logic [14:0] rise_delay,
   output logic        falling_newer,
   output logic        both_seen,
+  output logic        derived,
   output logic [5:0]  edge_spacing
 );
 
@@ -88,6 +89,7 @@ module tdc_decoder (
   end
 
   assign both_seen    = rise_found && fall_found;
+  assign derived      = fall_found && !rise_found;
   assign edge_spacing = falling_newer ? rise_tap - fall_tap : fall_tap - rise_tap;
 
   always_ff @(negedge ckr or negedge rst_n) begin

@@ -13,13 +13,6 @@ import run_benches  # noqa: E402
 
 # Checks that fail today, kept as listed misses: run, start of the check text, reason
 KNOWN_MISSES = {
-    ("loop_fast_900", "FCW 18.0600 phase error"):
-        "the preset T_H and T_L lie 9 % under the truth at 26 ps; preset mode trims 1/T_V only, and the "
-        "rising edge past the chain is still placed with the preset T_H, so the trim stalls about 5 % low",
-    ("model_supply_ramp_slow", "slow supply ramp: phase error"):
-        "the band step in fine codes is measured at code 128 of the lower band, while the next band's gain "
-        "is about 13 % higher at the slow corner, so the hand-over at code 240 lands some 13 codes off and "
-        "the phase error peaks near 0.79 cycle (lock is held)",
 }
 
 

@@ -3,6 +3,8 @@
 # ============================================================================
 
 CORNER   ?= tt
+# Process names stand for the corners that carry them
+SIGNOFF_CORNER = $(patsubst ff,fast,$(patsubst ss,slow,$(CORNER)))
 PYTHON   ?= python3
 CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
@@ -51,7 +53,10 @@ test: build
 # ----------------------------------------------------------------------------
 
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(SIGNOFF_CORNER)
+
+model: build
+	signoff sim $(CONFIG) model --corner $(SIGNOFF_CORNER)
 
 dco:
 	signoff sim $(CONFIG) dco_tuning --corner $(CORNER)
@@ -62,7 +67,7 @@ dco_step:
 tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER)
 
-model budget layout datasheet:
+budget layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # ----------------------------------------------------------------------------

@@ -214,9 +214,13 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     if joined:
         lines += _wrap(["fref", "en"] + BANDS + FINES + QS + COUNTS +
                        ["ckr", "clk_out", "vdda", "vdd", "vddo", "0", "pll_analog"], "xpll")
-    else:
+    elif "dco" in transistor:
         lines += ["xref    fref  fref_b  vdd  0  ref_buffer",
                   "xbias   en  vbp  vdda  0  bias"]
+    else:
+        # The behavioural DCO reads no vbp, and the fits ran with the bias
+        # on, so the bias is left out: its 24 devices took half the CPU time.
+        lines += ["xref    fref  fref_b  vdd  0  ref_buffer"]
 
     if not joined:
         # Oscillator
@@ -265,8 +269,13 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
 
         # Output
         lines += _section("Output")
-        lines += [f"xout    {ckv_out}  clk_out  vddo  0  out_buffer",
-                  "cload   clk_out  0  1p"]
+        if "dco" in transistor:
+            lines += [f"xout    {ckv_out}  clk_out  vddo  0  out_buffer",
+                      "cload   clk_out  0  1p"]
+        else:
+            # The output buffer only delays ckv, so the behavioural deck takes
+            # ckv as its output and keeps the buffer's input as a load.
+            lines += ["cin_out  ckv  0  5f     $ output buffer input, 3 um of gate"]
 
         # Wires
         lines += _section("Wires between blocks, 0.2 fF/um")
@@ -281,10 +290,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
 
     else:
         lines += ["cload   clk_out  0  1p"]
+    output = "clk_out" if joined or "dco" in transistor else "ckv"
 
     # Logic
     lines += _section("Logic")
-    inputs = ["clk_out", reset, "ckr"] + COUNTS + QS[::-1]
+    inputs = [output, reset, "ckr"] + COUNTS + QS[::-1]
     outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS + PERIOD_BITS
     lines += _wrap(["[" ] + inputs + ["]"], "alogic_in")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]", "logic_adc"], "+")
@@ -336,11 +346,14 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
               # stays bounded by 1/50 of a DCO period.
               "set xtrtol=7",
               f"pre_osdi {osdi}",
-              f"save v(clk_out) v({reference}) i(v_vdda) i(v_vdd) i(v_vddo) "
+              f"save v({output}) v({reference}) i(v_vdda) i(v_vdd) i(v_vddo) "
               + " ".join(f"v({probe})" for probe in probes),
+              # Every event node keeps its whole history unless told, and the
+              # TDC's 81 nodes toggle at the DCO rate.
+              f"esave {digital}",
               f"tran 10p {stop:.6g} 0 {max_step:.4g}",
               f"eprvcd {digital} > logic.vcd",
-              f"wrdata waves.txt v(clk_out) v({reference}) " + " ".join(f"v({probe})" for probe in probes),
+              f"wrdata waves.txt v({output}) v({reference}) " + " ".join(f"v({probe})" for probe in probes),
               "wrdata supplies.txt i(v_vdda) i(v_vdd) i(v_vddo)",
               ".endc",
               "",
@@ -366,7 +379,8 @@ def run(folder, spiceinit=True):
     if not deck.is_file():
         raise LoopError(f"{deck} is missing")
     environment = dict(os.environ)
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    if not environment.get("PDK_ROOT"):
+        raise LoopError("PDK_ROOT is not set, so the kit's models can't be found")
     environment["PDK"] = "ihp-sg13g2"
     if spiceinit:
         source = Path(environment["PDK_ROOT"]) / environment["PDK"] / \

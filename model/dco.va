@@ -38,6 +38,7 @@ module dco_behavioural(band4, band3, band2, band1, band0,
     parameter real v_smooth    = 0.03    from (0:inf);
 
     real band, fine, freq, phase, level, sharpness, sine, running;
+    real cycle, rise, fall, ahead;
 
     analog function real bit_of;
         input v, half, width;
@@ -83,10 +84,22 @@ module dco_behavioural(band4, band3, band2, band1, band0,
         level = 0.5 * (1.0 + tanh(sharpness * (sine - cos(`M_PI * duty))));
         I(ckv, vss) <+ (V(ckv, vss) - level * V(vdda, vss)) / r_out;
 
-        // Fine steps through the edges
+        // Fine steps just before each threshold crossing
         // Bridges downstream sample ckv at accepted time points only, so the
-        // step is bounded where the output is in transit.
-        if (abs(sharpness * (sine - cos(`M_PI * duty))) < 2.5)
+        // step is bounded to edge_step over the last 1/40 of a period before
+        // each crossing, which the largest step (1/50 of a period) can't jump.
+        // ngspice applies the bound to the step that reached the point, so a
+        // bound that shrinks towards the crossing would stall the run.
+        cycle = phase - floor(phase);
+        rise = 0.25 - duty / 2;
+        fall = 0.25 + duty / 2;
+        if (cycle < rise)
+            ahead = rise - cycle;
+        else if (cycle < fall)
+            ahead = fall - cycle;
+        else
+            ahead = 1 + rise - cycle;
+        if (ahead < 0.025)
             $bound_step(edge_step);
     end
 endmodule

@@ -253,10 +253,14 @@ def fit_corner(corner, kick, target=900e6, log=print):
     band_ratio = (at(neighbour, 128).frequency / at(band, 128).frequency - 1) * (1 if neighbour > band else -1)
 
     # The fine curve is run again from the band's own running level
-    settled = at(band, 128).vring
+    return fit_band(corner, band, kick, at(band, 128).vring, band_ratio, log)
+
+
+def fit_band(corner, band, kick, vring, band_ratio, log=print):
+    """Fine curve, duty, TDC step and retimer delay at one band."""
     curve = {}
     for code in (128, 96, 160):
-        curve[code] = oscillate(corner, band, code, kick, f"dco_b{band}_f{code}_curve", settled)
+        curve[code] = oscillate(corner, band, code, kick, f"dco_b{band}_f{code}_curve", vring)
         log(f"fit: band {band:2d} fine {code:3d}: {curve[code].frequency / 1e6:8.2f} MHz from its running supply")
     codes = np.array([96, 128, 160])
     frequencies = np.array([curve[code].frequency for code in codes])

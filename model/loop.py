@@ -12,10 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from measure.agreement import agreement_pct
+from measure.bandwidth import step_fit_search
 from measure.edges import edge_times
 from measure.frequency import frequency_error_ppm, phase_error_cycles
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
+from measure.tone import largest_tone_dbc
 from measure.vcd import bus_at, read_vcd
 from measure.waveform import read_wrdata
 from model import behavioural_loop, fit, spice
@@ -26,12 +28,18 @@ FCW = 18.0
 FCW_STEP = 18.06
 PRESET_PHASE = 0.3
 PHASE_OFFSET = 0.25
+SETTLING_CODES_OFF = 4       # about 1000 ppm, so that only acquisition meets the lock row
+LOCK_WINDOW_CYCLES = 0.125   # largest settled phase error from the lock point
 RELEASE_CYCLES = 2
 TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
-SETTLE_CYCLES = 30
-MEASURE_CYCLES = 30
+SETTLE_CYCLES = 60
+TONE_CYCLES = 136            # two periods of fR/64 and some
+MEASURE_CYCLES = 30          # last cycles of the tone window
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
 TRANSISTOR_CYCLES = 10
+RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
+BEFORE_STEP_CYCLES = 40
+SAG = 0.95                   # supply after calibration in the drifted case
 ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
 KICK = "xdco.n0"
 PROBES = ["ckr", "xpll.ckv_cnt"] + [f"cnt{bit}" for bit in range(5)]
@@ -88,7 +96,11 @@ class Run:
         reference = [name for name in waves if name.endswith("fref_b)")]
         if len(reference) != 1:
             raise SystemExit(f"{paths['waves']} holds no single fref_b vector: {sorted(waves)}")
-        self.out = edge_times(self.t, waves["v(clk_out)"], vdd / 2, "rise")
+        # The behavioural deck has no output buffer and is read at ckv
+        output = [name for name in ("v(clk_out)", "v(ckv)") if name in waves]
+        if not output:
+            raise SystemExit(f"{paths['waves']} holds neither clk_out nor ckv: {sorted(waves)}")
+        self.out = edge_times(self.t, waves[output[0]], vdd / 2, "rise")
         self.ref = edge_times(self.t, waves[reference[0]], vdd / 2, "rise")
         self.waves = waves
         self.logic = read_vcd(paths["logic"])
@@ -175,8 +187,75 @@ def count_errors(run, vdd, start, stop):
     return errors, len(counts) - 1
 
 
+def lock_time_us(run):
+    """Time from reset to the first rise of the logic's lock output, or None."""
+    times, values = run.logic["d_lock"]
+    rises = times[values == 1]
+    return None if rises.size == 0 else float(rises[0] * 1e6)
+
+
+def step_response(run, step_cycle):
+    """Bandwidth fit of the output phase around the FCW step of a run."""
+    first = step_cycle - BEFORE_STEP_CYCLES
+    phase = run.phase(first, BEFORE_STEP_CYCLES + RESPONSE_CYCLES)
+    # The write reaches the accumulator a few cycles after the host's cycle
+    candidates = range(BEFORE_STEP_CYCLES - 4, BEFORE_STEP_CYCLES + 12)
+    return step_fit_search(phase, candidates, FCW_STEP - FCW, F_REF)
+
+
+def model_bench(corner, log):
+    # Block fits at the corner, and again at the sagged supply
+    block_fit, _ = fit.fit_corner(corner, KICK, log=log)
+    preset = preset_from(block_fit)
+    log(f"fit: {json.dumps(block_fit.as_dict())}")
+    log(f"preset: {json.dumps(preset)}")
+    sagged = corner.with_supply(SAG * corner.vdd, "sag")
+    sag_fit, _ = fit.fit_band(sagged, block_fit.band, KICK, block_fit.ring_supply - (1 - SAG) * corner.vdd,
+                              block_fit.band_ratio, log=lambda text: log(f"sag {text}"))
+    log(f"sag fit: {json.dumps(sag_fit.as_dict())}")
+    (corner.folder / "fit.json").write_text(json.dumps(
+        {"fit": block_fit.as_dict(), "preset": preset, "sag_fit": sag_fit.as_dict()}, indent=1))
+
+    # The drifted loop keeps the period and gain calibrated at the nominal
+    # supply, and starts from the code at which it has tracked the sag.
+    drift_preset = dict(preset, fine=preset_from(sag_fit)["fine"])
+
+    # Behavioural runs from reset, FCW step after the settling
+    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + BEFORE_STEP_CYCLES
+    stop_cycle = step_cycle + RESPONSE_CYCLES + 20
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        model_job = pool.submit(loop_run, corner, "model", block_fit, preset, set(), step_cycle, stop_cycle, log)
+        drift_job = pool.submit(loop_run, sagged, "drift", sag_fit, drift_preset, set(), step_cycle, stop_cycle,
+                                log)
+        model, drift = model_job.result(), drift_job.result()
+
+    lock = lock_time_us(model)
+    response = step_response(model, step_cycle)
+    drifted = step_response(drift, step_cycle)
+    log(f"step response: {json.dumps(response)}")
+    log(f"drifted step response: {json.dumps(drifted)}")
+    if lock is None:
+        log("the logic never asserted lock, so no lock_us is printed")
+    else:
+        print(f"lock_us = {lock:.4g}")
+    print(f"bandwidth_mhz = {response['bandwidth_hz'] / 1e6:.4g}")
+    print(f"peaking_db = {response['peaking_db']:.4g}")
+    print(f"fitted_alpha = {response['alpha']:.4g}")
+    print(f"fitted_rho = {response['rho']:.4g}")
+    print(f"fit_residual = {response['residual']:.4g}")
+    print(f"sag_bandwidth_mhz = {drifted['bandwidth_hz'] / 1e6:.4g}")
+    print(f"sag_peaking_db = {drifted['peaking_db']:.4g}")
+    print(f"sag_tdc_step_ps = {sag_fit.step * 1e12:.4g}")
+    print(f"model_cpu_s = {model.cpu_s:.4g}")
+    print(f"model_cpu_s_per_us = {model.cpu_s / (model.t[-1] * 1e6):.4g}")
+    print(f"drift_cpu_s = {drift.cpu_s:.4g}")
+    print(f"bench_cpu_s = {cpu_seconds():.4g}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Closed-loop bench of kitdcsynth at one corner")
+    parser = argparse.ArgumentParser(description="Closed-loop and model benches of kitdcsynth at one corner")
+    parser.add_argument("bench", nargs="?", choices=["loop", "model"], default="loop")
     parser.add_argument("--skip-transistor", action="store_true",
                         help="fit and settling run only, for work on the model")
     arguments = parser.parse_args(argv)
@@ -185,6 +264,9 @@ def main(argv=None):
     def log(text):
         print(f"# {text}", flush=True)
 
+    if arguments.bench == "model":
+        return model_bench(corner, log)
+
     # Block fits
     block_fit, _ = fit.fit_corner(corner, KICK, log=log)
     preset = preset_from(block_fit)
@@ -192,12 +274,14 @@ def main(argv=None):
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
 
-    # Settling run (behavioural DCO, TDC, counter and retimer) and transistor
-    # run (every block of pll_analog, from the fitted lock code). They share no
-    # result, so they run side by side, one ngspice thread each.
-    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + MEASURE_CYCLES + 6
+    # Settling run (behavioural DCO, TDC, counter and retimer), preset off
+    # the fitted lock code, and transistor run (every block of pll_analog)
+    # from the fitted lock code. They share no result, so they run side by
+    # side, one ngspice thread each.
+    settling_preset = dict(preset, fine=preset["fine"] + SETTLING_CODES_OFF)
+    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling_job = pool.submit(loop_run, corner, "settling", block_fit, preset, set(), step_cycle,
+        settling_job = pool.submit(loop_run, corner, "settling", block_fit, settling_preset, set(), step_cycle,
                                    step_cycle + STEP_CYCLES + 6, log)
         transistor_job = None
         if not arguments.skip_transistor:
@@ -208,15 +292,18 @@ def main(argv=None):
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None
 
-    first = settling.tracking_edge(preset["fine"])
-    if first + SETTLE_CYCLES + MEASURE_CYCLES + 2 > step_cycle:
+    first = settling.tracking_edge(settling_preset["fine"])
+    if first + SETTLE_CYCLES + TONE_CYCLES + 2 > step_cycle:
         raise SystemExit(f"tracking began at reference edge {first}, too late for the window before the step")
-    edges, start, stop = settling.window(first + SETTLE_CYCLES, MEASURE_CYCLES)
-    _, lock_ppm = frequency_error_ppm(edges, FCW * F_REF)
+    edges, start, stop = settling.window(first + SETTLE_CYCLES, TONE_CYCLES)
+    tone, tone_offset = largest_tone_dbc(edges, F_REF / 64, F_REF / 2)
     spur = reference_spur_dbc(edges, F_REF)
+    lock_first = first + SETTLE_CYCLES + TONE_CYCLES - MEASURE_CYCLES
+    edges, _, _ = settling.window(lock_first, MEASURE_CYCLES)
+    _, lock_ppm = frequency_error_ppm(edges, FCW * F_REF)
     phase_codes = settling.codes_at_edges(PHASE_BITS)
     phase_codes = np.where(phase_codes >= 2**16, phase_codes - 2**17, phase_codes) / 4096
-    settled = phase_codes[first + SETTLE_CYCLES + 2:first + SETTLE_CYCLES + MEASURE_CYCLES + 2]
+    settled = phase_codes[lock_first + 2:lock_first + MEASURE_CYCLES + 2]
     model_track = settling.phase(first, TRANSISTOR_CYCLES)
 
     # Period estimate after the step, 2^22 / inverse_period in TDC steps
@@ -224,17 +311,27 @@ def main(argv=None):
     estimate = 2**22 / inverse[-1]
     fitted = 1 / (FCW_STEP * F_REF) / block_fit.step
 
-    print(f"lock_ppm = {abs(lock_ppm):.4g}")
+    # The lock figure stands only where the loop holds its lock point
+    settled_off = abs(np.mean(settled) - PHASE_OFFSET)
+    if settled_off <= LOCK_WINDOW_CYCLES:
+        print(f"lock_ppm = {abs(lock_ppm):.4g}")
+    else:
+        log(f"settled phase {np.mean(settled):.4g} cycle lies {settled_off:.4g} cycle off the lock point, "
+            f"so no lock_ppm is printed ({abs(lock_ppm):.4g} ppm)")
     # The specification reads the spur from a locked transistor run, which the
     # ten-cycle transistor run is not, so the settling run's spur has a name of its own.
     print(f"settling_spur_dbc = {spur:.4g}")
+    print(f"tone_dbc = {tone:.4g}")
+    print(f"tone_offset_mhz = {tone_offset / 1e6:.4g}")
     print(f"settled_phase_cycles = {np.mean(settled):.4g}")
     print(f"settled_phase_rms_cycles = {np.std(settled):.4g}")
     print(f"period_estimate_steps = {estimate:.4g}")
     print(f"period_fit_steps = {fitted:.4g}")
     print(f"period_error_pct = {100 * (estimate / fitted - 1):.4g}")
-    print(f"settling_cpu_s = {settling.cpu_s}")
+    print(f"settling_cpu_s = {settling.cpu_s:.4g}")
+    print(f"settling_cpu_s_per_us = {settling.cpu_s / (settling.t[-1] * 1e6):.4g}")
     if arguments.skip_transistor:
+        print(f"bench_cpu_s = {cpu_seconds():.4g}")
         return 0
 
     # Transistor run checks
@@ -253,7 +350,7 @@ def main(argv=None):
     print(f"transistor_count_samples = {samples}")
     print(f"transistor_first_correction_codes = {correction}")
     print(f"transistor_phase_moved_cycles = {track[-1]:.4g}")
-    print(f"transistor_cpu_s = {transistor.cpu_s}")
+    print(f"transistor_cpu_s = {transistor.cpu_s:.4g}")
     print(f"bench_cpu_s = {cpu_seconds():.4g}")
     if errors or not right_sign:
         raise SystemExit("the transistor run shows a wrong count or a correction of the wrong sign, "

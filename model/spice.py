@@ -38,6 +38,19 @@ class Corner:
                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
+    def with_supply(self, vdd, name):
+        """The same corner at another supply, in a folder of its own."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        text = self.header.read_text()
+        lines = [line for line in text.splitlines() if not re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
+        if len(lines) != len(text.splitlines()) - 1:
+            raise SimulationError(f"{self.header} holds no single .param vdd line")
+        header = folder / "header.spice"
+        header.write_text("\n".join(lines + [f".param vdd={vdd:.6g}"]) + "\n")
+        return Corner(f"{self.name}_{name}", vdd, self.temp, header, self.netlist, folder)
+
+
 class SimulationError(RuntimeError):
     pass
 

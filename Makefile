@@ -6,10 +6,56 @@ CORNER   ?= tt
 PYTHON   ?= python3
 CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
+REPORT   := $(BUILD)/signoff/kitdcsynth/report.json
 
-.PHONY: all build packages osdi cosim sizing test loop dco dco_step tdc model budget layout datasheet signoff clean
+.PHONY: all build packages osdi cosim sizing test loop dco dco_step tdc model budget layout datasheet results signoff clean
+.DELETE_ON_ERROR:
 
 all: build
+
+# ----------------------------------------------------------------------------
+# Corner names
+# ----------------------------------------------------------------------------
+
+# The process names ss and ff stand for the slow and fast corners, which also
+# set the supply and temperature of the run.
+corner.tt   := tt
+corner.slow := slow
+corner.ss   := slow
+corner.fast := fast
+corner.ff   := fast
+
+CORNER_GOALS := loop model dco dco_step tdc
+ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(corner.$(CORNER)),)
+$(error CORNER=$(CORNER) is not a corner: use tt, slow (or ss), fast (or ff))
+endif
+endif
+override CORNER := $(corner.$(CORNER))
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+
+# The tools of every goal are looked up before any work starts, so a missing
+# one stops make with its name and leaves the build as it was.
+tools.all      := openvaf verilator ngspice
+tools.build    := $(tools.all)
+tools.osdi     := openvaf
+tools.cosim    := verilator ngspice
+tools.test     := $(tools.all) iverilog
+tools.loop     := $(tools.all) signoff
+tools.model    := $(tools.all) signoff
+tools.dco      := signoff ngspice
+tools.dco_step := signoff ngspice
+tools.tdc      := signoff ngspice
+tools.signoff  := $(tools.all) iverilog signoff
+
+GOALS   := $(or $(MAKECMDGOALS),all)
+MISSING := $(sort $(foreach goal,$(GOALS),$(foreach tool,$(tools.$(goal)),$(if $(shell command -v $(tool)),,$(tool)))))
+ifneq ($(MISSING),)
+$(error $(MISSING) not found on PATH, needed by make $(GOALS))
+endif
 
 # ----------------------------------------------------------------------------
 # Build from source
@@ -64,6 +110,13 @@ tdc:
 
 model budget layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+# ----------------------------------------------------------------------------
+# Results tables of the README and datasheet
+# ----------------------------------------------------------------------------
+
+results:
+	$(PYTHON) doc/results.py $(REPORT) --update README.md doc/datasheet.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration

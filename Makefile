@@ -3,8 +3,6 @@
 # ============================================================================
 
 CORNER   ?= tt
-# Process names stand for the corners that carry them
-SIGNOFF_CORNER = $(patsubst ff,fast,$(patsubst ss,slow,$(CORNER)))
 PYTHON   ?= python3
 CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
@@ -99,10 +97,10 @@ test: build
 # ----------------------------------------------------------------------------
 
 loop: build
-	signoff sim $(CONFIG) loop --corner $(SIGNOFF_CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 model: build
-	signoff sim $(CONFIG) model --corner $(SIGNOFF_CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 dco:
 	signoff sim $(CONFIG) dco_tuning --corner $(CORNER)

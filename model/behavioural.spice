@@ -120,7 +120,7 @@ aout [ qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15
 * Counter
 * ----------------------------------------------------------------------------
 
-.subckt counter_behavioural ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 vdd vss
+.subckt counter_behavioural ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd vss
 + clk_to_q=60p sample_to_q=80p
 
 * Bridges in
@@ -137,19 +137,33 @@ atff2  t2   ckv_d  null null  c2  null  cnt_tff
 atff3  t3   ckv_d  null null  c3  null  cnt_tff
 atff4  t4   ckv_d  null null  c4  null  cnt_tff
 
+* Carries out of bit 4, counted up to 3 and cleared just after each ckr rise
+asat   [w1 w0]         w_hold  cnt_nand
+aw1en  [w_hold w0]     w1_en   cnt_and
+atffw0 w_hold  ~c4  null w_clear  w0  null  cnt_wtff
+atffw1 w1_en   ~c4  null w_clear  w1  null  cnt_wtff
+alate  ckr_d           ckr_late  cnt_late
+aclear [ckr_d ~ckr_late]  w_clear  cnt_and
+
 * Sample on ckr rising
 areg0  c0   ckr_d  null null  s0  null  cnt_reg
 areg1  c1   ckr_d  null null  s1  null  cnt_reg
 areg2  c2   ckr_d  null null  s2  null  cnt_reg
 areg3  c3   ckr_d  null null  s3  null  cnt_reg
 areg4  c4   ckr_d  null null  s4  null  cnt_reg
+aregw0 w0   ckr_d  null null  s5  null  cnt_reg
+aregw1 w1   ckr_d  null null  s6  null  cnt_reg
 
 * Bridges out
-aout   [s4 s3 s2 s1 s0]  [cnt4 cnt3 cnt2 cnt1 cnt0]  cnt_dac
+aout   [s4 s3 s2 s1 s0 s6 s5]  [cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0]  cnt_dac
 
 .model cnt_adc  adc_bridge  (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model cnt_one  d_pullup    (load=0)
 .model cnt_and  d_and       (rise_delay=1p fall_delay=1p)
+.model cnt_nand d_nand      (rise_delay=1p fall_delay=1p)
+.model cnt_late d_buffer    (rise_delay=20p fall_delay=20p)
+.model cnt_wtff d_tff       (clk_delay=1p set_delay=1p reset_delay=1p
++                            rise_delay=1p fall_delay=1p)
 .model cnt_tff  d_tff       (clk_delay={clk_to_q} set_delay=1p reset_delay=1p
 +                            rise_delay=1p fall_delay=1p)
 .model cnt_reg  d_dff       (clk_delay={sample_to_q} set_delay=1p reset_delay=1p
@@ -180,3 +194,21 @@ aout   [ckr_d]  [ckr]  ret_dac
 .model ret_dac  dac_bridge  (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 .ends retimer_behavioural
+
+* ----------------------------------------------------------------------------
+* Reference buffer
+* ----------------------------------------------------------------------------
+
+.subckt ref_buffer_behavioural in out vdd vss delay=60p edge=30p
+
+* The ramp of the bridge out crosses half supply half an edge after its event
+ain    [in]      [in_d]    ref_adc
+abuf   in_d      out_d     ref_delay
+aout   [out_d]   [out]     ref_dac
+
+.model ref_adc    adc_bridge  (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model ref_delay  d_buffer    (rise_delay={max(delay - edge / 1.2 - 1p, 1p)}
++                              fall_delay={max(delay - edge / 1.2 - 1p, 1p)})
+.model ref_dac    dac_bridge  (out_low=0 out_high={vdd} t_rise={edge / 0.6} t_fall={edge / 0.6})
+
+.ends ref_buffer_behavioural

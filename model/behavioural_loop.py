@@ -17,6 +17,8 @@ ALWAYS_TRANSISTOR = ("ref_buffer", "bias", "out_buffer")
 BANDS = [f"band{k}" for k in range(4, -1, -1)]
 FINES = [f"fine{k}" for k in range(7, -1, -1)]
 COUNTS = [f"cnt{k}" for k in range(4, -1, -1)]
+WRAPS = ["wrap1", "wrap0"]
+STATE_BITS = [f"st{k}" for k in range(2, -1, -1)]
 QS = [f"q{k}" for k in range(40)]
 PHASE_BITS = [f"pe{k}" for k in range(16, -1, -1)]
 PERIOD_BITS = [f"ip{k}" for k in range(19, -1, -1)]
@@ -73,8 +75,8 @@ def dco_frequency(fit, band, fine):
             * (1 + fit["band_ratio"]) ** (band - fit["band_center"]))
 
 
-def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle):
-    """The twelve words of host.mem, in the order read by model/pll_cosim.sv."""
+def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, step_after_lock=0):
+    """The thirteen words of host.mem, in the order read by model/pll_cosim.sv."""
     def signed12(cycles):
         return round(cycles * 4096) & 0x1FFF
 
@@ -85,7 +87,7 @@ def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle):
         start_cycle,
         step_cycle,
         round(fcw_start * 2 ** 16),
-        1,
+        mode,
         int(preset["band"]),
         int(preset["fine"]),
         round(preset["high"] * 256),
@@ -94,6 +96,7 @@ def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle):
         signed12(preset.get("phase_offset", 0.25)),
         signed12(preset.get("preset_phase", 0.3)),
         round(fcw_step * 2 ** 16),
+        step_after_lock,
     ]
     for word in words:
         if not 0 <= word < 2 ** 24:
@@ -109,11 +112,12 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
-               ring_supply=None, probes=()):
+               ring_supply=None, probes=(), mode=1, step_after_lock=0):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
-    band_ratio, duty), the TDC step tdc_step and optional clock-to-output
+    band_ratio, duty), the TDC step tdc_step, the reference buffer's
+    reference_delay and reference_edge (20 to 80 %), and optional clock-to-output
     delays (tdc_clk_to_q, counter_clk_to_q, counter_sample_to_q,
     retimer_clk_to_q), all in SI units. preset holds band, fine, high and
     low (TDC steps), kdco (Hz per fine code) and optional phase_offset and
@@ -131,7 +135,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     that a transistor DCO starts, and ring_supply a (node, volts) pair that
     starts the ring's supply at its running level. With every block a
     transistor, the deck instantiates cells/pll_analog.spice. probes are
-    more vectors for waves.txt.
+    more vectors for waves.txt. mode 0 leaves the logic to its own start-up
+    (band search, gain estimate, tracking), and step_after_lock, if not 0,
+    writes the FCW step that many ckr cycles after lock rises.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -169,7 +175,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         raise LoopError(f"host start {start_cycle} is negative")
     if step_cycle <= start_cycle + 12:
         raise LoopError(f"step cycle {step_cycle} falls before the preset load")
-    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle)
+    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode, step_after_lock)
     (folder / "host.mem").write_text("".join(f"{word:06x}\n" for word in words))
 
     rule = "* " + "=" * 76
@@ -202,9 +208,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     lines += ["v_fref  fref_src  0  PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)",
               "r_fref  fref_src  fref  50"]
     if bias_on:
+        # rst_n is high in the operating point and pulsed low, so that the
+        # logic's asynchronous reset sees a falling edge.
         lines += ["v_en    en_src  0  {vdd}",
                   "r_en    en_src  en  50",
-                  "v_rst   rst_src  0  PWL(0 0 100p {vdd})",
+                  "v_rst   rst_src  0  PWL(0 {vdd} 100p {vdd} 200p 0 400p 0 500p {vdd})",
                   "r_rst   rst_src  rst  50"]
         reset = "rst"
     else:
@@ -212,15 +220,17 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                   "r_en    en_src  en  50"]
         reset = "en"
     if joined:
-        lines += _wrap(["fref", "en"] + BANDS + FINES + QS + COUNTS +
+        lines += _wrap(["fref", "en"] + BANDS + FINES + QS + COUNTS + WRAPS +
                        ["ckr", "clk_out", "vdda", "vdd", "vddo", "0", "pll_analog"], "xpll")
     elif "dco" in transistor:
         lines += ["xref    fref  fref_b  vdd  0  ref_buffer",
                   "xbias   en  vbp  vdda  0  bias"]
     else:
         # The behavioural DCO reads no vbp, and the fits ran with the bias
-        # on, so the bias is left out: its 24 devices took half the CPU time.
-        lines += ["xref    fref  fref_b  vdd  0  ref_buffer"]
+        # on, so the bias is left out. The reference buffer is its fitted
+        # delay and edge. Their 36 devices took 80 % of the CPU time.
+        lines += [f"xref    fref  fref_b  vdd  0  ref_buffer_behavioural"
+                  f" delay={fit['reference_delay']:.6g} edge={fit['reference_edge']:.6g}"]
 
     if not joined:
         # Oscillator
@@ -247,9 +257,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                            ["vdd", "0", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
                             f"clk_to_q={fit['tdc_clk_to_q']:.6g}"], "xtdc")
         if "counter" in transistor:
-            lines += _wrap([ckv_cnt, "ckr"] + COUNTS + ["vdd", "0", "counter"], "xcnt")
+            lines += _wrap([ckv_cnt, "ckr"] + COUNTS + WRAPS + ["vdd", "0", "counter"], "xcnt")
         else:
-            lines += _wrap([ckv_cnt, "ckr"] + COUNTS +
+            lines += _wrap([ckv_cnt, "ckr"] + COUNTS + WRAPS +
                            ["vdd", "0", "counter_behavioural",
                             f"clk_to_q={fit['counter_clk_to_q']:.6g}",
                             f"sample_to_q={fit['counter_sample_to_q']:.6g}"], "xcnt")
@@ -262,7 +272,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         # Edge guards on the sampled clocks
         lines.append("")
         lines.append("* Step guards on the clocks that the bridges sample")
-        guarded = ["fref_b"] + ([ckv_tdc, ckv_cnt] if "dco" in transistor else [])
+        guarded = ["fref_b"] + ([ckv_tdc, ckv_cnt] if "dco" in transistor else ["fref"])
         for node in guarded:
             lines.append(f"nguard_{node} {node} 0 step_guard")
         lines.append(f".model step_guard edge_guard vdd={{vdd}} edge_step={edge_step:.4g}")
@@ -294,8 +304,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
 
     # Logic
     lines += _section("Logic")
-    inputs = [output, reset, "ckr"] + COUNTS + QS[::-1]
-    outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS + PERIOD_BITS
+    inputs = [output, reset, "ckr"] + WRAPS + COUNTS + QS[::-1]
+    outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS + PERIOD_BITS + STATE_BITS
     lines += _wrap(["[" ] + inputs + ["]"], "alogic_in")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]", "logic_adc"], "+")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]"], "alogic")

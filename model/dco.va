@@ -87,7 +87,8 @@ module dco_behavioural(band4, band3, band2, band1, band0,
         // Fine steps just before each threshold crossing
         // Bridges downstream sample ckv at accepted time points only, so the
         // step is bounded to edge_step over the last 1/40 of a period before
-        // each crossing, which the largest step (1/50 of a period) can't jump.
+        // each crossing, and elsewhere to 1/50 of the present period, which
+        // can't jump that window at any code.
         // ngspice applies the bound to the step that reached the point, so a
         // bound that shrinks towards the crossing would stall the run.
         cycle = phase - floor(phase);
@@ -101,6 +102,8 @@ module dco_behavioural(band4, band3, band2, band1, band0,
             ahead = 1 + rise - cycle;
         if (ahead < 0.025)
             $bound_step(edge_step);
+        else
+            $bound_step(1 / (50 * freq));
     end
 endmodule
 

@@ -54,6 +54,7 @@ OSCILLATOR_WAVES = {
     "ckv_tdc": "v(ckv_tdc)",
     "ckv_cnt": "v(ckv_cnt)",
     "ckr":     "v(ckr)",
+    "fref":    "v(fref)",
     "fref_b":  "v(fref_b)",
     "i_vdda":  "i(vsup_vdda)",
     "vring":   "v(xdco.vring)",
@@ -152,6 +153,8 @@ class Fit:
     step: float
     retimer_delay: float
     ring_supply: float
+    reference_delay: float
+    reference_edge: float
 
     def fine_for(self, frequency):
         """The fine code, as a real number, that the fitted curve gives for frequency."""
@@ -198,6 +201,29 @@ def retimer_delay(corner, folder):
     if not delays:
         raise spice.SimulationError("the retimer gave no ckr edge in the oscillator run")
     return float(np.mean(delays))
+
+
+def reference_buffer(corner, folder):
+    """Delay of the reference buffer, fref to fref_b at half supply, and its 20 to 80 % rise."""
+    wave = read_wrdata(folder / "ckv.txt", list(OSCILLATOR_WAVES))
+    t = wave["time"]
+    level = corner.vdd / 2
+    delays, edges = [], []
+    for kind in ("rise", "fall"):
+        inputs = edge_times(t, wave["fref"], level, kind)
+        outputs = edge_times(t, wave["fref_b"], level, kind)
+        for edge in inputs:
+            later = outputs[outputs > edge]
+            if later.size:
+                delays.append(later[0] - edge)
+    rises_low = edge_times(t, wave["fref_b"], 0.2 * corner.vdd, "rise")
+    for rise in edge_times(t, wave["fref_b"], 0.8 * corner.vdd, "rise"):
+        earlier = rises_low[rises_low < rise]
+        if earlier.size:
+            edges.append(rise - earlier[-1])
+    if not delays or not edges:
+        raise spice.SimulationError("the reference buffer gave no edge in the oscillator run")
+    return float(np.mean(delays)), float(np.mean(edges))
 
 
 def tdc_step(corner, period):
@@ -267,6 +293,8 @@ def fit_band(corner, band, kick, vring, band_ratio, log=print):
     k_fine2, k_fine, f_center = np.polyfit(codes - 128, frequencies, 2)
     centre = curve[128]
     step = tdc_step(corner, 1 / centre.frequency)
-    delay = retimer_delay(corner, corner.folder / f"dco_b{band}_f128_curve")
+    folder = corner.folder / f"dco_b{band}_f128_curve"
+    delay = retimer_delay(corner, folder)
+    reference, reference_edge = reference_buffer(corner, folder)
     return Fit(corner.name, band, float(f_center), float(k_fine), float(k_fine2), float(band_ratio),
-               float(centre.duty), step, delay, centre.vring), centre
+               float(centre.duty), step, delay, centre.vring, reference, reference_edge), centre

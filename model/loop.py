@@ -40,6 +40,9 @@ TRANSISTOR_CYCLES = 10
 RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
 BEFORE_STEP_CYCLES = 40
 SAG = 0.95                   # supply after calibration in the drifted case
+COLD_STOP_US = 16            # lock near 9 us, the step and its response
+STEP_AFTER_LOCK = 20
+RESET_RELEASE = 450e-12      # middle of the rst_n rise in the deck
 ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
 KICK = "xdco.n0"
 PROBES = ["ckr", "xpll.ckv_cnt"] + [f"cnt{bit}" for bit in range(5)]
@@ -80,6 +83,8 @@ def model_fit(block_fit):
         "duty": block_fit.duty,
         "tdc_step": block_fit.step,
         "retimer_clk_to_q": block_fit.retimer_delay,
+        "reference_delay": block_fit.reference_delay,
+        "reference_edge": block_fit.reference_edge,
     }
 
 # ----------------------------------------------------------------------------
@@ -148,15 +153,16 @@ class Run:
 # ----------------------------------------------------------------------------
 
 
-def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log):
+def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log,
+             release_cycles=RELEASE_CYCLES, **options):
     folder = corner.folder / name
     behavioural_loop.write_deck(
         folder, model_fit(block_fit), preset, FCW, FCW_STEP, step_cycle, stop_cycle / F_REF * 1e9 + 5,
-        transistor=transistor, release_cycles=RELEASE_CYCLES, header=corner.header, cells=[corner.netlist],
+        transistor=transistor, release_cycles=release_cycles, header=corner.header, cells=[corner.netlist],
         osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
         kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
         ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if transistor == ALL_BLOCKS else None,
-        probes=PROBES if transistor == ALL_BLOCKS else ())
+        probes=PROBES if transistor == ALL_BLOCKS else (), **options)
     paths = behavioural_loop.run(folder, spiceinit=False)
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
     return Run(paths, corner.vdd)
@@ -187,19 +193,25 @@ def count_errors(run, vdd, start, stop):
     return errors, len(counts) - 1
 
 
-def lock_time_us(run):
-    """Time from reset to the first rise of the logic's lock output, or None."""
+def lock_edge(run):
+    """Time of the first rise of the logic's lock output, and the reference edge after it."""
     times, values = run.logic["d_lock"]
     rises = times[values == 1]
-    return None if rises.size == 0 else float(rises[0] * 1e6)
+    if rises.size == 0:
+        return None, None
+    return float(rises[0]), int(np.searchsorted(run.ref, rises[0]))
 
 
-def step_response(run, step_cycle):
-    """Bandwidth fit of the output phase around the FCW step of a run."""
-    first = step_cycle - BEFORE_STEP_CYCLES
+def step_response(run, host_cycle):
+    """Bandwidth fit of the output phase around an FCW step.
+
+    host_cycle is the reference edge at which the host's step condition
+    held. The write, the load and its two-flop synchroniser put the new FCW
+    in the accumulator a few cycles later, and the fit picks the cycle.
+    """
+    first = host_cycle - BEFORE_STEP_CYCLES
     phase = run.phase(first, BEFORE_STEP_CYCLES + RESPONSE_CYCLES)
-    # The write reaches the accumulator a few cycles after the host's cycle
-    candidates = range(BEFORE_STEP_CYCLES - 4, BEFORE_STEP_CYCLES + 12)
+    candidates = range(BEFORE_STEP_CYCLES - 2, BEFORE_STEP_CYCLES + 12)
     return step_fit_search(phase, candidates, FCW_STEP - FCW, F_REF)
 
 
@@ -209,35 +221,43 @@ def model_bench(corner, log):
     preset = preset_from(block_fit)
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
+    # The supply pushes the ring by several percent, so the sagged loop has
+    # handed its band over to the one that the band step predicts.
     sagged = corner.with_supply(SAG * corner.vdd, "sag")
-    sag_fit, _ = fit.fit_band(sagged, block_fit.band, KICK, block_fit.ring_supply - (1 - SAG) * corner.vdd,
-                              block_fit.band_ratio, log=lambda text: log(f"sag {text}"))
+    sag_log = lambda text: log(f"sag {text}")  # noqa: E731
+    vring = block_fit.ring_supply - (1 - SAG) * corner.vdd
+    sag_fit, _ = fit.fit_band(sagged, block_fit.band, KICK, vring, block_fit.band_ratio, log=sag_log)
+    bands = round(np.log(FCW * F_REF / sag_fit.f_center) / np.log(1 + block_fit.band_ratio))
+    if bands:
+        sag_fit, _ = fit.fit_band(sagged, block_fit.band + bands, KICK, vring, block_fit.band_ratio, log=sag_log)
     log(f"sag fit: {json.dumps(sag_fit.as_dict())}")
     (corner.folder / "fit.json").write_text(json.dumps(
         {"fit": block_fit.as_dict(), "preset": preset, "sag_fit": sag_fit.as_dict()}, indent=1))
 
     # The drifted loop keeps the period and gain calibrated at the nominal
     # supply, and starts from the code at which it has tracked the sag.
-    drift_preset = dict(preset, fine=preset_from(sag_fit)["fine"])
+    drift_preset = dict(preset, band=sag_fit.band, fine=preset_from(sag_fit)["fine"])
 
-    # Behavioural runs from reset, FCW step after the settling
+    # Cold start from reset with the bias on: band search, gain estimate and
+    # tracking, then the FCW step STEP_AFTER_LOCK cycles after lock. The
+    # drifted case starts in preset at the sagged supply.
     step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + BEFORE_STEP_CYCLES
-    stop_cycle = step_cycle + RESPONSE_CYCLES + 20
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        model_job = pool.submit(loop_run, corner, "model", block_fit, preset, set(), step_cycle, stop_cycle, log)
-        drift_job = pool.submit(loop_run, sagged, "drift", sag_fit, drift_preset, set(), step_cycle, stop_cycle,
-                                log)
+        model_job = pool.submit(loop_run, corner, "model", block_fit, preset, set(), 10**4,
+                                COLD_STOP_US * 1e-6 * F_REF, log, release_cycles=64, mode=0,
+                                step_after_lock=STEP_AFTER_LOCK)
+        drift_job = pool.submit(loop_run, sagged, "drift", sag_fit, drift_preset, set(), step_cycle,
+                                step_cycle + RESPONSE_CYCLES + 20, log)
         model, drift = model_job.result(), drift_job.result()
 
-    lock = lock_time_us(model)
-    response = step_response(model, step_cycle)
+    locked_at, locked_edge = lock_edge(model)
+    if locked_at is None:
+        raise SystemExit(f"the logic never asserted lock in {COLD_STOP_US} us of the cold start")
+    print(f"lock_us = {(locked_at - RESET_RELEASE) * 1e6:.4g}")
+    response = step_response(model, locked_edge + STEP_AFTER_LOCK + 1)
     drifted = step_response(drift, step_cycle)
     log(f"step response: {json.dumps(response)}")
     log(f"drifted step response: {json.dumps(drifted)}")
-    if lock is None:
-        log("the logic never asserted lock, so no lock_us is printed")
-    else:
-        print(f"lock_us = {lock:.4g}")
     print(f"bandwidth_mhz = {response['bandwidth_hz'] / 1e6:.4g}")
     print(f"peaking_db = {response['peaking_db']:.4g}")
     print(f"fitted_alpha = {response['alpha']:.4g}")

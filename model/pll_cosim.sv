@@ -2,8 +2,8 @@
 // pll_cosim.sv      Loop logic and register host for d_cosim
 // ============================================================================
 
-// The host is bench logic, not product logic. It reads twelve 24-bit words
-// from host.mem in the run folder at time 0, in this order:
+// The host is bench logic, not product logic. It reads thirteen 24-bit
+// words from host.mem in the run folder at time 0, in this order:
 //
 //   word  0      ckr cycle after rst_n rises at which the writes start
 //   word  1      ckr cycle of the FCW step
@@ -11,6 +11,8 @@
 //                preset_fine, preset_high, preset_low, kdco, phase_offset,
 //                preset_phase), written at consecutive cycles in that order
 //   word  11     fcw after the step
+//   word  12     if not zero, the step comes this many ckr cycles after lock
+//                rises, and word 1 is ignored
 //
 // The host writes on host_clk, the PLL's own output clock, so that the nine
 // preset writes take about 10 ns rather than nine reference cycles, which
@@ -20,12 +22,13 @@
 // two flops.
 //
 // The Verilated model starts every flop at zero and sees no falling edge of
-// rst_n at time 0, so the shadow registers never take their reset values.
-// The host writes all nine registers before the first load for that reason.
+// rst_n at time 0, so the decks pulse rst_n low after the operating point.
+// The host still writes all nine registers before the first load, so that
+// a run never leans on the reset values.
 
 module pll_cosim #(parameter int RELEASE = 64) (
-  input  logic [47:0] inputs,
-  output logic [51:0] outputs
+  input  logic [49:0] inputs,
+  output logic [54:0] outputs
 );
 
   // --------------------------------------------------------------------------
@@ -35,48 +38,59 @@ module pll_cosim #(parameter int RELEASE = 64) (
   // d_cosim takes the ports in the order of the Verilated header, which is
   // not the source order, so the pins travel as one vector each way.
   logic        host_clk, rst_n, ckr;
+  logic [1:0]  wrap;
   logic [4:0]  cnt;
   logic [39:0] q;
   logic [4:0]  band;
   logic [7:0]  fine;
   logic        lock, error;
   logic [16:0] phase_error;
+  logic [23:0] reg_rdata;
 
-  assign {host_clk, rst_n, ckr, cnt, q} = inputs;
-  // The period estimate is read for the loop bench's own figure.
-  assign outputs = {band, fine, lock, error, phase_error, logic_core.inverse_period};
+  assign {host_clk, rst_n, ckr, wrap, cnt, q} = inputs;
+  // The period estimate and the sequencer state are read for the benches'
+  // own figures.
+  assign outputs = {band, fine, lock, error, phase_error, logic_core.inverse_period, logic_core.state_code};
 
   // --------------------------------------------------------------------------
   // Register host
   // --------------------------------------------------------------------------
 
-  localparam int WORDS = 12;
+  localparam int WORDS = 13;
 
   logic [23:0] host [WORDS];
   logic [15:0] cycle;
   logic        reg_write, reg_load;
   logic [3:0]  reg_addr;
   logic [23:0] reg_wdata;
-  logic [15:0] start_cycle, step_cycle;
+  logic [15:0] start_cycle, step_cycle, lock_delay;
 
   initial $readmemh("host.mem", host);
 
   assign start_cycle = host[0][15:0];
   assign step_cycle  = host[1][15:0];
+  assign lock_delay  = host[12][15:0];
 
   // Cycle count on ckr
-  logic start_due, step_due;
+  logic        start_due, step_due, locked;
+  logic [15:0] since_lock;
 
   always_ff @(posedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      cycle     <= '0;
-      start_due <= 1'b0;
-      step_due  <= 1'b0;
+      cycle      <= '0;
+      start_due  <= 1'b0;
+      step_due   <= 1'b0;
+      locked     <= 1'b0;
+      since_lock <= '0;
     end else begin
       if (cycle != 16'hffff)
         cycle <= cycle + 16'd1;
+      if (lock)
+        locked <= 1'b1;
+      if (locked && since_lock != 16'hffff)
+        since_lock <= since_lock + 16'd1;
       start_due <= cycle >= start_cycle;
-      step_due  <= cycle >= step_cycle;
+      step_due  <= (lock_delay == '0) ? cycle >= step_cycle : locked && since_lock >= lock_delay;
     end
   end
 
@@ -145,11 +159,13 @@ module pll_cosim #(parameter int RELEASE = 64) (
     .rst_n      (rst_n),
     .q          (q),
     .cnt        (cnt),
+    .wrap       (wrap),
     .reg_clk    (host_clk),
     .reg_write  (reg_write),
     .reg_addr   (reg_addr),
     .reg_wdata  (reg_wdata),
     .reg_load   (reg_load),
+    .reg_rdata  (reg_rdata),
     .band       (band),
     .fine       (fine),
     .lock       (lock),

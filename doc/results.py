@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# ============================================================================
+# results.py      Results tables from a sign-off report
+# ============================================================================
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+MARKDOWN_BEGIN = "<!-- results begin: written by doc/results.py from report.json, not edited -->"
+MARKDOWN_END = "<!-- results end -->"
+RST_BEGIN = ".. results begin: written by doc/results.py from report.json, not edited"
+RST_END = ".. results end"
+
+# Figure text of a spec item, as in "692.1 MHz (at most 720) at fast; ..."
+FIGURE = re.compile(
+    r"^(?P<value>[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)"
+    r"(?: (?P<unit>[^\s(]+))?"
+    r" \((?P<bound>at (?:most|least) [^)]*)\)"
+    r" at (?P<corner>[A-Za-z0-9_]+)\b")
+
+# Sources that the netlist column can't tell
+BENCH_SOURCES = {
+    "model":  "model",
+    "budget": "model",
+    "logic":  "RTL",
+    "flow":   "routed logic",
+}
+# The loop bench's lock figure comes from its settling run, whose DCO, TDC,
+# counter and retimer are behavioural models fitted at the corner.
+FIGURE_SOURCES = {
+    "loop.lock_ppm":      "model",
+    "loop.agreement_pct": "model against schematic",
+}
+
+
+class ResultsError(RuntimeError):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    figure: str
+    unit: str
+    about: str
+    minimum: float = None
+    maximum: float = None
+    own: bool = False
+
+    @property
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.minimum is not None and self.maximum is not None:
+            return f"{number(self.minimum)} to {number(self.maximum)}{unit}"
+        if self.minimum is not None:
+            return f"at least {number(self.minimum)}{unit}"
+        return f"at most {number(self.maximum)}{unit}"
+
+
+@dataclass
+class Result:
+    row: Row
+    figure: str
+    source: str
+    status: str
+
+
+def number(value):
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+# ----------------------------------------------------------------------------
+# Configuration rows
+# ----------------------------------------------------------------------------
+
+def _read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise ResultsError(f"configuration {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ResultsError(f"configuration {path} can't be read: {error}") from None
+
+
+def load_rows(config, root):
+    """Binding rows of the configuration, in order, the included ones first."""
+    data = _read_toml(config)
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+
+    rows = []
+    for include in includes:
+        rows += _rows(_read_toml(Path(root) / include), own=False)
+    rows += _rows(data, own=True)
+    return rows
+
+
+def _rows(data, own):
+    rows = []
+    for spec in data.get("spec", []):
+        if spec.get("stretch"):
+            continue
+        bench, _, figure = spec["figure"].partition(".")
+        if "min" not in spec and "max" not in spec:
+            raise ResultsError(f"row {spec['name']} has no limit")
+        rows.append(Row(name=spec["name"], bench=bench, figure=figure,
+                        unit=spec.get("unit", ""), about=spec.get("about", ""),
+                        minimum=spec.get("min"), maximum=spec.get("max"), own=own))
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def load_report(path):
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ResultsError(f"report {path} is missing: run signoff first") from None
+    except json.JSONDecodeError as error:
+        raise ResultsError(f"report {path} is not JSON: {error}") from None
+    if not isinstance(report, dict):
+        raise ResultsError(f"report {path} is not a sign-off report")
+
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ResultsError(f"report {path} has no spec check with items")
+    items = {}
+    for item in spec["items"]:
+        if not isinstance(item, dict) or not {"name", "status", "text"} <= item.keys():
+            raise ResultsError(f"report {path} has a spec item without name, status and text: {item}")
+        items[item["name"]] = item
+    return report, items
+
+
+def netlists(report_path):
+    """Netlist of each row from the run's values.csv, where it was written."""
+    values = Path(report_path).parent / "spec" / "values.csv"
+    sources = {}
+    if not values.is_file():
+        return sources
+    lines = values.read_text().splitlines()
+    if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
+        raise ResultsError(f"{values} does not start with its header line")
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise ResultsError(f"{values}: line not understood: {line}")
+        sources.setdefault(fields[0], set()).add(fields[4])
+    return {row: " and ".join(sorted(kinds)) for row, kinds in sources.items()}
+
+
+def judge(row, item, netlist):
+    status = item["status"]
+    if status not in ("pass", "fail"):
+        raise ResultsError(f"row {row.name}: status '{status}' not understood")
+
+    match = FIGURE.match(item["text"])
+    if status == "pass" and match is None:
+        raise ResultsError(f"row {row.name} passed with a figure not understood: {item['text']}")
+
+    source = FIGURE_SOURCES.get(f"{row.bench}.{row.figure}") or BENCH_SOURCES.get(row.bench)
+    if source is None:
+        source = netlist or ""
+
+    if match is None:
+        figure = "not measured"
+        state = "pending" if item.get("pending") else "not met"
+        return Result(row, figure, source if netlist else "", state)
+
+    value = float(match["value"])
+    unit = f" {match['unit']}" if match["unit"] else ""
+    figure = f"{number(value)}{unit} ({match['corner']})"
+    return Result(row, figure, source, "met" if status == "pass" else "not met")
+
+
+def results(report_path, config, root):
+    _, items = load_report(report_path)
+    rows = load_rows(config, root)
+    sources = netlists(report_path)
+
+    table = []
+    for row in rows:
+        if row.name not in items:
+            raise ResultsError(f"row {row.name} is not in the report: a partial run can't fill the table")
+        table.append(judge(row, items[row.name], sources.get(row.name)))
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+HEADER = ("Row", "Limit", "Figure", "Source", "Status")
+
+
+def _cells(result):
+    return (result.row.name, result.row.limit, result.figure, result.source, result.status)
+
+
+def markdown(table, run):
+    lines = [f"The figures below come from {run}, each the worst over the corners "
+             "that its row names, with that corner in brackets.", ""]
+    for own in (False, True):
+        if own:
+            lines += ["", "The design's own block rows, from the same run, are listed below.", ""]
+        lines += ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+        lines += ["| " + " | ".join(_cells(result)) + " |" for result in table if result.row.own == own]
+    return "\n".join(lines)
+
+
+def rst(table, run):
+    lines = [f"The figures below come from {run}, each the worst over the corners",
+             "that its row names, with that corner in brackets.", ""]
+    for own in (False, True):
+        part = [_cells(result) for result in table if result.row.own == own]
+        if own:
+            lines += ["", "The design's own block rows, from the same run, are listed below.", ""]
+        widths = [max(len(cells[k]) for cells in part + [HEADER]) for k in range(len(HEADER))]
+        rule = "  ".join("=" * width for width in widths)
+
+        def line(cells):
+            return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+        lines += [rule, line(HEADER), rule] + [line(cells) for cells in part] + [rule]
+    return "\n".join(lines)
+
+
+def update(path, table, run):
+    path = Path(path)
+    text = path.read_text()
+    if path.suffix == ".rst":
+        begin, end, body = RST_BEGIN, RST_END, rst(table, run)
+    else:
+        begin, end, body = MARKDOWN_BEGIN, MARKDOWN_END, markdown(table, run)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"{path} has no single pair of results markers")
+    head = text[:text.index(begin) + len(begin)]
+    tail = text[text.index(end):]
+    path.write_text(f"{head}\n\n{body}\n\n{tail}")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Results tables from a sign-off report")
+    parser.add_argument("report", help="report.json of a signoff run")
+    parser.add_argument("--run", required=True,
+                        help='words that name the run, as in "the CI run of commit 1a2b3c4"')
+    parser.add_argument("--config", default="signoff/kitdcsynth.toml")
+    parser.add_argument("--root", default=".", help="project root, for the configuration's includes")
+    parser.add_argument("--update", nargs="+", metavar="FILE",
+                        help="rewrite the results block of these .md and .rst files")
+    parser.add_argument("--rst", action="store_true", help="print reStructuredText")
+    args = parser.parse_args(argv)
+
+    try:
+        table = results(args.report, args.config, args.root)
+        if args.update:
+            for path in args.update:
+                update(path, table, args.run)
+        else:
+            print(rst(table, args.run) if args.rst else markdown(table, args.run))
+    except ResultsError as error:
+        print(f"results.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

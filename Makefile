@@ -116,7 +116,8 @@ model budget layout datasheet:
 # ----------------------------------------------------------------------------
 
 results:
-	$(PYTHON) doc/results.py $(REPORT) --update README.md doc/datasheet.rst
+	@test -n "$(RUN)" || { echo 'make results: name the run, as in RUN="the CI run of commit 1a2b3c4"' >&2; exit 1; }
+	$(PYTHON) doc/results.py $(REPORT) --run "$(RUN)" --update README.md doc/datasheet.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration

@@ -56,7 +56,7 @@ a clock generator and leaves the 130 nm logic a 20 ns cycle.
 3 Analog blocks
 ---------------
 
-Every block is one hand-written SPICE subcircuit in ``cells/``, sized from
+Every block is one SPICE subcircuit in ``cells/``, sized from
 the tables that ``sizing/tables.py`` builds from ngspice sweeps. The blocks
 are listed below.
 
@@ -107,32 +107,67 @@ loop is started in preset mode.
 5 Results
 ---------
 
-The figures below come from ``signoff run signoff/kitdcsynth.toml`` in
-``.ci/run`` on a clean clone of commit 3a2607e (2026-12-21, 00:43), the worst
-case over the tt, slow and fast corners unless a corner is named. Every
-block is a schematic with estimated wire loads. The loop figures come from
-the two shorter runs of the loop bench (``doc/notes/loop.rst``).
+.. results begin: make results replaces this block from a report.json
 
-==============================  ==================  ==========================  ========
-Row                             Limit               Figure                      Status
-==============================  ==================  ==========================  ========
-DCO lowest frequency            at most 720 MHz     692.1 MHz (fast)            met
-DCO highest frequency           at least 960 MHz    1355.3 MHz (slow)           met
-Band overlap                    at least 25 %       37.4 % (slow)               met
-TDC step                        at most 100 ps      64.1 ps (slow)              met
-TDC span                        at least 835 ps     1283.9 ps (fast)            met
-Locked frequency, tt            at most 100 ppm     1.3 ppm                     met
-Locked frequency                at most 100 ppm     15.3 ppm (slow)             met
-Power, tt                       at most 25 mW       4.76 mW                     met
-Model against transistors       at most 20 %        39.7 % (slow), 24.2 % (tt)  not met
-Logic reset, unknown outputs    0                   0                           met
-Carry kick (own row)            at most 0.1 cycle   0.029 cycle (slow)          met
-Code settling (own row)         at most 5 ns        2.25 ns (tt)                met
-==============================  ==================  ==========================  ========
+The figures below come from the CI run of commit 3a2607e (``signoff run`` in
+``.ci/run`` on a clean clone, 2026-12-21 00:43), each the worst over the
+corners that its row names, with that corner in brackets.
 
-TDC linearity, lock time, loop bandwidth and peaking, jitter, the spur, the
-logic's flow rows and the logic bench's period-estimate checks are not met
-or not measured yet. Each stands in ``signoff/pending`` with its reason.
+===============  ================  ================  =======================  =======
+Row              Limit             Figure            Source                   Status
+===============  ================  ================  =======================  =======
+dco_low          at most 720 MHz   692.1 MHz (fast)  schematic                met
+dco_high         at least 960 MHz  1355 MHz (slow)   schematic                met
+dco_overlap      at least 25 %     37.4 % (slow)     schematic                met
+tdc_step         at most 100 ps    64.1 ps (slow)    schematic                met
+tdc_span         at least 835 ps   1284 ps (fast)    schematic                met
+tdc_dnl          at most 0.5 LSB   not measured                               pending
+tdc_inl          at most 1 LSB     not measured                               pending
+tdc_dnl_corners  at most 0.5 LSB   not measured                               pending
+tdc_inl_corners  at most 1 LSB     not measured                               pending
+lock_time        at most 20 us     not measured                               pending
+bandwidth_low    at least 1.6 MHz  not measured                               pending
+bandwidth_high   at most 2.4 MHz   not measured                               pending
+peaking          at most 1.5 dB    not measured                               pending
+jitter           at most 15 ps     not measured                               pending
+loop_lock_tt     at most 100 ppm   1.3 ppm (tt)      model                    met
+loop_lock        at most 100 ppm   15.3 ppm (slow)   model                    met
+spur             at most -35 dBc   not measured                               pending
+power            at most 25 mW     4.76 mW (tt)      schematic                met
+agreement        at most 20 %      39.7 % (slow)     model against schematic  not met
+logic_bench      at most 0         2 (tt)            RTL                      not met
+logic_reset      at most 0         0 (tt)            RTL                      met
+logic_setup      at least 0 ns     not measured                               pending
+logic_hold       at least 0 ns     not measured                               pending
+logic_route      at most 0         not measured                               pending
+===============  ================  ================  =======================  =======
+
+The design's own block rows, from the same run, are listed below.
+
+===============  ===============  ============================  =========  ======
+Row              Limit            Figure                        Source     Status
+===============  ===============  ============================  =========  ======
+bias_settle      at most 1 us     0.383 us (slow)               schematic  met
+ref_hysteresis   at least 100 mV  255.5 mV (slow)               schematic  met
+ref_edge         at most 100 ps   51.0 ps (slow)                schematic  met
+out_edge         at most 100 ps   84.8 ps (slow)                schematic  met
+out_duty_low     at least 45 %    49.9 % (corner not recorded)  schematic  met
+out_duty_high    at most 55 %     50.3 % (corner not recorded)  schematic  met
+retimer_errors   at most 0        0 (every corner)              schematic  met
+retimer_resolve  at most 900 ps   692 ps (slow)                 schematic  met
+counter_errors   at most 0        0 (every corner)              schematic  met
+dco_carry_kick   at most 0.1      0.029 (slow)                  schematic  met
+dco_code_settle  at most 5 ns     2.25 ns (tt)                  schematic  met
+===============  ===============  ============================  =========  ======
+
+.. results end
+
+A figure from the model comes from the behavioural loop, whose blocks are
+fitted to their own benches at the corner. A schematic figure comes from the
+SPICE netlists of the blocks with estimated wire loads, and no block has an
+extracted layout yet. The loop figures come from the two shorter runs of the
+loop bench, which ``doc/notes/loop.rst`` describes. Every row marked pending
+stands in ``signoff/pending`` with its reason.
 
 6 Open items
 ------------

@@ -7,13 +7,14 @@ import argparse
 import json
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-MARKDOWN_BEGIN = "<!-- results begin: written by doc/results.py from report.json, not edited -->"
+MARKDOWN_BEGIN = "<!-- results begin: make results replaces this block from a report.json -->"
 MARKDOWN_END = "<!-- results end -->"
-RST_BEGIN = ".. results begin: written by doc/results.py from report.json, not edited"
+RST_BEGIN = ".. results begin: make results replaces this block from a report.json"
 RST_END = ".. results end"
 
 # Figure text of a spec item, as in "692.1 MHz (at most 720) at fast; ..."
@@ -210,9 +211,13 @@ def _cells(result):
     return (result.row.name, result.row.limit, result.figure, result.source, result.status)
 
 
+def _lead(run):
+    return textwrap.fill(f"The figures below come from {run}, each the worst over the corners "
+                         "that its row names, with that corner in brackets.", width=76)
+
+
 def markdown(table, run):
-    lines = [f"The figures below come from {run}, each the worst over the corners "
-             "that its row names, with that corner in brackets.", ""]
+    lines = [_lead(run), ""]
     for own in (False, True):
         if own:
             lines += ["", "The design's own block rows, from the same run, are listed below.", ""]
@@ -222,8 +227,7 @@ def markdown(table, run):
 
 
 def rst(table, run):
-    lines = [f"The figures below come from {run}, each the worst over the corners",
-             "that its row names, with that corner in brackets.", ""]
+    lines = [_lead(run), ""]
     for own in (False, True):
         part = [_cells(result) for result in table if result.row.own == own]
         if own:
@@ -238,7 +242,8 @@ def rst(table, run):
     return "\n".join(lines)
 
 
-def update(path, table, run):
+def updated(path, table, run):
+    """Text of the file with its results block replaced."""
     path = Path(path)
     text = path.read_text()
     if path.suffix == ".rst":
@@ -249,7 +254,15 @@ def update(path, table, run):
         raise ResultsError(f"{path} has no single pair of results markers")
     head = text[:text.index(begin) + len(begin)]
     tail = text[text.index(end):]
-    path.write_text(f"{head}\n\n{body}\n\n{tail}")
+    return f"{head}\n\n{body}\n\n{tail}"
+
+
+def update(paths, table, run):
+    # Every file is checked before any is written, so a file without markers
+    # leaves the others as they were.
+    texts = {Path(path): updated(path, table, run) for path in paths}
+    for path, text in texts.items():
+        path.write_text(text)
 
 
 # ----------------------------------------------------------------------------
@@ -271,8 +284,7 @@ def main(argv=None):
     try:
         table = results(args.report, args.config, args.root)
         if args.update:
-            for path in args.update:
-                update(path, table, args.run)
+            update(args.update, table, args.run)
         else:
             print(rst(table, args.run) if args.rst else markdown(table, args.run))
     except ResultsError as error:

@@ -116,9 +116,9 @@ def test_update_replaces_only_the_block(tmp_path):
     readme.write_text(f"# Title\n\n{results.MARKDOWN_BEGIN}\nold table\n{results.MARKDOWN_END}\n\nAfter.\n")
     entries = results.results(RUN / "report.json", CONFIG, CASES)
 
-    results.update(readme, entries, "the run of commit abc1234")
+    results.update([readme], entries, "the run of commit abc1234")
     once = readme.read_text()
-    results.update(readme, entries, "the run of commit abc1234")
+    results.update([readme], entries, "the run of commit abc1234")
 
     assert "old table" not in once
     assert once.startswith("# Title\n") and once.endswith("\nAfter.\n")
@@ -129,19 +129,23 @@ def test_update_rst(tmp_path):
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text(f"Results\n-------\n\n{results.RST_BEGIN}\n\nold\n\n{results.RST_END}\n")
 
-    results.update(sheet, results.results(RUN / "report.json", CONFIG, CASES), "the run")
+    results.update([sheet], results.results(RUN / "report.json", CONFIG, CASES), "the run")
 
     assert "old" not in sheet.read_text()
     assert "dco_low" in sheet.read_text()
 
 
-def test_update_without_markers_fails(tmp_path):
+def test_update_without_markers_fails_and_writes_nothing(tmp_path):
     readme = tmp_path / "README.md"
-    readme.write_text("# Title\n\nNo block.\n")
+    readme.write_text(f"# Title\n\n{results.MARKDOWN_BEGIN}\nold table\n{results.MARKDOWN_END}\n")
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text("Results\n-------\n\nNo block.\n")
+    before = readme.read_text()
 
-    with pytest.raises(results.ResultsError):
-        results.update(readme, results.results(RUN / "report.json", CONFIG, CASES), "the run")
-    assert readme.read_text() == "# Title\n\nNo block.\n"
+    with pytest.raises(results.ResultsError, match="markers"):
+        results.update([readme, sheet], results.results(RUN / "report.json", CONFIG, CASES), "the run")
+    assert readme.read_text() == before
+    assert sheet.read_text() == "Results\n-------\n\nNo block.\n"
 
 
 # ----------------------------------------------------------------------------

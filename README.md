@@ -8,8 +8,8 @@ sampled by sense-amplifier flip-flops on the reference edge, measures where the
 DCO's rising and falling edges sit, and its output is normalised to the DCO
 period measured from the spacing of those edges. A 5-bit TSPC counter counts
 DCO cycles. SystemVerilog logic clocked by the retimed reference forms the phase
-error, filters it and sets the DCO codes. Every analog block is hand-written
-SPICE on the kit's devices.
+error, filters it and sets the DCO codes. Every analog block is a SPICE netlist
+on the kit's devices.
 
 ```
  fref ─► ref_buffer ─ fref_b ─┬──────────────► tdc ── q[39:0] ─────────┐
@@ -23,90 +23,131 @@ SPICE on the kit's devices.
 
 ## 1 Results
 
-The table below gives each figure of the specification with the run that made
-it. A row marked pending is listed with its reason in `signoff/pending`.
+<!-- results begin: make results replaces this block from a report.json -->
 
-Every figure below comes from `signoff run signoff/kitdcsynth.toml` in
-`.ci/run` on a clean clone of commit 3a2607e (2026-12-21, 00:43), worst case
-over the tt, slow and fast corners unless a corner is named. "Schematic"
-means the hand-written cells with estimated wire loads; no block has a drawn
-layout yet.
+The figures below come from the CI run of commit 3a2607e (`signoff run` in
+`.ci/run` on a clean clone, 2026-12-21 00:43), each the worst over the
+corners that its row names, with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| dco_low | at most 720 MHz | 692.1 MHz (fast) | schematic, `dco_tuning` | met on schematic |
-| dco_high | at least 960 MHz | 1355.3 MHz (slow) | schematic, `dco_tuning` | met on schematic |
-| dco_overlap | at least 25 % | 37.4 % (slow) | schematic, `dco_tuning` | met on schematic |
-| tdc_step | at most 100 ps | 64.1 ps (slow) | schematic, `tdc_transfer` | met |
-| tdc_span | at least 835 ps | 1283.9 ps (fast) | schematic, `tdc_transfer` | met |
-| tdc_dnl, tdc_inl (and at corners) | 0.5 LSB, 1 LSB | not measured | | pending |
-| lock_time, bandwidth, peaking | 20 us, 1.6 to 2.4 MHz, 1.5 dB | not measured | | pending |
-| jitter | at most 15 ps | not measured | | pending |
-| loop_lock_tt | at most 100 ppm | 1.3 ppm | settling run of `loop`, tt, with the transistor run's count and sign checked | met |
-| loop_lock | at most 100 ppm | 15.3 ppm (slow); tt 1.3, fast 3.2 | settling run of `loop` | met |
-| spur | at most -35 dBc | not measured | | pending |
-| power | at most 25 mW | 4.76 mW | transistor run of `loop`, tt | met |
-| agreement | at most 20 % | 39.7 % (slow); tt 24.2, fast 7.1 | settling and transistor runs of `loop` | pending |
-| logic_bench | 0 failures | 2 | Icarus, `logic` | pending |
-| logic_reset | 0 unknown outputs | 0 | Icarus, `logic` | met |
-| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | not measured | | pending |
+| dco_low | at most 720 MHz | 692.1 MHz (fast) | schematic | met |
+| dco_high | at least 960 MHz | 1355 MHz (slow) | schematic | met |
+| dco_overlap | at least 25 % | 37.4 % (slow) | schematic | met |
+| tdc_step | at most 100 ps | 64.1 ps (slow) | schematic | met |
+| tdc_span | at least 835 ps | 1284 ps (fast) | schematic | met |
+| tdc_dnl | at most 0.5 LSB | not measured |  | pending |
+| tdc_inl | at most 1 LSB | not measured |  | pending |
+| tdc_dnl_corners | at most 0.5 LSB | not measured |  | pending |
+| tdc_inl_corners | at most 1 LSB | not measured |  | pending |
+| lock_time | at most 20 us | not measured |  | pending |
+| bandwidth_low | at least 1.6 MHz | not measured |  | pending |
+| bandwidth_high | at most 2.4 MHz | not measured |  | pending |
+| peaking | at most 1.5 dB | not measured |  | pending |
+| jitter | at most 15 ps | not measured |  | pending |
+| loop_lock_tt | at most 100 ppm | 1.3 ppm (tt) | model | met |
+| loop_lock | at most 100 ppm | 15.3 ppm (slow) | model | met |
+| spur | at most -35 dBc | not measured |  | pending |
+| power | at most 25 mW | 4.76 mW (tt) | schematic | met |
+| agreement | at most 20 % | 39.7 % (slow) | model against schematic | not met |
+| logic_bench | at most 0 | 2 (tt) | RTL | not met |
+| logic_reset | at most 0 | 0 (tt) | RTL | met |
+| logic_setup | at least 0 ns | not measured |  | pending |
+| logic_hold | at least 0 ns | not measured |  | pending |
+| logic_route | at most 0 | not measured |  | pending |
 
-The project's own block rows are listed below, from the same run.
+The design's own block rows, from the same run, are listed below.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| bias_settle | at most 1 us | 0.383 us (slow) | schematic, `bias_startup` |
-| ref_hysteresis | at least 100 mV | 255.5 mV (slow) | schematic, `ref_buffer` |
-| ref_edge | at most 100 ps | 51.0 ps (slow) | schematic, `ref_buffer` |
-| out_edge | at most 100 ps | 84.8 ps (slow) | schematic, `out_buffer` |
-| out_duty_low, out_duty_high | 45 to 55 % | 49.9 to 50.3 % | schematic, `out_buffer` |
-| retimer_resolve | at most 900 ps | 692 ps (slow) | schematic, `retimer_resolution` |
-| retimer_errors | 0 | 0 | schematic, `retimer_resolution` |
-| counter_errors | 0 | 0 | schematic, `counter_check` |
-| dco_carry_kick | at most 0.1 cycle | 0.029 cycle (slow) | schematic, `dco_step` |
-| dco_code_settle | at most 5 ns | 2.25 ns (tt) | schematic, `dco_step` |
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| bias_settle | at most 1 us | 0.383 us (slow) | schematic | met |
+| ref_hysteresis | at least 100 mV | 255.5 mV (slow) | schematic | met |
+| ref_edge | at most 100 ps | 51.0 ps (slow) | schematic | met |
+| out_edge | at most 100 ps | 84.8 ps (slow) | schematic | met |
+| out_duty_low | at least 45 % | 49.9 % (corner not recorded) | schematic | met |
+| out_duty_high | at most 55 % | 50.3 % (corner not recorded) | schematic | met |
+| retimer_errors | at most 0 | 0 (every corner) | schematic | met |
+| retimer_resolve | at most 900 ps | 692 ps (slow) | schematic | met |
+| counter_errors | at most 0 | 0 (every corner) | schematic | met |
+| dco_carry_kick | at most 0.1 | 0.029 (slow) | schematic | met |
+| dco_code_settle | at most 5 ns | 2.25 ns (tt) | schematic | met |
 
-The loop bench runs two shorter runs in place of the whole transistor loop,
-as the specification allows where that loop would take over 30 minutes a
-corner: a settling run with the behavioural DCO, TDC, counter and retimer
-fitted at the corner, and a run of every block on transistors from the
-fitted lock code for ten reference cycles past the first tracking update.
-`doc/notes/loop.rst` describes both. At every corner the transistor run
-counted right (0 errors in 9 samples) and its first correction had the right
-sign (+8, +7 and +9 codes at tt, slow and fast). At tt it took 1524 s of CPU
-and the whole bench 2620 s, over the 25-minute budget (listed in
-`signoff/pending`).
+<!-- results end -->
+
+The source of a figure is one of three. "Model" is the behavioural loop, whose
+DCO, TDC, counter and retimer are fitted to their own benches at the corner.
+"Schematic" is the SPICE netlists of the blocks with estimated wire loads
+(`cw_*`). "Extracted" is a drawn block's netlist with its extracted
+capacitance, and no block is drawn yet. A row marked pending stands in
+`signoff/pending` with its reason. A row marked not met that is not listed
+there fails CI.
+
+The loop bench makes two shorter runs in place of the whole transistor loop,
+which would take over 30 minutes a corner. The settling run closes the loop
+with the behavioural blocks and the logic, started four codes off the fitted
+lock code, and gives the lock figures. The transistor run has every block on
+transistors, starts from the fitted lock code and runs for ten reference
+cycles past the first tracking update, and is checked for the right count and
+a first correction of the right sign. It gives the power and the transistor
+side of the agreement figure. `doc/notes/loop.rst` describes both runs and
+gives their CPU time.
+
+After a run of `signoff run signoff/kitdcsynth.toml`, the command below
+writes its table into this file and the datasheet.
+
+```
+make results RUN="the CI run of commit 1a2b3c4"
+```
+
+It reads `build/signoff/kitdcsynth/report.json`, the configuration's rows and
+the run's `spec/values.csv`, and it stops with an error on a missing or
+garbled report or on a row that the report lacks.
 
 ## 2 Getting started
 
 The project needs the sign-off command `signoff`, which is installed on the
 design machine and is the project's sign-off: only a run whose last line is
-`SIGNOFF PASS` is signed off. It also uses ngspice 45 with XSPICE and d_cosim,
-OpenVAF, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit under
-`$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed
-by `.ci/run`.
+`SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and
+d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 PDK
+under `$PDK_ROOT`. `make build` installs the Python packages (numpy, scipy,
+matplotlib, pytest), compiles the Verilog-A DCO with OpenVAF and builds the
+logic with Verilator for d_cosim.
 
-On a fresh machine two commands do all the set-up and the first checks:
+The first checks on a fresh machine are the two commands below.
 
 ```
-make loop CORNER=tt     # builds the models, prints lock, the settling run's spur and power from the closed loop
-make test               # the test command: measurement and logic tests
+make test               # builds everything, then the measurement, results and logic tests
+make loop CORNER=tt     # fits the blocks, runs the settling and transistor loops, prints lock, spur and power
 ```
 
-The other targets are listed below.
+`make test` is the test command of CI (`.ci/run` calls it). At commit 46d2329
+it took 29 s from an empty build folder and 8 s with the build in place, on
+one core of the design machine. `make loop` takes longer than the half hour a
+corner that the loop bench aims at, and `doc/notes/loop.rst` gives its CPU
+time at each corner.
 
-| Target | What it does |
-|---|---|
-| `make build` | Compiles the Verilog-A DCO with OpenVAF and the logic with Verilator for d_cosim |
-| `make loop CORNER=slow` | Fits the blocks at the corner (tt, slow or fast), runs the settling loop and the transistor loop, prints lock, the settling run's spur and power |
-| `make dco` | Prints band coverage (`dco_tuning` bench) |
-| `make dco_step` | Prints the phase kick and settling of fine-code carries (`dco_step` bench) |
-| `make tdc` | Prints TDC step and span (`tdc_transfer` bench) |
-| `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` |
-| `make signoff` | Runs `signoff run` on every configuration and prints `signoff/pending` |
-| `make model`, `make budget`, `make layout`, `make datasheet` | Not built yet, listed in `signoff/pending` |
+The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
+or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.
+Any other value stops make with an error before any work. Each target looks
+up its tools (ngspice, OpenVAF, Verilator, Icarus Verilog, `signoff`) before
+it starts and stops with the names of those missing.
+
+| Target | What it does | Exit status |
+|---|---|---|
+| `make test` | Builds, then runs the tests in `tests/` | Non-zero on a failed test. A listed miss (`xfail`) does not fail |
+| `make loop CORNER=ss` | Builds, then runs the `loop` bench at the corner (fits, settling run, transistor run) and prints lock, spur and power | Non-zero while a row of the bench is missed at the corner, pending or not |
+| `make dco` | Band coverage, overlap and fine step (`dco_tuning` bench) | Non-zero while a row is missed at the corner |
+| `make dco_step` | Phase kick and settling of fine-code carries (`dco_step` bench) | Non-zero while a row is missed at the corner |
+| `make tdc` | TDC step and span (`tdc_transfer` bench) | Non-zero while a row is missed at the corner |
+| `make signoff` | `signoff run` on every configuration, then prints `signoff/pending` | Non-zero on `SIGNOFF FAIL`, which a missed row not in `signoff/pending` gives. A run whose failures are all pending ends `SIGNOFF OPEN` and exits 0 |
+| `make results RUN="..."` | Writes a run's results table into this file and the datasheet | Non-zero on a missing or garbled report |
+| `make build` | Python packages, the OpenVAF DCO and the Verilator logic | Non-zero on a failed build |
+| `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` | |
+| `make model`, `make budget`, `make layout`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |
 
 ## 3 Layout of the repository
+
+The folders are listed below.
 
 | Folder | Contents |
 |---|---|
@@ -114,7 +155,7 @@ The other targets are listed below.
 | `benches/` | ngspice decks of the block benches |
 | `rtl/`, `tb/` | The logic in SystemVerilog and its directed testbenches |
 | `model/` | The behavioural loop (Verilog-A DCO, XSPICE TDC, counter and retimer), the cosimulation and the loop bench script |
-| `measure/`, `tests/` | Measurement code and its tests |
+| `measure/`, `tests/` | Measurement code and its tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps, and their generator |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes, the review table and the datasheet |
+| `doc/` | Design notes, the review table, the datasheet and the results-table generator |

@@ -41,7 +41,8 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
        sweeps the DCO phase, and can be preset.
      - ``tb/period_bench.sv`` holds FCW 18.0 for 2000 samples. The loop
        bench presets the period from the block fits. At FCW 18.06 the
-       estimate keeps a 1.08 % quantisation bias, a listed miss.
+       estimate misses its 1 % budget by quantisation, a listed miss in
+       ``tests/test_logic.py`` whose figures are in the logic notes.
    * - R3
      - The loop gain error was added as a root sum of squares although every
        part is a fixed offset at a corner, which hid a 2.44 MHz bandwidth.
@@ -128,10 +129,11 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
 2 Cases from a second reading
 -----------------------------
 
-A second reading of the plan against the specification gave five more cases,
-each worked by hand and none simulated by the reader. They are kept below with
-their outcome. A part that is not built yet carries the case as a rule in its
-description here and as a row of ``signoff/pending``.
+A second reading of the plan against the specification gave five more cases.
+Each was worked as a calculation from the plan's figures, and none was
+simulated. They are kept below with their outcome. A part that is not built
+yet carries the case as a rule in its description here and as a row of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +166,8 @@ description here and as a row of ``signoff/pending``.
        during calibration, and in tracking the band moves by one with the
        fine code shifted by that step in the same update, before the code
        rails, without leaving tracking. Not built yet.
-     - Pending row ``drift_band_handover``, with a model case that ramps
-       the supply in lock.
+     - Not covered yet. Pending row ``drift_band_handover``. A model case
+       that ramps the supply in lock is not written yet.
    * - C3
      - An FCW write of 5 to 18 MHz, meant to stay in tracking, drives the
        phase error above half a cycle for tens of cycles, so the
@@ -174,8 +176,8 @@ description here and as a row of ``signoff/pending``.
      - Rule for the lock detector: an FCW write that stays in tracking
        clears lock and holds the loss-of-lock detector off for 128
        reference cycles. Not built yet.
-     - Pending row ``fcw_write_holdoff``, with a logic case writing FCW
-       18.0 to 18.2 in lock.
+     - Not covered yet. Pending row ``fcw_write_holdoff``. A logic case
+       writing FCW 18.0 to 18.2 in lock is not written yet.
    * - C4
      - With a 20 MHz reference the 5-bit count aliases (35.6 counts read as
        3.6), so the band search settles on an interior band, the error flag
@@ -184,8 +186,8 @@ description here and as a row of ``signoff/pending``.
      - Rule for the band search: a saturating count of counter wraps per
        reference cycle joins the 5-bit count in the search's frequency.
        Not built yet.
-     - Pending row ``band_search_wrap_count``, with a logic case at a
-       20 MHz reference.
+     - Not covered yet. Pending row ``band_search_wrap_count``. A logic case
+       at a 20 MHz reference is not written yet.
    * - C5
      - When the rising edge lies past the chain, the visible falling edge
        came after it, so the interval between them is the high time. The
@@ -195,3 +197,144 @@ description here and as a row of ``signoff/pending``.
      - Fixed. The decoder takes dt_r = dt_f + T_H.
      - ``tb/decoder_bench.sv``, run by ``tests/test_logic.py`` (26 ps step,
        FCW 14.4, 55 % duty).
+
+3 Findings after the first loop
+-------------------------------
+
+The built first loop (blocks, logic, model and loop bench) was read against
+the specification. Two of the cases below were worked in a scratch Icarus
+bench around the RTL and its front-end model, and one bench (``counter_check``
+at the slow corner) was run. The revised plan was then checked in a
+discrete-time loop model and on one kit inverter chain. Each finding is listed
+below with its fix and what covers it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The TDC samplers compare adjacent taps of one chain with an nMOS
+       input pair. Pairs cross near 0.2 V or 1.0 V by turns, low crossings
+       are decided 33 to 70 ps late, and code steps alternate between 0.9
+       and 1.1 LSB against the 0.5 LSB DNL limit. The rising-edge position
+       carries the same error.
+     - serious
+     - Two matched chains carry ckv and its complement, split without
+       skew, and sampler k compares tap k of each, so every pair crosses
+       near mid-supply.
+     - Not covered yet. The code-density run of ``tdc_transfer`` (rows
+       ``tdc_dnl`` and ``tdc_inl``) is pending.
+   * - B2
+     - The DCO head PMOS sits in triode at tt (157 mV across it against a
+       Vdsat of 0.3 to 0.4 V) and near saturation at fast, so gain,
+       supply pushing and bias noise change regime between corners.
+     - serious
+     - The head keeps \|Vds\| at least \|Vdsat\| + 50 mV at 960 MHz at ss,
+       1.14 V and both temperatures (gm/ID near 16), and supply pushing is
+       printed.
+     - Not covered yet. ``dco_tuning`` prints neither the head margin nor
+       the pushing.
+   * - B3
+     - The DCO rows are met on the schematic only. Band 31 at the slow
+       corner reaches 1355 MHz, so 960 MHz holds only if extraction keeps
+       0.71 of the frequency, at the edge of what extracted rings keep.
+     - serious
+     - A schematic margin case with 150 fF more on each ring node as a row
+       of its own until the layout exists, then the extracted DCO (C1).
+     - Not covered yet. Pending row ``dco_layout``.
+   * - B4
+     - ``counter_check`` counts 24 a reference cycle, a multiple of 8, so
+       bits 0 to 2 never change between samples and a stuck flop passes.
+     - serious
+     - A non-integer ratio with every step checked, at 960 MHz at ss and
+       -40 C and at the lowest band at the slow corner.
+     - Not covered yet. ``counter_check`` (row ``counter_errors``) still
+       counts at one ratio.
+   * - B5
+     - The agreement figure compared ten cycles of pull-in under the
+       integral hold, where a static offset of the fitted DCO dominates
+       (-700 ppm gives 18 %, -1400 ppm gives 40 %), and removing each run's
+       trend does not help.
+     - serious
+     - The transistor run starts in lock and takes the FCW step. Its free
+       running frequency at the preset code is measured before tracking,
+       the behavioural loop reruns from the same start, and the raw
+       trajectories after the step are compared.
+     - Not covered yet. Row ``agreement`` is not met and pending.
+   * - B6
+     - ``lock_ppm`` passes with the loop open, because the preset code and
+       the behavioural DCO come from one fit (33 ppm with the phase error
+       forced to zero).
+     - serious
+     - The settling run starts four codes off the fitted lock code, and
+       lock is printed only with the settled phase within 1/8 cycle of the
+       lock point.
+     - Not covered yet. The ``loop`` bench prints the settled phase but
+       does not yet start off the lock code or gate ``lock_ppm`` on it.
+   * - B7
+     - At integer FCW the half-step near-zone rule sets up a limit cycle,
+       a tone at -33 dBc (5.0 MHz) with the slow fit and -37.7 dBc
+       (7.1 MHz) at tt.
+     - serious
+     - Near-zone error of at most 1/16 step either way, and the fraction
+       of the code through a first-order sigma-delta at fR. A row of its
+       own holds the largest clk_out phase tone from fR/64 to fR/2 at
+       -40 dBc.
+     - Partly. The sigma-delta fine code is in ``rtl/loop_filter.sv``. The
+       near zone is still half a step and the tone row is not written.
+   * - B8
+     - The period estimate moved a correct preset by -4.4 % within 930
+       samples in lock at FCW 19.2, since small lattices cluster the
+       sampling phases. Holding the period in tracking fails under supply
+       drift instead.
+     - serious
+     - T_H and T_L are measured during calibration while the phase sweeps.
+       In tracking at fractional FCW a slow LMS trims the inverse period,
+       and at integer FCW the period is held.
+     - Not covered yet. Pending row ``period_estimate_bias``.
+   * - B9
+     - The band search's wrap count needs a carry that the logic can't see,
+       so 50 counts still arrive as 18.
+     - serious
+     - ``counter`` gets a 2-bit saturating count of carries out of bit 4
+       between ckr edges (``wrap[1:0]``), and ``pll_logic`` takes it.
+     - Not covered yet. Pending row ``band_search_wrap_count``.
+   * - B10
+     - In preset mode the lock point is wherever the DCO was at alignment
+       plus the preset phase, so the quarter-cycle lock point of R1 does
+       not hold in the only mode that tracks.
+     - minor
+     - At alignment only the integer part of the reference phase is set.
+     - Not covered yet. No logic bench case checks the lock point after a
+       preset start.
+   * - B11
+     - Model values were typed in (TDC, counter and retimer clock-to-output
+       delays), and the duty cycle was read at the DCO output rather than
+       at the samplers.
+     - minor
+     - Every model value is fitted from a block run at the corner.
+     - Partly. ``model/fit.py`` fits the DCO, the TDC step and the retimer
+       delay at the corner.
+   * - B12
+     - A code-density ramp over half a DCO period crosses every boundary
+       only at 50 % duty, and steps of 1/8 LSB read DNL only to 1/8 LSB.
+     - minor
+     - A ramp over a whole period and two steps, about 200 conversions,
+       with KLU.
+     - Not covered yet. The code-density run of ``tdc_transfer`` is
+       pending.
+   * - B13
+     - Checks that can't fail. ``reset_bench`` compared ``lock`` and
+       ``error`` with constants, and ``dco_tuning`` preset ``overlap_pct``
+       to 1000, which passes when no band pair qualifies, and divided by
+       the smaller fine range.
+     - minor
+     - Every check able to fail, a missed measure printing nothing, and the
+       overlap taken over the larger fine range.
+     - Not covered yet. ``dco_tuning`` still starts ``overlap_pct`` at
+       1000.

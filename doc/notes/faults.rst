@@ -1,0 +1,49 @@
+.. ============================================================================
+.. faults.rst      Planted circuit faults and their runs
+.. ============================================================================
+
+Planted faults
+==============
+
+1 DCO band switch on the wrong driver
+-------------------------------------
+
+The fault ``dco_band_switch_driver`` (``tests/faults/dco_band_switch_driver.patch``)
+gates the bit 1 band switch on ring node n2 (``xsw1_2``) from the bit 0
+driver ``bon0`` in place of ``bon1``. This is a slip of one net name in the
+band bank, of the kind a copied line leaves. The 2-unit capacitor on n2 then
+follows band bit 0, so every band 4k+2 runs slower than it should and every
+band 4k+1 faster. Bands 4k+2 and 4k+3 are left further apart than the fine
+range can bridge, and the least overlap falls.
+
+The configuration's ``[[fault]]`` expects the row ``dco_overlap`` to fail.
+The runs below were made with ``signoff sim signoff/kitdcsynth.toml
+dco_tuning --corner tt`` at commit 00c81e4, once on the worktree and once on a
+copy with the patch applied. CPU is user time on one core.
+
+============  =========  =========  ===========  =====
+Run           f_min MHz  f_max MHz  Overlap %    CPU s
+============  =========  =========  ===========  =====
+Clean         500.4      1789.8     49.92        268
+Fault         500.4      1789.8     11.96        296
+============  =========  =========  ===========  =====
+
+With the fault, bands 9, 13, 17 and 21 run above bands 10, 14, 18 and 22,
+and ``dco_overlap`` misses its 25 % limit at tt. The slow and fast corners
+were not run. A fault reruns its row at every corner in CI, which costs
+about 15 minutes of CPU for this bench.
+
+2 First attempt
+---------------
+
+The first patch gated the bit 3 switch on node n0 (``xsw3_0``, 8 units)
+from ``bon2``. At tt the ``dco_tuning`` run gave no figures at all, because
+the measures ``t_last`` and ``i_dco`` found nothing, and a failed measure is
+no catch. The sweep runs each band for 16 periods of the band above it and
+needs 14 rising edges. The faulted band 11 carries 8 more units on one node
+than band 12, which probably makes it too slow for that window. The smaller
+2-unit slip keeps every band within the window.
+
+The same limit of the sweep means that ``dco_tuning`` prints no figure, rather
+than a failed overlap, when one band runs slower than the band above it by
+more than 16 periods to 14 edges allows.

@@ -122,9 +122,9 @@ make loop CORNER=tt     # fits the blocks, runs the settling and transistor loop
 
 `make test` is the test command of CI (`.ci/run` calls it). At commit 46d2329
 it took 29 s from an empty build folder and 8 s with the build in place, on
-one core of the design machine. `make loop` takes longer than the half hour a
-corner that the loop bench aims at, and `doc/notes/loop.rst` gives its CPU
-time at each corner.
+one core of the design machine. `make loop` ran for 40 to 50 minutes a corner
+in the CI run of commit 3a2607e, and `doc/notes/loop.rst` gives its CPU time
+at each corner.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.
@@ -135,7 +135,7 @@ it starts and stops with the names of those missing.
 | Target | What it does | Exit status |
 |---|---|---|
 | `make test` | Builds, then runs the tests in `tests/` | Non-zero on a failed test. A listed miss (`xfail`) does not fail |
-| `make loop CORNER=ss` | Builds, then runs the `loop` bench at the corner (fits, settling run, transistor run) and prints lock, spur and power | Non-zero while a row of the bench is missed at the corner, pending or not |
+| `make loop CORNER=ss` | Builds, then runs the `loop` bench at the corner (fits, settling run, transistor run) and prints lock, spur and power | Non-zero while a row of the bench is missed at the corner |
 | `make dco` | Band coverage, overlap and fine step (`dco_tuning` bench) | Non-zero while a row is missed at the corner |
 | `make dco_step` | Phase kick and settling of fine-code carries (`dco_step` bench) | Non-zero while a row is missed at the corner |
 | `make tdc` | TDC step and span (`tdc_transfer` bench) | Non-zero while a row is missed at the corner |

@@ -1,0 +1,78 @@
+# ============================================================================
+# test_make.py      Tests of the corner names and tool checks of make
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MAKE = shutil.which("make")
+
+
+def clean_environment():
+    # An outer make, as in make test, passes its own flags and variables down.
+    environment = dict(os.environ)
+    for name in ("CORNER", "MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
+    return environment
+
+
+def dry_run(*arguments, path=None):
+    environment = clean_environment()
+    if path is not None:
+        environment["PATH"] = path
+    return subprocess.run([MAKE, "-n", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+# ----------------------------------------------------------------------------
+# Corner names
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("given, corner", [("tt", "tt"), ("slow", "slow"), ("ss", "slow"),
+                                           ("fast", "fast"), ("ff", "fast")])
+def test_corner_and_process_names(given, corner):
+    run = dry_run("dco", f"CORNER={given}")
+
+    assert run.returncode == 0, run.stderr
+    assert f"dco_tuning --corner {corner}\n" in run.stdout
+
+
+def test_default_corner_is_typical():
+    run = dry_run("dco_step")
+
+    assert run.returncode == 0, run.stderr
+    assert "dco_step --corner tt\n" in run.stdout
+
+
+@pytest.mark.parametrize("given", ["sf", "TT", "slow,fast", ""])
+def test_other_corner_refused_before_any_work(given):
+    run = dry_run("dco", f"CORNER={given}")
+
+    assert run.returncode != 0
+    assert "use tt, slow (or ss), fast (or ff)" in run.stderr
+    assert run.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+
+def test_missing_tools_named_before_any_work(tmp_path):
+    run = dry_run("dco", path=str(tmp_path))
+
+    assert run.returncode != 0
+    assert "ngspice signoff not found on PATH" in run.stderr
+    assert run.stdout == ""
+
+
+def test_results_needs_the_run_named():
+    run = subprocess.run([MAKE, "results", "RUN="], cwd=ROOT, env=clean_environment(),
+                         capture_output=True, text=True)
+
+    assert run.returncode != 0
+    assert "name the run" in run.stderr

@@ -109,9 +109,9 @@ loop is started in preset mode.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the CI run of commit 3a2607e (``signoff run`` in
-``.ci/run`` on a clean clone, 2026-12-21 00:43), each the worst over the
-corners that its row names, with that corner in brackets.
+The figures below come from the CI run of commit 3a2607e (signoff run in
+.ci/run on a clean clone, 2026-12-21 00:43), each the worst over the corners
+that its row names, with that corner in brackets.
 
 ===============  ================  ================  =======================  =======
 Row              Limit             Figure            Source                   Status
@@ -144,9 +144,9 @@ logic_route      at most 0         not measured                               pe
 
 The design's own block rows, from the same run, are listed below.
 
-===============  ===============  ============================  =========  ======
+===============  ===============  ============================  =========  ===============
 Row              Limit            Figure                        Source     Status
-===============  ===============  ============================  =========  ======
+===============  ===============  ============================  =========  ===============
 bias_settle      at most 1 us     0.383 us (slow)               schematic  met
 ref_hysteresis   at least 100 mV  255.5 mV (slow)               schematic  met
 ref_edge         at most 100 ps   51.0 ps (slow)                schematic  met
@@ -156,9 +156,10 @@ out_duty_high    at most 55 %     50.3 % (corner not recorded)  schematic  met
 retimer_errors   at most 0        0 (every corner)              schematic  met
 retimer_resolve  at most 900 ps   692 ps (slow)                 schematic  met
 counter_errors   at most 0        0 (every corner)              schematic  met
+loop_tone        at most -40 dBc  not measured                             not in this run
 dco_carry_kick   at most 0.1      0.029 (slow)                  schematic  met
 dco_code_settle  at most 5 ns     2.25 ns (tt)                  schematic  met
-===============  ===============  ============================  =========  ======
+===============  ===============  ============================  =========  ===============
 
 .. results end
 

@@ -35,6 +35,7 @@ BENCH_SOURCES = {
 # counter and retimer are behavioural models fitted at the corner.
 FIGURE_SOURCES = {
     "loop.lock_ppm":      "model",
+    "loop.tone_dbc":      "model",
     "loop.agreement_pct": "model against schematic",
 }
 

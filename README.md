@@ -25,9 +25,9 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the CI run of commit 3a2607e (`signoff run` in
-`.ci/run` on a clean clone, 2026-12-21 00:43), each the worst over the
-corners that its row names, with that corner in brackets.
+The figures below come from the CI run of commit 3a2607e (signoff run in
+.ci/run on a clean clone, 2026-12-21 00:43), each the worst over the corners
+that its row names, with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -69,6 +69,7 @@ The design's own block rows, from the same run, are listed below.
 | retimer_errors | at most 0 | 0 (every corner) | schematic | met |
 | retimer_resolve | at most 900 ps | 692 ps (slow) | schematic | met |
 | counter_errors | at most 0 | 0 (every corner) | schematic | met |
+| loop_tone | at most -40 dBc | not measured |  | not in this run |
 | dco_carry_kick | at most 0.1 | 0.029 (slow) | schematic | met |
 | dco_code_settle | at most 5 ns | 2.25 ns (tt) | schematic | met |
 
@@ -136,6 +137,7 @@ it starts and stops with the names of those missing.
 |---|---|---|
 | `make test` | Builds, then runs the tests in `tests/` | Non-zero on a failed test. A listed miss (`xfail`) does not fail |
 | `make loop CORNER=ss` | Builds, then runs the `loop` bench at the corner (fits, settling run, transistor run) and prints lock, spur and power | Non-zero while a row of the bench is missed at the corner |
+| `make model CORNER=ff` | Builds, then runs the `model` bench at the corner: fits, then lock time, bandwidth and peaking from the behavioural loop | Non-zero while a row of the bench is missed at the corner |
 | `make dco` | Band coverage, overlap and fine step (`dco_tuning` bench) | Non-zero while a row is missed at the corner |
 | `make dco_step` | Phase kick and settling of fine-code carries (`dco_step` bench) | Non-zero while a row is missed at the corner |
 | `make tdc` | TDC step and span (`tdc_transfer` bench) | Non-zero while a row is missed at the corner |
@@ -143,7 +145,7 @@ it starts and stops with the names of those missing.
 | `make results RUN="..."` | Writes a run's results table into this file and the datasheet | Non-zero on a missing or garbled report |
 | `make build` | Python packages, the OpenVAF DCO and the Verilator logic | Non-zero on a failed build |
 | `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` | |
-| `make model`, `make budget`, `make layout`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |
+| `make budget`, `make layout`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |
 
 ## 3 Layout of the repository
 

@@ -44,10 +44,10 @@ Pull-in after a preset         16 updates on the proportional path alone
 The TDC carries the design of "Time-to-Digital Converter (TDC) for WiMAX
 ADPLL in State-of-The-Art 40-nm CMOS" to 130 nm. Three things changed, and
 the thesis figures in this section are context only. The inverter step is
-coarser, about 45 ps at the typical corner against the thesis's measured
-10.8 to 12.6 ps (its Abstract), because a 130 nm inverter is slower, so 40
-stages are needed to span half a DCO period and TDC quantisation sets more of
-the in-band noise. A three-stage ring DCO replaces the LC oscillator, because
+coarser than the thesis's measured 10.8 to 12.6 ps (its Abstract), because a
+130 nm inverter is slower, so 40 stages are needed to span half a DCO period
+and TDC quantisation sets more of the in-band noise. The step at the slow
+corner is given in the results table. A three-stage ring DCO replaces the LC oscillator, because
 an on-chip clock needs no RF phase noise and a ring costs no inductor, at the
 price of flicker noise that the loop must suppress. The rate is lower, 720 to
 960 MHz from 50 MHz against the thesis's 4.25 GHz from 33.9 MHz, which suits

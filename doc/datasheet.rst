@@ -44,10 +44,10 @@ Pull-in after a preset         16 updates on the proportional path alone
 The TDC carries the design of "Time-to-Digital Converter (TDC) for WiMAX
 ADPLL in State-of-The-Art 40-nm CMOS" to 130 nm. Three things changed, and
 the thesis figures in this section are context only. The inverter step is
-coarser, about 45 ps at the typical corner against the thesis's measured
-10.8 to 12.6 ps (its Abstract), because a 130 nm inverter is slower, so 40
-stages are needed to span half a DCO period and TDC quantisation sets more of
-the in-band noise. A three-stage ring DCO replaces the LC oscillator, because
+coarser than the thesis's measured 10.8 to 12.6 ps (its Abstract), because a
+130 nm inverter is slower, so 40 stages are needed to span half a DCO period
+and TDC quantisation sets more of the in-band noise. The step at the slow
+corner is given in the results table. A three-stage ring DCO replaces the LC oscillator, because
 an on-chip clock needs no RF phase noise and a ring costs no inductor, at the
 price of flicker noise that the loop must suppress. The rate is lower, 720 to
 960 MHz from 50 MHz against the thesis's 4.25 GHz from 33.9 MHz, which suits
@@ -109,9 +109,9 @@ loop is started in preset mode.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the CI run of commit 3a2607e (``signoff run`` in
-``.ci/run`` on a clean clone, 2026-12-21 00:43), each the worst over the
-corners that its row names, with that corner in brackets.
+The figures below come from the CI run of commit 3a2607e (signoff run in
+.ci/run on a clean clone, 2026-12-21 00:43), each the worst over the corners
+that its row names, with that corner in brackets.
 
 ===============  ================  ================  =======================  =======
 Row              Limit             Figure            Source                   Status
@@ -144,9 +144,9 @@ logic_route      at most 0         not measured                               pe
 
 The design's own block rows, from the same run, are listed below.
 
-===============  ===============  ============================  =========  ======
+===============  ===============  ============================  =========  ===============
 Row              Limit            Figure                        Source     Status
-===============  ===============  ============================  =========  ======
+===============  ===============  ============================  =========  ===============
 bias_settle      at most 1 us     0.383 us (slow)               schematic  met
 ref_hysteresis   at least 100 mV  255.5 mV (slow)               schematic  met
 ref_edge         at most 100 ps   51.0 ps (slow)                schematic  met
@@ -156,9 +156,10 @@ out_duty_high    at most 55 %     50.3 % (corner not recorded)  schematic  met
 retimer_errors   at most 0        0 (every corner)              schematic  met
 retimer_resolve  at most 900 ps   692 ps (slow)                 schematic  met
 counter_errors   at most 0        0 (every corner)              schematic  met
+loop_tone        at most -40 dBc  not measured                             not in this run
 dco_carry_kick   at most 0.1      0.029 (slow)                  schematic  met
 dco_code_settle  at most 5 ns     2.25 ns (tt)                  schematic  met
-===============  ===============  ============================  =========  ======
+===============  ===============  ============================  =========  ===============
 
 .. results end
 

@@ -277,13 +277,18 @@ module model_bench;
         check_calibration("after the supply ramp", 1'b0);
       end
 
-      // 20 MHz reference: no band reaches FCW 18 x 20 MHz
+      // 20 MHz reference at FCW 14.4: 288 MHz lies below band 0 at every corner
       else if (case_name == "slow_reference") begin
         h.front.reference_ns = 50.0;
-        power_up(18.0);
+        power_up(14.4);
         #40000.0;
         h.log.check(ever_error && h.error && h.dut.state_code == FAILED,
-          $sformatf("%s 20 MHz reference: error flag set (state %0d, band %0d)", corner, h.dut.state_code, h.band));
+          $sformatf("%s 20 MHz reference: error flag set (state %0d)", corner, h.dut.state_code));
+
+        // The search ends at band 0 only if it counts the 18 to 35 DCO cycles
+        // of a reference cycle with their wraps.
+        h.log.check(h.band == 5'd0,
+          $sformatf("%s 20 MHz reference: band search ends at band %0d (expected 0)", corner, h.band));
         h.log.check(!ever_locked, $sformatf("%s 20 MHz reference: lock never asserted", corner));
       end
 

@@ -40,8 +40,8 @@ for corner in ("tt", "slow", "fast"):
     BENCHES[f"model_supply_ramp_{corner}"] = ("model_bench", ["+case=supply_ramp", f"+corner={corner}"])
     BENCHES[f"model_tone_{corner}"] = ("model_bench", ["+case=tone", "+fcw=18.0", f"+corner={corner}"])
     BENCHES[f"model_preset_period_{corner}"] = ("model_bench", ["+case=preset_period", f"+corner={corner}"])
-for name in ("small_write", "large_write", "slow_reference", "dead_fine"):
-    BENCHES[f"model_{name}_tt"] = ("model_bench", [f"+case={name}", "+corner=tt"])
+    for name in ("small_write", "large_write", "slow_reference", "dead_fine"):
+        BENCHES[f"model_{name}_{corner}"] = ("model_bench", [f"+case={name}", f"+corner={corner}"])
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 

@@ -1,5 +1,5 @@
 .. ============================================================================
-.. logic.rst      PLL logic: design, benches and failures
+.. logic.rst      PLL logic: design, registers, benches and failures
 .. ============================================================================
 
 PLL logic
@@ -8,473 +8,655 @@ PLL logic
 1 Design
 --------
 
-The logic closes the phase loop of the PLL in synthesisable SystemVerilog
-(``rtl/``, top module ``pll_logic``). Every flop is clocked by the falling
-edge of ckr. The TDC word ``q`` and the count ``cnt`` of one reference edge
-are captured on a ckr fall, the phase error and the new fine code are formed
-during the following cycle, and the code is registered on the next ckr fall.
-The loop latency is therefore 1.5 reference cycles from the sampling edge,
-the value the loop gains were derived for (the architecture, Section 2).
+The logic closes the phase loop of the PLL and brings it up from reset. It is
+synthesisable SystemVerilog in ``rtl/`` with the top module ``pll_logic``,
+and every flop is clocked by the falling edge of ckr. The TDC word ``q``, the
+count ``cnt`` and the wrap count ``wrap`` of one reference edge are captured
+on a ckr fall, the phase error and the new codes are formed during the
+following cycle, and the codes are registered on the next ckr fall, which
+gives a loop latency of 1.5 reference cycles from the sampling edge.
 
-The phase error follows the thesis "Time-to-Digital Converter (TDC) for
-WiMAX ADPLL in State-of-The-Art 40-nm CMOS", Section 3-5. The TDC output is
+The phase error follows the thesis "Time-to-Digital Converter (TDC) for WiMAX
+ADPLL in State-of-The-Art 40-nm CMOS", Section 3-5. The TDC output is
 normalised to the DCO period, which is measured from the spacing of the
-rising and falling edges in the same TDC word (Equations 3-6 and 3-7).
-Band search, the gain estimate, the lock detector, the sequencer and the
-error flag are not part of this release, so ``lock`` and ``error`` are
-held low and normal mode holds band 16 and fine code 128.
+rising and falling edges in one TDC word (Equations 3-6 and 3-7).
 
-The parts and their files are listed below.
+After reset the sequencer searches the band, estimates the DCO gain and the
+period, predicts the lock code and starts tracking. Lock is flagged after 32
+cycles within a quarter cycle of the lock point. The parts and their files
+are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 26 50
+   :widths: 22 24 54
 
    * - Part
      - File
      - Function
    * - Top level
      - ``pll_logic.sv``
-     - Sample capture, output registers, reset values
+     - Sample capture, trim conditions, phase error output
    * - Reset release
      - ``reset_release.sv``
-     - Holds the core in reset for ``RELEASE_CYCLES`` ckr cycles after
-       ``rst_n`` rises
+     - Holds the core in reset for 64 ckr cycles after ``rst_n`` rises
    * - Register block
      - ``register_block.sv``
-     - Shadow registers on ``reg_clk``, load strobe synchroniser, active
-       registers
+     - Reset synchroniser and shadows on ``reg_clk``, read port, load
+       strobe synchroniser, active registers
    * - TDC decoder
      - ``tdc_decoder.sv``
      - Polarity, bubble removal, newest rising and falling edge
    * - Period estimate
      - ``period_estimate.sv``
-     - Averages of T_H and T_L, reciprocal of T_V
+     - Averages of T_H and T_L, reciprocal of T_V, LMS trim of 1/T_V and of
+       the decoder's T_H
    * - Serial divider
      - ``serial_reciprocal.sv``
      - Restoring division of a power of two, four quotient bits a cycle
+   * - Frequency meter
+     - ``frequency_meter.sv``
+     - DCO cycles a reference cycle from count, wrap count and TDC, over 16
+       or 32 cycles
+   * - Band search
+     - ``band_search.sv``
+     - Binary search over 32 bands, then the nearer of two neighbours
+   * - Gain estimate
+     - ``gain_estimate.sv``
+     - Period at a random code, K_DCO from two codes 64 apart
    * - Phase detector
      - ``phase_detector.sv``
      - Reference accumulator, variable phase, count repair, alignment,
-       error at a still FCW fraction
-   * - Preset control
-     - ``preset_control.sv``
-     - Hold, settle and tracking states
+       near-zone error at a still FCW fraction
    * - Loop filter
      - ``loop_filter.sv``
-     - Proportional-integral filter in fine codes, gains from ``kdco``,
-       pull-in after a preset, sigma-delta on the code fraction
+     - Proportional-integral filter in fine codes, gains from K_DCO,
+       sigma-delta on the code fraction, base shift of a band hand-over
+   * - Lock detector
+     - ``lock_detector.sv``
+     - Lock, loss of lock with a sticky flag, hold-off after an FCW write
+   * - Sequencer
+     - ``sequencer.sv``
+     - States, lock code prediction, error flag, band hand-over, codes
 
-2 Registers
------------
+2 Ports
+-------
 
-A host write on ``reg_clk`` goes to a shadow register. Every toggle of
-``reg_load`` is synchronised through two ckr flops and copies all shadows to
-the active registers on one ckr fall. The registers are listed below.
+The ports of ``pll_logic`` are listed below. ``RELEASE_CYCLES`` (64) is the
+only parameter.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 18 44 30
+   :widths: 18 10 10 62
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``ckr``
+     - in
+     - 1
+     - Retimed reference, every flop on its falling edge
+   * - ``rst_n``
+     - in
+     - 1
+     - Asynchronous reset, low active
+   * - ``q``
+     - in
+     - 40
+     - Raw TDC word, even taps inverted
+   * - ``cnt``
+     - in
+     - 5
+     - Counter value sampled on ckr
+   * - ``wrap``
+     - in
+     - 2
+     - Saturating count of carries out of ``cnt[4]`` between ckr edges
+   * - ``reg_clk``
+     - in
+     - 1
+     - Register clock of the host, unrelated to ckr
+   * - ``reg_write``, ``reg_addr``, ``reg_wdata``
+     - in
+     - 1, 4, 24
+     - Register write on the rising edge of ``reg_clk``
+   * - ``reg_load``
+     - in
+     - 1
+     - Every toggle copies the shadows to the active registers
+   * - ``reg_rdata``
+     - out
+     - 24
+     - Register at ``reg_addr``, registered on ``reg_clk``
+   * - ``band``, ``fine``
+     - out
+     - 5, 8
+     - DCO band and fine codes
+   * - ``lock``, ``error``
+     - out
+     - 1, 1
+     - Lock flag and error flag
+   * - ``phase_error``
+     - out
+     - 17
+     - Phase error of the last sample, signed 5.12 cycles
+
+3 Registers
+-----------
+
+A host write on ``reg_clk`` goes to a shadow register. ``rst_n`` reaches the
+shadows through a two-flop synchroniser on ``reg_clk``, so a write is taken
+from the third rising edge of ``reg_clk`` after ``rst_n`` rises. Every toggle
+of ``reg_load`` is synchronised through two ckr flops and copies all shadows
+to the active registers on one ckr fall. The register map is listed below.
+Addresses 0 to 9 read back their shadow, and 10 to 12 are read only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 16 52
 
    * - Address
      - Name
-     - Format
-     - Reset value
+     - Width
+     - Reset
+     - Meaning
    * - 0
      - ``fcw``
-     - unsigned 5.16
+     - 21
      - 18.0
+     - Frequency control word, unsigned 5.16
    * - 1
      - ``mode``
-     - bit 0 set for preset mode
-     - 0 (normal)
+     - 1
+     - 0
+     - Bit 0 set for preset mode
    * - 2
      - ``preset_band``
-     - 5 bits
+     - 5
      - 16
+     - Band of preset mode
    * - 3
      - ``preset_fine``
-     - 8 bits
+     - 8
      - 128
+     - Fine code of preset mode
    * - 4
      - ``preset_high``
-     - T_H in TDC steps, unsigned 6.8
-     - 3160 (12.34 steps)
+     - 14
+     - 3160
+     - T_H of preset mode in TDC steps, unsigned 6.8
    * - 5
      - ``preset_low``
-     - T_L in TDC steps, unsigned 6.8
-     - 3160 (12.34 steps)
+     - 14
+     - 3160
+     - T_L of preset mode in TDC steps, unsigned 6.8
    * - 6
      - ``kdco``
-     - K_DCO / fR x 2^20, unsigned 16 bits
-     - 5872 (0.28 MHz a code)
+     - 16
+     - 5872
+     - K_DCO / fR x 2^20 (5872 is 0.28 MHz a code). The prior of the gain
+       estimate, and the gain in use in preset mode or with the override
    * - 7
      - ``phase_offset``
-     - signed 1.12 cycle
-     - 1024 (0.25 cycle)
+     - 13
+     - 1024
+     - Lock point, signed 1.12 cycle (a quarter cycle)
    * - 8
      - ``preset_phase``
-     - signed 1.12 cycle
+     - 13
      - 0
+     - Centre of the first phase error of tracking, signed 1.12 cycle
+   * - 9
+     - ``control``
+     - 1
+     - 0
+     - Bit 0 set: normal mode uses ``kdco`` in place of the estimate
+   * - 10
+     - ``status``
+     - 6
+     - 0
+     - Bit 5 lock, bit 4 loss of lock (sticky until the next load), bit 3
+       error, bits 2 to 0 the sequencer state
+   * - 11
+     - ``codes``
+     - 13
+     - 0
+     - Band in bits 12 to 8, fine code in bits 7 to 0
+   * - 12
+     - ``kdco_used``
+     - 16
+     - 0
+     - K_DCO in use, in the format of address 6
 
-A load starts a preset only when it turns preset mode on, or when it changes
+The status words cross to ``reg_clk`` through two flops each, and a
+multi-bit field can be read torn while it changes, so a host reads it twice.
+
+A load starts a preset only when it turns preset mode on or changes
 ``preset_band``, ``preset_fine``, ``preset_high``, ``preset_low`` or
-``preset_phase``. Any other load, such as an FCW step, takes effect without
-disturbing the loop. A load with bit 0 of ``mode`` clear returns the codes
-to band 16 and fine code 128.
+``preset_phase``. The load synchroniser is held in the core reset, so a
+``reg_load`` left high through the release count is taken as one load, and
+two toggles inside the release count are taken as none.
 
-The load synchroniser is held in the core reset. A ``reg_load`` left high
-through the release count is therefore taken as one toggle, so a host can
-write its presets before the core starts. The shadows take ``rst_n``
-without a synchroniser, and ``rst_n`` must not rise on a rising edge of
-``reg_clk``.
-
-3 Operation
+4 Operation
 -----------
 
-3.1 Reset
-~~~~~~~~~
+4.1 Sequencer
+~~~~~~~~~~~~~
 
-``rst_n`` resets everything at once. The core stays in reset until the
-``RELEASE_CYCLES``-th ckr fall after ``rst_n`` rises (64 in the product),
-and until then the outputs read band 16, fine code 128 and a zero phase
-error. The first sample after the release is taken without count repair.
+The states of the sequencer are listed below with the code read at address
+10.
 
-3.2 Phase error
+.. list-table::
+   :header-rows: 1
+   :widths: 7 12 45 36
+
+   * - Code
+     - State
+     - Action
+     - Next
+   * - 0
+     - START
+     - First cycle after the release
+     - SEARCH in normal mode
+   * - 1
+     - SEARCH
+     - Band search at fine code 128
+     - GAIN
+   * - 2
+     - GAIN
+     - Period estimate, then the frequencies 32 codes either side of the
+       predicted code
+     - PREDICT
+   * - 3
+     - PREDICT
+     - Lock code and band step from the new gain
+     - SETTLE, GAIN once more after a band step, or FAILED
+   * - 4
+     - SETTLE
+     - Codes at the prediction or the preset, until both reciprocals are
+       current
+     - TRACK on the alignment sample
+   * - 5
+     - TRACK
+     - Loop closed, lock detector running, band hand-over
+     - SEARCH on loss of lock, after 64 updates at a fine rail, or on an
+       FCW write of more than 4 x ``kdco`` (64 codes)
+   * - 6
+     - FAILED
+     - Error flag set, codes held, lock never asserted
+     - SEARCH on the next load
+
+A preset load goes to SETTLE from any state. Preset mode never searches, and
+its FCW writes always stay in tracking. A normal-mode FCW write that stays in
+tracking clears lock and holds the loss-of-lock count off for 128 updates.
+The sequencer's cycle counts give about 9 us from ``rst_n`` to lock: the
+release (1.3 us), the band search (158 cycles), the gain estimate (150 to
+200 cycles, most of them in the period estimate) and the lock count after
+the pull-in.
+
+4.2 Band search
 ~~~~~~~~~~~~~~~
 
-The TDC level at tap k is ``q[k]`` inverted on even taps. A three-tap
-majority removes single-bit bubbles (the end taps are kept). The newest
-rising edge is the smallest k with a high level at tap k and a low level at
-tap k+1, and the newest falling edge is found likewise. Both delays carry
-half a step added, in unsigned 7.8 steps. When no rising edge lies in the
-chain, the rising delay is the falling delay plus T_H. When neither edge is
-seen, the last delays are kept.
+The frequency meter sums the DCO cycles between two ckr samples as ``cnt``
+minus the previous ``cnt`` plus 32 x ``wrap``, which is exact for up to 127
+cycles, and adds the change of the rising-edge delay times 1/T_V. It drops
+two samples after a code change. A binary search over the five band bits
+keeps each bit whose band runs at or below the FCW, measured over 16 cycles.
+The two bands that bracket the FCW are then measured over 32 cycles, the
+nearer one is kept, and their difference is kept as the band step. These
+refined frequencies use the period of the last calibration, or the reset
+period. An error d in it moves a 32-cycle frequency by at most d/32 cycle.
 
-The count holds one rising edge after the reference edge when ckv was high
-at that edge, and two when it was low, so the variable phase at the
-reference edge is ``cnt - 1`` or ``cnt - 2`` plus dt_r / T_V. The phase
-error is R_R minus this phase, modulo 32 cycles, with 16 fraction bits
-inside and 12 at the port. When it differs from the previous phase error by
-more than half a cycle and less than one and a half cycles, one cycle is
-taken off or added, which repairs a count error of one at the retimer's
-decision point.
+4.3 Gain and period estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-While the FCW fraction lies within 1/64 of an integer (the rule of the
-period estimate), the reference edge meets the DCO at the same phase every
-cycle and the TDC reading stands still. ``phase_offset`` then lies at some
-arbitrary place between two readings. Each reading within one TDC step of
-``phase_offset`` (plus 2 LSB for the rounding of the readings) is passed to
-the filter as half a step with its own sign, and readings further out pass
-unchanged. The step is taken from the period estimate as
-``inverse_period`` / 2^10 in 5.12 cycles. The loop therefore holds the phase
-on the edge between the two readings with an even bang-bang error, and the
-error is never zero. The alignment sample and a sweeping FCW pass their error
-unchanged.
+The predicted code is 128 plus the offset of the FCW from the band's
+frequency, divided by the prior gain (register 6). The gain estimate first
+measures T_H and T_L while the fine code jumps at random between 32 codes
+below and 32 codes above the prediction on every cycle (a 7-bit LFSR). The
+reference edge then walks over the DCO phase whatever the lattice of the
+FCW, and the mean of the two periods is the period at the prediction. A
+sample that shows both edges gives a high time when the falling edge is the
+newer, and a low time otherwise, and each is averaged over 32 samples (or
+kept after 192 cycles). The frequencies at the two codes are then measured
+over 32 cycles each, and kdco is their difference in 7.16 divided by 4.
 
-3.3 Period estimate
-~~~~~~~~~~~~~~~~~~~
+When the filter's reciprocal holds the new gain, the lock code is predicted
+as the centre code plus the offset of the FCW from the mean of the two
+frequencies, in codes. The band step in codes is the measured step times
+fR/K_DCO, scaled by f^2 / (f_low f_high) with 1/f taken as 1/18, because the
+fine and band banks are capacitors and the next band's gain is higher by the
+square of the frequency ratio.
 
-A sample that shows both edges gives a low time when the rising edge is the
-newer, and a high time otherwise. Each kind is summed over 64 samples and the
-mean is loaded into T_H or T_L. Samples are taken only while the FCW fraction
-lies at least 1/64 from an integer, and a partial sum is dropped whenever
-that is not so. A preset loads T_H and T_L from the registers. The divider
-forms 2^30 / T_V (T_V in 7.8 steps, held at 8 steps or more) in 5 cycles,
-four quotient bits a cycle, and keeps the previous quotient until then.
+4.4 Phase detector and loop filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-3.4 Loop filter
-~~~~~~~~~~~~~~~
+The TDC level at tap k is ``q[k]`` inverted on even taps, and a three-tap
+majority removes single-bit bubbles. The newest rising and falling edges give
+delays in unsigned 7.8 steps with half a step added. When no rising edge lies
+in the chain, the rising delay is the falling delay plus T_H. The variable
+phase at the reference edge is ``cnt`` - 1 or ``cnt`` - 2 (two when the
+falling edge is the newer) plus dt_r / T_V. The phase error is R_R minus
+this phase, modulo 32 cycles. A step between half a cycle and one and a half
+cycles from the previous phase error is taken as a count error and repaired
+by one cycle.
 
-With e = phi_E - ``phase_offset``, the filter holds an integral I and gives
-the code below, rounded to the nearest code and limited to 0 and 255.
+At the alignment sample R_R moves by whole cycles only, so that the phase
+error starts within half a cycle of ``phase_offset`` + ``preset_phase``.
+R_R's fraction then keeps the lock point a quarter cycle from the DCO's
+rising edge at an integer FCW, also in preset mode.
+
+While the FCW fraction lies within 1/64 of an integer, a reading within one
+TDC step (plus 2 LSB) of ``phase_offset`` is passed to the filter as 1/16 of
+a step with its own sign, and readings further out pass unchanged. The
+filter is listed below, with e the error, alpha = 9765/2^16 and rho =
+41104/2^24.
 
 .. code-block:: text
 
    I[n]    = I[n-1] + rho * fR/K_DCO * e[n]        limited to +-256 codes
    y[n]    = alpha * fR/K_DCO * e[n] + I[n] + r[n-1]
    code[n] = base + floor(y[n])                    limited to 0 and 255
-   r[n]    = y[n] - floor(y[n])
+   r[n]    = y[n] - floor(y[n])                    first-order sigma-delta
 
-alpha is 9765 / 2^16 (0.14900) and rho is 41104 / 2^24 (0.0024500). fR /
-K_DCO is 2^32 / ``kdco`` from a second divider (6 cycles), and the scaled
-gains are registered one cycle later.
+fR/K_DCO is 2^32/kdco from a second divider. The integral is held for the
+first 16 updates after tracking starts.
 
-The residue r is a first-order sigma-delta on the code fraction, kept to 16
-bits and set to one half on reset and preset, so the first code is rounded
-as before. The mean code then follows the filter between codes, which
-matters because one code moves the DCO by 250 to 400 ppm. For the first 16
-updates after a preset the integral is held and only the proportional path
-acts (section 3.5).
+4.5 Trims and band hand-over in tracking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-3.5 Preset mode
-~~~~~~~~~~~~~~~
+With 1/T_V off by d the phase error carries -d times the rise delay, so its
+step from one sample to the next correlates with the rise delay's step. In
+tracking at a fractional FCW, 1/T_V moves by 2^-8 of the product of the two
+steps on each update (20.8 fixed point), and steps over a quarter cycle are
+left out. The decoder's T_H, which places a rising edge past the chain, is
+trimmed by a quarter of the phase error on those samples alone. Both trims
+stop at an integer FCW and at fractions within 1/64 of k/m for m up to 8
+(14.4, 18.5 and 19.2, for example), where the few sampled phases bias them
+(section 6.6). T_V then stays as calibrated.
 
-On a preset the outputs take ``preset_band`` and ``preset_fine`` on the next
-ckr fall, the filter base becomes ``preset_fine``, the integral is cleared
-and T_H and T_L take their presets. Tracking waits until both dividers hold
-results for the new period and gain. The first tracking sample sets R_R so
-that phi_E - ``phase_offset`` equals ``preset_phase``, and it updates the
-filter with that error.
+In tracking in normal mode, when the filter's code exceeds 239 the band moves
+up by one and the fine code and the filter's base move down by the band step
+in the same update, and below 16 the reverse. Drift of supply and temperature
+therefore never restarts the search while the band can move.
 
-The integral is held for the first 16 tracking updates, while the
-proportional path alone pulls in the preset phase error. 16 updates take
-0.3 cycle to within half a TDC step at the slow corner. An integral fed with
-the pull-in would carry about 270 ppm of frequency offset that decays over
-some 60 cycles, and at integer FCW that offset parks the phase inside one TDC
-step while the integral ramps (section 5.4).
-
-The delays from the load are listed below, in ckr cycles, for a load that
-changes ``kdco`` (the longest case, as in the loop bench).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - Event
-     - Cycles after the preset cycle
-   * - Preset codes on ``band`` and ``fine``
-     - 0 (end of the preset cycle)
-   * - First tracking sample computed
-     - 5
-   * - First tracking code on ``fine``
-     - 5 (end of that cycle)
-   * - First integral update
-     - 21
-
-Note that the alignment fixes R_R to the DCO phase at the first tracking
-sample, so in preset mode the lock point relative to the DCO edges depends
-on where the DCO happened to be. The quarter-cycle ``phase_offset`` does not
-keep the reference edge away from the TDC wrap or the retimer decision point
-in this mode, and the count repair and the T_H rule must cover them.
-
-4 Benches
+5 Benches
 ---------
 
-Each bench in ``tb/`` runs in Icarus around a behavioural front end
-(``front_end_model.sv``). Its DCO integrates phase in real time at f0 + K x
-(fine - 128) per band (K = 0.28 MHz, band 16 at 897.3 MHz, 20 MHz a band),
-its TDC samples the DCO level at 40 taps one step apart with the alternate
-polarity (the bench may set K, the band 16 frequency, the step and the duty), and its counter and retimer follow the second ckv fall after each
-reference edge. An optional window near a falling edge adds a count error of
-one at random. ``tests/test_logic.py`` compiles each bench with
-``iverilog -g2012`` and fails on a compile error, a missing tally line or a
-failed check, and ``tb/run_benches.py`` prints the ``failures`` and
-``unknown_outputs`` figures.
+5.1 Benches and what they check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The results below come from ``python3 -m pytest -q tests/test_logic.py``
-(9 passed, 1 listed miss) and ``python3 tb/run_benches.py`` (failures = 2,
-unknown_outputs = 0). Every ``loop_bench`` run checks the frequency over
-tracking cycles 30 to 60 (a least-squares line through the DCO phase at the
-reference edges, limit 100 ppm), the window of the loop bench's
-``lock_ppm``.
+Every bench in ``tb/`` runs in Icarus. ``tb/run_benches.py`` compiles each
+bench module once and runs its cases, prints each failed check, and prints
+``failures = N`` (every failed check plus every incomplete run) and
+``unknown_outputs = N`` (from ``reset_bench``). It is the ``logic`` command
+bench of ``signoff/kitdcsynth.toml``, and ``tests/test_logic.py`` runs each
+case as one test that fails on a compile error, a missing tally line or a
+failed check. The benches with a front end share ``logic_harness.sv``
+(the logic, the front-end model, the register host, the tally and the
+per-sample records and measures). They are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 44 38
+   :widths: 18 82
 
-   * - Run
-     - Case
-     - Result
-   * - ``decoder_bench``
-     - 26 ps step, 720 MHz (FCW 14.4), 55 % duty, 2965 samples
-     - dt_r within 0.58 step on every sample, 593 of them with the rising
-       edge past tap 40. T_V estimate 53.00 against 53.42 steps (-0.8 %).
-   * - ``period_bench``
-     - Preset 12.0 + 12.0 steps at 45 ps, locked at FCW 18.0 for 2000
-       samples, then FCW 18.06
-     - Held exactly at the preset for 2000 samples. At 18.06 the estimate
-       reads -1.33 % after 1000 samples and -1.71 % at worst over samples
-       500 to 1000 (limit 1 %), a listed miss. Before the code sigma-delta
-       the figures were -1.21 % and -1.52 %.
-   * - ``count_bench``
-     - Open loop at 900.05 MHz across a falling edge with a 30 ps window,
-       then 20 forced count errors in closed loop
-     - 24 count errors in 320 samples, phi_E within 0.025 cycle of the
-       true phase, largest step 0.041 cycle. Closed loop step 0.041 cycle,
-       fine code within 2 codes.
-   * - ``reset_bench``
-     - Release count of 64, inputs unknown through reset and half the
-       count, then a reset in mid-cycle
-     - unknown_outputs = 0 over 7271 looks, band 16 and fine 128 throughout
-       reset.
-   * - ``filter_bench``
-     - ``phase_detector`` and ``loop_filter`` alone, T_V of 16 steps,
-       ``kdco`` 7153, error of half a step through the pull-in
-     - 13 checks pass. Readings 0, 0.4 and 1 step from the offset give
-       +-128 (half a step), readings 1.2 and 2 steps out and every sweeping
-       reading pass unchanged. The integral stays zero for 16 updates. The
-       codes take 125 and 126 with a mean of 125.688 against 125.683.
+   * - Bench
+     - Checks
+   * - ``model_bench``
+     - Cases around the fitted front end at tt, slow and fast (section 5.2):
+       cold start to lock, band ends, FCW writes, supply ramp, 20 MHz
+       reference, dead fine bank, period held in preset mode, tone at FCW
+       18.0
    * - ``loop_bench``
-     - 45 ps, FCW 18.0 preset with 0.3 cycle error, then 18.06
-     - -11.6 ppm over cycles 30 to 60. Phase error within 0.024 cycle of
-       0.25, -0.3 ppm. After the step it settles within 0.05 cycle in 139
-       samples, -0.5 ppm.
-   * - ``loop_fast_720``
-     - 26 ps, 55 % duty, FCW 14.4 to 14.46
-     - -10.3 ppm over cycles 30 to 60. Within 0.012 cycle, settles in 128
-       samples, 0.6 ppm.
-   * - ``loop_fast_900``
-     - 26 ps, 55 % duty, FCW 18.0 to 18.06
-     - -0.7 ppm over cycles 30 to 60. Within 0.017 cycle, settles in 166
-       samples, 0.4 ppm.
-   * - ``loop_slow_960``
-     - 80 ps, FCW 19.2 to 19.26
-     - 6.4 ppm over cycles 30 to 60. Within 0.042 cycle, settles in 190
-       samples, 1.0 ppm.
-   * - ``loop_slow_900``
-     - The slow corner's fit (67.6 ps, 52.4 % duty, 0.342 MHz a code,
-       lock code 124.6, preset 125), FCW 18.0 to 18.06
-     - -17.0 ppm over cycles 30 to 60. Within 0.031 cycle, settles in 169
-       samples, 1.9 ppm.
+     - Preset start with a 0.3-cycle error, frequency over tracking cycles
+       30 to 60, settled phase, step to FCW + 0.06, trim of 1/T_V. Five
+       runs with linear DCO models (26, 45, 67.6 and 80 ps)
+   * - ``period_bench``
+     - Period held at a preset for 2000 samples at FCW 18.0, then trimmed
+       to within 1 % at FCW 18.06 from a preset 2.5 % low
+   * - ``decoder_bench``
+     - Rising delay against the true delay at 26 ps, 720 MHz, 55 % duty,
+       also when the rising edge lies past tap 40
+   * - ``count_bench``
+     - Count errors of one at the retimer decision point, open and closed
+       loop
+   * - ``filter_bench``
+     - Near-zone errors, pull-in, sigma-delta mean code, on the detector and
+       filter alone
+   * - ``register_bench``
+     - FCW loads at 40 phases of ``reg_clk`` against ckr, reset released at
+       40 phases of ``reg_clk``, read-back
+   * - ``reset_bench``
+     - Codes 16 and 128, lock and error low through reset, release after 64
+       cycles, no unknown output with unknown inputs
+
+The register bench is a zero-delay simulation, so it checks the load and
+reset protocol at every phase but can't show metastability. Its mixed-bit
+check fails only if a load could take a shadow in the middle of a write.
+
+5.2 Front-end model and fits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``front_end_model.sv`` integrates the DCO phase in real time. With a fit
+loaded, the frequency at band b and fine code c is f_b + s (K x + K2 x^2)
+with x = c - 128 and s = (f_b / f_fit)^2, times 1 + P (vdd - vdd_nominal).
+The TDC samples 40 taps one step apart, with the step times 1 + S (vdd -
+vdd_nominal), and the counter, wrap count and retimer follow the second ckv
+fall after each reference edge. The reference period can be set (20 ns by
+default). ``tb/front_end_fits.svh`` holds f_b for the 32 bands, K, K2, the
+duty, the TDC step, P, S and the retimer delay at tt, slow and fast. It is
+generated, and is not edited.
+
+The generator ``tb/front_end_fits.py`` runs ``model/fit.py`` on the cells at
+each corner (band nearest 900 MHz, fine curve, duty, TDC step and retimer
+delay), the DCO at fine code 128 at bands 0, 4, ..., 28 and 31 (a quadratic
+in the period fills in the other bands, within 0.63 %), and the DCO and TDC at
+95 % of the corner's supply. It takes each corner's PDK lines from a deck
+that ``signoff sim`` wrote for that corner. The file was made by the commands
+below (about 14 minutes of CPU, two processes).
+
+.. code-block:: text
+
+   for corner in tt slow fast; do
+     signoff sim signoff/kitdcsynth.toml ref_buffer --corner $corner
+     cp build/signoff/kitdcsynth.sim.ref_buffer/spec/ref_buffer/$corner/run.sp /tmp/$corner.sp
+   done
+   python3 tb/front_end_fits.py --deck /tmp/tt.sp --deck /tmp/slow.sp --deck /tmp/fast.sp
+
+The fitted values are listed below.
+
+=================  ========  ========  ========
+Value              tt        slow      fast
+=================  ========  ========  ========
+Band nearest 900   19        26        11
+f at code 128      894.73    906.46    905.09
+K (MHz a code)     0.2725    0.3406    0.2471
+TDC step (ps)      47.91     67.63     34.34
+Duty               0.508     0.524     0.501
+Band 0 (MHz)       511.5     353.3     693.0
+Band 31 (MHz)      1673.2    1277.8    2016.7
+P (1/V)            1.26      1.46      0.90
+S (1/V)            -1.90     -2.08     -1.67
+=================  ========  ========  ========
+
+5.3 Results
+~~~~~~~~~~~
+
+The figures below come from ``python3 tb/run_benches.py`` at commit d65d24d
+(``failures = 0``, ``unknown_outputs = 0``, 44 runs, 42 s of CPU) and from
+``signoff sim signoff/kitdcsynth.toml logic --corner tt`` at commit fbbee98
+(``failures = 0``, ``unknown_outputs = 0``, 39.5 s of CPU).
+``python3 -m pytest tests/test_logic.py`` passes every case. Lock times run
+from the rising edge of ``rst_n``, or from the FCW write, to the ``lock``
+output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Result (tt, slow, fast)
+   * - Cold start, FCW 14.4
+     - Lock 8.63, 8.69, 8.75 us. kdco +0.99, +1.81, +1.15 % against the
+       model at the lock code. T_V -0.39, -0.90, +0.07 %
+   * - Cold start, FCW 18.0
+     - Lock 8.69, 8.93, 8.55 us. kdco -0.20, -0.32, +0.15 %. T_V +0.53,
+       +0.22, -0.05 %
+   * - Cold start, FCW 19.2
+     - Lock 8.65, 8.85, 8.97 us. kdco -0.24, +0.12, -0.22 %. T_V +0.34,
+       +0.05, -0.40 %
+   * - Band ends (fit band, codes 8 and 247)
+     - Every target locked in the neighbouring band, inside codes 16 to 239
+       (tt: band 18 code 138 and band 20 code 121). Lock within 8.83 us of
+       reset and 8.09 us of the write to the second target
+   * - FCW 18.0 to 18.2 in lock
+     - Stays in tracking, no loss of lock, lock again within 400 cycles, at
+       every corner
+   * - FCW 14.4 to 19.2 in lock
+     - Band search rerun, lock 7.46 us after the write at tt
+   * - Supply 5 % down over 200 us
+     - One hand-over upward at every corner (the ramp moves the lock code by
+       248, 222 and 209 codes). Phase error within 0.130, 0.109 and 0.100
+       cycle of 0.25, no loss of lock. T_V +0.31, +0.83, +0.36 % after the
+       ramp
+   * - 20 MHz reference, FCW 14.4
+     - Error flag, band 0, no lock, at every corner
+   * - Fine bank without effect
+     - Error flag (kdco 0), no lock, at every corner
+   * - Preset at FCW 19.2, true period, 1000 cycles
+     - T_V +0.01, +0.02, -0.01 %
+   * - Tone at FCW 18.0 (preset, 512 cycles after 1200)
+     - -51.7 dBc at 12.3 MHz, -52.5 dBc at 2.15 MHz, -48.5 dBc at 9.4 MHz
+   * - ``period_bench`` at FCW 18.06
+     - -0.10 % after 1000 samples, -0.48 % to 0.00 % over samples 500 to
+       1000 (limit 1 %)
 
 The RTL passes ``verilator --lint-only -Wall --top-module pll_logic
-rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata`` belong to no
-register) and builds with ``verilator --cc --build``. Synthesis by
-``yosys -q -p "read_slang rtl/*.sv --top pll_logic; synth -top pll_logic;
-check -assert"`` passes and gives 12741 generic cells and no latch (12208
-before the changes of section 5.4).
+rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata``) and one
+lint-off for the unused low bits of the gain difference. ``make build``
+builds the d_cosim library with Verilator. ``yosys -p "read_slang rtl/*.sv
+--top pll_logic; synth -top pll_logic; check -assert"`` passes (3.6 minutes
+of CPU).
 
-5 Design failures
+5.4 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The fault ``logic_handover_sign`` (``tests/faults/logic_handover_sign.patch``)
+gives the hand-over's fine-code shift the wrong sign, so a step up in band
+also steps the fine code up. It expects the row ``logic_bench`` to fail. On
+a copy of commit d65d24d with the patch applied, ``python3
+tb/run_benches.py`` printed ``failures = 9`` (38 s of CPU): at every corner
+the supply ramp cases made 9 to 11 hand-overs, lost lock and returned to the
+search. It was not run through signoff.
+
+6 Design failures
 -----------------
 
-5.1 Count repair kept a stale prediction
+6.1 Count repair kept a stale prediction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first ``count_bench`` run showed phi_E one cycle away from the true phase
-for the whole run, and a further one-cycle jump at the decision point. The
-repair compared the first sample after reset with a previous phase error of
-zero, took the wrong candidate, and then held that offset. The repair now
-starts from the first real sample, and acts only on steps between half a
-cycle and one and a half cycles.
+for the whole run. The repair compared the first sample after reset with a
+previous phase error of zero and then held the offset. The repair now starts
+from the first real sample, and acts only on steps between half a cycle and
+one and a half cycles.
 
-5.2 Bench DCO stuck at its band frequency
+6.2 Bench DCO stuck at its band frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first closed loop ran 3000 ppm low. The bench DCO tested its codes with
 ``$isunknown`` on a concatenation, which Icarus 13 reported as unknown for
-known codes, so the DCO ignored the fine code. The bench now tests the
-reduction XOR against ``1'bx``.
+known codes. The bench now tests the reduction XOR against ``1'bx``.
 
-5.3 Period estimate biased in lock (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In lock the reference edge visits a fixed set of DCO phases set by the FCW
-fraction, and when their spacing is near a TDC step or coarser the 64-sample
-means do not average the quantisation away. At FCW 18.06 with 45 ps steps the
-phases lie 0.49 step apart, and ``period_bench`` reads T_V 1.1 to 1.5 % low
-against the 1 % budget of the architecture, Section 6. The estimate is
-noiseless in the bench, and DCO jitter will dither it somewhat on silicon.
-
-The error range over 200 start phases is listed below, from
-``python3 tb/period_lattice.py`` (a noiseless model of the same average).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - FCW
-     - Step (ps)
-     - Lowest (%)
-     - Highest (%)
-   * - 18.06
-     - 45
-     - -1.50
-     - +1.42
-   * - 18.06
-     - 26
-     - -0.11
-     - +0.16
-   * - 14.4
-     - 45
-     - -2.80
-     - +3.68
-   * - 14.4
-     - 80
-     - -3.04
-     - +1.76
-   * - 19.2
-     - 80
-     - -5.28
-     - +4.96
-
-The rule of 1/64 from an integer does not catch fractions with a small
-denominator (14.4 visits five phases), which can spoil a good estimate from
-the gain estimate once tracking starts. A fix belongs with the gain
-estimate, for example by taking T_H and T_L only while the fine code is
-stepped, or by adding a phase dither during the estimate.
-
-5.4 Limit cycle at integer FCW
+6.3 Limit cycle at integer FCW
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The settling run of the loop bench read ``lock_ppm`` 113.7 at the slow
-corner, against a limit of 100 ppm. At FCW 18.0 the reference edge meets the
-DCO at the same phase every cycle, so the TDC reading stands still. While
-the phase stays inside one TDC step (0.061 cycle at slow) the filter sees a
-constant error, the integral ramps, and the phase crosses the step on a
-parabola that takes some 30 to 50 cycles. The rounding of the code adds to
-this, because one code moves the DCO by 380 ppm at slow, so the loop held
-codes 124 and 125 for 10 to 13 cycles at a time. The integral also carried
-the 0.3-cycle error of the preset into the measured window as a frequency
-offset.
+At FCW 18.0 the TDC reading stands still, and a reading next to the lock
+point was given to the filter as half a TDC step. That kick set up a limit
+cycle. The tone case of ``model_bench`` on the logic of commit d3d78e4 (with
+the same front end, run from a scratch copy of the bench) read -39.7 dBc at
+6.15 MHz at tt, -37.7 dBc at 7.62 MHz at slow and -46.0 dBc at fast, against
+-40 dBc. The near-zone error is now 1/16 of a step, a tenth of a fine code,
+which reaches the DCO through the filter's sigma-delta code, and the same
+case reads -51.7, -52.5 and -48.5 dBc.
 
-A dither of the lock point was not taken. Added after the TDC, it does not
-change the mean reading, since the DCO phase at the TDC does not move. A
-dither that does move the DCO phase by one step peak to peak would add about
-a step over the square root of 12 to the output jitter (19.5 ps rms at slow),
-which is more than the 15 ps limit on its own.
+6.4 Period estimate biased in lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fix has three parts, listed below.
+The first period estimate averaged T_H and T_L in tracking whenever the FCW
+fraction lay 1/64 or more from an integer. In lock the reference edge then
+visits a fixed lattice of DCO phases, and quantisation biased the averages.
+``period_bench`` read -1.33 % at FCW 18.06 (-1.71 % at worst). The
+preset-period case of ``model_bench`` on the logic of commit d3d78e4 moved a
+correct preset at FCW 19.2 by +4.57 % at slow in 1000 cycles (+0.91 % at tt,
+-0.32 % at fast). The period is now measured only in the gain estimate, and
+tracking trims 1/T_V (section 4.5). The same cases read -0.10 % and +0.02 %.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 22 52
+6.5 Period at a fixed code biased by the lattice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Part
-     - File
-     - Action
-   * - Error at a still FCW fraction
-     - ``phase_detector.sv``
-     - The readings on either side of ``phase_offset`` become plus and minus
-       half a step, so the phase is held on the edge between them
-       (section 3.2)
-   * - Pull-in
-     - ``loop_filter.sv``
-     - The integral is held for 16 updates after a preset (section 3.5)
-   * - Code sigma-delta
-     - ``loop_filter.sv``
-     - The code fraction is carried to the next update (section 3.4)
+The first gain estimate measured the period with the code held 32 codes
+below the prediction. At FCW 19.2 that code ran the DCO at about 19.02
+reference cycles, so the phase swept slowly and T_V came out +5.15 % high
+on the first front-end model. The code now jumps at random between the two
+codes on every cycle, and the cold-start cases read T_V within 1 % at every
+corner.
 
-The settling runs below were made with ``python3 -m model.loop
---skip-transistor`` on the same clone before and after the change, one
-ngspice thread each. The tt run before the change is a rerun, because its
-first attempt stopped in the waveform reader on two equal time stamps, which
-the nine significant digits of ``wrdata`` gave near 1.79 us. The runs from
-then on have ``set numdgt=14`` in ``.spiceinit``. The figures are listed
-below.
+6.6 Trim biased at a small lattice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-======================  ===========  ===========  ===========  ===========  ===========  ===========
-Figure                  slow before  slow after   tt before    tt after     fast before  fast after
-======================  ===========  ===========  ===========  ===========  ===========  ===========
-lock_ppm                113.7        17.5         15.5         7.2          1.1          3.9
-settling_spur_dbc       -60.9        -69.4        -92.7        -79.2        -77.7        -76.7
-Settled phase (cycle)   0.220        0.238        0.243        0.268        0.218        0.238
-Settled phase rms       0.027        0.028        0.015        0.021        0.015        0.014
-period_error_pct        0.29         1.63         -1.03        -0.49        0.53         0.38
-Settling run CPU (s)    783          880          885          841          926          833
-======================  ===========  ===========  ===========  ===========  ===========  ===========
+With the trim running at every fractional FCW, the cold start at FCW 19.2
+read T_V +3.22 % and at FCW 14.4 -2.28 %, both on five-point lattices. The
+fixed quantisation errors of the few readings correlate with the rise delay,
+and the trim settles where they cancel, not at the true period. The trim now
+stops at fractions within 1/64 of k/m for m up to 8. At those FCWs, as at an
+integer FCW, a drift of the TDC step after calibration is not followed and
+only the loop gain drifts.
 
-After the change the fine code moves between two or three neighbouring codes
-every few cycles, and the reading alternates between the two TDC levels on
-either side of the lock point. The lock point therefore moves by up to half a
-step from ``phase_offset`` (0.268 cycle at tt, where 0.25 lies 0.002 cycle
-above a reading), and the settled phase rms becomes about half a step,
-because it is read from those two levels. Over windows starting 20 to 45
-cycles after tracking began the slow run stays within 19 ppm and the tt run
-within 9 ppm.
+6.7 Trim stalled on a wrong preset high time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``period_error_pct`` is read 150 cycles after the step to 18.06, where the
-estimate carries the lattice bias of section 5.3. ``period_estimate.sv`` is
-unchanged, and the figure moves with the phase at which the loop meets the
-step. The slow figure of 1.63 % is outside the 1 % budget, so the fix of
-section 5.3 is still needed.
+``loop_fast_900`` presets T_H and T_L 9 % under the truth (26 ps, 55 %
+duty). At FCW 18.06 the 1/T_V trim stalled about 5 % low and the phase error
+stayed 0.045 cycle from the lock point, because rising edges past the chain
+were still placed with the preset T_H. The decoder's T_H is now trimmed
+(section 4.5), and the run reads 0.019 cycle.
+
+6.8 Code conversion read a stale gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The predicted lock code and the band step were computed by a function that
+read ``inverse_gain`` from the module rather than as an argument. Icarus
+re-evaluated the continuous assignments only when their arguments changed,
+so both used the prior gain (a band step of 199 codes in place of 165 at
+slow). The gain is now an argument.
+
+6.9 Hand-over landed off the lock code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the band step taken as the step in MHz over the gain at the lock code,
+the hand-over at code 240 landed about 13 codes off at slow, where the next
+band's gain is 13 % higher, and the phase error peaked 0.54 cycle from the
+lock point. With the f^2 scaling of section 4.3 it peaks at 0.11 cycle. The
+supply ramp also read a steady lag of about 0.3 cycle when it ran over
+40 us, which is the type-II loop's error for a frequency ramp. The case now
+ramps over 200 us.
+
+6.10 Bench cases corrected
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 20 MHz case was first run at FCW 18.0. At slow, band 1 reaches 360 MHz
+and the loop locked there, which is correct, so the case runs at FCW 14.4
+(288 MHz), below band 0 at every corner, and now also checks that the search
+ends at band 0. Without the wrap count the search ended at band 20 to 22.
+
+Host writes made right after ``rst_n`` rose were lost behind the new reset
+synchroniser, and two loads inside the release count cancelled. The register
+host now waits for three ``reg_clk`` edges, and the preset cases wait for
+the release.
+
+The loop bench held the settled phase error within 0.05 cycle of 0.25. With
+R_R aligned by whole cycles, the lock point sits on R_R's lattice and a
+settled reading lies up to one TDC step away, so ``loop_slow_900`` read
+0.050 at FCW 18.0 (one step is 0.061 cycle at 67.6 ps). The limit is now one
+TDC step plus 0.02 cycle, 0.061 at 45 ps.

@@ -61,6 +61,17 @@ module model_bench;
     return (upper - lower) / 8.0 / 50.0 * 1048576.0;
   endfunction
 
+  // As the trim condition of pll_logic.sv
+  function automatic bit small_lattice(input real fcw_value);
+    real fraction = fcw_value - $floor(fcw_value);
+    real multiple;
+    for (int denominator = 1; denominator <= 8; denominator++) begin
+      multiple = fraction * denominator;
+      if (multiple - $floor(multiple) < 1.0 / 64.0 || $ceil(multiple) - multiple < 1.0 / 64.0) return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
   function automatic int fcw_code(input real fcw_value);
     return $rtoi(fcw_value * 65536.0 + 0.5);
   endfunction
@@ -70,6 +81,9 @@ module model_bench;
   // --------------------------------------------------------------------------
 
   string case_name = "cold";
+  real   supply_factor = 0.95;
+  bit    upward;
+  string direction;
   string corner    = "tt";
   real   fcw_value = 18.0;
   int    tracked_at;
@@ -173,6 +187,7 @@ module model_bench;
     void'($value$plusargs("case=%s", case_name));
     void'($value$plusargs("corner=%s", corner));
     void'($value$plusargs("fcw=%f", fcw_value));
+    void'($value$plusargs("supply=%f", supply_factor));
 
       // Cold start to lock
       if (case_name == "cold") begin
@@ -239,36 +254,45 @@ module model_bench;
         h.log.check(searched, $sformatf("%s FCW 14.4 to 19.2: band search rerun", corner));
       end
 
-      // Supply sag of 5 % in lock, which lowers the DCO frequency by more
-      // than the fine range and moves the TDC step. The gain estimate is
-      // not repeated in tracking, so only the period in use is checked.
+      // Supply ramp of 5 % in lock, which moves the DCO frequency by about
+      // the fine range and moves the TDC step. The gain estimate is not
+      // repeated in tracking, so only the period in use is checked.
       else if (case_name == "supply_ramp") begin
         h.front.use_fit(corner);
         start_mhz = h.front.dco_mhz(5'(h.front.fit_band), 8'd128);
-        h.front.vdd = 0.95 * h.front.nominal_vdd;
+        h.front.vdd = supply_factor * h.front.nominal_vdd;
         sag_mhz = h.front.dco_mhz(5'(h.front.fit_band), 8'd128);
         h.front.vdd = h.front.nominal_vdd;
         shift_codes = (start_mhz - sag_mhz) / h.front.gain_mhz;
+        upward      = shift_codes > 0.0;
+        direction   = "upward";
+        if (!upward) begin
+          shift_codes = -shift_codes;
+          direction   = "downward";
+        end
         h.log.check(shift_codes > 12.0,
-          $sformatf("%s supply sag of 5 %% moves the lock code by %.1f codes (needs more than 12)", corner, shift_codes));
-        lock_code = 239 - $rtoi(shift_codes / 2.0);
+          $sformatf("%s supply to %.3f of nominal moves the lock code by %.1f codes (needs more than 12)",
+                    corner, supply_factor, shift_codes));
+
+        // Lock code placed so that the drift crosses the hand-over code
+        lock_code = upward ? 239 - $rtoi(shift_codes / 2.0) : 16 + $rtoi(shift_codes / 2.0);
         if (lock_code > 230) lock_code = 230;
+        if (lock_code < 26)  lock_code = 26;
         fcw_value = h.front.dco_mhz(5'(h.front.fit_band), 8'(lock_code)) / 50.0;
 
-        // A fraction near an integer would stop the 1/T_V trim.
-        if (fcw_value - $floor(fcw_value) < 0.03)      fcw_value = fcw_value + 0.03;
-        else if ($ceil(fcw_value) - fcw_value < 0.03)  fcw_value = fcw_value - 0.03;
+        // The trims stop at fractions near k / m for m up to 8.
+        while (small_lattice(fcw_value)) fcw_value = fcw_value + 0.0123;
         power_up(fcw_value);
         expect_lock($sformatf("FCW %.4f", fcw_value), fcw_value);
         band_before = int'(h.band);
         watch_lost  = 1'b1;
         handovers   = 0;
         tracked_at  = h.front.sample;
-        h.front.ramp_supply(0.95 * h.front.nominal_vdd, 200000.0);
+        h.front.ramp_supply(supply_factor * h.front.nominal_vdd, 200000.0);
         h.wait_samples(600);
-        h.log.check(handovers >= 1 && int'(h.band) == band_before + handovers,
-          $sformatf("%s supply ramp: %0d band hand-overs, band %0d to %0d (expected at least one, each upward)",
-                    corner, handovers, band_before, h.band));
+        h.log.check(handovers >= 1 && int'(h.band) == band_before + (upward ? handovers : -handovers),
+          $sformatf("%s supply ramp: %0d band hand-overs, band %0d to %0d (expected at least one, each %s)",
+                    corner, handovers, band_before, h.band, direction));
         h.log.check(lost_count == 0 && h.lock,
           $sformatf("%s supply ramp: lock held, %0d losses of lock", corner, lost_count));
         tone = h.worst_deviation(tracked_at, h.front.sample - 5, 0.25);

@@ -32,12 +32,17 @@ BENCHES = {
 }
 
 # Cases around the fitted front end (tb/front_end_fits.svh)
+# A supply rise of 5 % stays inside 1.14 to 1.26 V at tt and slow only.
+for corner in ("tt", "slow"):
+    BENCHES[f"model_supply_rise_{corner}"] = ("model_bench", ["+case=supply_ramp", "+supply=1.05",
+                                                              f"+corner={corner}"])
 for corner in ("tt", "slow", "fast"):
     for fcw in ("14.4", "18.0", "19.2"):
         BENCHES[f"model_cold_{fcw.replace('.', '_')}_{corner}"] = \
             ("model_bench", ["+case=cold", f"+fcw={fcw}", f"+corner={corner}"])
     BENCHES[f"model_band_ends_{corner}"] = ("model_bench", ["+case=band_ends", f"+corner={corner}"])
-    BENCHES[f"model_supply_ramp_{corner}"] = ("model_bench", ["+case=supply_ramp", f"+corner={corner}"])
+    BENCHES[f"model_supply_sag_{corner}"] = ("model_bench", ["+case=supply_ramp", "+supply=0.95",
+                                                             f"+corner={corner}"])
     BENCHES[f"model_tone_{corner}"] = ("model_bench", ["+case=tone", "+fcw=18.0", f"+corner={corner}"])
     BENCHES[f"model_preset_period_{corner}"] = ("model_bench", ["+case=preset_period", f"+corner={corner}"])
     for name in ("small_write", "large_write", "slow_reference", "dead_fine"):

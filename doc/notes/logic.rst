@@ -404,7 +404,7 @@ per-sample records and measures). They are listed below.
      - Checks
    * - ``model_bench``
      - Cases around the fitted front end at tt, slow and fast (section 5.2):
-       cold start to lock, band ends, FCW writes, supply ramp, 20 MHz
+       cold start to lock, band ends, FCW writes, supply ramps, 20 MHz
        reference, dead fine bank, period held in preset mode, tone at FCW
        18.0
    * - ``loop_bench``
@@ -482,8 +482,8 @@ S (1/V)            -1.90     -2.08     -1.67
 5.3 Results
 ~~~~~~~~~~~
 
-The figures below come from ``python3 tb/run_benches.py`` at commit d65d24d
-(``failures = 0``, ``unknown_outputs = 0``, 44 runs, 42 s of CPU) and from
+The figures below come from ``python3 tb/run_benches.py`` at commit 2fc4360
+(``failures = 0``, ``unknown_outputs = 0``, 46 runs, 42 s of CPU) and from
 ``signoff sim signoff/kitdcsynth.toml logic --corner tt`` at commit fbbee98
 (``failures = 0``, ``unknown_outputs = 0``, 39.5 s of CPU).
 ``python3 -m pytest tests/test_logic.py`` passes every case. Lock times run
@@ -519,6 +519,9 @@ output.
        248, 222 and 209 codes). Phase error within 0.130, 0.109 and 0.100
        cycle of 0.25, no loss of lock. T_V +0.31, +0.83, +0.36 % after the
        ramp
+   * - Supply 5 % up over 200 us (tt and slow)
+     - One hand-over downward. Phase error within 0.090 and 0.197 cycle of
+       0.25, no loss of lock. T_V -0.42 and -0.49 % after the ramp
    * - 20 MHz reference, FCW 14.4
      - Error flag, band 0, no lock, at every corner
    * - Fine bank without effect
@@ -544,10 +547,10 @@ of CPU).
 The fault ``logic_handover_sign`` (``tests/faults/logic_handover_sign.patch``)
 gives the hand-over's fine-code shift the wrong sign, so a step up in band
 also steps the fine code up. It expects the row ``logic_bench`` to fail. On
-a copy of commit d65d24d with the patch applied, ``python3
-tb/run_benches.py`` printed ``failures = 9`` (38 s of CPU): at every corner
-the supply ramp cases made 9 to 11 hand-overs, lost lock and returned to the
-search. It was not run through signoff.
+a copy of commit 2fc4360 with the patch applied, ``python3
+tb/run_benches.py`` printed ``failures = 15`` (45 s of CPU): every supply
+ramp case made many hand-overs, lost lock and returned to the search. It was
+not run through signoff.
 
 6 Design failures
 -----------------

@@ -539,7 +539,10 @@ rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata``) and one
 lint-off for the unused low bits of the gain difference. ``make build``
 builds the d_cosim library with Verilator. ``yosys -p "read_slang rtl/*.sv
 --top pll_logic; synth -top pll_logic; check -assert"`` passes (3.6 minutes
-of CPU).
+of CPU) and gives 34815 generic cells and no latch, against 12741 before the
+start-up logic. Most of the growth is the three products of the code
+conversion and the band step scaling in ``sequencer.sv``, which act only in
+PREDICT and could share one multiplier over several cycles.
 
 5.4 Planted fault
 ~~~~~~~~~~~~~~~~~

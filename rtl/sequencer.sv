@@ -103,20 +103,19 @@ module sequencer (
   // Codes from frequencies, through 2^32 / kdco
   // --------------------------------------------------------------------------
 
-  // codes = (FCW difference in 7.16) x inverse_gain / 2^28
-  // The gain is an argument, so that every caller is sensitive to it.
-  function automatic logic signed [20:0] to_codes(input logic signed [24:0] difference,
-                                                  input logic [23:0] gain);
-    logic signed [49:0] product;
-    product = difference * $signed({1'b0, gain});
-    return 21'(product >>> 28);
-  endfunction
-
+  // codes = (FCW difference in 7.16) x inverse_gain / 2^28. One product
+  // serves three conversions at different times: the centre code when the
+  // search ends, then in PREDICT the band step and the lock code on two
+  // successive cycles.
   logic signed [24:0] offset_from_band;
   logic signed [24:0] offset_from_centre;
+  logic signed [24:0] conversion_input;
+  logic signed [49:0] conversion_product;
+  logic signed [20:0] converted;
   logic signed [20:0] centre_codes;
   logic signed [20:0] predicted;
   logic signed [20:0] step_wide;
+  logic               step_taken;
   logic signed [9:0]  step_codes;
   logic [7:0]         centre_clamped;
   logic [7:0]         predicted_clamped;
@@ -127,9 +126,17 @@ module sequencer (
 
   assign offset_from_band   = $signed({4'd0, fcw}) - $signed({2'd0, search_frequency});
   assign offset_from_centre = $signed({4'd0, fcw}) - $signed({2'd0, gain_frequency});
-  assign centre_codes       = 21'sd128 + to_codes(offset_from_band, inverse_gain);
-  assign predicted          = $signed({13'd0, gain_centre}) + to_codes(offset_from_centre, inverse_gain);
-  assign step_wide          = to_codes($signed({2'd0, search_step}), inverse_gain);
+
+  always_comb begin
+    if (state != PREDICT) conversion_input = offset_from_band;
+    else if (!step_taken) conversion_input = $signed({2'd0, search_step});
+    else                  conversion_input = offset_from_centre;
+  end
+
+  assign conversion_product = conversion_input * $signed({1'b0, inverse_gain});
+  assign converted          = 21'(conversion_product >>> 28);
+  assign centre_codes       = 21'sd128 + converted;
+  assign predicted          = $signed({13'd0, gain_centre}) + converted;
 
   // The fine bank and the band bank are capacitors, so a band step is a fixed
   // number of fine codes when both are counted in capacitance. The gain was
@@ -142,12 +149,12 @@ module sequencer (
 
   logic signed [25:0] pair_offset;
   logic signed [43:0] scale_product;
-  logic signed [27:0] step_product;
+  logic signed [28:0] step_product;
   logic signed [20:0] step_scaled;
 
   assign pair_offset   = $signed({4'd0, fcw, 1'b0}) - $signed({2'd0, search_pair_sum});
   assign scale_product = pair_offset * ONE_EIGHTEENTH;
-  assign step_product  = step_wide * (28'sd65536 + 28'(scale_product >>> 16));
+  assign step_product  = $signed({1'b0, step_codes}) * (29'sd65536 + 29'(scale_product >>> 16));
   assign step_scaled   = 21'(step_product >>> 16);
 
   always_comb begin
@@ -162,6 +169,7 @@ module sequencer (
   // Gain estimate centres after a band step, one band down or up
   assign centre_below = predicted + step_wide;
   assign centre_above = predicted - step_wide;
+  assign step_wide    = 21'(step_codes);
 
   always_comb begin
     if (centre_below > STEP_HIGH)      below_clamped = 8'(STEP_HIGH);
@@ -248,6 +256,7 @@ module sequencer (
       start_fine    <= MIDDLE;
       step_codes    <= '0;
       settle_count  <= '0;
+      step_taken    <= 1'b0;
       stepped       <= 1'b0;
       rail_cycles   <= '0;
       tracked       <= '0;
@@ -293,16 +302,22 @@ module sequencer (
               state         <= PREDICT;
               kdco_estimate <= gain_kdco;
               settle_count  <= '0;
+              step_taken    <= 1'b0;
               fine          <= gain_centre;
             end
           end
 
-          // Lock code and band step from the new gain, once the filter's
-          // reciprocal holds it
+          // Band step, then lock code, from the new gain once the filter's
+          // reciprocal holds it. step_codes holds the unscaled step for a
+          // cycle, and its scaled value from then on.
           PREDICT: begin
             if (settle_count != GAIN_SETTLE) begin
               settle_count <= settle_count + 3'd1;
+            end else if (filter_ready && !step_taken) begin
+              step_taken <= 1'b1;
+              step_codes <= (converted < 21'sd0) ? 10'sd0 : (converted > CODE_HIGH) ? 10'sd255 : 10'(converted);
             end else if (filter_ready) begin
+              step_taken <= 1'b0;
               step_codes <= (step_scaled < 21'sd0) ? 10'sd0 : (step_scaled > CODE_HIGH) ? 10'sd255 : 10'(step_scaled);
               if (kdco_estimate < KDCO_MINIMUM
                   || ((band == 5'd0 || band == 5'd31) && (predicted < ERROR_LOW || predicted > ERROR_HIGH))) begin

@@ -289,7 +289,7 @@ module model_bench;
         handovers   = 0;
         tracked_at  = h.front.sample;
         h.front.ramp_supply(supply_factor * h.front.nominal_vdd, 200000.0);
-        h.wait_samples(600);
+        h.wait_samples(1500);
         h.log.check(handovers >= 1 && int'(h.band) == band_before + (upward ? handovers : -handovers),
           $sformatf("%s supply ramp: %0d band hand-overs, band %0d to %0d (expected at least one, each %s)",
                     corner, handovers, band_before, h.band, direction));

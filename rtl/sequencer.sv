@@ -58,17 +58,17 @@ module sequencer (
 );
 
   // Fine codes
-  localparam logic [7:0] MIDDLE      = 8'd128;
-  localparam logic signed [20:0] STEP_LOW   = 21'sd32;    // band stepped once outside 32 to 223
-  localparam logic signed [20:0] STEP_HIGH  = 21'sd223;
-  localparam logic signed [20:0] ERROR_LOW  = 21'sd16;    // error at band 0 or 31 outside 16 to 239
-  localparam logic signed [20:0] ERROR_HIGH = 21'sd239;
-  localparam logic signed [20:0] CODE_HIGH  = 21'sd255;
-  localparam logic [7:0] HANDOVER_LOW  = 8'd16;
-  localparam logic [7:0] HANDOVER_HIGH = 8'd239;
-  localparam logic [6:0] RAIL_CYCLES   = 7'd64;
+  localparam logic [7:0]         MIDDLE        = 8'd128;
+  localparam logic signed [20:0] STEP_LOW      = 21'sd32;     // band stepped once outside 32 to 223
+  localparam logic signed [20:0] STEP_HIGH     = 21'sd223;
+  localparam logic signed [20:0] ERROR_LOW     = 21'sd16;     // error at band 0 or 31 outside 16 to 239
+  localparam logic signed [20:0] ERROR_HIGH    = 21'sd239;
+  localparam logic signed [20:0] CODE_HIGH     = 21'sd255;
+  localparam logic [7:0]         HANDOVER_LOW  = 8'd16;
+  localparam logic [7:0]         HANDOVER_HIGH = 8'd239;
+  localparam logic [6:0]         RAIL_CYCLES   = 7'd64;
 
-  // Half the least DCO gain of the plan (0.05 MHz a code)
+  // Half of 0.05 MHz a code, the least DCO gain
   localparam logic [15:0] KDCO_MINIMUM = 16'd512;
 
   // Filter reciprocal restarts a cycle after kdco moves

@@ -482,13 +482,13 @@ S (1/V)            -1.90     -2.08     -1.67
 5.3 Results
 ~~~~~~~~~~~
 
-The figures below come from ``python3 tb/run_benches.py`` at commit 2fc4360
-(``failures = 0``, ``unknown_outputs = 0``, 46 runs, 42 s of CPU) and from
+The figures below come from ``python3 tb/run_benches.py`` at commit 2d1b5d3
+(``failures = 0``, ``unknown_outputs = 0``, 46 runs, 44 s of CPU) and from
 ``signoff sim signoff/kitdcsynth.toml logic --corner tt`` at commit fbbee98
 (``failures = 0``, ``unknown_outputs = 0``, 39.5 s of CPU).
 ``python3 -m pytest tests/test_logic.py`` passes every case. Lock times run
 from the rising edge of ``rst_n``, or from the FCW write, to the ``lock``
-output.
+output. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -497,31 +497,31 @@ output.
    * - Case
      - Result (tt, slow, fast)
    * - Cold start, FCW 14.4
-     - Lock 8.63, 8.69, 8.75 us. kdco +0.99, +1.81, +1.15 % against the
-       model at the lock code. T_V -0.39, -0.90, +0.07 %
+     - Lock 8.65, 8.71, 8.75 us. kdco +0.89, +2.10, +1.27 % against the
+       model at the lock code. T_V -0.37, -0.96, +0.05 %
    * - Cold start, FCW 18.0
-     - Lock 8.69, 8.93, 8.55 us. kdco -0.20, -0.32, +0.15 %. T_V +0.53,
-       +0.22, -0.05 %
+     - Lock 8.71, 8.95, 8.57 us. kdco -0.20, -0.45, +0.15 %. T_V +0.53,
+       +0.25, -0.05 %
    * - Cold start, FCW 19.2
-     - Lock 8.65, 8.85, 8.97 us. kdco -0.24, +0.12, -0.22 %. T_V +0.34,
-       +0.05, -0.40 %
+     - Lock 8.67, 8.87, 8.99 us. kdco -0.14, +0.25, -0.33 %. T_V +0.30,
+       +0.01, -0.37 %
    * - Band ends (fit band, codes 8 and 247)
      - Every target locked in the neighbouring band, inside codes 16 to 239
-       (tt: band 18 code 138 and band 20 code 121). Lock within 8.83 us of
-       reset and 8.09 us of the write to the second target
+       (tt: band 18 code 139 and band 20 code 121). Lock within 8.85 us of
+       reset and 8.07 us of the write to the second target
    * - FCW 18.0 to 18.2 in lock
      - Stays in tracking, no loss of lock, lock again within 400 cycles, at
        every corner
    * - FCW 14.4 to 19.2 in lock
-     - Band search rerun, lock 7.46 us after the write at tt
+     - Band search rerun, lock 7.48, 7.68, 7.48 us after the write
    * - Supply 5 % down over 200 us
      - One hand-over upward at every corner (the ramp moves the lock code by
-       248, 222 and 209 codes). Phase error within 0.130, 0.109 and 0.100
-       cycle of 0.25, no loss of lock. T_V +0.31, +0.83, +0.36 % after the
-       ramp
+       248, 222 and 209 codes). Phase error within 0.133, 0.111 and 0.100
+       cycle of 0.25, no loss of lock. T_V -0.01, +0.68, +0.29 % 1500 cycles
+       after the ramp
    * - Supply 5 % up over 200 us (tt and slow)
-     - One hand-over downward. Phase error within 0.090 and 0.197 cycle of
-       0.25, no loss of lock. T_V -0.42 and -0.49 % after the ramp
+     - One hand-over downward. Phase error within 0.093 and 0.183 cycle of
+       0.25, no loss of lock. T_V -0.34 and -0.15 % after the ramp
    * - 20 MHz reference, FCW 14.4
      - Error flag, band 0, no lock, at every corner
    * - Fine bank without effect
@@ -533,6 +533,12 @@ output.
    * - ``period_bench`` at FCW 18.06
      - -0.10 % after 1000 samples, -0.48 % to 0.00 % over samples 500 to
        1000 (limit 1 %)
+   * - ``loop_bench`` runs after the step
+     - Phase error within 0.025 (45 ps), 0.020 (26 ps, 14.46), 0.019 (26 ps,
+       18.06), 0.044 (80 ps) and 0.055 cycle (67.6 ps) of 0.25
+
+The slow cold start at FCW 14.4 has the least margin, with T_V 0.96 % low
+against 1 % and kdco 2.10 % high against 3 %.
 
 The RTL passes ``verilator --lint-only -Wall --top-module pll_logic
 rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata``) and one
@@ -541,8 +547,7 @@ builds the d_cosim library with Verilator. ``yosys -p "read_slang rtl/*.sv
 --top pll_logic; synth -top pll_logic; check -assert"`` passes (3.6 minutes
 of CPU) and gives 34815 generic cells and no latch, against 12741 before the
 start-up logic. Most of the growth is the three products of the code
-conversion and the band step scaling in ``sequencer.sv``, which act only in
-PREDICT and could share one multiplier over several cycles.
+conversion and the band step scaling, and the two trims.
 
 5.4 Planted fault
 ~~~~~~~~~~~~~~~~~
@@ -550,8 +555,8 @@ PREDICT and could share one multiplier over several cycles.
 The fault ``logic_handover_sign`` (``tests/faults/logic_handover_sign.patch``)
 gives the hand-over's fine-code shift the wrong sign, so a step up in band
 also steps the fine code up. It expects the row ``logic_bench`` to fail. On
-a copy of commit 2fc4360 with the patch applied, ``python3
-tb/run_benches.py`` printed ``failures = 15`` (45 s of CPU): every supply
+a copy of commit 2d1b5d3 with the patch applied, ``python3
+tb/run_benches.py`` printed ``failures = 15`` (51 s of CPU): every supply
 ramp case made many hand-overs, lost lock and returned to the search. It was
 not run through signoff.
 

@@ -544,10 +544,11 @@ The RTL passes ``verilator --lint-only -Wall --top-module pll_logic
 rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata``) and one
 lint-off for the unused low bits of the gain difference. ``make build``
 builds the d_cosim library with Verilator. ``yosys -p "read_slang rtl/*.sv
---top pll_logic; synth -top pll_logic; check -assert"`` passes (3.6 minutes
-of CPU) and gives 34815 generic cells and no latch, against 12741 before the
-start-up logic. Most of the growth is the three products of the code
-conversion and the band step scaling, and the two trims.
+--top pll_logic; synth -top pll_logic; check -assert"`` passes at commit
+2d1b5d3 (about 4 minutes of CPU) and gives 27971 generic cells and no latch,
+against 12741 before the start-up logic (34815 while each code conversion had
+its own product). Most of the growth is the code conversion, the band step
+scaling and the two trims.
 
 5.4 Planted fault
 ~~~~~~~~~~~~~~~~~

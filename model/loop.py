@@ -37,10 +37,11 @@ TONE_CYCLES = 136            # two periods of fR/64 and some
 MEASURE_CYCLES = 30          # last cycles of the tone window
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
 TRANSISTOR_CYCLES = 10
+FREE_RUN_FIRST = 3           # reference edge from which the held DCO has settled
 RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
 BEFORE_STEP_CYCLES = 40
 SAG = 0.95                   # supply after calibration in the drifted case
-COLD_STOP_US = 16            # lock near 9 us, the step and its response
+COLD_STOP_US = 17            # lock near 9 us, the step and its response
 STEP_AFTER_LOCK = 20
 RESET_RELEASE = 450e-12      # middle of the rst_n rise in the deck
 ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
@@ -154,10 +155,11 @@ class Run:
 
 
 def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log,
-             release_cycles=RELEASE_CYCLES, **options):
+             release_cycles=RELEASE_CYCLES, fcw_start=FCW, fit_values=None, **options):
     folder = corner.folder / name
     behavioural_loop.write_deck(
-        folder, model_fit(block_fit), preset, FCW, FCW_STEP, step_cycle, stop_cycle / F_REF * 1e9 + 5,
+        folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
+        stop_cycle / F_REF * 1e9 + 5,
         transistor=transistor, release_cycles=release_cycles, header=corner.header, cells=[corner.netlist],
         osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
         kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
@@ -166,6 +168,23 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
     paths = behavioural_loop.run(folder, spiceinit=False)
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
     return Run(paths, corner.vdd)
+
+
+def code_gain(run, first, cycles):
+    """Slope of the output frequency against the fine code over cycles from edge first, in Hz a code.
+
+    The code changes on the ckr fall half a cycle after each edge, so the
+    mean code over a cycle is the mean of the codes before its two edges.
+    """
+    ref = run.ref[first:first + cycles + 1]
+    phase = np.interp(ref, run.out, np.arange(run.out.size))
+    frequency = np.diff(phase) * F_REF
+    codes = run.codes_at_edges(FINE_BITS)[first:first + cycles + 1].astype(float)
+    mean_codes = (codes[:-1] + codes[1:]) / 2
+    if np.ptp(mean_codes) < 2:
+        raise SystemExit(f"the fine code moved {np.ptp(mean_codes):.3g} codes over the tracking cycles, "
+                         "too little to read the DCO gain")
+    return float(np.polyfit(mean_codes, frequency, 1)[0])
 
 
 def cpu_seconds():
@@ -307,8 +326,9 @@ def main(argv=None):
         if not arguments.skip_transistor:
             # The run ends one cycle past the tenth tracking cycle, since
             # each reference cycle on transistors costs about a minute of CPU.
+            # It starts at FCW 18.06, so that the step lands as tracking begins.
             transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log)
+                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log, fcw_start=FCW_STEP)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None
 
@@ -324,7 +344,6 @@ def main(argv=None):
     phase_codes = settling.codes_at_edges(PHASE_BITS)
     phase_codes = np.where(phase_codes >= 2**16, phase_codes - 2**17, phase_codes) / 4096
     settled = phase_codes[lock_first + 2:lock_first + MEASURE_CYCLES + 2]
-    model_track = settling.phase(first, TRANSISTOR_CYCLES)
 
     # Period estimate after the step, 2^22 / inverse_period in TDC steps
     inverse = settling.codes_at_edges(PERIOD_BITS)
@@ -354,29 +373,49 @@ def main(argv=None):
         print(f"bench_cpu_s = {cpu_seconds():.4g}")
         return 0
 
-    # Transistor run checks
+    # Transistor run checks, over its tracking cycles after the FCW step
     first_t = transistor.tracking_edge(preset["fine"])
-    track = transistor.phase(first_t, TRANSISTOR_CYCLES)
+    track = transistor.phase(first_t, TRANSISTOR_CYCLES, fcw=FCW_STEP)
     fine = transistor.codes_at_edges(FINE_BITS)
     correction = int(fine[first_t + 2]) - preset["fine"]
     _, start, stop = transistor.window(first_t, TRANSISTOR_CYCLES)
     errors, samples = count_errors(transistor, corner.vdd, start, stop)
     power = transistor.power_mw(start, stop, corner.vdd)
-    right_sign = correction > 0 and track[-1] > 0
+    gain = code_gain(transistor, first_t, TRANSISTOR_CYCLES)
+    gain_ratio = gain / preset["kdco"]
+    right_sign = correction > 0 and 0.5 < gain_ratio < 2
+
+    # Behavioural rerun from the same start, with the transistor DCO's
+    # free-running frequency at the preset code
+    edges, _, _ = transistor.window(FREE_RUN_FIRST, first_t + 1 - FREE_RUN_FIRST)
+    free_running, free_ppm = frequency_error_ppm(edges, block_fit.frequency(preset["fine"]))
+    log(f"transistor DCO at the preset code: {free_running / 1e6:.6g} MHz, {free_ppm:.4g} ppm off the fit")
+    rerun_fit = dict(model_fit(block_fit), f_center=block_fit.f_center + free_running
+                     - block_fit.frequency(preset["fine"]))
+    rerun = loop_run(corner, "rerun", block_fit, preset, set(), 10**4, TRACKING_CYCLE + TRANSISTOR_CYCLES + 1,
+                     log, fcw_start=FCW_STEP, fit_values=rerun_fit)
+    first_r = rerun.tracking_edge(preset["fine"])
+    model_track = rerun.phase(first_r, TRANSISTOR_CYCLES, fcw=FCW_STEP)
+    log(f"tracking from reference edge {first_t} (transistor) and {first_r} (rerun)")
+    log(f"transistor phase error: {np.round(track, 4).tolist()}")
+    log(f"rerun phase error:      {np.round(model_track, 4).tolist()}")
 
     print(f"power_mw = {power:.4g}")
     print(f"agreement_pct = {agreement_pct(model_track, track):.4g}")
+    print(f"transistor_free_running_ppm = {free_ppm:.4g}")
     print(f"transistor_count_errors = {errors}")
     print(f"transistor_count_samples = {samples}")
     print(f"transistor_first_correction_codes = {correction}")
-    print(f"transistor_phase_moved_cycles = {track[-1]:.4g}")
+    print(f"transistor_kdco_mhz = {gain / 1e6:.4g}")
+    print(f"transistor_kdco_ratio = {gain_ratio:.4g}")
+    print(f"transistor_tracking_edge = {first_t}")
     print(f"transistor_cpu_s = {transistor.cpu_s:.4g}")
+    print(f"rerun_cpu_s = {rerun.cpu_s:.4g}")
     print(f"bench_cpu_s = {cpu_seconds():.4g}")
     if errors or not right_sign:
-        raise SystemExit("the transistor run shows a wrong count or a correction of the wrong sign, "
-                         "so the settling run's lock stands for nothing")
+        raise SystemExit("the transistor run shows a wrong count, or a code step that moves the phase "
+                         "by the wrong sign or gain, so the settling run's lock stands for nothing")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -47,10 +47,35 @@ module pll_cosim #(parameter int RELEASE = 64) (
   logic [16:0] phase_error;
   logic [23:0] reg_rdata;
 
+  logic [4:0]  logic_band;
+  logic [7:0]  logic_fine;
+
   assign {host_clk, rst_n, ckr, wrap, cnt, q} = inputs;
   // The period estimate and the sequencer state are read for the benches'
   // own figures.
   assign outputs = {band, fine, lock, error, phase_error, logic_core.inverse_period, logic_core.state_code};
+
+  // --------------------------------------------------------------------------
+  // Preset hold
+  // --------------------------------------------------------------------------
+
+  // In a preset run the DCO is held at the preset codes from the start until
+  // the logic settles on them, so that its free-running frequency there can
+  // be read before tracking.
+  localparam logic [2:0] SETTLE = 3'd4;
+  localparam logic [2:0] TRACK  = 3'd5;
+
+  logic held;
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)
+      held <= host[3][0];
+    else if (logic_core.state_code == SETTLE || logic_core.state_code == TRACK)
+      held <= 1'b0;
+  end
+
+  assign band = held ? host[4][4:0] : logic_band;
+  assign fine = held ? host[5][7:0] : logic_fine;
 
   // --------------------------------------------------------------------------
   // Register host
@@ -166,8 +191,8 @@ module pll_cosim #(parameter int RELEASE = 64) (
     .reg_wdata  (reg_wdata),
     .reg_load   (reg_load),
     .reg_rdata  (reg_rdata),
-    .band       (band),
-    .fine       (fine),
+    .band       (logic_band),
+    .fine       (logic_fine),
     .lock       (lock),
     .error      (error),
     .phase_error(phase_error)

@@ -12,7 +12,9 @@ The package ``measure`` turns the waveforms of the closed-loop bench into its
 figures. The bench writes node voltages and supply currents with ngspice
 ``wrdata``, finds the edges of ``clk_out`` and of the reference, and reads the
 frequency error, the reference spur, the supply power and the phase error
-from them. Every function takes plain arrays in SI units and needs numpy only.
+from them. The model bench fits the closed-loop bandwidth and peaking from
+the output phase after an FCW step. Every function takes plain arrays in SI
+units. The bandwidth fit needs scipy, and the rest numpy only.
 
 The functions are listed below.
 
@@ -44,6 +46,19 @@ The functions are listed below.
    * - ``agreement_pct``
      - model and transistor phase error on the same cycles
      - RMS difference over the model peak (%)
+   * - ``largest_tone_dbc``
+     - output edge times, lowest and highest offset (Hz)
+     - largest phase sideband (dBc) and its offset (Hz)
+   * - ``step_fit``
+     - output phase at each reference edge (cycles), step edge, FCW step,
+       reference frequency (Hz)
+     - bandwidth (Hz), peaking (dB), fitted gains, residual
+   * - ``step_fit_search``
+     - as ``step_fit``, with candidate step edges
+     - as ``step_fit``, at the best-fitting step edge
+   * - ``response_figures``
+     - frequency grid (Hz), magnitude (dB)
+     - first -3 dB frequency (Hz) and peaking (dB)
 
 2 Operation
 -----------
@@ -130,6 +145,38 @@ model's peak, which is its largest deviation of either sign from its last
 value. The model is the reference, so swapping the arguments changes the
 result.
 
+2.6 Phase tone
+~~~~~~~~~~~~~~
+
+The edges are fitted with a straight line, and each edge's time error gives
+the carrier phase in radians. A Hann-windowed DFT at the exact edge times is
+taken on a grid of eight points a resolution bin from the lowest to the
+highest offset, and the largest peak deviation gives the sideband as
+20 log10(phi/2). The window must hold two periods of the lowest offset, so
+the settling run reads 136 reference cycles for fR/64.
+
+2.7 Bandwidth and peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output phase less the old FCW times the reference phase is taken at each
+reference edge, and its mean before the step is removed. A type-II loop with
+the logic's latency is simulated against the recorded phase: the code is
+alpha e + rho sum(e), and it moves the phase by half of itself in each of
+the second and third cycles after its sample, which is the 1.5-cycle latency
+of the logic. Alpha and rho are fitted by least squares on a log scale from
+three starts, bounded to 1e-4 to 2 and 1e-7 to 0.5. The closed-loop transfer
+of the fitted gains is evaluated on 20000 points up to fR/2, and the first
+fall below -3 dB (interpolated) and the largest magnitude are the figures.
+With the planned gains (0.149 and 0.00245) the transfer gives 1.99 MHz and
+0.76 dB.
+
+A fit whose rms residual exceeds a quarter of the largest phase error is
+no type-II loop and raises an error, which catches a correction of the wrong
+sign. An open loop fits at the lower gain bounds and reads about 4 kHz. The
+host's FCW write reaches the accumulator a few cycles after its cycle, so
+``step_fit_search`` fits each candidate step edge and keeps the one of least
+residual.
+
 3 Input checks
 --------------
 
@@ -161,6 +208,16 @@ wrong, and never returns zero, NaN or a default. The cases are listed below.
        and voltages
    * - Model trajectory
      - flat, so it has no peak
+   * - Edge times for the tone
+     - fewer than 16 edges, a window under two periods of the lowest offset,
+       a highest offset at or above half the edge rate, or no modulation
+   * - Step response
+     - a zero step, a step edge that is not an integer or leaves under 60
+       cycles after it, a residual above a quarter of the largest error, or
+       no candidate step edge
+   * - Frequency response
+     - a grid not increasing, a response that never falls below -3 dB or is
+       below it at the first point
 
 An edge search that finds no crossing returns an empty array. The frequency
 and spur functions then raise on the short input.
@@ -202,6 +259,15 @@ The coverage of each file is listed below.
    * - ``test_measure_kick.py``
      - kicks of +-0.46 cycle against an instant step, a factor of 2 and a
        swapped sign, settling time to one period LSB
+   * - ``test_measure_tone.py``
+     - -33 and -45 dBc within 0.3 dB from 1.3 to 20.3 MHz, a factor of 2 in
+       deviation, the larger of two tones in both orders, a tone at fR left
+       out
+   * - ``test_measure_bandwidth.py``
+     - the planned gains at 2.0 MHz and 0.77 dB, gains scaled by 0.8 to 1.25
+       recovered within 3 %, a factor of 2 in gain, a negative step, a step
+       a cycle late, an open and a slow loop, a wrong sign, the larger of two
+       peaks and the first -3 dB fall in both orders
 
 The result of ``python3 -m pytest tests/test_measure_*.py -q`` on commit
 3a2607e (2026-12-21) is given below.
@@ -214,13 +280,6 @@ The result of ``python3 -m pytest tests/test_measure_*.py -q`` on commit
      - Result
    * - ``python3 -m pytest tests/test_measure_*.py -q``
      - 141 passed in 1.7 s
-
-Fifteen planted errors were applied one at a time to a scratch copy of the
-package, among them a factor of 2 in the sideband, in the DFT scale and in the
-carrier phase, swapped rise and fall, a wrong sign of the ppm, of the phase
-error and of the power, a peak taken without its sign or from zero, and
-misread ``wrdata`` columns. Every copy failed at least two tests. The copies
-were not kept.
 
 5 Failures met
 --------------

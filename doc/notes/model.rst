@@ -12,9 +12,14 @@ The behavioural loop runs the whole PLL in ngspice with the DCO, the TDC, the
 counter and the retimer replaced by models fitted at one corner. The DCO is a
 Verilog-A model compiled by OpenVAF, the TDC, counter and retimer are XSPICE
 gates and flops, and the logic in ``rtl/`` runs inside the deck through
-``d_cosim`` as a Verilator library. The reference buffer, the bias and the
-output buffer stay transistors. Each behavioural block has the ports of its
-transistor cell, so the deck can swap the blocks one at a time.
+``d_cosim`` as a Verilator library. The reference buffer is an XSPICE
+buffer with the delay and edge fitted from the cell. The bias is left out,
+because the behavioural DCO reads no ``vbp`` and its fits ran with the bias
+on, and the output buffer is left out with its input capacitance kept on
+``ckv``, where the bench reads the output phase. Each behavioural block has
+the ports of its transistor cell, so the deck can swap the blocks one at a
+time, and a deck with the transistor DCO keeps the transistor reference
+buffer, bias and output buffer.
 
 The files are listed below.
 
@@ -28,7 +33,7 @@ The files are listed below.
      - Modules ``dco_behavioural`` and ``edge_guard``
    * - ``model/behavioural.spice``
      - Subcircuits ``tdc_behavioural``, ``counter_behavioural``,
-       ``retimer_behavioural``
+       ``retimer_behavioural``, ``ref_buffer_behavioural``
    * - ``model/pll_cosim.sv``
      - Cosimulated top ``pll_cosim``: ``pll_logic`` and a register host
    * - ``model/cosim.py``
@@ -114,17 +119,17 @@ The parameters are listed below. The first six come from the fits.
 
 An XSPICE bridge sees an analog edge only at an accepted time point, so it
 can place an edge up to one time step late. The DCO therefore bounds the step
-to ``edge_step`` (``$bound_step``) while the tanh argument is below 2.5 in
-magnitude, which starts about 57 ps before each threshold crossing at any
-frequency, longer than the largest step (1/50 of a period). The module
-``edge_guard`` does the same on any node while it lies between 2 % and 98 %
-of vdd. It can act only from the first time point inside that window, so it
-relies on the edge taking longer than one step to reach vdd/2. The deck
-places one on ``fref_b`` and, with the transistor DCO, on ``ckv_tdc`` and
-``ckv_cnt``. In run R3 (Section 6) the reference buffer gave 30 ps edges and
-every step at a ``fref_b`` crossing was 2.5 ps. The bridge error is then at
-most 2.5 ps per edge, a tenth of the fastest TDC step (26 ps), at the cost
-of about 140 time points a DCO period instead of 50.
+to ``edge_step`` (``$bound_step``) over the last 1/40 of a period before each
+threshold crossing, found from the phase and the duty cycle, and elsewhere
+to 1/50 of its present period, which cannot jump that window at any code.
+The crossing is then seen within 2.5 ps, at about 9 time points per edge.
+The module ``edge_guard`` bounds the step to 2.5 ps on any node while it
+lies between 2 % and 98 % of vdd. It can act only from the first time point
+inside that window, so it relies on the edge taking longer than one step to
+reach vdd/2. The behavioural deck places one on ``fref`` and ``fref_b``,
+and a deck with the transistor DCO on ``fref_b``, ``ckv_tdc`` and
+``ckv_cnt``. The bridge error is at most 2.5 ps per edge, a tenth of the
+fastest TDC step (26 ps).
 
 3 XSPICE blocks
 ---------------
@@ -148,12 +153,18 @@ subcircuits and their parameters are listed below.
        samples tap k on the rising edge of fref.
    * - ``counter_behavioural``
      - ``clk_to_q`` (60 ps), ``sample_to_q`` (80 ps)
-     - 5-bit synchronous count of ``d_tff`` on the ckv rising edge, sample
-       register of ``d_dff`` on the ckr rising edge
+     - 5-bit synchronous count of ``d_tff`` on the ckv rising edge, and a
+       2-bit count of carries out of bit 4 (falls of bit 4) that stops at 3
+       and is cleared 1 ps after each ckr rise. Sample register of
+       ``d_dff`` on the ckr rising edge for both.
    * - ``retimer_behavioural``
      - ``clk_to_q`` (80 ps)
      - Two ``d_dff`` on consecutive ckv falling edges, fref into the first,
        ckr out of the second
+   * - ``ref_buffer_behavioural``
+     - ``delay`` (60 ps), ``edge`` (30 ps)
+     - ``d_buffer`` between the bridges, set so that the output crosses
+       vdd/2 ``delay`` after the input and rises 20 to 80 % in ``edge``
 
 In the transistor TDC, sense amplifier k compares tap k with tap k+1. Away
 from an edge the two taps are complementary, so the behavioural flop k
@@ -180,21 +191,34 @@ its vector. The vectors are listed below.
      - Width
      - Fields, most significant first
    * - ``inputs``
-     - 47
-     - ``rst_n``, ``ckr``, ``cnt[4:0]``, ``q[39:0]``
+     - 50
+     - ``host_clk``, ``rst_n``, ``ckr``, ``wrap[1:0]``, ``cnt[4:0]``,
+       ``q[39:0]``
    * - ``outputs``
-     - 32
+     - 55
      - ``band[4:0]``, ``fine[7:0]``, ``lock``, ``error``,
-       ``phase_error[16:0]``
+       ``phase_error[16:0]``, ``inverse_period[19:0]``, ``state_code[2:0]``
 
-The register host in ``pll_cosim`` is bench logic clocked by ckr, which also
-serves as ``reg_clk``. It reads ``host.mem`` from the run folder at time 0,
-so one library serves every corner and run. The word order is given in the
-module.
+The register host in ``pll_cosim`` is bench logic. It counts ckr cycles and
+writes on ``host_clk``, the PLL's own output clock, so that the nine
+register writes take about 10 ns. It reads thirteen words from ``host.mem``
+in the run folder at time 0, so one library serves every corner and run.
+The word order is given in the module. Word 12, when not zero, delays the
+FCW step to that many ckr cycles after lock first rises, which the cold
+start of the model bench uses.
+
+The Verilated model starts with every flop at zero and sees no edge of
+``rst_n`` at time 0, so the decks hold ``rst_n`` high through the operating
+point and pulse it low from 0.2 to 0.4 ns. The asynchronous reset then
+fires. In a preset run (mode word 1) the wrapper holds ``band`` and
+``fine`` at the preset words from the reset until the sequencer first
+reaches its settle or track state. The DCO then runs at its preset codes
+from the start, and its free-running frequency there can be read before
+tracking begins.
 
 ``cosim.build`` runs Verilator directly (``--no-timing``, ``-O1``, no
 ``-march``) on ``rtl/*.sv`` and ``model/pll_cosim.sv``. It uses a private copy
-of the ngspice shim ``verilator_shim.cpp`` with the fixes of Section 8, and
+of the ngspice shim ``verilator_shim.cpp`` with the fixes of Section 10, and
 stops with ``CosimError`` when Verilator, g++, the RTL or the shim is
 missing or when the ports of the header differ from the two vectors.
 
@@ -243,6 +267,12 @@ DCO parameters of Section 2 (``f_center``, ``band_center``, ``k_fine``,
      - ``release_cycles`` + 4
      - ckr cycle of the first register write. A transistor DCO needs the
        bias settled before the preset load.
+   * - ``mode``
+     - 1
+     - Mode register: 1 preset, 0 the logic's own start-up
+   * - ``step_after_lock``
+     - 0
+     - If not 0, the FCW step this many ckr cycles after lock
 
 The deck follows the joins of ``cells/pll_analog.spice``: the same wire
 loads, 50 pF of MIM on each supply, and each supply fed from ``{vdd}``
@@ -266,7 +296,8 @@ below with the CPU time (``cpu_s``) and wall time (``wall_s``) of the run.
    * - File
      - Content
    * - ``waves.txt``
-     - ``v(clk_out)``, ``v(fref_b)``, ``wrdata`` with one time column
+     - ``v(clk_out)`` (``v(ckv)`` in the behavioural deck), ``v(fref_b)``,
+       ``wrdata`` with one time column
    * - ``supplies.txt``
      - ``i(v_vdda)``, ``i(v_vdd)``, ``i(v_vddo)`` (negative when the
        supply delivers current)
@@ -492,8 +523,188 @@ are listed below.
      - 831.6 MHz
      - 856 MHz at fine 255
 
-8 Failures and fixes
---------------------
+8 Model bench
+-------------
+
+The ``model`` bench of ``signoff/kitdcsynth.toml`` runs
+``python3 -m model.loop model`` once for each corner. It fits the blocks as
+the loop bench does (``doc/notes/loop.rst``), fits the band's fine curve,
+TDC step, retimer and reference buffer again at 95 % of the corner's supply,
+and then runs two behavioural loops side by side.
+
+1. Cold start. The logic is built with ``RELEASE_CYCLES`` = 64, mode 0 is
+   written before the release ends, and ``rst_n`` is pulsed at the start
+   with the bias taken as on. The sequencer runs band search, gain estimate
+   and tracking on its own. ``lock_us`` is the first rise of ``lock`` less
+   the middle of the ``rst_n`` rise (0.45 ns). The host writes FCW 18.06
+   20 ckr cycles after lock, and the run ends at 17 us.
+2. Drifted supply. The blocks are those fitted at 95 % supply, and the
+   logic starts in preset mode with the period and K_DCO calibrated at the
+   corner's own supply. The sag slows the DCO by about 7.7 % at tt, so the
+   preset band is the one that the band step predicts, with its own lock
+   code, as the logic's band hand-over would leave it. The FCW steps to
+   18.06 after 293 cycles.
+
+In both runs the output phase less 18.0 times the reference phase is read
+at each reference edge from 40 cycles before the host's step cycle to 200
+after it, and ``measure.bandwidth.step_fit_search`` fits a type-II loop with
+the logic's 1.5-cycle latency to it (``doc/notes/measure.rst``). The
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``lock_us``
+     - Reset release to lock, band search included (row ``lock_time``)
+   * - ``bandwidth_mhz``, ``peaking_db``
+     - -3 dB frequency and peaking of the fitted closed-loop transfer
+       after the cold start's own gain calibration (rows
+       ``bandwidth_low``, ``bandwidth_high``, ``peaking``)
+   * - ``fitted_alpha``, ``fitted_rho``, ``fit_residual``
+     - Fitted gains, and rms residual over the largest phase error
+   * - ``sag_bandwidth_mhz``, ``sag_peaking_db``
+     - The same at 95 % supply with the nominal calibration, a printed
+       case that no row judges
+   * - ``sag_tdc_step_ps``
+     - TDC step fitted at 95 % supply
+   * - ``model_cpu_s_per_us``, ``bench_cpu_s``
+     - CPU time of the cold start a simulated microsecond, and of the
+       whole bench
+
+The figures of ``signoff sim signoff/kitdcsynth.toml model --corner tt`` on
+the source of commit d0f6fec with the cold start ended at 17 us are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - tt
+     - Note
+   * - ``lock_us``
+     - 8.71
+     - search from band 16 to 19, tracking at 7.94 us
+   * - ``bandwidth_mhz``
+     - 1.84
+     - fitted alpha 0.142, rho 0.00227
+   * - ``peaking_db``
+     - 0.77
+     - residual 1.7 % of the largest error
+   * - ``sag_bandwidth_mhz``
+     - 2.11
+     - band 21 at 1.14 V, TDC step 53.4 ps against 47.9 ps
+   * - ``sag_peaking_db``
+     - 0.63
+     -
+   * - ``model_cpu_s_per_us``
+     - 6.7
+     - 115 s for the 17 us cold start
+   * - ``bench_cpu_s``
+     - 446
+     - fits at two supplies 290 s, drifted run 44 s
+
+9 Run time
+----------
+
+The settling run of the loop bench took 884 s of CPU at tt in the CI run
+of commit 3a2607e, about 188 s a simulated microsecond. The time was found
+by running the first microsecond of the tt settling deck (fits of commit
+5df3577, preset start) with one change at a time, with ngspice's
+``rusage`` and ``perf``. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 48 12 16 16
+
+   * - Run
+     - Deck
+     - CPU (s)
+     - Time points
+     - Iterations
+   * - P0
+     - As in commit 5df3577
+     - 118
+     - 130910
+     - 366306
+   * - P1
+     - P0, event history kept for the logic outputs only (``esave``)
+     - 94.5
+     - 130910
+     - 366306
+   * - P2
+     - P1 without the bias and the output buffer
+     - 24.2
+     - 127094
+     - 272996
+   * - P3
+     - P1, DCO step bound only just before each crossing
+     - 64.3
+     - 78460
+     - 245042
+   * - P4
+     - P3 without the bias
+     - 31.6
+     - 78477
+     - 245048
+   * - P5
+     - P4 without the output buffer
+     - 17.5
+     - 75817
+     - 173404
+   * - P6
+     - P5 with the fitted reference buffer, logic with start-up
+     - 7.0
+     - not read
+     - not read
+
+A ``perf`` profile of P0 put 58 % of the CPU time in the PSP model's
+evaluation and 15 % more in the maths library under it, 18 % in ngspice
+itself, 2.4 % in the OpenMP runtime, 0.5 % in the XSPICE digital models,
+0.2 % in the DCO model and 0.1 % in the Verilated logic. With the TDC
+chain's input tied low over 0.5 us the run took the same time points
+(64516 against 64557), so the XSPICE events add no analog time points. The
+written vectors are two voltages and three currents. The time went into the
+36 transistors of the bias and the reference buffer and the 8 of the output
+buffer, evaluated at every time point, and into the DCO's step bound of
+2.5 ps over 114 ps around each crossing, about 140 time points a period.
+
+The behavioural deck now bounds the step only over the last 1/40 of a
+period before each crossing (about 85 time points a period), keeps event
+history for the logic outputs alone, leaves the bias out, reads the output
+at ``ckv`` in place of the output buffer, and models the reference buffer
+by its fitted delay and edge. The runs after the change are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Run
+     - Commit
+     - Simulated
+     - CPU
+     - CPU a us
+   * - Settling run, tt (transistor reference buffer)
+     - 5289b40
+     - 7.4 us
+     - 149 s
+     - 20.1 s
+   * - Cold start of the model bench, tt
+     - d0f6fec source
+     - 17 us
+     - 115 s
+     - 6.7 s
+   * - Drifted run of the model bench, tt
+     - d0f6fec source
+     - 6.5 us
+     - 44 s
+     - 6.8 s
+
+10 Failures and fixes
+---------------------
 
 The failures met while building the model are listed below with their
 cause and fix.
@@ -532,4 +743,17 @@ cause and fix.
      - Comment reworded
    * - ngspice loaded the wrong kit
      - ``PDK`` was set to another kit in the environment
-     - ``run`` sets ``PDK=ihp-sg13g2`` for ngspice
+     - ``run`` sets ``PDK=ihp-sg13g2`` for ngspice, and stops when
+       ``PDK_ROOT`` is not set
+   * - A DCO bound that aimed each step just past the next crossing stalled
+       the run at 2.53 ns, with steps near 1e-22 s
+     - ngspice applies ``$bound_step`` to the step that reached the point,
+       so a bound that shrinks towards the crossing rejects steps without
+       end
+     - A fixed bound of 2.5 ps over the last 1/40 of a period before each
+       crossing
+   * - The drifted case stopped at its preset
+     - At 95 % supply the tt DCO ran 7.7 % slow, so the lock code at the
+       nominal band was 255
+     - The preset band is moved by the band step's prediction (two bands
+       at tt) and its fine curve fitted there

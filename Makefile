@@ -106,7 +106,7 @@ dco_step:
 	signoff sim $(CONFIG) dco_step --corner $(CORNER)
 
 tdc:
-	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER)
+	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
 
 model budget layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -1,6 +1,6 @@
-TDC transfer: step, span, power and sampler decisions
+TDC transfer: step, span, power and code density
 * ============================================================================
-* tdc_transfer.spice      TDC step, span, power and decision check
+* tdc_transfer.spice      TDC step, span, power and code-density ramp
 * ============================================================================
 
 .options method=trap
@@ -9,10 +9,12 @@ TDC transfer: step, span, power and sampler decisions
 * Timing
 * ----------------------------------------------------------------------------
 
-* ckv at 900 MHz. fref at 2.2 ckv periods, so that five conversions step the
-* reference edge through the ckv period in fifths.
+* ckv runs free at 900 MHz. fref runs at one ckv period plus ramp, so that
+* each conversion samples ckv ramp later than the one before. The control
+* block sets ramp to 1/8 of the step measured at the corner.
 .param tckv   = {1/900e6}
-.param tref   = {2.2*tckv}
+.param ramp   = 5p
+.param tref   = {tckv + ramp}
 .param edge   = 100p
 .param tckv0  = 0.2n
 .param tref0  = 6.2n
@@ -137,24 +139,22 @@ cw_q39 q39 0 10f
 
 .control
 set num_threads=1
+option klu
+let missing = 0
 
-* Start from zero without an operating point, because the forty bistable
-* latches and their loads defeat gmin and source stepping at ss and -40 C.
-tran 10p 18.2n uic
+* Step and idle power, fref held low
+save v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) i(vsup) v(vsup)
+tran 10p 6n
 
 let tckv  = 1/900e6
-let tref  = 2.2*tckv
-let tref0 = 6.2e-9
 let twave = 0.2e-9 + 2*tckv
 let vsupply = mean(v(vsup))
 let vmid  = 0.5*vsupply
 
 * A failed meas keeps its previous value, so each result is preset to a
 * sentinel and the figures are withheld if any one is missed.
-let missing = 0
-
-* Step from one rising and one falling ckv wave, each tap found after the
-* previous one because two or three waves travel the chain at once
+* Two or three waves travel the chain at once, so each tap is found after
+* the previous one.
 let steps = vector(2)
 let wave = 0
 while wave < 2
@@ -174,77 +174,67 @@ while wave < 2
   let steps[wave] = (tprev - tap_first)/40
   let wave = wave + 1
 end
-let step_ps = 1e12*mean(steps)
+let step = mean(steps)
+let step_ps = 1e12*step
 let span_ps = 40*step_ps
 
-* Power with fref idle and with fref running, scaled to a 50 MHz reference
-let tidle = twave + 0.6e-9
-let tidle_end = tidle + 2*tckv
+let tidle = 6e-9 - 2*tckv
 let i_idle = 1
-meas tran i_idle avg i(vsup) from=$&tidle to=$&tidle_end
+meas tran i_idle avg i(vsup) from=$&tidle to=6e-9
 let missing = missing + (i_idle gt 0)
-let tbusy = tref0 - 0.3e-9
-let tbusy_end = tbusy + 5*tref
+
+* Ramp over one ckv period and three steps, after 20 ns of warm-up in which
+* the samplers settle from their operating point to the conversion rate.
+* The results of the first run are kept as variables, since its vectors are
+* out of reach once the second run is the current plot.
+let ramp = step/8
+let tref = tckv + ramp
+let warmup = ceil(20e-9/tref)
+let conversions = warmup + ceil((tckv + 3*step)/ramp)
+let tstop = 6.2e-9 + conversions*tref + 0.5e-9
+set ramp = $&ramp
+set tref = $&tref
+set tstop = $&tstop
+set conversions = $&conversions
+set warmup = $&warmup
+set vsupply = $&vsupply
+set i_idle = $&i_idle
+set step_ps = $&step_ps
+set span_ps = $&span_ps
+set missing = $&missing
+
+alterparam ramp = $ramp
+reset
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(fref) i(vsup)
+tran 10p $tstop
+
+* Power at a 50 MHz reference, from the energy of a conversion
+let missing = $missing
+let tbusy = 6.2e-9 - 0.3e-9
 let i_busy = 1
-meas tran i_busy avg i(vsup) from=$&tbusy to=$&tbusy_end
+meas tran i_busy avg i(vsup) from=$&tbusy to=$tstop
 let missing = missing + (i_busy gt 0)
-let p_idle = -vsupply*i_idle
-let e_conv = -vsupply*(i_busy - i_idle)*tref
+let p_idle = -$vsupply*$i_idle
+let e_conv = -$vsupply*(i_busy - $i_idle)*$tref
 let power_mw = 1e3*(p_idle + e_conv*50e6)
 
-* Decisions: every bit whose two taps hold their order from one step before
-* to three steps after the sampler clock edge must match q, read 1 ns after
-* the fref edge. Bits that the ckv edge crosses within that window are not
-* judged, since the sampling aperture lies inside it.
-let q_errors = 0
-let q_checked = 0
-let conv = 0
-while conv < 5
-  let tfrom = tref0 - 0.2e-9 + conv*tref
-  let ref_edge = -1
-  let clk_edge = -1
-  meas tran ref_edge when v(fref)=$&vmid rise=1 td=$&tfrom
-  meas tran clk_edge when v(xtdc.clk0)=$&vmid rise=1 td=$&tfrom
-  let missing = missing + (ref_edge lt 0) + (clk_edge lt 0)
-  let tearly = clk_edge - step_ps*1e-12
-  let tlate  = clk_edge + 3*step_ps*1e-12
-  let tread  = ref_edge + 1e-9
-  let k = 0
-  while k < 40
-    let kn = k + 1
-    let va = -9
-    let vb = -9
-    meas tran va find v(xtdc.tap$&k) at=$&tearly
-    meas tran vb find v(xtdc.tap$&kn) at=$&tearly
-    let missing = missing + (va lt -1) + (vb lt -1)
-    let early = va gt vb
-    let va = -9
-    let vb = -9
-    meas tran va find v(xtdc.tap$&k) at=$&tlate
-    meas tran vb find v(xtdc.tap$&kn) at=$&tlate
-    let missing = missing + (va lt -1) + (vb lt -1)
-    let late = va gt vb
-    let vq = -9
-    meas tran vq find v(q$&k) at=$&tread
-    let missing = missing + (vq lt -1)
-    let bit = vq gt vmid
-    if early eq late
-      let q_checked = q_checked + 1
-      if bit ne early
-        let q_errors = q_errors + 1
-      end
-    end
-    let k = k + 1
-  end
-  let conv = conv + 1
-end
+set numdgt=14
+set wr_singlescale
+set wr_vecnames
+wrdata tdc_ramp.txt v(fref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)
 
+let ramp_ps = 1e12*$ramp
+let tckv_ps = 1e12/900e6
+let tref_ps = 1e12*$tref
 if missing eq 0
-  echo "step_ps = $&step_ps"
-  echo "span_ps = $&span_ps"
+  echo "step_ps = $step_ps"
+  echo "span_ps = $span_ps"
   echo "power_mw = $&power_mw"
-  echo "q_errors = $&q_errors"
-  echo "q_checked = $&q_checked"
+  echo "ramp_ps = $&ramp_ps"
+  echo "tckv_ps = $&tckv_ps"
+  echo "conversions = $conversions"
+  echo "warmup = $warmup"
+  echo "tref_ps = $&tref_ps"
 else
   echo "tdc_transfer: $&missing measurements missed, no figures printed"
 end

@@ -68,7 +68,8 @@ bias            en vbp vdda vss                                       Beta multi
 dco             vbp band[4:0] fine[7:0] ckv_tdc ckv_cnt ckv_out       Ring, band and fine banks,
                 vdda vss                                              three buffered taps
 tdc             ckv fref q[39:0] vdd vss                              41 inverters, 40 SAFFs
-counter         ckv ckr cnt[4:0] vdd vss                              5-bit TSPC counter, register
+counter         ckv ckr cnt[4:0] wrap[1:0] vdd vss                    5-bit TSPC counter, register,
+                                                                      saturating wrap count
 retimer         fref ckv ckr vdd vss                                  Two flops on ckv falls
 out_buffer      in out vddo vss                                       Tapered chain into 1 pF
 ==============  ====================================================  ===========================
@@ -86,23 +87,46 @@ ckr. Its registers are written through shadow registers and loaded by a
 toggle of ``reg_load`` that two ckr flops synchronise. The registers are
 listed below.
 
-=======  ============  =========================================================
-Address  Register      Format
-=======  ============  =========================================================
-0        fcw           unsigned 5.16, reset 18.0
-1        mode          bit 0 preset mode
-2        preset_band   5 bits
-3        preset_fine   8 bits
-4        preset_high   T_H in TDC steps, unsigned 6.8
-5        preset_low    T_L in TDC steps, unsigned 6.8
-6        kdco          K_DCO / fR times 2^20, 16 bits
-7        phase_offset  signed 1.12 cycle, reset 0.25
-8        preset_phase  signed 1.12 cycle, phase error at the first update
-=======  ============  =========================================================
+=======  ==============  =======================================================
+Address  Register        Format
+=======  ==============  =======================================================
+0        fcw             unsigned 5.16, reset 18.0
+1        mode            bit 0 preset mode
+2        preset_band     5 bits
+3        preset_fine     8 bits
+4        preset_high     T_H in TDC steps, unsigned 6.8
+5        preset_low      T_L in TDC steps, unsigned 6.8
+6        kdco            K_DCO / fR times 2^20, 16 bits
+7        phase_offset    signed 1.12 cycle, reset 0.25
+8        preset_phase    signed 1.12 cycle, phase error at the first update
+9        kdco_override   bit 0 uses ``kdco`` in place of the gain estimate
+10       status          read only: bit 5 lock, bit 4 loss of lock, bit 3
+                         error, bits 2 to 0 sequencer state
+11       status_codes    read only: band in bits 12 to 8, fine code in bits 7
+                         to 0
+12       status_kdco     read only: the K_DCO / fR in use, 16 bits
+=======  ==============  =======================================================
 
-Band search, the gain estimate, the lock detector, the sequencer and the
-error flag are not built yet, so ``lock`` and ``error`` stay low and the
-loop is started in preset mode.
+The status registers cross into the host clock through two flops, and a
+multi-bit field is read twice because it can change while it is read. The
+sequencer states are listed below.
+
+=====  =======  ==============================================================
+State  Name     Action
+=====  =======  ==============================================================
+0      START    Waits for calibration after reset
+1      SEARCH   Binary band search at fine code 128, wrap count included
+2      GAIN     Fine code stepped about the centre code for the gain estimate
+3      PREDICT  Lock code predicted from the gain, then the band stepped once
+                (back to GAIN), the error flag set, or SETTLE
+4      SETTLE   Filter started from the predicted or preset code, waiting for
+                phase alignment
+5      TRACK    Tracking, with a band hand-over near a fine rail
+6      FAILED   Error flag set and codes held
+=====  =======  ==============================================================
+
+The logic leaves reset 64 ckr cycles after ckr starts. A preset (mode bit 0)
+skips calibration and starts the filter in SETTLE from the preset codes.
 
 5 Results
 ---------

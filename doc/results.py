@@ -50,7 +50,6 @@ class Row:
     bench: str
     figure: str
     unit: str
-    about: str
     minimum: float = None
     maximum: float = None
     own: bool = False
@@ -116,8 +115,7 @@ def _rows(data, own):
         if "min" not in spec and "max" not in spec:
             raise ResultsError(f"row {spec['name']} has no limit")
         rows.append(Row(name=spec["name"], bench=bench, figure=figure,
-                        unit=spec.get("unit", ""), about=spec.get("about", ""),
-                        minimum=spec.get("min"), maximum=spec.get("max"), own=own))
+                        unit=spec.get("unit", ""), minimum=spec.get("min"), maximum=spec.get("max"), own=own))
     return rows
 
 
@@ -136,7 +134,8 @@ def load_report(path):
     if not isinstance(report, dict):
         raise ResultsError(f"report {path} is not a sign-off report")
 
-    spec = report.get("checks", {}).get("spec")
+    checks = report.get("checks")
+    spec = checks.get("spec") if isinstance(checks, dict) else None
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
         raise ResultsError(f"report {path} has no spec check with items")
     items = {}
@@ -148,11 +147,11 @@ def load_report(path):
 
 
 def netlists(report_path):
-    """Netlist of each row from the run's values.csv, where it was written."""
+    """Netlist of each row from the values.csv that the run wrote beside its report."""
     values = Path(report_path).parent / "spec" / "values.csv"
     sources = {}
     if not values.is_file():
-        return sources
+        raise ResultsError(f"{values} is missing: the run's netlists are unknown")
     lines = values.read_text().splitlines()
     if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
         raise ResultsError(f"{values} does not start with its header line")

@@ -217,6 +217,14 @@ def test_garbled_values_file(tmp_path):
         table(run / "report.json")
 
 
+def test_missing_values_file(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "spec" / "values.csv").unlink()
+
+    with pytest.raises(results.ResultsError, match="values.csv is missing"):
+        table(run / "report.json")
+
+
 def test_missing_configuration(tmp_path):
     with pytest.raises(results.ResultsError, match="missing"):
         results.results(RUN / "report.json", tmp_path / "none.toml", CASES)

@@ -18,13 +18,16 @@ range can bridge, and the least overlap falls.
 
 The configuration's ``[[fault]]`` expects the row ``dco_overlap`` to fail.
 The runs below were made with ``signoff sim signoff/kitdcsynth.toml
-dco_tuning`` at commit 00c81e4, on the worktree and on a copy with the patch
-applied. CPU is user time on one core.
+dco_tuning``, on the worktree and on a copy with the patch applied. The clean
+slow run was started by ``make dco CORNER=ss`` at commit cf7a52c, whose DCO,
+bias and bench equal those of commit 00c81e4 where the other runs were made.
+CPU is user time on one core.
 
 =======  ======  =========  =========  ===========  =====
 Run      Corner  f_min MHz  f_max MHz  Overlap %    CPU s
 =======  ======  =========  =========  ===========  =====
 Clean    tt      500.4      1789.8     49.92        268
+Clean    slow    344.9      1355.3     37.37        338
 Fault    tt      500.4      1789.8     11.96        296
 Fault    slow    344.9      1355.3     -7.60        284
 Fault    fast    692.1      2225       32.86        309
@@ -33,7 +36,7 @@ Fault    fast    692.1      2225       32.86        309
 With the fault, bands 9, 13, 17 and 21 run above bands 10, 14, 18 and 22 at
 tt, and ``dco_overlap`` misses its 25 % limit at tt and slow. At the fast
 corner the fine range is wide enough to bridge the gap, so the row still
-passes there. The clean bench was not run at slow or fast. In CI the fault
+passes there. The clean bench was not run at the fast corner. In CI the fault
 reruns the row at all three corners, about 15 minutes of CPU.
 
 2 First attempt

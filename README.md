@@ -85,11 +85,13 @@ there fails CI.
 
 The loop bench makes two shorter runs in place of the whole transistor loop,
 which would take over 30 minutes a corner. The settling run closes the loop
-with the behavioural blocks and the logic, started from the preset codes of
-the fits with a phase error, and gives the lock figures. The transistor run
-has every block on transistors, starts from the same presets and runs for ten
-reference cycles past the first tracking update, and is checked for the right
-count and a first correction of the right sign. It gives the power and the
+with the behavioural blocks and the logic, started with the fine code four
+codes off the fitted lock code, and gives the lock and tone figures. Its lock
+figure is printed only when the settled phase error lies within 1/8 cycle of
+the lock point. The transistor run has every block on transistors, starts
+from the fitted lock code and runs for ten reference cycles past the first
+tracking update, and is checked for the right count and a first correction
+of the right sign. It gives the power and the
 transistor side of the agreement figure. `doc/notes/loop.rst` describes both
 runs and gives their CPU time.
 

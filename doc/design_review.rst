@@ -30,8 +30,10 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - The decoder places the missing rising edge one high time before the
        visible falling edge, and the lock point sits a quarter cycle from the
        TDC wrap.
-     - ``tb/decoder_bench.sv``, run by ``tests/test_logic.py`` (26 ps step,
-       FCW 14.4, 55 % duty). Fast-corner loop and model rows are pending.
+     - ``tb/decoder_bench.sv`` (26 ps step, FCW 14.4, 55 % duty), and the
+       ``model_bench`` cold starts at FCW 14.4, 18.0 and 19.2 on the
+       fast-corner fits, run by ``tests/test_logic.py``. The ``loop`` and
+       ``model`` benches at the fast corner.
    * - R2
      - At integer FCW every sample reads the same taps, so a period averaged
        in lock is biased by quantisation and duty cycle, and a preset start
@@ -49,7 +51,8 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - Worst-case budget of 6 %, with the gain measured over 32 codes each
        side of the predicted lock code.
-     - Model bandwidth and peaking rows, pending (gain estimate not built).
+     - The ``model`` bench (rows ``bandwidth_low``, ``bandwidth_high``
+       and ``peaking``) at every corner.
    * - R4
      - Registering the codes half a reference cycle after capture left
        about 8.6 ns for about 15 ns of slow-corner arithmetic.
@@ -74,9 +77,10 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - ``en`` comes from a pin, and the logic leaves reset 64 ckr cycles
        after ckr starts.
-     - ``benches/bias_startup.spice`` (row ``bias_settle``) at every corner,
-       the fast one at -40 C. The model's lock time from power-up is
-       pending.
+     - ``benches/bias_startup.spice`` (row ``bias_settle``) at every
+       corner, the fast one at -40 C. The ``model`` bench counts its lock
+       time from the reset release, so the start from the bias off is not
+       covered yet.
    * - R7
      - The 16-cycle count is good to about 3 MHz, so the band search could
        keep a band whose fine range misses the target.
@@ -84,19 +88,24 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - The bracketing neighbour is compared with the TDC-refined frequency,
        and the band is stepped once when the lock code falls outside 32 to
        223.
-     - Pending with the band search.
+     - ``model_bench`` case ``band_ends`` at every corner (targets 8
+       codes inside each end of the fitted band's fine range) and the
+       cold starts, run by ``tests/test_logic.py``.
    * - R8
      - A large FCW write saturates the fine code and the sequencer had no
        way back to the band search.
      - serious
      - Return to band search on loss of lock, 64 cycles at a fine rail, or a
        large FCW write.
-     - Pending with the sequencer.
+     - ``model_bench`` case ``large_write`` at tt (FCW 14.4 to 19.2 in
+       lock reruns the band search).
    * - R9
      - The error flag was decided before the DCO gain was known.
      - serious
      - Decided after the gain estimate from the predicted lock code.
-     - Pending with the error flag.
+     - ``model_bench`` cases ``slow_reference`` and ``dead_fine`` at tt
+       (error flag set, lock never asserted), and the cold start at FCW
+       19.2 on the slow-corner fit.
    * - R10
      - A random code-density TDC bench needs hours a run.
      - serious
@@ -117,14 +126,16 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - An FCW step of 0.04 could trip loss of lock at a quarter cycle.
      - minor
      - Loss of lock at half a cycle for 8 cycles, step to FCW 18.06.
-     - ``loop`` bench step; the lock detector is pending.
+     - ``model_bench`` case ``small_write`` (FCW 18.0 to 18.2 in lock
+       with no loss of lock) and the step to FCW 18.06 in the ``loop``
+       bench.
    * - R14
      - A host writing FCW straight into ckr registers captures mixed bits.
      - minor
      - Shadow registers loaded by a strobe synchronised through two ckr
        flops.
-     - Register block in ``rtl/``; a directed case at every fref phase is
-       pending.
+     - ``tb/register_bench.sv``, which writes FCW at every reference
+       phase, run by ``tests/test_logic.py``.
 
 2 Cases from a second reading
 -----------------------------
@@ -165,9 +176,9 @@ yet carries the case as a rule in its description here and as a row of
      - Rule for the sequencer: the band step is measured in fine codes
        during calibration, and in tracking the band moves by one with the
        fine code shifted by that step in the same update, before the code
-       rails, without leaving tracking. Not built yet.
-     - Not covered yet. Pending row ``drift_band_handover``. A model case
-       that ramps the supply in lock is not written yet.
+       rails, without leaving tracking. Built in ``rtl/sequencer.sv``.
+     - ``model_bench`` case ``supply_ramp`` at every corner (a 5 % supply
+       sag in lock, band hand-over without loss of lock).
    * - C3
      - An FCW write of 5 to 18 MHz, meant to stay in tracking, drives the
        phase error above half a cycle for tens of cycles, so the
@@ -175,9 +186,9 @@ yet carries the case as a rule in its description here and as a row of
      - serious
      - Rule for the lock detector: an FCW write that stays in tracking
        clears lock and holds the loss-of-lock detector off for 128
-       reference cycles. Not built yet.
-     - Not covered yet. Pending row ``fcw_write_holdoff``. A logic case
-       writing FCW 18.0 to 18.2 in lock is not written yet.
+       reference cycles. Built in ``rtl/lock_detector.sv``.
+     - ``model_bench`` case ``small_write`` at tt (FCW 18.0 to 18.2 in
+       lock, tracking kept, no loss of lock).
    * - C4
      - With a 20 MHz reference the 5-bit count aliases (35.6 counts read as
        3.6), so the band search settles on an interior band, the error flag
@@ -185,9 +196,10 @@ yet carries the case as a rule in its description here and as a row of
      - serious
      - Rule for the band search: a saturating count of counter wraps per
        reference cycle joins the 5-bit count in the search's frequency.
-       Not built yet.
-     - Not covered yet. Pending row ``band_search_wrap_count``. A logic case
-       at a 20 MHz reference is not written yet.
+       Built in ``rtl/frequency_meter.sv``, with ``wrap[1:0]`` from
+       the counter (B9).
+     - ``model_bench`` case ``slow_reference`` at tt (20 MHz reference,
+       error flag set, lock never asserted).
    * - C5
      - When the rising edge lies past the chain, the visible falling edge
        came after it, so the interval between them is the high time. The
@@ -274,8 +286,9 @@ below with its fix and what covers it today.
      - The settling run starts four codes off the fitted lock code, and
        lock is printed only with the settled phase within 1/8 cycle of the
        lock point.
-     - Not covered yet. The ``loop`` bench prints the settled phase but
-       does not yet start off the lock code or gate ``lock_ppm`` on it.
+     - Rows ``loop_lock`` and ``loop_lock_tt`` of the ``loop`` bench,
+       whose settling run starts four codes off the fitted lock code and
+       prints ``lock_ppm`` only within 1/8 cycle of the lock point.
    * - B7
      - At integer FCW the half-step near-zone rule sets up a limit cycle,
        a tone at -33 dBc (5.0 MHz) with the slow fit and -37.7 dBc
@@ -285,8 +298,9 @@ below with its fix and what covers it today.
        of the code through a first-order sigma-delta at fR. A row of its
        own holds the largest clk_out phase tone from fR/64 to fR/2 at
        -40 dBc.
-     - Partly. The sigma-delta fine code is in ``rtl/loop_filter.sv``. The
-       near zone is still half a step and the tone row is not written.
+     - The near zone is 1/16 step in ``rtl/phase_detector.sv`` and the
+       fine code has its sigma-delta. Row ``loop_tone`` of the ``loop``
+       bench, and ``model_bench`` case ``tone`` at every corner.
    * - B8
      - The period estimate moved a correct preset by -4.4 % within 930
        samples in lock at FCW 19.2, since small lattices cluster the
@@ -296,7 +310,11 @@ below with its fix and what covers it today.
      - T_H and T_L are measured during calibration while the phase sweeps.
        In tracking at fractional FCW a slow LMS trims the inverse period,
        and at integer FCW the period is held.
-     - Not covered yet. Pending row ``period_estimate_bias``.
+     - The LMS trim is in ``rtl/period_estimate.sv``. ``model_bench``
+       cases ``supply_ramp`` (period in use after the sag) and
+       ``preset_period`` (1000 cycles in lock at FCW 19.2) at every
+       corner, and ``tb/period_bench.sv``. The bias left at FCW 18.06 is
+       a listed miss in ``tests/test_logic.py``.
    * - B9
      - The band search's wrap count needs a carry that the logic can't see,
        so 50 counts still arrive as 18.
@@ -310,8 +328,9 @@ below with its fix and what covers it today.
        not hold in the only mode that tracks.
      - minor
      - At alignment only the integer part of the reference phase is set.
-     - Not covered yet. No logic bench case checks the lock point after a
-       preset start.
+     - Rows ``loop_lock`` and ``loop_lock_tt``, since the settling run
+       starts in preset mode and its lock figure stands only within 1/8
+       cycle of the quarter-cycle lock point.
    * - B11
      - Model values were typed in (TDC, counter and retimer clock-to-output
        delays), and the duty cycle was read at the DCO output rather than

@@ -42,6 +42,16 @@ def test_corner_and_process_names(given, corner):
     assert f"dco_tuning --corner {corner}\n" in run.stdout
 
 
+@pytest.mark.parametrize("target, bench, given, corner", [("loop", "loop", "ss", "slow"),
+                                                          ("model", "model", "ff", "fast"),
+                                                          ("tdc", "tdc_transfer", "ff", "fast")])
+def test_corner_names_of_the_loop_model_and_tdc(target, bench, given, corner):
+    run = dry_run(target, f"CORNER={given}")
+
+    assert run.returncode == 0, run.stderr
+    assert f" {bench} --corner {corner}" in run.stdout
+
+
 def test_default_corner_is_typical():
     run = dry_run("dco_step")
 

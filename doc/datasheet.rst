@@ -168,22 +168,26 @@ logic_route      at most 0         not measured                               pe
 
 The design's own block rows, from the same run, are listed below.
 
-===============  ===============  ============================  =========  ===============
-Row              Limit            Figure                        Source     Status
-===============  ===============  ============================  =========  ===============
-bias_settle      at most 1 us     0.383 us (slow)               schematic  met
-ref_hysteresis   at least 100 mV  255.5 mV (slow)               schematic  met
-ref_edge         at most 100 ps   51.0 ps (slow)                schematic  met
-out_edge         at most 100 ps   84.8 ps (slow)                schematic  met
-out_duty_low     at least 45 %    49.9 % (corner not recorded)  schematic  met
-out_duty_high    at most 55 %     50.3 % (corner not recorded)  schematic  met
-retimer_errors   at most 0        0 (every corner)              schematic  met
-retimer_resolve  at most 900 ps   692 ps (slow)                 schematic  met
-counter_errors   at most 0        0 (every corner)              schematic  met
-loop_tone        at most -40 dBc  not measured                             not in this run
-dco_carry_kick   at most 0.1      0.029 (slow)                  schematic  met
-dco_code_settle  at most 5 ns     2.25 ns (tt)                  schematic  met
-===============  ===============  ============================  =========  ===============
+====================  ================  ============================  =========  ===============
+Row                   Limit             Figure                        Source     Status
+====================  ================  ============================  =========  ===============
+bias_settle           at most 1 us      0.383 us (slow)               schematic  met
+ref_hysteresis        at least 100 mV   255.5 mV (slow)               schematic  met
+ref_edge              at most 100 ps    51.0 ps (slow)                schematic  met
+out_edge              at most 100 ps    84.8 ps (slow)                schematic  met
+out_duty_low          at least 45 %     49.9 % (corner not recorded)  schematic  met
+out_duty_high         at most 55 %      50.3 % (corner not recorded)  schematic  met
+retimer_errors        at most 0         0 (every corner)              schematic  met
+retimer_resolve       at most 900 ps    692 ps (slow)                 schematic  met
+counter_errors        at most 0         0 (every corner)              schematic  met
+counter_wrap_errors   at most 0         not measured                             not in this run
+dco_margin            at least 960 MHz  not measured                             not in this run
+dco_head_margin       at least 50 mV    not measured                             not in this run
+dco_head_margin_cold  at least 50 mV    not measured                             not in this run
+loop_tone             at most -40 dBc   not measured                             not in this run
+dco_carry_kick        at most 0.1       0.029 (slow)                  schematic  met
+dco_code_settle       at most 5 ns      2.25 ns (tt)                  schematic  met
+====================  ================  ============================  =========  ===============
 
 .. results end
 
@@ -192,7 +196,8 @@ fitted to their own benches at the corner. A schematic figure comes from the
 SPICE netlists of the blocks with estimated wire loads, and no block has an
 extracted layout yet. The loop figures come from the two shorter runs of the
 loop bench, which ``doc/notes/loop.rst`` describes. Every row marked pending
-stands in ``signoff/pending`` with its reason.
+stands in ``signoff/pending`` with its reason, and a row marked not in this
+run was added after the run that the table names.
 
 6 Open items
 ------------

@@ -69,6 +69,10 @@ The design's own block rows, from the same run, are listed below.
 | retimer_errors | at most 0 | 0 (every corner) | schematic | met |
 | retimer_resolve | at most 900 ps | 692 ps (slow) | schematic | met |
 | counter_errors | at most 0 | 0 (every corner) | schematic | met |
+| counter_wrap_errors | at most 0 | not measured |  | not in this run |
+| dco_margin | at least 960 MHz | not measured |  | not in this run |
+| dco_head_margin | at least 50 mV | not measured |  | not in this run |
+| dco_head_margin_cold | at least 50 mV | not measured |  | not in this run |
 | loop_tone | at most -40 dBc | not measured |  | not in this run |
 | dco_carry_kick | at most 0.1 | 0.029 (slow) | schematic | met |
 | dco_code_settle | at most 5 ns | 2.25 ns (tt) | schematic | met |
@@ -81,7 +85,8 @@ DCO, TDC, counter and retimer are fitted to their own benches at the corner.
 (`cw_*`). "Extracted" is a drawn block's netlist with its extracted
 capacitance, and no block is drawn yet. A row marked pending stands in
 `signoff/pending` with its reason. A row marked not met that is not listed
-there fails CI.
+there fails CI. A row marked not in this run was added after the run that the
+table names.
 
 The loop bench makes two shorter runs in place of the whole transistor loop,
 which would take over 30 minutes a corner. The settling run closes the loop

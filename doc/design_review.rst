@@ -110,8 +110,8 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - A random code-density TDC bench needs hours a run.
      - serious
      - Deterministic ramp of the reference against the DCO.
-     - Pending with the full ``tdc_transfer`` code-density run; the present
-       bench measures step and span only.
+     - The code-density ramp of ``tdc_transfer`` (rows ``tdc_dnl``,
+       ``tdc_inl`` and their corner rows).
    * - R11
      - The fine-step dither was carried as 2 ps and is nearer 3.5 ps.
      - minor
@@ -239,8 +239,9 @@ below with its fix and what covers it today.
      - Two matched chains carry ckv and its complement, split without
        skew, and sampler k compares tap k of each, so every pair crosses
        near mid-supply.
-     - Not covered yet. The code-density run of ``tdc_transfer`` (rows
-       ``tdc_dnl`` and ``tdc_inl``) is pending.
+     - The two chains are in ``cells/tdc.spice``. The code-density ramp
+       of ``tdc_transfer`` prints DNL and INL (rows ``tdc_dnl``,
+       ``tdc_inl``, ``tdc_dnl_corners`` and ``tdc_inl_corners``).
    * - B2
      - The DCO head PMOS sits in triode at tt (157 mV across it against a
        Vdsat of 0.3 to 0.4 V) and near saturation at fast, so gain,
@@ -249,8 +250,9 @@ below with its fix and what covers it today.
      - The head keeps \|Vds\| at least \|Vdsat\| + 50 mV at 960 MHz at ss,
        1.14 V and both temperatures (gm/ID near 16), and supply pushing is
        printed.
-     - Not covered yet. ``dco_tuning`` prints neither the head margin nor
-       the pushing.
+     - Rows ``dco_head_margin`` and ``dco_head_margin_cold`` of
+       ``dco_tuning`` at the slow corner (its own temperature and -40 C),
+       and ``pushing_mhz_per_100mv`` printed at every corner.
    * - B3
      - The DCO rows are met on the schematic only. Band 31 at the slow
        corner reaches 1355 MHz, so 960 MHz holds only if extraction keeps
@@ -258,15 +260,18 @@ below with its fix and what covers it today.
      - serious
      - A schematic margin case with 150 fF more on each ring node as a row
        of its own until the layout exists, then the extracted DCO (C1).
-     - Not covered yet. Pending row ``dco_layout``.
+     - Row ``dco_margin`` of ``dco_tuning`` (band 31 at fine code 255
+       with 150 fF more on each ring node) until the layout exists.
+       Pending row ``dco_layout``.
    * - B4
      - ``counter_check`` counts 24 a reference cycle, a multiple of 8, so
        bits 0 to 2 never change between samples and a stuck flop passes.
      - serious
      - A non-integer ratio with every step checked, at 960 MHz at ss and
        -40 C and at the lowest band at the slow corner.
-     - Not covered yet. ``counter_check`` (row ``counter_errors``) still
-       counts at one ratio.
+     - Rows ``counter_errors`` and ``counter_wrap_errors`` of
+       ``counter_check``, which checks every sample against the ckv edges
+       between ckr edges at 961 MHz, at 345 MHz and at -40 C.
    * - B5
      - The agreement figure compared ten cycles of pull-in under the
        integral hold, where a static offset of the fitted DCO dominates
@@ -277,7 +282,10 @@ below with its fix and what covers it today.
        running frequency at the preset code is measured before tracking,
        the behavioural loop reruns from the same start, and the raw
        trajectories after the step are compared.
-     - Not covered yet. Row ``agreement`` is not met and pending.
+     - Row ``agreement`` of the ``loop`` bench, whose transistor run is
+       held at its preset codes and stepped to FCW 18.06 as tracking
+       begins, against a behavioural rerun at the transistor DCO's free-
+       running frequency.
    * - B6
      - ``lock_ppm`` passes with the loop open, because the preset code and
        the behavioural DCO come from one fit (33 ppm with the phase error
@@ -321,7 +329,9 @@ below with its fix and what covers it today.
      - serious
      - ``counter`` gets a 2-bit saturating count of carries out of bit 4
        between ckr edges (``wrap[1:0]``), and ``pll_logic`` takes it.
-     - Not covered yet. Pending row ``band_search_wrap_count``.
+     - ``wrap[1:0]`` is in ``cells/counter.spice`` and
+       ``rtl/frequency_meter.sv``. Row ``counter_wrap_errors`` of
+       ``counter_check``, and ``model_bench`` case ``slow_reference``.
    * - B10
      - In preset mode the lock point is wherever the DCO was at alignment
        plus the preset phase, so the quarter-cycle lock point of R1 does
@@ -337,16 +347,18 @@ below with its fix and what covers it today.
        at the samplers.
      - minor
      - Every model value is fitted from a block run at the corner.
-     - Partly. ``model/fit.py`` fits the DCO, the TDC step and the retimer
-       delay at the corner.
+     - Partly. ``model/fit.py`` fits the DCO curve and its duty at
+       ``ckv_tdc``, the TDC step, the retimer delay and the reference
+       buffer at the corner. The counter's delay is not fitted, and the
+       duty is read at the DCO tap rather than at the samplers.
    * - B12
      - A code-density ramp over half a DCO period crosses every boundary
        only at 50 % duty, and steps of 1/8 LSB read DNL only to 1/8 LSB.
      - minor
      - A ramp over a whole period and two steps, about 200 conversions,
        with KLU.
-     - Not covered yet. The code-density run of ``tdc_transfer`` is
-       pending.
+     - The code-density ramp of ``tdc_transfer``, whose ramp is set to
+       1/8 of the step measured at the corner.
    * - B13
      - Checks that can't fail. ``reset_bench`` compared ``lock`` and
        ``error`` with constants, and ``dco_tuning`` preset ``overlap_pct``
@@ -355,5 +367,7 @@ below with its fix and what covers it today.
      - minor
      - Every check able to fail, a missed measure printing nothing, and the
        overlap taken over the larger fine range.
-     - Not covered yet. ``dco_tuning`` still starts ``overlap_pct`` at
-       1000.
+     - ``dco_tuning`` takes the overlap over the larger fine range and
+       prints none when no band pair qualifies. ``lock`` and ``error``
+       are now driven by the lock detector and the sequencer, so the
+       checks of ``reset_bench`` on them can fail.

@@ -93,12 +93,13 @@ which would take over 30 minutes a corner. The settling run closes the loop
 with the behavioural blocks and the logic, started with the fine code four
 codes off the fitted lock code, and gives the lock and tone figures. Its lock
 figure is printed only when the settled phase error lies within 1/8 cycle of
-the lock point. The transistor run has every block on transistors, starts
-from the fitted lock code and runs for ten reference cycles past the first
-tracking update, and is checked for the right count and a first correction
-of the right sign. It gives the power and the
-transistor side of the agreement figure. `doc/notes/loop.rst` describes both
-runs and gives their CPU time.
+the lock point. The transistor run has every block on transistors, is held at
+the fitted codes until tracking begins with a step to FCW 18.06, and runs for
+ten reference cycles after it. The bench fails unless that run counts right
+and its first correction has the right sign and gain. It gives the power,
+and its phase error is compared with a behavioural rerun from the same start
+at the transistor DCO's free-running frequency for the agreement figure.
+`doc/notes/loop.rst` describes the runs and gives their CPU time.
 
 After a run of `signoff run signoff/kitdcsynth.toml`, the command below
 writes its table into this file and the datasheet.

@@ -62,7 +62,7 @@ def response_figures(frequency, magnitude_db):
     return float(corner), float(max(0.0, np.max(magnitude_db)))
 
 
-def step_fit(phase, step_index, fcw_step, f_ref):
+def step_fit(phase, step_index, fcw_step, f_ref, max_residual=MAX_RESIDUAL):
     """Bandwidth (Hz), peaking (dB) and gains fitted to a phase step response.
 
     phase is the output phase less the old FCW times the reference phase, in
@@ -70,6 +70,8 @@ def step_fit(phase, step_index, fcw_step, f_ref):
     reference phase has moved by fcw_step, the change of FCW. The gains of a
     type-II loop with the logic's 1.5-cycle latency are fitted to the whole
     record, and the figures are those of the fitted closed-loop transfer.
+    A residual above max_residual of the largest phase error raises, unless
+    max_residual is None, when the caller judges the returned residual.
     """
     phase = as_samples("phase", phase, min_length=MIN_CYCLES_AFTER + 2)
     fcw_step = as_number("fcw_step", fcw_step)
@@ -102,7 +104,7 @@ def step_fit(phase, step_index, fcw_step, f_ref):
     error = reference - output
     rms = np.sqrt(np.mean(best.fun ** 2))
     largest = np.max(np.abs(error[step_index:]))
-    if rms > MAX_RESIDUAL * largest:
+    if max_residual is not None and rms > max_residual * largest:
         raise ValueError(f"the step response does not fit a type-II loop: residual {rms:.3g} "
                          f"against a largest error of {largest:.3g} steps")
 
@@ -113,7 +115,7 @@ def step_fit(phase, step_index, fcw_step, f_ref):
             "residual": float(rms / largest)}
 
 
-def step_fit_search(phase, candidates, fcw_step, f_ref):
+def step_fit_search(phase, candidates, fcw_step, f_ref, max_residual=MAX_RESIDUAL):
     """step_fit at the candidate step index that fits best, with that index.
 
     The logic takes an FCW write a few cycles after the host's write, so the
@@ -125,7 +127,7 @@ def step_fit_search(phase, candidates, fcw_step, f_ref):
     fits = {}
     for index in candidates:
         try:
-            fits[index] = step_fit(phase, index, fcw_step, f_ref)
+            fits[index] = step_fit(phase, index, fcw_step, f_ref, max_residual)
         except ValueError as error:
             if "does not fit" not in str(error):
                 raise

@@ -32,6 +32,7 @@ FIT_DEFAULTS = {
     "counter_clk_to_q":    60e-12,
     "counter_sample_to_q": 80e-12,
     "retimer_clk_to_q":    80e-12,
+    "phase0":              0.0,
 }
 
 KIT_HEADER = """.lib cornerMOSlv.lib mos_tt
@@ -67,11 +68,20 @@ def _section(title):
     return ["", rule, f"* {title}", rule, ""]
 
 
+def fine_weights(fit):
+    """Frequency step of each fine bit, LSB first: fitted, or k_fine times its weight."""
+    weights = fit.get("fine_weights") or [fit["k_fine"] * 2 ** bit for bit in range(8)]
+    if len(weights) != 8:
+        raise LoopError(f"{len(weights)} fine bit steps given, not 8")
+    return list(weights)
+
+
 def dco_frequency(fit, band, fine):
     """Frequency of the behavioural DCO at a code, the law of model/dco.va."""
     fit = {**FIT_DEFAULTS, **fit}
     offset = fine - 128
-    return ((fit["f_center"] + fit["k_fine"] * offset + fit["k_fine2"] * offset ** 2)
+    linear = sum(weight * (((fine >> bit) & 1) - (bit == 7)) for bit, weight in enumerate(fine_weights(fit)))
+    return ((fit["f_center"] + linear + fit["k_fine2"] * offset ** 2)
             * (1 + fit["band_ratio"]) ** (band - fit["band_center"]))
 
 
@@ -244,8 +254,10 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
             ckv_tdc = ckv_cnt = ckv_out = "ckv"
             lines += _wrap(pins + ["ckv", "vdda", "0", "dco_fit"], "ndco")
             lines += [".model dco_fit dco_behavioural"]
-            for key in ("f_center", "band_center", "k_fine", "k_fine2", "band_ratio", "duty"):
+            for key in ("f_center", "band_center", "k_fine2", "band_ratio", "duty", "phase0"):
                 lines.append(f"+ {key:<12s}= {fit[key]:.9g}")
+            for bit, weight in enumerate(fine_weights(fit)):
+                lines.append(f"+ {f'fine_w{bit}':<12s}= {weight:.9g}")
             lines += ["+ vdd         = {vdd}", f"+ edge_step   = {edge_step:.4g}"]
 
         # Phase measurement

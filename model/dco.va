@@ -23,11 +23,20 @@ module dco_behavioural(band4, band3, band2, band1, band0,
     // ------------------------------------------------------------------------
     parameter real f_center    = 900e6  from (0:inf);
     parameter real band_center = 16     from [0:31];
-    parameter real k_fine      = 0.28e6;
     parameter real k_fine2     = 0.0;
+    // Frequency step of each fine bit, MSB last
+    parameter real fine_w0     = 0.28e6;
+    parameter real fine_w1     = 0.56e6;
+    parameter real fine_w2     = 1.12e6;
+    parameter real fine_w3     = 2.24e6;
+    parameter real fine_w4     = 4.48e6;
+    parameter real fine_w5     = 8.96e6;
+    parameter real fine_w6     = 17.92e6;
+    parameter real fine_w7     = 35.84e6;
     parameter real band_ratio  = 0.04   from (-1:inf);
     parameter real duty        = 0.5    from (0.05:0.95);
     parameter real vdd         = 1.2    from (0:inf);
+    parameter real phase0      = 0.0    from [0:1);
 
     // ------------------------------------------------------------------------
     // Output stage
@@ -39,6 +48,7 @@ module dco_behavioural(band4, band3, band2, band1, band0,
 
     real band, fine, freq, phase, level, sharpness, sine, running;
     real cycle, rise, fall, ahead;
+    real bit0, bit1, bit2, bit3, bit4, bit5, bit6, bit7;
 
     analog function real bit_of;
         input v, half, width;
@@ -55,17 +65,20 @@ module dco_behavioural(band4, band3, band2, band1, band0,
              +  4 * bit_of(V(band2, vss), vdd / 2, v_smooth)
              +  2 * bit_of(V(band1, vss), vdd / 2, v_smooth)
              +      bit_of(V(band0, vss), vdd / 2, v_smooth);
-        fine = 128 * bit_of(V(fine7, vss), vdd / 2, v_smooth)
-             +  64 * bit_of(V(fine6, vss), vdd / 2, v_smooth)
-             +  32 * bit_of(V(fine5, vss), vdd / 2, v_smooth)
-             +  16 * bit_of(V(fine4, vss), vdd / 2, v_smooth)
-             +   8 * bit_of(V(fine3, vss), vdd / 2, v_smooth)
-             +   4 * bit_of(V(fine2, vss), vdd / 2, v_smooth)
-             +   2 * bit_of(V(fine1, vss), vdd / 2, v_smooth)
-             +       bit_of(V(fine0, vss), vdd / 2, v_smooth);
+        bit7 = bit_of(V(fine7, vss), vdd / 2, v_smooth);
+        bit6 = bit_of(V(fine6, vss), vdd / 2, v_smooth);
+        bit5 = bit_of(V(fine5, vss), vdd / 2, v_smooth);
+        bit4 = bit_of(V(fine4, vss), vdd / 2, v_smooth);
+        bit3 = bit_of(V(fine3, vss), vdd / 2, v_smooth);
+        bit2 = bit_of(V(fine2, vss), vdd / 2, v_smooth);
+        bit1 = bit_of(V(fine1, vss), vdd / 2, v_smooth);
+        bit0 = bit_of(V(fine0, vss), vdd / 2, v_smooth);
+        fine = 128 * bit7 + 64 * bit6 + 32 * bit5 + 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0;
 
-        // Tuning law
-        freq = (f_center + k_fine * (fine - 128) + k_fine2 * (fine - 128) * (fine - 128))
+        // Tuning law, each fine bit with its own step from code 128
+        freq = (f_center + fine_w7 * (bit7 - 1) + fine_w6 * bit6 + fine_w5 * bit5 + fine_w4 * bit4
+                + fine_w3 * bit3 + fine_w2 * bit2 + fine_w1 * bit1 + fine_w0 * bit0
+                + k_fine2 * (fine - 128) * (fine - 128))
              * pow(1 + band_ratio, band - band_center);
 
         // Phase integration
@@ -74,7 +87,7 @@ module dco_behavioural(band4, band3, band2, band1, band0,
         running = ($abstime > 0) ? 1.0 : 0.0;
         I(drift) <+ 1e-9 * ddt(V(drift)) - 1e-9 * running * (freq - f_center)
                   + (1.0 - running) * V(drift);
-        phase = f_center * $abstime + V(drift);
+        phase = f_center * $abstime + V(drift) + phase0;
 
         // Output waveform
         // The slope of tanh sets 10 to 90 % edges of t_edge at the threshold

@@ -2,7 +2,7 @@
 # fit.py      DCO and TDC measured at a corner, fitted for the model
 # ============================================================================
 
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -155,16 +155,33 @@ class Fit:
     ring_supply: float
     reference_delay: float
     reference_edge: float
+    fine_weights: list = field(default_factory=list)
+
+    def weights(self):
+        """Frequency step of each fine bit from code 128, LSB first."""
+        if self.fine_weights:
+            return list(self.fine_weights)
+        return [self.k_fine * 2**bit for bit in range(8)]
 
     def fine_for(self, frequency):
-        """The fine code, as a real number, that the fitted curve gives for frequency."""
+        """The fine code, as a real number, that the fitted curve gives for frequency.
+
+        Between the two codes that bracket the frequency, or at the nearest
+        code where no two do, so that a bank out of order is still read.
+        """
         codes = np.arange(FINE_CODES)
         curve = self.frequency(codes)
-        return float(np.interp(frequency, curve, codes))
+        above = np.flatnonzero((curve[:-1] <= frequency) & (curve[1:] > frequency))
+        if above.size:
+            low = above[np.argmin(np.abs(above - 128))]
+            return float(low + (frequency - curve[low]) / (curve[low + 1] - curve[low]))
+        return float(codes[np.argmin(np.abs(curve - frequency))])
 
     def frequency(self, fine):
-        offset = np.asarray(fine, dtype=float) - 128
-        return self.f_center + self.k_fine * offset + self.k_fine2 * offset**2
+        fine = np.asarray(fine)
+        offset = fine.astype(float) - 128
+        linear = sum(weight * (((fine >> bit) & 1) - (bit == 7)) for bit, weight in enumerate(self.weights()))
+        return self.f_center + linear + self.k_fine2 * offset**2
 
     def as_dict(self):
         return asdict(self)
@@ -250,7 +267,7 @@ def tdc_step(corner, period):
     return float(np.mean(steps))
 
 
-def fit_corner(corner, kick, target=900e6, log=print):
+def fit_corner(corner, kick, target=900e6, log=print, bits=False):
     """Pick the band nearest the target at fine 128, then fit the fine curve there."""
     runs = {}
 
@@ -279,11 +296,15 @@ def fit_corner(corner, kick, target=900e6, log=print):
     band_ratio = (at(neighbour, 128).frequency / at(band, 128).frequency - 1) * (1 if neighbour > band else -1)
 
     # The fine curve is run again from the band's own running level
-    return fit_band(corner, band, kick, at(band, 128).vring, band_ratio, log)
+    return fit_band(corner, band, kick, at(band, 128).vring, band_ratio, log, bits)
 
 
-def fit_band(corner, band, kick, vring, band_ratio, log=print):
-    """Fine curve, duty, TDC step and retimer delay at one band."""
+def fit_band(corner, band, kick, vring, band_ratio, log=print, bits=False):
+    """Fine curve, duty, TDC step, retimer and reference buffer at one band.
+
+    With bits, each fine bit is also run alone against code 128 (code 0 for
+    the MSB), and its own step is fitted less the curve's quadratic term.
+    """
     curve = {}
     for code in (128, 96, 160):
         curve[code] = oscillate(corner, band, code, kick, f"dco_b{band}_f{code}_curve", vring)
@@ -296,5 +317,14 @@ def fit_band(corner, band, kick, vring, band_ratio, log=print):
     folder = corner.folder / f"dco_b{band}_f128_curve"
     delay = retimer_delay(corner, folder)
     reference, reference_edge = reference_buffer(corner, folder)
+    weights = []
+    if bits:
+        for bit in range(8):
+            code = 0 if bit == 7 else 128 + 2**bit
+            run = curve.get(code) or oscillate(corner, band, code, kick, f"dco_b{band}_f{code}_bit", vring)
+            offset = code - 128
+            change = run.frequency - centre.frequency - k_fine2 * offset**2
+            weights.append(float(change if offset > 0 else -change))
+        log(f"fit: band {band:2d} fine bit steps " + " ".join(f"{w / 1e6:.4g}" for w in weights) + " MHz")
     return Fit(corner.name, band, float(f_center), float(k_fine), float(k_fine2), float(band_ratio),
-               float(centre.duty), step, delay, centre.vring, reference, reference_edge), centre
+               float(centre.duty), step, delay, centre.vring, reference, reference_edge, weights), centre

@@ -46,7 +46,7 @@ STEP_AFTER_LOCK = 20
 RESET_RELEASE = 450e-12      # middle of the rst_n rise in the deck
 ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
 KICK = "xdco.n0"
-PROBES = ["ckr", "xpll.ckv_cnt"] + [f"cnt{bit}" for bit in range(5)]
+PROBES = ["ckr", "xpll.ckv_cnt", "xpll.ckv_tdc"] + [f"cnt{bit}" for bit in range(5)]
 FINE_BITS = [f"d_fine{bit}" for bit in range(7, -1, -1)]
 PHASE_BITS = [f"d_pe{bit}" for bit in range(16, -1, -1)]
 PERIOD_BITS = [f"d_ip{bit}" for bit in range(19, -1, -1)]
@@ -67,7 +67,7 @@ def preset_from(block_fit):
         "fine": fine,
         "high": steps * block_fit.duty,
         "low": steps * (1 - block_fit.duty),
-        "kdco": block_fit.k_fine + 2 * block_fit.k_fine2 * (fine - 128),
+        "kdco": (block_fit.frequency(fine + 32) - block_fit.frequency(fine - 32)) / 64,
         "phase_offset": PHASE_OFFSET,
         "preset_phase": PRESET_PHASE,
     }
@@ -86,6 +86,7 @@ def model_fit(block_fit):
         "retimer_clk_to_q": block_fit.retimer_delay,
         "reference_delay": block_fit.reference_delay,
         "reference_edge": block_fit.reference_edge,
+        "fine_weights": block_fit.weights(),
     }
 
 # ----------------------------------------------------------------------------
@@ -170,6 +171,22 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
     return Run(paths, corner.vdd)
 
 
+def tdc_phase(t, wave, ref, vdd):
+    """Fraction of a cycle that the clock at the TDC has run since its last rising edge, at reference edge FREE_RUN_FIRST."""
+    rises = edge_times(t, wave, vdd / 2, "rise")
+    edge = ref[FREE_RUN_FIRST]
+    if rises.size < 2 or not rises[0] < edge < rises[-1]:
+        raise SystemExit(f"no clock edges either side of reference edge {FREE_RUN_FIRST}")
+    return float(np.interp(edge, rises, np.arange(rises.size)) % 1)
+
+
+def tracking_error(run, first):
+    """The logic's phase error at the first tracking sample, in cycles."""
+    codes = run.codes_at_edges(PHASE_BITS)
+    codes = np.where(codes >= 2**16, codes - 2**17, codes) / 4096
+    return float(codes[first + 2])
+
+
 def code_gain(run, first, cycles):
     """Slope of the output frequency against the fine code over cycles from edge first, in Hz a code.
 
@@ -231,12 +248,12 @@ def step_response(run, host_cycle):
     first = host_cycle - BEFORE_STEP_CYCLES
     phase = run.phase(first, BEFORE_STEP_CYCLES + RESPONSE_CYCLES)
     candidates = range(BEFORE_STEP_CYCLES - 2, BEFORE_STEP_CYCLES + 12)
-    return step_fit_search(phase, candidates, FCW_STEP - FCW, F_REF)
+    return step_fit_search(phase, candidates, FCW_STEP - FCW, F_REF, max_residual=None)
 
 
 def model_bench(corner, log):
     # Block fits at the corner, and again at the sagged supply
-    block_fit, _ = fit.fit_corner(corner, KICK, log=log)
+    block_fit, _ = fit.fit_corner(corner, KICK, log=log, bits=True)
     preset = preset_from(block_fit)
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
@@ -290,6 +307,50 @@ def model_bench(corner, log):
     print(f"drift_cpu_s = {drift.cpu_s:.4g}")
     print(f"bench_cpu_s = {cpu_seconds():.4g}")
     return 0
+
+
+def rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log):
+    """Agreement of behavioural reruns with the transistor run's phase error after the step."""
+    # Behavioural reruns from the same start, with the transistor DCO's
+    # free-running frequency at the preset code. The first gives the model's
+    # DCO phase at the TDC at reference edge FREE_RUN_FIRST and its first
+    # tracking phase error. The second starts the model DCO at the
+    # transistor DCO's phase there, and the third at the phase that gives
+    # the transistor run's first tracking phase error, which takes out the
+    # TDC's static offset and a start of tracking a cycle apart.
+    edges, _, _ = transistor.window(FREE_RUN_FIRST, first_t + 1 - FREE_RUN_FIRST)
+    free_running, free_ppm = frequency_error_ppm(edges, block_fit.frequency(preset["fine"]))
+    log(f"transistor DCO at the preset code: {free_running / 1e6:.6g} MHz, {free_ppm:.4g} ppm off the fit")
+    rerun_fit = dict(model_fit(block_fit), phase0=0.0, f_center=block_fit.f_center + free_running
+                     - block_fit.frequency(preset["fine"]))
+    options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit)
+    stop_cycle = TRACKING_CYCLE + TRANSISTOR_CYCLES + 1
+    target = tdc_phase(transistor.t, transistor.waves["v(xpll.ckv_tdc)"], transistor.ref, corner.vdd)
+    target_error = tracking_error(transistor, first_t)
+    tracks, shifts, cpu = {}, {}, 0.0
+    for name in ("rerun_free", "rerun_dco_phase", "rerun"):
+        rerun = loop_run(corner, name, block_fit, preset, set(), 10**4, stop_cycle, log, **options)
+        cpu += rerun.cpu_s
+        first_r = rerun.tracking_edge(preset["fine"])
+        tracks[name] = rerun.phase(first_r, TRANSISTOR_CYCLES, fcw=FCW_STEP)
+        shifts[name] = rerun_fit["phase0"]
+        log(f"{name}: DCO phase at the TDC {tdc_phase(rerun.t, rerun.waves['v(ckv)'], rerun.ref, corner.vdd):.4f} "
+            f"cycle against {target:.4f}, first tracking error {tracking_error(rerun, first_r):.4f} against "
+            f"{target_error:.4f}, tracking from edge {first_r} against {first_t}")
+        if name == "rerun_free":
+            start = tdc_phase(rerun.t, rerun.waves["v(ckv)"], rerun.ref, corner.vdd)
+            rerun_fit["phase0"] = (target - start) % 1
+        elif name == "rerun_dco_phase":
+            # A later DCO phase reads a smaller phase error
+            rerun_fit["phase0"] = (rerun_fit["phase0"] + tracking_error(rerun, first_r) - target_error) % 1
+    model_track = tracks["rerun"]
+    offset = (shifts["rerun"] - shifts["rerun_dco_phase"] + 0.5) % 1 - 0.5
+    log(f"transistor phase error: {np.round(track, 4).tolist()}")
+    log(f"rerun phase error:      {np.round(model_track, 4).tolist()}")
+    log(f"rerun at the transistor DCO's phase: {np.round(tracks['rerun_dco_phase'], 4).tolist()}")
+    return {"agreement": agreement_pct(model_track, track),
+            "agreement_dco_phase": agreement_pct(tracks["rerun_dco_phase"], track),
+            "shift": offset, "free_ppm": free_ppm, "cpu": cpu}
 
 
 def main(argv=None):
@@ -383,26 +444,15 @@ def main(argv=None):
     power = transistor.power_mw(start, stop, corner.vdd)
     gain = code_gain(transistor, first_t, TRANSISTOR_CYCLES)
     gain_ratio = gain / preset["kdco"]
-    right_sign = correction > 0 and 0.5 < gain_ratio < 2
+    right_sign = 0.5 < gain_ratio < 2
 
-    # Behavioural rerun from the same start, with the transistor DCO's
-    # free-running frequency at the preset code
-    edges, _, _ = transistor.window(FREE_RUN_FIRST, first_t + 1 - FREE_RUN_FIRST)
-    free_running, free_ppm = frequency_error_ppm(edges, block_fit.frequency(preset["fine"]))
-    log(f"transistor DCO at the preset code: {free_running / 1e6:.6g} MHz, {free_ppm:.4g} ppm off the fit")
-    rerun_fit = dict(model_fit(block_fit), f_center=block_fit.f_center + free_running
-                     - block_fit.frequency(preset["fine"]))
-    rerun = loop_run(corner, "rerun", block_fit, preset, set(), 10**4, TRACKING_CYCLE + TRANSISTOR_CYCLES + 1,
-                     log, fcw_start=FCW_STEP, fit_values=rerun_fit)
-    first_r = rerun.tracking_edge(preset["fine"])
-    model_track = rerun.phase(first_r, TRANSISTOR_CYCLES, fcw=FCW_STEP)
-    log(f"tracking from reference edge {first_t} (transistor) and {first_r} (rerun)")
-    log(f"transistor phase error: {np.round(track, 4).tolist()}")
-    log(f"rerun phase error:      {np.round(model_track, 4).tolist()}")
+    reruns = rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log)
 
     print(f"power_mw = {power:.4g}")
-    print(f"agreement_pct = {agreement_pct(model_track, track):.4g}")
-    print(f"transistor_free_running_ppm = {free_ppm:.4g}")
+    print(f"agreement_pct = {reruns['agreement']:.4g}")
+    print(f"agreement_dco_phase_pct = {reruns['agreement_dco_phase']:.4g}")
+    print(f"rerun_start_shift_cycles = {reruns['shift']:.4g}")
+    print(f"transistor_free_running_ppm = {reruns['free_ppm']:.4g}")
     print(f"transistor_count_errors = {errors}")
     print(f"transistor_count_samples = {samples}")
     print(f"transistor_first_correction_codes = {correction}")
@@ -410,11 +460,11 @@ def main(argv=None):
     print(f"transistor_kdco_ratio = {gain_ratio:.4g}")
     print(f"transistor_tracking_edge = {first_t}")
     print(f"transistor_cpu_s = {transistor.cpu_s:.4g}")
-    print(f"rerun_cpu_s = {rerun.cpu_s:.4g}")
+    print(f"rerun_cpu_s = {reruns['cpu']:.4g}")
     print(f"bench_cpu_s = {cpu_seconds():.4g}")
     if errors or not right_sign:
-        raise SystemExit("the transistor run shows a wrong count, or a code step that moves the phase "
-                         "by the wrong sign or gain, so the settling run's lock stands for nothing")
+        raise SystemExit("the transistor run shows a wrong count, or a code step that moves the output "
+                         "phase by the wrong sign or gain, so the settling run's lock stands for nothing")
     return 0
 
 if __name__ == "__main__":

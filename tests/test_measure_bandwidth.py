@@ -91,6 +91,14 @@ def test_wrong_sign_fails():
     with pytest.raises(ValueError, match="does not fit"):
         step_fit(phase, 20, 0.06, F_REF)
 
+
+def test_wrong_sign_gives_large_residual_when_judged_by_caller():
+    good = step_fit(step_response(NOMINAL, noise=0.005), 20, 0.06, F_REF, max_residual=None)
+    bad = step_fit(0.62 - step_response(NOMINAL, noise=0.005), 20, 0.06, F_REF, max_residual=None)
+
+    assert good["residual"] < 0.05
+    assert bad["residual"] > 0.25
+
 # ----------------------------------------------------------------------------
 # Worst pick, both orders
 # ----------------------------------------------------------------------------

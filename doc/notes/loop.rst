@@ -18,22 +18,30 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    the running level of the run before it. The fine codes 96, 128 and 160 of
    the chosen band are then run from that band's own running level, which
    the transistor run also starts from. A quadratic in the fine code, the
-   band ratio, the duty cycle of ``ckv_tdc`` and the retimer's delay come
-   from these runs. The TDC is
-   run with a clock of the DCO's period, and its step is the mean delay of
-   the 40 compared stages over rising and falling edges. The preset (band,
-   fine code for 900 MHz, high and low times in TDC steps, K_DCO) follows
-   from the fits.
+   band ratio, the duty cycle of ``ckv_tdc``, the retimer's delay and the
+   reference buffer's delay and edge come from these runs. The TDC is run
+   with a clock of the DCO's period, and its step is the mean delay of the
+   40 compared stages over rising and falling edges. The preset (band, fine
+   code for 900 MHz, high and low times in TDC steps, K_DCO as the slope of
+   the fitted curve over 32 codes either side) follows from the fits.
 2. Settling run. The loop runs with the behavioural DCO (OpenVAF), TDC,
-   counter and retimer fitted above, the transistor reference buffer, bias
-   and output buffer, and the logic through d_cosim. It starts in preset mode
-   at FCW 18.0 with a phase error of 0.3 cycle, settles for 30 reference
-   cycles, is measured over the next 30 and steps to FCW 18.06.
+   counter, retimer and reference buffer fitted above, and the logic through
+   d_cosim. It starts in preset mode at FCW 18.0, four codes above the
+   fitted lock code (about 1200 ppm at tt) with a phase error of 0.3 cycle,
+   so that only acquisition can bring it to lock. It settles for 240
+   reference cycles, about four time constants of the integral path, and is
+   then read over 136 cycles for the phase tone and over the last 30 of them
+   for the lock figure. It then steps to FCW 18.06 for 150 cycles.
 3. Transistor run. Every block of ``cells/pll_analog.spice`` is a
    transistor, the bank pins are driven by kit inverters from the bridges,
-   and the logic runs through d_cosim. The run starts from the same preset
-   and phase error and ends one reference cycle after the tenth tracking
-   cycle, about 24 cycles (485 ns) in all.
+   and the logic runs through d_cosim. The DCO is held at the preset codes
+   from the start, and the run is preset at FCW 18.06, so that the step
+   lands as tracking begins. The cycles before tracking give the transistor
+   DCO's free-running frequency at the preset code. The run ends one cycle
+   after the tenth tracking cycle, about 24 cycles (485 ns) in all.
+4. Rerun. The behavioural loop runs again from the same start, with its
+   DCO moved to the transistor DCO's free-running frequency at the preset
+   code, and the two phase-error trajectories are compared.
 
 Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
 which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On
@@ -56,26 +64,36 @@ them.
 Figure                        Run               Meaning
 ============================  ================  =======================================================
 lock_ppm                      settling          Frequency error of a linear fit of clk_out edges over
-                                                the 30 cycles before the step
+                                                the last 30 cycles before the step, printed only when
+                                                the logic's mean phase error there lies within 1/8
+                                                cycle of the lock point
+tone_dbc                      settling          Largest phase tone of the output from fR/64 to fR/2
+                                                over the 136 cycles before the step (row loop_tone)
 settling_spur_dbc             settling          Reference spur from the phase of those edges
-settled_phase_cycles          settling          Mean phase error of the logic over those cycles
+settled_phase_cycles          settling          Mean phase error of the logic over the lock window
 period_estimate_steps         settling          The logic's T_V, 150 cycles after the step to 18.06
 period_error_pct              settling          T_V against the fitted period at 903 MHz
 power_mw                      transistor        Average power of the three supplies over the ten
                                                 tracking cycles
-agreement_pct                 both              RMS difference of the two runs' output phase over
-                                                the ten cycles after the first tracking update, in
-                                                percent of the settling run's largest deviation
-                                                from its last value
+agreement_pct                 transistor,       RMS difference of the two runs' phase error against
+                              rerun             FCW 18.06 over the ten tracking cycles, in percent of
+                                                the rerun's largest deviation from its last value
+transistor_free_running_ppm   transistor        DCO frequency at the preset code before tracking,
+                                                against the fit
 transistor_count_errors       transistor        Counter steps that differ from the ckv edges counted
                                                 between ckr edges
 transistor_first_correction   transistor        Fine-code change of the first tracking update
+transistor_kdco_ratio         transistor        Slope of the output frequency against the fine code
+                                                over the tracking cycles, over the preset K_DCO
+settling_cpu_s_per_us         settling          CPU time of the settling run a simulated microsecond
+bench_cpu_s                   all               CPU time of the bench and every ngspice run in it
 ============================  ================  =======================================================
 
 The bench exits with an error, so that no figure is taken, when the
-transistor run shows a wrong count or a correction of the wrong sign. The
-spur row of the specification needs a locked transistor run on the extracted
-DCO, which this bench does not have, so ``spur_dbc`` is not printed.
+transistor run shows a wrong count, a first correction of the wrong sign, or
+a code slope outside half to twice the preset K_DCO. The spur row of the
+specification needs a locked transistor run on the extracted DCO, which this
+bench does not have, so ``spur_dbc`` is not printed.
 
 3 Results
 ---------

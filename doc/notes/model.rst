@@ -65,11 +65,15 @@ vdd/2, so a pin in transit gives a fractional code. The frequency is
 
 .. math::
 
-   f = \left(f_c + k_1 (n - 128) + k_2 (n - 128)^2\right)
+   f = \left(f_c + \sum_{k=0}^{7} w_k (d_k - c_k) + k_2 (n - 128)^2\right)
        (1 + r)^{b - b_c}
 
-with band code *b* and fine code *n*. The fine terms scale with the band
-factor, so ``k_fine`` holds exactly at ``band_center`` only.
+with band code *b*, fine code *n*, its bits *d_k*, and *c_k* the bits of
+code 128. Each fine bit has its own step *w_k*, so that a bank whose bits
+are out of weight reaches the loop. Without a bit fit, *w_k* is
+``k_fine`` times 2^k and the law is the quadratic in *n*. The fine terms
+scale with the band factor, so the steps hold exactly at ``band_center``
+only.
 
 The phase is integrated on an internal node as the drift from ``f_center``
 (the node holds the phase minus ``f_center`` times time, in cycles), which
@@ -95,9 +99,9 @@ The parameters are listed below. The first six come from the fits.
    * - ``band_center``
      - 16
      - Band of the fit
-   * - ``k_fine``
-     - 0.28 MHz
-     - Gain per fine code
+   * - ``fine_w0`` to ``fine_w7``
+     - 0.28 MHz times 2^k
+     - Frequency step of fine bit k from code 128
    * - ``k_fine2``
      - 0
      - Quadratic term, Hz per code squared
@@ -228,7 +232,8 @@ missing or when the ports of the header differ from the two vectors.
 ``write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
 transistor=set())`` writes ``loop.cir`` and ``host.mem``. ``fit`` holds the
 DCO parameters of Section 2 (``f_center``, ``band_center``, ``k_fine``,
-``k_fine2``, ``band_ratio``, ``duty``), ``tdc_step``, and optionally
+``k_fine2``, ``band_ratio``, ``duty``, and optionally ``fine_weights``),
+``tdc_step``, ``reference_delay``, ``reference_edge``, and optionally
 ``tdc_clk_to_q``, ``counter_clk_to_q``, ``counter_sample_to_q`` and
 ``retimer_clk_to_q``, all in SI units. ``preset`` holds ``band``, ``fine``,
 ``high`` and ``low`` (TDC steps), ``kdco`` (Hz per fine code) and optionally
@@ -528,9 +533,11 @@ are listed below.
 
 The ``model`` bench of ``signoff/kitdcsynth.toml`` runs
 ``python3 -m model.loop model`` once for each corner. It fits the blocks as
-the loop bench does (``doc/notes/loop.rst``), fits the band's fine curve,
-TDC step, retimer and reference buffer again at 95 % of the corner's supply,
-and then runs two behavioural loops side by side.
+the loop bench does (``doc/notes/loop.rst``), and also runs each fine bit
+alone from code 128 (code 0 for the MSB), which gives the eight bit steps
+less the curve's quadratic term. It fits the band's fine curve, TDC step,
+retimer and reference buffer again at 95 % of the corner's supply, and then
+runs two behavioural loops side by side.
 
 1. Cold start. The logic is built with ``RELEASE_CYCLES`` = 64, mode 0 is
    written before the release ends, and ``rst_n`` is pulsed at the start

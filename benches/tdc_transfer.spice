@@ -203,8 +203,10 @@ set step_ps = $&step_ps
 set span_ps = $&span_ps
 set missing = $&missing
 
-alterparam ramp = $ramp
-reset
+* alter keeps the circuit and its last solution, where alterparam and reset
+* would start the operating point again, which fails at ss and -40 C.
+let tpulse = tref/2 - 100e-12
+alter @vref[pulse] = [ $&vsupply 0 6.2e-9 100e-12 100e-12 $&tpulse $&tref ]
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(fref) i(vsup)
 tran 10p $tstop
 

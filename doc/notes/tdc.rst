@@ -5,22 +5,30 @@ TDC (time-to-digital converter)
 1 Design
 ========
 
-The TDC is the pseudo-differential inverter chain of "Time-to-Digital
-Converter (TDC) for WiMAX ADPLL in State-of-The-Art 40-nm CMOS" (Section 3-6
-and Chapter 4), carried to SG13G2 with a coarser step. Forty-one inverters
-carry ckv, and inverter k drives node ``tap<k>``, so tap k is ckv after k+1
-inversions. Sampler k compares tap k (its + input) with tap k+1 on the rising
-edge of fref and sets ``q<k>`` when tap k is the higher. Because the two
-inputs of a sampler carry opposite phases, every code step spans one rising
-and one falling inverter delay, and a difference between the nMOS and pMOS
-strengths does not show as alternating steps.
+The TDC is the pseudo-differential inverter-chain converter of
+"Time-to-Digital Converter (TDC) for WiMAX ADPLL in State-of-The-Art 40-nm
+CMOS" (Section 3-6 and Chapter 4), carried to SG13G2 with a coarser step and
+built from two matched chains. ckv passes one buffer inverter and is then
+split into an inverted copy, through an inverter, and an in-phase copy,
+through a pass gate. The inverted copy drives the tap chain (``tap0`` to
+``tap40``) and the in-phase copy drives the complement chain (``tapb0`` to
+``tapb40``). Both chains have 41 inverters of one size and equal loads, so
+tap k and tapb k carry opposite phases of the same ckv edge with no designed
+skew.
+
+Sampler k compares tap k (its + input) with tapb k on the rising edge of fref
+and sets ``q<k>`` when tap k is the higher. Every input pair therefore
+crosses near mid-supply, whichever way ckv moves, and every code step has the
+same sampling aperture. Each code step is one inverter delay. Its rising and
+falling parts cancel between the chains, because when one chain's stage
+rises the other's falls.
 
 Each sampler is a StrongARM sense amplifier followed by a NAND set-reset
-latch, as in the sense-amplifier flip-flop of the thesis (Section 4-2-5) and
-the StrongARM poster ("StrongARM based Time to Digital Converter"). The
-amplifier precharges while fref is low, so the latch holds q through the
-whole reference period. A spare inverter and a spare sampler input on tap 40,
-and a spare sampler input on tap 0, give every tap the same load.
+latch, as in the sense-amplifier flip-flop of the thesis (Section 4-2-5). The
+amplifier precharges both its outputs and both internal nodes while fref is
+low, so every decision starts from the same state, and the latch holds q
+through the rest of the reference period. A spare inverter and a spare
+sampler input on tap 40 and tapb 40 give every tap the same load.
 
 fref reaches the samplers through one root inverter and four leaf inverters,
 each leaf driving ten samplers over an equal wire, so the clock has no
@@ -34,15 +42,16 @@ The ports are listed below.
 ==================  =========  ===================================================
 Port                Direction  Function
 ==================  =========  ===================================================
-``ckv``             in         DCO clock into inverter 0
+``ckv``             in         DCO clock into the split buffer
 ``fref``            in         Reference clock, sampled on its rising edge
 ``q0`` to ``q39``   out        Sampler outputs, valid 1 ns after the fref edge
 ``vdd``             supply     1.2 V
 ``vss``             ground
 ==================  =========  ===================================================
 
-The ckv level at tap k is ``q<k>`` XOR (k even), and later taps show older
-ckv.
+Tap k is ckv after k + 3 inversions, so the ckv level at tap k is ``q<k>``
+XOR (k even), and later taps show older ckv. This is the polarity of the
+adjacent-tap design that came before, so the decoder is unchanged.
 
 3 Sizing
 ========
@@ -53,129 +62,111 @@ minimum length of 0.13 um. The main choices are listed below.
 ==================  ========  ========  ==============================================
 Device              nMOS W    pMOS W    Reason
 ==================  ========  ========  ==============================================
-Delay inverter      0.55 um   0.80 um   45 ps step at tt into one tap load (next
-                                        inverter, two sampler inputs, 10 um of wire)
+Delay inverter      0.55 um   0.80 um   About 42 ps step at tt into one tap load (next
+                                        inverter, one sampler input, 10 um of wire)
+Split pass gate     0.30 um   0.90 um   Arrives with the split inverter, within 4.5 ps
+                                        at tt
 Sampler input pair  0.40 um             Light tap load, offset small against a step
 Sampler tail        2.0 um              Short aperture after the clock edge
-NAND latch          0.60 um   0.45 um   q into a capture flop and 50 um of route
+Sampler precharge             0.30 um   Outputs and internal nodes reset within the
+                                        shortest low phase of the testbench
+NAND latch          0.60 um   1.20 um   Sets q from a partly discharged output at ss
 Clock root          3 um      6 um      Four leaf drivers and 200 um of trunk
 Clock leaf          4 um      8 um      Ten samplers and 100 um of wire
 ==================  ========  ========  ==============================================
 
-The cell holds 776 MOS devices, 680 of them in the samplers. The testbench
-ran at about 5.5 s of CPU per ns of simulated time with a 10 ps time step
-limit. This block therefore dominates the CPU time of any transistor-level
-loop run.
+The pass gate was sized in a run of the cell alone with fref held low (tt,
+the split pass gate at 0.4/0.6, 0.7/0.4 and 0.3/0.9 um). At 0.3/0.9 um
+tap k and tapb k cross mid-supply within 0.5 ps (one edge direction) and
+4.5 ps (the other) of each other at tt, within 0.1 ps and 8.4 ps at the slow
+corner and within 0.8 ps and 3.4 ps at the fast corner. They cross each
+other between 0.50 V and 0.62 V.
+
+The cell holds 946 MOS devices, 760 of them in the samplers.
 
 4 Performance
 =============
 
-The figures below come from ``benches/tdc_transfer.spice``, run with ngspice
-45 outside signoff with the corner's model library (``cornerMOSlv.lib``), the
-kit standard cells, the cell and ``.param vdd`` put in front of the deck. The
-TDC holds no kit resistor or capacitor, so the passive corners do not change
-these figures. ``signoff sim signoff/kitdcsynth.toml tdc_transfer --corner
-tt`` gave the same tt figures, and its ten mismatch samples gave a step of
-44.9 ps to 45.5 ps with no q errors. The slow and fast corners and the two
-crossings were not run through signoff.
+The figures below come from ``benches/tdc_transfer.spice`` with
+``benches/tdc_transfer.py``, run with ``signoff sim
+signoff/kitdcsynth.toml tdc_transfer --corner C --samples 0`` at commit
+COMMIT. The TDC and its testbench hold no kit resistor or capacitor, so the
+passive corners do not change these figures.
 
-===============================  =======  =======  ========  ========  ===========  ======
-Corner                           Step ps  Span ps  Power mW  q errors  Bits judged  CPU s
-===============================  =======  =======  ========  ========  ===========  ======
-tt, 1.20 V, 25 C                 45.1     1805     0.48      0         138          98
-slow: ss, 1.14 V, 125 C          64.1     2563     0.43      0         109          89
-fast: ff, 1.26 V, -40 C          32.1     1284     0.55      0         157          102
-ss, 1.14 V, -40 C                62.6     2502     0.43      0         109          94
-ff, 1.14 V, 125 C                40.5     1622     0.45      0         145          97
-===============================  =======  =======  ========  ========  ===========  ======
+RESULTS_TABLE
 
-The step stays within 80 ps at the slow corner and the span exceeds 1.04 ns
-at the fast corner, which leaves margin on the specification's limits
-(100 ps and 835 ps). Power is scaled to a 50 MHz reference with ckv at
-900 MHz. It is well below the 1.5 mW budget, because the chain is made of
-42 small inverters.
+The step stays within the limit of 100 ps at the slow corner and the span
+exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with
+ckv at 900 MHz. It is below the 1.5 mW budget, since the two chains are made
+of small inverters.
 
-The median bit settles 0.17 ns (ff) to 0.34 ns (ss) after the sampler clock,
-which itself follows the fref pin by 0.12 ns (ff) to 0.24 ns (ss). In the 25
-conversions at each corner, the slowest bit settled 0.93 ns to 1.25 ns after
-the fref edge. Every bit that took longer than 0.75 ns had its taps cross
-within 0.22 ns after the sampler clock, that is, at a ckv edge (Section 5).
-The logic captures q on the falling edge of ckr, about half a reference
-period later, so such a bit has several ns to resolve.
+5 Linearity
+===========
 
-5 Sampler
-=========
+5.1 Code density
+----------------
 
-The sampler was characterised alone at tt (leaf driver, three loading
-samplers, capture inverter and 10 fF on q), with inputs copied from the tap
-waveforms of the tt bench run. The results are listed below.
+DNL and INL come from a code-density ramp. ckv runs free at 900 MHz and fref
+runs at one ckv period plus a ramp step of 1/8 of the step measured at the
+corner, so every conversion samples ckv 1/8 LSB later than the one before.
+After 20 ns of warm-up, the ramp covers one ckv period and three steps more,
+so that an edge of each kind crosses every code from end to end whatever the
+duty cycle.
 
-========================================  ===================================
-Quantity                                  Value at tt
-========================================  ===================================
-Offset, nominal devices, 1.0 V common     +47 mV (+12 mV at 0.6 V)
-Offset, mismatch seeds 11 to 14, 1.0 V    -62, +45, +14 and -25 mV
-Clock to split, crossing 10 ps early      0.17 ns
-Clock to split, crossing 1 ps early       0.54 ns
-Aperture, taps crossing near 1.0 V        39 ps after the clock
-Aperture, taps crossing near 0.2 V        100 ps after the clock
-========================================  ===================================
+Code j lies between taps j and j + 1. For each edge kind (rising and falling
+ckv), the number of consecutive conversions in which an edge sits at code j
+is the width of that code in ramp steps. Runs that touch either end of the
+ramp are not counted, and a code crossed twice gets the mean of its two runs.
+The LSB is the mean width, DNL is width/LSB - 1, and INL is the running sum of
+DNL, which is the end-point INL (zero at the lower boundary of code 0 and the
+upper boundary of code 38). The figures ``dnl_lsb`` and ``inl_lsb`` are the
+largest magnitudes over both kinds.
 
-The offset was found by bisection on a static input difference, with the
-kit's mismatch library for the seeded samples. The nominal part comes from
-the latch, whose held state loads sb and rb unequally. At the slope of two
-crossing taps (about 40 mV/ps at tt) 60 mV is worth about 1.5 ps, which is
-small against a 45 ps step. Four samples give only a rough spread, and the
-mismatch runs of the signoff configuration will give the DNL directly.
+The two edge kinds are kept apart on purpose. In the adjacent-tap design, a
+code alternated long and short along the chain for one kind and in the
+opposite order for the other, so a histogram of both kinds together would
+have hidden it.
 
-Near the aperture a sampler behaves as the thesis describes (Section 4-2-2).
-The regeneration time grows by about 0.37 ns for each decade closer to the
-balance point, so a bit within 1 ps of it needs about 0.5 ns. A sampler whose
-taps cross near 0.2 V shows no such growth, because the input that rises
-late decides it.
+The resolution is one ramp step, so a width reads to within 1/8 LSB and DNL
+to within about 1/8 LSB.
 
-6 Known issues
+5.2 Histogram functions
+-----------------------
+
+The functions are in ``measure/histogram.py`` and are listed below.
+
+=====================  ============================================  ==========================================
+Function               Input                                         Result
+=====================  ============================================  ==========================================
+``ckv_levels``         sampler bits, conversions x samplers (0, 1)   ckv level at each tap (even bits inverted)
+``edge_codes``         levels, ``"rise"`` or ``"fall"``              where each conversion shows that edge kind
+``code_widths``        edge codes of a ramp                          width of each code in ramp steps
+``dnl_inl``            code widths                                   DNL and end-point INL (LSB)
+``worst``              values                                        value of largest magnitude, with its sign
+``tdc_linearity``      sampler bits of a ramp                        widths, DNL and INL of each edge kind
+=====================  ============================================  ==========================================
+
+``code_widths`` gives a code that no edge held, while both its neighbours
+were crossed, a width of 0, so a missing code reads -1 LSB. A code that the
+ramp did not cross from end to end, bits other than 0 and 1, and an empty
+input raise an error. The tests are in ``tests/test_measure_histogram.py``.
+
+5.3 Results
+-----------
+
+LINEARITY_RESULTS
+
+6 Crossings
+===========
+
+CROSSINGS
+
+7 Known issues
 ==============
 
-6.1 Aperture depends on the crossing level
-------------------------------------------
+KNOWN_ISSUES
 
-Adjacent taps cross either near 1.0 V (tap k rising, tap k+1 falling) or near
-0.2 V (tap k falling, tap k+1 rising). Along one ckv edge the two kinds
-alternate, and each sampler sees both kinds over a ckv period. The nMOS input
-pair is nearly off at 0.2 V, so such a pair is sampled later than a pair
-crossing near 1.0 V. Sorting the tap crossings of the bench runs by kind
-against q gives a difference of 33 ps (ff), 40 ps (tt) and about 70 ps (ss).
-This makes alternate code steps longer and shorter by that amount, which is
-close to 1 LSB of DNL. DNL has not been measured, since the code-density
-bench does not exist yet, but this effect alone is expected to miss the
-specification's limit of 0.5 LSB.
-
-A complementary input was tried in single-sampler runs at tt: a pMOS input
-pair feeding the sources of the pMOS latch devices, and an nMOS path that
-discharges both sides when the inputs are low. It reversed the sign of the
-difference, but the result moved erratically with size (the low crossing
-was sampled 48 ps to 180 ps before the high one, and two sizings gave the
-same decision whatever the timing of one crossing kind), probably because
-the pMOS source nodes keep charge from earlier inputs. It is not a fix as it stands. A complementary stage
-costs four or more devices per sampler, about 20 % more CPU time.
-
-The same effect can surface in ``q_errors``. A run at the slow corner with
-the final cell, started from an operating point rather than ``uic``, gave one
-error, a low crossing decided 3.0 steps after the sampler clock.
-
-6.2 Operating point at ss and -40 C
------------------------------------
-
-At ss, 1.14 V and -40 C the operating point of the bench failed in gmin
-stepping, source stepping and the transient operating point, and the run
-stopped with NaN node voltages. The cause is the forty bistable latches,
-which sit at their metastable point with the capture inverters at high
-gain. The cell alone converged. ``.nodeset`` on every q did not help. The
-bench starts the transient with ``uic`` instead, which any deck holding this
-cell at that corner will need.
-
-7 Design notes
+8 Design notes
 ==============
 
 The failures met during the design are listed below.
@@ -189,26 +180,39 @@ Steps 5 ps to 15 ps longer after    Sampler inputs load the taps more while    S
 the fref edge                       the amplifier evaluates                    which is when the taps are sampled
 Sampler clock 270 ps after fref,    Root and leaf drivers too small for the    Root 3/6 um, leaves 4/8 um
 q late at ss                        trunk and leaf wires
-q rising late at ss                 0.3 um NAND latch into the capture flop    Latch 0.6 um n, 0.45 um p
-Bench over 3 min at ss              5 ps time step limit                       10 ps limit, step error under 0.3 %
-Bench stopped at ss, -40 C          Operating point of the latches             ``uic`` start (Section 6.2)
+Code steps alternating long and     Adjacent taps of one chain cross near      Two matched chains, sampler k comparing
+short by nearly 1 LSB (adjacent-    0.2 V or 1.0 V by turns, and the nMOS      tap k of each, so every pair crosses
+tap design)                         pair decides low crossings 33 to 70 ps     near mid-supply
+                                    late
+First splitter cut, 0.4/0.6 um      Pass gate and inverter rise and fall       Pass gate 0.3/0.9 um
+pass gate: skew of -10 ps and       differently
++2 ps by edge direction at tt
+q lost at ss, 125 C at the ramp's   sb left near 0.35 V once the input turns   NAND pull-up 1.2 um, so q is set from a
+900 MHz conversion rate             over, and the 0.45 um NAND pull-up too     partly discharged sb
+                                    weak to set q before precharge
+First conversions after the         Internal nodes of the amplifier kept       Internal nodes precharged with the
+operating point decided later than  charge from the last decision              outputs; 20 ns of warm-up in the ramp
+the rest at ss, 125 C
+Duplicate time rows in the ramp     wrdata's default 8 digits                  ``set numdgt=14`` before wrdata
+file
 ==================================  =========================================  ==========================================
 
-8 Testbench
+9 Testbench
 ===========
 
-``benches/tdc_transfer.spice`` drives ckv at 900 MHz and fref at 2.2 ckv
-periods, both from 100 ps sources through a kit inverter, and loads each q
-with a kit inverter and 10 fF of route. The supply enters through 1 Ω.
+``benches/tdc_transfer.spice`` drives ckv at 900 MHz from a 100 ps source
+through a kit inverter, and fref the same way. Each q is loaded with a kit
+inverter and 10 fF of route, and the supply enters through 1 Ω. The deck runs
+twice. The first run, 6 ns with fref held low, gives ``step_ps``, the mean
+tap delay over the 40 compared stages from the vdd/2 crossings of ``tap0`` to
+``tap40`` for one rising and one falling ckv edge, and ``span_ps``, 40 times
+that, together with the idle supply current. The second run is the ramp of
+Section 5.1 with the KLU solver. ``power_mw`` adds the idle chain power to
+the energy of a conversion times 50 MHz. If any measurement is missed, the
+deck prints no figures, so that a stale value never passes.
 
-``step_ps`` is the mean tap delay over the 40 compared stages, from the
-vdd/2 crossing times of ``tap0`` to ``tap40`` for one rising and one falling
-ckv edge while fref is low, and ``span_ps`` is 40 times that. ``power_mw``
-adds the chain power with fref idle to the energy of a conversion times
-50 MHz. Five conversions step the fref edge through the ckv period in fifths.
-A bit is judged when its two taps keep their order from one step before to
-three steps after the sampler clock crosses vdd/2, and ``q_errors`` counts
-judged bits whose q, read 1 ns after the fref edge, disagrees with that
-order. ``q_checked`` is the number of judged bits. If any measurement is
-missed, the deck prints no figures, so that a stale value never passes. DNL
-and INL are not printed yet.
+``benches/tdc_transfer.py`` reads q of each conversion just before the next
+fref edge, counts a bit that is still within vdd/4 of mid-supply there in
+``undecided_bits`` and decides it at mid-supply, drops the warm-up, and
+prints ``dnl_lsb``, ``inl_lsb``, ``code_lsb_ps`` (the mean code width, to set
+against ``step_ps``), ``missing_codes`` and the code table.

@@ -69,6 +69,10 @@ The design's own block rows, from the same run, are listed below.
 | retimer_errors | at most 0 | 0 (every corner) | schematic | met |
 | retimer_resolve | at most 900 ps | 692 ps (slow) | schematic | met |
 | counter_errors | at most 0 | 0 (every corner) | schematic | met |
+| counter_wrap_errors | at most 0 | not measured |  | not in this run |
+| dco_margin | at least 960 MHz | not measured |  | not in this run |
+| dco_head_margin | at least 50 mV | not measured |  | not in this run |
+| dco_head_margin_cold | at least 50 mV | not measured |  | not in this run |
 | loop_tone | at most -40 dBc | not measured |  | not in this run |
 | dco_carry_kick | at most 0.1 | 0.029 (slow) | schematic | met |
 | dco_code_settle | at most 5 ns | 2.25 ns (tt) | schematic | met |
@@ -81,17 +85,21 @@ DCO, TDC, counter and retimer are fitted to their own benches at the corner.
 (`cw_*`). "Extracted" is a drawn block's netlist with its extracted
 capacitance, and no block is drawn yet. A row marked pending stands in
 `signoff/pending` with its reason. A row marked not met that is not listed
-there fails CI.
+there fails CI. A row marked not in this run was added after the run that the
+table names.
 
 The loop bench makes two shorter runs in place of the whole transistor loop,
 which would take over 30 minutes a corner. The settling run closes the loop
-with the behavioural blocks and the logic, started from the preset codes of
-the fits with a phase error, and gives the lock figures. The transistor run
-has every block on transistors, starts from the same presets and runs for ten
-reference cycles past the first tracking update, and is checked for the right
-count and a first correction of the right sign. It gives the power and the
-transistor side of the agreement figure. `doc/notes/loop.rst` describes both
-runs and gives their CPU time.
+with the behavioural blocks and the logic, started with the fine code four
+codes off the fitted lock code, and gives the lock and tone figures. Its lock
+figure is printed only when the settled phase error lies within 1/8 cycle of
+the lock point. The transistor run has every block on transistors, is held at
+the fitted codes until tracking begins with a step to FCW 18.06, and runs for
+ten reference cycles after it. The bench fails unless that run counts right
+and its first correction has the right sign and gain. It gives the power,
+and its phase error is compared with a behavioural rerun from the same start
+at the transistor DCO's free-running frequency for the agreement figure.
+`doc/notes/loop.rst` describes the runs and gives their CPU time.
 
 After a run of `signoff run signoff/kitdcsynth.toml`, the command below
 writes its table into this file and the datasheet.

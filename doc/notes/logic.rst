@@ -484,8 +484,8 @@ S (1/V)            -1.90     -2.08     -1.67
 
 The figures below come from ``python3 tb/run_benches.py`` at commit 2d1b5d3
 (``failures = 0``, ``unknown_outputs = 0``, 46 runs, 44 s of CPU) and from
-``signoff sim signoff/kitdcsynth.toml logic --corner tt`` at commit fbbee98
-(``failures = 0``, ``unknown_outputs = 0``, 39.5 s of CPU).
+``signoff sim signoff/kitdcsynth.toml logic --corner tt`` at commit 7e8ff6b
+(``failures = 0``, ``unknown_outputs = 0``, 56.8 s of CPU).
 ``python3 -m pytest tests/test_logic.py`` passes every case. Lock times run
 from the rising edge of ``rst_n``, or from the FCW write, to the ``lock``
 output. The results are listed below.
@@ -538,7 +538,10 @@ output. The results are listed below.
        18.06), 0.044 (80 ps) and 0.055 cycle (67.6 ps) of 0.25
 
 The slow cold start at FCW 14.4 has the least margin, with T_V 0.96 % low
-against 1 % and kdco 2.10 % high against 3 %.
+against 1 % and kdco 2.10 % high against 3 %. A trial with blocks of 64
+samples in the period estimate read the same -0.96 % and added 1.4 us to
+every lock time, so the error is systematic rather than noise, and the
+blocks stay at 32 samples.
 
 The RTL passes ``verilator --lint-only -Wall --top-module pll_logic
 rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata``) and one

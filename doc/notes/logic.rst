@@ -207,7 +207,7 @@ Addresses 0 to 9 read back their shadow, and 10 to 12 are read only.
      - 0
      - Centre of the first phase error of tracking, signed 1.12 cycle
    * - 9
-     - ``control``
+     - ``kdco_override``
      - 1
      - 0
      - Bit 0 set: normal mode uses ``kdco`` in place of the estimate
@@ -218,12 +218,12 @@ Addresses 0 to 9 read back their shadow, and 10 to 12 are read only.
      - Bit 5 lock, bit 4 loss of lock (sticky until the next load), bit 3
        error, bits 2 to 0 the sequencer state
    * - 11
-     - ``codes``
+     - ``status_codes``
      - 13
      - 0
      - Band in bits 12 to 8, fine code in bits 7 to 0
    * - 12
-     - ``kdco_used``
+     - ``status_kdco``
      - 16
      - 0
      - K_DCO in use, in the format of address 6

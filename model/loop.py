@@ -12,10 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from measure.agreement import agreement_pct
+from measure.bandwidth import step_fit_search
 from measure.edges import edge_times
 from measure.frequency import frequency_error_ppm, phase_error_cycles
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
+from measure.tone import largest_tone_dbc
 from measure.vcd import bus_at, read_vcd
 from measure.waveform import read_wrdata
 from model import behavioural_loop, fit, spice
@@ -26,15 +28,25 @@ FCW = 18.0
 FCW_STEP = 18.06
 PRESET_PHASE = 0.3
 PHASE_OFFSET = 0.25
+SETTLING_CODES_OFF = 4       # about 1000 ppm, so that only acquisition meets the lock row
+LOCK_WINDOW_CYCLES = 0.125   # largest settled phase error from the lock point
 RELEASE_CYCLES = 2
 TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
-SETTLE_CYCLES = 30
-MEASURE_CYCLES = 30
+SETTLE_CYCLES = 240          # four integral time constants after the four-code start
+TONE_CYCLES = 136            # two periods of fR/64 and some
+MEASURE_CYCLES = 30          # last cycles of the tone window
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
 TRANSISTOR_CYCLES = 10
+FREE_RUN_FIRST = 3           # reference edge from which the held DCO has settled
+RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
+BEFORE_STEP_CYCLES = 40
+SAG = 0.95                   # supply after calibration in the drifted case
+COLD_STOP_US = 17            # lock near 9 us, the step and its response
+STEP_AFTER_LOCK = 20
+RESET_RELEASE = 450e-12      # middle of the rst_n rise in the deck
 ALL_BLOCKS = {"dco", "tdc", "counter", "retimer"}
 KICK = "xdco.n0"
-PROBES = ["ckr", "xpll.ckv_cnt"] + [f"cnt{bit}" for bit in range(5)]
+PROBES = ["ckr", "xpll.ckv_cnt", "xpll.ckv_tdc"] + [f"cnt{bit}" for bit in range(5)]
 FINE_BITS = [f"d_fine{bit}" for bit in range(7, -1, -1)]
 PHASE_BITS = [f"d_pe{bit}" for bit in range(16, -1, -1)]
 PERIOD_BITS = [f"d_ip{bit}" for bit in range(19, -1, -1)]
@@ -55,7 +67,7 @@ def preset_from(block_fit):
         "fine": fine,
         "high": steps * block_fit.duty,
         "low": steps * (1 - block_fit.duty),
-        "kdco": block_fit.k_fine + 2 * block_fit.k_fine2 * (fine - 128),
+        "kdco": (block_fit.frequency(fine + 32) - block_fit.frequency(fine - 32)) / 64,
         "phase_offset": PHASE_OFFSET,
         "preset_phase": PRESET_PHASE,
     }
@@ -72,6 +84,9 @@ def model_fit(block_fit):
         "duty": block_fit.duty,
         "tdc_step": block_fit.step,
         "retimer_clk_to_q": block_fit.retimer_delay,
+        "reference_delay": block_fit.reference_delay,
+        "reference_edge": block_fit.reference_edge,
+        "fine_weights": block_fit.weights(),
     }
 
 # ----------------------------------------------------------------------------
@@ -88,7 +103,11 @@ class Run:
         reference = [name for name in waves if name.endswith("fref_b)")]
         if len(reference) != 1:
             raise SystemExit(f"{paths['waves']} holds no single fref_b vector: {sorted(waves)}")
-        self.out = edge_times(self.t, waves["v(clk_out)"], vdd / 2, "rise")
+        # The behavioural deck has no output buffer and is read at ckv
+        output = [name for name in ("v(clk_out)", "v(ckv)") if name in waves]
+        if not output:
+            raise SystemExit(f"{paths['waves']} holds neither clk_out nor ckv: {sorted(waves)}")
+        self.out = edge_times(self.t, waves[output[0]], vdd / 2, "rise")
         self.ref = edge_times(self.t, waves[reference[0]], vdd / 2, "rise")
         self.waves = waves
         self.logic = read_vcd(paths["logic"])
@@ -136,18 +155,53 @@ class Run:
 # ----------------------------------------------------------------------------
 
 
-def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log):
+def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log,
+             release_cycles=RELEASE_CYCLES, fcw_start=FCW, fit_values=None, **options):
     folder = corner.folder / name
     behavioural_loop.write_deck(
-        folder, model_fit(block_fit), preset, FCW, FCW_STEP, step_cycle, stop_cycle / F_REF * 1e9 + 5,
-        transistor=transistor, release_cycles=RELEASE_CYCLES, header=corner.header, cells=[corner.netlist],
+        folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
+        stop_cycle / F_REF * 1e9 + 5,
+        transistor=transistor, release_cycles=release_cycles, header=corner.header, cells=[corner.netlist],
         osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
         kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
         ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if transistor == ALL_BLOCKS else None,
-        probes=PROBES if transistor == ALL_BLOCKS else ())
+        probes=PROBES if transistor == ALL_BLOCKS else (), **options)
     paths = behavioural_loop.run(folder, spiceinit=False)
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
     return Run(paths, corner.vdd)
+
+
+def tdc_phase(t, wave, ref, vdd):
+    """Fraction of a cycle that the clock at the TDC has run since its last rising edge, at reference edge FREE_RUN_FIRST."""
+    rises = edge_times(t, wave, vdd / 2, "rise")
+    edge = ref[FREE_RUN_FIRST]
+    if rises.size < 2 or not rises[0] < edge < rises[-1]:
+        raise SystemExit(f"no clock edges either side of reference edge {FREE_RUN_FIRST}")
+    return float(np.interp(edge, rises, np.arange(rises.size)) % 1)
+
+
+def tracking_error(run, first):
+    """The logic's phase error at the first tracking sample, in cycles."""
+    codes = run.codes_at_edges(PHASE_BITS)
+    codes = np.where(codes >= 2**16, codes - 2**17, codes) / 4096
+    return float(codes[first + 2])
+
+
+def code_gain(run, first, cycles):
+    """Slope of the output frequency against the fine code over cycles from edge first, in Hz a code.
+
+    The code changes on the ckr fall half a cycle after each edge, so the
+    mean code over a cycle is the mean of the codes before its two edges.
+    """
+    ref = run.ref[first:first + cycles + 1]
+    phase = np.interp(ref, run.out, np.arange(run.out.size))
+    frequency = np.diff(phase) * F_REF
+    codes = run.codes_at_edges(FINE_BITS)[first:first + cycles + 1].astype(float)
+    mean_codes = (codes[:-1] + codes[1:]) / 2
+    if np.ptp(mean_codes) < 2:
+        raise SystemExit(f"the fine code moved {np.ptp(mean_codes):.3g} codes over the tracking cycles, "
+                         "too little to read the DCO gain")
+    return float(np.polyfit(mean_codes, frequency, 1)[0])
 
 
 def cpu_seconds():
@@ -175,8 +229,133 @@ def count_errors(run, vdd, start, stop):
     return errors, len(counts) - 1
 
 
+def lock_edge(run):
+    """Time of the first rise of the logic's lock output, and the reference edge after it."""
+    times, values = run.logic["d_lock"]
+    rises = times[values == 1]
+    if rises.size == 0:
+        return None, None
+    return float(rises[0]), int(np.searchsorted(run.ref, rises[0]))
+
+
+def step_response(run, host_cycle):
+    """Bandwidth fit of the output phase around an FCW step.
+
+    host_cycle is the reference edge at which the host's step condition
+    held. The write, the load and its two-flop synchroniser put the new FCW
+    in the accumulator a few cycles later, and the fit picks the cycle.
+    """
+    first = host_cycle - BEFORE_STEP_CYCLES
+    phase = run.phase(first, BEFORE_STEP_CYCLES + RESPONSE_CYCLES)
+    candidates = range(BEFORE_STEP_CYCLES - 2, BEFORE_STEP_CYCLES + 12)
+    return step_fit_search(phase, candidates, FCW_STEP - FCW, F_REF, max_residual=None)
+
+
+def model_bench(corner, log):
+    # Block fits at the corner, and again at the sagged supply
+    block_fit, _ = fit.fit_corner(corner, KICK, log=log, bits=True)
+    preset = preset_from(block_fit)
+    log(f"fit: {json.dumps(block_fit.as_dict())}")
+    log(f"preset: {json.dumps(preset)}")
+    # The supply pushes the ring by several percent, so the sagged loop has
+    # handed its band over to the one that the band step predicts.
+    sagged = corner.with_supply(SAG * corner.vdd, "sag")
+    sag_log = lambda text: log(f"sag {text}")  # noqa: E731
+    vring = block_fit.ring_supply - (1 - SAG) * corner.vdd
+    sag_fit, _ = fit.fit_band(sagged, block_fit.band, KICK, vring, block_fit.band_ratio, log=sag_log)
+    bands = round(np.log(FCW * F_REF / sag_fit.f_center) / np.log(1 + block_fit.band_ratio))
+    if bands:
+        sag_fit, _ = fit.fit_band(sagged, block_fit.band + bands, KICK, vring, block_fit.band_ratio, log=sag_log)
+    log(f"sag fit: {json.dumps(sag_fit.as_dict())}")
+    (corner.folder / "fit.json").write_text(json.dumps(
+        {"fit": block_fit.as_dict(), "preset": preset, "sag_fit": sag_fit.as_dict()}, indent=1))
+
+    # The drifted loop keeps the period and gain calibrated at the nominal
+    # supply, and starts from the code at which it has tracked the sag.
+    drift_preset = dict(preset, band=sag_fit.band, fine=preset_from(sag_fit)["fine"])
+
+    # Cold start from reset with the bias on: band search, gain estimate and
+    # tracking, then the FCW step STEP_AFTER_LOCK cycles after lock. The
+    # drifted case starts in preset at the sagged supply.
+    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + BEFORE_STEP_CYCLES
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        model_job = pool.submit(loop_run, corner, "model", block_fit, preset, set(), 10**4,
+                                COLD_STOP_US * 1e-6 * F_REF, log, release_cycles=64, mode=0,
+                                step_after_lock=STEP_AFTER_LOCK)
+        drift_job = pool.submit(loop_run, sagged, "drift", sag_fit, drift_preset, set(), step_cycle,
+                                step_cycle + RESPONSE_CYCLES + 20, log)
+        model, drift = model_job.result(), drift_job.result()
+
+    locked_at, locked_edge = lock_edge(model)
+    if locked_at is None:
+        raise SystemExit(f"the logic never asserted lock in {COLD_STOP_US} us of the cold start")
+    print(f"lock_us = {(locked_at - RESET_RELEASE) * 1e6:.4g}")
+    response = step_response(model, locked_edge + STEP_AFTER_LOCK + 1)
+    drifted = step_response(drift, step_cycle)
+    log(f"step response: {json.dumps(response)}")
+    log(f"drifted step response: {json.dumps(drifted)}")
+    print(f"bandwidth_mhz = {response['bandwidth_hz'] / 1e6:.4g}")
+    print(f"peaking_db = {response['peaking_db']:.4g}")
+    print(f"fitted_alpha = {response['alpha']:.4g}")
+    print(f"fitted_rho = {response['rho']:.4g}")
+    print(f"fit_residual = {response['residual']:.4g}")
+    print(f"sag_bandwidth_mhz = {drifted['bandwidth_hz'] / 1e6:.4g}")
+    print(f"sag_peaking_db = {drifted['peaking_db']:.4g}")
+    print(f"sag_tdc_step_ps = {sag_fit.step * 1e12:.4g}")
+    print(f"model_cpu_s = {model.cpu_s:.4g}")
+    print(f"model_cpu_s_per_us = {model.cpu_s / (model.t[-1] * 1e6):.4g}")
+    print(f"drift_cpu_s = {drift.cpu_s:.4g}")
+    print(f"bench_cpu_s = {cpu_seconds():.4g}")
+    return 0
+
+
+def rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log):
+    """Agreement of behavioural reruns with the transistor run's phase error after the step."""
+    # Behavioural reruns from the same start, with the transistor DCO's
+    # free-running frequency at the preset code. The first gives the model's
+    # DCO phase at the TDC at reference edge FREE_RUN_FIRST and its first
+    # tracking phase error. The second starts the model DCO at the
+    # transistor DCO's phase there, and the third at the phase that gives
+    # the transistor run's first tracking phase error, which takes out the
+    # TDC's static offset and a start of tracking a cycle apart.
+    edges, _, _ = transistor.window(FREE_RUN_FIRST, first_t + 1 - FREE_RUN_FIRST)
+    free_running, free_ppm = frequency_error_ppm(edges, block_fit.frequency(preset["fine"]))
+    log(f"transistor DCO at the preset code: {free_running / 1e6:.6g} MHz, {free_ppm:.4g} ppm off the fit")
+    rerun_fit = dict(model_fit(block_fit), phase0=0.0, f_center=block_fit.f_center + free_running
+                     - block_fit.frequency(preset["fine"]))
+    options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit)
+    stop_cycle = TRACKING_CYCLE + TRANSISTOR_CYCLES + 1
+    target = tdc_phase(transistor.t, transistor.waves["v(xpll.ckv_tdc)"], transistor.ref, corner.vdd)
+    target_error = tracking_error(transistor, first_t)
+    tracks, shifts, cpu = {}, {}, 0.0
+    for name in ("rerun_free", "rerun_dco_phase", "rerun"):
+        rerun = loop_run(corner, name, block_fit, preset, set(), 10**4, stop_cycle, log, **options)
+        cpu += rerun.cpu_s
+        first_r = rerun.tracking_edge(preset["fine"])
+        tracks[name] = rerun.phase(first_r, TRANSISTOR_CYCLES, fcw=FCW_STEP)
+        shifts[name] = rerun_fit["phase0"]
+        log(f"{name}: DCO phase at the TDC {tdc_phase(rerun.t, rerun.waves['v(ckv)'], rerun.ref, corner.vdd):.4f} "
+            f"cycle against {target:.4f}, first tracking error {tracking_error(rerun, first_r):.4f} against "
+            f"{target_error:.4f}, tracking from edge {first_r} against {first_t}")
+        if name == "rerun_free":
+            start = tdc_phase(rerun.t, rerun.waves["v(ckv)"], rerun.ref, corner.vdd)
+            rerun_fit["phase0"] = (target - start) % 1
+        elif name == "rerun_dco_phase":
+            # A later DCO phase reads a smaller phase error
+            rerun_fit["phase0"] = (rerun_fit["phase0"] + tracking_error(rerun, first_r) - target_error) % 1
+    model_track = tracks["rerun"]
+    offset = (shifts["rerun"] - shifts["rerun_dco_phase"] + 0.5) % 1 - 0.5
+    log(f"transistor phase error: {np.round(track, 4).tolist()}")
+    log(f"rerun phase error:      {np.round(model_track, 4).tolist()}")
+    log(f"rerun at the transistor DCO's phase: {np.round(tracks['rerun_dco_phase'], 4).tolist()}")
+    return {"agreement": agreement_pct(model_track, track),
+            "agreement_dco_phase": agreement_pct(tracks["rerun_dco_phase"], track),
+            "shift": offset, "free_ppm": free_ppm, "cpu": cpu}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Closed-loop bench of kitdcsynth at one corner")
+    parser = argparse.ArgumentParser(description="Closed-loop and model benches of kitdcsynth at one corner")
+    parser.add_argument("bench", nargs="?", choices=["loop", "model"], default="loop")
     parser.add_argument("--skip-transistor", action="store_true",
                         help="fit and settling run only, for work on the model")
     arguments = parser.parse_args(argv)
@@ -185,6 +364,9 @@ def main(argv=None):
     def log(text):
         print(f"# {text}", flush=True)
 
+    if arguments.bench == "model":
+        return model_bench(corner, log)
+
     # Block fits
     block_fit, _ = fit.fit_corner(corner, KICK, log=log)
     preset = preset_from(block_fit)
@@ -192,74 +374,98 @@ def main(argv=None):
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
 
-    # Settling run (behavioural DCO, TDC, counter and retimer) and transistor
-    # run (every block of pll_analog, from the fitted lock code). They share no
-    # result, so they run side by side, one ngspice thread each.
-    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + MEASURE_CYCLES + 6
+    # Settling run (behavioural DCO, TDC, counter and retimer), preset off
+    # the fitted lock code, and transistor run (every block of pll_analog)
+    # from the fitted lock code. They share no result, so they run side by
+    # side, one ngspice thread each.
+    settling_preset = dict(preset, fine=preset["fine"] + SETTLING_CODES_OFF)
+    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling_job = pool.submit(loop_run, corner, "settling", block_fit, preset, set(), step_cycle,
+        settling_job = pool.submit(loop_run, corner, "settling", block_fit, settling_preset, set(), step_cycle,
                                    step_cycle + STEP_CYCLES + 6, log)
         transistor_job = None
         if not arguments.skip_transistor:
             # The run ends one cycle past the tenth tracking cycle, since
             # each reference cycle on transistors costs about a minute of CPU.
+            # It starts at FCW 18.06, so that the step lands as tracking begins.
             transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log)
+                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log, fcw_start=FCW_STEP)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None
 
-    first = settling.tracking_edge(preset["fine"])
-    if first + SETTLE_CYCLES + MEASURE_CYCLES + 2 > step_cycle:
+    first = settling.tracking_edge(settling_preset["fine"])
+    if first + SETTLE_CYCLES + TONE_CYCLES + 2 > step_cycle:
         raise SystemExit(f"tracking began at reference edge {first}, too late for the window before the step")
-    edges, start, stop = settling.window(first + SETTLE_CYCLES, MEASURE_CYCLES)
-    _, lock_ppm = frequency_error_ppm(edges, FCW * F_REF)
+    edges, start, stop = settling.window(first + SETTLE_CYCLES, TONE_CYCLES)
+    tone, tone_offset = largest_tone_dbc(edges, F_REF / 64, F_REF / 2)
     spur = reference_spur_dbc(edges, F_REF)
+    lock_first = first + SETTLE_CYCLES + TONE_CYCLES - MEASURE_CYCLES
+    edges, _, _ = settling.window(lock_first, MEASURE_CYCLES)
+    _, lock_ppm = frequency_error_ppm(edges, FCW * F_REF)
     phase_codes = settling.codes_at_edges(PHASE_BITS)
     phase_codes = np.where(phase_codes >= 2**16, phase_codes - 2**17, phase_codes) / 4096
-    settled = phase_codes[first + SETTLE_CYCLES + 2:first + SETTLE_CYCLES + MEASURE_CYCLES + 2]
-    model_track = settling.phase(first, TRANSISTOR_CYCLES)
+    settled = phase_codes[lock_first + 2:lock_first + MEASURE_CYCLES + 2]
 
     # Period estimate after the step, 2^22 / inverse_period in TDC steps
     inverse = settling.codes_at_edges(PERIOD_BITS)
     estimate = 2**22 / inverse[-1]
     fitted = 1 / (FCW_STEP * F_REF) / block_fit.step
 
-    print(f"lock_ppm = {abs(lock_ppm):.4g}")
+    # The lock figure stands only where the loop holds its lock point
+    settled_off = abs(np.mean(settled) - PHASE_OFFSET)
+    if settled_off <= LOCK_WINDOW_CYCLES:
+        print(f"lock_ppm = {abs(lock_ppm):.4g}")
+    else:
+        log(f"settled phase {np.mean(settled):.4g} cycle lies {settled_off:.4g} cycle off the lock point, "
+            f"so no lock_ppm is printed ({abs(lock_ppm):.4g} ppm)")
     # The specification reads the spur from a locked transistor run, which the
     # ten-cycle transistor run is not, so the settling run's spur has a name of its own.
     print(f"settling_spur_dbc = {spur:.4g}")
+    print(f"tone_dbc = {tone:.4g}")
+    print(f"tone_offset_mhz = {tone_offset / 1e6:.4g}")
     print(f"settled_phase_cycles = {np.mean(settled):.4g}")
     print(f"settled_phase_rms_cycles = {np.std(settled):.4g}")
     print(f"period_estimate_steps = {estimate:.4g}")
     print(f"period_fit_steps = {fitted:.4g}")
     print(f"period_error_pct = {100 * (estimate / fitted - 1):.4g}")
-    print(f"settling_cpu_s = {settling.cpu_s}")
+    print(f"settling_cpu_s = {settling.cpu_s:.4g}")
+    print(f"settling_cpu_s_per_us = {settling.cpu_s / (settling.t[-1] * 1e6):.4g}")
     if arguments.skip_transistor:
+        print(f"bench_cpu_s = {cpu_seconds():.4g}")
         return 0
 
-    # Transistor run checks
+    # Transistor run checks, over its tracking cycles after the FCW step
     first_t = transistor.tracking_edge(preset["fine"])
-    track = transistor.phase(first_t, TRANSISTOR_CYCLES)
+    track = transistor.phase(first_t, TRANSISTOR_CYCLES, fcw=FCW_STEP)
     fine = transistor.codes_at_edges(FINE_BITS)
     correction = int(fine[first_t + 2]) - preset["fine"]
     _, start, stop = transistor.window(first_t, TRANSISTOR_CYCLES)
     errors, samples = count_errors(transistor, corner.vdd, start, stop)
     power = transistor.power_mw(start, stop, corner.vdd)
-    right_sign = correction > 0 and track[-1] > 0
+    gain = code_gain(transistor, first_t, TRANSISTOR_CYCLES)
+    gain_ratio = gain / preset["kdco"]
+    right_sign = 0.5 < gain_ratio < 2
+
+    reruns = rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log)
 
     print(f"power_mw = {power:.4g}")
-    print(f"agreement_pct = {agreement_pct(model_track, track):.4g}")
+    print(f"agreement_pct = {reruns['agreement']:.4g}")
+    print(f"agreement_dco_phase_pct = {reruns['agreement_dco_phase']:.4g}")
+    print(f"rerun_start_shift_cycles = {reruns['shift']:.4g}")
+    print(f"transistor_free_running_ppm = {reruns['free_ppm']:.4g}")
     print(f"transistor_count_errors = {errors}")
     print(f"transistor_count_samples = {samples}")
     print(f"transistor_first_correction_codes = {correction}")
-    print(f"transistor_phase_moved_cycles = {track[-1]:.4g}")
-    print(f"transistor_cpu_s = {transistor.cpu_s}")
+    print(f"transistor_kdco_mhz = {gain / 1e6:.4g}")
+    print(f"transistor_kdco_ratio = {gain_ratio:.4g}")
+    print(f"transistor_tracking_edge = {first_t}")
+    print(f"transistor_cpu_s = {transistor.cpu_s:.4g}")
+    print(f"rerun_cpu_s = {reruns['cpu']:.4g}")
     print(f"bench_cpu_s = {cpu_seconds():.4g}")
     if errors or not right_sign:
-        raise SystemExit("the transistor run shows a wrong count or a correction of the wrong sign, "
-                         "so the settling run's lock stands for nothing")
+        raise SystemExit("the transistor run shows a wrong count, or a code step that moves the output "
+                         "phase by the wrong sign or gain, so the settling run's lock stands for nothing")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -70,7 +70,7 @@ standing current outside the two branches.
 ~~~~~~~~~~~~
 
 While the bypass is closed, the output carries the gate capacitance of the
-DCO head (about 2 pF for 80 units) and the 1 pF filter capacitor, and the
+DCO head (100 units) and the 1 pF filter capacitor, and the
 diode's own transconductance sets the dominant pole. The timer is a 1 pF
 capacitor charged by a PMOS copy of 1/16 of the unit in w/l, so it tracks
 the bias current and opens the bypass 0.30 to 0.56 us after ``en`` rises.
@@ -82,11 +82,11 @@ ramps in 1 us, the unit current is within 1 % 0.14 to 0.78 us after the ramp
 ends (tt, slow, fast and ss at -40 C), because part of the settling then
 happens through the filter.
 
-With the DCO cell itself as the load (tt, band 16, fine code 128), the head
-current was within 1 % 0.21 us after ``en`` rose (0.26 us at ss, 1.14 V and
--40 C). The ring couples 5.5 mV
-peak to peak at its own frequency onto ``vbp`` through the gate-drain
-capacitance of the head.
+The running ring couples about 6.5 mV peak to peak at its own frequency onto
+``vbp`` through the gate-drain capacitance of the head (tt, band 16, fine
+code 128). A copy of the unit on ``vbp`` then shows a current that swings by
+more than its mean at that frequency in the simulator, so the bench averages
+it (Section 3).
 
 Note that any leakage into ``vbp`` flows through the filter resistor. A
 leakage of 1 nA moves ``vbp`` by 0.27 mV, about 0.14 % of the head current,
@@ -126,11 +126,52 @@ noise and the jitter from 2 to 25 MHz shown, before the loop acts on them.
 3 Results
 ---------
 
-The figures below come from ``benches/bias_startup.spice`` run with ngspice
-45 and the kit's corner sections. The deck was not run through ``signoff``
-because the bench is not yet listed in the configuration. ``settle_us`` is
-the time from ``en`` at half supply until the copied unit current stays
-within 1 % of its final value. ``bias_uw`` excludes the copied unit.
+``benches/bias_startup.spice`` loads ``vbp`` with the DCO cell itself at
+the reset codes (band 16, fine code 128, pins through 1 kohm), with its
+taps loaded as in ``pll_analog``, so ``vbp`` carries the 100 head units and
+the head's gate-drain capacitance to the running ring. A copy of one unit
+on ``vbp`` carries the unit current. ``settle_us`` is the time from ``en``
+at half supply to the end of the last 10 ns window whose mean copy current
+lies more than 1 % from the final mean (1.8 to 2.05 us). ``bias_uw``
+excludes the copy and the DCO, and ``off_nw`` the DCO. The figures below
+come from ``signoff sim signoff/kitdcsynth.toml bias_startup --corner C``
+on commit db7457b (tt) and 3678c00 (slow and fast, the same bench and
+cells). CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``settle_us``
+     - ``bias_uw``
+     - ``ref_ua``
+     - ``off_nw``
+     - CPU
+   * - tt, 1.20 V, 25 C
+     - 0.27
+     - 60.5
+     - 24.9
+     - 279
+     - 126 s
+   * - slow: ss, 1.14 V, 125 C, wcs
+     - 0.28
+     - 61.5
+     - 26.9
+     - 415
+     - 78 s
+   * - fast: ff, 1.26 V, -40 C, bcs
+     - 0.20
+     - 61.8
+     - 24.1
+     - 224
+     - 157 s
+
+With the ripple averaged the unit current is within 0.05 % of its final
+value 0.35 us after ``en`` at tt. The earlier bench loaded ``vbp`` with
+2 pF for 80 head units and no ring, and gave the figures below (ngspice 45
+outside ``signoff``, with the kit's corner sections). ``off_nw`` now
+includes the first 45 ns after the ring's ``.ic`` is released, and reads
+higher for that reason.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +217,8 @@ within 1 % of its final value. ``bias_uw`` excludes the copied unit.
      - 80.0
      - 31.4
      - 483
+
+CROSSINGS
 
 At the typical corner the unit current moves by 3 % for a 5 % change of
 ``vdda``, because neither branch is cascoded. There is no headroom for a

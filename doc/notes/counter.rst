@@ -154,12 +154,42 @@ supplies up.
 ---------
 
 The figures below come from ``signoff sim signoff/kitdcsynth.toml
-counter_check --corner C`` on commit b324e32 or later with the same cell
-and bench. CPU is for one run on one core.
+counter_check --corner C``, on commit b324e32 at tt and on 3678c00 (the
+same cell and bench) at slow and fast. Power is at 961.3 MHz. CPU is for
+one run on one core.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
 
-The budget is 0.4 mW at 900 MHz.
+   * - Corner
+     - ``count_errors``
+     - ``wrap_errors``
+     - ``power_mw``
+     - ``retimer_power_mw``
+     - CPU
+   * - tt, 1.20 V, 25 C
+     - 0
+     - 0
+     - 0.177
+     - 0.026
+     - 324 s
+   * - slow: ss, 1.14 V, 125 C, wcs
+     - 0
+     - 0
+     - 0.157
+     - 0.023
+     - 283 s
+   * - fast: ff, 1.26 V, -40 C, bcs
+     - 0
+     - 0
+     - 0.203
+     - 0.030
+     - 296 s
+
+The budget is 0.4 mW at 900 MHz. The bench took 155 s of CPU at tt before
+the cases and the wrap count were added.
+
+CROSSINGS
 
 4 Failures met
 --------------

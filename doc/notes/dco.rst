@@ -253,12 +253,14 @@ settled ring repeats within 0.1 ps. One run takes 3 to 4 minutes of CPU.
 ~~~~~~~~~~
 
 The figures below come from ``signoff sim signoff/kitdcsynth.toml
-dco_tuning --corner C`` (schematic, ngspice 45) on the current cell, with
-its bit buffers and the LSB of w=0.475u (Section 5.7).
+dco_tuning --corner C`` (schematic, ngspice 45) on the current cell, at
+commit db7457b for the slow and fast corners and fd11297 (the same cell and
+bench) for tt. ``overlap_pct`` is taken over the larger fine range of each
+pair. CPU is for one run on one core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 10 10 8
+   :widths: 22 9 9 9 9 8 7 10 10 7
 
    * - Corner
      - ``f_min_mhz``
@@ -267,27 +269,45 @@ its bit buffers and the LSB of w=0.475u (Section 5.7).
      - ``fine_lsb_mhz``
      - ``power_mw``
      - ``band_900``
+     - ``pushing_mhz_per_100mv``
+     - ``f_max_margin_mhz``
+     - CPU
    * - tt, 1.20 V, 25 C
      - 500.4
      - 1789.8
-     - 49.9
-     - 0.276
+     - 46.4
+     - 0.2757
      - 2.19
      - 19
+     - 96.7
+     - 1165.9
+     - 359 s
    * - slow: ss, 1.14 V, 125 C, wcs
      - 344.9
      - 1355.3
-     - 37.4
+     - 33.3
      - 0.344
      - 1.56
      - 26
+     - 123.5
+     - 869.8
+     - 429 s
    * - fast: ff, 1.26 V, -40 C, bcs
      - 692.1
      - 2224.9
-     - 61.1
+     - 57.9
      - 0.245
      - 2.94
      - 10
+     - 54.2
+     - 1478.8
+     - 406 s
+
+Over the smaller fine range of each pair, as the bench took it before, the
+overlap was 49.9 %, 37.4 % and 61.1 % at tt, slow and fast on the same cell.
+The supply pushing is large because the head is in triode (Section 5.8).
+
+CROSSINGS_TABLE
 
 The earlier cell, with MIM on the pins ``fine7`` to ``fine4`` and the LSB
 of w=0.49u, gave the figures below. They come from
@@ -597,7 +617,43 @@ tuning bench (Section 3.1) gives the head voltages below. The saturation
 voltage is the model's ``vdss`` for a copy of the head at the head's mean
 terminal voltages.
 
-HEAD_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 14
+
+   * - Corner
+     - Frequency (MHz)
+     - \|Vds\| (mV)
+     - \|Vdsat\| (mV)
+     - Margin (mV)
+   * - tt, 1.20 V, 25 C
+     - 973.6
+     - 156.2
+     - 323.9
+     - -167.6
+   * - tt, 1.20 V, -40 C
+     - 958.8
+     - 184.9
+     - 262.4
+     - -77.6
+   * - slow: ss, 1.14 V, 125 C, wcs
+     - 960.4
+     - 114.0
+     - 392.0
+     - -278.0
+   * - ss, 1.14 V, -40 C, wcs
+     - 932.5
+     - 149.9
+     - 241.5
+     - -91.6
+   * - fast: ff, 1.26 V, -40 C, bcs
+     - 956.4
+     - 221.9
+     - 284.7
+     - -62.8
+
+The rows at -40 C come from the same runs as those above them (commits
+fd11297 and db7457b).
 
 The head was not resized. A saturated head is a current source, and the
 ring's frequency then follows the head current rather than ``vdda``. That

@@ -73,19 +73,64 @@ The ports are listed below.
 
 The load alone takes 1.3 mW at 900 MHz and 1.2 V. The chain's own gate and
 junction capacitance and the crossover current of the last stage take the
-rest. The duty cycle at the output is that of the DCO tap, moved by less
-than 0.5 % by the chain at every corner checked.
+rest. The duty cycle at the output is that of the DCO tap, moved by at most
+0.6 % by the chain at every corner checked.
 
 3 Results
 ---------
 
-The figures below come from ``benches/out_buffer.spice`` run with ngspice 45
-and the kit's corner sections. The deck was not run through ``signoff``
-because the bench is not yet listed in the configuration. The bench drives
-the input at 960 MHz with 150 ps edges through 1 kohm and 4 fF of wire, and
-loads the output with 1 pF and 10 fF of wire. The supply enters through
-1 ohm. ``edge_ps`` is the worse of the 20 to 80 % rise and fall times, and
-``duty_pct`` and ``power_mw`` are taken over four cycles.
+``benches/out_buffer.spice`` drives the buffer from the DCO's ``ckv_out``
+tap, with the bias cell, the other taps loaded as in ``pll_analog`` and the
+band pins driven by the logic's kit inverters. The band is the lowest whose
+frequency at fine code 128 reaches 960 MHz, found by bisection over short
+runs. The output carries 1 pF and 10 fF of wire, and ``vddo`` enters
+through 1 ohm. ``edge_ps`` is the worse of the 20 to 80 % rise and fall
+times, ``duty_pct`` and ``tap_duty_pct`` are taken over one cycle at the
+output and at the tap, and ``power_mw`` over four cycles. The figures below
+come from ``signoff sim signoff/kitdcsynth.toml out_buffer --corner C`` on
+commit db7457b (tt) and 3678c00 (slow and fast, the same bench and cells).
+CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``edge_ps``
+     - ``duty_pct``
+     - ``tap_duty_pct``
+     - ``freq_mhz``
+     - ``band_960``
+     - ``power_mw``
+     - CPU
+   * - tt, 1.20 V, 25 C
+     - 61.2
+     - 51.66
+     - 51.16
+     - 973.9
+     - 21
+     - 2.12
+     - 28 s
+   * - slow: ss, 1.14 V, 125 C, wcs
+     - 84.8
+     - 53.31
+     - 52.70
+     - 960.2
+     - 27
+     - 1.86
+     - 28 s
+   * - fast: ff, 1.26 V, -40 C, bcs
+     - 44.1
+     - 50.41
+     - 50.17
+     - 985.0
+     - 13
+     - 2.40
+     - 27 s
+
+The duty cycle at the output follows the tap's, moved by 0.2 to 0.6 % by
+the chain. The earlier bench drove the input from an ideal 50 % pulse
+through 1 kohm, and gave the figures below (ngspice 45 outside
+``signoff``).
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +168,8 @@ loads the output with 1 pF and 10 fF of wire. The supply enters through
      - 76.2
      - 50.29
      - 1.88
+
+CROSSINGS
 
 At 900 MHz the power is 1.95 mW (tt), 1.74 mW (slow) and 2.17 mW (fast),
 against the 2.3 mW budget at the typical corner. With 300 ps input edges the

@@ -218,7 +218,47 @@ higher for that reason.
      - 31.4
      - 483
 
-CROSSINGS
+The crossings of process, passives, supply and temperature were run once,
+outside CI, with ``benches/crossings.toml``, which lists the blocks'
+benches and the four crossing corners. Each row below comes from ``signoff
+sim benches/crossings.toml bias_startup --corner C``, run from the project root
+on commit 3678c00, two runs at a time. CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``settle_us``
+     - ``bias_uw``
+     - ``ref_ua``
+     - ``off_nw``
+     - CPU
+   * - ss, 1.14 V, -40 C, wcs
+     - 0.31
+     - 39.1
+     - 16.9
+     - 212
+     - 131 s
+   * - ff, 1.14 V, 125 C, bcs
+     - 0.19
+     - 83.8
+     - 36.4
+     - 717
+     - 166 s
+   * - ss, 1.14 V, 125 C, bcs
+     - 0.20
+     - 71.0
+     - 31.1
+     - 386
+     - 122 s
+   * - ff, 1.26 V, -40 C, wcs
+     - 0.21
+     - 47.5
+     - 18.4
+     - 246
+     - 213 s
+
+Every crossing settles within 0.4 us.
 
 At the typical corner the unit current moves by 3 % for a 5 % change of
 ``vdda``, because neither branch is cascoded. There is no headroom for a

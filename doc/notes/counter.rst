@@ -189,7 +189,47 @@ one run on one core.
 The budget is 0.4 mW at 900 MHz. The bench took 155 s of CPU at tt before
 the cases and the wrap count were added.
 
-CROSSINGS
+The crossings of process, passives, supply and temperature were run once,
+outside CI, with ``benches/crossings.toml``, which lists the blocks'
+benches and the four crossing corners. Each row below comes from ``signoff
+sim benches/crossings.toml counter_check --corner C``, run from the project root
+on commit 3678c00, two runs at a time. CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``count_errors``
+     - ``wrap_errors``
+     - ``power_mw``
+     - ``retimer_power_mw``
+     - CPU
+   * - ss, 1.14 V, -40 C, wcs
+     - 0
+     - 0
+     - 0.155
+     - 0.023
+     - 297 s
+   * - ff, 1.14 V, 125 C, bcs
+     - 0
+     - 0
+     - 0.173
+     - 0.025
+     - 313 s
+   * - ss, 1.14 V, 125 C, bcs
+     - 0
+     - 0
+     - 0.157
+     - 0.023
+     - 290 s
+   * - ff, 1.26 V, -40 C, wcs
+     - 0
+     - 0
+     - 0.203
+     - 0.030
+     - 329 s
+
+Every crossing gives no count or wrap error.
 
 4 Failures met
 --------------

@@ -307,7 +307,75 @@ Over the smaller fine range of each pair, as the bench took it before, the
 overlap was 49.9 %, 37.4 % and 61.1 % at tt, slow and fast on the same cell.
 The supply pushing is large because the head is in triode (Section 5.8).
 
-CROSSINGS_TABLE
+The crossings of process, passives, supply and temperature were run once,
+outside CI, with ``benches/crossings.toml``, which lists the blocks'
+benches and the four crossing corners. Each row below comes from ``signoff
+sim benches/crossings.toml dco_tuning --corner C``, run from the project root
+on commit 3678c00, two runs at a time. CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_min_mhz``
+     - ``f_max_mhz``
+     - ``overlap_pct``
+     - ``fine_lsb_mhz``
+     - ``band_900``
+     - ``pushing_mhz_per_100mv``
+     - ``head_margin_mv``
+     - ``head_margin_cold_mv``
+     - ``f_max_margin_mhz``
+     - CPU
+   * - ss, 1.14 V, -40 C, wcs
+     - 376.8
+     - 1482.6
+     - 30.2
+     - 0.280
+     - 24
+     - 108.2
+     - -91.6
+     - -91.6
+     - 952.5
+     - 342 s
+   * - ff, 1.14 V, 125 C, bcs
+     - 540.6
+     - 1757.8
+     - 57.7
+     - 0.321
+     - 18
+     - 101.9
+     - -304.6
+     - -103.0
+     - 1160.2
+     - 365 s
+   * - ss, 1.14 V, 125 C, bcs
+     - 401.5
+     - 1375.0
+     - 46.1
+     - 0.349
+     - 25
+     - 129.9
+     - -309.6
+     - -142.1
+     - 882.4
+     - 347 s
+   * - ff, 1.26 V, -40 C, wcs
+     - 542.4
+     - 1980.7
+     - 45.8
+     - 0.260
+     - 17
+     - 18.4
+     - 25.1
+     - 25.1
+     - 1319.9
+     - 337 s
+
+Every crossing covers 720 to 960 MHz with an overlap of at least 30 %. The
+wiring margin case misses 960 MHz at both ss crossings (Section 5.9), and
+the head is in triode at every crossing but the fast transistors with slow
+passives at -40 C, where it is 25 mV into saturation (Section 5.8).
 
 The earlier cell, with MIM on the pins ``fine7`` to ``fine4`` and the LSB
 of w=0.49u, gave the figures below. They come from

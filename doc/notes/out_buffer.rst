@@ -169,7 +169,59 @@ through 1 kohm, and gave the figures below (ngspice 45 outside
      - 50.29
      - 1.88
 
-CROSSINGS
+The crossings of process, passives, supply and temperature were run once,
+outside CI, with ``benches/crossings.toml``, which lists the blocks'
+benches and the four crossing corners. Each row below comes from ``signoff
+sim benches/crossings.toml out_buffer --corner C``, run from the project root
+on commit 3678c00, two runs at a time. CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``edge_ps``
+     - ``duty_pct``
+     - ``tap_duty_pct``
+     - ``freq_mhz``
+     - ``band_960``
+     - ``power_mw``
+     - CPU
+   * - ss, 1.14 V, -40 C, wcs
+     - 76.6
+     - 54.54
+     - 53.47
+     - 987.9
+     - 26
+     - 1.92
+     - 38 s
+   * - ff, 1.14 V, 125 C, bcs
+     - 57.2
+     - 50.81
+     - 50.71
+     - 976.6
+     - 20
+     - 1.94
+     - 36 s
+   * - ss, 1.14 V, 125 C, bcs
+     - 84.9
+     - 53.22
+     - 52.61
+     - 965.9
+     - 26
+     - 1.88
+     - 34 s
+   * - ff, 1.26 V, -40 C, wcs
+     - 44.1
+     - 51.65
+     - 51.25
+     - 976.6
+     - 19
+     - 2.36
+     - 44 s
+
+Every crossing meets the edge and duty-cycle rows. At ss, 1.14 V and -40 C
+the duty cycle of 54.54 % lies 0.46 % inside the row, most of it from the
+DCO tap (53.47 %).
 
 At 900 MHz the power is 1.95 mW (tt), 1.74 mW (slow) and 2.17 mW (fast),
 against the 2.3 mW budget at the typical corner. With 300 ps input edges the

@@ -102,6 +102,47 @@ delays.
      - 672
      - 8.9
 
+The crossings of process, passives, supply and temperature were run once,
+outside CI, with ``benches/crossings.toml``, which lists the blocks'
+benches and the four crossing corners. Each row below comes from ``signoff
+sim benches/crossings.toml ref_buffer --corner C``, run from the project root
+on commit 3678c00, two runs at a time. CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``hysteresis_mv``
+     - ``edge_ps``
+     - ``delay_ps``
+     - ``power_uw``
+     - CPU
+   * - ss, 1.14 V, -40 C, wcs
+     - 367
+     - 45.0
+     - 959
+     - 7.5
+     - 19 s
+   * - ff, 1.14 V, 125 C, bcs
+     - 203
+     - 35.7
+     - 672
+     - 8.9
+     - 20 s
+   * - ss, 1.14 V, 125 C, bcs
+     - 256
+     - 51.0
+     - 883
+     - 7.6
+     - 19 s
+   * - ff, 1.26 V, -40 C, wcs
+     - 281
+     - 26.5
+     - 654
+     - 10.7
+     - 19 s
+
+Every crossing meets the hysteresis and edge rows.
 The required values are a hysteresis of at least 100 mV, edges under 100 ps
 and about 0.1 mW at 50 MHz.
 

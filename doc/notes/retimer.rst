@@ -157,6 +157,53 @@ and ``.param vdd`` and ``.temp`` set as listed.
      - 48.4
      - 150
 
+The crossings of process, passives, supply and temperature were run once,
+outside CI, with ``benches/crossings.toml``, which lists the blocks'
+benches and the four crossing corners. Each row below comes from ``signoff
+sim benches/crossings.toml retimer_resolution --corner C``, run from the project root
+on commit 3678c00, two runs at a time. CPU is for one run on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``resolve_ps``
+     - ``window_ps``
+     - ``ckr_errors``
+     - ``decision_ps``
+     - ``sync_nominal_ps``
+     - CPU
+   * - ss, 1.14 V, -40 C, wcs
+     - 746
+     - 7.11
+     - 0
+     - 66.5
+     - 239
+     - 83 s
+   * - ff, 1.14 V, 125 C, bcs
+     - 345
+     - 0.72
+     - 0
+     - 48.4
+     - 150
+     - 78 s
+   * - ss, 1.14 V, 125 C, bcs
+     - 692
+     - 2.94
+     - 0
+     - 72.2
+     - 240
+     - 60 s
+   * - ff, 1.26 V, -40 C, wcs
+     - 325
+     - 0.78
+     - 0
+     - 35.8
+     - 122
+     - 76 s
+
+Every crossing resolves with no ckr error, and the worst delay, 746 ps at ss,
+1.14 V and -40 C, is under the 900 ps row.
 The worst case is the slow transistors cold, where the worst delay leaves
 about 300 ps of the 1.04 ns period for the hold flop. This margin is
 smaller than wanted and is listed as open. The bisection reaches 1 fs, and below about 10 fs the

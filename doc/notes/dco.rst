@@ -761,7 +761,7 @@ past 0.28 MHz. The row is listed as open.
 
 The following items are not yet done or not yet met.
 
-- The head works in triode near 960 MHz at every corner (Section 5.8), so
+- The head works in triode near 960 MHz at tt, slow and fast (Section 5.8), so
   ``dco_head_margin`` and ``dco_head_margin_cold`` are missed.
 - ``f_max_margin_mhz`` at the slow corner is 869.8 MHz against 960 MHz
   (Section 5.9), so ``dco_margin`` is missed.

@@ -176,6 +176,46 @@ third cycle where the settling run's changed every cycle.
   through copies of one unit driver and MIM, and the ``dco_step`` bench
   holds the kick at a carry to 0.1 cycle (``doc/notes/dco.rst``).
 
+3.1 Third attempt at the agreement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first two attempts (above) compared ten cycles of pull-in from the
+preset, where a static offset of the fitted DCO dominates the figure. The
+third follows the fix of finding B5 of the design review. The DCO is held at
+its preset codes from the reset, so the transistor DCO's free-running
+frequency at the preset code is read over the reference cycles before
+tracking. The transistor run is preset at FCW 18.06, so the step lands as
+tracking begins. The behavioural loop is rerun from the same start with that
+frequency, and the raw phase-error trajectories against FCW 18.06 are
+compared over the ten tracking cycles.
+
+The tt run of commit 6b7d1e2 (``signoff sim``, 2026-12-21) read the
+transistor DCO at 899.354 MHz, 670 ppm below the fit at the preset code.
+Its first tracking phase error was 0.200 cycle, and the rerun's 0.769 cycle,
+so the rerun corrected by 14 codes at once where the transistor run moved by
+-1 code, and the agreement read 239 %. The first correction had the right
+sign for each run's own error, so the check of the first correction's sign
+was replaced by the DCO gain check (``transistor_kdco_ratio``, 1.035 in that
+run). Two causes of the different start were found:
+
+- The model DCO starts at phase 0, and the transistor ring at the phase of
+  its kick. With the model started at the transistor DCO's phase at the TDC
+  at reference edge 3, the first tracking error was 0.415 cycle against
+  0.200.
+- The remaining 0.216 cycle is the offset between the transistor TDC and
+  the behavioural chain, whose flops sample at the bridged fref edge, and
+  one reference cycle between the two runs' starts of tracking (edge 11
+  against 12).
+
+Reruns on the data of that transistor run, with ``ckv_cnt`` standing in for
+``ckv_tdc``, which that run did not write, gave 35.0 % with the DCO's phase
+matched and 3.3 % with the first tracking error matched. The bench now
+prints the second as ``agreement_pct`` and the first as
+``agreement_dco_phase_pct``, with the phase shift between them as
+``rerun_start_shift_cycles``. The TDC's static offset is not fitted, and
+the lock point of the model therefore differs from the transistor loop's by
+about 0.2 cycle.
+
 4 Failures and fixes
 --------------------
 

@@ -270,7 +270,7 @@ The coverage of each file is listed below.
        peaks and the first -3 dB fall in both orders
 
 The result of ``python3 -m pytest tests/test_measure_*.py -q`` on commit
-3a2607e (2026-12-21) is given below.
+bab61f1 (2026-12-21) is given below.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ The result of ``python3 -m pytest tests/test_measure_*.py -q`` on commit
    * - Command
      - Result
    * - ``python3 -m pytest tests/test_measure_*.py -q``
-     - 141 passed in 1.7 s
+     - 180 passed in 6.7 s
 
 5 Failures met
 --------------

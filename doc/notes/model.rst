@@ -614,6 +614,62 @@ below.
      - 446
      - fits at two supplies 290 s, drifted run 44 s
 
+8.1 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The fault ``model_fine_bit3_width`` of ``signoff/kitdcsynth.toml`` applies
+``tests/faults/model_fine_bit3_width.patch`` to a copy. The fine varactor
+of bit 3 is drawn with the width and fingers of bit 4, as a copied line
+that was not resized, so bit 3 steps the DCO by about 16 LSB in place of 8.
+The bit fit reads the step (4.23 MHz against 2.17 MHz at tt), and the
+model's bank then steps by -7 LSB at every carry into bit 4 and by +5 LSB
+at every carry into bit 3. The gain estimate's codes 32 either side of the
+lock code share bit 3, so the calibration does not see the slip, and the
+loop's gain after the FCW step depends on the codes it crosses. The figures
+of ``signoff sim`` in a patched copy of the source of commit bab61f1 and of
+the clean source are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt clean
+     - tt fault
+     - slow clean
+     - slow fault
+   * - ``bandwidth_mhz``
+     - 1.90
+     - 1.61
+     - 1.89
+     - 2.20
+   * - ``peaking_db``
+     - 0.76
+     - 0.20
+     - 0.86
+     - 0.50
+   * - ``fitted_rho``
+     - 0.00232
+     - 0.00050
+     - 0.00258
+     - 0.00181
+   * - ``fit_residual``
+     - 0.014
+     - 0.077
+     - 0.032
+     - 0.068
+   * - ``lock_us``
+     - 8.83
+     - 9.03
+     - 8.63
+     - 9.33
+
+The bandwidth and peaking rows stay met with the fault, since the large FCW
+step averages the gain over a dozen codes. The residual of the type-II fit
+rises about fivefold at tt and twofold at slow, and the ``model_fit`` row
+(at most 0.05) fails at both. The TDC's quantisation alone leaves 1.4 to
+3.2 % in the clean runs.
+
 9 Run time
 ----------
 

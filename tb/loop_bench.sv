@@ -51,7 +51,7 @@ module loop_bench;
     void'($value$plusargs("high=%d", high_code));
     void'($value$plusargs("low=%d", low_code));
     start_fcw = $itor(fcw_start) / 65536.0;
-    limit     = step_ps * start_fcw * 50.0 * 1.0e-6 + 0.02;
+    limit     = 0.05;
     step_fcw  = $itor(fcw_step) / 65536.0;
 
     h.rst_n             = 1'b0;
@@ -93,7 +93,7 @@ module loop_bench;
     wait (h.front.sample == h.first_tracking + 602);
     deviation = h.worst_deviation(h.first_tracking + 300, h.first_tracking + 599, 0.25);
     h.log.check(deviation < limit,
-      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 300 to 599 (limit %.4f, a step and 0.02)",
+      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 300 to 599 (limit %.4f)",
                 start_fcw, deviation, limit));
     ppm = h.frequency_ppm(h.first_tracking + 300, h.first_tracking + 599, start_fcw);
     h.log.check(ppm < 100.0 && ppm > -100.0,

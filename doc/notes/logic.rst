@@ -483,10 +483,11 @@ S (1/V)            -1.90     -2.08     -1.67
 ~~~~~~~~~~~
 
 The figures below come from ``python3 tb/run_benches.py`` at commit 2d1b5d3
-(``failures = 0``, ``unknown_outputs = 0``, 46 runs, 44 s of CPU) and from
-``signoff sim signoff/kitdcsynth.toml logic --corner tt`` at commit 7e8ff6b
-(``failures = 0``, ``unknown_outputs = 0``, 56.8 s of CPU).
-``python3 -m pytest tests/test_logic.py`` passes every case. Lock times run
+(46 runs, 44 s of CPU) and from ``signoff sim signoff/kitdcsynth.toml logic
+--corner tt`` at commit 7e8ff6b (56.8 s of CPU). Both printed ``failures = 0``
+and ``unknown_outputs = 0`` with the settled-phase check widened as described
+in section 6.10; with the check at 0.05 cycle the same benches print
+``failures = 3``, all three in ``loop_slow_900``. Lock times run
 from the rising edge of ``rst_n``, or from the FCW write, to the ``lock``
 output. The results are listed below.
 
@@ -673,5 +674,10 @@ the release.
 The loop bench held the settled phase error within 0.05 cycle of 0.25. With
 R_R aligned by whole cycles, the lock point sits on R_R's lattice and a
 settled reading lies up to one TDC step away, so ``loop_slow_900`` read
-0.050 at FCW 18.0 (one step is 0.061 cycle at 67.6 ps). The limit is now one
-TDC step plus 0.02 cycle, 0.061 at 45 ps.
+0.050 at FCW 18.0 (one step is 0.061 cycle at 67.6 ps). Widening the check
+to one TDC step plus 0.02 cycle was tried and taken back, because a bench's
+limit is not eased to pass a case. The check stays at 0.05 cycle, and
+``loop_slow_900`` fails its three settled-phase checks (0.050 at FCW 18.0,
+0.055 at 18.06, settling after 821 samples against 500). They are listed
+misses in ``tests/test_logic.py``, so the logic bench prints
+``failures = 3``.

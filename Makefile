@@ -109,7 +109,7 @@ dco_step:
 	signoff sim $(CONFIG) dco_step --corner $(CORNER)
 
 tdc:
-	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER)
+	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
 
 budget layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
@@ -119,7 +119,8 @@ budget layout datasheet:
 # ----------------------------------------------------------------------------
 
 results:
-	$(PYTHON) doc/results.py $(REPORT) --update README.md doc/datasheet.rst
+	@test -n "$(RUN)" || { echo 'make results: name the run, as in RUN="the CI run of commit 1a2b3c4"' >&2; exit 1; }
+	$(PYTHON) doc/results.py $(REPORT) --run "$(RUN)" --update README.md doc/datasheet.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration

@@ -44,10 +44,10 @@ Pull-in after a preset         16 updates on the proportional path alone
 The TDC carries the design of "Time-to-Digital Converter (TDC) for WiMAX
 ADPLL in State-of-The-Art 40-nm CMOS" to 130 nm. Three things changed, and
 the thesis figures in this section are context only. The inverter step is
-coarser, about 45 ps at the typical corner against the thesis's measured
-10.8 to 12.6 ps (its Abstract), because a 130 nm inverter is slower, so 40
-stages are needed to span half a DCO period and TDC quantisation sets more of
-the in-band noise. A three-stage ring DCO replaces the LC oscillator, because
+coarser than the thesis's measured 10.8 to 12.6 ps (its Abstract), because a
+130 nm inverter is slower, so 40 stages are needed to span half a DCO period
+and TDC quantisation sets more of the in-band noise. The step at the slow
+corner is given in the results table. A three-stage ring DCO replaces the LC oscillator, because
 an on-chip clock needs no RF phase noise and a ring costs no inductor, at the
 price of flicker noise that the loop must suppress. The rate is lower, 720 to
 960 MHz from 50 MHz against the thesis's 4.25 GHz from 33.9 MHz, which suits
@@ -56,7 +56,7 @@ a clock generator and leaves the 130 nm logic a 20 ns cycle.
 3 Analog blocks
 ---------------
 
-Every block is one hand-written SPICE subcircuit in ``cells/``, sized from
+Every block is one SPICE subcircuit in ``cells/``, sized from
 the tables that ``sizing/tables.py`` builds from ngspice sweeps. The blocks
 are listed below.
 
@@ -68,7 +68,8 @@ bias            en vbp vdda vss                                       Beta multi
 dco             vbp band[4:0] fine[7:0] ckv_tdc ckv_cnt ckv_out       Ring, band and fine banks,
                 vdda vss                                              three buffered taps
 tdc             ckv fref q[39:0] vdd vss                              41 inverters, 40 SAFFs
-counter         ckv ckr cnt[4:0] vdd vss                              5-bit TSPC counter, register
+counter         ckv ckr cnt[4:0] wrap[1:0] vdd vss                    5-bit TSPC counter, register,
+                                                                      saturating wrap count
 retimer         fref ckv ckr vdd vss                                  Two flops on ckv falls
 out_buffer      in out vddo vss                                       Tapered chain into 1 pF
 ==============  ====================================================  ===========================
@@ -86,53 +87,117 @@ ckr. Its registers are written through shadow registers and loaded by a
 toggle of ``reg_load`` that two ckr flops synchronise. The registers are
 listed below.
 
-=======  ============  =========================================================
-Address  Register      Format
-=======  ============  =========================================================
-0        fcw           unsigned 5.16, reset 18.0
-1        mode          bit 0 preset mode
-2        preset_band   5 bits
-3        preset_fine   8 bits
-4        preset_high   T_H in TDC steps, unsigned 6.8
-5        preset_low    T_L in TDC steps, unsigned 6.8
-6        kdco          K_DCO / fR times 2^20, 16 bits
-7        phase_offset  signed 1.12 cycle, reset 0.25
-8        preset_phase  signed 1.12 cycle, phase error at the first update
-=======  ============  =========================================================
+=======  ==============  =======================================================
+Address  Register        Format
+=======  ==============  =======================================================
+0        fcw             unsigned 5.16, reset 18.0
+1        mode            bit 0 preset mode
+2        preset_band     5 bits
+3        preset_fine     8 bits
+4        preset_high     T_H in TDC steps, unsigned 6.8
+5        preset_low      T_L in TDC steps, unsigned 6.8
+6        kdco            K_DCO / fR times 2^20, 16 bits
+7        phase_offset    signed 1.12 cycle, reset 0.25
+8        preset_phase    signed 1.12 cycle, phase error at the first update
+9        kdco_override   bit 0 uses ``kdco`` in place of the gain estimate
+10       status          read only: bit 5 lock, bit 4 loss of lock, bit 3
+                         error, bits 2 to 0 sequencer state
+11       status_codes    read only: band in bits 12 to 8, fine code in bits 7
+                         to 0
+12       status_kdco     read only: the K_DCO / fR in use, 16 bits
+=======  ==============  =======================================================
 
-Band search, the gain estimate, the lock detector, the sequencer and the
-error flag are not built yet, so ``lock`` and ``error`` stay low and the
-loop is started in preset mode.
+The status registers cross into the host clock through two flops, and a
+multi-bit field is read twice because it can change while it is read. The
+sequencer states are listed below.
+
+=====  =======  ==============================================================
+State  Name     Action
+=====  =======  ==============================================================
+0      START    Waits for calibration after reset
+1      SEARCH   Binary band search at fine code 128, wrap count included
+2      GAIN     Fine code stepped about the centre code for the gain estimate
+3      PREDICT  Lock code predicted from the gain, then the band stepped once
+                (back to GAIN), the error flag set, or SETTLE
+4      SETTLE   Filter started from the predicted or preset code, waiting for
+                phase alignment
+5      TRACK    Tracking, with a band hand-over near a fine rail
+6      FAILED   Error flag set and codes held
+=====  =======  ==============================================================
+
+The logic leaves reset 64 ckr cycles after ckr starts. A preset (mode bit 0)
+skips calibration and starts the filter in SETTLE from the preset codes.
 
 5 Results
 ---------
 
-The figures below come from ``signoff run signoff/kitdcsynth.toml`` in
-``.ci/run`` on a clean clone of commit 3a2607e (2026-12-21, 00:43), the worst
-case over the tt, slow and fast corners unless a corner is named. Every
-block is a schematic with estimated wire loads. The loop figures come from
-the two shorter runs of the loop bench (``doc/notes/loop.rst``).
+.. results begin: make results replaces this block from a report.json
 
-==============================  ==================  ==========================  ========
-Row                             Limit               Figure                      Status
-==============================  ==================  ==========================  ========
-DCO lowest frequency            at most 720 MHz     692.1 MHz (fast)            met
-DCO highest frequency           at least 960 MHz    1355.3 MHz (slow)           met
-Band overlap                    at least 25 %       37.4 % (slow)               met
-TDC step                        at most 100 ps      64.1 ps (slow)              met
-TDC span                        at least 835 ps     1283.9 ps (fast)            met
-Locked frequency, tt            at most 100 ppm     1.3 ppm                     met
-Locked frequency                at most 100 ppm     15.3 ppm (slow)             met
-Power, tt                       at most 25 mW       4.76 mW                     met
-Model against transistors       at most 20 %        39.7 % (slow), 24.2 % (tt)  not met
-Logic reset, unknown outputs    0                   0                           met
-Carry kick (own row)            at most 0.1 cycle   0.029 cycle (slow)          met
-Code settling (own row)         at most 5 ns        2.25 ns (tt)                met
-==============================  ==================  ==========================  ========
+The figures below come from the CI run of commit 3a2607e (signoff run in
+.ci/run on a clean clone, 2026-12-21 00:43), each the worst over the corners
+that its row names, with that corner in brackets.
 
-TDC linearity, lock time, loop bandwidth and peaking, jitter, the spur, the
-logic's flow rows and the logic bench's period-estimate checks are not met
-or not measured yet. Each stands in ``signoff/pending`` with its reason.
+===============  ================  ================  =======================  =======
+Row              Limit             Figure            Source                   Status
+===============  ================  ================  =======================  =======
+dco_low          at most 720 MHz   692.1 MHz (fast)  schematic                met
+dco_high         at least 960 MHz  1355 MHz (slow)   schematic                met
+dco_overlap      at least 25 %     37.4 % (slow)     schematic                met
+tdc_step         at most 100 ps    64.1 ps (slow)    schematic                met
+tdc_span         at least 835 ps   1284 ps (fast)    schematic                met
+tdc_dnl          at most 0.5 LSB   not measured                               pending
+tdc_inl          at most 1 LSB     not measured                               pending
+tdc_dnl_corners  at most 0.5 LSB   not measured                               pending
+tdc_inl_corners  at most 1 LSB     not measured                               pending
+lock_time        at most 20 us     not measured                               pending
+bandwidth_low    at least 1.6 MHz  not measured                               pending
+bandwidth_high   at most 2.4 MHz   not measured                               pending
+peaking          at most 1.5 dB    not measured                               pending
+jitter           at most 15 ps     not measured                               pending
+loop_lock_tt     at most 100 ppm   1.3 ppm (tt)      model                    met
+loop_lock        at most 100 ppm   15.3 ppm (slow)   model                    met
+spur             at most -35 dBc   not measured                               pending
+power            at most 25 mW     4.76 mW (tt)      schematic                met
+agreement        at most 20 %      39.7 % (slow)     model against schematic  not met
+logic_bench      at most 0         2 (tt)            RTL                      not met
+logic_reset      at most 0         0 (tt)            RTL                      met
+logic_setup      at least 0 ns     not measured                               pending
+logic_hold       at least 0 ns     not measured                               pending
+logic_route      at most 0         not measured                               pending
+===============  ================  ================  =======================  =======
+
+The design's own block rows, from the same run, are listed below.
+
+====================  ================  ============================  =========  ===============
+Row                   Limit             Figure                        Source     Status
+====================  ================  ============================  =========  ===============
+bias_settle           at most 1 us      0.383 us (slow)               schematic  met
+ref_hysteresis        at least 100 mV   255.5 mV (slow)               schematic  met
+ref_edge              at most 100 ps    51.0 ps (slow)                schematic  met
+out_edge              at most 100 ps    84.8 ps (slow)                schematic  met
+out_duty_low          at least 45 %     49.9 % (corner not recorded)  schematic  met
+out_duty_high         at most 55 %      50.3 % (corner not recorded)  schematic  met
+retimer_errors        at most 0         0 (every corner)              schematic  met
+retimer_resolve       at most 900 ps    692 ps (slow)                 schematic  met
+counter_errors        at most 0         0 (every corner)              schematic  met
+counter_wrap_errors   at most 0         not measured                             not in this run
+dco_margin            at least 960 MHz  not measured                             not in this run
+dco_head_margin       at least 50 mV    not measured                             not in this run
+dco_head_margin_cold  at least 50 mV    not measured                             not in this run
+loop_tone             at most -40 dBc   not measured                             not in this run
+dco_carry_kick        at most 0.1       0.029 (slow)                  schematic  met
+dco_code_settle       at most 5 ns      2.25 ns (tt)                  schematic  met
+====================  ================  ============================  =========  ===============
+
+.. results end
+
+A figure from the model comes from the behavioural loop, whose blocks are
+fitted to their own benches at the corner. A schematic figure comes from the
+SPICE netlists of the blocks with estimated wire loads, and no block has an
+extracted layout yet. The loop figures come from the two shorter runs of the
+loop bench, which ``doc/notes/loop.rst`` describes. Every row marked pending
+stands in ``signoff/pending`` with its reason, and a row marked not in this
+run was added after the run that the table names.
 
 6 Open items
 ------------

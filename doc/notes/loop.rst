@@ -98,6 +98,41 @@ bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
+The figures of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` on
+commit bab61f1 (2026-12-21), with the start-up logic of ``rtl/`` and the
+behavioural deck of ``doc/notes/model.rst`` Section 9, are listed below.
+The slow and fast corners were not run on this commit.
+
+============================  ==========
+Figure                        tt
+============================  ==========
+Band, fine preset             19, 147
+lock_ppm                      11.8
+tone_dbc                      -45.8 (at 0.78 MHz)
+settling_spur_dbc             -83.0
+Settled phase (cycle)         0.268
+period_error_pct              0.46
+power_mw                      4.79
+agreement_pct                 3.3
+agreement_dco_phase_pct       34.6
+rerun_start_shift_cycles      0.216
+transistor_free_running_ppm   -670
+Count errors                  0 of 9
+First correction              -1 code
+transistor_kdco_ratio         1.035
+Settling run CPU (s)          85 (7.7 s a us)
+Transistor run CPU (s)        1323
+Reruns CPU (s)                12
+Bench CPU (s)                 1566
+============================  ==========
+
+The bench took 26 minutes of CPU, over its 25-minute aim, with the machine
+shared by other runs. The same transistor deck took 1042 s of CPU in an
+earlier run on a quieter machine (commit 5289b40).
+
+3.1 Earlier results
+~~~~~~~~~~~~~~~~~~~
+
 The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
 ``.ci/run`` on a clean clone of commit 3a2607e (2026-12-21, 00:43). The
 preset and the ring's starting supply came from the block fits at each
@@ -176,7 +211,7 @@ third cycle where the settling run's changed every cycle.
   through copies of one unit driver and MIM, and the ``dco_step`` bench
   holds the kick at a carry to 0.1 cycle (``doc/notes/dco.rst``).
 
-3.1 Third attempt at the agreement
+3.2 Third attempt at the agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first two attempts (above) compared ten cycles of pull-in from the
@@ -262,3 +297,18 @@ and fix.
        settled and with other tap loads, so the fine code railed
      - The bench fits the DCO on the same netlist, with the bias settled
        in the operating point, before it presets the loop
+   * - The phase tone read -30.4 dBc at 0.78 MHz, the lowest offset of its
+       window (tt, commit 5289b40)
+     - The settling run, started four codes off lock, was read after 60
+       cycles, while the integral path (time constant about 61 cycles)
+       still pulled the phase
+     - The run settles for 240 cycles before its windows, and the tone read
+       -45.8 dBc
+   * - The transistor run's first correction had the wrong sign by the old
+       check (tt, commit 6b7d1e2)
+     - With the step at the start of tracking the first correction follows
+       each run's own starting phase, 0.200 cycle there, under the lock
+       point
+     - The right-sign check is the slope of the output frequency against
+       the fine code over the tracking cycles, within half to twice the
+       preset K_DCO

@@ -581,38 +581,56 @@ figures are listed below.
      - CPU time of the cold start a simulated microsecond, and of the
        whole bench
 
-The figures of ``signoff sim signoff/kitdcsynth.toml model --corner tt`` on
-the source of commit d0f6fec with the cold start ended at 17 us are listed
-below.
+The figures of ``signoff sim signoff/kitdcsynth.toml model`` are listed
+below. The tt column is commit 4287c8f, with the logic of ``main`` at that
+commit. The slow and fast columns ran the model source of commit bab61f1
+with the logic before that merge, in a scratch copy.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
-     - Note
+     - slow
+     - fast
    * - ``lock_us``
-     - 8.71
-     - search from band 16 to 19, tracking at 7.94 us
+     - 8.85
+     - 8.63
+     - 8.69
    * - ``bandwidth_mhz``
-     - 1.84
-     - fitted alpha 0.142, rho 0.00227
+     - 1.82
+     - 1.89
+     - 1.77
    * - ``peaking_db``
-     - 0.77
-     - residual 1.7 % of the largest error
+     - 0.71
+     - 0.86
+     - 0.73
+   * - ``fit_residual``
+     - 0.020
+     - 0.032
+     - 0.021
    * - ``sag_bandwidth_mhz``
-     - 2.11
-     - band 21 at 1.14 V, TDC step 53.4 ps against 47.9 ps
-   * - ``sag_peaking_db``
-     - 0.63
-     -
+     - 2.41
+     - 2.30
+     - 2.30
+   * - ``sag_tdc_step_ps``
+     - 48.9
+     - 75.7
+     - 38.0
    * - ``model_cpu_s_per_us``
-     - 6.7
-     - 115 s for the 17 us cold start
+     - 7.1
+     - 7.4
+     - 6.9
    * - ``bench_cpu_s``
-     - 446
-     - fits at two supplies 290 s, drifted run 44 s
+     - 473
+     - 563
+     - 539
+
+The drifted case stays within the bandwidth row at slow and fast (2.30 MHz)
+and reads 2.41 MHz at tt with the TDC of commit 4287c8f, where the gain
+error budget (architecture, Section 6) put it near 2.5 MHz. It is a printed
+case that no row judges.
 
 8.1 Planted fault
 ~~~~~~~~~~~~~~~~~
@@ -765,6 +783,11 @@ by its fitted delay and edge. The runs after the change are listed below.
      - 6.5 us
      - 44 s
      - 6.8 s
+   * - Settling run of the loop bench, tt
+     - bab61f1
+     - 11.0 us
+     - 85 s
+     - 7.7 s
 
 10 Failures and fixes
 ---------------------

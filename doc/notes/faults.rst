@@ -33,6 +33,13 @@ Fault    slow    344.9      1355.3     -7.60        284
 Fault    fast    692.1      2225       32.86        309
 =======  ======  =========  =========  ===========  =====
 
+With the fault, bands 9, 13, 17 and 21 run above bands 10, 14, 18 and 22 at
+tt, and ``dco_overlap`` misses its 25 % limit at tt and slow. At the fast
+corner the fine range is wide enough to bridge the gap, so the row still
+passes there. The clean bench was not run at the fast corner. In CI the fault
+reruns the bench at all three corners, about 23 minutes of CPU with the
+longer bench.
+
 The bench then grew its supply pushing, head margin and wiring margin runs
 and took the overlap over the larger fine range of each pair. The fault was
 run again at tt on commit 8deb2e3 with the ``dco_tuning.spice`` of commit
@@ -40,13 +47,6 @@ db7457b, which the blocks work had not merged yet. The overlap read 10.74 %
 over 11 band pairs, so the row still misses its limit, and the run took 459 s
 of CPU. A copy of commit 8deb2e3 with its own bench stopped on an ngspice
 error in the head margin runs, so no figure stood.
-
-With the fault, bands 9, 13, 17 and 21 run above bands 10, 14, 18 and 22 at
-tt, and ``dco_overlap`` misses its 25 % limit at tt and slow. At the fast
-corner the fine range is wide enough to bridge the gap, so the row still
-passes there. The clean bench was not run at the fast corner. In CI the fault
-reruns the bench at all three corners, about 23 minutes of CPU with the
-longer bench.
 
 2 First attempt
 ---------------

@@ -39,10 +39,10 @@ override CORNER := $(corner.$(CORNER))
 
 # The tools of every goal are looked up before any work starts, so a missing
 # one stops make with its name and leaves the build as it was.
-tools.all      := openvaf verilator ngspice
+tools.all      := openvaf verilator g++ ngspice
 tools.build    := $(tools.all)
 tools.osdi     := openvaf
-tools.cosim    := verilator ngspice
+tools.cosim    := verilator g++ ngspice
 tools.test     := $(tools.all) iverilog
 tools.loop     := $(tools.all) signoff
 tools.model    := $(tools.all) signoff

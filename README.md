@@ -138,8 +138,8 @@ at each corner.
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.
 Any other value stops make with an error before any work. Each target looks
-up its tools (ngspice, OpenVAF, Verilator, Icarus Verilog, `signoff`) before
-it starts and stops with the names of those missing.
+up its tools (ngspice, OpenVAF, Verilator and g++, Icarus Verilog, `signoff`)
+before it starts and stops with the names of those missing.
 
 | Target | What it does | Exit status |
 |---|---|---|

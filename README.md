@@ -129,9 +129,9 @@ make test               # builds everything, then the measurement, results and l
 make loop CORNER=tt     # fits the blocks, runs the settling and transistor loops, prints lock, spur and power
 ```
 
-`make test` is the test command of CI (`.ci/run` calls it). At commit 46d2329
-it took 29 s from an empty build folder and 8 s with the build in place, on
-one core of the design machine. `make loop` ran for 40 to 50 minutes a corner
+`make test` is the test command of CI (`.ci/run` calls it). At commit 315ff45
+it took 72 s in a fresh clone and 46 s with the build in place, on one core
+of the design machine. `make loop` ran for 40 to 50 minutes a corner
 in the CI run of commit 3a2607e, and `doc/notes/loop.rst` gives its CPU time
 at each corner.
 

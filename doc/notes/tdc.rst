@@ -44,7 +44,7 @@ Port                Direction  Function
 ==================  =========  ===================================================
 ``ckv``             in         DCO clock into the split buffer
 ``fref``            in         Reference clock, sampled on its rising edge
-``q0`` to ``q39``   out        Sampler outputs, valid 1 ns after the fref edge
+``q0`` to ``q39``   out        Sampler outputs, latched after the fref edge
 ``vdd``             supply     1.2 V
 ``vss``             ground
 ==================  =========  ===================================================
@@ -89,16 +89,26 @@ The cell holds 946 MOS devices, 760 of them in the samplers.
 
 The figures below come from ``benches/tdc_transfer.spice`` with
 ``benches/tdc_transfer.py``, run with ``signoff sim
-signoff/kitdcsynth.toml tdc_transfer --corner C --samples 0`` at commit
-COMMIT. The TDC and its testbench hold no kit resistor or capacitor, so the
-passive corners do not change these figures.
+signoff/kitdcsynth.toml tdc_transfer --corner C --samples 0``. The TDC and
+its testbench hold no kit resistor or capacitor, so the passive corners do
+not change these figures. CPU is the user and system time of the whole
+``signoff sim`` command, one ngspice process.
 
-RESULTS_TABLE
+=======================  =======  =======  ========  =======  =======  =========  ======  =======
+Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s   Commit
+                                                                       ps
+=======================  =======  =======  ========  =======  =======  =========  ======  =======
+tt, 1.20 V, 25 C         42.79    1712     0.85      0.230    0.286    43.58      1208    8843e80
+slow: ss, 1.14 V, 125 C  60.74    2429     0.75      0.267    0.248    62.15      1017    8843e80
+fast: ff, 1.26 V, -40 C  FAST_ROW
+=======================  =======  =======  ========  =======  =======  =========  ======  =======
 
 The step stays within the limit of 100 ps at the slow corner and the span
 exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with
 ckv at 900 MHz. It is below the 1.5 mW budget, since the two chains are made
-of small inverters.
+of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
+longer than the chain step measured with fref held low, because the samplers
+load the taps more while they evaluate.
 
 5 Linearity
 ===========
@@ -154,17 +164,103 @@ input raise an error. The tests are in ``tests/test_measure_histogram.py``.
 5.3 Results
 -----------
 
-LINEARITY_RESULTS
+The code widths at tt and slow are within one ramp step of the mean for the
+falling kind, apart from code 0, which is two ramp steps wide (+0.22 LSB) in
+both runs. The rising kind alternates between 9 and 7 ramp steps from one end
+of the chain to the other (about +0.11 and -0.14 LSB), with single codes at
+10 and 6 at the slow corner. This alternation is the largest term of DNL at
+every corner run (Section 7.2). The worst INL is 0.29 LSB at tt.
+
+The mismatch samples were run outside signoff, because ``signoff sim`` with
+``--samples`` also reruns the nominal corner. Each run used the header that
+signoff writes for a tt sample (``mos_tt_mismatch`` and the other mismatch
+libraries of the corner, ``.option seed=N`` for sample N) in front of
+``cells/tdc.spice`` and the deck, in plain ngspice, followed by
+``benches/tdc_transfer.py``.
+
+SAMPLES_TABLE
 
 6 Crossings
 ===========
 
-CROSSINGS
+The crossing runs are listed below. Each used ``signoff sim
+signoff/kitdcsynth.toml tdc_transfer --samples 0`` with the corner and
+``--at`` values given, outside CI.
+
+=============================  =======================  =======  =======  =======  =======  ======  =======
+Case                           Command options          Step ps  Span ps  DNL LSB  INL LSB  CPU s   Commit
+=============================  =======================  =======  =======  =======  =======  ======  =======
+ss, 1.14 V, -40 C              ``--corner slow``        59.22    2369     0.339    0.248    953     9f401cf
+                               ``--at temp=-40``
+ff, 1.14 V, 125 C              not run
+ss transistors, bcs passives   not run separately
+ff transistors, wcs passives   not run separately
+=============================  =======================  =======  =======  =======  =======  ======  =======
+
+At ss, 1.14 V and -40 C both operating points of the deck converged, so the
+``uic`` start of the adjacent-tap design is no longer needed (Section 7.5).
+The ff, 1.14 V, 125 C case was not run for lack of time, since a ramp at the
+fast process takes over 30 minutes of CPU. The TDC and its testbench hold no
+kit resistor or capacitor, so the two passive crossings simulate the same
+netlist as the slow and fast corners.
 
 7 Known issues
 ==============
 
-KNOWN_ISSUES
+7.1 CPU time of the ramp
+------------------------
+
+One ramp took 1208 s of CPU at tt and 1017 s at the slow corner, against the
+8 minutes planned for each of the 13 runs of CI, and the first run at the
+fast corner was stopped by the 30-minute time-out after 1761 s. The deck
+costs about 4.1 s of CPU for each simulated ns at tt, with the KLU solver and
+a 10 ps step limit, and a looser ``trtol`` made it slower. The number of
+conversions is the ckv period over the ramp step, about 250 at tt and 340 at
+the fast corner, and a conversion can't be made much shorter than one ckv
+period, since at that rate a few bits are already unresolved at the slow
+corner (Section 7.3). Thirteen runs
+therefore take about 4.5 hours of CPU. A ramp of 1/4 LSB, or a ramp over half
+a period (every code crossed by one edge kind), would halve it and read DNL
+more coarsely or for one edge kind a code. Neither is built.
+
+7.2 Alternating rising-edge codes
+---------------------------------
+
+The codes of rising ckv edges alternate by about two ramp steps (0.25 LSB)
+at tt, slow and ss at -40 C, while the falling-edge codes do not. The cause
+is not traced. The split's skew, which differs with the edge direction
+(0.5 ps and 4.5 ps at tt, 0.1 ps and 8.4 ps at the slow corner), is one
+candidate, and the sampler's nominal offset another.
+
+7.3 Conversion rate of the ramp
+-------------------------------
+
+The ramp clocks fref at about 900 MHz, so the samplers have 0.56 ns of high
+and of low phase against 10 ns in operation. q is read just before the next
+fref edge. At the slow corner 7 bits, and at ss and -40 C 3 bits, were still
+within vdd/4 of mid-supply there and were decided at mid-supply. The 1 ns
+settling of q that the logic relies on was not checked for the present
+sampler.
+
+7.4 Delay from ckv to tap 0
+---------------------------
+
+Tap 0 is three inversions and the split after ckv, about two stage delays
+later than tap 0 of the adjacent-tap design. This is a constant offset of
+every reading.
+
+7.5 Earlier issues
+------------------
+
+The adjacent-tap design decided low crossings 33 to 70 ps later than high
+ones, which made the code steps alternate long and short by nearly 1 LSB.
+The two chains remove that cause. Its operating point did not converge at
+ss, 1.14 V and -40 C, so its deck started from ``uic``. The present deck
+converges there, since the second run of the deck starts from the first
+run's solution.
+
+The cell grew from 776 to 946 MOS devices, so a transistor-level loop run
+that holds it takes longer than before.
 
 8 Design notes
 ==============

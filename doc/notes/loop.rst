@@ -98,33 +98,33 @@ bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
-The figures of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` on
-commit bab61f1 (2026-12-21), with the start-up logic of ``rtl/`` and the
-behavioural deck of ``doc/notes/model.rst`` Section 9, are listed below.
-The slow and fast corners were not run on this commit.
+The figures of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` are
+listed below for commit 4287c8f, with the logic and TDC of ``main`` merged
+at that commit, and for commit bab61f1 before that merge. The slow and fast
+corners were not run on either.
 
-============================  ==========
-Figure                        tt
-============================  ==========
-Band, fine preset             19, 147
-lock_ppm                      11.8
-tone_dbc                      -45.8 (at 0.78 MHz)
-settling_spur_dbc             -83.0
-Settled phase (cycle)         0.268
-period_error_pct              0.46
-power_mw                      4.79
-agreement_pct                 3.3
-agreement_dco_phase_pct       34.6
-rerun_start_shift_cycles      0.216
-transistor_free_running_ppm   -670
-Count errors                  0 of 9
-First correction              -1 code
-transistor_kdco_ratio         1.035
-Settling run CPU (s)          85 (7.7 s a us)
-Transistor run CPU (s)        1323
-Reruns CPU (s)                12
-Bench CPU (s)                 1566
-============================  ==========
+============================  ====================  ====================
+Figure                        tt, 4287c8f           tt, bab61f1
+============================  ====================  ====================
+Band, fine preset             19, 147               19, 147
+lock_ppm                      25.3                  11.8
+tone_dbc                      -47.0 (at 0.78 MHz)   -45.8 (at 0.78 MHz)
+settling_spur_dbc             -87.1                 -83.0
+Settled phase (cycle)         0.243                 0.268
+period_error_pct              0.03                  0.46
+power_mw                      5.21                  4.79
+agreement_pct                 6.6                   3.3
+agreement_dco_phase_pct       8.5                   34.6
+rerun_start_shift_cycles      0.098                 0.216
+transistor_free_running_ppm   -665                  -670
+Count errors                  0 of 9                0 of 9
+First correction              +2 codes              -1 code
+transistor_kdco_ratio         1.039                 1.035
+Settling run CPU (s)          81 (7.3 s a us)       85 (7.7 s a us)
+Transistor run CPU (s)        1318                  1323
+Reruns CPU (s)                11                    12
+Bench CPU (s)                 1540                  1566
+============================  ====================  ====================
 
 The bench took 26 minutes of CPU, over its 25-minute aim, with the machine
 shared by other runs. The same transistor deck took 1042 s of CPU in an

@@ -249,7 +249,8 @@ prints the second as ``agreement_pct`` and the first as
 ``agreement_dco_phase_pct``, with the phase shift between them as
 ``rerun_start_shift_cycles``. The TDC's static offset is not fitted, and
 the lock point of the model therefore differs from the transistor loop's by
-about 0.2 cycle.
+about 0.2 cycle with the TDC of commit bab61f1 and 0.1 cycle with the TDC
+of commit 4287c8f, where the two agreements read 6.6 and 8.5 %.
 
 4 Failures and fixes
 --------------------

@@ -418,8 +418,8 @@ def main(argv=None):
     else:
         log(f"settled phase {np.mean(settled):.4g} cycle lies {settled_off:.4g} cycle off the lock point, "
             f"so no lock_ppm is printed ({abs(lock_ppm):.4g} ppm)")
-    # The specification reads the spur from a locked transistor run, which the
-    # ten-cycle transistor run is not, so the settling run's spur has a name of its own.
+    # The spur row needs a locked transistor run, which the ten-cycle
+    # transistor run is not, so the settling run's spur has a name of its own.
     print(f"settling_spur_dbc = {spur:.4g}")
     print(f"tone_dbc = {tone:.4g}")
     print(f"tone_offset_mhz = {tone_offset / 1e6:.4g}")

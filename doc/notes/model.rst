@@ -582,9 +582,10 @@ figures are listed below.
        whole bench
 
 The figures of ``signoff sim signoff/kitdcsynth.toml model`` are listed
-below. The tt column is commit 4287c8f, with the logic of ``main`` at that
-commit. The slow and fast columns ran the model source of commit bab61f1
-with the logic before that merge, in a scratch copy.
+below. The tt column is commit 4287c8f and the slow column commit 578c2d8,
+whose model files are the same, with the logic and TDC of ``main`` merged.
+The fast column ran the model source of commit bab61f1 with the logic and
+TDC before that merge, in a scratch copy.
 
 .. list-table::
    :header-rows: 1
@@ -596,41 +597,40 @@ with the logic before that merge, in a scratch copy.
      - fast
    * - ``lock_us``
      - 8.85
-     - 8.63
+     - 8.73
      - 8.69
    * - ``bandwidth_mhz``
      - 1.82
-     - 1.89
+     - 1.83
      - 1.77
    * - ``peaking_db``
      - 0.71
-     - 0.86
+     - 0.79
      - 0.73
    * - ``fit_residual``
      - 0.020
-     - 0.032
+     - 0.025
      - 0.021
    * - ``sag_bandwidth_mhz``
      - 2.41
-     - 2.30
+     - 2.37
      - 2.30
    * - ``sag_tdc_step_ps``
      - 48.9
-     - 75.7
+     - 69.4
      - 38.0
    * - ``model_cpu_s_per_us``
      - 7.1
-     - 7.4
+     - 7.3
      - 6.9
    * - ``bench_cpu_s``
      - 473
-     - 563
+     - 601
      - 539
 
-The drifted case stays within the bandwidth row at slow and fast (2.30 MHz)
-and reads 2.41 MHz at tt with the TDC of commit 4287c8f, where the gain
-error budget (architecture, Section 6) put it near 2.5 MHz. It is a printed
-case that no row judges.
+The drifted case reads 2.30 to 2.41 MHz, where the gain error budget
+(architecture, Section 6) put it near 2.5 MHz. It is a printed case that no
+row judges.
 
 8.1 Planted fault
 ~~~~~~~~~~~~~~~~~

@@ -168,8 +168,9 @@ The code widths at tt and slow are within one ramp step of the mean for the
 falling kind, apart from code 0, which is two ramp steps wide (+0.22 LSB) in
 both runs. The rising kind alternates between 9 and 7 ramp steps from one end
 of the chain to the other (about +0.11 and -0.14 LSB), with single codes at
-10 and 6 at the slow corner. This alternation is the largest term of DNL at
-every corner run (Section 7.2). The worst INL is 0.29 LSB at tt.
+10 and 6 at the slow corner. Alternating codes are the largest term of DNL
+in every run (Section 7.2). The worst INL with nominal devices is 0.29 LSB
+at tt.
 
 The mismatch samples were run outside signoff, because ``signoff sim`` with
 ``--samples`` also reruns the nominal corner. Each run used the header that
@@ -223,14 +224,26 @@ therefore take about 4.5 hours of CPU. A ramp of 1/4 LSB, or a ramp over half
 a period (every code crossed by one edge kind), would halve it and read DNL
 more coarsely or for one edge kind a code. Neither is built.
 
-7.2 Alternating rising-edge codes
----------------------------------
+7.2 Alternating codes
+---------------------
 
-The codes of rising ckv edges alternate by about two ramp steps (0.25 LSB)
-at tt, slow and ss at -40 C, while the falling-edge codes do not. The cause
-is not traced. The split's skew, which differs with the edge direction
-(0.5 ps and 4.5 ps at tt, 0.1 ps and 8.4 ps at the slow corner), is one
-candidate, and the sampler's nominal offset another.
+With nominal devices, the codes of rising ckv edges alternate by about two
+ramp steps (0.25 LSB) at tt, slow and ss at -40 C, while the falling-edge
+codes do not. In the mismatch samples, runs of falling-edge codes alternate
+by up to six ramp steps (0.7 LSB) over part of the chain, at codes 29 to 37
+in sample 1 and 9 to 17 in sample 2, and code 0 of the falling edges is two
+to four ramp steps wide in every run. This is the largest term of DNL, and
+it brings sample 1 to 0.46 LSB against the limit of 0.5 LSB.
+
+The cause is not traced. An alternation along one edge kind is what a
+skew between the chains gives, since the pair then crosses above mid-supply
+in one direction and below it in the other, and the sampler decides low
+crossings later, as in the adjacent-tap design but scaled down. The split's
+skew differs with the edge direction (0.5 ps and 4.5 ps at tt, 0.1 ps and
+8.4 ps at the slow corner), and mismatch makes the two chains drift apart
+along their length. Weak cross-coupled inverters between tap k and tapb k,
+which hold the chains together, are the fix to try first. They were not
+tried.
 
 7.3 Conversion rate of the ramp
 -------------------------------

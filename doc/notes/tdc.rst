@@ -179,7 +179,18 @@ libraries of the corner, ``.option seed=N`` for sample N) in front of
 ``cells/tdc.spice`` and the deck, in plain ngspice, followed by
 ``benches/tdc_transfer.py``.
 
-SAMPLES_TABLE
+The samples run at commit 9f401cf are listed below. Samples 5 to 10 were not
+run for lack of time.
+
+======  =======  =======  =======  =========  ======
+Sample  Step ps  DNL LSB  INL LSB  Code LSB   CPU s
+                                   ps
+======  =======  =======  =======  =========  ======
+1       42.82    0.460    0.460    43.78      1031
+2       42.79    0.341    0.362    43.61      1036
+3       42.76    0.388    0.388    43.79      1096
+SAMPLE4
+======  =======  =======  =======  =========  ======
 
 6 Crossings
 ===========

@@ -131,9 +131,9 @@ make loop CORNER=tt     # fits the blocks, runs the settling and transistor loop
 
 `make test` is the test command of CI (`.ci/run` calls it). At commit 315ff45
 it took 72 s in a fresh clone and 46 s with the build in place, on one core
-of the design machine. `make loop` ran for 40 to 50 minutes a corner
-in the CI run of commit 3a2607e, and `doc/notes/loop.rst` gives its CPU time
-at each corner.
+of the design machine. `make loop` takes about half an hour a corner,
+and `doc/notes/loop.rst` gives the CPU time of each of its runs at tt on
+commit bab61f1.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.

@@ -254,7 +254,7 @@ below with its fix and what covers it today.
        ``dco_tuning`` at the slow corner (its own temperature and -40 C),
        and ``pushing_mhz_per_100mv`` printed at every corner. The head is
        not resized yet, and ``cells/dco.spice`` records it in triode at
-       the slow corner, so both rows miss.
+       the slow corner, so both rows are expected to miss.
    * - B3
      - The DCO rows are met on the schematic only. Band 31 at the slow
        corner reaches 1355 MHz, so 960 MHz holds only if extraction keeps

@@ -184,6 +184,7 @@ counter_wrap_errors   at most 0         not measured                            
 dco_margin            at least 960 MHz  not measured                             not in this run
 dco_head_margin       at least 50 mV    not measured                             not in this run
 dco_head_margin_cold  at least 50 mV    not measured                             not in this run
+model_fit             at most 0.05      not measured                             not in this run
 loop_tone             at most -40 dBc   not measured                             not in this run
 dco_carry_kick        at most 0.1       0.029 (slow)                  schematic  met
 dco_code_settle       at most 5 ns      2.25 ns (tt)                  schematic  met

@@ -163,6 +163,15 @@ def netlists(report_path):
     return {row: " and ".join(sorted(kinds)) for row, kinds in sources.items()}
 
 
+def configured_source(report):
+    """Source of a command bench's circuit figures, from the run's notes on its cells."""
+    notes = report["checks"]["spec"].get("notes", [])
+    cells = [note for note in notes if ": simulated from" in note]
+    if cells and all("no layout extracted" in note for note in cells):
+        return "schematic"
+    return "configured netlists"
+
+
 def judge(row, item, netlist):
     status = item["status"]
     if status not in ("pass", "fail"):
@@ -188,9 +197,13 @@ def judge(row, item, netlist):
 
 
 def results(report_path, config, root):
-    _, items = load_report(report_path)
+    report, items = load_report(report_path)
     rows = load_rows(config, root)
     sources = netlists(report_path)
+
+    # A command bench's figures come from the netlists that signoff hands it
+    configured = configured_source(report)
+    sources = {row: configured if kind == "configured" else kind for row, kind in sources.items()}
 
     table = []
     for row in rows:

@@ -36,7 +36,7 @@ def copy_run(tmp_path):
 def test_rows_in_configuration_order():
     names = [entry.row.name for entry in results.results(RUN / "report.json", CONFIG, CASES)]
 
-    assert names == ["dco_low", "dco_overlap", "lock_time", "loop_lock", "spur",
+    assert names == ["dco_low", "dco_overlap", "lock_time", "loop_lock", "spur", "power",
                      "counter_errors", "dco_carry_kick", "bias_settle"]
 
 
@@ -84,6 +84,19 @@ def test_sources():
 
     assert rows["loop_lock"].source == "model"
     assert rows["dco_carry_kick"].source == "extracted and schematic"
+
+
+def test_configured_netlists_of_schematic_cells():
+    assert table()["power"].source == "schematic"
+
+
+def test_configured_netlists_with_a_drawn_cell(tmp_path):
+    run = copy_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["notes"][-1] = "dco: simulated from the extracted layout"
+    (run / "report.json").write_text(json.dumps(report))
+
+    assert table(run / "report.json")["power"].source == "configured netlists"
 
 
 def test_stretch_row_left_out():

@@ -40,3 +40,9 @@ name   = "spur"
 figure = "loop.spur_dbc"
 max    = -35
 unit   = "dBc"
+
+[[spec]]
+name   = "power"
+figure = "loop.power_mw"
+max    = 25
+unit   = "mW"

@@ -39,10 +39,10 @@ override CORNER := $(corner.$(CORNER))
 
 # The tools of every goal are looked up before any work starts, so a missing
 # one stops make with its name and leaves the build as it was.
-tools.all      := openvaf verilator ngspice
+tools.all      := openvaf verilator g++ ngspice
 tools.build    := $(tools.all)
 tools.osdi     := openvaf
-tools.cosim    := verilator ngspice
+tools.cosim    := verilator g++ ngspice
 tools.test     := $(tools.all) iverilog
 tools.loop     := $(tools.all) signoff
 tools.model    := $(tools.all) signoff
@@ -99,6 +99,9 @@ test: build
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 dco:
 	signoff sim $(CONFIG) dco_tuning --corner $(CORNER)
 
@@ -108,7 +111,7 @@ dco_step:
 tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
 
-model budget layout datasheet:
+budget layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # ----------------------------------------------------------------------------
@@ -116,7 +119,8 @@ model budget layout datasheet:
 # ----------------------------------------------------------------------------
 
 results:
-	$(PYTHON) doc/results.py $(REPORT) --update README.md doc/datasheet.rst
+	@test -n "$(RUN)" || { echo 'make results: name the run, as in RUN="the CI run of commit 1a2b3c4"' >&2; exit 1; }
+	$(PYTHON) doc/results.py $(REPORT) --run "$(RUN)" --update README.md doc/datasheet.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off, every configuration

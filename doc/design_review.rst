@@ -30,8 +30,10 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - The decoder places the missing rising edge one high time before the
        visible falling edge, and the lock point sits a quarter cycle from the
        TDC wrap.
-     - ``tb/decoder_bench.sv``, run by ``tests/test_logic.py`` (26 ps step,
-       FCW 14.4, 55 % duty). Fast-corner loop and model rows are pending.
+     - ``tb/decoder_bench.sv`` (26 ps step, FCW 14.4, 55 % duty), and the
+       ``model_bench`` cold starts at FCW 14.4, 18.0 and 19.2 on the
+       fast-corner fits, run by ``tests/test_logic.py``. The ``loop`` and
+       ``model`` benches at the fast corner.
    * - R2
      - At integer FCW every sample reads the same taps, so a period averaged
        in lock is biased by quantisation and duty cycle, and a preset start
@@ -41,14 +43,16 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
        sweeps the DCO phase, and can be preset.
      - ``tb/period_bench.sv`` holds FCW 18.0 for 2000 samples. The loop
        bench presets the period from the block fits. At FCW 18.06 the
-       estimate keeps a 1.08 % quantisation bias, a listed miss.
+       estimate misses its 1 % budget by quantisation, a listed miss in
+       ``tests/test_logic.py`` whose figures are in the logic notes.
    * - R3
      - The loop gain error was added as a root sum of squares although every
        part is a fixed offset at a corner, which hid a 2.44 MHz bandwidth.
      - serious
      - Worst-case budget of 6 %, with the gain measured over 32 codes each
        side of the predicted lock code.
-     - Model bandwidth and peaking rows, pending (gain estimate not built).
+     - The ``model`` bench (rows ``bandwidth_low``, ``bandwidth_high``
+       and ``peaking``) at every corner.
    * - R4
      - Registering the codes half a reference cycle after capture left
        about 8.6 ns for about 15 ns of slow-corner arithmetic.
@@ -73,9 +77,10 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - ``en`` comes from a pin, and the logic leaves reset 64 ckr cycles
        after ckr starts.
-     - ``benches/bias_startup.spice`` (row ``bias_settle``) at every corner,
-       the fast one at -40 C. The model's lock time from power-up is
-       pending.
+     - ``benches/bias_startup.spice`` (row ``bias_settle``) at every
+       corner, the fast one at -40 C. The ``model`` bench counts its lock
+       time from the reset release, so the start from the bias off is not
+       covered yet.
    * - R7
      - The 16-cycle count is good to about 3 MHz, so the band search could
        keep a band whose fine range misses the target.
@@ -83,25 +88,30 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - The bracketing neighbour is compared with the TDC-refined frequency,
        and the band is stepped once when the lock code falls outside 32 to
        223.
-     - Pending with the band search.
+     - ``model_bench`` case ``band_ends`` at every corner (targets 8
+       codes inside each end of the fitted band's fine range) and the
+       cold starts, run by ``tests/test_logic.py``.
    * - R8
      - A large FCW write saturates the fine code and the sequencer had no
        way back to the band search.
      - serious
      - Return to band search on loss of lock, 64 cycles at a fine rail, or a
        large FCW write.
-     - Pending with the sequencer.
+     - ``model_bench`` case ``large_write`` at tt (FCW 14.4 to 19.2 in
+       lock reruns the band search).
    * - R9
      - The error flag was decided before the DCO gain was known.
      - serious
      - Decided after the gain estimate from the predicted lock code.
-     - Pending with the error flag.
+     - ``model_bench`` cases ``slow_reference`` and ``dead_fine`` at tt
+       (error flag set, lock never asserted), and the cold start at FCW
+       19.2 on the slow-corner fit.
    * - R10
      - A random code-density TDC bench needs hours a run.
      - serious
      - Deterministic ramp of the reference against the DCO.
-     - Pending with the full ``tdc_transfer`` code-density run; the present
-       bench measures step and span only.
+     - The code-density ramp of ``tdc_transfer`` (rows ``tdc_dnl``,
+       ``tdc_inl`` and their corner rows).
    * - R11
      - The fine-step dither was carried as 2 ps and is nearer 3.5 ps.
      - minor
@@ -116,22 +126,25 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - An FCW step of 0.04 could trip loss of lock at a quarter cycle.
      - minor
      - Loss of lock at half a cycle for 8 cycles, step to FCW 18.06.
-     - ``loop`` bench step; the lock detector is pending.
+     - ``model_bench`` case ``small_write`` (FCW 18.0 to 18.2 in lock
+       with no loss of lock) and the step to FCW 18.06 in the ``loop``
+       bench.
    * - R14
      - A host writing FCW straight into ckr registers captures mixed bits.
      - minor
      - Shadow registers loaded by a strobe synchronised through two ckr
        flops.
-     - Register block in ``rtl/``; a directed case at every fref phase is
-       pending.
+     - ``tb/register_bench.sv``, which writes FCW at every reference
+       phase, run by ``tests/test_logic.py``.
 
 2 Cases from a second reading
 -----------------------------
 
-A second reading of the plan against the specification gave five more cases,
-each worked by hand and none simulated by the reader. They are kept below with
-their outcome. A part that is not built yet carries the case as a rule in its
-description here and as a row of ``signoff/pending``.
+A second reading of the plan against the specification gave five more cases.
+Each was worked as a calculation from the plan's figures, and none was
+simulated. They are kept below with their outcome. A part that is not built
+yet carries the case as a rule in its description here and as a row of
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +176,9 @@ description here and as a row of ``signoff/pending``.
      - Rule for the sequencer: the band step is measured in fine codes
        during calibration, and in tracking the band moves by one with the
        fine code shifted by that step in the same update, before the code
-       rails, without leaving tracking. Not built yet.
-     - Pending row ``drift_band_handover``, with a model case that ramps
-       the supply in lock.
+       rails, without leaving tracking. Built in ``rtl/sequencer.sv``.
+     - ``model_bench`` case ``supply_ramp`` at every corner (a 5 % supply
+       sag in lock, band hand-over without loss of lock).
    * - C3
      - An FCW write of 5 to 18 MHz, meant to stay in tracking, drives the
        phase error above half a cycle for tens of cycles, so the
@@ -173,9 +186,9 @@ description here and as a row of ``signoff/pending``.
      - serious
      - Rule for the lock detector: an FCW write that stays in tracking
        clears lock and holds the loss-of-lock detector off for 128
-       reference cycles. Not built yet.
-     - Pending row ``fcw_write_holdoff``, with a logic case writing FCW
-       18.0 to 18.2 in lock.
+       reference cycles. Built in ``rtl/lock_detector.sv``.
+     - ``model_bench`` case ``small_write`` at tt (FCW 18.0 to 18.2 in
+       lock, tracking kept, no loss of lock).
    * - C4
      - With a 20 MHz reference the 5-bit count aliases (35.6 counts read as
        3.6), so the band search settles on an interior band, the error flag
@@ -183,9 +196,10 @@ description here and as a row of ``signoff/pending``.
      - serious
      - Rule for the band search: a saturating count of counter wraps per
        reference cycle joins the 5-bit count in the search's frequency.
-       Not built yet.
-     - Pending row ``band_search_wrap_count``, with a logic case at a
-       20 MHz reference.
+       Built in ``rtl/frequency_meter.sv``, with ``wrap[1:0]`` from
+       the counter (B9).
+     - ``model_bench`` case ``slow_reference`` at tt (20 MHz reference,
+       error flag set, lock never asserted).
    * - C5
      - When the rising edge lies past the chain, the visible falling edge
        came after it, so the interval between them is the high time. The
@@ -195,3 +209,167 @@ description here and as a row of ``signoff/pending``.
      - Fixed. The decoder takes dt_r = dt_f + T_H.
      - ``tb/decoder_bench.sv``, run by ``tests/test_logic.py`` (26 ps step,
        FCW 14.4, 55 % duty).
+
+3 Findings after the first loop
+-------------------------------
+
+The built first loop (blocks, logic, model and loop bench) was read against
+the specification. Two of the cases below were worked in a scratch Icarus
+bench around the RTL and its front-end model, and one bench (``counter_check``
+at the slow corner) was run. The revised plan was then checked in a
+discrete-time loop model and on one kit inverter chain. Each finding is listed
+below with its fix and what covers it today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The TDC samplers compare adjacent taps of one chain with an nMOS
+       input pair. Pairs cross near 0.2 V or 1.0 V by turns, low crossings
+       are decided 33 to 70 ps late, and code steps alternate between 0.9
+       and 1.1 LSB against the 0.5 LSB DNL limit. The rising-edge position
+       carries the same error.
+     - serious
+     - Two matched chains carry ckv and its complement, split without
+       skew, and sampler k compares tap k of each, so every pair crosses
+       near mid-supply.
+     - The two chains are in ``cells/tdc.spice``. The code-density ramp
+       of ``tdc_transfer`` prints DNL and INL (rows ``tdc_dnl``,
+       ``tdc_inl``, ``tdc_dnl_corners`` and ``tdc_inl_corners``).
+   * - B2
+     - The DCO head PMOS sits in triode at tt (157 mV across it against a
+       Vdsat of 0.3 to 0.4 V) and near saturation at fast, so gain,
+       supply pushing and bias noise change regime between corners.
+     - serious
+     - The head keeps \|Vds\| at least \|Vdsat\| + 50 mV at 960 MHz at ss,
+       1.14 V and both temperatures (gm/ID near 16), and supply pushing is
+       printed.
+     - Rows ``dco_head_margin`` and ``dco_head_margin_cold`` of
+       ``dco_tuning`` at the slow corner (its own temperature and -40 C),
+       and ``pushing_mhz_per_100mv`` printed at every corner. The head is
+       not resized yet, and ``cells/dco.spice`` records it in triode at
+       the slow corner, so both rows are expected to miss.
+   * - B3
+     - The DCO rows are met on the schematic only. Band 31 at the slow
+       corner reaches 1355 MHz, so 960 MHz holds only if extraction keeps
+       0.71 of the frequency, at the edge of what extracted rings keep.
+     - serious
+     - A schematic margin case with 150 fF more on each ring node as a row
+       of its own until the layout exists, then the extracted DCO (C1).
+     - Row ``dco_margin`` of ``dco_tuning`` (band 31 at fine code 255
+       with 150 fF more on each ring node) until the layout exists.
+       Pending row ``dco_layout``.
+   * - B4
+     - ``counter_check`` counts 24 a reference cycle, a multiple of 8, so
+       bits 0 to 2 never change between samples and a stuck flop passes.
+     - serious
+     - A non-integer ratio with every step checked, at 960 MHz at ss and
+       -40 C and at the lowest band at the slow corner.
+     - Rows ``counter_errors`` and ``counter_wrap_errors`` of
+       ``counter_check``, which checks every sample against the ckv edges
+       between ckr edges at 961 MHz, at 345 MHz and at -40 C.
+   * - B5
+     - The agreement figure compared ten cycles of pull-in under the
+       integral hold, where a static offset of the fitted DCO dominates
+       (-700 ppm gives 18 %, -1400 ppm gives 40 %), and removing each run's
+       trend does not help.
+     - serious
+     - The transistor run starts in lock and takes the FCW step. Its free
+       running frequency at the preset code is measured before tracking,
+       the behavioural loop reruns from the same start, and the raw
+       trajectories after the step are compared.
+     - Row ``agreement`` of the ``loop`` bench, whose transistor run is
+       held at its preset codes and stepped to FCW 18.06 as tracking
+       begins, against a behavioural rerun at the transistor DCO's free-
+       running frequency.
+   * - B6
+     - ``lock_ppm`` passes with the loop open, because the preset code and
+       the behavioural DCO come from one fit (33 ppm with the phase error
+       forced to zero).
+     - serious
+     - The settling run starts four codes off the fitted lock code, and
+       lock is printed only with the settled phase within 1/8 cycle of the
+       lock point.
+     - Rows ``loop_lock`` and ``loop_lock_tt`` of the ``loop`` bench,
+       whose settling run starts four codes off the fitted lock code and
+       prints ``lock_ppm`` only within 1/8 cycle of the lock point.
+   * - B7
+     - At integer FCW the half-step near-zone rule sets up a limit cycle,
+       a tone at -33 dBc (5.0 MHz) with the slow fit and -37.7 dBc
+       (7.1 MHz) at tt.
+     - serious
+     - Near-zone error of at most 1/16 step either way, and the fraction
+       of the code through a first-order sigma-delta at fR. A row of its
+       own holds the largest clk_out phase tone from fR/64 to fR/2 at
+       -40 dBc.
+     - The near zone is 1/16 step in ``rtl/phase_detector.sv`` and the
+       fine code has its sigma-delta. Row ``loop_tone`` of the ``loop``
+       bench, and ``model_bench`` case ``tone`` at every corner.
+   * - B8
+     - The period estimate moved a correct preset by -4.4 % within 930
+       samples in lock at FCW 19.2, since small lattices cluster the
+       sampling phases. Holding the period in tracking fails under supply
+       drift instead.
+     - serious
+     - T_H and T_L are measured during calibration while the phase sweeps.
+       In tracking at fractional FCW a slow LMS trims the inverse period,
+       and at integer FCW the period is held.
+     - The LMS trim is in ``rtl/period_estimate.sv``. ``model_bench``
+       cases ``supply_ramp`` (period in use after the sag) and
+       ``preset_period`` (1000 cycles in lock at FCW 19.2) at every
+       corner, and ``tb/period_bench.sv``. The bias left at FCW 18.06 is
+       a listed miss in ``tests/test_logic.py``.
+   * - B9
+     - The band search's wrap count needs a carry that the logic can't see,
+       so 50 counts still arrive as 18.
+     - serious
+     - ``counter`` gets a 2-bit saturating count of carries out of bit 4
+       between ckr edges (``wrap[1:0]``), and ``pll_logic`` takes it.
+     - ``wrap[1:0]`` is in ``cells/counter.spice`` and
+       ``rtl/frequency_meter.sv``. Row ``counter_wrap_errors`` of
+       ``counter_check``, and ``model_bench`` case ``slow_reference``.
+   * - B10
+     - In preset mode the lock point is wherever the DCO was at alignment
+       plus the preset phase, so the quarter-cycle lock point of R1 does
+       not hold in the only mode that tracks.
+     - minor
+     - At alignment only the integer part of the reference phase is set.
+     - Rows ``loop_lock`` and ``loop_lock_tt``, since the settling run
+       starts in preset mode and its lock figure stands only within 1/8
+       cycle of the quarter-cycle lock point.
+   * - B11
+     - Model values were typed in (TDC, counter and retimer clock-to-output
+       delays), and the duty cycle was read at the DCO output rather than
+       at the samplers.
+     - minor
+     - Every model value is fitted from a block run at the corner.
+     - Partly. ``model/fit.py`` fits the DCO curve and its duty at
+       ``ckv_tdc``, the TDC step, the retimer delay and the reference
+       buffer at the corner. The counter's delay is not fitted, and the
+       duty is read at the DCO tap rather than at the samplers.
+   * - B12
+     - A code-density ramp over half a DCO period crosses every boundary
+       only at 50 % duty, and steps of 1/8 LSB read DNL only to 1/8 LSB.
+     - minor
+     - A ramp over a whole period and two steps, about 200 conversions,
+       with KLU.
+     - The code-density ramp of ``tdc_transfer``, whose ramp is set to
+       1/8 of the step measured at the corner.
+   * - B13
+     - Checks that can't fail. ``reset_bench`` compared ``lock`` and
+       ``error`` with constants, and ``dco_tuning`` preset ``overlap_pct``
+       to 1000, which passes when no band pair qualifies, and divided by
+       the smaller fine range.
+     - minor
+     - Every check able to fail, a missed measure printing nothing, and the
+       overlap taken over the larger fine range.
+     - ``dco_tuning`` takes the overlap over the larger fine range and
+       prints none when no band pair qualifies. ``lock`` and ``error``
+       are now driven by the lock detector and the sequencer, so the
+       checks of ``reset_bench`` on them can fail.

@@ -100,7 +100,7 @@ Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB 
 =======================  =======  =======  ========  =======  =======  =========  ======  =======
 tt, 1.20 V, 25 C         42.79    1712     0.85      0.230    0.286    43.58      1208    8843e80
 slow: ss, 1.14 V, 125 C  60.74    2429     0.75      0.267    0.248    62.15      1017    8843e80
-fast: ff, 1.26 V, -40 C  FAST_ROW
+fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.336    0.450    31.31      1576    bd53d60
 =======================  =======  =======  ========  =======  =======  =========  ======  =======
 
 The step stays within the limit of 100 ps at the slow corner and the span
@@ -109,6 +109,11 @@ ckv at 900 MHz. It is below the 1.5 mW budget, since the two chains are made
 of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
 longer than the chain step measured with fref held low, because the samplers
 load the taps more while they evaluate.
+
+The runs at commit 8843e80 started the ramp's operating point again with
+``alterparam`` and ``reset``. From commit 9f401cf the ramp's source is
+altered in place, which changes only the operating point the ramp starts
+from, ahead of the 20 ns of warm-up.
 
 5 Linearity
 ===========
@@ -169,8 +174,9 @@ falling kind, apart from code 0, which is two ramp steps wide (+0.22 LSB) in
 both runs. The rising kind alternates between 9 and 7 ramp steps from one end
 of the chain to the other (about +0.11 and -0.14 LSB), with single codes at
 10 and 6 at the slow corner. Alternating codes are the largest term of DNL
-in every run (Section 7.2). The worst INL with nominal devices is 0.29 LSB
-at tt.
+in every run (Section 7.2). The worst INL with nominal devices is 0.45 LSB,
+at the fast corner, where the rising-edge codes lean short over the first
+half of the chain and long over the second.
 
 The mismatch samples were run outside signoff, because ``signoff sim`` with
 ``--samples`` also reruns the nominal corner. Each run used the header that
@@ -212,7 +218,7 @@ ff transistors, wcs passives   not run separately
 At ss, 1.14 V and -40 C both operating points of the deck converged, so the
 ``uic`` start of the adjacent-tap design is no longer needed (Section 7.5).
 The ff, 1.14 V, 125 C case was not run for lack of time, since a ramp at the
-fast process takes over 30 minutes of CPU. The TDC and its testbench hold no
+fast process takes about 26 minutes of CPU. The TDC and its testbench hold no
 kit resistor or capacitor, so the two passive crossings simulate the same
 netlist as the slow and fast corners.
 
@@ -222,16 +228,18 @@ netlist as the slow and fast corners.
 7.1 CPU time of the ramp
 ------------------------
 
-One ramp took 1208 s of CPU at tt and 1017 s at the slow corner, against the
-8 minutes planned for each of the 13 runs of CI, and the first run at the
-fast corner was stopped by the 30-minute time-out after 1761 s. The deck
+One ramp took 1208 s of CPU at tt, 1017 s at the slow corner and 1576 s at
+the fast corner, against the 8 minutes planned for each of the 13 runs of
+CI. An earlier run at the fast corner was stopped by signoff's 30-minute
+time-out after 1761 s on the loaded machine, so the bench has a 60-minute
+time-out. The deck
 costs about 4.1 s of CPU for each simulated ns at tt, with the KLU solver and
 a 10 ps step limit, and a looser ``trtol`` made it slower. The number of
 conversions is the ckv period over the ramp step, about 250 at tt and 340 at
 the fast corner, and a conversion can't be made much shorter than one ckv
 period, since at that rate a few bits are already unresolved at the slow
 corner (Section 7.3). Thirteen runs
-therefore take about 4.5 hours of CPU. A ramp of 1/4 LSB, or a ramp over half
+therefore take about four hours of CPU. A ramp of 1/4 LSB, or a ramp over half
 a period (every code crossed by one edge kind), would halve it and read DNL
 more coarsely or for one edge kind a code. Neither is built.
 

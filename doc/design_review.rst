@@ -41,10 +41,10 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - High and low times are averaged apart, only while the reference edge
        sweeps the DCO phase, and can be preset.
-     - ``tb/period_bench.sv`` holds FCW 18.0 for 2000 samples. The loop
-       bench presets the period from the block fits. At FCW 18.06 the
-       estimate misses its 1 % budget by quantisation, a listed miss in
-       ``tests/test_logic.py`` whose figures are in the logic notes.
+     - ``tb/period_bench.sv`` holds the period at its preset for 2000
+       samples at FCW 18.0, then trims it to within 1 % at FCW 18.06 from
+       a preset 2.5 % low, run by ``tests/test_logic.py``. The loop bench
+       presets the period from the block fits.
    * - R3
      - The loop gain error was added as a root sum of squares although every
        part is a fixed offset at a corner, which hid a 2.44 MHz bandwidth.
@@ -320,11 +320,11 @@ below with its fix and what covers it today.
      - T_H and T_L are measured during calibration while the phase sweeps.
        In tracking at fractional FCW a slow LMS trims the inverse period,
        and at integer FCW the period is held.
-     - The LMS trim is in ``rtl/period_estimate.sv``. ``model_bench``
+     - The LMS trim is in ``rtl/period_estimate.sv``.
+       ``tb/period_bench.sv`` (trim at FCW 18.06), and ``model_bench``
        cases ``supply_ramp`` (period in use after the sag) and
        ``preset_period`` (1000 cycles in lock at FCW 19.2) at every
-       corner, and ``tb/period_bench.sv``. The bias left at FCW 18.06 is
-       a listed miss in ``tests/test_logic.py``.
+       corner.
    * - B9
      - The band search's wrap count needs a carry that the logic can't see,
        so 50 counts still arrive as 18.

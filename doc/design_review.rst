@@ -97,15 +97,15 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - Return to band search on loss of lock, 64 cycles at a fine rail, or a
        large FCW write.
-     - ``model_bench`` case ``large_write`` at tt (FCW 14.4 to 19.2 in
-       lock reruns the band search).
+     - ``model_bench`` case ``large_write`` at every corner (FCW 14.4 to
+       19.2 in lock reruns the band search).
    * - R9
      - The error flag was decided before the DCO gain was known.
      - serious
      - Decided after the gain estimate from the predicted lock code.
-     - ``model_bench`` cases ``slow_reference`` and ``dead_fine`` at tt
-       (error flag set, lock never asserted), and the cold start at FCW
-       19.2 on the slow-corner fit.
+     - ``model_bench`` cases ``slow_reference`` and ``dead_fine`` at
+       every corner (error flag set, lock never asserted), and the cold
+       start at FCW 19.2 on the slow-corner fit.
    * - R10
      - A random code-density TDC bench needs hours a run.
      - serious
@@ -177,8 +177,9 @@ yet carries the case as a rule in its description here and as a row of
        during calibration, and in tracking the band moves by one with the
        fine code shifted by that step in the same update, before the code
        rails, without leaving tracking. Built in ``rtl/sequencer.sv``.
-     - ``model_bench`` case ``supply_ramp`` at every corner (a 5 % supply
-       sag in lock, band hand-over without loss of lock).
+     - ``model_bench`` case ``supply_ramp``, with a 5 % supply sag in
+       lock at every corner and a 5 % rise at tt and slow (band hand-over
+       without loss of lock).
    * - C3
      - An FCW write of 5 to 18 MHz, meant to stay in tracking, drives the
        phase error above half a cycle for tens of cycles, so the
@@ -187,8 +188,8 @@ yet carries the case as a rule in its description here and as a row of
      - Rule for the lock detector: an FCW write that stays in tracking
        clears lock and holds the loss-of-lock detector off for 128
        reference cycles. Built in ``rtl/lock_detector.sv``.
-     - ``model_bench`` case ``small_write`` at tt (FCW 18.0 to 18.2 in
-       lock, tracking kept, no loss of lock).
+     - ``model_bench`` case ``small_write`` at every corner (FCW 18.0 to
+       18.2 in lock, tracking kept, no loss of lock).
    * - C4
      - With a 20 MHz reference the 5-bit count aliases (35.6 counts read as
        3.6), so the band search settles on an interior band, the error flag
@@ -198,8 +199,8 @@ yet carries the case as a rule in its description here and as a row of
        reference cycle joins the 5-bit count in the search's frequency.
        Built in ``rtl/frequency_meter.sv``, with ``wrap[1:0]`` from
        the counter (B9).
-     - ``model_bench`` case ``slow_reference`` at tt (20 MHz reference,
-       error flag set, lock never asserted).
+     - ``model_bench`` case ``slow_reference`` at every corner (20 MHz
+       reference, error flag set, lock never asserted).
    * - C5
      - When the rising edge lies past the chain, the visible falling edge
        came after it, so the interval between them is the high time. The
@@ -322,7 +323,7 @@ below with its fix and what covers it today.
        and at integer FCW the period is held.
      - The LMS trim is in ``rtl/period_estimate.sv``.
        ``tb/period_bench.sv`` (trim at FCW 18.06), and ``model_bench``
-       cases ``supply_ramp`` (period in use after the sag) and
+       cases ``supply_ramp`` (period in use after the supply step) and
        ``preset_period`` (1000 cycles in lock at FCW 19.2) at every
        corner.
    * - B9

@@ -37,8 +37,8 @@ With the fault, bands 9, 13, 17 and 21 run above bands 10, 14, 18 and 22 at
 tt, and ``dco_overlap`` misses its 25 % limit at tt and slow. At the fast
 corner the fine range is wide enough to bridge the gap, so the row still
 passes there. The clean bench was not run at the fast corner. In CI the fault
-reruns the bench at all three corners, about 23 minutes of CPU with the
-longer bench.
+reruns the bench at all three corners, about 20 to 23 minutes of CPU with
+the longer bench.
 
 The bench then grew its supply pushing, head margin and wiring margin runs
 and took the overlap over the larger fine range of each pair. The fault was
@@ -46,7 +46,8 @@ run again at tt on commit 8deb2e3 with the ``dco_tuning.spice`` of commit
 db7457b, which the blocks work had not merged yet. The overlap read 10.74 %
 over 11 band pairs, so the row still misses its limit, and the run took 459 s
 of CPU. A copy of commit 8deb2e3 with its own bench stopped on an ngspice
-error in the head margin runs, so no figure stood.
+error in the head margin runs, so no figure stood. On commit d90cd7c, with
+that bench merged, the faulted tt run read the same 10.74 % in 398 s of CPU.
 
 2 First attempt
 ---------------

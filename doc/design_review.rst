@@ -41,10 +41,10 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - High and low times are averaged apart, only while the reference edge
        sweeps the DCO phase, and can be preset.
-     - ``tb/period_bench.sv`` holds FCW 18.0 for 2000 samples. The loop
-       bench presets the period from the block fits. At FCW 18.06 the
-       estimate misses its 1 % budget by quantisation, a listed miss in
-       ``tests/test_logic.py`` whose figures are in the logic notes.
+     - ``tb/period_bench.sv`` holds the period at its preset for 2000
+       samples at FCW 18.0, then trims it to within 1 % at FCW 18.06 from
+       a preset 2.5 % low, run by ``tests/test_logic.py``. The loop bench
+       presets the period from the block fits.
    * - R3
      - The loop gain error was added as a root sum of squares although every
        part is a fixed offset at a corner, which hid a 2.44 MHz bandwidth.
@@ -97,15 +97,15 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - Return to band search on loss of lock, 64 cycles at a fine rail, or a
        large FCW write.
-     - ``model_bench`` case ``large_write`` at tt (FCW 14.4 to 19.2 in
-       lock reruns the band search).
+     - ``model_bench`` case ``large_write`` at every corner (FCW 14.4 to
+       19.2 in lock reruns the band search).
    * - R9
      - The error flag was decided before the DCO gain was known.
      - serious
      - Decided after the gain estimate from the predicted lock code.
-     - ``model_bench`` cases ``slow_reference`` and ``dead_fine`` at tt
-       (error flag set, lock never asserted), and the cold start at FCW
-       19.2 on the slow-corner fit.
+     - ``model_bench`` cases ``slow_reference`` and ``dead_fine`` at
+       every corner (error flag set, lock never asserted), and the cold
+       start at FCW 19.2 on the slow-corner fit.
    * - R10
      - A random code-density TDC bench needs hours a run.
      - serious
@@ -177,8 +177,9 @@ yet carries the case as a rule in its description here and as a row of
        during calibration, and in tracking the band moves by one with the
        fine code shifted by that step in the same update, before the code
        rails, without leaving tracking. Built in ``rtl/sequencer.sv``.
-     - ``model_bench`` case ``supply_ramp`` at every corner (a 5 % supply
-       sag in lock, band hand-over without loss of lock).
+     - ``model_bench`` case ``supply_ramp``, with a 5 % supply sag in
+       lock at every corner and a 5 % rise at tt and slow (band hand-over
+       without loss of lock).
    * - C3
      - An FCW write of 5 to 18 MHz, meant to stay in tracking, drives the
        phase error above half a cycle for tens of cycles, so the
@@ -187,8 +188,8 @@ yet carries the case as a rule in its description here and as a row of
      - Rule for the lock detector: an FCW write that stays in tracking
        clears lock and holds the loss-of-lock detector off for 128
        reference cycles. Built in ``rtl/lock_detector.sv``.
-     - ``model_bench`` case ``small_write`` at tt (FCW 18.0 to 18.2 in
-       lock, tracking kept, no loss of lock).
+     - ``model_bench`` case ``small_write`` at every corner (FCW 18.0 to
+       18.2 in lock, tracking kept, no loss of lock).
    * - C4
      - With a 20 MHz reference the 5-bit count aliases (35.6 counts read as
        3.6), so the band search settles on an interior band, the error flag
@@ -198,8 +199,8 @@ yet carries the case as a rule in its description here and as a row of
        reference cycle joins the 5-bit count in the search's frequency.
        Built in ``rtl/frequency_meter.sv``, with ``wrap[1:0]`` from
        the counter (B9).
-     - ``model_bench`` case ``slow_reference`` at tt (20 MHz reference,
-       error flag set, lock never asserted).
+     - ``model_bench`` case ``slow_reference`` at every corner (20 MHz
+       reference, error flag set, lock never asserted).
    * - C5
      - When the rising edge lies past the chain, the visible falling edge
        came after it, so the interval between them is the high time. The
@@ -252,7 +253,9 @@ below with its fix and what covers it today.
        printed.
      - Rows ``dco_head_margin`` and ``dco_head_margin_cold`` of
        ``dco_tuning`` at the slow corner (its own temperature and -40 C),
-       and ``pushing_mhz_per_100mv`` printed at every corner.
+       and ``pushing_mhz_per_100mv`` printed at every corner. The head is
+       not resized yet, and ``cells/dco.spice`` records it in triode at
+       the slow corner, so both rows are expected to miss.
    * - B3
      - The DCO rows are met on the schematic only. Band 31 at the slow
        corner reaches 1355 MHz, so 960 MHz holds only if extraction keeps
@@ -318,11 +321,11 @@ below with its fix and what covers it today.
      - T_H and T_L are measured during calibration while the phase sweeps.
        In tracking at fractional FCW a slow LMS trims the inverse period,
        and at integer FCW the period is held.
-     - The LMS trim is in ``rtl/period_estimate.sv``. ``model_bench``
-       cases ``supply_ramp`` (period in use after the sag) and
+     - The LMS trim is in ``rtl/period_estimate.sv``.
+       ``tb/period_bench.sv`` (trim at FCW 18.06), and ``model_bench``
+       cases ``supply_ramp`` (period in use after the supply step) and
        ``preset_period`` (1000 cycles in lock at FCW 19.2) at every
-       corner, and ``tb/period_bench.sv``. The bias left at FCW 18.06 is
-       a listed miss in ``tests/test_logic.py``.
+       corner.
    * - B9
      - The band search's wrap count needs a carry that the logic can't see,
        so 50 counts still arrive as 18.

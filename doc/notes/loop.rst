@@ -98,6 +98,41 @@ bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
+The figures of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` are
+listed below for commit 4287c8f, with the logic and TDC of ``main`` merged
+at that commit, and for commit bab61f1 before that merge. The slow and fast
+corners were not run on either.
+
+============================  ====================  ====================
+Figure                        tt, 4287c8f           tt, bab61f1
+============================  ====================  ====================
+Band, fine preset             19, 147               19, 147
+lock_ppm                      25.3                  11.8
+tone_dbc                      -47.0 (at 0.78 MHz)   -45.8 (at 0.78 MHz)
+settling_spur_dbc             -87.1                 -83.0
+Settled phase (cycle)         0.243                 0.268
+period_error_pct              0.03                  0.46
+power_mw                      5.21                  4.79
+agreement_pct                 6.6                   3.3
+agreement_dco_phase_pct       8.5                   34.6
+rerun_start_shift_cycles      0.098                 0.216
+transistor_free_running_ppm   -665                  -670
+Count errors                  0 of 9                0 of 9
+First correction              +2 codes              -1 code
+transistor_kdco_ratio         1.039                 1.035
+Settling run CPU (s)          81 (7.3 s a us)       85 (7.7 s a us)
+Transistor run CPU (s)        1318                  1323
+Reruns CPU (s)                11                    12
+Bench CPU (s)                 1540                  1566
+============================  ====================  ====================
+
+The bench took 26 minutes of CPU, over its 25-minute aim, with the machine
+shared by other runs. The same transistor deck took 1042 s of CPU in an
+earlier run on a quieter machine (commit 5289b40).
+
+3.1 Earlier results
+~~~~~~~~~~~~~~~~~~~
+
 The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
 ``.ci/run`` on a clean clone of commit 3a2607e (2026-12-21, 00:43). The
 preset and the ring's starting supply came from the block fits at each
@@ -176,6 +211,47 @@ third cycle where the settling run's changed every cycle.
   through copies of one unit driver and MIM, and the ``dco_step`` bench
   holds the kick at a carry to 0.1 cycle (``doc/notes/dco.rst``).
 
+3.2 Third attempt at the agreement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first two attempts (above) compared ten cycles of pull-in from the
+preset, where a static offset of the fitted DCO dominates the figure. The
+third follows the fix of finding B5 of the design review. The DCO is held at
+its preset codes from the reset, so the transistor DCO's free-running
+frequency at the preset code is read over the reference cycles before
+tracking. The transistor run is preset at FCW 18.06, so the step lands as
+tracking begins. The behavioural loop is rerun from the same start with that
+frequency, and the raw phase-error trajectories against FCW 18.06 are
+compared over the ten tracking cycles.
+
+The tt run of commit 6b7d1e2 (``signoff sim``, 2026-12-21) read the
+transistor DCO at 899.354 MHz, 670 ppm below the fit at the preset code.
+Its first tracking phase error was 0.200 cycle, and the rerun's 0.769 cycle,
+so the rerun corrected by 14 codes at once where the transistor run moved by
+-1 code, and the agreement read 239 %. The first correction had the right
+sign for each run's own error, so the check of the first correction's sign
+was replaced by the DCO gain check (``transistor_kdco_ratio``, 1.035 in that
+run). Two causes of the different start were found:
+
+- The model DCO starts at phase 0, and the transistor ring at the phase of
+  its kick. With the model started at the transistor DCO's phase at the TDC
+  at reference edge 3, the first tracking error was 0.415 cycle against
+  0.200.
+- The remaining 0.216 cycle is the offset between the transistor TDC and
+  the behavioural chain, whose flops sample at the bridged fref edge, and
+  one reference cycle between the two runs' starts of tracking (edge 11
+  against 12).
+
+Reruns on the data of that transistor run, with ``ckv_cnt`` standing in for
+``ckv_tdc``, which that run did not write, gave 35.0 % with the DCO's phase
+matched and 3.3 % with the first tracking error matched. The bench now
+prints the second as ``agreement_pct`` and the first as
+``agreement_dco_phase_pct``, with the phase shift between them as
+``rerun_start_shift_cycles``. The TDC's static offset is not fitted, and
+the lock point of the model therefore differs from the transistor loop's by
+about 0.2 cycle with the TDC of commit bab61f1 and 0.1 cycle with the TDC
+of commit 4287c8f, where the two agreements read 6.6 and 8.5 %.
+
 4 Failures and fixes
 --------------------
 
@@ -222,3 +298,18 @@ and fix.
        settled and with other tap loads, so the fine code railed
      - The bench fits the DCO on the same netlist, with the bias settled
        in the operating point, before it presets the loop
+   * - The phase tone read -30.4 dBc at 0.78 MHz, the lowest offset of its
+       window (tt, commit 5289b40)
+     - The settling run, started four codes off lock, was read after 60
+       cycles, while the integral path (time constant about 61 cycles)
+       still pulled the phase
+     - The run settles for 240 cycles before its windows, and the tone read
+       -45.8 dBc
+   * - The transistor run's first correction had the wrong sign by the old
+       check (tt, commit 6b7d1e2)
+     - With the step at the start of tracking the first correction follows
+       each run's own starting phase, 0.200 cycle there, under the lock
+       point
+     - The right-sign check is the slope of the output frequency against
+       the fine code over the tracking cycles, within half to twice the
+       preset K_DCO

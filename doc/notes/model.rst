@@ -581,38 +581,115 @@ figures are listed below.
      - CPU time of the cold start a simulated microsecond, and of the
        whole bench
 
-The figures of ``signoff sim signoff/kitdcsynth.toml model --corner tt`` on
-the source of commit d0f6fec with the cold start ended at 17 us are listed
-below.
+The figures of ``signoff sim signoff/kitdcsynth.toml model`` are listed
+below. The tt column is commit 4287c8f and the slow column commit 578c2d8,
+whose model files are the same, with the logic and TDC of ``main`` merged.
+The fast column ran the model source of commit bab61f1 with the logic and
+TDC before that merge, in a scratch copy.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
-     - Note
+     - slow
+     - fast
    * - ``lock_us``
-     - 8.71
-     - search from band 16 to 19, tracking at 7.94 us
+     - 8.85
+     - 8.73
+     - 8.69
    * - ``bandwidth_mhz``
-     - 1.84
-     - fitted alpha 0.142, rho 0.00227
+     - 1.82
+     - 1.83
+     - 1.77
    * - ``peaking_db``
-     - 0.77
-     - residual 1.7 % of the largest error
+     - 0.71
+     - 0.79
+     - 0.73
+   * - ``fit_residual``
+     - 0.020
+     - 0.025
+     - 0.021
    * - ``sag_bandwidth_mhz``
-     - 2.11
-     - band 21 at 1.14 V, TDC step 53.4 ps against 47.9 ps
-   * - ``sag_peaking_db``
-     - 0.63
-     -
+     - 2.41
+     - 2.37
+     - 2.30
+   * - ``sag_tdc_step_ps``
+     - 48.9
+     - 69.4
+     - 38.0
    * - ``model_cpu_s_per_us``
-     - 6.7
-     - 115 s for the 17 us cold start
+     - 7.1
+     - 7.3
+     - 6.9
    * - ``bench_cpu_s``
-     - 446
-     - fits at two supplies 290 s, drifted run 44 s
+     - 473
+     - 601
+     - 539
+
+The drifted case reads 2.30 to 2.41 MHz, where the gain error budget
+(architecture, Section 6) put it near 2.5 MHz. It is a printed case that no
+row judges.
+
+8.1 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The fault ``model_fine_bit3_width`` of ``signoff/kitdcsynth.toml`` applies
+``tests/faults/model_fine_bit3_width.patch`` to a copy. The fine varactor
+of bit 3 is drawn with the width and fingers of bit 4, as a copied line
+that was not resized, so bit 3 steps the DCO by about 16 LSB in place of 8.
+The bit fit reads the step (4.23 MHz against 2.17 MHz at tt), and the
+model's bank then steps by -7 LSB at every carry into bit 4 and by +5 LSB
+at every carry into bit 3. The gain estimate's codes 32 either side of the
+lock code share bit 3, so the calibration does not see the slip, and the
+loop's gain after the FCW step depends on the codes it crosses. The figures
+of ``signoff sim`` in a patched copy of the source of commit bab61f1 and of
+the clean source are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt clean
+     - tt fault
+     - slow clean
+     - slow fault
+   * - ``bandwidth_mhz``
+     - 1.90
+     - 1.61
+     - 1.89
+     - 2.20
+   * - ``peaking_db``
+     - 0.76
+     - 0.20
+     - 0.86
+     - 0.50
+   * - ``fitted_rho``
+     - 0.00232
+     - 0.00050
+     - 0.00258
+     - 0.00181
+   * - ``fit_residual``
+     - 0.014
+     - 0.077
+     - 0.032
+     - 0.068
+   * - ``lock_us``
+     - 8.83
+     - 9.03
+     - 8.63
+     - 9.33
+
+The bandwidth and peaking rows stay met with the fault, since the large FCW
+step averages the gain over a dozen codes. The residual of the type-II fit
+rises about fivefold at tt and twofold at slow, and the ``model_fit`` row
+(at most 0.05) fails at both. The TDC's quantisation alone leaves 1.4 to
+3.2 % in the clean runs. On commit 4287c8f, with the logic merged since,
+the patched copy read 1.51 MHz, 0.20 dB and a residual of 0.070 at tt,
+against 1.82 MHz, 0.71 dB and 0.020 clean, and missed both ``model_fit``
+and ``bandwidth_low``.
 
 9 Run time
 ----------
@@ -709,6 +786,11 @@ by its fitted delay and edge. The runs after the change are listed below.
      - 6.5 us
      - 44 s
      - 6.8 s
+   * - Settling run of the loop bench, tt
+     - bab61f1
+     - 11.0 us
+     - 85 s
+     - 7.7 s
 
 10 Failures and fixes
 ---------------------

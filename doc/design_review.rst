@@ -254,8 +254,8 @@ below with its fix and what covers it today.
      - Rows ``dco_head_margin`` and ``dco_head_margin_cold`` of
        ``dco_tuning`` at the slow corner (its own temperature and -40 C),
        and ``pushing_mhz_per_100mv`` printed at every corner. The head is
-       not resized yet, and ``cells/dco.spice`` records it in triode at
-       the slow corner, so both rows are expected to miss.
+       not resized and works in triode, so both rows are unmet and stand
+       in ``signoff/pending``.
    * - B3
      - The DCO rows are met on the schematic only. Band 31 at the slow
        corner reaches 1355 MHz, so 960 MHz holds only if extraction keeps
@@ -264,8 +264,9 @@ below with its fix and what covers it today.
      - A schematic margin case with 150 fF more on each ring node as a row
        of its own until the layout exists, then the extracted DCO (C1).
      - Row ``dco_margin`` of ``dco_tuning`` (band 31 at fine code 255
-       with 150 fF more on each ring node) until the layout exists.
-       Pending row ``dco_layout``.
+       with 150 fF more on each ring node) until the layout exists. It is
+       unmet at the slow corner and stands in ``signoff/pending``, as
+       does ``dco_layout``.
    * - B4
      - ``counter_check`` counts 24 a reference cycle, a multiple of 8, so
        bits 0 to 2 never change between samples and a stuck flop passes.

@@ -130,6 +130,12 @@ The bench took 26 minutes of CPU, over its 25-minute aim, with the machine
 shared by other runs. The same transistor deck took 1042 s of CPU in an
 earlier run on a quieter machine (commit 5289b40).
 
+A run at the slow corner of commit 578c2d8 was stopped unfinished at the
+end of the session, with its transistor run at 34 minutes of CPU (the
+settling run took 87 s). The CI run of commit 3a2607e took 1351 s for the
+slow transistor run. The cause of the longer run, the DCO held at its
+preset codes from the reset or the merged TDC, was not traced.
+
 3.1 Earlier results
 ~~~~~~~~~~~~~~~~~~~
 

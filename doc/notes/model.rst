@@ -689,7 +689,9 @@ rises about fivefold at tt and twofold at slow, and the ``model_fit`` row
 3.2 % in the clean runs. On commit 4287c8f, with the logic merged since,
 the patched copy read 1.51 MHz, 0.20 dB and a residual of 0.070 at tt,
 against 1.82 MHz, 0.71 dB and 0.020 clean, and missed both ``model_fit``
-and ``bandwidth_low``.
+and ``bandwidth_low``. The fault's entry in ``signoff/kitdcsynth.toml``
+names ``bandwidth_low``, a row of the specification, so that sign-off
+reruns the model bench for it at every corner.
 
 9 Run time
 ----------

@@ -186,7 +186,7 @@ libraries of the corner, ``.option seed=N`` for sample N) in front of
 ``benches/tdc_transfer.py``.
 
 The samples run at commit 9f401cf are listed below. Samples 5 to 10 were not
-run for lack of time.
+run for lack of time. Sample 4 misses the DNL limit of 0.5 LSB (Section 7.2).
 
 ======  =======  =======  =======  =========  ======
 Sample  Step ps  DNL LSB  INL LSB  Code LSB   CPU s
@@ -195,7 +195,7 @@ Sample  Step ps  DNL LSB  INL LSB  Code LSB   CPU s
 1       42.82    0.460    0.460    43.78      1031
 2       42.79    0.341    0.362    43.61      1036
 3       42.76    0.388    0.388    43.79      1096
-SAMPLE4
+4       42.58    0.633    0.531    43.71      1289
 ======  =======  =======  =======  =========  ======
 
 6 Crossings
@@ -248,20 +248,24 @@ more coarsely or for one edge kind a code. Neither is built.
 
 With nominal devices, the codes of rising ckv edges alternate by about two
 ramp steps (0.25 LSB) at tt, slow and ss at -40 C, while the falling-edge
-codes do not. In the mismatch samples, runs of falling-edge codes alternate
-by up to six ramp steps (0.7 LSB) over part of the chain, at codes 29 to 37
-in sample 1 and 9 to 17 in sample 2, and code 0 of the falling edges is two
-to four ramp steps wide in every run. This is the largest term of DNL, and
-it brings sample 1 to 0.46 LSB against the limit of 0.5 LSB.
+codes do not. In the mismatch samples the alternation grows. The rising-edge
+codes of sample 4 alternate between 11 to 13 and 3 to 5 ramp steps from code
+1 to code 38, which gives a DNL of -0.63 LSB and misses the limit of
+0.5 LSB. Falling-edge codes alternate by up to six ramp steps over part of
+the chain in samples 1 and 2 (codes 29 to 37 and 9 to 17), and code 0 of the
+falling edges is two to four ramp steps wide in every run.
 
 The cause is not traced. An alternation along one edge kind is what a
 skew between the chains gives, since the pair then crosses above mid-supply
 in one direction and below it in the other, and the sampler decides low
 crossings later, as in the adjacent-tap design but scaled down. The split's
 skew differs with the edge direction (0.5 ps and 4.5 ps at tt, 0.1 ps and
-8.4 ps at the slow corner), and mismatch makes the two chains drift apart
-along their length. Weak cross-coupled inverters between tap k and tapb k,
-which hold the chains together, are the fix to try first. They were not
+8.4 ps at the slow corner), mismatch of the split's few small devices shifts
+it for the whole chain (sample 4), and mismatch of the chain stages makes the
+two chains drift apart along their length (samples 1 and 2). Weak
+cross-coupled inverters between tap k and tapb k, which hold the chains
+together, and a larger split are the fixes to try first. A sampler whose
+aperture depends less on the crossing level would help as well. None was
 tried.
 
 7.3 Conversion rate of the ramp

@@ -327,6 +327,8 @@ operating point decided later than  charge from the last decision              o
 the rest at ss, 125 C
 Duplicate time rows in the ramp     wrdata's default 8 digits                  ``set numdgt=14`` before wrdata
 file
+DNL -0.63 LSB in mismatch sample    Codes of one edge kind alternate along     Not found yet (Section 7.2)
+4 at tt                             the chain
 ==================================  =========================================  ==========================================
 
 9 Testbench

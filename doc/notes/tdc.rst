@@ -113,7 +113,9 @@ load the taps more while they evaluate.
 The runs at commit 8843e80 started the ramp's operating point again with
 ``alterparam`` and ``reset``. From commit 9f401cf the ramp's source is
 altered in place, which changes only the operating point the ramp starts
-from, ahead of the 20 ns of warm-up.
+from, ahead of the 20 ns of warm-up. ``make tdc`` at commit 38b389d, with the source
+altered in place, gave the same tt figures to the printed digits, with one
+undecided bit, in 1212 s of CPU.
 
 5 Linearity
 ===========

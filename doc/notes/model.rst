@@ -628,8 +628,9 @@ TDC before that merge, in a scratch copy.
      - 601
      - 539
 
-The drifted case reads 2.30 to 2.41 MHz, where the gain error budget
-(architecture, Section 6) put it near 2.5 MHz. It is a printed case that no
+The drifted case reads 2.30 to 2.41 MHz. A 5 % supply sag at an integer FCW,
+where the period trim can't run, was estimated to take the bandwidth near
+2.5 MHz, since the TDC step grows about 12 % while T_V stays as calibrated. It is a printed case that no
 row judges.
 
 8.1 Planted fault

@@ -344,7 +344,10 @@ below with its fix and what covers it today.
      - At alignment only the integer part of the reference phase is set.
      - Rows ``loop_lock`` and ``loop_lock_tt``, since the settling run
        starts in preset mode and its lock figure stands only within 1/8
-       cycle of the quarter-cycle lock point.
+       cycle of the quarter-cycle lock point. In ``tb/loop_bench.sv`` the
+       run ``loop_slow_900`` settles 0.050 and 0.055 cycle from the lock
+       point against its 0.05 check, a listed miss that keeps
+       ``logic_bench`` pending.
    * - B11
      - Model values were typed in (TDC, counter and retimer clock-to-output
        delays), and the duty cycle was read at the DCO output rather than
@@ -353,8 +356,10 @@ below with its fix and what covers it today.
      - Every model value is fitted from a block run at the corner.
      - Partly. ``model/fit.py`` fits the DCO curve and its duty at
        ``ckv_tdc``, the TDC step, the retimer delay and the reference
-       buffer at the corner. The counter's delay is not fitted, and the
-       duty is read at the DCO tap rather than at the samplers.
+       buffer at the corner. The TDC's clock-to-output and the counter's
+       delays are still defaults (500, 60 and 80 ps), and the duty is read
+       at the DCO tap rather than at the samplers. Listed as
+       ``model_typed_delays``.
    * - B12
      - A code-density ramp over half a DCO period crosses every boundary
        only at 50 % duty, and steps of 1/8 LSB read DNL only to 1/8 LSB.

@@ -15,9 +15,8 @@ TDC transfer: step, span, power and code density
 .param tckv   = {1/900e6}
 .param ramp   = 5p
 .param tref   = {tckv + ramp}
-.param edge   = 100p
-.param tckv0  = 0.2n
-.param tref0  = 6.2n
+.param tckv0  = 0.25n
+.param tref0  = 6.25n
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -26,18 +25,28 @@ TDC transfer: step, span, power and code density
 vsup  vsup 0    {vdd}
 rsup  vsup vdd  1
 
+* The first inverter of each clock sees a sine and draws crowbar current,
+* so it has its own supply, outside the measured power.
+vpre  vpre 0    {vdd}
+
 * ----------------------------------------------------------------------------
 * Clock sources
 * ----------------------------------------------------------------------------
 
-* Both clocks pass through a kit inverter, standing in for the DCO tap buffer
-* and the reference buffer. The fref source starts high so that the pin rises
-* at tref0.
-vckv   ckv_src 0 pulse(0 {vdd} {tckv0} {edge} {edge} {tckv/2-edge} {tckv})
+* Each clock is a sine squared up by two kit inverters, standing in for the
+* DCO tap buffer and the reference buffer. A pulse source would set four
+* breakpoints a period, after each of which ngspice restarts from a tenth of
+* the step, and that cost a fifth of the ramp's time points. Behavioural
+* sources were tried as well and fail at the first step with KLU.
+vckv   ckv_sine 0 sin({vdd/2} {vdd/2} {1/tckv} 0 0 {180 - 360*tckv0/tckv})
+xpckv  ckv_src ckv_sine vpre 0 sg13g2_inv_1
 xbckv  ckv ckv_src vdd 0 sg13g2_inv_2
 cw_ckv ckv 0 4f                    $ 20 um from the DCO tap
 
-vref   ref_src 0 pulse({vdd} 0 {tref0} {edge} {edge} {tref/2-edge} {tref})
+* ref_sine holds at 0 up to the sine's delay, so the fref pin is low until
+* it first rises at tref0.
+vref   ref_sine 0 sin({vdd/2} {vdd/2} {1/tref} {tref0 - tref/4} 0 -90)
+xpref  ref_src ref_sine vpre 0 sg13g2_inv_1
 xbref  fref ref_src vdd 0 sg13g2_inv_2
 cw_ref fref 0 8f                   $ 40 um from the reference buffer
 
@@ -185,15 +194,19 @@ let missing = missing + (i_idle gt 0)
 
 * Ramp over one ckv period and three steps, after 20 ns of warm-up in which
 * the samplers settle from their operating point to the conversion rate.
+* The first fref edge of the ramp is placed so that the ramp samples, at tt,
+* the ckv phases of the deck with pulse sources, three ckv periods earlier.
 * The results of the first run are kept as variables, since its vectors are
 * out of reach once the second run is the current plot.
 let ramp = step/8
 let tref = tckv + ramp
+let tstart = 2.9232e-9
 let warmup = ceil(20e-9/tref)
 let conversions = warmup + ceil((tckv + 3*step)/ramp)
-let tstop = 6.2e-9 + conversions*tref + 0.5e-9
+let tstop = tstart + conversions*tref + 0.5e-9
 set ramp = $&ramp
 set tref = $&tref
+set tstart = $&tstart
 set tstop = $&tstop
 set conversions = $&conversions
 set warmup = $&warmup
@@ -205,14 +218,16 @@ set missing = $&missing
 
 * alter keeps the circuit and its last solution, where alterparam and reset
 * would start the operating point again, which fails at ss and -40 C.
-let tpulse = tref/2 - 100e-12
-alter @vref[pulse] = [ $&vsupply 0 6.2e-9 100e-12 100e-12 $&tpulse $&tref ]
+let fref_hz = 1/tref
+let tdelay = tstart - tref/4
+let vhalf = vsupply/2
+alter @vref[sin] = [ $&vhalf $&vhalf $&fref_hz $&tdelay 0 -90 ]
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(fref) i(vsup)
 tran 10p $tstop
 
 * Power at a 50 MHz reference, from the energy of a conversion
 let missing = $missing
-let tbusy = 6.2e-9 - 0.3e-9
+let tbusy = $tstart - 0.3e-9
 let i_busy = 1
 meas tran i_busy avg i(vsup) from=$&tbusy to=$tstop
 let missing = missing + (i_busy gt 0)

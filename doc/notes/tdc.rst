@@ -117,6 +117,12 @@ from, ahead of the 20 ns of warm-up. ``make tdc`` at commit 38b389d, with the so
 altered in place, gave the same tt figures to the printed digits, with one
 undecided bit, in 1212 s of CPU.
 
+The table above was made with pulse sources. With the sine sources of
+Section 9 the deck gave a step of 42.79 ps, a span of 1712 ps, 0.85 mW, a
+DNL of 0.225 LSB and an INL of 0.258 LSB at tt (964 s of CPU), and a step of
+60.74 ps, 0.75 mW, a DNL of 0.339 LSB and an INL of 0.339 LSB at the slow
+corner (771 s), run outside signoff (Section 7.1).
+
 5 Linearity
 ===========
 
@@ -230,20 +236,67 @@ netlist as the slow and fast corners.
 7.1 CPU time of the ramp
 ------------------------
 
-One ramp took 1208 s of CPU at tt, 1017 s at the slow corner and 1576 s at
-the fast corner, against the 8 minutes planned for each of the 13 runs of
-CI. An earlier run at the fast corner was stopped by signoff's 30-minute
-time-out after 1761 s on the loaded machine, so the bench has a 60-minute
-time-out. The deck
-costs about 4.1 s of CPU for each simulated ns at tt, with the KLU solver and
-a 10 ps step limit, and a looser ``trtol`` made it slower. The number of
-conversions is the ckv period over the ramp step, about 250 at tt and 340 at
-the fast corner, and a conversion can't be made much shorter than one ckv
-period, since at that rate a few bits are already unresolved at the slow
-corner (Section 7.3). Thirteen runs
-therefore take about four hours of CPU. A ramp of 1/4 LSB, or a ramp over half
-a period (every code crossed by one edge kind), would halve it and read DNL
-more coarsely or for one edge kind a code. Neither is built.
+With pulse sources, one ramp took 1208 s of CPU at tt, 1017 s at the slow
+corner and 1576 s at the fast corner (CI run of commit 450f4e1), against the
+8 minutes planned for each of the 13 runs of CI. The time goes into the
+device models. At tt a time point costs about 34 ms of CPU for 3.7 Newton
+iterations, and 93 % of the time is spent loading the matrix, so the CPU
+time follows the number of time points. The step is capped at the tran step
+of 10 ps. Each corner of a pulse source is a breakpoint, after which ngspice
+restarts from a tenth of the step, and the two sources set about 7
+breakpoints a nanosecond. The number of conversions is the ckv period over
+the ramp step (250 at tt, 189 at the slow corner and 334 at the fast
+corner, with the warm-up), and a conversion can't be made much shorter than
+one ckv period, since at that rate a few bits are already unresolved at the
+slow corner (Section 7.3).
+
+The levers were compared at tt in the runs listed below, each in plain
+ngspice with the header that signoff writes for tt. The reference is the CI
+run of commit 450f4e1. A change is accepted when the code widths agree with
+the reference within one ramp step almost everywhere and the worst DNL and
+INL within about 0.03 LSB. The sine runs sample the same ckv phases as the
+reference (Section 9). The runs shared the machine with up to ten other
+simulations, which inflates their CPU time by an unknown amount, so the
+number of time points is the firmer figure.
+
+======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
+Run                     Step limit  Warm-up  Time points  CPU s   Widths       DNL LSB  INL LSB  Code LSB
+                                                                  within 1                       ps
+                                                                  (equal)
+======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
+Reference, pulse        10 ps       20 ns    35 003       1208                 0.230    0.286    43.58
+Pulse                   22 ps       20 ns    19 953       730     78/78 (47)   0.330    0.330    44.13
+Pulse                   22 ps       5 ns     18 929       689     78/78 (47)   0.328    0.328    44.20
+Sine                    14 ps       20 ns    20 190       811     78/78 (38)   0.269    0.271    43.96
+Sine                    10 ps       20 ns    28 262       964     78/78 (39)   0.225    0.258    43.75
+======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
+
+A step limit of 22 ps (1/50 of the ckv period) stretches the mean code by
+1.3 %, because the error of the trapezoidal rule adds up along the chain,
+and the falling-edge code 0 grows from 10 to 11 ramp steps, so the worst DNL
+rises by 0.10 LSB. It is rejected. At 14 ps the stretch is 0.9 % and the
+worst DNL rises by 0.039 LSB, one ramp step at one rising-edge code, so it
+is rejected as well. Cutting the warm-up from 20 ns to 5 ns (second row
+against the first) changes only codes at the ends of the window.
+
+The deck therefore keeps the 10 ps limit and drives both clocks from sines
+squared up by two kit inverters (Section 9), which sets no breakpoints and
+needs 19 % fewer time points. The ramp also starts at 2.92 ns instead of
+6.2 ns. The sine deck at the slow corner gave a step of 60.74 ps, a DNL of
+0.339 LSB and an INL of 0.339 LSB (code LSB 62.25 ps, 10 undecided bits) in
+771 s of CPU, against 0.267 and 0.248 LSB with pulse sources. Its widths
+agree with the reference within one ramp step at all 78 codes, 56 of them
+equal. The falling-edge code 0 is one ramp step wider, which is one step of
+DNL. At that corner the sampled ckv phases are not aligned with the
+reference, so a part of a ramp step of offset is enough to move the worst
+code by one step. The fast corner has not been run with the sine deck.
+
+One run at tt still takes about 16 minutes of CPU, twice the plan, and the
+fast corner will take about 21 minutes, so the 13 runs need about three
+CPU hours. What is left would change the measurement. A coarser ramp or a
+ramp over half a period would halve the time and read DNL more coarsely or
+for one edge kind a code, and a longer step limit stretches the chain as
+shown above.
 
 7.2 Alternating codes
 ---------------------
@@ -331,13 +384,28 @@ Duplicate time rows in the ramp     wrdata's default 8 digits                  `
 file
 DNL -0.63 LSB in mismatch sample    Codes of one edge kind alternate along     Not found yet (Section 7.2)
 4 at tt                             the chain
+Ramp at 1208 s of CPU at tt, twice  10 ps steps over 286 ns, and the pulse       Sine sources squared up by kit inverters,
+the plan                            sources' breakpoints added 19 % more time  964 s; still above the plan (Section 7.1)
+                                    points
+Ramp with a 22 ps step limit read   Trapezoidal error adds up along the        10 ps limit kept
+0.10 LSB more DNL                   chain, 1.3 % longer codes
+Behavioural (B) clock sources       KLU with the B sources failed at the       Sine sources and kit inverters
+stopped at the first step           first time step ("timestep too small")
 ==================================  =========================================  ==========================================
 
 9 Testbench
 ===========
 
-``benches/tdc_transfer.spice`` drives ckv at 900 MHz from a 100 ps source
-through a kit inverter, and fref the same way. Each q is loaded with a kit
+``benches/tdc_transfer.spice`` drives ckv at 900 MHz from a sine through
+two kit inverters, and fref the same way. The first inverter of each clock
+has a supply of its own, outside the measured power, since it draws crowbar
+current from the sine. The clock at the TDC pins has the edges of a kit
+inverter driven by a kit inverter. A sine sets no breakpoints, where a pulse
+source set four a period (Section 7.1). The first fref edge of the ramp is
+placed so that the ramp samples, at tt, the same ckv phases as the deck with
+pulse sources, whose fref pin rose 470.8 ps after a falling ckv pin.
+
+Each q is loaded with a kit
 inverter and 10 fF of route, and the supply enters through 1 Ω. The deck runs
 twice. The first run, 6 ns with fref held low, gives ``step_ps``, the mean
 tap delay over the 40 compared stages from the vdd/2 crossings of ``tap0`` to

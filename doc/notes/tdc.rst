@@ -384,7 +384,7 @@ Duplicate time rows in the ramp     wrdata's default 8 digits                  `
 file
 DNL -0.63 LSB in mismatch sample    Codes of one edge kind alternate along     Not found yet (Section 7.2)
 4 at tt                             the chain
-Ramp at 1208 s of CPU at tt, twice  10 ps steps over 286 ns, and the pulse       Sine sources squared up by kit inverters,
+Ramp at 1208 s of CPU at tt, twice  10 ps steps over 286 ns, and the pulse     Sine sources squared up by kit inverters,
 the plan                            sources' breakpoints added 19 % more time  964 s; still above the plan (Section 7.1)
                                     points
 Ramp with a 22 ps step limit read   Trapezoidal error adds up along the        10 ps limit kept

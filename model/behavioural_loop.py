@@ -85,8 +85,8 @@ def dco_frequency(fit, band, fine):
             * (1 + fit["band_ratio"]) ** (band - fit["band_center"]))
 
 
-def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, step_after_lock=0):
-    """The thirteen words of host.mem, in the order read by model/pll_cosim.sv."""
+def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, step_after_lock=0, handover=0):
+    """The fourteen words of host.mem, in the order read by model/pll_cosim.sv."""
     def signed12(cycles):
         return round(cycles * 4096) & 0x1FFF
 
@@ -107,6 +107,7 @@ def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, ste
         signed12(preset.get("preset_phase", 0.3)),
         round(fcw_step * 2 ** 16),
         step_after_lock,
+        handover,
     ]
     for word in words:
         if not 0 <= word < 2 ** 24:
@@ -122,7 +123,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
-               ring_supply=None, probes=(), mode=1, step_after_lock=0):
+               ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -147,7 +148,10 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     transistor, the deck instantiates cells/pll_analog.spice. probes are
     more vectors for waves.txt. mode 0 leaves the logic to its own start-up
     (band search, gain estimate, tracking), and step_after_lock, if not 0,
-    writes the FCW step that many ckr cycles after lock rises.
+    writes the FCW step that many ckr cycles after lock rises. handover, if
+    not 0, clocks the logic from the output clock until a preset run's
+    period and gains are ready, and from ckr at cycle handover on, so that
+    tracking starts at that reference edge.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -185,7 +189,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         raise LoopError(f"host start {start_cycle} is negative")
     if step_cycle <= start_cycle + 12:
         raise LoopError(f"step cycle {step_cycle} falls before the preset load")
-    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode, step_after_lock)
+    if handover and mode != 1:
+        raise LoopError("the pre-roll serves preset runs only")
+    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode, step_after_lock, handover)
     (folder / "host.mem").write_text("".join(f"{word:06x}\n" for word in words))
 
     rule = "* " + "=" * 76
@@ -360,7 +366,15 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
               # KLU gave the same clk_out edges as Sparse 1.3 to 0.3 ps over
               # the first 40 ns of the tt transistor deck, in a quarter of the
               # CPU time (190 s against 835 s, 2026-12-20).
-              "option klu",
+              "option klu"]
+    if "dco" in transistor:
+        # The bottom plates of the band units that are off have no DC path
+        # but their switch, and at the slow corner the operating point then
+        # failed gmin and source stepping and fell back on a transient op
+        # that had not ended after ten minutes of CPU. With 1 Tohm from each
+        # node to ground, which draws about a picoamp, it converged in 16 s.
+        lines.append("option rshunt=1e12")
+    lines += [
               # XSPICE cuts trtol to 1 whenever an A device is present; the
               # fit decks have none and run at the SPICE default of 7, which
               # the loop decks keep so that both see the same DCO. In the same

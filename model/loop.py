@@ -32,12 +32,14 @@ SETTLING_CODES_OFF = 4       # about 1000 ppm, so that only acquisition meets th
 LOCK_WINDOW_CYCLES = 0.125   # largest settled phase error from the lock point
 RELEASE_CYCLES = 2
 TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
+HANDOVER_CYCLE = 3           # ckr cycle from which pre-rolled logic runs on ckr
+PREROLL_TRACKING_CYCLE = 4   # reference edge by which pre-rolled logic has begun tracking
 SETTLE_CYCLES = 240          # four integral time constants after the four-code start
 TONE_CYCLES = 136            # two periods of fR/64 and some
 MEASURE_CYCLES = 30          # last cycles of the tone window
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
 TRANSISTOR_CYCLES = 10
-FREE_RUN_FIRST = 3           # reference edge from which the held DCO has settled
+FREE_RUN_FIRST = 1           # reference edge from which the held DCO has settled
 RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
 BEFORE_STEP_CYCLES = 40
 SAG = 0.95                   # supply after calibration in the drifted case
@@ -323,8 +325,8 @@ def rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log):
     log(f"transistor DCO at the preset code: {free_running / 1e6:.6g} MHz, {free_ppm:.4g} ppm off the fit")
     rerun_fit = dict(model_fit(block_fit), phase0=0.0, f_center=block_fit.f_center + free_running
                      - block_fit.frequency(preset["fine"]))
-    options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit)
-    stop_cycle = TRACKING_CYCLE + TRANSISTOR_CYCLES + 1
+    options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit, handover=HANDOVER_CYCLE)
+    stop_cycle = PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES + 1
     target = tdc_phase(transistor.t, transistor.waves["v(xpll.ckv_tdc)"], transistor.ref, corner.vdd)
     target_error = tracking_error(transistor, first_t)
     tracks, shifts, cpu = {}, {}, 0.0
@@ -379,17 +381,18 @@ def main(argv=None):
     # from the fitted lock code. They share no result, so they run side by
     # side, one ngspice thread each.
     settling_preset = dict(preset, fine=preset["fine"] + SETTLING_CODES_OFF)
-    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
+    step_cycle = PREROLL_TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling_job = pool.submit(loop_run, corner, "settling", block_fit, settling_preset, set(), step_cycle,
-                                   step_cycle + STEP_CYCLES + 6, log)
+                                   step_cycle + STEP_CYCLES + 6, log, handover=HANDOVER_CYCLE)
         transistor_job = None
         if not arguments.skip_transistor:
             # The run ends one cycle past the tenth tracking cycle, since
             # each reference cycle on transistors costs about a minute of CPU.
             # It starts at FCW 18.06, so that the step lands as tracking begins.
             transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log, fcw_start=FCW_STEP)
+                                         PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log, fcw_start=FCW_STEP,
+                                         handover=HANDOVER_CYCLE)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None
 
@@ -436,6 +439,9 @@ def main(argv=None):
 
     # Transistor run checks, over its tracking cycles after the FCW step
     first_t = transistor.tracking_edge(preset["fine"])
+    if first_t <= FREE_RUN_FIRST:
+        raise SystemExit(f"the transistor run tracked from reference edge {first_t}, which leaves no cycle "
+                         f"after edge {FREE_RUN_FIRST} to read its free-running frequency")
     track = transistor.phase(first_t, TRANSISTOR_CYCLES, fcw=FCW_STEP)
     fine = transistor.codes_at_edges(FINE_BITS)
     correction = int(fine[first_t + 2]) - preset["fine"]

@@ -2,7 +2,7 @@
 // pll_cosim.sv      Loop logic and register host for d_cosim
 // ============================================================================
 
-// The host is bench logic, not product logic. It reads thirteen 24-bit
+// The host is bench logic, not product logic. It reads fourteen 24-bit
 // words from host.mem in the run folder at time 0, in this order:
 //
 //   word  0      ckr cycle after rst_n rises at which the writes start
@@ -13,6 +13,21 @@
 //   word  11     fcw after the step
 //   word  12     if not zero, the step comes this many ckr cycles after lock
 //                rises, and word 1 is ignored
+//   word  13     if not zero, the logic is clocked by host_clk from the reset
+//                until its preset is loaded and its period and gains are
+//                divided (pre-roll), and by ckr from the rise of ckr cycle
+//                word 13 on
+//
+// The pre-roll lets a preset run start tracking at its first usable
+// reference edges, where the serial dividers would otherwise hold the
+// sequencer in its settle state for about eight reference cycles. The clock
+// hands over from host_clk to ckr with no extra edge: the core clock is
+// parked high one cycle before the logic is ready, and follows ckr from a
+// rise of ckr. Its first falling edge then captures a real sample as the
+// filter gains become current, and the next one aligns on that sample, so
+// that alignment never uses a sample taken during the pre-roll. The DCO
+// stays at its preset codes until then, which leaves the bench a few cycles
+// to read its free-running frequency.
 //
 // The host writes on host_clk, the PLL's own output clock, so that the nine
 // preset writes take about 10 ns rather than nine reference cycles, which
@@ -67,7 +82,7 @@ module pll_cosim #(parameter int RELEASE = 64) (
 
   logic held;
 
-  always_ff @(posedge ckr or negedge rst_n) begin
+  always_ff @(posedge core_clk or negedge rst_n) begin
     if (!rst_n)
       held <= host[3][0];
     else if (logic_core.state_code == SETTLE || logic_core.state_code == TRACK)
@@ -81,7 +96,7 @@ module pll_cosim #(parameter int RELEASE = 64) (
   // Register host
   // --------------------------------------------------------------------------
 
-  localparam int WORDS = 13;
+  localparam int WORDS = 14;
 
   logic [23:0] host [WORDS];
   logic [15:0] cycle;
@@ -119,7 +134,40 @@ module pll_cosim #(parameter int RELEASE = 64) (
     end
   end
 
-  // Writes on host_clk
+  // --------------------------------------------------------------------------
+  // Pre-roll clock
+  // --------------------------------------------------------------------------
+
+  logic preroll, parked, core_clk, ready_next;
+
+  // The filter's gains follow its divider by one cycle, and the period's
+  // divider has the fewer steps.
+  assign ready_next = logic_core.state_code == SETTLE && logic_core.period_ready
+                   && logic_core.filter.divider_ready && !logic_core.filter.gains_current
+                   && !logic_core.preset && !logic_core.load;
+
+  // preroll falls on a host_clk rise, where the core clock is high
+  always_ff @(posedge host_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      preroll <= host[13] != 24'd0;
+    end else if (preroll) begin
+      if (logic_core.state_code == SETTLE && logic_core.period_ready && logic_core.filter_ready)
+        $fatal(1, "pll_cosim: the logic became ready during the pre-roll, so it would align on a pre-roll sample");
+      if (ready_next)
+        preroll <= 1'b0;
+    end
+  end
+
+  always_ff @(posedge ckr or negedge rst_n) begin
+    if (!rst_n)
+      parked <= host[13] != 24'd0;
+    else if (!preroll && cycle >= host[13][15:0])
+      parked <= 1'b0;
+  end
+
+  assign core_clk = preroll ? host_clk : (parked ? 1'b1 : ckr);
+
+  // Writes on host_clk, from the reset in a pre-roll
   logic [1:0] start_sync, step_sync;
   logic [3:0] index;
   logic [1:0] wait_load;
@@ -138,7 +186,7 @@ module pll_cosim #(parameter int RELEASE = 64) (
       reg_wdata   <= '0;
       reg_load    <= 1'b0;
     end else begin
-      start_sync <= {start_sync[0], start_due};
+      start_sync <= {start_sync[0], start_due || host[13] != 24'd0};
       step_sync  <= {step_sync[0], step_due};
       reg_write  <= 1'b0;
 
@@ -180,7 +228,7 @@ module pll_cosim #(parameter int RELEASE = 64) (
   // --------------------------------------------------------------------------
 
   pll_logic #(.RELEASE_CYCLES(RELEASE)) logic_core (
-    .ckr        (ckr),
+    .ckr        (core_clk),
     .rst_n      (rst_n),
     .q          (q),
     .cnt        (cnt),

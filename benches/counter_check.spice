@@ -145,6 +145,9 @@ wrdata counter_cold.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(
 
 echo "power_mw = $power_mw"
 echo "retimer_power_mw = $retimer_power_mw"
+
+* CPU time of the analyses
+rusage time
 .endc
 
 .end

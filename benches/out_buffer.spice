@@ -155,6 +155,9 @@ echo "tap_duty_pct = $&tap_duty_pct"
 echo "freq_mhz = $&freq_mhz"
 echo "band_960 = $band_960"
 echo "power_mw = $&power_mw"
+
+* CPU time of the analyses
+rusage time
 .endc
 
 .end

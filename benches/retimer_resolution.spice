@@ -298,6 +298,9 @@ echo "ckr_errors = $&errors"
 echo "decision_ps = $&decision_ps"
 echo "sync_nominal_ps = $&nominal_ps"
 echo "cycles = $&runs"
+
+* CPU time of the analyses
+rusage time
 .endc
 
 .end

@@ -5,6 +5,7 @@
 """Run every logic bench and print the failure and unknown-output figures."""
 
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -122,6 +123,8 @@ def main():
                 unknown = result.unknown_outputs if result.unknown_outputs is not None else -1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.4g}")
     return 0
 
 

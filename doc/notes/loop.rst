@@ -36,12 +36,39 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    transistor, the bank pins are driven by kit inverters from the bridges,
    and the logic runs through d_cosim. The DCO is held at the preset codes
    from the start, and the run is preset at FCW 18.06, so that the step
-   lands as tracking begins. The cycles before tracking give the transistor
-   DCO's free-running frequency at the preset code. The run ends one cycle
-   after the tenth tracking cycle, about 24 cycles (485 ns) in all.
+   lands as tracking begins. The logic is pre-rolled (Section 1.1), so that
+   it tracks from reference edge 3. The cycles from edge 1 to tracking give
+   the transistor DCO's free-running frequency at the preset code. The run
+   ends one cycle after the tenth tracking cycle, 15 cycles (305 ns) in
+   all.
 4. Rerun. The behavioural loop runs again from the same start, with its
    DCO moved to the transistor DCO's free-running frequency at the preset
    code, and the two phase-error trajectories are compared.
+
+1.1 Pre-roll of the logic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In preset mode the logic loads its registers and then waits in its settle
+state for the serial dividers of 1/T_V and of the filter gains, about eight
+reference cycles in all, so tracking began at reference edge 12 and half of
+the transistor run went by before it. The cosimulation host
+(``model/pll_cosim.sv``, bench logic) therefore clocks the logic from the
+output clock from the reset until one cycle before its period and gains are
+ready, and parks the logic's clock high there. From the rise of ckr cycle 3
+the logic runs on ckr. Its first falling edge captures a real sample as the
+gains become current, and the next one aligns on it, so no sample taken
+during the pre-roll reaches the phase detector. The host stops the
+simulation with an error if the logic becomes ready during the pre-roll.
+The DCO stays at its preset codes until tracking. The settling run, the
+transistor run and the reruns are all pre-rolled, the model bench's cold
+start is not. Behavioural runs of the tt fits at FCW 18.06, with and
+without the pre-roll, gave phase errors over the ten tracking cycles within
+0.015 cycle of each other, the DCO being at another phase when the logic
+aligns (scratch runs of the CI fits of commit 450f4e1 with the logic of
+commit ef52cf4).
+
+1.2 Solver and operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
 which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On

@@ -47,6 +47,13 @@ class LoopError(RuntimeError):
     pass
 
 
+class OperatingPointError(LoopError):
+    pass
+
+
+TRANSIENT_OP = "Transient op started"
+
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -123,7 +130,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
-               ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0):
+               ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=()):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -151,7 +158,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     writes the FCW step that many ckr cycles after lock rises. handover, if
     not 0, clocks the logic from the output clock until a preset run's
     period and gains are ready, and from ckr at cycle handover on, so that
-    tracking starts at that reference edge.
+    tracking starts at that reference edge. grounded lists nodes held at
+    0 V in the operating point, as kick is.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -353,7 +361,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     reference = "xpll.fref_b" if joined else "fref_b"
     if kick:
         supply = f" v({ring_supply[0]})={ring_supply[1]:.4f}" if ring_supply else ""
-        lines += [f".ic v({kick})=0{supply}", ""]
+        lines += _wrap([f"v({node})=0" for node in grounded] + [f"v({kick})=0{supply}"], ".ic")
+        lines.append("")
     lines += [".control",
               "set num_threads=1",
               "set rndseed=1",
@@ -366,15 +375,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
               # KLU gave the same clk_out edges as Sparse 1.3 to 0.3 ps over
               # the first 40 ns of the tt transistor deck, in a quarter of the
               # CPU time (190 s against 835 s, 2026-12-20).
-              "option klu"]
-    if "dco" in transistor:
-        # The bottom plates of the band units that are off have no DC path
-        # but their switch, and at the slow corner the operating point then
-        # failed gmin and source stepping and fell back on a transient op
-        # that had not ended after ten minutes of CPU. With 1 Tohm from each
-        # node to ground, which draws about a picoamp, it converged in 16 s.
-        lines.append("option rshunt=1e12")
-    lines += [
+              "option klu",
               # XSPICE cuts trtol to 1 whenever an A device is present; the
               # fit decks have none and run at the SPICE default of 7, which
               # the loop decks keep so that both see the same DCO. In the same
@@ -431,7 +432,18 @@ def run(folder, spiceinit=True):
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            # ngspice's last resort for the operating point is a transient of
+            # 10 us, hours of CPU for the transistor loop, so the run stops there.
+            if TRANSIENT_OP in (folder / "ngspice.log").read_text(errors="replace"):
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                raise OperatingPointError(f"the operating point of {deck} did not converge, and ngspice "
+                                          f"started its transient operating point")
+            time.sleep(1)
         process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.time() - wall
     cpu = usage.ru_utime + usage.ru_stime

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import json
+import re
 import resource
 import sys
 from pathlib import Path
@@ -157,18 +158,44 @@ class Run:
 # ----------------------------------------------------------------------------
 
 
+def bottom_plates():
+    """Bottom-plate nodes of the DCO's band units, as named in its cell."""
+    text = (ROOT / "cells" / "dco.spice").read_text()
+    nodes = sorted(set(re.findall(r"^x\S+\s+n\d\s+(bb\d+_\d+)\s+cap_cmim\b", text, re.MULTILINE)))
+    if not nodes:
+        raise SystemExit("no band-unit bottom plate (bbK_N on a cap_cmim) found in cells/dco.spice")
+    return [f"xpll.xdco.{node}" for node in nodes]
+
+
 def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log,
              release_cycles=RELEASE_CYCLES, fcw_start=FCW, fit_values=None, **options):
     folder = corner.folder / name
-    behavioural_loop.write_deck(
-        folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
-        stop_cycle / F_REF * 1e9 + 5,
-        transistor=transistor, release_cycles=release_cycles, header=corner.header, cells=[corner.netlist],
-        osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
-        kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
-        ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if transistor == ALL_BLOCKS else None,
-        probes=PROBES if transistor == ALL_BLOCKS else (), **options)
-    paths = behavioural_loop.run(folder, spiceinit=False)
+    joined = transistor == ALL_BLOCKS
+
+    def attempt(grounded):
+        behavioural_loop.write_deck(
+            folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
+            stop_cycle / F_REF * 1e9 + 5,
+            transistor=transistor, release_cycles=release_cycles, header=corner.header, cells=[corner.netlist],
+            osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
+            kick=f"xpll.{KICK}" if joined else None,
+            ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if joined else None,
+            probes=PROBES if joined else (), grounded=grounded, **options)
+        return behavioural_loop.run(folder, spiceinit=False)
+
+    # The operating point of the transistor deck has floating band-unit
+    # bottom plates wherever a switch is off. Held at 0 V, where their
+    # switches' leakage takes them, they let it converge at tt and at the
+    # slow corner; at the fast corner it converged only with them free
+    # (source stepping), so that is the second try.
+    if joined:
+        try:
+            paths = attempt(bottom_plates())
+        except behavioural_loop.OperatingPointError as error:
+            log(f"{name} run: {error}; run again with the bottom plates free in the operating point")
+            paths = attempt(())
+    else:
+        paths = attempt(())
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
     return Run(paths, corner.vdd)
 

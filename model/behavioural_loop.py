@@ -47,6 +47,13 @@ class LoopError(RuntimeError):
     pass
 
 
+class OperatingPointError(LoopError):
+    pass
+
+
+TRANSIENT_OP = "Transient op started"
+
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -85,8 +92,8 @@ def dco_frequency(fit, band, fine):
             * (1 + fit["band_ratio"]) ** (band - fit["band_center"]))
 
 
-def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, step_after_lock=0):
-    """The thirteen words of host.mem, in the order read by model/pll_cosim.sv."""
+def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, step_after_lock=0, handover=0):
+    """The fourteen words of host.mem, in the order read by model/pll_cosim.sv."""
     def signed12(cycles):
         return round(cycles * 4096) & 0x1FFF
 
@@ -107,6 +114,7 @@ def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, ste
         signed12(preset.get("preset_phase", 0.3)),
         round(fcw_step * 2 ** 16),
         step_after_lock,
+        handover,
     ]
     for word in words:
         if not 0 <= word < 2 ** 24:
@@ -122,7 +130,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
-               ring_supply=None, probes=(), mode=1, step_after_lock=0):
+               ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=()):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -147,7 +155,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     transistor, the deck instantiates cells/pll_analog.spice. probes are
     more vectors for waves.txt. mode 0 leaves the logic to its own start-up
     (band search, gain estimate, tracking), and step_after_lock, if not 0,
-    writes the FCW step that many ckr cycles after lock rises.
+    writes the FCW step that many ckr cycles after lock rises. handover, if
+    not 0, clocks the logic from the output clock until a preset run's
+    period and gains are ready, and from ckr at cycle handover on, so that
+    tracking starts at that reference edge. grounded lists nodes held at
+    0 V in the operating point, as kick is.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -185,7 +197,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         raise LoopError(f"host start {start_cycle} is negative")
     if step_cycle <= start_cycle + 12:
         raise LoopError(f"step cycle {step_cycle} falls before the preset load")
-    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode, step_after_lock)
+    if handover and mode != 1:
+        raise LoopError("the pre-roll serves preset runs only")
+    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode, step_after_lock, handover)
     (folder / "host.mem").write_text("".join(f"{word:06x}\n" for word in words))
 
     rule = "* " + "=" * 76
@@ -347,7 +361,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     reference = "xpll.fref_b" if joined else "fref_b"
     if kick:
         supply = f" v({ring_supply[0]})={ring_supply[1]:.4f}" if ring_supply else ""
-        lines += [f".ic v({kick})=0{supply}", ""]
+        lines += _wrap([f"v({node})=0" for node in grounded] + [f"v({kick})=0{supply}"], ".ic")
+        lines.append("")
     lines += [".control",
               "set num_threads=1",
               "set rndseed=1",
@@ -417,7 +432,18 @@ def run(folder, spiceinit=True):
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            # ngspice's last resort for the operating point is a transient of
+            # 10 us, hours of CPU for the transistor loop, so the run stops there.
+            if TRANSIENT_OP in (folder / "ngspice.log").read_text(errors="replace"):
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                raise OperatingPointError(f"the operating point of {deck} did not converge, and ngspice "
+                                          f"started its transient operating point")
+            time.sleep(1)
         process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.time() - wall
     cpu = usage.ru_utime + usage.ru_stime

@@ -16,7 +16,7 @@ TDC transfer: step, span, power and code density
 .param ramp   = 5p
 .param tref   = {tckv + ramp}
 .param tckv0  = 0.25n
-.param tref0  = 6.25n
+.param tref0  = 8.25n
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -151,9 +151,10 @@ set num_threads=1
 option klu
 let missing = 0
 
-* Step and idle power, fref held low
+* Step and idle power, fref held low. The run lasts 8 ns so that the second
+* wave reaches tap 40 at steps up to 115 ps.
 save v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) i(vsup) v(vsup)
-tran 10p 6n
+tran 10p 8n
 
 let tckv  = 1/900e6
 let twave = 0.2e-9 + 2*tckv
@@ -187,9 +188,9 @@ let step = mean(steps)
 let step_ps = 1e12*step
 let span_ps = 40*step_ps
 
-let tidle = 6e-9 - 2*tckv
+let tidle = 8e-9 - 2*tckv
 let i_idle = 1
-meas tran i_idle avg i(vsup) from=$&tidle to=6e-9
+meas tran i_idle avg i(vsup) from=$&tidle to=8e-9
 let missing = missing + (i_idle gt 0)
 
 * Ramp over one ckv period and three steps, after 20 ns of warm-up in which
@@ -255,6 +256,9 @@ if missing eq 0
 else
   echo "tdc_transfer: $&missing measurements missed, no figures printed"
 end
+
+* CPU time of the analyses
+rusage time
 .endc
 
 .end

@@ -16,6 +16,10 @@ through a pass gate. The inverted copy drives the tap chain (``tap0`` to
 tap k and tapb k carry opposite phases of the same ckv edge with no designed
 skew.
 
+Tap k and tapb k are joined by a weak inverter each way. The pair holds the
+two chains together, so that mismatch of the stages can't make them drift
+apart along their length (Section 7.2).
+
 Sampler k compares tap k (its + input) with tapb k on the rising edge of fref
 and sets ``q<k>`` when tap k is the higher. Every input pair therefore
 crosses near mid-supply, whichever way ckv moves, and every code step has the
@@ -62,8 +66,12 @@ minimum length of 0.13 um. The main choices are listed below.
 ==================  ========  ========  ==============================================
 Device              nMOS W    pMOS W    Reason
 ==================  ========  ========  ==============================================
-Delay inverter      0.55 um   0.80 um   About 42 ps step at tt into one tap load (next
-                                        inverter, one sampler input, 10 um of wire)
+Delay inverter      0.55 um   0.80 um   About 51 ps step at tt into one tap load (next
+                                        inverter, one sampler input, two coupling
+                                        inverters, 10 um of wire)
+Chain coupling      0.15 um   0.22 um   About a quarter of a delay inverter, holds the
+                                        chains within 9 ps of each other in the
+                                        mismatch samples tried
 Split pass gate     0.30 um   0.90 um   Arrives with the split inverter, within 4.5 ps
                                         at tt
 Sampler input pair  0.40 um             Light tap load, offset small against a step
@@ -82,7 +90,8 @@ tap k and tapb k cross mid-supply within 0.5 ps (one edge direction) and
 corner and within 0.8 ps and 3.4 ps at the fast corner. They cross each
 other between 0.50 V and 0.62 V.
 
-The cell holds 946 MOS devices, 760 of them in the samplers.
+The cell holds 1110 MOS devices, 760 of them in the samplers and 164 in the
+chain coupling.
 
 4 Performance
 =============
@@ -301,27 +310,55 @@ shown above.
 7.2 Alternating codes
 ---------------------
 
-With nominal devices, the codes of rising ckv edges alternate by about two
-ramp steps (0.25 LSB) at tt, slow and ss at -40 C, while the falling-edge
-codes do not. In the mismatch samples the alternation grows. The rising-edge
-codes of sample 4 alternate between 11 to 13 and 3 to 5 ramp steps from code
-1 to code 38, which gives a DNL of -0.63 LSB and misses the limit of
-0.5 LSB. Falling-edge codes alternate by up to six ramp steps over part of
-the chain in samples 1 and 2 (codes 29 to 37 and 9 to 17), and code 0 of the
-falling edges is two to four ramp steps wide in every run.
+Without the chain coupling, the codes of rising ckv edges alternated by about
+two ramp steps (0.25 LSB) at tt, slow and ss at -40 C with nominal devices,
+while the falling-edge codes did not. In the mismatch samples the alternation
+grew. The rising-edge codes of sample 4 alternated between 11 to 13 and 3 to
+5 ramp steps from code 1 to code 38, which gave a DNL of -0.63 LSB. In the CI
+run of commit 450f4e1, four of the ten tt samples missed the DNL limit of
+0.5 LSB: 0.633 (sample 4), 0.504 (6), 0.756 (8) and 0.579 (10).
 
-The cause is not traced. An alternation along one edge kind is what a
-skew between the chains gives, since the pair then crosses above mid-supply
-in one direction and below it in the other, and the sampler decides low
-crossings later, as in the adjacent-tap design but scaled down. The split's
-skew differs with the edge direction (0.5 ps and 4.5 ps at tt, 0.1 ps and
-8.4 ps at the slow corner), mismatch of the split's few small devices shifts
-it for the whole chain (sample 4), and mismatch of the chain stages makes the
-two chains drift apart along their length (samples 1 and 2). Weak
-cross-coupled inverters between tap k and tapb k, which hold the chains
-together, and a larger split are the fixes to try first. A sampler whose
-aperture depends less on the crossing level would help as well. None was
-tried.
+The cause is the skew between the two chains. Runs of 6 ns with fref held low
+(the first run of the deck, at tt with the mismatch header of each sample)
+give, for the first rising and falling ckv edge, the time between the vdd/2
+crossings of tap k and tapb k and the level at which the two cross each
+other. They are listed below. Without the coupling, the skew walks along the
+chain, because each stage's rise and fall delays differ by mismatch and add
+up in opposite order in the two chains. The sampler then sees the pair cross
+far from mid-supply, and it decides low crossings later than high ones. The
+good sample 7 has as much skew as sample 4, so the skew read this way does
+not rank the samples, but every large alternation sits where the skew is
+large.
+
+======  ==================  ===========  ============  ============
+Sample  Coupling            Largest      Pair crossing  CPU s
+                            skew ps      V
+======  ==================  ===========  ============  ============
+4       none                15.3         0.42 to 0.77   16
+8       none                31.8         0.26 to 0.94   16
+7       none                14.2         0.43 to 0.76   15
+2       none                9.8          0.48 to 0.71   16
+4       0.15/0.22 um        7.2          0.53 to 0.64   17
+8       0.15/0.22 um        8.7          0.52 to 0.62   17
+4       0.30/0.44 um        8.0          0.53 to 0.61   17
+8       0.30/0.44 um        9.2          0.52 to 0.60   17
+======  ==================  ===========  ============  ============
+
+Three attempts were allowed: weak cross-coupled inverters between tap k and
+tapb k, a larger split, and a sampler whose aperture depends less on the
+crossing level. The first was tried first, since the skew grows along the
+chain and a larger split would only remove its start. The stronger pair
+(0.30/0.44 um) held the chains no closer than the minimum one, so the minimum
+pair was run through the ramp. The ramps used the deck of Section 9 and the
+header of each tt sample, in plain ngspice, one process a sample.
+
+ATTEMPT_TABLE
+
+The coupling ends the alternation. The rising-edge codes of sample 8 run
+between 7 and 10 ramp steps along the whole chain, where they ran from 2 to
+14 before. The coupling pair loads each tap, so the step grows by about 20 %
+at every corner, the power by about 0.23 mW, and the ramp needs 14 % fewer
+conversions at the longer step. The second and third attempts were not made.
 
 7.3 Conversion rate of the ramp
 -------------------------------

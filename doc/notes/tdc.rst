@@ -97,40 +97,37 @@ chain coupling.
 =============
 
 The figures below come from ``benches/tdc_transfer.spice`` with
-``benches/tdc_transfer.py``, run with ``signoff sim
-signoff/kitdcsynth.toml tdc_transfer --corner C --samples 0``. The TDC and
-its testbench hold no kit resistor or capacitor, so the passive corners do
-not change these figures. CPU is the user and system time of the whole
-``signoff sim`` command, one ngspice process.
+``benches/tdc_transfer.py`` at commit c5e3f3f, with the chain coupling and
+the sine sources. The tt row was run with ``make tdc`` (``signoff sim
+signoff/kitdcsynth.toml tdc_transfer --corner tt --samples 0``). The slow and
+fast rows were run in plain ngspice with the header that signoff writes for
+the corner, followed by ``benches/tdc_transfer.py``. The TDC and its
+testbench hold no kit resistor or capacitor, so the passive corners do not
+change these figures. CPU is the user and system time of the ngspice
+process at slow and fast, and the analysis time that the deck prints at tt,
+on a machine running up to ten other simulations.
 
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
-Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s   Commit
+=======================  =======  =======  ========  =======  =======  =========  ======
+Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s
                                                                        ps
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
-tt, 1.20 V, 25 C         42.79    1712     0.85      0.230    0.286    43.58      1208    8843e80
-slow: ss, 1.14 V, 125 C  60.74    2429     0.75      0.267    0.248    62.15      1017    8843e80
-fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.336    0.450    31.31      1576    bd53d60
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
+=======================  =======  =======  ========  =======  =======  =========  ======
+tt, 1.20 V, 25 C         51.28    2051     1.08      0.226    0.226    52.31      1229
+slow: ss, 1.14 V, 125 C  72.39    2896     0.95      0.140    0.156    73.66      842
+fast: ff, 1.26 V, -40 C  36.67    1467     1.24      0.142    0.208    37.32      1682
+=======================  =======  =======  ========  =======  =======  =========  ======
 
 The step stays within the limit of 100 ps at the slow corner and the span
 exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with
 ckv at 900 MHz. It is below the 1.5 mW budget, since the two chains are made
-of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
+of small inverters. The mean code width of the ramp (code LSB) is about 2 %
 longer than the chain step measured with fref held low, because the samplers
 load the taps more while they evaluate.
 
-The runs at commit 8843e80 started the ramp's operating point again with
-``alterparam`` and ``reset``. From commit 9f401cf the ramp's source is
-altered in place, which changes only the operating point the ramp starts
-from, ahead of the 20 ns of warm-up. ``make tdc`` at commit 38b389d, with the source
-altered in place, gave the same tt figures to the printed digits, with one
-undecided bit, in 1212 s of CPU.
-
-The table above was made with pulse sources. With the sine sources of
-Section 9 the deck gave a step of 42.79 ps, a span of 1712 ps, 0.85 mW, a
-DNL of 0.225 LSB and an INL of 0.258 LSB at tt (964 s of CPU), and a step of
-60.74 ps, 0.75 mW, a DNL of 0.339 LSB and an INL of 0.339 LSB at the slow
-corner (771 s), run outside signoff (Section 7.1).
+Before the coupling, the CI run of commit 450f4e1 (pulse sources) read a
+step of 42.79, 60.74 and 30.48 ps (tt, slow, fast), a span of 1712, 2429
+and 1219 ps, a DNL of 0.230, 0.267 and 0.336 LSB and an INL of 0.286, 0.248
+and 0.450 LSB, in 1208, 1017 and 1576 s of CPU. The coupling lengthens the
+step by about 20 % and adds about 0.25 mW at every corner.
 
 5 Linearity
 ===========
@@ -186,34 +183,36 @@ input raise an error. The tests are in ``tests/test_measure_histogram.py``.
 5.3 Results
 -----------
 
-The code widths at tt and slow are within one ramp step of the mean for the
-falling kind, apart from code 0, which is two ramp steps wide (+0.22 LSB) in
-both runs. The rising kind alternates between 9 and 7 ramp steps from one end
-of the chain to the other (about +0.11 and -0.14 LSB), with single codes at
-10 and 6 at the slow corner. Alternating codes are the largest term of DNL
-in every run (Section 7.2). The worst INL with nominal devices is 0.45 LSB,
-at the fast corner, where the rising-edge codes lean short over the first
-half of the chain and long over the second.
+With the chain coupling and nominal devices, the codes of both edge kinds are
+7 to 9 ramp steps wide along the whole chain at every corner, against a mean
+of about 8.2. Code 0 of both kinds is 9 steps wide at slow and fast. The
+alternation of the rising-edge codes that set DNL before the coupling
+(Section 7.2) is gone.
 
 The mismatch samples were run outside signoff, because ``signoff sim`` with
 ``--samples`` also reruns the nominal corner. Each run used the header that
 signoff writes for a tt sample (``mos_tt_mismatch`` and the other mismatch
 libraries of the corner, ``.option seed=N`` for sample N) in front of
 ``cells/tdc.spice`` and the deck, in plain ngspice, followed by
-``benches/tdc_transfer.py``.
+``benches/tdc_transfer.py``. The samples at commit c5e3f3f are listed below,
+against the CI run of commit 450f4e1 before the coupling. The CPU times were
+taken on a machine running up to ten other simulations.
 
-The samples run at commit 9f401cf are listed below. Samples 5 to 10 were not
-run for lack of time. Sample 4 misses the DNL limit of 0.5 LSB (Section 7.2).
-
-======  =======  =======  =======  =========  ======
-Sample  Step ps  DNL LSB  INL LSB  Code LSB   CPU s
-                                   ps
-======  =======  =======  =======  =========  ======
-1       42.82    0.460    0.460    43.78      1031
-2       42.79    0.341    0.362    43.61      1036
-3       42.76    0.388    0.388    43.79      1096
-4       42.58    0.633    0.531    43.71      1289
-======  =======  =======  =======  =========  ======
+======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
+Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   CPU s   Undecided
+        before      coupled     before      coupled              ps                 bits
+======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
+1       0.460       0.226       0.460       0.340       51.31    52.42      1206    0
+2       0.341       not run     0.362
+3       0.388       not run     0.388
+4       0.633       0.221       0.531       0.324       51.14    52.16      1085    0
+5       0.467       not run     0.577
+6       0.504       0.225       0.522       0.225       51.16    52.27      1251    0
+7       0.234       not run     0.350
+8       0.756       0.226       0.662       0.291       51.36    52.52      1078    0
+9       0.458       not run     0.476
+10      0.579       0.142       0.458       0.208       51.44    52.39      1058    0
+======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
 
 6 Crossings
 ===========
@@ -291,21 +290,28 @@ against the first) changes only codes at the ends of the window.
 The deck therefore keeps the 10 ps limit and drives both clocks from sines
 squared up by two kit inverters (Section 9), which sets no breakpoints and
 needs 19 % fewer time points. The ramp also starts at 2.92 ns instead of
-6.2 ns. The sine deck at the slow corner gave a step of 60.74 ps, a DNL of
+6.2 ns. Without the chain coupling, the sine deck at the slow corner gave a step of 60.74 ps, a DNL of
 0.339 LSB and an INL of 0.339 LSB (code LSB 62.25 ps, 10 undecided bits) in
 771 s of CPU, against 0.267 and 0.248 LSB with pulse sources. Its widths
 agree with the reference within one ramp step at all 78 codes, 56 of them
 equal. The falling-edge code 0 is one ramp step wider, which is one step of
 DNL. At that corner the sampled ckv phases are not aligned with the
 reference, so a part of a ramp step of offset is enough to move the worst
-code by one step. The fast corner has not been run with the sine deck.
+code by one step. The fast corner was not run with the sine deck before
+the coupling.
 
-One run at tt still takes about 16 minutes of CPU, twice the plan, and the
-fast corner will take about 21 minutes, so the 13 runs need about three
-CPU hours. What is left would change the measurement. A coarser ramp or a
-ramp over half a period would halve the time and read DNL more coarsely or
-for one edge kind a code, and a longer step limit stretches the chain as
-shown above.
+The chain coupling of Section 7.2 (commit c5e3f3f) then raised the cost
+again. Its longer step needs 14 % fewer conversions (216 at tt), and the
+ramp at tt has 24 489 time points, but a point costs about 49 ms of CPU
+against 33 ms without the coupling, more than its 164 devices (16 %) explain.
+Newton iteration counts were not read for these runs. One ramp took 1229 s
+at tt (``make tdc``), 842 s at the slow corner and 1682 s at the fast
+corner, so the 13 runs of CI need about four CPU hours, as before the work
+of this section. The plan of 8 minutes a run is not met.
+
+What is left would change the measurement. A coarser ramp or a ramp over
+half a period would halve the time and read DNL more coarsely or for one edge
+kind a code, and a longer step limit stretches the chain as shown above.
 
 7.2 Alternating codes
 ---------------------
@@ -330,19 +336,19 @@ good sample 7 has as much skew as sample 4, so the skew read this way does
 not rank the samples, but every large alternation sits where the skew is
 large.
 
-======  ==================  ===========  ============  ============
-Sample  Coupling            Largest      Pair crossing  CPU s
-                            skew ps      V
-======  ==================  ===========  ============  ============
-4       none                15.3         0.42 to 0.77   16
-8       none                31.8         0.26 to 0.94   16
-7       none                14.2         0.43 to 0.76   15
-2       none                9.8          0.48 to 0.71   16
-4       0.15/0.22 um        7.2          0.53 to 0.64   17
-8       0.15/0.22 um        8.7          0.52 to 0.62   17
-4       0.30/0.44 um        8.0          0.53 to 0.61   17
-8       0.30/0.44 um        9.2          0.52 to 0.60   17
-======  ==================  ===========  ============  ============
+======  ============  ========  ============  =====
+Sample  Coupling      Largest   Pair          CPU s
+                      skew ps   crossing V
+======  ============  ========  ============  =====
+4       none          15.3      0.42 to 0.77  16
+8       none          31.8      0.26 to 0.94  16
+7       none          14.2      0.43 to 0.76  15
+2       none          9.8       0.48 to 0.71  16
+4       0.15/0.22 um  7.2       0.53 to 0.64  17
+8       0.15/0.22 um  8.7       0.52 to 0.62  17
+4       0.30/0.44 um  8.0       0.53 to 0.61  17
+8       0.30/0.44 um  9.2       0.52 to 0.60  17
+======  ============  ========  ============  =====
 
 Three attempts were allowed: weak cross-coupled inverters between tap k and
 tapb k, a larger split, and a sampler whose aperture depends less on the
@@ -352,7 +358,21 @@ chain and a larger split would only remove its start. The stronger pair
 pair was run through the ramp. The ramps used the deck of Section 9 and the
 header of each tt sample, in plain ngspice, one process a sample.
 
-ATTEMPT_TABLE
+The ramps of the first attempt, at commit c5e3f3f, are listed below against
+the CI run of commit 450f4e1 without the coupling. The CPU times were taken
+on a machine running up to ten other simulations.
+
+======  ==========  ==========  ==========  ==========  =======  =========  ========  ======
+Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   Power mW  CPU s
+        before      coupled     before      coupled              ps
+======  ==========  ==========  ==========  ==========  =======  =========  ========  ======
+8       0.756       0.226       0.662       0.291       51.36    52.52      1.08      1077
+4       0.633       0.221       0.531       0.324       51.14    52.16      1.08      1084
+10      0.579       0.142       0.458       0.208       51.44    52.39      1.09      1057
+6       0.504       0.225       0.522       0.225       51.16    52.27      1.08      1250
+======  ==========  ==========  ==========  ==========  =======  =========  ========  ======
+
+No bit was left undecided in these four runs.
 
 The coupling ends the alternation. The rising-edge codes of sample 8 run
 between 7 and 10 ramp steps along the whole chain, where they ran from 2 to
@@ -365,9 +385,10 @@ conversions at the longer step. The second and third attempts were not made.
 
 The ramp clocks fref at about 900 MHz, so the samplers have 0.56 ns of high
 and of low phase against 10 ns in operation. q is read just before the next
-fref edge. At the slow corner 7 bits, and at ss and -40 C 3 bits, were still
-within vdd/4 of mid-supply there and were decided at mid-supply. The 1 ns
-settling of q that the logic relies on was not checked for the present
+fref edge. With the chain coupling, 8 bits at the slow corner and none at tt
+or fast were still within vdd/4 of mid-supply there and were decided at
+mid-supply (before the coupling, 7 bits at slow and 3 at ss and -40 C). The
+1 ns settling of q that the logic relies on was not checked for the present
 sampler.
 
 7.4 Delay from ckv to tap 0
@@ -387,8 +408,9 @@ ss, 1.14 V and -40 C, so its deck started from ``uic``. The present deck
 converges there, since the second run of the deck starts from the first
 run's solution.
 
-The cell grew from 776 to 946 MOS devices, so a transistor-level loop run
-that holds it takes longer than before.
+The cell grew from 776 to 946 MOS devices with the two chains, and to 1110
+with their coupling, so a transistor-level loop run that holds it takes
+longer than before.
 
 8 Design notes
 ==============
@@ -419,8 +441,9 @@ operating point decided later than  charge from the last decision              o
 the rest at ss, 125 C
 Duplicate time rows in the ramp     wrdata's default 8 digits                  ``set numdgt=14`` before wrdata
 file
-DNL -0.63 LSB in mismatch sample    Codes of one edge kind alternate along     Not found yet (Section 7.2)
-4 at tt                             the chain
+DNL -0.63 LSB in mismatch sample    The two chains drift apart by up to 30 ps  Weak cross-coupled inverters between tap
+4 at tt, four of ten samples over   along their length under mismatch, and     k and tapb k (Section 7.2)
+0.5 LSB                             the pairs cross far from mid-supply
 Ramp at 1208 s of CPU at tt, twice  10 ps steps over 286 ns, and the pulse     Sine sources squared up by kit inverters,
 the plan                            sources' breakpoints added 19 % more time  964 s; still above the plan (Section 7.1)
                                     points
@@ -428,6 +451,8 @@ Ramp with a 22 ps step limit read   Trapezoidal error adds up along the        1
 0.10 LSB more DNL                   chain, 1.3 % longer codes
 Behavioural (B) clock sources       KLU with the B sources failed at the       Sine sources and kit inverters
 stopped at the first step           first time step ("timestep too small")
+Slow ramp of the coupled TDC        The second ckv wave of the 6 ns first run  First run lengthened to 8 ns
+printed no figures                  had not reached tap 40 at a 72 ps step
 ==================================  =========================================  ==========================================
 
 9 Testbench

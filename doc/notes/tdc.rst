@@ -231,10 +231,11 @@ ss transistors, bcs passives   not run separately
 ff transistors, wcs passives   not run separately
 =============================  =======================  =======  =======  =======  =======  ======  =======
 
-At ss, 1.14 V and -40 C both operating points of the deck converged, so the
-``uic`` start of the adjacent-tap design is no longer needed (Section 7.5).
-The ff, 1.14 V, 125 C case was not run for lack of time, since a ramp at the
-fast process takes about 26 minutes of CPU. The TDC and its testbench hold no
+The crossing runs were made before the chain coupling and the sine sources,
+and were not repeated. At ss, 1.14 V and -40 C both operating points of the
+deck converged, so the ``uic`` start of the adjacent-tap design is no longer
+needed (Section 7.5). The ff, 1.14 V, 125 C case was not run for lack of
+time, since a ramp at the fast process takes about 28 minutes of CPU. The TDC and its testbench hold no
 kit resistor or capacitor, so the two passive crossings simulate the same
 netlist as the slow and fast corners.
 
@@ -377,7 +378,7 @@ No bit was left undecided in these four runs.
 The coupling ends the alternation. The rising-edge codes of sample 8 run
 between 7 and 10 ramp steps along the whole chain, where they ran from 2 to
 14 before. The coupling pair loads each tap, so the step grows by about 20 %
-at every corner, the power by about 0.23 mW, and the ramp needs 14 % fewer
+at every corner, the power by 0.2 to 0.3 mW, and the ramp needs 14 % fewer
 conversions at the longer step. The second and third attempts were not made.
 
 7.3 Conversion rate of the ramp
@@ -469,7 +470,7 @@ pulse sources, whose fref pin rose 470.8 ps after a falling ckv pin.
 
 Each q is loaded with a kit
 inverter and 10 fF of route, and the supply enters through 1 Ω. The deck runs
-twice. The first run, 6 ns with fref held low, gives ``step_ps``, the mean
+twice. The first run, 8 ns with fref held low, gives ``step_ps``, the mean
 tap delay over the 40 compared stages from the vdd/2 crossings of ``tap0`` to
 ``tap40`` for one rising and one falling ckv edge, and ``span_ps``, 40 times
 that, together with the idle supply current. The second run is the ramp of

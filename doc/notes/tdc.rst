@@ -203,8 +203,8 @@ Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   CPU 
         before      coupled     before      coupled              ps                 bits
 ======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
 1       0.460       0.226       0.460       0.340       51.31    52.42      1206    0
-2       0.341       not run     0.362
-3       0.388       not run     0.388
+2       0.341       0.226       0.362       0.255       51.17    52.24      1150    0
+3       0.388       0.223       0.388       0.282       51.36    52.52      1172    0
 4       0.633       0.221       0.531       0.324       51.14    52.16      1085    0
 5       0.467       not run     0.577
 6       0.504       0.225       0.522       0.225       51.16    52.27      1251    0

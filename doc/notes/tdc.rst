@@ -326,7 +326,7 @@ run of commit 450f4e1, four of the ten tt samples missed the DNL limit of
 0.5 LSB: 0.633 (sample 4), 0.504 (6), 0.756 (8) and 0.579 (10).
 
 The cause is the skew between the two chains. Runs of 6 ns with fref held low
-(the first run of the deck, at tt with the mismatch header of each sample)
+(as in the first run of the deck, at tt with the mismatch header of each sample)
 give, for the first rising and falling ckv edge, the time between the vdd/2
 crossings of tap k and tapb k and the level at which the two cross each
 other. They are listed below. Without the coupling, the skew walks along the
@@ -334,8 +334,8 @@ chain, because each stage's rise and fall delays differ by mismatch and add
 up in opposite order in the two chains. The sampler then sees the pair cross
 far from mid-supply, and it decides low crossings later than high ones. The
 good sample 7 has as much skew as sample 4, so the skew read this way does
-not rank the samples, but every large alternation sits where the skew is
-large.
+not rank the samples. In sample 8 the largest alternation (rising-edge codes
+30 to 38, 2 to 14 ramp steps) sits where the skew is largest (20 to 32 ps).
 
 ======  ============  ========  ============  =====
 Sample  Coupling      Largest   Pair          CPU s
@@ -379,7 +379,11 @@ The coupling ends the alternation. The rising-edge codes of sample 8 run
 between 7 and 10 ramp steps along the whole chain, where they ran from 2 to
 14 before. The coupling pair loads each tap, so the step grows by about 20 %
 at every corner, the power by 0.2 to 0.3 mW, and the ramp needs 14 % fewer
-conversions at the longer step. The second and third attempts were not made.
+conversions at the longer step. A time point of the ramp costs about 45 %
+more CPU (Section 7.1). The coupling adds 164 MOS devices to every
+transistor-level run that holds the TDC, the loop bench among them, and its
+effect on the loop bench's CPU was not measured. The second and third
+attempts were not made.
 
 7.3 Conversion rate of the ramp
 -------------------------------

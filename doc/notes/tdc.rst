@@ -325,9 +325,9 @@ grew. The rising-edge codes of sample 4 alternated between 11 to 13 and 3 to
 run of commit 450f4e1, four of the ten tt samples missed the DNL limit of
 0.5 LSB: 0.633 (sample 4), 0.504 (6), 0.756 (8) and 0.579 (10).
 
-The cause is the skew between the two chains. Runs of 6 ns with fref held low
-(as in the first run of the deck, at tt with the mismatch header of each sample)
-give, for the first rising and falling ckv edge, the time between the vdd/2
+The cause is the skew between the two chains. Runs of 6 ns with fref held
+low, as in the first run of the deck, at tt with the mismatch header of each
+sample, give for the first rising and falling ckv edge the time between the vdd/2
 crossings of tap k and tapb k and the level at which the two cross each
 other. They are listed below. Without the coupling, the skew walks along the
 chain, because each stage's rise and fall delays differ by mismatch and add

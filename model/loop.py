@@ -34,7 +34,7 @@ LOCK_WINDOW_CYCLES = 0.125   # largest settled phase error from the lock point
 RELEASE_CYCLES = 2
 TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
 HANDOVER_CYCLE = 3           # ckr cycle from which pre-rolled logic runs on ckr
-PREROLL_TRACKING_CYCLE = 4   # reference edge by which pre-rolled logic has begun tracking
+PREROLL_TRACKING_CYCLE = 3   # reference edge at which pre-rolled logic begins tracking
 SETTLE_CYCLES = 240          # four integral time constants after the four-code start
 TONE_CYCLES = 136            # two periods of fR/64 and some
 MEASURE_CYCLES = 30          # last cycles of the tone window
@@ -184,16 +184,16 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
         return behavioural_loop.run(folder, spiceinit=False)
 
     # The operating point of the transistor deck has floating band-unit
-    # bottom plates wherever a switch is off. Held at 0 V, where their
-    # switches' leakage takes them, they let it converge at tt and at the
-    # slow corner; at the fast corner it converged only with them free
-    # (source stepping), so that is the second try.
+    # bottom plates wherever a switch is off. It converged with them free at
+    # tt and at the fast corner (source stepping there), and at the slow
+    # corner only with them held at 0 V, where their switches' leakage takes
+    # them, which fails at the fast corner.
     if joined:
         try:
-            paths = attempt(bottom_plates())
-        except behavioural_loop.OperatingPointError as error:
-            log(f"{name} run: {error}; run again with the bottom plates free in the operating point")
             paths = attempt(())
+        except behavioural_loop.OperatingPointError as error:
+            log(f"{name} run: {error}; run again with the bottom plates at 0 V in the operating point")
+            paths = attempt(bottom_plates())
     else:
         paths = attempt(())
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
@@ -353,7 +353,7 @@ def rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log):
     rerun_fit = dict(model_fit(block_fit), phase0=0.0, f_center=block_fit.f_center + free_running
                      - block_fit.frequency(preset["fine"]))
     options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit, handover=HANDOVER_CYCLE)
-    stop_cycle = PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES + 1
+    stop_cycle = PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES
     target = tdc_phase(transistor.t, transistor.waves["v(xpll.ckv_tdc)"], transistor.ref, corner.vdd)
     target_error = tracking_error(transistor, first_t)
     tracks, shifts, cpu = {}, {}, 0.0
@@ -414,11 +414,11 @@ def main(argv=None):
                                    step_cycle + STEP_CYCLES + 6, log, handover=HANDOVER_CYCLE)
         transistor_job = None
         if not arguments.skip_transistor:
-            # The run ends one cycle past the tenth tracking cycle, since
-            # each reference cycle on transistors costs about a minute of CPU.
-            # It starts at FCW 18.06, so that the step lands as tracking begins.
+            # The run ends 5 ns past the tenth tracking cycle, since each
+            # reference cycle on transistors costs about a minute of CPU. It
+            # starts at FCW 18.06, so that the step lands as tracking begins.
             transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                                         PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log, fcw_start=FCW_STEP,
+                                         PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES, log, fcw_start=FCW_STEP,
                                          handover=HANDOVER_CYCLE)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None

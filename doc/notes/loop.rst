@@ -70,6 +70,14 @@ commit ef52cf4).
 1.2 Solver and operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The transistor deck's operating point is found with the ring node ``n0``
+held at 0 V, which starts the ring, the ring supply at its fitted running
+level, and the 15 bottom plates of the band units at 0 V, since a plate
+whose switch is off has no other DC path than that switch's leakage. When
+ngspice still falls back on its transient operating point, a 10 us
+transient of the whole deck, the bench stops the run and starts it again
+with the plates free (Section 4).
+
 Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
 which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On
 the first 40 ns of the tt transistor deck, KLU gave the same clk_out edges as
@@ -346,3 +354,27 @@ and fix.
      - The right-sign check is the slope of the output frequency against
        the fine code over the tracking cycles, within half to twice the
        preset K_DCO
+   * - At the slow corner the transistor run was stopped by the bench's
+       60-minute time-out in the clean-clone CI run of commit 450f4e1
+     - Its operating point failed gmin and source stepping, with the
+       bottom plates of the band units that are off singular, and ngspice
+       fell back on its transient operating point, a 10 us transient of the
+       whole deck
+     - The deck holds the 15 bottom plates at 0 V in the operating point,
+       where their switches' leakage takes them, and converged in 65 s
+       at slow. The bench stops a run that starts a transient operating
+       point and runs it again with the plates free, which is how the fast
+       corner converges (source stepping, 146 s)
+   * - With 1 Tohm from every node to ground (``rshunt``) the slow
+       operating point converged, but the tt one no longer did
+     - The shunt reaches the devices' internal nodes as well
+     - Not used
+   * - With the logic pre-rolled on the output clock up to the cycle in
+       which it became ready, the settling run's phase error read 13 cycles
+       and the fine code railed
+     - The logic aligned the reference phase on the sample that it had
+       captured on the last pre-roll edge, several reference cycles old
+     - The pre-roll stops one cycle before the logic is ready, so that it
+       aligns on a sample taken one reference cycle earlier on ckr, and
+       the host stops the run with an error if the logic becomes ready
+       during the pre-roll

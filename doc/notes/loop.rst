@@ -39,8 +39,7 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    lands as tracking begins. The logic is pre-rolled (Section 1.1), so that
    it tracks from reference edge 3. The cycles from edge 1 to tracking give
    the transistor DCO's free-running frequency at the preset code. The run
-   ends one cycle after the tenth tracking cycle, 15 cycles (305 ns) in
-   all.
+   ends 5 ns after the tenth tracking cycle, 265 ns in all.
 4. Rerun. The behavioural loop runs again from the same start, with its
    DCO moved to the transistor DCO's free-running frequency at the preset
    code, and the two phase-error trajectories are compared.
@@ -71,12 +70,16 @@ commit ef52cf4).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The transistor deck's operating point is found with the ring node ``n0``
-held at 0 V, which starts the ring, the ring supply at its fitted running
-level, and the 15 bottom plates of the band units at 0 V, since a plate
-whose switch is off has no other DC path than that switch's leakage. When
-ngspice still falls back on its transient operating point, a 10 us
-transient of the whole deck, the bench stops the run and starts it again
-with the plates free (Section 4).
+held at 0 V, which starts the ring, and the ring supply at its fitted
+running level. The bottom plates of the band units whose switch is off have
+no other DC path than that switch's leakage. With them free the operating
+point converged at tt and, through source stepping, at the fast corner, but
+not at the slow corner, where ngspice fell back on its transient operating
+point, a 10 us transient of the whole deck. The bench stops a run that
+starts a transient operating point and runs it again with the 15 plates
+held at 0 V in the operating point, where their leakage takes them. That
+converged at the slow corner and at tt, but not at the fast corner
+(Section 4).
 
 Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
 which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On
@@ -360,11 +363,11 @@ and fix.
        bottom plates of the band units that are off singular, and ngspice
        fell back on its transient operating point, a 10 us transient of the
        whole deck
-     - The deck holds the 15 bottom plates at 0 V in the operating point,
-       where their switches' leakage takes them, and converged in 65 s
-       at slow. The bench stops a run that starts a transient operating
-       point and runs it again with the plates free, which is how the fast
-       corner converges (source stepping, 146 s)
+     - The bench stops a run that starts a transient operating point and
+       runs it again with the 15 bottom plates held at 0 V in the operating
+       point, where their switches' leakage takes them. The slow operating
+       point then converged through gmin stepping (24 s of analysis in a
+       scratch run of commit 3370390)
    * - With 1 Tohm from every node to ground (``rshunt``) the slow
        operating point converged, but the tt one no longer did
      - The shunt reaches the devices' internal nodes as well

@@ -90,13 +90,13 @@ there fails CI. A row marked not in this run was added after the run that the
 table names.
 
 The loop bench makes two shorter runs in place of the whole transistor loop,
-which would take over 30 minutes a corner. The settling run closes the loop
+which would take about 1.7 hours of CPU a corner. The settling run closes the loop
 with the behavioural blocks and the logic, started with the fine code four
 codes off the fitted lock code, and gives the lock and tone figures. Its lock
 figure is printed only when the settled phase error lies within 1/8 cycle of
 the lock point. The transistor run has every block on transistors, is held at
-the fitted codes until tracking begins with a step to FCW 18.06, and runs for
-ten reference cycles after it. The bench fails unless that run counts right
+the fitted codes until tracking begins at reference edge 3 with a step to FCW
+18.06, and runs for ten reference cycles after it. The bench fails unless that run counts right
 and its first correction has the right sign and gain. It gives the power,
 and its phase error is compared with a behavioural rerun from the same start
 at the transistor DCO's free-running frequency for the agreement figure.

@@ -8,13 +8,22 @@
 
 .subckt tdc_behavioural ckv fref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 + q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32
-+ q33 q34 q35 q36 q37 q38 q39 vdd vss step=45p clk_to_q=500p
++ q33 q34 q35 q36 q37 q38 q39 vdd vss step=45p insertion_rise=90p
++ insertion_fall=90p aperture=1p clk_to_q=500p
+
+* Delays are from and to vdd/2 at the pins, as fitted from the cell: ckv
+* rising or falling to tap 0 on the chain's straight line, fref to the
+* samplers' decision, and fref to q. The bridges' 1 ps in and the 25 ps to
+* half of the ramp out are taken off.
 
 * Bridges in
 ain    [ckv fref]  [ckv_d fref_d]  tdc_adc
 
+* Sampling instant
+asmp   fref_d  fref_s  tdc_aperture
+
 * Delay line
-ainv0  ckv_d  tap0  tdc_inv
+ainv0  ckv_d  tap0  tdc_first
 ainv1  tap0   tap1  tdc_inv
 ainv2  tap1   tap2  tdc_inv
 ainv3  tap2   tap3  tdc_inv
@@ -58,47 +67,48 @@ ainv40 tap39  tap40 tdc_inv
 
 * Sampling flops
 * Away from an edge tap k+1 is the complement of tap k, so flop k samples tap k
-* alone and stands for sense amplifier k.
-aff0   tap0   fref_d  null null  qd0   null  tdc_dff
-aff1   tap1   fref_d  null null  qd1   null  tdc_dff
-aff2   tap2   fref_d  null null  qd2   null  tdc_dff
-aff3   tap3   fref_d  null null  qd3   null  tdc_dff
-aff4   tap4   fref_d  null null  qd4   null  tdc_dff
-aff5   tap5   fref_d  null null  qd5   null  tdc_dff
-aff6   tap6   fref_d  null null  qd6   null  tdc_dff
-aff7   tap7   fref_d  null null  qd7   null  tdc_dff
-aff8   tap8   fref_d  null null  qd8   null  tdc_dff
-aff9   tap9   fref_d  null null  qd9   null  tdc_dff
-aff10  tap10  fref_d  null null  qd10  null  tdc_dff
-aff11  tap11  fref_d  null null  qd11  null  tdc_dff
-aff12  tap12  fref_d  null null  qd12  null  tdc_dff
-aff13  tap13  fref_d  null null  qd13  null  tdc_dff
-aff14  tap14  fref_d  null null  qd14  null  tdc_dff
-aff15  tap15  fref_d  null null  qd15  null  tdc_dff
-aff16  tap16  fref_d  null null  qd16  null  tdc_dff
-aff17  tap17  fref_d  null null  qd17  null  tdc_dff
-aff18  tap18  fref_d  null null  qd18  null  tdc_dff
-aff19  tap19  fref_d  null null  qd19  null  tdc_dff
-aff20  tap20  fref_d  null null  qd20  null  tdc_dff
-aff21  tap21  fref_d  null null  qd21  null  tdc_dff
-aff22  tap22  fref_d  null null  qd22  null  tdc_dff
-aff23  tap23  fref_d  null null  qd23  null  tdc_dff
-aff24  tap24  fref_d  null null  qd24  null  tdc_dff
-aff25  tap25  fref_d  null null  qd25  null  tdc_dff
-aff26  tap26  fref_d  null null  qd26  null  tdc_dff
-aff27  tap27  fref_d  null null  qd27  null  tdc_dff
-aff28  tap28  fref_d  null null  qd28  null  tdc_dff
-aff29  tap29  fref_d  null null  qd29  null  tdc_dff
-aff30  tap30  fref_d  null null  qd30  null  tdc_dff
-aff31  tap31  fref_d  null null  qd31  null  tdc_dff
-aff32  tap32  fref_d  null null  qd32  null  tdc_dff
-aff33  tap33  fref_d  null null  qd33  null  tdc_dff
-aff34  tap34  fref_d  null null  qd34  null  tdc_dff
-aff35  tap35  fref_d  null null  qd35  null  tdc_dff
-aff36  tap36  fref_d  null null  qd36  null  tdc_dff
-aff37  tap37  fref_d  null null  qd37  null  tdc_dff
-aff38  tap38  fref_d  null null  qd38  null  tdc_dff
-aff39  tap39  fref_d  null null  qd39  null  tdc_dff
+* alone and stands for sense amplifier k. The flops take the taps at the
+* instant at which the cell's samplers decide, aperture after fref.
+aff0   tap0   fref_s  null null  qd0   null  tdc_dff
+aff1   tap1   fref_s  null null  qd1   null  tdc_dff
+aff2   tap2   fref_s  null null  qd2   null  tdc_dff
+aff3   tap3   fref_s  null null  qd3   null  tdc_dff
+aff4   tap4   fref_s  null null  qd4   null  tdc_dff
+aff5   tap5   fref_s  null null  qd5   null  tdc_dff
+aff6   tap6   fref_s  null null  qd6   null  tdc_dff
+aff7   tap7   fref_s  null null  qd7   null  tdc_dff
+aff8   tap8   fref_s  null null  qd8   null  tdc_dff
+aff9   tap9   fref_s  null null  qd9   null  tdc_dff
+aff10  tap10  fref_s  null null  qd10  null  tdc_dff
+aff11  tap11  fref_s  null null  qd11  null  tdc_dff
+aff12  tap12  fref_s  null null  qd12  null  tdc_dff
+aff13  tap13  fref_s  null null  qd13  null  tdc_dff
+aff14  tap14  fref_s  null null  qd14  null  tdc_dff
+aff15  tap15  fref_s  null null  qd15  null  tdc_dff
+aff16  tap16  fref_s  null null  qd16  null  tdc_dff
+aff17  tap17  fref_s  null null  qd17  null  tdc_dff
+aff18  tap18  fref_s  null null  qd18  null  tdc_dff
+aff19  tap19  fref_s  null null  qd19  null  tdc_dff
+aff20  tap20  fref_s  null null  qd20  null  tdc_dff
+aff21  tap21  fref_s  null null  qd21  null  tdc_dff
+aff22  tap22  fref_s  null null  qd22  null  tdc_dff
+aff23  tap23  fref_s  null null  qd23  null  tdc_dff
+aff24  tap24  fref_s  null null  qd24  null  tdc_dff
+aff25  tap25  fref_s  null null  qd25  null  tdc_dff
+aff26  tap26  fref_s  null null  qd26  null  tdc_dff
+aff27  tap27  fref_s  null null  qd27  null  tdc_dff
+aff28  tap28  fref_s  null null  qd28  null  tdc_dff
+aff29  tap29  fref_s  null null  qd29  null  tdc_dff
+aff30  tap30  fref_s  null null  qd30  null  tdc_dff
+aff31  tap31  fref_s  null null  qd31  null  tdc_dff
+aff32  tap32  fref_s  null null  qd32  null  tdc_dff
+aff33  tap33  fref_s  null null  qd33  null  tdc_dff
+aff34  tap34  fref_s  null null  qd34  null  tdc_dff
+aff35  tap35  fref_s  null null  qd35  null  tdc_dff
+aff36  tap36  fref_s  null null  qd36  null  tdc_dff
+aff37  tap37  fref_s  null null  qd37  null  tdc_dff
+aff38  tap38  fref_s  null null  qd38  null  tdc_dff
+aff39  tap39  fref_s  null null  qd39  null  tdc_dff
 
 * Bridges out
 aout [ qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15
@@ -108,11 +118,14 @@ aout [ qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15
 + q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 ]
 + tdc_dac
 
-.model tdc_adc  adc_bridge  (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model tdc_inv  d_inverter  (rise_delay={step} fall_delay={step})
-.model tdc_dff  d_dff       (clk_delay={clk_to_q} set_delay=1p reset_delay=1p
-+                            rise_delay=1p fall_delay=1p)
-.model tdc_dac  dac_bridge  (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model tdc_adc      adc_bridge  (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model tdc_aperture d_buffer    (rise_delay={max(aperture - 1p, 1p)} fall_delay={max(aperture - 1p, 1p)})
+.model tdc_first    d_inverter  (rise_delay={max(insertion_fall - 1p, 1p)}
++                                fall_delay={max(insertion_rise - 1p, 1p)})
+.model tdc_inv      d_inverter  (rise_delay={step} fall_delay={step})
+.model tdc_dff      d_dff       (clk_delay={max(clk_to_q - aperture - 26p, 1p)} set_delay=1p
++                                reset_delay=1p rise_delay=1p fall_delay=1p)
+.model tdc_dac      dac_bridge  (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 .ends tdc_behavioural
 
@@ -122,6 +135,9 @@ aout [ qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15
 
 .subckt counter_behavioural ckv ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd vss
 + clk_to_q=60p sample_to_q=80p
+
+* clk_to_q runs from ckv to the internal count, sample_to_q from ckr to cnt,
+* both at vdd/2, less the bridges' delays.
 
 * Bridges in
 ain    [ckv ckr]  [ckv_d ckr_d]  cnt_adc
@@ -164,9 +180,9 @@ aout   [s4 s3 s2 s1 s0 s6 s5]  [cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0]  cnt_dac
 .model cnt_late d_buffer    (rise_delay=20p fall_delay=20p)
 .model cnt_wtff d_tff       (clk_delay=1p set_delay=1p reset_delay=1p
 +                            rise_delay=1p fall_delay=1p)
-.model cnt_tff  d_tff       (clk_delay={clk_to_q} set_delay=1p reset_delay=1p
+.model cnt_tff  d_tff       (clk_delay={max(clk_to_q - 2p, 1p)} set_delay=1p reset_delay=1p
 +                            rise_delay=1p fall_delay=1p)
-.model cnt_reg  d_dff       (clk_delay={sample_to_q} set_delay=1p reset_delay=1p
+.model cnt_reg  d_dff       (clk_delay={max(sample_to_q - 27p, 1p)} set_delay=1p reset_delay=1p
 +                            rise_delay=1p fall_delay=1p)
 .model cnt_dac  dac_bridge  (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
@@ -177,6 +193,8 @@ aout   [s4 s3 s2 s1 s0 s6 s5]  [cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0]  cnt_dac
 * ----------------------------------------------------------------------------
 
 .subckt retimer_behavioural fref ckv ckr vdd vss clk_to_q=80p
+
+* clk_to_q runs from the ckv fall to ckr at vdd/2, less the bridges' delays
 
 * Bridges in
 ain    [fref ckv]  [fref_d ckv_d]  ret_adc
@@ -189,7 +207,7 @@ aff2   first   ~ckv_d  null null  ckr_d   null  ret_dff
 aout   [ckr_d]  [ckr]  ret_dac
 
 .model ret_adc  adc_bridge  (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model ret_dff  d_dff       (clk_delay={clk_to_q} set_delay=1p reset_delay=1p
+.model ret_dff  d_dff       (clk_delay={max(clk_to_q - 27p, 1p)} set_delay=1p reset_delay=1p
 +                            rise_delay=1p fall_delay=1p)
 .model ret_dac  dac_bridge  (out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 

@@ -28,9 +28,6 @@ FIT_DEFAULTS = {
     "band_center":         16,
     "k_fine2":             0.0,
     "duty":                0.5,
-    "tdc_clk_to_q":        500e-12,
-    "counter_clk_to_q":    60e-12,
-    "counter_sample_to_q": 80e-12,
     "retimer_clk_to_q":    80e-12,
     "phase0":              0.0,
 }
@@ -127,10 +124,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
-    band_ratio, duty), the TDC step tdc_step, the reference buffer's
-    reference_delay and reference_edge (20 to 80 %), and optional clock-to-output
-    delays (tdc_clk_to_q, counter_clk_to_q, counter_sample_to_q,
-    retimer_clk_to_q), all in SI units. preset holds band, fine, high and
+    band_ratio, duty), the TDC's tdc_step, tdc_insertion_rise,
+    tdc_insertion_fall, tdc_aperture and tdc_clk_to_q, the counter's
+    counter_clk_to_q and counter_sample_to_q, the reference buffer's
+    reference_delay and reference_edge (20 to 80 %), and optionally
+    retimer_clk_to_q, all in SI units. preset holds band, fine, high and
     low (TDC steps), kdco (Hz per fine code) and optional phase_offset and
     preset_phase (cycles). header is a file with the models, temperature,
     the parameter vdd and the kit standard cells (default: the typical
@@ -273,6 +271,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         else:
             lines += _wrap([ckv_tdc, "fref_b"] + QS +
                            ["vdd", "0", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
+                            f"insertion_rise={fit['tdc_insertion_rise']:.6g}",
+                            f"insertion_fall={fit['tdc_insertion_fall']:.6g}",
+                            f"aperture={fit['tdc_aperture']:.6g}",
                             f"clk_to_q={fit['tdc_clk_to_q']:.6g}"], "xtdc")
         if "counter" in transistor:
             lines += _wrap([ckv_cnt, "ckr"] + COUNTS + WRAPS + ["vdd", "0", "counter"], "xcnt")

@@ -2,10 +2,12 @@
 # fit.py      DCO and TDC measured at a corner, fitted for the model
 # ============================================================================
 
+import resource
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
+from measure.counter import counter_samples
 from measure.edges import edge_times
 from measure.waveform import read_wrdata
 from model import spice
@@ -15,6 +17,10 @@ BANDS = 32
 FINE_CODES = 256
 BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
 FINE_PINS = [f"fine{bit}" for bit in range(7, -1, -1)]
+MIN_CHANGED_BITS = 10        # q bits that change at the second reference edge
+COUNTER_SAMPLES = 3          # ckr edges of the counter run after its first
+MIN_COUNT_CROSSINGS = 12
+MIN_SAMPLE_CROSSINGS = 5
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -100,11 +106,22 @@ echo "ngspice done"
 """
 
 
+def reference_period(period_ns, cycles):
+    """A reference period near cycles clock periods, with half a period over.
+
+    Two reference edges then sample the chain half a clock period apart, so
+    that nearly every q bit changes between them.
+    """
+    return (round(cycles) + 0.5) * period_ns
+
+
 def chain_deck(corner, period_ns, stop_ns):
-    """The TDC driven by a clock of the DCO's period, with real edges, and fref at 50 MHz."""
+    """The TDC driven by a clock of the DCO's period, with real edges, and two reference edges."""
     taps = " ".join(f"v(xtdc.tap{k})" for k in range(41))
     q = " ".join(f"q{k}" for k in range(40))
     half = period_ns / 2
+    reference = reference_period(period_ns, 5 / period_ns)
+    loads = "\n".join(f"xlq{k:<3d} lq{k} q{k} vdd 0 sg13g2_inv_1\ncw_q{k:<3d} q{k} 0 10f" for k in range(40))
     return f"""* TDC chain at a {period_ns:.4f} ns clock
 .include "{corner.header}"
 .include "{corner.netlist}"
@@ -113,16 +130,60 @@ def chain_deck(corner, period_ns, stop_ns):
 vckv       ckv_src 0 pulse(0 {{vdd}} 0.5n 80p 80p {half - 0.08:.4f}n {period_ns:.4f}n)
 xckv1      ckv_mid ckv_src vdd 0 sg13g2_inv_4
 xckv2      ckv ckv_mid vdd 0 sg13g2_inv_4
-vfref      fref_src 0 pulse(0 {{vdd}} 3n 100p 100p 9.9n 20n)
+vfref      fref_src 0 pulse(0 {{vdd}} 3n 100p 100p {reference / 2 - 0.1:.4f}n {reference:.4f}n)
 rfref      fref_src fref 50
 xref       fref fref_b vdd 0 ref_buffer
 xtdc       ckv fref_b {q} vdd 0 tdc
+cw_ckv     ckv 0 4f
+cw_fref_b  fref_b 0 8f
+
+* Capture flop input of the logic, with 50 um of route, on each bit
+{loads}
 
 .control
 set num_threads=1
 option klu
 tran 10p {stop_ns}n
-wrdata taps.txt {taps}
+wrdata taps.txt v(ckv) v(fref_b) {taps} {" ".join(f"v({name})" for name in q.split())}
+echo "ngspice done"
+.endc
+.end
+"""
+
+
+def counter_deck(corner, period_ns, stop_ns):
+    """The counter clocked at the DCO's period, with ckr from the retimer, loaded as in pll_analog."""
+    half = period_ns / 2
+    reference = reference_period(period_ns, 3 / period_ns)
+    outputs = ["cnt4", "cnt3", "cnt2", "cnt1", "cnt0", "wrap1", "wrap0"]
+    loads = "\n".join(f"xl{name:<6s} l{name} {name} vdd 0 sg13g2_inv_1\ncw_{name:<6s} {name} 0 10f"
+                      for name in outputs)
+    vectors = ["ckv_cnt", "ckr"] + outputs + [f"xcnt.q{bit}" for bit in range(5)]
+    return f"""* Counter at a {period_ns:.4f} ns clock
+.include "{corner.header}"
+.include "{corner.netlist}"
+.option method=trap
+{SUPPLIES}
+vckv       ckv_src 0 pulse(0 {{vdd}} 0.5n 80p 80p {half - 0.08:.4f}n {period_ns:.4f}n)
+xckv1      ckv_mid ckv_src vdd 0 sg13g2_inv_4
+xckv2      ckv_cnt ckv_mid vdd 0 sg13g2_inv_4
+vfref      fref_src 0 pulse(0 {{vdd}} 1.5n 100p 100p {reference / 2 - 0.1:.4f}n {reference:.4f}n)
+rfref      fref_src fref 50
+xref       fref fref_b vdd 0 ref_buffer
+xret       fref_b ckv_cnt ckr vdd 0 retimer
+xcnt       ckv_cnt ckr {" ".join(outputs)} vdd 0 counter
+cw_fref_b  fref_b 0 8f
+cw_ckv_cnt ckv_cnt 0 6f
+cw_ckr     ckr 0 20f
+
+* Capture flop input of the logic, with 50 um of route, on each output
+{loads}
+
+.control
+set num_threads=1
+option klu
+tran 20p {stop_ns}n
+wrdata count.txt {" ".join(f"v({name})" for name in vectors)}
 echo "ngspice done"
 .endc
 .end
@@ -155,6 +216,12 @@ class Fit:
     ring_supply: float
     reference_delay: float
     reference_edge: float
+    tdc_insertion_rise: float
+    tdc_insertion_fall: float
+    tdc_aperture: float
+    tdc_clk_to_q: float
+    counter_clk_to_q: float
+    counter_sample_to_q: float
     fine_weights: list = field(default_factory=list)
 
     def weights(self):
@@ -243,28 +310,210 @@ def reference_buffer(corner, folder):
     return float(np.mean(delays)), float(np.mean(edges))
 
 
-def tdc_step(corner, period):
-    """Mean tap delay of the chain over its 40 compared stages, rising and falling."""
+def ngspice_cpu():
+    """CPU seconds of the ngspice runs waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def chain_edges(t, ckv, taps, level, start, stop):
+    """Crossing times of every tap for each ckv edge from start to stop.
+
+    Returns the rows, one a ckv edge (the ckv edge, then taps 0 to 40), and
+    for each row whether ckv rose.
+    """
+    rows, rising = [], []
+    for edge in ("rise", "fall"):
+        for time in edge_times(t, ckv, level, edge):
+            if not start < time < stop:
+                continue
+            times = [time]
+            for k in range(41):
+                kind = edge if k % 2 == 1 else ("fall" if edge == "rise" else "rise")
+                later = edge_times(t, taps[k], level, kind)
+                later = later[later > times[-1]]
+                if later.size == 0:
+                    raise spice.SimulationError(f"the ckv {edge} at {time * 1e9:.3f} ns never reached tap {k}")
+                times.append(later[0])
+            rows.append(times)
+            rising.append(edge == "rise")
+    if not rising.count(True) or not rising.count(False):
+        raise spice.SimulationError("no rising and falling clock edge crossed the whole TDC chain")
+    return np.array(rows), np.array(rising)
+
+
+def chain_line(rows, rising):
+    """Step, and insertion delays for rising and falling ckv, of the chain's straight line.
+
+    The insertion is the time from the ckv edge at the TDC's pin to the line
+    at tap 0, each a mean over the edges of its kind.
+    """
+    steps = (rows[:, 41] - rows[:, 1]) / 40
+    insertions = np.mean(rows[:, 1:] - rows[:, :1] - np.outer(steps, np.arange(41)), axis=1)
+    return float(np.mean(steps)), float(np.mean(insertions[rising])), float(np.mean(insertions[~rising]))
+
+
+def line_bits(rises, falls, insertion_rise, insertion_fall, step, times, guard, initial=False):
+    """Bits of the chain's straight line at times: q[k] is tap k high, and tap 0 is ckv inverted.
+
+    initial is the ckv level before its first edge, which the taps hold
+    until that edge reaches them. Returns the bits (40 rows) and a mask of
+    the bits whose tap crosses within guard of the time, which can resolve
+    either way.
+    """
+    arrivals = np.concatenate([[-np.inf], rises + insertion_rise, falls + insertion_fall])
+    levels = np.concatenate([[initial], np.ones(rises.size, dtype=bool), np.zeros(falls.size, dtype=bool)])
+    order = np.argsort(arrivals)
+    arrivals, levels = arrivals[order], levels[order]
+    bits = np.zeros((40, times.size), dtype=bool)
+    unsure = np.zeros((40, times.size), dtype=bool)
+    for k in range(40):
+        at_tap = arrivals + k * step
+        last = np.searchsorted(at_tap, times, side="right") - 1
+        bits[k] = levels[last] != (k % 2 == 0)
+        following = at_tap[np.minimum(last + 1, at_tap.size - 1)]
+        unsure[k] = (times - at_tap[last] < guard) | (np.abs(following - times) < guard)
+    return bits, unsure
+
+
+def sampling_window(codes, edges, bits_at, guard, span=(-0.3e-9, 0.8e-9), resolution=0.5e-12):
+    """Offsets after the reference edges at which the chain's line gives their q codes.
+
+    codes holds each edge's settled q code (40 booleans), bits_at(times,
+    guard) the line's bits and unsure mask at those times. Returns the first
+    and last offset that leave no sure bit wrong at any edge.
+    """
+    offsets = np.arange(span[0], span[1], resolution)
+    wrong = np.zeros(offsets.size, dtype=int)
+    for code, edge in zip(codes, edges):
+        bits, unsure = bits_at(edge + offsets, guard)
+        wrong += np.sum((bits != np.asarray(code)[:, None]) & ~unsure, axis=0)
+    good = np.flatnonzero(wrong == 0)
+    if good.size == 0:
+        raise spice.SimulationError(f"no sampling instant from {span[0] * 1e9:g} to {span[1] * 1e9:g} ns "
+                                    f"after the reference edges gives their q codes ({wrong.min()} bits wrong "
+                                    "at best)")
+    if np.any(np.diff(good) > 1):
+        raise spice.SimulationError("the sampling instants that give the q codes are not one window")
+    if good[0] == 0 or good[-1] == offsets.size - 1:
+        raise spice.SimulationError("the q codes fit sampling instants up to the end of the search span, "
+                                    "so the chain did not move across the reference edges")
+    return float(offsets[good[0]]), float(offsets[good[-1]])
+
+
+def clock_to_output(t, clock, bits, level, start, minimum):
+    """Median time from each clock rise to the bits' crossings of level after it, from start.
+
+    Fewer than minimum crossings raise, since no figure can be given.
+    """
+    rises = edge_times(t, clock, level, "rise")
+    delays = []
+    for bit in bits:
+        for kind in ("rise", "fall"):
+            for crossing in edge_times(t, bit, level, kind):
+                earlier = rises[rises < crossing]
+                if crossing > start and earlier.size:
+                    delays.append(crossing - earlier[-1])
+    if len(delays) < minimum:
+        raise spice.SimulationError(f"{len(delays)} output crossings after {start * 1e9:.3f} ns, "
+                                    f"fewer than the {minimum} that a clock-to-output figure needs")
+    return float(np.median(delays)), len(delays)
+
+
+@dataclass
+class ChainTiming:
+    step: float
+    insertion_rise: float
+    insertion_fall: float
+    aperture: float
+    aperture_width: float
+    clk_to_q: float
+    changed_bits: int
+
+
+def run_chain(corner, period):
     folder = corner.folder / "tdc_fit"
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(chain_deck(corner, period * 1e9, 12), folder, "tdc")
-    wave = read_wrdata(folder / "taps.txt", [f"tap{k}" for k in range(41)])
+    names = ["ckv", "fref_b"] + [f"tap{k}" for k in range(41)] + [f"q{k}" for k in range(40)]
+    return read_wrdata(folder / "taps.txt", names)
+
+
+def chain_timing(wave, level):
+    """Step, insertion, sampling instant and clock-to-output of the TDC run."""
     t = wave["time"]
-    level = corner.vdd / 2
-    steps = []
-    for edge in ("rise", "fall"):
-        first = edge_times(t, wave["tap0"], level, edge)
-        first = first[(first > 4e-9) & (first < t[-1] - 3e-9)]
-        for start in first:
-            times = [start]
-            for k in range(1, 41):
-                kind = edge if k % 2 == 0 else ("fall" if edge == "rise" else "rise")
-                later = edge_times(t, wave[f"tap{k}"], level, kind)
-                times.append(later[later > times[-1]][0])
-            steps.append((times[40] - times[0]) / 40)
-    if not steps:
-        raise spice.SimulationError("no clock edge crossed the whole TDC chain")
-    return float(np.mean(steps))
+    taps = [wave[f"tap{k}"] for k in range(41)]
+    q = [wave[f"q{k}"] for k in range(40)]
+    ckv = wave["ckv"]
+    step, insertion_rise, insertion_fall = chain_line(*chain_edges(t, ckv, taps, level, 4e-9, t[-1] - 3e-9))
+
+    # The sampling instant is fitted against the chain's straight line, which
+    # the behavioural TDC is, so that it takes in the line's error at the taps
+    # that the edges passed and the samplers' kickback on the chain.
+    edges = edge_times(t, wave["fref_b"], level, "rise")
+    if edges.size != 2:
+        raise spice.SimulationError(f"the TDC run gave {edges.size} reference edges, not 2")
+    first, second = edges
+    reads = (second - 0.1e-9, t[-1])
+    codes = [[np.interp(read, t, bit) > level for bit in q] for read in reads]
+    rises, falls = edge_times(t, ckv, level, "rise"), edge_times(t, ckv, level, "fall")
+
+    def bits_at(times, guard):
+        return line_bits(rises, falls, insertion_rise, insertion_fall, step, times, guard, ckv[0] > level)
+
+    low, high = sampling_window(codes, edges, bits_at, step / 4)
+
+    # The samplers start from their operating point, which can hold a latch
+    # at mid-supply, so the clock-to-output comes from the second edge alone.
+    changed = [bit for bit, old, new in zip(q, *codes) if old != new]
+    clk_to_q, count = clock_to_output(t, wave["fref_b"], changed, level, second, MIN_CHANGED_BITS)
+    return ChainTiming(step, insertion_rise, insertion_fall, (low + high) / 2, high - low, clk_to_q, count)
+
+
+def tdc_step(corner, period):
+    """Mean tap delay of the chain over its 40 compared stages, rising and falling."""
+    return chain_timing(run_chain(corner, period), corner.vdd / 2).step
+
+
+@dataclass
+class CounterTiming:
+    clk_to_q: float
+    sample_to_q: float
+    samples: int
+
+
+def counter_timing(wave, level):
+    """ckv_cnt rise to the internal count, and ckr rise to cnt, from the counter run."""
+    t = wave["time"]
+    ckr = edge_times(t, wave["ckr"], level, "rise")
+    if ckr.size < COUNTER_SAMPLES + 1:
+        raise spice.SimulationError(f"the counter run gave {ckr.size} ckr edges, "
+                                    f"fewer than {COUNTER_SAMPLES + 1}")
+
+    # The count must be right before its delays mean anything
+    counts = [wave[f"cnt{bit}"] for bit in range(4, -1, -1)]
+    wraps = [wave["wrap1"], wave["wrap0"]]
+    records = counter_samples(t, wave["ckv_cnt"], wave["ckr"], counts, wraps, level, ckr[0] + 1e-12)
+    wrong = [record for record in records if not (record["count_ok"] and record["wrap_ok"])]
+    if wrong:
+        raise spice.SimulationError(f"the counter miscounted in the fit run at {wrong[0]['time'] * 1e9:.3f} ns "
+                                    f"({wrong[0]['count']} against {wrong[0]['expected_count']})")
+
+    # The first ckr edge samples flops that start from their operating point
+    internal = [wave[f"q{bit}"] for bit in range(5)]
+    clk_to_q, _ = clock_to_output(t, wave["ckv_cnt"], internal, level, ckr[0], MIN_COUNT_CROSSINGS)
+    sample_to_q, _ = clock_to_output(t, wave["ckr"], counts, level, ckr[0] + 1e-12, MIN_SAMPLE_CROSSINGS)
+    return CounterTiming(clk_to_q, sample_to_q, len(records))
+
+
+def counter_run(corner, period):
+    folder = corner.folder / "counter_fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    reference = reference_period(period * 1e9, 3e-9 / period)
+    stop = 1.5 + (COUNTER_SAMPLES + 1) * reference + 1.5
+    spice.run(counter_deck(corner, period * 1e9, stop), folder, "counter")
+    names = ["ckv_cnt", "ckr", "cnt4", "cnt3", "cnt2", "cnt1", "cnt0", "wrap1", "wrap0"]
+    return read_wrdata(folder / "count.txt", names + [f"q{bit}" for bit in range(5)])
 
 
 def fit_corner(corner, kick, target=900e6, log=print, bits=False):
@@ -300,7 +549,7 @@ def fit_corner(corner, kick, target=900e6, log=print, bits=False):
 
 
 def fit_band(corner, band, kick, vring, band_ratio, log=print, bits=False):
-    """Fine curve, duty, TDC step, retimer and reference buffer at one band.
+    """Fine curve, duty, TDC, counter, retimer and reference buffer at one band.
 
     With bits, each fine bit is also run alone against code 128 (code 0 for
     the MSB), and its own step is fitted less the curve's quadratic term.
@@ -313,7 +562,21 @@ def fit_band(corner, band, kick, vring, band_ratio, log=print, bits=False):
     frequencies = np.array([curve[code].frequency for code in codes])
     k_fine2, k_fine, f_center = np.polyfit(codes - 128, frequencies, 2)
     centre = curve[128]
-    step = tdc_step(corner, 1 / centre.frequency)
+    level = corner.vdd / 2
+
+    # TDC and counter at the DCO's period
+    cpu = ngspice_cpu()
+    chain = chain_timing(run_chain(corner, 1 / centre.frequency), level)
+    log(f"fit: TDC step {chain.step * 1e12:.2f} ps, insertion {chain.insertion_rise * 1e12:.1f} ps rising "
+        f"and {chain.insertion_fall * 1e12:.1f} ps falling, "
+        f"sampling {chain.aperture * 1e12:.1f} ps (window {chain.aperture_width * 1e12:.1f} ps), "
+        f"clock to q {chain.clk_to_q * 1e12:.1f} ps over {chain.changed_bits} bits, "
+        f"{ngspice_cpu() - cpu:.1f} s of CPU")
+    cpu = ngspice_cpu()
+    count = counter_timing(counter_run(corner, 1 / centre.frequency), level)
+    log(f"fit: counter clock to count {count.clk_to_q * 1e12:.1f} ps, ckr to cnt {count.sample_to_q * 1e12:.1f} ps, "
+        f"{count.samples} samples right, {ngspice_cpu() - cpu:.1f} s of CPU")
+
     folder = corner.folder / f"dco_b{band}_f128_curve"
     delay = retimer_delay(corner, folder)
     reference, reference_edge = reference_buffer(corner, folder)
@@ -326,5 +589,10 @@ def fit_band(corner, band, kick, vring, band_ratio, log=print, bits=False):
             change = run.frequency - centre.frequency - k_fine2 * offset**2
             weights.append(float(change if offset > 0 else -change))
         log(f"fit: band {band:2d} fine bit steps " + " ".join(f"{w / 1e6:.4g}" for w in weights) + " MHz")
-    return Fit(corner.name, band, float(f_center), float(k_fine), float(k_fine2), float(band_ratio),
-               float(centre.duty), step, delay, centre.vring, reference, reference_edge, weights), centre
+    return Fit(corner=corner.name, band=band, f_center=float(f_center), k_fine=float(k_fine),
+               k_fine2=float(k_fine2), band_ratio=float(band_ratio), duty=float(centre.duty), step=chain.step,
+               retimer_delay=delay, ring_supply=centre.vring, reference_delay=reference,
+               reference_edge=reference_edge, tdc_insertion_rise=chain.insertion_rise,
+               tdc_insertion_fall=chain.insertion_fall, tdc_aperture=chain.aperture,
+               tdc_clk_to_q=chain.clk_to_q, counter_clk_to_q=count.clk_to_q,
+               counter_sample_to_q=count.sample_to_q, fine_weights=weights), centre

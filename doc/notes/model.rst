@@ -152,9 +152,12 @@ subcircuits and their parameters are listed below.
      - Parameters
      - Model
    * - ``tdc_behavioural``
-     - ``step`` (45 ps), ``clk_to_q`` (500 ps)
-     - 41 ``d_inverter`` of delay ``step`` from ckv. Flop k (``d_dff``)
-       samples tap k on the rising edge of fref.
+     - ``step`` (45 ps), ``insertion_rise`` (90 ps), ``insertion_fall``
+       (90 ps), ``aperture`` (1 ps), ``clk_to_q`` (500 ps)
+     - 41 ``d_inverter`` from ckv, the first of delay ``insertion_rise``
+       after a ckv rise and ``insertion_fall`` after a fall, the others of
+       delay ``step``. Flop k (``d_dff``) samples tap k ``aperture`` after
+       the rising edge of fref.
    * - ``counter_behavioural``
      - ``clk_to_q`` (60 ps), ``sample_to_q`` (80 ps)
      - 5-bit synchronous count of ``d_tff`` on the ckv rising edge, and a
@@ -170,14 +173,152 @@ subcircuits and their parameters are listed below.
      - ``d_buffer`` between the bridges, set so that the output crosses
        vdd/2 ``delay`` after the input and rises 20 to 80 % in ``edge``
 
-In the transistor TDC, sense amplifier k compares tap k with tap k+1. Away
-from an edge the two taps are complementary, so the behavioural flop k
-samples tap k alone and its q follows the polarity of the cell. A scratch
+Every delay parameter runs from vdd/2 at an input pin to vdd/2 at the
+output or tap, as the fits measure it. The subcircuits take off the 1 ps of
+the input bridge, the 1 ps rise or fall delay of the flop and the 25 ps
+that the output bridge's ramp takes to reach vdd/2, with 1 ps as the least
+delay of any gate.
+
+In the transistor TDC, sense amplifier k compares tap k of the chain with
+tap k of the complement chain, so the behavioural flop k samples tap k
+alone and its q follows the polarity of the cell. A scratch
 run drove the three blocks from the DCO model at 903.3 MHz with a 45 ps
 step. Over 10 reference edges the ckv level recovered as q[k] XOR (k even)
 matched the delayed ckv at all 400 taps, ckr rose 108 ps after the second
 ckv falling edge after fref, and ``cnt`` equalled the number of ckv rising
 edges before the ckr edge, modulo 32, every time.
+
+3.1 Fitted delays
+~~~~~~~~~~~~~~~~~
+
+Every delay of the TDC and counter models is fitted at the run's corner by
+``model/fit.py``, in two short transistor runs at the period of the fitted
+DCO at fine code 128. Both runs clock the cell through two ``sg13g2_inv_4``
+from a pulse with 80 ps edges, feed fref through 50 ohm and the reference
+buffer cell, and load each output (q, cnt and wrap) with an ``sg13g2_inv_1``
+and 10 fF, the capture flop of the logic and 50 um of route as in
+``tdc_transfer``. The wire loads are those of ``cells/pll_analog.spice``.
+
+The TDC run is the run that gives the step. It lasts 12 ns at steps of at
+most 10 ps, with two reference edges (n + 1/2) clock periods apart, n being
+the nearest whole number to 5 ns, so the second edge finds the chain half a
+period on and nearly every q bit changes. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Fit key
+     - Measurement
+   * - ``step``
+     - Delay from tap 0 to tap 40 at vdd/2 over 40, mean over the ckv
+       edges between 4 ns and 3 ns before the end of the run
+   * - ``tdc_insertion_rise``, ``tdc_insertion_fall``
+     - Mean over the rising (falling) ckv edges of the time from ckv at
+       the TDC's pin to the chain's straight line at tap 0, the line being
+       each edge's tap crossings less k times its own step
+   * - ``tdc_aperture``
+     - Middle of the window of sampling instants after fref_b at which the
+       straight line gives the q codes of both reference edges
+   * - ``tdc_clk_to_q``
+     - Median delay from the second fref_b rise to the crossings of vdd/2
+       of the q bits that change at it
+
+The sampling instant is found on the straight line of the behavioural TDC,
+not on the cell's taps, so it takes in the line's error at the taps where
+the edges stand and the samplers' kickback on the chain (up to 11 ps near a
+reference edge at tt). At each candidate instant from -0.3 to 0.8 ns after
+each reference edge, bit k of the line is tap k high, with tap 0 the
+inverse of ckv, and a bit whose tap crosses within a quarter step of the
+instant is let go either way. The instants that leave no other bit wrong
+at either edge must form one window inside the span, else the fit stops.
+The first edge is used for the codes only, because the samplers start
+from an operating point in which a latch can sit at mid-supply (q39 at
+0.57 V at tt). The fit stops when fewer than 10 bits change at the second
+edge.
+
+The counter run has ckr from the retimer cell on fref_b, with fref at
+(n + 1/2) clock periods near 3 ns, and lasts until four ckr edges have
+passed, at steps of at most 20 ps. Every sample after the first must pass
+``measure.counter.counter_samples``, or the fit stops. The internal count
+is read at the buffered outputs ``q0`` to ``q4`` of the count flops
+(``xcnt.q0`` and so on), the nearest nodes to the flops' state. The
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Fit key
+     - Measurement
+   * - ``counter_clk_to_q``
+     - Median delay from each ckv rise to the crossings of ``q0`` to
+       ``q4`` that follow it, after the first ckr edge
+   * - ``counter_sample_to_q``
+     - Median delay from each ckr rise after the first to the crossings of
+       ``cnt0`` to ``cnt4`` that follow it
+
+The fitted values of the model bench runs of commit 7d58f9e are listed
+below with the ngspice CPU time of each run. The window is the spread of
+sampling instants that fit the codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - TDC step
+     - 43.46 ps
+     - 61.44 ps
+     - 30.90 ps
+   * - Insertion, ckv rising, falling
+     - 122.3, 133.5 ps
+     - 175.0, 187.2 ps
+     - 88.2, 95.0 ps
+   * - Sampling instant (window)
+     - 241.5 ps (24.0)
+     - 330.7 ps (70.5)
+     - 178.7 ps (3.5)
+   * - TDC clock-to-output (bits)
+     - 414.6 ps (37)
+     - 593.5 ps (40)
+     - 306.5 ps (40)
+   * - Counter, ckv to count
+     - 246.2 ps
+     - 348.3 ps
+     - 181.1 ps
+   * - Counter, ckr to cnt
+     - 232.1 ps
+     - 334.3 ps
+     - 191.6 ps
+   * - TDC run CPU
+     - 37.3 s
+     - 58.3 s
+     - 56.7 s
+   * - Counter run CPU
+     - 13.5 s
+     - 29.7 s
+     - 19.8 s
+
+The TDC run took 51.5 s of CPU at tt in a scratch run on a loaded machine,
+against 57.0 s for the deck before (one reference edge, no q loads), so the
+second edge and the loads cost no more than the spread between runs. The
+model bench runs both decks at the corner and twice more at 95 % supply.
+At slow the two edges sampled the chain at nearly the same fraction of a
+step, so the window is wider than a step. A scratch fit at fast with a
+897 MHz clock and the bench's fit at 905 MHz read sampling instants 17.5 ps
+apart, so the instant is good to about half a step.
+
+As a check of the mapping, the behavioural TDC was run in a scratch deck
+on the tt TDC run's own ckv and fref_b waveforms (PWL, 0.5 ps steps) with
+the fitted values. It gave the cell's q codes at both reference edges, 80
+bits of 80, and a median clock-to-output of 415.1 ps against the cell's
+414.6 ps. With one insertion for both edges and the sampling instant
+fitted on the cell's taps, it missed one bit at each edge.
+``tests/test_model_fit.py`` runs the same check on ideal waveforms.
 
 4 Cosimulation
 --------------
@@ -233,9 +374,11 @@ missing or when the ports of the header differ from the two vectors.
 transistor=set())`` writes ``loop.cir`` and ``host.mem``. ``fit`` holds the
 DCO parameters of Section 2 (``f_center``, ``band_center``, ``k_fine``,
 ``k_fine2``, ``band_ratio``, ``duty``, and optionally ``fine_weights``),
-``tdc_step``, ``reference_delay``, ``reference_edge``, and optionally
-``tdc_clk_to_q``, ``counter_clk_to_q``, ``counter_sample_to_q`` and
-``retimer_clk_to_q``, all in SI units. ``preset`` holds ``band``, ``fine``,
+``tdc_step``, ``tdc_insertion_rise``, ``tdc_insertion_fall``,
+``tdc_aperture``, ``tdc_clk_to_q``, ``counter_clk_to_q``,
+``counter_sample_to_q``, ``reference_delay``, ``reference_edge``, and
+optionally ``retimer_clk_to_q``, all in SI units. A missing key stops the
+deck writer, since no typed value stands in for a fitted delay. ``preset`` holds ``band``, ``fine``,
 ``high`` and ``low`` (TDC steps), ``kdco`` (Hz per fine code) and optionally
 ``phase_offset`` (0.25) and ``preset_phase`` (0.3), in cycles.
 ``transistor`` names the blocks taken from their cells (``dco``, ``tdc``,
@@ -535,7 +678,7 @@ The ``model`` bench of ``signoff/kitdcsynth.toml`` runs
 ``python3 -m model.loop model`` once for each corner. It fits the blocks as
 the loop bench does (``doc/notes/loop.rst``), and also runs each fine bit
 alone from code 128 (code 0 for the MSB), which gives the eight bit steps
-less the curve's quadratic term. It fits the band's fine curve, TDC step,
+less the curve's quadratic term. It fits the band's fine curve, TDC, counter,
 retimer and reference buffer again at 95 % of the corner's supply, and then
 runs two behavioural loops side by side.
 
@@ -581,11 +724,9 @@ figures are listed below.
      - CPU time of the cold start a simulated microsecond, and of the
        whole bench
 
-The figures of ``signoff sim signoff/kitdcsynth.toml model`` are listed
-below. The tt column is commit 4287c8f and the slow column commit 578c2d8,
-whose model files are the same, with the logic and TDC of ``main`` merged.
-The fast column ran the model source of commit bab61f1 with the logic and
-TDC before that merge, in a scratch copy.
+The figures of ``signoff sim signoff/kitdcsynth.toml model`` with the
+fitted delays of Section 3.1 are listed below, for commit 7d58f9e at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -596,42 +737,132 @@ TDC before that merge, in a scratch copy.
      - slow
      - fast
    * - ``lock_us``
-     - 8.85
-     - 8.73
-     - 8.69
+     - 8.65
+     - 8.92
+     - 8.91
    * - ``bandwidth_mhz``
-     - 1.82
-     - 1.83
-     - 1.77
+     - 1.49 (missed)
+     - 1.91
+     - 2.68 (missed)
    * - ``peaking_db``
-     - 0.71
+     - 0.98
+     - 0.82
      - 0.79
-     - 0.73
    * - ``fit_residual``
-     - 0.020
-     - 0.025
-     - 0.021
+     - 0.026
+     - 0.023
+     - 0.029
    * - ``sag_bandwidth_mhz``
-     - 2.41
-     - 2.37
-     - 2.30
+     - 2.49
+     - 2.33
+     - 2.28
    * - ``sag_tdc_step_ps``
-     - 48.9
-     - 69.4
-     - 38.0
+     - 48.5
+     - 69.0
+     - 34.2
    * - ``model_cpu_s_per_us``
-     - 7.1
-     - 7.3
-     - 6.9
+     - 4.7
+     - 7.7
+     - 7.6
    * - ``bench_cpu_s``
-     - 473
-     - 601
-     - 539
+     - 436
+     - 741
+     - 779
 
-The drifted case reads 2.30 to 2.41 MHz. A 5 % supply sag at an integer FCW,
-where the period trim can't run, was estimated to take the bandwidth near
-2.5 MHz, since the TDC step grows about 12 % while T_V stays as calibrated. It is a printed case that no
-row judges.
+Before the delays were fitted, with the TDC sampling at the bridged fref
+edge and the typed delays, the bench read 8.85 us, 1.82 MHz, 0.71 dB and a
+residual of 0.020 at tt (commit 4287c8f), 1.83 MHz at slow (commit 578c2d8)
+and 1.77 MHz at fast (scratch copy of commit bab61f1). The drifted case
+reads 2.28 to 2.49 MHz. A 5 % supply sag at an integer FCW, where the
+period trim can't run, was estimated to take the bandwidth near 2.5 MHz,
+since the TDC step grows about 12 % while T_V stays as calibrated. It is a
+printed case that no row judges.
+
+8.2 Bandwidth with the fitted sampling instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the fitted sampling instant the cold start's bandwidth moved from
+1.82 to 1.49 MHz at tt and to 2.68 MHz at fast, so ``bandwidth_low`` misses
+at tt and ``bandwidth_high`` at fast, while slow moved from 1.83 to
+1.91 MHz. The drifted case, which starts from the preset K_DCO, moved by
+3 % or less at each corner. Scratch reruns of the tt cold start alone, on
+the fits of the tt bench run, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - TDC of the rerun
+     - Bandwidth
+     - Peaking
+     - Residual
+   * - Fitted (the bench run)
+     - 1.487 MHz
+     - 0.98 dB
+     - 0.026
+   * - Sampling at fref, insertion of one step, fitted clock-to-output
+       and counter delays
+     - 1.815 MHz
+     - 0.80 dB
+     - 0.033
+   * - Fitted, one insertion of 127.9 ps for both ckv edges
+     - 1.486 MHz
+     - 0.99 dB
+     - 0.028
+   * - Fitted, ``phase_offset`` 0.396 in place of 0.25
+     - 1.467 MHz
+     - 0.87 dB
+     - 0.027
+
+The same reruns at fast, on the fits of the fast bench run, are listed
+below. The typed delays of the third row are those the model had before
+(TDC clock-to-output 500 ps, counter 60 and 80 ps, the retimer's delay
+taken from vdd/2 to the bridge's event), with sampling at fref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - TDC and counter of the rerun
+     - Bandwidth
+     - Peaking
+     - Residual
+   * - Fitted (the bench run)
+     - 2.682 MHz
+     - 0.79 dB
+     - 0.029
+   * - Sampling at fref, insertion of one step, fitted clock-to-output
+       and counter delays
+     - 1.430 MHz
+     - 0.93 dB
+     - 0.020
+   * - Sampling at fref, typed delays
+     - 1.758 MHz
+     - 0.68 dB
+     - 0.025
+
+At fast the fitted delays alone, with sampling at fref, move the bandwidth
+from 1.76 to 1.43 MHz, and the sampling instant then takes it to 2.68 MHz.
+At tt the shift of the sampling instant alone moves it, and a lock point
+moved by the same shift does not bring it back. The output delays that
+changed at fast (up to 200 ps on q and cnt, 27 ps on ckr) lie well inside
+the half reference period before the logic reads them, so the cold start's
+gain estimate, which the preset runs skip, is the likely seat of the
+change. The cause is not traced, and the K_DCO estimate was not read out.
+
+One path was found in the RTL for the sampling instant. The logic takes
+the edge order at fref (``falling_newer``) from the TDC code, and the
+count from the retimer, which decides on the ckv fall after fref_b. The
+cell samples the chain 0.146 cycle (tt) later, in ckv phase, than the
+model did before, so for fref within that fraction before a ckv fall the
+two disagree by one ckv edge. ``phase_detector.sv`` repairs such a count,
+but ``frequency_meter.sv`` sums its increments as they come, and a window
+of the gain estimate that starts or ends inside the disagreement reads
+one cycle more or less. Over the 16 or 32 samples of a window, with the
+two codes 64 apart, one cycle is 9 to 18 % of K_DCO. The retimer's own
+decision instant, which sets the width of the disagreement, is not
+fitted. The transistor TDC has the fitted offset, so the model's figures
+stand for the design until the logic or the TDC accounts for it.
 
 8.1 Planted fault
 ~~~~~~~~~~~~~~~~~
@@ -849,3 +1080,26 @@ cause and fix.
        nominal band was 255
      - The preset band is moved by the band step's prediction (two bands
        at tt) and its fine curve fitted there
+   * - The sampling instant fitted on the cell's taps left one q bit wrong
+       at tt at every instant
+     - Sampler 0 resolved slowly (q0 still at 0.17 V 0.7 ns after the
+       edge), since the edge passed tap 0 as the samplers decided
+     - A bit whose tap crosses within a quarter step of the instant is let
+       go either way
+   * - With that instant and one insertion delay, the behavioural TDC on
+       the cell's own clocks missed one bit at each reference edge
+     - Near a reference edge the taps lie up to 11 ps off the chain's
+       straight line (sampler kickback), and rising and falling ckv reach
+       tap 0 11 ps apart
+     - The instant is fitted on the straight line, with an insertion delay
+       for each ckv edge, after which all 80 bits matched
+   * - The slow TDC fit stopped: a reference edge came before the first
+       ckv edge reached the chain
+     - At slow the first clock edge has not reached the far taps by the
+       first reference edge at 3.3 ns
+     - The line holds each tap at its starting level until the first edge
+       reaches it
+   * - The counter run took 38 s of CPU at tt
+     - 28 ns at steps of at most 10 ps, six ckr edges
+     - Four ckr edges, the first fref edge at 1.5 ns and steps of at most
+       20 ps, 21.6 s; the delays moved by 1.5 and 0.8 ps

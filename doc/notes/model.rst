@@ -320,6 +320,37 @@ bits of 80, and a median clock-to-output of 415.1 ps against the cell's
 fitted on the cell's taps, it missed one bit at each edge.
 ``tests/test_model_fit.py`` runs the same check on ideal waveforms.
 
+The loop bench's reruns were also run again, in a scratch script calling
+``rerun_agreement`` of ``model/loop.py``, on the transistor run of a tt
+loop bench run of commit 3370390, with that run's fits and the TDC and
+counter delays of Section 3.1. The figures are listed below. The shift is
+the phase by which the rerun's DCO must start later than the transistor
+DCO for the two first tracking errors to agree, so it is the model's
+offset against the cell in the loop. The first row repeats the bench's own
+figures, which it read with the TDC sampling at fref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Behavioural TDC and counter
+     - ``rerun_start_shift_cycles``
+     - ``agreement_dco_phase_pct``
+     - ``agreement_pct``
+   * - Sampling at fref, typed delays
+     - 0.158
+     - 16.2
+     - 2.66
+   * - Fitted
+     - 0.000
+     - 1.94
+     - 1.94
+
+The fit's shift of 0.146 cycle at tt against the model before accounts for
+the 0.158 cycle found in the loop, and the behavioural loop started at the
+transistor DCO's own phase now follows the transistor loop within 2 %. The
+three reruns took 8.3 s of CPU.
+
 4 Cosimulation
 --------------
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# fit.py      DCO and TDC measured at a corner, fitted for the model
+# fit.py      DCO, TDC and counter measured at a corner, fitted for the model
 # ============================================================================
 
 import resource

@@ -1,5 +1,5 @@
 # ============================================================================
-# fit.py      DCO, TDC and counter measured at a corner, fitted for the model
+# fit.py      DCO, TDC and counter fits at a corner
 # ============================================================================
 
 import resource

@@ -817,7 +817,8 @@ With the fitted sampling instant the cold start's bandwidth moved from
 at tt and ``bandwidth_high`` at fast, while slow moved from 1.83 to
 1.91 MHz. The drifted case, which starts from the preset K_DCO, moved by
 3 % or less at each corner. Scratch reruns of the tt cold start alone, on
-the fits of the tt bench run, are listed below.
+the fits of the tt bench run, are listed below. Each cold start took 104
+to 160 s of ngspice CPU.
 
 .. list-table::
    :header-rows: 1
@@ -879,7 +880,13 @@ moved by the same shift does not bring it back. The output delays that
 changed at fast (up to 200 ps on q and cnt, 27 ps on ckr) lie well inside
 the half reference period before the logic reads them, so the cold start's
 gain estimate, which the preset runs skip, is the likely seat of the
-change. The cause is not traced, and the K_DCO estimate was not read out.
+change. Preset runs at the corner's own supply with the fitted delays,
+K_DCO from the fits and the FCW step after 293 cycles, as in the drifted
+case, fitted alpha at 0.155 (tt) and 0.148 (fast) against 0.149 in
+``loop_filter.sv``, with bandwidths of 2.12 and 1.97 MHz and residuals
+under 0.008. The cold starts fitted 0.119 and 0.180, which puts their
+K_DCO estimates about 25 % high at tt and 17 % low at fast. The cause
+within the estimate is not traced, and the estimate was not read out.
 
 One path was found in the RTL for the sampling instant. The logic takes
 the edge order at fref (``falling_newer``) from the TDC code, and the

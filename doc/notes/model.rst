@@ -817,7 +817,7 @@ With the fitted sampling instant the cold start's bandwidth moved from
 at tt and ``bandwidth_high`` at fast, while slow moved from 1.83 to
 1.91 MHz. The drifted case, which starts from the preset K_DCO, moved by
 3 % or less at each corner. Scratch reruns of the tt cold start alone, on
-the fits of the tt bench run, are listed below. Each cold start took 104
+the fits of the tt bench run, are listed below. Each rerun took 104
 to 160 s of ngspice CPU.
 
 .. list-table::

@@ -11,8 +11,11 @@ module frequency_meter (
   input  logic        falling_newer,
   input  logic [14:0] rise_delay,
   input  logic [19:0] inverse_period,
+  input  logic [20:0] fcw,
+  input  logic signed [20:0] phase_step,
   input  logic        start,
   input  logic        long_window,
+  input  logic        phase_window,
   output logic [22:0] frequency,
   output logic        done
 );
@@ -44,6 +47,18 @@ module frequency_meter (
   assign fraction_product = rise_step * $signed({1'b0, inverse_period});
   assign increment        = $signed({edges, 16'd0}) + 25'(fraction_product >>> 14);
 
+  // Near the target the phase detector's step gives the advance instead.
+  // It repairs a count that the retimer decided one cycle apart from the
+  // TDC's edge order, which near a ckv fall happens for about a tenth of
+  // the DCO phase. Such a sample moves the count sum by a whole cycle at a
+  // window's end, 1.6 MHz over 32 cycles, which is a tenth of the gain
+  // estimate's frequency step.
+  logic [20:0]        advance;
+  logic signed [24:0] phase_increment;
+
+  assign advance         = fcw - phase_step;
+  assign phase_increment = $signed({4'd0, advance});
+
   // --------------------------------------------------------------------------
   // Window sum
   // --------------------------------------------------------------------------
@@ -52,10 +67,11 @@ module frequency_meter (
   logic [1:0]         settle;
   logic [5:0]         remaining;
   logic               long_held;
+  logic               phase_held;
   logic signed [28:0] sum;
   logic signed [28:0] sum_next;
 
-  assign sum_next = sum + 29'(increment);
+  assign sum_next = sum + 29'(phase_held ? phase_increment : increment);
 
   always_ff @(negedge ckr or negedge rst_n) begin
     if (!rst_n) begin
@@ -67,6 +83,7 @@ module frequency_meter (
       settle           <= '0;
       remaining        <= '0;
       long_held        <= 1'b0;
+      phase_held       <= 1'b0;
       sum              <= '0;
       frequency        <= '0;
       done             <= 1'b0;
@@ -80,11 +97,12 @@ module frequency_meter (
       end
 
       if (start) begin
-        busy      <= 1'b1;
-        settle    <= SETTLE_SAMPLES;
-        remaining <= long_window ? 6'd32 : 6'd16;
-        long_held <= long_window;
-        sum       <= '0;
+        busy       <= 1'b1;
+        settle     <= SETTLE_SAMPLES;
+        remaining  <= long_window ? 6'd32 : 6'd16;
+        long_held  <= long_window;
+        phase_held <= phase_window;
+        sum        <= '0;
       end else if (busy && sample_valid && previous_valid) begin
         if (settle != 2'd0) begin
           settle <= settle - 2'd1;

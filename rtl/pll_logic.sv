@@ -260,8 +260,11 @@ module pll_logic #(
     .falling_newer (falling_newer),
     .rise_delay    (rise_delay),
     .inverse_period(inverse_period),
+    .fcw           (fcw),
+    .phase_step    (phase_step),
     .start         (meter_start),
     .long_window   (meter_long),
+    .phase_window  (gain_meter_start),
     .frequency     (meter_frequency),
     .done          (meter_done)
   );

@@ -354,12 +354,13 @@ below with its fix and what covers it today.
        at the samplers.
      - minor
      - Every model value is fitted from a block run at the corner.
-     - Partly. ``model/fit.py`` fits the DCO curve and its duty at
-       ``ckv_tdc``, the TDC step, the retimer delay and the reference
-       buffer at the corner. The TDC's clock-to-output and the counter's
-       delays are still defaults (500, 60 and 80 ps), and the duty is read
-       at the DCO tap rather than at the samplers. Listed as
-       ``model_typed_delays``.
+     - ``model/fit.py`` fits the DCO curve and its duty at ``ckv_tdc``,
+       the TDC step, its insertion delay for each ckv edge (so the duty
+       that the samplers see), its sampling instant and clock-to-output,
+       the counter's ckv-to-count and ckr-to-cnt delays, the retimer delay
+       and the reference buffer at the corner, with ``tests/test_model_fit.py``.
+       The retimer's decision instant is not fitted. Model bench at tt,
+       slow and fast (commit 7d58f9e).
    * - B12
      - A code-density ramp over half a DCO period crosses every boundary
        only at 50 % duty, and steps of 1/8 LSB read DNL only to 1/8 LSB.
@@ -380,3 +381,32 @@ below with its fix and what covers it today.
        prints none when no band pair qualifies. ``lock`` and ``error``
        are now driven by the lock detector and the sequencer, so the
        checks of ``reset_bench`` on them can fail.
+
+4 Findings in later work
+------------------------
+
+The finding below came out of the model once its TDC was fitted (B11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the TDC's fitted sampling instant, 0.146 cycle after fref in
+       ckv phase at tt, the cold start's K_DCO estimate read about 25 %
+       high at tt and 17 % low at fast, and the bandwidth 1.49 MHz (tt)
+       and 2.68 MHz (fast). The frequency meter summed count increments
+       as they came, and a window that starts or ends where the retimer's
+       count and the TDC's edge order disagree by one ckv edge reads one
+       cycle more or less.
+     - serious
+     - In the gain estimate's windows the meter sums the phase detector's
+       repaired step, which is unambiguous near the target.
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` of the ``model``
+       bench at every corner. Scratch cold starts on the tt and fast fits
+       read 1.84 and 1.75 MHz (commit 52f9eb7).

@@ -900,7 +900,39 @@ one cycle more or less. Over the 16 or 32 samples of a window, with the
 two codes 64 apart, one cycle is 9 to 18 % of K_DCO. The retimer's own
 decision instant, which sets the width of the disagreement, is not
 fitted. The transistor TDC has the fitted offset, so the model's figures
-stand for the design until the logic or the TDC accounts for it.
+stood for the design until the logic accounted for it.
+
+The frequency meter now sums, in the windows of the gain estimate, the
+advance that the phase detector's repaired step gives (FCW less the step),
+in place of its own count increments. Near the target the step stays well
+within half a cycle, so the repair is unambiguous, and a repaired count
+moves the phase by a whole cycle for every later sample alike, which leaves
+the window's sum unchanged. The band search keeps the count increments,
+since it meets steps of many cycles and needs the wrap count. With that
+change, scratch cold starts on the fits of the tt and fast bench runs
+listed above gave the figures below (160 and 158 s of ngspice CPU, logic of
+commit 52f9eb7). The logic bench gave the same three listed misses with the
+change (``tb/run_benches.py``, 67 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - Corner
+     - Bandwidth
+     - Peaking
+     - Residual
+     - Alpha
+   * - tt
+     - 1.841 MHz
+     - 0.72 dB
+     - 0.019
+     - 0.142
+   * - fast
+     - 1.753 MHz
+     - 0.69 dB
+     - 0.024
+     - 0.138
 
 8.1 Planted fault
 ~~~~~~~~~~~~~~~~~

@@ -16,10 +16,6 @@ through a pass gate. The inverted copy drives the tap chain (``tap0`` to
 tap k and tapb k carry opposite phases of the same ckv edge with no designed
 skew.
 
-Tap k and tapb k are joined by a weak inverter each way. The pair holds the
-two chains together, so that mismatch of the stages can't make them drift
-apart along their length (Section 7.2).
-
 Sampler k compares tap k (its + input) with tapb k on the rising edge of fref
 and sets ``q<k>`` when tap k is the higher. Every input pair therefore
 crosses near mid-supply, whichever way ckv moves, and every code step has the
@@ -66,12 +62,8 @@ minimum length of 0.13 um. The main choices are listed below.
 ==================  ========  ========  ==============================================
 Device              nMOS W    pMOS W    Reason
 ==================  ========  ========  ==============================================
-Delay inverter      0.55 um   0.80 um   About 51 ps step at tt into one tap load (next
-                                        inverter, one sampler input, two coupling
-                                        inverters, 10 um of wire)
-Chain coupling      0.15 um   0.22 um   About a quarter of a delay inverter, holds the
-                                        chains within 9 ps of each other in the
-                                        mismatch samples tried
+Delay inverter      0.55 um   0.80 um   About 42 ps step at tt into one tap load (next
+                                        inverter, one sampler input, 10 um of wire)
 Split pass gate     0.30 um   0.90 um   Arrives with the split inverter, within 4.5 ps
                                         at tt
 Sampler input pair  0.40 um             Light tap load, offset small against a step
@@ -90,44 +82,42 @@ tap k and tapb k cross mid-supply within 0.5 ps (one edge direction) and
 corner and within 0.8 ps and 3.4 ps at the fast corner. They cross each
 other between 0.50 V and 0.62 V.
 
-The cell holds 1110 MOS devices, 760 of them in the samplers and 164 in the
-chain coupling.
+The cell holds 946 MOS devices, 760 of them in the samplers.
 
 4 Performance
 =============
 
 The figures below come from ``benches/tdc_transfer.spice`` with
-``benches/tdc_transfer.py`` at commit c5e3f3f, with the chain coupling and
-the sine sources. The tt row was run with ``make tdc`` (``signoff sim
-signoff/kitdcsynth.toml tdc_transfer --corner tt --samples 0``). The slow and
-fast rows were run in plain ngspice with the header that signoff writes for
-the corner, followed by ``benches/tdc_transfer.py``. The TDC and its
-testbench hold no kit resistor or capacitor, so the passive corners do not
-change these figures. CPU is the user and system time of the ngspice
-process at slow and fast, and the analysis time that the deck prints at tt,
-on a machine running up to ten other simulations.
+``benches/tdc_transfer.py``. The tt and slow rows are from the deck with the
+sine sources of Section 9, in plain ngspice with the header that signoff
+writes for the corner (commit 824f736, whose deck differs from the present
+one only in the length of the first run). The fast row is from the CI run of
+commit 450f4e1 with pulse sources, since the fast corner was not run with
+the sine sources. The TDC and its testbench hold no kit resistor or
+capacitor, so the passive corners do not change these figures. CPU is the
+user and system time of the ngspice process, on a machine running up to ten
+other simulations for the tt and slow rows.
 
-=======================  =======  =======  ========  =======  =======  =========  ======
-Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s
+=======================  =======  =======  ========  =======  =======  =========  ======  =======
+Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s   Commit
                                                                        ps
-=======================  =======  =======  ========  =======  =======  =========  ======
-tt, 1.20 V, 25 C         51.28    2051     1.08      0.226    0.226    52.31      1229
-slow: ss, 1.14 V, 125 C  72.39    2896     0.95      0.140    0.156    73.66      842
-fast: ff, 1.26 V, -40 C  36.67    1467     1.24      0.142    0.208    37.32      1682
-=======================  =======  =======  ========  =======  =======  =========  ======
+=======================  =======  =======  ========  =======  =======  =========  ======  =======
+tt, 1.20 V, 25 C         42.79    1712     0.85      0.225    0.258    43.75      965     824f736
+slow: ss, 1.14 V, 125 C  60.74    2430     0.75      0.339    0.339    62.25      772     824f736
+fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.336    0.450    31.31      1576    450f4e1
+=======================  =======  =======  ========  =======  =======  =========  ======  =======
 
 The step stays within the limit of 100 ps at the slow corner and the span
 exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with
 ckv at 900 MHz. It is below the 1.5 mW budget, since the two chains are made
-of small inverters. The mean code width of the ramp (code LSB) is about 2 %
+of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
 longer than the chain step measured with fref held low, because the samplers
 load the taps more while they evaluate.
 
-Before the coupling, the CI run of commit 450f4e1 (pulse sources) read a
-step of 42.79, 60.74 and 30.48 ps (tt, slow, fast), a span of 1712, 2429
-and 1219 ps, a DNL of 0.230, 0.267 and 0.336 LSB and an INL of 0.286, 0.248
-and 0.450 LSB, in 1208, 1017 and 1576 s of CPU. The coupling lengthens the
-step by about 20 % and adds about 0.25 mW at every corner.
+With pulse sources, the CI run of commit 450f4e1 read a DNL of 0.230 and
+0.267 LSB and an INL of 0.286 and 0.248 LSB at tt and slow, in 1208 and
+1017 s of CPU. The difference at slow is one ramp step at the falling-edge
+code 0 (Section 7.1).
 
 5 Linearity
 ===========
@@ -183,36 +173,40 @@ input raise an error. The tests are in ``tests/test_measure_histogram.py``.
 5.3 Results
 -----------
 
-With the chain coupling and nominal devices, the codes of both edge kinds are
-7 to 9 ramp steps wide along the whole chain at every corner, against a mean
-of about 8.2. Code 0 of both kinds is 9 steps wide at slow and fast. The
-alternation of the rising-edge codes that set DNL before the coupling
-(Section 7.2) is gone.
+The code widths at tt and slow are within one ramp step of the mean for the
+falling kind, apart from code 0, which is two ramp steps wide (+0.22 LSB) in
+both runs. The rising kind alternates between 9 and 7 ramp steps from one end
+of the chain to the other (about +0.11 and -0.14 LSB), with single codes at
+10 and 6 at the slow corner. Alternating codes are the largest term of DNL
+in every run (Section 7.2). The worst INL with nominal devices is 0.45 LSB,
+at the fast corner, where the rising-edge codes lean short over the first
+half of the chain and long over the second.
 
 The mismatch samples were run outside signoff, because ``signoff sim`` with
 ``--samples`` also reruns the nominal corner. Each run used the header that
 signoff writes for a tt sample (``mos_tt_mismatch`` and the other mismatch
 libraries of the corner, ``.option seed=N`` for sample N) in front of
 ``cells/tdc.spice`` and the deck, in plain ngspice, followed by
-``benches/tdc_transfer.py``. The samples at commit c5e3f3f are listed below,
-against the CI run of commit 450f4e1 before the coupling. The CPU times were
-taken on a machine running up to ten other simulations.
+``benches/tdc_transfer.py``.
 
-======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
-Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   CPU s   Undecided
-        before      coupled     before      coupled              ps                 bits
-======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
-1       0.460       0.226       0.460       0.340       51.31    52.42      1206    0
-2       0.341       0.226       0.362       0.255       51.17    52.24      1150    0
-3       0.388       0.223       0.388       0.282       51.36    52.52      1172    0
-4       0.633       0.221       0.531       0.324       51.14    52.16      1085    0
-5       0.467       not run     0.577
-6       0.504       0.225       0.522       0.225       51.16    52.27      1251    0
-7       0.234       not run     0.350
-8       0.756       0.226       0.662       0.291       51.36    52.52      1078    0
-9       0.458       not run     0.476
-10      0.579       0.142       0.458       0.208       51.44    52.39      1058    0
-======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
+The ten tt samples of the CI run of commit 450f4e1 (pulse sources) are
+listed below. Samples 4, 6, 8 and 10 miss the DNL limit of 0.5 LSB
+(Section 7.2).
+
+======  =======  =======
+Sample  DNL LSB  INL LSB
+======  =======  =======
+1       0.460    0.460
+2       0.341    0.362
+3       0.388    0.388
+4       0.633    0.531
+5       0.467    0.577
+6       0.504    0.522
+7       0.234    0.350
+8       0.756    0.662
+9       0.458    0.476
+10      0.579    0.458
+======  =======  =======
 
 6 Crossings
 ===========
@@ -231,8 +225,7 @@ ss transistors, bcs passives   not run separately
 ff transistors, wcs passives   not run separately
 =============================  =======================  =======  =======  =======  =======  ======  =======
 
-The crossing runs were made before the chain coupling and the sine sources,
-and were not repeated. At ss, 1.14 V and -40 C both operating points of the
+The crossing runs were made before the sine sources and were not repeated. At ss, 1.14 V and -40 C both operating points of the
 deck converged, so the ``uic`` start of the adjacent-tap design is no longer
 needed (Section 7.5). The ff, 1.14 V, 125 C case was not run for lack of
 time, since a ramp at the fast process takes about 28 minutes of CPU. The TDC and its testbench hold no
@@ -277,7 +270,7 @@ Reference, pulse        10 ps       20 ns    35 003       1208                 0
 Pulse                   22 ps       20 ns    19 953       730     78/78 (47)   0.330    0.330    44.13
 Pulse                   22 ps       5 ns     18 929       689     78/78 (47)   0.328    0.328    44.20
 Sine                    14 ps       20 ns    20 190       811     78/78 (38)   0.269    0.271    43.96
-Sine                    10 ps       20 ns    28 262       964     78/78 (39)   0.225    0.258    43.75
+Sine                    10 ps       20 ns    28 262       965     78/78 (39)   0.225    0.258    43.75
 ======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
 
 A step limit of 22 ps (1/50 of the ckv period) stretches the mean code by
@@ -291,24 +284,24 @@ against the first) changes only codes at the ends of the window.
 The deck therefore keeps the 10 ps limit and drives both clocks from sines
 squared up by two kit inverters (Section 9), which sets no breakpoints and
 needs 19 % fewer time points. The ramp also starts at 2.92 ns instead of
-6.2 ns. Without the chain coupling, the sine deck at the slow corner gave a step of 60.74 ps, a DNL of
+6.2 ns. The sine deck at the slow corner gave a step of 60.74 ps, a DNL of
 0.339 LSB and an INL of 0.339 LSB (code LSB 62.25 ps, 10 undecided bits) in
-771 s of CPU, against 0.267 and 0.248 LSB with pulse sources. Its widths
+772 s of CPU, against 0.267 and 0.248 LSB with pulse sources. Its widths
 agree with the reference within one ramp step at all 78 codes, 56 of them
 equal. The falling-edge code 0 is one ramp step wider, which is one step of
 DNL. At that corner the sampled ckv phases are not aligned with the
 reference, so a part of a ramp step of offset is enough to move the worst
-code by one step. The fast corner was not run with the sine deck before
-the coupling.
+code by one step. The fast corner was not run with the sine deck.
 
-The chain coupling of Section 7.2 (commit c5e3f3f) then raised the cost
-again. Its longer step needs 14 % fewer conversions (216 at tt), and the
-ramp at tt has 24 489 time points, but a point costs about 49 ms of CPU
-against 33 ms without the coupling, more than its 164 devices (16 %) explain.
-Newton iteration counts were not read for these runs. One ramp took 1229 s
-at tt (``make tdc``), 842 s at the slow corner and 1682 s at the fast
-corner, so the 13 runs of CI need about four CPU hours, as before the work
-of this section. The plan of 8 minutes a run is not met.
+One run at tt still takes about 16 minutes of CPU, twice the plan, and the
+fast corner, not run with the sine deck, would take about 21 minutes, so
+the 13 runs of CI need about three CPU hours. The plan of 8 minutes a run is
+not met. The chain coupling of Section 7.2 would raise the cost again. Its
+longer step needs 14 % fewer conversions (216 at tt, 24 489 time points),
+but a point costs about 49 ms of CPU against 33 ms without the coupling,
+more than its 164 devices (16 %) explain. Newton iteration counts were not
+read for these runs. With the coupling, one ramp took 1229 s at tt
+(``make tdc``), 842 s at the slow corner and 1682 s at the fast corner.
 
 What is left would change the measurement. A coarser ramp or a ramp over
 half a period would halve the time and read DNL more coarsely or for one edge
@@ -382,19 +375,41 @@ at every corner, the power by 0.2 to 0.3 mW, and the ramp needs 14 % fewer
 conversions at the longer step. A time point of the ramp costs about 45 %
 more CPU (Section 7.1). The coupling adds 164 MOS devices to every
 transistor-level run that holds the TDC, the loop bench among them, and its
-effect on the loop bench's CPU was not measured. The second and third
-attempts were not made.
+effect on the loop bench's CPU was not measured.
+
+The coupled cell, at commit c5e3f3f, ran at the three corners as listed
+below (tt with ``make tdc``, slow and fast in plain ngspice). Every row of
+the TDC is met there.
+
+=======================  =======  =======  ========  =======  =======  =========  ======
+Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s
+                                                                       ps
+=======================  =======  =======  ========  =======  =======  =========  ======
+tt, 1.20 V, 25 C         51.28    2051     1.08      0.226    0.226    52.31      1229
+slow: ss, 1.14 V, 125 C  72.39    2896     0.95      0.140    0.156    73.66      842
+fast: ff, 1.26 V, -40 C  36.67    1467     1.24      0.142    0.208    37.32      1682
+=======================  =======  =======  ========  =======  =======  =========  ======
+
+The coupling is nevertheless not in the cell. The TDC fit of the model and
+loop benches runs the chain for 12 ns and takes every ckv edge up to 9 ns,
+which must reach tap 40 within the run. At the slow corner the coupled
+chain's span of 2.9 ns and about 0.2 ns from ckv to tap 0 bring a ckv edge
+at 8.965 ns (the edge of an earlier fit run at that corner) to tap 40 at
+about 12.07 ns, so that fit would stop with an error and the model and loop
+rows at the slow corner would fail. The coupling can be put back from commit
+c5e3f3f once the fit's run is long enough for a span of 3 ns. The second and
+third attempts were not made.
 
 7.3 Conversion rate of the ramp
 -------------------------------
 
 The ramp clocks fref at about 900 MHz, so the samplers have 0.56 ns of high
 and of low phase against 10 ns in operation. q is read just before the next
-fref edge. With the chain coupling, 8 bits at the slow corner and none at tt
-or fast were still within vdd/4 of mid-supply there and were decided at
-mid-supply (before the coupling, 7 bits at slow and 3 at ss and -40 C). The
-1 ns settling of q that the logic relies on was not checked for the present
-sampler.
+fref edge. At the slow corner 7 bits (10 with the sine sources), and at ss
+and -40 C 3 bits, were still within vdd/4 of mid-supply there and were
+decided at mid-supply. With the chain coupling of Section 7.2 it was 8 bits
+at slow and none at tt or fast. The 1 ns settling of q that the logic relies
+on was not checked for the present sampler.
 
 7.4 Delay from ckv to tap 0
 ---------------------------
@@ -413,9 +428,8 @@ ss, 1.14 V and -40 C, so its deck started from ``uic``. The present deck
 converges there, since the second run of the deck starts from the first
 run's solution.
 
-The cell grew from 776 to 946 MOS devices with the two chains, and to 1110
-with their coupling, so a transistor-level loop run that holds it takes
-longer than before.
+The cell grew from 776 to 946 MOS devices, so a transistor-level loop run
+that holds it takes longer than before.
 
 8 Design notes
 ==============
@@ -447,10 +461,10 @@ the rest at ss, 125 C
 Duplicate time rows in the ramp     wrdata's default 8 digits                  ``set numdgt=14`` before wrdata
 file
 DNL -0.63 LSB in mismatch sample    The two chains drift apart by up to 30 ps  Weak cross-coupled inverters between tap
-4 at tt, four of ten samples over   along their length under mismatch, and     k and tapb k (Section 7.2)
-0.5 LSB                             the pairs cross far from mid-supply
+4 at tt, four of ten samples over   along their length under mismatch, and     k and tapb k meet the limit (Section
+0.5 LSB                             the pairs cross far from mid-supply        7.2), not in the cell yet
 Ramp at 1208 s of CPU at tt, twice  10 ps steps over 286 ns, and the pulse     Sine sources squared up by kit inverters,
-the plan                            sources' breakpoints added 19 % more time  964 s; still above the plan (Section 7.1)
+the plan                            sources' breakpoints added 19 % more time  965 s; still above the plan (Section 7.1)
                                     points
 Ramp with a 22 ps step limit read   Trapezoidal error adds up along the        10 ps limit kept
 0.10 LSB more DNL                   chain, 1.3 % longer codes

@@ -353,20 +353,25 @@ pair was run through the ramp. The ramps used the deck of Section 9 and the
 header of each tt sample, in plain ngspice, one process a sample.
 
 The ramps of the first attempt, at commit c5e3f3f, are listed below against
-the CI run of commit 450f4e1 without the coupling. The CPU times were taken
-on a machine running up to ten other simulations.
+the CI run of commit 450f4e1 without the coupling, the worst samples first
+in time (8, 4, 10 and 6). The power read 1.08 to 1.09 mW in every sample.
+The CPU times were taken on a machine running up to ten other simulations.
 
-======  ==========  ==========  ==========  ==========  =======  =========  ========  ======
-Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   Power mW  CPU s
-        before      coupled     before      coupled              ps
-======  ==========  ==========  ==========  ==========  =======  =========  ========  ======
-8       0.756       0.226       0.662       0.291       51.36    52.52      1.08      1077
-4       0.633       0.221       0.531       0.324       51.14    52.16      1.08      1084
-10      0.579       0.142       0.458       0.208       51.44    52.39      1.09      1057
-6       0.504       0.225       0.522       0.225       51.16    52.27      1.08      1250
-======  ==========  ==========  ==========  ==========  =======  =========  ========  ======
-
-No bit was left undecided in these four runs.
+======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
+Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   CPU s   Undecided
+        before      coupled     before      coupled              ps                 bits
+======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
+1       0.460       0.226       0.460       0.340       51.31    52.42      1206    0
+2       0.341       0.226       0.362       0.255       51.17    52.24      1150    0
+3       0.388       0.223       0.388       0.282       51.36    52.52      1172    0
+4       0.633       0.221       0.531       0.324       51.14    52.16      1085    0
+5       0.467       not run     0.577
+6       0.504       0.225       0.522       0.225       51.16    52.27      1251    0
+7       0.234       not run     0.350
+8       0.756       0.226       0.662       0.291       51.36    52.52      1078    0
+9       0.458       not run     0.476
+10      0.579       0.142       0.458       0.208       51.44    52.39      1058    0
+======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
 
 The coupling ends the alternation. The rising-edge codes of sample 8 run
 between 7 and 10 ramp steps along the whole chain, where they ran from 2 to

@@ -365,9 +365,9 @@ Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   CPU 
 2       0.341       0.226       0.362       0.255       51.17    52.24      1150    0
 3       0.388       0.223       0.388       0.282       51.36    52.52      1172    0
 4       0.633       0.221       0.531       0.324       51.14    52.16      1085    0
-5       0.467       not run     0.577
+5       0.467       0.228       0.577       0.276       51.16    52.19      1213    0
 6       0.504       0.225       0.522       0.225       51.16    52.27      1251    0
-7       0.234       not run     0.350
+7       0.234       0.265       0.350       0.291       51.49    52.69      1174    1
 8       0.756       0.226       0.662       0.291       51.36    52.52      1078    0
 9       0.458       not run     0.476
 10      0.579       0.142       0.458       0.208       51.44    52.39      1058    0

@@ -26,8 +26,12 @@ xdco    vbp    band4 band3 band2 band1 band0
 +       ckv_tdc ckv_cnt ckv_out vdda_dco 0 dco
 
 * Start the ring from a defined state instead of its metastable point, with
-* its supply near the running level because the decoupling settles slowly
-.ic v(xdco.n0)=0 v(xdco.n1)={vdd} v(xdco.vring)={vdd-0.15}
+* its supply at the running level that the control section measures first. A
+* step of the supply at the start reaches vbp through the head's gate-drain
+* capacitance and drifts the head current for microseconds behind the bias
+* filter.
+.param vring_start = {vdd-0.3}
+.ic v(xdco.n0)=0 v(xdco.n1)={vdd} v(xdco.vring)={vring_start}
 
 * Margin for the drawn ring's wiring, added only in the margin run
 .param cmargin = 1e-18
@@ -128,6 +132,24 @@ op
 let vsupply[0] = v(vsup)
 destroy all
 let vmid = 0.5*vsupply[0]
+
+* Running level of the ring's supply at band 31 and fine code 0, then the
+* circuit is reloaded to start from it. The level moves little with the
+* codes.
+let vstart = vector(2)
+let level = vsupply[0]
+let j = 0
+while j < 5
+  alter vband$&j dc = $&level
+  let j = j + 1
+end
+tran 10p 30n 0 10p
+meas tran vring_run avg v(xdco.vring) from=10n to=30n
+let vstart[0] = vring_run
+destroy all
+let vring_start = vstart[0]
+alterparam vring_start = $&vring_start
+reset
 
 let run = 0
 while run < 3
@@ -305,19 +327,40 @@ let fhead = vector(2)
 let bandhead = vector(2)
 
 * Values kept across the destroy after each run: frequency, supply, ring
-* supply, gate and distance from 960 MHz of the nearest band
+* supply, gate and distance from 960 MHz of the nearest band. A run whose
+* measures fail leaves its frequency at 0 and is not taken. At -40 C the
+* figures are printed only if the bands tried lie on both sides of 960 MHz.
 let here = vector(2)
 let held = vector(5)
+let found = vector(2)
+let above = vector(2)
+let below = vector(2)
 let cold = 0
 while cold < 2
   if cold eq 1
     option temp=-40
+    tran 10p 30n 0 10p
+    meas tran vring_run avg v(xdco.vring) from=10n to=30n
+    let vstart[1] = vring_run
+    destroy all
+    let vring_start = vstart[1]
+    alterparam vring_start = $&vring_start
+    reset
+    option temp=-40
+    let rest = 128
+    let j = 0
+    while j < 8
+      let level = vsupply[0]*(rest - 2*floor(rest/2))
+      alter vfine$&j dc = $&level
+      let rest = floor(rest/2)
+      let j = j + 1
+    end
   end
   let band = band_960
   let held[4] = 1e9
   let direction = 0
   let tries = 0
-  while tries < 6
+  while tries < 10
     let rest = band
     let j = 0
     while j < 5
@@ -328,15 +371,23 @@ while cold < 2
     end
     let period = 1e-6/freq128[band]
     let tstep = period/60
-    let tstop = 16*period
+    let tstop = 24*period
     tran $&tstep $&tstop 0 $&tstep
+    let here[0] = 0
     meas tran t_first when v(ckv_cnt)=$&vmid rise=4
     meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
     meas tran v_top  avg v(vdda_dco) from=t_first to=t_last
     meas tran v_ring avg v(xdco.vring) from=t_first to=t_last
     meas tran v_gate avg v(vbp) from=t_first to=t_last
     let here[0] = 10e-6/(t_last - t_first)
-    if abs(here[0] - 960) < held[4]
+    if here[0] ge 960
+      let above[cold] = 1
+    end
+    if here[0] > 0 and here[0] < 960
+      let below[cold] = 1
+    end
+    if here[0] > 0 and abs(here[0] - 960) < held[4]
+      let found[cold] = 1
       let held[0] = here[0]
       let held[1] = v_top
       let held[2] = v_ring
@@ -351,13 +402,13 @@ while cold < 2
     if here[0] > 960
       let heading = -1
     end
-    if cold eq 0 or (direction ne 0 and heading ne direction)
-      let tries = 6
+    if cold eq 0 or here[0] eq 0 or (direction ne 0 and heading ne direction)
+      let tries = 10
     end
     let direction = heading
     let band = band + heading
     if band < 0 or band > 31
-      let tries = 6
+      let tries = 10
     end
   end
   let fhead[cold] = held[0]
@@ -377,7 +428,10 @@ while cold < 2
   let cold = cold + 1
 end
 
-* Band 31 and fine code 255 with 150 fF more on each ring node
+* Band 31 and fine code 255 with 150 fF more on each ring node, from the
+* running level at the corner's temperature
+let vring_start = vstart[0]
+alterparam vring_start = $&vring_start
 alterparam cmargin = 150f
 reset
 let level = vsupply[0]
@@ -420,15 +474,23 @@ echo "fine_lsb_mhz = $&fine_lsb_mhz"
 echo "power_mw = $&power_mw"
 echo "band_900 = $&band_900"
 echo "pushing_mhz_per_100mv = $&pushing_mhz_per_100mv"
-echo "head_vds_mv = $&head_vds_mv"
-echo "head_vdsat_mv = $&head_vdsat_mv"
-echo "head_margin_mv = $&head_margin_mv"
-echo "head_freq_mhz = $&head_freq_mhz"
-echo "head_vds_cold_mv = $&head_vds_cold_mv"
-echo "head_vdsat_cold_mv = $&head_vdsat_cold_mv"
-echo "head_margin_cold_mv = $&head_margin_cold_mv"
-echo "head_freq_cold_mhz = $&head_freq_cold_mhz"
+if found[0] > 0
+  echo "head_vds_mv = $&head_vds_mv"
+  echo "head_vdsat_mv = $&head_vdsat_mv"
+  echo "head_margin_mv = $&head_margin_mv"
+  echo "head_freq_mhz = $&head_freq_mhz"
+end
+if found[1] > 0 and above[1] > 0 and below[1] > 0
+  echo "head_vds_cold_mv = $&head_vds_cold_mv"
+  echo "head_vdsat_cold_mv = $&head_vdsat_cold_mv"
+  echo "head_margin_cold_mv = $&head_margin_cold_mv"
+  echo "head_freq_cold_mhz = $&head_freq_cold_mhz"
+end
 echo "f_max_margin_mhz = $f_max_margin_mhz"
+let vring_mv = 1000*vstart[0]
+let vring_cold_mv = 1000*vstart[1]
+echo "vring_mv = $&vring_mv"
+echo "vring_cold_mv = $&vring_cold_mv"
 .endc
 
 .end

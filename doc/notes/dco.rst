@@ -147,7 +147,11 @@ A control loop sweeps all 32 bands at fine codes 0, 128 and 255. Each point
 is a transient of 16 periods of the previous band, with a time step of 1/50
 of that period (trap). The ring starts from ``.ic`` values, the first three
 rising edges of ``ckv_cnt`` are skipped, and the next ten give the
-frequency.
+frequency. A first run of 30 ns at band 31 and fine code 0 gives the
+running level of ``vring``, and the circuit is reloaded so that every later
+run starts the ring's supply there. A step of ``vring`` at the start
+reaches ``vbp`` through the head's gate-drain capacitance and moves the
+head current for microseconds behind the bias filter (Section 5.10).
 
 The figures are listed below.
 
@@ -187,12 +191,18 @@ The figures are listed below.
      - Frequency of that run
    * - ``head_*_cold_*``
      - The same at -40 C, with the band stepped from there until the
-       frequency crosses 960 MHz, taking the band nearest 960 MHz
+       frequency crosses 960 MHz, taking the band nearest 960 MHz. Nothing
+       is printed unless the bands tried lie on both sides of 960 MHz.
    * - ``f_max_margin_mhz``
      - Band 31 and fine code 255 with 150 fF more on each ring node
+   * - ``vring_mv``, ``vring_cold_mv``
+     - Running level of ``vring`` at band 31 and fine code 0, at the
+       corner's temperature and at -40 C
 
 The last runs set the temperature with ``option temp`` after any ``reset``,
-because a reset restores the corner's. The wiring margin comes from three
+because a reset restores the corner's. The runs of the head search last 24
+periods of the band at the corner's temperature, because the ring can run
+slower at -40 C, and a run whose measures fail is never taken. The wiring margin comes from three
 capacitors (``cw_margin*``) on the ring nodes, at 1 aF until the last run
 sets them to 150 fF with ``alterparam``. The copy of the head in the deck
 must keep the geometry of ``xhead``.

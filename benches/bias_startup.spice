@@ -62,8 +62,8 @@ cl_out   ckv_out  vss    9f     $ output buffer input and 20 um
 
 * One head unit copied out. Its drain sits near the diode's own source-drain
 * voltage, so it carries the unit current.
-xmp_copy dcopy    vbp    vdda   vdda sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-vcopy    dcopy    0      {0.6*vdd}
+xmp_copy dcopy    vbp    vdda   vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vcopy    dcopy    0      {0.4*vdd}
 
 * ----------------------------------------------------------------------------
 * Run and figures

@@ -22,11 +22,10 @@ xdco    vbp    band4 band3 band2 band1 band0
 +       fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 +       ckv_tdc ckv_cnt ckv_out vdda 0 dco
 
-* The ring's supply starts at its running level, which the control section
-* measures before the band search and again before the step run. A step of
-* it at the start reaches vbp through the head's gate-drain capacitance and
-* drifts the period for microseconds.
-.param vring_start={vdd-0.3}
+* The ring's supply starts near its running level, which the control section
+* measures before the step run. A step of it at the start reaches vbp through
+* the head's gate-drain capacitance and drifts the period for microseconds.
+.param vring_start={vdd-0.15}
 .ic v(xdco.n0)=0 v(xdco.n1)={vdd} v(xdco.vring)={vring_start}
 
 * ----------------------------------------------------------------------------
@@ -116,29 +115,6 @@ op
 let vsupply[0] = v(vsup)
 destroy all
 let vmid = 0.5*vsupply[0]
-
-* Running level of the ring's supply at band 15, taken twice so that the
-* second run starts from the first one's level, then the bisection starts
-* from it as well
-let pass = 0
-while pass < 2
-  let rest = 15
-  let j = 0
-  while j < 5
-    let level = vsupply[0]*(rest - 2*floor(rest/2))
-    alter vband$&j dc = $&level
-    let rest = floor(rest/2)
-    let j = j + 1
-  end
-  tran 10p 30n 0 10p
-  meas tran vring_run avg v(xdco.vring) from=10n to=30n
-  let vstart[0] = vring_run
-  destroy all
-  let vring_start = vstart[0]
-  alterparam vring_start = $&vring_start
-  reset
-  let pass = pass + 1
-end
 
 * Band nearest 900 MHz at code 127, by bisection. The search transients end
 * before the first code step. A 10 ps step holds 50 points a period up to

@@ -44,7 +44,7 @@ cw_margin2 xdco.n2 0 {cmargin}
 vprobe_s probe_s 0 {vdd}
 vprobe_g probe_g 0 {vdd}
 vprobe_d probe_d 0 {vdd}
-xprobe  probe_d probe_g probe_s probe_s sg13_lv_pmos w=1840u l=0.5u ng=368 as=351.1p ad=349.6p ps=1990u pd=1980u
+xprobe  probe_d probe_g probe_s probe_s sg13_lv_pmos w=200u l=0.5u ng=100 as=38.6p ad=38p ps=242.6u pd=238u
 
 * ----------------------------------------------------------------------------
 * Tap loads

@@ -8,7 +8,7 @@
 * Head source and ring supply
 * ----------------------------------------------------------------------------
 
-xhead      vring    vbp    vdda   vdda   sg13_lv_pmos w=1840u   l=0.5u   ng=368 as=351.1p  ad=349.6p  ps=1990u    pd=1980u  $ 46 bias units, saturated: 281 mV across it against a Vdsat of 171 mV near 960 MHz (slow)
+xhead      vring    vbp    vdda   vdda   sg13_lv_pmos w=200u    l=0.5u   ng=100 as=38.6p   ad=38p     ps=242.6u   pd=238u  $ 100 bias units, in triode: 114 mV across it near 960 MHz against a Vdsat of 392 mV (slow)
 xdecap     vring    vss    cap_cmim w=45u l=45u  $ 3.0 pF holds the ring supply between edges
 cw_vring   vring    vss    10f  $ 50 um, head to ring
 
@@ -16,12 +16,12 @@ cw_vring   vring    vss    10f  $ 50 um, head to ring
 * Ring
 * ----------------------------------------------------------------------------
 
-xrn0       n1       n0     vss    vss    sg13_lv_nmos w=30.24u  l=0.26u  ng=14  as=6.394p  ad=5.746p  ps=40.48u   pd=35.56u  $ twice minimum length for lower flicker noise, width sets vring near 0.85 V at the head current
-xrp0       n1       n0     vring  vring  sg13_lv_pmos w=60.48u  l=0.26u  ng=28  as=12.14p  ad=11.49p  ps=76.04u   pd=71.12u  $ twice the NMOS width for balanced edges
-xrn1       n2       n1     vss    vss    sg13_lv_nmos w=30.24u  l=0.26u  ng=14  as=6.394p  ad=5.746p  ps=40.48u   pd=35.56u
-xrp1       n2       n1     vring  vring  sg13_lv_pmos w=60.48u  l=0.26u  ng=28  as=12.14p  ad=11.49p  ps=76.04u   pd=71.12u
-xrn2       n0       n2     vss    vss    sg13_lv_nmos w=30.24u  l=0.26u  ng=14  as=6.394p  ad=5.746p  ps=40.48u   pd=35.56u
-xrp2       n0       n2     vring  vring  sg13_lv_pmos w=60.48u  l=0.26u  ng=28  as=12.14p  ad=11.49p  ps=76.04u   pd=71.12u
+xrn0       n1       n0     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   as=3.822p  ad=3.192p  ps=24.64u   pd=19.84u  $ twice minimum length for lower flicker noise
+xrp0       n1       n0     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u  $ twice the NMOS width for balanced edges
+xrn1       n2       n1     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   as=3.822p  ad=3.192p  ps=24.64u   pd=19.84u
+xrp1       n2       n1     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u
+xrn2       n0       n2     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   as=3.822p  ad=3.192p  ps=24.64u   pd=19.84u
+xrp2       n0       n2     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u
 
 * Wire loads
 cw_n0      n0       vss    8f  $ 40 um across the banks

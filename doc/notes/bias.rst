@@ -301,3 +301,64 @@ node reached about 0.68 V, and the loop then had to discharge 5 pF from
 ``vdda`` with its own small currents. This took about 0.5 us at tt, and the
 bypass opened before the loop had settled. The capacitor was reduced to
 1 pF and the resistor raised to 270 kohm for the same corner frequency.
+
+4.5 Unit current flattened over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the DCO head saturates, the ring follows the head current, so the
+unit current's spread over process and temperature becomes the DCO's. With
+the unit widened to w=40u and ``rppd`` alone (w=1u l=20.8u), as in the
+DCO's first two attempts at a saturated head, the unit current spans 18.3
+to 47.0 uA, and the DCO could not cover 720 to 960 MHz at both ss, -40 C
+and ff, 125 C (DCO note, Section 5.10). ``rsil`` in
+series rises by 3100 ppm/K and cancels most of the rise with temperature.
+The currents below come from scratch operating points of the bias cell
+alone at the corners' models, supplies and temperatures, with a copy of
+the unit whose drain sits 0.25 V below ``vdda``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - Resistor
+     - ss, -40 C (uA)
+     - ss, 125 C (uA)
+     - tt, 25 C (uA)
+     - ff, -40 C (uA)
+     - ff, 125 C (uA)
+   * - ``rppd`` l=20.8u
+     - 18.3
+     - 33.8
+     - 28.0
+     - 26.4
+     - 47.0
+   * - ``rppd`` l=14u, ``rsil`` l=120u
+     - 20.4
+     - 30.3
+     - 28.9
+     - 30.3
+     - 43.9
+   * - ``rppd`` l=6u, ``rsil`` l=260u
+     - 23.6
+     - 27.2
+     - 30.4
+     - 36.9
+     - 41.1
+   * - ``rppd`` l=2u, ``rsil`` l=340u
+     - 24.7
+     - 24.9
+     - 30.1
+     - 39.6
+     - 38.3
+
+A flat current raises the fast corner (ff, -40 C) while it lowers the slow
+one, and the fast corner's ``f_min_mhz`` limits the head current, so the
+third row was taken for the DCO's third attempt. That attempt was not kept
+for reasons outside the bias, and the cell keeps ``rppd`` alone. The bias
+start-up bench with the w=40u unit, this resistor and the attempt's DCO as
+the load settled in 0.34, 0.46 and 0.24 us at tt, slow and fast, with a
+unit current of 31.5, 27.9 and 38.6 uA (copy drain at 0.6 of the supply,
+105, 115 and 225 s). The process spread that remains, mostly the
+resistor's between its wcs and bcs corners, cannot be cancelled by a
+temperature coefficient.
+

@@ -28,9 +28,6 @@ FIT_DEFAULTS = {
     "band_center":         16,
     "k_fine2":             0.0,
     "duty":                0.5,
-    "tdc_clk_to_q":        500e-12,
-    "counter_clk_to_q":    60e-12,
-    "counter_sample_to_q": 80e-12,
     "retimer_clk_to_q":    80e-12,
     "phase0":              0.0,
 }
@@ -45,6 +42,13 @@ KIT_HEADER = """.lib cornerMOSlv.lib mos_tt
 
 class LoopError(RuntimeError):
     pass
+
+
+class OperatingPointError(LoopError):
+    pass
+
+
+TRANSIENT_OP = "Transient op started"
 
 
 # ----------------------------------------------------------------------------
@@ -85,8 +89,8 @@ def dco_frequency(fit, band, fine):
             * (1 + fit["band_ratio"]) ** (band - fit["band_center"]))
 
 
-def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, step_after_lock=0):
-    """The thirteen words of host.mem, in the order read by model/pll_cosim.sv."""
+def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, step_after_lock=0, handover=0):
+    """The fourteen words of host.mem, in the order read by model/pll_cosim.sv."""
     def signed12(cycles):
         return round(cycles * 4096) & 0x1FFF
 
@@ -107,6 +111,7 @@ def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, ste
         signed12(preset.get("preset_phase", 0.3)),
         round(fcw_step * 2 ** 16),
         step_after_lock,
+        handover,
     ]
     for word in words:
         if not 0 <= word < 2 ** 24:
@@ -122,14 +127,15 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
-               ring_supply=None, probes=(), mode=1, step_after_lock=0):
+               ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=()):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
-    band_ratio, duty), the TDC step tdc_step, the reference buffer's
-    reference_delay and reference_edge (20 to 80 %), and optional clock-to-output
-    delays (tdc_clk_to_q, counter_clk_to_q, counter_sample_to_q,
-    retimer_clk_to_q), all in SI units. preset holds band, fine, high and
+    band_ratio, duty), the TDC's tdc_step, tdc_insertion_rise,
+    tdc_insertion_fall, tdc_aperture and tdc_clk_to_q, the counter's
+    counter_clk_to_q and counter_sample_to_q, the reference buffer's
+    reference_delay and reference_edge (20 to 80 %), and optionally
+    retimer_clk_to_q, all in SI units. preset holds band, fine, high and
     low (TDC steps), kdco (Hz per fine code) and optional phase_offset and
     preset_phase (cycles). header is a file with the models, temperature,
     the parameter vdd and the kit standard cells (default: the typical
@@ -147,7 +153,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     transistor, the deck instantiates cells/pll_analog.spice. probes are
     more vectors for waves.txt. mode 0 leaves the logic to its own start-up
     (band search, gain estimate, tracking), and step_after_lock, if not 0,
-    writes the FCW step that many ckr cycles after lock rises.
+    writes the FCW step that many ckr cycles after lock rises. handover, if
+    not 0, clocks the logic from the output clock until a preset run's
+    period and gains are ready, and from ckr at cycle handover on, so that
+    tracking starts at that reference edge. grounded lists nodes held at
+    0 V in the operating point, as kick is.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -185,7 +195,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         raise LoopError(f"host start {start_cycle} is negative")
     if step_cycle <= start_cycle + 12:
         raise LoopError(f"step cycle {step_cycle} falls before the preset load")
-    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode, step_after_lock)
+    if handover and mode != 1:
+        raise LoopError("the pre-roll serves preset runs only")
+    words = host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode, step_after_lock, handover)
     (folder / "host.mem").write_text("".join(f"{word:06x}\n" for word in words))
 
     rule = "* " + "=" * 76
@@ -267,6 +279,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         else:
             lines += _wrap([ckv_tdc, "fref_b"] + QS +
                            ["vdd", "0", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
+                            f"insertion_rise={fit['tdc_insertion_rise']:.6g}",
+                            f"insertion_fall={fit['tdc_insertion_fall']:.6g}",
+                            f"aperture={fit['tdc_aperture']:.6g}",
                             f"clk_to_q={fit['tdc_clk_to_q']:.6g}"], "xtdc")
         if "counter" in transistor:
             lines += _wrap([ckv_cnt, "ckr"] + COUNTS + WRAPS + ["vdd", "0", "counter"], "xcnt")
@@ -347,7 +362,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     reference = "xpll.fref_b" if joined else "fref_b"
     if kick:
         supply = f" v({ring_supply[0]})={ring_supply[1]:.4f}" if ring_supply else ""
-        lines += [f".ic v({kick})=0{supply}", ""]
+        lines += _wrap([f"v({node})=0" for node in grounded] + [f"v({kick})=0{supply}"], ".ic")
+        lines.append("")
     lines += [".control",
               "set num_threads=1",
               "set rndseed=1",
@@ -417,7 +433,18 @@ def run(folder, spiceinit=True):
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            # ngspice's last resort for the operating point is a transient of
+            # 10 us, hours of CPU for the transistor loop, so the run stops there.
+            if TRANSIENT_OP in (folder / "ngspice.log").read_text(errors="replace"):
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                raise OperatingPointError(f"the operating point of {deck} did not converge, and ngspice "
+                                          f"started its transient operating point")
+            time.sleep(1)
         process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.time() - wall
     cpu = usage.ru_utime + usage.ru_stime

@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import json
+import re
 import resource
 import sys
 from pathlib import Path
@@ -32,12 +33,14 @@ SETTLING_CODES_OFF = 4       # about 1000 ppm, so that only acquisition meets th
 LOCK_WINDOW_CYCLES = 0.125   # largest settled phase error from the lock point
 RELEASE_CYCLES = 2
 TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
+HANDOVER_CYCLE = 3           # ckr cycle from which pre-rolled logic runs on ckr
+PREROLL_TRACKING_CYCLE = 3   # reference edge at which pre-rolled logic begins tracking
 SETTLE_CYCLES = 240          # four integral time constants after the four-code start
 TONE_CYCLES = 136            # two periods of fR/64 and some
 MEASURE_CYCLES = 30          # last cycles of the tone window
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
 TRANSISTOR_CYCLES = 10
-FREE_RUN_FIRST = 3           # reference edge from which the held DCO has settled
+FREE_RUN_FIRST = 1           # reference edge from which the held DCO has settled
 RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
 BEFORE_STEP_CYCLES = 40
 SAG = 0.95                   # supply after calibration in the drifted case
@@ -83,6 +86,12 @@ def model_fit(block_fit):
         "band_ratio": block_fit.band_ratio,
         "duty": block_fit.duty,
         "tdc_step": block_fit.step,
+        "tdc_insertion_rise": block_fit.tdc_insertion_rise,
+        "tdc_insertion_fall": block_fit.tdc_insertion_fall,
+        "tdc_aperture": block_fit.tdc_aperture,
+        "tdc_clk_to_q": block_fit.tdc_clk_to_q,
+        "counter_clk_to_q": block_fit.counter_clk_to_q,
+        "counter_sample_to_q": block_fit.counter_sample_to_q,
         "retimer_clk_to_q": block_fit.retimer_delay,
         "reference_delay": block_fit.reference_delay,
         "reference_edge": block_fit.reference_edge,
@@ -155,18 +164,44 @@ class Run:
 # ----------------------------------------------------------------------------
 
 
+def bottom_plates():
+    """Bottom-plate nodes of the DCO's band units, as named in its cell."""
+    text = (ROOT / "cells" / "dco.spice").read_text()
+    nodes = sorted(set(re.findall(r"^x\S+\s+n\d\s+(bb\d+_\d+)\s+cap_cmim\b", text, re.MULTILINE)))
+    if not nodes:
+        raise SystemExit("no band-unit bottom plate (bbK_N on a cap_cmim) found in cells/dco.spice")
+    return [f"xpll.xdco.{node}" for node in nodes]
+
+
 def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle, log,
              release_cycles=RELEASE_CYCLES, fcw_start=FCW, fit_values=None, **options):
     folder = corner.folder / name
-    behavioural_loop.write_deck(
-        folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
-        stop_cycle / F_REF * 1e9 + 5,
-        transistor=transistor, release_cycles=release_cycles, header=corner.header, cells=[corner.netlist],
-        osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
-        kick=f"xpll.{KICK}" if transistor == ALL_BLOCKS else None,
-        ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if transistor == ALL_BLOCKS else None,
-        probes=PROBES if transistor == ALL_BLOCKS else (), **options)
-    paths = behavioural_loop.run(folder, spiceinit=False)
+    joined = transistor == ALL_BLOCKS
+
+    def attempt(grounded):
+        behavioural_loop.write_deck(
+            folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
+            stop_cycle / F_REF * 1e9 + 5,
+            transistor=transistor, release_cycles=release_cycles, header=corner.header, cells=[corner.netlist],
+            osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
+            kick=f"xpll.{KICK}" if joined else None,
+            ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if joined else None,
+            probes=PROBES if joined else (), grounded=grounded, **options)
+        return behavioural_loop.run(folder, spiceinit=False)
+
+    # The operating point of the transistor deck has floating band-unit
+    # bottom plates wherever a switch is off. It converged with them free at
+    # tt and at the fast corner (source stepping there), and at the slow
+    # corner only with them held at 0 V, where their switches' leakage takes
+    # them, which fails at the fast corner.
+    if joined:
+        try:
+            paths = attempt(())
+        except behavioural_loop.OperatingPointError as error:
+            log(f"{name} run: {error}; run again with the bottom plates at 0 V in the operating point")
+            paths = attempt(bottom_plates())
+    else:
+        paths = attempt(())
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
     return Run(paths, corner.vdd)
 
@@ -323,8 +358,8 @@ def rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log):
     log(f"transistor DCO at the preset code: {free_running / 1e6:.6g} MHz, {free_ppm:.4g} ppm off the fit")
     rerun_fit = dict(model_fit(block_fit), phase0=0.0, f_center=block_fit.f_center + free_running
                      - block_fit.frequency(preset["fine"]))
-    options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit)
-    stop_cycle = TRACKING_CYCLE + TRANSISTOR_CYCLES + 1
+    options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit, handover=HANDOVER_CYCLE)
+    stop_cycle = PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES
     target = tdc_phase(transistor.t, transistor.waves["v(xpll.ckv_tdc)"], transistor.ref, corner.vdd)
     target_error = tracking_error(transistor, first_t)
     tracks, shifts, cpu = {}, {}, 0.0
@@ -379,17 +414,18 @@ def main(argv=None):
     # from the fitted lock code. They share no result, so they run side by
     # side, one ngspice thread each.
     settling_preset = dict(preset, fine=preset["fine"] + SETTLING_CODES_OFF)
-    step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
+    step_cycle = PREROLL_TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling_job = pool.submit(loop_run, corner, "settling", block_fit, settling_preset, set(), step_cycle,
-                                   step_cycle + STEP_CYCLES + 6, log)
+                                   step_cycle + STEP_CYCLES + 6, log, handover=HANDOVER_CYCLE)
         transistor_job = None
         if not arguments.skip_transistor:
-            # The run ends one cycle past the tenth tracking cycle, since
-            # each reference cycle on transistors costs about a minute of CPU.
-            # It starts at FCW 18.06, so that the step lands as tracking begins.
+            # The run ends 5 ns past the tenth tracking cycle, since each
+            # reference cycle on transistors costs about a minute of CPU. It
+            # starts at FCW 18.06, so that the step lands as tracking begins.
             transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                                         TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log, fcw_start=FCW_STEP)
+                                         PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES, log, fcw_start=FCW_STEP,
+                                         handover=HANDOVER_CYCLE)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None
 
@@ -436,6 +472,9 @@ def main(argv=None):
 
     # Transistor run checks, over its tracking cycles after the FCW step
     first_t = transistor.tracking_edge(preset["fine"])
+    if first_t <= FREE_RUN_FIRST:
+        raise SystemExit(f"the transistor run tracked from reference edge {first_t}, which leaves no cycle "
+                         f"after edge {FREE_RUN_FIRST} to read its free-running frequency")
     track = transistor.phase(first_t, TRANSISTOR_CYCLES, fcw=FCW_STEP)
     fine = transistor.codes_at_edges(FINE_BITS)
     correction = int(fine[first_t + 2]) - preset["fine"]

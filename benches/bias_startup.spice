@@ -103,6 +103,9 @@ echo "settle_us = $&settle_us"
 echo "bias_uw = $&bias_uw"
 echo "ref_ua = $&ref_ua"
 echo "off_nw = $&off_nw"
+
+* CPU time of the analyses
+rusage time
 .endc
 
 .end

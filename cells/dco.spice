@@ -8,7 +8,7 @@
 * Head source and ring supply
 * ----------------------------------------------------------------------------
 
-xhead      vring    vbp    vdda   vdda   sg13_lv_pmos w=200u    l=0.5u   ng=100 as=38.6p   ad=38p     ps=242.6u   pd=238u  $ 100 bias units, in triode: 114 mV across it near 960 MHz against a Vdsat of 392 mV (slow)
+xhead      vring    vbp    vdda   vdda   sg13_lv_pmos w=200u    l=0.5u   ng=100 as=38.6p   ad=38p     ps=242.6u   pd=238u  $ 100 bias units, in triode: 113 mV across it near 960 MHz against a Vdsat of 395 mV (slow)
 xdecap     vring    vss    cap_cmim w=45u l=45u  $ 3.0 pF holds the ring supply between edges
 cw_vring   vring    vss    10f  $ 50 um, head to ring
 

@@ -12,9 +12,9 @@ The DCO (``cells/dco.spice``) is a three-stage inverter ring at twice the
 minimum length (L = 0.26 um), fed from ``vdda`` through a PMOS head source.
 The head is 100 copies of the bias cell's reference unit (w=2u l=0.5u) in one
 device, with its gate on ``vbp``. The head is drawn as a lightly starved
-current source, but it works in triode. Near 960 MHz it has 156 mV across it
-at tt and 114 mV at the slow corner, against a saturation voltage (the
-model's ``vdss``) of 324 mV and 392 mV, so the ring's frequency follows
+current source, but it works in triode. Near 960 MHz it has 158 mV across it
+at tt and 113 mV at the slow corner, against a saturation voltage (the
+model's ``vdss``) of 321 mV and 395 mV, so the ring's frequency follows
 ``vdda`` closely (Section 5.8). 3 pF of MIM holds ``vring`` between edges.
 Every ring PMOS has its bulk on ``vring``.
 
@@ -210,8 +210,8 @@ capacitors (``cw_margin*``) on the ring nodes, at 1 aF until the last run
 sets them to 150 fF with ``alterparam``. The copy of the head in the deck
 must keep the geometry of ``xhead``.
 
-One run takes 96 transients for the sweep and 6 to 10 more for the last
-figures, 6.8 to 7.2 minutes of CPU on the current cell (Section 4.1), against
+One run takes 96 transients for the sweep and 8 to 14 more for the last
+figures, 7.4 to 7.8 minutes of CPU on the current cell (Section 4.1), against
 the 3 minutes planned. Most of the time goes into the PSP models of
 the DCO, the bias and the 26 driver inverters at 50 points a cycle.
 
@@ -285,35 +285,43 @@ pair. CPU is for one run on one core.
      - ``f_max_margin_mhz``
      - CPU
    * - tt, 1.20 V, 25 C
-     - 500.4
-     - 1789.8
-     - 46.4
-     - 0.2757
-     - 2.19
+     - 498.4
+     - 1782.1
+     - 46.3
+     - 0.2738
+     - 2.18
      - 19
      - 96.7
-     - 1165.9
-     - 359 s
+     - 1161.1
+     - 443 s
    * - slow: ss, 1.14 V, 125 C, wcs
-     - 344.9
-     - 1355.3
-     - 33.3
-     - 0.344
-     - 1.56
+     - 345.6
+     - 1358.5
+     - 33.4
+     - 0.3446
+     - 1.57
      - 26
      - 123.5
-     - 869.8
-     - 429 s
+     - 871.8
+     - 466 s
    * - fast: ff, 1.26 V, -40 C, bcs
-     - 692.1
-     - 2224.9
-     - 57.9
-     - 0.245
-     - 2.94
-     - 10
-     - 54.2
-     - 1478.8
-     - 406 s
+     - 671.7
+     - 2153.2
+     - 57.6
+     - 0.2470
+     - 2.82
+     - 11
+     - 59.9
+     - 1433.4
+     - 449 s
+
+The bench before commit 1557e91 started every run with ``vring`` at
+vdd - 0.15 V and gave 500.4, 344.9 and 692.1 MHz for ``f_min_mhz``,
+1789.8, 1355.3 and 2224.9 MHz for ``f_max_mhz``, 0.2757, 0.344 and 0.245
+MHz for ``fine_lsb_mhz`` and 869.8 MHz for ``f_max_margin_mhz`` at slow
+(commits fd11297 and db7457b). At the fast corner ``vring`` runs near
+1.00 V, 0.11 V below that start, and the kick into ``vbp`` raised the
+frequencies by about 3 %.
 
 Over the smaller fine range of each pair, as the bench took it before, the
 overlap was 49.9 %, 37.4 % and 61.1 % at tt, slow and fast on the same cell.
@@ -707,33 +715,34 @@ terminal voltages.
      - \|Vdsat\| (mV)
      - Margin (mV)
    * - tt, 1.20 V, 25 C
-     - 973.6
-     - 156.2
-     - 323.9
-     - -167.6
+     - 969.5
+     - 158.4
+     - 321.0
+     - -162.6
    * - tt, 1.20 V, -40 C
-     - 958.8
-     - 184.9
-     - 262.4
-     - -77.6
+     - 947.6
+     - 190.2
+     - 258.7
+     - -68.5
    * - slow: ss, 1.14 V, 125 C, wcs
-     - 960.4
-     - 114.0
-     - 392.0
-     - -278.0
+     - 962.7
+     - 112.7
+     - 395.4
+     - -282.6
    * - ss, 1.14 V, -40 C, wcs
      - 932.5
      - 149.9
-     - 241.5
+     - 241.4
      - -91.6
    * - fast: ff, 1.26 V, -40 C, bcs
-     - 956.4
-     - 221.9
-     - 284.7
-     - -62.8
+     - 954.7
+     - 238.3
+     - 275.2
+     - -36.9
 
-The rows at -40 C come from the same runs as those above them (commits
-fd11297 and db7457b).
+The rows at -40 C come from the same runs as those above them (commit
+88fdee7). The earlier bench gave -167.6, -278.0 and -62.8 mV at tt, slow
+and fast (commits fd11297 and db7457b).
 
 A saturated head is a current source. The ring then settles at the supply
 where its own mean current equals the head current, and that level depends
@@ -750,13 +759,13 @@ the triode head stays and the rows are listed as open.
 ~~~~~~~~~~~~~~~~~
 
 With 150 fF more on each ring node, band 31 at fine code 255 reaches
-1166 MHz at tt but only 869.8 MHz at the slow corner, against 960 MHz
+1161.1 MHz at tt but only 871.8 MHz at the slow corner, against 960 MHz
 (Section 4.1). From the tt figures the node capacitance at band 31 is about
 280 fF, so the slow corner needs about 10 % more drive for the same
 capacitance. The ring was not resized. By the same estimate (not run),
 ring devices 15 % wider would raise the margin case by about 11 %, but they
 would also raise ``f_min_mhz`` at the fast corner by about 13 %, past the
-720 MHz limit (692.1 MHz today). Keeping ``f_min_mhz`` needs larger band
+720 MHz limit (671.7 MHz today). Keeping ``f_min_mhz`` needs larger band
 units, which lowers the overlap at the slow corner (33.3 %) below 25 %, and
 a larger fine bank to restore it raises ``fine_lsb_mhz`` at tt (0.2757 MHz)
 past 0.28 MHz. With a saturated head the fast corner's ``f_min_mhz``
@@ -1062,9 +1071,9 @@ The following items are not yet done or not yet met.
   current that tracks the ring (a replica of its operating point) in place
   of the resistor, taps resized for a ring swing near 0.85 V and a fine
   bank with more range at low swing are the untried parts of that fix.
-- ``f_max_margin_mhz`` at the slow corner is 869.8 MHz against 960 MHz
+- ``f_max_margin_mhz`` at the slow corner is 871.8 MHz against 960 MHz
   (Section 5.9), so ``dco_margin`` is missed.
-- ``f_min_mhz`` at the fast corner is 692.1 MHz, 4 % below the limit. The
+- ``f_min_mhz`` at the fast corner is 671.7 MHz, 7 % below the limit. The
   extracted ring will run slower, but the margin must be checked again once
   the layout exists.
 - The step bench samples one ring phase for each step, and the kick at a

@@ -189,9 +189,6 @@ tran $&tmax 280n 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 wrdata dco_step.txt v(ckv_out) v(cf7) v(cf6) v(cf5) v(cf4) v(cf3) v(cf2) v(cf1) v(cf0)
-
-* CPU time of the analyses
-rusage time
 .endc
 
 .end

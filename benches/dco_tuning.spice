@@ -491,9 +491,6 @@ let vring_mv = 1000*vstart[0]
 let vring_cold_mv = 1000*vstart[1]
 echo "vring_mv = $&vring_mv"
 echo "vring_cold_mv = $&vring_cold_mv"
-
-* CPU time of the analyses
-rusage time
 .endc
 
 .end

@@ -18,6 +18,7 @@ FINE_CODES = 256
 BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
 FINE_PINS = [f"fine{bit}" for bit in range(7, -1, -1)]
 MIN_CHANGED_BITS = 10        # q bits that change at the second reference edge
+MAX_WRONG_BITS = 2           # q bits of the two reference edges that the line may miss
 COUNTER_SAMPLES = 3          # ckr edges of the counter run after its first
 MIN_COUNT_CROSSINGS = 12
 MIN_SAMPLE_CROSSINGS = 5
@@ -380,19 +381,32 @@ def sampling_window(codes, edges, bits_at, guard, span=(-0.3e-9, 0.8e-9), resolu
     """Offsets after the reference edges at which the chain's line gives their q codes.
 
     codes holds each edge's settled q code (40 booleans), bits_at(times,
-    guard) the line's bits and unsure mask at those times. Returns the first
-    and last offset that leave no sure bit wrong at any edge.
+    guard) the line's bits and unsure mask at those times. A bit whose tap
+    crosses within guard of the time may read either way. One whose tap
+    crosses within twice guard may read wrong, since the cell's DNL moves a
+    few code boundaries that far off the line, and the window is then where
+    the fewest of those are wrong. A bit wrong further out fails. Returns the
+    first and last offset of the window.
     """
     offsets = np.arange(span[0], span[1], resolution)
-    wrong = np.zeros(offsets.size, dtype=int)
+    hard = np.zeros(offsets.size, dtype=int)
+    soft = np.zeros(offsets.size, dtype=int)
     for code, edge in zip(codes, edges):
         bits, unsure = bits_at(edge + offsets, guard)
-        wrong += np.sum((bits != np.asarray(code)[:, None]) & ~unsure, axis=0)
-    good = np.flatnonzero(wrong == 0)
-    if good.size == 0:
+        _, near = bits_at(edge + offsets, 2 * guard)
+        wrong = (bits != np.asarray(code)[:, None]) & ~unsure
+        hard += np.sum(wrong & ~near, axis=0)
+        soft += np.sum(wrong & near, axis=0)
+    allowed = hard == 0
+    if not allowed.any():
         raise spice.SimulationError(f"no sampling instant from {span[0] * 1e9:g} to {span[1] * 1e9:g} ns "
-                                    f"after the reference edges gives their q codes ({wrong.min()} bits wrong "
-                                    "at best)")
+                                    f"after the reference edges gives their q codes ({hard.min()} bits wrong "
+                                    "at best away from a code boundary)")
+    fewest = soft[allowed].min()
+    if fewest > MAX_WRONG_BITS:
+        raise spice.SimulationError(f"no sampling instant gives the q codes with at most {MAX_WRONG_BITS} bits "
+                                    f"wrong near a code boundary ({fewest} bits wrong at best)")
+    good = np.flatnonzero(allowed & (soft == fewest))
     if np.any(np.diff(good) > 1):
         raise spice.SimulationError("the sampling instants that give the q codes are not one window")
     if good[0] == 0 or good[-1] == offsets.size - 1:

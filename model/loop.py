@@ -34,7 +34,7 @@ LOCK_WINDOW_CYCLES = 0.125   # largest settled phase error from the lock point
 RELEASE_CYCLES = 2
 TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
 HANDOVER_CYCLE = 3           # ckr cycle from which pre-rolled logic runs on ckr
-PREROLL_TRACKING_CYCLE = 3   # reference edge at which pre-rolled logic begins tracking
+PREROLL_TRACKING_CYCLE = 3   # reference edge at which pre-rolled logic begins tracking, or one later
 SETTLE_CYCLES = 240          # four integral time constants after the four-code start
 TONE_CYCLES = 136            # two periods of fR/64 and some
 MEASURE_CYCLES = 30          # last cycles of the tone window
@@ -359,7 +359,7 @@ def rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log):
     rerun_fit = dict(model_fit(block_fit), phase0=0.0, f_center=block_fit.f_center + free_running
                      - block_fit.frequency(preset["fine"]))
     options = dict(fcw_start=FCW_STEP, fit_values=rerun_fit, handover=HANDOVER_CYCLE)
-    stop_cycle = PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES
+    stop_cycle = PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES + 1
     target = tdc_phase(transistor.t, transistor.waves["v(xpll.ckv_tdc)"], transistor.ref, corner.vdd)
     target_error = tracking_error(transistor, first_t)
     tracks, shifts, cpu = {}, {}, 0.0
@@ -420,11 +420,13 @@ def main(argv=None):
                                    step_cycle + STEP_CYCLES + 6, log, handover=HANDOVER_CYCLE)
         transistor_job = None
         if not arguments.skip_transistor:
-            # The run ends 5 ns past the tenth tracking cycle, since each
-            # reference cycle on transistors costs about a minute of CPU. It
-            # starts at FCW 18.06, so that the step lands as tracking begins.
+            # The run ends a cycle past the tenth tracking cycle, since each
+            # reference cycle on transistors costs about a minute of CPU, and
+            # a rerun moved to the transistor DCO's phase can begin tracking
+            # a cycle later. It starts at FCW 18.06, so that the step lands
+            # as tracking begins.
             transistor_job = pool.submit(loop_run, corner, "transistor", block_fit, preset, ALL_BLOCKS, 10**4,
-                                         PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES, log, fcw_start=FCW_STEP,
+                                         PREROLL_TRACKING_CYCLE + TRANSISTOR_CYCLES + 1, log, fcw_start=FCW_STEP,
                                          handover=HANDOVER_CYCLE)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None

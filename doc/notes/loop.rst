@@ -39,7 +39,9 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    lands as tracking begins. The logic is pre-rolled (Section 1.1), so that
    it tracks from reference edge 3. The cycles from edge 1 to tracking give
    the transistor DCO's free-running frequency at the preset code. The run
-   ends 5 ns after the tenth tracking cycle, 265 ns in all.
+   ends one cycle after the tenth tracking cycle, 285 ns in all, since a
+   rerun started at the transistor DCO's phase can begin tracking a cycle
+   later.
 4. Rerun. The behavioural loop runs again from the same start, with its
    DCO moved to the transistor DCO's free-running frequency at the preset
    code, and the two phase-error trajectories are compared.

@@ -212,7 +212,9 @@ must keep the geometry of ``xhead``.
 
 One run takes 96 transients for the sweep and 8 to 14 more for the last
 figures, 7.4 to 7.8 minutes of CPU on the current cell (Section 4.1), against
-the 3 minutes planned. Most of the time goes into the PSP models of
+the 3 minutes planned. With the planted band switch fault applied, this
+bench gives ``overlap_pct`` 10.6 % at tt and -6.5 % at the slow corner
+(commit 2d75ecd, 419 and 434 s), so ``dco_overlap`` still fails there. Most of the time goes into the PSP models of
 the DCO, the bias and the 26 driver inverters at 50 points a cycle.
 
 3.2 Step bench

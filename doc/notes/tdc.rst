@@ -300,8 +300,12 @@ not met. The chain coupling of Section 7.2 would raise the cost again. Its
 longer step needs 14 % fewer conversions (216 at tt, 24 489 time points),
 but a point costs about 49 ms of CPU against 33 ms without the coupling,
 more than its 164 devices (16 %) explain. Newton iteration counts were not
-read for these runs. With the coupling, one ramp took 1229 s at tt
-(``make tdc``), 842 s at the slow corner and 1682 s at the fast corner.
+read for these runs. With the coupling, one ramp took 842 s of CPU at the
+slow corner and 1682 s at the fast corner, and ``make tdc`` at tt printed an
+analysis time of 1229 s. The analysis time that ngspice prints is not the
+CPU time of the process: in the two runs that gave both, it read 920 s
+against 842 s (slow) and 1293 s against 1206 s (sample 1), on the loaded
+machine.
 
 What is left would change the measurement. A coarser ramp or a ramp over
 half a period would halve the time and read DNL more coarsely or for one edge
@@ -384,7 +388,8 @@ effect on the loop bench's CPU was not measured.
 
 The coupled cell, at commit c5e3f3f, ran at the three corners as listed
 below (tt with ``make tdc``, slow and fast in plain ngspice). Every row of
-the TDC is met there.
+the TDC is met there. The tt CPU is the analysis time that the deck prints,
+which reads about 8 % above the CPU of the process (Section 7.1).
 
 =======================  =======  =======  ========  =======  =======  =========  ======
 Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s

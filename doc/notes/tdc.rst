@@ -114,6 +114,11 @@ of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
 longer than the chain step measured with fref held low, because the samplers
 load the taps more while they evaluate.
 
+``make tdc`` at commit be25c2b, with the present deck and cell, gave the
+tt figures of the table to the printed digits (two undecided bits) and
+printed an analysis time of 1185 s, which is not the CPU time of the
+process (Section 7.1).
+
 With pulse sources, the CI run of commit 450f4e1 read a DNL of 0.230 and
 0.267 LSB and an INL of 0.286 and 0.248 LSB at tt and slow, in 1208 and
 1017 s of CPU. The difference at slow is one ramp step at the falling-edge

@@ -72,6 +72,7 @@ vcopy    dcopy    0      {0.4*vdd}
 .control
 set num_threads=1
 tran 0.5n 2.05u
+rusage time
 
 let half = v(level)[0]/2
 meas tran t_en     when v(en)=half rise=1
@@ -103,9 +104,6 @@ echo "settle_us = $&settle_us"
 echo "bias_uw = $&bias_uw"
 echo "ref_ua = $&ref_ua"
 echo "off_nw = $&off_nw"
-
-* CPU time of the analyses
-rusage time
 .endc
 
 .end

@@ -105,10 +105,12 @@ set wr_vecnames
 option numdgt=10
 
 tran 1p 2p uic
+rusage time
 let step = v(period)[0]/40
 let stop = v(stop)[0]
 set stop = "$&stop"
 tran $&step $&stop uic
+rusage time
 wrdata counter_960.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
 
 * Supply power over the whole run at 961.3 MHz
@@ -124,9 +126,11 @@ destroy all
 alterparam fckv = 345meg
 reset
 tran 1p 2p uic
+rusage time
 let step = v(period)[0]/40
 let stop = v(stop)[0]
 tran $&step $&stop uic
+rusage time
 wrdata counter_low.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
 destroy all
 
@@ -138,16 +142,15 @@ alterparam gap5 = 63.52
 reset
 option temp=-40
 tran 1p 2p uic
+rusage time
 let step = v(period)[0]/40
 let stop = v(stop)[0]
 tran $&step $&stop uic
+rusage time
 wrdata counter_cold.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
 
 echo "power_mw = $power_mw"
 echo "retimer_power_mw = $retimer_power_mw"
-
-* CPU time of the analyses
-rusage time
 .endc
 
 .end

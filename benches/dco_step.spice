@@ -112,6 +112,7 @@ let period  = vector(2)
 let vstart  = vector(2)
 
 op
+rusage time
 let vsupply[0] = v(vsup)
 destroy all
 let vmid = 0.5*vsupply[0]
@@ -132,6 +133,7 @@ while high - low > 1
     let j = j + 1
   end
   tran 10p 24n 0 10p
+  rusage time
   meas tran t_first when v(ckv_out)=$&vmid rise=4
   meas tran t_last  when v(ckv_out)=$&vmid rise=10
   let freq[probe] = 6e-6/(t_last - t_first)
@@ -164,6 +166,7 @@ echo "f_start_mhz = $&f_start"
 * Running level of the ring's supply at the band, then the circuit is
 * reloaded to start from it, and the band is set again
 tran 10p 30n 0 10p
+rusage time
 meas tran vring_run avg v(xdco.vring) from=10n to=30n
 let vstart[0] = vring_run
 destroy all
@@ -185,6 +188,7 @@ echo "vring_start = $&vring_start"
 let period[0] = 1e-6/freq[band]
 let tmax = period[0]/100
 tran $&tmax 280n 0 $&tmax
+rusage time
 
 set wr_singlescale
 set wr_vecnames

@@ -129,6 +129,7 @@ let codes[1] = 128
 let codes[2] = 255
 
 op
+rusage time
 let vsupply[0] = v(vsup)
 destroy all
 let vmid = 0.5*vsupply[0]
@@ -144,6 +145,7 @@ while j < 5
   let j = j + 1
 end
 tran 10p 30n 0 10p
+rusage time
 meas tran vring_run avg v(xdco.vring) from=10n to=30n
 let vstart[0] = vring_run
 destroy all
@@ -186,6 +188,7 @@ while run < 3
 
     * Three cycles of start-up, then ten measured
     tran $&tstep $&tstop 0 $&tstep
+    rusage time
     meas tran t_first when v(ckv_cnt)=$&vmid rise=4
     meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
     meas tran i_dco   avg i(vprobe) from=$&t_first to=$&t_last
@@ -306,6 +309,7 @@ while side < 2
   let tstep = period/50
   let tstop = 16*period
   tran $&tstep $&tstop 0 $&tstep
+  rusage time
   meas tran t_first when v(ckv_cnt)=$&vmid rise=4
   meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
   let push[side] = 10e-6/(t_last - t_first)
@@ -340,6 +344,7 @@ while cold < 2
   if cold eq 1
     option temp=-40
     tran 10p 30n 0 10p
+    rusage time
     meas tran vring_run avg v(xdco.vring) from=10n to=30n
     let vstart[1] = vring_run
     destroy all
@@ -373,6 +378,7 @@ while cold < 2
     let tstep = period/60
     let tstop = 24*period
     tran $&tstep $&tstop 0 $&tstep
+    rusage time
     let here[0] = 0
     meas tran t_first when v(ckv_cnt)=$&vmid rise=4
     meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
@@ -422,6 +428,7 @@ while cold < 2
   alter vprobe_g dc = $&probe_gate
   alter vprobe_d dc = $&probe_ring
   op
+  rusage time
   let vdsat[cold] = abs(@n.xprobe.nsg13_lv_pmos[vdss])
   destroy all
   let margin[cold] = 1000*(vds[cold] - vdsat[cold])
@@ -449,6 +456,7 @@ let period = 1e-6/freq255[31]
 let tstep = period/50
 let tstop = 32*period
 tran $&tstep $&tstop 0 $&tstep
+rusage time
 meas tran t_first when v(ckv_cnt)=$&vmid rise=4
 meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
 let f_max_margin_mhz = 10e-6/(t_last - t_first)

@@ -88,6 +88,7 @@ let high = 31
 let found = vector(2)
 let supply = vector(2)
 op
+rusage time
 let supply[0] = v(level)
 destroy all
 let vdd_level = supply[0]
@@ -104,6 +105,7 @@ while low < high
     let j = j + 1
   end
   tran 20p 20n 0 20p
+  rusage time
   meas tran t_first when v(in)=$&vmid rise=3
   meas tran t_last  when v(in)=$&vmid rise=6
   let found[0] = 3e-6/(t_last - t_first)
@@ -127,6 +129,7 @@ let band_960 = low
 set band_960 = "$&band_960"
 
 tran 5p 20n 0 5p
+rusage time
 let vmid  = v(level)[0]/2
 let vlow  = 0.2*v(level)[0]
 let vhigh = 0.8*v(level)[0]
@@ -155,9 +158,6 @@ echo "tap_duty_pct = $&tap_duty_pct"
 echo "freq_mhz = $&freq_mhz"
 echo "band_960 = $band_960"
 echo "power_mw = $&power_mw"
-
-* CPU time of the analyses
-rusage time
 .endc
 
 .end

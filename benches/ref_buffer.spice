@@ -58,6 +58,7 @@ set num_threads=1
 
 * Thresholds, coarse step over the whole ramp
 tran 200p 2u
+rusage time
 let vmid = v(level)[0]/2
 meas tran v_up   find v(in_rmp) when v(out_rmp)=vmid rise=1
 meas tran v_down find v(in_rmp) when v(out_rmp)=vmid fall=1
@@ -66,6 +67,7 @@ echo "hysteresis_mv = $&hysteresis_mv"
 
 * Third clock cycle, 50 to 70 ns, fine step
 tran 5p 130n
+rusage time
 let vmid  = v(level)[0]/2
 let vlow  = 0.2*v(level)[0]
 let vhigh = 0.8*v(level)[0]
@@ -81,9 +83,6 @@ let power_uw = -i_clock*v(level)[0]*1e6
 echo "edge_ps = $&edge_ps"
 echo "delay_ps = $&delay_ps"
 echo "power_uw = $&power_uw"
-
-* CPU time of the analyses
-rusage time
 .endc
 
 .end

@@ -123,6 +123,7 @@ while const.phase lt 6
   reset
   save v(ckv) v(fref) v(ckr) v(half) v(period) v(xretimer.sync)
   tran 20p 7.6n uic
+  rusage time
 
   * Edges at the ports
   let half = v(half)[0]
@@ -298,9 +299,6 @@ echo "ckr_errors = $&errors"
 echo "decision_ps = $&decision_ps"
 echo "sync_nominal_ps = $&nominal_ps"
 echo "cycles = $&runs"
-
-* CPU time of the analyses
-rusage time
 .endc
 
 .end

@@ -8,8 +8,11 @@ import re
 import sys
 from pathlib import Path
 
-# The command benches print their own CPU, ngspice decks print their
-# analysis time through "rusage time".
+# The command benches print their own CPU. The decks print ngspice's
+# analysis time through "rusage time" after every analysis. The figure adds
+# up over the analyses of one circuit and starts again with a new circuit
+# (alterparam and reset), so a deck's time is the sum of the last figure
+# before every fall and the last one of all.
 COMMAND_CPU = re.compile(r"^bench_cpu_s = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 
@@ -21,14 +24,22 @@ def run_folders(root):
     return [folder for folder in found if not any(parent in found for parent in folder.parents)]
 
 
+def deck_seconds(values):
+    """Analysis time of a deck from its successive rusage figures."""
+    return sum(value for value, following in zip(values, values[1:] + [-1.0]) if following < value)
+
+
 def cpu_of(folder):
-    """CPU seconds of one run, or None where its log printed none or printed it twice."""
+    """CPU seconds of one run, or None where its log printed none (or a command printed two)."""
     folder = Path(folder)
-    for name, pattern in (("command.log", COMMAND_CPU), ("run.log", DECK_CPU)):
-        log = folder / name
-        if log.is_file():
-            values = pattern.findall(log.read_text(errors="replace"))
-            return float(values[0]) if len(values) == 1 else None
+    command = folder / "command.log"
+    if command.is_file():
+        values = COMMAND_CPU.findall(command.read_text(errors="replace"))
+        return float(values[0]) if len(values) == 1 else None
+    deck = folder / "run.log"
+    if deck.is_file():
+        values = [float(value) for value in DECK_CPU.findall(deck.read_text(errors="replace"))]
+        return deck_seconds(values) if values else None
     return None
 
 

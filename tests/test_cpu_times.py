@@ -25,6 +25,13 @@ def test_command_and_deck_runs_add_up(tmp_path):
     assert total == 2000.75
 
 
+def test_deck_times_add_up_over_circuits():
+    # Two analyses of one circuit, then a new circuit with two more
+    assert cpu_times.deck_seconds([10.0, 25.0, 4.0, 9.0]) == 34.0
+    assert cpu_times.deck_seconds([9.0, 4.0, 25.0, 10.0]) == 9.0 + 25.0 + 10.0
+    assert cpu_times.deck_seconds([7.5]) == 7.5
+
+
 def test_missing_or_doubled_line_is_not_a_zero(tmp_path):
     write(tmp_path / "spec" / "ref_buffer" / "tt", "run.log", "edge_ps = 40\n")
     write(tmp_path / "spec" / "model" / "fast", "command.log", "bench_cpu_s = 5\nbench_cpu_s = 6\n")

@@ -253,9 +253,12 @@ below with its fix and what covers it today.
        printed.
      - Rows ``dco_head_margin`` and ``dco_head_margin_cold`` of
        ``dco_tuning`` at the slow corner (its own temperature and -40 C),
-       and ``pushing_mhz_per_100mv`` printed at every corner. The head is
-       not resized and works in triode, so both rows are unmet and stand
-       in ``signoff/pending``.
+       and ``pushing_mhz_per_100mv`` printed at every corner. The head
+       works in triode (-282.6 mV at slow, -91.6 mV cold, commit 2d75ecd),
+       so both rows are unmet and stand in ``signoff/pending``. Three
+       resizes toward a saturated head are recorded in the DCO note
+       (Section 5.10). The third met both rows but lost ``out_duty_high``
+       at tt and slow and the overlap at ss -40 C, so none was kept.
    * - B3
      - The DCO rows are met on the schematic only. Band 31 at the slow
        corner reaches 1355 MHz, so 960 MHz holds only if extraction keeps
@@ -265,8 +268,8 @@ below with its fix and what covers it today.
        of its own until the layout exists, then the extracted DCO (C1).
      - Row ``dco_margin`` of ``dco_tuning`` (band 31 at fine code 255
        with 150 fF more on each ring node) until the layout exists. It is
-       unmet at the slow corner and stands in ``signoff/pending``, as
-       does ``dco_layout``.
+       unmet at the slow corner (871.8 MHz, commit 2d75ecd) and stands in
+       ``signoff/pending``, as does ``dco_layout``.
    * - B4
      - ``counter_check`` counts 24 a reference cycle, a multiple of 8, so
        bits 0 to 2 never change between samples and a stuck flop passes.
@@ -385,7 +388,7 @@ below with its fix and what covers it today.
 4 Findings in later work
 ------------------------
 
-The finding below came out of the model once its TDC was fitted (B11).
+The findings below came out of later work: the first from the model once its TDC was fitted (B11), the others from the DCO head resizes.
 
 .. list-table::
    :header-rows: 1
@@ -410,3 +413,23 @@ The finding below came out of the model once its TDC was fitted (B11).
      - Rows ``bandwidth_low`` and ``bandwidth_high`` of the ``model``
        bench at every corner. Scratch cold starts on the tt and fast fits
        read 1.84 and 1.75 MHz (commit 52f9eb7).
+   * - L2
+     - The tuning bench's -40 C head search kept the previous
+       temperature's figures when the slower cold ring left too few edges
+       in its window.
+     - minor
+     - A 24-period window, no failed run used, and the cold figures
+       printed only when 960 MHz is bracketed.
+     - ``dco_tuning`` (commit 1557e91).
+   * - L3
+     - The DCO benches started the ring supply 0.15 V under vdd, and the
+       kick into ``vbp`` through the head's gate-drain capacitance raised
+       the fast corner's frequencies by about 3 % (f_min 692.1 against
+       671.7 MHz).
+     - minor
+     - ``dco_tuning`` reads the running level first and starts every run
+       there. ``model/fit.py``, ``benches/out_buffer.spice`` and the loop
+       deck still start at vdd less 0.15 V or at the fitted level of
+       another run.
+     - ``dco_tuning`` (commit 1557e91).
+

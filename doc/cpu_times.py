@@ -62,6 +62,8 @@ def main(argv=None):
         print(f"cpu_times.py: no bench run under {arguments.folder}", file=sys.stderr)
         return 1
     width = max(len(name) for name, _ in rows)
+    print("Seconds of each run: the CPU time that a command bench prints, and the analysis time that")
+    print("ngspice prints for a deck, which read up to about 8 % above the CPU time of its process.")
     for name, seconds in rows:
         text = f"{seconds:10.0f}" if seconds is not None else "  not printed"
         print(f"{name:<{width}s} {text}")

@@ -378,9 +378,12 @@ Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   CPU 
 6       0.504       0.225       0.522       0.225       51.16    52.27      1251    0
 7       0.234       0.265       0.350       0.291       51.49    52.69      1174    1
 8       0.756       0.226       0.662       0.291       51.36    52.52      1078    0
-9       0.458       not run     0.476
+9       0.458       0.146       0.476       0.291       51.30    52.49      1140    0
 10      0.579       0.142       0.458       0.208       51.44    52.39      1058    0
 ======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
+
+All ten samples meet the DNL limit with the coupling, at 0.142 to
+0.265 LSB, and the INL is at most 0.340 LSB.
 
 The coupling ends the alternation. The rising-edge codes of sample 8 run
 between 7 and 10 ramp steps along the whole chain, where they ran from 2 to

@@ -347,10 +347,10 @@ Sample  Coupling      Largest   Pair          CPU s
 8       none          31.8      0.26 to 0.94  16
 7       none          14.2      0.43 to 0.76  15
 2       none          9.8       0.48 to 0.71  16
-4       0.15/0.22 um  7.2       0.53 to 0.64  17
-8       0.15/0.22 um  8.7       0.52 to 0.62  17
+4       0.15/0.22 um  7.2       0.53 to 0.64  18
+8       0.15/0.22 um  8.7       0.52 to 0.62  18
 4       0.30/0.44 um  8.0       0.53 to 0.61  17
-8       0.30/0.44 um  9.2       0.52 to 0.60  17
+8       0.30/0.44 um  9.2       0.52 to 0.60  18
 ======  ============  ========  ============  =====
 
 Three attempts were allowed: weak cross-coupled inverters between tap k and

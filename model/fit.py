@@ -461,7 +461,9 @@ def chain_timing(wave, level):
     taps = [wave[f"tap{k}"] for k in range(41)]
     q = [wave[f"q{k}"] for k in range(40)]
     ckv = wave["ckv"]
-    step, insertion_rise, insertion_fall = chain_line(*chain_edges(t, ckv, taps, level, 4e-9, t[-1] - 3e-9))
+    # A ckv edge must reach tap 40 before the run ends, and at the slow
+    # corner the chain and its insertion take about 3.1 ns.
+    step, insertion_rise, insertion_fall = chain_line(*chain_edges(t, ckv, taps, level, 4e-9, t[-1] - 3.5e-9))
 
     # The sampling instant is fitted against the chain's straight line, which
     # the behavioural TDC is, so that it takes in the line's error at the taps

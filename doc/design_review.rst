@@ -111,7 +111,9 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
      - serious
      - Deterministic ramp of the reference against the DCO.
      - The code-density ramp of ``tdc_transfer`` (rows ``tdc_dnl``,
-       ``tdc_inl`` and their corner rows).
+       ``tdc_inl`` and their corner rows). A ramp run costs 842 to 1682 s
+       of CPU against the 8 minutes planned (commit c5e3f3f), so its CPU
+       budget stands open in ``signoff/pending`` (``tdc_cpu_budget``).
    * - R11
      - The fine-step dither was carried as 2 ps and is nearer 3.5 ps.
      - minor
@@ -388,7 +390,7 @@ below with its fix and what covers it today.
 4 Findings in later work
 ------------------------
 
-The findings below came out of later work: the first from the model once its TDC was fitted (B11), the others from the DCO head resizes.
+The findings below came out of later work: the first from the model once its TDC was fitted (B11), the others from the TDC's mismatch samples and the DCO head resizes.
 
 .. list-table::
    :header-rows: 1
@@ -413,6 +415,17 @@ The findings below came out of later work: the first from the model once its TDC
      - Rows ``bandwidth_low`` and ``bandwidth_high`` of the ``model``
        bench at every corner. Scratch cold starts on the tt and fast fits
        read 1.84 and 1.75 MHz (commit 52f9eb7).
+   * - L4
+     - Under mismatch the two TDC chains drift apart by up to 32 ps along
+       their length, the pairs cross between 0.26 and 0.94 V, and the
+       rising-edge codes alternate, so DNL reads 0.50 to 0.76 LSB in four
+       of the ten tt samples.
+     - serious
+     - A weak cross-coupled inverter pair (0.15/0.22 um) between tap k and
+       tapb k holds the chains within 9 ps. The model's TDC fit takes edges
+       that clear the longer coupled chain at slow.
+     - Row ``tdc_dnl`` over the ten mismatch samples of ``tdc_transfer``:
+       0.142 to 0.265 LSB (commit c5e3f3f, outside CI).
    * - L2
      - The tuning bench's -40 C head search kept the previous
        temperature's figures when the slower cold ring left too few edges

@@ -415,7 +415,7 @@ The findings below came out of later work: the first from the model once its TDC
      - Rows ``bandwidth_low`` and ``bandwidth_high`` of the ``model``
        bench at every corner. Scratch cold starts on the tt and fast fits
        read 1.84 and 1.75 MHz (commit 52f9eb7).
-   * - L4
+   * - L2
      - Under mismatch the two TDC chains drift apart by up to 32 ps along
        their length, the pairs cross between 0.26 and 0.94 V, and the
        rising-edge codes alternate, so DNL reads 0.50 to 0.76 LSB in four
@@ -426,7 +426,7 @@ The findings below came out of later work: the first from the model once its TDC
        that clear the longer coupled chain at slow.
      - Row ``tdc_dnl`` over the ten mismatch samples of ``tdc_transfer``:
        0.142 to 0.265 LSB (commit c5e3f3f, outside CI).
-   * - L2
+   * - L3
      - The tuning bench's -40 C head search kept the previous
        temperature's figures when the slower cold ring left too few edges
        in its window.
@@ -434,7 +434,7 @@ The findings below came out of later work: the first from the model once its TDC
      - A 24-period window, no failed run used, and the cold figures
        printed only when 960 MHz is bracketed.
      - ``dco_tuning`` (commit 1557e91).
-   * - L3
+   * - L4
      - The DCO benches started the ring supply 0.15 V under vdd, and the
        kick into ``vbp`` through the head's gate-drain capacitance raised
        the fast corner's frequencies by about 3 % (f_min 692.1 against

@@ -130,9 +130,9 @@ make test               # builds everything, then the measurement, results and l
 make loop CORNER=tt     # fits the blocks, runs the settling and transistor loops, prints lock, spur and power
 ```
 
-`make test` is the test command of CI (`.ci/run` calls it). At commit 315ff45
-it took 72 s in a fresh clone and 46 s with the build in place, on one core
-of the design machine. `make loop` takes about 20 to 25 minutes of CPU a
+`make test` is the test command of CI (`.ci/run` calls it). At commit a7c3d69
+it took 66 s with the build in place, on a machine running six other
+simulations (327 passed, 1 listed miss). `make loop` takes about 20 to 25 minutes of CPU a
 corner, and `doc/notes/loop.rst` gives the CPU time of each of its runs.
 `.ci/run` prints the CPU time of every bench run after each sign-off.
 

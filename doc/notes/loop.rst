@@ -138,6 +138,38 @@ bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
+The runs of ``signoff sim signoff/kitdcsynth.toml loop`` with the pre-roll,
+on commits 3370390 (tt and fast) and ef52cf4 (slow), before the fitted
+delays of the model and the coupled TDC chains, are listed below. They ran
+on a machine carrying 10 to 13 simulations on 8 cores, so their CPU times
+are high. The README's results table gives the figures of the CI run of
+the final commit.
+
+============================  ==========  ==========  ==========
+Figure                        tt          slow        fast
+============================  ==========  ==========  ==========
+lock_ppm                      17.3        6.1         20.4
+tone_dbc                      -46.8       -43.2       -50.7
+power_mw                      5.21        4.26        6.25
+agreement_pct                 2.66        4.83        1.49
+agreement_dco_phase_pct       16.2        20.8        12.9
+transistor_free_running_ppm   -758        -1430       -473
+Count errors                  0 of 9      0 of 9      0 of 9
+transistor_kdco_ratio         1.048       1.056       0.995
+Tracking edge                 3           3           3
+Transistor run CPU (s)        1133        917         1397
+Bench CPU (s)                 1410        1184        1787
+============================  ==========  ==========  ==========
+
+The fast bench's CPU holds about 150 s of a first operating point that
+fell back on the transient operating point and was stopped, since the
+bottom plates were then tried held first. Behavioural reruns on the fast
+transistor run with the fitted delays of the model read an agreement of
+0.82 % and a start shift of 0.000 cycle (scratch run, commit 423ab7c).
+
+3.0 Before the pre-roll
+~~~~~~~~~~~~~~~~~~~~~~~
+
 The figures of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` are
 listed below for commit 4287c8f, with the logic and TDC of ``main`` merged
 at that commit, and for commit bab61f1 before that merge. The slow and fast

@@ -167,7 +167,7 @@ bottom plates were then tried held first. Behavioural reruns on the fast
 transistor run with the fitted delays of the model read an agreement of
 0.82 % and a start shift of 0.000 cycle (scratch run, commit 423ab7c).
 
-3.0 Before the pre-roll
+3.1 Before the pre-roll
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` are
@@ -208,7 +208,7 @@ settling run took 87 s). The CI run of commit 3a2607e took 1351 s for the
 slow transistor run. The cause of the longer run, the DCO held at its
 preset codes from the reset or the merged TDC, was not traced.
 
-3.1 Earlier results
+3.2 Earlier results
 ~~~~~~~~~~~~~~~~~~~
 
 The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
@@ -289,7 +289,7 @@ third cycle where the settling run's changed every cycle.
   through copies of one unit driver and MIM, and the ``dco_step`` bench
   holds the kick at a carry to 0.1 cycle (``doc/notes/dco.rst``).
 
-3.2 Third attempt at the agreement
+3.3 Third attempt at the agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first two attempts (above) compared ten cycles of pull-in from the

@@ -406,11 +406,12 @@ def sampling_window(codes, edges, bits_at, guard, span=(-0.3e-9, 0.8e-9), resolu
     if fewest > MAX_WRONG_BITS:
         raise spice.SimulationError(f"no sampling instant gives the q codes with at most {MAX_WRONG_BITS} bits "
                                     f"wrong near a code boundary ({fewest} bits wrong at best)")
-    # Boundaries off the line can split the window by a few ps. It stands
-    # as one while its ends lie within a step, which is four guards.
+    # Boundaries off the line can split the window by a few ps, and two
+    # edges far from every boundary leave it wide. It stands as one while
+    # its ends lie within two steps, which is eight guards.
     good = np.flatnonzero(allowed & (soft == fewest))
-    if offsets[good[-1]] - offsets[good[0]] > 4 * guard:
-        raise spice.SimulationError("the sampling instants that give the q codes spread over more than a step")
+    if offsets[good[-1]] - offsets[good[0]] > 8 * guard:
+        raise spice.SimulationError("the sampling instants that give the q codes spread over more than two steps")
     if good[0] == 0 or good[-1] == offsets.size - 1:
         raise spice.SimulationError("the q codes fit sampling instants up to the end of the search span, "
                                     "so the chain did not move across the reference edges")
@@ -450,7 +451,7 @@ class ChainTiming:
 def run_chain(corner, period):
     folder = corner.folder / "tdc_fit"
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(chain_deck(corner, period * 1e9, 12), folder, "tdc")
+    spice.run(chain_deck(corner, period * 1e9, 14), folder, "tdc")
     names = ["ckv", "fref_b"] + [f"tap{k}" for k in range(41)] + [f"q{k}" for k in range(40)]
     return read_wrdata(folder / "taps.txt", names)
 
@@ -462,17 +463,21 @@ def chain_timing(wave, level):
     q = [wave[f"q{k}"] for k in range(40)]
     ckv = wave["ckv"]
     # A ckv edge must reach tap 40 before the run ends, and at the slow
-    # corner the chain and its insertion take about 3.1 ns.
-    step, insertion_rise, insertion_fall = chain_line(*chain_edges(t, ckv, taps, level, 4e-9, t[-1] - 3.5e-9))
+    # corner and the sagged supply the chain and its insertion take about
+    # 3.5 ns.
+    step, insertion_rise, insertion_fall = chain_line(*chain_edges(t, ckv, taps, level, 4e-9, t[-1] - 4.5e-9))
 
     # The sampling instant is fitted against the chain's straight line, which
     # the behavioural TDC is, so that it takes in the line's error at the taps
     # that the edges passed and the samplers' kickback on the chain.
+    # A third edge may come near the end of the run, and the second code is
+    # read just before it.
     edges = edge_times(t, wave["fref_b"], level, "rise")
-    if edges.size != 2:
-        raise spice.SimulationError(f"the TDC run gave {edges.size} reference edges, not 2")
-    first, second = edges
-    reads = (second - 0.1e-9, t[-1])
+    if edges.size not in (2, 3):
+        raise spice.SimulationError(f"the TDC run gave {edges.size} reference edges, not 2 or 3")
+    first, second = edges[:2]
+    reads = (second - 0.1e-9, edges[2] - 0.1e-9 if edges.size == 3 else t[-1])
+    edges = edges[:2]
     codes = [[np.interp(read, t, bit) > level for bit in q] for read in reads]
     rises, falls = edge_times(t, ckv, level, "rise"), edge_times(t, ckv, level, "fall")
 

@@ -20,8 +20,10 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    the transistor run also starts from. A quadratic in the fine code, the
    band ratio, the duty cycle of ``ckv_tdc``, the retimer's delay and the
    reference buffer's delay and edge come from these runs. The TDC is run
-   with a clock of the DCO's period, and its step is the mean delay of the
-   40 compared stages over rising and falling edges. The preset (band, fine
+   with a clock of the DCO's period and two reference edges, and gives its
+   step, its insertion delay for each ckv edge, its sampling instant and
+   its clock-to-output. A short counter run gives the counter's delays
+   (doc/notes/model.rst, Section 3.1). The preset (band, fine
    code for 900 MHz, high and low times in TDC steps, K_DCO as the slope of
    the fitted curve over 32 codes either side) follows from the fits.
 2. Settling run. The loop runs with the behavioural DCO (OpenVAF), TDC,

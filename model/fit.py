@@ -116,24 +116,29 @@ def reference_period(period_ns, cycles):
     return (round(cycles) + 0.5) * period_ns
 
 
-def chain_deck(corner, period_ns, stop_ns):
-    """The TDC driven by a clock of the DCO's period, with real edges, and two reference edges."""
-    taps = " ".join(f"v(xtdc.tap{k})" for k in range(41))
-    q = " ".join(f"q{k}" for k in range(40))
+def clock_sources(corner, period_ns, ckv, fref_start_ns, reference_ns):
+    """Models, supplies, a ckv of real edges on node ckv, and fref_b from the reference buffer."""
     half = period_ns / 2
-    reference = reference_period(period_ns, 5 / period_ns)
-    loads = "\n".join(f"xlq{k:<3d} lq{k} q{k} vdd 0 sg13g2_inv_1\ncw_q{k:<3d} q{k} 0 10f" for k in range(40))
-    return f"""* TDC chain at a {period_ns:.4f} ns clock
-.include "{corner.header}"
+    return f""".include "{corner.header}"
 .include "{corner.netlist}"
 .option method=trap
 {SUPPLIES}
 vckv       ckv_src 0 pulse(0 {{vdd}} 0.5n 80p 80p {half - 0.08:.4f}n {period_ns:.4f}n)
 xckv1      ckv_mid ckv_src vdd 0 sg13g2_inv_4
-xckv2      ckv ckv_mid vdd 0 sg13g2_inv_4
-vfref      fref_src 0 pulse(0 {{vdd}} 3n 100p 100p {reference / 2 - 0.1:.4f}n {reference:.4f}n)
+xckv2      {ckv} ckv_mid vdd 0 sg13g2_inv_4
+vfref      fref_src 0 pulse(0 {{vdd}} {fref_start_ns:g}n 100p 100p {reference_ns / 2 - 0.1:.4f}n {reference_ns:.4f}n)
 rfref      fref_src fref 50
-xref       fref fref_b vdd 0 ref_buffer
+xref       fref fref_b vdd 0 ref_buffer"""
+
+
+def chain_deck(corner, period_ns, stop_ns):
+    """The TDC driven by a clock of the DCO's period, with real edges, and two reference edges."""
+    taps = " ".join(f"v(xtdc.tap{k})" for k in range(41))
+    q = " ".join(f"q{k}" for k in range(40))
+    reference = reference_period(period_ns, 5 / period_ns)
+    loads = "\n".join(f"xlq{k:<3d} lq{k} q{k} vdd 0 sg13g2_inv_1\ncw_q{k:<3d} q{k} 0 10f" for k in range(40))
+    return f"""* TDC chain at a {period_ns:.4f} ns clock
+{clock_sources(corner, period_ns, "ckv", 3, reference)}
 xtdc       ckv fref_b {q} vdd 0 tdc
 cw_ckv     ckv 0 4f
 cw_fref_b  fref_b 0 8f
@@ -154,23 +159,13 @@ echo "ngspice done"
 
 def counter_deck(corner, period_ns, stop_ns):
     """The counter clocked at the DCO's period, with ckr from the retimer, loaded as in pll_analog."""
-    half = period_ns / 2
     reference = reference_period(period_ns, 3 / period_ns)
     outputs = ["cnt4", "cnt3", "cnt2", "cnt1", "cnt0", "wrap1", "wrap0"]
     loads = "\n".join(f"xl{name:<6s} l{name} {name} vdd 0 sg13g2_inv_1\ncw_{name:<6s} {name} 0 10f"
                       for name in outputs)
     vectors = ["ckv_cnt", "ckr"] + outputs + [f"xcnt.q{bit}" for bit in range(5)]
     return f"""* Counter at a {period_ns:.4f} ns clock
-.include "{corner.header}"
-.include "{corner.netlist}"
-.option method=trap
-{SUPPLIES}
-vckv       ckv_src 0 pulse(0 {{vdd}} 0.5n 80p 80p {half - 0.08:.4f}n {period_ns:.4f}n)
-xckv1      ckv_mid ckv_src vdd 0 sg13g2_inv_4
-xckv2      ckv_cnt ckv_mid vdd 0 sg13g2_inv_4
-vfref      fref_src 0 pulse(0 {{vdd}} 1.5n 100p 100p {reference / 2 - 0.1:.4f}n {reference:.4f}n)
-rfref      fref_src fref 50
-xref       fref fref_b vdd 0 ref_buffer
+{clock_sources(corner, period_ns, "ckv_cnt", 1.5, reference)}
 xret       fref_b ckv_cnt ckr vdd 0 retimer
 xcnt       ckv_cnt ckr {" ".join(outputs)} vdd 0 counter
 cw_fref_b  fref_b 0 8f

@@ -422,10 +422,13 @@ The findings below came out of later work: the first from the model once its TDC
        of the ten tt samples.
      - serious
      - A weak cross-coupled inverter pair (0.15/0.22 um) between tap k and
-       tapb k holds the chains within 9 ps. The model's TDC fit takes edges
-       that clear the longer coupled chain at slow.
-     - Row ``tdc_dnl`` over the ten mismatch samples of ``tdc_transfer``:
-       0.142 to 0.265 LSB (commit c5e3f3f, outside CI).
+       tapb k held the chains within 9 ps and met DNL in all ten samples
+       (0.142 to 0.265 LSB, clean-clone CI run of commit bac95ba). With it
+       the transistor loop deck's operating point converged neither with
+       the band-unit bottom plates free nor held at 0 V at tt and slow, so
+       the coupling was taken out again. Open.
+     - Row ``tdc_dnl`` over the ten mismatch samples of ``tdc_transfer``,
+       pending.
    * - L3
      - The tuning bench's -40 C head search kept the previous
        temperature's figures when the slower cold ring left too few edges

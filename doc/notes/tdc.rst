@@ -418,6 +418,15 @@ rows at the slow corner would fail. The coupling can be put back from commit
 c5e3f3f once the fit's run is long enough for a span of 3 ns. The second and
 third attempts were not made.
 
+The coupling was then put back into the cell with the model's fit made
+to hold the longer chain, and the clean-clone CI run of commit bac95ba met
+every TDC row with it, DNL 0.146 to 0.265 LSB over the ten samples. The
+transistor loop deck's operating point with the coupled cell converged
+neither with the band-unit bottom plates free nor held at 0 V at tt and at
+the slow corner, so the loop bench gave no figure there (loop note,
+Section 1.2), and the coupling was taken out once more. The cell is the
+uncoupled one of commit b09cac9.
+
 7.3 Conversion rate of the ramp
 -------------------------------
 

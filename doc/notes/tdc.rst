@@ -420,7 +420,7 @@ third attempts were not made.
 
 The coupling was then put back into the cell with the model's fit made
 to hold the longer chain, and the clean-clone CI run of commit bac95ba met
-every TDC row with it, DNL 0.146 to 0.265 LSB over the ten samples. The
+every TDC row with it, DNL 0.142 to 0.265 LSB over the ten samples. The
 transistor loop deck's operating point with the coupled cell converged
 neither with the band-unit bottom plates free nor held at 0 V at tt and at
 the slow corner, so the loop bench gave no figure there (loop note,

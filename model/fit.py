@@ -462,19 +462,20 @@ def chain_timing(wave, level):
     # 3.5 ns.
     step, insertion_rise, insertion_fall = chain_line(*chain_edges(t, ckv, taps, level, 4e-9, t[-1] - 4.5e-9))
 
-    # The sampling instant is fitted against the chain's straight line, which
-    # the behavioural TDC is, so that it takes in the line's error at the taps
-    # that the edges passed and the samplers' kickback on the chain.
-    # A third edge may come near the end of the run, and the second code is
-    # read just before it.
+    # A third reference edge may come near the end of the run, and the
+    # second code is read just before it.
     edges = edge_times(t, wave["fref_b"], level, "rise")
     if edges.size not in (2, 3):
         raise spice.SimulationError(f"the TDC run gave {edges.size} reference edges, not 2 or 3")
-    first, second = edges[:2]
+    second = edges[1]
     reads = (second - 0.1e-9, edges[2] - 0.1e-9 if edges.size == 3 else t[-1])
     edges = edges[:2]
     codes = [[np.interp(read, t, bit) > level for bit in q] for read in reads]
     rises, falls = edge_times(t, ckv, level, "rise"), edge_times(t, ckv, level, "fall")
+
+    # The sampling instant is fitted against the chain's straight line, which
+    # the behavioural TDC is, so that it takes in the line's error at the taps
+    # that the edges passed and the samplers' kickback on the chain.
 
     def bits_at(times, guard):
         return line_bits(rises, falls, insertion_rise, insertion_fall, step, times, guard, ckv[0] > level)

@@ -193,17 +193,19 @@ let i_idle = 1
 meas tran i_idle avg i(vsup) from=$&tidle to=8e-9
 let missing = missing + (i_idle gt 0)
 
-* Ramp over one ckv period and three steps, after 20 ns of warm-up in which
-* the samplers settle from their operating point to the conversion rate.
-* The first fref edge of the ramp is placed so that the ramp samples, at tt,
-* the ckv phases of the deck with pulse sources, three ckv periods earlier.
-* The results of the first run are kept as variables, since its vectors are
-* out of reach once the second run is the current plot.
+* Ramp over one ckv period and two steps, after a warm-up in which the
+* samplers settle from their operating point to the conversion rate. The
+* first fref edge is placed so that the first counted conversion samples,
+* at tt, the ckv phase of the deck with pulse sources. The results of the
+* first run are kept as variables, since its vectors are out of reach once
+* the second run is the current plot.
+set warmup_ns = 20
+set tmax = 10p
 let ramp = step/8
 let tref = tckv + ramp
-let tstart = 2.9232e-9
-let warmup = ceil(20e-9/tref)
-let conversions = warmup + ceil((tckv + 3*step)/ramp)
+let warmup = ceil($warmup_ns*1e-9/tref)
+let tstart = 2.9232e-9 + (18 - warmup)*ramp
+let conversions = warmup + ceil((tckv + 2*step)/ramp)
 let tstop = tstart + conversions*tref + 0.5e-9
 set ramp = $&ramp
 set tref = $&tref
@@ -224,7 +226,7 @@ let tdelay = tstart - tref/4
 let vhalf = vsupply/2
 alter @vref[sin] = [ $&vhalf $&vhalf $&fref_hz $&tdelay 0 -90 ]
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(fref) i(vsup)
-tran 10p $tstop
+tran $tmax $tstop
 
 * Power at a 50 MHz reference, from the energy of a conversion
 let missing = $missing

@@ -316,6 +316,25 @@ What is left would change the measurement. A coarser ramp or a ramp over
 half a period would halve the time and read DNL more coarsely or for one edge
 kind a code, and a longer step limit stretches the chain as shown above.
 
+Accuracy rule for a cheaper ramp. The 10 ps run is itself not converged,
+so every candidate deck is judged at tt against a reference run whose step
+limit is 5 ps in both runs of the deck (plain ngspice, the header that
+signoff writes for tt, cell of commit 1765bc9). The 10 ps run of the same
+deck is compared with that reference in the same way and sets the bar. A
+candidate is accepted when all four of the following hold:
+
+- ``step_ps`` differs from the reference by no more than the 10 ps run's does,
+- the number of codes, of the 78 of both edge kinds, whose width differs from
+  the reference is no larger than the 10 ps run's,
+- no code width differs from the reference by more ramp steps than the
+  10 ps run's largest difference,
+- ``dnl_lsb`` and ``inl_lsb`` each differ from the reference by no more than
+  the 10 ps run's do.
+
+The rule was written down before any candidate's result was read and is
+kept whatever the outcome. Among the accepted candidates the one with the
+fewest time points is taken.
+
 7.2 Alternating codes
 ---------------------
 

@@ -259,8 +259,8 @@ else
   echo "tdc_transfer: $&missing measurements missed, no figures printed"
 end
 
-* CPU time of the analyses
-rusage time
+* Analysis time and time points
+rusage time traniter tranpoints accept rejected
 .endc
 
 .end

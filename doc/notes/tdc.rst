@@ -243,28 +243,21 @@ netlist as the slow and fast corners.
 7.1 CPU time of the ramp
 ------------------------
 
-With pulse sources, one ramp took 1208 s of CPU at tt, 1017 s at the slow
-corner and 1576 s at the fast corner (CI run of commit 450f4e1), against the
-8 minutes planned for each of the 13 runs of CI. The time goes into the
-device models. At tt a time point costs about 34 ms of CPU for 3.7 Newton
-iterations, and 93 % of the time is spent loading the matrix, so the CPU
-time follows the number of time points. The step is capped at the tran step
-of 10 ps. Each corner of a pulse source is a breakpoint, after which ngspice
-restarts from a tenth of the step, and the two sources set about 7
-breakpoints a nanosecond. The number of conversions is the ckv period over
-the ramp step (250 at tt, 189 at the slow corner and 334 at the fast
-corner, with the warm-up), and a conversion can't be made much shorter than
-one ckv period, since at that rate a few bits are already unresolved at the
-slow corner (Section 7.3).
+The time of the ramp goes into the device models. At tt a time point costs
+about 34 ms of CPU on a quiet machine, and 39 to 44 ms with step limits of
+10 to 17 ps in the runs of this section, which shared 8 cores with 9 to 11
+other simulations (32 ms with the 5 ps limit). The ramp takes
+4.2 Newton iterations a point, and 93 % of the time is spent loading the
+matrix, so the CPU time follows the number of time points. The step is
+capped at the tran step of 10 ps, where the truncation error alone would
+allow about 13.6 ps a point. The number of conversions is the ckv period
+over the ramp step plus 16, and the warm-up adds 18 (242 at tt). A
+conversion can't be made much shorter than one ckv period, since at that
+rate a few bits are already unresolved at the slow corner (Section 7.3).
 
-The levers were compared at tt in the runs listed below, each in plain
-ngspice with the header that signoff writes for tt. The reference is the CI
-run of commit 450f4e1. A change is accepted when the code widths agree with
-the reference within one ramp step almost everywhere and the worst DNL and
-INL within about 0.03 LSB. The sine runs sample the same ckv phases as the
-reference (Section 9). The runs shared the machine with up to ten other
-simulations, which inflates their CPU time by an unknown amount, so the
-number of time points is the firmer figure.
+Earlier runs compared pulse and sine sources and two longer step limits
+against the CI run of commit 450f4e1 with pulse sources, each in plain
+ngspice with the header that signoff writes for tt. They are listed below.
 
 ======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
 Run                     Step limit  Warm-up  Time points  CPU s   Widths       DNL LSB  INL LSB  Code LSB
@@ -278,43 +271,12 @@ Sine                    14 ps       20 ns    20 190       811     78/78 (38)   0
 Sine                    10 ps       20 ns    28 262       965     78/78 (39)   0.225    0.258    43.75
 ======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
 
-A step limit of 22 ps (1/50 of the ckv period) stretches the mean code by
-1.3 %, because the error of the trapezoidal rule adds up along the chain,
-and the falling-edge code 0 grows from 10 to 11 ramp steps, so the worst DNL
-rises by 0.10 LSB. It is rejected. At 14 ps the stretch is 0.9 % and the
-worst DNL rises by 0.039 LSB, one ramp step at one rising-edge code, so it
-is rejected as well. Cutting the warm-up from 20 ns to 5 ns (second row
-against the first) changes only codes at the ends of the window.
+The sine sources set no breakpoints and need 19 % fewer time points than
+the pulse sources, so they were kept. The 22 ps and 14 ps limits were
+rejected at the time because they stretched the mean code by 1.3 % and
+0.9 % and raised the worst DNL by 0.10 and 0.039 LSB.
 
-The deck therefore keeps the 10 ps limit and drives both clocks from sines
-squared up by two kit inverters (Section 9), which sets no breakpoints and
-needs 19 % fewer time points. The ramp also starts at 2.92 ns instead of
-6.2 ns. The sine deck at the slow corner gave a step of 60.74 ps, a DNL of
-0.339 LSB and an INL of 0.339 LSB (code LSB 62.25 ps, 10 undecided bits) in
-772 s of CPU, against 0.267 and 0.248 LSB with pulse sources. Its widths
-agree with the reference within one ramp step at all 78 codes, 56 of them
-equal. The falling-edge code 0 is one ramp step wider, which is one step of
-DNL. At that corner the sampled ckv phases are not aligned with the
-reference, so a part of a ramp step of offset is enough to move the worst
-code by one step. The fast corner was not run with the sine deck.
-
-One run at tt still takes about 16 minutes of CPU, twice the plan, and the
-fast corner, not run with the sine deck, would take about 21 minutes, so
-the 13 runs of CI need about three CPU hours. The plan of 8 minutes a run is
-not met. The chain coupling of Section 7.2 would raise the cost again. Its
-longer step needs 14 % fewer conversions (216 at tt, 24 489 time points),
-but a point costs about 49 ms of CPU against 33 ms without the coupling,
-more than its 164 devices (16 %) explain. Newton iteration counts were not
-read for these runs. With the coupling, one ramp took 842 s of CPU at the
-slow corner and 1682 s at the fast corner, and ``make tdc`` at tt printed an
-analysis time of 1229 s. The analysis time that ngspice prints is not the
-CPU time of the process: in the two runs that gave both, it read 920 s
-against 842 s (slow) and 1293 s against 1206 s (sample 1), on the loaded
-machine.
-
-What is left would change the measurement. A coarser ramp or a ramp over
-half a period would halve the time and read DNL more coarsely or for one edge
-kind a code, and a longer step limit stretches the chain as shown above.
+The error of the trapezoidal rule grows as the square of the step.
 
 Accuracy rule for a cheaper ramp. The 10 ps run is itself not converged,
 so every candidate deck is judged at tt against a reference run whose step
@@ -334,6 +296,57 @@ candidate is accepted when all four of the following hold:
 The rule was written down before any candidate's result was read and is
 kept whatever the outcome. Among the accepted candidates the one with the
 fewest time points is taken.
+
+The reference and the 10 ps run (``signoff sim`` at tt) used the deck of
+commit 1765bc9, whose ramp ran one period and three steps. Both were cut to
+one period and two steps by dropping their last conversions, which gives
+exactly the shorter ramp, since no conversion depends on a later one. Every
+candidate ran the shorter ramp, in plain ngspice with the header of tt, and
+kept the 10 ps limit in the first run, so that ``step_ps`` and the ramp step
+are those of the 10 ps run. The candidates moved the warm-up to 5 ns and
+the first fref edge by the 13 conversions saved, so that the counted
+conversions sample the same ckv phases as the 10 ps run.
+
+The reference reads a step of 42.69 ps, a DNL of 0.341 LSB and an INL of
+0.341 LSB, both at the falling-edge code 0, and a code LSB of 43.75 ps. That
+code is 11 ramp steps wide in the reference and 10 in every run with a
+limit of 10 ps or more, so the 10 ps deck reads the worst DNL at tt one
+ramp step low. The runs are listed below against the reference. The time
+points are those of the first run and the ramp together, and CPU is the
+user and system time of the process.
+
+======================  ===========  ======  =========  ==========  ========  =======  =======  ========
+Run                     Time points  CPU s   Codes      Largest     Step ps   DNL LSB  INL LSB  Accepted
+                                             differing  difference
+                                                        (steps)
+======================  ===========  ======  =========  ==========  ========  =======  =======  ========
+Reference, 5 ps         58 347       1853                           42.692    0.341    0.341
+10 ps, 20 ns warm-up    29 070       1201    30         1           42.792    0.226    0.275    bar
+10 ps, 5 ns warm-up     26 732       1053    31         1           42.792    0.225    0.275    no
+12 ps, 5 ns warm-up     22 413       906     26         1           42.792    0.221    0.329    no
+14 ps, 5 ns warm-up     19 328       838     32         1           42.792    0.221    0.250    no
+17 ps, 5 ns warm-up     16 061       699     32         1           42.792    0.219    0.233    no
+======================  ===========  ======  =========  ==========  ========  =======  =======  ========
+
+No candidate meets the rule. Against the reference the DNL of the 10 ps run
+differs by 0.114 LSB and those of the candidates by 0.116 to 0.122 LSB, since
+each keeps the worst code at 10 ramp steps while its mean code width moves
+a little. The 5 ns warm-up also changes one code more, and the 14 and 17 ps
+limits change two codes more and move the INL by 0.091 and 0.107 LSB
+against 0.066 LSB. These differences are below the ramp resolution of
+0.125 LSB, but the rule is kept. The 12 ps limit failed only on the DNL, by
+0.006 LSB.
+
+The deck therefore keeps the 10 ps limit and the 20 ns warm-up, and its
+ramp now runs one period and two steps, as Section 5.1 prescribes, where it
+ran three. This saves 8 of 250 conversions at tt, about 3 % of the time
+points, and moves the INL at tt from 0.258 to 0.275 LSB, because the
+falling-edge code 17 is no longer crossed twice and reads 9 ramp steps
+where it read a mean of 8.5. The cut of 40 % is not
+reached. The 17 ps limit would have given it (45 % fewer time points).
+Looser Newton tolerances (reltol, vntol, abstol), gear integration and a
+shorter first run were not tried for lack of time. They are the levers left
+that keep the step limit.
 
 7.2 Alternating codes
 ---------------------

@@ -88,24 +88,20 @@ The cell holds 946 MOS devices, 760 of them in the samplers.
 =============
 
 The figures below come from ``benches/tdc_transfer.spice`` with
-``benches/tdc_transfer.py``. The tt and slow rows are from the deck with the
-sine sources of Section 9, in plain ngspice with the header that signoff
-writes for the corner (commit 824f736, whose deck differs from the present
-one only in the length of the first run). The fast row is from the CI run of
-commit 450f4e1 with pulse sources, since the fast corner was not run with
-the sine sources. The TDC and its testbench hold no kit resistor or
-capacitor, so the passive corners do not change these figures. CPU is the
-user and system time of the ngspice process, on a machine running up to ten
-other simulations for the tt and slow rows.
+``benches/tdc_transfer.py``, run with ``signoff sim`` at each corner on the
+deck of commit 759e9e3. The TDC and its testbench hold no kit resistor or
+capacitor, so the passive corners do not change these figures. Time points
+are those of both runs of the deck. CPU is the analysis time that ngspice
+prints, on a machine running 7 to 11 simulations on 8 cores.
 
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
-Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s   Commit
+=======================  =======  =======  ========  =======  =======  =========  ===========  ======
+Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   Time points  CPU s
                                                                        ps
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
-tt, 1.20 V, 25 C         42.79    1712     0.85      0.225    0.258    43.75      965     824f736
-slow: ss, 1.14 V, 125 C  60.74    2430     0.75      0.339    0.339    62.25      772     824f736
-fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.336    0.450    31.31      1576    450f4e1
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
+=======================  =======  =======  ========  =======  =======  =========  ===========  ======
+tt, 1.20 V, 25 C         42.79    1712     0.85      0.226    0.275    43.75      28 177       1069
+slow: ss, 1.14 V, 125 C  60.74    2430     0.75      0.341    0.341    62.20      21 407       595
+fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.332    0.332    31.39      37 505       1314
+=======================  =======  =======  ========  =======  =======  =========  ===========  ======
 
 The step stays within the limit of 100 ps at the slow corner and the span
 exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with
@@ -114,15 +110,11 @@ of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
 longer than the chain step measured with fref held low, because the samplers
 load the taps more while they evaluate.
 
-``make tdc`` at commit be25c2b, with the present deck and cell, gave the
-tt figures of the table to the printed digits (two undecided bits) and
-printed an analysis time of 1185 s, which is not the CPU time of the
-process (Section 7.1).
-
-With pulse sources, the CI run of commit 450f4e1 read a DNL of 0.230 and
-0.267 LSB and an INL of 0.286 and 0.248 LSB at tt and slow, in 1208 and
-1017 s of CPU. The difference at slow is one ramp step at the falling-edge
-code 0 (Section 7.1).
+The deck's step limit of 10 ps is not converged. A run at tt with a 5 ps
+limit read a DNL and an INL of 0.341 LSB, since the falling-edge code 0 is
+one ramp step wider there (Section 7.1), so the tt figures of the table can
+read up to one ramp step (0.125 LSB) low. The slow and fast corners were not
+run with the 5 ps limit.
 
 5 Linearity
 ===========
@@ -133,7 +125,7 @@ code 0 (Section 7.1).
 DNL and INL come from a code-density ramp. ckv runs free at 900 MHz and fref
 runs at one ckv period plus a ramp step of 1/8 of the step measured at the
 corner, so every conversion samples ckv 1/8 LSB later than the one before.
-After 20 ns of warm-up, the ramp covers one ckv period and three steps more,
+After 20 ns of warm-up, the ramp covers one ckv period and two steps more,
 so that an edge of each kind crosses every code from end to end whatever the
 duty cycle.
 

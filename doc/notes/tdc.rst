@@ -523,6 +523,11 @@ Behavioural (B) clock sources       KLU with the B sources failed at the       S
 stopped at the first step           first time step ("timestep too small")
 Slow ramp of the coupled TDC        The second ckv wave of the 6 ns first run  First run lengthened to 8 ns
 printed no figures                  had not reached tap 40 at a 72 ps step
+DNL at tt 0.226 LSB against 0.341   Trapezoidal error at the 10 ps step limit  Not fixed, since a 5 ps limit doubles the
+with a 5 ps step limit              keeps the falling-edge code 0 one ramp     time points (Section 7.1)
+                                    step short
+Step limits of 12 to 17 ps and a    Worst DNL 0.002 to 0.008 LSB further from  10 ps limit and 20 ns warm-up kept, only
+5 ns warm-up rejected               the 5 ps reference than the 10 ps run      the span cut to two steps (Section 7.1)
 ==================================  =========================================  ==========================================
 
 9 Testbench
@@ -543,7 +548,8 @@ twice. The first run, 8 ns with fref held low, gives ``step_ps``, the mean
 tap delay over the 40 compared stages from the vdd/2 crossings of ``tap0`` to
 ``tap40`` for one rising and one falling ckv edge, and ``span_ps``, 40 times
 that, together with the idle supply current. The second run is the ramp of
-Section 5.1 with the KLU solver. ``power_mw`` adds the idle chain power to
+Section 5.1 with the KLU solver. Both runs cap the step at 10 ps, and the ramp's limit
+(``tmax``) and warm-up (``warmup_ns``) are set in the control block. ``power_mw`` adds the idle chain power to
 the energy of a conversion times 50 MHz. If any measurement is missed, the
 deck prints no figures, so that a stale value never passes.
 

@@ -542,15 +542,16 @@ source set four a period (Section 7.1). The first fref edge of the ramp is
 placed so that the ramp samples, at tt, the same ckv phases as the deck with
 pulse sources, whose fref pin rose 470.8 ps after a falling ckv pin.
 
-Each q is loaded with a kit
-inverter and 10 fF of route, and the supply enters through 1 Ω. The deck runs
-twice. The first run, 8 ns with fref held low, gives ``step_ps``, the mean
-tap delay over the 40 compared stages from the vdd/2 crossings of ``tap0`` to
-``tap40`` for one rising and one falling ckv edge, and ``span_ps``, 40 times
-that, together with the idle supply current. The second run is the ramp of
-Section 5.1 with the KLU solver. Both runs cap the step at 10 ps, and the ramp's limit
-(``tmax``) and warm-up (``warmup_ns``) are set in the control block. ``power_mw`` adds the idle chain power to
-the energy of a conversion times 50 MHz. If any measurement is missed, the
+Each q is loaded with a kit inverter and 10 fF of route, and the supply
+enters through 1 Ω. The deck runs twice. The first run, 8 ns with fref held
+low, gives ``step_ps``, the mean tap delay over the 40 compared stages from
+the vdd/2 crossings of ``tap0`` to ``tap40`` for one rising and one falling
+ckv edge, and ``span_ps``, 40 times that, together with the idle supply
+current. The second run is the ramp of Section 5.1 with the KLU solver.
+Both runs cap the step at 10 ps. The ramp's limit (``tmax``) and warm-up
+(``warmup_ns``) are set in the control block. ``power_mw`` adds the idle
+chain power to the energy of a conversion times 50 MHz. If any measurement
+is missed, the
 deck prints no figures, so that a stale value never passes.
 
 ``benches/tdc_transfer.py`` reads q of each conversion just before the next

@@ -551,8 +551,7 @@ current. The second run is the ramp of Section 5.1 with the KLU solver.
 Both runs cap the step at 10 ps. The ramp's limit (``tmax``) and warm-up
 (``warmup_ns``) are set in the control block. ``power_mw`` adds the idle
 chain power to the energy of a conversion times 50 MHz. If any measurement
-is missed, the
-deck prints no figures, so that a stale value never passes.
+is missed, the deck prints no figures, so that a stale value never passes.
 
 ``benches/tdc_transfer.py`` reads q of each conversion just before the next
 fref edge, counts a bit that is still within vdd/4 of mid-supply there in

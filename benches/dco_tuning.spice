@@ -108,25 +108,31 @@ xof0    fine0  df0    vdd    0      sg13g2_inv_2
 * ----------------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
 
 * Bands are swept from 31 down, so that the previous band's period bounds
-* the time step of the next one. A band step is under 10 %, so 16 periods of
-* the previous band hold the 14 rising edges that are needed.
+* the time step of the next one. A band step is under 10 %, so 9 periods of
+* the previous band hold the 8 rising edges that are needed.
 .control
 set num_threads=1
 
-* Results live in the const plot, which every destroy leaves in place
+* Results live in the const plot, which every destroy leaves in place.
+* vector(n) holds 0 to n-1, so every vector is cleared before use.
 setplot const
-let vsupply = vector(2)
-let last    = vector(2)
-let top     = vector(2)
-let freq0   = vector(32)
-let freq128 = vector(32)
-let freq255 = vector(32)
-let pwr128  = vector(32)
-let codes   = vector(3)
-let codes[1] = 128
-let codes[2] = 255
+let vsupply = 0*vector(2)
+let last    = 0*vector(2)
+let top     = 0*vector(2)
+let freq0   = 0*vector(32)
+let freq128 = 0*vector(32)
+let freq255 = 0*vector(32)
+let pwr128  = 0*vector(32)
+let top128  = 0*vector(32)
+let ring128 = 0*vector(32)
+let gate128 = 0*vector(32)
+let run128  = 0*vector(32)
+let codes   = 0*vector(2)
+let codes[1] = 255
 
 op
 rusage time
@@ -136,27 +142,30 @@ let vmid = 0.5*vsupply[0]
 
 * Running level of the ring's supply at band 31 and fine code 0, then the
 * circuit is reloaded to start from it. The level moves little with the
-* codes.
-let vstart = vector(2)
+* codes. The same run gives the period that sizes the first sweep run.
+let vstart = 0*vector(2)
 let level = vsupply[0]
 let j = 0
 while j < 5
   alter vband$&j dc = $&level
   let j = j + 1
 end
-tran 10p 30n 0 10p
+tran 10p 20n 0 10p
 rusage time
-meas tran vring_run avg v(xdco.vring) from=10n to=30n
+meas tran vring_run avg v(xdco.vring) from=10n to=20n
+meas tran t_first when v(ckv_cnt)=$&vmid td=10n rise=1
+meas tran t_last  when v(ckv_cnt)=$&vmid td=10n rise=6
 let vstart[0] = vring_run
+let top[0] = (t_last - t_first)/5
 destroy all
 let vring_start = vstart[0]
 alterparam vring_start = $&vring_start
 reset
 
+* Fine codes 0 and 255 at every band
 let run = 0
-while run < 3
+while run < 2
 
-  * Fine code
   let rest = codes[run]
   let j = 0
   while j < 8
@@ -166,10 +175,10 @@ while run < 3
     let j = j + 1
   end
 
-  * First band of a pass, from the last pass's band 31 and a higher code
+  * First band of a pass, from band 31 at a lower or equal code
   if run eq 0
     let tstep = 9e-12
-    let tstop = 18e-9
+    let tstop = 9*top[0]
   else
     let tstep = 0.85*top[0]/50
     let tstop = 16*top[0]
@@ -186,40 +195,121 @@ while run < 3
       let j = j + 1
     end
 
-    * Three cycles of start-up, then ten measured
+    * Three cycles of start-up, then four measured. The start-up settles
+    * over nanoseconds rather than cycles, so band 31 at code 255, which
+    * gives f_max_mhz, keeps ten measured cycles; four read it 0.17 % high.
+    let cycles = 4
+    if run eq 1 and band eq 31
+      let cycles = 10
+    end
+    let rise_last = 4 + cycles
     tran $&tstep $&tstop 0 $&tstep
     rusage time
     meas tran t_first when v(ckv_cnt)=$&vmid rise=4
-    meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
-    meas tran i_dco   avg i(vprobe) from=$&t_first to=$&t_last
-    let last[0] = (t_last - t_first)/10
+    meas tran t_last  when v(ckv_cnt)=$&vmid rise=$&rise_last
+    let last[0] = (t_last - t_first)/cycles
     if band eq 31
       let top[0] = last[0]
     end
     if run eq 0
       let freq0[band] = 1e-6/last[0]
-    end
-    if run eq 1
-      let freq128[band] = 1e-6/last[0]
-      let pwr128[band] = 1e3*vsupply[0]*i_dco
-    end
-    if run eq 2
+    else
       let freq255[band] = 1e-6/last[0]
     end
     destroy all
 
     let tstep = last[0]/50
-    let tstop = 16*last[0]
+    let tstop = 9*last[0]
     let band = band - 1
   end
   let run = run + 1
+end
+
+* Fine code 128 only at the bands whose code 128 can lie nearest 900 or
+* 960 MHz. It lies between codes 0 and 255, so a band is run when its
+* range comes closer to the target than the far end of some other band's.
+let targets = 0*vector(2)
+let targets[0] = 900
+let targets[1] = 960
+let side = 0
+while side < 2
+  let target = targets[side]
+  let reach = 1e9
+  let band = 0
+  while band < 32
+    let far = abs(freq0[band] - target)
+    if abs(freq255[band] - target) > far
+      let far = abs(freq255[band] - target)
+    end
+    if far < reach
+      let reach = far
+    end
+    let band = band + 1
+  end
+  let band = 0
+  while band < 32
+    let gap = 0
+    if freq0[band] > target
+      let gap = freq0[band] - target
+    end
+    if freq255[band] < target
+      let gap = target - freq255[band]
+    end
+    if gap <= reach
+      let run128[band] = 1
+    end
+    let band = band + 1
+  end
+  let side = side + 1
+end
+
+let rest = 128
+let j = 0
+while j < 8
+  let level = vsupply[0]*(rest - 2*floor(rest/2))
+  alter vfine$&j dc = $&level
+  let rest = floor(rest/2)
+  let j = j + 1
+end
+
+* Each run also keeps the head's mean voltages for the head margin
+let band = 31
+while band >= 0
+  if run128[band] > 0
+    let rest = band
+    let j = 0
+    while j < 5
+      let level = vsupply[0]*(rest - 2*floor(rest/2))
+      alter vband$&j dc = $&level
+      let rest = floor(rest/2)
+      let j = j + 1
+    end
+    let period = 1e-6/freq255[band]
+    let tstep = period/50
+    let tstop = 9*period
+    tran $&tstep $&tstop 0 $&tstep
+    rusage time
+    meas tran t_first when v(ckv_cnt)=$&vmid rise=4
+    meas tran t_last  when v(ckv_cnt)=$&vmid rise=8
+    meas tran i_dco  avg i(vprobe) from=$&t_first to=$&t_last
+    meas tran v_top  avg v(vdda_dco) from=$&t_first to=$&t_last
+    meas tran v_ring avg v(xdco.vring) from=$&t_first to=$&t_last
+    meas tran v_gate avg v(vbp) from=$&t_first to=$&t_last
+    let freq128[band] = 4e-6/(t_last - t_first)
+    let pwr128[band] = 1e3*vsupply[0]*i_dco
+    let top128[band] = v_top
+    let ring128[band] = v_ring
+    let gate128[band] = v_gate
+    destroy all
+  end
+  let band = band - 1
 end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
-echo "band   fine 0   fine 128   fine 255   (MHz)"
+echo "band   fine 0   fine 128   fine 255   (MHz, 0 where not run)"
 let band = 0
 while band < 32
   let fa = freq0[band]
@@ -254,45 +344,38 @@ while band < 31
   let band = band + 1
 end
 
-* Fine step and power at the band nearest 900 MHz
-let best = 0
-let band = 0
-while band < 32
-  if abs(freq128[band] - 900) < abs(freq128[best] - 900)
-    let best = band
+* Bands nearest 900 and 960 MHz at fine code 128, over the bands run
+let nearest = 0*vector(2)
+let side = 0
+while side < 2
+  let target = targets[side]
+  let distance = 1e9
+  let band = 0
+  while band < 32
+    if run128[band] > 0 and abs(freq128[band] - target) < distance
+      let nearest[side] = band
+      let distance = abs(freq128[band] - target)
+    end
+    let band = band + 1
   end
-  let band = band + 1
+  let side = side + 1
 end
+
+* Fine step and power at the band nearest 900 MHz
+let best = nearest[0]
 let fine_lsb_mhz = (freq255[best] - freq0[best])/255
 let power_mw = pwr128[best]
 let band_900 = best
+let band_960 = nearest[1]
 
 * ----------------------------------------------------------------------------
 * Supply pushing, head margin and wiring margin
 * ----------------------------------------------------------------------------
 
-* Band nearest 960 MHz at fine code 128
-let band_960 = 0
-let band = 0
-while band < 32
-  if abs(freq128[band] - 960) < abs(freq128[band_960] - 960)
-    let band_960 = band
-  end
-  let band = band + 1
-end
-
-* Fine code 128 from here on
-let rest = 128
-let j = 0
-while j < 8
-  let level = vsupply[0]*(rest - 2*floor(rest/2))
-  alter vfine$&j dc = $&level
-  let rest = floor(rest/2)
-  let j = j + 1
-end
-
-* Pushing at the band nearest 900 MHz, supply 50 mV either side
-let push = vector(2)
+* Pushing at the band nearest 900 MHz, supply 50 mV either side. These runs
+* keep ten measured periods, because the ring's supply starts 50 mV off its
+* running level and drifts over the first cycles.
+let push = 0*vector(2)
 let side = 0
 while side < 2
   let level = vsupply[0] + 0.1*side - 0.05
@@ -321,31 +404,40 @@ alter vsup dc = $&level
 let pushing_mhz_per_100mv = push[1] - push[0]
 
 * Head voltage against its saturation voltage near 960 MHz, at the corner's
-* temperature and then at -40 C, where the band is stepped until the
-* frequency crosses 960 MHz. The option is set after any reset, which would
-* restore the corner's temperature.
-let margin = vector(2)
-let vds = vector(2)
-let vdsat = vector(2)
-let fhead = vector(2)
-let bandhead = vector(2)
+* temperature from the fine code 128 run of band_960, and then at -40 C,
+* where the band is stepped until the frequency crosses 960 MHz. The option
+* is set after any reset, which would restore the corner's temperature.
+let margin = 0*vector(2)
+let vds = 0*vector(2)
+let vdsat = 0*vector(2)
+let fhead = 0*vector(2)
+let bandhead = 0*vector(2)
 
 * Values kept across the destroy after each run: frequency, supply, ring
 * supply, gate and distance from 960 MHz of the nearest band. A run whose
 * measures fail leaves its frequency at 0 and is not taken. At -40 C the
 * figures are printed only if the bands tried lie on both sides of 960 MHz.
-let here = vector(2)
-let held = vector(5)
-let found = vector(2)
-let above = vector(2)
-let below = vector(2)
+let here = 0*vector(2)
+let held = 0*vector(5)
+let found = 0*vector(2)
+let above = 0*vector(2)
+let below = 0*vector(2)
 let cold = 0
 while cold < 2
-  if cold eq 1
+  if cold eq 0
+    let held[0] = freq128[band_960]
+    let held[1] = top128[band_960]
+    let held[2] = ring128[band_960]
+    let held[3] = gate128[band_960]
+    if held[0] > 0
+      let found[0] = 1
+      let bandhead[0] = band_960
+    end
+  else
     option temp=-40
-    tran 10p 30n 0 10p
+    tran 10p 20n 0 10p
     rusage time
-    meas tran vring_run avg v(xdco.vring) from=10n to=30n
+    meas tran vring_run avg v(xdco.vring) from=10n to=20n
     let vstart[1] = vring_run
     destroy all
     let vring_start = vstart[1]
@@ -360,61 +452,69 @@ while cold < 2
       let rest = floor(rest/2)
       let j = j + 1
     end
-  end
-  let band = band_960
-  let held[4] = 1e9
-  let direction = 0
-  let tries = 0
-  while tries < 10
-    let rest = band
-    let j = 0
-    while j < 5
-      let level = vsupply[0]*(rest - 2*floor(rest/2))
-      alter vband$&j dc = $&level
-      let rest = floor(rest/2)
-      let j = j + 1
-    end
-    let period = 1e-6/freq128[band]
-    let tstep = period/60
-    let tstop = 24*period
-    tran $&tstep $&tstop 0 $&tstep
-    rusage time
-    let here[0] = 0
-    meas tran t_first when v(ckv_cnt)=$&vmid rise=4
-    meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
-    meas tran v_top  avg v(vdda_dco) from=t_first to=t_last
-    meas tran v_ring avg v(xdco.vring) from=t_first to=t_last
-    meas tran v_gate avg v(vbp) from=t_first to=t_last
-    let here[0] = 10e-6/(t_last - t_first)
-    if here[0] ge 960
-      let above[cold] = 1
-    end
-    if here[0] > 0 and here[0] < 960
-      let below[cold] = 1
-    end
-    if here[0] > 0 and abs(here[0] - 960) < held[4]
-      let found[cold] = 1
-      let held[0] = here[0]
-      let held[1] = v_top
-      let held[2] = v_ring
-      let held[3] = v_gate
-      let held[4] = abs(here[0] - 960)
-      let bandhead[cold] = band
-    end
-    destroy all
 
-    let tries = tries + 1
-    let heading = 1
-    if here[0] > 960
-      let heading = -1
-    end
-    if cold eq 0 or here[0] eq 0 or (direction ne 0 and heading ne direction)
-      let tries = 10
-    end
-    let direction = heading
-    let band = band + heading
-    if band < 0 or band > 31
-      let tries = 10
+    * Bands without a code 128 run take the mean of their two ends for
+    * the step. The window holds 8 rising edges down to 1.5 times that
+    * frequency.
+    let band = band_960
+    let held[4] = 1e9
+    let direction = 0
+    let tries = 0
+    while tries < 10
+      let rest = band
+      let j = 0
+      while j < 5
+        let level = vsupply[0]*(rest - 2*floor(rest/2))
+        alter vband$&j dc = $&level
+        let rest = floor(rest/2)
+        let j = j + 1
+      end
+      if run128[band] > 0
+        let period = 1e-6/freq128[band]
+      else
+        let period = 2e-6/(freq0[band] + freq255[band])
+      end
+      let tstep = period/60
+      let tstop = 12*period
+      tran $&tstep $&tstop 0 $&tstep
+      rusage time
+      let here[0] = 0
+      meas tran t_first when v(ckv_cnt)=$&vmid rise=4
+      meas tran t_last  when v(ckv_cnt)=$&vmid rise=8
+      meas tran v_top  avg v(vdda_dco) from=t_first to=t_last
+      meas tran v_ring avg v(xdco.vring) from=t_first to=t_last
+      meas tran v_gate avg v(vbp) from=t_first to=t_last
+      let here[0] = 4e-6/(t_last - t_first)
+      if here[0] ge 960
+        let above[cold] = 1
+      end
+      if here[0] > 0 and here[0] < 960
+        let below[cold] = 1
+      end
+      if here[0] > 0 and abs(here[0] - 960) < held[4]
+        let found[cold] = 1
+        let held[0] = here[0]
+        let held[1] = v_top
+        let held[2] = v_ring
+        let held[3] = v_gate
+        let held[4] = abs(here[0] - 960)
+        let bandhead[cold] = band
+      end
+      destroy all
+
+      let tries = tries + 1
+      let heading = 1
+      if here[0] > 960
+        let heading = -1
+      end
+      if here[0] eq 0 or (direction ne 0 and heading ne direction)
+        let tries = 10
+      end
+      let direction = heading
+      let band = band + heading
+      if band < 0 or band > 31
+        let tries = 10
+      end
     end
   end
   let fhead[cold] = held[0]
@@ -436,7 +536,9 @@ while cold < 2
 end
 
 * Band 31 and fine code 255 with 150 fF more on each ring node, from the
-* running level at the corner's temperature
+* running level at the corner's temperature. The ring then runs near 0.65
+* of its bare frequency, and 26 bare periods hold the 14 rising edges down
+* to 0.55.
 let vring_start = vstart[0]
 alterparam vring_start = $&vring_start
 alterparam cmargin = 150f
@@ -454,7 +556,7 @@ while j < 8
 end
 let period = 1e-6/freq255[31]
 let tstep = period/50
-let tstop = 32*period
+let tstop = 26*period
 tran $&tstep $&tstop 0 $&tstep
 rusage time
 meas tran t_first when v(ckv_cnt)=$&vmid rise=4

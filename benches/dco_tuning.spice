@@ -108,8 +108,6 @@ xof0    fine0  df0    vdd    0      sg13g2_inv_2
 * ----------------------------------------------------------------------------
 * Sweep
 * ----------------------------------------------------------------------------
-* Sweep
-* ----------------------------------------------------------------------------
 
 * Bands are swept from 31 down, so that the previous band's period bounds
 * the time step of the next one. A band step is under 10 %, so 9 periods of

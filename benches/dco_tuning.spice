@@ -270,7 +270,9 @@ while j < 8
   let j = j + 1
 end
 
-* Each run also keeps the head's mean voltages for the head margin
+* These runs keep ten measured cycles, because the mean supply current
+* over four read the power 0.5 % low at the fast corner. Each also keeps
+* the head's mean voltages for the head margin.
 let band = 31
 while band >= 0
   if run128[band] > 0
@@ -284,16 +286,16 @@ while band >= 0
     end
     let period = 1e-6/freq255[band]
     let tstep = period/50
-    let tstop = 9*period
+    let tstop = 16*period
     tran $&tstep $&tstop 0 $&tstep
     rusage time
     meas tran t_first when v(ckv_cnt)=$&vmid rise=4
-    meas tran t_last  when v(ckv_cnt)=$&vmid rise=8
+    meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
     meas tran i_dco  avg i(vprobe) from=$&t_first to=$&t_last
     meas tran v_top  avg v(vdda_dco) from=$&t_first to=$&t_last
     meas tran v_ring avg v(xdco.vring) from=$&t_first to=$&t_last
     meas tran v_gate avg v(vbp) from=$&t_first to=$&t_last
-    let freq128[band] = 4e-6/(t_last - t_first)
+    let freq128[band] = 10e-6/(t_last - t_first)
     let pwr128[band] = 1e3*vsupply[0]*i_dco
     let top128[band] = v_top
     let ring128[band] = v_ring

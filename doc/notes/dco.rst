@@ -143,18 +143,32 @@ frequency as well, so the bias cell filters it.
 both from ``{vdd}`` through 1 ohm, and drives every bank pin through
 ``sg13g2_inv_1`` then ``sg13g2_inv_2``. The taps are loaded with their next
 stages and wires as in ``pll_analog`` (10, 40 and 5 fF, plus 4, 6 and 4 fF).
-A control loop sweeps all 32 bands at fine codes 0, 128 and 255. Each point
-is a transient of 16 periods of the previous band, with a time step of 1/50
-of that period (trap). The ring starts from ``.ic`` values, the first three
-rising edges of ``ckv_cnt`` are skipped, and the next ten give the
-frequency. A first run of 30 ns at band 31 and fine code 0 gives the
-running level of ``vring``, and the circuit is reloaded so that every later
-run starts the ring's supply there. A step of ``vring`` at the start
-reaches ``vbp`` through the head's gate-drain capacitance and moves the
-head current for microseconds behind the bias filter (Section 5.10). The
-first run itself starts 0.3 V below ``vdd``, so the level it finds is
-within about 25 mV of the level of the later runs (tt), which leaves their
-head current within about 2 %.
+A control loop sweeps all 32 bands at fine codes 0 and 255, from band 31
+down. Each point is a transient of 9 periods of the previous band, with a
+time step of 1/50 of that period (trap). The ring starts from ``.ic``
+values, the first three rising edges of ``ckv_cnt`` are skipped, and the
+next four give the frequency. Band 31 at fine code 255 gives ``f_max_mhz``
+and keeps ten measured cycles in 16 periods, because the start-up settles
+over nanoseconds rather than cycles (Section 5.11). A band may run up to
+about 18 % slower than the band above it before its window holds too few
+edges, as in the bench's earlier 16-period form.
+
+A first run of 20 ns at band 31 and fine code 0 gives the running level of
+``vring`` (its mean from 10 to 20 ns) and the period that sizes the first
+sweep run. The circuit is then reloaded so that every later run starts the
+ring's supply at that level. A step of ``vring`` at the start reaches
+``vbp`` through the head's gate-drain capacitance and moves the head current
+for microseconds behind the bias filter (Section 5.10). The first run
+itself starts 0.3 V below ``vdd``, so the level it finds is within about
+25 mV of the level of the later runs (tt), which leaves their head current
+within about 2 %.
+
+Fine code 128 is run only at the bands whose code 128 can lie nearest
+900 MHz or 960 MHz. Code 128 lies between codes 0 and 255 of its band, so
+a band is run when its range comes at least as close to the target as the
+far end of the range of the band whose far end is closest. Every band that
+can be nearest is run, and this leaves 5 or 6 bands a corner. The run of
+``band_960`` also gives the head figures at the corner's temperature.
 
 The figures are listed below.
 
@@ -203,19 +217,25 @@ The figures are listed below.
        corner's temperature and at -40 C
 
 The last runs set the temperature with ``option temp`` after any ``reset``,
-because a reset restores the corner's. The runs of the head search last 24
-periods of the band at the corner's temperature, because the ring can run
-slower at -40 C, and a run whose measures fail is never taken. The wiring margin comes from three
-capacitors (``cw_margin*``) on the ring nodes, at 1 aF until the last run
-sets them to 150 fF with ``alterparam``. The copy of the head in the deck
-must keep the geometry of ``xhead``.
+because a reset restores the corner's. The runs of the -40 C head search
+last 12 periods of the band at the corner's temperature at 1/60 of that
+period, because the ring can run slower at -40 C, and a run whose measures
+fail is never taken. A band without a code 128 run takes the mean of its
+code 0 and code 255 frequencies in place of it. The two supply pushing runs
+keep ten measured cycles in 16 periods, because their supply starts 50 mV
+off the level that the ring's supply was started at. The wiring margin
+comes from three capacitors (``cw_margin*``) on the ring nodes, at 1 aF
+until the last run sets them to 150 fF with ``alterparam``. That run lasts
+26 periods of band 31 at code 255 and measures ten cycles. The copy of the
+head in the deck must keep the geometry of ``xhead``.
 
-One run takes 96 transients for the sweep and 8 to 14 more for the last
-figures, 7.4 to 7.8 minutes of CPU on the current cell (Section 4.1), against
-the 3 minutes planned. With the planted band switch fault applied, this
-bench gives ``overlap_pct`` 10.6 % at tt and -6.5 % at the slow corner
-(commit 2d75ecd, 419 and 434 s), so ``dco_overlap`` still fails there. Most of the time goes into the PSP models of
-the DCO, the bias and the 26 driver inverters at 50 points a cycle.
+One run takes 64 sweep transients, 5 or 6 at code 128 and 8 to 10 more
+for the last figures, about 41,000 time points in all. It took 186 to
+202 s of CPU at tt, slow and fast, against 431 to 504 s for the bench
+before (Section 4.3). Most of the time goes into the PSP models of the DCO,
+the bias and the 26 driver inverters, at about 3.6 Newton iterations a
+point. The KLU solver gave no gain on this circuit (5.3 against 5.1 s for
+one 1100-point run), since the model evaluation takes 93 % of the time.
 
 3.2 Step bench
 ~~~~~~~~~~~~~~

@@ -167,7 +167,7 @@ Fine code 128 is run only at the bands whose code 128 can lie nearest
 900 MHz or 960 MHz. Code 128 lies between codes 0 and 255 of its band, so
 a band is run when its range comes at least as close to the target as the
 far end of the range of the band whose far end is closest. Every band that
-can be nearest is run, and this leaves 5 or 6 bands a corner. The run of
+can be nearest is run, and this leaves 5 to 7 bands a corner. The run of
 ``band_960`` also gives the head figures at the corner's temperature.
 
 The figures are listed below.
@@ -229,9 +229,9 @@ until the last run sets them to 150 fF with ``alterparam``. That run lasts
 26 periods of band 31 at code 255 and measures ten cycles. The copy of the
 head in the deck must keep the geometry of ``xhead``.
 
-One run takes 64 sweep transients, 5 or 6 at code 128 and 8 to 10 more
-for the last figures, about 41,000 time points in all. It took 186 to
-202 s of CPU at tt, slow and fast, against 431 to 504 s for the bench
+One run takes 64 sweep transients, 5 to 7 at code 128 and 8 to 10 more
+for the last figures, about 44,000 time points in all. It took 199 to
+220 s of CPU at tt, slow and fast, against 431 to 504 s for the bench
 before (Section 4.3). Most of the time goes into the PSP models of the DCO,
 the bias and the 26 driver inverters, at about 3.6 Newton iterations a
 point. The KLU solver gave no gain on this circuit (5.3 against 5.1 s for
@@ -591,6 +591,264 @@ and none of it the code step. The period LSB from the 127 to 63 step is
 0.34 ps, 0.40 ps and 0.30 ps at tt, slow and fast on the current one. Every
 carry of the current cell settles within 2.5 ns, against up to 22 ns
 before.
+
+4.3 CPU of the tuning bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning bench once ran every transient for 16 periods with ten measured
+cycles, ran fine code 128 at all 32 bands and gave the head at the
+corner's temperature its own 24-period run. It took 431 to 504 s of CPU a
+run, and in CI it runs six times (three corners, then the band switch
+fault at the same three). Nearly all of the time is in the sweep, about
+800 points for each of its 96 transients. The bench was changed as listed
+below (Section 3.1).
+
+- The sweep at codes 0 and 255 measures four cycles in 9 periods of the
+  previous band, in place of ten in 16.
+- Code 128 is run at the 5 to 7 bands that can hold the code nearest
+  900 MHz or 960 MHz, in place of all 32. These runs keep ten cycles.
+- The head figures at the corner's temperature come from the code 128 run
+  of ``band_960``, and the -40 C head runs last 12 periods in place of 24,
+  with four measured cycles.
+- The two running-level runs last 20 ns in place of 30 ns, and the first
+  sweep run lasts 9 periods of the first of them in place of 18 ns.
+- The wiring margin run lasts 26 periods of band 31 at code 255 in place
+  of 32.
+
+Band 31 at code 255 and the supply pushing runs keep ten cycles in 16
+periods, and every band is still read at codes 0 and 255.
+
+The tolerances below were set before the runs were compared, and every
+figure lies within them at tt, slow and fast. Each run is ``signoff sim
+signoff/kitdcsynth.toml dco_tuning --corner C`` on a copy of the worktree,
+before on commit 1765bc9 and after on commit 560d750, two runs at a time on
+a machine that also ran 4 to 8 other simulations. The figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 9 9 9 9 10
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+     - Tolerance
+   * - ``f_min_mhz``
+     - 498.35
+     - 498.35
+     - 345.63
+     - 345.55
+     - 671.74
+     - 671.70
+     - 0.1 %
+   * - ``f_max_mhz``
+     - 1782.08
+     - 1781.97
+     - 1358.48
+     - 1358.35
+     - 2153.17
+     - 2152.98
+     - 0.1 %
+   * - ``overlap_pct``
+     - 46.35
+     - 46.26
+     - 33.38
+     - 33.21
+     - 57.57
+     - 57.60
+     - 0.3 points
+   * - ``overlap_pairs``
+     - 11
+     - 11
+     - 8
+     - 8
+     - 15
+     - 15
+     - equal
+   * - ``fine_lsb_mhz``
+     - 0.2738
+     - 0.2738
+     - 0.3446
+     - 0.3452
+     - 0.2470
+     - 0.2471
+     - 0.5 %
+   * - ``power_mw``
+     - 2.176
+     - 2.175
+     - 1.570
+     - 1.571
+     - 2.824
+     - 2.819
+     - 0.5 %
+   * - ``band_900``
+     - 19
+     - 19
+     - 26
+     - 26
+     - 11
+     - 11
+     - equal
+   * - ``pushing_mhz_per_100mv``
+     - 96.72
+     - 96.72
+     - 123.46
+     - 123.46
+     - 59.94
+     - 59.95
+     - 0.5 %
+   * - ``head_vds_mv``
+     - 158.42
+     - 158.40
+     - 112.72
+     - 112.73
+     - 238.28
+     - 238.27
+     - 2 mV
+   * - ``head_vdsat_mv``
+     - 320.97
+     - 320.99
+     - 395.36
+     - 395.36
+     - 275.21
+     - 275.21
+     - 2 mV
+   * - ``head_margin_mv``
+     - -162.56
+     - -162.59
+     - -282.64
+     - -282.63
+     - -36.93
+     - -36.94
+     - 2 mV
+   * - ``head_freq_mhz``
+     - 969.48
+     - 969.30
+     - 962.66
+     - 962.46
+     - 954.68
+     - 954.45
+     - 0.1 %
+   * - ``head_vds_cold_mv``
+     - 190.19
+     - 190.09
+     - 149.89
+     - 149.78
+     - 236.23
+     - 236.21
+     - 2 mV
+   * - ``head_vdsat_cold_mv``
+     - 258.68
+     - 258.77
+     - 241.44
+     - 241.52
+     - 276.35
+     - 276.41
+     - 2 mV
+   * - ``head_margin_cold_mv``
+     - -68.49
+     - -68.67
+     - -91.55
+     - -91.75
+     - -40.12
+     - -40.20
+     - 2 mV
+   * - ``head_freq_cold_mhz``
+     - 947.55
+     - 948.08
+     - 932.50
+     - 933.25
+     - 958.58
+     - 958.87
+     - 0.1 %
+   * - ``f_max_margin_mhz``
+     - 1161.06
+     - 1161.09
+     - 871.79
+     - 871.79
+     - 1433.44
+     - 1433.44
+     - 0.1 %
+   * - ``vring_mv``
+     - 1024.75
+     - 1024.90
+     - 1016.29
+     - 1016.28
+     - 1001.09
+     - 1001.07
+     - 2 mV
+   * - ``vring_cold_mv``
+     - 1009.16
+     - 1010.20
+     - 989.83
+     - 990.69
+     - 1019.51
+     - 1020.29
+     - 2 mV
+
+
+The CPU is ngspice's analysis time summed over the circuits of each run,
+as ``doc/cpu_times.py`` reads it. The time points are the sum of the data
+rows of every analysis, which does not depend on the machine's load. The
+comparison is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - CPU before
+     - CPU after
+     - Points before
+     - Points after
+     - Analyses before
+     - Analyses after
+   * - tt
+     - 474 s
+     - 199 s
+     - 93,079
+     - 43,430
+     - 107
+     - 80
+   * - slow
+     - 504 s
+     - 211 s
+     - 94,677
+     - 43,595
+     - 108
+     - 80
+   * - fast
+     - 431 s
+     - 220 s
+     - 92,842
+     - 44,041
+     - 107
+     - 81
+
+The fast run after the change cost 5.0 ms a point against 4.6 ms before, so
+its CPU fell to 51 % while its points fell to 47 %. The largest moves are
+the -40 C figures, whose running level is read over 10 to 20 ns
+(``vring_cold_mv`` up to 1.0 mV higher, ``head_freq_cold_mhz`` up to
+0.08 % higher), the overlap at the slow corner (0.17 points lower) and
+``fine_lsb_mhz`` at the slow corner (0.17 % higher).
+
+With the planted band switch fault applied (``patch -p1`` on a copy), the
+bench gives ``overlap_pct`` 10.47 % at tt and -6.85 % at the slow corner
+(commit fe2c406, 184 and 197 s), against 10.6 % and -6.5 % with the bench
+before, so ``dco_overlap`` still fails there. The overlap does not depend
+on the code 128 runs, which are all that changed from commit fe2c406 to
+commit 560d750.
+
+The step bench (``dco_step``) was left as it is and was not run here. By
+its step counts it takes about 40,000 points a run, and its 280 ns step
+run at 1/100 of a period holds about 60 % of them and is what the kick and
+settling fits read. The band search and the
+running-level run could give up about a tenth of the time, but a shorter
+search window can move the band choice where two bands lie near 900 MHz.
 
 5 Design notes
 --------------
@@ -1081,6 +1339,27 @@ level, ``vbp`` settled 12 mV low for the whole run and the ring ran at
 1480 MHz in place of 1301 MHz at band 31. Benches and fits of a saturated head must therefore start ``vring`` at its
 running level, as ``dco_tuning`` does.
 
+5.11 Tuning bench with short windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first short form of the bench measured four cycles at every point. At
+tt it read ``f_max_mhz`` 1785.1 MHz against 1782.1 MHz (+0.17 %). The
+start-up of each run settles over several nanoseconds, so a window of four
+cycles ends earlier at the top bands. The bands near 900 MHz moved by only
+0.02 to 0.05 %, and band 31 by 0.17 %. Band 31 at code 255 now keeps ten
+cycles. The same form read ``power_mw`` 0.53 % low at the fast corner
+(2.809 against 2.824 mW), because the supply current is still settling
+over the first cycles. The code 128 runs now keep ten cycles.
+
+The same form ran code 128 at all 32 bands, because ``vector(n)`` in
+ngspice holds 0 to n-1 and the flags that pick the bands started set.
+Every vector of the bench is now cleared with ``0*vector(n)``. The bench
+before had the same slip in ``found``, ``above`` and ``below``, whose -40 C
+entries started at 1. It would therefore have printed the -40 C head
+figures when the search never bracketed 960 MHz, and the figures of the
+corner's temperature when every -40 C run failed. With the flags cleared,
+the -40 C figures are still printed at tt, slow and fast.
+
 6 Open items
 ------------
 
@@ -1106,7 +1385,9 @@ The following items are not yet done or not yet met.
 - After a code change ``vring`` settles with a time constant of several
   nanoseconds through the head and its decoupling. The bench skips only
   three cycles, so its frequencies can be high by about 0.1 %, and the
-  loop model should allow for this settling.
+  sweep's four-cycle window reads the bands above 1.3 GHz 0.1 to 0.17 %
+  higher still at tt (Section 5.11). The loop model should allow for
+  this settling.
 - Phase noise has not been estimated.
 - The fine-bank DNL of the final cell is known only through the local gain
   about code 128 (Section 5.3), not at each major carry.

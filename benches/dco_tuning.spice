@@ -195,7 +195,7 @@ while run < 2
 
     * Three cycles of start-up, then four measured. The start-up settles
     * over nanoseconds rather than cycles, so band 31 at code 255, which
-    * gives f_max_mhz, keeps ten measured cycles; four read it 0.17 % high.
+    * gives f_max_mhz, keeps ten measured cycles. Four read it 0.17 % high.
     let cycles = 4
     if run eq 1 and band eq 31
       let cycles = 10
@@ -224,8 +224,9 @@ while run < 2
 end
 
 * Fine code 128 only at the bands whose code 128 can lie nearest 900 or
-* 960 MHz. It lies between codes 0 and 255, so a band is run when its
-* range comes closer to the target than the far end of some other band's.
+* 960 MHz. It lies between codes 0 and 255, so a band is left out only
+* when both ends of another band's range lie closer to the target than
+* every point of its own.
 let targets = 0*vector(2)
 let targets[0] = 900
 let targets[1] = 960
@@ -454,7 +455,7 @@ while cold < 2
     end
 
     * Bands without a code 128 run take the mean of their two ends for
-    * the step. The window holds 8 rising edges down to 1.5 times that
+    * the step. The window holds 8 rising edges down to 0.65 of that
     * frequency.
     let band = band_960
     let held[4] = 1e9

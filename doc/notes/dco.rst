@@ -229,8 +229,8 @@ until the last run sets them to 150 fF with ``alterparam``. That run lasts
 26 periods of band 31 at code 255 and measures ten cycles. The copy of the
 head in the deck must keep the geometry of ``xhead``.
 
-One run takes 64 sweep transients, 5 to 7 at code 128 and 8 to 10 more
-for the last figures, about 44,000 time points in all. It took 199 to
+One run takes 64 sweep transients, 5 to 7 at code 128 and 8 or 9 more
+analyses for the last figures, about 44,000 time points in all. It took 199 to
 220 s of CPU at tt, slow and fast, against 431 to 504 s for the bench
 before (Section 4.3). Most of the time goes into the PSP models of the DCO,
 the bias and the 26 driver inverters, at about 3.6 Newton iterations a

@@ -838,17 +838,21 @@ the -40 C figures, whose running level is read over 10 to 20 ns
 
 With the planted band switch fault applied (``patch -p1`` on a copy), the
 bench gives ``overlap_pct`` 10.47 % at tt and -6.85 % at the slow corner
-(commit fe2c406, 184 and 197 s), against 10.6 % and -6.5 % with the bench
-before, so ``dco_overlap`` still fails there. The overlap does not depend
-on the code 128 runs, which are all that changed from commit fe2c406 to
-commit 560d750.
+(commit 560d750, 214 and 211 s), against 10.6 % and -6.5 % with the bench
+before, so ``dco_overlap`` still fails there. At the fast corner it gives
+29.68 % (225 s), so the row is still met there. Runs of commit fe2c406,
+whose code 128 runs measured four cycles, gave the same overlap at tt and
+slow (184 and 197 s), since the overlap reads codes 0 and 255 only.
 
-The step bench (``dco_step``) was left as it is and was not run here. By
-its step counts it takes about 40,000 points a run, and its 280 ns step
-run at 1/100 of a period holds about 60 % of them and is what the kick and
-settling fits read. The band search and the
-running-level run could give up about a tenth of the time, but a shorter
+The step bench (``dco_step``) was left as it is. It takes 40,191 points a
+run, and its 280 ns step run at 1/100 of a period holds 25,142 of them and
+is what the kick and settling fits read. Shorter band-search and
+running-level runs would save less than a tenth of the time, and a shorter
 search window can move the band choice where two bands lie near 900 MHz.
+Its run at tt on commit cff588b took 177 s of user time, of which 0.7 s is
+the post script. ngspice printed 66.4 s before the reset and 111.0 s for
+the step run after it, and ``doc/cpu_times.py`` reads 111 s, because it
+takes a new circuit only where the printed figure falls.
 
 5 Design notes
 --------------

@@ -842,7 +842,9 @@ bench gives ``overlap_pct`` 10.47 % at tt and -6.85 % at the slow corner
 before, so ``dco_overlap`` still fails there. At the fast corner it gives
 29.68 % (225 s), so the row is still met there. Runs of commit fe2c406,
 whose code 128 runs measured four cycles, gave the same overlap at tt and
-slow (184 and 197 s), since the overlap reads codes 0 and 255 only.
+slow (184 and 197 s), since the overlap reads codes 0 and 255 only. The
+largest step from a band to the band below it is 13.6 % with the fault at
+the slow corner (7.8 % without), against the window's limit of about 18 %.
 
 The step bench (``dco_step``) was left as it is. It takes 40,191 points a
 run, and its 280 ns step run at 1/100 of a period holds 25,142 of them and

@@ -149,9 +149,9 @@ time step of 1/50 of that period (trap). The ring starts from ``.ic``
 values, the first three rising edges of ``ckv_cnt`` are skipped, and the
 next four give the frequency. Band 31 at fine code 255 gives ``f_max_mhz``
 and keeps ten measured cycles in 16 periods, because the start-up settles
-over nanoseconds rather than cycles (Section 5.11). A band may run up to
-about 18 % slower than the band above it before its window holds too few
-edges, as in the bench's earlier 16-period form.
+over nanoseconds rather than cycles (Section 5.11). A band's period may
+be up to about 18 % longer than that of the band above it before its
+window holds too few edges, as in the bench's earlier 16-period form.
 
 A first run of 20 ns at band 31 and fine code 0 gives the running level of
 ``vring`` (its mean from 10 to 20 ns) and the period that sizes the first
@@ -843,8 +843,9 @@ before, so ``dco_overlap`` still fails there. At the fast corner it gives
 29.68 % (225 s), so the row is still met there. Runs of commit fe2c406,
 whose code 128 runs measured four cycles, gave the same overlap at tt and
 slow (184 and 197 s), since the overlap reads codes 0 and 255 only. The
-largest step from a band to the band below it is 13.6 % with the fault at
-the slow corner (7.8 % without), against the window's limit of about 18 %.
+period of a band exceeds that of the band above it by at most 13.6 % with
+the fault at the slow corner (7.8 % without), against the window's limit
+of about 18 %.
 
 The step bench (``dco_step``) was left as it is. It takes 40,191 points a
 run, and its 280 ns step run at 1/100 of a period holds 25,142 of them and

@@ -193,6 +193,9 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata dco_step.txt v(ckv_out) v(cf7) v(cf6) v(cf5) v(cf4) v(cf3) v(cf2) v(cf1) v(cf0)
+
+* CPU time of the simulator process
+shell python3 $ROOT/measure/process_cpu.py
 .endc
 
 .end

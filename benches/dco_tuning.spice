@@ -602,6 +602,9 @@ let vring_mv = 1000*vstart[0]
 let vring_cold_mv = 1000*vstart[1]
 echo "vring_mv = $&vring_mv"
 echo "vring_cold_mv = $&vring_cold_mv"
+
+* CPU time of the simulator process
+shell python3 $ROOT/measure/process_cpu.py
 .endc
 
 .end

@@ -158,6 +158,9 @@ echo "tap_duty_pct = $&tap_duty_pct"
 echo "freq_mhz = $&freq_mhz"
 echo "band_960 = $band_960"
 echo "power_mw = $&power_mw"
+
+* CPU time of the simulator process
+shell python3 $ROOT/measure/process_cpu.py
 .endc
 
 .end

@@ -83,6 +83,9 @@ let power_uw = -i_clock*v(level)[0]*1e6
 echo "edge_ps = $&edge_ps"
 echo "delay_ps = $&delay_ps"
 echo "power_uw = $&power_uw"
+
+* CPU time of the simulator process
+shell python3 $ROOT/measure/process_cpu.py
 .endc
 
 .end

@@ -299,6 +299,9 @@ echo "ckr_errors = $&errors"
 echo "decision_ps = $&decision_ps"
 echo "sync_nominal_ps = $&nominal_ps"
 echo "cycles = $&runs"
+
+* CPU time of the simulator process
+shell python3 $ROOT/measure/process_cpu.py
 .endc
 
 .end

@@ -8,13 +8,12 @@ import re
 import sys
 from pathlib import Path
 
-# The command benches print their own CPU. The decks print ngspice's
-# analysis time through "rusage time" after every analysis. The figure adds
-# up over the analyses of one circuit and starts again with a new circuit
-# (alterparam and reset), so a deck's time is the sum of the last figure
-# before every fall and the last one of all.
-COMMAND_CPU = re.compile(r"^bench_cpu_s = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
-DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
+# The command benches print their own CPU, and each deck prints its
+# simulator's through measure/process_cpu.py after its last analysis.
+# ngspice's own "rusage time" is an elapsed time, so it is not read.
+NUMBER = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
+COMMAND_CPU = re.compile(rf"^bench_cpu_s = {NUMBER}\s*$", re.MULTILINE)
+DECK_CPU = re.compile(rf"^deck_cpu_s = {NUMBER}\s*$", re.MULTILINE)
 
 
 def run_folders(root):
@@ -24,22 +23,14 @@ def run_folders(root):
     return [folder for folder in found if not any(parent in found for parent in folder.parents)]
 
 
-def deck_seconds(values):
-    """Analysis time of a deck from its successive rusage figures."""
-    return sum(value for value, following in zip(values, values[1:] + [-1.0]) if following < value)
-
-
 def cpu_of(folder):
     """CPU seconds of one run, or None where its log printed none (or a command printed two)."""
     folder = Path(folder)
-    command = folder / "command.log"
-    if command.is_file():
-        values = COMMAND_CPU.findall(command.read_text(errors="replace"))
-        return float(values[0]) if len(values) == 1 else None
-    deck = folder / "run.log"
-    if deck.is_file():
-        values = [float(value) for value in DECK_CPU.findall(deck.read_text(errors="replace"))]
-        return deck_seconds(values) if values else None
+    for name, pattern in (("command.log", COMMAND_CPU), ("run.log", DECK_CPU)):
+        log = folder / name
+        if log.is_file():
+            values = pattern.findall(log.read_text(errors="replace"))
+            return float(values[0]) if len(values) == 1 else None
     return None
 
 
@@ -62,8 +53,8 @@ def main(argv=None):
         print(f"cpu_times.py: no bench run under {arguments.folder}", file=sys.stderr)
         return 1
     width = max(len(name) for name, _ in rows)
-    print("Seconds of each run: the CPU time that a command bench prints, and the analysis time that")
-    print("ngspice prints for a deck, which read up to about 8 % above the CPU time of its process.")
+    print("CPU seconds of each run, user and system, as the command bench or the deck's simulator")
+    print("printed them; a deck's post script is not counted.")
     for name, seconds in rows:
         text = f"{seconds:10.0f}" if seconds is not None else "  not printed"
         print(f"{name:<{width}s} {text}")

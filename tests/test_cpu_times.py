@@ -19,31 +19,26 @@ def test_command_and_deck_runs_add_up(tmp_path):
     write(tmp_path / "spec" / "loop" / "tt", "command.log", "# fit\nlock_ppm = 3\nbench_cpu_s = 1200.5\n")
     write(tmp_path / "spec" / "loop" / "tt" / "transistor", "ngspice.log", "Total analysis time (seconds) = 99\n")
     write(tmp_path / "spec" / "tdc_transfer" / "slow", "run.log",
-          "step_ps = 60\nTotal analysis time (seconds) = 800.25\n")
+          "step_ps = 60\nTotal analysis time (seconds) = 900\ndeck_cpu_s = 800.25\n")
     rows, total = cpu_times.table(tmp_path)
     assert dict(rows) == {"spec/loop/tt": 1200.5, "spec/tdc_transfer/slow": 800.25}
     assert total == 2000.75
 
 
-def test_deck_times_add_up_over_circuits():
-    # Two analyses of one circuit, then a new circuit with two more
-    assert cpu_times.deck_seconds([10.0, 25.0, 4.0, 9.0]) == 34.0
-    assert cpu_times.deck_seconds([9.0, 4.0, 25.0, 10.0]) == 9.0 + 25.0 + 10.0
-    assert cpu_times.deck_seconds([7.5]) == 7.5
-
-
 def test_missing_or_doubled_line_is_not_a_zero(tmp_path):
-    write(tmp_path / "spec" / "ref_buffer" / "tt", "run.log", "edge_ps = 40\n")
+    write(tmp_path / "spec" / "ref_buffer" / "tt", "run.log", "edge_ps = 40\nTotal analysis time (seconds) = 9\n")
+    write(tmp_path / "spec" / "ref_buffer" / "slow", "run.log", "deck_cpu_s = 3\ndeck_cpu_s = 8\n")
     write(tmp_path / "spec" / "model" / "fast", "command.log", "bench_cpu_s = 5\nbench_cpu_s = 6\n")
     write(tmp_path / "spec" / "model" / "tt", "command.log", "bench_cpu_s = 7\n")
     rows, total = cpu_times.table(tmp_path)
-    assert dict(rows) == {"spec/ref_buffer/tt": None, "spec/model/fast": None, "spec/model/tt": 7.0}
+    assert dict(rows) == {"spec/ref_buffer/tt": None, "spec/ref_buffer/slow": None, "spec/model/fast": None,
+                          "spec/model/tt": 7.0}
     assert total == 7.0
     assert cpu_times.main([str(tmp_path)]) == 0
 
 
 def test_garbled_value_is_not_read(tmp_path):
-    write(tmp_path / "spec" / "dco_tuning" / "tt", "run.log", "Total analysis time (seconds) = fast\n")
+    write(tmp_path / "spec" / "dco_tuning" / "tt", "run.log", "deck_cpu_s = fast\n")
     rows, _ = cpu_times.table(tmp_path)
     assert rows == [("spec/dco_tuning/tt", None)]
 

@@ -390,7 +390,7 @@ below with its fix and what covers it today.
 4 Findings in later work
 ------------------------
 
-The findings below came out of later work: the first from the model once its TDC was fitted (B11), the others from the TDC's mismatch samples and the DCO head resizes.
+The findings below came out of later work: the first from the model once its TDC was fitted (B11), the others from the TDC's mismatch samples, the DCO head resizes and the time of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +434,10 @@ The findings below came out of later work: the first from the model once its TDC
        temperature's figures when the slower cold ring left too few edges
        in its window.
      - minor
-     - A 24-period window, no failed run used, and the cold figures
-       printed only when 960 MHz is bracketed.
-     - ``dco_tuning`` (commit 1557e91).
+     - A longer window (now 12 periods with 4 cycles measured), no failed
+       run used, and the cold figures printed only when 960 MHz is
+       bracketed. That guard did not act until L5 was mended.
+     - ``dco_tuning`` (commits 1557e91 and c5d3d1d).
    * - L4
      - The DCO benches started the ring supply 0.15 V under vdd, and the
        kick into ``vbp`` through the head's gate-drain capacitance raised
@@ -448,4 +449,26 @@ The findings below came out of later work: the first from the model once its TDC
        deck still start at vdd less 0.15 V or at the fitted level of
        another run.
      - ``dco_tuning`` (commit 1557e91).
-
+   * - L5
+     - In ``dco_tuning`` a vector made by ``vector(n)`` holds 0 to n-1, so
+       the -40 C flags ``found``, ``above`` and ``below`` started set, and
+       the guard of L3 never acted. Had every -40 C run failed, the corner
+       temperature's head figures would have been printed as the cold ones.
+     - minor
+     - Every flag vector is cleared with ``0*vector(n)``.
+     - ``dco_tuning`` at tt, slow and fast (commit 560d750), which still
+       prints the cold figures with the flags cleared. No planted case
+       drives the guard itself.
+   * - L6
+     - The CI run took 88 minutes against 60 and about 450 CPU minutes
+       against about 240. ``dco_tuning`` took 431 to 531 s a run against
+       the plan's 3 minutes and runs six times in CI with its fault, and
+       the 13 ``tdc_transfer`` runs filled every core for the first 40
+       minutes, so the loop bench started late. The decks' CPU figures
+       were ngspice's analysis time, which is an elapsed time.
+     - serious
+     - ``dco_tuning`` measures 4 cycles a point where 10 are not needed,
+       and runs fine code 128 only near 900 and 960 MHz (199 to 220 s a
+       run, every figure within its tolerance, fault still caught at tt
+       and slow). Each deck prints its simulator's CPU time from ``/proc``.
+     - ``.ci/run`` prints the CPU of every run. DCO note, Section 4.3.

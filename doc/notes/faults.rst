@@ -37,8 +37,9 @@ With the fault, bands 9, 13, 17 and 21 run above bands 10, 14, 18 and 22 at
 tt, and ``dco_overlap`` misses its 25 % limit at tt and slow. At the fast
 corner the fine range is wide enough to bridge the gap, so the row still
 passes there. The clean bench was not run at the fast corner. In CI the fault
-reruns the bench at all three corners, about 20 to 23 minutes of CPU with
-the longer bench.
+reruns the bench at all three corners. With the shorter sweep of commit
+560d750 that is about 11 minutes of CPU (214, 211 and 225 s of analysis
+time at tt, slow and fast, overlap 10.47, -6.85 and 29.68 %).
 
 The bench then grew its supply pushing, head margin and wiring margin runs
 and took the overlap over the larger fine range of each pair. The fault was
@@ -55,11 +56,13 @@ that bench merged, the faulted tt run read the same 10.74 % in 398 s of CPU.
 The first patch gated the bit 3 switch on node n0 (``xsw3_0``, 8 units)
 from ``bon2``. At tt the ``dco_tuning`` run gave no figures at all, because
 the measures ``t_last`` and ``i_dco`` found nothing, and a failed measure is
-no catch. The sweep runs each band for 16 periods of the band above it and
-needs 14 rising edges. The faulted band 11 carries 8 more units on one node
+no catch. The sweep then ran each band for 16 periods of the band above it and
+needed 14 rising edges. The faulted band 11 carries 8 more units on one node
 than band 12, which probably makes it too slow for that window. The smaller
 2-unit slip keeps every band within the window.
 
 The same limit of the sweep means that ``dco_tuning`` prints no figure, rather
-than a failed overlap, when one band runs slower than the band above it by
-more than 16 periods to 14 edges allows.
+than a failed overlap, when one band's period exceeds that of the band above
+it by more than about 18 %. The sweep of commit 560d750 runs 9 periods of the
+band above and needs 8 rising edges, which keeps that limit. With the fault
+the largest excess is 13.6 %, at slow.

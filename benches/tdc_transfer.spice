@@ -261,6 +261,9 @@ end
 
 * Analysis time and time points
 rusage time traniter tranpoints accept rejected
+
+* CPU time of the simulator process
+shell python3 $ROOT/measure/process_cpu.py
 .endc
 
 .end

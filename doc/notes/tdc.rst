@@ -91,17 +91,19 @@ The figures below come from ``benches/tdc_transfer.spice`` with
 ``benches/tdc_transfer.py``, run with ``signoff sim`` at each corner on the
 deck of commit 759e9e3. The TDC and its testbench hold no kit resistor or
 capacitor, so the passive corners do not change these figures. Time points
-are those of both runs of the deck. CPU is the analysis time that ngspice
-prints, on a machine running 7 to 11 simulations on 8 cores.
+are those of both runs of the deck. The last column is the analysis time
+that ngspice prints, which is an elapsed time, on a machine running 7 to 11
+simulations on 8 cores. The slow and fast runs, made by one call, took
+1894 s of CPU together with their scripts.
 
-=======================  =======  =======  ========  =======  =======  =========  ===========  ======
-Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   Time points  CPU s
-                                                                       ps
-=======================  =======  =======  ========  =======  =======  =========  ===========  ======
+=======================  =======  =======  ========  =======  =======  =========  ===========  ========
+Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   Time points  Analysis
+                                                                       ps                      s
+=======================  =======  =======  ========  =======  =======  =========  ===========  ========
 tt, 1.20 V, 25 C         42.79    1712     0.85      0.226    0.275    43.75      28 177       1069
 slow: ss, 1.14 V, 125 C  60.74    2430     0.75      0.341    0.341    62.20      21 407       595
 fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.332    0.332    31.39      37 505       1314
-=======================  =======  =======  ========  =======  =======  =========  ===========  ======
+=======================  =======  =======  ========  =======  =======  =========  ===========  ========
 
 The step stays within the limit of 100 ps at the slow corner and the span
 exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with

@@ -306,8 +306,9 @@ The reference reads a step of 42.69 ps, a DNL of 0.341 LSB and an INL of
 code is 11 ramp steps wide in the reference and 10 in every run with a
 limit of 10 ps or more, so the 10 ps deck reads the worst DNL at tt one
 ramp step low. The runs are listed below against the reference. The time
-points are those of the first run and the ramp together, and CPU is the
-user and system time of the process.
+points are those of the first run and the ramp together (for the reference
+and the 10 ps run, of the three-step span they ran), and CPU is the user and
+system time of the process.
 
 ======================  ===========  ======  =========  ==========  ========  =======  =======  ========
 Run                     Time points  CPU s   Codes      Largest     Step ps   DNL LSB  INL LSB  Accepted
@@ -320,9 +321,10 @@ Reference, 5 ps         58 347       1853                           42.692    0.
 12 ps, 5 ns warm-up     22 413       906     26         1           42.792    0.221    0.329    no
 14 ps, 5 ns warm-up     19 328       838     32         1           42.792    0.221    0.250    no
 17 ps, 5 ns warm-up     16 061       699     32         1           42.792    0.219    0.233    no
+10 ps, looser Newton    28 985       1034    30         1           42.792    0.226    0.275    yes
 ======================  ===========  ======  =========  ==========  ========  =======  =======  ========
 
-No candidate meets the rule. Against the reference the DNL of the 10 ps run
+No candidate that saves time points meets the rule. Against the reference the DNL of the 10 ps run
 differs by 0.114 LSB and those of the candidates by 0.116 to 0.122 LSB, since
 each keeps the worst code at 10 ramp steps while its mean code width moves
 a little. The 5 ns warm-up also changes one code more, and the 14 and 17 ps
@@ -338,9 +340,14 @@ points, and moves the INL at tt from 0.258 to 0.275 LSB, because the
 falling-edge code 17 is no longer crossed twice and reads 9 ramp steps
 where it read a mean of 8.5. The cut of 40 % is not
 reached. The 17 ps limit would have given it (45 % fewer time points).
-Looser Newton tolerances (reltol, vntol, abstol), gear integration and a
-shorter first run were not tried for lack of time. They are the levers left
-that keep the step limit.
+The last row kept the 10 ps limit and the 20 ns warm-up and loosened the
+Newton tolerances of both runs (``abstol=1e-10 vntol=1e-5``). Every code kept
+its width and ``step_ps`` moved by 0.4 fs, so it meets the rule, but it
+takes only 1.6 % fewer Newton iterations (115 759 against 117 672) on the
+same time points. It was not landed, since the corners and samples could not
+be run again in the time left. A looser reltol, gear integration and a
+shorter first run were not tried. The deck landed gives exactly the codes of
+the 10 ps run at tt in ``signoff sim`` (28 177 time points, commit 759e9e3).
 
 7.2 Alternating codes
 ---------------------

@@ -173,39 +173,46 @@ input raise an error. The tests are in ``tests/test_measure_histogram.py``.
 -----------
 
 The code widths at tt and slow are within one ramp step of the mean for the
-falling kind, apart from code 0, which is two ramp steps wide (+0.22 LSB) in
-both runs. The rising kind alternates between 9 and 7 ramp steps from one end
-of the chain to the other (about +0.11 and -0.14 LSB), with single codes at
-10 and 6 at the slow corner. Alternating codes are the largest term of DNL
-in every run (Section 7.2). The worst INL with nominal devices is 0.45 LSB,
-at the fast corner, where the rising-edge codes lean short over the first
-half of the chain and long over the second.
+falling kind, apart from code 0, which is 10 ramp steps wide at tt
+(+0.22 LSB) and 11 at slow (+0.34 LSB) against a mean of about 8.2. The
+rising kind alternates between 9 and 7 ramp steps along the chain (about
++0.11 and -0.14 LSB), with single codes at 10 at the slow corner. Alternating codes are the largest term of
+DNL in the mismatch samples (Section 7.2). The worst INL with nominal
+devices is 0.341 LSB, at the slow corner.
 
-The mismatch samples were run outside signoff, because ``signoff sim`` with
-``--samples`` also reruns the nominal corner. Each run used the header that
-signoff writes for a tt sample (``mos_tt_mismatch`` and the other mismatch
-libraries of the corner, ``.option seed=N`` for sample N) in front of
-``cells/tdc.spice`` and the deck, in plain ngspice, followed by
-``benches/tdc_transfer.py``.
+The ten tt samples were run with ``signoff sim signoff/kitdcsynth.toml
+tdc_transfer --corner tt --samples 10 -j 3``, which reruns the nominal tt
+row as well, on the deck of commit 759e9e3. They are listed below against
+the CI run of commit 450f4e1, which had pulse sources and a ramp of three
+steps more than a period. Every sample used the header that signoff writes
+for a tt sample (``mos_tt_mismatch`` and the other mismatch libraries of the
+corner, ``.option seed=N`` for sample N). The last column is the analysis
+time that ngspice prints (elapsed), with three runs at once on a machine
+running 7 to 11 simulations on 8 cores.
 
-The ten tt samples of the CI run of commit 450f4e1 (pulse sources) are
-listed below. Samples 4, 6, 8 and 10 miss the DNL limit of 0.5 LSB
-(Section 7.2).
+======  ==========  ==========  ==========  ==========  =======  =========  ==========  ========
+Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   Undecided   Analysis
+        450f4e1     759e9e3     450f4e1     759e9e3              ps         bits        s
+======  ==========  ==========  ==========  ==========  =======  =========  ==========  ========
+1       0.460       0.394       0.460       0.476       42.79    44.06      3           1057
+2       0.341       0.269       0.362       0.447       42.74    43.77      0           1074
+3       0.388       0.511       0.388       0.372       42.73    43.76      2           824
+4       0.633       0.509       0.531       0.349       42.71    43.73      0           882
+5       0.467       0.506       0.577       0.582       42.68    43.50      1           836
+6       0.504       0.739       0.522       0.627       42.94    43.42      0           1013
+7       0.234       0.449       0.350       0.381       42.94    44.18      1           1024
+8       0.756       0.634       0.662       0.584       42.68    43.88      0           1013
+9       0.458       0.579       0.476       0.645       43.09    43.85      0           1048
+10      0.579       0.514       0.458       0.411       42.92    44.02      0           1029
+======  ==========  ==========  ==========  ==========  =======  =========  ==========  ========
 
-======  =======  =======
-Sample  DNL LSB  INL LSB
-======  =======  =======
-1       0.460    0.460
-2       0.341    0.362
-3       0.388    0.388
-4       0.633    0.531
-5       0.467    0.577
-6       0.504    0.522
-7       0.234    0.350
-8       0.756    0.662
-9       0.458    0.476
-10      0.579    0.458
-======  =======  =======
+Seven samples miss the DNL limit of 0.5 LSB with the present deck: 3, 4, 5,
+6, 8, 9 and 10, at 0.506 to 0.739 LSB, where the CI run of commit 450f4e1
+had four (Section 7.2). Samples 3, 4 and 5 miss by less than 0.011 LSB,
+far less than the one ramp step (0.125 LSB) by which the 10 ps step limit
+misread the worst code of the nominal tt run (Section 7.1). The INL meets its limit of 1 LSB in
+every sample, at 0.349 to 0.645 LSB. The call took 10 838 s of CPU for its
+eleven runs and their scripts.
 
 6 Crossings
 ===========

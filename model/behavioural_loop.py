@@ -9,6 +9,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from model import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 SWAPPABLE = {"dco", "tdc", "counter", "retimer"}
@@ -127,7 +129,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
-               ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=()):
+               ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=(),
+               guessed=()):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -157,7 +160,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     not 0, clocks the logic from the output clock until a preset run's
     period and gains are ready, and from ckr at cycle handover on, so that
     tracking starts at that reference edge. grounded lists nodes held at
-    0 V in the operating point, as kick is.
+    0 V in the operating point, as kick is, and guessed nodes that the
+    operating point starts from 0 V (.nodeset) and then leaves free.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -364,6 +368,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         supply = f" v({ring_supply[0]})={ring_supply[1]:.4f}" if ring_supply else ""
         lines += _wrap([f"v({node})=0" for node in grounded] + [f"v({kick})=0{supply}"], ".ic")
         lines.append("")
+    if guessed:
+        lines += _wrap([f"v({node})=0" for node in guessed], ".nodeset")
+        lines.append("")
     lines += [".control",
               "set num_threads=1",
               "set rndseed=1",
@@ -427,9 +434,9 @@ def run(folder, spiceinit=True):
     for name in ("waves.txt", "supplies.txt", "logic.vcd", "ngspice.log"):
         (folder / name).unlink(missing_ok=True)
 
-    # The run's own rusage, since two runs may go side by side in one bench.
-    wall = time.time()
-    with open(folder / "ngspice.log", "w") as log:
+    # The run's own rusage, since runs may go side by side in one bench
+    with spice.SLOTS, open(folder / "ngspice.log", "w") as log:
+        wall = time.time()
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL, env=environment)

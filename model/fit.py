@@ -2,7 +2,7 @@
 # fit.py      DCO, TDC and counter fits at a corner
 # ============================================================================
 
-import resource
+import concurrent.futures
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
@@ -306,12 +306,6 @@ def reference_buffer(corner, folder):
     return float(np.mean(delays)), float(np.mean(edges))
 
 
-def ngspice_cpu():
-    """CPU seconds of the ngspice runs waited for so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def chain_edges(t, ckv, taps, level, start, stop):
     """Crossing times of every tap for each ckv edge from start to stop.
 
@@ -446,9 +440,9 @@ class ChainTiming:
 def run_chain(corner, period):
     folder = corner.folder / "tdc_fit"
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(chain_deck(corner, period * 1e9, 14), folder, "tdc")
+    cpu = spice.run(chain_deck(corner, period * 1e9, 14), folder, "tdc")
     names = ["ckv", "fref_b"] + [f"tap{k}" for k in range(41)] + [f"q{k}" for k in range(40)]
-    return read_wrdata(folder / "taps.txt", names)
+    return read_wrdata(folder / "taps.txt", names), cpu
 
 
 def chain_timing(wave, level):
@@ -491,7 +485,7 @@ def chain_timing(wave, level):
 
 def tdc_step(corner, period):
     """Mean tap delay of the chain over its 40 compared stages, rising and falling."""
-    return chain_timing(run_chain(corner, period), corner.vdd / 2).step
+    return chain_timing(run_chain(corner, period)[0], corner.vdd / 2).step
 
 
 @dataclass
@@ -530,9 +524,9 @@ def counter_run(corner, period):
     folder.mkdir(parents=True, exist_ok=True)
     reference = reference_period(period * 1e9, 3e-9 / period)
     stop = 1.5 + (COUNTER_SAMPLES + 1) * reference + 1.5
-    spice.run(counter_deck(corner, period * 1e9, stop), folder, "counter")
+    cpu = spice.run(counter_deck(corner, period * 1e9, stop), folder, "counter")
     names = ["ckv_cnt", "ckr", "cnt4", "cnt3", "cnt2", "cnt1", "cnt0", "wrap1", "wrap0"]
-    return read_wrdata(folder / "count.txt", names + [f"q{bit}" for bit in range(5)])
+    return read_wrdata(folder / "count.txt", names + [f"q{bit}" for bit in range(5)]), cpu
 
 
 def fit_corner(corner, kick, target=900e6, log=print, bits=False):
@@ -567,46 +561,58 @@ def fit_corner(corner, kick, target=900e6, log=print, bits=False):
     return fit_band(corner, band, kick, at(band, 128).vring, band_ratio, log, bits)
 
 
-def fit_band(corner, band, kick, vring, band_ratio, log=print, bits=False):
+def fit_band(corner, band, kick, vring, band_ratio, log=print, bits=False, centre=None):
     """Fine curve, duty, TDC, counter, retimer and reference buffer at one band.
 
     With bits, each fine bit is also run alone against code 128 (code 0 for
     the MSB), and its own step is fitted less the curve's quadratic term.
+    centre is a run already made at code 128 from vring, in the folder that
+    this fit would give it.
     """
-    curve = {}
-    for code in (128, 96, 160):
-        curve[code] = oscillate(corner, band, code, kick, f"dco_b{band}_f{code}_curve", vring)
-        log(f"fit: band {band:2d} fine {code:3d}: {curve[code].frequency / 1e6:8.2f} MHz from its running supply")
+    level = corner.vdd / 2
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4 * spice.PROCESSES) as pool:
+
+        def dco(code, kind):
+            return pool.submit(oscillate, corner, band, code, kick, f"dco_b{band}_f{code}_{kind}", vring)
+
+        # Fine curve, then the TDC and counter at the DCO's period, then the bits
+        curve = {code: dco(code, "curve") for code in (96, 160)}
+        if centre is None:
+            centre = dco(128, "curve").result()
+        curve[128] = pool.submit(lambda: centre)
+        chain_job = pool.submit(lambda: run_chain(corner, 1 / centre.frequency))
+        count_job = pool.submit(lambda: counter_run(corner, 1 / centre.frequency))
+        bit_codes = [0 if bit == 7 else 128 + 2**bit for bit in range(8)] if bits else []
+        for code in bit_codes:
+            if code not in curve:
+                curve[code] = dco(code, "bit")
+        curve = {code: job.result() for code, job in curve.items()}
+        for code in (128, 96, 160):
+            log(f"fit: band {band:2d} fine {code:3d}: {curve[code].frequency / 1e6:8.2f} MHz from its running supply")
+
+        wave, cpu = chain_job.result()
+        chain = chain_timing(wave, level)
+        log(f"fit: TDC step {chain.step * 1e12:.2f} ps, insertion {chain.insertion_rise * 1e12:.1f} ps rising "
+            f"and {chain.insertion_fall * 1e12:.1f} ps falling, "
+            f"sampling {chain.aperture * 1e12:.1f} ps (window {chain.aperture_width * 1e12:.1f} ps), "
+            f"clock to q {chain.clk_to_q * 1e12:.1f} ps over {chain.changed_bits} bits, {cpu:.1f} s of CPU")
+        wave, cpu = count_job.result()
+        count = counter_timing(wave, level)
+        log(f"fit: counter clock to count {count.clk_to_q * 1e12:.1f} ps, ckr to cnt "
+            f"{count.sample_to_q * 1e12:.1f} ps, {count.samples} samples right, {cpu:.1f} s of CPU")
+
     codes = np.array([96, 128, 160])
     frequencies = np.array([curve[code].frequency for code in codes])
     k_fine2, k_fine, f_center = np.polyfit(codes - 128, frequencies, 2)
-    centre = curve[128]
-    level = corner.vdd / 2
-
-    # TDC and counter at the DCO's period
-    cpu = ngspice_cpu()
-    chain = chain_timing(run_chain(corner, 1 / centre.frequency), level)
-    log(f"fit: TDC step {chain.step * 1e12:.2f} ps, insertion {chain.insertion_rise * 1e12:.1f} ps rising "
-        f"and {chain.insertion_fall * 1e12:.1f} ps falling, "
-        f"sampling {chain.aperture * 1e12:.1f} ps (window {chain.aperture_width * 1e12:.1f} ps), "
-        f"clock to q {chain.clk_to_q * 1e12:.1f} ps over {chain.changed_bits} bits, "
-        f"{ngspice_cpu() - cpu:.1f} s of CPU")
-    cpu = ngspice_cpu()
-    count = counter_timing(counter_run(corner, 1 / centre.frequency), level)
-    log(f"fit: counter clock to count {count.clk_to_q * 1e12:.1f} ps, ckr to cnt {count.sample_to_q * 1e12:.1f} ps, "
-        f"{count.samples} samples right, {ngspice_cpu() - cpu:.1f} s of CPU")
-
     folder = corner.folder / f"dco_b{band}_f128_curve"
     delay = retimer_delay(corner, folder)
     reference, reference_edge = reference_buffer(corner, folder)
     weights = []
+    for code in bit_codes:
+        offset = code - 128
+        change = curve[code].frequency - centre.frequency - k_fine2 * offset**2
+        weights.append(float(change if offset > 0 else -change))
     if bits:
-        for bit in range(8):
-            code = 0 if bit == 7 else 128 + 2**bit
-            run = curve.get(code) or oscillate(corner, band, code, kick, f"dco_b{band}_f{code}_bit", vring)
-            offset = code - 128
-            change = run.frequency - centre.frequency - k_fine2 * offset**2
-            weights.append(float(change if offset > 0 else -change))
         log(f"fit: band {band:2d} fine bit steps " + " ".join(f"{w / 1e6:.4g}" for w in weights) + " MHz")
     return Fit(corner=corner.name, band=band, f_center=float(f_center), k_fine=float(k_fine),
                k_fine2=float(k_fine2), band_ratio=float(band_ratio), duty=float(centre.duty), step=chain.step,

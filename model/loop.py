@@ -4,10 +4,12 @@
 
 import argparse
 import concurrent.futures
+import functools
 import json
 import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +26,7 @@ from measure.waveform import read_wrdata
 from model import behavioural_loop, fit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
+START = time.time()
 F_REF = 50e6
 FCW = 18.0
 FCW_STEP = 18.06
@@ -44,6 +47,7 @@ FREE_RUN_FIRST = 1           # reference edge from which the held DCO has settle
 RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
 BEFORE_STEP_CYCLES = 40
 SAG = 0.95                   # supply after calibration in the drifted case
+DRIFT_CORNER = "tt"          # a printed case, run at one corner to save about 200 s of CPU
 COLD_STOP_US = 17            # lock near 9 us, the step and its response
 STEP_AFTER_LOCK = 20
 RESET_RELEASE = 450e-12      # middle of the rst_n rise in the deck
@@ -178,7 +182,7 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
     folder = corner.folder / name
     joined = transistor == ALL_BLOCKS
 
-    def attempt(grounded):
+    def attempt(grounded=(), guessed=()):
         behavioural_loop.write_deck(
             folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
             stop_cycle / F_REF * 1e9 + 5,
@@ -186,22 +190,28 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
             osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
             kick=f"xpll.{KICK}" if joined else None,
             ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if joined else None,
-            probes=PROBES if joined else (), grounded=grounded, **options)
+            probes=PROBES if joined else (), grounded=grounded, guessed=guessed, **options)
         return behavioural_loop.run(folder, spiceinit=False)
 
-    # The operating point of the transistor deck has floating band-unit
-    # bottom plates wherever a switch is off. It converged with them free at
-    # tt and at the fast corner (source stepping there), and at the slow
-    # corner only with them held at 0 V, where their switches' leakage takes
-    # them, which fails at the fast corner.
-    if joined:
-        try:
-            paths = attempt(())
-        except behavioural_loop.OperatingPointError as error:
-            log(f"{name} run: {error}; run again with the bottom plates at 0 V in the operating point")
-            paths = attempt(bottom_plates())
+    # The band units whose switch is off leave their bottom plates with no
+    # DC path but that switch's leakage. Left free, the plates failed the
+    # operating point at the slow corner, and held at 0 V they failed it at
+    # the fast corner. Started from 0 V and then left free, they converged
+    # at all three. A run that still falls back on the transient operating
+    # point is stopped and tried with the plates free, then held.
+    if not joined:
+        paths = attempt()
     else:
-        paths = attempt(())
+        plates = bottom_plates()
+        tries = [("started from 0 V", dict(guessed=plates)), ("free", {}), ("held at 0 V", dict(grounded=plates))]
+        for index, (how, plate_options) in enumerate(tries):
+            try:
+                paths = attempt(**plate_options)
+                break
+            except behavioural_loop.OperatingPointError as error:
+                if index == len(tries) - 1:
+                    raise
+                log(f"{name} run with the bottom plates {how}: {error}; run again with them {tries[index + 1][0]}")
     log(f"{name} run: {paths['cpu_s']:.0f} s of ngspice CPU")
     return Run(paths, corner.vdd)
 
@@ -286,61 +296,84 @@ def step_response(run, host_cycle):
     return step_fit_search(phase, candidates, FCW_STEP - FCW, F_REF, max_residual=None)
 
 
+def sag_fit_for(corner, block_fit, log):
+    """Blocks at SAG times the supply, at the band that the loop hands over to there."""
+    # The supply pushes the ring by several percent, so the sagged loop has
+    # handed its band over to the one that the band step predicts from a
+    # run at fine 128 of the nominal band.
+    sagged = corner.with_supply(SAG * corner.vdd, "sag")
+    sag_log = lambda text: log(f"sag {text}")  # noqa: E731
+    vring = block_fit.ring_supply - (1 - SAG) * corner.vdd
+    band = block_fit.band
+    nominal = fit.oscillate(sagged, band, 128, KICK, f"dco_b{band}_f128_curve", vring)
+    sag_log(f"fit: band {band:2d} fine 128: {nominal.frequency / 1e6:8.2f} MHz from its running supply")
+    bands = round(np.log(FCW * F_REF / nominal.frequency) / np.log(1 + block_fit.band_ratio))
+    sag_fit, _ = fit.fit_band(sagged, band + bands, KICK, vring, block_fit.band_ratio, log=sag_log,
+                              centre=None if bands else nominal)
+    log(f"sag fit: {json.dumps(sag_fit.as_dict())}")
+    return sagged, sag_fit
+
+
 def model_bench(corner, log):
-    # Block fits at the corner, and again at the sagged supply
     block_fit, _ = fit.fit_corner(corner, KICK, log=log, bits=True)
     preset = preset_from(block_fit)
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
-    # The supply pushes the ring by several percent, so the sagged loop has
-    # handed its band over to the one that the band step predicts.
-    sagged = corner.with_supply(SAG * corner.vdd, "sag")
-    sag_log = lambda text: log(f"sag {text}")  # noqa: E731
-    vring = block_fit.ring_supply - (1 - SAG) * corner.vdd
-    sag_fit, _ = fit.fit_band(sagged, block_fit.band, KICK, vring, block_fit.band_ratio, log=sag_log)
-    bands = round(np.log(FCW * F_REF / sag_fit.f_center) / np.log(1 + block_fit.band_ratio))
-    if bands:
-        sag_fit, _ = fit.fit_band(sagged, block_fit.band + bands, KICK, vring, block_fit.band_ratio, log=sag_log)
-    log(f"sag fit: {json.dumps(sag_fit.as_dict())}")
-    (corner.folder / "fit.json").write_text(json.dumps(
-        {"fit": block_fit.as_dict(), "preset": preset, "sag_fit": sag_fit.as_dict()}, indent=1))
-
-    # The drifted loop keeps the period and gain calibrated at the nominal
-    # supply, and starts from the code at which it has tracked the sag.
-    drift_preset = dict(preset, band=sag_fit.band, fine=preset_from(sag_fit)["fine"])
+    drifted_case = corner.name == DRIFT_CORNER
+    if not drifted_case:
+        log(f"the drifted-supply case runs at the {DRIFT_CORNER} corner alone, so no sag figure is printed")
 
     # Cold start from reset with the bias on: band search, gain estimate and
-    # tracking, then the FCW step STEP_AFTER_LOCK cycles after lock. The
-    # drifted case starts in preset at the sagged supply.
+    # tracking, then the FCW step STEP_AFTER_LOCK cycles after lock.
+    cold_start = functools.partial(loop_run, corner, "model", block_fit, preset, set(), 10**4,
+                                   COLD_STOP_US * 1e-6 * F_REF, log, release_cycles=64, mode=0,
+                                   step_after_lock=STEP_AFTER_LOCK)
+
+    # The drifted loop keeps the period and gain calibrated at the nominal
+    # supply, and starts in preset from the code at which it has tracked the
+    # sag. Its block fits run beside the cold start.
     step_cycle = TRACKING_CYCLE + SETTLE_CYCLES + BEFORE_STEP_CYCLES
+
+    def drifted_run():
+        sagged, sag_fit = sag_fit_for(corner, block_fit, log)
+        drift_preset = dict(preset, band=sag_fit.band, fine=preset_from(sag_fit)["fine"])
+        run = loop_run(sagged, "drift", sag_fit, drift_preset, set(), step_cycle,
+                       step_cycle + RESPONSE_CYCLES + 20, log)
+        return sag_fit, run
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        model_job = pool.submit(loop_run, corner, "model", block_fit, preset, set(), 10**4,
-                                COLD_STOP_US * 1e-6 * F_REF, log, release_cycles=64, mode=0,
-                                step_after_lock=STEP_AFTER_LOCK)
-        drift_job = pool.submit(loop_run, sagged, "drift", sag_fit, drift_preset, set(), step_cycle,
-                                step_cycle + RESPONSE_CYCLES + 20, log)
-        model, drift = model_job.result(), drift_job.result()
+        model_job = pool.submit(cold_start)
+        drift_job = pool.submit(drifted_run) if drifted_case else None
+        model = model_job.result()
+        sag_fit, drift = drift_job.result() if drift_job else (None, None)
+    record = {"fit": block_fit.as_dict(), "preset": preset}
+    if sag_fit:
+        record["sag_fit"] = sag_fit.as_dict()
+    (corner.folder / "fit.json").write_text(json.dumps(record, indent=1))
 
     locked_at, locked_edge = lock_edge(model)
     if locked_at is None:
         raise SystemExit(f"the logic never asserted lock in {COLD_STOP_US} us of the cold start")
     print(f"lock_us = {(locked_at - RESET_RELEASE) * 1e6:.4g}")
     response = step_response(model, locked_edge + STEP_AFTER_LOCK + 1)
-    drifted = step_response(drift, step_cycle)
     log(f"step response: {json.dumps(response)}")
-    log(f"drifted step response: {json.dumps(drifted)}")
     print(f"bandwidth_mhz = {response['bandwidth_hz'] / 1e6:.4g}")
     print(f"peaking_db = {response['peaking_db']:.4g}")
     print(f"fitted_alpha = {response['alpha']:.4g}")
     print(f"fitted_rho = {response['rho']:.4g}")
     print(f"fit_residual = {response['residual']:.4g}")
-    print(f"sag_bandwidth_mhz = {drifted['bandwidth_hz'] / 1e6:.4g}")
-    print(f"sag_peaking_db = {drifted['peaking_db']:.4g}")
-    print(f"sag_tdc_step_ps = {sag_fit.step * 1e12:.4g}")
+    if drift:
+        drifted = step_response(drift, step_cycle)
+        log(f"drifted step response: {json.dumps(drifted)}")
+        print(f"sag_bandwidth_mhz = {drifted['bandwidth_hz'] / 1e6:.4g}")
+        print(f"sag_peaking_db = {drifted['peaking_db']:.4g}")
+        print(f"sag_tdc_step_ps = {sag_fit.step * 1e12:.4g}")
     print(f"model_cpu_s = {model.cpu_s:.4g}")
     print(f"model_cpu_s_per_us = {model.cpu_s / (model.t[-1] * 1e6):.4g}")
-    print(f"drift_cpu_s = {drift.cpu_s:.4g}")
+    if drift:
+        print(f"drift_cpu_s = {drift.cpu_s:.4g}")
     print(f"bench_cpu_s = {cpu_seconds():.4g}")
+    print(f"bench_wall_s = {time.time() - START:.4g}")
     return 0
 
 
@@ -503,6 +536,7 @@ def main(argv=None):
     print(f"transistor_cpu_s = {transistor.cpu_s:.4g}")
     print(f"rerun_cpu_s = {reruns['cpu']:.4g}")
     print(f"bench_cpu_s = {cpu_seconds():.4g}")
+    print(f"bench_wall_s = {time.time() - START:.4g}")
     if errors or not right_sign:
         raise SystemExit("the transistor run shows a wrong count, or a code step that moves the output "
                          "phase by the wrong sign or gain, so the settling run's lock stands for nothing")

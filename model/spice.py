@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,8 +56,20 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name, max_lines=None):
-    """Run one ngspice deck in batch mode and return its log text.
+# Independent fits of one bench run share these, one ngspice thread each
+PROCESSES = 3
+SLOTS = threading.BoundedSemaphore(PROCESSES)
+
+
+def wait(process):
+    """Exit code and CPU seconds of a finished child, from its own rusage."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run(deck, folder, name):
+    """Run one ngspice deck in batch mode and return its CPU seconds.
 
     Any error line, a missing 'ngspice done' marker or a non-zero exit raises,
     so a failed run never yields figures.
@@ -65,15 +78,16 @@ def run(deck, folder, name, max_lines=None):
     deck_path = folder / f"{name}.spice"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with SLOTS, open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        code, cpu = wait(process)
     text = log_path.read_text(errors="replace")
     errors = [line for line in text.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors or "ngspice done" not in text:
-        reason = errors[0].strip() if errors else f"exit code {done.returncode}"
+    if code != 0 or errors or "ngspice done" not in text:
+        reason = errors[0].strip() if errors else f"exit code {code}"
         raise SimulationError(f"ngspice run {deck_path} failed: {reason}")
-    return text
+    return cpu
 
 
 def measures(text):

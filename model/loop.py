@@ -249,9 +249,12 @@ def code_gain(run, first, cycles):
     return float(np.polyfit(mean_codes, frequency, 1)[0])
 
 
-def cpu_seconds():
+def cpu_seconds(log=None):
     """CPU time of this script and of every ngspice run it waited for."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    if log:
+        log(f"CPU of the script {own.ru_utime + own.ru_stime:.1f} s, "
+            f"of its ngspice runs {children.ru_utime + children.ru_stime:.1f} s")
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
@@ -372,7 +375,7 @@ def model_bench(corner, log):
     print(f"model_cpu_s_per_us = {model.cpu_s / (model.t[-1] * 1e6):.4g}")
     if drift:
         print(f"drift_cpu_s = {drift.cpu_s:.4g}")
-    print(f"bench_cpu_s = {cpu_seconds():.4g}")
+    print(f"bench_cpu_s = {cpu_seconds(log):.4g}")
     print(f"bench_wall_s = {time.time() - START:.4g}")
     return 0
 
@@ -502,7 +505,7 @@ def main(argv=None):
     print(f"settling_cpu_s = {settling.cpu_s:.4g}")
     print(f"settling_cpu_s_per_us = {settling.cpu_s / (settling.t[-1] * 1e6):.4g}")
     if arguments.skip_transistor:
-        print(f"bench_cpu_s = {cpu_seconds():.4g}")
+        print(f"bench_cpu_s = {cpu_seconds(log):.4g}")
         return 0
 
     # Transistor run checks, over its tracking cycles after the FCW step
@@ -535,7 +538,7 @@ def main(argv=None):
     print(f"transistor_tracking_edge = {first_t}")
     print(f"transistor_cpu_s = {transistor.cpu_s:.4g}")
     print(f"rerun_cpu_s = {reruns['cpu']:.4g}")
-    print(f"bench_cpu_s = {cpu_seconds():.4g}")
+    print(f"bench_cpu_s = {cpu_seconds(log):.4g}")
     print(f"bench_wall_s = {time.time() - START:.4g}")
     if errors or not right_sign:
         raise SystemExit("the transistor run shows a wrong count, or a code step that moves the output "

@@ -23,7 +23,10 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    with a clock of the DCO's period and two reference edges, and gives its
    step, its insertion delay for each ckv edge, its sampling instant and
    its clock-to-output. A short counter run gives the counter's delays
-   (doc/notes/model.rst, Section 3.1). The preset (band, fine
+   (doc/notes/model.rst, Section 3.1). The band search runs in sequence.
+   The three fine codes then run side by side, and the TDC and counter
+   runs side by side after them, since they need the period at code 128.
+   The preset (band, fine
    code for 900 MHz, high and low times in TDC steps, K_DCO as the slope of
    the fitted curve over 32 codes either side) follows from the fits.
 2. Settling run. The loop runs with the behavioural DCO (OpenVAF), TDC,
@@ -76,14 +79,31 @@ commit ef52cf4).
 The transistor deck's operating point is found with the ring node ``n0``
 held at 0 V, which starts the ring, and the ring supply at its fitted
 running level. The bottom plates of the band units whose switch is off have
-no other DC path than that switch's leakage. With them free the operating
-point converged at tt and, through source stepping, at the fast corner, but
-not at the slow corner, where ngspice fell back on its transient operating
-point, a 10 us transient of the whole deck. The bench stops a run that
-starts a transient operating point and runs it again with the 15 plates
-held at 0 V in the operating point, where their leakage takes them. That
-converged at the slow corner and at tt, but not at the fast corner
-(Section 4).
+no other DC path than that switch's leakage. Left free, they failed the
+operating point at the slow corner, and held at 0 V (``.ic``) they failed it
+at the fast corner. In both cases ngspice fell back on its transient
+operating point, a 10 us transient of the whole deck. The deck therefore
+gives the 15 plates a starting guess of 0 V (``.nodeset``), where their
+leakage takes them, and leaves them free once the solution has converged.
+
+The three ways were tried on 5 ns scratch runs of the transistor deck at
+each corner, with the cells of commit 1765bc9 and the block fits of the
+loop bench in the clean-clone CI run of commit bac95ba, whose DCO is the
+same. The runs are listed below with their ngspice CPU time, which holds
+the operating point and 5 ns of transient.
+
+==========  ======================  ======================  ======================
+Corner      Plates free             Plates held at 0 V      Plates from 0 V
+==========  ======================  ======================  ======================
+tt          dynamic gmin, 36.6 s    dynamic gmin, 41.0 s    dynamic gmin, 30.8 s
+slow        transient op, stopped   dynamic gmin, 41.9 s    dynamic gmin, 36.1 s
+fast        source stepping, 73.8   transient op, stopped   source stepping, 82.4
+==========  ======================  ======================  ======================
+
+The bench still stops a run that starts a transient operating point. It
+then runs the deck again with the plates free, and after that with them
+held at 0 V, and logs each attempt, so a failed attempt shows in the
+bench's CPU time.
 
 Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
 which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On

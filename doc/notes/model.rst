@@ -709,9 +709,10 @@ The ``model`` bench of ``signoff/kitdcsynth.toml`` runs
 ``python3 -m model.loop model`` once for each corner. It fits the blocks as
 the loop bench does (``doc/notes/loop.rst``), and also runs each fine bit
 alone from code 128 (code 0 for the MSB), which gives the eight bit steps
-less the curve's quadratic term. It fits the band's fine curve, TDC, counter,
-retimer and reference buffer again at 95 % of the corner's supply, and then
-runs two behavioural loops side by side.
+less the curve's quadratic term. At tt it also fits the blocks at 95 % of
+the supply for the drifted case below. The runs of a fit that do not depend
+on each other go side by side, at most three ngspice processes at once
+(Section 9.1).
 
 1. Cold start. The logic is built with ``RELEASE_CYCLES`` = 64, mode 0 is
    written before the release ends, and ``rst_n`` is pulsed at the start
@@ -719,12 +720,17 @@ runs two behavioural loops side by side.
    and tracking on its own. ``lock_us`` is the first rise of ``lock`` less
    the middle of the ``rst_n`` rise (0.45 ns). The host writes FCW 18.06
    20 ckr cycles after lock, and the run ends at 17 us.
-2. Drifted supply. The blocks are those fitted at 95 % supply, and the
-   logic starts in preset mode with the period and K_DCO calibrated at the
-   corner's own supply. The sag slows the DCO by about 7.7 % at tt, so the
-   preset band is the one that the band step predicts, with its own lock
-   code, as the logic's band hand-over would leave it. The FCW steps to
-   18.06 after 293 cycles.
+2. Drifted supply, at tt only. The blocks are those fitted at 95 % supply,
+   and the logic starts in preset mode with the period and K_DCO
+   calibrated at the corner's own supply. The sag slows the DCO by about
+   7.7 % at tt, so the preset band is the one that the band step predicts,
+   with its own lock code, as the logic's band hand-over would leave it.
+   The prediction comes from one run of the fitted band at fine code 128
+   and the sagged supply, and the fine curve, TDC and counter are then
+   fitted once, at the predicted band. The FCW steps to 18.06 after 293
+   cycles. The run starts beside the cold start, as soon as the nominal
+   fit is done. At slow and fast the bench says in its log that the case
+   runs at tt alone and prints no ``sag_`` figure.
 
 In both runs the output phase less 18.0 times the reference phase is read
 at each reference edge from 40 cycles before the host's step cycle to 200
@@ -748,12 +754,14 @@ figures are listed below.
      - Fitted gains, and rms residual over the largest phase error
    * - ``sag_bandwidth_mhz``, ``sag_peaking_db``
      - The same at 95 % supply with the nominal calibration, a printed
-       case that no row judges
+       case that no row judges (tt only)
    * - ``sag_tdc_step_ps``
-     - TDC step fitted at 95 % supply
+     - TDC step fitted at 95 % supply (tt only)
    * - ``model_cpu_s_per_us``, ``bench_cpu_s``
      - CPU time of the cold start a simulated microsecond, and of the
-       whole bench
+       whole bench with every ngspice process in it
+   * - ``bench_wall_s``
+     - Wall time of the bench from the start of the script
 
 The figures of ``signoff sim signoff/kitdcsynth.toml model`` with the
 fitted delays of Section 3.1 are listed below, for commit 7d58f9e at each

@@ -124,7 +124,7 @@ class Run:
         self.ref = edge_times(self.t, waves[reference[0]], vdd / 2, "rise")
         self.waves = waves
         self.logic = read_vcd(paths["logic"])
-        self.supplies = read_wrdata(paths["supplies"])
+        self.supplies_path = paths["supplies"]
         self.cpu_s = paths.get("cpu_s")
 
     def codes_at_edges(self, bits):
@@ -158,10 +158,12 @@ class Run:
         return self.out[(self.out >= start) & (self.out <= stop)], start, stop
 
     def power_mw(self, start, stop, vdd):
-        names = [name for name in self.supplies if name != "time"]
-        currents = {name: self.supplies[name] for name in names}
-        volts = {name: np.full(self.supplies["time"].size, vdd) for name in names}
-        return average_power_mw(self.supplies["time"], currents, volts, start, stop)
+        # Read here alone, since a behavioural run's supply file takes 10 s or more to parse
+        supplies = read_wrdata(self.supplies_path)
+        names = [name for name in supplies if name != "time"]
+        currents = {name: supplies[name] for name in names}
+        volts = {name: np.full(supplies["time"].size, vdd) for name in names}
+        return average_power_mw(supplies["time"], currents, volts, start, stop)
 
 # ----------------------------------------------------------------------------
 # Runs

@@ -52,7 +52,7 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    code, and the two phase-error trajectories are compared.
 
 1.1 Pre-roll of the logic
-~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In preset mode the logic loads its registers and then waits in its settle
 state for the serial dividers of 1/T_V and of the filter gains, about eight
@@ -160,7 +160,45 @@ bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
-The runs of ``signoff sim signoff/kitdcsynth.toml loop`` with the pre-roll,
+The run of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` on
+commit 4143e90, with its fits side by side and the bottom plates started
+from 0 V, is listed below. The machine carried 8 to 11 simulations on 8
+cores during the run. The operating point converged at the first try
+through dynamic gmin stepping. The block fits took about 180 s of ngspice
+CPU and 3.2 minutes of wall time.
+
+============================  ====================
+Figure                        tt, 4143e90
+============================  ====================
+Band, fine preset             19, 147
+lock_ppm                      25.9
+tone_dbc                      -47.2 (at 0.78 MHz)
+settling_spur_dbc             -86.3
+Settled phase (cycle)         0.250
+period_error_pct              0.02
+power_mw                      5.21
+agreement_pct                 1.65
+agreement_dco_phase_pct       1.65
+rerun_start_shift_cycles      0.000
+transistor_free_running_ppm   -758
+Count errors                  0 of 9
+First correction              -3 codes
+transistor_kdco_ratio         1.046
+Tracking edge                 3
+Settling run CPU (s)          83
+Transistor run CPU (s)        911
+Reruns CPU (s)                7
+Script CPU (s)                9
+Bench CPU (s)                 1188
+Bench wall time (s)           1062
+============================  ====================
+
+In the clean-clone CI run of commit bac95ba the fast bench took 1486 s of
+CPU and 24 minutes of wall time, with its fits in sequence, and the tt and
+slow benches gave no figure, since the coupled TDC chains of that commit
+failed the operating point both ways.
+
+The earlier runs of ``signoff sim signoff/kitdcsynth.toml loop`` with the pre-roll,
 on commits 3370390 (tt and fast) and ef52cf4 (slow), before the fitted
 delays of the model and the coupled TDC chains, are listed below. They ran
 on a machine carrying 10 to 13 simulations on 8 cores, so their CPU times
@@ -437,3 +475,13 @@ and fix.
        aligns on a sample taken one reference cycle earlier on ckr, and
        the host stops the run with an error if the logic becomes ready
        during the pre-roll
+   * - The bench paid about 150 s of CPU at slow for a first operating point
+       that was stopped at the transient operating point, and its block
+       fits took about 270 s of CPU one after the other (clean-clone CI run
+       of commit bac95ba)
+     - The plates were tried free first, which fails at slow, and held at
+       0 V, which fails at fast, so no one way served every corner
+     - The plates start from 0 V as a ``.nodeset`` and are then left free,
+       which converged at tt, slow and fast (Section 1.2). The fine codes,
+       then the TDC and counter runs, go side by side, at most three
+       ngspice processes at once

@@ -306,7 +306,8 @@ sampling instants that fit the codes.
 The TDC run took 51.5 s of CPU at tt in a scratch run on a loaded machine,
 against 57.0 s for the deck before (one reference edge, no q loads), so the
 second edge and the loads cost no more than the spread between runs. The
-model bench runs both decks at the corner and twice more at 95 % supply.
+model bench runs both decks at the corner, and once more at 95 % supply at
+tt.
 At slow the two edges sampled the chain at nearly the same fraction of a
 step, so the window is wider than a step. A scratch fit at fast with a
 897 MHz clock and the bench's fit at 905 MHz read sampling instants 17.5 ps
@@ -1104,6 +1105,104 @@ by its fitted delay and edge. The runs after the change are listed below.
      - 85 s
      - 7.7 s
 
+9.1 Bench CPU and wall time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of commit bac95ba the model bench took 769, 699
+and 819 s of CPU at tt, slow and fast, and 11 to 13 minutes of wall time
+each. Its fits ran one after the other. The sagged fine curve, TDC and
+counter ran at the fitted band, and then again at the band that the band
+step predicted from them (two bands over at tt and fast, one at slow). The
+drifted case ran at every corner. The bench now differs in four ways.
+
+1. One run at fine code 128 of the fitted band, at the sagged supply and
+   from the sagged running level, predicts the sagged band, so that the
+   sagged fine curve, TDC and counter run once. Where the prediction is the
+   fitted band, that run is the curve's own run at code 128.
+2. The runs of a fit that do not depend on each other go side by side.
+   The three fine codes start together, the TDC and counter runs follow as
+   soon as the period at code 128 is known, and the bit runs take the
+   slots that are left. The drifted case's fits and run go beside the cold
+   start. A semaphore in ``model/spice.py`` holds every bench to three
+   ngspice processes at once, and each process runs one thread. The band
+   search stays in sequence, since each run starts the ring's supply at the
+   running level of the run before it. ``bench_cpu_s`` still sums the CPU of
+   the script and of every ngspice process that it waited for, and the log
+   gives both parts.
+3. The drifted case, a printed case of finding B8 that no row judges, runs
+   at tt alone.
+4. A behavioural run's supply file, 120 MB for the cold start at tt, is no
+   longer parsed, which took 13.6 s of CPU. Only the loop bench's
+   transistor run reads its supplies, for the power.
+
+No deck was changed, so the same decks give the same figures. The runs of
+``signoff sim signoff/kitdcsynth.toml model`` are listed below, on the
+same machine, which carried 8 to 11 simulations on 8 cores. The TDC of
+commit bac95ba had the coupled chains, so its figures are given for the
+time alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - tt, 1765bc9
+     - tt, b586afa
+     - slow, 4143e90
+     - fast, 4143e90
+   * - ``lock_us``
+     - 8.654
+     - 8.654
+     - 8.955
+     - 8.954
+   * - ``bandwidth_mhz``
+     - 1.841
+     - 1.841
+     - 1.916
+     - 1.766
+   * - ``peaking_db``
+     - 0.7244
+     - 0.7244
+     - 0.8486
+     - 0.6735
+   * - ``fit_residual``
+     - 0.01894
+     - 0.01894
+     - 0.0183
+     - 0.02555
+   * - ``sag_bandwidth_mhz``
+     - 2.493
+     - 2.493
+     - not run
+     - not run
+   * - ``sag_tdc_step_ps``
+     - 48.51
+     - 48.51
+     - not run
+     - not run
+   * - Cold start CPU (s)
+     - 141
+     - 137
+     - 126
+     - 127
+   * - ``bench_cpu_s``
+     - 805
+     - 678
+     - 376
+     - 417
+   * - Wall time (s)
+     - 800
+     - 356
+     - 263
+     - 291
+
+At tt the bench stays above its aim of about 450 s, because the drifted
+case keeps about 230 s there (four DCO runs, TDC 66 s, counter 28 s and the
+drifted run 80 s). A shorter deck for any fit would move a fitted value.
+The cold start was not shortened either, since its 17 us leave about 3 us
+over the response window at the slowest lock seen (9.3 us, the planted
+fault at slow).
+
 10 Failures and fixes
 ---------------------
 
@@ -1181,3 +1280,10 @@ cause and fix.
      - 28 ns at steps of at most 10 ps, six ckr edges
      - Four ckr edges, the first fref edge at 1.5 ns and steps of at most
        20 ps, 21.6 s; the delays moved by 1.5 and 0.8 ps
+   * - The model bench took 699 to 819 s of CPU and 11 to 13 minutes of
+       wall time a corner (clean-clone CI run of commit bac95ba)
+     - The sagged fine curve, TDC and counter ran at two bands, every fit
+       ran after the one before, and the drifted case ran at every corner
+     - One run at fine 128 predicts the sagged band, independent runs go
+       side by side, at most three at once, and the drifted case runs at
+       tt alone (Section 9.1)

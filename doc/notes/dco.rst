@@ -143,18 +143,32 @@ frequency as well, so the bias cell filters it.
 both from ``{vdd}`` through 1 ohm, and drives every bank pin through
 ``sg13g2_inv_1`` then ``sg13g2_inv_2``. The taps are loaded with their next
 stages and wires as in ``pll_analog`` (10, 40 and 5 fF, plus 4, 6 and 4 fF).
-A control loop sweeps all 32 bands at fine codes 0, 128 and 255. Each point
-is a transient of 16 periods of the previous band, with a time step of 1/50
-of that period (trap). The ring starts from ``.ic`` values, the first three
-rising edges of ``ckv_cnt`` are skipped, and the next ten give the
-frequency. A first run of 30 ns at band 31 and fine code 0 gives the
-running level of ``vring``, and the circuit is reloaded so that every later
-run starts the ring's supply there. A step of ``vring`` at the start
-reaches ``vbp`` through the head's gate-drain capacitance and moves the
-head current for microseconds behind the bias filter (Section 5.10). The
-first run itself starts 0.3 V below ``vdd``, so the level it finds is
-within about 25 mV of the level of the later runs (tt), which leaves their
-head current within about 2 %.
+A control loop sweeps all 32 bands at fine codes 0 and 255, from band 31
+down. Each point is a transient of 9 periods of the previous band, with a
+time step of 1/50 of that period (trap). The ring starts from ``.ic``
+values, the first three rising edges of ``ckv_cnt`` are skipped, and the
+next four give the frequency. Band 31 at fine code 255 gives ``f_max_mhz``
+and keeps ten measured cycles in 16 periods, because the start-up settles
+over nanoseconds rather than cycles (Section 5.11). A band's period may
+be up to about 18 % longer than that of the band above it before its
+window holds too few edges, as in the bench's earlier 16-period form.
+
+A first run of 20 ns at band 31 and fine code 0 gives the running level of
+``vring`` (its mean from 10 to 20 ns) and the period that sizes the first
+sweep run. The circuit is then reloaded so that every later run starts the
+ring's supply at that level. A step of ``vring`` at the start reaches
+``vbp`` through the head's gate-drain capacitance and moves the head current
+for microseconds behind the bias filter (Section 5.10). The first run
+itself starts 0.3 V below ``vdd``, so the level it finds is within about
+25 mV of the level of the later runs (tt), which leaves their head current
+within about 2 %.
+
+Fine code 128 is run only at the bands whose code 128 can lie nearest
+900 MHz or 960 MHz. Code 128 lies between codes 0 and 255 of its band, so
+a band is run when its range comes at least as close to the target as the
+far end of the range of the band whose far end is closest. Every band that
+can be nearest is run, and this leaves 5 to 7 bands a corner. The run of
+``band_960`` also gives the head figures at the corner's temperature.
 
 The figures are listed below.
 
@@ -203,19 +217,25 @@ The figures are listed below.
        corner's temperature and at -40 C
 
 The last runs set the temperature with ``option temp`` after any ``reset``,
-because a reset restores the corner's. The runs of the head search last 24
-periods of the band at the corner's temperature, because the ring can run
-slower at -40 C, and a run whose measures fail is never taken. The wiring margin comes from three
-capacitors (``cw_margin*``) on the ring nodes, at 1 aF until the last run
-sets them to 150 fF with ``alterparam``. The copy of the head in the deck
-must keep the geometry of ``xhead``.
+because a reset restores the corner's. The runs of the -40 C head search
+last 12 periods of the band at the corner's temperature at 1/60 of that
+period, because the ring can run slower at -40 C, and a run whose measures
+fail is never taken. A band without a code 128 run takes the mean of its
+code 0 and code 255 frequencies in place of it. The two supply pushing runs
+keep ten measured cycles in 16 periods, because their supply starts 50 mV
+off the level that the ring's supply was started at. The wiring margin
+comes from three capacitors (``cw_margin*``) on the ring nodes, at 1 aF
+until the last run sets them to 150 fF with ``alterparam``. That run lasts
+26 periods of band 31 at code 255 and measures ten cycles. The copy of the
+head in the deck must keep the geometry of ``xhead``.
 
-One run takes 96 transients for the sweep and 8 to 14 more for the last
-figures, 7.4 to 7.8 minutes of CPU on the current cell (Section 4.1), against
-the 3 minutes planned. With the planted band switch fault applied, this
-bench gives ``overlap_pct`` 10.6 % at tt and -6.5 % at the slow corner
-(commit 2d75ecd, 419 and 434 s), so ``dco_overlap`` still fails there. Most of the time goes into the PSP models of
-the DCO, the bias and the 26 driver inverters at 50 points a cycle.
+One run takes 64 sweep transients, 5 to 7 at code 128 and 8 or 9 more
+analyses for the last figures, about 44,000 time points in all. It took 199 to
+220 s of CPU at tt, slow and fast, against 431 to 504 s for the bench
+before (Section 4.3). Most of the time goes into the PSP models of the DCO,
+the bias and the 26 driver inverters, at about 3.6 Newton iterations a
+point. The KLU solver gave no gain on this circuit (5.3 against 5.1 s for
+one 1100-point run), since the model evaluation takes 93 % of the time.
 
 3.2 Step bench
 ~~~~~~~~~~~~~~
@@ -571,6 +591,271 @@ and none of it the code step. The period LSB from the 127 to 63 step is
 0.34 ps, 0.40 ps and 0.30 ps at tt, slow and fast on the current one. Every
 carry of the current cell settles within 2.5 ns, against up to 22 ns
 before.
+
+4.3 CPU of the tuning bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning bench once ran every transient for 16 periods with ten measured
+cycles, ran fine code 128 at all 32 bands and gave the head at the
+corner's temperature its own 24-period run. It took 431 to 504 s of CPU a
+run, and in CI it runs six times (three corners, then the band switch
+fault at the same three). Nearly all of the time is in the sweep, about
+800 points for each of its 96 transients. The bench was changed as listed
+below (Section 3.1).
+
+- The sweep at codes 0 and 255 measures four cycles in 9 periods of the
+  previous band, in place of ten in 16.
+- Code 128 is run at the 5 to 7 bands that can hold the code nearest
+  900 MHz or 960 MHz, in place of all 32. These runs keep ten cycles.
+- The head figures at the corner's temperature come from the code 128 run
+  of ``band_960``, and the -40 C head runs last 12 periods in place of 24,
+  with four measured cycles.
+- The two running-level runs last 20 ns in place of 30 ns, and the first
+  sweep run lasts 9 periods of the first of them in place of 18 ns.
+- The wiring margin run lasts 26 periods of band 31 at code 255 in place
+  of 32.
+
+Band 31 at code 255 and the supply pushing runs keep ten cycles in 16
+periods, and every band is still read at codes 0 and 255.
+
+The tolerances below were set before the runs were compared, and every
+figure lies within them at tt, slow and fast. Each run is ``signoff sim
+signoff/kitdcsynth.toml dco_tuning --corner C`` on a copy of the worktree,
+before on commit 1765bc9 and after on commit 560d750, two runs at a time on
+a machine that also ran 4 to 8 other simulations. The figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 9 9 9 9 10
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+     - Tolerance
+   * - ``f_min_mhz``
+     - 498.35
+     - 498.35
+     - 345.63
+     - 345.55
+     - 671.74
+     - 671.70
+     - 0.1 %
+   * - ``f_max_mhz``
+     - 1782.08
+     - 1781.97
+     - 1358.48
+     - 1358.35
+     - 2153.17
+     - 2152.98
+     - 0.1 %
+   * - ``overlap_pct``
+     - 46.35
+     - 46.26
+     - 33.38
+     - 33.21
+     - 57.57
+     - 57.60
+     - 0.3 points
+   * - ``overlap_pairs``
+     - 11
+     - 11
+     - 8
+     - 8
+     - 15
+     - 15
+     - equal
+   * - ``fine_lsb_mhz``
+     - 0.2738
+     - 0.2738
+     - 0.3446
+     - 0.3452
+     - 0.2470
+     - 0.2471
+     - 0.5 %
+   * - ``power_mw``
+     - 2.176
+     - 2.175
+     - 1.570
+     - 1.571
+     - 2.824
+     - 2.819
+     - 0.5 %
+   * - ``band_900``
+     - 19
+     - 19
+     - 26
+     - 26
+     - 11
+     - 11
+     - equal
+   * - ``pushing_mhz_per_100mv``
+     - 96.72
+     - 96.72
+     - 123.46
+     - 123.46
+     - 59.94
+     - 59.95
+     - 0.5 %
+   * - ``head_vds_mv``
+     - 158.42
+     - 158.40
+     - 112.72
+     - 112.73
+     - 238.28
+     - 238.27
+     - 2 mV
+   * - ``head_vdsat_mv``
+     - 320.97
+     - 320.99
+     - 395.36
+     - 395.36
+     - 275.21
+     - 275.21
+     - 2 mV
+   * - ``head_margin_mv``
+     - -162.56
+     - -162.59
+     - -282.64
+     - -282.63
+     - -36.93
+     - -36.94
+     - 2 mV
+   * - ``head_freq_mhz``
+     - 969.48
+     - 969.30
+     - 962.66
+     - 962.46
+     - 954.68
+     - 954.45
+     - 0.1 %
+   * - ``head_vds_cold_mv``
+     - 190.19
+     - 190.09
+     - 149.89
+     - 149.78
+     - 236.23
+     - 236.21
+     - 2 mV
+   * - ``head_vdsat_cold_mv``
+     - 258.68
+     - 258.77
+     - 241.44
+     - 241.52
+     - 276.35
+     - 276.41
+     - 2 mV
+   * - ``head_margin_cold_mv``
+     - -68.49
+     - -68.67
+     - -91.55
+     - -91.75
+     - -40.12
+     - -40.20
+     - 2 mV
+   * - ``head_freq_cold_mhz``
+     - 947.55
+     - 948.08
+     - 932.50
+     - 933.25
+     - 958.58
+     - 958.87
+     - 0.1 %
+   * - ``f_max_margin_mhz``
+     - 1161.06
+     - 1161.09
+     - 871.79
+     - 871.79
+     - 1433.44
+     - 1433.44
+     - 0.1 %
+   * - ``vring_mv``
+     - 1024.75
+     - 1024.90
+     - 1016.29
+     - 1016.28
+     - 1001.09
+     - 1001.07
+     - 2 mV
+   * - ``vring_cold_mv``
+     - 1009.16
+     - 1010.20
+     - 989.83
+     - 990.69
+     - 1019.51
+     - 1020.29
+     - 2 mV
+
+
+The CPU is ngspice's analysis time summed over the circuits of each run,
+as ``doc/cpu_times.py`` reads it. The time points are the sum of the data
+rows of every analysis, which does not depend on the machine's load. The
+comparison is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - CPU before
+     - CPU after
+     - Points before
+     - Points after
+     - Analyses before
+     - Analyses after
+   * - tt
+     - 474 s
+     - 199 s
+     - 93,079
+     - 43,430
+     - 107
+     - 80
+   * - slow
+     - 504 s
+     - 211 s
+     - 94,677
+     - 43,595
+     - 108
+     - 80
+   * - fast
+     - 431 s
+     - 220 s
+     - 92,842
+     - 44,041
+     - 107
+     - 81
+
+The fast run after the change cost 5.0 ms a point against 4.6 ms before, so
+its CPU fell to 51 % while its points fell to 47 %. The largest moves are
+the -40 C figures, whose running level is read over 10 to 20 ns
+(``vring_cold_mv`` up to 1.0 mV higher, ``head_freq_cold_mhz`` up to
+0.08 % higher), the overlap at the slow corner (0.17 points lower) and
+``fine_lsb_mhz`` at the slow corner (0.17 % higher).
+
+With the planted band switch fault applied (``patch -p1`` on a copy), the
+bench gives ``overlap_pct`` 10.47 % at tt and -6.85 % at the slow corner
+(commit 560d750, 214 and 211 s), against 10.6 % and -6.5 % with the bench
+before, so ``dco_overlap`` still fails there. At the fast corner it gives
+29.68 % (225 s), so the row is still met there. Runs of commit fe2c406,
+whose code 128 runs measured four cycles, gave the same overlap at tt and
+slow (184 and 197 s), since the overlap reads codes 0 and 255 only. The
+period of a band exceeds that of the band above it by at most 13.6 % with
+the fault at the slow corner (7.8 % without), against the window's limit
+of about 18 %.
+
+The step bench (``dco_step``) was left as it is. It takes 40,191 points a
+run, and its 280 ns step run at 1/100 of a period holds 25,142 of them and
+is what the kick and settling fits read. Shorter band-search and
+running-level runs would save less than a tenth of the time, and a shorter
+search window can move the band choice where two bands lie near 900 MHz.
+Its run at tt on commit cff588b took 177 s of user time, of which 0.7 s is
+the post script. ngspice printed 66.4 s before the reset and 111.0 s for
+the step run after it, and ``doc/cpu_times.py`` reads 111 s, because it
+takes a new circuit only where the printed figure falls.
 
 5 Design notes
 --------------
@@ -1061,6 +1346,27 @@ level, ``vbp`` settled 12 mV low for the whole run and the ring ran at
 1480 MHz in place of 1301 MHz at band 31. Benches and fits of a saturated head must therefore start ``vring`` at its
 running level, as ``dco_tuning`` does.
 
+5.11 Tuning bench with short windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first short form of the bench measured four cycles at every point. At
+tt it read ``f_max_mhz`` 1785.1 MHz against 1782.1 MHz (+0.17 %). The
+start-up of each run settles over several nanoseconds, so a window of four
+cycles ends earlier at the top bands. The bands near 900 MHz moved by only
+0.02 to 0.05 %, and band 31 by 0.17 %. Band 31 at code 255 now keeps ten
+cycles. The same form read ``power_mw`` 0.53 % low at the fast corner
+(2.809 against 2.824 mW), because the supply current is still settling
+over the first cycles. The code 128 runs now keep ten cycles.
+
+The same form ran code 128 at all 32 bands, because ``vector(n)`` in
+ngspice holds 0 to n-1 and the flags that pick the bands started set.
+Every vector of the bench is now cleared with ``0*vector(n)``. The bench
+before had the same slip in ``found``, ``above`` and ``below``, whose -40 C
+entries started at 1. It would therefore have printed the -40 C head
+figures when the search never bracketed 960 MHz, and the figures of the
+corner's temperature when every -40 C run failed. With the flags cleared,
+the -40 C figures are still printed at tt, slow and fast.
+
 6 Open items
 ------------
 
@@ -1086,7 +1392,9 @@ The following items are not yet done or not yet met.
 - After a code change ``vring`` settles with a time constant of several
   nanoseconds through the head and its decoupling. The bench skips only
   three cycles, so its frequencies can be high by about 0.1 %, and the
-  loop model should allow for this settling.
+  sweep's four-cycle window reads the bands above 1.3 GHz 0.1 to 0.17 %
+  higher still at tt (Section 5.11). The loop model should allow for
+  this settling.
 - Phase noise has not been estimated.
 - The fine-bank DNL of the final cell is known only through the local gain
   about code 128 (Section 5.3), not at each major carry.

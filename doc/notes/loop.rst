@@ -160,47 +160,48 @@ bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
-The run of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` on
-commit 4143e90, with its fits side by side and the bottom plates started
-from 0 V, is listed below. The machine carried 8 to 11 simulations on 8
-cores during the run. The operating point converged at the first try
-through dynamic gmin stepping. The block fits took about 180 s of ngspice
-CPU and 3.2 minutes of wall time.
+The runs of ``signoff sim signoff/kitdcsynth.toml loop`` on commit 4143e90
+at tt and slow, with the fits side by side and the bottom plates started
+from 0 V, are listed below. The machine carried 8 to 11 simulations on 8
+cores during the runs. At both corners the operating point converged at the
+first try, through dynamic gmin stepping. The block fits took about 180 s
+of ngspice CPU and 3.2 minutes of wall time at tt. The fast corner was not
+run on this commit.
 
-============================  ====================
-Figure                        tt, 4143e90
-============================  ====================
-Band, fine preset             19, 147
-lock_ppm                      25.9
-tone_dbc                      -47.2 (at 0.78 MHz)
-settling_spur_dbc             -86.3
-Settled phase (cycle)         0.250
-period_error_pct              0.02
-power_mw                      5.21
-agreement_pct                 1.65
-agreement_dco_phase_pct       1.65
-rerun_start_shift_cycles      0.000
-transistor_free_running_ppm   -758
-Count errors                  0 of 9
-First correction              -3 codes
-transistor_kdco_ratio         1.046
-Tracking edge                 3
-Settling run CPU (s)          83
-Transistor run CPU (s)        911
-Reruns CPU (s)                7
-Script CPU (s)                9
-Bench CPU (s)                 1188
-Bench wall time (s)           1062
-============================  ====================
+============================  ====================  ====================
+Figure                        tt, 4143e90           slow, 4143e90
+============================  ====================  ====================
+Band, fine preset             19, 147               26, 109
+lock_ppm                      25.9                  30.5
+tone_dbc                      -47.2 (at 0.78 MHz)   -44.6 (at 0.78 MHz)
+settling_spur_dbc             -86.3                 -82.1
+Settled phase (cycle)         0.250                 0.219
+period_error_pct              0.02                  0.21
+power_mw                      5.21                  4.26
+agreement_pct                 1.65                  2.89
+agreement_dco_phase_pct       1.65                  2.89
+rerun_start_shift_cycles      0.000                 0.000
+transistor_free_running_ppm   -758                  -1430
+Count errors                  0 of 9                0 of 9
+First correction              -3 codes              -2 codes
+transistor_kdco_ratio         1.046                 1.048
+Tracking edge                 3                     3
+Settling run CPU (s)          83                    74
+Transistor run CPU (s)        911                   705
+Reruns CPU (s)                7                     7
+Script CPU (s)                9                     10
+Bench CPU (s)                 1188                  960
+Bench wall time (s)           1062                  834
+============================  ====================  ====================
 
 In the clean-clone CI run of commit bac95ba the fast bench took 1486 s of
 CPU and 24 minutes of wall time, with its fits in sequence, and the tt and
 slow benches gave no figure, since the coupled TDC chains of that commit
 failed the operating point both ways.
 
-The earlier runs of ``signoff sim signoff/kitdcsynth.toml loop`` with the pre-roll,
-on commits 3370390 (tt and fast) and ef52cf4 (slow), before the fitted
-delays of the model and the coupled TDC chains, are listed below. They ran
+The earlier runs of ``signoff sim signoff/kitdcsynth.toml loop`` with the
+pre-roll, on commits 3370390 (tt and fast) and ef52cf4 (slow), before the
+fitted delays of the model and the coupled TDC chains, are listed below. They ran
 on a machine carrying 10 to 13 simulations on 8 cores, so their CPU times
 are high. The README's results table gives the figures of the CI run of
 the final commit.

@@ -113,8 +113,9 @@ period 0.05 % shorter. The transistor deck then runs at about 3.4 s of CPU a
 simulated nanosecond at tt. The whole transistor loop of the architecture
 (settle, measure and step on transistors, about 1.8 us after the preset)
 would take about 1.7 hours of CPU a corner, against a budget of 25 minutes,
-so the two shorter runs that the specification allows take its place. Even
-the transistor run alone, at 27 minutes of CPU, is over that budget.
+so the two shorter runs that the specification allows take its place. The
+transistor run alone took 27 minutes of CPU in earlier runs, and 705 to
+911 s at slow and tt on commit 4143e90 (Section 3).
 
 2 Figures
 ---------

@@ -1135,22 +1135,26 @@ drifted case ran at every corner. The bench now differs in four ways.
    longer parsed, which took 13.6 s of CPU. Only the loop bench's
    transistor run reads its supplies, for the power.
 
-No deck was changed, so the same decks give the same figures. The runs of
-``signoff sim signoff/kitdcsynth.toml model`` are listed below, on the
-same machine, which carried 8 to 11 simulations on 8 cores. The TDC of
-commit bac95ba had the coupled chains, so its figures are given for the
-time alone.
+No deck was changed, so the same decks give the same figures. The 27 decks
+that the tt runs of commits 1765bc9 and 9db124e share are equal, less the
+paths of the folders. The two other decks of commit 1765bc9 were the
+sagged codes 96 and 160 at the fitted band. The runs of ``signoff sim
+signoff/kitdcsynth.toml model`` are listed below, on the same machine,
+which carried 7 to 11 simulations on 8 cores, so the CPU of one deck varied
+by up to 20 % between runs (the TDC run took 54.6 to 76.0 s at tt).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 20 16 16 16 16 16
 
    * - Figure
      - tt, 1765bc9
      - tt, b586afa
+     - tt, 9db124e
      - slow, 4143e90
      - fast, 4143e90
    * - ``lock_us``
+     - 8.654
      - 8.654
      - 8.654
      - 8.955
@@ -1158,9 +1162,11 @@ time alone.
    * - ``bandwidth_mhz``
      - 1.841
      - 1.841
+     - 1.841
      - 1.916
      - 1.766
    * - ``peaking_db``
+     - 0.7244
      - 0.7244
      - 0.7244
      - 0.8486
@@ -1168,9 +1174,11 @@ time alone.
    * - ``fit_residual``
      - 0.01894
      - 0.01894
+     - 0.01894
      - 0.0183
      - 0.02555
    * - ``sag_bandwidth_mhz``
+     - 2.493
      - 2.493
      - 2.493
      - not run
@@ -1178,30 +1186,40 @@ time alone.
    * - ``sag_tdc_step_ps``
      - 48.51
      - 48.51
+     - 48.51
      - not run
      - not run
    * - Cold start CPU (s)
      - 141
      - 137
+     - 125
      - 126
      - 127
+   * - Script CPU (s)
+     - not logged
+     - not logged
+     - 24
+     - 13
+     - 17
    * - ``bench_cpu_s``
      - 805
      - 678
+     - 562
      - 376
      - 417
    * - Wall time (s)
      - 800
      - 356
+     - 280
      - 263
      - 291
 
 At tt the bench stays above its aim of about 450 s, because the drifted
-case keeps about 230 s there (four DCO runs, TDC 66 s, counter 28 s and the
-drifted run 80 s). A shorter deck for any fit would move a fitted value.
-The cold start was not shortened either, since its 17 us leave about 3 us
-over the response window at the slowest lock seen (9.3 us, the planted
-fault at slow).
+case keeps about 185 s there in the run of commit 9db124e (four DCO runs of
+about 10 s, TDC 48 s, counter 22 s and the drifted run 71 s). A shorter deck
+for any fit would move a fitted value. The cold start was not shortened
+either, since its 17 us leave about 3 us over the response window at the
+slowest lock seen (9.3 us, the planted fault at slow).
 
 10 Failures and fixes
 ---------------------

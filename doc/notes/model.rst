@@ -1219,7 +1219,13 @@ case keeps about 185 s there in the run of commit 9db124e (four DCO runs of
 about 10 s, TDC 48 s, counter 22 s and the drifted run 71 s). A shorter deck
 for any fit would move a fitted value. The cold start was not shortened
 either, since its 17 us leave about 3 us over the response window at the
-slowest lock seen (9.3 us, the planted fault at slow).
+slowest lock seen (9.55 us, the planted fault at tt).
+
+The planted fault of Section 8.1 was run the same way at tt in a patched
+copy of commit 9db124e. It read ``lock_us`` 9.554, ``bandwidth_mhz``
+1.571, ``peaking_db`` 0.1955 and ``fit_residual`` 0.07643, so
+``bandwidth_low`` and ``model_fit`` missed, in 612 s of CPU and 308 s of
+wall time. Slow and fast were not run with the fault.
 
 10 Failures and fixes
 ---------------------

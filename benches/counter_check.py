@@ -33,6 +33,12 @@ def main():
             supply / 2, wave["v(lead)"][0])
         if len(records) < SAMPLES:
             raise SystemExit(f"case {case}: {len(records)} checked samples, expected {SAMPLES}")
+
+        # A bit that never changes between samples can't be seen stuck
+        for bit in range(5):
+            levels = {(record["expected_count"] >> bit) & 1 for record in records}
+            if levels != {0, 1}:
+                raise SystemExit(f"case {case}: expected counts hold bit {bit} at {levels.pop()}")
         for record in records:
             flag = "" if record["count_ok"] and record["wrap_ok"] else "  error"
             print(f"{case:>5} {record['time'] * 1e9:9.3f} {record['edges']:6d} {record['count']:6d} "

@@ -16,6 +16,15 @@ Counter check: every sample and the wrap count
 .param gap5 = 33.14
 .param gap6 = 12.52
 
+* fref high time after each rising edge, in DCO periods
+.param high1 = 8
+.param high2 = 8
+.param high3 = 8
+.param high4 = 3
+.param high5 = 8
+.param high6 = 8
+.param high7 = 8
+
 * Rising edges of fref
 .param edge1 = {tlead}
 .param edge2 = {edge1 + gap1*tckv}
@@ -24,7 +33,7 @@ Counter check: every sample and the wrap count
 .param edge5 = {edge4 + gap4*tckv}
 .param edge6 = {edge5 + gap5*tckv}
 .param edge7 = {edge6 + gap6*tckv}
-.param tstop = {edge7 + 12*tckv}
+.param tstop = {edge7 + (high7 + 4)*tckv}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -52,15 +61,15 @@ rckv   ckv_src ckv_in 100
 xckv   ckv ckv_in vdd vss sg13g2_inv_1
 cw_ckv ckv vss 6f                   $ 30 um, DCO tap to counter and retimer
 
-* Reference buffer stand-in. Each fref pulse is high for 8 DCO periods.
+* Reference buffer stand-in, high for high1 to high7 DCO periods
 vref   ref_src 0 pwl(0 {vdd}
-+ {edge1} {vdd} {edge1 + 200p} 0 {edge1 + 8*tckv} 0 {edge1 + 8*tckv + 200p} {vdd}
-+ {edge2} {vdd} {edge2 + 200p} 0 {edge2 + 8*tckv} 0 {edge2 + 8*tckv + 200p} {vdd}
-+ {edge3} {vdd} {edge3 + 200p} 0 {edge3 + 8*tckv} 0 {edge3 + 8*tckv + 200p} {vdd}
-+ {edge4} {vdd} {edge4 + 200p} 0 {edge4 + 3*tckv} 0 {edge4 + 3*tckv + 200p} {vdd}
-+ {edge5} {vdd} {edge5 + 200p} 0 {edge5 + 8*tckv} 0 {edge5 + 8*tckv + 200p} {vdd}
-+ {edge6} {vdd} {edge6 + 200p} 0 {edge6 + 8*tckv} 0 {edge6 + 8*tckv + 200p} {vdd}
-+ {edge7} {vdd} {edge7 + 200p} 0 {edge7 + 8*tckv} 0 {edge7 + 8*tckv + 200p} {vdd})
++ {edge1} {vdd} {edge1 + 200p} 0 {edge1 + high1*tckv} 0 {edge1 + high1*tckv + 200p} {vdd}
++ {edge2} {vdd} {edge2 + 200p} 0 {edge2 + high2*tckv} 0 {edge2 + high2*tckv + 200p} {vdd}
++ {edge3} {vdd} {edge3 + 200p} 0 {edge3 + high3*tckv} 0 {edge3 + high3*tckv + 200p} {vdd}
++ {edge4} {vdd} {edge4 + 200p} 0 {edge4 + high4*tckv} 0 {edge4 + high4*tckv + 200p} {vdd}
++ {edge5} {vdd} {edge5 + 200p} 0 {edge5 + high5*tckv} 0 {edge5 + high5*tckv + 200p} {vdd}
++ {edge6} {vdd} {edge6 + 200p} 0 {edge6 + high6*tckv} 0 {edge6 + high6*tckv + 200p} {vdd}
++ {edge7} {vdd} {edge7 + 200p} 0 {edge7 + high7*tckv} 0 {edge7 + high7*tckv + 200p} {vdd})
 rref   ref_src ref_in 100
 xref   fref ref_in vdd vss sg13g2_inv_1
 cw_ref fref vss 8f                  $ 40 um, buffer to TDC driver and retimer
@@ -91,23 +100,29 @@ c_wrap0  wrap0 vss 5f
 
 * Cases, each written for benches/counter_check.py:
 *   960    961.3 MHz at the corner's temperature
-*   low    345 MHz, the lowest band at the slow corner
+*   low    345 MHz, the lowest band at the slow corner, with gaps near the
+*          real reference period of 6.9 DCO periods
 *   cold   961.3 MHz at -40 C, with gaps up to 98 periods for wrap counts of
 *          0 to 3 and saturation
 * Edges of ckr before the first fref edge come from the retimer's power-up
 * state, and the script skips them. The operating point of the TSPC flops'
 * floating nodes does not always converge, so every run starts from zero
 * with its supplies up.
+*
+* The step is capped at 1/20 of a DCO period at 961.3 MHz (52 ps) and at
+* 1/40 at 345 MHz (72 ps). Every bit is read about half a period from its
+* change, so the cap need not give the 50 steps a cycle of a frequency
+* measurement. At 345 MHz a cap of 1/20 stopped with a time step too small.
+* A reset drops the solver option, so KLU is set again after each one.
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-tran 1p 2p uic
-rusage time
-let step = v(period)[0]/40
-let stop = v(stop)[0]
+let step = @vperiod[dc]/20
+let stop = @vstop[dc]
 set stop = "$&stop"
 tran $&step $&stop uic
 rusage time
@@ -124,11 +139,22 @@ set retimer_power_mw = "$&retimer_power_mw"
 destroy all
 
 alterparam fckv = 345meg
+alterparam gap1 = 7.23
+alterparam gap2 = 7.67
+alterparam gap3 = 6.38
+alterparam gap4 = 6.91
+alterparam gap5 = 6.14
+alterparam gap6 = 6.52
+alterparam high1 = 3
+alterparam high2 = 3
+alterparam high3 = 3
+alterparam high5 = 3
+alterparam high6 = 3
+alterparam high7 = 3
 reset
-tran 1p 2p uic
-rusage time
-let step = v(period)[0]/40
-let stop = v(stop)[0]
+option klu
+let step = @vperiod[dc]/40
+let stop = @vstop[dc]
 tran $&step $&stop uic
 rusage time
 wrdata counter_low.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
@@ -136,15 +162,23 @@ destroy all
 
 * The temperature is set after the reset, which would restore the corner's.
 alterparam fckv = 961.3meg
+alterparam gap1 = 19.23
 alterparam gap2 = 32.61
 alterparam gap3 = 97.86
+alterparam gap4 = 6.91
 alterparam gap5 = 63.52
+alterparam gap6 = 12.52
+alterparam high1 = 8
+alterparam high2 = 8
+alterparam high3 = 8
+alterparam high5 = 8
+alterparam high6 = 8
+alterparam high7 = 3
 reset
+option klu
 option temp=-40
-tran 1p 2p uic
-rusage time
-let step = v(period)[0]/40
-let stop = v(stop)[0]
+let step = @vperiod[dc]/20
+let stop = @vstop[dc]
 tran $&step $&stop uic
 rusage time
 wrdata counter_cold.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)

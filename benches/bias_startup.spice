@@ -105,7 +105,14 @@ let settle_us = (t_settle - t_en)*1e6
 let bias_uw   = (-i_supply - i_dco - i_final)*v(level)[0]*1e6
 let ref_ua    = i_final*1e6
 let off_nw    = (-i_off - i_dco_off)*v(level)[0]*1e9
-echo "settle_us = $&settle_us"
+
+* A cell that never starts leaves only leakage in the copy, and a settling
+* time read from leakage means nothing, so none is given.
+if i_final < 5e-6
+  echo "error: unit current $&ref_ua uA, the bias did not start"
+else
+  echo "settle_us = $&settle_us"
+end
 echo "bias_uw = $&bias_uw"
 echo "ref_ua = $&ref_ua"
 echo "off_nw = $&off_nw"

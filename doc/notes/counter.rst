@@ -87,11 +87,12 @@ drives the 44 clock gates of eleven flops. One wire load is estimated
 100 ohm and a kit inverter (``sg13g2_inv_1``), with 6 fF of wire. ckr comes
 from the retimer cell, fed through another kit inverter by a reference whose
 rising edges are spaced by gaps that are not whole numbers of DCO periods.
-The sample instant is therefore the real one, and every bit of the count
-changes between samples. The counts and wrap bits are loaded with 5 fF each
-and ckr with 30 fF. The deck runs three cases and writes the waveforms of
-each for ``benches/counter_check.py``, which reads them with
-``measure/counter.py``.
+The reference is high for 8 DCO periods after each edge, or for 3 where the
+gap is shorter than 11 periods and after the last edge. The sample instant
+is therefore the real one, and every bit of the count changes between
+samples. The counts and wrap bits are loaded with 5 fF each and ckr with
+30 fF. The deck runs three cases and writes the waveforms of each for
+``benches/counter_check.py``, which reads them with ``measure/counter.py``.
 
 The cases are listed below.
 
@@ -110,13 +111,14 @@ The cases are listed below.
    * - ``low``
      - 345 MHz
      - corner's
-     - as ``960``
+     - 7.23, 7.67, 6.38, 6.91, 6.14, 6.52
    * - ``cold``
      - 961.3 MHz
      - -40 C
      - 19.23, 32.61, 97.86, 6.91, 63.52, 12.52
 
-The 345 MHz case is the lowest band at the slow corner. The cold case at the
+The 345 MHz case is the lowest band at the slow corner. Its gaps lie near
+the real reference period there (6.9 DCO periods). The cold case at the
 slow corner is ss, 1.14 V and -40 C, and its gaps give wrap counts of 0 to 3,
 and a saturated count after 98 periods.
 
@@ -128,8 +130,9 @@ count and wrap bits are read just before the ckr falling edge that follows
 each sample, where the logic captures them. Edges of ckr before the first
 reference edge come from the retimer's power-up state and are skipped. The
 figures are listed below. The script fails, and prints neither error count,
-if a case gives fewer than six checked samples or if the expected wrap
-counts over all cases do not include 0, 1, 2 and 3.
+if a case gives fewer than six checked samples, if the expected counts of a
+case hold any bit at one level (a stuck bit could then pass), or if the
+expected wrap counts over all cases do not include 0, 1, 2 and 3.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +260,13 @@ The first bench counted one error at the slow corner. The retimer's power-up
 state gave a ckr pulse in the first nanosecond, and the bench read that as
 its first sample. The bench now skips ckr edges before the first reference
 edge.
+
+The first shorter bench also cut the 961.3 MHz case to one gap of 19.23 DCO
+periods and five of 6 to 10 (56.85 in all). Every sample still read right
+(tt), but the reference then rose about twice as often as a real 50 MHz
+one, and the retimer power over the case rose by 22 %. Measured over the first reference period alone
+it read 4.1 % below the earlier figure, outside the 3 % allowed for the
+change. The case keeps its gaps.
+
+A step cap of 1/20 of a period in the 345 MHz case (145 ps) stopped with a
+time step too small at 83 ns (tt), so that case keeps 1/40.

@@ -185,6 +185,9 @@ wrdata counter_cold.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(
 
 echo "power_mw = $power_mw"
 echo "retimer_power_mw = $retimer_power_mw"
+
+* CPU time of the simulator process
+shell python3 $ROOT/measure/process_cpu.py
 .endc
 
 .end

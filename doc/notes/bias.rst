@@ -132,11 +132,14 @@ taps loaded as in ``pll_analog``, so ``vbp`` carries the 100 head units and
 the head's gate-drain capacitance to the running ring. A copy of one unit
 on ``vbp`` carries the unit current. ``settle_us`` is the time from ``en``
 at half supply to the end of the last 10 ns window whose mean copy current
-lies more than 1 % from the final mean (1.8 to 2.05 us). ``bias_uw``
+lies more than 1 % from the final mean (1.3 to 1.45 us). No ``settle_us``
+is printed, so the row fails, when the final copy current is below 5 uA,
+because a cell that never starts leaves only leakage to compare. ``bias_uw``
 excludes the copy and the DCO, and ``off_nw`` the DCO. The figures below
 come from ``signoff sim signoff/kitdcsynth.toml bias_startup --corner C``
-on commit db7457b (tt) and 3678c00 (slow and fast, the same bench and
-cells). CPU is for one run on one core.
+on commit 2ae0209 (tt) and ef235b7 (slow and fast, which adds only the
+start check). CPU is the user time of the whole ``signoff sim`` run on one
+core, on a machine that ran other simulations at the same time (Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -149,22 +152,22 @@ cells). CPU is for one run on one core.
      - CPU
    * - tt, 1.20 V, 25 C
      - 0.27
-     - 60.5
+     - 60.4
      - 24.9
      - 279
-     - 126 s
+     - 129 s
    * - slow: ss, 1.14 V, 125 C, wcs
      - 0.28
-     - 61.5
+     - 61.6
      - 26.9
      - 415
-     - 78 s
+     - 97 s
    * - fast: ff, 1.26 V, -40 C, bcs
      - 0.20
      - 61.8
      - 24.1
      - 224
-     - 157 s
+     - 167 s
 
 With the ripple averaged the unit current is within 0.05 % of its final
 value 0.35 us after ``en`` at tt. The earlier bench loaded ``vbp`` with
@@ -222,7 +225,9 @@ The crossings of process, passives, supply and temperature were run once,
 outside CI, with ``benches/crossings.toml``, which lists the blocks'
 benches and the four crossing corners. Each row below comes from ``signoff
 sim benches/crossings.toml bias_startup --corner C``, run from the project root
-on commit 3678c00, two runs at a time. CPU is for one run on one core.
+on commit 3678c00 with the earlier bench (run to 2.05 us), two runs at a
+time. CPU is ngspice's analysis time for one run on one core, which is an
+elapsed time.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +367,44 @@ unit current of 31.5, 27.9 and 38.6 uA (copy drain at 0.6 of the supply,
 resistor's between its wcs and bcs corners, cannot be cancelled by a
 temperature coefficient.
 
+5 Bench CPU
+-----------
+
+The bench ran to 2.05 us and took its final mean from 1.8 us. It now ends
+at 1.45 us with the final mean from 1.3 to 1.45 us, which is 1.25 us after
+``en`` and still shows settling beyond the 1 us limit. The cost is a small
+shortfall near the limit. A first-order settling that reaches 1 % 1.1 us
+after ``en`` reads 1.02 us, and one at 1.05 us reads 0.99 us, where the
+earlier bench read 1.09 and 1.04 us. The deck saves only the five vectors
+that the figures use and runs KLU. The step is capped at 50 ps, near the
+45 ps that the running ring sets, which rejects a third as many steps.
+
+A change was accepted only if ``settle_us`` moved by at most 0.02 us,
+``bias_uw`` and ``ref_ua`` by at most 0.5 % and ``off_nw`` by at most 5 %
+from the earlier run at the same corner. ``settle_us`` and ``off_nw`` are
+unchanged at tt, slow and fast, and ``bias_uw`` and ``ref_ua`` moved by
+0.1 % at most. In scratch copies of the cell, a kick device with its gate
+held low left a copy current of 5 pA and gave no ``settle_us``, and a
+bypass that never closes gave 1.25 us.
+
+The earlier and the present deck ran one after the other at tt, outside
+``signoff`` with the same header. The Newton iterations of the transient
+do not depend on the load of the machine, and are given with the user CPU
+time of ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Iterations
+     - CPU
+   * - Run to 2.05 us
+     - 205687
+     - 147 s
+   * - Run to 1.45 us
+     - 147911
+     - 110 s
+
+The iterations fell to 72 % of the earlier deck's. About half, as planned,
+would need a run that ends near 1 us after ``en``, and that run could no
+longer tell a cell that settles in 1.1 us from one that meets the limit.

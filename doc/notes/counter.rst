@@ -157,9 +157,9 @@ supplies up.
 ---------
 
 The figures below come from ``signoff sim signoff/kitdcsynth.toml
-counter_check --corner C``, on commit b324e32 at tt and on 3678c00 (the
-same cell and bench) at slow and fast. Power is at 961.3 MHz. CPU is for
-one run on one core.
+counter_check --corner C`` on commit 521d0fe. Power is at 961.3 MHz. CPU is
+the user time of the whole ``signoff sim`` run on one core, on a machine
+that ran other simulations at the same time (Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +173,21 @@ one run on one core.
    * - tt, 1.20 V, 25 C
      - 0
      - 0
-     - 0.177
+     - 0.176
      - 0.026
-     - 324 s
+     - 233 s
    * - slow: ss, 1.14 V, 125 C, wcs
      - 0
      - 0
      - 0.157
      - 0.023
-     - 283 s
+     - 206 s
    * - fast: ff, 1.26 V, -40 C, bcs
      - 0
      - 0
-     - 0.203
+     - 0.202
      - 0.030
-     - 296 s
+     - 294 s
 
 The budget is 0.4 mW at 900 MHz. The bench took 155 s of CPU at tt before
 the cases and the wrap count were added.
@@ -196,7 +196,9 @@ The crossings of process, passives, supply and temperature were run once,
 outside CI, with ``benches/crossings.toml``, which lists the blocks'
 benches and the four crossing corners. Each row below comes from ``signoff
 sim benches/crossings.toml counter_check --corner C``, run from the project root
-on commit 3678c00, two runs at a time. CPU is for one run on one core.
+on commit 3678c00 with the earlier bench (the 345 MHz case with the gaps of
+the 961.3 MHz case), two runs at a time. CPU is ngspice's analysis time for
+one run on one core, which is an elapsed time.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +272,52 @@ change. The case keeps its gaps.
 
 A step cap of 1/20 of a period in the 345 MHz case (145 ps) stopped with a
 time step too small at 83 ns (tt), so that case keeps 1/40.
+
+5 Bench CPU
+-----------
+
+The bench was shortened without dropping a case or a sample check. At
+961.3 MHz the step cap is 1/20 of a DCO period (52 ps) in place of 1/40,
+because every bit is read about half a period from its change. The 345 MHz
+case uses the gaps of Section 2, 58.6 DCO periods of run in place of 128.6,
+and the cold case ends 7 periods after its last reference edge in place of
+12. KLU replaces Sparse 1.3. The 961.3 MHz case keeps its gaps, so that its
+power stays comparable (Section 4).
+
+A change was accepted only if the error counts stayed at 0, the samples of
+the 961.3 MHz and cold cases gave the same edges, counts and wrap counts as
+before, and the counter and retimer powers stayed within 2 % and 3 % of the
+earlier run at the same corner. The samples match at tt, slow and fast, and
+the powers moved by 0.6 % at most. With bit 2 of the sample register tied
+low (a scratch copy of the cell), the bench gave 9 count errors at tt, at
+least one in every case.
+
+The machine ran other simulations at the same time, and the CPU seconds of
+one deck varied by about a quarter between runs of the same deck. The
+Newton iterations of the transient, which do not depend on the load, are
+therefore given as well. Both decks below ran one after the other at tt,
+outside ``signoff`` with the same header (user CPU time of ngspice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Iterations before
+     - Iterations after
+   * - ``960``
+     - 26988
+     - 19843
+   * - ``low``
+     - 32237
+     - 15046
+   * - ``cold``
+     - 53270
+     - 41207
+   * - All, with CPU
+     - 112947, 244 s
+     - 76096, 221 s
+
+The iterations fell to 67 % of the earlier deck's. About half, as planned,
+is out of reach while the cold case counts 7 carries (wrap counts 1, 3
+from 4 carries and 2) at 961.3 MHz, 224 DCO periods at least, and the
+961.3 MHz case keeps the gaps that its power figure was measured with.

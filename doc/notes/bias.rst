@@ -137,9 +137,8 @@ is printed, so the row fails, when the final copy current is below 5 uA,
 because a cell that never starts leaves only leakage to compare. ``bias_uw``
 excludes the copy and the DCO, and ``off_nw`` the DCO. The figures below
 come from ``signoff sim signoff/kitdcsynth.toml bias_startup --corner C``
-on commit 2ae0209 (tt) and ef235b7 (slow and fast, which adds only the
-start check). CPU is the user time of the whole ``signoff sim`` run on one
-core, on a machine that ran other simulations at the same time (Section 5).
+on commit f9a3f42. CPU is the simulator's own CPU time (``deck_cpu_s``) on
+a machine that ran other simulations at the same time (Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -154,20 +153,20 @@ core, on a machine that ran other simulations at the same time (Section 5).
      - 0.27
      - 60.4
      - 24.9
-     - 279
-     - 129 s
+     - 281
+     - 83 s
    * - slow: ss, 1.14 V, 125 C, wcs
      - 0.28
-     - 61.6
+     - 61.5
      - 26.9
-     - 415
-     - 97 s
+     - 414
+     - 81 s
    * - fast: ff, 1.26 V, -40 C, bcs
-     - 0.20
+     - 0.19
      - 61.8
      - 24.1
      - 224
-     - 167 s
+     - 150 s
 
 With the ripple averaged the unit current is within 0.05 % of its final
 value 0.35 us after ``en`` at tt. The earlier bench loaded ``vbp`` with
@@ -381,16 +380,16 @@ that the figures use and runs KLU. The step is capped at 50 ps, near the
 
 A change was accepted only if ``settle_us`` moved by at most 0.02 us,
 ``bias_uw`` and ``ref_ua`` by at most 0.5 % and ``off_nw`` by at most 5 %
-from the earlier run at the same corner. ``settle_us`` and ``off_nw`` are
-unchanged at tt, slow and fast, and ``bias_uw`` and ``ref_ua`` moved by
-0.1 % at most. In scratch copies of the cell, a kick device with its gate
-held low left a copy current of 5 pA and gave no ``settle_us``, and a
-bypass that never closes gave 1.25 us.
+from the earlier run at the same corner. ``settle_us`` is unchanged at tt
+and slow and 0.01 us lower at fast, ``off_nw`` moved by 0.8 % at most, and
+``bias_uw`` and ``ref_ua`` by 0.02 % at most. In scratch copies of the
+cell at tt (deck of commit ef235b7), a kick device with its gate held low
+left a copy current of 5 pA and gave no ``settle_us``, and a bypass that
+never closes gave 1.25 us.
 
-The earlier and the present deck ran one after the other at tt, outside
-``signoff`` with the same header. The Newton iterations of the transient
-do not depend on the load of the machine, and are given with the user CPU
-time of ngspice.
+The decks below ran one after the other at tt, outside ``signoff`` with
+the same header. The Newton iterations of the transient do not depend on
+the load of the machine, and are given with the user CPU time of ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -404,7 +403,10 @@ time of ngspice.
    * - Run to 1.45 us
      - 147911
      - 110 s
+   * - Run to 1.45 us, step cap 50 ps
+     - 139796
+     - 90 s
 
-The iterations fell to 72 % of the earlier deck's. About half, as planned,
+The iterations fell to 68 % of the earlier deck's. About half, as planned,
 would need a run that ends near 1 us after ``en``, and that run could no
 longer tell a cell that settles in 1.1 us from one that meets the limit.

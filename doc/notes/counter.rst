@@ -88,7 +88,8 @@ drives the 44 clock gates of eleven flops. One wire load is estimated
 from the retimer cell, fed through another kit inverter by a reference whose
 rising edges are spaced by gaps that are not whole numbers of DCO periods.
 The reference is high for 8 DCO periods after each edge, or for 3 where the
-gap is shorter than 11 periods and after the last edge. The sample instant
+gap is shorter than 11 periods and after the last edge of the 345 MHz and
+cold cases. The sample instant
 is therefore the real one, and every bit of the count changes between
 samples. The counts and wrap bits are loaded with 5 fF each and ckr with
 30 fF. The deck runs three cases and writes the waveforms of each for
@@ -266,9 +267,9 @@ edge.
 The first shorter bench also cut the 961.3 MHz case to one gap of 19.23 DCO
 periods and five of 6 to 10 (56.85 in all). Every sample still read right
 (tt), but the reference then rose about twice as often as a real 50 MHz
-one, and the retimer power over the case rose by 22 %. Measured over the first reference period alone
-it read 4.1 % below the earlier figure, outside the 3 % allowed for the
-change. The case keeps its gaps.
+one, and the retimer power over the case rose by 22 %. Measured over the
+first reference period alone it read 4.1 % below the earlier figure,
+outside the 3 % allowed for the change. The case keeps its gaps.
 
 A step cap of 1/20 of a period in the 345 MHz case (145 ps) stopped with a
 time step too small at 83 ns (tt), so that case keeps 1/40.
@@ -292,8 +293,8 @@ the powers moved by 0.6 % at most. With bit 2 of the sample register tied
 low (a scratch copy of the cell), the bench gave 9 count errors at tt, at
 least one in every case.
 
-The machine ran other simulations at the same time, and the CPU seconds of
-one deck varied by about a quarter between runs of the same deck. The
+The machine ran other simulations at the same time, and the time of one
+case varied by up to 30 % between runs of the same deck. The
 Newton iterations of the transient, which do not depend on the load, are
 therefore given as well. Both decks below ran one after the other at tt,
 outside ``signoff`` with the same header (user CPU time of ngspice).

@@ -283,7 +283,9 @@ because every bit is read about half a period from its change. The 345 MHz
 case uses the gaps of Section 2, 58.6 DCO periods of run in place of 128.6,
 and the cold case ends 7 periods after its last reference edge in place of
 12. KLU replaces Sparse 1.3. The 961.3 MHz case keeps its gaps, so that its
-power stays comparable (Section 4).
+power stays comparable (Section 4). In that case caps of 1/15 and 1/10 of a
+period took 1 % fewer and 15 % more iterations than 1/20 (tt), because the
+longer steps are rejected more often.
 
 A change was accepted only if the error counts stayed at 0, the samples of
 the 961.3 MHz and cold cases gave the same edges, counts and wrap counts as

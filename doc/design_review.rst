@@ -472,3 +472,21 @@ The findings below came out of later work: the first from the model once its TDC
        run, every figure within its tolerance, fault still caught at tt
        and slow). Each deck prints its simulator's CPU time from ``/proc``.
      - ``.ci/run`` prints the CPU of every run. DCO note, Section 4.3.
+   * - L7
+     - With the start-up kick gate held low, ``bias_startup`` still printed
+       ``settle_us`` (1.25 us), read from a 5 pA leakage current, and failed
+       the row only because that leakage drifted between its windows.
+     - minor
+     - No ``settle_us`` is printed when the final unit current is below
+       5 uA (commit ef235b7).
+     - Scratch run at tt with the kick gate held low, which prints no
+       ``settle_us``, so the row has no figure and fails.
+   * - L8
+     - ``counter_check`` never required every count bit to take both
+       levels within a case, so a shortened case could pass with a stuck
+       bit. No such case was met.
+     - minor
+     - The script fails when the expected counts of a case hold any bit at
+       one level (commit 521d0fe).
+     - Scratch run at tt with register bit 2 tied low: 9 count errors, at
+       least one in every case.

@@ -87,11 +87,13 @@ drives the 44 clock gates of eleven flops. One wire load is estimated
 100 ohm and a kit inverter (``sg13g2_inv_1``), with 6 fF of wire. ckr comes
 from the retimer cell, fed through another kit inverter by a reference whose
 rising edges are spaced by gaps that are not whole numbers of DCO periods.
-The sample instant is therefore the real one, and every bit of the count
-changes between samples. The counts and wrap bits are loaded with 5 fF each
-and ckr with 30 fF. The deck runs three cases and writes the waveforms of
-each for ``benches/counter_check.py``, which reads them with
-``measure/counter.py``.
+The reference is high for 8 DCO periods after each edge, or for 3 where the
+gap is shorter than 11 periods and after the last edge of the 345 MHz and
+cold cases. The sample instant
+is therefore the real one, and every bit of the count changes between
+samples. The counts and wrap bits are loaded with 5 fF each and ckr with
+30 fF. The deck runs three cases and writes the waveforms of each for
+``benches/counter_check.py``, which reads them with ``measure/counter.py``.
 
 The cases are listed below.
 
@@ -110,13 +112,14 @@ The cases are listed below.
    * - ``low``
      - 345 MHz
      - corner's
-     - as ``960``
+     - 7.23, 7.67, 6.38, 6.91, 6.14, 6.52
    * - ``cold``
      - 961.3 MHz
      - -40 C
      - 19.23, 32.61, 97.86, 6.91, 63.52, 12.52
 
-The 345 MHz case is the lowest band at the slow corner. The cold case at the
+The 345 MHz case is the lowest band at the slow corner. Its gaps lie near
+the real reference period there (6.9 DCO periods). The cold case at the
 slow corner is ss, 1.14 V and -40 C, and its gaps give wrap counts of 0 to 3,
 and a saturated count after 98 periods.
 
@@ -128,8 +131,9 @@ count and wrap bits are read just before the ckr falling edge that follows
 each sample, where the logic captures them. Edges of ckr before the first
 reference edge come from the retimer's power-up state and are skipped. The
 figures are listed below. The script fails, and prints neither error count,
-if a case gives fewer than six checked samples or if the expected wrap
-counts over all cases do not include 0, 1, 2 and 3.
+if a case gives fewer than six checked samples, if the expected counts of a
+case hold any bit at one level (a stuck bit could then pass), or if the
+expected wrap counts over all cases do not include 0, 1, 2 and 3.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +158,9 @@ supplies up.
 ---------
 
 The figures below come from ``signoff sim signoff/kitdcsynth.toml
-counter_check --corner C``, on commit b324e32 at tt and on 3678c00 (the
-same cell and bench) at slow and fast. Power is at 961.3 MHz. CPU is for
-one run on one core.
+counter_check --corner C`` on commit 521d0fe. Power is at 961.3 MHz. CPU is
+the user time of the whole ``signoff sim`` run on one core, on a machine
+that ran other simulations at the same time (Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -170,21 +174,21 @@ one run on one core.
    * - tt, 1.20 V, 25 C
      - 0
      - 0
-     - 0.177
+     - 0.176
      - 0.026
-     - 324 s
+     - 233 s
    * - slow: ss, 1.14 V, 125 C, wcs
      - 0
      - 0
      - 0.157
      - 0.023
-     - 283 s
+     - 206 s
    * - fast: ff, 1.26 V, -40 C, bcs
      - 0
      - 0
-     - 0.203
+     - 0.202
      - 0.030
-     - 296 s
+     - 294 s
 
 The budget is 0.4 mW at 900 MHz. The bench took 155 s of CPU at tt before
 the cases and the wrap count were added.
@@ -193,7 +197,9 @@ The crossings of process, passives, supply and temperature were run once,
 outside CI, with ``benches/crossings.toml``, which lists the blocks'
 benches and the four crossing corners. Each row below comes from ``signoff
 sim benches/crossings.toml counter_check --corner C``, run from the project root
-on commit 3678c00, two runs at a time. CPU is for one run on one core.
+on commit 3678c00 with the earlier bench (the 345 MHz case with the gaps of
+the 961.3 MHz case), two runs at a time. CPU is ngspice's analysis time for
+one run on one core, which is an elapsed time.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +263,64 @@ The first bench counted one error at the slow corner. The retimer's power-up
 state gave a ckr pulse in the first nanosecond, and the bench read that as
 its first sample. The bench now skips ckr edges before the first reference
 edge.
+
+The first shorter bench also cut the 961.3 MHz case to one gap of 19.23 DCO
+periods and five of 6 to 10 (56.85 in all). Every sample still read right
+(tt), but the reference then rose about twice as often as a real 50 MHz
+one, and the retimer power over the case rose by 22 %. Measured over the
+first reference period alone it read 4.1 % below the earlier figure,
+outside the 3 % allowed for the change. The case keeps its gaps.
+
+A step cap of 1/20 of a period in the 345 MHz case (145 ps) stopped with a
+time step too small at 83 ns (tt), so that case keeps 1/40.
+
+5 Bench CPU
+-----------
+
+The bench was shortened without dropping a case or a sample check. At
+961.3 MHz the step cap is 1/20 of a DCO period (52 ps) in place of 1/40,
+because every bit is read about half a period from its change. The 345 MHz
+case uses the gaps of Section 2, 58.6 DCO periods of run in place of 128.6,
+and the cold case ends 7 periods after its last reference edge in place of
+12. KLU replaces Sparse 1.3. The 961.3 MHz case keeps its gaps, so that its
+power stays comparable (Section 4). In that case caps of 1/15 and 1/10 of a
+period took 1 % fewer and 15 % more iterations than 1/20 (tt), because the
+longer steps are rejected more often.
+
+A change was accepted only if the error counts stayed at 0, the samples of
+the 961.3 MHz and cold cases gave the same edges, counts and wrap counts as
+before, and the counter and retimer powers stayed within 2 % and 3 % of the
+earlier run at the same corner. The samples match at tt, slow and fast, and
+the powers moved by 0.6 % at most. With bit 2 of the sample register tied
+low (a scratch copy of the cell), the bench gave 9 count errors at tt, at
+least one in every case.
+
+The machine ran other simulations at the same time, and the time of one
+case varied by up to 30 % between runs of the same deck. The
+Newton iterations of the transient, which do not depend on the load, are
+therefore given as well. Both decks below ran one after the other at tt,
+outside ``signoff`` with the same header (user CPU time of ngspice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Iterations before
+     - Iterations after
+   * - ``960``
+     - 26988
+     - 19843
+   * - ``low``
+     - 32237
+     - 15046
+   * - ``cold``
+     - 53270
+     - 41207
+   * - All, with CPU
+     - 112947, 244 s
+     - 76096, 221 s
+
+The iterations fell to 67 % of the earlier deck's. About half, as planned,
+is out of reach while the cold case counts 7 carries (wrap counts 1, 3
+from 4 carries and 2) at 961.3 MHz, 224 DCO periods at least, and the
+961.3 MHz case keeps the gaps that its power figure was measured with.

@@ -195,6 +195,10 @@ Bench CPU (s)                 1188                  960
 Bench wall time (s)           1062                  834
 ============================  ====================  ====================
 
+The same bench at tt on commit 5963b74, after a merge that left the cells
+and the model alone, gave every figure above again, in 1153 s of CPU
+(transistor run 892 s) and 1022 s of wall time.
+
 In the clean-clone CI run of commit bac95ba the fast bench took 1486 s of
 CPU and 24 minutes of wall time, with its fits in sequence, and the tt and
 slow benches gave no figure, since the coupled TDC chains of that commit

@@ -331,7 +331,8 @@ below with its fix and what covers it today.
        ``tb/period_bench.sv`` (trim at FCW 18.06), and ``model_bench``
        cases ``supply_ramp`` (period in use after the supply step) and
        ``preset_period`` (1000 cycles in lock at FCW 19.2) at every
-       corner.
+       corner. The ``model`` bench's drifted-supply case at tt
+       (``sag_bandwidth_mhz`` 2.493 MHz, commit 9db124e), run at tt alone.
    * - B9
      - The band search's wrap count needs a carry that the logic can't see,
        so 50 counts still arrive as 18.
@@ -471,7 +472,15 @@ The findings below came out of later work: the first from the model once its TDC
        and runs fine code 128 only near 900 and 960 MHz (199 to 220 s a
        run, every figure within its tolerance, fault still caught at tt
        and slow). Each deck prints its simulator's CPU time from ``/proc``.
-     - ``.ci/run`` prints the CPU of every run. DCO note, Section 4.3.
+       The model bench runs independent fits side by side (three ngspice
+       processes at most), predicts the sagged band from one run and runs
+       the drifted case at tt alone (562 s at tt, 376 and 417 s at slow and
+       fast, 4.4 to 4.9 minutes wall). The loop bench's fits run side by
+       side. ``counter_check`` and ``bias_startup`` need 67 % and 68 % of
+       their Newton iterations.
+     - ``.ci/run`` prints the CPU of every run. DCO note, Section 4.3,
+       model note, Section 9.1, loop note, Section 3, counter and bias
+       notes, Section 5.
    * - L7
      - With the start-up kick gate held low, ``bias_startup`` still printed
        ``settle_us`` (1.25 us), read from a 5 pA leakage current, and failed
@@ -490,3 +499,14 @@ The findings below came out of later work: the first from the model once its TDC
        one level (commit 521d0fe).
      - Scratch run at tt with register bit 2 tied low: 9 count errors, at
        least one in every case.
+
+   * - L9
+     - The transistor loop deck's operating point failed with the band-unit
+       bottom plates free at slow and with them held at 0 V at fast, and
+       each failure cost about 150 s before the retry.
+     - minor
+     - The plates get a ``.nodeset`` of 0 V and are then left free, with
+       free and then held as the fall-backs.
+     - 5 ns scratch runs at tt, slow and fast, the ``loop`` bench at tt
+       (commits 4143e90 and 5963b74) and slow (4143e90), and
+       ``tests/test_model_loop.py``.

@@ -130,10 +130,11 @@ make test               # builds everything, then the measurement, results and l
 make loop CORNER=tt     # fits the blocks, runs the settling and transistor loops, prints lock, spur and power
 ```
 
-`make test` is the test command of CI (`.ci/run` calls it). At commit a7c3d69
-it took 66 s with the build in place, on a machine running six other
-simulations (327 passed, 1 listed miss). `make loop` takes about 20 to 25 minutes of CPU a
-corner, and `doc/notes/loop.rst` gives the CPU time of each of its runs.
+`make test` is the test command of CI (`.ci/run` calls it). At commit e2dc3b4
+it took 66 s with the build in place, on a machine running four other
+simulations (339 passed, 1 listed miss). `make loop` takes about 16 to 20 minutes
+of CPU a corner and `make model` about 6 to 9 minutes, and `doc/notes/loop.rst`
+and `doc/notes/model.rst` give the CPU time of each of their runs.
 `.ci/run` prints the CPU time of every bench run after each sign-off.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`

@@ -88,24 +88,22 @@ The cell holds 946 MOS devices, 760 of them in the samplers.
 =============
 
 The figures below come from ``benches/tdc_transfer.spice`` with
-``benches/tdc_transfer.py``. The tt and slow rows are from the deck with the
-sine sources of Section 9, in plain ngspice with the header that signoff
-writes for the corner (commit 824f736, whose deck differs from the present
-one only in the length of the first run). The fast row is from the CI run of
-commit 450f4e1 with pulse sources, since the fast corner was not run with
-the sine sources. The TDC and its testbench hold no kit resistor or
-capacitor, so the passive corners do not change these figures. CPU is the
-user and system time of the ngspice process, on a machine running up to ten
-other simulations for the tt and slow rows.
+``benches/tdc_transfer.py``, run with ``signoff sim`` at each corner on the
+deck of commit 759e9e3. The TDC and its testbench hold no kit resistor or
+capacitor, so the passive corners do not change these figures. Time points
+are those of both runs of the deck. The last column is the analysis time
+that ngspice prints, which is an elapsed time, on a machine running 7 to 11
+simulations on 8 cores. The slow and fast runs, made by one call, took
+1894 s of CPU together with their scripts.
 
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
-Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s   Commit
-                                                                       ps
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
-tt, 1.20 V, 25 C         42.79    1712     0.85      0.225    0.258    43.75      965     824f736
-slow: ss, 1.14 V, 125 C  60.74    2430     0.75      0.339    0.339    62.25      772     824f736
-fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.336    0.450    31.31      1576    450f4e1
-=======================  =======  =======  ========  =======  =======  =========  ======  =======
+=======================  =======  =======  ========  =======  =======  =========  ===========  ========
+Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   Time points  Analysis
+                                                                       ps                      s
+=======================  =======  =======  ========  =======  =======  =========  ===========  ========
+tt, 1.20 V, 25 C         42.79    1712     0.85      0.226    0.275    43.75      28 177       1069
+slow: ss, 1.14 V, 125 C  60.74    2430     0.75      0.341    0.341    62.20      21 407       595
+fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.332    0.332    31.39      37 505       1314
+=======================  =======  =======  ========  =======  =======  =========  ===========  ========
 
 The step stays within the limit of 100 ps at the slow corner and the span
 exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with
@@ -114,15 +112,11 @@ of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
 longer than the chain step measured with fref held low, because the samplers
 load the taps more while they evaluate.
 
-``make tdc`` at commit be25c2b, with the present deck and cell, gave the
-tt figures of the table to the printed digits (two undecided bits) and
-printed an analysis time of 1185 s, which is not the CPU time of the
-process (Section 7.1).
-
-With pulse sources, the CI run of commit 450f4e1 read a DNL of 0.230 and
-0.267 LSB and an INL of 0.286 and 0.248 LSB at tt and slow, in 1208 and
-1017 s of CPU. The difference at slow is one ramp step at the falling-edge
-code 0 (Section 7.1).
+The deck's step limit of 10 ps is not converged. A run at tt with a 5 ps
+limit read a DNL and an INL of 0.341 LSB, since the falling-edge code 0 is
+one ramp step wider there (Section 7.1), so the tt figures of the table can
+read up to one ramp step (0.125 LSB) low. The slow and fast corners were not
+run with the 5 ps limit.
 
 5 Linearity
 ===========
@@ -133,7 +127,7 @@ code 0 (Section 7.1).
 DNL and INL come from a code-density ramp. ckv runs free at 900 MHz and fref
 runs at one ckv period plus a ramp step of 1/8 of the step measured at the
 corner, so every conversion samples ckv 1/8 LSB later than the one before.
-After 20 ns of warm-up, the ramp covers one ckv period and three steps more,
+After 20 ns of warm-up, the ramp covers one ckv period and two steps more,
 so that an edge of each kind crosses every code from end to end whatever the
 duty cycle.
 
@@ -243,28 +237,21 @@ netlist as the slow and fast corners.
 7.1 CPU time of the ramp
 ------------------------
 
-With pulse sources, one ramp took 1208 s of CPU at tt, 1017 s at the slow
-corner and 1576 s at the fast corner (CI run of commit 450f4e1), against the
-8 minutes planned for each of the 13 runs of CI. The time goes into the
-device models. At tt a time point costs about 34 ms of CPU for 3.7 Newton
-iterations, and 93 % of the time is spent loading the matrix, so the CPU
-time follows the number of time points. The step is capped at the tran step
-of 10 ps. Each corner of a pulse source is a breakpoint, after which ngspice
-restarts from a tenth of the step, and the two sources set about 7
-breakpoints a nanosecond. The number of conversions is the ckv period over
-the ramp step (250 at tt, 189 at the slow corner and 334 at the fast
-corner, with the warm-up), and a conversion can't be made much shorter than
-one ckv period, since at that rate a few bits are already unresolved at the
-slow corner (Section 7.3).
+The time of the ramp goes into the device models. At tt a time point costs
+about 34 ms of CPU on a quiet machine, and 39 to 44 ms with step limits of
+10 to 17 ps in the runs of this section, which shared 8 cores with 9 to 11
+other simulations (32 ms with the 5 ps limit). The ramp takes
+4.2 Newton iterations a point, and 93 % of the time is spent loading the
+matrix, so the CPU time follows the number of time points. The step is
+capped at the tran step of 10 ps, where the truncation error alone would
+allow about 13.6 ps a point. The number of conversions is the ckv period
+over the ramp step plus 16, and the warm-up adds 18 (242 at tt). A
+conversion can't be made much shorter than one ckv period, since at that
+rate a few bits are already unresolved at the slow corner (Section 7.3).
 
-The levers were compared at tt in the runs listed below, each in plain
-ngspice with the header that signoff writes for tt. The reference is the CI
-run of commit 450f4e1. A change is accepted when the code widths agree with
-the reference within one ramp step almost everywhere and the worst DNL and
-INL within about 0.03 LSB. The sine runs sample the same ckv phases as the
-reference (Section 9). The runs shared the machine with up to ten other
-simulations, which inflates their CPU time by an unknown amount, so the
-number of time points is the firmer figure.
+Earlier runs compared pulse and sine sources and two longer step limits
+against the CI run of commit 450f4e1 with pulse sources, each in plain
+ngspice with the header that signoff writes for tt. They are listed below.
 
 ======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
 Run                     Step limit  Warm-up  Time points  CPU s   Widths       DNL LSB  INL LSB  Code LSB
@@ -278,43 +265,89 @@ Sine                    14 ps       20 ns    20 190       811     78/78 (38)   0
 Sine                    10 ps       20 ns    28 262       965     78/78 (39)   0.225    0.258    43.75
 ======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
 
-A step limit of 22 ps (1/50 of the ckv period) stretches the mean code by
-1.3 %, because the error of the trapezoidal rule adds up along the chain,
-and the falling-edge code 0 grows from 10 to 11 ramp steps, so the worst DNL
-rises by 0.10 LSB. It is rejected. At 14 ps the stretch is 0.9 % and the
-worst DNL rises by 0.039 LSB, one ramp step at one rising-edge code, so it
-is rejected as well. Cutting the warm-up from 20 ns to 5 ns (second row
-against the first) changes only codes at the ends of the window.
+The sine sources set no breakpoints and need 19 % fewer time points than
+the pulse sources, so they were kept. The 22 ps and 14 ps limits were
+rejected at the time because they stretched the mean code by 1.3 % and
+0.9 % and raised the worst DNL by 0.10 and 0.039 LSB.
 
-The deck therefore keeps the 10 ps limit and drives both clocks from sines
-squared up by two kit inverters (Section 9), which sets no breakpoints and
-needs 19 % fewer time points. The ramp also starts at 2.92 ns instead of
-6.2 ns. The sine deck at the slow corner gave a step of 60.74 ps, a DNL of
-0.339 LSB and an INL of 0.339 LSB (code LSB 62.25 ps, 10 undecided bits) in
-772 s of CPU, against 0.267 and 0.248 LSB with pulse sources. Its widths
-agree with the reference within one ramp step at all 78 codes, 56 of them
-equal. The falling-edge code 0 is one ramp step wider, which is one step of
-DNL. At that corner the sampled ckv phases are not aligned with the
-reference, so a part of a ramp step of offset is enough to move the worst
-code by one step. The fast corner was not run with the sine deck.
+The error of the trapezoidal rule grows as the square of the step.
 
-One run at tt still takes about 16 minutes of CPU, twice the plan, and the
-fast corner, not run with the sine deck, would take about 21 minutes, so
-the 13 runs of CI need about three CPU hours. The plan of 8 minutes a run is
-not met. The chain coupling of Section 7.2 would raise the cost again. Its
-longer step needs 14 % fewer conversions (216 at tt, 24 489 time points),
-but a point costs about 49 ms of CPU against 33 ms without the coupling,
-more than its 164 devices (16 %) explain. Newton iteration counts were not
-read for these runs. With the coupling, one ramp took 842 s of CPU at the
-slow corner and 1682 s at the fast corner, and ``make tdc`` at tt printed an
-analysis time of 1229 s. The analysis time that ngspice prints is not the
-CPU time of the process: in the two runs that gave both, it read 920 s
-against 842 s (slow) and 1293 s against 1206 s (sample 1), on the loaded
-machine.
+Accuracy rule for a cheaper ramp. The 10 ps run is itself not converged,
+so every candidate deck is judged at tt against a reference run whose step
+limit is 5 ps in both runs of the deck (plain ngspice, the header that
+signoff writes for tt, cell of commit 1765bc9). The 10 ps run of the same
+deck is compared with that reference in the same way and sets the bar. A
+candidate is accepted when all four of the following hold:
 
-What is left would change the measurement. A coarser ramp or a ramp over
-half a period would halve the time and read DNL more coarsely or for one edge
-kind a code, and a longer step limit stretches the chain as shown above.
+- ``step_ps`` differs from the reference by no more than the 10 ps run's does,
+- the number of codes, of the 78 of both edge kinds, whose width differs from
+  the reference is no larger than the 10 ps run's,
+- no code width differs from the reference by more ramp steps than the
+  10 ps run's largest difference,
+- ``dnl_lsb`` and ``inl_lsb`` each differ from the reference by no more than
+  the 10 ps run's do.
+
+The rule was written down before any candidate's result was read and is
+kept whatever the outcome. Among the accepted candidates the one with the
+fewest time points is taken.
+
+The reference and the 10 ps run (``signoff sim`` at tt) used the deck of
+commit 1765bc9, whose ramp ran one period and three steps. Both were cut to
+one period and two steps by dropping their last conversions, which gives
+exactly the shorter ramp, since no conversion depends on a later one. Every
+candidate ran the shorter ramp, in plain ngspice with the header of tt, and
+kept the 10 ps limit in the first run, so that ``step_ps`` and the ramp step
+are those of the 10 ps run. The candidates moved the warm-up to 5 ns and
+the first fref edge by the 13 conversions saved, so that the counted
+conversions sample the same ckv phases as the 10 ps run.
+
+The reference reads a step of 42.69 ps, a DNL of 0.341 LSB and an INL of
+0.341 LSB, both at the falling-edge code 0, and a code LSB of 43.75 ps. That
+code is 11 ramp steps wide in the reference and 10 in every run with a
+limit of 10 ps or more, so the 10 ps deck reads the worst DNL at tt one
+ramp step low. The runs are listed below against the reference. The time
+points are those of the first run and the ramp together (for the reference
+and the 10 ps run, of the three-step span they ran), and CPU is the user and
+system time of the process.
+
+======================  ===========  ======  =========  ==========  ========  =======  =======  ========
+Run                     Time points  CPU s   Codes      Largest     Step ps   DNL LSB  INL LSB  Accepted
+                                             differing  difference
+                                                        (steps)
+======================  ===========  ======  =========  ==========  ========  =======  =======  ========
+Reference, 5 ps         58 347       1853                           42.692    0.341    0.341
+10 ps, 20 ns warm-up    29 070       1201    30         1           42.792    0.226    0.275    bar
+10 ps, 5 ns warm-up     26 732       1053    31         1           42.792    0.225    0.275    no
+12 ps, 5 ns warm-up     22 413       906     26         1           42.792    0.221    0.329    no
+14 ps, 5 ns warm-up     19 328       838     32         1           42.792    0.221    0.250    no
+17 ps, 5 ns warm-up     16 061       699     32         1           42.792    0.219    0.233    no
+10 ps, looser Newton    28 985       1034    30         1           42.792    0.226    0.275    yes
+======================  ===========  ======  =========  ==========  ========  =======  =======  ========
+
+No candidate that saves time points meets the rule. Against the reference the DNL of the 10 ps run
+differs by 0.114 LSB and those of the candidates by 0.116 to 0.122 LSB, since
+each keeps the worst code at 10 ramp steps while its mean code width moves
+a little. The 5 ns warm-up also changes one code more, and the 14 and 17 ps
+limits change two codes more and move the INL by 0.091 and 0.107 LSB
+against 0.066 LSB. These differences are below the ramp resolution of
+0.125 LSB, but the rule is kept. The 12 ps limit failed only on the DNL, by
+0.006 LSB.
+
+The deck therefore keeps the 10 ps limit and the 20 ns warm-up, and its
+ramp now runs one period and two steps, as Section 5.1 prescribes, where it
+ran three. This saves 8 of 250 conversions at tt, about 3 % of the time
+points, and moves the INL at tt from 0.258 to 0.275 LSB, because the
+falling-edge code 17 is no longer crossed twice and reads 9 ramp steps
+where it read a mean of 8.5. The cut of 40 % is not
+reached. The 17 ps limit would have given it (45 % fewer time points).
+The last row kept the 10 ps limit and the 20 ns warm-up and loosened the
+Newton tolerances of both runs (``abstol=1e-10 vntol=1e-5``). Every code kept
+its width and ``step_ps`` moved by 0.4 fs, so it meets the rule, but it
+takes only 1.6 % fewer Newton iterations (115 759 against 117 672) on the
+same time points. It was not landed, since the corners and samples could not
+be run again in the time left. A looser reltol, gear integration and a
+shorter first run were not tried. The deck landed gives exactly the codes of
+the 10 ps run at tt in ``signoff sim`` (28 177 time points, commit 759e9e3).
 
 7.2 Alternating codes
 ---------------------
@@ -499,6 +532,11 @@ Behavioural (B) clock sources       KLU with the B sources failed at the       S
 stopped at the first step           first time step ("timestep too small")
 Slow ramp of the coupled TDC        The second ckv wave of the 6 ns first run  First run lengthened to 8 ns
 printed no figures                  had not reached tap 40 at a 72 ps step
+DNL at tt 0.226 LSB against 0.341   Trapezoidal error at the 10 ps step limit  Not fixed, since a 5 ps limit doubles the
+with a 5 ps step limit              keeps the falling-edge code 0 one ramp     time points (Section 7.1)
+                                    step short
+Step limits of 12 to 17 ps and a    Worst DNL 0.002 to 0.008 LSB further from  10 ps limit and 20 ns warm-up kept, only
+5 ns warm-up rejected               the 5 ps reference than the 10 ps run      the span cut to two steps (Section 7.1)
 ==================================  =========================================  ==========================================
 
 9 Testbench
@@ -513,15 +551,16 @@ source set four a period (Section 7.1). The first fref edge of the ramp is
 placed so that the ramp samples, at tt, the same ckv phases as the deck with
 pulse sources, whose fref pin rose 470.8 ps after a falling ckv pin.
 
-Each q is loaded with a kit
-inverter and 10 fF of route, and the supply enters through 1 Ω. The deck runs
-twice. The first run, 8 ns with fref held low, gives ``step_ps``, the mean
-tap delay over the 40 compared stages from the vdd/2 crossings of ``tap0`` to
-``tap40`` for one rising and one falling ckv edge, and ``span_ps``, 40 times
-that, together with the idle supply current. The second run is the ramp of
-Section 5.1 with the KLU solver. ``power_mw`` adds the idle chain power to
-the energy of a conversion times 50 MHz. If any measurement is missed, the
-deck prints no figures, so that a stale value never passes.
+Each q is loaded with a kit inverter and 10 fF of route, and the supply
+enters through 1 Ω. The deck runs twice. The first run, 8 ns with fref held
+low, gives ``step_ps``, the mean tap delay over the 40 compared stages from
+the vdd/2 crossings of ``tap0`` to ``tap40`` for one rising and one falling
+ckv edge, and ``span_ps``, 40 times that, together with the idle supply
+current. The second run is the ramp of Section 5.1 with the KLU solver.
+Both runs cap the step at 10 ps. The ramp's limit (``tmax``) and warm-up
+(``warmup_ns``) are set in the control block. ``power_mw`` adds the idle
+chain power to the energy of a conversion times 50 MHz. If any measurement
+is missed, the deck prints no figures, so that a stale value never passes.
 
 ``benches/tdc_transfer.py`` reads q of each conversion just before the next
 fref edge, counts a bit that is still within vdd/4 of mid-supply there in

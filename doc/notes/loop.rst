@@ -23,7 +23,10 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    with a clock of the DCO's period and two reference edges, and gives its
    step, its insertion delay for each ckv edge, its sampling instant and
    its clock-to-output. A short counter run gives the counter's delays
-   (doc/notes/model.rst, Section 3.1). The preset (band, fine
+   (doc/notes/model.rst, Section 3.1). The band search runs in sequence.
+   The three fine codes then run side by side, and the TDC and counter
+   runs side by side after them, since they need the period at code 128.
+   The preset (band, fine
    code for 900 MHz, high and low times in TDC steps, K_DCO as the slope of
    the fitted curve over 32 codes either side) follows from the fits.
 2. Settling run. The loop runs with the behavioural DCO (OpenVAF), TDC,
@@ -49,7 +52,7 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
    code, and the two phase-error trajectories are compared.
 
 1.1 Pre-roll of the logic
-~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In preset mode the logic loads its registers and then waits in its settle
 state for the serial dividers of 1/T_V and of the filter gains, about eight
@@ -76,14 +79,31 @@ commit ef52cf4).
 The transistor deck's operating point is found with the ring node ``n0``
 held at 0 V, which starts the ring, and the ring supply at its fitted
 running level. The bottom plates of the band units whose switch is off have
-no other DC path than that switch's leakage. With them free the operating
-point converged at tt and, through source stepping, at the fast corner, but
-not at the slow corner, where ngspice fell back on its transient operating
-point, a 10 us transient of the whole deck. The bench stops a run that
-starts a transient operating point and runs it again with the 15 plates
-held at 0 V in the operating point, where their leakage takes them. That
-converged at the slow corner and at tt, but not at the fast corner
-(Section 4).
+no other DC path than that switch's leakage. Left free, they failed the
+operating point at the slow corner, and held at 0 V (``.ic``) they failed it
+at the fast corner. In both cases ngspice fell back on its transient
+operating point, a 10 us transient of the whole deck. The deck therefore
+gives the 15 plates a starting guess of 0 V (``.nodeset``), where their
+leakage takes them, and leaves them free once the solution has converged.
+
+The three ways were tried on 5 ns scratch runs of the transistor deck at
+each corner, with the cells of commit 1765bc9 and the block fits of the
+loop bench in the clean-clone CI run of commit bac95ba, whose DCO is the
+same. The runs are listed below with their ngspice CPU time, which holds
+the operating point and 5 ns of transient.
+
+==========  ======================  ======================  ======================
+Corner      Plates free             Plates held at 0 V      Plates from 0 V
+==========  ======================  ======================  ======================
+tt          dynamic gmin, 36.6 s    dynamic gmin, 41.0 s    dynamic gmin, 30.8 s
+slow        transient op, stopped   dynamic gmin, 41.9 s    dynamic gmin, 36.1 s
+fast        source stepping, 73.8   transient op, stopped   source stepping, 82.4
+==========  ======================  ======================  ======================
+
+The bench still stops a run that starts a transient operating point. It
+then runs the deck again with the plates free, and after that with them
+held at 0 V, and logs each attempt, so a failed attempt shows in the
+bench's CPU time.
 
 Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
 which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On
@@ -93,8 +113,9 @@ period 0.05 % shorter. The transistor deck then runs at about 3.4 s of CPU a
 simulated nanosecond at tt. The whole transistor loop of the architecture
 (settle, measure and step on transistors, about 1.8 us after the preset)
 would take about 1.7 hours of CPU a corner, against a budget of 25 minutes,
-so the two shorter runs that the specification allows take its place. Even
-the transistor run alone, at 27 minutes of CPU, is over that budget.
+so the two shorter runs that the specification allows take its place. The
+transistor run alone took 27 minutes of CPU in earlier runs, and 705 to
+911 s at slow and tt on commit 4143e90 (Section 3).
 
 2 Figures
 ---------
@@ -140,9 +161,52 @@ bench does not have, so ``spur_dbc`` is not printed.
 3 Results
 ---------
 
-The runs of ``signoff sim signoff/kitdcsynth.toml loop`` with the pre-roll,
-on commits 3370390 (tt and fast) and ef52cf4 (slow), before the fitted
-delays of the model and the coupled TDC chains, are listed below. They ran
+The runs of ``signoff sim signoff/kitdcsynth.toml loop`` on commit 4143e90
+at tt and slow, with the fits side by side and the bottom plates started
+from 0 V, are listed below. The machine carried 8 to 11 simulations on 8
+cores during the runs. At both corners the operating point converged at the
+first try, through dynamic gmin stepping. The block fits took about 180 s
+of ngspice CPU and 3.2 minutes of wall time at tt. The fast corner was not
+run on this commit.
+
+============================  ====================  ====================
+Figure                        tt, 4143e90           slow, 4143e90
+============================  ====================  ====================
+Band, fine preset             19, 147               26, 109
+lock_ppm                      25.9                  30.5
+tone_dbc                      -47.2 (at 0.78 MHz)   -44.6 (at 0.78 MHz)
+settling_spur_dbc             -86.3                 -82.1
+Settled phase (cycle)         0.250                 0.219
+period_error_pct              0.02                  0.21
+power_mw                      5.21                  4.26
+agreement_pct                 1.65                  2.89
+agreement_dco_phase_pct       1.65                  2.89
+rerun_start_shift_cycles      0.000                 0.000
+transistor_free_running_ppm   -758                  -1430
+Count errors                  0 of 9                0 of 9
+First correction              -3 codes              -2 codes
+transistor_kdco_ratio         1.046                 1.048
+Tracking edge                 3                     3
+Settling run CPU (s)          83                    74
+Transistor run CPU (s)        911                   705
+Reruns CPU (s)                7                     7
+Script CPU (s)                9                     10
+Bench CPU (s)                 1188                  960
+Bench wall time (s)           1062                  834
+============================  ====================  ====================
+
+The same bench at tt on commit 5963b74, after a merge that left the cells
+and the model alone, gave every figure above again, in 1153 s of CPU
+(transistor run 892 s) and 1022 s of wall time.
+
+In the clean-clone CI run of commit bac95ba the fast bench took 1486 s of
+CPU and 24 minutes of wall time, with its fits in sequence, and the tt and
+slow benches gave no figure, since the coupled TDC chains of that commit
+failed the operating point both ways.
+
+The earlier runs of ``signoff sim signoff/kitdcsynth.toml loop`` with the
+pre-roll, on commits 3370390 (tt and fast) and ef52cf4 (slow), before the
+fitted delays of the model and the coupled TDC chains, are listed below. They ran
 on a machine carrying 10 to 13 simulations on 8 cores, so their CPU times
 are high. The README's results table gives the figures of the CI run of
 the final commit.
@@ -417,3 +481,13 @@ and fix.
        aligns on a sample taken one reference cycle earlier on ckr, and
        the host stops the run with an error if the logic becomes ready
        during the pre-roll
+   * - The bench paid about 150 s of CPU at slow for a first operating point
+       that was stopped at the transient operating point, and its block
+       fits took about 270 s of CPU one after the other (clean-clone CI run
+       of commit bac95ba)
+     - The plates were tried free first, which fails at slow, and held at
+       0 V, which fails at fast, so no one way served every corner
+     - The plates start from 0 V as a ``.nodeset`` and are then left free,
+       which converged at tt, slow and fast (Section 1.2). The fine codes,
+       then the TDC and counter runs, go side by side, at most three
+       ngspice processes at once

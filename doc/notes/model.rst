@@ -306,7 +306,8 @@ sampling instants that fit the codes.
 The TDC run took 51.5 s of CPU at tt in a scratch run on a loaded machine,
 against 57.0 s for the deck before (one reference edge, no q loads), so the
 second edge and the loads cost no more than the spread between runs. The
-model bench runs both decks at the corner and twice more at 95 % supply.
+model bench runs both decks at the corner, and once more at 95 % supply at
+tt.
 At slow the two edges sampled the chain at nearly the same fraction of a
 step, so the window is wider than a step. A scratch fit at fast with a
 897 MHz clock and the bench's fit at 905 MHz read sampling instants 17.5 ps
@@ -709,9 +710,10 @@ The ``model`` bench of ``signoff/kitdcsynth.toml`` runs
 ``python3 -m model.loop model`` once for each corner. It fits the blocks as
 the loop bench does (``doc/notes/loop.rst``), and also runs each fine bit
 alone from code 128 (code 0 for the MSB), which gives the eight bit steps
-less the curve's quadratic term. It fits the band's fine curve, TDC, counter,
-retimer and reference buffer again at 95 % of the corner's supply, and then
-runs two behavioural loops side by side.
+less the curve's quadratic term. At tt it also fits the blocks at 95 % of
+the supply for the drifted case below. The runs of a fit that do not depend
+on each other go side by side, at most three ngspice processes at once
+(Section 9.1).
 
 1. Cold start. The logic is built with ``RELEASE_CYCLES`` = 64, mode 0 is
    written before the release ends, and ``rst_n`` is pulsed at the start
@@ -719,12 +721,17 @@ runs two behavioural loops side by side.
    and tracking on its own. ``lock_us`` is the first rise of ``lock`` less
    the middle of the ``rst_n`` rise (0.45 ns). The host writes FCW 18.06
    20 ckr cycles after lock, and the run ends at 17 us.
-2. Drifted supply. The blocks are those fitted at 95 % supply, and the
-   logic starts in preset mode with the period and K_DCO calibrated at the
-   corner's own supply. The sag slows the DCO by about 7.7 % at tt, so the
-   preset band is the one that the band step predicts, with its own lock
-   code, as the logic's band hand-over would leave it. The FCW steps to
-   18.06 after 293 cycles.
+2. Drifted supply, at tt only. The blocks are those fitted at 95 % supply,
+   and the logic starts in preset mode with the period and K_DCO
+   calibrated at the corner's own supply. The sag slows the DCO by about
+   7.7 % at tt, so the preset band is the one that the band step predicts,
+   with its own lock code, as the logic's band hand-over would leave it.
+   The prediction comes from one run of the fitted band at fine code 128
+   and the sagged supply, and the fine curve, TDC and counter are then
+   fitted once, at the predicted band. The FCW steps to 18.06 after 293
+   cycles. The run starts beside the cold start, as soon as the nominal
+   fit is done. At slow and fast the bench says in its log that the case
+   runs at tt alone and prints no ``sag_`` figure.
 
 In both runs the output phase less 18.0 times the reference phase is read
 at each reference edge from 40 cycles before the host's step cycle to 200
@@ -748,12 +755,14 @@ figures are listed below.
      - Fitted gains, and rms residual over the largest phase error
    * - ``sag_bandwidth_mhz``, ``sag_peaking_db``
      - The same at 95 % supply with the nominal calibration, a printed
-       case that no row judges
+       case that no row judges (tt only)
    * - ``sag_tdc_step_ps``
-     - TDC step fitted at 95 % supply
+     - TDC step fitted at 95 % supply (tt only)
    * - ``model_cpu_s_per_us``, ``bench_cpu_s``
      - CPU time of the cold start a simulated microsecond, and of the
-       whole bench
+       whole bench with every ngspice process in it
+   * - ``bench_wall_s``
+     - Wall time of the bench from the start of the script
 
 The figures of ``signoff sim signoff/kitdcsynth.toml model`` with the
 fitted delays of Section 3.1 are listed below, for commit 7d58f9e at each
@@ -1096,6 +1105,128 @@ by its fitted delay and edge. The runs after the change are listed below.
      - 85 s
      - 7.7 s
 
+9.1 Bench CPU and wall time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of commit bac95ba the model bench took 769, 699
+and 819 s of CPU at tt, slow and fast, and 11 to 13 minutes of wall time
+each. Its fits ran one after the other. The sagged fine curve, TDC and
+counter ran at the fitted band, and then again at the band that the band
+step predicted from them (two bands over at tt and fast, one at slow). The
+drifted case ran at every corner. The bench now differs in four ways.
+
+1. One run at fine code 128 of the fitted band, at the sagged supply and
+   from the sagged running level, predicts the sagged band, so that the
+   sagged fine curve, TDC and counter run once. Where the prediction is the
+   fitted band, that run is the curve's own run at code 128.
+2. The runs of a fit that do not depend on each other go side by side.
+   The three fine codes start together, the TDC and counter runs follow as
+   soon as the period at code 128 is known, and the bit runs take the
+   slots that are left. The drifted case's fits and run go beside the cold
+   start. A semaphore in ``model/spice.py`` holds every bench to three
+   ngspice processes at once, and each process runs one thread. The band
+   search stays in sequence, since each run starts the ring's supply at the
+   running level of the run before it. ``bench_cpu_s`` still sums the CPU of
+   the script and of every ngspice process that it waited for, and the log
+   gives both parts.
+3. The drifted case, a printed case of finding B8 that no row judges, runs
+   at tt alone.
+4. A behavioural run's supply file, 120 MB for the cold start at tt, is no
+   longer parsed, which took 13.6 s of CPU. Only the loop bench's
+   transistor run reads its supplies, for the power.
+
+No deck was changed, so the same decks give the same figures. The 27 decks
+that the tt runs of commits 1765bc9 and 9db124e share are equal, less the
+paths of the folders. The two other decks of commit 1765bc9 were the
+sagged codes 96 and 160 at the fitted band. The runs of ``signoff sim
+signoff/kitdcsynth.toml model`` are listed below, on the same machine,
+which carried 7 to 11 simulations on 8 cores, so the CPU of one deck varied
+by up to 20 % between runs (the TDC run took 54.6 to 76.0 s at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Figure
+     - tt, 1765bc9
+     - tt, b586afa
+     - tt, 9db124e
+     - slow, 4143e90
+     - fast, 4143e90
+   * - ``lock_us``
+     - 8.654
+     - 8.654
+     - 8.654
+     - 8.955
+     - 8.954
+   * - ``bandwidth_mhz``
+     - 1.841
+     - 1.841
+     - 1.841
+     - 1.916
+     - 1.766
+   * - ``peaking_db``
+     - 0.7244
+     - 0.7244
+     - 0.7244
+     - 0.8486
+     - 0.6735
+   * - ``fit_residual``
+     - 0.01894
+     - 0.01894
+     - 0.01894
+     - 0.0183
+     - 0.02555
+   * - ``sag_bandwidth_mhz``
+     - 2.493
+     - 2.493
+     - 2.493
+     - not run
+     - not run
+   * - ``sag_tdc_step_ps``
+     - 48.51
+     - 48.51
+     - 48.51
+     - not run
+     - not run
+   * - Cold start CPU (s)
+     - 141
+     - 137
+     - 125
+     - 126
+     - 127
+   * - Script CPU (s)
+     - not logged
+     - not logged
+     - 24
+     - 13
+     - 17
+   * - ``bench_cpu_s``
+     - 805
+     - 678
+     - 562
+     - 376
+     - 417
+   * - Wall time (s)
+     - 800
+     - 356
+     - 280
+     - 263
+     - 291
+
+At tt the bench stays above its aim of about 450 s, because the drifted
+case keeps about 185 s there in the run of commit 9db124e (four DCO runs of
+about 10 s, TDC 48 s, counter 22 s and the drifted run 71 s). A shorter deck
+for any fit would move a fitted value. The cold start was not shortened
+either, since its 17 us leave about 3 us over the response window at the
+slowest lock seen (9.55 us, the planted fault at tt).
+
+The planted fault of Section 8.1 was run the same way at tt in a patched
+copy of commit 9db124e. It read ``lock_us`` 9.554, ``bandwidth_mhz``
+1.571, ``peaking_db`` 0.1955 and ``fit_residual`` 0.07643, so
+``bandwidth_low`` and ``model_fit`` missed, in 612 s of CPU and 308 s of
+wall time. Slow and fast were not run with the fault.
+
 10 Failures and fixes
 ---------------------
 
@@ -1173,3 +1304,10 @@ cause and fix.
      - 28 ns at steps of at most 10 ps, six ckr edges
      - Four ckr edges, the first fref edge at 1.5 ns and steps of at most
        20 ps, 21.6 s; the delays moved by 1.5 and 0.8 ps
+   * - The model bench took 699 to 819 s of CPU and 11 to 13 minutes of
+       wall time a corner (clean-clone CI run of commit bac95ba)
+     - The sagged fine curve, TDC and counter ran at two bands, every fit
+       ran after the one before, and the drifted case ran at every corner
+     - One run at fine 128 predicts the sagged band, independent runs go
+       side by side, at most three at once, and the drifted case runs at
+       tt alone (Section 9.1)

@@ -95,6 +95,9 @@ are those of both runs of the deck. The last column is the analysis time
 that ngspice prints, which is an elapsed time, on a machine running 7 to 11
 simulations on 8 cores. The slow and fast runs, made by one call, took
 1894 s of CPU together with their scripts.
+The deck of commit 8f8f636, which adds the print of the simulator's CPU
+time, gave the tt row again to the printed digits with ``deck_cpu_s`` of
+995.2 s.
 
 =======================  =======  =======  ========  =======  =======  =========  ===========  ========
 Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   Time points  Analysis

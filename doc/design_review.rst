@@ -477,10 +477,13 @@ The findings below came out of later work: the first from the model once its TDC
        the drifted case at tt alone (562 s at tt, 376 and 417 s at slow and
        fast, 4.4 to 4.9 minutes wall). The loop bench's fits run side by
        side. ``counter_check`` and ``bias_startup`` need 67 % and 68 % of
-       their Newton iterations.
+       their Newton iterations. The ``tdc_transfer`` ramp runs one period
+       and two steps, 3 % fewer time points, and step limits of 12 to 17 ps
+       failed its accuracy rule against a 5 ps reference, so the TDC's
+       share of the budget stays open (``tdc_cpu_budget``).
      - ``.ci/run`` prints the CPU of every run. DCO note, Section 4.3,
        model note, Section 9.1, loop note, Section 3, counter and bias
-       notes, Section 5.
+       notes, Section 5, TDC note, Section 7.1 (runs of commit 759e9e3).
    * - L7
      - With the start-up kick gate held low, ``bias_startup`` still printed
        ``settle_us`` (1.25 us), read from a 5 pA leakage current, and failed
@@ -510,3 +513,14 @@ The findings below came out of later work: the first from the model once its TDC
      - 5 ns scratch runs at tt, slow and fast, the ``loop`` bench at tt
        (commits 4143e90 and 5963b74) and slow (4143e90), and
        ``tests/test_model_loop.py``.
+   * - L10
+     - The ramp's 10 ps step limit is not converged. At tt a 5 ps run
+       reads DNL and INL 0.341 LSB against the deck's 0.226 and 0.275,
+       because falling-edge code 0 is 11 ramp steps wide there against 10.
+       The figures can read one ramp step (0.125 LSB) low, and three
+       mismatch samples sit within 0.011 LSB of the limit.
+     - serious
+     - None: a 5 ps limit doubles the ramp's time points. Open as
+       ``tdc_ramp_accuracy``.
+     - The 5 ps reference run at tt (plain ngspice, cell of commit
+       1765bc9), TDC note, Section 7.1.

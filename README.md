@@ -150,7 +150,7 @@ before it starts and stops with the names of those missing.
 | `make model CORNER=ff` | Builds, then runs the `model` bench at the corner: fits, then lock time, bandwidth and peaking from the behavioural loop | Non-zero while a row of the bench is missed at the corner |
 | `make dco` | Band coverage, overlap and fine step (`dco_tuning` bench) | Non-zero while a row is missed at the corner |
 | `make dco_step` | Phase kick and settling of fine-code carries (`dco_step` bench) | Non-zero while a row is missed at the corner |
-| `make tdc` | TDC step, span, DNL and INL (`tdc_transfer` bench, one corner without mismatch samples, 14 to 28 minutes of CPU) | Non-zero while a row is missed at the corner |
+| `make tdc` | TDC step, span, DNL and INL (`tdc_transfer` bench, one corner without mismatch samples, about 10 to 22 minutes of CPU) | Non-zero while a row is missed at the corner |
 | `make signoff` | `signoff run` on every configuration, then prints `signoff/pending` | Non-zero on `SIGNOFF FAIL`, which a missed row not in `signoff/pending` gives. A run whose failures are all pending ends `SIGNOFF OPEN` and exits 0 |
 | `make results RUN="..."` | Writes a run's results table into this file and the datasheet | Non-zero on a missing or garbled report |
 | `make build` | Python packages, the OpenVAF DCO and the Verilator logic | Non-zero on a failed build |

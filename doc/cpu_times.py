@@ -17,10 +17,15 @@ DECK_CPU = re.compile(rf"^deck_cpu_s = {NUMBER}\s*$", re.MULTILINE)
 
 
 def run_folders(root):
-    """Every folder of a sign-off output that holds one bench run."""
+    """Every folder of a sign-off output that holds one bench run.
+
+    A fault's folder holds the log of its own sign-off run, whose bench runs
+    lie below it, so only the innermost folders count.
+    """
     root = Path(root)
     found = sorted({path.parent for name in ("run.log", "command.log") for path in root.rglob(name)})
-    return [folder for folder in found if not any(parent in found for parent in folder.parents)]
+    inner = {parent for folder in found for parent in folder.parents}
+    return [folder for folder in found if folder not in inner]
 
 
 def cpu_of(folder):

@@ -46,3 +46,16 @@ def test_garbled_value_is_not_read(tmp_path):
 def test_empty_or_absent_folder_fails(tmp_path, capsys):
     assert cpu_times.main([str(tmp_path)]) == 1
     assert cpu_times.main([str(tmp_path / "absent")]) == 1
+
+
+def test_fault_runs_are_counted_below_the_fault_folder(tmp_path):
+    fault = tmp_path / "faults" / "model_slip"
+    write(fault, "run.log", "signoff: logs in run\nFAIL  spec\n")
+    write(fault / "run" / "spec" / "model" / "tt", "command.log", "bench_cpu_s = 400\n")
+    write(fault / "run" / "spec" / "model" / "fast", "command.log", "bench_cpu_s = 300\n")
+    write(tmp_path / "faults" / "logic_slip", "command.log", "1 failed\n")
+    rows, total = cpu_times.table(tmp_path)
+    assert dict(rows) == {"faults/model_slip/run/spec/model/tt": 400.0,
+                          "faults/model_slip/run/spec/model/fast": 300.0,
+                          "faults/logic_slip": None}
+    assert total == 700.0

@@ -25,32 +25,32 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the CI run of commit 3a2607e (signoff run in
-.ci/run on a clean clone, 2026-12-21 00:43), each the worst over the corners
-that its row names, with that corner in brackets.
+The figures below come from the clean-clone CI run of commit 4f84832
+(2026-12-21 19:08 UTC), each the worst over the corners that its row names,
+with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| dco_low | at most 720 MHz | 692.1 MHz (fast) | schematic | met |
-| dco_high | at least 960 MHz | 1355 MHz (slow) | schematic | met |
-| dco_overlap | at least 25 % | 37.4 % (slow) | schematic | met |
-| tdc_step | at most 100 ps | 64.1 ps (slow) | schematic | met |
-| tdc_span | at least 835 ps | 1284 ps (fast) | schematic | met |
-| tdc_dnl | at most 0.5 LSB | not measured |  | pending |
-| tdc_inl | at most 1 LSB | not measured |  | pending |
-| tdc_dnl_corners | at most 0.5 LSB | not measured |  | pending |
-| tdc_inl_corners | at most 1 LSB | not measured |  | pending |
-| lock_time | at most 20 us | not measured |  | pending |
-| bandwidth_low | at least 1.6 MHz | not measured |  | pending |
-| bandwidth_high | at most 2.4 MHz | not measured |  | pending |
-| peaking | at most 1.5 dB | not measured |  | pending |
+| dco_low | at most 720 MHz | 671.7 MHz (fast) | schematic | met |
+| dco_high | at least 960 MHz | 1358 MHz (slow) | schematic | met |
+| dco_overlap | at least 25 % | 33.21 % (slow) | schematic | met |
+| tdc_step | at most 100 ps | 60.74 ps (slow) | schematic | met |
+| tdc_span | at least 835 ps | 1219 ps (fast) | schematic | met |
+| tdc_dnl | at most 0.5 LSB | 0.7389 LSB (tt) | schematic | not met |
+| tdc_inl | at most 1 LSB | 0.6449 LSB (tt) | schematic | met |
+| tdc_dnl_corners | at most 0.5 LSB | 0.3406 LSB (slow) | schematic | met |
+| tdc_inl_corners | at most 1 LSB | 0.3406 LSB (slow) | schematic | met |
+| lock_time | at most 20 us | 8.955 us (slow) | model | met |
+| bandwidth_low | at least 1.6 MHz | 1.766 MHz (fast) | model | met |
+| bandwidth_high | at most 2.4 MHz | 1.916 MHz (slow) | model | met |
+| peaking | at most 1.5 dB | 0.8486 dB (slow) | model | met |
 | jitter | at most 15 ps | not measured |  | pending |
-| loop_lock_tt | at most 100 ppm | 1.3 ppm (tt) | model | met |
-| loop_lock | at most 100 ppm | 15.3 ppm (slow) | model | met |
+| loop_lock_tt | at most 100 ppm | 25.88 ppm (tt) | model | met |
+| loop_lock | at most 100 ppm | 30.54 ppm (slow) | model | met |
 | spur | at most -35 dBc | not measured |  | pending |
-| power | at most 25 mW | 4.76 mW (tt) | schematic | met |
-| agreement | at most 20 % | 39.7 % (slow) | model against schematic | not met |
-| logic_bench | at most 0 | 2 (tt) | RTL | not met |
+| power | at most 25 mW | 5.207 mW (tt) | schematic | met |
+| agreement | at most 20 % | 2.888 % (slow) | model against schematic | met |
+| logic_bench | at most 0 | 3 (tt) | RTL | not met |
 | logic_reset | at most 0 | 0 (tt) | RTL | met |
 | logic_setup | at least 0 ns | not measured |  | pending |
 | logic_hold | at least 0 ns | not measured |  | pending |
@@ -60,23 +60,23 @@ The design's own block rows, from the same run, are listed below.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| bias_settle | at most 1 us | 0.383 us (slow) | schematic | met |
+| bias_settle | at most 1 us | 0.28 us (slow) | schematic | met |
 | ref_hysteresis | at least 100 mV | 255.5 mV (slow) | schematic | met |
-| ref_edge | at most 100 ps | 51.0 ps (slow) | schematic | met |
-| out_edge | at most 100 ps | 84.8 ps (slow) | schematic | met |
-| out_duty_low | at least 45 % | 49.9 % (corner not recorded) | schematic | met |
-| out_duty_high | at most 55 % | 50.3 % (corner not recorded) | schematic | met |
-| retimer_errors | at most 0 | 0 (every corner) | schematic | met |
+| ref_edge | at most 100 ps | 50.96 ps (slow) | schematic | met |
+| out_edge | at most 100 ps | 84.85 ps (slow) | schematic | met |
+| out_duty_low | at least 45 % | 50.41 % (fast) | schematic | met |
+| out_duty_high | at most 55 % | 53.31 % (slow) | schematic | met |
+| retimer_errors | at most 0 | 0 (tt) | schematic | met |
 | retimer_resolve | at most 900 ps | 692 ps (slow) | schematic | met |
-| counter_errors | at most 0 | 0 (every corner) | schematic | met |
-| counter_wrap_errors | at most 0 | not measured |  | not in this run |
-| dco_margin | at least 960 MHz | not measured |  | not in this run |
-| dco_head_margin | at least 50 mV | not measured |  | not in this run |
-| dco_head_margin_cold | at least 50 mV | not measured |  | not in this run |
-| model_fit | at most 0.05 | not measured |  | not in this run |
-| loop_tone | at most -40 dBc | not measured |  | not in this run |
+| counter_errors | at most 0 | 0 (tt) | schematic | met |
+| counter_wrap_errors | at most 0 | 0 (tt) | schematic | met |
+| dco_margin | at least 960 MHz | 871.8 MHz (slow) | schematic | not met |
+| dco_head_margin | at least 50 mV | -282.6 mV (slow) | schematic | not met |
+| dco_head_margin_cold | at least 50 mV | -91.75 mV (slow) | schematic | not met |
+| model_fit | at most 0.05 | 0.02555 (fast) | model | met |
+| loop_tone | at most -40 dBc | -44.59 dBc (slow) | model | met |
 | dco_carry_kick | at most 0.1 | 0.029 (slow) | schematic | met |
-| dco_code_settle | at most 5 ns | 2.25 ns (tt) | schematic | met |
+| dco_code_settle | at most 5 ns | 2.253 ns (tt) | schematic | met |
 
 <!-- results end -->
 
@@ -135,7 +135,10 @@ it took 66 s with the build in place, on a machine running four other
 simulations (339 passed, 1 listed miss). `make loop` takes about 16 to 20 minutes
 of CPU a corner and `make model` about 6 to 9 minutes, and `doc/notes/loop.rst`
 and `doc/notes/model.rst` give the CPU time of each of their runs.
-`.ci/run` prints the CPU time of every bench run after each sign-off.
+`.ci/run` prints the CPU time of every bench run after each sign-off. The
+clean-clone CI run of commit 4f84832 took 62.4 minutes on 8 cores and its bench
+runs 377 minutes of CPU, against 60 minutes and about 240; the 13 `tdc_transfer`
+runs took 228 of those minutes (`ci_budget` in `signoff/pending`).
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.

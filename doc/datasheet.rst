@@ -133,8 +133,8 @@ skips calibration and starts the filter in SETTLE from the preset codes.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the clean-clone CI run of commit 4f84832
-(2026-12-21 19:08 UTC), each the worst over the corners that its row names,
+The figures below come from the clean-clone CI run of commit bed26dd
+(2026-12-21 20:15 UTC), each the worst over the corners that its row names,
 with that corner in brackets.
 
 ===============  ================  =================  =======================  =======

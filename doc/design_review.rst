@@ -481,7 +481,9 @@ The findings below came out of later work: the first from the model once its TDC
        and two steps, 3 % fewer time points, and step limits of 12 to 17 ps
        failed its accuracy rule against a 5 ps reference, so the TDC's
        share of the budget stays open (``tdc_cpu_budget``).
-     - ``.ci/run`` prints the CPU of every run. DCO note, Section 4.3,
+     - ``.ci/run`` prints the CPU of every run. The clean-clone CI run of
+       commit bed26dd took 47.4 minutes and 299 CPU minutes, the CPU still
+       over budget (``ci_budget``). DCO note, Section 4.3,
        model note, Section 9.1, loop note, Section 3, counter and bias
        notes, Section 5, TDC note, Section 7.1 (runs of commit 759e9e3).
    * - L7

@@ -25,8 +25,8 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the clean-clone CI run of commit 4f84832
-(2026-12-21 19:08 UTC), each the worst over the corners that its row names,
+The figures below come from the clean-clone CI run of commit bed26dd
+(2026-12-21 20:15 UTC), each the worst over the corners that its row names,
 with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
@@ -136,9 +136,9 @@ simulations (339 passed, 1 listed miss). `make loop` takes about 16 to 20 minute
 of CPU a corner and `make model` about 6 to 9 minutes, and `doc/notes/loop.rst`
 and `doc/notes/model.rst` give the CPU time of each of their runs.
 `.ci/run` prints the CPU time of every bench run after each sign-off. The
-clean-clone CI run of commit 4f84832 took 62.4 minutes on 8 cores and its bench
-runs 377 minutes of CPU, against 60 minutes and about 240; the 13 `tdc_transfer`
-runs took 228 of those minutes (`ci_budget` in `signoff/pending`).
+clean-clone CI run of commit bed26dd took 47.4 minutes on 8 cores and its bench
+runs 299 minutes of CPU, against 60 minutes and about 240; the 13 `tdc_transfer`
+runs took 193 of those minutes (`ci_budget` in `signoff/pending`).
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.

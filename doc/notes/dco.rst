@@ -419,6 +419,77 @@ wiring margin case misses 960 MHz at both ss crossings (Section 5.9), and
 the head is in triode at every crossing but the fast transistors with slow
 passives at -40 C, where it is 25 mV into saturation (Section 5.8).
 
+The crossings were run again on commit 7520363, with the bench that starts
+every run at the ring's running level and measures 4 cycles a sweep point
+(Section 4.3), four runs at a time. They are listed below. CPU is the
+simulator's ``deck_cpu_s``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_min_mhz``
+     - ``f_max_mhz``
+     - ``overlap_pct``
+     - ``fine_lsb_mhz``
+     - ``band_900``
+     - ``pushing_mhz_per_100mv``
+     - ``head_margin_mv``
+     - ``head_margin_cold_mv``
+     - ``f_max_margin_mhz``
+     - CPU
+   * - ss, 1.14 V, -40 C, wcs
+     - 375.2
+     - 1475.7
+     - 30.1
+     - 0.278
+     - 24
+     - 108.7
+     - -87.6
+     - -91.1
+     - 948.4
+     - 117 s
+   * - ff, 1.14 V, 125 C, bcs
+     - 541.0
+     - 1758.6
+     - 57.7
+     - 0.321
+     - 18
+     - 101.9
+     - -306.0
+     - -97.7
+     - 1160.9
+     - 124 s
+   * - ss, 1.14 V, 125 C, bcs
+     - 402.6
+     - 1378.8
+     - 46.1
+     - 0.323
+     - 24
+     - 124.4
+     - -316.3
+     - -147.3
+     - 884.8
+     - 121 s
+   * - ff, 1.26 V, -40 C, wcs
+     - 514.9
+     - 1875.7
+     - 44.9
+     - 0.259
+     - 18
+     - 39.5
+     - 60.2
+     - 58.5
+     - 1251.4
+     - 112 s
+
+Every crossing still covers 720 to 960 MHz with an overlap of at least 30 %,
+and the wiring margin case still misses 960 MHz at both ss crossings. The
+fast transistors with slow passives at -40 C read lower with the
+running-level start (f_min 514.9 against 542.4 MHz, f_max 1875.7 against
+1980.7 MHz). This is the start-up kick of review L4, which had raised the
+fast corner's frequencies. There the head is now 60 mV into saturation.
+
 The earlier cell, with MIM on the pins ``fine7`` to ``fine4`` and the LSB
 of w=0.49u, gave the figures below. They come from
 ``benches/dco_tuning.spice`` run with ngspice 45 in a scratch folder, with

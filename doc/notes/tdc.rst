@@ -220,26 +220,29 @@ eleven runs and their scripts.
 6 Crossings
 ===========
 
-The crossing runs are listed below. Each used ``signoff sim
-signoff/kitdcsynth.toml tdc_transfer --samples 0`` with the corner and
-``--at`` values given, outside CI.
+The crossing runs are listed below. They used ``signoff sim
+benches/crossings.toml tdc_transfer --corner C`` on commit 7520363, with the
+sine deck of Section 5.1, four runs at a time, outside CI. CPU is the
+simulator's ``deck_cpu_s``.
 
-=============================  =======================  =======  =======  =======  =======  ======  =======
-Case                           Command options          Step ps  Span ps  DNL LSB  INL LSB  CPU s   Commit
-=============================  =======================  =======  =======  =======  =======  ======  =======
-ss, 1.14 V, -40 C              ``--corner slow``        59.22    2369     0.339    0.248    953     9f401cf
-                               ``--at temp=-40``
-ff, 1.14 V, 125 C              not run
-ss transistors, bcs passives   not run separately
-ff transistors, wcs passives   not run separately
-=============================  =======================  =======  =======  =======  =======  ======  =======
+=============================  =======  =======  =======  =======  =========  ======
+Case                           Step ps  Span ps  DNL LSB  INL LSB  Undecided  CPU s
+                                                                   bits
+=============================  =======  =======  =======  =======  =========  ======
+ss, 1.14 V, -40 C, wcs         59.23    2369     0.270    0.308    4          438
+ff, 1.14 V, 125 C, bcs         38.55    1542     0.225    0.265    0          620
+ss, 1.14 V, 125 C, bcs         60.74    2430     0.341    0.341    10         413
+ff, 1.26 V, -40 C, wcs         30.48    1219     0.332    0.332    0          848
+=============================  =======  =======  =======  =======  =========  ======
 
-The crossing runs were made before the sine sources and were not repeated. At ss, 1.14 V and -40 C both operating points of the
-deck converged, so the ``uic`` start of the adjacent-tap design is no longer
-needed (Section 7.5). The ff, 1.14 V, 125 C case was not run for lack of
-time, since a ramp at the fast process takes about 28 minutes of CPU. The TDC and its testbench hold no
-kit resistor or capacitor, so the two passive crossings simulate the same
-netlist as the slow and fast corners.
+Every crossing meets the step, span, DNL and INL limits. The TDC and its
+testbench hold no kit resistor or capacitor, so the two passive crossings
+simulate the same netlist as the slow and fast corners, and they read the
+same figures as those corners in the CI run of commit bed26dd. At ss,
+1.14 V and -40 C both operating points of the deck converged, so the
+``uic`` start of the adjacent-tap design is no longer needed (Section 7.5).
+The figures carry the one-ramp-step uncertainty of the 10 ps step limit
+(Section 7.1).
 
 7 Known issues
 ==============

@@ -576,17 +576,17 @@ def fit_band(corner, band, kick, vring, band_ratio, log=print, bits=False, centr
             return pool.submit(oscillate, corner, band, code, kick, f"dco_b{band}_f{code}_{kind}", vring)
 
         # Fine curve, then the TDC and counter at the DCO's period, then the bits
-        curve = {code: dco(code, "curve") for code in (96, 160)}
+        jobs = {code: dco(code, "curve") for code in (96, 160)}
         if centre is None:
             centre = dco(128, "curve").result()
-        curve[128] = pool.submit(lambda: centre)
         chain_job = pool.submit(lambda: run_chain(corner, 1 / centre.frequency))
         count_job = pool.submit(lambda: counter_run(corner, 1 / centre.frequency))
         bit_codes = [0 if bit == 7 else 128 + 2**bit for bit in range(8)] if bits else []
         for code in bit_codes:
-            if code not in curve:
-                curve[code] = dco(code, "bit")
-        curve = {code: job.result() for code, job in curve.items()}
+            if code not in jobs:
+                jobs[code] = dco(code, "bit")
+        curve = {code: job.result() for code, job in jobs.items()}
+        curve[128] = centre
         for code in (128, 96, 160):
             log(f"fit: band {band:2d} fine {code:3d}: {curve[code].frequency / 1e6:8.2f} MHz from its running supply")
 

@@ -167,8 +167,179 @@ def fine_bank():
     raise NotImplementedError("fine bank")
 
 
+BUS_TRACKS = ["vss", "n2", "vss", "n1", "vss", "n0", "vss"]   # bottom to top
+BUS_WIDTH = 1.0        # node and shield tracks
+BUS_SPACE = 0.6        # node to shield, about 0.05 fF/um each side
+PART_GAP = 8.0         # between the parts, room for the supply straps
+RING_SUPPLY = 4.0      # vdda and vss rings, about 4 mA each on Metal3 and Metal4
+RING_SPACE = 1.0
+
+
+def edge_of(box, port):
+    """Which edge of a part's box a port touches."""
+    _, x1, y1, x2, y2 = port
+    bx1, by1, bx2, by2 = box
+    sides = {"left": abs(x1 - bx1), "right": abs(x2 - bx2), "bottom": abs(y1 - by1), "top": abs(y2 - by2)}
+    return min(sides, key=sides.get)
+
+
+def moved(port, dx, dy):
+    metal, x1, y1, x2, y2 = port
+    return (metal, snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy))
+
+
+def bounds(cell):
+    (x1, y1), (x2, y2) = cell.bounding_box()
+    return snap(x1), snap(y1), snap(x2), snap(y2)
+
+
 def dco():
-    raise NotImplementedError("top cell")
+    top = gdstk.Cell("dco")
+    ring, ring_ports = ring_core()
+    band, band_ports = band_bank()
+    fine, fine_ports = fine_bank()
+
+    # Floorplan: ring core below the node bus, band and fine banks above it
+    rx1, ry1, rx2, ry2 = bounds(ring)
+    bx1, by1, bx2, by2 = bounds(band)
+    fx1, fy1, fx2, fy2 = bounds(fine)
+    bus_height = len(BUS_TRACKS) * BUS_WIDTH + (len(BUS_TRACKS) - 1) * BUS_SPACE
+    bus_y = snap(ry2 - ry1 + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
+    bank_y = snap(bus_y + bus_height + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
+    offsets = {"ring": (-rx1, -ry1), "band": (-bx1, bank_y - by1),
+               "fine": (bx2 - bx1 + PART_GAP - fx1, bank_y - fy1)}
+    place(top, ring, *offsets["ring"])
+    place(top, band, *offsets["band"])
+    place(top, fine, *offsets["fine"])
+    parts = {"ring": (ring, ring_ports), "band": (band, band_ports), "fine": (fine, fine_ports)}
+    ports, boxes = {}, {}
+    for name, (cell, own) in parts.items():
+        x1, y1, x2, y2 = bounds(cell)
+        dx, dy = offsets[name]
+        boxes[name] = (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy))
+        ports[name] = {net: moved(port, dx, dy) for net, port in own.items()}
+    left = min(box[0] for box in boxes.values())
+    right = max(box[2] for box in boxes.values())
+
+    # Ring-node bus, each node between two shields and all three the full width
+    tracks = {}
+    for index, net in enumerate(BUS_TRACKS):
+        y = snap(bus_y + index * (BUS_WIDTH + BUS_SPACE))
+        rect(top, "Metal3", left, y, right, y + BUS_WIDTH)
+        if net != "vss":
+            tracks[net] = y
+    for name in parts:
+        for net, (metal, x1, y1, x2, y2) in ports[name].items():
+            if net not in tracks:
+                continue
+            y = tracks[net]
+            low, high = (y, y2) if y < y1 else (y1, y + BUS_WIDTH)
+            rect(top, "Metal4", x1, low, x2, high)
+            via(top, "Metal3", x1, y, x2, y + BUS_WIDTH)
+            via(top, "Metal3", x1, y1, x2, y2)
+    shields = [snap(bus_y + index * (BUS_WIDTH + BUS_SPACE)) for index, net in enumerate(BUS_TRACKS)
+               if net == "vss"]
+
+    # Supply rings, vdda inside vss, with the substrate ties under vss
+    margin = 2 * RING_SPACE
+    inner = (left - margin - RING_SUPPLY, -margin - RING_SUPPLY,
+             right + margin + RING_SUPPLY, max(box[3] for box in boxes.values()) + margin + RING_SUPPLY)
+    outer = (inner[0] - RING_SPACE - RING_SUPPLY, inner[1] - RING_SPACE - RING_SUPPLY,
+             inner[2] + RING_SPACE + RING_SUPPLY, inner[3] + RING_SPACE + RING_SUPPLY)
+    frame(top, "Metal3", inner, RING_SUPPLY)
+    substrate_ring(top, outer, RING_SUPPLY)
+
+    # Bus shields to the vss ring at both ends, on Metal4 over the vdda ring
+    for y in shields:
+        for x1, x2 in ((outer[0], left), (right, outer[2])):
+            rect(top, "Metal4", x1, y, x2, y + BUS_WIDTH)
+        via(top, "Metal3", left - BUS_WIDTH, y, left, y + BUS_WIDTH)
+        via(top, "Metal3", right, y, right + BUS_WIDTH, y + BUS_WIDTH)
+
+    # Supply straps in the gap between the banks, for ports on the facing edges
+    gap = boxes["band"][2]
+    gap_vdda = (gap + 1.0, gap + 1.0 + 2.5)
+    gap_vss = (gap + PART_GAP - 1.0 - 2.5, gap + PART_GAP - 1.0)
+    rect(top, "Metal3", gap_vdda[0], bank_y, gap_vdda[1], inner[3])
+    rect(top, "Metal4", gap_vss[0], bank_y, gap_vss[1], outer[3])
+    facing = {("band", "right"), ("fine", "left")}
+
+    # Part supplies to the rings, and signals out past the rings on Metal5
+    for name in parts:
+        for net, port in ports[name].items():
+            if net in tracks:
+                continue
+            metal, x1, y1, x2, y2 = port
+            side = edge_of(boxes[name], port)
+            if (name, side) in facing and net in ("vdda", "vss"):
+                column = gap_vdda if net == "vdda" else gap_vss
+                layer = "Metal3" if net == "vdda" else "Metal4"
+                rect(top, layer, min(x1, column[0]), y1, max(x2, column[1]), y2)
+            elif (name, side) in facing:
+                raise SystemExit(f"{name} port {net} faces the other bank, where only supplies can run")
+            elif net == "vdda":
+                strap(top, "Metal3", port, side, inner)
+            elif net == "vss":
+                strap(top, "Metal4", port, side, outer)
+            else:
+                end = strap(top, "Metal5", port, side, outer, beyond=True)
+                stack(top, "Metal3", "Metal5", x1, y1, x2, y2)
+                label(top, net, "Metal5", *end)
+                continue
+            if net == "vss":
+                via(top, "Metal3", x1, y1, x2, y2)
+    label(top, "vdda", "Metal3", (inner[0] + inner[2]) / 2, inner[3] - RING_SUPPLY / 2)
+    label(top, "vss", "Metal4", (outer[0] + outer[2]) / 2, outer[3] - RING_SUPPLY / 2)
+    for net, y in tracks.items():
+        label(top, net, "Metal3", (left + right) / 2, y + BUS_WIDTH / 2)
+    return top, {}
+
+
+def frame_boxes(box, width):
+    x1, y1, x2, y2 = box
+    return [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+            (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
+
+
+def frame(cell, metal, box, width):
+    for side in frame_boxes(box, width):
+        rect(cell, metal, *side)
+
+
+def strap(cell, metal, port, side, box, beyond=False):
+    """A strap from a port straight out of its part's edge to a ring, or past it.
+
+    Returns the centre of the strap's far end.
+    """
+    _, x1, y1, x2, y2 = port
+    reach = {"left": box[0], "right": box[2], "bottom": box[1], "top": box[3]}[side]
+    if beyond:
+        reach += {"left": -1.0, "right": 1.0, "bottom": -1.0, "top": 1.0}[side]
+    if side == "left":
+        rect(cell, metal, reach, y1, x2, y2)
+        return reach + 0.5, (y1 + y2) / 2
+    if side == "right":
+        rect(cell, metal, x1, y1, reach, y2)
+        return reach - 0.5, (y1 + y2) / 2
+    if side == "bottom":
+        rect(cell, metal, x1, reach, x2, y2)
+        return (x1 + x2) / 2, reach + 0.5
+    rect(cell, metal, x1, y1, x2, reach)
+    return (x1 + x2) / 2, reach - 0.5
+
+
+def substrate_ring(cell, box, width):
+    """The vss ring: ptap strips under Metal1 to Metal4, stacked all along."""
+    x1, y1, x2, y2 = box
+    gap = 0.6
+    strips = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+              (x1, y1 + width + gap, x1 + width, y2 - width - gap),
+              (x2 - width, y1 + width + gap, x2, y2 - width - gap)]
+    for sx1, sy1, sx2, sy2 in strips:
+        tie = kit_device("ptap1", w=f"{snap(sx2 - sx1)}u", l=f"{snap(sy2 - sy1)}u")
+        place(cell, tie, sx1, sy1)
+    for side in frame_boxes(box, width):
+        stack(cell, "Metal1", "Metal4", *side)
 
 
 PARTS = {"ring": ring_core, "band": band_bank, "fine": fine_bank, "dco": dco}

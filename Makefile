@@ -8,7 +8,7 @@ CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 REPORT   := $(BUILD)/signoff/kitdcsynth/report.json
 
-.PHONY: all build packages osdi cosim sizing test loop dco dco_step tdc model budget layout datasheet results signoff clean
+.PHONY: all build packages osdi cosim gds sizing test loop dco dco_step tdc model budget layout datasheet results signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -25,7 +25,7 @@ corner.ss   := slow
 corner.fast := fast
 corner.ff   := fast
 
-CORNER_GOALS := loop model dco dco_step tdc
+CORNER_GOALS := loop model dco dco_step tdc layout
 ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
 ifeq ($(corner.$(CORNER)),)
 $(error CORNER=$(CORNER) is not a corner: use tt, slow (or ss), fast (or ff))
@@ -49,6 +49,8 @@ tools.model    := $(tools.all) signoff
 tools.dco      := signoff ngspice
 tools.dco_step := signoff ngspice
 tools.tdc      := signoff ngspice
+tools.gds      :=
+tools.layout   := $(tools.all) signoff
 tools.signoff  := $(tools.all) iverilog signoff
 
 GOALS   := $(or $(MAKECMDGOALS),all)
@@ -67,7 +69,7 @@ packages: $(BUILD)/python-packages.stamp
 
 $(BUILD)/python-packages.stamp:
 	@mkdir -p $(BUILD)
-	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest gdstk klayout
 	@touch $@
 
 osdi: $(BUILD)/dco.osdi
@@ -81,6 +83,11 @@ cosim: $(BUILD)/pll_cosim_release64.so $(BUILD)/pll_cosim_release2.so
 $(BUILD)/pll_cosim_release%.so: rtl/*.sv model/pll_cosim.sv model/cosim.py
 	@mkdir -p $(BUILD)
 	$(PYTHON) -m model.cosim --release $* --out $(BUILD)
+
+gds: $(BUILD)/layout/dco.gds
+
+$(BUILD)/layout/dco.gds: layout/dco.py
+	$(PYTHON) layout/dco.py --out $@
 
 sizing:
 	$(PYTHON) sizing/tables.py
@@ -111,7 +118,13 @@ dco_step:
 tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
 
-budget layout datasheet:
+# Draws the DCO, checks and extracts it, then reruns the loop on it
+layout: build
+	signoff run signoff/dco.toml --only drc,lvs,pex
+	signoff extract signoff/dco.toml dco
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+budget datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # ----------------------------------------------------------------------------

@@ -119,7 +119,7 @@ tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
 
 # Draws the DCO, checks and extracts it, then reruns the loop on it
-layout: build
+layout: build gds
 	signoff run signoff/dco.toml --only drc,lvs,pex
 	signoff extract signoff/dco.toml dco
 	signoff sim $(CONFIG) loop --corner $(CORNER)

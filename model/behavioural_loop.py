@@ -130,7 +130,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
                ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=(),
-               guessed=()):
+               guessed=(), reference_shift=0.0):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -162,6 +162,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     tracking starts at that reference edge. grounded lists nodes held at
     0 V in the operating point, as kick is, and guessed nodes that the
     operating point starts from 0 V (.nodeset) and then leaves free.
+    reference_shift delays the reference source, and the end of the run,
+    by that many seconds.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -191,7 +193,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     f_max = 1.02 * max(dco_frequency(fit, preset["band"], preset["fine"]),
                        fcw_start * F_REF, fcw_step * F_REF)
     max_step = 1.0 / (50 * f_max)
-    stop = stop_ns * 1e-9
+    if not 0 <= reference_shift < 1 / F_REF:
+        raise LoopError(f"reference shift {reference_shift:.4g} s lies outside one reference period")
+    stop = stop_ns * 1e-9 + reference_shift
 
     # Host
     start_cycle = release_cycles + 4 if host_start is None else host_start
@@ -231,7 +235,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
 
     # Reference and enable pins
     lines += _section("Reference and enable")
-    lines += ["v_fref  fref_src  0  PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)",
+    lines += [f"v_fref  fref_src  0  PULSE(0 {{vdd}} {2e-9 + reference_shift:.6g} 100p 100p 9.9n 20n)",
               "r_fref  fref_src  fref  50"]
     if bias_on:
         # rst_n is high in the operating point and pulsed low, so that the

@@ -19,7 +19,7 @@ from measure.bandwidth import step_fit_search
 from measure.edges import edge_times
 from measure.frequency import frequency_error_ppm, phase_error_cycles
 from measure.power import average_power_mw
-from measure.spur import reference_spur_dbc
+from measure.spur import NotLocked, lock_check, reference_spur_dbc
 from measure.tone import largest_tone_dbc
 from measure.vcd import bus_at, read_vcd
 from measure.waveform import read_wrdata
@@ -32,7 +32,8 @@ FCW = 18.0
 FCW_STEP = 18.06
 PRESET_PHASE = 0.3
 PHASE_OFFSET = 0.25
-SETTLING_CODES_OFF = 4       # about 1000 ppm, so that only acquisition meets the lock row
+SETTLING_CODES_OFF = 4       # at least, and at least SETTLING_OFFSET_PPM
+SETTLING_OFFSET_PPM = 1000   # so that only acquisition meets the lock row
 LOCK_WINDOW_CYCLES = 0.125   # largest settled phase error from the lock point
 RELEASE_CYCLES = 2
 TRACKING_CYCLE = 13          # reference edge by which tracking has begun (12 in the tt settling run)
@@ -43,6 +44,10 @@ TONE_CYCLES = 136            # two periods of fR/64 and some
 MEASURE_CYCLES = 30          # last cycles of the tone window
 STEP_CYCLES = 150            # the period estimate needs about 130 cycles after the step
 TRANSISTOR_CYCLES = 10
+SPUR_CYCLES = 4              # locked window of the spur run, whole reference periods
+SPUR_SETTLE_CYCLES = 1       # tracking cycles before the window
+SPUR_HANDOVER = 2            # the spur run reads no free-running cycles, so it tracks from edge 2
+TRACK_STATE = 5              # sequencer state code while tracking
 FREE_RUN_FIRST = 1           # reference edge from which the held DCO has settled
 RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
 BEFORE_STEP_CYCLES = 40
@@ -57,6 +62,7 @@ PROBES = ["ckr", "xpll.ckv_cnt", "xpll.ckv_tdc"] + [f"cnt{bit}" for bit in range
 FINE_BITS = [f"d_fine{bit}" for bit in range(7, -1, -1)]
 PHASE_BITS = [f"d_pe{bit}" for bit in range(16, -1, -1)]
 PERIOD_BITS = [f"d_ip{bit}" for bit in range(19, -1, -1)]
+STATE_BITS = [f"d_st{bit}" for bit in range(2, -1, -1)]
 
 # ----------------------------------------------------------------------------
 # Preset from the fits
@@ -78,6 +84,12 @@ def preset_from(block_fit):
         "phase_offset": PHASE_OFFSET,
         "preset_phase": PRESET_PHASE,
     }
+
+
+def settling_codes(preset):
+    """Codes above the lock code at which the settling run starts."""
+    codes = int(np.ceil(SETTLING_OFFSET_PPM * 1e-6 * FCW * F_REF / preset["kdco"]))
+    return max(SETTLING_CODES_OFF, codes)
 
 
 def model_fit(block_fit):
@@ -170,12 +182,17 @@ class Run:
 # ----------------------------------------------------------------------------
 
 
-def bottom_plates():
-    """Bottom-plate nodes of the DCO's band units, as named in its cell."""
-    text = (ROOT / "cells" / "dco.spice").read_text()
-    nodes = sorted(set(re.findall(r"^x\S+\s+n\d\s+(bb\d+_\d+)\s+cap_cmim\b", text, re.MULTILINE)))
-    if not nodes:
-        raise SystemExit("no band-unit bottom plate (bbK_N on a cap_cmim) found in cells/dco.spice")
+def bottom_plates(netlist=ROOT / "cells" / "dco.spice"):
+    """Bottom-plate nodes of the DCO's band units, as named in the dco subcircuit of netlist.
+
+    The netlist is the one the run reads, so that a DCO of another origin is
+    read for its own nodes.
+    """
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+dco\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise SystemExit(f"no dco subcircuit in {netlist}")
+    nodes = sorted(set(re.findall(r"^x\S+\s+n\d\s+(bb\d+_\d+)\s+cap_cmim\b", found.group(0), re.MULTILINE)))
     return [f"xpll.xdco.{node}" for node in nodes]
 
 
@@ -204,8 +221,12 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
     if not joined:
         paths = attempt()
     else:
-        plates = bottom_plates()
+        plates = bottom_plates(corner.netlist)
         tries = [("started from 0 V", dict(guessed=plates)), ("free", {}), ("held at 0 V", dict(grounded=plates))]
+        if not plates:
+            log(f"no band-unit bottom plate (bbK_N on a cap_cmim) in the dco of {corner.netlist}, "
+                "so the operating point is tried with no plate guess")
+            tries = tries[1:2]
         for index, (how, plate_options) in enumerate(tries):
             try:
                 paths = attempt(**plate_options)
@@ -423,7 +444,132 @@ def rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log):
     log(f"rerun at the transistor DCO's phase: {np.round(tracks['rerun_dco_phase'], 4).tolist()}")
     return {"agreement": agreement_pct(model_track, track),
             "agreement_dco_phase": agreement_pct(tracks["rerun_dco_phase"], track),
-            "shift": offset, "free_ppm": free_ppm, "cpu": cpu}
+            "shift": offset, "free_ppm": free_ppm, "free_running": free_running, "fit": rerun_fit, "cpu": cpu}
+
+
+# ----------------------------------------------------------------------------
+# Spur run
+# ----------------------------------------------------------------------------
+
+
+def spur_preset(block_fit, preset, free_running):
+    """The preset with the fine code at which the transistor DCO runs nearest FCW times f_ref.
+
+    The transistor DCO's offset from the fitted curve, read at the preset
+    code before tracking, is taken to hold at the codes nearby.
+    """
+    offset = free_running - block_fit.frequency(preset["fine"])
+    return dict(preset, fine=int(round(block_fit.fine_for(FCW * F_REF - offset))))
+
+
+def tracking_start(run):
+    """Index of the first reference edge whose sample the logic took while tracking.
+
+    The logic that tracks from the sample of edge k shows the tracking state
+    just before edge k + 2, as its first code off the preset does.
+    """
+    states = run.codes_at_edges(STATE_BITS)
+    tracking = np.flatnonzero(states == TRACK_STATE)
+    if tracking.size == 0:
+        raise SystemExit("the logic never reached its tracking state")
+    return int(tracking[0]) - 2
+
+
+def first_error(run):
+    """The logic's phase error at its first tracking sample, and that sample's edge."""
+    first = tracking_start(run)
+    codes = run.codes_at_edges(PHASE_BITS)
+    codes = np.where(codes >= 2**16, codes - 2**17, codes) / 4096
+    return float(codes[first + 2]), first
+
+
+def reference_shift(corner, block_fit, preset, rerun_fit, log):
+    """Delay of the reference that starts the spur run's tracking at the lock point.
+
+    At FCW 18.0 the reference accumulator keeps its fraction, so the first
+    tracking error is set by the DCO's phase at the reference edge. A
+    behavioural run from the rerun's start, which matched the transistor
+    run's first tracking error, gives that error at the spur run's code, and
+    the reference is delayed by its distance above the lock point. A later
+    reference edge meets a later DCO phase and reads a smaller error.
+    """
+    stop_cycle = SPUR_HANDOVER + 4
+    options = dict(fcw_start=FCW, fit_values=rerun_fit, handover=SPUR_HANDOVER)
+    plan = loop_run(corner, "spur_plan", block_fit, preset, set(), 10**4, stop_cycle, log, **options)
+    error, _ = first_error(plan)
+    shift = ((error - PHASE_OFFSET) % 1) / (FCW * F_REF)
+    check = loop_run(corner, "spur_plan_shifted", block_fit, preset, set(), 10**4, stop_cycle, log,
+                     reference_shift=shift, **options)
+    planned, _ = first_error(check)
+    log(f"spur plan: first tracking error {error:.4f} cycle, {planned:.4f} with the reference "
+        f"{shift * 1e12:.1f} ps later")
+    return shift, planned, plan.cpu_s + check.cpu_s
+
+
+def spur_window(run, first):
+    """Edges, and the logic's phase error and state at each reference edge, of the locked window.
+
+    The window takes every whole reference cycle from SPUR_SETTLE_CYCLES
+    after the first tracking sample whose phase error the logic has
+    registered before the run ends, 1.5 cycles after its edge.
+    """
+    start = first + SPUR_SETTLE_CYCLES
+    readout = 1.75 / F_REF
+    last = np.flatnonzero(run.ref + readout <= run.t[-1])
+    cycles = min(int(last[-1]) + 1, run.ref.size - 1) - start if last.size else 0
+    if cycles < SPUR_CYCLES:
+        raise SystemExit(f"the spur run holds {max(cycles, 0)} whole tracking cycles from reference edge {start}, "
+                         f"not {SPUR_CYCLES}")
+    edges, _, _ = run.window(start, cycles)
+    times = run.ref[start:start + cycles] + readout
+    codes = bus_at(run.logic, PHASE_BITS, times)
+    settled = np.where(codes >= 2**16, codes - 2**17, codes) / 4096
+    states = bus_at(run.logic, STATE_BITS, times)
+    move = run.phase(start, cycles)
+    return edges, settled, states, move, start, cycles
+
+
+def spur_figure(run, step_cycles, log):
+    """The reference spur of the locked window, or None with the reason logged.
+
+    A locked loop holds the output phase within one TDC step (step_cycles,
+    in DCO cycles) over the window, since it corrects any larger error.
+    """
+    first = tracking_start(run)
+    edges, settled, states, move, start, cycles = spur_window(run, first)
+    log(f"spur window: reference edges {start} to {start + cycles}, logic phase error "
+        f"{np.round(settled, 4).tolist()}, output phase against FCW {np.round(move, 4).tolist()}")
+    print(f"spur_window_cycles = {cycles}")
+    print(f"spur_settled_phase_cycles = {np.mean(settled):.4g}")
+    print(f"spur_phase_move_cycles = {np.ptp(move):.4g}")
+    if np.any(states != TRACK_STATE):
+        log(f"the logic's state reads {states.tolist()} over the spur window, not tracking ({TRACK_STATE}) "
+            "throughout, so no spur_dbc is printed")
+        return None
+    try:
+        return reference_spur_dbc(edges, F_REF, settled, PHASE_OFFSET, LOCK_WINDOW_CYCLES,
+                                  output_phase=move, max_move=step_cycles)
+    except NotLocked as reason:
+        log(f"the spur window is not locked: {reason}; no spur_dbc is printed")
+        return None
+
+
+def spur_stage(corner, block_fit, preset, reruns, log, **options):
+    """Spur run: every block on transistors at FCW 18.0, tracking from the lock point.
+
+    The preset takes the code that the transistor run's free-running
+    frequency asks for, and the reference is delayed so that tracking starts
+    at the lock point. It needs the transistor run and the reruns.
+    """
+    locked_preset = spur_preset(block_fit, preset, reruns["free_running"])
+    shift, planned, plan_cpu = reference_shift(corner, block_fit, locked_preset, reruns["fit"], log)
+    run = loop_run(corner, "spur", block_fit, locked_preset, ALL_BLOCKS, 10**4,
+                   SPUR_HANDOVER + 1 + SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1, log,
+                   fcw_start=FCW, handover=SPUR_HANDOVER, reference_shift=shift, **options)
+    error, _ = first_error(run)
+    return {"spur": spur_figure(run, block_fit.step * FCW * F_REF, log), "fine": locked_preset["fine"],
+            "shift": shift, "planned": planned, "error": error, "plan_cpu": plan_cpu, "cpu": run.cpu_s,
+            "run": run}
 
 
 def main(argv=None):
@@ -451,7 +597,7 @@ def main(argv=None):
     # the fitted lock code, and transistor run (every block of pll_analog)
     # from the fitted lock code. They share no result, so they run side by
     # side, one ngspice thread each.
-    settling_preset = dict(preset, fine=preset["fine"] + SETTLING_CODES_OFF)
+    settling_preset = dict(preset, fine=preset["fine"] + settling_codes(preset))
     step_cycle = PREROLL_TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling_job = pool.submit(loop_run, corner, "settling", block_fit, settling_preset, set(), step_cycle,
@@ -474,7 +620,7 @@ def main(argv=None):
         raise SystemExit(f"tracking began at reference edge {first}, too late for the window before the step")
     edges, start, stop = settling.window(first + SETTLE_CYCLES, TONE_CYCLES)
     tone, tone_offset = largest_tone_dbc(edges, F_REF / 64, F_REF / 2)
-    spur = reference_spur_dbc(edges, F_REF)
+    tone_edges = edges
     lock_first = first + SETTLE_CYCLES + TONE_CYCLES - MEASURE_CYCLES
     edges, _, _ = settling.window(lock_first, MEASURE_CYCLES)
     _, lock_ppm = frequency_error_ppm(edges, FCW * F_REF)
@@ -494,9 +640,13 @@ def main(argv=None):
     else:
         log(f"settled phase {np.mean(settled):.4g} cycle lies {settled_off:.4g} cycle off the lock point, "
             f"so no lock_ppm is printed ({abs(lock_ppm):.4g} ppm)")
-    # The spur row needs a locked transistor run, which the ten-cycle
-    # transistor run is not, so the settling run's spur has a name of its own.
-    print(f"settling_spur_dbc = {spur:.4g}")
+    # The spur row is read on the transistor spur run, so the settling run's
+    # spur has a name of its own.
+    try:
+        spur = reference_spur_dbc(tone_edges, F_REF, settled, PHASE_OFFSET, LOCK_WINDOW_CYCLES)
+        print(f"settling_spur_dbc = {spur:.4g}")
+    except NotLocked as reason:
+        log(f"the settling run is not locked: {reason}; no settling_spur_dbc is printed")
     print(f"tone_dbc = {tone:.4g}")
     print(f"tone_offset_mhz = {tone_offset / 1e6:.4g}")
     print(f"settled_phase_cycles = {np.mean(settled):.4g}")
@@ -527,6 +677,8 @@ def main(argv=None):
 
     reruns = rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log)
 
+    spur = spur_stage(corner, block_fit, preset, reruns, log)
+
     print(f"power_mw = {power:.4g}")
     print(f"agreement_pct = {reruns['agreement']:.4g}")
     print(f"agreement_dco_phase_pct = {reruns['agreement_dco_phase']:.4g}")
@@ -540,6 +692,14 @@ def main(argv=None):
     print(f"transistor_tracking_edge = {first_t}")
     print(f"transistor_cpu_s = {transistor.cpu_s:.4g}")
     print(f"rerun_cpu_s = {reruns['cpu']:.4g}")
+    if spur["spur"] is not None:
+        print(f"spur_dbc = {spur['spur']:.4g}")
+    print(f"spur_fine_code = {spur['fine']}")
+    print(f"spur_reference_shift_ps = {spur['shift'] * 1e12:.4g}")
+    print(f"spur_planned_first_error_cycles = {spur['planned']:.4g}")
+    print(f"spur_first_error_cycles = {spur['error']:.4g}")
+    print(f"spur_plan_cpu_s = {spur['plan_cpu']:.4g}")
+    print(f"spur_cpu_s = {spur['cpu']:.4g}")
     print(f"bench_cpu_s = {cpu_seconds(log):.4g}")
     print(f"bench_wall_s = {time.time() - START:.4g}")
     if errors or not right_sign:

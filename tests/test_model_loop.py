@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model import behavioural_loop, loop
+from model import behavioural_loop, fit, loop
 from model.spice import Corner
 
 
@@ -41,7 +41,7 @@ class BlockFit:
 
 
 def run(transistor, log=print):
-    corner = Corner("tt", 1.2, 25, Path("header"), Path("cells"), Path("folder"))
+    corner = Corner("tt", 1.2, 25, Path("header"), loop.ROOT / "cells" / "dco.spice", Path("folder"))
     return loop.loop_run(corner, "transistor", BlockFit(), {}, transistor, 100, 10, log)
 
 
@@ -73,3 +73,52 @@ def test_three_failed_operating_points_raise(deck):
 def test_behavioural_run_leaves_the_plates_alone(deck):
     run(set())
     assert deck.tries == [((), ())]
+
+
+def test_plates_are_read_from_the_netlist_of_the_run(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nxc1 n0 bb9_9 cap_cmim w=1u l=1u\n.ends other\n"
+                       + (loop.ROOT / "cells" / "dco.spice").read_text())
+    assert loop.bottom_plates(netlist) == loop.bottom_plates()
+
+
+def test_netlist_without_plates_runs_one_try(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dco a b\nr1 a b 1k\n.ends dco\n")
+    assert loop.bottom_plates(netlist) == []
+
+
+def test_netlist_without_a_dco_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(SystemExit, match="no dco subcircuit"):
+        loop.bottom_plates(netlist)
+
+
+# ----------------------------------------------------------------------------
+# Presets that follow the measured DCO
+# ----------------------------------------------------------------------------
+
+def line_fit(k_fine):
+    values = dict(corner="tt", band=19, f_center=900e6, k_fine=k_fine, k_fine2=0.0, band_ratio=0.06, duty=0.5,
+                  step=48e-12, retimer_delay=3e-10, ring_supply=1.03, reference_delay=3e-10,
+                  reference_edge=3e-11, tdc_insertion_rise=1.7e-10, tdc_insertion_fall=1.8e-10,
+                  tdc_aperture=3.3e-10, tdc_clk_to_q=5.9e-10, counter_clk_to_q=3.5e-10,
+                  counter_sample_to_q=3.3e-10)
+    return fit.Fit(**values)
+
+
+@pytest.mark.parametrize("kdco, codes", [(277e3, 4), (332e3, 4), (100e3, 10), (70e3, 13)])
+def test_settling_start_stays_above_1000_ppm(kdco, codes):
+    assert loop.settling_codes({"kdco": kdco}) == codes
+
+
+@pytest.mark.parametrize("free_running, fine", [(900e6 - 600e3, 130), (900e6 + 900e3, 125), (900e6, 128)])
+def test_spur_preset_moves_the_code_by_the_transistor_offset(free_running, fine):
+    preset = {"band": 19, "fine": 128, "kdco": 300e3}
+    assert loop.spur_preset(line_fit(300e3), preset, free_running)["fine"] == fine
+
+
+def test_spur_preset_follows_the_fitted_gain_not_a_fixed_one():
+    preset = {"band": 19, "fine": 128, "kdco": 150e3}
+    assert loop.spur_preset(line_fit(150e3), preset, 900e6 - 600e3)["fine"] == 132

@@ -48,6 +48,7 @@ SPUR_CYCLES = 4              # locked window of the spur run, whole reference pe
 SPUR_SETTLE_CYCLES = 1       # tracking cycles before the window
 SPUR_HANDOVER = 2            # the spur run reads no free-running cycles, so it tracks from edge 2
 TRACK_STATE = 5              # sequencer state code while tracking
+SPUR_CODE_SPAN = 2           # fine codes; a locked loop dithers one code about its lock code
 FREE_RUN_FIRST = 1           # reference edge from which the held DCO has settled
 RESPONSE_CYCLES = 200        # after the FCW step, about three integral time constants
 BEFORE_STEP_CYCLES = 40
@@ -525,26 +526,38 @@ def spur_window(run, first):
     codes = bus_at(run.logic, PHASE_BITS, times)
     settled = np.where(codes >= 2**16, codes - 2**17, codes) / 4096
     states = bus_at(run.logic, STATE_BITS, times)
+    fine = run.codes_at_edges(FINE_BITS)[start:start + cycles + 1]
     move = run.phase(start, cycles)
-    return edges, settled, states, move, start, cycles
+    return edges, settled, states, fine, move, start, cycles
 
 
 def spur_figure(run, step_cycles, log):
     """The reference spur of the locked window, or None with the reason logged.
 
     A locked loop holds the output phase within one TDC step (step_cycles,
-    in DCO cycles) over the window, since it corrects any larger error.
+    in DCO cycles) over the window, since it corrects any larger error, and
+    its code within SPUR_CODE_SPAN codes, where a pull-in moves it further.
     """
-    first = tracking_start(run)
-    edges, settled, states, move, start, cycles = spur_window(run, first)
+    try:
+        first = tracking_start(run)
+    except SystemExit as reason:
+        log(f"{reason}, so no spur_dbc is printed")
+        return None
+    edges, settled, states, fine, move, start, cycles = spur_window(run, first)
     log(f"spur window: reference edges {start} to {start + cycles}, logic phase error "
-        f"{np.round(settled, 4).tolist()}, output phase against FCW {np.round(move, 4).tolist()}")
+        f"{np.round(settled, 4).tolist()}, fine code {fine.tolist()}, "
+        f"output phase against FCW {np.round(move, 4).tolist()}")
     print(f"spur_window_cycles = {cycles}")
     print(f"spur_settled_phase_cycles = {np.mean(settled):.4g}")
     print(f"spur_phase_move_cycles = {np.ptp(move):.4g}")
+    print(f"spur_code_span = {np.ptp(fine)}")
     if np.any(states != TRACK_STATE):
         log(f"the logic's state reads {states.tolist()} over the spur window, not tracking ({TRACK_STATE}) "
             "throughout, so no spur_dbc is printed")
+        return None
+    if np.ptp(fine) > SPUR_CODE_SPAN:
+        log(f"the fine code moves over {np.ptp(fine)} codes in the spur window, more than {SPUR_CODE_SPAN}, "
+            "so the loop is still pulling in and no spur_dbc is printed")
         return None
     try:
         return reference_spur_dbc(edges, F_REF, settled, PHASE_OFFSET, LOCK_WINDOW_CYCLES,
@@ -566,8 +579,9 @@ def spur_stage(corner, block_fit, preset, reruns, log, **options):
     run = loop_run(corner, "spur", block_fit, locked_preset, ALL_BLOCKS, 10**4,
                    SPUR_HANDOVER + 1 + SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1, log,
                    fcw_start=FCW, handover=SPUR_HANDOVER, reference_shift=shift, **options)
-    error, _ = first_error(run)
-    return {"spur": spur_figure(run, block_fit.step * FCW * F_REF, log), "fine": locked_preset["fine"],
+    spur = spur_figure(run, block_fit.step * FCW * F_REF, log)
+    error = first_error(run)[0] if np.any(run.codes_at_edges(STATE_BITS) == TRACK_STATE) else float("nan")
+    return {"spur": spur, "fine": locked_preset["fine"],
             "shift": shift, "planned": planned, "error": error, "plan_cpu": plan_cpu, "cpu": run.cpu_s,
             "run": run}
 

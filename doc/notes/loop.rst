@@ -50,6 +50,11 @@ corner's models from ``$SIGNOFF_HEADER``. It has three parts.
 4. Rerun. The behavioural loop runs again from the same start, with its
    DCO moved to the transistor DCO's free-running frequency at the preset
    code, and the two phase-error trajectories are compared.
+5. Spur run. Every block is a transistor again, at FCW 18.0 with no step.
+   The DCO is preset at the code that the transistor run's free-running
+   frequency asks for, and the reference is delayed so that tracking
+   starts at the lock point. The reference spur is read over the locked
+   cycles (Section 1.3).
 
 1.1 Pre-roll of the logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -117,6 +122,100 @@ so the two shorter runs that the specification allows take its place. The
 transistor run alone took 27 minutes of CPU in earlier runs, and 705 to
 911 s at slow and tt on commit 4143e90 (Section 3).
 
+1.3 Spur run
+~~~~~~~~~~~~
+
+The spur row asks for a locked transistor loop at FCW 18.0, and a reference
+cycle on transistors costs about 35 s of CPU at slow and more at the other
+corners, so the locked cycles are bought as cheaply as possible.
+
+A locked window at FCW 18.0 in the transistor run, before its step, was not
+chosen. From the fitted preset the transistor DCO runs 473 to 1430 ppm off
+the fit, and for 16 updates after a preset the logic holds its integral, so
+the proportional path alone leaves a phase error of e = f_off / (alpha f_R)
+with alpha = 0.149, which is 0.17 cycle at slow, beyond the 1/8-cycle lock
+window. The integral then takes the rest with its time constant of about 61
+cycles, so the window would come some 60 cycles after tracking starts, about
+2000 s of CPU more a corner. The step would also no longer land as tracking
+begins, so the agreement would compare another response.
+
+A second, short transistor run starts at the lock state instead. It runs
+after the transistor run and the reruns, since it needs both.
+
+1. The preset fine code is the fitted curve's code for 900 MHz less the
+   transistor DCO's offset from the fit at the preset code, read before
+   tracking in the transistor run. The code is then within half a code of
+   the lock code, which the sigma-delta and proportional paths hold inside
+   one TDC step.
+2. At integer FCW the reference accumulator keeps its fraction, so the
+   first tracking error is set by the DCO's phase at the reference edge. A
+   behavioural run from the rerun's start, whose first tracking error
+   matched the transistor run's, gives that error at the new code
+   (``spur_plan``). The reference source is delayed by that error's
+   distance above the lock point, modulo one cycle, and a second
+   behavioural run checks the result (``spur_plan_shifted``). The two take
+   about 2 s of CPU.
+3. The logic hands over to ckr at cycle 2, one cycle earlier than in the
+   transistor run, since this run reads no free-running cycles. It tracks
+   from reference edge 2, and the window takes every whole cycle from edge
+   3 whose phase error the logic has registered before the run ends. The run
+   stops 185 ns after the reference start, which leaves a window of 5
+   cycles, or 4 if tracking starts a cycle late. A shorter window stops the
+   bench.
+
+The figure is printed only for a locked window. The logic must be in its
+tracking state at every edge of the window, and ``reference_spur_dbc``
+(``measure/spur.py``) raises ``NotLocked`` unless the mean of the logic's
+phase error lies within 1/8 cycle of the lock point, as for ``lock_ppm``, a
+line through it moves by at most 1/8 cycle across the window, and the output
+phase against FCW times the reference phase spans at most one TDC step (the
+fitted step times the DCO frequency, 0.055 cycle at slow). The bench then
+logs the reason and prints no ``spur_dbc``, so the row fails. The settling
+run's ``settling_spur_dbc`` passes the same lock check over its lock window.
+
+The last check is the one that can see a small slip in a short window. A
+code stuck k codes off the lock code slips k K_DCO / f_R cycles each cycle.
+Over 5 cycles at slow (K_DCO 0.333 MHz) the window refuses more than 1.7
+codes, about 600 ppm, so a loop left at the fitted preset code (4 codes and
+1430 ppm off at slow) is refused, and a frozen logic is refused by its state.
+A DCO held within about 1.5 codes of its lock code is not told apart from
+lock in 5 cycles, and the window reads the same edges in both cases.
+
+1.4 Values taken from the fits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted DCO can run at 0.45 to 0.8 of the schematic's frequency at the
+same code, so every value of the loop that depends on the DCO is taken from
+the corner's block fit, as listed below. ``model/loop.py`` and
+``model/behavioural_loop.py`` were read for numbers of the schematic DCO.
+
+==============================  ==============================================
+Value                           Source
+==============================  ==============================================
+Band, fine preset               Fit: band nearest 900 MHz, fitted curve's code
+High and low times              Fitted period over the fitted TDC step, duty
+K_DCO register                  Fitted curve over 32 codes either side
+Loop gains                      The logic's alpha and rho scaled by f_R /
+                                K_DCO from that register
+Settling start                  At least 4 codes and 1000 ppm, in codes of the
+                                fitted K_DCO
+Spur preset                     Fitted curve less the transistor run's offset
+Spur window's slip limit        Fitted TDC step times the DCO frequency
+Ring supply start               Fitted running level
+Deck time step                  1/50 of the fitted DCO period at the preset
+==============================  ==============================================
+
+Two values did not follow the DCO and were changed. The settling run
+started 4 codes above the lock code, about 1000 ppm for the schematic's
+0.24 to 0.33 MHz a code, and now starts at the larger of 4 codes and
+1000 ppm in codes of the fitted K_DCO. The bottom-plate nodes given an
+operating-point guess were read from ``cells/dco.spice`` and are now read
+from the dco subcircuit of the netlist that the run reads. A netlist whose
+dco has no such nodes runs one operating point with no guess, and says so.
+The ring nodes ``xdco.n0`` (the start kick) and ``xdco.vring`` (the ring
+supply) are still taken by name, in these decks and in the fits' own deck,
+so an extracted dco must keep those two names.
+
 2 Figures
 ---------
 
@@ -132,7 +231,8 @@ lock_ppm                      settling          Frequency error of a linear fit 
                                                 cycle of the lock point
 tone_dbc                      settling          Largest phase tone of the output from fR/64 to fR/2
                                                 over the 136 cycles before the step (row loop_tone)
-settling_spur_dbc             settling          Reference spur from the phase of those edges
+settling_spur_dbc             settling          Reference spur from the phase of those edges,
+                                                printed only when the lock window is locked
 settled_phase_cycles          settling          Mean phase error of the logic over the lock window
 period_estimate_steps         settling          The logic's T_V, 150 cycles after the step to 18.06
 period_error_pct              settling          T_V against the fitted period at 903 MHz
@@ -148,18 +248,135 @@ transistor_count_errors       transistor        Counter steps that differ from t
 transistor_first_correction   transistor        Fine-code change of the first tracking update
 transistor_kdco_ratio         transistor        Slope of the output frequency against the fine code
                                                 over the tracking cycles, over the preset K_DCO
+spur_dbc                      spur              Reference spur from the phase of clk_out edges over
+                                                the locked window (row spur), printed only when
+                                                the window is locked (Section 1.3)
+spur_window_cycles            spur              Whole reference cycles of the window
+spur_settled_phase_cycles     spur              Mean phase error of the logic over the window
+spur_phase_move_cycles        spur              Span of the output phase against FCW times the
+                                                reference phase over the window
+spur_fine_code                spur              Preset fine code of the spur run
+spur_reference_shift_ps       spur              Delay of the reference source in the spur run
+spur_first_error_cycles       spur              The logic's first tracking phase error, against
+                                                ``spur_planned_first_error_cycles`` of the plan
 settling_cpu_s_per_us         settling          CPU time of the settling run a simulated microsecond
+transistor_cpu_s, spur_cpu_s  transistor, spur  ngspice CPU time of each transistor run
 bench_cpu_s                   all               CPU time of the bench and every ngspice run in it
 ============================  ================  =======================================================
 
 The bench exits with an error, so that no figure is taken, when the
 transistor run shows a wrong count, a first correction of the wrong sign, or
-a code slope outside half to twice the preset K_DCO. The spur row of the
-specification needs a locked transistor run on the extracted DCO, which this
-bench does not have, so ``spur_dbc`` is not printed.
+a code slope outside half to twice the preset K_DCO. The spur run is read
+from the schematic DCO until the extracted DCO reaches the bench through the
+configuration.
 
 3 Results
 ---------
+
+The runs of ``signoff sim signoff/kitdcsynth.toml loop`` on commit 4447c55
+are listed below, with the spur run. The slow bench of commit 75e98f1,
+before the spur run, gave every other figure of the slow column again, in
+652.8 s of CPU (transistor run 483 s) and 564 s of wall time, so the spur run
+adds 287 s of CPU and 292 s of wall time at slow. The machine carried 3 to 6
+simulations on 8 cores.
+
+============================  ====================  ====================  ====================
+Figure                        tt, 4447c55           slow, 4447c55         fast, 4447c55
+============================  ====================  ====================  ====================
+Band, fine preset             TT_BAND               26, 114               FAST_BAND
+lock_ppm                      TT_LOCK               0.26                  FAST_LOCK
+tone_dbc                      TT_TONE               -41.2 (at 0.78 MHz)   FAST_TONE
+settling_spur_dbc             TT_SSPUR              -100.4                FAST_SSPUR
+power_mw                      TT_POWER              4.26                  FAST_POWER
+agreement_pct                 TT_AGREE              2.41                  FAST_AGREE
+transistor_free_running_ppm   TT_FREE               -1430                 FAST_FREE
+Count errors                  TT_COUNT              0 of 9                FAST_COUNT
+transistor_kdco_ratio         TT_KDCO               1.060                 FAST_KDCO
+spur_dbc                      TT_SPUR               -76.0                 FAST_SPUR
+spur_fine_code                TT_SFINE              118                   FAST_SFINE
+spur_reference_shift_ps       TT_SHIFT              433.5                 FAST_SHIFT
+First error, plan (cycle)     TT_FIRST              0.2524, 0.2524        FAST_FIRST
+spur_window_cycles            TT_WINDOW             5                     FAST_WINDOW
+spur_phase_move_cycles        TT_MOVE               0.021                 FAST_MOVE
+spur_code_span                TT_SPAN               0                     FAST_SPAN
+Settling run CPU (s)          TT_SCPU               56                    FAST_SCPU
+transistor_cpu_s              TT_TCPU               484                   FAST_TCPU
+spur_cpu_s                    TT_SPCPU              289                   FAST_SPCPU
+Reruns and plan CPU (s)       TT_RCPU               8                     FAST_RCPU
+bench_cpu_s                   TT_BCPU               940                   FAST_BCPU
+Bench wall time (s)           TT_WALL               856                   FAST_WALL
+============================  ====================  ====================  ====================
+
+The transistor run at each corner reads the previous section's figures of
+the same run.
+
+3.1 Floor of the spur figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cases below were run at the slow corner from scratch scripts (not in
+the repository) with the code of commit 4447c55, on the fits and the
+transistor run of a slow bench of commit 75e98f1, whose spur run gave the
+same preset code (118), reference delay (433.5 ps) and figure as the bench
+itself. Each reads the spur run's window, reference edges 3 to 8, through
+``sideband_dbc`` with no lock check, and the lock check is given beside.
+
+==========================================  ===========  ==========================================
+Case                                        Figure       Lock check
+==========================================  ===========  ==========================================
+Spur run, locked                            -76.0 dBc    passed, printed
+Same deck, logic parked after the pre-roll  -76.0 dBc    refused: not tracking (state 4), reading
+(the DCO runs free at code 118)                          5.45 cycles off the lock point
+Spur run with 1 mV at 50 MHz on vdda        -38.7 dBc    passed, printed
+Behavioural spur run, locked                -131.8 dBc   passed, printed
+==========================================  ===========  ==========================================
+
+The parked run gave the locked run's edges to the last digit, since the
+locked loop moved its code in neither window (it stayed at 118, and the
+output phase moved 0.021 cycle, under the 0.055-cycle step). In 5 cycles
+from the lock point the loop's own corrections therefore add nothing, and
+the figure is the DCO at its lock code with every block clocked at f_R. A
+loop that is open at that code reads the same, and only the lock check
+tells the two apart.
+
+The 1 mV supply tone gives the known answer. The fits' DCO deck at code
+118, with the reference buffer and retimer as its loads, was run for 95 ns
+with a 50 MHz tone on its vdda source of 0, 5 and 50 mV (20 s of CPU each).
+Its edges read -64.5, -24.6 and -4.5 dBc with ``sideband_dbc``, and -68.4,
+-24.7 and -4.7 dBc from the frequency deviation of their periods
+(20 log10(delta_f / 2 f_R)), so the DCO moves by 1.17 MHz a millivolt at
+50 MHz. The 5 mV figure scaled to 1 mV is -38.5 dBc, and the loop's spur
+run read -38.7 dBc. A tone at f_R reaches the loop's sampler as a constant
+phase, so the loop does not take it out. The 0 mV figure of this deck lies
+above the loop's -76.0 dBc because its window starts 10 ns after the ring's
+start, while the ring supply still settles.
+
+The behavioural run, with no coupling between the blocks, shows that the
+edge reading and the single-bin DFT over 5 cycles resolve far below the
+limits (-131.8 dBc). The transistor deck's -76.0 dBc holds both its
+coupling at f_R and the solver's error, which were not separated (a run at
+half the time step was not made). Either way a spur S adds to a residue R
+within 20 log10(1 +- 10^((R - S) / 20)), which is 0.14 dB at -40 dBc, so
+5 cycles resolve both the -35 dBc limit and the -40 dBc stretch at slow,
+and the slow run was not lengthened.
+
+The lock check was tried on behavioural spur runs of the same corner with
+the preset moved off the lock code, with the logic tracking and parked.
+
+=============  ==================  ==========  ==============================================
+Preset offset  Logic               Figure      Lock check
+=============  ==================  ==========  ==============================================
+0              tracking            -131.8 dBc  passed
++1 code        tracking            -125.6 dBc  passed (code held, phase moved 0.049 cycle)
++2 codes       tracking            -125.7 dBc  refused: output phase spans 0.083 cycle
++4 codes       tracking            -57.2 dBc   refused: fine code moves over 4 codes
+-4 codes       tracking            -54.5 dBc   refused: fine code moves over 3 codes
+0 to -4        parked              (various)   refused: the logic never tracks
+=============  ==================  ==========  ==============================================
+
+A loop pulling in from 4 codes off, the case of a preset from the fit with
+no transistor offset, keeps its phase within one TDC step over the window
+but moves its code, and reads -55 to -57 dBc from that motion. The check of
+the code span (at most 2 codes) refuses it.
 
 The runs of ``signoff sim signoff/kitdcsynth.toml loop`` on commit 4143e90
 at tt and slow, with the fits side by side and the bottom plates started
@@ -491,3 +708,22 @@ and fix.
        which converged at tt, slow and fast (Section 1.2). The fine codes,
        then the TDC and counter runs, go side by side, at most three
        ngspice processes at once
+   * - A locked window before the step would have come about 60 cycles
+       after tracking began
+     - From the fitted preset the transistor DCO runs up to 1430 ppm off,
+       and the integral is held for 16 updates after a preset, so the
+       proportional path leaves 0.17 cycle of phase error at slow
+     - A separate spur run preset at the code that the transistor run's
+       free-running frequency asks for, with the reference delayed to the
+       lock point (Section 1.3)
+   * - The spur window's tracking start, read from the sequencer state,
+       came one edge late in behavioural runs
+     - The tracking state shows before edge k + 2 of the first tracking
+       sample k, as the first code move does, not before k + 1
+     - Read as k + 2, and checked against the first code move at
+       handover 1, 2 and 3
+   * - A behavioural spur run pulling in from 4 codes off the lock code
+       passed the phase checks and read -54.5 dBc
+     - The proportional path held the phase within one TDC step while the
+       code moved by 3 codes
+     - The window is refused when the fine code spans more than 2 codes

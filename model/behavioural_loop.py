@@ -130,7 +130,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
                ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=(),
-               guessed=(), reference_shift=0.0):
+               guessed=(), reference_shift=0.0, start=None, operating_point=False):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -163,7 +163,10 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     0 V in the operating point, as kick is, and guessed nodes that the
     operating point starts from 0 V (.nodeset) and then leaves free.
     reference_shift delays the reference source, and the end of the run,
-    by that many seconds.
+    by that many seconds. start maps nodes to the volts that the operating
+    point starts from (.nodeset). operating_point writes a deck that finds
+    the operating point alone with the Sparse solver and prints every node
+    to op.txt, in place of the transient.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -372,8 +375,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         supply = f" v({ring_supply[0]})={ring_supply[1]:.4f}" if ring_supply else ""
         lines += _wrap([f"v({node})=0" for node in grounded] + [f"v({kick})=0{supply}"], ".ic")
         lines.append("")
-    if guessed:
-        lines += _wrap([f"v({node})=0" for node in guessed], ".nodeset")
+    if guessed or start:
+        values = {**{node: 0.0 for node in guessed}, **(start or {})}
+        lines += _wrap([f"v({node})={value:.9g}" for node, value in values.items()], ".nodeset")
         lines.append("")
     lines += [".control",
               "set num_threads=1",
@@ -387,24 +391,27 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
               # KLU gave the same clk_out edges as Sparse 1.3 to 0.3 ps over
               # the first 40 ns of the tt transistor deck, in a quarter of the
               # CPU time (190 s against 835 s, 2026-12-20).
-              "option klu",
+              *([] if operating_point else ["option klu"]),
               # XSPICE cuts trtol to 1 whenever an A device is present; the
               # fit decks have none and run at the SPICE default of 7, which
               # the loop decks keep so that both see the same DCO. In the same
               # 40 ns run, trtol 1 gave a DCO period 0.05 % shorter. The step
               # stays bounded by 1/50 of a DCO period.
               "set xtrtol=7",
-              f"pre_osdi {osdi}",
-              f"save v({output}) v({reference}) i(v_vdda) i(v_vdd) i(v_vddo) "
-              + " ".join(f"v({probe})" for probe in probes),
-              # Every event node keeps its whole history unless told, and the
-              # TDC's 81 nodes toggle at the DCO rate.
-              f"esave {digital}",
-              f"tran 10p {stop:.6g} 0 {max_step:.4g}",
-              f"eprvcd {digital} > logic.vcd",
-              f"wrdata waves.txt v({output}) v({reference}) " + " ".join(f"v({probe})" for probe in probes),
-              "wrdata supplies.txt i(v_vdda) i(v_vdd) i(v_vddo)",
-              ".endc",
+              f"pre_osdi {osdi}"]
+    if operating_point:
+        lines += ["op", "print all > op.txt"]
+    else:
+        lines += [f"save v({output}) v({reference}) i(v_vdda) i(v_vdd) i(v_vddo) "
+                  + " ".join(f"v({probe})" for probe in probes),
+                  # Every event node keeps its whole history unless told, and the
+                  # TDC's 81 nodes toggle at the DCO rate.
+                  f"esave {digital}",
+                  f"tran 10p {stop:.6g} 0 {max_step:.4g}",
+                  f"eprvcd {digital} > logic.vcd",
+                  f"wrdata waves.txt v({output}) v({reference}) " + " ".join(f"v({probe})" for probe in probes),
+                  "wrdata supplies.txt i(v_vdda) i(v_vdd) i(v_vddo)"]
+    lines += [".endc",
               "",
               ".end"]
 
@@ -421,7 +428,7 @@ ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation int
                            r"|doanalyses|cannot|not found|unknown", re.IGNORECASE)
 
 
-def run(folder, spiceinit=True):
+def run(folder, spiceinit=True, outputs=("waves.txt", "supplies.txt", "logic.vcd")):
     """Run ngspice on folder/loop.cir and return the paths of its results."""
     folder = Path(folder).resolve()
     deck = folder / "loop.cir"
@@ -435,7 +442,7 @@ def run(folder, spiceinit=True):
         source = Path(environment["PDK_ROOT"]) / environment["PDK"] / \
             "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(source, folder / ".spiceinit")
-    for name in ("waves.txt", "supplies.txt", "logic.vcd", "ngspice.log"):
+    for name in (*outputs, "ngspice.log"):
         (folder / name).unlink(missing_ok=True)
 
     # The run's own rusage, since runs may go side by side in one bench
@@ -463,8 +470,7 @@ def run(folder, spiceinit=True):
 
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if ERROR_PATTERN.search(line)]
-    paths = {name.split(".")[0]: str(folder / name)
-             for name in ("waves.txt", "supplies.txt", "logic.vcd")}
+    paths = {name.split(".")[0]: str(folder / name) for name in outputs}
     missing = [path for path in paths.values() if not Path(path).is_file()]
     if result.returncode != 0 or errors or missing:
         raise LoopError(f"ngspice failed in {folder} (exit {result.returncode}):\n"
@@ -472,4 +478,18 @@ def run(folder, spiceinit=True):
     paths["log"] = str(folder / "ngspice.log")
     paths["cpu_s"] = cpu
     paths["wall_s"] = wall
+    return paths
+
+
+def operating_point(folder, spiceinit=True):
+    """Run the operating-point deck in folder and return its node voltages, by node name."""
+    paths = run(folder, spiceinit, outputs=("op.txt",))
+    values = {}
+    for line in Path(paths["op"]).read_text().splitlines():
+        found = re.match(r"^\s*([^\s#=]+)\s*=\s*(\S+)\s*$", line)
+        if found and not found.group(1).startswith(("i(", "@")):
+            values[found.group(1)] = float(found.group(2))
+    if not values:
+        raise LoopError(f"{paths['op']} holds no node voltage")
+    paths["values"] = values
     return paths

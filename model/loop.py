@@ -202,7 +202,17 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
     folder = corner.folder / name
     joined = transistor == ALL_BLOCKS
 
-    def attempt(grounded=(), guessed=()):
+    def attempt(grounded=(), guessed=(), sparse=False):
+        start = None
+        if sparse:
+            write(grounded, guessed, operating_point=True)
+            found = behavioural_loop.operating_point(folder, spiceinit=False)
+            log(f"{name} run: Sparse operating point in {found['cpu_s']:.0f} s of ngspice CPU")
+            start, guessed = found["values"], ()
+        write(grounded, guessed, start=start)
+        return behavioural_loop.run(folder, spiceinit=False)
+
+    def write(grounded, guessed, **extra):
         behavioural_loop.write_deck(
             folder, fit_values or model_fit(block_fit), preset, fcw_start, FCW_STEP, step_cycle,
             stop_cycle / F_REF * 1e9 + 5,
@@ -210,24 +220,28 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
             osdi=ROOT / "build" / "dco.osdi", bank_drivers=bool(transistor), host_start=0, bias_on=True,
             kick=f"xpll.{KICK}" if joined else None,
             ring_supply=("xpll.xdco.vring", block_fit.ring_supply) if joined else None,
-            probes=PROBES if joined else (), grounded=grounded, guessed=guessed, **options)
-        return behavioural_loop.run(folder, spiceinit=False)
+            probes=PROBES if joined else (), grounded=grounded, guessed=guessed, **options, **extra)
 
     # The band units whose switch is off leave their bottom plates with no
     # DC path but that switch's leakage. Left free, the plates failed the
     # operating point at the slow corner, and held at 0 V they failed it at
     # the fast corner. Started from 0 V and then left free, they converged
     # at all three. A run that still falls back on the transient operating
-    # point is stopped and tried with the plates free, then held.
+    # point is stopped and tried with the operating point found by the
+    # Sparse solver as the start of KLU's, then with the plates free, then
+    # held. With the band units of equal MIM units, KLU failed at tt and
+    # Sparse converged there through source stepping.
     if not joined:
         paths = attempt()
     else:
         plates = bottom_plates(corner.netlist)
-        tries = [("started from 0 V", dict(guessed=plates)), ("free", {}), ("held at 0 V", dict(grounded=plates))]
+        tries = [("started from 0 V", dict(guessed=plates)),
+                 ("started from 0 V for a Sparse operating point", dict(guessed=plates, sparse=True)),
+                 ("free", {}), ("held at 0 V", dict(grounded=plates))]
         if not plates:
             log(f"no band-unit bottom plate (bbK_N on a cap_cmim) in the dco of {corner.netlist}, "
                 "so the operating point is tried with no plate guess")
-            tries = tries[1:2]
+            tries = [("free", {}), ("free for a Sparse operating point", dict(sparse=True))]
         for index, (how, plate_options) in enumerate(tries):
             try:
                 paths = attempt(**plate_options)

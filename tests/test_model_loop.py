@@ -16,14 +16,21 @@ class Deck:
     def __init__(self, failures):
         self.failures = failures
         self.tries = []
+        self.sparse = []
 
-    def write(self, folder, *args, grounded=(), guessed=(), **options):
-        self.tries.append((tuple(grounded), tuple(guessed)))
+    def write(self, folder, *args, grounded=(), guessed=(), operating_point=False, start=None, **options):
+        if operating_point:
+            self.sparse.append((tuple(grounded), tuple(guessed)))
+        else:
+            self.tries.append((tuple(grounded), tuple(guessed), start is not None))
 
     def run(self, folder, spiceinit=True):
         if len(self.tries) <= self.failures:
             raise behavioural_loop.OperatingPointError("transient operating point")
         return {"cpu_s": 1.0}
+
+    def operating_point(self, folder, spiceinit=True):
+        return {"cpu_s": 1.0, "values": {"xpll.xdco.n1": 0.6}}
 
 
 @pytest.fixture
@@ -31,6 +38,7 @@ def deck(monkeypatch, request):
     stand_in = Deck(request.param)
     monkeypatch.setattr(behavioural_loop, "write_deck", stand_in.write)
     monkeypatch.setattr(behavioural_loop, "run", stand_in.run)
+    monkeypatch.setattr(behavioural_loop, "operating_point", stand_in.operating_point)
     monkeypatch.setattr(loop, "Run", lambda paths, vdd: paths)
     monkeypatch.setattr(loop, "model_fit", lambda block_fit: {})
     return stand_in
@@ -50,29 +58,40 @@ def test_transistor_run_starts_the_plates_from_zero_at_the_first_try(deck):
     run(loop.ALL_BLOCKS)
     plates = tuple(loop.bottom_plates())
     assert len(plates) == 15
-    assert deck.tries == [((), plates)]
+    assert deck.tries == [((), plates, False)]
+    assert deck.sparse == []
 
 
-@pytest.mark.parametrize("deck", [2], indirect=True)
+@pytest.mark.parametrize("deck", [1], indirect=True)
+def test_failed_operating_point_starts_from_the_sparse_one(deck):
+    lines = []
+    run(loop.ALL_BLOCKS, lines.append)
+    plates = tuple(loop.bottom_plates())
+    assert deck.sparse == [((), plates)]
+    assert deck.tries == [((), plates, False), ((), (), True)]
+    assert any("Sparse operating point" in line for line in lines)
+
+
+@pytest.mark.parametrize("deck", [3], indirect=True)
 def test_failed_operating_points_fall_back_on_free_then_held_plates(deck):
     lines = []
     run(loop.ALL_BLOCKS, lines.append)
     plates = tuple(loop.bottom_plates())
-    assert deck.tries == [((), plates), ((), ()), (plates, ())]
-    assert len([line for line in lines if "run again" in line]) == 2
+    assert deck.tries == [((), plates, False), ((), (), True), ((), (), False), (plates, (), False)]
+    assert len([line for line in lines if "run again" in line]) == 3
 
 
-@pytest.mark.parametrize("deck", [3], indirect=True)
-def test_three_failed_operating_points_raise(deck):
+@pytest.mark.parametrize("deck", [4], indirect=True)
+def test_four_failed_operating_points_raise(deck):
     with pytest.raises(behavioural_loop.OperatingPointError):
         run(loop.ALL_BLOCKS)
-    assert len(deck.tries) == 3
+    assert len(deck.tries) == 4
 
 
 @pytest.mark.parametrize("deck", [0], indirect=True)
 def test_behavioural_run_leaves_the_plates_alone(deck):
     run(set())
-    assert deck.tries == [((), ())]
+    assert deck.tries == [((), (), False)]
 
 
 def test_plates_are_read_from_the_netlist_of_the_run(tmp_path):
@@ -122,3 +141,39 @@ def test_spur_preset_moves_the_code_by_the_transistor_offset(free_running, fine)
 def test_spur_preset_follows_the_fitted_gain_not_a_fixed_one():
     preset = {"band": 19, "fine": 128, "kdco": 150e3}
     assert loop.spur_preset(line_fit(150e3), preset, 900e6 - 600e3)["fine"] == 132
+
+
+# ----------------------------------------------------------------------------
+# Sparse operating point
+# ----------------------------------------------------------------------------
+
+def deck_text(tmp_path, **options):
+    values = dict(f_center=900e6, band_center=19, k_fine=3e5, k_fine2=0.0, band_ratio=0.06, duty=0.5,
+                  tdc_step=48e-12, tdc_insertion_rise=1.7e-10, tdc_insertion_fall=1.8e-10,
+                  tdc_aperture=3.3e-10, tdc_clk_to_q=5.9e-10, counter_clk_to_q=3.5e-10,
+                  counter_sample_to_q=3.3e-10, reference_delay=3e-10, reference_edge=3e-11)
+    preset = {"band": 19, "fine": 128, "high": 9.0, "low": 9.0, "kdco": 3e5}
+    deck = behavioural_loop.write_deck(tmp_path, values, preset, 18.0, 18.06, 10**4, 100, **options)
+    return Path(deck).read_text()
+
+
+def test_operating_point_deck_uses_sparse_and_prints_every_node(tmp_path):
+    text = deck_text(tmp_path, operating_point=True, guessed=["xa"])
+    assert "option klu" not in text
+    assert "\nop\nprint all > op.txt\n" in text
+    assert "tran " not in text
+    assert ".nodeset v(xa)=0" in text
+
+
+def test_transient_deck_starts_from_the_given_operating_point(tmp_path):
+    text = deck_text(tmp_path, start={"xpll.n1": 0.61, "xa": 1.2}, guessed=["xa"])
+    assert "option klu" in text
+    assert ".nodeset v(xa)=1.2 v(xpll.n1)=0.61" in text or ".nodeset v(xpll.n1)=0.61 v(xa)=1.2" in text
+
+
+def test_reference_shift_delays_the_source_and_the_end(tmp_path):
+    text = deck_text(tmp_path, reference_shift=433.5e-12)
+    assert "PULSE(0 {vdd} 2.4335e-09 100p" in text
+    assert "tran 10p 1.00434e-07 0" in text
+    with pytest.raises(behavioural_loop.LoopError, match="outside one reference period"):
+        deck_text(tmp_path, reference_shift=25e-9)

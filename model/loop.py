@@ -193,7 +193,8 @@ def bottom_plates(netlist=ROOT / "cells" / "dco.spice"):
     found = re.search(r"^\.subckt\s+dco\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
         raise SystemExit(f"no dco subcircuit in {netlist}")
-    nodes = sorted(set(re.findall(r"^x\S+\s+n\d\s+(bb\d+_\d+)\s+cap_cmim\b", found.group(0), re.MULTILINE)))
+    nodes = sorted(set(re.findall(r"^x\S+\s+n\d\s+(bb\d+_\d+)\s+cap_cmim\b", found.group(0),
+                                  re.MULTILINE | re.IGNORECASE)))
     return [f"xpll.xdco.{node}" for node in nodes]
 
 

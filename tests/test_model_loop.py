@@ -177,3 +177,10 @@ def test_reference_shift_delays_the_source_and_the_end(tmp_path):
     assert "tran 10p 1.00434e-07 0" in text
     with pytest.raises(behavioural_loop.LoopError, match="outside one reference period"):
         deck_text(tmp_path, reference_shift=25e-9)
+
+
+def test_plates_are_read_from_an_extracted_dco(tmp_path):
+    netlist = tmp_path / "dco_merged.spice"
+    netlist.write_text(".subckt dco vbp vdda vss\nX13 n2 bb3_2 cap_cmim l=3.4u w=3.6u m=8\n"
+                       "X18 n0 bb2_0 cap_cmim l=3.4u w=3.6u m=4\nX7 fs7 vss cap_cmim l=3.6u w=3.6u m=128\n.ends\n")
+    assert loop.bottom_plates(netlist) == ["xpll.xdco.bb2_0", "xpll.xdco.bb3_2"]

@@ -106,9 +106,19 @@ fast        source stepping, 73.8   transient op, stopped   source stepping, 82.
 ==========  ======================  ======================  ======================
 
 The bench still stops a run that starts a transient operating point. It
-then runs the deck again with the plates free, and after that with them
-held at 0 V, and logs each attempt, so a failed attempt shows in the
+then finds the operating point alone with the Sparse solver, the plates
+started from 0 V, and runs the deck again with KLU started from every node
+of that solution (``.nodeset``). After that it tries the plates free, and
+then held at 0 V. It logs each attempt, so a failed attempt shows in the
 bench's CPU time.
+
+The Sparse step was added after the band units became arrays of equal MIM
+units (``m=`` on ``cap_cmim``, commit b50572d). On commit 4447c55 the tt
+transistor run then failed the operating point all three ways with KLU
+(dynamic and true gmin stepping, then source stepping), and the tt bench
+gave no figure. The same deck with Sparse converged through source
+stepping, and KLU started from that solution converged at once (scratch
+runs of the tt deck, 0.3 ns of transient each).
 
 Both loop decks use the KLU solver and keep the SPICE default trtol of 7,
 which XSPICE would cut to 1, with the step held to 1/50 of a DCO period. On
@@ -212,9 +222,13 @@ started 4 codes above the lock code, about 1000 ppm for the schematic's
 operating-point guess were read from ``cells/dco.spice`` and are now read
 from the dco subcircuit of the netlist that the run reads. A netlist whose
 dco has no such nodes runs one operating point with no guess, and says so.
-The ring nodes ``xdco.n0`` (the start kick) and ``xdco.vring`` (the ring
-supply) are still taken by name, in these decks and in the fits' own deck,
-so an extracted dco must keep those two names.
+The plate names are read whatever the case of the instance lines, since
+the extractor writes ``X``. The ring nodes ``xdco.n0`` (the start kick) and
+``xdco.vring`` (the ring supply) are still taken by name, in these decks and
+in the fits' own deck, so an extracted dco must keep those two names. The
+merged extracted netlist of the drawn DCO that was on the machine at the
+time of writing (read, not run in this bench) keeps ``n0``, ``vring`` and
+the 15 plate names.
 
 2 Figures
 ---------
@@ -283,32 +297,29 @@ simulations on 8 cores.
 ============================  ====================  ====================  ====================
 Figure                        tt, 4447c55           slow, 4447c55         fast, 4447c55
 ============================  ====================  ====================  ====================
-Band, fine preset             TT_BAND               26, 114               FAST_BAND
-lock_ppm                      TT_LOCK               0.26                  FAST_LOCK
-tone_dbc                      TT_TONE               -41.2 (at 0.78 MHz)   FAST_TONE
-settling_spur_dbc             TT_SSPUR              -100.4                FAST_SSPUR
-power_mw                      TT_POWER              4.26                  FAST_POWER
-agreement_pct                 TT_AGREE              2.41                  FAST_AGREE
-transistor_free_running_ppm   TT_FREE               -1430                 FAST_FREE
-Count errors                  TT_COUNT              0 of 9                FAST_COUNT
-transistor_kdco_ratio         TT_KDCO               1.060                 FAST_KDCO
-spur_dbc                      TT_SPUR               -76.0                 FAST_SPUR
-spur_fine_code                TT_SFINE              118                   FAST_SFINE
-spur_reference_shift_ps       TT_SHIFT              433.5                 FAST_SHIFT
-First error, plan (cycle)     TT_FIRST              0.2524, 0.2524        FAST_FIRST
-spur_window_cycles            TT_WINDOW             5                     FAST_WINDOW
-spur_phase_move_cycles        TT_MOVE               0.021                 FAST_MOVE
-spur_code_span                TT_SPAN               0                     FAST_SPAN
-Settling run CPU (s)          TT_SCPU               56                    FAST_SCPU
-transistor_cpu_s              TT_TCPU               484                   FAST_TCPU
-spur_cpu_s                    TT_SPCPU              289                   FAST_SPCPU
-Reruns and plan CPU (s)       TT_RCPU               8                     FAST_RCPU
-bench_cpu_s                   TT_BCPU               940                   FAST_BCPU
-Bench wall time (s)           TT_WALL               856                   FAST_WALL
+Band, fine preset             TT_BAND               26, 114               11, 133
+lock_ppm                      TT_LOCK               0.26                  20.7
+tone_dbc                      TT_TONE               -41.2 (at 0.78 MHz)   -49.8 (at 0.78 MHz)
+settling_spur_dbc             TT_SSPUR              -100.4                -95.4
+power_mw                      TT_POWER              4.26                  6.25
+agreement_pct                 TT_AGREE              2.41                  2.53
+transistor_free_running_ppm   TT_FREE               -1430                 -303
+Count errors                  TT_COUNT              0 of 9                0 of 9
+transistor_kdco_ratio         TT_KDCO               1.060                 1.015
+spur_dbc                      TT_SPUR               -76.0                 -74.7
+spur_fine_code                TT_SFINE              118                   134
+spur_reference_shift_ps       TT_SHIFT              433.5                 352.1
+First error, plan (cycle)     TT_FIRST              0.2524, 0.2524        0.2595, 0.2595
+spur_window_cycles            TT_WINDOW             5                     5
+spur_phase_move_cycles        TT_MOVE               0.021                 0.003
+spur_code_span                TT_SPAN               0                     0
+Settling run CPU (s)          TT_SCPU               56                    54
+transistor_cpu_s              TT_TCPU               484                   610
+spur_cpu_s                    TT_SPCPU              289                   362
+Reruns and plan CPU (s)       TT_RCPU               8                     6
+bench_cpu_s                   TT_BCPU               940                   1151
+Bench wall time (s)           TT_WALL               856                   1068
 ============================  ====================  ====================  ====================
-
-The transistor run at each corner reads the previous section's figures of
-the same run.
 
 3.1 Floor of the spur figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -377,6 +388,9 @@ A loop pulling in from 4 codes off, the case of a preset from the fit with
 no transistor offset, keeps its phase within one TDC step over the window
 but moves its code, and reads -55 to -57 dBc from that motion. The check of
 the code span (at most 2 codes) refuses it.
+
+3.2 Runs before the spur run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs of ``signoff sim signoff/kitdcsynth.toml loop`` on commit 4143e90
 at tt and slow, with the fits side by side and the bottom plates started
@@ -450,7 +464,7 @@ bottom plates were then tried held first. Behavioural reruns on the fast
 transistor run with the fitted delays of the model read an agreement of
 0.82 % and a start shift of 0.000 cycle (scratch run, commit 423ab7c).
 
-3.1 Before the pre-roll
+3.3 Before the pre-roll
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures of ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` are
@@ -491,7 +505,7 @@ settling run took 87 s). The CI run of commit 3a2607e took 1351 s for the
 slow transistor run. The cause of the longer run, the DCO held at its
 preset codes from the reset or the merged TDC, was not traced.
 
-3.2 Earlier results
+3.4 Earlier results
 ~~~~~~~~~~~~~~~~~~~
 
 The figures below are from ``signoff run signoff/kitdcsynth.toml`` in
@@ -572,7 +586,7 @@ third cycle where the settling run's changed every cycle.
   through copies of one unit driver and MIM, and the ``dco_step`` bench
   holds the kick at a carry to 0.1 cycle (``doc/notes/dco.rst``).
 
-3.3 Third attempt at the agreement
+3.5 Third attempt at the agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first two attempts (above) compared ten cycles of pull-in from the
@@ -708,6 +722,12 @@ and fix.
        which converged at tt, slow and fast (Section 1.2). The fine codes,
        then the TDC and counter runs, go side by side, at most three
        ngspice processes at once
+   * - The tt transistor run failed its operating point with the plates
+       from 0 V, free and held, on commit 4447c55
+     - The band units became arrays of equal MIM units in commit b50572d,
+       and KLU's gmin and source stepping no longer converged at tt
+     - A second try finds the operating point with Sparse and starts KLU
+       from it (Section 1.2)
    * - A locked window before the step would have come about 60 cycles
        after tracking began
      - From the fitted preset the transistor DCO runs up to 1430 ppm off,

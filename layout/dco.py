@@ -155,8 +155,236 @@ def place(parent, cell, x, y, rotation=0.0, x_reflection=False):
 # the part's own coordinates, every port a rectangle on the part's edge.
 
 
+# Ring core geometry (um)
+RING_PITCH   = 7.4    # column pitch of the three stages, also the node port pitch
+RING_X0      = 7.0    # first column, clear of the vss strap
+RING_WIDTH   = 48.0   # decap plate and the two supply straps
+RING_GAP     = 1.3    # Activ to Activ across a gate strap, room for NWell and the contacted poly bar
+RING_TRACK   = 1.0    # pitch of the node tracks
+
+
+def ring_fingers(cell, kind, w, l, ng, x, y):
+    """A kit MOS placed at (x, y), with its stripes split into sources (even) and drains (odd)."""
+    device = kit_device(kind, w=w, l=l, ng=str(ng))
+    place(cell, device, x, y)
+    stripes = [(x1 + x, y1 + y, x2 + x, y2 + y) for x1, y1, x2, y2 in shapes_on(device, "Metal1")]
+    gates = [(x1 + x, y1 + y, x2 + x, y2 + y) for x1, y1, x2, y2 in shapes_on(device, "GatPoly")]
+    return stripes[0::2], stripes[1::2], gates
+
+
+def ring_gate_strap(cell, lower_gates, upper_gates, y_low, y_high, x_start):
+    """Poly from the lower device's gates to the upper one's, a contacted poly bar between, and Metal1 over it."""
+    for (x1, _, x2, top), (_, bottom, _, _) in zip(lower_gates, upper_gates):
+        rect(cell, "GatPoly", x1, top - 0.1, x2, bottom + 0.1)
+    middle = (y_low + y_high) / 2
+    x1, x2 = lower_gates[0][0], lower_gates[-1][2]
+    if x2 - x1 < 0.3:
+        x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
+    rect(cell, "GatPoly", x1, middle - 0.2, x2, middle + 0.2)
+    cuts(cell, "Cont", x1, middle - 0.2, x2, middle + 0.2)
+    rect(cell, "Metal1", min(x1, x_start), middle - 0.2, x2, middle + 0.2)
+    return middle
+
+
+def ring_drain_bar(cell, drains, y1, y2):
+    """Via1 on every drain stripe and a Metal2 bar across them."""
+    for x1, _, x2, _ in drains:
+        middle = (x1 + x2) / 2
+        via(cell, "Metal1", middle - 0.145, y1, middle + 0.145, y2)
+    rect(cell, "Metal2", drains[0][0] - 0.065, (y1 + y2) / 2 - 0.25, drains[-1][2] + 0.065, (y1 + y2) / 2 + 0.25)
+    return (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
+
+
+def ring_inverter(name, lower, upper, l, ng, extension=0.6):
+    """Two stacked rows of fingers sharing their gates, with the input on a Metal3 stack at the left
+    and the output on a Metal3 riser over the middle.
+
+    lower and upper are (kind, w, finger width); sources run out of the cell by extension.
+    """
+    cell = gdstk.Cell(name)
+    height_low, height_up = lower[2], upper[2]
+    base = height_low + RING_GAP
+    sources_low, drains_low, gates_low = ring_fingers(cell, lower[0], lower[1], l, ng, 0, 0)
+    sources_up, drains_up, gates_up = ring_fingers(cell, upper[0], upper[1], l, ng, 0, base)
+    for x1, y1, x2, _ in sources_low:
+        rect(cell, "Metal1", x1, -extension, x2, y1)
+    for x1, _, x2, y2 in sources_up:
+        rect(cell, "Metal1", x1, y2, x2, y2 + extension)
+
+    # gates and input
+    middle = ring_gate_strap(cell, gates_low, gates_up, height_low, base, -1.3)
+    stack(cell, "Metal1", "Metal3", -1.3, middle - 0.35, -0.5, middle + 0.35)
+
+    # output
+    bar_low = ring_drain_bar(cell, drains_low, 0.2 * height_low, 0.8 * height_low)
+    bar_up = ring_drain_bar(cell, drains_up, base + 0.2 * height_up, base + 0.8 * height_up)
+    riser = (drains_low[0][0] + drains_low[-1][2]) / 2
+    for y1, y2 in (bar_low, bar_up):
+        via(cell, "Metal2", riser - 0.25, y1, riser + 0.25, y2)
+    rect(cell, "Metal3", riser - 0.25, bar_low[0], riser + 0.25, bar_up[1])
+    return cell, {"input": (-1.15, middle), "output": riser, "top": base + height_up,
+                  "output_span": (bar_low[0], bar_up[1])}
+
+
+def ring_load(riser):
+    """Three first tap stages (NMOS below, PMOS above) with one gate strap, tied to a node riser at x."""
+    cell = gdstk.Cell("ring_load")
+    offsets = (0.0, 1.2, 3.3)   # keep the drain straps clear of the node riser's stack
+    base = 2.0 + RING_GAP
+    gates_low, gates_up, outputs = [], [], []
+    for offset in offsets:
+        sources_n, drains_n, gates_n = ring_fingers(cell, "nmos", "2u", "0.13u", 1, offset, 0)
+        sources_p, drains_p, gates_p = ring_fingers(cell, "pmos", "2.5u", "0.13u", 1, offset, base)
+        rect(cell, "Metal1", sources_n[0][0], -0.6, sources_n[0][2], 0)
+        rect(cell, "Metal1", sources_p[0][0], base + 2.5, sources_p[0][2], base + 2.5 + 0.6)
+        middle = (drains_n[0][0] + drains_n[0][2]) / 2
+        via(cell, "Metal1", middle - 0.145, 0.5, middle + 0.145, 1.5)
+        via(cell, "Metal1", middle - 0.145, base + 0.7, middle + 0.145, base + 1.7)
+        rect(cell, "Metal2", middle - 0.145, 0.5, middle + 0.145, base + 1.7)
+        outputs.append(middle)
+        gates_low += gates_n
+        gates_up += gates_p
+    middle = 0
+    for low, up in zip(gates_low, gates_up):
+        middle = ring_gate_strap(cell, [low], [up], 2.0, base, low[0])
+    rect(cell, "Metal1", gates_low[0][0] - 0.1, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
+    stack(cell, "Metal1", "Metal3", riser - 0.25, middle - 0.3, riser + 0.25, middle + 0.3)
+
+    # one pSD over the three PMOS, which sit closer than the pSD space
+    rect(cell, "pSD", -0.18, base - 0.3, offsets[-1] + 0.99, base + 2.8)
+    return cell, outputs
+
+
+def ring_tie(cell, kind, x1, y1, x2, y2):
+    """A substrate or well tie filling a box, with Metal1 over all of it."""
+    place(cell, kit_device(kind, w=f"{snap(x2 - x1)}u", l=f"{snap(y2 - y1)}u"), x1, y1)
+    rect(cell, "Metal1", x1, y1 - 0.1, x2, y2 + 0.1)
+
+
 def ring_core():
-    raise NotImplementedError("ring core")
+    cell = gdstk.Cell("dco_ring")
+    ports = {}
+    width = RING_WIDTH
+
+    # decap, plate Metal5 from 0.9 to 47.1
+    place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 1.5)
+    plate_top = 47.1
+
+    # head under the top of the decap, 40 fingers of 5 um
+    head_x, head_y = 6.0, 41.0
+    head_sources, head_drains, head_gates = ring_fingers(cell, "pmos", "200u", "0.5u", 40, head_x, head_y)
+    head_right = head_sources[-1][2] + 0.07
+    for x1, y1, x2, y2 in head_gates:
+        rect(cell, "GatPoly", x1, y1 - 0.4, x2, y1 + 0.1)
+    rect(cell, "GatPoly", head_gates[0][0], head_y - 0.75, head_gates[-1][2], head_y - 0.35)
+    cuts(cell, "Cont", head_gates[0][0], head_y - 0.75, head_gates[-1][2], head_y - 0.35)
+    rect(cell, "Metal1", head_x, head_y - 0.75, head_right, head_y - 0.35)
+    for x1, _, x2, _ in head_sources:
+        via(cell, "Metal1", (x1 + x2) / 2 - 0.145, head_y + 0.8, (x1 + x2) / 2 + 0.145, head_y + 4.2)
+    rect(cell, "Metal2", head_x, head_y + 1.0, width - 0.2, head_y + 4.0)   # 3 um for the whole ring current
+    ring_tie(cell, "ntap1", head_x, head_y - 2.2, head_right, head_y - 1.2)
+    rect(cell, "Metal1", head_right, head_y - 2.3, width - 0.2, head_y - 1.1)
+    rect(cell, "NWell", head_x - 0.5, head_y - 2.5, head_right + 0.3, head_y + 5.31)
+
+    # vbp
+    stack(cell, "Metal1", "Metal3", 20.0, head_y - 0.85, 21.0, head_y - 0.25)
+    ports["vbp"] = ("Metal3",) + rect(cell, "Metal3", 20.0, 0.0, 21.0, head_y - 0.25)
+
+    # vring under the stages
+    ring_y = 49.6
+    bar_low, bar_high = plate_top + 0.2, ring_y - 0.5
+    for x1, _, x2, y2 in head_drains:
+        rect(cell, "Metal1", x1, y2, x2, bar_low + 0.1)
+    rect(cell, "Metal1", head_x, bar_low, head_right, bar_high)
+    via(cell, "Metal1", head_x, bar_low + 0.1, head_right, bar_high - 0.1)
+    ring_right = RING_X0 + 2 * RING_PITCH + 5.73
+    ring_tie(cell, "ntap1", head_x + 0.2, bar_low + 0.1, ring_right - 0.3, bar_high - 0.1)
+    rect(cell, "NWell", head_x - 0.4, plate_top, ring_right + 0.3, ring_y + 4.51)
+    for x in (7.0, 12.5, 18.0, 23.5, 29.0, 34.5, 39.5):
+        stack(cell, "Metal2", "TopMetal1", x, bar_low + 0.1, x + 1.7, bar_high - 0.1)
+    rect(cell, "TopMetal1", 1.95, 44.0, 46.05, bar_high + 0.05)
+
+    # stages
+    stage, stage_pins = ring_inverter("ring_stage", ("pmos", "33.6u", 4.2), ("nmos", "16.8u", 2.1), "0.26u", 8)
+    load, load_outputs = ring_load(stage_pins["output"])
+    load_y = ring_y + stage_pins["top"] + 3.8
+    columns = [RING_X0 + k * RING_PITCH for k in range(3)]
+    for x in columns:
+        place(cell, stage, x, ring_y)
+        place(cell, load, x, load_y)
+        strap = x + 5.3
+        rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, load_y + 7.5)
+        via(cell, "Metal1", strap, load_y + 6.3, strap + 0.5, load_y + 7.5)
+
+    # vss across the stages and drivers
+    vss_low, vss_high = ring_y + stage_pins["top"] + 0.3, load_y - 0.5
+    rect(cell, "Metal1", 0.3, vss_low, 43.0, vss_high)    # 3 um of Metal1 for the ring current
+    place(cell, kit_device("ptap1", w="38u", l=f"{snap(vss_high - vss_low - 0.2)}u"), 5.0, vss_low + 0.1)
+
+    # vring over the loads
+    top_low, top_high = load_y + 6.2, load_y + 7.6
+    ring_tie(cell, "ntap1", 6.2, top_low + 0.1, 26.6, top_high - 0.1)
+    rect(cell, "Metal1", 5.7, top_low, columns[-1] + 5.8, top_high)
+    rect(cell, "NWell", 5.7, load_y + 2.99, 27.0, top_high + 0.2)
+
+    # dummies tie their outputs
+    for x in columns[:2]:
+        rect(cell, "Metal2", x + load_outputs[0] - 0.145, load_y + 0.5, x + load_outputs[-1] + 0.145, load_y + 0.9)
+
+    # node tracks and ports
+    top = top_high + 4.4
+    inputs = [x + stage_pins["input"][0] for x in columns]
+    outputs = [x + stage_pins["output"] for x in columns]
+    track_left, track_right = inputs[0] - 0.25, outputs[-1] + 0.25
+    tracks = [top_high + 0.8 + k * RING_TRACK for k in range(3)]
+    for k, name in enumerate(("n0", "n1", "n2")):
+        rect(cell, "Metal4", track_left, tracks[k], track_right, tracks[k] + 0.4)
+        out_x, in_x = outputs[k], inputs[(k + 1) % 3]
+        rect(cell, "Metal3", out_x - 0.25, ring_y + stage_pins["output_span"][1], out_x + 0.25, top)
+        rect(cell, "Metal3", in_x - 0.25, ring_y + stage_pins["input"][1], in_x + 0.25, tracks[-1] + 0.4)
+        via(cell, "Metal3", out_x - 0.25, tracks[k], out_x + 0.25, tracks[k] + 0.4)
+        via(cell, "Metal3", in_x - 0.25, tracks[k], in_x + 0.25, tracks[k] + 0.4)
+        ports[name] = rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
+        ports[name] = ("Metal3",) + ports[name]
+
+    # tap output stages
+    driver, driver_pins = ring_inverter("ring_driver", ("nmos", "8u", 2.0), ("pmos", "12u", 3.0), "0.13u", 4)
+    driver_x = [29.5, 34.0, 38.5]
+    tap_levels = [load_y + 0.6 + 0.7 * k for k in range(3)]
+    clock_levels = [load_y + 3.4 + 1.3 * k for k in range(3)]
+    for k, name in enumerate(("tdc", "cnt", "out")):
+        x = driver_x[k]
+        place(cell, driver, x, load_y)
+        source = columns[2] + load_outputs[k]
+        level = tap_levels[k]
+        stack(cell, "Metal2", "Metal4", source - 0.2, level, source + 0.2, level + 0.4)
+        entry = x + driver_pins["input"][0]
+        rect(cell, "Metal3", entry - 0.25, level, entry + 0.25, load_y + driver_pins["input"][1])
+        via(cell, "Metal3", entry - 0.25, level, entry + 0.25, level + 0.4)
+        rect(cell, "Metal4", source - 0.2, level, entry + 0.25, level + 0.4)
+        riser = x + driver_pins["output"]
+        level = clock_levels[k]
+        rect(cell, "Metal3", riser - 0.25, load_y + driver_pins["output_span"][0], riser + 0.25, level + 0.4)
+        via(cell, "Metal3", riser - 0.25, level, riser + 0.25, level + 0.4)
+        rect(cell, "Metal4", riser - 0.25, level, width - 0.2, level + 0.4)
+        via(cell, "Metal3", width - 2.0, level - 0.3, width, level + 0.7)
+        ports["ckv_" + name] = ("Metal3", width - 2.0, level - 0.3, width, level + 0.7)
+    drivers_top = load_y + driver_pins["top"]
+    ring_tie(cell, "ntap1", 29.2, drivers_top + 0.5, 41.2, drivers_top + 1.6)
+    rect(cell, "Metal1", 28.2, drivers_top + 0.4, 43.5, drivers_top + 1.7)
+    rect(cell, "NWell", 28.9, load_y + 2.0 + 0.99, 41.5, drivers_top + 2.0)
+
+    # supplies
+    ports["vss"] = ("Metal3",) + rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
+    stack(cell, "Metal1", "Metal3", 0.3, vss_low + 0.1, 3.9, vss_high - 0.1)
+    stack(cell, "Metal3", "Metal5", 1.0, 2.0, 3.9, 36.0)
+    ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, 56.0)
+    via(cell, "Metal2", width - 3.8, head_y + 1.0, width - 0.2, head_y + 4.0)
+    stack(cell, "Metal1", "Metal3", width - 3.8, head_y - 2.2, width - 0.2, head_y - 1.2)
+    rect(cell, "Metal2", 42.5, 54.5, 43.5, drivers_top + 1.7)
+    via(cell, "Metal2", 42.5, 54.5, width - 0.2, 55.8)
+    via(cell, "Metal1", 42.6, drivers_top + 0.5, 43.4, drivers_top + 1.6)
+    return cell, ports
 
 
 def band_bank():

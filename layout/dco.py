@@ -160,7 +160,7 @@ RING_PITCH   = 7.4    # column pitch of the three stages, also the node port pit
 RING_X0      = 7.0    # first column, clear of the vss strap
 RING_WIDTH   = 48.0   # decap plate and the two supply straps
 RING_GAP     = 1.3    # Activ to Activ across a gate strap, room for NWell and the contacted poly bar
-RING_TRACK   = 1.0    # pitch of the node tracks
+RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1 um apart
 
 
 def ring_fingers(cell, kind, w, l, ng, x, y):
@@ -195,9 +195,9 @@ def ring_drain_bar(cell, drains, y1, y2):
     return (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
 
 
-def ring_inverter(name, lower, upper, l, ng, extension=0.6):
+def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
     """Two stacked rows of fingers sharing their gates, with the input on a Metal3 stack at the left
-    and the output on a Metal3 riser over the middle.
+    and the output on a Metal3 riser, over the middle or over one drain.
 
     lower and upper are (kind, w, finger width); sources run out of the cell by extension.
     """
@@ -219,6 +219,8 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6):
     bar_low = ring_drain_bar(cell, drains_low, 0.2 * height_low, 0.8 * height_low)
     bar_up = ring_drain_bar(cell, drains_up, base + 0.2 * height_up, base + 0.8 * height_up)
     riser = (drains_low[0][0] + drains_low[-1][2]) / 2
+    if riser_drain is not None:
+        riser = (drains_low[riser_drain][0] + drains_low[riser_drain][2]) / 2
     for y1, y2 in (bar_low, bar_up):
         via(cell, "Metal2", riser - 0.25, y1, riser + 0.25, y2)
     rect(cell, "Metal3", riser - 0.25, bar_low[0], riser + 0.25, bar_up[1])
@@ -227,9 +229,12 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6):
 
 
 def ring_load(riser):
-    """Three first tap stages (NMOS below, PMOS above) with one gate strap, tied to a node riser at x."""
+    """Three first tap stages (NMOS below, PMOS above) with one gate strap, tied to a node riser at x.
+
+    The stages sit right of the riser, so the tap wires leave without crossing the node.
+    """
     cell = gdstk.Cell("ring_load")
-    offsets = (0.0, 1.2, 3.3)   # keep the drain straps clear of the node riser's stack
+    offsets = [riser + 0.51 + 1.2 * k for k in range(3)]
     base = 2.0 + RING_GAP
     gates_low, gates_up, outputs = [], [], []
     for offset in offsets:
@@ -247,11 +252,11 @@ def ring_load(riser):
     middle = 0
     for low, up in zip(gates_low, gates_up):
         middle = ring_gate_strap(cell, [low], [up], 2.0, base, low[0])
-    rect(cell, "Metal1", gates_low[0][0] - 0.1, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
+    rect(cell, "Metal1", riser - 0.25, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
     stack(cell, "Metal1", "Metal3", riser - 0.25, middle - 0.3, riser + 0.25, middle + 0.3)
 
     # one pSD over the three PMOS, which sit closer than the pSD space
-    rect(cell, "pSD", -0.18, base - 0.3, offsets[-1] + 0.99, base + 2.8)
+    rect(cell, "pSD", offsets[0] - 0.18, base - 0.3, offsets[-1] + 0.99, base + 2.8)
     return cell, outputs
 
 
@@ -305,16 +310,20 @@ def ring_core():
     rect(cell, "TopMetal1", 1.95, 44.0, 46.05, bar_high + 0.05)
 
     # stages
-    stage, stage_pins = ring_inverter("ring_stage", ("pmos", "33.6u", 4.2), ("nmos", "16.8u", 2.1), "0.26u", 8)
+    stage, stage_pins = ring_inverter("ring_stage", ("pmos", "33.6u", 4.2), ("nmos", "16.8u", 2.1), "0.26u", 8,
+                                      riser_drain=0)
     load, load_outputs = ring_load(stage_pins["output"])
     load_y = ring_y + stage_pins["top"] + 3.8
     columns = [RING_X0 + k * RING_PITCH for k in range(3)]
     for x in columns:
         place(cell, stage, x, ring_y)
         place(cell, load, x, load_y)
-        strap = x + 5.3
+
+    # vring straps to the loads, one more left of the first column so every input riser has one beside it
+    for strap in [columns[0] - RING_PITCH + 5.3] + [x + 5.3 for x in columns]:
         rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, load_y + 7.5)
         via(cell, "Metal1", strap, load_y + 6.3, strap + 0.5, load_y + 7.5)
+    rect(cell, "Metal2", columns[0] - RING_PITCH + 5.3, bar_low + 0.1, head_x + 0.5, bar_high - 0.1)
 
     # vss across the stages and drivers
     vss_low, vss_high = ring_y + stage_pins["top"] + 0.3, load_y - 0.5
@@ -324,28 +333,31 @@ def ring_core():
     # vring over the loads
     top_low, top_high = load_y + 6.2, load_y + 7.6
     ring_tie(cell, "ntap1", 6.2, top_low + 0.1, 26.6, top_high - 0.1)
-    rect(cell, "Metal1", 5.7, top_low, columns[-1] + 5.8, top_high)
+    rect(cell, "Metal1", columns[0] - RING_PITCH + 5.3, top_low, columns[-1] + 5.8, top_high)
     rect(cell, "NWell", 5.7, load_y + 2.99, 27.0, top_high + 0.2)
 
     # dummies tie their outputs
     for x in columns[:2]:
         rect(cell, "Metal2", x + load_outputs[0] - 0.145, load_y + 0.5, x + load_outputs[-1] + 0.145, load_y + 0.9)
 
-    # node tracks and ports
-    top = top_high + 4.4
+    # node tracks over the NMOS and vss bar, each between two vss shields
+    top = top_high + 1.8
     inputs = [x + stage_pins["input"][0] for x in columns]
     outputs = [x + stage_pins["output"] for x in columns]
     track_left, track_right = inputs[0] - 0.25, outputs[-1] + 0.25
-    tracks = [top_high + 0.8 + k * RING_TRACK for k in range(3)]
+    levels = [ring_y + 2.0 + k * RING_TRACK for k in range(7)]
+    for level in levels[0::2]:
+        rect(cell, "Metal4", 0.3, level, track_right, level + 0.4)
+        via(cell, "Metal3", 0.3, level, 3.7, level + 0.4)
+    tracks = levels[1::2]
     for k, name in enumerate(("n0", "n1", "n2")):
         rect(cell, "Metal4", track_left, tracks[k], track_right, tracks[k] + 0.4)
         out_x, in_x = outputs[k], inputs[(k + 1) % 3]
         rect(cell, "Metal3", out_x - 0.25, ring_y + stage_pins["output_span"][1], out_x + 0.25, top)
-        rect(cell, "Metal3", in_x - 0.25, ring_y + stage_pins["input"][1], in_x + 0.25, tracks[-1] + 0.4)
+        rect(cell, "Metal3", in_x - 0.25, tracks[0], in_x + 0.25, tracks[-1] + 0.4)
         via(cell, "Metal3", out_x - 0.25, tracks[k], out_x + 0.25, tracks[k] + 0.4)
         via(cell, "Metal3", in_x - 0.25, tracks[k], in_x + 0.25, tracks[k] + 0.4)
-        ports[name] = rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
-        ports[name] = ("Metal3",) + ports[name]
+        ports[name] = ("Metal3",) + rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
 
     # tap output stages
     driver, driver_pins = ring_inverter("ring_driver", ("nmos", "8u", 2.0), ("pmos", "12u", 3.0), "0.13u", 4)

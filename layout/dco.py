@@ -159,7 +159,7 @@ def place(parent, cell, x, y, rotation=0.0, x_reflection=False):
 RING_PITCH   = 7.4    # column pitch of the three stages, also the node port pitch
 RING_X0      = 7.0    # first column, clear of the vss strap
 RING_WIDTH   = 48.0   # decap plate and the two supply straps
-RING_GAP     = 1.3    # Activ to Activ across a gate strap, room for NWell and the contacted poly bar
+RING_GAP     = 1.0    # Activ to Activ across a gate strap, the strap 0.3 um from the stripe ends
 RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1 um apart
 
 
@@ -257,7 +257,7 @@ def ring_load(riser):
 
     # one pSD over the three PMOS, which sit closer than the pSD space
     rect(cell, "pSD", offsets[0] - 0.18, base - 0.3, offsets[-1] + 0.99, base + 2.8)
-    return cell, outputs
+    return cell, {"outputs": outputs, "base": base, "top": base + 2.5}
 
 
 def ring_tie(cell, kind, x1, y1, x2, y2):
@@ -312,17 +312,21 @@ def ring_core():
     # stages
     stage, stage_pins = ring_inverter("ring_stage", ("pmos", "33.6u", 4.2), ("nmos", "16.8u", 2.1), "0.26u", 8,
                                       riser_drain=0)
-    load, load_outputs = ring_load(stage_pins["output"])
+    load, load_pins = ring_load(stage_pins["output"])
+    load_outputs = load_pins["outputs"]
     load_y = ring_y + stage_pins["top"] + 3.8
     columns = [RING_X0 + k * RING_PITCH for k in range(3)]
     for x in columns:
         place(cell, stage, x, ring_y)
         place(cell, load, x, load_y)
 
+    top_low = load_y + load_pins["top"] + 0.4
+    top_high = top_low + 1.4
+
     # vring straps to the loads, one more left of the first column so every input riser has one beside it
     for strap in [columns[0] - RING_PITCH + 5.3] + [x + 5.3 for x in columns]:
-        rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, load_y + 7.5)
-        via(cell, "Metal1", strap, load_y + 6.3, strap + 0.5, load_y + 7.5)
+        rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, top_high - 0.1)
+        via(cell, "Metal1", strap, top_low + 0.1, strap + 0.5, top_high - 0.1)
     rect(cell, "Metal2", columns[0] - RING_PITCH + 5.3, bar_low + 0.1, head_x + 0.5, bar_high - 0.1)
 
     # vss across the stages and drivers
@@ -331,10 +335,9 @@ def ring_core():
     place(cell, kit_device("ptap1", w="38u", l=f"{snap(vss_high - vss_low - 0.2)}u"), 5.0, vss_low + 0.1)
 
     # vring over the loads
-    top_low, top_high = load_y + 6.2, load_y + 7.6
     ring_tie(cell, "ntap1", 6.2, top_low + 0.1, 26.6, top_high - 0.1)
     rect(cell, "Metal1", columns[0] - RING_PITCH + 5.3, top_low, columns[-1] + 5.8, top_high)
-    rect(cell, "NWell", 5.7, load_y + 2.99, 27.0, top_high + 0.2)
+    rect(cell, "NWell", 5.7, load_y + load_pins["base"] - 0.31, 27.0, top_high + 0.2)
 
     # dummies tie their outputs
     for x in columns[:2]:
@@ -384,7 +387,7 @@ def ring_core():
     drivers_top = load_y + driver_pins["top"]
     ring_tie(cell, "ntap1", 29.2, drivers_top + 0.5, 41.2, drivers_top + 1.6)
     rect(cell, "Metal1", 28.2, drivers_top + 0.4, 43.5, drivers_top + 1.7)
-    rect(cell, "NWell", 28.9, load_y + 2.0 + 0.99, 41.5, drivers_top + 2.0)
+    rect(cell, "NWell", 28.9, load_y + 2.0 + RING_GAP - 0.31, 41.5, drivers_top + 2.0)
 
     # supplies
     ports["vss"] = ("Metal3",) + rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)

@@ -206,10 +206,12 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
     base = height_low + RING_GAP
     sources_low, drains_low, gates_low = ring_fingers(cell, lower[0], lower[1], l, ng, 0, 0)
     sources_up, drains_up, gates_up = ring_fingers(cell, upper[0], upper[1], l, ng, 0, base)
+
+    # sources out to the rails, 0.3 um wide to carry 0.3 mA a stripe
     for x1, y1, x2, _ in sources_low:
-        rect(cell, "Metal1", x1, -extension, x2, y1)
+        rect(cell, "Metal1", (x1 + x2) / 2 - 0.15, -extension, (x1 + x2) / 2 + 0.15, y1)
     for x1, _, x2, y2 in sources_up:
-        rect(cell, "Metal1", x1, y2, x2, y2 + extension)
+        rect(cell, "Metal1", (x1 + x2) / 2 - 0.15, y2, (x1 + x2) / 2 + 0.15, y2 + extension)
 
     # gates and input
     middle = ring_gate_strap(cell, gates_low, gates_up, height_low, base, -1.3)
@@ -270,16 +272,19 @@ def ring_core():
     cell = gdstk.Cell("dco_ring")
     ports = {}
     width = RING_WIDTH
+    columns = [RING_X0 + k * RING_PITCH for k in range(3)]
+    ring_right = columns[-1] + 5.73                  # NWell edge of the last stage
+    drivers_x = [columns[-1] + RING_PITCH + 0.3 + 4.5 * k for k in range(3)]
 
-    # decap, plate Metal5 from 0.9 to 47.1
+    # decap
     place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 1.5)
-    plate_top = 47.1
+    plate_top = 47.1                                 # Metal5 plate, 0.6 um beyond the MIM
 
-    # head under the top of the decap, 40 fingers of 5 um
-    head_x, head_y = 6.0, 41.0
+    # head, 40 fingers of 5 um under the top of the decap
+    head_x, head_y = 6.0, 41.0                       # NWell 0.8 um below the vring NWell
     head_sources, head_drains, head_gates = ring_fingers(cell, "pmos", "200u", "0.5u", 40, head_x, head_y)
     head_right = head_sources[-1][2] + 0.07
-    for x1, y1, x2, y2 in head_gates:
+    for x1, y1, x2, _ in head_gates:
         rect(cell, "GatPoly", x1, y1 - 0.4, x2, y1 + 0.1)
     rect(cell, "GatPoly", head_gates[0][0], head_y - 0.75, head_gates[-1][2], head_y - 0.35)
     cuts(cell, "Cont", head_gates[0][0], head_y - 0.75, head_gates[-1][2], head_y - 0.35)
@@ -295,56 +300,55 @@ def ring_core():
     stack(cell, "Metal1", "Metal3", 20.0, head_y - 0.85, 21.0, head_y - 0.25)
     ports["vbp"] = ("Metal3",) + rect(cell, "Metal3", 20.0, 0.0, 21.0, head_y - 0.25)
 
-    # vring under the stages
-    ring_y = 49.6
+    # vring from the head drains to the stages and the top plate
+    ring_y = 49.6                                    # stage PMOS pSD 0.3 um clear of the vring tie
     bar_low, bar_high = plate_top + 0.2, ring_y - 0.5
     for x1, _, x2, y2 in head_drains:
         rect(cell, "Metal1", x1, y2, x2, bar_low + 0.1)
     rect(cell, "Metal1", head_x, bar_low, head_right, bar_high)
     via(cell, "Metal1", head_x, bar_low + 0.1, head_right, bar_high - 0.1)
-    ring_right = RING_X0 + 2 * RING_PITCH + 5.73
     ring_tie(cell, "ntap1", head_x + 0.2, bar_low + 0.1, ring_right - 0.3, bar_high - 0.1)
     rect(cell, "NWell", head_x - 0.4, plate_top, ring_right + 0.3, ring_y + 4.51)
-    for x in (7.0, 12.5, 18.0, 23.5, 29.0, 34.5, 39.5):
+    for k in range(6):
+        x = columns[0] + 6.5 * k                     # TopVia1 stacks spread along the bar
         stack(cell, "Metal2", "TopMetal1", x, bar_low + 0.1, x + 1.7, bar_high - 0.1)
-    rect(cell, "TopMetal1", 1.95, 44.0, 46.05, bar_high + 0.05)
+    rect(cell, "TopMetal1", 1.95, 44.0, 46.05, bar_high + 0.05)   # top plate carried up over the bar
 
-    # stages
+    # stages and their loads
     stage, stage_pins = ring_inverter("ring_stage", ("pmos", "33.6u", 4.2), ("nmos", "16.8u", 2.1), "0.26u", 8,
                                       riser_drain=0)
     load, load_pins = ring_load(stage_pins["output"])
     load_outputs = load_pins["outputs"]
-    load_y = ring_y + stage_pins["top"] + 3.8
-    columns = [RING_X0 + k * RING_PITCH for k in range(3)]
+    load_y = ring_y + stage_pins["top"] + 3.8        # 3 um vss bar between the NMOS rows
     for x in columns:
         place(cell, stage, x, ring_y)
         place(cell, load, x, load_y)
-
     top_low = load_y + load_pins["top"] + 0.4
     top_high = top_low + 1.4
 
-    # vring straps to the loads, one more left of the first column so every input riser has one beside it
-    for strap in [columns[0] - RING_PITCH + 5.3] + [x + 5.3 for x in columns]:
-        rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, top_high - 0.1)
-        via(cell, "Metal1", strap, top_low + 0.1, strap + 0.5, top_high - 0.1)
-    rect(cell, "Metal2", columns[0] - RING_PITCH + 5.3, bar_low + 0.1, head_x + 0.5, bar_high - 0.1)
-
     # vss across the stages and drivers
     vss_low, vss_high = ring_y + stage_pins["top"] + 0.3, load_y - 0.5
-    rect(cell, "Metal1", 0.3, vss_low, 43.0, vss_high)    # 3 um of Metal1 for the ring current
-    place(cell, kit_device("ptap1", w="38u", l=f"{snap(vss_high - vss_low - 0.2)}u"), 5.0, vss_low + 0.1)
+    rect(cell, "Metal1", 0.3, vss_low, drivers_x[-1] + 4.5, vss_high)    # 3 um of Metal1 for the ring current
+    ring_tie(cell, "ptap1", 5.0, vss_low + 0.1, drivers_x[-1] + 4.5, vss_high - 0.1)
 
     # vring over the loads
-    ring_tie(cell, "ntap1", 6.2, top_low + 0.1, 26.6, top_high - 0.1)
-    rect(cell, "Metal1", columns[0] - RING_PITCH + 5.3, top_low, columns[-1] + 5.8, top_high)
-    rect(cell, "NWell", 5.7, load_y + load_pins["base"] - 0.31, 27.0, top_high + 0.2)
+    left_strap = columns[0] - RING_PITCH + 5.3
+    ring_tie(cell, "ntap1", 6.2, top_low + 0.1, ring_right - 0.9, top_high - 0.1)
+    rect(cell, "Metal1", left_strap, top_low, columns[-1] + 5.8, top_high)
+    rect(cell, "NWell", 5.7, load_y + load_pins["base"] - 0.31, ring_right - 0.5, top_high + 0.2)
+
+    # vring straps to the loads, one more left of the first column so every input riser has one beside it
+    for strap in [left_strap] + [x + 5.3 for x in columns]:
+        rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, top_high - 0.1)
+        via(cell, "Metal1", strap, top_low + 0.1, strap + 0.5, top_high - 0.1)
+    rect(cell, "Metal2", left_strap, bar_low + 0.1, head_x + 0.5, bar_high - 0.1)
 
     # dummies tie their outputs
     for x in columns[:2]:
         rect(cell, "Metal2", x + load_outputs[0] - 0.145, load_y + 0.5, x + load_outputs[-1] + 0.145, load_y + 0.9)
 
-    # node tracks over the NMOS and vss bar, each between two vss shields
-    top = top_high + 1.8
+    # node tracks, each between two vss shields
+    top = top_high + 1.8                             # NWell 1 um inside the edge
     inputs = [x + stage_pins["input"][0] for x in columns]
     outputs = [x + stage_pins["output"] for x in columns]
     track_left, track_right = inputs[0] - 0.25, outputs[-1] + 0.25
@@ -353,6 +357,8 @@ def ring_core():
         rect(cell, "Metal4", 0.3, level, track_right, level + 0.4)
         via(cell, "Metal3", 0.3, level, 3.7, level + 0.4)
     tracks = levels[1::2]
+
+    # node risers and ports
     for k, name in enumerate(("n0", "n1", "n2")):
         rect(cell, "Metal4", track_left, tracks[k], track_right, tracks[k] + 0.4)
         out_x, in_x = outputs[k], inputs[(k + 1) % 3]
@@ -364,41 +370,44 @@ def ring_core():
 
     # tap output stages
     driver, driver_pins = ring_inverter("ring_driver", ("nmos", "8u", 2.0), ("pmos", "12u", 3.0), "0.13u", 4)
-    driver_x = [29.5, 34.0, 38.5]
-    tap_levels = [load_y + 0.6 + 0.7 * k for k in range(3)]
-    clock_levels = [load_y + 3.4 + 1.3 * k for k in range(3)]
     for k, name in enumerate(("tdc", "cnt", "out")):
-        x = driver_x[k]
+        x = drivers_x[k]
         place(cell, driver, x, load_y)
+
+        # tap wire from the first stage
         source = columns[2] + load_outputs[k]
-        level = tap_levels[k]
+        level = load_y + 0.6 + 0.7 * k
         stack(cell, "Metal2", "Metal4", source - 0.2, level, source + 0.2, level + 0.4)
         entry = x + driver_pins["input"][0]
         rect(cell, "Metal3", entry - 0.25, level, entry + 0.25, load_y + driver_pins["input"][1])
         via(cell, "Metal3", entry - 0.25, level, entry + 0.25, level + 0.4)
         rect(cell, "Metal4", source - 0.2, level, entry + 0.25, level + 0.4)
+
+        # clock out to the right edge, ports 1 um tall and 0.3 um apart
         riser = x + driver_pins["output"]
-        level = clock_levels[k]
+        level = load_y + 3.4 + 1.3 * k
         rect(cell, "Metal3", riser - 0.25, load_y + driver_pins["output_span"][0], riser + 0.25, level + 0.4)
         via(cell, "Metal3", riser - 0.25, level, riser + 0.25, level + 0.4)
         rect(cell, "Metal4", riser - 0.25, level, width - 0.2, level + 0.4)
         via(cell, "Metal3", width - 2.0, level - 0.3, width, level + 0.7)
         ports["ckv_" + name] = ("Metal3", width - 2.0, level - 0.3, width, level + 0.7)
+
+    # vdda tie of the output stages
     drivers_top = load_y + driver_pins["top"]
-    ring_tie(cell, "ntap1", 29.2, drivers_top + 0.5, 41.2, drivers_top + 1.6)
-    rect(cell, "Metal1", 28.2, drivers_top + 0.4, 43.5, drivers_top + 1.7)
-    rect(cell, "NWell", 28.9, load_y + 2.0 + RING_GAP - 0.31, 41.5, drivers_top + 2.0)
+    ring_tie(cell, "ntap1", drivers_x[0] - 0.3, drivers_top + 0.5, drivers_x[-1] + 2.7, drivers_top + 1.6)
+    rect(cell, "Metal1", drivers_x[0] - 1.3, drivers_top + 0.4, width - 4.5, drivers_top + 1.7)
+    rect(cell, "NWell", drivers_x[0] - 0.6, load_y + 2.0 + RING_GAP - 0.31, drivers_x[-1] + 3.0, drivers_top + 2.0)
 
     # supplies
     ports["vss"] = ("Metal3",) + rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
     stack(cell, "Metal1", "Metal3", 0.3, vss_low + 0.1, 3.9, vss_high - 0.1)
-    stack(cell, "Metal3", "Metal5", 1.0, 2.0, 3.9, 36.0)
+    stack(cell, "Metal3", "Metal5", 1.0, 2.0, 3.9, 36.0)     # bottom plate
     ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, 56.0)
     via(cell, "Metal2", width - 3.8, head_y + 1.0, width - 0.2, head_y + 4.0)
     stack(cell, "Metal1", "Metal3", width - 3.8, head_y - 2.2, width - 0.2, head_y - 1.2)
-    rect(cell, "Metal2", 42.5, 54.5, 43.5, drivers_top + 1.7)
-    via(cell, "Metal2", 42.5, 54.5, width - 0.2, 55.8)
-    via(cell, "Metal1", 42.6, drivers_top + 0.5, 43.4, drivers_top + 1.6)
+    rect(cell, "Metal2", width - 5.5, 54.5, width - 4.5, drivers_top + 1.7)
+    via(cell, "Metal2", width - 5.5, 54.5, width - 0.2, 55.8)
+    via(cell, "Metal1", width - 5.4, drivers_top + 0.5, width - 4.6, drivers_top + 1.6)
     return cell, ports
 
 

@@ -159,8 +159,249 @@ def ring_core():
     raise NotImplementedError("ring core")
 
 
+# Band bank: one node block, drawn once and placed three times side by side.
+# Units sit on a 9 x 7 grid, the outer ring and the four corners of the inner
+# 7 x 5 array being dummies with both plates on vss. Rows of the inner array,
+# bottom to top, give each unit's bit (D a dummy). Every bit is symmetric
+# about both axes of the array, so its centroid is the array's centre, and
+# the orbits were chosen to cancel a quadratic gradient at every carry.
+BAND_PATTERN = ["D43434D",
+                "4241424",
+                "3340433",
+                "4241424",
+                "D43434D"]
+BAND_COLUMNS, BAND_ROWS = 9, 7
+BAND_PITCH_X = 5.1             # Metal5 plates 0.3 apart
+BAND_PITCH_Y = 5.7             # Metal5 plates 0.3 apart, top plates 1.92 apart
+BAND_ORIGIN = (3.6, 14.8)      # MIM of the lower-left dummy, above the switch row and buses
+BAND_TRACK = 1.05              # bottom-plate tracks a column: one slot a bit under the plate
+BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
+BAND_SWITCH_SHIFT = {0: -0.3}  # moves bit 0's switch clear of bit 1's under the same column
+BAND_SWITCH_Y = 2.6            # switch Activ, 0.57 above the tie's pSD
+BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, 1 um above the bus edge
+BAND_BON_Y = 6.0               # gate lines, 0.8 apart
+BAND_BUS_Y = 10.2              # bottom-plate buses, 0.8 apart
+BAND_LEAD = 2.4                # node lead on TopMetal2 and its port
+BAND_DRIVER_X = 5.5            # first driver, right of the supply straps
+BAND_DRIVER_PITCH = 2.2
+BAND_DRIVERS = 16.5            # width of the driver column
+BAND_PORT_Y = 10.2             # band0, 1.4 apart
+
+
+def band_bit(column, row):
+    """The bit of a unit of the node block's grid, or None for a dummy."""
+    if 1 <= column <= BAND_COLUMNS - 2 and 1 <= row <= BAND_ROWS - 2:
+        bit = BAND_PATTERN[row - 1][column - 1]
+        return None if bit == "D" else int(bit)
+    return None
+
+
+def band_unit_origin(column, row):
+    return BAND_ORIGIN[0] + column * BAND_PITCH_X, BAND_ORIGIN[1] + row * BAND_PITCH_Y
+
+
+def band_track_x(column, bit):
+    return band_unit_origin(column, 0)[0] - 0.2 + bit * BAND_TRACK
+
+
+def band_switch(cell, bit, x, track_x):
+    """One bit's switch at x: drains to the bit's track, sources down to the rail, gate up to its line."""
+    width, fingers = [(1, 1), (2, 1), (4, 2), (8, 4), (16, 8)][bit]
+    device = kit_device("nmos", w=f"{width}u", l="0.13u", ng=str(fingers))
+    place(cell, device, x, BAND_SWITCH_Y)
+    stripes = [(x + x1, BAND_SWITCH_Y + y1, x + x2, BAND_SWITCH_Y + y2) for x1, y1, x2, y2 in shapes_on(device, "Metal1")]
+    gates = [(x + x1, x + x2) for x1, _, x2, _ in shapes_on(device, "GatPoly")]
+    top = BAND_SWITCH_Y + width / fingers
+    middle = (BAND_SWITCH_Y + top) / 2
+
+    # sources
+    for x1, y1, x2, _ in stripes[0::2]:
+        rect(cell, "Metal1", x1, BAND_RAIL[1] - 0.1, x2, y1)
+
+    # drains
+    centres = [(x1 + x2) / 2 for x1, _, x2, _ in stripes[1::2]]
+    for centre in centres:
+        via(cell, "Metal1", centre - 0.145, middle - 0.2, centre + 0.145, middle + 0.2)
+    rect(cell, "Metal2", min(centres + [track_x]) - 0.18, middle - 0.2, max(centres + [track_x]) + 0.18, middle + 0.2)
+    via(cell, "Metal2", track_x - 0.18, middle - 0.25, track_x + 0.18, middle + 0.25)
+    via(cell, "Metal3", track_x - 0.18, middle - 0.25, track_x + 0.18, middle + 0.25)
+    rect(cell, "Metal4", track_x - 0.15, middle - 0.25, track_x + 0.15, BAND_BUS_Y + 0.8 * bit)
+
+    # gate bar and line
+    centre = (gates[0][0] + gates[-1][1]) / 2
+    rect(cell, "GatPoly", min(gates[0][0], centre - 0.15), top + 0.1, max(gates[-1][1], centre + 0.15), top + 0.58)
+    rect(cell, "Cont", centre - 0.08, top + 0.30, centre + 0.08, top + 0.46)
+    via(cell, "Metal1", centre - 0.18, top + 0.2, centre + 0.18, top + 0.56)
+    line = BAND_BON_Y + 0.8 * bit
+    rect(cell, "Metal2", centre - 0.18, top + 0.2, centre + 0.18, line + 0.4)
+    via(cell, "Metal2", centre - 0.18, line, centre + 0.18, line + 0.4)
+    return x + device.bounding_box()[1][0]
+
+
+def band_node():
+    """One ring node's 31 units, dummies, switches and lead; returns the cell and the node port."""
+    cell = gdstk.Cell("band_node")
+    unit = kit_device("cmim", w="3.6u", l="4.2u")
+    plate = shapes_on(unit, "Metal5")[0]
+    top = shapes_on(unit, "TopMetal1")[0]
+    lead_x = band_unit_origin(BAND_COLUMNS - 1, 0)[0] + plate[2] + 1.0
+    width = lead_x + BAND_LEAD + 1.0
+
+    # units
+    for column in range(BAND_COLUMNS):
+        for row in range(BAND_ROWS):
+            place(cell, unit, *band_unit_origin(column, row))
+
+    # dummy plates joined on Metal5 and TopMetal1
+    def dummy(column, row):
+        return 0 <= column < BAND_COLUMNS and 0 <= row < BAND_ROWS and band_bit(column, row) is None
+
+    for column in range(BAND_COLUMNS):
+        for row in range(BAND_ROWS):
+            if not dummy(column, row):
+                continue
+            x, y = band_unit_origin(column, row)
+            for layer, (x1, y1, x2, y2) in (("Metal5", plate), ("TopMetal1", top)):
+                if dummy(column + 1, row):
+                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + y2)
+                if dummy(column, row + 1):
+                    rect(cell, layer, x + x1, y + y1, x + x2, y + BAND_PITCH_Y + y2)
+                if dummy(column + 1, row) and dummy(column, row + 1) and dummy(column + 1, row + 1):
+                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + BAND_PITCH_Y + y2)
+
+    # dummy ring to vss
+    x0, y0 = band_unit_origin(0, 0)
+    _, y_top = band_unit_origin(0, BAND_ROWS - 1)
+    via(cell, "Metal5", x0 - 2.6, y0 + top[1], x0 + plate[0] + 0.1, y_top + top[3])
+    rect(cell, "TopMetal1", x0 - 2.6, y0 + top[1], x0 + top[0] + 0.3, y_top + top[3])
+    stack(cell, "Metal1", "Metal5", x0 - 2.6, y0 + plate[1], x0 + plate[0], y0 + plate[1] + 2.0)
+    rect(cell, "Metal2", x0 - 2.4, BAND_RAIL[0], x0 - 0.8, y0 + plate[1] + 2.0)
+
+    # top plates joined on TopMetal1, rows and three spines
+    for row in range(1, BAND_ROWS - 1):
+        live = [column for column in range(BAND_COLUMNS) if band_bit(column, row) is not None]
+        (x1, y), (x2, _) = band_unit_origin(live[0], row), band_unit_origin(live[-1], row)
+        rect(cell, "TopMetal1", x1 + top[0], y + top[1], x2 + top[2], y + top[3])
+    for column in (2, 4, 6):
+        (x, y1), (_, y2) = band_unit_origin(column, 1), band_unit_origin(column, BAND_ROWS - 2)
+        rect(cell, "TopMetal1", x + top[0], y1 + top[1], x + top[2], y2 + top[3])
+
+    # bottom plates to their bit's track, tracks joined on the bit's bus
+    spans = {}
+    for column in range(1, BAND_COLUMNS - 1):
+        highest = {}
+        for row in range(1, BAND_ROWS - 1):
+            bit = band_bit(column, row)
+            if bit is None:
+                continue
+            x, y = band_unit_origin(column, row)
+            track = band_track_x(column, bit)
+            via(cell, "Metal4", track - 0.15, y - 0.55, track + 0.15, y - 0.05)
+            highest[bit] = y
+        for bit, y in highest.items():
+            track = band_track_x(column, bit)
+            bus = BAND_BUS_Y + 0.8 * bit
+            rect(cell, "Metal4", track - 0.15, bus, track + 0.15, y - 0.05)
+            spans.setdefault(bit, []).append(track)
+    for bit, tracks in spans.items():
+        if len(tracks) == 1:
+            continue
+        bus = BAND_BUS_Y + 0.8 * bit
+        for track in tracks:
+            via(cell, "Metal3", track - 0.15, bus, track + 0.15, bus + 0.4)
+        rect(cell, "Metal3", min(tracks) - 0.15, bus, max(tracks) + 0.15, bus + 0.4)
+
+    # switches
+    for bit, column in BAND_SWITCHES.items():
+        track = band_track_x(column, bit)
+        width_um = [0.81, 0.81, 1.32, 2.34, 4.38][bit]
+        band_switch(cell, bit, track - width_um / 2 + BAND_SWITCH_SHIFT.get(bit, 0.0), track)
+
+    # gate lines, run through for the next block
+    for bit in range(5):
+        rect(cell, "Metal3", 0, BAND_BON_Y + 0.8 * bit, width, BAND_BON_Y + 0.8 * bit + 0.4)
+
+    # substrate tie and vss rail
+    place(cell, kit_device("ptap1", w=f"{width - 2.0:.2f}u", l="0.8u"), 1.0, BAND_RAIL[0])
+    via(cell, "Metal1", 0, BAND_RAIL[0], width, BAND_RAIL[1])
+
+    # node lead: TopMetal2 from the right column of units down to the port
+    _, y_middle = band_unit_origin(BAND_COLUMNS - 2, 3)
+    x, _ = band_unit_origin(BAND_COLUMNS - 2, 0)
+    for row in (2, 3, 4):
+        _, y = band_unit_origin(BAND_COLUMNS - 2, row)
+        cuts(cell, "TopVia2", x + top[0], y + top[1], x + top[2], y + top[3])
+    rect(cell, "TopMetal2", x + top[0], band_unit_origin(0, 2)[1] + top[1], x + top[2], band_unit_origin(0, 4)[1] + top[3])
+    rect(cell, "TopMetal2", x + top[0], y_middle + 0.9, lead_x + BAND_LEAD, y_middle + 0.9 + BAND_LEAD)
+    rect(cell, "TopMetal2", lead_x, BAND_RAIL[0], lead_x + BAND_LEAD, y_middle + 0.9 + BAND_LEAD)
+    stack(cell, "Metal3", "TopMetal2", lead_x, BAND_RAIL[0], lead_x + BAND_LEAD, BAND_RAIL[0] + BAND_LEAD)
+    port = rect(cell, "Metal3", lead_x, 0, lead_x + BAND_LEAD, BAND_RAIL[0])
+    return cell, port, width
+
+
+def band_driver(cell, bit, x):
+    """One bank driver at x: band pin in on the gate, bon out to its gate line."""
+    nmos = kit_device("nmos", w="1u", l="0.13u", ng="1")
+    pmos = kit_device("pmos", w="2u", l="0.13u", ng="1")
+    place(cell, nmos, x, BAND_SWITCH_Y)
+    place(cell, pmos, x, 5.0)
+
+    # gate join and contact left of the pair
+    rect(cell, "GatPoly", x + 0.34, BAND_SWITCH_Y + 1.1, x + 0.47, 4.9)
+    rect(cell, "GatPoly", x - 0.55, 4.15, x + 0.47, 4.45)
+    rect(cell, "Cont", x - 0.48, 4.22, x - 0.32, 4.38)
+    via(cell, "Metal1", x - 0.55, 4.13, x - 0.25, 4.47)
+    pin = BAND_PORT_Y + 1.4 * bit
+    rect(cell, "Metal2", x - 0.55, 4.13, x - 0.25, pin + 0.7)
+    via(cell, "Metal2", x - 0.55, pin + 0.3, x - 0.25, pin + 0.7)
+
+    # sources to the rails
+    rect(cell, "Metal1", x + 0.07, BAND_RAIL[1] - 0.1, x + 0.23, BAND_SWITCH_Y)
+    rect(cell, "Metal1", x + 0.07, 6.9, x + 0.23, 7.9)
+
+    # drains to the gate line
+    via(cell, "Metal1", x + 0.515, 2.9, x + 0.805, 3.3)
+    via(cell, "Metal1", x + 0.515, 5.8, x + 0.805, 6.2)
+    line = BAND_BON_Y + 0.8 * bit
+    rect(cell, "Metal2", x + 0.515, 2.9, x + 0.805, line + 0.4)
+    via(cell, "Metal2", x + 0.515, line, x + 0.805, line + 0.4)
+    rect(cell, "Metal3", x + 0.515, line, BAND_DRIVERS, line + 0.4)
+    return pin
+
+
 def band_bank():
-    raise NotImplementedError("band bank")
+    cell = gdstk.Cell("dco_band")
+    node, port, pitch = band_node()
+    ports = {}
+
+    # node blocks
+    for index in range(3):
+        x = BAND_DRIVERS + index * pitch
+        place(cell, node, x, 0)
+        ports[f"n{index}"] = ("Metal3", x + port[0], port[1], x + port[2], port[3])
+
+    # drivers
+    last = BAND_DRIVER_X + 4 * BAND_DRIVER_PITCH
+    for bit in range(5):
+        x = BAND_DRIVER_X + bit * BAND_DRIVER_PITCH
+        pin = band_driver(cell, bit, x)
+        ports[f"band{bit}"] = ("Metal3", *rect(cell, "Metal3", 0, pin, x - 0.25, pin + 1.0))
+
+    # driver ties and rails
+    place(cell, kit_device("ptap1", w=f"{BAND_DRIVERS - 2.0:.2f}u", l="0.8u"), 1.0, BAND_RAIL[0])
+    via(cell, "Metal1", 0, BAND_RAIL[0], BAND_DRIVERS, BAND_RAIL[1])
+    place(cell, kit_device("ntap1", w=f"{last + 0.9 - 3.0:.2f}u", l="1u"), 3.0, 7.8)
+    rect(cell, "NWell", 2.76, 4.69, last + 1.12, 9.04)
+    via(cell, "Metal1", 3.0, 7.8, 4.0, 8.8)
+
+    # supply ports
+    rect(cell, "Metal2", 1.0, BAND_RAIL[0], 2.4, 22.8)
+    via(cell, "Metal2", 1.0, 19.2, 2.4, 22.8)
+    ports["vss"] = ("Metal3", *rect(cell, "Metal3", 0, 19.0, 5.0, 23.0))
+    rect(cell, "Metal2", 3.0, 7.8, 4.0, 27.8)
+    via(cell, "Metal2", 3.0, 24.2, 4.0, 27.8)
+    ports["vdda"] = ("Metal3", *rect(cell, "Metal3", 0, 24.0, 5.0, 28.0))
+    return cell, ports
 
 
 def fine_bank():

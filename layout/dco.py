@@ -238,6 +238,19 @@ def band_switch(cell, bit, x, track_x):
     return x + device.bounding_box()[1][0]
 
 
+def band_tie(cell, x):
+    """The dummy ring's tie to vss: a Metal5 and TopMetal1 column left of the grid column at x, down to the rail."""
+    unit = kit_device("cmim", w="3.6u", l="4.2u")
+    plate = shapes_on(unit, "Metal5")[0]
+    top = shapes_on(unit, "TopMetal1")[0]
+    y0 = BAND_ORIGIN[1]
+    y_top = band_unit_origin(0, BAND_ROWS - 1)[1]
+    via(cell, "Metal5", x - 2.6, y0 + top[1], x + plate[0] + 0.1, y_top + top[3])
+    rect(cell, "TopMetal1", x - 2.6, y0 + top[1], x + top[0] + 0.3, y_top + top[3])
+    stack(cell, "Metal1", "Metal5", x - 2.6, y0 + plate[1], x + plate[0], y0 + plate[1] + 2.0)
+    rect(cell, "Metal2", x - 2.4, BAND_RAIL[0], x - 0.8, y0 + plate[1] + 2.0)
+
+
 def band_node():
     """One ring node's 31 units, dummies, switches and lead; returns the cell and the node port."""
     cell = gdstk.Cell("band_node")
@@ -270,12 +283,7 @@ def band_node():
                     rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + BAND_PITCH_Y + y2)
 
     # dummy ring to vss
-    x0, y0 = band_unit_origin(0, 0)
-    _, y_top = band_unit_origin(0, BAND_ROWS - 1)
-    via(cell, "Metal5", x0 - 2.6, y0 + top[1], x0 + plate[0] + 0.1, y_top + top[3])
-    rect(cell, "TopMetal1", x0 - 2.6, y0 + top[1], x0 + top[0] + 0.3, y_top + top[3])
-    stack(cell, "Metal1", "Metal5", x0 - 2.6, y0 + plate[1], x0 + plate[0], y0 + plate[1] + 2.0)
-    rect(cell, "Metal2", x0 - 2.4, BAND_RAIL[0], x0 - 0.8, y0 + plate[1] + 2.0)
+    band_tie(cell, BAND_ORIGIN[0])
 
     # top plates joined on TopMetal1, rows and three spines
     for row in range(1, BAND_ROWS - 1):
@@ -380,6 +388,11 @@ def band_bank():
         place(cell, node, x, 0)
         ports[f"n{index}"] = ("Metal3", x + port[0], port[1], x + port[2], port[3])
 
+    # tie after the last block, so that n2's lead has the same neighbour as n0's and n1's
+    x = BAND_DRIVERS + 3 * pitch
+    band_tie(cell, x + BAND_ORIGIN[0])
+    via(cell, "Metal1", x, BAND_RAIL[0], x + BAND_ORIGIN[0] - 0.5, BAND_RAIL[1])
+
     # drivers
     last = BAND_DRIVER_X + 4 * BAND_DRIVER_PITCH
     for bit in range(5):
@@ -388,7 +401,7 @@ def band_bank():
         ports[f"band{bit}"] = ("Metal3", *rect(cell, "Metal3", 0, pin, x - 0.25, pin + 1.0))
 
     # driver ties and rails
-    place(cell, kit_device("ptap1", w=f"{BAND_DRIVERS - 2.0:.2f}u", l="0.8u"), 1.0, BAND_RAIL[0])
+    place(cell, kit_device("ptap1", w=f"{BAND_DRIVERS - 2.1:.2f}u", l="0.8u"), 1.1, BAND_RAIL[0])  # pSD 1 um inside the edge
     via(cell, "Metal1", 0, BAND_RAIL[0], BAND_DRIVERS, BAND_RAIL[1])
     place(cell, kit_device("ntap1", w=f"{last + 0.9 - 3.0:.2f}u", l="1u"), 3.0, 7.8)
     rect(cell, "NWell", 2.76, 4.69, last + 1.12, 9.04)

@@ -171,16 +171,16 @@ BAND_PATTERN = ["D43434D",
                 "4241424",
                 "D43434D"]
 BAND_COLUMNS, BAND_ROWS = 9, 7
-BAND_PITCH_X = 5.1             # Metal5 plates 0.3 apart
-BAND_PITCH_Y = 5.7             # Metal5 plates 0.3 apart, top plates 1.92 apart
-BAND_ORIGIN = (3.6, 14.8)      # MIM of the lower-left dummy, above the switch row and buses
-BAND_TRACK = 1.05              # bottom-plate tracks a column: one slot a bit under the plate
+BAND_PITCH_X = 5.4             # Metal5 plates 0.3 apart
+BAND_PITCH_Y = 6.0             # Metal5 plates 0.3 apart, top plates 1.92 apart
+BAND_ORIGIN = (3.6, 16.4)      # MIM of the lower-left dummy, above the switch row and buses
 BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
-BAND_SWITCH_SHIFT = {0: -0.3}  # moves bit 0's switch clear of bit 1's under the same column
 BAND_SWITCH_Y = 2.6            # switch Activ, 0.57 above the tie's pSD
 BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, 1 um above the bus edge
-BAND_BON_Y = 6.0               # gate lines, 0.8 apart
-BAND_BUS_Y = 10.2              # bottom-plate buses, 0.8 apart
+BAND_BON_Y = 6.0               # gate lines
+BAND_BUS_Y = 10.2              # bottom-plate buses
+BAND_LINE_PITCH = 0.8
+BAND_BUS_PITCH = 1.2             # buses 0.8 apart, to keep the bits' coupling down
 BAND_LEAD = 2.4                # node lead on TopMetal2 and its port
 BAND_DRIVER_X = 5.5            # first driver, right of the supply straps
 BAND_DRIVER_PITCH = 2.2
@@ -201,13 +201,17 @@ def band_unit_origin(column, row):
 
 
 def band_track_x(column, bit):
-    return band_unit_origin(column, 0)[0] - 0.2 + bit * BAND_TRACK
+    """A bit's bottom-plate track under a column, the column's tracks spread evenly under the plates."""
+    bits = sorted({band_bit(column, row) for row in range(BAND_ROWS)} - {None})
+    slot = (bits.index(bit) + 0.5) / len(bits)
+    return band_unit_origin(column, 0)[0] - 0.6 + 4.8 * slot
 
 
-def band_switch(cell, bit, x, track_x):
-    """One bit's switch at x: drains to the bit's track, sources down to the rail, gate up to its line."""
+def band_switch(cell, bit, track_x):
+    """One bit's switch left of its track: drains to the track, sources down to the rail, gate up to its line."""
     width, fingers = [(1, 1), (2, 1), (4, 2), (8, 4), (16, 8)][bit]
     device = kit_device("nmos", w=f"{width}u", l="0.13u", ng=str(fingers))
+    x = track_x - 0.45 - device.bounding_box()[1][0]   # track clear of the gate's pad
     place(cell, device, x, BAND_SWITCH_Y)
     stripes = [(x + x1, BAND_SWITCH_Y + y1, x + x2, BAND_SWITCH_Y + y2) for x1, y1, x2, y2 in shapes_on(device, "Metal1")]
     gates = [(x + x1, x + x2) for x1, _, x2, _ in shapes_on(device, "GatPoly")]
@@ -222,20 +226,17 @@ def band_switch(cell, bit, x, track_x):
     centres = [(x1 + x2) / 2 for x1, _, x2, _ in stripes[1::2]]
     for centre in centres:
         via(cell, "Metal1", centre - 0.145, middle - 0.2, centre + 0.145, middle + 0.2)
-    rect(cell, "Metal2", min(centres + [track_x]) - 0.18, middle - 0.2, max(centres + [track_x]) + 0.18, middle + 0.2)
-    via(cell, "Metal2", track_x - 0.18, middle - 0.25, track_x + 0.18, middle + 0.25)
-    via(cell, "Metal3", track_x - 0.18, middle - 0.25, track_x + 0.18, middle + 0.25)
-    rect(cell, "Metal4", track_x - 0.15, middle - 0.25, track_x + 0.15, BAND_BUS_Y + 0.8 * bit)
+    rect(cell, "Metal2", centres[0] - 0.145, middle - 0.2, track_x + 0.15, middle + 0.2)
+    rect(cell, "Metal2", track_x - 0.15, middle - 0.2, track_x + 0.15, BAND_BUS_Y + BAND_BUS_PITCH * bit)
 
     # gate bar and line
     centre = (gates[0][0] + gates[-1][1]) / 2
     rect(cell, "GatPoly", min(gates[0][0], centre - 0.15), top + 0.1, max(gates[-1][1], centre + 0.15), top + 0.58)
     rect(cell, "Cont", centre - 0.08, top + 0.30, centre + 0.08, top + 0.46)
-    via(cell, "Metal1", centre - 0.18, top + 0.2, centre + 0.18, top + 0.56)
-    line = BAND_BON_Y + 0.8 * bit
-    rect(cell, "Metal2", centre - 0.18, top + 0.2, centre + 0.18, line + 0.4)
-    via(cell, "Metal2", centre - 0.18, line, centre + 0.18, line + 0.4)
-    return x + device.bounding_box()[1][0]
+    stack(cell, "Metal1", "Metal3", centre - 0.18, top + 0.2, centre + 0.18, top + 0.7)
+    line = BAND_BON_Y + BAND_LINE_PITCH * bit
+    rect(cell, "Metal3", centre - 0.18, top + 0.2, centre + 0.18, line + 0.45)
+    via(cell, "Metal3", centre - 0.18, line - 0.05, centre + 0.18, line + 0.45)
 
 
 def band_tie(cell, x):
@@ -252,7 +253,7 @@ def band_tie(cell, x):
 
 
 def band_node():
-    """One ring node's 31 units, dummies, switches and lead; returns the cell and the node port."""
+    """One ring node's 31 units, dummies, switches and lead; returns the cell, the node port and the width."""
     cell = gdstk.Cell("band_node")
     unit = kit_device("cmim", w="3.6u", l="4.2u")
     plate = shapes_on(unit, "Metal5")[0]
@@ -294,7 +295,7 @@ def band_node():
         (x, y1), (_, y2) = band_unit_origin(column, 1), band_unit_origin(column, BAND_ROWS - 2)
         rect(cell, "TopMetal1", x + top[0], y1 + top[1], x + top[2], y2 + top[3])
 
-    # bottom plates to their bit's track, tracks joined on the bit's bus
+    # bottom plates down to their bit's track on Metal2, far from the plates above
     spans = {}
     for column in range(1, BAND_COLUMNS - 1):
         highest = {}
@@ -304,38 +305,39 @@ def band_node():
                 continue
             x, y = band_unit_origin(column, row)
             track = band_track_x(column, bit)
-            via(cell, "Metal4", track - 0.15, y - 0.55, track + 0.15, y - 0.05)
+            stack(cell, "Metal2", "Metal5", track - 0.18, y - 0.55, track + 0.18, y - 0.05)
             highest[bit] = y
         for bit, y in highest.items():
             track = band_track_x(column, bit)
-            bus = BAND_BUS_Y + 0.8 * bit
-            rect(cell, "Metal4", track - 0.15, bus, track + 0.15, y - 0.05)
+            bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
+            rect(cell, "Metal2", track - 0.15, bus, track + 0.15, y - 0.05)
             spans.setdefault(bit, []).append(track)
+
+    # tracks joined on each bit's bus
     for bit, tracks in spans.items():
         if len(tracks) == 1:
             continue
-        bus = BAND_BUS_Y + 0.8 * bit
+        bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
         for track in tracks:
-            via(cell, "Metal3", track - 0.15, bus, track + 0.15, bus + 0.4)
+            via(cell, "Metal2", track - 0.15, bus, track + 0.15, bus + 0.4)
         rect(cell, "Metal3", min(tracks) - 0.15, bus, max(tracks) + 0.15, bus + 0.4)
 
     # switches
     for bit, column in BAND_SWITCHES.items():
-        track = band_track_x(column, bit)
-        width_um = [0.81, 0.81, 1.32, 2.34, 4.38][bit]
-        band_switch(cell, bit, track - width_um / 2 + BAND_SWITCH_SHIFT.get(bit, 0.0), track)
+        band_switch(cell, bit, band_track_x(column, bit))
 
     # gate lines, run through for the next block
     for bit in range(5):
-        rect(cell, "Metal3", 0, BAND_BON_Y + 0.8 * bit, width, BAND_BON_Y + 0.8 * bit + 0.4)
+        line = BAND_BON_Y + BAND_LINE_PITCH * bit
+        rect(cell, "Metal4", 0, line, width, line + 0.4)
 
     # substrate tie and vss rail
     place(cell, kit_device("ptap1", w=f"{width - 2.0:.2f}u", l="0.8u"), 1.0, BAND_RAIL[0])
     via(cell, "Metal1", 0, BAND_RAIL[0], width, BAND_RAIL[1])
 
     # node lead: TopMetal2 from the right column of units down to the port
-    _, y_middle = band_unit_origin(BAND_COLUMNS - 2, 3)
     x, _ = band_unit_origin(BAND_COLUMNS - 2, 0)
+    _, y_middle = band_unit_origin(BAND_COLUMNS - 2, 3)
     for row in (2, 3, 4):
         _, y = band_unit_origin(BAND_COLUMNS - 2, row)
         cuts(cell, "TopVia2", x + top[0], y + top[1], x + top[2], y + top[3])
@@ -370,10 +372,10 @@ def band_driver(cell, bit, x):
     # drains to the gate line
     via(cell, "Metal1", x + 0.515, 2.9, x + 0.805, 3.3)
     via(cell, "Metal1", x + 0.515, 5.8, x + 0.805, 6.2)
-    line = BAND_BON_Y + 0.8 * bit
-    rect(cell, "Metal2", x + 0.515, 2.9, x + 0.805, line + 0.4)
-    via(cell, "Metal2", x + 0.515, line, x + 0.805, line + 0.4)
-    rect(cell, "Metal3", x + 0.515, line, BAND_DRIVERS, line + 0.4)
+    line = BAND_BON_Y + BAND_LINE_PITCH * bit
+    rect(cell, "Metal2", x + 0.515, 2.9, x + 0.805, line + 0.45)
+    stack(cell, "Metal2", "Metal4", x + 0.48, line - 0.05, x + 0.84, line + 0.45)
+    rect(cell, "Metal4", x + 0.48, line, BAND_DRIVERS, line + 0.4)
     return pin
 
 

@@ -400,7 +400,8 @@ def band_bank():
     for bit in range(5):
         x = BAND_DRIVER_X + bit * BAND_DRIVER_PITCH
         pin = band_driver(cell, bit, x)
-        ports[f"band{bit}"] = ("Metal3", *rect(cell, "Metal3", 0, pin, x - 0.25, pin + 1.0))
+        rect(cell, "Metal3", 0, pin, x - 0.25, pin + 1.0)
+        ports[f"band{bit}"] = ("Metal3", 0, pin, 2.0, pin + 1.0)
 
     # driver ties and rails
     place(cell, kit_device("ptap1", w=f"{BAND_DRIVERS - 2.1:.2f}u", l="0.8u"), 1.1, BAND_RAIL[0])  # pSD 1 um inside the edge

@@ -163,8 +163,282 @@ def band_bank():
     raise NotImplementedError("band bank")
 
 
+# Varactor row along n1, dummies at both ends. Bit 7 takes every second
+# finger and the other bits mirror about the centre finger (bit 2), so every
+# bit but 1 and 0 has its centroid on the centre under a linear gradient:
+#   D 6 7 5 7 6 7 4 7 6 7 5 7 6 7 3 7 6 7 5 7 6 7 4 7 6 7 5 7 6 7 1 7
+#   2 7 0 7 6 7 5 7 6 7 4 7 6 7 5 7 6 7 3 7 6 7 5 7 6 7 4 7 6 7 5 7 6 D
+FINE_RULER = [6, 5, 6, 4, 6, 5, 6, 3, 6, 5, 6, 4, 6, 5, 6]
+FINE_FINGER_W = {7: "1.9u", 6: "1.9u", 5: "1.9u", 4: "1.9u", 3: "1.9u", 2: "1.9u", 1: "0.95u", 0: "0.475u"}
+
+# Unit rows from the bottom, each with a dummy unit at both ends
+FINE_ROWS = ([[7] * 16] * 8 + [[6] * 16] * 4 + [[5] * 16] * 2 + [[4] * 16]
+             + [[3] * 8 + [2] * 4 + [1] * 2 + [0] + [None]])
+
+FINE_UNIT_X = 4.2      # MIM 3.6 plus MIM space
+FINE_UNIT_Y = 6.5      # TopMetal1 space from a plate to the contact tab of the unit above
+FINE_TRACK = 0.54      # 0.3 track, wide enough for a via, plus the wide-line space (M3.e)
+FINE_FS_BAND = 1.95    # fs tracks (Metal4) in a unit, above the contact island
+FINE_FA_BAND = 4.1     # fa tracks (Metal3), above the fs tracks' stubs
+FINE_FINGER = 1.2      # finger pitch, Activ 0.94 plus space
+
+FINE_BUFFER_X = 1.2
+FINE_VSS_X = 9.0       # 1 um supply buses on Metal2
+FINE_VDDA_X = 10.4
+FINE_FA_X = 11.9       # fa verticals (Metal2), one a bit
+FINE_VARACTOR_X = 12.0
+FINE_ARRAY_X = 17.0
+FINE_ARRAY_Y = 10.5
+FINE_VARACTOR_Y = 1.7  # n1 strip below, clear of the bus edge
+FINE_TRACK_Y = 5.5     # varactor fs tracks (Metal4)
+
+
+def fine_pattern():
+    """Bits of the varactor fingers left to right, None for a dummy."""
+    others = FINE_RULER[::-1] + [1, 2, 0] + FINE_RULER
+    row = [None]
+    for index, bit in enumerate(others):
+        row.append(bit)
+        if index < len(others) - 1:
+            row.append(7)
+    return row + [None]
+
+
+def fine_fa_x(bit):
+    return FINE_FA_X + 0.6 * bit
+
+
+def fine_fs_x(bit):
+    return FINE_ARRAY_X + 18 * FINE_UNIT_X + 0.7 + 0.6 * bit
+
+
+_FINE_CELLS = {}
+
+
+def fine_mim_tab(cell):
+    """The unit's MIM and the tab that takes its top plate down beside it."""
+    place(cell, kit_device("cmim", w="3.6u", l="3.6u"), 0.3, 2.5)
+    stack(cell, "Metal1", "Metal5", 1.79, 1.05, 2.41, 1.67)
+    rect(cell, "TopVia1", 1.89, 1.15, 2.31, 1.57)
+    rect(cell, "TopMetal1", 1.28, 0.73, 2.92, 3.1)
+
+
+def fine_unit(fa_slot, fs_slot):
+    """One driver unit under its MIM, gate to fa track fa_slot, output to fs track fs_slot."""
+    key = ("unit", fa_slot, fs_slot)
+    if key in _FINE_CELLS:
+        return _FINE_CELLS[key]
+    cell = gdstk.Cell(f"fine_unit_{fa_slot}{fs_slot}")
+
+    # devices
+    place(cell, kit_device("nmos", w="0.15u", l="0.13u", ng="1"), 0.5, 0.9)
+    place(cell, kit_device("pmos", w="0.4u", l="0.13u", ng="1"), 0.53, 2.0)
+    place(cell, kit_device("ptap1"), 2.8, 0.0)
+    place(cell, kit_device("ntap1", w="1u", l="1u"), 2.8, 2.4)
+
+    # sources and output
+    rect(cell, "Metal1", 0.57, 0.55, 0.73, 0.92)
+    rect(cell, "Metal1", 0.60, 2.4, 0.76, 2.7)
+    rect(cell, "Metal1", 1.11, 1.05, 1.30, 2.4)
+    rect(cell, "Metal1", 1.14, 1.05, 1.79, 1.21)
+
+    # gate
+    rect(cell, "GatPoly", 0.87, 1.305, 1.0, 1.82)
+    rect(cell, "GatPoly", 0.59, 1.40, 1.0, 1.70)
+    rect(cell, "Cont", 0.66, 1.47, 0.82, 1.63)
+    rect(cell, "Metal1", 0.35, 1.40, 0.87, 1.70)
+    rect(cell, "Via1", 0.40, 1.455, 0.59, 1.645)
+    fa_y = FINE_FA_BAND + FINE_TRACK * fa_slot
+    rect(cell, "Metal2", 0.35, 1.40, 0.65, fa_y + 0.3)
+    cuts(cell, "Via2", 0.35, fa_y, 0.65, fa_y + 0.3)
+
+    # MIM, and the output up to its top plate and to the fs track
+    fine_mim_tab(cell)
+    fs_y = FINE_FS_BAND + FINE_TRACK * fs_slot
+    rect(cell, "Metal3", 1.95, 1.05, 2.25, fs_y + 0.3)
+    cuts(cell, "Via3", 1.95, fs_y, 2.25, fs_y + 0.3)
+    _FINE_CELLS[key] = cell
+    return cell
+
+
+def fine_dummy():
+    """A MIM unit with both plates on vss, its tab joined to the bottom plate and the vss rail."""
+    if "dummy" in _FINE_CELLS:
+        return _FINE_CELLS["dummy"]
+    cell = gdstk.Cell("fine_dummy")
+    fine_mim_tab(cell)
+    rect(cell, "Metal5", 1.79, 1.6, 2.41, 1.95)
+    rect(cell, "Metal1", 1.79, 0.55, 2.41, 1.05)
+    _FINE_CELLS["dummy"] = cell
+    return cell
+
+
+def fine_buffer():
+    """Pin buffer: input stack at (2.75, 3.19), output on Metal3 at (5.25, 1.8), rails at y 0.15 and 3.75."""
+    if "buffer" in _FINE_CELLS:
+        return _FINE_CELLS["buffer"]
+    cell = gdstk.Cell("fine_buffer")
+
+    # devices and ties
+    place(cell, kit_device("ptap1"), 0.0, 1.6)
+    place(cell, kit_device("nmos", w="4u", l="0.13u", ng="2"), 1.2, 1.0)
+    place(cell, kit_device("pmos", w="8u", l="0.13u", ng="4"), 3.3, 1.0)
+    place(cell, kit_device("ntap1", w="1u", l="1u"), 6.2, 1.5)
+    rect(cell, "NWell", 2.99, 0.69, 7.44, 3.31)
+
+    # supplies
+    rect(cell, "Metal1", 0.14, 0.55, 0.64, 1.69)
+    for x in (1.27, 2.29):
+        rect(cell, "Metal1", x, 0.55, x + 0.16, 1.0)
+    for x in (3.37, 4.39, 5.41):
+        rect(cell, "Metal1", x, 3.0, x + 0.16, 3.75)
+    rect(cell, "Metal1", 6.28, 2.47, 7.12, 3.75)
+
+    # gates
+    rect(cell, "GatPoly", 1.54, 3.18, 5.30, 3.48)
+    rect(cell, "Cont", 2.82, 3.25, 2.98, 3.41)
+    stack(cell, "Metal1", "Metal3", 2.75, 3.19, 3.05, 3.49)
+    rect(cell, "Metal2", 2.75, 3.19, 3.05, 3.69)
+
+    # drains
+    for x in (1.715, 3.815, 4.835):
+        via(cell, "Metal1", x, 1.8, x + 0.29, 2.1)
+    rect(cell, "Metal2", 1.715, 1.8, 5.55, 2.1)
+    via(cell, "Metal2", 5.25, 1.8, 5.55, 2.1)
+    _FINE_CELLS["buffer"] = cell
+    return cell
+
+
+def fine_varactors(cell):
+    """Varactor fingers with their n1 strip and ptap line. Returns the fs stub x of each finger by bit."""
+    stubs = {bit: [] for bit in range(8)}
+    pattern = fine_pattern()
+    top = FINE_VARACTOR_Y + 2.2
+    for index, bit in enumerate(pattern):
+        x = FINE_VARACTOR_X + FINE_FINGER * index
+        width = FINE_FINGER_W.get(bit, "1.9u")
+        place(cell, kit_device("nmos", w=width, l="0.26u", ng="1"), x, FINE_VARACTOR_Y)
+        active_top = FINE_VARACTOR_Y + float(width[:-1])
+
+        # source and drain joined over the gate
+        rect(cell, "Metal1", x + 0.07, active_top, x + 0.23, top)
+        rect(cell, "Metal1", x + 0.71, active_top, x + 0.87, top)
+        rect(cell, "Metal1", x + 0.07, top, x + 0.87, top + 0.3)
+        if bit is None:
+            # dummy: gate to the bridge, bridge to the ptap line
+            rect(cell, "GatPoly", x + 0.32, FINE_VARACTOR_Y + 2.08, x + 0.62, top + 0.3)
+            rect(cell, "Cont", x + 0.39, top + 0.07, x + 0.55, top + 0.23)
+            rect(cell, "Metal1", x + 0.07, top + 0.3, x + 0.87, top + 0.7)
+            continue
+
+        # gate down to n1
+        rect(cell, "GatPoly", x + 0.32, FINE_VARACTOR_Y - 0.6, x + 0.62, FINE_VARACTOR_Y - 0.18)
+        rect(cell, "Cont", x + 0.39, FINE_VARACTOR_Y - 0.53, x + 0.55, FINE_VARACTOR_Y - 0.37)
+
+        # bridge up to the bit's track
+        track = FINE_TRACK_Y + 0.55 * bit
+        rect(cell, "Via1", x + 0.375, top + 0.055, x + 0.565, top + 0.245)
+        rect(cell, "Metal2", x + 0.32, top, x + 0.62, track + 0.3)
+        stack(cell, "Metal2", "Metal4", x + 0.32, track, x + 0.62, track + 0.3)
+        rect(cell, "Metal3", x + 0.32, track - 0.2, x + 0.62, track + 0.3)
+        stubs[bit].append(x + 0.32)
+
+    # n1 strip
+    first = FINE_VARACTOR_X + FINE_FINGER
+    last = FINE_VARACTOR_X + FINE_FINGER * (len(pattern) - 2)
+    rect(cell, "Metal1", first + 0.32, FINE_VARACTOR_Y - 0.6, last + 0.62, FINE_VARACTOR_Y - 0.3)
+
+    # ptap line, a tie every eight fingers
+    line_y = top + 0.7
+    rect(cell, "Metal1", FINE_VSS_X, line_y, last + FINE_FINGER + 0.87, line_y + 0.4)
+    via(cell, "Metal1", FINE_VSS_X, line_y, FINE_VSS_X + 1.0, line_y + 0.4)
+    for index in range(0, len(pattern), 8):
+        place(cell, kit_device("ptap1"), FINE_VARACTOR_X + FINE_FINGER * index + 0.08, line_y - 0.2)
+    return stubs, line_y
+
+
 def fine_bank():
-    raise NotImplementedError("fine bank")
+    cell = gdstk.Cell("dco_fine")
+    ports = {}
+    right = FINE_ARRAY_X + 18 * FINE_UNIT_X
+    top = FINE_ARRAY_Y + (len(FINE_ROWS) + 2) * FINE_UNIT_Y + 0.8
+    fa_span = {bit: [] for bit in range(8)}
+    fs_span = {bit: [] for bit in range(8)}
+
+    # varactors and their tracks
+    stubs, vss_y = fine_varactors(cell)
+    center = FINE_VARACTOR_X + FINE_FINGER * (len(fine_pattern()) // 2) + 0.47
+    stack(cell, "Metal1", "Metal3", center - 0.5, FINE_VARACTOR_Y - 0.6, center + 0.5, FINE_VARACTOR_Y - 0.3)
+    rect(cell, "Metal3", center - 0.5, 0.0, center + 0.5, FINE_VARACTOR_Y - 0.3)
+    ports["n1"] = ("Metal3", center - 0.5, 0.0, center + 0.5, FINE_VARACTOR_Y - 0.3)
+    for bit in range(8):
+        y = FINE_TRACK_Y + 0.55 * bit
+        rect(cell, "Metal4", min(stubs[bit]), y, fine_fs_x(bit) + 0.3, y + 0.3)
+        via(cell, "Metal3", fine_fs_x(bit), y, fine_fs_x(bit) + 0.3, y + 0.3)
+        fs_span[bit].append(y)
+
+    # unit rows, a dummy row below and above
+    rows = [[None] * 16] + FINE_ROWS + [[None] * 16]
+    for row, bits in enumerate(rows):
+        y = FINE_ARRAY_Y + FINE_UNIT_Y * row
+        slots = sorted(set(bit for bit in bits if bit is not None), reverse=True)
+        units = [None] + bits + [None]
+        for column, bit in enumerate(units):
+            x = FINE_ARRAY_X + FINE_UNIT_X * column
+            if bit is None:
+                place(cell, fine_dummy(), x, y)
+            else:
+                slot = slots.index(bit)
+                place(cell, fine_unit(slot, slot), x, y)
+
+        # rails
+        rect(cell, "Metal1", FINE_VSS_X, y + 0.15, right, y + 0.55)
+        via(cell, "Metal1", FINE_VSS_X, y + 0.15, FINE_VSS_X + 1.0, y + 0.55)
+        if not slots:
+            continue
+        rect(cell, "Metal1", FINE_VDDA_X, y + 2.7, right, y + 3.1)
+        via(cell, "Metal1", FINE_VDDA_X, y + 2.7, FINE_VDDA_X + 1.0, y + 3.1)
+        live = [column for column, bit in enumerate(units) if bit is not None]
+        rect(cell, "NWell", FINE_ARRAY_X + FINE_UNIT_X * live[0] + 0.2, y + 1.69,
+             FINE_ARRAY_X + FINE_UNIT_X * live[-1] + 4.05, y + 3.64)
+
+        # fa and fs tracks of each bit in the row
+        for slot, bit in enumerate(slots):
+            columns = [column for column, unit in enumerate(units) if unit == bit]
+            fa_y = y + FINE_FA_BAND + FINE_TRACK * slot
+            rect(cell, "Metal3", fine_fa_x(bit), fa_y, FINE_ARRAY_X + FINE_UNIT_X * columns[-1] + 0.65, fa_y + 0.3)
+            via(cell, "Metal2", fine_fa_x(bit), fa_y, fine_fa_x(bit) + 0.3, fa_y + 0.3)
+            fa_span[bit].append(fa_y + 0.3)
+            fs_y = y + FINE_FS_BAND + FINE_TRACK * slot
+            rect(cell, "Metal4", FINE_ARRAY_X + FINE_UNIT_X * columns[0] + 1.95, fs_y, fine_fs_x(bit) + 0.3, fs_y + 0.3)
+            via(cell, "Metal3", fine_fs_x(bit), fs_y, fine_fs_x(bit) + 0.3, fs_y + 0.3)
+            fs_span[bit].append(fs_y + 0.3)
+
+    # pin buffers beside every second row, bit 7 lowest
+    for bit in range(8):
+        y = FINE_ARRAY_Y + FINE_UNIT_Y * (1 + 2 * (7 - bit))
+        place(cell, fine_buffer(), FINE_BUFFER_X, y)
+        rect(cell, "Metal1", FINE_BUFFER_X + 0.14, y + 0.15, FINE_VSS_X + 1.0, y + 0.55)
+        rect(cell, "Metal1", FINE_BUFFER_X + 3.37, y + 3.75, FINE_VDDA_X + 1.0, y + 4.15)
+        via(cell, "Metal1", FINE_VDDA_X, y + 3.75, FINE_VDDA_X + 1.0, y + 4.15)
+        rect(cell, "Metal3", FINE_BUFFER_X + 5.25, y + 1.8, fine_fa_x(bit) + 0.3, y + 2.1)
+        via(cell, "Metal2", fine_fa_x(bit), y + 1.8, fine_fa_x(bit) + 0.3, y + 2.1)
+        fa_span[bit].append(y + 1.8)
+        ports[f"fine{bit}"] = ("Metal3", 0.0, y + 2.9, FINE_BUFFER_X + 3.05, y + 3.9)
+        rect(cell, *ports[f"fine{bit}"])
+
+    # verticals
+    for bit in range(8):
+        rect(cell, "Metal2", fine_fa_x(bit), min(fa_span[bit]), fine_fa_x(bit) + 0.3, max(fa_span[bit]))
+        rect(cell, "Metal3", fine_fs_x(bit), min(fs_span[bit]), fine_fs_x(bit) + 0.3, max(fs_span[bit]))
+
+    # supply buses and ports
+    rect(cell, "Metal2", FINE_VSS_X, vss_y, FINE_VSS_X + 1.0, top)
+    rect(cell, "Metal2", FINE_VDDA_X, FINE_ARRAY_Y, FINE_VDDA_X + 1.0, top)
+    for name, x in (("vss", FINE_VSS_X + 1.0 - 6.0), ("vdda", FINE_VDDA_X)):
+        via(cell, "Metal2", x, top - 2.0, x + 6.0, top)
+        ports[name] = ("Metal3", x, top - 2.0, x + 6.0, top)
+    return cell, ports
 
 
 def dco():

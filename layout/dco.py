@@ -175,6 +175,10 @@ FINE_FINGER_W = {7: "1.9u", 6: "1.9u", 5: "1.9u", 4: "1.9u", 3: "1.9u", 2: "1.9u
 FINE_ROWS = ([[7] * 16] * 8 + [[6] * 16] * 4 + [[5] * 16] * 2 + [[4] * 16]
              + [[3] * 8 + [2] * 4 + [1] * 2 + [0] + [None]])
 
+# Mixed row's fs tracks from the bottom: the long bit 3 track next to the
+# short ones, so that no two bit nodes run side by side for long
+FINE_FS_ORDER = [7, 6, 5, 4, 3, 0, 2, 1]
+
 FINE_UNIT_X = 4.2      # MIM 3.6 plus MIM space
 FINE_UNIT_Y = 6.5      # TopMetal1 space from a plate to the contact tab of the unit above
 FINE_TRACK = 0.54      # 0.3 track, wide enough for a via, plus the wide-line space (M3.e)
@@ -185,12 +189,13 @@ FINE_FINGER = 1.2      # finger pitch, Activ 0.94 plus space
 FINE_BUFFER_X = 1.2
 FINE_VSS_X = 9.0       # 1 um supply buses on Metal2
 FINE_VDDA_X = 10.4
-FINE_FA_X = 11.9       # fa verticals (Metal2), one a bit
-FINE_VARACTOR_X = 12.0
-FINE_ARRAY_X = 17.0
-FINE_ARRAY_Y = 10.5
+FINE_FA_X = 11.9       # fa verticals (Metal2) between vss shields
+FINE_VARACTOR_X = 17.0
+FINE_ARRAY_X = 21.7
+FINE_ARRAY_Y = 14.8
 FINE_VARACTOR_Y = 1.7  # n1 strip below, clear of the bus edge
-FINE_TRACK_Y = 5.5     # varactor fs tracks (Metal4)
+FINE_TRACK_Y = 5.5     # varactor fs tracks (Metal4) between vss shields
+FINE_LINE = 0.54       # pitch of a wire and its shield, wide-line space
 
 
 def fine_pattern():
@@ -205,11 +210,16 @@ def fine_pattern():
 
 
 def fine_fa_x(bit):
-    return FINE_FA_X + 0.6 * bit
+    return FINE_FA_X + FINE_LINE * (2 * bit + 1)
+
+
+def fine_track_y(bit):
+    # bit 7 lowest, so that the stubs of the widest bits, side by side along the row, are short
+    return FINE_TRACK_Y + FINE_LINE * (2 * (7 - bit) + 1)
 
 
 def fine_fs_x(bit):
-    return FINE_ARRAY_X + 18 * FINE_UNIT_X + 0.7 + 0.6 * bit
+    return FINE_ARRAY_X + 18 * FINE_UNIT_X + 0.7 + FINE_LINE * (2 * bit + 1)
 
 
 _FINE_CELLS = {}
@@ -336,7 +346,7 @@ def fine_varactors(cell):
         rect(cell, "Cont", x + 0.39, FINE_VARACTOR_Y - 0.53, x + 0.55, FINE_VARACTOR_Y - 0.37)
 
         # bridge up to the bit's track
-        track = FINE_TRACK_Y + 0.55 * bit
+        track = fine_track_y(bit)
         rect(cell, "Via1", x + 0.375, top + 0.055, x + 0.565, top + 0.245)
         rect(cell, "Metal2", x + 0.32, top, x + 0.62, track + 0.3)
         stack(cell, "Metal2", "Metal4", x + 0.32, track, x + 0.62, track + 0.3)
@@ -372,7 +382,7 @@ def fine_bank():
     rect(cell, "Metal3", center - 0.5, 0.0, center + 0.5, FINE_VARACTOR_Y - 0.3)
     ports["n1"] = ("Metal3", center - 0.5, 0.0, center + 0.5, FINE_VARACTOR_Y - 0.3)
     for bit in range(8):
-        y = FINE_TRACK_Y + 0.55 * bit
+        y = fine_track_y(bit)
         rect(cell, "Metal4", min(stubs[bit]), y, fine_fs_x(bit) + 0.3, y + 0.3)
         via(cell, "Metal3", fine_fs_x(bit), y, fine_fs_x(bit) + 0.3, y + 0.3)
         fs_span[bit].append(y)
@@ -382,14 +392,14 @@ def fine_bank():
     for row, bits in enumerate(rows):
         y = FINE_ARRAY_Y + FINE_UNIT_Y * row
         slots = sorted(set(bit for bit in bits if bit is not None), reverse=True)
+        fs_slots = [bit for bit in FINE_FS_ORDER if bit in slots]
         units = [None] + bits + [None]
         for column, bit in enumerate(units):
             x = FINE_ARRAY_X + FINE_UNIT_X * column
             if bit is None:
                 place(cell, fine_dummy(), x, y)
             else:
-                slot = slots.index(bit)
-                place(cell, fine_unit(slot, slot), x, y)
+                place(cell, fine_unit(slots.index(bit), fs_slots.index(bit)), x, y)
 
         # rails
         rect(cell, "Metal1", FINE_VSS_X, y + 0.15, right, y + 0.55)
@@ -409,7 +419,7 @@ def fine_bank():
             rect(cell, "Metal3", fine_fa_x(bit), fa_y, FINE_ARRAY_X + FINE_UNIT_X * columns[-1] + 0.65, fa_y + 0.3)
             via(cell, "Metal2", fine_fa_x(bit), fa_y, fine_fa_x(bit) + 0.3, fa_y + 0.3)
             fa_span[bit].append(fa_y + 0.3)
-            fs_y = y + FINE_FS_BAND + FINE_TRACK * slot
+            fs_y = y + FINE_FS_BAND + FINE_TRACK * fs_slots.index(bit)
             rect(cell, "Metal4", FINE_ARRAY_X + FINE_UNIT_X * columns[0] + 1.95, fs_y, fine_fs_x(bit) + 0.3, fs_y + 0.3)
             via(cell, "Metal3", fine_fs_x(bit), fs_y, fine_fs_x(bit) + 0.3, fs_y + 0.3)
             fs_span[bit].append(fs_y + 0.3)
@@ -431,6 +441,32 @@ def fine_bank():
     for bit in range(8):
         rect(cell, "Metal2", fine_fa_x(bit), min(fa_span[bit]), fine_fa_x(bit) + 0.3, max(fa_span[bit]))
         rect(cell, "Metal3", fine_fs_x(bit), min(fs_span[bit]), fine_fs_x(bit) + 0.3, max(fs_span[bit]))
+
+    # vss shields between the fa verticals, tied to the row rails
+    fa_low = min(min(span) for span in fa_span.values())
+    fa_high = max(max(span) for span in fa_span.values())
+    for index in range(9):
+        x = FINE_FA_X + 2 * FINE_LINE * index
+        rect(cell, "Metal2", x, fa_low, x + 0.3, fa_high)
+        for row in range(len(FINE_ROWS) + 2):
+            y = FINE_ARRAY_Y + FINE_UNIT_Y * row
+            if fa_low < y + 0.15 and y + 0.55 < fa_high:
+                via(cell, "Metal1", x, y + 0.15, x + 0.3, y + 0.55)
+
+    # vss shields between the fs tracks and verticals, tied to the ptap line and the vss bus
+    fs_base = fine_fs_x(0) - FINE_LINE
+    fs_high = max(max(span) for span in fs_span.values())
+    rect(cell, "Metal1", right, vss_y, fs_base + 16 * FINE_LINE + 0.3, vss_y + 0.4)
+    for index in range(9):
+        x = fs_base + 2 * FINE_LINE * index
+        y = FINE_TRACK_Y + 2 * FINE_LINE * index
+        rect(cell, "Metal3", x, vss_y, x + 0.3, fs_high)
+        stack(cell, "Metal1", "Metal3", x, vss_y, x + 0.3, vss_y + 0.5)
+        rect(cell, "Metal4", FINE_VSS_X, y, fs_base + 16 * FINE_LINE + 0.3, y + 0.3)
+        stack(cell, "Metal2", "Metal4", FINE_VSS_X, y, FINE_VSS_X + 1.0, y + 0.3)
+        for column in range(9):
+            x = fs_base + 2 * FINE_LINE * column
+            via(cell, "Metal3", x, y, x + 0.3, y + 0.3)
 
     # supply buses and ports
     rect(cell, "Metal2", FINE_VSS_X, vss_y, FINE_VSS_X + 1.0, top)

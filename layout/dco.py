@@ -218,6 +218,10 @@ def fine_track_y(bit):
     return FINE_TRACK_Y + FINE_LINE * (2 * (7 - bit) + 1)
 
 
+def fine_pin_x(bit):
+    return FINE_BUFFER_X + 0.15 + 1.3 * bit  # 1 um ports with wide-line space
+
+
 def fine_fs_x(bit):
     return FINE_ARRAY_X + 18 * FINE_UNIT_X + 0.7 + FINE_LINE * (2 * bit + 1)
 
@@ -424,7 +428,8 @@ def fine_bank():
             via(cell, "Metal3", fine_fs_x(bit), fs_y, fine_fs_x(bit) + 0.3, fs_y + 0.3)
             fs_span[bit].append(fs_y + 0.3)
 
-    # pin buffers beside every second row, bit 7 lowest
+    # pin buffers beside every second row, bit 7 lowest, each fed from the top edge on Metal4
+    # because the left edge faces the band bank
     for bit in range(8):
         y = FINE_ARRAY_Y + FINE_UNIT_Y * (1 + 2 * (7 - bit))
         place(cell, fine_buffer(), FINE_BUFFER_X, y)
@@ -434,8 +439,12 @@ def fine_bank():
         rect(cell, "Metal3", FINE_BUFFER_X + 5.25, y + 1.8, fine_fa_x(bit) + 0.3, y + 2.1)
         via(cell, "Metal2", fine_fa_x(bit), y + 1.8, fine_fa_x(bit) + 0.3, y + 2.1)
         fa_span[bit].append(y + 1.8)
-        ports[f"fine{bit}"] = ("Metal3", 0.0, y + 2.9, FINE_BUFFER_X + 3.05, y + 3.9)
-        rect(cell, *ports[f"fine{bit}"])
+        x = fine_pin_x(bit)
+        rect(cell, "Metal3", min(x, FINE_BUFFER_X + 2.75), y + 3.04, max(x + 0.3, FINE_BUFFER_X + 3.05), y + 3.64)
+        via(cell, "Metal3", x, y + 3.04, x + 0.3, y + 3.64)
+        rect(cell, "Metal4", x, y + 3.04, x + 0.3, top)
+        ports[f"fine{bit}"] = ("Metal3", x - 0.35, top - 1.0, x + 0.65, top)
+        via(cell, "Metal3", *ports[f"fine{bit}"][1:])
 
     # verticals
     for bit in range(8):
@@ -468,12 +477,15 @@ def fine_bank():
             x = fs_base + 2 * FINE_LINE * column
             via(cell, "Metal3", x, y, x + 0.3, y + 0.3)
 
-    # supply buses and ports
-    rect(cell, "Metal2", FINE_VSS_X, vss_y, FINE_VSS_X + 1.0, top)
-    rect(cell, "Metal2", FINE_VDDA_X, FINE_ARRAY_Y, FINE_VDDA_X + 1.0, top)
-    for name, x in (("vss", FINE_VSS_X + 1.0 - 6.0), ("vdda", FINE_VDDA_X)):
-        via(cell, "Metal2", x, top - 2.0, x + 6.0, top)
-        ports[name] = ("Metal3", x, top - 2.0, x + 6.0, top)
+    # supply buses, with their ports on the left edge below the buffers
+    rect(cell, "Metal2", FINE_VSS_X, vss_y, FINE_VSS_X + 1.0, top - 1.5)
+    rect(cell, "Metal2", FINE_VDDA_X, FINE_ARRAY_Y, FINE_VDDA_X + 1.0, top - 1.5)
+    # vss meets the bus through the shields' stacks, which its port spans
+    ports["vss"] = ("Metal3", 0.0, FINE_TRACK_Y + 2 * FINE_LINE, FINE_VSS_X + 1.0, FINE_TRACK_Y + 12 * FINE_LINE + 0.3)
+    ports["vdda"] = ("Metal3", 0.0, FINE_ARRAY_Y + 0.4, FINE_VDDA_X + 1.0, FINE_ARRAY_Y + 5.4)
+    rect(cell, *ports["vss"])
+    rect(cell, *ports["vdda"])
+    via(cell, "Metal2", FINE_VDDA_X, FINE_ARRAY_Y + 0.4, FINE_VDDA_X + 1.0, FINE_ARRAY_Y + 5.4)
     return cell, ports
 
 

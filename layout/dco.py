@@ -462,17 +462,16 @@ def fine_bank():
             if fa_low < y + 0.15 and y + 0.55 < fa_high:
                 via(cell, "Metal1", x, y + 0.15, x + 0.3, y + 0.55)
 
-    # vss shields between the fs tracks and verticals, tied to the ptap line and the vss bus
+    # vss shields between the fs tracks and verticals, tied to the ptap line
     fs_base = fine_fs_x(0) - FINE_LINE
     fs_high = max(max(span) for span in fs_span.values())
-    rect(cell, "Metal1", right, vss_y, fs_base + 16 * FINE_LINE + 0.3, vss_y + 0.4)
+    rect(cell, "Metal1", FINE_VARACTOR_X, vss_y, fs_base + 16 * FINE_LINE + 0.3, vss_y + 0.4)
     for index in range(9):
         x = fs_base + 2 * FINE_LINE * index
         y = FINE_TRACK_Y + 2 * FINE_LINE * index
         rect(cell, "Metal3", x, vss_y, x + 0.3, fs_high)
         stack(cell, "Metal1", "Metal3", x, vss_y, x + 0.3, vss_y + 0.5)
-        rect(cell, "Metal4", FINE_VSS_X, y, fs_base + 16 * FINE_LINE + 0.3, y + 0.3)
-        stack(cell, "Metal2", "Metal4", FINE_VSS_X, y, FINE_VSS_X + 1.0, y + 0.3)
+        rect(cell, "Metal4", FINE_VARACTOR_X, y, fs_base + 16 * FINE_LINE + 0.3, y + 0.3)
         for column in range(9):
             x = fs_base + 2 * FINE_LINE * column
             via(cell, "Metal3", x, y, x + 0.3, y + 0.3)
@@ -480,12 +479,12 @@ def fine_bank():
     # supply buses, with their ports on the left edge below the buffers
     rect(cell, "Metal2", FINE_VSS_X, vss_y, FINE_VSS_X + 1.0, top - 1.5)
     rect(cell, "Metal2", FINE_VDDA_X, FINE_ARRAY_Y, FINE_VDDA_X + 1.0, top - 1.5)
-    # vss meets the bus through the shields' stacks, which its port spans
-    ports["vss"] = ("Metal3", 0.0, FINE_TRACK_Y + 2 * FINE_LINE, FINE_VSS_X + 1.0, FINE_TRACK_Y + 12 * FINE_LINE + 0.3)
+    ports["vss"] = ("Metal3", 0.0, vss_y + 1.5, FINE_VSS_X + 1.0, vss_y + 7.5)
     ports["vdda"] = ("Metal3", 0.0, FINE_ARRAY_Y + 0.4, FINE_VDDA_X + 1.0, FINE_ARRAY_Y + 5.4)
-    rect(cell, *ports["vss"])
-    rect(cell, *ports["vdda"])
-    via(cell, "Metal2", FINE_VDDA_X, FINE_ARRAY_Y + 0.4, FINE_VDDA_X + 1.0, FINE_ARRAY_Y + 5.4)
+    for name, x in (("vss", FINE_VSS_X), ("vdda", FINE_VDDA_X)):
+        metal, _, y1, x2, y2 = ports[name]
+        rect(cell, *ports[name])
+        via(cell, "Metal2", x, y1, x + 1.0, y2)
     return cell, ports
 
 

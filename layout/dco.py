@@ -360,7 +360,7 @@ def fine_varactors(cell):
     # n1 strip
     first = FINE_VARACTOR_X + FINE_FINGER
     last = FINE_VARACTOR_X + FINE_FINGER * (len(pattern) - 2)
-    rect(cell, "Metal1", first + 0.32, FINE_VARACTOR_Y - 0.6, last + 0.62, FINE_VARACTOR_Y - 0.3)
+    rect(cell, "Metal1", first + 0.32, FINE_VARACTOR_Y - 0.53, last + 0.62, FINE_VARACTOR_Y - 0.37)
 
     # ptap line, a tie every eight fingers
     line_y = top + 0.7

@@ -175,8 +175,10 @@ FINE_FINGER_W = {7: "1.9u", 6: "1.9u", 5: "1.9u", 4: "1.9u", 3: "1.9u", 2: "1.9u
 FINE_ROWS = ([[7] * 16] * 8 + [[6] * 16] * 4 + [[5] * 16] * 2 + [[4] * 16]
              + [[3] * 8 + [2] * 4 + [1] * 2 + [0] + [None]])
 
-# Mixed row's fs tracks from the bottom: the long bit 3 track next to the
-# short ones, so that no two bit nodes run side by side for long
+# Track order in the mixed row, from the bottom of each band. The fa tracks
+# run left and the fs tracks right, and each order puts bit 3 between two
+# bits that share only a short run with it.
+FINE_FA_ORDER = [7, 6, 5, 4, 0, 3, 2, 1]
 FINE_FS_ORDER = [7, 6, 5, 4, 3, 0, 2, 1]
 
 FINE_UNIT_X = 4.2      # MIM 3.6 plus MIM space
@@ -395,8 +397,8 @@ def fine_bank():
     rows = [[None] * 16] + FINE_ROWS + [[None] * 16]
     for row, bits in enumerate(rows):
         y = FINE_ARRAY_Y + FINE_UNIT_Y * row
-        slots = sorted(set(bit for bit in bits if bit is not None), reverse=True)
-        fs_slots = [bit for bit in FINE_FS_ORDER if bit in slots]
+        slots = [bit for bit in FINE_FA_ORDER if bit in bits]
+        fs_slots = [bit for bit in FINE_FS_ORDER if bit in bits]
         units = [None] + bits + [None]
         for column, bit in enumerate(units):
             x = FINE_ARRAY_X + FINE_UNIT_X * column

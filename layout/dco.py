@@ -411,12 +411,592 @@ def ring_core():
     return cell, ports
 
 
+# Band bank: one node block, drawn once and placed three times side by side.
+# Units sit on a 9 x 7 grid, the outer ring and the four corners of the inner
+# 7 x 5 array being dummies with both plates on vss. Rows of the inner array,
+# bottom to top, give each unit's bit (D a dummy). Every bit is symmetric
+# about both axes of the array, so its centroid is the array's centre, and
+# the orbits were chosen to cancel a quadratic gradient at every carry.
+BAND_PATTERN = ["D43434D",
+                "4241424",
+                "3340433",
+                "4241424",
+                "D43434D"]
+BAND_COLUMNS, BAND_ROWS = 9, 7
+BAND_PITCH_X = 5.4             # Metal5 plates 0.6 apart, to keep the bits apart
+BAND_PITCH_Y = 6.0             # Metal5 plates 0.6 apart, top plates 2.22 apart
+BAND_ORIGIN = (3.6, 16.4)      # MIM of the lower-left dummy, above the switch row and buses
+BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
+BAND_SWITCH_Y = 2.6            # switch Activ, 0.57 above the tie's pSD
+BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, 1 um above the bus edge
+BAND_BON_Y = 6.0               # gate lines
+BAND_BUS_Y = 10.2              # bottom-plate buses
+BAND_LINE_PITCH = 0.8
+BAND_BUS_PITCH = 1.2             # buses 0.8 apart, to keep the bits' coupling down
+BAND_LEAD = 2.4                # node lead on TopMetal2 and its port
+BAND_DRIVER_X = 5.5            # first driver, right of the supply straps
+BAND_DRIVER_PITCH = 2.2
+BAND_DRIVERS = 16.5            # width of the driver column
+BAND_PORT_Y = 10.2             # band0, 1.4 apart
+
+
+def band_bit(column, row):
+    """The bit of a unit of the node block's grid, or None for a dummy."""
+    if 1 <= column <= BAND_COLUMNS - 2 and 1 <= row <= BAND_ROWS - 2:
+        bit = BAND_PATTERN[row - 1][column - 1]
+        return None if bit == "D" else int(bit)
+    return None
+
+
+def band_unit_origin(column, row):
+    return BAND_ORIGIN[0] + column * BAND_PITCH_X, BAND_ORIGIN[1] + row * BAND_PITCH_Y
+
+
+def band_track_x(column, bit):
+    """A bit's bottom-plate track under a column, the column's tracks spread evenly under the plates."""
+    bits = sorted({band_bit(column, row) for row in range(BAND_ROWS)} - {None})
+    slot = (bits.index(bit) + 0.5) / len(bits)
+    return band_unit_origin(column, 0)[0] - 0.6 + 4.8 * slot
+
+
+def band_switch(cell, bit, track_x):
+    """One bit's switch left of its track: drains to the track, sources down to the rail, gate up to its line."""
+    width, fingers = [(1, 1), (2, 1), (4, 2), (8, 4), (16, 8)][bit]
+    device = kit_device("nmos", w=f"{width}u", l="0.13u", ng=str(fingers))
+    x = track_x - 0.45 - device.bounding_box()[1][0]   # track clear of the gate's pad
+    place(cell, device, x, BAND_SWITCH_Y)
+    stripes = [(x + x1, BAND_SWITCH_Y + y1, x + x2, BAND_SWITCH_Y + y2) for x1, y1, x2, y2 in shapes_on(device, "Metal1")]
+    gates = [(x + x1, x + x2) for x1, _, x2, _ in shapes_on(device, "GatPoly")]
+    top = BAND_SWITCH_Y + width / fingers
+    middle = (BAND_SWITCH_Y + top) / 2
+
+    # sources
+    for x1, y1, x2, _ in stripes[0::2]:
+        rect(cell, "Metal1", x1, BAND_RAIL[1] - 0.1, x2, y1)
+
+    # drains
+    centres = [(x1 + x2) / 2 for x1, _, x2, _ in stripes[1::2]]
+    for centre in centres:
+        via(cell, "Metal1", centre - 0.145, middle - 0.2, centre + 0.145, middle + 0.2)
+    rect(cell, "Metal2", centres[0] - 0.145, middle - 0.2, track_x + 0.15, middle + 0.2)
+    rect(cell, "Metal2", track_x - 0.15, middle - 0.2, track_x + 0.15, BAND_BUS_Y + BAND_BUS_PITCH * bit)
+
+    # gate bar and line
+    centre = (gates[0][0] + gates[-1][1]) / 2
+    rect(cell, "GatPoly", min(gates[0][0], centre - 0.15), top + 0.1, max(gates[-1][1], centre + 0.15), top + 0.58)
+    rect(cell, "Cont", centre - 0.08, top + 0.30, centre + 0.08, top + 0.46)
+    stack(cell, "Metal1", "Metal3", centre - 0.18, top + 0.2, centre + 0.18, top + 0.7)
+    line = BAND_BON_Y + BAND_LINE_PITCH * bit
+    rect(cell, "Metal3", centre - 0.18, top + 0.2, centre + 0.18, line + 0.45)
+    via(cell, "Metal3", centre - 0.18, line - 0.05, centre + 0.18, line + 0.45)
+
+
+def band_tie(cell, x):
+    """The dummy ring's tie to vss: a Metal5 and TopMetal1 column left of the grid column at x, down to the rail."""
+    unit = kit_device("cmim", w="3.6u", l="4.2u")
+    plate = shapes_on(unit, "Metal5")[0]
+    top = shapes_on(unit, "TopMetal1")[0]
+    y0 = BAND_ORIGIN[1]
+    y_top = band_unit_origin(0, BAND_ROWS - 1)[1]
+    via(cell, "Metal5", x - 2.6, y0 + top[1], x + plate[0] + 0.1, y_top + top[3])
+    rect(cell, "TopMetal1", x - 2.6, y0 + top[1], x + top[0] + 0.3, y_top + top[3])
+    stack(cell, "Metal1", "Metal5", x - 2.6, y0 + plate[1], x + plate[0], y0 + plate[1] + 2.0)
+    rect(cell, "Metal2", x - 2.4, BAND_RAIL[0], x - 0.8, y0 + plate[1] + 2.0)
+
+
+def band_node():
+    """One ring node's 31 units, dummies, switches and lead; returns the cell, the node port and the width."""
+    cell = gdstk.Cell("band_node")
+    unit = kit_device("cmim", w="3.6u", l="4.2u")
+    plate = shapes_on(unit, "Metal5")[0]
+    top = shapes_on(unit, "TopMetal1")[0]
+    lead_x = band_unit_origin(BAND_COLUMNS - 1, 0)[0] + plate[2] + 1.0
+    width = lead_x + BAND_LEAD + 1.0
+
+    # units
+    for column in range(BAND_COLUMNS):
+        for row in range(BAND_ROWS):
+            place(cell, unit, *band_unit_origin(column, row))
+
+    # dummy plates joined on Metal5 and TopMetal1
+    def dummy(column, row):
+        return 0 <= column < BAND_COLUMNS and 0 <= row < BAND_ROWS and band_bit(column, row) is None
+
+    for column in range(BAND_COLUMNS):
+        for row in range(BAND_ROWS):
+            if not dummy(column, row):
+                continue
+            x, y = band_unit_origin(column, row)
+            for layer, (x1, y1, x2, y2) in (("Metal5", plate), ("TopMetal1", top)):
+                if dummy(column + 1, row):
+                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + y2)
+                if dummy(column, row + 1):
+                    rect(cell, layer, x + x1, y + y1, x + x2, y + BAND_PITCH_Y + y2)
+                if dummy(column + 1, row) and dummy(column, row + 1) and dummy(column + 1, row + 1):
+                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + BAND_PITCH_Y + y2)
+
+    # dummy ring to vss
+    band_tie(cell, BAND_ORIGIN[0])
+
+    # top plates joined on TopMetal1, rows and three spines
+    for row in range(1, BAND_ROWS - 1):
+        live = [column for column in range(BAND_COLUMNS) if band_bit(column, row) is not None]
+        (x1, y), (x2, _) = band_unit_origin(live[0], row), band_unit_origin(live[-1], row)
+        rect(cell, "TopMetal1", x1 + top[0], y + top[1], x2 + top[2], y + top[3])
+    for column in (2, 4, 6):
+        (x, y1), (_, y2) = band_unit_origin(column, 1), band_unit_origin(column, BAND_ROWS - 2)
+        rect(cell, "TopMetal1", x + top[0], y1 + top[1], x + top[2], y2 + top[3])
+
+    # bottom plates down to their bit's track on Metal2, far from the plates above
+    spans = {}
+    for column in range(1, BAND_COLUMNS - 1):
+        highest = {}
+        for row in range(1, BAND_ROWS - 1):
+            bit = band_bit(column, row)
+            if bit is None:
+                continue
+            x, y = band_unit_origin(column, row)
+            track = band_track_x(column, bit)
+            stack(cell, "Metal2", "Metal5", track - 0.18, y - 0.55, track + 0.18, y - 0.05)
+            highest[bit] = y
+        for bit, y in highest.items():
+            track = band_track_x(column, bit)
+            bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
+            rect(cell, "Metal2", track - 0.15, bus, track + 0.15, y - 0.05)
+            spans.setdefault(bit, []).append(track)
+
+    # tracks joined on each bit's bus
+    for bit, tracks in spans.items():
+        if len(tracks) == 1:
+            continue
+        bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
+        for track in tracks:
+            via(cell, "Metal2", track - 0.15, bus, track + 0.15, bus + 0.4)
+        rect(cell, "Metal3", min(tracks) - 0.15, bus, max(tracks) + 0.15, bus + 0.4)
+
+    # switches
+    for bit, column in BAND_SWITCHES.items():
+        band_switch(cell, bit, band_track_x(column, bit))
+
+    # gate lines, run through for the next block
+    for bit in range(5):
+        line = BAND_BON_Y + BAND_LINE_PITCH * bit
+        rect(cell, "Metal4", 0, line, width, line + 0.4)
+
+    # substrate tie and vss rail
+    place(cell, kit_device("ptap1", w=f"{width - 2.0:.2f}u", l="0.8u"), 1.0, BAND_RAIL[0])
+    via(cell, "Metal1", 0, BAND_RAIL[0], width, BAND_RAIL[1])
+
+    # node lead: TopMetal2 from the right column of units down to the port
+    x, _ = band_unit_origin(BAND_COLUMNS - 2, 0)
+    _, y_middle = band_unit_origin(BAND_COLUMNS - 2, 3)
+    for row in (2, 3, 4):
+        _, y = band_unit_origin(BAND_COLUMNS - 2, row)
+        cuts(cell, "TopVia2", x + top[0], y + top[1], x + top[2], y + top[3])
+    rect(cell, "TopMetal2", x + top[0], band_unit_origin(0, 2)[1] + top[1], x + top[2], band_unit_origin(0, 4)[1] + top[3])
+    rect(cell, "TopMetal2", x + top[0], y_middle + 0.9, lead_x + BAND_LEAD, y_middle + 0.9 + BAND_LEAD)
+    rect(cell, "TopMetal2", lead_x, BAND_RAIL[0], lead_x + BAND_LEAD, y_middle + 0.9 + BAND_LEAD)
+    stack(cell, "Metal3", "TopMetal2", lead_x, BAND_RAIL[0], lead_x + BAND_LEAD, BAND_RAIL[0] + BAND_LEAD)
+    port = rect(cell, "Metal3", lead_x, 0, lead_x + BAND_LEAD, BAND_RAIL[0])
+    return cell, port, width
+
+
+def band_driver(cell, bit, x):
+    """One bank driver at x: band pin in on the gate, bon out to its gate line."""
+    nmos = kit_device("nmos", w="1u", l="0.13u", ng="1")
+    pmos = kit_device("pmos", w="2u", l="0.13u", ng="1")
+    place(cell, nmos, x, BAND_SWITCH_Y)
+    place(cell, pmos, x, 5.0)
+
+    # gate join and contact left of the pair
+    rect(cell, "GatPoly", x + 0.34, BAND_SWITCH_Y + 1.1, x + 0.47, 4.9)
+    rect(cell, "GatPoly", x - 0.55, 4.15, x + 0.47, 4.45)
+    rect(cell, "Cont", x - 0.48, 4.22, x - 0.32, 4.38)
+    via(cell, "Metal1", x - 0.55, 4.13, x - 0.25, 4.47)
+    pin = BAND_PORT_Y + 1.4 * bit
+    rect(cell, "Metal2", x - 0.55, 4.13, x - 0.25, pin + 0.7)
+    via(cell, "Metal2", x - 0.55, pin + 0.3, x - 0.25, pin + 0.7)
+
+    # sources to the rails
+    rect(cell, "Metal1", x + 0.07, BAND_RAIL[1] - 0.1, x + 0.23, BAND_SWITCH_Y)
+    rect(cell, "Metal1", x + 0.07, 6.9, x + 0.23, 7.9)
+
+    # drains to the gate line
+    via(cell, "Metal1", x + 0.515, 2.9, x + 0.805, 3.3)
+    via(cell, "Metal1", x + 0.515, 5.8, x + 0.805, 6.2)
+    line = BAND_BON_Y + BAND_LINE_PITCH * bit
+    rect(cell, "Metal2", x + 0.515, 2.9, x + 0.805, line + 0.45)
+    stack(cell, "Metal2", "Metal4", x + 0.48, line - 0.05, x + 0.84, line + 0.45)
+    rect(cell, "Metal4", x + 0.48, line, BAND_DRIVERS, line + 0.4)
+    return pin
+
+
 def band_bank():
-    raise NotImplementedError("band bank")
+    cell = gdstk.Cell("dco_band")
+    node, port, pitch = band_node()
+    ports = {}
+
+    # node blocks
+    for index in range(3):
+        x = BAND_DRIVERS + index * pitch
+        place(cell, node, x, 0)
+        ports[f"n{index}"] = ("Metal3", x + port[0], port[1], x + port[2], port[3])
+
+    # tie after the last block, so that n2's lead has the same neighbour as n0's and n1's
+    x = BAND_DRIVERS + 3 * pitch
+    band_tie(cell, x + BAND_ORIGIN[0])
+    via(cell, "Metal1", x, BAND_RAIL[0], x + BAND_ORIGIN[0] - 0.5, BAND_RAIL[1])
+
+    # drivers
+    last = BAND_DRIVER_X + 4 * BAND_DRIVER_PITCH
+    for bit in range(5):
+        x = BAND_DRIVER_X + bit * BAND_DRIVER_PITCH
+        pin = band_driver(cell, bit, x)
+        rect(cell, "Metal3", 0, pin, x - 0.25, pin + 1.0)
+        ports[f"band{bit}"] = ("Metal3", 0, pin, 2.0, pin + 1.0)
+
+    # driver ties and rails
+    place(cell, kit_device("ptap1", w=f"{BAND_DRIVERS - 2.1:.2f}u", l="0.8u"), 1.1, BAND_RAIL[0])  # pSD 1 um inside the edge
+    via(cell, "Metal1", 0, BAND_RAIL[0], BAND_DRIVERS, BAND_RAIL[1])
+    place(cell, kit_device("ntap1", w=f"{last + 0.9 - 3.0:.2f}u", l="1u"), 3.0, 7.8)
+    rect(cell, "NWell", 2.76, 4.69, last + 1.12, 9.04)
+    via(cell, "Metal1", 3.0, 7.8, 4.0, 8.8)
+
+    # supply ports
+    rect(cell, "Metal2", 1.0, BAND_RAIL[0], 2.4, 22.8)
+    via(cell, "Metal2", 1.0, 19.2, 2.4, 22.8)
+    ports["vss"] = ("Metal3", *rect(cell, "Metal3", 0, 19.0, 5.0, 23.0))
+    rect(cell, "Metal2", 3.0, 7.8, 4.0, 27.8)
+    via(cell, "Metal2", 3.0, 24.2, 4.0, 27.8)
+    ports["vdda"] = ("Metal3", *rect(cell, "Metal3", 0, 24.0, 5.0, 28.0))
+    return cell, ports
+
+
+# Varactor row along n1, dummies at both ends. Bit 7 takes every second
+# finger and the other bits mirror about the centre finger (bit 2), so every
+# bit but 1 and 0 has its centroid on the centre under a linear gradient:
+#   D 6 7 5 7 6 7 4 7 6 7 5 7 6 7 3 7 6 7 5 7 6 7 4 7 6 7 5 7 6 7 1 7
+#   2 7 0 7 6 7 5 7 6 7 4 7 6 7 5 7 6 7 3 7 6 7 5 7 6 7 4 7 6 7 5 7 6 D
+FINE_RULER = [6, 5, 6, 4, 6, 5, 6, 3, 6, 5, 6, 4, 6, 5, 6]
+FINE_FINGER_W = {7: "1.9u", 6: "1.9u", 5: "1.9u", 4: "1.9u", 3: "1.9u", 2: "1.9u", 1: "0.95u", 0: "0.475u"}
+
+# Unit rows from the bottom, each with a dummy unit at both ends
+FINE_ROWS = ([[7] * 16] * 8 + [[6] * 16] * 4 + [[5] * 16] * 2 + [[4] * 16]
+             + [[3] * 8 + [2] * 4 + [1] * 2 + [0] + [None]])
+
+# Track order in the mixed row, from the bottom of each band. The fa tracks
+# run left and the fs tracks right, and each order puts bit 3 between two
+# bits that share only a short run with it.
+FINE_FA_ORDER = [7, 6, 5, 4, 0, 3, 2, 1]
+FINE_FS_ORDER = [7, 6, 5, 4, 3, 0, 2, 1]
+
+FINE_UNIT_X = 4.2      # MIM 3.6 plus MIM space
+FINE_UNIT_Y = 6.5      # TopMetal1 space from a plate to the contact tab of the unit above
+FINE_TRACK = 0.54      # 0.3 track, wide enough for a via, plus the wide-line space (M3.e)
+FINE_FS_BAND = 1.95    # fs tracks (Metal4) in a unit, above the contact island
+FINE_FA_BAND = 4.1     # fa tracks (Metal3), above the fs tracks' stubs
+FINE_FINGER = 1.2      # finger pitch, Activ 0.94 plus space
+
+FINE_BUFFER_X = 1.2
+FINE_VSS_X = 9.0       # 1 um supply buses on Metal2
+FINE_VDDA_X = 10.4
+FINE_FA_X = 11.9       # fa verticals (Metal2) between vss shields
+FINE_VARACTOR_X = 17.0
+FINE_ARRAY_X = 21.7
+FINE_ARRAY_Y = 14.8
+FINE_VARACTOR_Y = 1.7  # n1 strip below, clear of the bus edge
+FINE_TRACK_Y = 5.5     # varactor fs tracks (Metal4) between vss shields
+FINE_LINE = 0.54       # pitch of a wire and its shield, wide-line space
+
+
+def fine_pattern():
+    """Bits of the varactor fingers left to right, None for a dummy."""
+    others = FINE_RULER[::-1] + [1, 2, 0] + FINE_RULER
+    row = [None]
+    for index, bit in enumerate(others):
+        row.append(bit)
+        if index < len(others) - 1:
+            row.append(7)
+    return row + [None]
+
+
+def fine_fa_x(bit):
+    return FINE_FA_X + FINE_LINE * (2 * bit + 1)
+
+
+def fine_track_y(bit):
+    # bit 7 lowest, so that the stubs of the widest bits, side by side along the row, are short
+    return FINE_TRACK_Y + FINE_LINE * (2 * (7 - bit) + 1)
+
+
+def fine_pin_x(bit):
+    return FINE_BUFFER_X + 0.15 + 1.3 * bit  # 1 um ports with wide-line space
+
+
+def fine_fs_x(bit):
+    return FINE_ARRAY_X + 18 * FINE_UNIT_X + 0.7 + FINE_LINE * (2 * bit + 1)
+
+
+_FINE_CELLS = {}
+
+
+def fine_mim_tab(cell):
+    """The unit's MIM and the tab that takes its top plate down beside it."""
+    place(cell, kit_device("cmim", w="3.6u", l="3.6u"), 0.3, 2.5)
+    stack(cell, "Metal1", "Metal5", 1.79, 1.05, 2.41, 1.67)
+    rect(cell, "TopVia1", 1.89, 1.15, 2.31, 1.57)
+    rect(cell, "TopMetal1", 1.28, 0.73, 2.92, 3.1)
+
+
+def fine_unit(fa_slot, fs_slot):
+    """One driver unit under its MIM, gate to fa track fa_slot, output to fs track fs_slot."""
+    key = ("unit", fa_slot, fs_slot)
+    if key in _FINE_CELLS:
+        return _FINE_CELLS[key]
+    cell = gdstk.Cell(f"fine_unit_{fa_slot}{fs_slot}")
+
+    # devices
+    place(cell, kit_device("nmos", w="0.15u", l="0.13u", ng="1"), 0.5, 0.9)
+    place(cell, kit_device("pmos", w="0.4u", l="0.13u", ng="1"), 0.53, 2.0)
+    place(cell, kit_device("ptap1"), 2.8, 0.0)
+    place(cell, kit_device("ntap1", w="1u", l="1u"), 2.8, 2.4)
+
+    # sources and output
+    rect(cell, "Metal1", 0.57, 0.55, 0.73, 0.92)
+    rect(cell, "Metal1", 0.60, 2.4, 0.76, 2.7)
+    rect(cell, "Metal1", 1.11, 1.05, 1.30, 2.4)
+    rect(cell, "Metal1", 1.14, 1.05, 1.79, 1.21)
+
+    # gate
+    rect(cell, "GatPoly", 0.87, 1.305, 1.0, 1.82)
+    rect(cell, "GatPoly", 0.59, 1.40, 1.0, 1.70)
+    rect(cell, "Cont", 0.66, 1.47, 0.82, 1.63)
+    rect(cell, "Metal1", 0.35, 1.40, 0.87, 1.70)
+    rect(cell, "Via1", 0.40, 1.455, 0.59, 1.645)
+    fa_y = FINE_FA_BAND + FINE_TRACK * fa_slot
+    rect(cell, "Metal2", 0.35, 1.40, 0.65, fa_y + 0.3)
+    cuts(cell, "Via2", 0.35, fa_y, 0.65, fa_y + 0.3)
+
+    # MIM, and the output up to its top plate and to the fs track
+    fine_mim_tab(cell)
+    fs_y = FINE_FS_BAND + FINE_TRACK * fs_slot
+    rect(cell, "Metal3", 1.95, 1.05, 2.25, fs_y + 0.3)
+    cuts(cell, "Via3", 1.95, fs_y, 2.25, fs_y + 0.3)
+    _FINE_CELLS[key] = cell
+    return cell
+
+
+def fine_dummy():
+    """A MIM unit with both plates on vss, its tab joined to the bottom plate and the vss rail."""
+    if "dummy" in _FINE_CELLS:
+        return _FINE_CELLS["dummy"]
+    cell = gdstk.Cell("fine_dummy")
+    fine_mim_tab(cell)
+    rect(cell, "Metal5", 1.79, 1.6, 2.41, 1.95)
+    rect(cell, "Metal1", 1.79, 0.55, 2.41, 1.05)
+    _FINE_CELLS["dummy"] = cell
+    return cell
+
+
+def fine_buffer():
+    """Pin buffer: input stack at (2.75, 3.19), output on Metal3 at (5.25, 1.8), rails at y 0.15 and 3.75."""
+    if "buffer" in _FINE_CELLS:
+        return _FINE_CELLS["buffer"]
+    cell = gdstk.Cell("fine_buffer")
+
+    # devices and ties
+    place(cell, kit_device("ptap1"), 0.0, 1.6)
+    place(cell, kit_device("nmos", w="4u", l="0.13u", ng="2"), 1.2, 1.0)
+    place(cell, kit_device("pmos", w="8u", l="0.13u", ng="4"), 3.3, 1.0)
+    place(cell, kit_device("ntap1", w="1u", l="1u"), 6.2, 1.5)
+    rect(cell, "NWell", 2.99, 0.69, 7.44, 3.31)
+
+    # supplies
+    rect(cell, "Metal1", 0.14, 0.55, 0.64, 1.69)
+    for x in (1.27, 2.29):
+        rect(cell, "Metal1", x, 0.55, x + 0.16, 1.0)
+    for x in (3.37, 4.39, 5.41):
+        rect(cell, "Metal1", x, 3.0, x + 0.16, 3.75)
+    rect(cell, "Metal1", 6.28, 2.47, 7.12, 3.75)
+
+    # gates
+    rect(cell, "GatPoly", 1.54, 3.18, 5.30, 3.48)
+    rect(cell, "Cont", 2.82, 3.25, 2.98, 3.41)
+    stack(cell, "Metal1", "Metal3", 2.75, 3.19, 3.05, 3.49)
+    rect(cell, "Metal2", 2.75, 3.19, 3.05, 3.69)
+
+    # drains
+    for x in (1.715, 3.815, 4.835):
+        via(cell, "Metal1", x, 1.8, x + 0.29, 2.1)
+    rect(cell, "Metal2", 1.715, 1.8, 5.55, 2.1)
+    via(cell, "Metal2", 5.25, 1.8, 5.55, 2.1)
+    _FINE_CELLS["buffer"] = cell
+    return cell
+
+
+def fine_varactors(cell):
+    """Varactor fingers with their n1 strip and ptap line. Returns the fs stub x of each finger by bit."""
+    stubs = {bit: [] for bit in range(8)}
+    pattern = fine_pattern()
+    top = FINE_VARACTOR_Y + 2.2
+    for index, bit in enumerate(pattern):
+        x = FINE_VARACTOR_X + FINE_FINGER * index
+        width = FINE_FINGER_W.get(bit, "1.9u")
+        place(cell, kit_device("nmos", w=width, l="0.26u", ng="1"), x, FINE_VARACTOR_Y)
+        active_top = FINE_VARACTOR_Y + float(width[:-1])
+
+        # source and drain joined over the gate
+        rect(cell, "Metal1", x + 0.07, active_top, x + 0.23, top)
+        rect(cell, "Metal1", x + 0.71, active_top, x + 0.87, top)
+        rect(cell, "Metal1", x + 0.07, top, x + 0.87, top + 0.3)
+        if bit is None:
+            # dummy: gate to the bridge, bridge to the ptap line
+            rect(cell, "GatPoly", x + 0.32, FINE_VARACTOR_Y + 2.08, x + 0.62, top + 0.3)
+            rect(cell, "Cont", x + 0.39, top + 0.07, x + 0.55, top + 0.23)
+            rect(cell, "Metal1", x + 0.07, top + 0.3, x + 0.87, top + 0.7)
+            continue
+
+        # gate down to n1
+        rect(cell, "GatPoly", x + 0.32, FINE_VARACTOR_Y - 0.6, x + 0.62, FINE_VARACTOR_Y - 0.18)
+        rect(cell, "Cont", x + 0.39, FINE_VARACTOR_Y - 0.53, x + 0.55, FINE_VARACTOR_Y - 0.37)
+
+        # bridge up to the bit's track
+        track = fine_track_y(bit)
+        rect(cell, "Via1", x + 0.375, top + 0.055, x + 0.565, top + 0.245)
+        rect(cell, "Metal2", x + 0.32, top, x + 0.62, track + 0.3)
+        stack(cell, "Metal2", "Metal4", x + 0.32, track, x + 0.62, track + 0.3)
+        rect(cell, "Metal3", x + 0.32, track - 0.2, x + 0.62, track + 0.3)
+        stubs[bit].append(x + 0.32)
+
+    # n1 strip
+    first = FINE_VARACTOR_X + FINE_FINGER
+    last = FINE_VARACTOR_X + FINE_FINGER * (len(pattern) - 2)
+    rect(cell, "Metal1", first + 0.32, FINE_VARACTOR_Y - 0.53, last + 0.62, FINE_VARACTOR_Y - 0.37)
+
+    # ptap line, a tie every eight fingers
+    line_y = top + 0.7
+    rect(cell, "Metal1", FINE_VSS_X, line_y, last + FINE_FINGER + 0.87, line_y + 0.4)
+    via(cell, "Metal1", FINE_VSS_X, line_y, FINE_VSS_X + 1.0, line_y + 0.4)
+    for index in range(0, len(pattern), 8):
+        place(cell, kit_device("ptap1"), FINE_VARACTOR_X + FINE_FINGER * index + 0.08, line_y - 0.2)
+    return stubs, line_y
 
 
 def fine_bank():
-    raise NotImplementedError("fine bank")
+    cell = gdstk.Cell("dco_fine")
+    ports = {}
+    right = FINE_ARRAY_X + 18 * FINE_UNIT_X
+    top = FINE_ARRAY_Y + (len(FINE_ROWS) + 2) * FINE_UNIT_Y + 0.8
+    fa_span = {bit: [] for bit in range(8)}
+    fs_span = {bit: [] for bit in range(8)}
+
+    # varactors and their tracks
+    stubs, vss_y = fine_varactors(cell)
+    center = FINE_VARACTOR_X + FINE_FINGER * (len(fine_pattern()) // 2) + 0.47
+    stack(cell, "Metal1", "Metal3", center - 0.5, FINE_VARACTOR_Y - 0.6, center + 0.5, FINE_VARACTOR_Y - 0.3)
+    rect(cell, "Metal3", center - 0.5, 0.0, center + 0.5, FINE_VARACTOR_Y - 0.3)
+    ports["n1"] = ("Metal3", center - 0.5, 0.0, center + 0.5, FINE_VARACTOR_Y - 0.3)
+    for bit in range(8):
+        y = fine_track_y(bit)
+        rect(cell, "Metal4", min(stubs[bit]), y, fine_fs_x(bit) + 0.3, y + 0.3)
+        via(cell, "Metal3", fine_fs_x(bit), y, fine_fs_x(bit) + 0.3, y + 0.3)
+        fs_span[bit].append(y)
+
+    # unit rows, a dummy row below and above
+    rows = [[None] * 16] + FINE_ROWS + [[None] * 16]
+    for row, bits in enumerate(rows):
+        y = FINE_ARRAY_Y + FINE_UNIT_Y * row
+        slots = [bit for bit in FINE_FA_ORDER if bit in bits]
+        fs_slots = [bit for bit in FINE_FS_ORDER if bit in bits]
+        units = [None] + bits + [None]
+        for column, bit in enumerate(units):
+            x = FINE_ARRAY_X + FINE_UNIT_X * column
+            if bit is None:
+                place(cell, fine_dummy(), x, y)
+            else:
+                place(cell, fine_unit(slots.index(bit), fs_slots.index(bit)), x, y)
+
+        # rails
+        rect(cell, "Metal1", FINE_VSS_X, y + 0.15, right, y + 0.55)
+        via(cell, "Metal1", FINE_VSS_X, y + 0.15, FINE_VSS_X + 1.0, y + 0.55)
+        if not slots:
+            continue
+        rect(cell, "Metal1", FINE_VDDA_X, y + 2.7, right, y + 3.1)
+        via(cell, "Metal1", FINE_VDDA_X, y + 2.7, FINE_VDDA_X + 1.0, y + 3.1)
+        live = [column for column, bit in enumerate(units) if bit is not None]
+        rect(cell, "NWell", FINE_ARRAY_X + FINE_UNIT_X * live[0] + 0.2, y + 1.69,
+             FINE_ARRAY_X + FINE_UNIT_X * live[-1] + 4.05, y + 3.64)
+
+        # fa and fs tracks of each bit in the row
+        for slot, bit in enumerate(slots):
+            columns = [column for column, unit in enumerate(units) if unit == bit]
+            fa_y = y + FINE_FA_BAND + FINE_TRACK * slot
+            rect(cell, "Metal3", fine_fa_x(bit), fa_y, FINE_ARRAY_X + FINE_UNIT_X * columns[-1] + 0.65, fa_y + 0.3)
+            via(cell, "Metal2", fine_fa_x(bit), fa_y, fine_fa_x(bit) + 0.3, fa_y + 0.3)
+            fa_span[bit].append(fa_y + 0.3)
+            fs_y = y + FINE_FS_BAND + FINE_TRACK * fs_slots.index(bit)
+            rect(cell, "Metal4", FINE_ARRAY_X + FINE_UNIT_X * columns[0] + 1.95, fs_y, fine_fs_x(bit) + 0.3, fs_y + 0.3)
+            via(cell, "Metal3", fine_fs_x(bit), fs_y, fine_fs_x(bit) + 0.3, fs_y + 0.3)
+            fs_span[bit].append(fs_y + 0.3)
+
+    # pin buffers beside every second row, bit 7 lowest, each fed from the top edge on Metal4
+    # because the left edge faces the band bank
+    for bit in range(8):
+        y = FINE_ARRAY_Y + FINE_UNIT_Y * (1 + 2 * (7 - bit))
+        place(cell, fine_buffer(), FINE_BUFFER_X, y)
+        rect(cell, "Metal1", FINE_BUFFER_X + 0.14, y + 0.15, FINE_VSS_X + 1.0, y + 0.55)
+        rect(cell, "Metal1", FINE_BUFFER_X + 3.37, y + 3.75, FINE_VDDA_X + 1.0, y + 4.15)
+        via(cell, "Metal1", FINE_VDDA_X, y + 3.75, FINE_VDDA_X + 1.0, y + 4.15)
+        rect(cell, "Metal3", FINE_BUFFER_X + 5.25, y + 1.8, fine_fa_x(bit) + 0.3, y + 2.1)
+        via(cell, "Metal2", fine_fa_x(bit), y + 1.8, fine_fa_x(bit) + 0.3, y + 2.1)
+        fa_span[bit].append(y + 1.8)
+        x = fine_pin_x(bit)
+        rect(cell, "Metal3", min(x, FINE_BUFFER_X + 2.75), y + 3.04, max(x + 0.3, FINE_BUFFER_X + 3.05), y + 3.64)
+        via(cell, "Metal3", x, y + 3.04, x + 0.3, y + 3.64)
+        rect(cell, "Metal4", x, y + 3.04, x + 0.3, top)
+        ports[f"fine{bit}"] = ("Metal3", x - 0.35, top - 1.0, x + 0.65, top)
+        via(cell, "Metal3", *ports[f"fine{bit}"][1:])
+
+    # verticals
+    for bit in range(8):
+        rect(cell, "Metal2", fine_fa_x(bit), min(fa_span[bit]), fine_fa_x(bit) + 0.3, max(fa_span[bit]))
+        rect(cell, "Metal3", fine_fs_x(bit), min(fs_span[bit]), fine_fs_x(bit) + 0.3, max(fs_span[bit]))
+
+    # vss shields between the fa verticals, tied to the row rails
+    fa_low = min(min(span) for span in fa_span.values())
+    fa_high = max(max(span) for span in fa_span.values())
+    for index in range(9):
+        x = FINE_FA_X + 2 * FINE_LINE * index
+        rect(cell, "Metal2", x, fa_low, x + 0.3, fa_high)
+        for row in range(len(FINE_ROWS) + 2):
+            y = FINE_ARRAY_Y + FINE_UNIT_Y * row
+            if fa_low < y + 0.15 and y + 0.55 < fa_high:
+                via(cell, "Metal1", x, y + 0.15, x + 0.3, y + 0.55)
+
+    # vss shields between the fs tracks and verticals, tied to the ptap line
+    fs_base = fine_fs_x(0) - FINE_LINE
+    fs_high = max(max(span) for span in fs_span.values())
+    rect(cell, "Metal1", FINE_VARACTOR_X, vss_y, fs_base + 16 * FINE_LINE + 0.3, vss_y + 0.4)
+    for index in range(9):
+        x = fs_base + 2 * FINE_LINE * index
+        y = FINE_TRACK_Y + 2 * FINE_LINE * index
+        rect(cell, "Metal3", x, vss_y, x + 0.3, fs_high)
+        stack(cell, "Metal1", "Metal3", x, vss_y, x + 0.3, vss_y + 0.5)
+        rect(cell, "Metal4", FINE_VARACTOR_X, y, fs_base + 16 * FINE_LINE + 0.3, y + 0.3)
+        for column in range(9):
+            x = fs_base + 2 * FINE_LINE * column
+            via(cell, "Metal3", x, y, x + 0.3, y + 0.3)
+
+    # supply buses, with their ports on the left edge below the buffers
+    rect(cell, "Metal2", FINE_VSS_X, vss_y, FINE_VSS_X + 1.0, top - 1.5)
+    rect(cell, "Metal2", FINE_VDDA_X, FINE_ARRAY_Y, FINE_VDDA_X + 1.0, top - 1.5)
+    ports["vss"] = ("Metal3", 0.0, vss_y + 1.5, FINE_VSS_X + 1.0, vss_y + 7.5)
+    ports["vdda"] = ("Metal3", 0.0, FINE_ARRAY_Y + 0.4, FINE_VDDA_X + 1.0, FINE_ARRAY_Y + 5.4)
+    for name, x in (("vss", FINE_VSS_X), ("vdda", FINE_VDDA_X)):
+        metal, _, y1, x2, y2 = ports[name]
+        rect(cell, *ports[name])
+        via(cell, "Metal2", x, y1, x + 1.0, y2)
+    return cell, ports
 
 
 BUS_TRACKS = ["vss", "n2", "vss", "n1", "vss", "n0", "vss"]   # bottom to top

@@ -229,12 +229,12 @@ def dco():
         if net != "vss":
             tracks[net] = y
     for name in parts:
-        for net, (metal, x1, y1, x2, y2) in ports[name].items():
+        for net, port in ports[name].items():
             if net not in tracks:
                 continue
+            x1, y1, x2, y2 = extend(top, port, edge_of(boxes[name], port))
             y = tracks[net]
-            low, high = (y, y2) if y < y1 else (y1, y + BUS_WIDTH)
-            rect(top, "Metal4", x1, low, x2, high)
+            rect(top, "Metal4", x1, min(y, y1), x2, max(y + BUS_WIDTH, y2))
             via(top, "Metal3", x1, y, x2, y + BUS_WIDTH)
             via(top, "Metal3", x1, y1, x2, y2)
     shields = [snap(bus_y + index * (BUS_WIDTH + BUS_SPACE)) for index, net in enumerate(BUS_TRACKS)
@@ -264,35 +264,48 @@ def dco():
     rect(top, "Metal4", gap_vss[0], bank_y, gap_vss[1], outer[3])
     facing = {("band", "right"), ("fine", "left")}
 
-    # Part supplies to the rings, and signals out past the rings on Metal5
+    # Part supplies to the rings, and signals out past the rings on Metal5.
+    # Every cut is placed on a stub just outside the part, clear of the
+    # part's own wiring under its port.
     for name in parts:
         for net, port in ports[name].items():
             if net in tracks:
                 continue
-            metal, x1, y1, x2, y2 = port
             side = edge_of(boxes[name], port)
-            if (name, side) in facing and net in ("vdda", "vss"):
-                column = gap_vdda if net == "vdda" else gap_vss
-                layer = "Metal3" if net == "vdda" else "Metal4"
-                rect(top, layer, min(x1, column[0]), y1, max(x2, column[1]), y2)
-            elif (name, side) in facing:
+            if (name, side) in facing and net not in ("vdda", "vss"):
                 raise SystemExit(f"{name} port {net} faces the other bank, where only supplies can run")
-            elif net == "vdda":
-                strap(top, "Metal3", port, side, inner)
-            elif net == "vss":
-                strap(top, "Metal4", port, side, outer)
-            else:
-                end = strap(top, "Metal5", port, side, outer, beyond=True)
-                stack(top, "Metal3", "Metal5", x1, y1, x2, y2)
-                label(top, net, "Metal5", *end)
+            if net == "vdda":
+                _, x1, y1, x2, y2 = port
+                if (name, side) in facing:
+                    rect(top, "Metal3", min(x1, gap_vdda[0]), y1, max(x2, gap_vdda[1]), y2)
+                else:
+                    strap(top, "Metal3", port, side, inner)
                 continue
+            stub = extend(top, port, side)
             if net == "vss":
-                via(top, "Metal3", x1, y1, x2, y2)
+                via(top, "Metal3", *stub)
+                if (name, side) in facing:
+                    x1, y1, x2, y2 = stub
+                    rect(top, "Metal4", min(x1, gap_vss[0]), y1, max(x2, gap_vss[1]), y2)
+                else:
+                    strap(top, "Metal4", ("Metal4", *stub), side, outer)
+            else:
+                stack(top, "Metal3", "Metal5", *stub)
+                end = strap(top, "Metal5", ("Metal5", *stub), side, outer, beyond=True)
+                label(top, net, "Metal5", *end)
     label(top, "vdda", "Metal3", (inner[0] + inner[2]) / 2, inner[3] - RING_SUPPLY / 2)
     label(top, "vss", "Metal4", (outer[0] + outer[2]) / 2, outer[3] - RING_SUPPLY / 2)
     for net, y in tracks.items():
         label(top, net, "Metal3", (left + right) / 2, y + BUS_WIDTH / 2)
     return top, {}
+
+
+def extend(cell, port, side, length=1.5):
+    """A Metal3 stub from a port out of its part's edge. Returns the stub's box."""
+    _, x1, y1, x2, y2 = port
+    box = {"left": (x1 - length, y1, x1, y2), "right": (x2, y1, x2 + length, y2),
+           "bottom": (x1, y1 - length, x2, y1), "top": (x1, y2, x2, y2 + length)}[side]
+    return rect(cell, "Metal3", *box)
 
 
 def frame_boxes(box, width):

@@ -173,6 +173,7 @@ BUS_SPACE = 0.6        # node to shield, about 0.05 fF/um each side
 PART_GAP = 8.0         # between the parts, room for the supply straps
 RING_SUPPLY = 4.0      # vdda and vss rings, about 4 mA each on Metal3 and Metal4
 RING_SPACE = 1.0
+STRAP_MAX = 10.0       # under the slit width of 30 um, and 10 mA or more
 
 
 def edge_of(box, port):
@@ -325,6 +326,12 @@ def strap(cell, metal, port, side, box, beyond=False):
     Returns the centre of the strap's far end.
     """
     _, x1, y1, x2, y2 = port
+    if side in ("left", "right") and y2 - y1 > STRAP_MAX:
+        y1 = snap((y1 + y2 - STRAP_MAX) / 2)
+        y2 = y1 + STRAP_MAX
+    if side in ("top", "bottom") and x2 - x1 > STRAP_MAX:
+        x1 = snap((x1 + x2 - STRAP_MAX) / 2)
+        x2 = x1 + STRAP_MAX
     reach = {"left": box[0], "right": box[2], "bottom": box[1], "top": box[3]}[side]
     if beyond:
         reach += {"left": -1.0, "right": 1.0, "bottom": -1.0, "top": 1.0}[side]

@@ -169,7 +169,7 @@ def fine_bank():
 
 BUS_TRACKS = ["vss", "n2", "vss", "n1", "vss", "n0", "vss"]   # bottom to top
 BUS_WIDTH = 1.0        # node and shield tracks
-BUS_SPACE = 0.6        # node to shield, about 0.05 fF/um each side
+BUS_SPACE = 1.0        # node to shield
 PART_GAP = 8.0         # between the parts, room for the supply straps
 RING_SUPPLY = 4.0      # vdda and vss rings, about 4 mA each on Metal3 and Metal4
 RING_SPACE = 1.0
@@ -207,7 +207,10 @@ def dco():
     bus_height = len(BUS_TRACKS) * BUS_WIDTH + (len(BUS_TRACKS) - 1) * BUS_SPACE
     bus_y = snap(ry2 - ry1 + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
     bank_y = snap(bus_y + bus_height + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
-    offsets = {"ring": (-rx1, -ry1), "band": (-bx1, bank_y - by1),
+    # The ring core sits under the band bank's middle node, so the bus need
+    # span no more than the bank ports.
+    ring_x = band_ports["n1"][1] - bx1 - ring_ports["n1"][1]
+    offsets = {"ring": (ring_x - rx1, -ry1), "band": (-bx1, bank_y - by1),
                "fine": (bx2 - bx1 + PART_GAP - fx1, bank_y - fy1)}
     place(top, ring, *offsets["ring"])
     place(top, band, *offsets["band"])
@@ -222,11 +225,16 @@ def dco():
     left = min(box[0] for box in boxes.values())
     right = max(box[2] for box in boxes.values())
 
-    # Ring-node bus, each node between two shields and all three the full width
+    # Ring-node bus, each node between two shields and all three as long as
+    # the span of the node ports
+    taps = [port for name in parts for net, port in ports[name].items() if net in ("n0", "n1", "n2")]
+    bus_left = min(port[1] for port in taps) - BUS_WIDTH
+    bus_right = max(port[3] for port in taps) + BUS_WIDTH
     tracks = {}
     for index, net in enumerate(BUS_TRACKS):
         y = snap(bus_y + index * (BUS_WIDTH + BUS_SPACE))
-        rect(top, "Metal3", left, y, right, y + BUS_WIDTH)
+        rect(top, "Metal3", bus_left if net != "vss" else left, y, bus_right if net != "vss" else right,
+             y + BUS_WIDTH)
         if net != "vss":
             tracks[net] = y
     for name in parts:

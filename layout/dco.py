@@ -208,8 +208,9 @@ def dco():
     bus_y = snap(ry2 - ry1 + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
     bank_y = snap(bus_y + bus_height + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
     # The ring core sits under the band bank's middle node, so the bus need
-    # span no more than the bank ports.
-    ring_x = band_ports["n1"][1] - bx1 - ring_ports["n1"][1]
+    # span no more than the bank ports, and 4 um aside so the two n1 taps'
+    # cuts stay apart.
+    ring_x = band_ports["n1"][3] - bx1 - ring_ports["n1"][1] + 4.0
     offsets = {"ring": (ring_x - rx1, -ry1), "band": (-bx1, bank_y - by1),
                "fine": (bx2 - bx1 + PART_GAP - fx1, bank_y - fy1)}
     place(top, ring, *offsets["ring"])

@@ -207,10 +207,11 @@ def dco():
     bus_height = len(BUS_TRACKS) * BUS_WIDTH + (len(BUS_TRACKS) - 1) * BUS_SPACE
     bus_y = snap(ry2 - ry1 + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
     bank_y = snap(bus_y + bus_height + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
-    # The ring core sits under the band bank's middle node, so the bus need
-    # span no more than the bank ports, and 4 um aside so the two n1 taps'
-    # cuts stay apart.
-    ring_x = band_ports["n1"][3] - bx1 - ring_ports["n1"][1] + 4.0
+    # The ring core's taps sit between the band bank's n1 and n2 taps, so the
+    # bus need span no more than the bank's, and no two taps' jogs meet.
+    ring_x = band_ports["n1"][3] - bx1 - ring_ports["n0"][1] + 4.0
+    if band_ports["n2"][1] - bx1 < ring_x + ring_ports["n2"][3] + 4.0:
+        raise SystemExit("the ring core's node taps do not fit between the band bank's n1 and n2 taps")
     offsets = {"ring": (ring_x - rx1, -ry1), "band": (-bx1, bank_y - by1),
                "fine": (bx2 - bx1 + PART_GAP - fx1, bank_y - fy1)}
     place(top, ring, *offsets["ring"])

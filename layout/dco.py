@@ -487,7 +487,7 @@ def fine_bank():
         metal, _, y1, x2, y2 = ports[name]
         rect(cell, *ports[name])
         via(cell, "Metal2", x, y1, x + 1.0, y2)
-    return cell, ports
+    return cell, {name: (metal, *map(snap, box)) for name, (metal, *box) in ports.items()}
 
 
 BUS_TRACKS = ["vss", "n2", "vss", "n1", "vss", "n0", "vss"]   # bottom to top

@@ -188,13 +188,13 @@ FINE_FS_BAND = 1.95    # fs tracks (Metal4) in a unit, above the contact island
 FINE_FA_BAND = 4.1     # fa tracks (Metal3), above the fs tracks' stubs
 FINE_FINGER = 1.2      # finger pitch, Activ 0.94 plus space
 
-FINE_BUFFER_X = 1.2
+FINE_BUFFER_X = 1.2    # Activ 1 um inside the edge, with margin
 FINE_VSS_X = 9.0       # 1 um supply buses on Metal2
 FINE_VDDA_X = 10.4
 FINE_FA_X = 11.9       # fa verticals (Metal2) between vss shields
-FINE_VARACTOR_X = 17.0
-FINE_ARRAY_X = 21.7
-FINE_ARRAY_Y = 14.8
+FINE_VARACTOR_X = 17.0 # last stub 1.2 clear of the fs shields
+FINE_ARRAY_X = 21.7    # right of the last fa shield
+FINE_ARRAY_Y = 14.8    # above the top varactor shield
 FINE_VARACTOR_Y = 1.7  # n1 strip below, clear of the bus edge
 FINE_TRACK_Y = 5.5     # varactor fs tracks (Metal4) between vss shields
 FINE_LINE = 0.54       # pitch of a wire and its shield, wide-line space
@@ -234,7 +234,7 @@ _FINE_CELLS = {}
 def fine_mim_tab(cell):
     """The unit's MIM and the tab that takes its top plate down beside it."""
     place(cell, kit_device("cmim", w="3.6u", l="3.6u"), 0.3, 2.5)
-    stack(cell, "Metal1", "Metal5", 1.79, 1.05, 2.41, 1.67)
+    stack(cell, "Metal1", "Metal5", 1.79, 1.05, 2.41, 1.67)  # Metal5 island 0.23 below the bottom plate
     rect(cell, "TopVia1", 1.89, 1.15, 2.31, 1.57)
     rect(cell, "TopMetal1", 1.28, 0.73, 2.92, 3.1)
 
@@ -248,7 +248,7 @@ def fine_unit(fa_slot, fs_slot):
 
     # devices
     place(cell, kit_device("nmos", w="0.15u", l="0.13u", ng="1"), 0.5, 0.9)
-    place(cell, kit_device("pmos", w="0.4u", l="0.13u", ng="1"), 0.53, 2.0)
+    place(cell, kit_device("pmos", w="0.4u", l="0.13u", ng="1"), 0.53, 2.0)  # gates in line, NWell 0.49 from the NMOS
     place(cell, kit_device("ptap1"), 2.8, 0.0)
     place(cell, kit_device("ntap1", w="1u", l="1u"), 2.8, 2.4)
 
@@ -300,7 +300,7 @@ def fine_buffer():
     place(cell, kit_device("nmos", w="4u", l="0.13u", ng="2"), 1.2, 1.0)
     place(cell, kit_device("pmos", w="8u", l="0.13u", ng="4"), 3.3, 1.0)
     place(cell, kit_device("ntap1", w="1u", l="1u"), 6.2, 1.5)
-    rect(cell, "NWell", 2.99, 0.69, 7.44, 3.31)
+    rect(cell, "NWell", 2.99, 0.69, 7.44, 3.31)  # joins the PMOS and tie wells, 0.47 from the NMOS
 
     # supplies
     rect(cell, "Metal1", 0.14, 0.55, 0.64, 1.69)
@@ -416,7 +416,7 @@ def fine_bank():
         via(cell, "Metal1", FINE_VDDA_X, y + 2.7, FINE_VDDA_X + 1.0, y + 3.1)
         live = [column for column, bit in enumerate(units) if bit is not None]
         rect(cell, "NWell", FINE_ARRAY_X + FINE_UNIT_X * live[0] + 0.2, y + 1.69,
-             FINE_ARRAY_X + FINE_UNIT_X * live[-1] + 4.05, y + 3.64)
+             FINE_ARRAY_X + FINE_UNIT_X * live[-1] + 4.05, y + 3.64)  # one well a row, the units' wells 0.35 apart
 
         # fa and fs tracks of each bit in the row
         for slot, bit in enumerate(slots):
@@ -484,9 +484,8 @@ def fine_bank():
     ports["vss"] = ("Metal3", 0.0, vss_y + 1.5, FINE_VSS_X + 1.0, vss_y + 7.5)
     ports["vdda"] = ("Metal3", 0.0, FINE_ARRAY_Y + 0.4, FINE_VDDA_X + 1.0, FINE_ARRAY_Y + 5.4)
     for name, x in (("vss", FINE_VSS_X), ("vdda", FINE_VDDA_X)):
-        metal, _, y1, x2, y2 = ports[name]
         rect(cell, *ports[name])
-        via(cell, "Metal2", x, y1, x + 1.0, y2)
+        via(cell, "Metal2", x, ports[name][2], x + 1.0, ports[name][4])
     return cell, {name: (metal, *map(snap, box)) for name, (metal, *box) in ports.items()}
 
 

@@ -49,7 +49,7 @@ tools.model    := $(tools.all) signoff
 tools.dco      := signoff ngspice
 tools.dco_step := signoff ngspice
 tools.tdc      := signoff ngspice
-tools.gds      :=
+tools.gds      := signoff
 tools.layout   := $(tools.all) signoff
 tools.signoff  := $(tools.all) iverilog signoff
 
@@ -84,10 +84,18 @@ $(BUILD)/pll_cosim_release%.so: rtl/*.sv model/pll_cosim.sv model/cosim.py
 	@mkdir -p $(BUILD)
 	$(PYTHON) -m model.cosim --release $* --out $(BUILD)
 
-gds: $(BUILD)/layout/dco.gds
+# The DCO's layout and the netlist that the benches simulate: Magic's
+# extraction, with parallel fingers and units joined
+gds: $(BUILD)/layout/dco_merged.spice
 
 $(BUILD)/layout/dco.gds: layout/dco.py
 	$(PYTHON) layout/dco.py --out $@
+
+$(BUILD)/extracted/dco.spice: $(BUILD)/layout/dco.gds cells/dco.spice
+	signoff extract signoff/dco.toml dco
+
+$(BUILD)/layout/dco_merged.spice: $(BUILD)/extracted/dco.spice layout/parallel.py
+	$(PYTHON) layout/parallel.py $< $@
 
 sizing:
 	$(PYTHON) sizing/tables.py
@@ -121,7 +129,6 @@ tdc:
 # Draws the DCO, checks and extracts it, then reruns the loop on it
 layout: build gds
 	signoff run signoff/dco.toml --only drc,lvs,pex
-	signoff extract signoff/dco.toml dco
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 budget datasheet:

@@ -266,22 +266,27 @@ def band_node():
         for row in range(BAND_ROWS):
             place(cell, unit, *band_unit_origin(column, row))
 
-    # dummy plates joined on Metal5 and TopMetal1
+    # dummy plates joined on Metal5, and on TopMetal1 by strips on the side away from the live units
     def dummy(column, row):
         return 0 <= column < BAND_COLUMNS and 0 <= row < BAND_ROWS and band_bit(column, row) is None
 
+    strip = WIDTH["TopMetal1"]
     for column in range(BAND_COLUMNS):
         for row in range(BAND_ROWS):
             if not dummy(column, row):
                 continue
             x, y = band_unit_origin(column, row)
-            for layer, (x1, y1, x2, y2) in (("Metal5", plate), ("TopMetal1", top)):
-                if dummy(column + 1, row):
-                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + y2)
-                if dummy(column, row + 1):
-                    rect(cell, layer, x + x1, y + y1, x + x2, y + BAND_PITCH_Y + y2)
-                if dummy(column + 1, row) and dummy(column, row + 1) and dummy(column + 1, row + 1):
-                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + BAND_PITCH_Y + y2)
+            x1, y1, x2, y2 = plate
+            if dummy(column + 1, row):
+                rect(cell, "Metal5", x + x1, y + y1, x + BAND_PITCH_X + x2, y + y2)
+                low = y + top[1] if row < BAND_ROWS / 2 else y + top[3] - strip
+                rect(cell, "TopMetal1", x + top[0], low, x + BAND_PITCH_X + top[2], low + strip)
+            if dummy(column, row + 1):
+                rect(cell, "Metal5", x + x1, y + y1, x + x2, y + BAND_PITCH_Y + y2)
+                left = x + top[0] if column < BAND_COLUMNS / 2 else x + top[2] - strip
+                rect(cell, "TopMetal1", left, y + top[1], left + strip, y + BAND_PITCH_Y + top[3])
+            if dummy(column + 1, row) and dummy(column, row + 1) and dummy(column + 1, row + 1):
+                rect(cell, "Metal5", x + x1, y + y1, x + BAND_PITCH_X + x2, y + BAND_PITCH_Y + y2)
 
     # dummy ring to vss
     band_tie(cell, BAND_ORIGIN[0])

@@ -163,8 +163,9 @@ def ring_core():
 # Units sit on a 9 x 7 grid, the outer ring and the four corners of the inner
 # 7 x 5 array being dummies with both plates on vss. Rows of the inner array,
 # bottom to top, give each unit's bit (D a dummy). Every bit is symmetric
-# about both axes of the array, so its centroid is the array's centre, and
-# the orbits were chosen to cancel a quadratic gradient at every carry.
+# about both axes of the array, so its centroid is the array's centre. Of
+# the symmetric assignments this one leaves the least error from a quadratic
+# gradient at any carry.
 BAND_PATTERN = ["D43434D",
                 "4241424",
                 "3340433",
@@ -176,12 +177,12 @@ BAND_PITCH_Y = 6.0             # Metal5 plates 0.6 apart, top plates 2.22 apart
 BAND_ORIGIN = (3.6, 16.4)      # MIM of the lower-left dummy, above the switch row and buses
 BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
 BAND_SWITCH_Y = 2.6            # switch Activ, 0.57 above the tie's pSD
-BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, 1 um above the bus edge
+BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, its pSD outside the 1 um margin
 BAND_BON_Y = 6.0               # gate lines
 BAND_BUS_Y = 10.2              # bottom-plate buses
 BAND_LINE_PITCH = 0.8
-BAND_BUS_PITCH = 1.2             # buses 0.8 apart, to keep the bits' coupling down
-BAND_LEAD = 2.4                # node lead on TopMetal2 and its port
+BAND_BUS_PITCH = 1.2           # buses 0.8 apart, to keep the bits' coupling down
+BAND_LEAD = 2.4                # node lead on TopMetal2 and its port, room for the landing's TopVia2
 BAND_DRIVER_X = 5.5            # first driver, right of the supply straps
 BAND_DRIVER_PITCH = 2.2
 BAND_DRIVERS = 16.5            # width of the driver column
@@ -246,7 +247,7 @@ def band_tie(cell, x):
     top = shapes_on(unit, "TopMetal1")[0]
     y0 = BAND_ORIGIN[1]
     y_top = band_unit_origin(0, BAND_ROWS - 1)[1]
-    via(cell, "Metal5", x - 2.6, y0 + top[1], x + plate[0] + 0.1, y_top + top[3])
+    via(cell, "Metal5", x - 2.6, y0 + top[1], x + plate[0] + 0.1, y_top + top[3])   # two TopVia1 across, 0.9 from the MIM
     rect(cell, "TopMetal1", x - 2.6, y0 + top[1], x + top[0] + 0.3, y_top + top[3])
     stack(cell, "Metal1", "Metal5", x - 2.6, y0 + plate[1], x + plate[0], y0 + plate[1] + 2.0)
     rect(cell, "Metal2", x - 2.4, BAND_RAIL[0], x - 0.8, y0 + plate[1] + 2.0)
@@ -340,7 +341,8 @@ def band_node():
     place(cell, kit_device("ptap1", w=f"{width - 2.0:.2f}u", l="0.8u"), 1.0, BAND_RAIL[0])
     via(cell, "Metal1", 0, BAND_RAIL[0], width, BAND_RAIL[1])
 
-    # node lead: TopMetal2 from the right column of units down to the port
+    # node lead: the dummy ring's TopMetal1 closes the array, so the lead
+    # leaves the right column of units on TopMetal2 and drops to the port
     x, _ = band_unit_origin(BAND_COLUMNS - 2, 0)
     _, y_middle = band_unit_origin(BAND_COLUMNS - 2, 3)
     for row in (2, 3, 4):
@@ -359,7 +361,7 @@ def band_driver(cell, bit, x):
     nmos = kit_device("nmos", w="1u", l="0.13u", ng="1")
     pmos = kit_device("pmos", w="2u", l="0.13u", ng="1")
     place(cell, nmos, x, BAND_SWITCH_Y)
-    place(cell, pmos, x, 5.0)
+    place(cell, pmos, x, 5.0)   # 1.4 above the NMOS, room for the gate contact
 
     # gate join and contact left of the pair
     rect(cell, "GatPoly", x + 0.34, BAND_SWITCH_Y + 1.1, x + 0.47, 4.9)
@@ -393,7 +395,7 @@ def band_bank():
     for index in range(3):
         x = BAND_DRIVERS + index * pitch
         place(cell, node, x, 0)
-        ports[f"n{index}"] = ("Metal3", x + port[0], port[1], x + port[2], port[3])
+        ports[f"n{index}"] = ("Metal3", snap(x + port[0]), port[1], snap(x + port[2]), port[3])
 
     # tie after the last block, so that n2's lead has the same neighbour as n0's and n1's
     x = BAND_DRIVERS + 3 * pitch
@@ -406,7 +408,7 @@ def band_bank():
         x = BAND_DRIVER_X + bit * BAND_DRIVER_PITCH
         pin = band_driver(cell, bit, x)
         rect(cell, "Metal3", 0, pin, x - 0.25, pin + 1.0)
-        ports[f"band{bit}"] = ("Metal3", 0, pin, 2.0, pin + 1.0)
+        ports[f"band{bit}"] = ("Metal3", 0.0, snap(pin), 2.0, snap(pin + 1.0))
 
     # driver ties and rails
     place(cell, kit_device("ptap1", w=f"{BAND_DRIVERS - 2.1:.2f}u", l="0.8u"), 1.1, BAND_RAIL[0])  # pSD 1 um inside the edge

@@ -181,7 +181,7 @@ BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, its pSD outsid
 BAND_BON_Y = 6.0               # gate lines
 BAND_BUS_Y = 10.2              # bottom-plate buses
 BAND_LINE_PITCH = 0.8
-BAND_BUS_PITCH = 1.2           # buses 0.8 apart, to keep the bits' coupling down
+BAND_BUS_PITCH = 1.2
 BAND_LEAD = 2.4                # node lead on TopMetal2 and its port, room for the landing's TopVia2
 BAND_DRIVER_X = 5.5            # first driver, right of the supply straps
 BAND_DRIVER_PITCH = 2.2
@@ -199,6 +199,11 @@ def band_bit(column, row):
 
 def band_unit_origin(column, row):
     return BAND_ORIGIN[0] + column * BAND_PITCH_X, BAND_ORIGIN[1] + row * BAND_PITCH_Y
+
+
+def band_bus_y(bit):
+    """A bit's bus. Bits 0 and 1 have one track each and no bus, so the three buses are spread over five rows."""
+    return BAND_BUS_Y + BAND_BUS_PITCH * [1, 3, 0, 2, 4][bit]
 
 
 def band_track_x(column, bit):
@@ -228,7 +233,7 @@ def band_switch(cell, bit, track_x):
     for centre in centres:
         via(cell, "Metal1", centre - 0.145, middle - 0.2, centre + 0.145, middle + 0.2)
     rect(cell, "Metal2", centres[0] - 0.145, middle - 0.2, track_x + 0.15, middle + 0.2)
-    rect(cell, "Metal2", track_x - 0.15, middle - 0.2, track_x + 0.15, BAND_BUS_Y + BAND_BUS_PITCH * bit)
+    rect(cell, "Metal2", track_x - 0.15, middle - 0.2, track_x + 0.15, band_bus_y(bit))
 
     # gate bar and line
     centre = (gates[0][0] + gates[-1][1]) / 2
@@ -315,7 +320,7 @@ def band_node():
             highest[bit] = y
         for bit, y in highest.items():
             track = band_track_x(column, bit)
-            bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
+            bus = band_bus_y(bit)
             rect(cell, "Metal2", track - 0.15, bus, track + 0.15, y - 0.05)
             spans.setdefault(bit, []).append(track)
 
@@ -323,7 +328,7 @@ def band_node():
     for bit, tracks in spans.items():
         if len(tracks) == 1:
             continue
-        bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
+        bus = band_bus_y(bit)
         for track in tracks:
             via(cell, "Metal2", track - 0.15, bus, track + 0.15, bus + 0.4)
         rect(cell, "Metal3", min(tracks) - 0.15, bus, max(tracks) + 0.15, bus + 0.4)

@@ -415,8 +415,9 @@ def ring_core():
 # Units sit on a 9 x 7 grid, the outer ring and the four corners of the inner
 # 7 x 5 array being dummies with both plates on vss. Rows of the inner array,
 # bottom to top, give each unit's bit (D a dummy). Every bit is symmetric
-# about both axes of the array, so its centroid is the array's centre, and
-# the orbits were chosen to cancel a quadratic gradient at every carry.
+# about both axes of the array, so its centroid is the array's centre. Of
+# the symmetric assignments this one leaves the least error from a quadratic
+# gradient at any carry.
 BAND_PATTERN = ["D43434D",
                 "4241424",
                 "3340433",
@@ -428,12 +429,12 @@ BAND_PITCH_Y = 6.0             # Metal5 plates 0.6 apart, top plates 2.22 apart
 BAND_ORIGIN = (3.6, 16.4)      # MIM of the lower-left dummy, above the switch row and buses
 BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
 BAND_SWITCH_Y = 2.6            # switch Activ, 0.57 above the tie's pSD
-BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, 1 um above the bus edge
+BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, its pSD outside the 1 um margin
 BAND_BON_Y = 6.0               # gate lines
 BAND_BUS_Y = 10.2              # bottom-plate buses
 BAND_LINE_PITCH = 0.8
-BAND_BUS_PITCH = 1.2             # buses 0.8 apart, to keep the bits' coupling down
-BAND_LEAD = 2.4                # node lead on TopMetal2 and its port
+BAND_BUS_PITCH = 1.2
+BAND_LEAD = 2.4                # node lead on TopMetal2 and its port, room for the landing's TopVia2
 BAND_DRIVER_X = 5.5            # first driver, right of the supply straps
 BAND_DRIVER_PITCH = 2.2
 BAND_DRIVERS = 16.5            # width of the driver column
@@ -450,6 +451,11 @@ def band_bit(column, row):
 
 def band_unit_origin(column, row):
     return BAND_ORIGIN[0] + column * BAND_PITCH_X, BAND_ORIGIN[1] + row * BAND_PITCH_Y
+
+
+def band_bus_y(bit):
+    """A bit's bus. Bits 0 and 1 have one track each and no bus, so the three buses are spread over five rows."""
+    return BAND_BUS_Y + BAND_BUS_PITCH * [1, 3, 0, 2, 4][bit]
 
 
 def band_track_x(column, bit):
@@ -479,7 +485,7 @@ def band_switch(cell, bit, track_x):
     for centre in centres:
         via(cell, "Metal1", centre - 0.145, middle - 0.2, centre + 0.145, middle + 0.2)
     rect(cell, "Metal2", centres[0] - 0.145, middle - 0.2, track_x + 0.15, middle + 0.2)
-    rect(cell, "Metal2", track_x - 0.15, middle - 0.2, track_x + 0.15, BAND_BUS_Y + BAND_BUS_PITCH * bit)
+    rect(cell, "Metal2", track_x - 0.15, middle - 0.2, track_x + 0.15, band_bus_y(bit))
 
     # gate bar and line
     centre = (gates[0][0] + gates[-1][1]) / 2
@@ -498,7 +504,7 @@ def band_tie(cell, x):
     top = shapes_on(unit, "TopMetal1")[0]
     y0 = BAND_ORIGIN[1]
     y_top = band_unit_origin(0, BAND_ROWS - 1)[1]
-    via(cell, "Metal5", x - 2.6, y0 + top[1], x + plate[0] + 0.1, y_top + top[3])
+    via(cell, "Metal5", x - 2.6, y0 + top[1], x + plate[0] + 0.1, y_top + top[3])   # two TopVia1 across, 0.9 from the MIM
     rect(cell, "TopMetal1", x - 2.6, y0 + top[1], x + top[0] + 0.3, y_top + top[3])
     stack(cell, "Metal1", "Metal5", x - 2.6, y0 + plate[1], x + plate[0], y0 + plate[1] + 2.0)
     rect(cell, "Metal2", x - 2.4, BAND_RAIL[0], x - 0.8, y0 + plate[1] + 2.0)
@@ -518,22 +524,27 @@ def band_node():
         for row in range(BAND_ROWS):
             place(cell, unit, *band_unit_origin(column, row))
 
-    # dummy plates joined on Metal5 and TopMetal1
+    # dummy plates joined on Metal5, and on TopMetal1 by strips on the side away from the live units
     def dummy(column, row):
         return 0 <= column < BAND_COLUMNS and 0 <= row < BAND_ROWS and band_bit(column, row) is None
 
+    strip = WIDTH["TopMetal1"]
     for column in range(BAND_COLUMNS):
         for row in range(BAND_ROWS):
             if not dummy(column, row):
                 continue
             x, y = band_unit_origin(column, row)
-            for layer, (x1, y1, x2, y2) in (("Metal5", plate), ("TopMetal1", top)):
-                if dummy(column + 1, row):
-                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + y2)
-                if dummy(column, row + 1):
-                    rect(cell, layer, x + x1, y + y1, x + x2, y + BAND_PITCH_Y + y2)
-                if dummy(column + 1, row) and dummy(column, row + 1) and dummy(column + 1, row + 1):
-                    rect(cell, layer, x + x1, y + y1, x + BAND_PITCH_X + x2, y + BAND_PITCH_Y + y2)
+            x1, y1, x2, y2 = plate
+            if dummy(column + 1, row):
+                rect(cell, "Metal5", x + x1, y + y1, x + BAND_PITCH_X + x2, y + y2)
+                low = y + top[1] if row < BAND_ROWS / 2 else y + top[3] - strip
+                rect(cell, "TopMetal1", x + top[0], low, x + BAND_PITCH_X + top[2], low + strip)
+            if dummy(column, row + 1):
+                rect(cell, "Metal5", x + x1, y + y1, x + x2, y + BAND_PITCH_Y + y2)
+                left = x + top[0] if column < BAND_COLUMNS / 2 else x + top[2] - strip
+                rect(cell, "TopMetal1", left, y + top[1], left + strip, y + BAND_PITCH_Y + top[3])
+            if dummy(column + 1, row) and dummy(column, row + 1) and dummy(column + 1, row + 1):
+                rect(cell, "Metal5", x + x1, y + y1, x + BAND_PITCH_X + x2, y + BAND_PITCH_Y + y2)
 
     # dummy ring to vss
     band_tie(cell, BAND_ORIGIN[0])
@@ -561,7 +572,7 @@ def band_node():
             highest[bit] = y
         for bit, y in highest.items():
             track = band_track_x(column, bit)
-            bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
+            bus = band_bus_y(bit)
             rect(cell, "Metal2", track - 0.15, bus, track + 0.15, y - 0.05)
             spans.setdefault(bit, []).append(track)
 
@@ -569,7 +580,7 @@ def band_node():
     for bit, tracks in spans.items():
         if len(tracks) == 1:
             continue
-        bus = BAND_BUS_Y + BAND_BUS_PITCH * bit
+        bus = band_bus_y(bit)
         for track in tracks:
             via(cell, "Metal2", track - 0.15, bus, track + 0.15, bus + 0.4)
         rect(cell, "Metal3", min(tracks) - 0.15, bus, max(tracks) + 0.15, bus + 0.4)
@@ -587,7 +598,8 @@ def band_node():
     place(cell, kit_device("ptap1", w=f"{width - 2.0:.2f}u", l="0.8u"), 1.0, BAND_RAIL[0])
     via(cell, "Metal1", 0, BAND_RAIL[0], width, BAND_RAIL[1])
 
-    # node lead: TopMetal2 from the right column of units down to the port
+    # node lead: the dummy ring's TopMetal1 closes the array, so the lead
+    # leaves the right column of units on TopMetal2 and drops to the port
     x, _ = band_unit_origin(BAND_COLUMNS - 2, 0)
     _, y_middle = band_unit_origin(BAND_COLUMNS - 2, 3)
     for row in (2, 3, 4):
@@ -606,7 +618,7 @@ def band_driver(cell, bit, x):
     nmos = kit_device("nmos", w="1u", l="0.13u", ng="1")
     pmos = kit_device("pmos", w="2u", l="0.13u", ng="1")
     place(cell, nmos, x, BAND_SWITCH_Y)
-    place(cell, pmos, x, 5.0)
+    place(cell, pmos, x, 5.0)   # 1.4 above the NMOS, room for the gate contact
 
     # gate join and contact left of the pair
     rect(cell, "GatPoly", x + 0.34, BAND_SWITCH_Y + 1.1, x + 0.47, 4.9)
@@ -640,7 +652,7 @@ def band_bank():
     for index in range(3):
         x = BAND_DRIVERS + index * pitch
         place(cell, node, x, 0)
-        ports[f"n{index}"] = ("Metal3", x + port[0], port[1], x + port[2], port[3])
+        ports[f"n{index}"] = ("Metal3", snap(x + port[0]), port[1], snap(x + port[2]), port[3])
 
     # tie after the last block, so that n2's lead has the same neighbour as n0's and n1's
     x = BAND_DRIVERS + 3 * pitch
@@ -653,7 +665,7 @@ def band_bank():
         x = BAND_DRIVER_X + bit * BAND_DRIVER_PITCH
         pin = band_driver(cell, bit, x)
         rect(cell, "Metal3", 0, pin, x - 0.25, pin + 1.0)
-        ports[f"band{bit}"] = ("Metal3", 0, pin, 2.0, pin + 1.0)
+        ports[f"band{bit}"] = ("Metal3", 0.0, snap(pin), 2.0, snap(pin + 1.0))
 
     # driver ties and rails
     place(cell, kit_device("ptap1", w=f"{BAND_DRIVERS - 2.1:.2f}u", l="0.8u"), 1.1, BAND_RAIL[0])  # pSD 1 um inside the edge

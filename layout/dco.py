@@ -276,12 +276,12 @@ def ring_core():
     ring_right = columns[-1] + 5.73                  # NWell edge of the last stage
     drivers_x = [columns[-1] + RING_PITCH + 0.3 + 4.5 * k for k in range(3)]
 
-    # decap
-    place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 1.5)
-    plate_top = 47.1                                 # Metal5 plate, 0.6 um beyond the MIM
+    # decap, its Metal5 plate 0.6 um beyond the MIM and clear of the vbp port's stack in the top cell
+    place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 2.2)
+    plate_top = 47.8
 
     # head, 40 fingers of 5 um under the top of the decap
-    head_x, head_y = 6.0, 41.0                       # NWell 0.8 um below the vring NWell
+    head_x, head_y = 6.0, plate_top - 6.1            # NWell 0.8 um below the vring NWell
     head_sources, head_drains, head_gates = ring_fingers(cell, "pmos", "200u", "0.5u", 40, head_x, head_y)
     head_right = head_sources[-1][2] + 0.07
     for x1, y1, x2, _ in head_gates:
@@ -296,12 +296,13 @@ def ring_core():
     rect(cell, "Metal1", head_right, head_y - 2.3, width - 0.2, head_y - 1.1)
     rect(cell, "NWell", head_x - 0.5, head_y - 2.5, head_right + 0.3, head_y + 5.31)
 
-    # vbp
+    # vbp, its port only at the edge because the top cell stacks up to Metal5 over a signal port
     stack(cell, "Metal1", "Metal3", 20.0, head_y - 0.85, 21.0, head_y - 0.25)
-    ports["vbp"] = ("Metal3",) + rect(cell, "Metal3", 20.0, 0.0, 21.0, head_y - 0.25)
+    rect(cell, "Metal3", 20.25, 0.0, 20.75, head_y - 0.25)
+    ports["vbp"] = ("Metal3",) + rect(cell, "Metal3", 20.0, 0.0, 21.0, 1.0)
 
     # vring from the head drains to the stages and the top plate
-    ring_y = 49.6                                    # stage PMOS pSD 0.3 um clear of the vring tie
+    ring_y = plate_top + 2.5                         # stage PMOS pSD 0.3 um clear of the vring tie
     bar_low, bar_high = plate_top + 0.2, ring_y - 0.5
     for x1, _, x2, y2 in head_drains:
         rect(cell, "Metal1", x1, y2, x2, bar_low + 0.1)
@@ -312,7 +313,7 @@ def ring_core():
     for k in range(6):
         x = columns[0] + 6.5 * k                     # TopVia1 stacks spread along the bar
         stack(cell, "Metal2", "TopMetal1", x, bar_low + 0.1, x + 1.7, bar_high - 0.1)
-    rect(cell, "TopMetal1", 1.95, 44.0, 46.05, bar_high + 0.05)   # top plate carried up over the bar
+    rect(cell, "TopMetal1", 1.95, head_y, 46.05, bar_high + 0.05)   # top plate carried up over the bar
 
     # stages and their loads
     stage, stage_pins = ring_inverter("ring_stage", ("pmos", "33.6u", 4.2), ("nmos", "16.8u", 2.1), "0.26u", 8,
@@ -399,14 +400,17 @@ def ring_core():
     rect(cell, "NWell", drivers_x[0] - 0.6, load_y + 2.0 + RING_GAP - 0.31, drivers_x[-1] + 3.0, drivers_top + 2.0)
 
     # supplies
-    ports["vss"] = ("Metal3",) + rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
+    # The top cell joins a supply port to its ring with cuts over the whole port, so the vss port is
+    # only the corner of the strap, away from its own Via3 to the plate and shields.
+    rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
+    ports["vss"] = ("Metal3", 0.0, 0.0, 4.0, 4.0)
     stack(cell, "Metal1", "Metal3", 0.3, vss_low + 0.1, 3.9, vss_high - 0.1)
-    stack(cell, "Metal3", "Metal5", 1.0, 2.0, 3.9, 36.0)     # bottom plate
-    ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, 56.0)
+    stack(cell, "Metal3", "Metal5", 1.0, 5.0, 3.9, head_y - 5.0)     # bottom plate
+    ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, ring_y + 6.4)
     via(cell, "Metal2", width - 3.8, head_y + 1.0, width - 0.2, head_y + 4.0)
     stack(cell, "Metal1", "Metal3", width - 3.8, head_y - 2.2, width - 0.2, head_y - 1.2)
-    rect(cell, "Metal2", width - 5.5, 54.5, width - 4.5, drivers_top + 1.7)
-    via(cell, "Metal2", width - 5.5, 54.5, width - 0.2, 55.8)
+    rect(cell, "Metal2", width - 5.5, ring_y + 4.9, width - 4.5, drivers_top + 1.7)
+    via(cell, "Metal2", width - 5.5, ring_y + 4.9, width - 0.2, ring_y + 6.2)
     via(cell, "Metal1", width - 5.4, drivers_top + 0.5, width - 4.6, drivers_top + 1.6)
     return cell, ports
 

@@ -305,7 +305,7 @@ def ring_core():
     ring_y = plate_top + 2.5                         # stage PMOS pSD 0.3 um clear of the vring tie
     bar_low, bar_high = plate_top + 0.2, ring_y - 0.5
     for x1, _, x2, y2 in head_drains:
-        rect(cell, "Metal1", x1, y2, x2, bar_low + 0.1)
+        rect(cell, "Metal1", (x1 + x2) / 2 - 0.15, y2, (x1 + x2) / 2 + 0.15, bar_low + 0.1)
     rect(cell, "Metal1", head_x, bar_low, head_right, bar_high)
     via(cell, "Metal1", head_x, bar_low + 0.1, head_right, bar_high - 0.1)
     ring_tie(cell, "ntap1", head_x + 0.2, bar_low + 0.1, ring_right - 0.3, bar_high - 0.1)

@@ -160,7 +160,8 @@ RING_PITCH   = 7.4    # column pitch of the three stages, also the node port pit
 RING_X0      = 7.0    # first column, clear of the vss strap
 RING_WIDTH   = 48.0   # decap plate and the two supply straps
 RING_GAP     = 1.0    # Activ to Activ across a gate strap, the strap 0.3 um from the stripe ends
-RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1 um apart
+RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1.1 um apart
+RING_WIRE    = 0.3    # node risers and tracks, the width of a single Via2 or Via3
 
 
 def ring_fingers(cell, kind, w, l, ng, x, y):
@@ -224,8 +225,8 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
     if riser_drain is not None:
         riser = (drains_low[riser_drain][0] + drains_low[riser_drain][2]) / 2
     for y1, y2 in (bar_low, bar_up):
-        via(cell, "Metal2", riser - 0.25, y1, riser + 0.25, y2)
-    rect(cell, "Metal3", riser - 0.25, bar_low[0], riser + 0.25, bar_up[1])
+        via(cell, "Metal2", riser - RING_WIRE / 2, y1, riser + RING_WIRE / 2, y2)
+    rect(cell, "Metal3", riser - RING_WIRE / 2, bar_low[0], riser + RING_WIRE / 2, bar_up[1])
     return cell, {"input": (-1.15, middle), "output": riser, "top": base + height_up,
                   "output_span": (bar_low[0], bar_up[1])}
 
@@ -254,8 +255,8 @@ def ring_load(riser):
     middle = 0
     for low, up in zip(gates_low, gates_up):
         middle = ring_gate_strap(cell, [low], [up], 2.0, base, low[0])
-    rect(cell, "Metal1", riser - 0.25, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
-    stack(cell, "Metal1", "Metal3", riser - 0.25, middle - 0.3, riser + 0.25, middle + 0.3)
+    rect(cell, "Metal1", riser - RING_WIRE / 2, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
+    stack(cell, "Metal1", "Metal3", riser - RING_WIRE / 2, middle - 0.3, riser + RING_WIRE / 2, middle + 0.3)
 
     # one pSD over the three PMOS, which sit closer than the pSD space
     rect(cell, "pSD", offsets[0] - 0.18, base - 0.3, offsets[-1] + 0.99, base + 2.8)
@@ -352,21 +353,21 @@ def ring_core():
     top = top_high + 1.8                             # NWell 1 um inside the edge
     inputs = [x + stage_pins["input"][0] for x in columns]
     outputs = [x + stage_pins["output"] for x in columns]
-    track_left, track_right = inputs[0] - 0.25, outputs[-1] + 0.25
+    track_left, track_right = inputs[0] - RING_WIRE / 2, outputs[-1] + RING_WIRE / 2
     levels = [ring_y + 2.0 + k * RING_TRACK for k in range(7)]
     for level in levels[0::2]:
-        rect(cell, "Metal4", 0.3, level, track_right, level + 0.4)
-        via(cell, "Metal3", 0.3, level, 3.7, level + 0.4)
+        rect(cell, "Metal4", 0.3, level, track_right, level + RING_WIRE)
+        via(cell, "Metal3", 0.3, level, 3.7, level + RING_WIRE)
     tracks = levels[1::2]
 
     # node risers and ports
     for k, name in enumerate(("n0", "n1", "n2")):
-        rect(cell, "Metal4", track_left, tracks[k], track_right, tracks[k] + 0.4)
+        rect(cell, "Metal4", track_left, tracks[k], track_right, tracks[k] + RING_WIRE)
         out_x, in_x = outputs[k], inputs[(k + 1) % 3]
-        rect(cell, "Metal3", out_x - 0.25, ring_y + stage_pins["output_span"][1], out_x + 0.25, top)
-        rect(cell, "Metal3", in_x - 0.25, tracks[0], in_x + 0.25, tracks[-1] + 0.4)
-        via(cell, "Metal3", out_x - 0.25, tracks[k], out_x + 0.25, tracks[k] + 0.4)
-        via(cell, "Metal3", in_x - 0.25, tracks[k], in_x + 0.25, tracks[k] + 0.4)
+        rect(cell, "Metal3", out_x - RING_WIRE / 2, ring_y + stage_pins["output_span"][1], out_x + RING_WIRE / 2, top)
+        rect(cell, "Metal3", in_x - RING_WIRE / 2, tracks[0], in_x + RING_WIRE / 2, tracks[-1] + RING_WIRE)
+        via(cell, "Metal3", out_x - RING_WIRE / 2, tracks[k], out_x + RING_WIRE / 2, tracks[k] + RING_WIRE)
+        via(cell, "Metal3", in_x - RING_WIRE / 2, tracks[k], in_x + RING_WIRE / 2, tracks[k] + RING_WIRE)
         ports[name] = ("Metal3",) + rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
 
     # tap output stages

@@ -350,7 +350,7 @@ def ring_core():
         rect(cell, "Metal2", x + load_outputs[0] - 0.145, load_y + 0.5, x + load_outputs[-1] + 0.145, load_y + 0.9)
 
     # node tracks, each between two vss shields
-    top = top_high + 1.8                             # NWell 1 um inside the edge
+    top = top_high + 1.25                            # NWell 1 um inside the edge
     inputs = [x + stage_pins["input"][0] for x in columns]
     outputs = [x + stage_pins["output"] for x in columns]
     track_left, track_right = inputs[0] - RING_WIRE / 2, outputs[-1] + RING_WIRE / 2

@@ -275,7 +275,7 @@ def ring_core():
     width = RING_WIDTH
     columns = [RING_X0 + k * RING_PITCH for k in range(3)]
     ring_right = columns[-1] + 5.73                  # NWell edge of the last stage
-    drivers_x = [columns[-1] + RING_PITCH + 0.3 + 4.5 * k for k in range(3)]
+    drivers_x = [columns[-1] + RING_PITCH + 1.3 + 4.2 * k for k in range(3)]
 
     # decap, its Metal5 plate 0.6 um beyond the MIM and clear of the vbp port's stack in the top cell
     place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 2.2)
@@ -333,17 +333,13 @@ def ring_core():
     rect(cell, "Metal1", 0.3, vss_low, drivers_x[-1] + 4.5, vss_high)    # 3 um of Metal1 for the ring current
     ring_tie(cell, "ptap1", 5.0, vss_low + 0.1, drivers_x[-1] + 4.5, vss_high - 0.1)
 
-    # vring over the loads
-    left_strap = columns[0] - RING_PITCH + 5.3
+    # vring over the loads, with one strap down to the head 1.5 um clear of the last column
+    strap = drivers_x[0] - 2.2
     ring_tie(cell, "ntap1", 6.2, top_low + 0.1, ring_right - 0.9, top_high - 0.1)
-    rect(cell, "Metal1", left_strap, top_low, columns[-1] + 5.8, top_high)
+    rect(cell, "Metal1", 5.7, top_low, strap + 0.5, top_high)
     rect(cell, "NWell", 5.7, load_y + load_pins["base"] - 0.31, ring_right - 0.5, top_high + 0.2)
-
-    # vring straps to the loads, one more left of the first column so every input riser has one beside it
-    for strap in [left_strap] + [x + 5.3 for x in columns]:
-        rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, top_high - 0.1)
-        via(cell, "Metal1", strap, top_low + 0.1, strap + 0.5, top_high - 0.1)
-    rect(cell, "Metal2", left_strap, bar_low + 0.1, head_x + 0.5, bar_high - 0.1)
+    rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, top_high - 0.1)
+    via(cell, "Metal1", strap, top_low + 0.1, strap + 0.5, top_high - 0.1)
 
     # dummies tie their outputs
     for x in columns[:2]:

@@ -374,7 +374,7 @@ def ring_core():
 
         # tap wire from the first stage
         source = columns[2] + load_outputs[k]
-        level = load_y + 0.6 + 0.7 * k
+        level = load_y + 0.6 + 0.7 * k               # 0.3 um apart, all below the output stage inputs
         stack(cell, "Metal2", "Metal4", source - 0.2, level, source + 0.2, level + 0.4)
         entry = x + driver_pins["input"][0]
         rect(cell, "Metal3", entry - 0.25, level, entry + 0.25, load_y + driver_pins["input"][1])
@@ -396,13 +396,15 @@ def ring_core():
     rect(cell, "Metal1", drivers_x[0] - 1.3, drivers_top + 0.4, width - 4.5, drivers_top + 1.7)
     rect(cell, "NWell", drivers_x[0] - 0.6, load_y + 2.0 + RING_GAP - 0.31, drivers_x[-1] + 3.0, drivers_top + 2.0)
 
-    # supplies
+    # vss strap and bottom plate
     # The top cell joins a supply port to its ring with cuts over the whole port, so the vss port is
-    # only the corner of the strap, away from its own Via3 to the plate and shields.
+    # only the corner of the strap, away from the strap's own Via3 to the plate and the shields.
     rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
     ports["vss"] = ("Metal3", 0.0, 0.0, 4.0, 4.0)
     stack(cell, "Metal1", "Metal3", 0.3, vss_low + 0.1, 3.9, vss_high - 0.1)
-    stack(cell, "Metal3", "Metal5", 1.0, 5.0, 3.9, head_y - 5.0)     # bottom plate
+    stack(cell, "Metal3", "Metal5", 1.0, 5.0, 3.9, head_y - 5.0)
+
+    # vdda strap to the head and the output stages
     ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, ring_y + 6.4)
     via(cell, "Metal2", width - 3.8, head_y + 1.0, width - 0.2, head_y + 4.0)
     stack(cell, "Metal1", "Metal3", width - 3.8, head_y - 2.2, width - 0.2, head_y - 1.2)

@@ -263,6 +263,13 @@ def ring_load(riser):
     return cell, {"outputs": outputs, "base": base, "top": base + 2.5}
 
 
+def ring_riser_tap(cell, x, y):
+    """Via3 and Via4 from a Metal3 riser at x to a Metal5 track at y, on a Metal4 pad of the minimum area."""
+    rect(cell, "Metal4", x - RING_WIRE / 2, y - 0.1, x + RING_WIRE / 2, y + RING_WIRE + 0.1)
+    for metal in ("Metal3", "Metal4"):
+        via(cell, metal, x - RING_WIRE / 2, y, x + RING_WIRE / 2, y + RING_WIRE)
+
+
 def ring_tie(cell, kind, x1, y1, x2, y2):
     """A substrate or well tie filling a box, with Metal1 over all of it."""
     place(cell, kit_device(kind, w=f"{snap(x2 - x1)}u", l=f"{snap(y2 - y1)}u"), x1, y1)
@@ -345,25 +352,25 @@ def ring_core():
     for x in columns[:2]:
         rect(cell, "Metal2", x + load_outputs[0] - 0.145, load_y + 0.5, x + load_outputs[-1] + 0.145, load_y + 0.9)
 
-    # node tracks, each between two vss shields
+    # node tracks on Metal5, each between two vss shields
     top = top_high + 1.25                            # NWell 1 um inside the edge
     inputs = [x + stage_pins["input"][0] for x in columns]
     outputs = [x + stage_pins["output"] for x in columns]
     track_left, track_right = inputs[0] - RING_WIRE / 2, outputs[-1] + RING_WIRE / 2
     levels = [ring_y + 2.0 + k * RING_TRACK for k in range(7)]
     for level in levels[0::2]:
-        rect(cell, "Metal4", 0.3, level, track_right, level + RING_WIRE)
-        via(cell, "Metal3", 0.3, level, 3.7, level + RING_WIRE)
+        rect(cell, "Metal5", 0.3, level, track_right, level + RING_WIRE)
+        stack(cell, "Metal3", "Metal5", 0.3, level, 3.7, level + RING_WIRE)
     tracks = levels[1::2]
 
     # node risers and ports
     for k, name in enumerate(("n0", "n1", "n2")):
-        rect(cell, "Metal4", track_left, tracks[k], track_right, tracks[k] + RING_WIRE)
+        rect(cell, "Metal5", track_left, tracks[k], track_right, tracks[k] + RING_WIRE)
         out_x, in_x = outputs[k], inputs[(k + 1) % 3]
         rect(cell, "Metal3", out_x - RING_WIRE / 2, ring_y + stage_pins["output_span"][1], out_x + RING_WIRE / 2, top)
         rect(cell, "Metal3", in_x - RING_WIRE / 2, tracks[0], in_x + RING_WIRE / 2, tracks[-1] + RING_WIRE)
-        via(cell, "Metal3", out_x - RING_WIRE / 2, tracks[k], out_x + RING_WIRE / 2, tracks[k] + RING_WIRE)
-        via(cell, "Metal3", in_x - RING_WIRE / 2, tracks[k], in_x + RING_WIRE / 2, tracks[k] + RING_WIRE)
+        for x in (out_x, in_x):
+            ring_riser_tap(cell, x, tracks[k])
         ports[name] = ("Metal3",) + rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
 
     # tap output stages

@@ -188,12 +188,13 @@ def ring_gate_strap(cell, lower_gates, upper_gates, y_low, y_high, x_start):
 
 
 def ring_drain_bar(cell, drains, y1, y2):
-    """Via1 on every drain stripe and a Metal2 bar across them."""
+    """Via1 on every drain stripe and a Metal2 bar across them, tall enough for two Via2 to the riser."""
     for x1, _, x2, _ in drains:
         middle = (x1 + x2) / 2
         via(cell, "Metal1", middle - 0.145, y1, middle + 0.145, y2)
-    rect(cell, "Metal2", drains[0][0] - 0.065, (y1 + y2) / 2 - 0.25, drains[-1][2] + 0.065, (y1 + y2) / 2 + 0.25)
-    return (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
+    middle = (y1 + y2) / 2
+    rect(cell, "Metal2", drains[0][0] - 0.065, middle - 0.4, drains[-1][2] + 0.065, middle + 0.4)
+    return middle - 0.4, middle + 0.4
 
 
 def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
@@ -264,10 +265,10 @@ def ring_load(riser):
 
 
 def ring_riser_tap(cell, x, y):
-    """Via3 and Via4 from a Metal3 riser at x to a Metal5 track at y, on a Metal4 pad of the minimum area."""
-    rect(cell, "Metal4", x - RING_WIRE / 2, y - 0.1, x + RING_WIRE / 2, y + RING_WIRE + 0.1)
+    """Two Via3 and two Via4 from a Metal3 riser at x to a Metal5 track at y, for the next stage's gate current."""
+    middle = y + RING_WIRE / 2
     for metal in ("Metal3", "Metal4"):
-        via(cell, metal, x - RING_WIRE / 2, y, x + RING_WIRE / 2, y + RING_WIRE)
+        via(cell, metal, x - RING_WIRE / 2, middle - 0.385, x + RING_WIRE / 2, middle + 0.385)
 
 
 def ring_tie(cell, kind, x1, y1, x2, y2):
@@ -361,14 +362,16 @@ def ring_core():
     for level in levels[0::2]:
         rect(cell, "Metal5", 0.3, level, track_right, level + RING_WIRE)
         stack(cell, "Metal3", "Metal5", 0.3, level, 3.7, level + RING_WIRE)
-    tracks = levels[1::2]
+    # n2 on the middle track, which sees the least, because its stage and its input riser sit at the
+    # ends of the row; this brings the three nodes within 1 %
+    tracks = [levels[1], levels[5], levels[3]]
 
     # node risers and ports
     for k, name in enumerate(("n0", "n1", "n2")):
         rect(cell, "Metal5", track_left, tracks[k], track_right, tracks[k] + RING_WIRE)
         out_x, in_x = outputs[k], inputs[(k + 1) % 3]
         rect(cell, "Metal3", out_x - RING_WIRE / 2, ring_y + stage_pins["output_span"][1], out_x + RING_WIRE / 2, top)
-        rect(cell, "Metal3", in_x - RING_WIRE / 2, tracks[0], in_x + RING_WIRE / 2, tracks[-1] + RING_WIRE)
+        rect(cell, "Metal3", in_x - RING_WIRE / 2, min(tracks), in_x + RING_WIRE / 2, max(tracks) + RING_WIRE)
         for x in (out_x, in_x):
             ring_riser_tap(cell, x, tracks[k])
         ports[name] = ("Metal3",) + rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)

@@ -285,9 +285,9 @@ def ring_core():
     ring_right = columns[-1] + 5.73                  # NWell edge of the last stage
     drivers_x = [columns[-1] + RING_PITCH + 1.3 + 4.2 * k for k in range(3)]
 
-    # decap, its Metal5 plate 0.6 um beyond the MIM and clear of the vbp port's stack in the top cell
-    place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 2.2)
-    plate_top = 47.8
+    # decap
+    place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 1.5)
+    plate_top = 47.1                                 # Metal5 plate, 0.6 um beyond the MIM
 
     # head, 40 fingers of 5 um under the top of the decap
     head_x, head_y = 6.0, plate_top - 6.1            # NWell 0.8 um below the vring NWell
@@ -305,7 +305,7 @@ def ring_core():
     rect(cell, "Metal1", head_right, head_y - 2.3, width - 0.2, head_y - 1.1)
     rect(cell, "NWell", head_x - 0.5, head_y - 2.5, head_right + 0.3, head_y + 5.31)
 
-    # vbp, its port only at the edge because the top cell stacks up to Metal5 over a signal port
+    # vbp, a narrow wire under the plate to a port at the edge
     stack(cell, "Metal1", "Metal3", 20.0, head_y - 0.85, 21.0, head_y - 0.25)
     rect(cell, "Metal3", 20.25, 0.0, 20.75, head_y - 0.25)
     ports["vbp"] = ("Metal3",) + rect(cell, "Metal3", 20.0, 0.0, 21.0, 1.0)
@@ -362,8 +362,8 @@ def ring_core():
     for level in levels[0::2]:
         rect(cell, "Metal5", 0.3, level, track_right, level + RING_WIRE)
         stack(cell, "Metal3", "Metal5", 0.3, level, 3.7, level + RING_WIRE)
-    # n2 on the middle track, which sees the least, because its stage and its input riser sit at the
-    # ends of the row; this brings the three nodes within 1 %
+    # n2, whose stage and input riser sit at the two ends of the row, takes the middle track, which
+    # sees the least, so the three nodes agree within 1 %.
     tracks = [levels[1], levels[5], levels[3]]
 
     # node risers and ports
@@ -406,11 +406,9 @@ def ring_core():
     rect(cell, "Metal1", drivers_x[0] - 1.3, drivers_top + 0.4, width - 4.5, drivers_top + 1.7)
     rect(cell, "NWell", drivers_x[0] - 0.6, load_y + 2.0 + RING_GAP - 0.31, drivers_x[-1] + 3.0, drivers_top + 2.0)
 
-    # vss strap and bottom plate
-    # The top cell joins a supply port to its ring with cuts over the whole port, so the vss port is
-    # only the corner of the strap, away from the strap's own Via3 to the plate and the shields.
+    # vss strap and bottom plate, the port beside the vss bar
     rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
-    ports["vss"] = ("Metal3", 0.0, 0.0, 4.0, 4.0)
+    ports["vss"] = ("Metal3", 0.0, vss_high - 4.5, 4.0, vss_high)
     stack(cell, "Metal1", "Metal3", 0.3, vss_low + 0.1, 3.9, vss_high - 0.1)
     stack(cell, "Metal3", "Metal5", 1.0, 5.0, 3.9, head_y - 5.0)
 

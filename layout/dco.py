@@ -161,7 +161,7 @@ RING_X0      = 7.0    # first column, clear of the vss strap
 RING_WIDTH   = 48.0   # decap plate and the two supply straps
 RING_GAP     = 1.0    # Activ to Activ across a gate strap, the strap 0.3 um from the stripe ends
 RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1.1 um apart
-RING_WIRE    = 0.3    # node risers and tracks, the width of a single Via2 or Via3
+RING_WIRE    = 0.3    # node risers and tracks, just wide enough for a Via2 or Via3
 
 
 def ring_fingers(cell, kind, w, l, ng, x, y):
@@ -233,7 +233,7 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
 
 
 def ring_load(riser):
-    """Three first tap stages (NMOS below, PMOS above) with one gate strap, tied to a node riser at x.
+    """Three first tap stages (NMOS below, PMOS above) on one gate strap, tied to the node riser at x = riser.
 
     The stages sit right of the riser, so the tap wires leave without crossing the node.
     """
@@ -283,7 +283,7 @@ def ring_core():
     width = RING_WIDTH
     columns = [RING_X0 + k * RING_PITCH for k in range(3)]
     ring_right = columns[-1] + 5.73                  # NWell edge of the last stage
-    drivers_x = [columns[-1] + RING_PITCH + 1.3 + 4.2 * k for k in range(3)]
+    drivers_x = [columns[-1] + RING_PITCH + 1.3 + 4.2 * k for k in range(3)]   # room for the vring strap
 
     # decap
     place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 1.5)

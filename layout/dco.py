@@ -228,7 +228,7 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
     for y1, y2 in (bar_low, bar_up):
         via(cell, "Metal2", riser - RING_WIRE / 2, y1, riser + RING_WIRE / 2, y2)
     rect(cell, "Metal3", riser - RING_WIRE / 2, bar_low[0], riser + RING_WIRE / 2, bar_up[1])
-    return cell, {"input": (-1.15, middle), "output": riser, "top": base + height_up,
+    return cell, {"input": (-1.15, middle), "output": riser, "base": base, "top": base + height_up,
                   "output_span": (bar_low[0], bar_up[1])}
 
 
@@ -283,7 +283,7 @@ def ring_core():
     width = RING_WIDTH
     columns = [RING_X0 + k * RING_PITCH for k in range(3)]
     ring_right = columns[-1] + 5.73                  # NWell edge of the last stage
-    drivers_x = [columns[-1] + RING_PITCH + 1.3 + 4.2 * k for k in range(3)]   # room for the vring strap
+    drivers_x = [columns[-1] + RING_PITCH + 1.3 + 4.4 * k for k in range(3)]   # room for the vring strap
 
     # decap
     place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 1.5)
@@ -376,8 +376,9 @@ def ring_core():
             ring_riser_tap(cell, x, tracks[k])
         ports[name] = ("Metal3",) + rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
 
-    # tap output stages
-    driver, driver_pins = ring_inverter("ring_driver", ("nmos", "8u", 2.0), ("pmos", "12u", 3.0), "0.13u", 4)
+    # tap output stages, five fingers in both rows so that they share gates and stay below the
+    # loads' height
+    driver, driver_pins = ring_inverter("ring_driver", ("nmos", "8u", 1.6), ("pmos", "12u", 2.4), "0.13u", 5)
     for k, name in enumerate(("tdc", "cnt", "out")):
         x = drivers_x[k]
         place(cell, driver, x, load_y)
@@ -398,13 +399,13 @@ def ring_core():
         via(cell, "Metal3", riser - 0.25, level, riser + 0.25, level + 0.4)
         rect(cell, "Metal4", riser - 0.25, level, width - 0.2, level + 0.4)
         via(cell, "Metal3", width - 2.0, level - 0.3, width, level + 0.7)
-        ports["ckv_" + name] = ("Metal3", width - 2.0, level - 0.3, width, level + 0.7)
+        ports["ckv_" + name] = ("Metal3",) + rect(cell, "Metal3", width - 2.0, level - 0.3, width, level + 0.7)
 
     # vdda tie of the output stages
     drivers_top = load_y + driver_pins["top"]
-    ring_tie(cell, "ntap1", drivers_x[0] - 0.3, drivers_top + 0.5, drivers_x[-1] + 2.7, drivers_top + 1.6)
+    ring_tie(cell, "ntap1", drivers_x[0] - 0.3, drivers_top + 0.5, drivers_x[-1] + 3.1, drivers_top + 1.6)
     rect(cell, "Metal1", drivers_x[0] - 1.3, drivers_top + 0.4, width - 4.5, drivers_top + 1.7)
-    rect(cell, "NWell", drivers_x[0] - 0.6, load_y + 2.0 + RING_GAP - 0.31, drivers_x[-1] + 3.0, drivers_top + 2.0)
+    rect(cell, "NWell", drivers_x[0] - 0.6, load_y + driver_pins["base"] - 0.31, drivers_x[-1] + 3.4, drivers_top + 2.0)
 
     # vss strap and bottom plate, the port beside the vss bar
     rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)

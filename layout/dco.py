@@ -160,7 +160,8 @@ RING_PITCH   = 7.4    # column pitch of the three stages, also the node port pit
 RING_X0      = 7.0    # first column, clear of the vss strap
 RING_WIDTH   = 48.0   # decap plate and the two supply straps
 RING_GAP     = 1.0    # Activ to Activ across a gate strap, the strap 0.3 um from the stripe ends
-RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1 um apart
+RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1.1 um apart
+RING_WIRE    = 0.3    # node risers and tracks, just wide enough for a Via2 or Via3
 
 
 def ring_fingers(cell, kind, w, l, ng, x, y):
@@ -187,12 +188,13 @@ def ring_gate_strap(cell, lower_gates, upper_gates, y_low, y_high, x_start):
 
 
 def ring_drain_bar(cell, drains, y1, y2):
-    """Via1 on every drain stripe and a Metal2 bar across them."""
+    """Via1 on every drain stripe and a Metal2 bar across them, tall enough for two Via2 to the riser."""
     for x1, _, x2, _ in drains:
         middle = (x1 + x2) / 2
         via(cell, "Metal1", middle - 0.145, y1, middle + 0.145, y2)
-    rect(cell, "Metal2", drains[0][0] - 0.065, (y1 + y2) / 2 - 0.25, drains[-1][2] + 0.065, (y1 + y2) / 2 + 0.25)
-    return (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
+    middle = (y1 + y2) / 2
+    rect(cell, "Metal2", drains[0][0] - 0.065, middle - 0.4, drains[-1][2] + 0.065, middle + 0.4)
+    return middle - 0.4, middle + 0.4
 
 
 def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
@@ -224,14 +226,14 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
     if riser_drain is not None:
         riser = (drains_low[riser_drain][0] + drains_low[riser_drain][2]) / 2
     for y1, y2 in (bar_low, bar_up):
-        via(cell, "Metal2", riser - 0.25, y1, riser + 0.25, y2)
-    rect(cell, "Metal3", riser - 0.25, bar_low[0], riser + 0.25, bar_up[1])
-    return cell, {"input": (-1.15, middle), "output": riser, "top": base + height_up,
+        via(cell, "Metal2", riser - RING_WIRE / 2, y1, riser + RING_WIRE / 2, y2)
+    rect(cell, "Metal3", riser - RING_WIRE / 2, bar_low[0], riser + RING_WIRE / 2, bar_up[1])
+    return cell, {"input": (-1.15, middle), "output": riser, "base": base, "top": base + height_up,
                   "output_span": (bar_low[0], bar_up[1])}
 
 
 def ring_load(riser):
-    """Three first tap stages (NMOS below, PMOS above) with one gate strap, tied to a node riser at x.
+    """Three first tap stages (NMOS below, PMOS above) on one gate strap, tied to the node riser at x = riser.
 
     The stages sit right of the riser, so the tap wires leave without crossing the node.
     """
@@ -254,12 +256,19 @@ def ring_load(riser):
     middle = 0
     for low, up in zip(gates_low, gates_up):
         middle = ring_gate_strap(cell, [low], [up], 2.0, base, low[0])
-    rect(cell, "Metal1", riser - 0.25, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
-    stack(cell, "Metal1", "Metal3", riser - 0.25, middle - 0.3, riser + 0.25, middle + 0.3)
+    rect(cell, "Metal1", riser - RING_WIRE / 2, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
+    stack(cell, "Metal1", "Metal3", riser - RING_WIRE / 2, middle - 0.3, riser + RING_WIRE / 2, middle + 0.3)
 
     # one pSD over the three PMOS, which sit closer than the pSD space
     rect(cell, "pSD", offsets[0] - 0.18, base - 0.3, offsets[-1] + 0.99, base + 2.8)
     return cell, {"outputs": outputs, "base": base, "top": base + 2.5}
+
+
+def ring_riser_tap(cell, x, y):
+    """Two Via3 and two Via4 from a Metal3 riser at x to a Metal5 track at y, for the next stage's gate current."""
+    middle = y + RING_WIRE / 2
+    for metal in ("Metal3", "Metal4"):
+        via(cell, metal, x - RING_WIRE / 2, middle - 0.385, x + RING_WIRE / 2, middle + 0.385)
 
 
 def ring_tie(cell, kind, x1, y1, x2, y2):
@@ -274,14 +283,14 @@ def ring_core():
     width = RING_WIDTH
     columns = [RING_X0 + k * RING_PITCH for k in range(3)]
     ring_right = columns[-1] + 5.73                  # NWell edge of the last stage
-    drivers_x = [columns[-1] + RING_PITCH + 0.3 + 4.5 * k for k in range(3)]
+    drivers_x = [columns[-1] + RING_PITCH + 1.3 + 4.4 * k for k in range(3)]   # room for the vring strap
 
     # decap
     place(cell, kit_device("cmim", w="45u", l="45u"), 1.5, 1.5)
     plate_top = 47.1                                 # Metal5 plate, 0.6 um beyond the MIM
 
     # head, 40 fingers of 5 um under the top of the decap
-    head_x, head_y = 6.0, 41.0                       # NWell 0.8 um below the vring NWell
+    head_x, head_y = 6.0, plate_top - 6.1            # NWell 0.8 um below the vring NWell
     head_sources, head_drains, head_gates = ring_fingers(cell, "pmos", "200u", "0.5u", 40, head_x, head_y)
     head_right = head_sources[-1][2] + 0.07
     for x1, y1, x2, _ in head_gates:
@@ -296,15 +305,16 @@ def ring_core():
     rect(cell, "Metal1", head_right, head_y - 2.3, width - 0.2, head_y - 1.1)
     rect(cell, "NWell", head_x - 0.5, head_y - 2.5, head_right + 0.3, head_y + 5.31)
 
-    # vbp
+    # vbp, a narrow wire under the plate to a port at the edge
     stack(cell, "Metal1", "Metal3", 20.0, head_y - 0.85, 21.0, head_y - 0.25)
-    ports["vbp"] = ("Metal3",) + rect(cell, "Metal3", 20.0, 0.0, 21.0, head_y - 0.25)
+    rect(cell, "Metal3", 20.25, 0.0, 20.75, head_y - 0.25)
+    ports["vbp"] = ("Metal3",) + rect(cell, "Metal3", 20.0, 0.0, 21.0, 1.0)
 
     # vring from the head drains to the stages and the top plate
-    ring_y = 49.6                                    # stage PMOS pSD 0.3 um clear of the vring tie
+    ring_y = plate_top + 2.5                         # stage PMOS pSD 0.3 um clear of the vring tie
     bar_low, bar_high = plate_top + 0.2, ring_y - 0.5
     for x1, _, x2, y2 in head_drains:
-        rect(cell, "Metal1", x1, y2, x2, bar_low + 0.1)
+        rect(cell, "Metal1", (x1 + x2) / 2 - 0.15, y2, (x1 + x2) / 2 + 0.15, bar_low + 0.1)
     rect(cell, "Metal1", head_x, bar_low, head_right, bar_high)
     via(cell, "Metal1", head_x, bar_low + 0.1, head_right, bar_high - 0.1)
     ring_tie(cell, "ntap1", head_x + 0.2, bar_low + 0.1, ring_right - 0.3, bar_high - 0.1)
@@ -312,7 +322,7 @@ def ring_core():
     for k in range(6):
         x = columns[0] + 6.5 * k                     # TopVia1 stacks spread along the bar
         stack(cell, "Metal2", "TopMetal1", x, bar_low + 0.1, x + 1.7, bar_high - 0.1)
-    rect(cell, "TopMetal1", 1.95, 44.0, 46.05, bar_high + 0.05)   # top plate carried up over the bar
+    rect(cell, "TopMetal1", 1.95, head_y, 46.05, bar_high + 0.05)   # top plate carried up over the bar
 
     # stages and their loads
     stage, stage_pins = ring_inverter("ring_stage", ("pmos", "33.6u", 4.2), ("nmos", "16.8u", 2.1), "0.26u", 8,
@@ -331,52 +341,51 @@ def ring_core():
     rect(cell, "Metal1", 0.3, vss_low, drivers_x[-1] + 4.5, vss_high)    # 3 um of Metal1 for the ring current
     ring_tie(cell, "ptap1", 5.0, vss_low + 0.1, drivers_x[-1] + 4.5, vss_high - 0.1)
 
-    # vring over the loads
-    left_strap = columns[0] - RING_PITCH + 5.3
+    # vring over the loads, with one strap down to the head 1.5 um clear of the last column
+    strap = drivers_x[0] - 2.2
     ring_tie(cell, "ntap1", 6.2, top_low + 0.1, ring_right - 0.9, top_high - 0.1)
-    rect(cell, "Metal1", left_strap, top_low, columns[-1] + 5.8, top_high)
+    rect(cell, "Metal1", 5.7, top_low, strap + 0.5, top_high)
     rect(cell, "NWell", 5.7, load_y + load_pins["base"] - 0.31, ring_right - 0.5, top_high + 0.2)
-
-    # vring straps to the loads, one more left of the first column so every input riser has one beside it
-    for strap in [left_strap] + [x + 5.3 for x in columns]:
-        rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, top_high - 0.1)
-        via(cell, "Metal1", strap, top_low + 0.1, strap + 0.5, top_high - 0.1)
-    rect(cell, "Metal2", left_strap, bar_low + 0.1, head_x + 0.5, bar_high - 0.1)
+    rect(cell, "Metal2", strap, bar_low + 0.1, strap + 0.5, top_high - 0.1)
+    via(cell, "Metal1", strap, top_low + 0.1, strap + 0.5, top_high - 0.1)
 
     # dummies tie their outputs
     for x in columns[:2]:
         rect(cell, "Metal2", x + load_outputs[0] - 0.145, load_y + 0.5, x + load_outputs[-1] + 0.145, load_y + 0.9)
 
-    # node tracks, each between two vss shields
-    top = top_high + 1.8                             # NWell 1 um inside the edge
+    # node tracks on Metal5, each between two vss shields
+    top = top_high + 1.25                            # NWell 1 um inside the edge
     inputs = [x + stage_pins["input"][0] for x in columns]
     outputs = [x + stage_pins["output"] for x in columns]
-    track_left, track_right = inputs[0] - 0.25, outputs[-1] + 0.25
+    track_left, track_right = inputs[0] - RING_WIRE / 2, outputs[-1] + RING_WIRE / 2
     levels = [ring_y + 2.0 + k * RING_TRACK for k in range(7)]
     for level in levels[0::2]:
-        rect(cell, "Metal4", 0.3, level, track_right, level + 0.4)
-        via(cell, "Metal3", 0.3, level, 3.7, level + 0.4)
-    tracks = levels[1::2]
+        rect(cell, "Metal5", 0.3, level, track_right, level + RING_WIRE)
+        stack(cell, "Metal3", "Metal5", 0.3, level, 3.7, level + RING_WIRE)
+    # n2, whose stage and input riser sit at the two ends of the row, takes the middle track, which
+    # sees the least, so the three nodes agree within 1 %.
+    tracks = [levels[1], levels[5], levels[3]]
 
     # node risers and ports
     for k, name in enumerate(("n0", "n1", "n2")):
-        rect(cell, "Metal4", track_left, tracks[k], track_right, tracks[k] + 0.4)
+        rect(cell, "Metal5", track_left, tracks[k], track_right, tracks[k] + RING_WIRE)
         out_x, in_x = outputs[k], inputs[(k + 1) % 3]
-        rect(cell, "Metal3", out_x - 0.25, ring_y + stage_pins["output_span"][1], out_x + 0.25, top)
-        rect(cell, "Metal3", in_x - 0.25, tracks[0], in_x + 0.25, tracks[-1] + 0.4)
-        via(cell, "Metal3", out_x - 0.25, tracks[k], out_x + 0.25, tracks[k] + 0.4)
-        via(cell, "Metal3", in_x - 0.25, tracks[k], in_x + 0.25, tracks[k] + 0.4)
+        rect(cell, "Metal3", out_x - RING_WIRE / 2, ring_y + stage_pins["output_span"][1], out_x + RING_WIRE / 2, top)
+        rect(cell, "Metal3", in_x - RING_WIRE / 2, min(tracks), in_x + RING_WIRE / 2, max(tracks) + RING_WIRE)
+        for x in (out_x, in_x):
+            ring_riser_tap(cell, x, tracks[k])
         ports[name] = ("Metal3",) + rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
 
-    # tap output stages
-    driver, driver_pins = ring_inverter("ring_driver", ("nmos", "8u", 2.0), ("pmos", "12u", 3.0), "0.13u", 4)
+    # tap output stages, five fingers in both rows so that they share gates and stay below the
+    # loads' height
+    driver, driver_pins = ring_inverter("ring_driver", ("nmos", "8u", 1.6), ("pmos", "12u", 2.4), "0.13u", 5)
     for k, name in enumerate(("tdc", "cnt", "out")):
         x = drivers_x[k]
         place(cell, driver, x, load_y)
 
         # tap wire from the first stage
         source = columns[2] + load_outputs[k]
-        level = load_y + 0.6 + 0.7 * k
+        level = load_y + 0.6 + 0.7 * k               # 0.3 um apart, all below the output stage inputs
         stack(cell, "Metal2", "Metal4", source - 0.2, level, source + 0.2, level + 0.4)
         entry = x + driver_pins["input"][0]
         rect(cell, "Metal3", entry - 0.25, level, entry + 0.25, load_y + driver_pins["input"][1])
@@ -390,23 +399,26 @@ def ring_core():
         via(cell, "Metal3", riser - 0.25, level, riser + 0.25, level + 0.4)
         rect(cell, "Metal4", riser - 0.25, level, width - 0.2, level + 0.4)
         via(cell, "Metal3", width - 2.0, level - 0.3, width, level + 0.7)
-        ports["ckv_" + name] = ("Metal3", width - 2.0, level - 0.3, width, level + 0.7)
+        ports["ckv_" + name] = ("Metal3",) + rect(cell, "Metal3", width - 2.0, level - 0.3, width, level + 0.7)
 
     # vdda tie of the output stages
     drivers_top = load_y + driver_pins["top"]
-    ring_tie(cell, "ntap1", drivers_x[0] - 0.3, drivers_top + 0.5, drivers_x[-1] + 2.7, drivers_top + 1.6)
+    ring_tie(cell, "ntap1", drivers_x[0] - 0.3, drivers_top + 0.5, drivers_x[-1] + 3.1, drivers_top + 1.6)
     rect(cell, "Metal1", drivers_x[0] - 1.3, drivers_top + 0.4, width - 4.5, drivers_top + 1.7)
-    rect(cell, "NWell", drivers_x[0] - 0.6, load_y + 2.0 + RING_GAP - 0.31, drivers_x[-1] + 3.0, drivers_top + 2.0)
+    rect(cell, "NWell", drivers_x[0] - 0.6, load_y + driver_pins["base"] - 0.31, drivers_x[-1] + 3.4, drivers_top + 2.0)
 
-    # supplies
-    ports["vss"] = ("Metal3",) + rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
+    # vss strap and bottom plate, the port beside the vss bar
+    rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
+    ports["vss"] = ("Metal3", 0.0, vss_high - 4.5, 4.0, vss_high)
     stack(cell, "Metal1", "Metal3", 0.3, vss_low + 0.1, 3.9, vss_high - 0.1)
-    stack(cell, "Metal3", "Metal5", 1.0, 2.0, 3.9, 36.0)     # bottom plate
-    ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, 56.0)
+    stack(cell, "Metal3", "Metal5", 1.0, 5.0, 3.9, head_y - 5.0)
+
+    # vdda strap to the head and the output stages
+    ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, ring_y + 6.4)
     via(cell, "Metal2", width - 3.8, head_y + 1.0, width - 0.2, head_y + 4.0)
     stack(cell, "Metal1", "Metal3", width - 3.8, head_y - 2.2, width - 0.2, head_y - 1.2)
-    rect(cell, "Metal2", width - 5.5, 54.5, width - 4.5, drivers_top + 1.7)
-    via(cell, "Metal2", width - 5.5, 54.5, width - 0.2, 55.8)
+    rect(cell, "Metal2", width - 5.5, ring_y + 4.9, width - 4.5, drivers_top + 1.7)
+    via(cell, "Metal2", width - 5.5, ring_y + 4.9, width - 0.2, ring_y + 6.2)
     via(cell, "Metal1", width - 5.4, drivers_top + 0.5, width - 4.6, drivers_top + 1.6)
     return cell, ports
 

@@ -160,8 +160,10 @@ RING_PITCH   = 7.4    # column pitch of the three stages, also the node port pit
 RING_X0      = 7.0    # first column, clear of the vss strap
 RING_WIDTH   = 48.0   # decap plate and the two supply straps
 RING_GAP     = 1.0    # Activ to Activ across a gate strap, the strap 0.3 um from the stripe ends
-RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 1.1 um apart
-RING_WIRE    = 0.3    # node risers and tracks, just wide enough for a Via2 or Via3
+RING_TRACK   = 1.4    # pitch of the node tracks and the vss shields between them, 0.95 um apart
+RING_WIRE    = 0.6    # input risers and node tracks, 1.4 mA/um for the next stage's gate at the fast corner
+RING_RISER   = 1.0    # output risers, which also carry the banks' current
+RING_SHIELD  = 0.3    # vss shields beside the node tracks
 
 
 def ring_fingers(cell, kind, w, l, ng, x, y):
@@ -226,8 +228,8 @@ def ring_inverter(name, lower, upper, l, ng, extension=0.6, riser_drain=None):
     if riser_drain is not None:
         riser = (drains_low[riser_drain][0] + drains_low[riser_drain][2]) / 2
     for y1, y2 in (bar_low, bar_up):
-        via(cell, "Metal2", riser - RING_WIRE / 2, y1, riser + RING_WIRE / 2, y2)
-    rect(cell, "Metal3", riser - RING_WIRE / 2, bar_low[0], riser + RING_WIRE / 2, bar_up[1])
+        via(cell, "Metal2", riser - RING_RISER / 2, y1, riser + RING_RISER / 2, y2)
+    rect(cell, "Metal3", riser - RING_RISER / 2, bar_low[0], riser + RING_RISER / 2, bar_up[1])
     return cell, {"input": (-1.15, middle), "output": riser, "base": base, "top": base + height_up,
                   "output_span": (bar_low[0], bar_up[1])}
 
@@ -238,7 +240,7 @@ def ring_load(riser):
     The stages sit right of the riser, so the tap wires leave without crossing the node.
     """
     cell = gdstk.Cell("ring_load")
-    offsets = [riser + 0.51 + 1.2 * k for k in range(3)]
+    offsets = [riser + RING_RISER / 2 + 0.36 + 1.2 * k for k in range(3)]
     base = 2.0 + RING_GAP
     gates_low, gates_up, outputs = [], [], []
     for offset in offsets:
@@ -256,19 +258,18 @@ def ring_load(riser):
     middle = 0
     for low, up in zip(gates_low, gates_up):
         middle = ring_gate_strap(cell, [low], [up], 2.0, base, low[0])
-    rect(cell, "Metal1", riser - RING_WIRE / 2, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
-    stack(cell, "Metal1", "Metal3", riser - RING_WIRE / 2, middle - 0.3, riser + RING_WIRE / 2, middle + 0.3)
+    rect(cell, "Metal1", riser - RING_RISER / 2, middle - 0.2, gates_low[-1][2] + 0.1, middle + 0.2)
+    stack(cell, "Metal1", "Metal3", riser - RING_RISER / 2, middle - 0.3, riser + RING_RISER / 2, middle + 0.3)
 
     # one pSD over the three PMOS, which sit closer than the pSD space
     rect(cell, "pSD", offsets[0] - 0.18, base - 0.3, offsets[-1] + 0.99, base + 2.8)
     return cell, {"outputs": outputs, "base": base, "top": base + 2.5}
 
 
-def ring_riser_tap(cell, x, y):
-    """Two Via3 and two Via4 from a Metal3 riser at x to a Metal5 track at y, for the next stage's gate current."""
-    middle = y + RING_WIRE / 2
+def ring_riser_tap(cell, x, y, width):
+    """Via3 and Via4 from a Metal3 riser at x to a Metal5 track centred at y, two rows of each."""
     for metal in ("Metal3", "Metal4"):
-        via(cell, metal, x - RING_WIRE / 2, middle - 0.385, x + RING_WIRE / 2, middle + 0.385)
+        via(cell, metal, x - width / 2, y - 0.385, x + width / 2, y + 0.385)
 
 
 def ring_tie(cell, kind, x1, y1, x2, y2):
@@ -357,23 +358,23 @@ def ring_core():
     top = top_high + 1.25                            # NWell 1 um inside the edge
     inputs = [x + stage_pins["input"][0] for x in columns]
     outputs = [x + stage_pins["output"] for x in columns]
-    track_left, track_right = inputs[0] - RING_WIRE / 2, outputs[-1] + RING_WIRE / 2
-    levels = [ring_y + 2.0 + k * RING_TRACK for k in range(7)]
+    track_left, track_right = inputs[0] - RING_WIRE / 2, outputs[-1] + RING_RISER / 2
+    levels = [ring_y + 2.2 + k * RING_TRACK for k in range(7)]
     for level in levels[0::2]:
-        rect(cell, "Metal5", 0.3, level, track_right, level + RING_WIRE)
-        stack(cell, "Metal3", "Metal5", 0.3, level, 3.7, level + RING_WIRE)
+        rect(cell, "Metal5", 0.3, level - RING_SHIELD / 2, track_right, level + RING_SHIELD / 2)
+        stack(cell, "Metal3", "Metal5", 0.3, level - RING_SHIELD / 2, 3.7, level + RING_SHIELD / 2)
     # n2, whose stage and input riser sit at the two ends of the row, takes the middle track, which
     # sees the least, so the three nodes agree within 1 %.
     tracks = [levels[1], levels[5], levels[3]]
 
     # node risers and ports
     for k, name in enumerate(("n0", "n1", "n2")):
-        rect(cell, "Metal5", track_left, tracks[k], track_right, tracks[k] + RING_WIRE)
+        rect(cell, "Metal5", track_left, tracks[k] - RING_WIRE / 2, track_right, tracks[k] + RING_WIRE / 2)
         out_x, in_x = outputs[k], inputs[(k + 1) % 3]
-        rect(cell, "Metal3", out_x - RING_WIRE / 2, ring_y + stage_pins["output_span"][1], out_x + RING_WIRE / 2, top)
-        rect(cell, "Metal3", in_x - RING_WIRE / 2, min(tracks), in_x + RING_WIRE / 2, max(tracks) + RING_WIRE)
-        for x in (out_x, in_x):
-            ring_riser_tap(cell, x, tracks[k])
+        rect(cell, "Metal3", out_x - RING_RISER / 2, ring_y + stage_pins["output_span"][1], out_x + RING_RISER / 2, top)
+        rect(cell, "Metal3", in_x - RING_WIRE / 2, min(tracks) - 0.385, in_x + RING_WIRE / 2, max(tracks) + 0.385)
+        ring_riser_tap(cell, out_x, tracks[k], RING_RISER)
+        ring_riser_tap(cell, in_x, tracks[k], RING_WIRE)
         ports[name] = ("Metal3",) + rect(cell, "Metal3", out_x - 0.5, top - 1.0, out_x + 0.5, top)
 
     # tap output stages, five fingers in both rows so that they share gates and stay below the

@@ -91,8 +91,9 @@ gds: $(BUILD)/layout/dco_merged.spice
 $(BUILD)/layout/dco.gds: layout/dco.py
 	$(PYTHON) layout/dco.py --out $@
 
+# Magic's own netlist, with the configuration's joined netlist set aside
 $(BUILD)/extracted/dco.spice: $(BUILD)/layout/dco.gds cells/dco.spice
-	signoff extract signoff/dco.toml dco
+	signoff extract signoff/dco.toml dco -D merged=
 
 $(BUILD)/layout/dco_merged.spice: $(BUILD)/extracted/dco.spice layout/parallel.py
 	$(PYTHON) layout/parallel.py $< $@

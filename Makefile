@@ -40,7 +40,7 @@ override CORNER := $(corner.$(CORNER))
 # The tools of every goal are looked up before any work starts, so a missing
 # one stops make with its name and leaves the build as it was.
 tools.all      := openvaf verilator g++ ngspice
-tools.build    := $(tools.all)
+tools.build    := $(tools.all) signoff
 tools.osdi     := openvaf
 tools.cosim    := verilator g++ ngspice
 tools.test     := $(tools.all) iverilog
@@ -63,7 +63,7 @@ endif
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: packages osdi cosim
+build: packages osdi cosim gds
 
 packages: $(BUILD)/python-packages.stamp
 

@@ -10,7 +10,6 @@
 
 xhead      vring    vbp    vdda   vdda   sg13_lv_pmos w=200u    l=0.5u   ng=100 as=38.6p   ad=38p     ps=242.6u   pd=238u  $ 100 bias units, in triode: 113 mV across it near 960 MHz against a Vdsat of 395 mV (slow)
 xdecap     vring    vss    cap_cmim w=45u l=45u  $ 3.0 pF holds the ring supply between edges
-cw_vring   vring    vss    10f  $ 50 um, head to ring
 
 * ----------------------------------------------------------------------------
 * Ring
@@ -22,11 +21,6 @@ xrn1       n2       n1     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   
 xrp1       n2       n1     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u
 xrn2       n0       n2     vss    vss    sg13_lv_nmos w=16.8u   l=0.26u  ng=8   as=3.822p  ad=3.192p  ps=24.64u   pd=19.84u
 xrp2       n0       n2     vring  vring  sg13_lv_pmos w=33.6u   l=0.26u  ng=16  as=7.014p  ad=6.384p  ps=44.48u   pd=39.68u
-
-* Wire loads
-cw_n0      n0       vss    8f  $ 40 um across the banks
-cw_n1      n1       vss    8f  $ 40 um across the banks
-cw_n2      n2       vss    8f  $ 40 um across the banks
 
 * ----------------------------------------------------------------------------
 * Band bank
@@ -45,41 +39,41 @@ xbn4       bon4     band4  vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   
 xbp4       bon4     band4  vdda   vdda   sg13_lv_pmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 
 * Band bit 0, 1 unit a node
-xcb0_0     n0       bb0_0  cap_cmim w=3.6u l=4.2u m=1  $ 23 fF, one unit of the array
-xcb0_1     n1       bb0_1  cap_cmim w=3.6u l=4.2u m=1
-xcb0_2     n2       bb0_2  cap_cmim w=3.6u l=4.2u m=1
+xcb0_0     n0       bb0_0  cap_cmim w=3.6u l=3.4u m=1  $ 19 fF a unit, short enough that the extracted bands overlap by 25 % at slow
+xcb0_1     n1       bb0_1  cap_cmim w=3.6u l=3.4u m=1
+xcb0_2     n2       bb0_2  cap_cmim w=3.6u l=3.4u m=1
 xsw0_0     bb0_0    bon0   vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u  $ width follows the unit count, RC near 40 ps
 xsw0_1     bb0_1    bon0   vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u
 xsw0_2     bb0_2    bon0   vss    vss    sg13_lv_nmos w=1u      l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u
 
 * Band bit 1, 2 units a node
-xcb1_0     n0       bb1_0  cap_cmim w=3.6u l=4.2u m=2  $ 46 fF
-xcb1_1     n1       bb1_1  cap_cmim w=3.6u l=4.2u m=2
-xcb1_2     n2       bb1_2  cap_cmim w=3.6u l=4.2u m=2
+xcb1_0     n0       bb1_0  cap_cmim w=3.6u l=3.4u m=2  $ 38 fF
+xcb1_1     n1       bb1_1  cap_cmim w=3.6u l=3.4u m=2
+xcb1_2     n2       bb1_2  cap_cmim w=3.6u l=3.4u m=2
 xsw1_0     bb1_0    bon1   vss    vss    sg13_lv_nmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 xsw1_1     bb1_1    bon1   vss    vss    sg13_lv_nmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 xsw1_2     bb1_2    bon1   vss    vss    sg13_lv_nmos w=2u      l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
 
 * Band bit 2, 4 units a node
-xcb2_0     n0       bb2_0  cap_cmim w=3.6u l=4.2u m=4  $ 92 fF
-xcb2_1     n1       bb2_1  cap_cmim w=3.6u l=4.2u m=4
-xcb2_2     n2       bb2_2  cap_cmim w=3.6u l=4.2u m=4
+xcb2_0     n0       bb2_0  cap_cmim w=3.6u l=3.4u m=4  $ 76 fF
+xcb2_1     n1       bb2_1  cap_cmim w=3.6u l=3.4u m=4
+xcb2_2     n2       bb2_2  cap_cmim w=3.6u l=3.4u m=4
 xsw2_0     bb2_0    bon2   vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
 xsw2_1     bb2_1    bon2   vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
 xsw2_2     bb2_2    bon2   vss    vss    sg13_lv_nmos w=4u      l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u    pd=4.76u
 
 * Band bit 3, 8 units a node
-xcb3_0     n0       bb3_0  cap_cmim w=3.6u l=4.2u m=8  $ 184 fF
-xcb3_1     n1       bb3_1  cap_cmim w=3.6u l=4.2u m=8
-xcb3_2     n2       bb3_2  cap_cmim w=3.6u l=4.2u m=8
+xcb3_0     n0       bb3_0  cap_cmim w=3.6u l=3.4u m=8  $ 152 fF
+xcb3_1     n1       bb3_1  cap_cmim w=3.6u l=3.4u m=8
+xcb3_2     n2       bb3_2  cap_cmim w=3.6u l=3.4u m=8
 xsw3_0     bb3_0    bon3   vss    vss    sg13_lv_nmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
 xsw3_1     bb3_1    bon3   vss    vss    sg13_lv_nmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
 xsw3_2     bb3_2    bon3   vss    vss    sg13_lv_nmos w=8u      l=0.13u  ng=4   as=2.12p   ad=1.52p   ps=14.12u   pd=9.52u
 
 * Band bit 4, 16 units a node
-xcb4_0     n0       bb4_0  cap_cmim w=3.6u l=4.2u m=16  $ 369 fF
-xcb4_1     n1       bb4_1  cap_cmim w=3.6u l=4.2u m=16
-xcb4_2     n2       bb4_2  cap_cmim w=3.6u l=4.2u m=16
+xcb4_0     n0       bb4_0  cap_cmim w=3.6u l=3.4u m=16  $ 304 fF
+xcb4_1     n1       bb4_1  cap_cmim w=3.6u l=3.4u m=16
+xcb4_2     n2       bb4_2  cap_cmim w=3.6u l=3.4u m=16
 xsw4_0     bb4_0    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   as=3.64p   ad=3.04p   ps=23.64u   pd=19.04u
 xsw4_1     bb4_1    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   as=3.64p   ad=3.04p   ps=23.64u   pd=19.04u
 xsw4_2     bb4_2    bon4   vss    vss    sg13_lv_nmos w=16u     l=0.13u  ng=8   as=3.64p   ad=3.04p   ps=23.64u   pd=19.04u

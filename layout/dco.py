@@ -438,7 +438,8 @@ BAND_PATTERN = ["D43434D",
                 "D43434D"]
 BAND_COLUMNS, BAND_ROWS = 9, 7
 BAND_PITCH_X = 5.4             # Metal5 plates 0.6 apart, to keep the bits apart
-BAND_PITCH_Y = 6.0             # Metal5 plates 0.6 apart, top plates 2.22 apart
+BAND_UNIT_L = 3.4              # MIM unit length
+BAND_PITCH_Y = BAND_UNIT_L + 1.8   # Metal5 plates 0.6 apart
 BAND_ORIGIN = (3.6, 16.4)      # MIM of the lower-left dummy, above the switch row and buses
 BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
 BAND_SWITCH_Y = 2.6            # switch Activ, 0.57 above the tie's pSD
@@ -512,7 +513,7 @@ def band_switch(cell, bit, track_x):
 
 def band_tie(cell, x):
     """The dummy ring's tie to vss: a Metal5 and TopMetal1 column left of the grid column at x, down to the rail."""
-    unit = kit_device("cmim", w="3.6u", l="4.2u")
+    unit = kit_device("cmim", w="3.6u", l=f"{BAND_UNIT_L}u")
     plate = shapes_on(unit, "Metal5")[0]
     top = shapes_on(unit, "TopMetal1")[0]
     y0 = BAND_ORIGIN[1]
@@ -526,7 +527,7 @@ def band_tie(cell, x):
 def band_node():
     """One ring node's 31 units, dummies, switches and lead; returns the cell, the node port and the width."""
     cell = gdstk.Cell("band_node")
-    unit = kit_device("cmim", w="3.6u", l="4.2u")
+    unit = kit_device("cmim", w="3.6u", l=f"{BAND_UNIT_L}u")
     plate = shapes_on(unit, "Metal5")[0]
     top = shapes_on(unit, "TopMetal1")[0]
     lead_x = band_unit_origin(BAND_COLUMNS - 1, 0)[0] + plate[2] + 1.0

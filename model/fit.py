@@ -14,6 +14,7 @@ from model import spice
 
 F_REF = 50e6
 BANDS = 32
+MIN_RISES = 6          # edges from 8 to 28 ns of a DCO above about 300 MHz
 FINE_CODES = 256
 BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
 FINE_PINS = [f"fine{bit}" for bit in range(7, -1, -1)]
@@ -261,7 +262,9 @@ def oscillate(corner, band, fine, kick, name, vring):
     rises = edge_times(t, wave["ckv_tdc"], level, "rise")
     falls = edge_times(t, wave["ckv_tdc"], level, "fall")
     rises = rises[rises > 8e-9]
-    if rises.size < 11:
+    # The band search starts at band 15, which the drawn DCO runs near 470
+    # MHz at the slow corner, and its lowest band near 370 MHz gives 7 edges.
+    if rises.size < MIN_RISES:
         raise spice.SimulationError(f"{name}: the DCO gave {rises.size} rising edges from 8 to 28 ns")
     period = (rises[-1] - rises[0]) / (rises.size - 1)
     falls = falls[(falls > rises[0]) & (falls < rises[-1])]

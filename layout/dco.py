@@ -172,7 +172,7 @@ BAND_PATTERN = ["D43434D",
                 "4241424",
                 "D43434D"]
 BAND_COLUMNS, BAND_ROWS = 9, 7
-BAND_PITCH_X = 5.4             # Metal5 plates 0.6 apart, to keep the bits apart
+BAND_PITCH_X = 5.4             # Metal5 plates 0.6 apart, half the coupling between bits of 0.3
 BAND_PITCH_Y = 6.0             # Metal5 plates 0.6 apart, top plates 2.22 apart
 BAND_ORIGIN = (3.6, 16.4)      # MIM of the lower-left dummy, above the switch row and buses
 BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
@@ -181,7 +181,7 @@ BAND_RAIL = (1.2, 2.0)         # vss rail over the substrate tie, its pSD outsid
 BAND_BON_Y = 6.0               # gate lines
 BAND_BUS_Y = 10.2              # bottom-plate buses
 BAND_LINE_PITCH = 0.8
-BAND_BUS_PITCH = 1.2
+BAND_BUS_PITCH = 1.2           # five bus rows, the three buses 2.0 apart
 BAND_LEAD = 2.4                # node lead on TopMetal2 and its port, room for the landing's TopVia2
 BAND_DRIVER_X = 5.5            # first driver, right of the supply straps
 BAND_DRIVER_PITCH = 2.2

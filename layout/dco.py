@@ -172,8 +172,8 @@ BAND_PATTERN = ["D43434D",
                 "4241424",
                 "D43434D"]
 BAND_COLUMNS, BAND_ROWS = 9, 7
-BAND_PITCH_X = 5.4             # Metal5 plates 0.6 apart, half the coupling between bits of 0.3
-BAND_PITCH_Y = 6.0             # Metal5 plates 0.6 apart, top plates 2.22 apart
+BAND_PITCH_X = 6.0             # Metal5 plates 1.2 apart: bits' coupling sets the band steps
+BAND_PITCH_Y = 6.6             # Metal5 plates 1.2 apart, top plates 2.82 apart
 BAND_ORIGIN = (3.6, 16.4)      # MIM of the lower-left dummy, above the switch row and buses
 BAND_SWITCHES = {0: 4, 1: 4, 2: 6, 3: 5, 4: 1}   # bit: grid column whose track runs down to the switch
 BAND_SWITCH_Y = 2.6            # switch Activ, 0.57 above the tie's pSD

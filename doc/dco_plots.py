@@ -50,9 +50,9 @@ class Tuning:
         return self.frequency[code]
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # Run logs
-# ============================================================================
+# ----------------------------------------------------------------------------
 
 def spans(numbers):
     """Sorted integers as text, runs joined: 3, 7 to 9."""
@@ -140,6 +140,11 @@ def read_runs(folder, corners=CORNERS):
     return {corner: read_run(corner_log(folder, corner)) for corner in corners}
 
 
+def same_tables(schematic, extracted):
+    """True where every corner's extracted table repeats the schematic one."""
+    return all(schematic[corner].frequency == extracted[corner].frequency for corner in CORNERS)
+
+
 def commit_of(path):
     """Short commit of the work tree that holds a path, or None outside git."""
     folder = Path(path)
@@ -175,9 +180,9 @@ def corner_titles():
     return titles
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # Layout view
-# ============================================================================
+# ----------------------------------------------------------------------------
 
 def kit_sources(properties):
     """Layer and datatype of every entry of a KLayout layer properties file."""
@@ -276,15 +281,19 @@ def plot_layout(gds, png, label, cell_name=None, properties=LAYER_PROPERTIES):
     figure.savefig(buffer, format="png", dpi=100)
     plt.close(figure)
 
-    # A palette PNG keeps the view's flat colours and stays small
-    picture = Image.open(io.BytesIO(buffer.getvalue())).convert("RGB")
-    picture = picture.quantize(colors=64, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
+    # A palette PNG keeps the view's flat colours and stays small. Fewer
+    # colours are tried only while the file is over the size limit.
+    rendered = Image.open(io.BytesIO(buffer.getvalue())).convert("RGB")
     information = PngImagePlugin.PngInfo()
     information.add_text("Software", "doc/dco_plots.py layout")
     information.add_text("Source", f"{gds}, cell {cell_name}, {label}")
     png.parent.mkdir(parents=True, exist_ok=True)
-    picture.save(png, optimize=True, pnginfo=information)
-    size = png.stat().st_size
+    for colours in (64, 32, 16):
+        picture = rendered.quantize(colors=colours, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
+        picture.save(png, optimize=True, pnginfo=information)
+        size = png.stat().st_size
+        if size <= LAYOUT_SIZE_LIMIT:
+            break
     print(f"{png}: {picture.width} x {picture.height} px, {size / 1000:.0f} kB, "
           f"cell {cell_name} {width_um:.1f} um x {height_um:.1f} um")
     if size > LAYOUT_SIZE_LIMIT:
@@ -292,9 +301,9 @@ def plot_layout(gds, png, label, cell_name=None, properties=LAYER_PROPERTIES):
     return png
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # Tuning curves
-# ============================================================================
+# ----------------------------------------------------------------------------
 
 STYLE = {
     0:   {"color": "tab:blue",  "label": "fine 0"},
@@ -343,8 +352,10 @@ def plot_tuning(schematic, extracted, png, schematic_label, extracted_label):
                 Patch(color="0.85")]
     names = ["fine 0", "fine 255", "fine 128 (where run)", "schematic", "extracted", "720 to 960 MHz"]
     figure.legend(handles, names, loc="lower center", ncol=len(names), fontsize=8.5, frameon=False)
-    figure.suptitle(f"DCO tuning, dco_tuning bench: schematic {schematic_label}, extracted {extracted_label}",
-                    fontsize=9.5)
+    title = f"DCO tuning, dco_tuning bench: schematic {schematic_label}, extracted {extracted_label}"
+    if same_tables(schematic, extracted):
+        title += " (same tables as the schematic)"
+    figure.suptitle(title, fontsize=9.5)
     figure.tight_layout(rect=(0, 0.07, 1, 0.97))
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
@@ -356,9 +367,9 @@ def plot_tuning(schematic, extracted, png, schematic_label, extracted_label):
     return png
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # Ratio table
-# ============================================================================
+# ----------------------------------------------------------------------------
 
 def ratios(schematic, extracted):
     """{corner: {fine code: [extracted / schematic] * 32}} at the codes run at every band."""
@@ -412,9 +423,9 @@ def ratio_table(schematic, extracted, schematic_label, extracted_label):
     return "\n".join(lines) + "\n"
 
 
-# ============================================================================
+# ----------------------------------------------------------------------------
 # Command line
-# ============================================================================
+# ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
@@ -451,6 +462,10 @@ def main(argv=None):
         extracted = read_runs(arguments.extracted)
         schematic_label = run_label(arguments.schematic_run, arguments.schematic, "--schematic-run")
         extracted_label = run_label(arguments.extracted_run, arguments.extracted, "--extracted-run")
+        # An extracted netlist never repeats the schematic to six digits
+        if same_tables(schematic, extracted):
+            print("dco_plots.py: the extracted runs read exactly the schematic frequencies at every corner, "
+                  "so they are not runs of the extracted DCO", file=sys.stderr)
         if arguments.command == "tuning":
             plot_tuning(schematic, extracted, arguments.png, schematic_label, extracted_label)
         else:

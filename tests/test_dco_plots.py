@@ -154,3 +154,12 @@ def test_layout_view_size_and_scale(tmp_path):
     assert picture.width == 900 and png.stat().st_size < 150_000
     assert picture.text["Source"].endswith("cell dco, test layout")
     assert dco_plots.scale_length(95.0) == 10 and dco_plots.scale_length(120.0) == 20
+
+
+def test_extracted_equal_to_schematic_is_flagged(tmp_path):
+    schematic = dco_plots.read_runs(run_folder(tmp_path / "schematic"))
+    copy = dco_plots.read_runs(run_folder(tmp_path / "copy"))
+    extracted = dco_plots.read_runs(run_folder(tmp_path / "extracted", scale={(31, 255): 0.99}))
+
+    assert dco_plots.same_tables(schematic, copy)
+    assert not dco_plots.same_tables(schematic, extracted)

@@ -145,25 +145,31 @@ def same_tables(schematic, extracted):
     return all(schematic[corner].frequency == extracted[corner].frequency for corner in CORNERS)
 
 
-def commit_of(path):
-    """Short commit of the work tree that holds a path, or None outside git."""
+def git(folder, *arguments):
+    return subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def run_label(given, path, files, option):
+    """The name of the run that made some files: as given, or the commit of the work tree that holds them.
+
+    A commit made after the newest of the files did not make them, so it is not taken.
+    """
+    if given:
+        return given
     folder = Path(path)
     folder = folder if folder.is_dir() else folder.parent
     try:
-        commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return None
+        commit = git(folder, "rev-parse", "--short", "HEAD")
+        committed = int(git(folder, "log", "-1", "--format=%ct", "HEAD"))
+        changes = git(folder, "status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError, ValueError):
+        raise PlotError(f"{path} is not in a git work tree, so name its run with {option}") from None
+    newest = max(Path(file).stat().st_mtime for file in files)
+    if newest < committed:
+        raise PlotError(f"{path} holds files older than its work tree's commit {commit}, "
+                        f"so name their run with {option}")
     return f"commit {commit}" + (" with uncommitted changes" if changes else "")
-
-
-def run_label(given, path, option):
-    label = given or commit_of(path)
-    if not label:
-        raise PlotError(f"{path} is not in a git work tree, so name its run with {option}")
-    return label
 
 
 def corner_titles():
@@ -455,13 +461,17 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "layout":
-            label = run_label(arguments.run, arguments.gds, "--run")
+            if not Path(arguments.gds).is_file():
+                raise PlotError(f"{arguments.gds}: layout missing")
+            label = run_label(arguments.run, arguments.gds, [arguments.gds], "--run")
             plot_layout(arguments.gds, arguments.png, label, arguments.cell)
             return 0
         schematic = read_runs(arguments.schematic)
         extracted = read_runs(arguments.extracted)
-        schematic_label = run_label(arguments.schematic_run, arguments.schematic, "--schematic-run")
-        extracted_label = run_label(arguments.extracted_run, arguments.extracted, "--extracted-run")
+        schematic_label = run_label(arguments.schematic_run, arguments.schematic,
+                                    [run.log for run in schematic.values()], "--schematic-run")
+        extracted_label = run_label(arguments.extracted_run, arguments.extracted,
+                                    [run.log for run in extracted.values()], "--extracted-run")
         # An extracted netlist never repeats the schematic to six digits
         if same_tables(schematic, extracted):
             print("dco_plots.py: the extracted runs read exactly the schematic frequencies at every corner, "

@@ -163,3 +163,11 @@ def test_extracted_equal_to_schematic_is_flagged(tmp_path):
 
     assert dco_plots.same_tables(schematic, copy)
     assert not dco_plots.same_tables(schematic, extracted)
+
+
+def test_run_outside_git_needs_a_name(tmp_path):
+    folder = run_folder(tmp_path / "runs")
+
+    with pytest.raises(dco_plots.PlotError, match="name its run with --schematic-run"):
+        dco_plots.run_label(None, folder, [folder / "tt" / "run.log"], "--schematic-run")
+    assert dco_plots.run_label("CI run of commit 1a2b3c4", folder, [], "--schematic-run") == "CI run of commit 1a2b3c4"

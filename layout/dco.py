@@ -2,6 +2,7 @@
 # dco.py      Layout of the ring DCO and its banks
 # ============================================================================
 
+import math
 import os
 import sys
 import tempfile
@@ -1046,6 +1047,12 @@ def moved(port, dx, dy):
     return (metal, snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy))
 
 
+def turned(port, dx, dy):
+    """A port of a part placed turned over (180 degrees) at (dx, dy)."""
+    metal, x1, y1, x2, y2 = port
+    return (metal, snap(dx - x2), snap(dy - y2), snap(dx - x1), snap(dy - y1))
+
+
 def bounds(cell):
     (x1, y1), (x2, y2) = cell.bounding_box()
     return snap(x1), snap(y1), snap(x2), snap(y2)
@@ -1057,30 +1064,40 @@ def dco():
     band, band_ports = band_bank()
     fine, fine_ports = fine_bank()
 
-    # Floorplan: ring core below the node bus, band and fine banks above it
+    # Floorplan: the band bank above the node bus, and below it the ring core
+    # and the fine bank turned over, so that its n1 tap faces the bus. The
+    # ring core's taps sit between the band bank's n1 and n2 taps and the
+    # fine bank's tap left of them all, so the bus need span no more than the
+    # band bank, and no two taps' jogs meet.
     rx1, ry1, rx2, ry2 = bounds(ring)
     bx1, by1, bx2, by2 = bounds(band)
     fx1, fy1, fx2, fy2 = bounds(fine)
+    row = max(ry2 - ry1, fy2 - fy1)
     bus_height = len(BUS_TRACKS) * BUS_WIDTH + (len(BUS_TRACKS) - 1) * BUS_SPACE
-    bus_y = snap(ry2 - ry1 + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
+    bus_y = snap(row + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
     bank_y = snap(bus_y + bus_height + 3 * BUS_SPACE + 2 * WIDTH["Metal4"])
-    # The ring core's taps sit between the band bank's n1 and n2 taps, so the
-    # bus need span no more than the bank's, and no two taps' jogs meet.
     ring_x = band_ports["n1"][3] - bx1 - ring_ports["n0"][1] + 4.0
     if band_ports["n2"][1] - bx1 < ring_x + ring_ports["n2"][3] + 4.0:
         raise SystemExit("the ring core's node taps do not fit between the band bank's n1 and n2 taps")
-    offsets = {"ring": (ring_x - rx1, -ry1), "band": (-bx1, bank_y - by1),
-               "fine": (bx2 - bx1 + PART_GAP - fx1, bank_y - fy1)}
+    fine_right = ring_x - PART_GAP
+    if fine_right - (fx2 - fx1) < 0:
+        raise SystemExit("the fine bank does not fit left of the ring core under the band bank")
+    offsets = {"ring": (ring_x - rx1, row - ry2), "band": (-bx1, bank_y - by1),
+               "fine": (fine_right + fx1, row + fy1)}
     place(top, ring, *offsets["ring"])
     place(top, band, *offsets["band"])
-    place(top, fine, *offsets["fine"])
+    place(top, fine, *offsets["fine"], rotation=math.pi)
     parts = {"ring": (ring, ring_ports), "band": (band, band_ports), "fine": (fine, fine_ports)}
     ports, boxes = {}, {}
     for name, (cell, own) in parts.items():
         x1, y1, x2, y2 = bounds(cell)
         dx, dy = offsets[name]
-        boxes[name] = (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy))
-        ports[name] = {net: moved(port, dx, dy) for net, port in own.items()}
+        if name == "fine":
+            boxes[name] = (snap(dx - x2), snap(dy - y2), snap(dx - x1), snap(dy - y1))
+            ports[name] = {net: turned(port, dx, dy) for net, port in own.items()}
+        else:
+            boxes[name] = (snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy))
+            ports[name] = {net: moved(port, dx, dy) for net, port in own.items()}
     left = min(box[0] for box in boxes.values())
     right = max(box[2] for box in boxes.values())
 
@@ -1124,13 +1141,15 @@ def dco():
         via(top, "Metal3", left - BUS_WIDTH, y, left, y + BUS_WIDTH)
         via(top, "Metal3", right, y, right + BUS_WIDTH, y + BUS_WIDTH)
 
-    # Supply straps in the gap between the banks, for ports on the facing edges
-    gap = boxes["band"][2]
-    gap_vdda = (gap + 1.0, gap + 1.0 + 2.5)
-    gap_vss = (gap + PART_GAP - 1.0 - 2.5, gap + PART_GAP - 1.0)
-    rect(top, "Metal3", gap_vdda[0], bank_y, gap_vdda[1], inner[3])
-    rect(top, "Metal4", gap_vss[0], bank_y, gap_vss[1], outer[3])
-    facing = {("band", "right"), ("fine", "left")}
+    # Supply columns in the gap between the fine bank and the ring core, down
+    # to the rings, for the ports on the facing edges. The vdda column stands
+    # clear of the fine bank's stubs.
+    gap = boxes["fine"][2]
+    gap_vdda = (gap + 2.0, gap + 4.0)
+    gap_vss = (gap + 4.5, gap + PART_GAP - 1.5)
+    rect(top, "Metal3", gap_vdda[0], inner[1], gap_vdda[1], row)
+    rect(top, "Metal4", gap_vss[0], outer[1], gap_vss[1], row)
+    facing = {("fine", "right"), ("ring", "left")}
 
     # Part supplies to the rings, and signals out past the rings on Metal5.
     # Every cut is placed on a stub just outside the part, clear of the

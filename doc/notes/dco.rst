@@ -19,7 +19,7 @@ model's ``vdss``) of 321 mV and 395 mV, so the ring's frequency follows
 Every ring PMOS has its bulk on ``vring``.
 
 Two banks load the ring nodes. The band bank is binary, with 1, 2, 4, 8 and
-16 MIM units of 23 fF on each of the three nodes. Each capacitor reaches
+16 MIM units of 19 fF (3.6 um by 3.4 um) on each of the three nodes. Each capacitor reaches
 ground through its own NMOS switch, whose width follows the unit count. A
 static inverter per band bit, on ``vdda``, turns the switches off when its
 pin is high, so a higher band code gives a higher frequency.
@@ -46,8 +46,9 @@ Three identical two-inverter buffers tap node ``n2`` and give ``ckv_tdc``,
 ``ckv_cnt`` and ``ckv_out``, which rise together. Their first stages run on
 ``vring`` to match the ring swing, and their output stages on ``vdda``.
 Nodes ``n0`` and ``n1`` carry dummy inverters equal to the three first stages.
-Junction areas are given for every device, and each ring node and ``vring``
-carries a ``cw_*`` wire load.
+Junction areas are given for every device. The cell is drawn (Section 6),
+and every bench simulates its extracted netlist, so the schematic carries no
+wire load of its own.
 
 The ports are listed below.
 
@@ -99,8 +100,9 @@ The main devices are listed below.
      - 16.8u and 33.6u, l=0.26u
      - Band 31 near 1200 MHz at the slow corner, fine code 0
    * - Band unit ``xcb0_*``
-     - cap_cmim 3.6u x 4.2u
-     - 23 fF, a band range of 3.2 to 1 at tt
+     - cap_cmim 3.6u x 3.4u
+     - 19 fF, so that the drawn DCO's adjacent bands overlap by 25 % at slow
+       and its lowest band stays under 720 MHz at fast (Section 6.4)
    * - Band switches ``xsw*``
      - 1u per unit, l=0.13u
      - RC of a unit near 40 ps
@@ -1438,7 +1440,510 @@ figures when the search never bracketed 960 MHz, and the figures of the
 corner's temperature when every -40 C run failed. With the flags cleared,
 the -40 C figures are still printed at tt, slow and fast.
 
-6 Open items
+6 Layout
+--------
+
+6.1 Floorplan
+~~~~~~~~~~~~~
+
+The DCO is drawn by ``layout/dco.py`` (``make gds``), which places the kit's
+PCells (library SG13_dev) and draws the wiring with gdstk. The GDS goes to
+``build/layout/dco.gds`` and is not committed. The cell is 225.5 um by
+230.6 um (``dco.area_um2`` = 52 016 um2 in the drawn check, ``make layout``).
+It holds three parts, each a subcell of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Part
+     - Size (um)
+     - Contents
+   * - ``dco_ring``
+     - 48.0 x 69.3
+     - Head (40 fingers of 5 um), the 45 um by 45 um ``vring`` decap with
+       the head under its edge, the three stages, the tap buffers and the
+       dummy loads
+   * - ``dco_band``
+     - 201.5 x 55.2
+     - Three node blocks of 31 units each, the switches below them and the
+       five bank drivers at the left
+   * - ``dco_fine``
+     - 106.9 x 132.6
+     - The varactor row on ``n1``, the 18 by 18 array of driver and MIM
+       units, and the eight pin buffers
+
+A bus of the three ring nodes runs across the cell. The band bank sits above
+it, and the ring core and the fine bank sit below it, the fine bank turned
+over so that its varactor row faces the bus. The bus runs on Metal3, 1 um
+tracks with a 1 um space, each node between two ``vss`` shields, and all
+three tracks are as long as the span of the node taps (131 um), so they
+have the same length and the same neighbours. The ring core's taps sit
+between the band bank's ``n1`` and ``n2`` taps, and the fine bank's ``n1``
+tap left of the band bank's ``n0`` tap, so the bus reaches no further than
+the band bank. Each part's tap drops to its track on Metal4.
+
+``vdda`` runs as a 4 um Metal3 ring inside a 4 um ``vss`` ring. The ``vss``
+ring is Metal1 to Metal4 stacked over a ptap substrate ring. The parts'
+supply ports join the rings by straps of at most 10 um (the slit width is
+30 um, and 10 um carries well over the ring's 3 mA at the fast corner). The
+ports that face the gap between the fine bank and the ring core join a
+Metal3 ``vdda`` column and a Metal4 ``vss`` column in the 8 um gap, which
+run down to the rings. Signal ports leave the cell on Metal5 over both
+rings, and every port is labelled in the top cell. The supply decoupling of
+``cells/pll_analog.spice`` stays outside the cell.
+
+6.2 Matching
+~~~~~~~~~~~~
+
+The three ring stages are one subcell placed three times in the same
+orientation at a 7.4 um pitch. In the ring core each node runs the width of
+the three stages on its own Metal5 track between ``vss`` shields. The tap
+buffers on ``n2`` and the dummy loads on ``n0`` and ``n1`` are one subcell,
+placed at the same spot above each stage. The three nodes carry 18.1 to
+18.3 fF of the ring core's wiring.
+
+The band bank is one node block placed three times. Each block is a 9 by 7
+grid of units at a 6.0 um by 5.8 um pitch (3.6 um by 3.4 um MIM), whose outer ring and the four
+corners of the inner 7 by 5 array are dummies with both plates on ``vss``.
+The bits of the inner array, bottom row to top (D a dummy), are given
+below. Every bit is symmetric about both axes of the array, so every
+bit's centroid lies at the array's centre under a linear gradient.
+
+::
+
+    D 4 3 4 3 4 D
+    4 2 4 1 4 2 4
+    3 3 4 0 4 3 3
+    4 2 4 1 4 2 4
+    D 4 3 4 3 4 D
+
+The bottom plates of a bit are stacked down to Metal2 tracks spread under
+the columns, joined on Metal3 buses for bits 2 to 4, and run down to the
+bit's switch, which sits in a row below the array. The Metal5 plates are
+1.2 um apart, because the coupling between the plates of different bits
+sets the band steps (Section 6.5).
+
+The fine bank's varactors are 65 single fingers along ``n1`` at a 1.2 um
+pitch, with a dummy at each end. Bit 7 takes every second finger, and bits
+6 to 2 mirror about the centre finger (bit 2), with bits 1 and 0 two
+fingers either side of it.
+
+::
+
+    D 6 7 5 7 6 7 4 7 6 7 5 7 6 7 3 7 6 7 5 7 6 7 4 7 6 7 5 7 6 7 1 7
+      2 7 0 7 6 7 5 7 6 7 4 7 6 7 5 7 6 7 3 7 6 7 5 7 6 7 4 7 6 7 5 7 6 D
+
+Under a linear gradient the centroids of bits 7 and 6 to 2 lie on the
+centre finger, so the step from code 127 to 128 stays positive. Each unit's
+driver sits under its own MIM (the kit's rules allow MIM over devices), and
+the 255 live units are ringed by dummies. Bits fill whole rows, bits 3 to 0
+sharing one. The ``fa`` and ``fs`` verticals and the varactor tracks run
+between ``vss`` shields.
+
+6.3 Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extraction is capacitance only. Magic's netlist (``signoff extract
+signoff/dco.toml dco -D merged=``) holds every finger and unit as a device of
+its own, 1333 in all, and simulated seven times slower than the schematic
+(817 s of CPU for ``dco_tuning`` at slow, against 115 s). ``layout/parallel.py``
+joins the devices of one kind and size on the same nets into one instance
+with ``m``, averages their junction areas so that the totals stay Magic's,
+drops the 167 dummies and keeps all 452 wiring capacitors. The joined
+netlist has the schematic's 112 devices, and signoff matches it against the
+schematic (``extracted`` in both configurations). On the first drawing at
+slow, Magic's own netlist and the joined one read f_max 991.9 and 986.5 MHz,
+f_min 319.3 and 319.0 MHz and an overlap of 14.0 and 15.1 %.
+
+The wiring capacitance of the main nets (sum of the extracted capacitors on
+the net, commit 8106a3a) is listed below. The three ring nodes differ by
+1 %, and ``n1`` carries 21 fF more for the fine bank's varactor row and its
+tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Net
+     - fF
+     - Part of it
+   * - ``n0``, ``n1``, ``n2``
+     - 67.0, 89.1, 67.7
+     - 18 in the ring core, 36 in the band bank, 20.6 on ``n1`` in the
+       fine bank, the rest the bus and its jogs
+   * - ``vring``
+     - 64.0
+     - Head drains and decap top plate
+   * - ``ckv_tdc``, ``ckv_cnt``, ``ckv_out``
+     - 14.5, 19.5, 13.9
+     - Mostly to each other, in phase
+   * - ``bb0_*`` to ``bb4_*``
+     - 5.4, 7.8, 16.4, 31.1, 47.7
+     - Bottom plates and their tracks, 0.12 to 0.22 of the bit's MIM
+   * - ``fs0``, ``fs7``
+     - 68.8, 317.9
+     - Unit drivers, tracks and the varactor fingers' diffusion
+
+6.4 Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of the tuning bench on the extracted DCO (commit 8106a3a) are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Corner
+     - f_min (MHz)
+     - f_max (MHz)
+     - Overlap (%)
+     - Fine LSB (MHz)
+     - CPU (s)
+   * - tt
+     - 526.4
+     - 1349.3
+     - 46.0
+     - 0.240
+     - 114.4
+   * - slow
+     - 368.8
+     - 1013.9
+     - 33.9
+     - 0.298
+     - 108.9
+   * - fast
+     - 699.0
+     - 1653.4
+     - 58.7
+     - 0.212
+     - 115.4
+
+The extracted ring runs at 0.72 to 0.92 of the bare schematic's frequency,
+the lowest ratio at band 31, where the wiring is the largest part of the
+node's load. At the slow corner 960 MHz is reached only in band 31, with
+5.6 % to spare, and at the fast corner band 0 lies 2.9 % under 720 MHz.
+The wiring-margin case (150 fF more on each node) reads 712.4 MHz at slow,
+so ``dco_margin`` stays missed. The head is still in triode at every corner
+(``head_margin_mv`` -159, -280 and -30 mV at tt, slow and fast).
+
+The ratio of the extracted to the schematic frequency of each band is listed
+below, from ``signoff sim signoff/dco.toml dco_tuning`` on the extracted DCO
+of commit 8106a3a and ``signoff sim signoff/kitdcsynth.toml dco_tuning
+--schematic`` on the same cell (run on c67e941, whose schematic is the
+same), one corner a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt, fine 0
+     - tt, fine 255
+     - slow, fine 0
+     - slow, fine 255
+     - fast, fine 0
+     - fast, fine 255
+   * - 0
+     - 0.9170
+     - 0.9073
+     - 0.9205
+     - 0.9117
+     - 0.9109
+     - 0.8994
+   * - 1
+     - 0.9132
+     - 0.9030
+     - 0.9166
+     - 0.9076
+     - 0.9071
+     - 0.8956
+   * - 2
+     - 0.9109
+     - 0.9007
+     - 0.9144
+     - 0.9051
+     - 0.9050
+     - 0.8934
+   * - 3
+     - 0.9090
+     - 0.8984
+     - 0.9124
+     - 0.9029
+     - 0.9033
+     - 0.8909
+   * - 4
+     - 0.9032
+     - 0.8922
+     - 0.9063
+     - 0.8965
+     - 0.8974
+     - 0.8850
+   * - 5
+     - 0.8988
+     - 0.8873
+     - 0.9021
+     - 0.8917
+     - 0.8933
+     - 0.8803
+   * - 6
+     - 0.8961
+     - 0.8845
+     - 0.8993
+     - 0.8887
+     - 0.8909
+     - 0.8776
+   * - 7
+     - 0.8938
+     - 0.8819
+     - 0.8967
+     - 0.8858
+     - 0.8886
+     - 0.8751
+   * - 8
+     - 0.8853
+     - 0.8729
+     - 0.8881
+     - 0.8767
+     - 0.8803
+     - 0.8662
+   * - 9
+     - 0.8803
+     - 0.8675
+     - 0.8832
+     - 0.8712
+     - 0.8755
+     - 0.8612
+   * - 10
+     - 0.8773
+     - 0.8639
+     - 0.8799
+     - 0.8678
+     - 0.8727
+     - 0.8579
+   * - 11
+     - 0.8743
+     - 0.8604
+     - 0.8767
+     - 0.8641
+     - 0.8702
+     - 0.8548
+   * - 12
+     - 0.8714
+     - 0.8573
+     - 0.8736
+     - 0.8606
+     - 0.8674
+     - 0.8518
+   * - 13
+     - 0.8657
+     - 0.8510
+     - 0.8678
+     - 0.8541
+     - 0.8622
+     - 0.8458
+   * - 14
+     - 0.8621
+     - 0.8468
+     - 0.8638
+     - 0.8498
+     - 0.8587
+     - 0.8421
+   * - 15
+     - 0.8583
+     - 0.8426
+     - 0.8599
+     - 0.8453
+     - 0.8555
+     - 0.8382
+   * - 16
+     - 0.8524
+     - 0.8361
+     - 0.8537
+     - 0.8384
+     - 0.8499
+     - 0.8321
+   * - 17
+     - 0.8470
+     - 0.8300
+     - 0.8481
+     - 0.8321
+     - 0.8448
+     - 0.8264
+   * - 18
+     - 0.8451
+     - 0.8277
+     - 0.8457
+     - 0.8292
+     - 0.8434
+     - 0.8246
+   * - 19
+     - 0.8421
+     - 0.8241
+     - 0.8422
+     - 0.8251
+     - 0.8408
+     - 0.8215
+   * - 20
+     - 0.8330
+     - 0.8142
+     - 0.8326
+     - 0.8146
+     - 0.8326
+     - 0.8125
+   * - 21
+     - 0.8264
+     - 0.8068
+     - 0.8256
+     - 0.8068
+     - 0.8267
+     - 0.8060
+   * - 22
+     - 0.8236
+     - 0.8034
+     - 0.8220
+     - 0.8027
+     - 0.8245
+     - 0.8032
+   * - 23
+     - 0.8195
+     - 0.7986
+     - 0.8173
+     - 0.7971
+     - 0.8212
+     - 0.7992
+   * - 24
+     - 0.8106
+     - 0.7888
+     - 0.8077
+     - 0.7865
+     - 0.8132
+     - 0.7905
+   * - 25
+     - 0.8024
+     - 0.7798
+     - 0.7986
+     - 0.7765
+     - 0.8061
+     - 0.7826
+   * - 26
+     - 0.7984
+     - 0.7751
+     - 0.7937
+     - 0.7707
+     - 0.8031
+     - 0.7790
+   * - 27
+     - 0.7927
+     - 0.7686
+     - 0.7871
+     - 0.7631
+     - 0.7986
+     - 0.7738
+   * - 28
+     - 0.7864
+     - 0.7614
+     - 0.7794
+     - 0.7543
+     - 0.7938
+     - 0.7682
+   * - 29
+     - 0.7763
+     - 0.7503
+     - 0.7679
+     - 0.7418
+     - 0.7851
+     - 0.7586
+   * - 30
+     - 0.7705
+     - 0.7437
+     - 0.7607
+     - 0.7337
+     - 0.7808
+     - 0.7536
+   * - 31
+     - 0.7629
+     - 0.7357
+     - 0.7517
+     - 0.7243
+     - 0.7750
+     - 0.7474
+
+The mean and range of the ratio at each corner, over every band at fine codes
+0 and 255, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Lowest
+     - Highest
+   * - tt
+     - 0.8417
+     - 0.7357 (band 31, fine 255)
+     - 0.9170 (band 0, fine 0)
+   * - slow
+     - 0.8417
+     - 0.7243 (band 31, fine 255)
+     - 0.9205 (band 0, fine 0)
+   * - fast
+     - 0.8402
+     - 0.7474 (band 31, fine 255)
+     - 0.9109 (band 0, fine 0)
+
+6.5 Design failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each failure met while the layout was drawn is listed with its cause and
+fix. The parts were checked alone (DRC and ``signoff extract`` on a scratch
+configuration) before they were placed.
+
+- **Overlap 15 % at slow.** With the schematic's 4.2 um band units the first
+  extracted DCO read an overlap of 15.1 % at slow. The bottom plates (0.12
+  to 0.22 of each bit's MIM, absent from the schematic) and the coupling
+  between the plates of different bits made the band steps 11.4 to 33.0 fF
+  against a 23 fF unit. The bottom-plate tracks moved to Metal2, spread
+  under the columns, the buses spread over five rows and the plates 1.2 um
+  apart, giving steps of 17.2 to 25.3 fF (21.1 % at slow with the whole
+  DCO). The unit then became 3.4 um long: 3.3 um gave 31.8 % at slow but
+  709.9 MHz at fast, 3.4 um gives 33.9 % and 699.0 MHz.
+- **Bus across the whole cell.** The first top cell ran the node bus over
+  both banks, 290 um, and put 102 fF on each node. Placing the ring core
+  under the band bank's taps and cutting the bus to the taps' span gave
+  74.5 fF, and the compact floorplan 67 fF.
+- **Taps that met.** The ring core's ``n1`` tap under the band bank's made
+  their cuts overlap (V3.a), and a 4 um shift put the ring's ``n0`` jog on
+  the band's ``n1`` jog, a short that LVS found. The ring's taps now sit
+  between the band's ``n1`` and ``n2`` taps, and the script stops if they
+  do not fit.
+- **Cuts over the parts' ports.** The top cell's first Via3 arrays over a
+  part's whole ``vss`` port landed on the part's own cuts (V3.a, V3.b,
+  M4.c1). Every top-cell cut now sits on a 1.5 um stub outside the part.
+- **Slit rule.** A strap as tall as the ring core's 56 um ``vdda`` port made
+  a Metal3 slab wider than 30 um (Slt.c.M3). Straps are at most 10 um.
+- **Unequal nodes in the ring core.** Three unshielded tracks gave 18.8,
+  19.8 and 19.1 fF. ``vss`` shields around every track and the middle track
+  for ``n2``, whose stage and input sit at the two ends of the row, brought
+  the spread to 1 %.
+- **Narrow node wires.** Scratch fast-corner runs put 4.4 mA/um through
+  0.3 um output risers. They are 1 um wide now, at about 1.3 fF a node.
+- **Switch tracks on the wrong columns.** Switch columns given as inner-array
+  columns left every bottom plate unconnected (LVS, 45 nets against 30).
+  They are now given on the grid.
+- **Fine bit nodes coupled.** The long ``fs`` verticals ran side by side and
+  gave 26.9 fF from ``fs0`` to ``fs1``, more than the LSB node's own MIM.
+  ``vss`` shields between every vertical and track gave 3.0 fF.
+- **Floating shields.** A shield tie 0.23 um short of the ptap line left the
+  fine bank's shields as one floating net, which LVS passes because it has
+  no device. The drop of ``fs0``'s capacitance to the supplies from 61 to
+  4 fF showed it.
+- **Minimum areas and wide-line space.** Lone via pads (M2.d, M3.d), tracks
+  at the narrow-line space next to wide ones (M3.e), a pSD notch between
+  three close PMOS (pSD.b) and Via1 arrays drawn twice on one bar (V1.a)
+  were found by DRC and mended.
+
+7 Open items
 ------------
 
 The following items are not yet done or not yet met.
@@ -1450,11 +1955,12 @@ The following items are not yet done or not yet met.
   current that tracks the ring (a replica of its operating point) in place
   of the resistor, taps resized for a ring swing near 0.85 V and a fine
   bank with more range at low swing are the untried parts of that fix.
-- ``f_max_margin_mhz`` at the slow corner is 871.8 MHz against 960 MHz
-  (Section 5.9), so ``dco_margin`` is missed.
-- ``f_min_mhz`` at the fast corner is 671.7 MHz, 7 % below the limit. The
-  extracted ring will run slower, but the margin must be checked again once
-  the layout exists.
+- ``f_max_margin_mhz`` at the slow corner is 712.4 MHz against 960 MHz on
+  the extracted DCO (871.8 MHz on the schematic, Section 5.9), so
+  ``dco_margin`` is missed.
+- On the extracted DCO, 960 MHz at slow is reached with 5.6 % to spare and
+  720 MHz at fast with 2.9 % (Section 6.4). The crossings of Section 4 were
+  run on the schematic and not again on the extracted DCO.
 - The step bench samples one ring phase for each step, and the kick at a
   carry depends on that phase (Section 5.7). The worst case over the phase
   is not known, and the loop has not been rerun on the current cell.
@@ -1469,5 +1975,8 @@ The following items are not yet done or not yet met.
 - Phase noise has not been estimated.
 - The fine-bank DNL of the final cell is known only through the local gain
   about code 128 (Section 5.3), not at each major carry.
-- The deck starts the ring with ``.ic`` on ``xdco.n0``, ``xdco.n1`` and
-  ``xdco.vring``, which must stay reachable in the extracted netlist.
+- The ring's taps leave the cell on Metal5 straps of 14 to 20 fF, which the
+  benches' own ``cw_*`` tap loads do not subtract.
+- The stretch row ``dco_area`` reads 52 016 um2. The fine bank (14 180 um2)
+  and the band bank (11 120 um2) take about half of it, and the rest is the
+  rings, the bus and the space beside the ring core.

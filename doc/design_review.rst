@@ -163,12 +163,13 @@ yet carries the case as a rule in its description here and as a row of
        ring from 1000 MHz to about 909 MHz at the slow corner, and the
        schematic rows would still pass.
      - serious
-     - The DCO gets a drawn layout with DRC, LVS and capacitance
-       extraction in a configuration of kind analog, and the
-       ``dco_tuning`` and ``loop`` figures are taken on the extracted
-       netlist. Not built yet.
-     - Pending row ``dco_layout``. The schematic keeps its ``cw_*`` wire
-       estimates until then.
+     - The DCO is drawn by ``layout/dco.py`` and signed off in
+       ``signoff/dco.toml`` (DRC, LVS, capacitance extraction), and
+       ``signoff/kitdcsynth.toml`` simulates its extracted netlist in every
+       bench. The schematic lost its ``cw_*`` wire loads.
+     - ``signoff run signoff/dco.toml`` (drc, lvs, pex and the layout fault
+       ``layout_fine_unit_bit``), ``dco_tuning``, ``model`` and ``loop`` on
+       the extracted DCO (DCO note, Section 6; CI of the closing run).
    * - C2
      - A slow drift of supply (1.20 to 1.14 V) or temperature in lock moves
        a lightly starved ring by about 5 %, more than the fine range, so the
@@ -526,3 +527,43 @@ The findings below came out of later work: the first from the model once its TDC
        ``tdc_ramp_accuracy``.
      - The 5 ps reference run at tt (plain ngspice, cell of commit
        1765bc9), TDC note, Section 7.1.
+   * - L11
+     - The drawn band bank's bottom plates (0.12 to 0.22 of each bit's MIM,
+       absent from the schematic) and the coupling between plates of
+       different bits made the band steps 11.4 to 33.0 fF against a 23 fF
+       unit, and the extracted DCO read an overlap of 15.1 % at slow.
+     - serious
+     - Bottom-plate tracks on Metal2 spread under the columns, buses spread,
+       plates 1.2 um apart, and band units 3.4 um long in place of 4.2 um.
+     - ``dco_tuning`` on the extracted DCO at tt, slow and fast (commit
+       8106a3a): overlap 33.9 % at slow, f_min 699.0 MHz at fast (DCO note,
+       Sections 6.4 and 6.5).
+   * - L12
+     - The first top cell ran the ring-node bus over both banks (290 um)
+       and put 102 fF of wiring on each node.
+     - serious
+     - The ring core sits under the band bank's taps, the bus spans only
+       the taps, and the fine bank is turned over beside the ring core.
+     - ``signoff extract signoff/dco.toml dco`` (67.0, 89.1 and 67.7 fF on
+       ``n0``, ``n1``, ``n2``, commit 8106a3a).
+   * - L13
+     - Magic's netlist of the DCO holds every finger and unit (1333
+       devices) and ran ``dco_tuning`` seven times slower than the
+       schematic (817 s against 115 s of CPU at slow), which the CI budget
+       can't hold in the loop and model benches.
+     - serious
+     - ``layout/parallel.py`` joins parallel devices with ``m`` and keeps
+       every wiring capacitor, and both configurations sign off on that
+       netlist (``extracted``), which signoff matches against the
+       schematic.
+     - ``tests/test_layout_parallel.py``; at slow Magic's own netlist and
+       the joined one read f_max 991.9 and 986.5 MHz and overlap 14.0 and
+       15.1 % (first drawing, DCO note, Section 6.3).
+   * - L14
+     - The model fit's band search needs 11 rising edges in its 20 ns
+       window, and the drawn DCO's band 15 runs near 470 MHz at slow, so
+       the loop bench stopped on its first search run.
+     - minor
+     - The search needs six edges, which a DCO above about 300 MHz gives.
+     - ``loop`` at slow and ``model`` at fast on the extracted DCO (CI of
+       the closing run).

@@ -84,7 +84,9 @@ The source of a figure is one of three. "Model" is the behavioural loop, whose
 DCO, TDC, counter and retimer are fitted to their own benches at the corner.
 "Schematic" is the SPICE netlists of the blocks with estimated wire loads
 (`cw_*`). "Extracted" is a drawn block's netlist with its extracted
-capacitance, and no block is drawn yet. A row marked pending stands in
+capacitance. The DCO is drawn (`layout/dco.py`), so every bench simulates its
+extracted netlist, and the DCO and spur rows come from it, with the other
+blocks as schematics. A row marked pending stands in
 `signoff/pending` with its reason. A row marked not met that is not listed
 there fails CI. A row marked not in this run was added after the run that the
 table names.
@@ -118,10 +120,12 @@ garbled report or on a row that the report lacks.
 The project needs the sign-off command `signoff`, which is installed on the
 design machine and is the project's sign-off: only a run whose last line is
 `SIGNOFF PASS` is signed off. It also needs ngspice 45 with XSPICE and
-d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 PDK
-under `$PDK_ROOT`. `make build` installs the Python packages (numpy, scipy,
-matplotlib, pytest), compiles the Verilog-A DCO with OpenVAF and builds the
-logic with Verilator for d_cosim.
+d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys, Magic and KLayout (for
+the DCO's checks, which `signoff` runs) and the IHP SG13G2 PDK under
+`$PDK_ROOT`. `make build` installs the Python packages (numpy, scipy,
+matplotlib, pytest, gdstk, klayout), compiles the Verilog-A DCO with OpenVAF,
+builds the logic with Verilator for d_cosim, and draws and extracts the DCO
+(`make gds`).
 
 The first checks on a fresh machine are the two commands below.
 
@@ -156,9 +160,11 @@ before it starts and stops with the names of those missing.
 | `make tdc` | TDC step, span, DNL and INL (`tdc_transfer` bench, one corner without mismatch samples, about 10 to 22 minutes of CPU) | Non-zero while a row is missed at the corner |
 | `make signoff` | `signoff run` on every configuration, then prints `signoff/pending` | Non-zero on `SIGNOFF FAIL`, which a missed row not in `signoff/pending` gives. A run whose failures are all pending ends `SIGNOFF OPEN` and exits 0 |
 | `make results RUN="..."` | Writes a run's results table into this file and the datasheet | Non-zero on a missing or garbled report |
-| `make build` | Python packages, the OpenVAF DCO and the Verilator logic | Non-zero on a failed build |
+| `make build` | Python packages, the OpenVAF DCO, the Verilator logic and the drawn DCO (`make gds`) | Non-zero on a failed build |
+| `make gds` | Draws the DCO into `build/layout/dco.gds`, extracts it with Magic (`signoff extract`) and joins its parallel devices into `build/layout/dco_merged.spice`, the netlist that the benches simulate | Non-zero when the layout does not match the schematic |
+| `make layout CORNER=ss` | Draws, checks (DRC, LVS) and extracts the DCO, then reruns the `loop` bench at the corner | Non-zero on a DRC error, an LVS mismatch or a missed row of the loop |
 | `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` | |
-| `make budget`, `make layout`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |
+| `make budget`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |
 
 ## 3 Layout of the repository
 
@@ -169,8 +175,9 @@ The folders are listed below.
 | `cells/` | One SPICE subcircuit for each analog block, and `pll_analog.spice`, which joins them |
 | `benches/` | ngspice decks of the block benches |
 | `rtl/`, `tb/` | The logic in SystemVerilog and its directed testbenches |
+| `layout/` | The DCO's layout script and the merge of parallel devices of its extracted netlist |
 | `model/` | The behavioural loop (Verilog-A DCO, XSPICE TDC, counter and retimer), the cosimulation and the loop bench script |
 | `measure/`, `tests/` | Measurement code and its tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps, and their generator |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes, the review table, the datasheet and the results-table generator |
+| `signoff/` | The sign-off configurations (`kitdcsynth.toml` for the PLL, `dco.toml` for the drawn DCO), the locked limits and the pending list |
+| `doc/` | Design notes, the review table, the datasheet, the results-table generator and the DCO plots (`dco_plots.py`, which makes `dco_layout.png` and `dco_tuning.png`) |

@@ -36,7 +36,7 @@ BENCH_SOURCES = {
 FIGURE_SOURCES = {
     "loop.lock_ppm":      "model",
     "loop.tone_dbc":      "model",
-    "loop.agreement_pct": "model against schematic",
+    "loop.agreement_pct": "model against transistors",
 }
 
 
@@ -117,6 +117,39 @@ def _rows(data, own):
         rows.append(Row(name=spec["name"], bench=bench, figure=figure,
                         unit=spec.get("unit", ""), minimum=spec.get("min"), maximum=spec.get("max"), own=own))
     return rows
+
+
+def drawn_benches(config, root):
+    """Bench: drawn cells that it simulates, for every bench of the configuration with one.
+
+    signoff names a run's netlist schematic when any of its cells is, so a
+    bench that simulates a drawn cell beside schematic ones is named here.
+    """
+    data = _read_toml(config)
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    benches = {}
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            deck = Path(root) / bench["deck"]
+            if not deck.is_file():
+                raise ResultsError(f"bench {bench['name']}: its deck {deck} is missing")
+            used = set()
+            text = re.sub(r"\n\+", " ", deck.read_text())
+            for line in text.splitlines():
+                words = [word for word in line.split() if "=" not in word]
+                if len(words) > 1 and words[0][0] in "xX":
+                    used.add(words[-1])
+        else:
+            cells = bench.get("cell", [])
+            used = {cells} if isinstance(cells, str) else set(cells)
+        if used & drawn:
+            benches[bench["name"]] = (sorted(used & drawn), bool(used - drawn))
+    return benches
+
+
+def drawn_source(cells, others):
+    text = "extracted " + ", ".join(cells)
+    return f"{text}, other blocks schematic" if others else text
 
 
 # ----------------------------------------------------------------------------
@@ -204,6 +237,12 @@ def results(report_path, config, root):
     # A command bench's figures come from the netlists that signoff hands it
     configured = configured_source(report)
     sources = {row: configured if kind == "configured" else kind for row, kind in sources.items()}
+
+    # A bench that simulates a drawn cell says which
+    drawn = drawn_benches(config, root)
+    for row in rows:
+        if row.bench in drawn and sources.get(row.name) in ("schematic", "configured netlists"):
+            sources[row.name] = drawn_source(*drawn[row.bench])
 
     table = []
     for row in rows:

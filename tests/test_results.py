@@ -249,3 +249,38 @@ def test_command_line_fails_on_missing_report(tmp_path, capsys):
 
     assert status == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_benches_of_a_drawn_cell(tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text((CONFIG.read_text() + """
+[[cell]]
+name   = "dco"
+layout = "build/layout/dco.gds"
+
+[[bench]]
+name = "dco_tuning"
+deck = "results_tuning_deck.spice"
+
+[[bench]]
+name    = "loop"
+command = "python3 -m model.loop loop"
+cell    = ["bias", "dco", "tdc"]
+""").replace('include = "results_limits.toml"', f'include = "{CASES / "results_limits.toml"}"'))
+    rows = {entry.row.name: entry for entry in results.results(RUN / "report.json", config, CASES)}
+
+    assert rows["dco_low"].source == "extracted dco, other blocks schematic"
+    assert rows["power"].source == "extracted dco, other blocks schematic"
+    assert rows["loop_lock"].source == "model"
+    assert rows["counter_errors"].source == "schematic"
+
+
+def test_drawn_cell_bench_without_its_deck_fails(tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text(CONFIG.read_text().replace('include = "results_limits.toml"',
+                                                 f'include = "{CASES / "results_limits.toml"}"')
+                      + '\n[[cell]]\nname = "dco"\nlayout = "x.gds"\n\n[[bench]]\nname = "dco_tuning"\n'
+                        'deck = "missing_deck.spice"\n')
+
+    with pytest.raises(results.ResultsError):
+        results.results(RUN / "report.json", config, CASES)

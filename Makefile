@@ -88,7 +88,7 @@ $(BUILD)/pll_cosim_release%.so: rtl/*.sv model/pll_cosim.sv model/cosim.py
 # extraction, with parallel fingers and units joined
 gds: $(BUILD)/layout/dco_merged.spice
 
-$(BUILD)/layout/dco.gds: layout/dco.py
+$(BUILD)/layout/dco.gds: layout/dco.py | $(BUILD)/python-packages.stamp
 	$(PYTHON) layout/dco.py --out $@
 
 # Magic's own netlist, with the configuration's joined netlist set aside

@@ -287,38 +287,48 @@ configuration.
 3 Results
 ---------
 
-The runs of ``signoff sim signoff/kitdcsynth.toml loop`` on commit 4447c55
-are listed below, with the spur run. The slow bench of commit 75e98f1,
-before the spur run, gave every other figure of the slow column again, in
-652.8 s of CPU (transistor run 483 s) and 564 s of wall time, so the spur run
-adds 287 s of CPU and 292 s of wall time at slow. The machine carried 3 to 6
-simulations on 8 cores.
+The runs of ``signoff sim signoff/kitdcsynth.toml loop`` on the schematic
+DCO are listed below, with the spur run, at tt on commit 0b00d3d and at slow
+and fast on commit 4447c55, which differ only in the Sparse operating point
+that tt needed. The slow bench of commit 75e98f1, before the spur run, gave
+every other figure of the slow column again, in 652.8 s of CPU (transistor
+run 483 s) and 564 s of wall time, so the spur run adds 287 s of CPU and
+292 s of wall time at slow. The machine carried 3 to 6 simulations on 8
+cores.
+
+At tt both transistor runs failed their first operating point and took
+the Sparse one (25 and 24 s of CPU), and the bench's CPU holds the two
+failed tries. There the spur run's first error came one TDC step above
+the plan (0.2764 against 0.2371 cycle), and the loop moved its code once
+in the window. In every column the spur lies 34.7 dB or more under the
+-40 dBc stretch. The spur run added 297, 289 and 362 s of CPU at tt, slow
+and fast, 948 s (15.8 minutes) for the three corners.
 
 ============================  ====================  ====================  ====================
-Figure                        tt, 4447c55           slow, 4447c55         fast, 4447c55
+Figure                        tt, 0b00d3d           slow, 4447c55         fast, 4447c55
 ============================  ====================  ====================  ====================
-Band, fine preset             TT_BAND               26, 114               11, 133
-lock_ppm                      TT_LOCK               0.26                  20.7
-tone_dbc                      TT_TONE               -41.2 (at 0.78 MHz)   -49.8 (at 0.78 MHz)
-settling_spur_dbc             TT_SSPUR              -100.4                -95.4
-power_mw                      TT_POWER              4.26                  6.25
-agreement_pct                 TT_AGREE              2.41                  2.53
-transistor_free_running_ppm   TT_FREE               -1430                 -303
-Count errors                  TT_COUNT              0 of 9                0 of 9
-transistor_kdco_ratio         TT_KDCO               1.060                 1.015
-spur_dbc                      TT_SPUR               -76.0                 -74.7
-spur_fine_code                TT_SFINE              118                   134
-spur_reference_shift_ps       TT_SHIFT              433.5                 352.1
-First error, plan (cycle)     TT_FIRST              0.2524, 0.2524        0.2595, 0.2595
-spur_window_cycles            TT_WINDOW             5                     5
-spur_phase_move_cycles        TT_MOVE               0.021                 0.003
-spur_code_span                TT_SPAN               0                     0
-Settling run CPU (s)          TT_SCPU               56                    54
-transistor_cpu_s              TT_TCPU               484                   610
-spur_cpu_s                    TT_SPCPU              289                   362
-Reruns and plan CPU (s)       TT_RCPU               8                     6
-bench_cpu_s                   TT_BCPU               940                   1151
-Bench wall time (s)           TT_WALL               856                   1068
+Band, fine preset             19, 163               26, 114               11, 133
+lock_ppm                      1.16                  0.26                  20.7
+tone_dbc                      -46.5 (at 0.78 MHz)   -41.2 (at 0.78 MHz)   -49.8 (at 0.78 MHz)
+settling_spur_dbc             -82.0                 -100.4                -95.4
+power_mw                      5.21                  4.26                  6.25
+agreement_pct                 0.70                  2.41                  2.53
+transistor_free_running_ppm   -668                  -1430                 -303
+Count errors                  0 of 9                0 of 9                0 of 9
+transistor_kdco_ratio         1.039                 1.060                 1.015
+spur_dbc                      -79.9                 -76.0                 -74.7
+spur_fine_code                165                   118                   134
+spur_reference_shift_ps       420.5                 433.5                 352.1
+First error, plan (cycle)     0.2764, 0.2371        0.2524, 0.2524        0.2595, 0.2595
+spur_window_cycles            5                     5                     5
+spur_phase_move_cycles        0.015                 0.021                 0.003
+spur_code_span                1                     0                     0
+Settling run CPU (s)          51                    56                    54
+transistor_cpu_s              430                   484                   610
+spur_cpu_s                    297                   289                   362
+Reruns and plan CPU (s)       6                     8                     6
+bench_cpu_s                   995                   940                   1151
+Bench wall time (s)           922                   856                   1068
 ============================  ====================  ====================  ====================
 
 3.1 Floor of the spur figure

@@ -331,6 +331,46 @@ bench_cpu_s                   995                   940                   1151
 Bench wall time (s)           922                   856                   1068
 ============================  ====================  ====================  ====================
 
+After the merge of the drawn DCO (commit f40f0ae), whose configuration
+gives every bench the merged extracted netlist (``make gds``), the tt and
+slow benches read the figures below. Their operating points converged at
+the first try, with the 15 plate names read from the extracted dco.
+
+============================  ====================  ====================
+Figure                        tt, f40f0ae           slow, f40f0ae
+============================  ====================  ====================
+Band, fine preset             22, 109               30, 53
+K_DCO (MHz per code)          0.233                 0.268
+TDC step (ps)                 43.4                  61.5
+lock_ppm                      1.50                  0.89
+tone_dbc                      -40.6 (at 0.78 MHz)   -43.1 (at 0.78 MHz)
+settling_spur_dbc             -86.0                 -79.4
+power_mw                      5.18                  4.26
+agreement_pct                 1.76                  3.42
+transistor_free_running_ppm   -572                  -1445
+transistor_kdco_ratio         1.039                 1.068
+spur_dbc                      -88.6                 -56.7
+spur_fine_code                112                   58
+First error, plan (cycle)     0.2771, 0.2771        0.3079, 0.2524
+spur_phase_move_cycles        0.016                 0.039
+spur_code_span                1                     2
+transistor_cpu_s              498                   477
+spur_cpu_s                    345                   278
+bench_cpu_s                   1000                  932
+Bench wall time (s)           923                   841
+============================  ====================  ====================
+
+At slow on the drawn DCO the spur run's first error came one TDC step
+above the plan (0.3079 against 0.2524 cycle), and the loop answered it
+inside the window, moving its code from 58 to 60 and back. The output
+phase stayed within one step (0.039 cycle) and the code within 2 codes, so
+the lock check passed. The figure, -56.7 dBc, is set by that correction, as
+in the behavioural pull-in cases of Section 3.1, and not by the coupling
+that the schematic runs read near -76 dBc. It stands 21.7 dB under the
+-40 dBc stretch. A locked loop makes such a correction whenever its phase
+crosses a TDC step, so the spur of steady lock lies between the two
+readings, depending on how often that happens.
+
 3.1 Floor of the spur figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -174,7 +174,9 @@ after the transistor run and the reruns, since it needs both.
    bench.
 
 The figure is printed only for a locked window. The logic must be in its
-tracking state at every edge of the window, and ``reference_spur_dbc``
+tracking state at every edge of the window, its fine code must span at most
+2 codes there (a locked loop dithers one code about its lock code, and a
+pull-in moves it further), and ``reference_spur_dbc``
 (``measure/spur.py``) raises ``NotLocked`` unless the mean of the logic's
 phase error lies within 1/8 cycle of the lock point, as for ``lock_ppm``, a
 line through it moves by at most 1/8 cycle across the window, and the output
@@ -186,8 +188,9 @@ run's ``settling_spur_dbc`` passes the same lock check over its lock window.
 The last check is the one that can see a small slip in a short window. A
 code stuck k codes off the lock code slips k K_DCO / f_R cycles each cycle.
 Over 5 cycles at slow (K_DCO 0.333 MHz) the window refuses more than 1.7
-codes, about 600 ppm, so a loop left at the fitted preset code (4 codes and
-1430 ppm off at slow) is refused, and a frozen logic is refused by its state.
+codes, about 600 ppm. A loop left at the fitted preset code (4 codes and
+1430 ppm off at slow) is refused by its slip if it is held there and by its
+code span if it pulls in, and a frozen logic is refused by its state.
 A DCO held within about 1.5 codes of its lock code is not told apart from
 lock in 5 cycles, and the window reads the same edges in both cases.
 

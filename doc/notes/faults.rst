@@ -5,8 +5,49 @@
 Planted faults
 ==============
 
-1 DCO band switch on the wrong driver
--------------------------------------
+1 Faults of the drawn DCO
+-------------------------
+
+The DCO is drawn, so a slip in its schematic alone is an LVS mismatch, which
+the drawn configuration's own check finds. A circuit fault that must move a
+row therefore carries its slip in the schematic and in the layout script
+alike, as a design change made wrong in both views would, and its
+``[[fault]]`` rebuilds the copy with ``make gds``, which draws, extracts and
+matches the faulted DCO. The layout fault of ``signoff/dco.toml`` is the
+other kind: a slip in the layout script alone, which LVS must catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``dco_band_pattern_typo``
+     - One row of the band bank's unit pattern reads 4240424 for 4241424,
+       and the schematic's unit counts follow it, so bit 0 weighs two units
+       and bit 1 one
+     - ``dco_overlap``: 3.28 % at tt and 24.25 % at fast against 46.0 and
+       58.7 % clean (scratch copies of commit 8106a3a, ``signoff sim``)
+   * - ``model_fine_ruler_typo``
+     - One entry of the fine varactor row's ruler reads 3 for 4, and the
+       schematic's varactors follow it, so bit 3 has four fingers and bit 4
+       two
+     - ``bandwidth_high``: 3.77 MHz at fast against 1.755 MHz clean
+       (scratch copy of commit 8106a3a, ``signoff sim ... model``)
+   * - ``layout_fine_unit_bit``
+     - The fine bank's mixed row draws bit 0's unit as a third unit of
+       bit 1, in the layout script only
+     - ``lvs`` of ``signoff/dco.toml``
+
+The two circuit faults below were planted in the schematic alone while the
+DCO had no layout. They were retired when the DCO was drawn, since the
+band node block is one cell for all three nodes and a slip on one node's
+switch can't be drawn, and their records are kept below.
+
+
+2 DCO band switch on the wrong driver (retired)
+-----------------------------------------------
 
 The fault ``dco_band_switch_driver`` (``tests/faults/dco_band_switch_driver.patch``)
 gates the bit 1 band switch on ring node n2 (``xsw1_2``) from the bit 0
@@ -50,7 +91,7 @@ of CPU. A copy of commit 8deb2e3 with its own bench stopped on an ngspice
 error in the head margin runs, so no figure stood. On commit d90cd7c, with
 that bench merged, the faulted tt run read the same 10.74 % in 398 s of CPU.
 
-2 First attempt
+3 First attempt
 ---------------
 
 The first patch gated the bit 3 switch on node n0 (``xsw3_0``, 8 units)

@@ -946,8 +946,14 @@ change (``tb/run_benches.py``, 67 s).
 8.1 Planted fault
 ~~~~~~~~~~~~~~~~~
 
-The fault ``model_fine_bit3_width`` of ``signoff/kitdcsynth.toml`` applies
-``tests/faults/model_fine_bit3_width.patch`` to a copy. The fine varactor
+The fault ``model_fine_ruler_typo`` of ``signoff/kitdcsynth.toml`` takes
+the place of the one below since the DCO is drawn. Its patch swaps the
+finger counts of fine bits 3 and 4 in the layout script and in the
+schematic, and at the fast corner it moved ``bandwidth_mhz`` from 1.755 to
+3.77 MHz, over the 2.4 MHz limit (scratch copy of commit 8106a3a; planted
+faults note, Section 1). The retired fault ``model_fine_bit3_width``
+applied ``tests/faults/model_fine_bit3_width.patch`` (since removed) to a
+copy of the schematic alone. The fine varactor
 of bit 3 is drawn with the width and fingers of bit 4, as a copied line
 that was not resized, so bit 3 steps the DCO by about 16 LSB in place of 8.
 The bit fit reads the step (4.23 MHz against 2.17 MHz at tt), and the

@@ -194,9 +194,11 @@ dco_code_settle       at most 5 ns      2.253 ns (tt)      schematic  met
 
 A figure from the model comes from the behavioural loop, whose blocks are
 fitted to their own benches at the corner. A schematic figure comes from the
-SPICE netlists of the blocks with estimated wire loads, and no block has an
-extracted layout yet. The loop figures come from the two shorter runs of the
-loop bench, which ``doc/notes/loop.rst`` describes. Every row marked pending
+SPICE netlists of the blocks with estimated wire loads. The DCO is drawn,
+and every bench simulates its extracted netlist, so the DCO and spur rows
+name the extracted DCO as their source, with the other blocks as schematics.
+The loop figures come from the shorter runs of the loop bench, which
+``doc/notes/loop.rst`` describes. Every row marked pending
 stands in ``signoff/pending`` with its reason, and a row marked not in this
 run was added after the run that the table names.
 

@@ -1620,6 +1620,54 @@ listed below.
      - 0.212
      - 115.4
 
+The crossings of ``benches/crossings.toml`` were run on the extracted DCO
+of commit 8106a3a as well (``signoff sim benches/crossings.toml dco_tuning
+--corner C``, outside CI, four at a time). They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Corner
+     - f_min (MHz)
+     - f_max (MHz)
+     - Overlap (%)
+     - ``head_margin_mv``
+     - ``f_max_margin_mhz``
+     - CPU (s)
+   * - ss, 1.14 V, -40 C, wcs
+     - 397.9
+     - 1090.6
+     - 27.3
+     - -84.3
+     - 768.2
+     - 121.5
+   * - ff, 1.14 V, 125 C, bcs
+     - 569.2
+     - 1362.7
+     - 57.6
+     - -303.7
+     - 969.1
+     - 127.3
+   * - ss, 1.14 V, 125 C, bcs
+     - 422.6
+     - 1033.5
+     - 44.3
+     - -314.5
+     - 725.1
+     - 124.1
+   * - ff, 1.26 V, -40 C, wcs
+     - 541.0
+     - 1426.5
+     - 44.2
+     - 69.4
+     - 1025.5
+     - 121.0
+
+Every crossing covers 720 to 960 MHz with an overlap of at least 25 %. The
+least is 27.3 % at ss, -40 C, where the band steps are largest against the
+fine range, and the wiring-margin case misses 960 MHz at both ss crossings.
+
 The extracted ring runs at 0.72 to 0.92 of the bare schematic's frequency,
 the lowest ratio at band 31, where the wiring is the largest part of the
 node's load. At the slow corner 960 MHz is reached only in band 31, with
@@ -1959,8 +2007,8 @@ The following items are not yet done or not yet met.
   the extracted DCO (871.8 MHz on the schematic, Section 5.9), so
   ``dco_margin`` is missed.
 - On the extracted DCO, 960 MHz at slow is reached with 5.6 % to spare and
-  720 MHz at fast with 2.9 % (Section 6.4). The crossings of Section 4 were
-  run on the schematic and not again on the extracted DCO.
+  720 MHz at fast with 2.9 %, and the least overlap of the crossings is
+  27.3 % at ss, -40 C (Section 6.4).
 - The step bench samples one ring phase for each step, and the kick at a
   carry depends on that phase (Section 5.7). The worst case over the phase
   is not known, and the loop has not been rerun on the current cell.

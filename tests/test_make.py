@@ -86,3 +86,16 @@ def test_results_needs_the_run_named():
 
     assert run.returncode != 0
     assert "name the run" in run.stderr
+
+
+def test_layout_draws_checks_extracts_then_reruns_the_loop():
+    run = dry_run("-B", "layout", "CORNER=ss")   # every step, whatever is built
+
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    order = ["layout/dco.py --out build/layout/dco.gds", "signoff extract signoff/dco.toml dco -D merged=",
+             "layout/parallel.py", "signoff run signoff/dco.toml --only drc,lvs,pex",
+             "signoff sim signoff/kitdcsynth.toml loop --corner slow"]
+    found = [next((index for index, line in enumerate(lines) if step in line), None) for step in order]
+    assert None not in found, run.stdout
+    assert found == sorted(found)

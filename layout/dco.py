@@ -1029,8 +1029,8 @@ BUS_TRACKS = ["vss", "n2", "vss", "n1", "vss", "n0", "vss"]   # bottom to top
 BUS_WIDTH = 1.0        # node and shield tracks
 BUS_SPACE = 1.0        # node to shield
 PART_GAP = 8.0         # between the parts, room for the supply straps
-RING_SUPPLY = 4.0      # vdda and vss rings, about 4 mA each on Metal3 and Metal4
-RING_SPACE = 1.0
+SUPPLY_WIDTH = 4.0     # vdda and vss rings, about 4 mA each on Metal3 and Metal4
+SUPPLY_SPACE = 1.0
 STRAP_MAX = 10.0       # under the slit width of 30 um, and 10 mA or more
 
 
@@ -1126,13 +1126,13 @@ def dco():
                if net == "vss"]
 
     # Supply rings, vdda inside vss, with the substrate ties under vss
-    margin = 2 * RING_SPACE
-    inner = (left - margin - RING_SUPPLY, -margin - RING_SUPPLY,
-             right + margin + RING_SUPPLY, max(box[3] for box in boxes.values()) + margin + RING_SUPPLY)
-    outer = (inner[0] - RING_SPACE - RING_SUPPLY, inner[1] - RING_SPACE - RING_SUPPLY,
-             inner[2] + RING_SPACE + RING_SUPPLY, inner[3] + RING_SPACE + RING_SUPPLY)
-    frame(top, "Metal3", inner, RING_SUPPLY)
-    substrate_ring(top, outer, RING_SUPPLY)
+    margin = 2 * SUPPLY_SPACE
+    inner = (left - margin - SUPPLY_WIDTH, min(box[1] for box in boxes.values()) - margin - SUPPLY_WIDTH,
+             right + margin + SUPPLY_WIDTH, max(box[3] for box in boxes.values()) + margin + SUPPLY_WIDTH)
+    outer = (inner[0] - SUPPLY_SPACE - SUPPLY_WIDTH, inner[1] - SUPPLY_SPACE - SUPPLY_WIDTH,
+             inner[2] + SUPPLY_SPACE + SUPPLY_WIDTH, inner[3] + SUPPLY_SPACE + SUPPLY_WIDTH)
+    frame(top, "Metal3", inner, SUPPLY_WIDTH)
+    substrate_ring(top, outer, SUPPLY_WIDTH)
 
     # Bus shields to the vss ring at both ends, on Metal4 over the vdda ring
     for y in shields:
@@ -1180,8 +1180,8 @@ def dco():
                 stack(top, "Metal3", "Metal5", *stub)
                 end = strap(top, "Metal5", ("Metal5", *stub), side, outer, beyond=True)
                 label(top, net, "Metal5", *end)
-    label(top, "vdda", "Metal3", (inner[0] + inner[2]) / 2, inner[3] - RING_SUPPLY / 2)
-    label(top, "vss", "Metal4", (outer[0] + outer[2]) / 2, outer[3] - RING_SUPPLY / 2)
+    label(top, "vdda", "Metal3", (inner[0] + inner[2]) / 2, inner[3] - SUPPLY_WIDTH / 2)
+    label(top, "vss", "Metal4", (outer[0] + outer[2]) / 2, outer[3] - SUPPLY_WIDTH / 2)
     for net, y in tracks.items():
         label(top, net, "Metal3", (left + right) / 2, y + BUS_WIDTH / 2)
     return top, {}

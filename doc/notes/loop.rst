@@ -335,33 +335,38 @@ Bench wall time (s)           922                   856                   1068
 ============================  ====================  ====================  ====================
 
 After the merge of the drawn DCO (commit f40f0ae), whose configuration
-gives every bench the merged extracted netlist (``make gds``), the tt and
-slow benches read the figures below. Their operating points converged at
-the first try, with the 15 plate names read from the extracted dco.
+gives every bench the merged extracted netlist (``make gds``), the tt, slow
+and fast benches read the figures below, with the 15 plate names read from
+the extracted dco. The operating points converged at the first try at tt
+and slow. At fast both transistor runs took the Sparse operating point (34
+and 39 s of CPU), and the bench's CPU holds the two failed tries. The fast
+transistor run's first tracking error read 1.047 cycle, a whole cycle above
+its phase, so its first correction was 28 codes, while the rerun matched it
+and the agreement read 2.47 %.
 
-============================  ====================  ====================
-Figure                        tt, f40f0ae           slow, f40f0ae
-============================  ====================  ====================
-Band, fine preset             22, 109               30, 53
-K_DCO (MHz per code)          0.233                 0.268
-TDC step (ps)                 43.4                  61.5
-lock_ppm                      1.50                  0.89
-tone_dbc                      -40.6 (at 0.78 MHz)   -43.1 (at 0.78 MHz)
-settling_spur_dbc             -86.0                 -79.4
-power_mw                      5.18                  4.26
-agreement_pct                 1.76                  3.42
-transistor_free_running_ppm   -572                  -1445
-transistor_kdco_ratio         1.039                 1.068
-spur_dbc                      -88.6                 -56.7
-spur_fine_code                112                   58
-First error, plan (cycle)     0.2771, 0.2771        0.3079, 0.2524
-spur_phase_move_cycles        0.016                 0.039
-spur_code_span                1                     2
-transistor_cpu_s              498                   477
-spur_cpu_s                    345                   278
-bench_cpu_s                   1000                  932
-Bench wall time (s)           923                   841
-============================  ====================  ====================
+============================  ====================  ====================  ====================
+Figure                        tt, f40f0ae           slow, f40f0ae         fast, f40f0ae
+============================  ====================  ====================  ====================
+Band, fine preset             22, 109               30, 53                12, 140
+K_DCO (MHz per code)          0.233                 0.268                 0.212
+TDC step (ps)                 43.4                  61.5                  31.0
+lock_ppm                      1.50                  0.89                  1.08
+tone_dbc                      -40.6 (at 0.78 MHz)   -43.1 (at 0.78 MHz)   -46.7 (at 1.01 MHz)
+settling_spur_dbc             -86.0                 -79.4                 -85.6
+power_mw                      5.18                  4.26                  6.19
+agreement_pct                 1.76                  3.42                  2.47
+transistor_free_running_ppm   -572                  -1445                 -308
+transistor_kdco_ratio         1.039                 1.068                 1.052
+spur_dbc                      -88.6                 -56.7                 -74.6
+spur_fine_code                112                   58                    141
+First error, plan (cycle)     0.2771, 0.2771        0.3079, 0.2524        0.2595, 0.2595
+spur_phase_move_cycles        0.016                 0.039                 0.010
+spur_code_span                1                     2                     1
+transistor_cpu_s              498                   477                   579
+spur_cpu_s                    345                   278                   362
+bench_cpu_s                   1000                  932                   1240
+Bench wall time (s)           923                   841                   1157
+============================  ====================  ====================  ====================
 
 At slow on the drawn DCO the spur run's first error came one TDC step
 above the plan (0.3079 against 0.2524 cycle), and the loop answered it

@@ -368,6 +368,11 @@ bench_cpu_s                   1000                  932                   1240
 Bench wall time (s)           923                   841                   1157
 ============================  ====================  ====================  ====================
 
+The tt bench again after a second merge of main (commit 604d579, which
+changed the layout script but not the tt fit) gave every tt figure of the
+table again, spur_dbc -88.6 dBc among them, in 902 s of CPU (transistor run
+445 s, spur run 311 s) and 830 s of wall time.
+
 At slow on the drawn DCO the spur run's first error came one TDC step
 above the plan (0.3079 against 0.2524 cycle), and the loop answered it
 inside the window, moving its code from 58 to 60 and back. The output

@@ -567,3 +567,38 @@ The findings below came out of later work: the first from the model once its TDC
      - The search needs six edges, which a DCO above about 300 MHz gives.
      - ``loop`` at slow and ``model`` at fast on the extracted DCO (CI of
        the closing run).
+   * - L15
+     - The spur row had no figure: it needs a locked transistor run, and
+       the transistor run starts off lock for its FCW step.
+     - serious
+     - A second, short transistor run (185 ns) starts at the lock point at
+       FCW 18.0 and reads a 5-cycle window.
+     - ``loop`` at tt, slow and fast on the schematic (commits 0b00d3d and
+       4447c55) and on the drawn DCO (f40f0ae): -88.6, -56.7 and
+       -74.6 dBc on the drawn DCO (loop note, Section 3).
+   * - L16
+     - A loop left open at its lock code reads the same edges as the locked
+       loop (-76.0 dBc both at slow), and a pull-in from 4 codes off passed
+       the phase checks at -54.5 dBc.
+     - minor
+     - The spur figure is printed only for a locked window: tracking state
+       at every edge, phase mean and drift within 1/8 cycle, output slip
+       within one TDC step and a fine code span of at most 2.
+     - ``tests/test_measure_spur.py``, the frozen scratch run and the
+       behavioural cases of the loop note, Section 3.1.
+   * - L17
+     - The transistor deck's operating point failed every KLU try at tt
+       after the band units became arrays of equal units, and at fast on
+       the drawn DCO.
+     - minor
+     - The Sparse operating point is taken as KLU's start.
+     - ``loop`` at tt (0b00d3d) and fast (f40f0ae), and
+       ``tests/test_model_loop.py``.
+   * - L18
+     - The band-unit bottom plates were read from the schematic file with a
+       lower-case pattern, so an extracted DCO would give no plates.
+     - minor
+     - They are read from the dco subcircuit of the run's netlist, whatever
+       the case.
+     - ``tests/test_model_loop.py`` and the loop runs on the drawn DCO.
+

@@ -601,4 +601,15 @@ The findings below came out of later work: the first from the model once its TDC
      - They are read from the dco subcircuit of the run's netlist, whatever
        the case.
      - ``tests/test_model_loop.py`` and the loop runs on the drawn DCO.
+   * - L19
+     - The drawn fine bank adds 69 to 318 fF of wiring to the bit nodes,
+       3.4 times the LSB node's own MIM, so the nodes no longer share one
+       time constant, and the 127 to 128 carry settles in 5.39 ns at fast
+       against the 5 ns of ``dco_code_settle``.
+     - serious
+     - Not fixed: the unit drivers must be sized to each node's whole
+       capacitance, or the small bits' tracks shortened. Open as
+       ``kitdcsynth:spec:dco_code_settle``.
+     - ``dco_step`` at tt, slow and fast in the clean-clone CI run of
+       commit 91cdf2d (2.250, 2.645 and 5.391 ns).
 

@@ -612,4 +612,14 @@ The findings below came out of later work: the first from the model once its TDC
        ``kitdcsynth:spec:dco_code_settle``.
      - ``dco_step`` at tt, slow and fast in the clean-clone CI run of
        commit 91cdf2d (2.250, 2.645 and 5.391 ns).
+   * - L20
+     - The kit's PCell library writes its modules to fixed names in the
+       temporary folder, so two drawings at once (the two circuit faults'
+       ``make gds``) failed, and the clean-clone CI run of commit e3862b0
+       reported both faults as failed builds.
+     - serious
+     - ``layout/dco.py`` sets a temporary folder of its own before the
+       library loads.
+     - Six drawings at once, all finished with the same GDS; the faults of
+       the next CI run.
 

@@ -2,8 +2,10 @@
 # dco.py      Layout of the ring DCO and its banks
 # ============================================================================
 
+import atexit
 import math
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -113,6 +115,14 @@ def kit_device(kind, **parameters):
         return _DEVICES[key]
     sys.path.append(str(KLAYOUT / "python"))
     sys.path.append(str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python"))
+    # The kit's library writes each PCell module to a fixed name in the
+    # temporary folder and removes it after loading, so two runs at once
+    # (fault builds) read each other's half-written files. Each run gets a
+    # folder of its own.
+    if not _DEVICES:
+        private = tempfile.mkdtemp(prefix="dco_pcells_")
+        atexit.register(shutil.rmtree, private, True)
+        tempfile.tempdir = private
     import klayout.db as db
     import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 

@@ -1986,6 +1986,12 @@ configuration) before they were placed.
   fine bank's shields as one floating net, which LVS passes because it has
   no device. The drop of ``fs0``'s capacitance to the supplies from 61 to
   4 fF showed it.
+- **Two fault builds at once.** The kit's PCell library writes each of its
+  modules to a fixed file name in the temporary folder and removes it after
+  loading. The clean-clone CI run of commit e3862b0 built two faulted copies
+  at the same time, and both builds stopped on each other's half-written
+  files. ``layout/dco.py`` now gives the library a temporary folder of its
+  own, and six drawings at once all finished.
 - **Minimum areas and wide-line space.** Lone via pads (M2.d, M3.d), tracks
   at the narrow-line space next to wide ones (M3.e), a pSD notch between
   three close PMOS (pSD.b) and Via1 arrays drawn twice on one bar (V1.a)

@@ -133,62 +133,62 @@ skips calibration and starts the filter in SETTLE from the preset codes.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the clean-clone CI run of commit bed26dd
-(2026-12-21 20:15 UTC), each the worst over the corners that its row names,
-with that corner in brackets.
+The figures below come from the clean-clone CI run of commit 91cdf2d (the
+run of e3862b0 gave the same figures), each the worst over the corners that
+its row names, with that corner in brackets.
 
-===============  ================  =================  =======================  =======
-Row              Limit             Figure             Source                   Status
-===============  ================  =================  =======================  =======
-dco_low          at most 720 MHz   671.7 MHz (fast)   schematic                met
-dco_high         at least 960 MHz  1358 MHz (slow)    schematic                met
-dco_overlap      at least 25 %     33.21 % (slow)     schematic                met
-tdc_step         at most 100 ps    60.74 ps (slow)    schematic                met
-tdc_span         at least 835 ps   1219 ps (fast)     schematic                met
-tdc_dnl          at most 0.5 LSB   0.7389 LSB (tt)    schematic                not met
-tdc_inl          at most 1 LSB     0.6449 LSB (tt)    schematic                met
-tdc_dnl_corners  at most 0.5 LSB   0.3406 LSB (slow)  schematic                met
-tdc_inl_corners  at most 1 LSB     0.3406 LSB (slow)  schematic                met
-lock_time        at most 20 us     8.955 us (slow)    model                    met
-bandwidth_low    at least 1.6 MHz  1.766 MHz (fast)   model                    met
-bandwidth_high   at most 2.4 MHz   1.916 MHz (slow)   model                    met
-peaking          at most 1.5 dB    0.8486 dB (slow)   model                    met
-jitter           at most 15 ps     not measured                                pending
-loop_lock_tt     at most 100 ppm   25.88 ppm (tt)     model                    met
-loop_lock        at most 100 ppm   30.54 ppm (slow)   model                    met
-spur             at most -35 dBc   not measured                                pending
-power            at most 25 mW     5.207 mW (tt)      schematic                met
-agreement        at most 20 %      2.888 % (slow)     model against schematic  met
-logic_bench      at most 0         3 (tt)             RTL                      not met
-logic_reset      at most 0         0 (tt)             RTL                      met
-logic_setup      at least 0 ns     not measured                                pending
-logic_hold       at least 0 ns     not measured                                pending
-logic_route      at most 0         not measured                                pending
-===============  ================  =================  =======================  =======
+===============  ================  =================  =====================================  =======
+Row              Limit             Figure             Source                                 Status
+===============  ================  =================  =====================================  =======
+dco_low          at most 720 MHz   699 MHz (fast)     extracted dco, other blocks schematic  met
+dco_high         at least 960 MHz  1014 MHz (slow)    extracted dco, other blocks schematic  met
+dco_overlap      at least 25 %     33.94 % (slow)     extracted dco, other blocks schematic  met
+tdc_step         at most 100 ps    60.74 ps (slow)    schematic                              met
+tdc_span         at least 835 ps   1219 ps (fast)     schematic                              met
+tdc_dnl          at most 0.5 LSB   0.7389 LSB (tt)    schematic                              not met
+tdc_inl          at most 1 LSB     0.6449 LSB (tt)    schematic                              met
+tdc_dnl_corners  at most 0.5 LSB   0.3406 LSB (slow)  schematic                              met
+tdc_inl_corners  at most 1 LSB     0.3406 LSB (slow)  schematic                              met
+lock_time        at most 20 us     8.815 us (slow)    model                                  met
+bandwidth_low    at least 1.6 MHz  1.742 MHz (tt)     model                                  met
+bandwidth_high   at most 2.4 MHz   2.047 MHz (fast)   model                                  met
+peaking          at most 1.5 dB    0.8728 dB (fast)   model                                  met
+jitter           at most 15 ps     not measured                                              pending
+loop_lock_tt     at most 100 ppm   1.499 ppm (tt)     model                                  met
+loop_lock        at most 100 ppm   1.499 ppm (tt)     model                                  met
+spur             at most -35 dBc   -56.71 dBc (slow)  extracted dco, other blocks schematic  met
+power            at most 25 mW     5.181 mW (tt)      extracted dco, other blocks schematic  met
+agreement        at most 20 %      3.418 % (slow)     model against transistors              met
+logic_bench      at most 0         3 (tt)             RTL                                    not met
+logic_reset      at most 0         0 (tt)             RTL                                    met
+logic_setup      at least 0 ns     not measured                                              pending
+logic_hold       at least 0 ns     not measured                                              pending
+logic_route      at most 0         not measured                                              pending
+===============  ================  =================  =====================================  =======
 
 The design's own block rows, from the same run, are listed below.
 
-====================  ================  =================  =========  =======
-Row                   Limit             Figure             Source     Status
-====================  ================  =================  =========  =======
-bias_settle           at most 1 us      0.28 us (slow)     schematic  met
-ref_hysteresis        at least 100 mV   255.5 mV (slow)    schematic  met
-ref_edge              at most 100 ps    50.96 ps (slow)    schematic  met
-out_edge              at most 100 ps    84.85 ps (slow)    schematic  met
-out_duty_low          at least 45 %     50.41 % (fast)     schematic  met
-out_duty_high         at most 55 %      53.31 % (slow)     schematic  met
-retimer_errors        at most 0         0 (tt)             schematic  met
-retimer_resolve       at most 900 ps    692 ps (slow)      schematic  met
-counter_errors        at most 0         0 (tt)             schematic  met
-counter_wrap_errors   at most 0         0 (tt)             schematic  met
-dco_margin            at least 960 MHz  871.8 MHz (slow)   schematic  not met
-dco_head_margin       at least 50 mV    -282.6 mV (slow)   schematic  not met
-dco_head_margin_cold  at least 50 mV    -91.75 mV (slow)   schematic  not met
-model_fit             at most 0.05      0.02555 (fast)     model      met
-loop_tone             at most -40 dBc   -44.59 dBc (slow)  model      met
-dco_carry_kick        at most 0.1       0.029 (slow)       schematic  met
-dco_code_settle       at most 5 ns      2.253 ns (tt)      schematic  met
-====================  ================  =================  =========  =======
+====================  ================  ================  =====================================  =======
+Row                   Limit             Figure            Source                                 Status
+====================  ================  ================  =====================================  =======
+bias_settle           at most 1 us      0.28 us (slow)    extracted dco, other blocks schematic  met
+ref_hysteresis        at least 100 mV   255.5 mV (slow)   schematic                              met
+ref_edge              at most 100 ps    50.96 ps (slow)   schematic                              met
+out_edge              at most 100 ps    84.89 ps (slow)   extracted dco, other blocks schematic  met
+out_duty_low          at least 45 %     50.48 % (fast)    extracted dco, other blocks schematic  met
+out_duty_high         at most 55 %      53.73 % (slow)    extracted dco, other blocks schematic  met
+retimer_errors        at most 0         0 (tt)            schematic                              met
+retimer_resolve       at most 900 ps    692 ps (slow)     schematic                              met
+counter_errors        at most 0         0 (tt)            schematic                              met
+counter_wrap_errors   at most 0         0 (tt)            schematic                              met
+dco_margin            at least 960 MHz  712.4 MHz (slow)  extracted dco, other blocks schematic  not met
+dco_head_margin       at least 50 mV    -280.4 mV (slow)  extracted dco, other blocks schematic  not met
+dco_head_margin_cold  at least 50 mV    -86.74 mV (slow)  extracted dco, other blocks schematic  not met
+model_fit             at most 0.05      0.02613 (slow)    model                                  met
+loop_tone             at most -40 dBc   -40.58 dBc (tt)   model                                  met
+dco_carry_kick        at most 0.1       0.0372 (tt)       extracted dco, other blocks schematic  met
+dco_code_settle       at most 5 ns      5.391 ns (fast)   extracted dco, other blocks schematic  not met
+====================  ================  ================  =====================================  =======
 
 .. results end
 

@@ -16,7 +16,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kitdcsynth.limits.toml"
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 CORNERS = ("tt", "slow", "fast")
 BANDS = 32
@@ -203,7 +202,14 @@ def scale_length(width_um):
     return max(step * power for step in (1, 2, 5) if step * power <= target)
 
 
-def plot_layout(gds, png, label, cell_name=None, properties=LAYER_PROPERTIES):
+def kit_layer_properties():
+    """The kit's KLayout layer properties, under $PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise PlotError("PDK_ROOT is not set, so the kit's layer properties can't be found")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+
+def plot_layout(gds, png, label, cell_name=None, properties=None):
     import klayout.lay as lay
     import matplotlib
     matplotlib.use("Agg")
@@ -213,6 +219,7 @@ def plot_layout(gds, png, label, cell_name=None, properties=LAYER_PROPERTIES):
     gds, png = Path(gds), Path(png)
     if not gds.is_file():
         raise PlotError(f"{gds}: layout missing")
+    properties = Path(properties) if properties else kit_layer_properties()
     if not properties.is_file():
         raise PlotError(f"{properties}: the kit's layer properties are missing")
 

@@ -13,7 +13,6 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
-KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # ----------------------------------------------------------------------------
 # Layers and rules of SG13G2 (um)
@@ -113,8 +112,11 @@ def kit_device(kind, **parameters):
     key = (kind, tuple(sorted(parameters.items())))
     if key in _DEVICES:
         return _DEVICES[key]
-    sys.path.append(str(KLAYOUT / "python"))
-    sys.path.append(str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python"))
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set, so the kit's PCell library can't be found")
+    klayout = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    sys.path.append(str(klayout / "python"))
+    sys.path.append(str(klayout / "python" / "pycell4klayout-api" / "source" / "python"))
     # The kit's library writes each PCell module to a fixed name in the
     # temporary folder and removes it after loading, so two runs at once
     # (fault builds) read each other's half-written files. Each run gets a

@@ -14,7 +14,9 @@ import tempfile
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+if not PDK_ROOT:
+    raise SystemExit("PDK_ROOT is not set, so the kit's models can't be found")
 PDK = "ihp-sg13g2"
 SPICEINIT = os.path.join(PDK_ROOT, PDK, "libs.tech", "ngspice", ".spiceinit")
 

@@ -1118,12 +1118,14 @@ def dco():
     taps = [port for name in parts for net, port in ports[name].items() if net in ("n0", "n1", "n2")]
     bus_left = min(port[1] for port in taps) - BUS_WIDTH
     bus_right = max(port[3] for port in taps) + BUS_WIDTH
-    tracks = {}
+    tracks, shields = {}, []
     for index, net in enumerate(BUS_TRACKS):
         y = snap(bus_y + index * (BUS_WIDTH + BUS_SPACE))
-        rect(top, "Metal3", bus_left if net != "vss" else left, y, bus_right if net != "vss" else right,
-             y + BUS_WIDTH)
-        if net != "vss":
+        if net == "vss":
+            rect(top, "Metal3", left, y, right, y + BUS_WIDTH)
+            shields.append(y)
+        else:
+            rect(top, "Metal3", bus_left, y, bus_right, y + BUS_WIDTH)
             tracks[net] = y
     for name in parts:
         for net, port in ports[name].items():
@@ -1134,8 +1136,6 @@ def dco():
             rect(top, "Metal4", x1, min(y, y1), x2, max(y + BUS_WIDTH, y2))
             via(top, "Metal3", x1, y, x2, y + BUS_WIDTH)
             via(top, "Metal3", x1, y1, x2, y2)
-    shields = [snap(bus_y + index * (BUS_WIDTH + BUS_SPACE)) for index, net in enumerate(BUS_TRACKS)
-               if net == "vss"]
 
     # Supply rings, vdda inside vss, with the substrate ties under vss
     margin = 2 * SUPPLY_SPACE

@@ -183,10 +183,10 @@ while j < 5
 end
 echo "vring_start = $&vring_start"
 
-* Step run. A time step of 1/50 of the period leaves 0.3 ps of timing noise
-* on the edges, close to the period LSB, so 1/100 is used.
+* Step run at 1/200 of the period. At 1/100 the settled periods scatter
+* 0.34 LSB rms, which reads as settling several nanoseconds late.
 let period[0] = 1e-6/freq[band]
-let tmax = period[0]/100
+let tmax = period[0]/200
 tran $&tmax 280n 0 $&tmax
 rusage time
 

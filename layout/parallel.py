@@ -5,9 +5,12 @@
 """Magic extracts every finger and every unit of the DCO as a device of its
 own, about 1300 in all, where the schematic has about 110 with m. Devices of
 one kind and size on the same nets are joined into one instance with m, their
-junction areas and perimeters averaged, so that the total stays Magic's.
-Devices with every terminal on one net (dummies) are left out, as LVS drops
-them. Every wiring capacitance is kept as it is.
+junction areas and perimeters averaged, so that the total on each net stays
+Magic's. Magic names either diffusion of a finger its drain, so a finger
+turned against the joined device brings its drain area to the joined source
+and its source area to the joined drain. Devices with every terminal on one
+net (dummies) are left out, as LVS drops them. Every wiring capacitance is
+kept as it is.
 """
 
 import argparse
@@ -16,8 +19,9 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+MOS   = {"sg13_lv_nmos", "sg13_lv_pmos"}
 AREAS = ("ad", "as", "pd", "ps")
+SWAP  = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -53,6 +57,8 @@ def merge(lines):
             counts["dummies"] += 1
             continue
         if model in MOS:
+            if len(nets) != 4 or any(name not in parameters for name in ("w", "l", *AREAS)):
+                raise ValueError(f"unreadable transistor line {line.strip()!r}")
             drain, gate, source, bulk = nets
             key = (model, gate, bulk, frozenset((drain, source)), parameters["w"], parameters["l"])
         else:
@@ -60,9 +66,13 @@ def merge(lines):
         entry = devices.setdefault(key, {"nets": nets, "model": model, "parameters": parameters, "count": 0,
                                          "areas": {name: 0.0 for name in AREAS}})
         entry["count"] += multiplier
+
+        # Junctions follow their nets, whichever end Magic called the drain
+        turned = model in MOS and nets[0] != entry["nets"][0]
         for name in AREAS:
             if name in parameters:
-                entry["areas"][name] += value(parameters[name]) * multiplier
+                target = SWAP[name] if turned else name
+                entry["areas"][target] += value(parameters[name]) * multiplier
     if counts["read"] == 0:
         raise SystemExit("no device found in the netlist")
 

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import parallel  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "parallel_netlist.spice"
+CASE   = ROOT / "tests" / "cases" / "parallel_netlist.spice"
+TURNED = ROOT / "tests" / "cases" / "parallel_turned.spice"
 
 
 def devices(lines):
@@ -36,6 +37,63 @@ def test_junction_totals_are_kept():
     # 0.7 + 0.4 + 0.1 pF of source area over three fingers
     assert parallel.value(fields["as"]) * 3 == pytest.approx(1.2e-12)
     assert parallel.value(fields["ps"]) * 3 == pytest.approx(8.4e-6)
+
+
+def junctions(lines):
+    """Junction area and perimeter on each net, summed over the transistors."""
+    totals = {}
+    for words in devices(lines):
+        if not set(words) & parallel.MOS:
+            continue
+        drain, _, source, _ = words[1:5]
+        fields = {key: parallel.value(text) for key, text in (word.split("=") for word in words if "=" in word)}
+        count = fields.get("m", 1)
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            totals[net, "area"] = totals.get((net, "area"), 0.0) + fields[area] * count
+            totals[net, "perimeter"] = totals.get((net, "perimeter"), 0.0) + fields[perimeter] * count
+    return totals
+
+
+@pytest.mark.parametrize("order", ["as drawn", "turned first"])
+def test_junctions_follow_their_nets_when_a_finger_is_turned(order):
+    lines = TURNED.read_text().splitlines(keepends=True)
+    if order == "turned first":
+        lines[2], lines[3] = lines[3], lines[2]
+    merged, read, dummies, written = parallel.merge(lines)
+
+    assert (read, dummies, written) == (2, 0, 1)
+    totals = junctions(merged)
+
+    # y: 0.3p + 0.1p and 2.0u + 1.0u; vss: 0.5p + 0.9p and 3.0u + 5.0u
+    assert totals["y", "area"] == pytest.approx(0.4e-12)
+    assert totals["y", "perimeter"] == pytest.approx(3.0e-6)
+    assert totals["vss", "area"] == pytest.approx(1.4e-12)
+    assert totals["vss", "perimeter"] == pytest.approx(8.0e-6)
+    assert totals == pytest.approx(junctions(lines))
+
+
+def test_junction_totals_of_every_net_are_kept():
+    lines = CASE.read_text().splitlines(keepends=True)
+    merged, *_ = parallel.merge(lines)
+    before = junctions(lines)
+
+    # The dummy X3 is left out, and its junctions with it
+    before["vss", "area"] -= 0.8e-12
+    before["vss", "perimeter"] -= 5.0e-6
+    assert junctions(merged) == pytest.approx(before)
+
+
+@pytest.mark.parametrize("garble", [
+    ("X1 vss a y vss sg13_lv_nmos", "X1 vss a sg13_lv_nmos"),
+    ("as=0.4p ps=2.5u w=2.1u", "ps=2.5u w=2.1u"),
+    ("X6 y a vdd vdd sg13_lv_pmos ad=0.8p pd=4.6u as=0.8p ps=4.6u w=4.2u l=0.26u",
+     "X6 y a vdd vdd sg13_lv_pmos ad=0.8p pd=4.6u as=0.8p ps=4.6u w=4.2u"),
+])
+def test_garbled_transistor_line_fails(garble):
+    text = CASE.read_text()
+    assert garble[0] in text
+    with pytest.raises(ValueError):
+        parallel.merge(text.replace(*garble).splitlines(keepends=True))
 
 
 def test_capacitors_on_the_same_nets_join_and_wires_stay():

@@ -33,12 +33,6 @@ xdco    vbp    band4 band3 band2 band1 band0
 .param vring_start = {vdd-0.3}
 .ic v(xdco.n0)=0 v(xdco.n1)={vdd} v(xdco.vring)={vring_start}
 
-* Margin for the drawn ring's wiring, added only in the margin run
-.param cmargin = 1e-18
-cw_margin0 xdco.n0 0 {cmargin}
-cw_margin1 xdco.n1 0 {cmargin}
-cw_margin2 xdco.n2 0 {cmargin}
-
 * Copy of the DCO head, biased from the head's measured voltages to read its
 * saturation voltage. Its geometry must equal xhead in cells/dco.spice.
 vprobe_s probe_s 0 {vdd}
@@ -130,6 +124,7 @@ let ring128 = 0*vector(32)
 let gate128 = 0*vector(32)
 let run128  = 0*vector(32)
 let codes   = 0*vector(2)
+let current = 0*vector(2)
 let codes[1] = 255
 
 op
@@ -208,6 +203,10 @@ while run < 2
     let last[0] = (t_last - t_first)/cycles
     if band eq 31
       let top[0] = last[0]
+    end
+    if run eq 1 and band eq 31
+      meas tran i_top avg i(vprobe) from=$&t_first to=$&t_last
+      let current[0] = i_top
     end
     if run eq 0
       let freq0[band] = 1e-6/last[0]
@@ -370,7 +369,7 @@ let band_900 = best
 let band_960 = nearest[1]
 
 * ----------------------------------------------------------------------------
-* Supply pushing, head margin and wiring margin
+* Supply pushing, head margin and wired range
 * ----------------------------------------------------------------------------
 
 * Pushing at the band nearest 900 MHz, supply 50 mV either side. These runs
@@ -536,13 +535,19 @@ while cold < 2
   let cold = cold + 1
 end
 
-* Band 31 and fine code 255 with 150 fF more on each ring node, from the
-* running level at the corner's temperature. The ring then runs near 0.65
-* of its bare frequency, and 26 bare periods hold the 14 rising edges down
-* to 0.55.
-let vring_start = vstart[0]
+* Band 31 and fine code 255 on a copy of this run's deck (layout/wiring.py)
+* with what the capacitance-only extraction leaves out. The DCO's vdda is
+* lowered by the drawn supply wiring's drop at the largest DCO current,
+* 3.17 mA at band 31, fine code 255 and the fast corner (i_max_ma of
+* dco_tuning at fast, commit 0ac4328), and by 20 mV of droop. Each ring
+* node is split where the bus meets the banks, with the bus and tap
+* resistance from the drawn lengths between the ring core and each bank.
+* The copy becomes the current circuit, so this run comes last.
+shell python3 $ROOT/layout/wiring.py $ROOT/build/layout/dco.gds --current-ma 3.17 --droop-mv 20 --deck run.sp --out wired.sp
+source wired.sp
+let drop = @vprobe[dc]
+let vring_start = vstart[0] - drop
 alterparam vring_start = $&vring_start
-alterparam cmargin = 150f
 reset
 let level = vsupply[0]
 let j = 0
@@ -562,8 +567,13 @@ tran $&tstep $&tstop 0 $&tstep
 rusage time
 meas tran t_first when v(ckv_cnt)=$&vmid rise=4
 meas tran t_last  when v(ckv_cnt)=$&vmid rise=14
-let f_max_margin_mhz = 10e-6/(t_last - t_first)
-set f_max_margin_mhz = "$&f_max_margin_mhz"
+meas tran i_wired avg i(vprobe) from=$&t_first to=$&t_last
+let f_max_wired_mhz = 10e-6/(t_last - t_first)
+let i_wired_ma = 1000*i_wired
+let drop_mv = 1000*drop
+set f_max_wired_mhz = "$&f_max_wired_mhz"
+set i_wired_ma = "$&i_wired_ma"
+set drop_mv = "$&drop_mv"
 destroy all
 
 let head_vds_mv = 1000*vds[0]
@@ -597,7 +607,11 @@ if found[1] > 0 and above[1] > 0 and below[1] > 0
   echo "head_margin_cold_mv = $&head_margin_cold_mv"
   echo "head_freq_cold_mhz = $&head_freq_cold_mhz"
 end
-echo "f_max_margin_mhz = $f_max_margin_mhz"
+let i_max_ma = 1000*current[0]
+echo "i_max_ma = $&i_max_ma"
+echo "f_max_wired_mhz = $f_max_wired_mhz"
+echo "i_wired_ma = $i_wired_ma"
+echo "wired_drop_mv = $drop_mv"
 let vring_mv = 1000*vstart[0]
 let vring_cold_mv = 1000*vstart[1]
 echo "vring_mv = $&vring_mv"

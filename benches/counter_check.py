@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.counter import counter_samples
 from measure.waveform import read_wrdata
 
-CASES = ["960", "low", "cold"]
+CASES = ["960", "low", "cold", "top"]
 
 # Checked samples a case must give, one per reference gap of the deck
 SAMPLES = 6

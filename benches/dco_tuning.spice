@@ -536,14 +536,15 @@ while cold < 2
 end
 
 * Band 31 and fine code 255 on a copy of this run's deck (layout/wiring.py)
-* with what the capacitance-only extraction leaves out. The DCO's vdda is
-* lowered by the drawn supply wiring's drop at the largest DCO current,
-* 3.17 mA at band 31, fine code 255 and the fast corner (i_max_ma of
-* dco_tuning at fast, commit 0ac4328), and by 20 mV of droop. Each ring
-* node is split where the bus meets the banks, with the bus and tap
-* resistance from the drawn lengths between the ring core and each bank.
-* The copy becomes the current circuit, so this run comes last.
-shell python3 $ROOT/layout/wiring.py $ROOT/build/layout/dco.gds --current-ma 3.17 --droop-mv 20 --deck run.sp --out wired.sp
+* with what the capacitance-only extraction leaves out. The drawn supply
+* wiring's drops at the largest DCO current, 2.34 mA at band 31, fine code
+* 255 and the fast corner (i_max_ma of dco_tuning at fast, commit 86a98d5),
+* lower the DCO's vdda, with 20 mV of droop, and raise its ground. The bias
+* keeps the supply, as it joins vdda outside the DCO. Each ring node is split
+* where the bus meets the banks, with the drawn bus and tap resistance
+* between the ring core and each bank. The copy becomes the current
+* circuit, so this run comes last.
+shell python3 $ROOT/layout/wiring.py $ROOT/build/layout/dco.gds --current-ma 2.34 --droop-mv 20 --deck run.sp --out wired.sp
 source wired.sp
 let drop = @vprobe[dc]
 let vring_start = vstart[0] - drop

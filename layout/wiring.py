@@ -6,8 +6,9 @@
 cell and computes what that leaves out on two paths: the supply wiring from
 the vdda and vss pins to the ring core, and the node bus from the ring core
 to the banks. It then writes a copy of a bench deck whose DCO carries both:
-its vdda lowered by the supply drop, and each ring node split where the bus
-joins the banks, with the bus resistance between the parts.
+its vdda lowered and its ground raised by the drops of the two supply paths
+at a given current, and each ring node split where the bus joins the banks,
+with the bus resistance between the parts.
 """
 
 import argparse
@@ -325,9 +326,11 @@ def wire_cells(lines, network):
     return out, moved
 
 
-def wired_deck(text, cells, drop):
-    """A copy of a run's deck without its control section, on the wired cells and with the DCO's supply lowered."""
-    deck, count = re.subn(r"^\.control\b.*?^\.endc\b[^\n]*\n", "", text, flags=re.M | re.S | re.I)
+def wired_deck(text, cells, drop, rise):
+    """A copy of a run's deck without its control section, on the wired cells, with the DCO's vdda
+    lowered by drop through its current probe and its ground raised by rise."""
+    deck = re.sub(r"\n\+", " ", text)
+    deck, count = re.subn(r"^\.control\b.*?^\.endc\b[^\n]*\n", "", deck, flags=re.M | re.S | re.I)
     if count != 1:
         raise SystemExit(f"the deck has {count} control sections, not one")
     deck, count = re.subn(r"^\.include\s+\"?cells\.spice\"?\s*$", f".include {cells}", deck, flags=re.M | re.I)
@@ -336,6 +339,10 @@ def wired_deck(text, cells, drop):
     deck, count = re.subn(r"^(vprobe\s+vdda\s+vdda_dco\s+)\S+", rf"\g<1>{drop:.6g}", deck, flags=re.M | re.I)
     if count != 1:
         raise SystemExit("the deck has no current probe vprobe from vdda to vdda_dco")
+    deck, count = re.subn(r"^(xdco\s.*\svdda_dco\s+)0(\s+dco\s*)$", rf"\g<1>vss_dco\g<2>\nvground vss_dco 0 {rise:.6g}",
+                          deck, flags=re.M | re.I)
+    if count != 1:
+        raise SystemExit("the deck has no DCO instance xdco on vdda_dco and ground")
     return deck
 
 
@@ -343,7 +350,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Copies a DCO bench deck with its supply drop and bus resistance")
     parser.add_argument("gds", type=Path, help="drawn DCO")
     parser.add_argument("--current-ma", type=float, required=True, help="DCO current for the supply drop")
-    parser.add_argument("--droop-mv", type=float, default=0.0, help="supply droop added to the drop")
+    parser.add_argument("--droop-mv", type=float, default=0.0, help="supply droop added to the vdda drop")
     parser.add_argument("--deck", type=Path, help="deck of the run to copy, beside its cells.spice")
     parser.add_argument("--out", type=Path, help="copy of the deck")
     arguments = parser.parse_args(argv)
@@ -351,13 +358,17 @@ def main(argv=None):
         raise SystemExit("the DCO current must be positive")
 
     top = Top(arguments.gds)
-    ohms, parts = supply_resistance(top)
-    drop = arguments.current_ma * 1e-3 * ohms + arguments.droop_mv * 1e-3
+    _, parts = supply_resistance(top)
+    current = arguments.current_ma * 1e-3
+    drop = current * sum(parts["vdda"].values()) + arguments.droop_mv * 1e-3
+    rise = current * sum(parts["vss"].values())
     for net in ("vdda", "vss"):
         for name, value in parts[net].items():
             print(f"* {net} {name}: {value:.3f} ohm")
-    print(f"supply_ohm = {ohms:.3f}")
-    print(f"supply_drop_mv = {drop * 1e3:.2f}")
+    print(f"supply_vdda_ohm = {sum(parts['vdda'].values()):.3f}")
+    print(f"supply_vss_ohm = {sum(parts['vss'].values()):.3f}")
+    print(f"supply_vdda_drop_mv = {drop * 1e3:.2f}")
+    print(f"supply_vss_rise_mv = {rise * 1e3:.2f}")
     network = bus_network(top)
     for node, resistors in network.items():
         print(f"bus_{node}_ohm = {sum(ohms for _, _, ohms in resistors):.3f}")
@@ -369,7 +380,7 @@ def main(argv=None):
         wired, moved = wire_cells(cells.read_text().splitlines(keepends=True), network)
         wired_cells = arguments.out.with_name(arguments.out.stem + "_cells.spice")
         wired_cells.write_text("".join(wired))
-        arguments.out.write_text(wired_deck(arguments.deck.read_text(), wired_cells.name, drop))
+        arguments.out.write_text(wired_deck(arguments.deck.read_text(), wired_cells.name, drop, rise))
         print(f"* {moved.get('band', 0)} band units and {moved.get('fine', 0)} varactors moved behind the bus")
     return 0
 

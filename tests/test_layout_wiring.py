@@ -175,6 +175,9 @@ DECK = """\
 * run at slow
 .include cells.spice
 vprobe  vdda   vdda_dco 0
+xdco    vbp    band4 band3
++       ckv_tdc ckv_cnt ckv_out vdda_dco 0 dco
+cl_tdc  ckv_tdc 0     10f
 .control
 tran 1p 1n
 .endc
@@ -182,17 +185,20 @@ tran 1p 1n
 """
 
 
-def test_wired_deck_lowers_the_dco_supply():
-    deck = wiring.wired_deck(DECK, "wired_cells.spice", 0.0523)
+def test_wired_deck_lowers_the_dco_supply_and_raises_its_ground():
+    deck = wiring.wired_deck(DECK, "wired_cells.spice", 0.0523, 0.0211)
 
     assert deck.splitlines()[0] == "* run at slow"
     assert ".include wired_cells.spice" in deck
     assert "vprobe  vdda   vdda_dco 0.0523" in deck
+    assert "xdco    vbp    band4 band3        ckv_tdc ckv_cnt ckv_out vdda_dco vss_dco dco" in deck
+    assert "vground vss_dco 0 0.0211" in deck
+    assert "cl_tdc  ckv_tdc 0     10f" in deck
     assert ".control" not in deck and "tran" not in deck
 
 
 @pytest.mark.parametrize("garble", [("vprobe  vdda", "vmeter  vdda"), (".include cells.spice", ".include other.spice"),
-                                    (".endc\n", "")])
+                                    (".endc\n", ""), ("vdda_dco 0 dco", "vdda_dco vss dco")])
 def test_garbled_deck_fails(garble):
     with pytest.raises(SystemExit):
-        wiring.wired_deck(DECK.replace(*garble), "wired_cells.spice", 0.05)
+        wiring.wired_deck(DECK.replace(*garble), "wired_cells.spice", 0.05, 0.02)

@@ -104,7 +104,7 @@ c_wrap0  wrap0 vss 5f
 *          real reference period of 6.9 DCO periods
 *   cold   961.3 MHz at -40 C, with gaps up to 98 periods for wrap counts of
 *          0 to 3 and saturation
-*   top    1662 MHz, the extracted DCO at band 31 and fine code 255 at the
+*   top    1660 MHz, the extracted DCO at band 31 and fine code 255 at the
 *          fast corner, which a band search can reach, with the gaps of
 *          the 960 case
 * Edges of ckr before the first fref edge come from the retimer's power-up
@@ -188,7 +188,7 @@ wrdata counter_cold.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(
 destroy all
 
 * f_max_mhz of dco_tuning at fast, commit 86a98d5, at every corner
-alterparam fckv = 1662meg
+alterparam fckv = 1660meg
 alterparam gap2 = 25.67
 alterparam gap3 = 9.38
 alterparam gap5 = 33.14

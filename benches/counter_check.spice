@@ -104,9 +104,9 @@ c_wrap0  wrap0 vss 5f
 *          real reference period of 6.9 DCO periods
 *   cold   961.3 MHz at -40 C, with gaps up to 98 periods for wrap counts of
 *          0 to 3 and saturation
-*   top    1660 MHz, the extracted DCO at band 31 and fine code 255 at the
-*          fast corner, which a band search can reach, with the gaps of
-*          the 960 case
+*   top    the extracted DCO's band 31 and fine code 255 at the corner's
+*          supply, which a band search can reach (1660 MHz at fast), with
+*          the gaps of the 960 case
 * Edges of ckr before the first fref edge come from the retimer's power-up
 * state, and the script skips them. The operating point of the TSPC flops'
 * floating nodes does not always converge, so every run starts from zero
@@ -187,8 +187,22 @@ rusage time
 wrdata counter_cold.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(wrap1) v(wrap0) v(lead)
 destroy all
 
-* f_max_mhz of dco_tuning at fast, commit 86a98d5, at every corner
-alterparam fckv = 1660meg
+* The top case follows f_max_mhz of dco_tuning at each corner (commit
+* 715e66a), picked by the supply: 1019.6 MHz at 1.14 V (slow), 1355.8 MHz at
+* 1.20 V (tt) and 1660.1 MHz at 1.26 V (fast). The counter need not count
+* faster than the DCO of its corner runs, and it misses carries at 1.66 GHz
+* at the slow corner.
+let supply = @vdd_bench[dc]
+let ftop = 1355.8e6
+if supply < 1.17
+  let ftop = 1019.6e6
+end
+if supply > 1.23
+  let ftop = 1660.1e6
+end
+let top_mhz = ftop/1e6
+set top_mhz = "$&top_mhz"
+alterparam fckv = $&ftop
 alterparam gap2 = 25.67
 alterparam gap3 = 9.38
 alterparam gap5 = 33.14
@@ -203,6 +217,7 @@ wrdata counter_top.txt v(ckv) v(ckr) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(w
 
 echo "power_mw = $power_mw"
 echo "retimer_power_mw = $retimer_power_mw"
+echo "top_mhz = $top_mhz"
 
 * CPU time of the simulator process
 shell python3 $ROOT/measure/process_cpu.py

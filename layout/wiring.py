@@ -277,6 +277,24 @@ def bus_network(top):
     return {node: bus_network_of(top, node) for node in NODES}
 
 
+def path_ohms(resistors, start, end):
+    """Resistance from one net to another along a chain of resistors without loops."""
+    links = {}
+    for first, second, ohms in resistors:
+        links.setdefault(first, []).append((second, ohms))
+        links.setdefault(second, []).append((first, ohms))
+    reached, queue = {start: 0.0}, [start]
+    while queue:
+        net = queue.pop()
+        for other, ohms in links.get(net, ()):
+            if other not in reached:
+                reached[other] = reached[net] + ohms
+                queue.append(other)
+    if end not in reached:
+        raise SystemExit(f"no path from {start} to {end} through the bus")
+    return reached[end]
+
+
 # ----------------------------------------------------------------------------
 # Copies of the netlist and the deck
 # ----------------------------------------------------------------------------
@@ -371,7 +389,9 @@ def main(argv=None):
     print(f"supply_vss_rise_mv = {rise * 1e3:.2f}")
     network = bus_network(top)
     for node, resistors in network.items():
-        print(f"bus_{node}_ohm = {sum(ohms for _, _, ohms in resistors):.3f}")
+        for part in ("band", "fine"):
+            if any(f"{node}_{part}" in (first, second) for first, second, _ in resistors):
+                print(f"bus_{node}_{part}_ohm = {path_ohms(resistors, node, f'{node}_{part}'):.3f}")
 
     if arguments.deck:
         if not arguments.out:

@@ -125,6 +125,16 @@ def test_bus_network_joins_the_parts_in_order(tmp_path):
     assert track == pytest.approx(M3 * 50)
 
 
+def test_path_through_the_bus():
+    chain = [("n1_fine", "n1_bus0", 8.0), ("n1_band", "n1_bus1", 3.0), ("n1_bus0", "n1_bus1", 5.0),
+             ("n1", "n1_bus2", 9.0), ("n1_bus1", "n1_bus2", 1.0)]
+
+    assert wiring.path_ohms(chain, "n1", "n1_band") == pytest.approx(13.0)
+    assert wiring.path_ohms(chain, "n1", "n1_fine") == pytest.approx(23.0)
+    with pytest.raises(SystemExit):
+        wiring.path_ohms(chain[:2], "n1", "n1_fine")
+
+
 def test_unlabelled_or_doubled_wiring_fails(tmp_path):
     with pytest.raises(SystemExit):
         wiring.bus_taps(drawn(tmp_path, swap_label=True), "n0")

@@ -92,7 +92,7 @@ gap is shorter than 11 periods and after the last edge of the 345 MHz and
 cold cases. The sample instant
 is therefore the real one, and every bit of the count changes between
 samples. The counts and wrap bits are loaded with 5 fF each and ckr with
-30 fF. The deck runs three cases and writes the waveforms of each for
+30 fF. The deck runs four cases and writes the waveforms of each for
 ``benches/counter_check.py``, which reads them with ``measure/counter.py``.
 
 The cases are listed below.
@@ -117,11 +117,19 @@ The cases are listed below.
      - 961.3 MHz
      - -40 C
      - 19.23, 32.61, 97.86, 6.91, 63.52, 12.52
+   * - ``top``
+     - 1660 MHz
+     - corner's
+     - 19.23, 25.67, 9.38, 6.91, 33.14, 12.52
 
 The 345 MHz case is the lowest band at the slow corner. Its gaps lie near
 the real reference period there (6.9 DCO periods). The cold case at the
 slow corner is ss, 1.14 V and -40 C, and its gaps give wrap counts of 0 to 3,
-and a saturated count after 98 periods.
+and a saturated count after 98 periods. The top case is the highest
+frequency that the extracted DCO reaches, band 31 and fine code 255 at the
+fast corner (``f_max_mhz`` 1660.06 MHz, ``dco_tuning`` at fast, commit
+86a98d5), which the band search can probe. It runs at every corner with
+the gaps of the 961.3 MHz case, with ckv from the same pulse source.
 
 For every sample the script counts the rising edges of ckv between the
 previous ckr rising edge and this one, in the waveform. The count must move
@@ -142,9 +150,9 @@ expected wrap counts over all cases do not include 0, 1, 2 and 3.
    * - Figure
      - Definition
    * - ``count_errors``
-     - Samples whose count is off, over all three cases
+     - Samples whose count is off, over all four cases
    * - ``wrap_errors``
-     - Samples whose wrap count is off, over all three cases
+     - Samples whose wrap count is off, over all four cases
    * - ``power_mw``
      - Counter supply power over the 961.3 MHz case
    * - ``retimer_power_mw``

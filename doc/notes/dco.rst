@@ -212,8 +212,16 @@ The figures are listed below.
      - The same at -40 C, with the band stepped from there until the
        frequency crosses 960 MHz, taking the band nearest 960 MHz. Nothing
        is printed unless the bands tried lie on both sides of 960 MHz.
-   * - ``f_max_margin_mhz``
-     - Band 31 and fine code 255 with 150 fF more on each ring node
+   * - ``i_max_ma``
+     - DCO supply current at band 31 and fine code 255, bias excluded
+   * - ``f_max_wired_mhz``
+     - Band 31 and fine code 255 with the drawn supply drop and node bus
+       resistance (Section 5.9)
+   * - ``i_wired_ma``, ``wired_drop_mv``
+     - DCO supply current of that run, and the drop on its ``vdda``
+   * - ``supply_*``, ``bus_*``
+     - Resistance and drops of the drawn wiring, printed by
+       ``layout/wiring.py`` (Section 5.9)
    * - ``vring_mv``, ``vring_cold_mv``
      - Running level of ``vring`` at band 31 and fine code 0, at the
        corner's temperature and at -40 C
@@ -225,16 +233,22 @@ period, because the ring can run slower at -40 C, and a run whose measures
 fail is never taken. A band without a code 128 run takes the mean of its
 code 0 and code 255 frequencies in place of it. The two supply pushing runs
 keep ten measured cycles in 16 periods, because their supply starts 50 mV
-off the level that the ring's supply was started at. The wiring margin
-comes from three capacitors (``cw_margin*``) on the ring nodes, at 1 aF
-until the last run sets them to 150 fF with ``alterparam``. That run lasts
-26 periods of band 31 at code 255 and measures ten cycles. The copy of the
+off the level that the ring's supply was started at. The copy of the
 head in the deck must keep the geometry of ``xhead``.
 
+The last run is band 31 at code 255 on a wired copy of the run's own deck
+(Section 5.9). ``layout/wiring.py`` writes the copy and its cells from the
+run's ``run.sp`` and ``cells.spice``, the deck loads it with ``source``, and
+the run lasts 26 periods of band 31 and measures ten cycles from the ring
+supply's running level less the drop. The copy replaces the circuit, so
+this run comes last. A missing file or a deck that does not match stops
+the script, and the run then prints no ``f_max_wired_mhz``.
+
 One run takes 64 sweep transients, 5 to 7 at code 128 and 8 or 9 more
-analyses for the last figures, about 44,000 time points in all. It took 199 to
-220 s of CPU at tt, slow and fast, against 431 to 504 s for the bench
-before (Section 4.3). Most of the time goes into the PSP models of the DCO,
+analyses for the last figures, about 44,000 time points in all. On the
+schematic it took 199 to 220 s of CPU at tt, slow and fast, against 431 to
+504 s for the bench before (Section 4.3). On the joined extracted netlist,
+with the wired run, it took 161 to 177 s (Section 6.4). Most of the time goes into the PSP models of the DCO,
 the bias and the 26 driver inverters, at about 3.6 Newton iterations a
 point. The KLU solver gave no gain on this circuit (5.3 against 5.1 s for
 one 1100-point run), since the model evaluation takes 93 % of the time.
@@ -250,7 +264,7 @@ start from it, because a supply step at the start reaches ``vbp`` through the
 head's gate-drain capacitance and drifts the period for microseconds behind
 the bias filter. One transient of 280 ns then
 steps the fine code through 127, 128, 127, 63, 64 and 63, at 60, 100, 140,
-200 and 240 ns, with a time step of at most 1/100 of the period at code
+200 and 240 ns, with a time step of at most 1/200 of the period at code
 127. The deck writes ``v(ckv_out)`` and the code sources to
 ``dco_step.txt``, and ``benches/dco_step.py`` reads it with
 ``measure/kick.py``.
@@ -278,10 +292,14 @@ carries (127 to 128, 128 to 127, 63 to 64 and 64 to 63).
    * - ``band_900``
      - Band used, nearest 900 MHz at fine code 127
 
-A time step of 1/50 of the period leaves about 0.3 ps of timing noise on
-each edge, close to the period LSB of 0.41 ps at the slow corner, and the
-settling times then read tens of nanoseconds. At 1/100 the period of a
-settled ring repeats within 0.1 ps. One run takes 3 to 4 minutes of CPU.
+The settling time compares single periods with a band one LSB wide, so
+the time step must resolve a small part of the period LSB (0.26 to 0.35 ps
+on the extracted DCO). At 1/50 of the period the edges carry about 0.3 ps
+of timing noise and the settling times read tens of nanoseconds. At 1/100
+the settled periods still scatter by 0.34 LSB rms, and a period that strays
+past one LSB well after the step reads as late settling (5.39 ns at fast,
+Section 4.2). At 1/200 the scatter is 0.03 to 0.06 LSB rms. One run takes
+about 3 to 4 minutes of CPU.
 
 4 Results
 ---------
@@ -583,11 +601,78 @@ limit.
 4.2 Code steps
 ~~~~~~~~~~~~~~
 
-The figures below come from ``benches/dco_step.spice`` and
-``benches/dco_step.py``, run with ngspice 45 in a scratch folder in the
-same way as the earlier tuning runs, one thread a run. Kicks are in DCO
-cycles and positive when the ring gained phase. The 127 to 63 step is a
-single bit and is not a carry.
+The figures below come from ``signoff sim signoff/kitdcsynth.toml dco_step
+--corner C`` on the extracted DCO at 1/200 of a period, on commit 0ac4328
+(slow and fast) and 86a98d5 (tt), whose bench and joined netlist are the
+same, two runs at a time. Kicks are in DCO cycles and positive when the
+ring gained phase. The 127 to 63 step is a single bit and is not a carry.
+CPU is ``deck_cpu_s``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 9 9 9 9 9 11 11 9
+
+   * - Corner
+     - Band
+     - 127 to 128
+     - 128 to 127
+     - 63 to 64
+     - 64 to 63
+     - 127 to 63
+     - ``carry_kick_cycles``
+     - ``code_settle_ns``
+     - CPU
+   * - tt
+     - 22
+     - 0.0062
+     - 0.0054
+     - 0.0042
+     - 0.0004
+     - 0.0038
+     - 0.0062
+     - 2.326
+     - 182 s
+   * - slow
+     - 29
+     - 0.0012
+     - -0.0071
+     - -0.0012
+     - 0.0149
+     - 0.0059
+     - 0.0149
+     - 2.097
+     - 219 s
+   * - fast
+     - 11
+     - -0.0016
+     - -0.0077
+     - 0.0019
+     - -0.0015
+     - -0.0087
+     - 0.0077
+     - 1.877
+     - 219 s
+
+The carries settle in 0 to 2.33 ns (a step whose periods never leave the
+one-LSB band after it reads 0). The period LSB from the 127 to 63 step is
+0.287, 0.346 and 0.263 ps at tt, slow and fast. Both rows are met at every
+corner.
+
+The clean-clone CI run of commit 91cdf2d, at 1/100 of a period, read
+``code_settle_ns`` 2.250, 2.645 and 5.391 ns at tt, slow and fast, and the
+fast figure missed the 5 ns row. The miss was first put down to the drawn
+bit-node wiring (69 to 318 fF, Section 6.3), on the view that the bit nodes
+no longer share one time constant. The cause was the time step. At 1/100
+the settled periods scatter by 0.34 LSB rms, so single periods long after
+the step still stray past one LSB. The same netlist at 1/200 (commit
+cca4629) read 1.965 ns at fast and 2.226 ns at tt, and the bench now runs
+at 1/200 at every corner (Section 3.2).
+
+The schematic runs of the earlier cell, whose large bits settled in
+nanoseconds (Section 5.7), are listed below. They come from the bench at
+1/100 of a period, run with ngspice 45 in a scratch folder in the same way
+as the earlier tuning runs, with the ring's supply started at
+vdd - 0.15 V.
 
 .. list-table::
    :header-rows: 1
@@ -623,47 +708,12 @@ single bit and is not a carry.
      - 0.465
      - 22.3
      - 166 s
-   * - current, tt
-     - 19
-     - 0.006
-     - 0.036
-     - -0.002
-     - 0.002
-     - -0.001
-     - 0.036
-     - 2.1
-     - 225 s
-   * - current, slow
-     - 26
-     - 0.003
-     - 0.038
-     - 0.014
-     - -0.005
-     - 0.018
-     - 0.038
-     - 2.4
-     - 159 s
-   * - current, fast
-     - 10
-     - 0.000
-     - -0.001
-     - 0.004
-     - 0.007
-     - 0.008
-     - 0.0065
-     - 1.7
-     - not read
 
-The tt and slow rows come from runs that started the ring's supply at
-vdd - 0.15 V. The fast row comes from ``signoff sim signoff/kitdcsynth.toml
-dco_step --corner fast`` (2026-12-20, 23:41) with the supply started at its
-running level. The same bench with the supply started at vdd - 0.15 V at
-fast gave a settling time of 39.9 ns, all of it the slow drift of ``vbp``
-and none of it the code step. The period LSB from the 127 to 63 step is
-0.33 ps at tt and 0.41 ps at the slow corner on the earlier cell, and
-0.34 ps, 0.40 ps and 0.30 ps at tt, slow and fast on the current one. Every
-carry of the current cell settles within 2.5 ns, against up to 22 ns
-before.
+The period LSB from the 127 to 63 step was 0.33 ps at tt and 0.41 ps at
+the slow corner on the earlier cell. At the fast corner the same bench with
+the supply started at vdd - 0.15 V gave a settling time of 39.9 ns, all of
+it the slow drift of ``vbp`` and none of it the code step, so the bench
+starts the supply at its running level.
 
 4.3 CPU of the tuning bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -685,8 +735,8 @@ below (Section 3.1).
   with four measured cycles.
 - The two running-level runs last 20 ns in place of 30 ns, and the first
   sweep run lasts 9 periods of the first of them in place of 18 ns.
-- The wiring margin run lasts 26 periods of band 31 at code 255 in place
-  of 32.
+- The wiring margin run (since retired, Section 5.9) lasted 26 periods of
+  band 31 at code 255 in place of 32.
 
 Band 31 at code 255 and the supply pushing runs keep ten cycles in 16
 periods, and every band is still read at codes 0 and 255.
@@ -920,15 +970,12 @@ period of a band exceeds that of the band above it by at most 13.6 % with
 the fault at the slow corner (7.8 % without), against the window's limit
 of about 18 %.
 
-The step bench (``dco_step``) was left as it is. It takes 40,191 points a
-run, and its 280 ns step run at 1/100 of a period holds 25,142 of them and
-is what the kick and settling fits read. Shorter band-search and
-running-level runs would save less than a tenth of the time, and a shorter
-search window can move the band choice where two bands lie near 900 MHz.
-Its run at tt on commit cff588b took 177 s of user time, of which 0.7 s is
-the post script. ngspice printed 66.4 s before the reset and 111.0 s for
-the step run after it, and ``doc/cpu_times.py`` reads 111 s, because it
-takes a new circuit only where the printed figure falls.
+The step bench (``dco_step``) keeps its band search and running-level
+runs. At 1/200 of a period its 280 ns step run holds 49,184 to 50,972
+points, against about 25,000 at 1/100, and takes about 100 s of the 182 to 219 s
+of a run (Section 4.2). Shorter band-search and running-level runs would
+save less than a quarter of the time, and a shorter search window can move
+the band choice where two bands lie near 900 MHz.
 
 5 Design notes
 --------------
@@ -1044,10 +1091,14 @@ above the 0.28 MHz allowed at 900 MHz. Every varactor was narrowed
 by 3 % (LSB w=0.475u), which gave the figures of Section 4.
 
 The kick that remains on the current cell (0.036 cycle at tt and 0.038
-cycle at the slow corner, Section 4.2) comes mostly from one ring period
-that is tens of picoseconds short or long right at the step (1062 ps among
-1106 ps at 128 to 127, slow), while the bit nodes are still moving. Its
-size and sign appear to depend on the ring phase at the step. The cell
+cycle at the slow corner on its schematic at 1/100 of a period, and 0.0062
+to 0.0149 cycle on the extracted DCO, Section 4.2) comes mostly from one
+ring period that is tens of picoseconds short or long right at the step
+(1062 ps among 1106 ps at 128 to 127, slow, schematic), while the bit nodes
+are still moving. Its size and sign appear to depend on the ring phase at
+the step. The extracted DCO's kick at tt read 0.0373 cycle before the
+junction fix of Section 6.3 and 0.0062 after it, with the ring 0.3 %
+faster. The cell
 before the 3 % narrowing gave -0.012 cycle at the same step, against
 +0.038 after it, and its ring ran 3.7 MHz slower, so it reached the step at
 100 ns about 0.4 cycle later in phase. A likely cause, not yet confirmed,
@@ -1115,24 +1166,159 @@ see a lower ring swing. Three resizes toward a saturated head were run
 buffer's duty cycle row and the band overlap at ss, 1.14 V and -40 C, so
 the triode head stays and the rows are listed as open.
 
-5.9 Wiring margin
-~~~~~~~~~~~~~~~~~
+5.9 Range with the supply and bus resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With 150 fF more on each ring node, band 31 at fine code 255 reaches
-1161.1 MHz at tt but only 871.8 MHz at the slow corner, against 960 MHz
-(Section 4.1). From the tt figures the node capacitance at band 31 is about
-280 fF, so the slow corner needs about 10 % more drive for the same
-capacitance. The ring was not resized. By the same estimate (not run),
-ring devices 15 % wider would raise the margin case by about 11 %, but they
-would also raise ``f_min_mhz`` at the fast corner by about 13 %, past the
-720 MHz limit (671.7 MHz today). Keeping ``f_min_mhz`` needs larger band
-units, which lowers the overlap at the slow corner (33.3 %) below 25 %, and
-a larger fine bank to restore it raises ``fine_lsb_mhz`` at tt (0.2757 MHz)
-past 0.28 MHz. With a saturated head the fast corner's ``f_min_mhz``
-follows the head current rather than the ring's strength, so the ring can
-be widened. Attempts 1 and 2 met the margin case this way (1010.7 and
-985.7 MHz at the slow corner, Section 5.10) but lost coverage at -40 C,
-and attempt 3 gave 819.1 MHz. The row is listed as open.
+The extraction is capacitance only, so ``f_max_mhz`` leaves out the
+resistance of the supply wiring and of the node bus. The row
+``dco_range_margin`` (at least 960 MHz at the slow corner) reads band 31
+at fine code 255 with both. ``layout/wiring.py`` reads the drawn top cell
+and computes the resistances below, with the sheet and via resistance of
+the high-end corner of the kit's Magic extraction rules (Metal1 0.135 and
+Metal2 to Metal5 0.103 ohm per square, 20 ohm per Via3 cut). The rules
+give no temperature coefficient, so none is applied. Current enters each
+ring where the top cell labels it (the middle of its top side), and each
+ring is taken both ways round, in parallel, along its centre line. The
+supply wiring is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15
+
+   * - Path
+     - Drawn
+     - Ohm
+   * - ``vdda`` ring
+     - Metal3, 4 um wide, pin to the ring core's strap
+     - 4.261
+   * - ``vdda`` strap
+     - Metal3, 10 um by 24.9 um, ring to the ring core
+     - 0.257
+   * - ``vss`` ring
+     - Metal1 to Metal4 stacked, 4 um wide, pin to the column
+     - 1.516
+   * - ``vss`` column
+     - Metal4, 2 um wide, 130.3 um from the ring to the ring core's port
+     - 6.710
+   * - ``vss`` bridge
+     - Metal4 to the ring core's port, and its 27 Via3 cuts
+     - 0.798
+
+Nearly all of the DCO's current flows through the ring core. The largest
+is 2.34 mA, at band 31 and fine code 255 at the fast corner (``i_max_ma``,
+``dco_tuning`` at fast, commit 86a98d5), and it gives 10.6 mV on the
+``vdda`` path and 21.1 mV on the ``vss`` path. The wired run lowers the
+DCO's ``vdda`` by 30.6 mV (10.6 mV and 20 mV of droop) and raises its
+ground by 21.1 mV. The bias keeps the supply, because it joins ``vdda``
+outside the DCO in ``pll_analog`` and its filter holds ``vbp`` through a
+fast droop, so the head loses the drop from its gate drive.
+
+Each ring node runs on a Metal3 track 1 um wide, and each part drops to it
+on Metal4 (1 um for the ring core and the fine bank, 2.4 um for the band
+bank) with a Via3 array at both ends. The resistance from the ring core's
+port to each bank's port is listed below. The cuts take 11.7 ohm of each
+path to the band bank and 16.7 ohm of the path to the fine bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20
+
+   * - Node
+     - Bank
+     - Ohm
+   * - ``n0``
+     - band bank, 65.9 um along the track
+     - 20.14
+   * - ``n1``
+     - band bank, 13.1 um along the track
+     - 14.46
+   * - ``n1``
+     - fine bank, 80.3 um along the track
+     - 26.97
+   * - ``n2``
+     - band bank, 39.7 um along the track
+     - 16.96
+
+In the wired copy of the netlist the band bank's MIM units and the fine
+bank's varactors move to a node of their own behind these resistors, and
+the ring core keeps the node. Every wiring capacitor of the node stays on
+the ring core's side, where the resistors cannot shield it, because the
+extraction gives no position for it. The ring core's own node tracks and
+the resistance inside the parts are left out.
+
+The figures of ``signoff sim signoff/kitdcsynth.toml dco_tuning --corner C``
+on commit 715e66a are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - ``f_max_mhz``
+     - ``f_max_wired_mhz``
+     - Change
+     - ``i_wired_ma``
+   * - tt
+     - 1355.75
+     - 1239.22
+     - -8.6 %
+     - 1.644
+   * - slow
+     - 1019.64
+     - 937.07
+     - -8.1 %
+     - 1.217
+   * - fast
+     - 1660.06
+     - 1488.36
+     - -10.3 %
+     - 1.977
+
+The parts were taken apart at the slow corner in scratch runs of the slow
+run's wired copy (ngspice 45 with the kit's ``.spiceinit``, one run of
+26 periods each, band 31 and fine code 255), as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - MHz
+     - Change
+   * - Capacitance-only extraction
+     - 1019.49
+     -
+   * - Bus resistance alone
+     - 1022.15
+     - +0.26 %
+   * - ``vdda`` lowered by 30.6 mV alone
+     - 963.47
+     - -5.5 %
+   * - ``vdda`` lowered and ground raised by 21.1 mV
+     - 934.89
+     - -8.3 %
+   * - All, as ``f_max_wired_mhz``
+     - 937.07
+     - -8.1 %
+
+The bus resistance raises the frequency a little, because it shields the
+banks' capacitance from the ring while the next stage's gate sits in the
+ring core, so the supply sets the figure. At the slow corner band 31
+reaches 937.1 MHz, 2.4 % short of 960 MHz, so ``dco_range_margin`` is
+missed. The head works in triode (Section 5.8), so
+the ring follows the head's gate drive, and the supply pushing is 121 MHz
+per 100 mV at slow. The ``vss`` column carries the whole ring current
+130 um on 2 um of Metal4 and holds half of the supply resistance. A wider
+column, or a ``vss`` strap from the ring core to the near side of the ring
+as ``vdda`` has, would remove most of it, but the drawing is unchanged
+here.
+
+The row replaces ``dco_margin``, which added 150 fF to each ring node for
+the wiring before the layout. On the extracted DCO, whose nodes already
+carry their drawn wiring, that case counted the wiring twice, and it was
+retired. Its figures (``f_max_margin_mhz`` in Sections 4.1, 5.10 and 6.4,
+712.4 MHz at slow on the extracted DCO of commit 8106a3a) are those of the
+retired case.
 
 5.10 Attempts at a saturated head
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1549,12 +1735,18 @@ signoff/dco.toml dco -D merged=``) holds every finger and unit as a device of
 its own, 1333 in all, and simulated seven times slower than the schematic
 (817 s of CPU for ``dco_tuning`` at slow, against 115 s). ``layout/parallel.py``
 joins the devices of one kind and size on the same nets into one instance
-with ``m``, averages their junction areas so that the totals stay Magic's,
-drops the 167 dummies and keeps all 452 wiring capacitors. The joined
+with ``m``, drops the 167 dummies and keeps all 452 wiring capacitors. The
+joined device's junction areas and perimeters are the means over its
+fingers, taken net by net, so each net keeps Magic's total. Magic names
+either diffusion of a finger its drain, and a finger turned against the
+joined device brings its drain area to the joined source. Every net of the
+joined netlist carries exactly Magic's junction area and perimeter but
+``vss``, which loses those of the dummies. The joined
 netlist has the schematic's 112 devices, and signoff matches it against the
 schematic (``extracted`` in both configurations). On the first drawing at
 slow, Magic's own netlist and the joined one read f_max 991.9 and 986.5 MHz,
-f_min 319.3 and 319.0 MHz and an overlap of 14.0 and 15.1 %.
+f_min 319.3 and 319.0 MHz and an overlap of 14.0 and 15.1 %, while the
+join still summed the junctions by name (Section 6.5).
 
 The wiring capacitance of the main nets (sum of the extracted capacitors on
 the net, commit 8106a3a) is listed below. The three ring nodes differ by
@@ -1588,37 +1780,54 @@ tap.
 6.4 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of the tuning bench on the extracted DCO (commit 8106a3a) are
-listed below.
+The figures of ``signoff sim signoff/kitdcsynth.toml dco_tuning --corner C``
+on the extracted DCO of commit 715e66a, with the junctions of Section 6.3
+on their nets, are listed below, two runs at a time on a shared machine.
+CPU is ``deck_cpu_s``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 15 15 15 15 15
+   :widths: 16 12 12 12 12 10 12 14
 
    * - Corner
      - f_min (MHz)
      - f_max (MHz)
      - Overlap (%)
      - Fine LSB (MHz)
+     - ``band_900``
+     - ``head_margin_mv``
      - CPU (s)
    * - tt
-     - 526.4
-     - 1349.3
-     - 46.0
-     - 0.240
-     - 114.4
+     - 526.97
+     - 1355.75
+     - 45.96
+     - 0.2408
+     - 22
+     - -158.9
+     - 173.6
    * - slow
-     - 368.8
-     - 1013.9
-     - 33.9
-     - 0.298
-     - 108.9
+     - 369.23
+     - 1019.64
+     - 32.97
+     - 0.2756
+     - 29
+     - -280.3
+     - 160.9
    * - fast
-     - 699.0
-     - 1653.4
-     - 58.7
-     - 0.212
-     - 115.4
+     - 699.66
+     - 1660.06
+     - 58.13
+     - 0.2124
+     - 12
+     - -29.5
+     - 177.1
+
+Before the junction fix (commit 8106a3a) the same bench read f_min 526.4,
+368.8 and 699.0 MHz, f_max 1349.3, 1013.9 and 1653.4 MHz and an overlap of
+46.0, 33.9 and 58.7 % at tt, slow and fast. The fix raised f_max by 0.40 to
+0.57 % and f_min by about 0.1 %, and lowered the overlap at slow by 0.97
+points. The cold head margin at slow is -86.8 mV (154.8 mV across the head
+against a ``vdss`` of 241.6 mV at 951.3 MHz).
 
 The crossings of ``benches/crossings.toml`` were run on the extracted DCO
 of commit 8106a3a as well (``signoff sim benches/crossings.toml dco_tuning
@@ -1666,19 +1875,19 @@ of commit 8106a3a as well (``signoff sim benches/crossings.toml dco_tuning
 
 Every crossing covers 720 to 960 MHz with an overlap of at least 25 %. The
 least is 27.3 % at ss, -40 C, where the band steps are largest against the
-fine range, and the wiring-margin case misses 960 MHz at both ss crossings.
+fine range. The crossings were not run again after the junction fix, and
+their ``f_max_margin_mhz`` is the retired case of Section 5.9.
 
 The extracted ring runs at 0.72 to 0.92 of the bare schematic's frequency,
 the lowest ratio at band 31, where the wiring is the largest part of the
 node's load. At the slow corner 960 MHz is reached only in band 31, with
-5.6 % to spare, and at the fast corner band 0 lies 2.9 % under 720 MHz.
-The wiring-margin case (150 fF more on each node) reads 712.4 MHz at slow,
-so ``dco_margin`` stays missed. The head is still in triode at every corner
-(``head_margin_mv`` -159, -280 and -30 mV at tt, slow and fast).
+6.2 % to spare on the capacitance-only extraction, and with the supply and
+bus resistance it is missed by 2.4 % (Section 5.9). At the fast corner band
+0 lies 2.8 % under 720 MHz. The head is still in triode at every corner.
 
 The ratio of the extracted to the schematic frequency of each band is listed
 below, from ``signoff sim signoff/dco.toml dco_tuning`` on the extracted DCO
-of commit 8106a3a and ``signoff sim signoff/kitdcsynth.toml dco_tuning
+of commit 8106a3a, before the junction fix, and ``signoff sim signoff/kitdcsynth.toml dco_tuning
 --schematic`` on the same cell (run on c67e941, whose schematic is the
 same), one corner a run.
 
@@ -1992,6 +2201,13 @@ configuration) before they were placed.
   at the same time, and both builds stopped on each other's half-written
   files. ``layout/dco.py`` now gives the library a temporary folder of its
   own, and six drawings at once all finished.
+- **Junctions joined by name.** The first joined netlist summed ``ad`` and
+  ``as`` by name. Where Magic had named a finger's source its drain, the
+  ring devices' source area went to the ring nodes, and ``n0`` to ``n2``
+  carried 9.9 % more junction area and 12 % more perimeter than Magic's
+  netlist, so ``f_max_mhz`` read 0.4 to 0.6 % low. Areas and perimeters now
+  follow their nets (Section 6.3), and ``tests/test_layout_parallel.py``
+  joins a turned finger of unequal junctions in both orders.
 - **Minimum areas and wide-line space.** Lone via pads (M2.d, M3.d), tracks
   at the narrow-line space next to wide ones (M3.e), a pSD notch between
   three close PMOS (pSD.b) and Via1 arrays drawn twice on one bar (V1.a)
@@ -2009,12 +2225,13 @@ The following items are not yet done or not yet met.
   current that tracks the ring (a replica of its operating point) in place
   of the resistor, taps resized for a ring swing near 0.85 V and a fine
   bank with more range at low swing are the untried parts of that fix.
-- ``f_max_margin_mhz`` at the slow corner is 712.4 MHz against 960 MHz on
-  the extracted DCO (871.8 MHz on the schematic, Section 5.9), so
-  ``dco_margin`` is missed.
-- On the extracted DCO, 960 MHz at slow is reached with 5.6 % to spare and
-  720 MHz at fast with 2.9 %, and the least overlap of the crossings is
-  27.3 % at ss, -40 C (Section 6.4).
+- ``f_max_wired_mhz`` at the slow corner is 937.1 MHz against 960 MHz, with
+  the drawn supply drop at the fast corner's current, 20 mV of droop and
+  the node bus resistance (Section 5.9), so ``dco_range_margin`` is missed.
+  The ``vss`` column of the drawing holds half of the supply resistance.
+- On the capacitance-only extraction, 960 MHz at slow is reached with 6.2 %
+  to spare and 720 MHz at fast with 2.8 %, and the least overlap of the
+  crossings is 27.3 % at ss, -40 C, before the junction fix (Section 6.4).
 - The step bench samples one ring phase for each step, and the kick at a
   carry depends on that phase (Section 5.7). The worst case over the phase
   is not known, and the loop has not been rerun on the current cell.

@@ -118,7 +118,7 @@ The cases are listed below.
      - -40 C
      - 19.23, 32.61, 97.86, 6.91, 63.52, 12.52
    * - ``top``
-     - 1660 MHz
+     - 1019.6 to 1660.1 MHz
      - corner's
      - 19.23, 25.67, 9.38, 6.91, 33.14, 12.52
 
@@ -126,10 +126,13 @@ The 345 MHz case is the lowest band at the slow corner. Its gaps lie near
 the real reference period there (6.9 DCO periods). The cold case at the
 slow corner is ss, 1.14 V and -40 C, and its gaps give wrap counts of 0 to 3,
 and a saturated count after 98 periods. The top case is the highest
-frequency that the extracted DCO reaches, band 31 and fine code 255 at the
-fast corner (``f_max_mhz`` 1660.06 MHz, ``dco_tuning`` at fast, commit
-86a98d5), which the band search can probe. It runs at every corner with
-the gaps of the 961.3 MHz case, with ckv from the same pulse source.
+frequency that the extracted DCO reaches at the corner, band 31 and fine
+code 255, which the band search can probe. Its frequency is the
+``f_max_mhz`` of ``dco_tuning`` on commit 715e66a (1019.6, 1355.8 and
+1660.1 MHz at slow, tt and fast), picked by the corner's supply, and it
+runs with the gaps of the 961.3 MHz case, with ckv from the same pulse
+source. A crossing takes the value of its supply, so at ff, 1.14 V and
+125 C the case runs at 1019.6 MHz, below that DCO's top.
 
 For every sample the script counts the rising edges of ckv between the
 previous ckr rising edge and this one, in the waveform. The count must move
@@ -166,37 +169,42 @@ supplies up.
 ---------
 
 The figures below come from ``signoff sim signoff/kitdcsynth.toml
-counter_check --corner C`` on commit 521d0fe. Power is at 961.3 MHz. CPU is
-the user time of the whole ``signoff sim`` run on one core, on a machine
-that ran other simulations at the same time (Section 5).
+counter_check --corner C`` on commit e887cc0, two runs at a time on a
+machine that ran other simulations as well. Power is at 961.3 MHz. CPU is
+``deck_cpu_s``, and the top case took 37 to 62 s of it (ngspice's analysis
+time of that case).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Top case
      - ``count_errors``
      - ``wrap_errors``
      - ``power_mw``
      - ``retimer_power_mw``
      - CPU
    * - tt, 1.20 V, 25 C
+     - 1355.8 MHz
      - 0
      - 0
      - 0.176
      - 0.026
-     - 233 s
+     - 207 s
    * - slow: ss, 1.14 V, 125 C, wcs
+     - 1019.6 MHz
      - 0
      - 0
      - 0.157
      - 0.023
-     - 206 s
+     - 209 s
    * - fast: ff, 1.26 V, -40 C, bcs
+     - 1660.1 MHz
      - 0
      - 0
      - 0.202
      - 0.030
-     - 294 s
+     - 295 s
 
 The budget is 0.4 mW at 900 MHz. The bench took 155 s of CPU at tt before
 the cases and the wrap count were added.
@@ -243,7 +251,8 @@ one run on one core, which is an elapsed time.
      - 0.030
      - 329 s
 
-Every crossing gives no count or wrap error.
+Every crossing gives no count or wrap error. The crossings predate the top
+case.
 
 4 Failures met
 --------------
@@ -266,6 +275,11 @@ The first clock buffer (0.4/0.6 um then 1.2/1.8 um) gave the flops edges of
 74 ps and a delay of 96 ps at the typical corner, which would pass 100 ps at
 the slow corner. It was widened to 0.6/0.9 um and 2.4/3.6 um, which gives
 58 ps edges at the slow corner.
+
+The first top case ran at 1660 MHz at every corner. At the slow corner
+two of its six samples missed the wrap from 31 to 0 in bit 4 and in the
+wrap count (a count 16 high, a wrap count one low, ``counter_check`` at
+slow, commit 715e66a), where the DCO reaches only 1019.6 MHz. The case now follows the DCO's top frequency at each corner.
 
 The first bench counted one error at the slow corner. The retimer's power-up
 state gave a ckr pulse in the first nanosecond, and the bench read that as

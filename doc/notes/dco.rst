@@ -298,8 +298,9 @@ on the extracted DCO). At 1/50 of the period the edges carry about 0.3 ps
 of timing noise and the settling times read tens of nanoseconds. At 1/100
 the settled periods still scatter by 0.34 LSB rms, and a period that strays
 past one LSB well after the step reads as late settling (5.39 ns at fast,
-Section 4.2). At 1/200 the scatter is 0.03 to 0.06 LSB rms. One run takes
-about 3 to 4 minutes of CPU.
+Section 4.2). At 1/200 the scatter is 0.03 to 0.06 LSB rms. A run at
+1/200 took 182 to 219 s of CPU, and one at 1/100 at tt on the same netlist
+took 113.5 s (and read 2.344 ns).
 
 4 Results
 ---------

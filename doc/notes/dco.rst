@@ -248,9 +248,9 @@ One run takes 64 sweep transients, 5 to 7 at code 128 and 8 or 9 more
 analyses for the last figures, about 44,000 time points in all. On the
 schematic it took 199 to 220 s of CPU at tt, slow and fast, against 431 to
 504 s for the bench before (Section 4.3). On the joined extracted netlist,
-with the wired run, it took 161 to 177 s (Section 6.4). Most of the time goes into the PSP models of the DCO,
-the bias and the 26 driver inverters, at about 3.6 Newton iterations a
-point. The KLU solver gave no gain on this circuit (5.3 against 5.1 s for
+with the wired run, it took 161 to 177 s (Section 6.4). Most of the time
+goes into the PSP models of the DCO, the bias and the 26 driver inverters,
+at about 3.6 Newton iterations a point. The KLU solver gave no gain on this circuit (5.3 against 5.1 s for
 one 1100-point run), since the model evaluation takes 93 % of the time.
 
 3.2 Step bench
@@ -296,11 +296,13 @@ The settling time compares single periods with a band one LSB wide, so
 the time step must resolve a small part of the period LSB (0.26 to 0.35 ps
 on the extracted DCO). At 1/50 of the period the edges carry about 0.3 ps
 of timing noise and the settling times read tens of nanoseconds. At 1/100
-the settled periods still scatter by 0.34 LSB rms, and a period that strays
-past one LSB well after the step reads as late settling (5.39 ns at fast,
-Section 4.2). At 1/200 the scatter is 0.03 to 0.06 LSB rms. A run at
-1/200 took 182 to 219 s of CPU, and one at 1/100 at tt on the same netlist
-took 113.5 s (and read 2.344 ns).
+the settled periods still scatter by up to 0.34 LSB rms, and a period that
+strays past one LSB well after the step reads as late settling (5.39 ns at
+fast, Section 4.2). At 1/200 they scatter by 0.03 to 0.07 LSB rms at tt,
+slow and fast, against 0.06 to 0.21 LSB at 1/100 at tt (single periods in
+the 20 ns before each step, about a straight-line fit, from the runs of
+Section 4.2). A run at 1/200 took 182 to 219 s of CPU, and one at 1/100 at
+tt on the same netlist took 113.5 s and read 2.344 ns.
 
 4 Results
 ---------
@@ -664,10 +666,10 @@ The clean-clone CI run of commit 91cdf2d, at 1/100 of a period, read
 fast figure missed the 5 ns row. The miss was first put down to the drawn
 bit-node wiring (69 to 318 fF, Section 6.3), on the view that the bit nodes
 no longer share one time constant. The cause was the time step. At 1/100
-the settled periods scatter by 0.34 LSB rms, so single periods long after
-the step still stray past one LSB. The same netlist at 1/200 (commit
-cca4629) read 1.965 ns at fast and 2.226 ns at tt, and the bench now runs
-at 1/200 at every corner (Section 3.2).
+the settled periods scatter by up to 0.34 LSB rms, so single periods long
+after the step still stray past one LSB. The netlist before the junction
+fix read 1.965 ns at fast and 2.226 ns at tt at 1/200 (commit cca4629),
+and the bench now runs at 1/200 at every corner (Section 3.2).
 
 The schematic runs of the earlier cell, whose large bits settled in
 nanoseconds (Section 5.7), are listed below. They come from the bench at
@@ -973,8 +975,8 @@ of about 18 %.
 
 The step bench (``dco_step``) keeps its band search and running-level
 runs. At 1/200 of a period its 280 ns step run holds 49,184 to 50,972
-points, against about 25,000 at 1/100, and takes about 100 s of the 182 to 219 s
-of a run (Section 4.2). Shorter band-search and running-level runs would
+points, against about 25,000 at 1/100, and takes about 100 s of the 182 to
+219 s of a run (Section 4.2). Shorter band-search and running-level runs would
 save less than a quarter of the time, and a shorter search window can move
 the band choice where two bands lie near 900 MHz.
 

@@ -296,9 +296,10 @@ The settling time compares single periods with a band one LSB wide, so
 the time step must resolve a small part of the period LSB (0.26 to 0.35 ps
 on the extracted DCO). At 1/50 of the period the edges carry about 0.3 ps
 of timing noise and the settling times read tens of nanoseconds. At 1/100
-the settled periods still scatter by up to 0.34 LSB rms, and a period that
-strays past one LSB well after the step reads as late settling (5.39 ns at
-fast, Section 4.2). At 1/200 they scatter by 0.03 to 0.07 LSB rms at tt,
+the settled periods still scatter by up to 0.34 LSB rms (the run at fast
+of the design review, Review after the layout), and a period that strays
+past one LSB well after the step reads as late settling (5.39 ns at fast,
+Section 4.2). At 1/200 they scatter by 0.03 to 0.07 LSB rms at tt,
 slow and fast, against 0.06 to 0.21 LSB at 1/100 at tt (single periods in
 the 20 ns before each step, about a straight-line fit, from the runs of
 Section 4.2). A run at 1/200 took 182 to 219 s of CPU, and one at 1/100 at
@@ -1277,9 +1278,10 @@ on commit 715e66a are listed below.
      - -10.3 %
      - 1.977
 
-The parts were taken apart at the slow corner in scratch runs of the slow
-run's wired copy (ngspice 45 with the kit's ``.spiceinit``, one run of
-26 periods each, band 31 and fine code 255), as listed below.
+The parts were taken apart at the slow corner in scratch runs of the wired
+copy of the slow run of commit 715e66a (ngspice 45 with the kit's
+``.spiceinit``, one run of 26 periods each, band 31 and fine code 255), as
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1308,9 +1310,8 @@ The bus resistance raises the frequency a little, because it shields the
 banks' capacitance from the ring while the next stage's gate sits in the
 ring core, so the supply sets the figure. At the slow corner band 31
 reaches 937.1 MHz, 2.4 % short of 960 MHz, so ``dco_range_margin`` is
-missed. The head works in triode (Section 5.8), so
-the ring follows the head's gate drive, and the supply pushing is 121 MHz
-per 100 mV at slow. The ``vss`` column carries the whole ring current
+missed. The head works in triode (Section 5.8), so the ring follows the
+head's gate drive, and the supply pushing is 121 MHz per 100 mV at slow. The ``vss`` column carries the whole ring current
 130 um on 2 um of Metal4 and holds half of the supply resistance. A wider
 column, or a ``vss`` strap from the ring core to the near side of the ring
 as ``vdda`` has, would remove most of it, but the drawing is unchanged
@@ -1785,7 +1786,7 @@ tap.
 
 The figures of ``signoff sim signoff/kitdcsynth.toml dco_tuning --corner C``
 on the extracted DCO of commit 715e66a, with the junctions of Section 6.3
-on their nets, are listed below, two runs at a time on a shared machine.
+on their nets (commit 0ac4328), are listed below, two runs at a time on a shared machine.
 CPU is ``deck_cpu_s``.
 
 .. list-table::
@@ -1890,8 +1891,8 @@ bus resistance it is missed by 2.4 % (Section 5.9). At the fast corner band
 
 The ratio of the extracted to the schematic frequency of each band is listed
 below, from ``signoff sim signoff/dco.toml dco_tuning`` on the extracted DCO
-of commit 8106a3a, before the junction fix, and ``signoff sim signoff/kitdcsynth.toml dco_tuning
---schematic`` on the same cell (run on c67e941, whose schematic is the
+of commit 8106a3a, before the junction fix, and ``signoff sim
+signoff/kitdcsynth.toml dco_tuning --schematic`` on the same cell (run on c67e941, whose schematic is the
 same), one corner a run.
 
 .. list-table::

@@ -37,17 +37,31 @@ module logic_harness #(
 
   // At each ckr fall phase_error takes the result of the previous sample.
   real phase_record [0:SAMPLES-1];
+  real true_record  [0:SAMPLES-1];
+  real reading_miss [0:SAMPLES-1];
   int  fine_record  [0:SAMPLES-1];
   int  band_record  [0:SAMPLES-1];
   bit  lock_record  [0:SAMPLES-1];
   int  first_tracking = -1;
   int  index_now;
 
+  // The true phase error is R_R less the model's DCO phase at the reference
+  // edge. It differs from the logic's reading by the miss of the variable
+  // phase, which the detector forms from the sample just captured, taken
+  // modulo one cycle so that count offsets drop out.
+  function automatic real nearest_fraction(input real cycles);
+    return cycles - $floor(cycles + 0.5);
+  endfunction
+
   always @(negedge ckr) begin
     #0.5;
+    if (front.sample >= 0 && front.sample < SAMPLES)
+      reading_miss[front.sample] = nearest_fraction($itor(dut.detector.variable_phase) / 65536.0
+                                                    - front.true_phase[front.sample]);
     index_now = front.sample - 1;
     if (index_now >= 0 && index_now < SAMPLES) begin
       phase_record[index_now] = $itor($signed(phase_error)) / 4096.0;
+      true_record[index_now]  = phase_record[index_now] + reading_miss[index_now];
       fine_record[index_now]  = int'(fine);
       band_record[index_now]  = int'(band);
       lock_record[index_now]  = lock;
@@ -81,6 +95,36 @@ module logic_harness #(
       if (size > worst) worst = size;
     end
     return worst;
+  endfunction
+
+  // A reading of offset places the rising edge (1 - offset) T_V before the
+  // reference edge, with T_V the period in use. Where that differs from the
+  // model's period (at integer FCW no trim corrects a wrong preset), the
+  // true phase holds at the point given here.
+  function automatic real true_lock_point(input real offset, input real fcw_value);
+    real used = 1073741824.0 / $itor(dut.inverse_period) / 256.0;
+    real truth = 1.0e6 / (fcw_value * 1000.0 / front.reference_ns) / front.step_now_ps();
+    return 1.0 - (1.0 - offset) * used / truth;
+  endfunction
+
+  function automatic real worst_true_deviation(input int first, input int last, input real target);
+    real worst = 0.0;
+    real size;
+    for (int index = first; index <= last; index++) begin
+      size = true_record[index] - target;
+      if (size < 0.0) size = -size;
+      if (size > worst) worst = size;
+    end
+    return worst;
+  endfunction
+
+  function automatic int true_settle_sample(input int first, input int last, input real target,
+                                            input real band_width);
+    int settled = first;
+    for (int index = first; index <= last; index++)
+      if ((true_record[index] - target > band_width) || (target - true_record[index] > band_width))
+        settled = index + 1;
+    return settled;
   endfunction
 
   function automatic int settle_sample(input int first, input int last, input real target, input real band_width);

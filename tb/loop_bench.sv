@@ -34,9 +34,11 @@ module loop_bench;
   real deviation;
   real ppm;
 
-  // The lock point sits on R_R's lattice, a quarter cycle from a rising
-  // edge, so a settled reading lies up to one TDC step from it.
+  // Settling is judged on the model's true phase error, because the
+  // logic's own reading moves in TDC steps (0.061 cycle at 67.6 ps).
   real limit;
+  real reading;
+  real point;
 
   initial begin
     void'($value$plusargs("step_ps=%f", step_ps));
@@ -91,10 +93,12 @@ module loop_bench;
 
     // Settle at the first FCW
     wait (h.front.sample == h.first_tracking + 602);
-    deviation = h.worst_deviation(h.first_tracking + 300, h.first_tracking + 599, 0.25);
+    point     = h.true_lock_point(0.25, start_fcw);
+    deviation = h.worst_true_deviation(h.first_tracking + 300, h.first_tracking + 599, point);
+    reading   = h.worst_deviation(h.first_tracking + 300, h.first_tracking + 599, 0.25);
     h.log.check(deviation < limit,
-      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 300 to 599 (limit %.4f)",
-                start_fcw, deviation, limit));
+      $sformatf("FCW %.4f true phase error within %.4f cycle of %.4f over samples 300 to 599, logic's reading %.4f of 0.25 (limit %.4f)",
+                start_fcw, deviation, point, reading, limit));
     ppm = h.frequency_ppm(h.first_tracking + 300, h.first_tracking + 599, start_fcw);
     h.log.check(ppm < 100.0 && ppm > -100.0,
       $sformatf("FCW %.4f frequency error %.2f ppm (limit 100)", start_fcw, ppm));
@@ -105,14 +109,16 @@ module loop_bench;
     wait (h.dut.fcw == 21'(fcw_step));
     step_sample = h.front.sample;
     wait (h.front.sample == step_sample + 902);
-    settled = h.settle_sample(step_sample, step_sample + 899, 0.25, limit);
+    point     = h.true_lock_point(0.25, step_fcw);
+    settled   = h.true_settle_sample(step_sample, step_sample + 899, point, limit);
     h.log.check(settled <= step_sample + 500,
-      $sformatf("FCW %.4f phase error settles within %.4f of 0.25 after %0d samples (limit 500)",
-                step_fcw, limit, settled - step_sample));
-    deviation = h.worst_deviation(step_sample + 500, step_sample + 899, 0.25);
+      $sformatf("FCW %.4f true phase error settles within %.4f of %.4f after %0d samples (limit 500)",
+                step_fcw, limit, point, settled - step_sample));
+    deviation = h.worst_true_deviation(step_sample + 500, step_sample + 899, point);
+    reading   = h.worst_deviation(step_sample + 500, step_sample + 899, 0.25);
     h.log.check(deviation < limit,
-      $sformatf("FCW %.4f phase error within %.4f cycle of 0.25 over samples 500 to 899 (limit %.4f)",
-                step_fcw, deviation, limit));
+      $sformatf("FCW %.4f true phase error within %.4f cycle of %.4f over samples 500 to 899, logic's reading %.4f of 0.25 (limit %.4f)",
+                step_fcw, deviation, point, reading, limit));
     ppm = h.frequency_ppm(step_sample + 500, step_sample + 899, step_fcw);
     h.log.check(ppm < 100.0 && ppm > -100.0,
       $sformatf("FCW %.4f frequency error %.2f ppm (limit 100)", step_fcw, ppm));

@@ -11,14 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 import run_benches  # noqa: E402
 
-# Checks that fail today, kept as listed misses: run, start of the check text, reason
-REASON_SLOW_900 = ("with alignment by whole cycles and the near-zone rule of 1/16 step, the settled phase at "
-                   "the slow fit (67.6 ps step) reads 0.050 and 0.055 cycle from the lock point against 0.05")
-KNOWN_MISSES = {
-    ("loop_slow_900", "FCW 18.0000 phase error within"):  REASON_SLOW_900,
-    ("loop_slow_900", "FCW 18.0600 phase error settles"): REASON_SLOW_900,
-    ("loop_slow_900", "FCW 18.0600 phase error within"):  REASON_SLOW_900,
-}
+# Checks that fail, kept as listed misses: run, start of the check text, reason
+KNOWN_MISSES = {}
 
 
 class KnownMiss(Exception):

@@ -18,6 +18,7 @@ from measure.agreement import agreement_pct
 from measure.bandwidth import step_fit_search
 from measure.edges import edge_times
 from measure.frequency import frequency_error_ppm, phase_error_cycles
+from measure.lock_hold import NotHeld, lock_hold_time
 from measure.power import average_power_mw
 from measure.spur import NotLocked, lock_check, reference_spur_dbc
 from measure.tone import largest_tone_dbc
@@ -356,6 +357,29 @@ def sag_fit_for(corner, block_fit, log):
     return sagged, sag_fit
 
 
+# A cold start's lock time stands only where lock then holds to the end of a
+# run at least LOCK_HOLD_US past its assertion. The FCW step clears lock by
+# design, and a healthy loop asserts it again within RELOCK_CYCLES, well
+# before a return through band search and gain estimate could.
+LOCK_HOLD_US = 5
+CLEAR_WINDOW_CYCLES = 10
+RELOCK_CYCLES = 200
+
+
+def held_lock_time(run, locked_edge, log):
+    """First rise of lock in the cold start, or None with the reason logged, if lock does not hold."""
+    times, values = run.logic["d_lock"]
+    changes = [(round(float(time) * 1e6, 4), int(value)) for time, value in zip(times, values)]
+    log(f"lock changes (us, level): {changes}")
+    write = run.ref[locked_edge + STEP_AFTER_LOCK]
+    try:
+        return lock_hold_time(times, values, run.t[-1], LOCK_HOLD_US * 1e-6, clears=[write],
+                              clear_window=CLEAR_WINDOW_CYCLES / F_REF, relock=RELOCK_CYCLES / F_REF)
+    except NotHeld as reason:
+        log(f"{reason}, so no lock_us is printed")
+        return None
+
+
 def model_bench(corner, log):
     block_fit, _ = fit.fit_corner(corner, KICK, log=log, bits=True)
     preset = preset_from(block_fit)
@@ -396,7 +420,9 @@ def model_bench(corner, log):
     locked_at, locked_edge = lock_edge(model)
     if locked_at is None:
         raise SystemExit(f"the logic never asserted lock in {COLD_STOP_US} us of the cold start")
-    print(f"lock_us = {(locked_at - RESET_RELEASE) * 1e6:.4g}")
+    held_at = held_lock_time(model, locked_edge, log)
+    if held_at is not None:
+        print(f"lock_us = {(held_at - RESET_RELEASE) * 1e6:.4g}")
     response = step_response(model, locked_edge + STEP_AFTER_LOCK + 1)
     log(f"step response: {json.dumps(response)}")
     print(f"bandwidth_mhz = {response['bandwidth_hz'] / 1e6:.4g}")
@@ -662,13 +688,15 @@ def main(argv=None):
     estimate = 2**22 / inverse[-1]
     fitted = 1 / (FCW_STEP * F_REF) / block_fit.step
 
-    # The lock figure stands only where the loop holds its lock point
+    # The lock and tone figures stand only where the loop holds its lock
+    # point, since a DCO held at one code also reads a clean spectrum.
     settled_off = abs(np.mean(settled) - PHASE_OFFSET)
-    if settled_off <= LOCK_WINDOW_CYCLES:
+    locked = settled_off <= LOCK_WINDOW_CYCLES
+    if locked:
         print(f"lock_ppm = {abs(lock_ppm):.4g}")
     else:
         log(f"settled phase {np.mean(settled):.4g} cycle lies {settled_off:.4g} cycle off the lock point, "
-            f"so no lock_ppm is printed ({abs(lock_ppm):.4g} ppm)")
+            f"so neither lock_ppm ({abs(lock_ppm):.4g} ppm) nor tone_dbc ({tone:.4g} dBc) is printed")
     # The spur row is read on the transistor spur run, so the settling run's
     # spur has a name of its own.
     try:
@@ -676,8 +704,9 @@ def main(argv=None):
         print(f"settling_spur_dbc = {spur:.4g}")
     except NotLocked as reason:
         log(f"the settling run is not locked: {reason}; no settling_spur_dbc is printed")
-    print(f"tone_dbc = {tone:.4g}")
-    print(f"tone_offset_mhz = {tone_offset / 1e6:.4g}")
+    if locked:
+        print(f"tone_dbc = {tone:.4g}")
+        print(f"tone_offset_mhz = {tone_offset / 1e6:.4g}")
     print(f"settled_phase_cycles = {np.mean(settled):.4g}")
     print(f"settled_phase_rms_cycles = {np.std(settled):.4g}")
     print(f"period_estimate_steps = {estimate:.4g}")

@@ -32,6 +32,12 @@ module pll_logic #(
   localparam logic [15:0] RESET_KDCO         = 16'd5872;     // 0.28 MHz per code
   localparam logic [12:0] RESET_PHASE_OFFSET = 13'd1024;     // quarter cycle
 
+  // Loads outside these are refused: FCW 14.4 to 19.2, and kdco in use at
+  // least 0.05 MHz a code, the least gain of the DCO
+  localparam logic [20:0] FCW_LOW            = 21'd943718;
+  localparam logic [20:0] FCW_HIGH           = 21'd1258291;
+  localparam logic [15:0] KDCO_LOW           = 16'd1049;
+
   // FCW fractions within 1/64 of an integer leave the reference phase still
   localparam logic [15:0] SWEEP_LOW  = 16'd1024;
   localparam logic [15:0] SWEEP_HIGH = 16'd64512;
@@ -66,6 +72,7 @@ module pll_logic #(
   logic [12:0] preset_phase;
   logic        load;
   logic        preset;
+  logic        refused;
   logic        lost_sticky;
   logic [2:0]  state_code;
   logic [15:0] kdco;
@@ -77,7 +84,10 @@ module pll_logic #(
     .RESET_HIGH        (RESET_HIGH),
     .RESET_LOW         (RESET_LOW),
     .RESET_KDCO        (RESET_KDCO),
-    .RESET_PHASE_OFFSET(RESET_PHASE_OFFSET)
+    .RESET_PHASE_OFFSET(RESET_PHASE_OFFSET),
+    .FCW_LOW           (FCW_LOW),
+    .FCW_HIGH          (FCW_HIGH),
+    .KDCO_LOW          (KDCO_LOW)
   ) registers (
     .ckr          (ckr),
     .rst_n        (rst_n),
@@ -106,7 +116,8 @@ module pll_logic #(
     .phase_offset (phase_offset),
     .preset_phase (preset_phase),
     .load         (load),
-    .preset       (preset)
+    .preset       (preset),
+    .refused      (refused)
   );
 
   // --------------------------------------------------------------------------
@@ -378,6 +389,7 @@ module pll_logic #(
     .rst_n           (core_rst_n),
     .load            (load),
     .preset          (preset),
+    .refused         (refused),
     .preset_mode     (preset_mode),
     .preset_band     (preset_band),
     .preset_fine     (preset_fine),
@@ -403,6 +415,7 @@ module pll_logic #(
     .inverse_gain    (inverse_gain),
     .code            (code),
     .sweeping        (trim_allowed),
+    .locked          (lock),
     .lost            (lost),
     .kdco            (kdco),
     .filter_start    (filter_start),

@@ -9,7 +9,10 @@ module register_block #(
   parameter logic [13:0] RESET_HIGH         = 14'd3160,
   parameter logic [13:0] RESET_LOW          = 14'd3160,
   parameter logic [15:0] RESET_KDCO         = 16'd5872,
-  parameter logic [12:0] RESET_PHASE_OFFSET = 13'd1024
+  parameter logic [12:0] RESET_PHASE_OFFSET = 13'd1024,
+  parameter logic [20:0] FCW_LOW            = 21'd943718,
+  parameter logic [20:0] FCW_HIGH           = 21'd1258291,
+  parameter logic [15:0] KDCO_LOW           = 16'd1049
 ) (
   input  logic        ckr,
   input  logic        rst_n,
@@ -44,7 +47,8 @@ module register_block #(
   output logic [12:0] phase_offset,
   output logic [12:0] preset_phase,
   output logic        load,
-  output logic        preset
+  output logic        preset,
+  output logic        refused
 );
 
   // --------------------------------------------------------------------------
@@ -168,6 +172,13 @@ module register_block #(
   // a preset value. Any other load (an FCW step, for one) leaves tracking
   // running.
   logic presets_changed;
+  logic acceptable;
+
+  // A load whose FCW lies outside the output range, or whose kdco would be
+  // in use (preset mode or override) below the least DCO gain, is refused
+  // as a whole and flagged, so the loop keeps running on the active values.
+  assign acceptable = (shadow_fcw >= FCW_LOW) && (shadow_fcw <= FCW_HIGH)
+                   && (!(shadow_mode || shadow_override) || shadow_kdco >= KDCO_LOW);
 
   assign presets_changed = (shadow_band != preset_band) || (shadow_fine != preset_fine)
                         || (shadow_high != preset_high) || (shadow_low != preset_low)
@@ -187,10 +198,12 @@ module register_block #(
       preset_phase <= '0;
       load         <= 1'b0;
       preset       <= 1'b0;
+      refused      <= 1'b0;
     end else begin
-      load   <= toggled;
-      preset <= toggled && shadow_mode && (!preset_mode || presets_changed);
-      if (toggled) begin
+      load    <= toggled && acceptable;
+      preset  <= toggled && acceptable && shadow_mode && (!preset_mode || presets_changed);
+      refused <= toggled && !acceptable;
+      if (toggled && acceptable) begin
         fcw          <= shadow_fcw;
         preset_mode  <= shadow_mode;
         preset_band  <= shadow_band;

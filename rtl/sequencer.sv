@@ -9,6 +9,7 @@ module sequencer (
   // Registers
   input  logic        load,
   input  logic        preset,
+  input  logic        refused,
   input  logic        preset_mode,
   input  logic [4:0]  preset_band,
   input  logic [7:0]  preset_fine,
@@ -38,6 +39,7 @@ module sequencer (
   input  logic [23:0] inverse_gain,
   input  logic [7:0]  code,
   input  logic        sweeping,
+  input  logic        locked,
   input  logic        lost,
   output logic [15:0] kdco,
   output logic        filter_start,
@@ -208,11 +210,13 @@ module sequencer (
   // --------------------------------------------------------------------------
 
   logic [1:0] tracked;
+  logic       at_rail;
   logic       step_up;
   logic       step_down;
   logic signed [9:0] shifted_wide;
   logic [7:0] shifted;
 
+  assign at_rail = (code == 8'd0) || (code == 8'd255);
   assign align  = (state == SETTLE) && period_ready && filter_ready && !preset && !load;
   assign update = ((state == TRACK) || align) && !preset && !calibrate;
   assign trim   = update && (state == TRACK) && sweeping && (tracked == 2'd2);
@@ -359,13 +363,22 @@ module sequencer (
             end else begin
               fine <= code;
             end
-            if (code == 8'd0 || code == 8'd255) rail_cycles <= rail_cycles + 7'd1;
-            else                                rail_cycles <= '0;
+            // A target out of the preset band's reach wraps the phase error
+            // through 32 cycles and swings the code from rail to rail, so
+            // in preset mode the count is kept until lock is asserted.
+            if (preset_mode ? locked : !at_rail)       rail_cycles <= '0;
+            else if (at_rail && rail_cycles != RAIL_CYCLES) rail_cycles <= rail_cycles + 7'd1;
+            if (preset_mode && rail_cycles == RAIL_CYCLES)  error       <= 1'b1;
           end
 
           default: ;
         endcase
       end
+
+      // A refused load leaves the state as it is and only raises the flag.
+      // An accepted load clears it, and a preset-mode rail sets it again.
+      if (refused)                   error <= 1'b1;
+      else if (load && stay)         error <= 1'b0;
     end
   end
 

@@ -29,11 +29,18 @@ module model_bench;
   int      handovers   = 0;
   int      last_band   = -1;
 
-  always @(posedge h.lock) begin
-    ever_locked = 1'b1;
-    if (lock_time < 0.0) lock_time = ($realtime - release_time) / 1000.0;
-  end
   always @(posedge h.error)                    ever_error = 1'b1;
+
+  // Every lock change is printed for the hold judgement of
+  // tb/run_benches.py. One watch serves both, since in Icarus 13 a second
+  // process on h.lock left the first one blind.
+  always @(h.lock) begin
+    if (h.lock === 1'b1) begin
+      ever_locked = 1'b1;
+      if (lock_time < 0.0) lock_time = ($realtime - release_time) / 1000.0;
+    end
+    if (h.rst_n === 1'b1) $display("lock_change %.3f %b", $realtime, h.lock);
+  end
   always @(posedge h.dut.lost)                 if (watch_lost) lost_count = lost_count + 1;
   always @(h.dut.state_code) if (h.dut.state_code == SEARCH) searched = 1'b1;
   always @(negedge h.ckr) begin
@@ -135,6 +142,24 @@ module model_bench;
     wait (h.first_tracking >= 0);
   endtask
 
+  // Waits run as tasks: in Icarus 13 a fork in the initial block itself
+  // stopped the lock watch above from seeing lock rise.
+  task automatic wait_lock(input real limit_ns);
+    fork
+      wait (h.lock);
+      #(limit_ns);
+    join_any
+    disable fork;
+  endtask
+
+  task automatic wait_error(input real limit_ns);
+    fork
+      wait (h.error);
+      #(limit_ns);
+    join_any
+    disable fork;
+  endtask
+
   // Lock within the 20 us limit, then 200 tracking cycles
   task automatic expect_lock(input string label, input real fcw_now);
     real ppm;
@@ -176,6 +201,10 @@ module model_bench;
 
   real fcw_edge;
   real fcw_high;
+  int  kdco_before;
+  int  rail_sample;
+  real error_time = -1.0;
+  real rail_time;
   real tone;
   real start_mhz;
   real sag_mhz;
@@ -190,10 +219,14 @@ module model_bench;
     void'($value$plusargs("supply=%f", supply_factor));
 
       // Cold start to lock
+      // The run goes on to 6 us past lock, so that lock can be judged to
+      // hold for 5 us.
       if (case_name == "cold") begin
         power_up(fcw_value);
         expect_lock($sformatf("FCW %.2f cold start", fcw_value), fcw_value);
         check_calibration($sformatf("FCW %.2f", fcw_value), 1'b1);
+        if (lock_time > 0.0) #(release_time + lock_time * 1000.0 + 6000.0 - $realtime);
+        $display("run_end %.3f", $realtime);
       end
 
       // Targets 8 codes inside each end of the fitted band's fine range
@@ -343,6 +376,73 @@ module model_bench;
         h.log.check(tone < -40.0,
           $sformatf("%s FCW %.1f: largest phase tone %.1f dBc at %.2f MHz over 512 cycles (limit -40)",
                     corner, fcw_value, tone, h.tone_mhz));
+      end
+
+      // FCW 24.0 at power-up and 14.39 in lock lie outside 14.4 to 19.2: both
+      // loads are refused and flagged, and the loop stays at FCW 18.0.
+      else if (case_name == "fcw_range") begin
+        power_up(24.0);
+        wait_lock(25000.0);
+        h.log.check(ever_error && h.error,
+          $sformatf("%s FCW 24.0 at power-up: error flag set (%b)", corner, h.error));
+        h.log.check(h.dut.fcw == 21'(fcw_code(18.0)),
+          $sformatf("%s FCW 24.0 at power-up: refused, active FCW %0d (18.0 is %0d)", corner, h.dut.fcw,
+                    fcw_code(18.0)));
+        h.log.check(h.lock && lock_time > 0.0 && lock_time < 20.0,
+          $sformatf("%s FCW 24.0 at power-up: lock asserted after %.2f us (limit 20)", corner, lock_time));
+        h.wait_samples(230);
+        tone = h.fitted_ppm(h.front.sample - 105, h.front.sample - 5, 18.0);
+        h.log.check(tone < 100.0 && tone > -100.0,
+          $sformatf("%s FCW 24.0 at power-up: DCO %.2f ppm from 900 MHz (limit 100)", corner, tone));
+        watch_lost = 1'b1;
+        h.host.write(4'd0, 24'(fcw_code(14.39)));
+        h.host.load();
+        h.wait_samples(400);
+        h.log.check(h.dut.fcw == 21'(fcw_code(18.0)) && h.error && h.lock && lost_count == 0,
+          $sformatf("%s FCW 14.39 in lock: refused (FCW %0d), error flag %b, lock %b, %0d losses of lock",
+                    corner, h.dut.fcw, h.error, h.lock, lost_count));
+      end
+
+      // A kdco override of 0 in lock lies below the least DCO gain: refused
+      // and flagged, and the loop keeps its estimate and its lock.
+      else if (case_name == "kdco_floor") begin
+        power_up(18.0);
+        expect_lock("FCW 18.0", 18.0);
+        kdco_before = int'(h.dut.kdco);
+        watch_lost  = 1'b1;
+        h.host.write(4'd6, 24'd0);
+        h.host.write(4'd9, 24'd1);
+        h.host.load();
+        h.wait_samples(400);
+        h.log.check(h.error,
+          $sformatf("%s kdco override 0: error flag set (%b)", corner, h.error));
+        h.log.check(!h.dut.kdco_override && int'(h.dut.kdco) == kdco_before,
+          $sformatf("%s kdco override 0: refused, override %b, kdco in use %0d (estimate %0d)", corner,
+                    h.dut.kdco_override, h.dut.kdco, kdco_before));
+        h.log.check(h.lock && lost_count == 0,
+          $sformatf("%s kdco override 0: lock held 400 cycles, %0d losses of lock", corner, lost_count));
+      end
+
+      // Preset mode never searches, so an FCW write beyond the preset band
+      // parks the fine code at a rail, which sets the error flag after 64
+      // cycles there.
+      else if (case_name == "preset_rail") begin
+        preset_at(18.0);
+        h.wait_samples(300);
+        h.log.check(h.lock && !h.error,
+          $sformatf("%s FCW 18.0 preset: lock %b, error flag %b before the write", corner, h.lock, h.error));
+        h.host.write(4'd0, 24'(fcw_code(19.0)));
+        h.host.load();
+        wait (h.fine == 8'd255);
+        rail_time = $realtime;
+        wait_error(200.0 * h.front.reference_ns);
+        if (h.error) error_time = $realtime;
+        h.log.check(error_time > 0.0,
+          $sformatf("%s FCW 19.0 in preset mode: fine code %0d, error flag set %.1f cycles after the rail",
+                    corner, h.fine, (error_time - rail_time) / h.front.reference_ns));
+        h.log.check(error_time < 0.0 || error_time - rail_time > 63.0 * h.front.reference_ns,
+          $sformatf("%s FCW 19.0 in preset mode: error flag not before 64 cycles at the rail (%.1f)",
+                    corner, (error_time - rail_time) / h.front.reference_ns));
       end
 
       else h.log.check(1'b0, $sformatf("unknown case %s", case_name));

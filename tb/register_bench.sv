@@ -8,8 +8,9 @@ module register_bench;
 
   localparam real          PERIOD = 20.0;
   localparam int           PHASES = 40;
-  localparam logic [20:0]  FCW_A  = 21'h0AAAAA;
-  localparam logic [20:0]  FCW_B  = 21'h155555;
+  // 15.33 and 16.67, inside the FCW range, with every bit different
+  localparam logic [20:0]  FCW_A  = 21'h0F5555;
+  localparam logic [20:0]  FCW_B  = 21'h10AAAA;
 
   logic        rst_n;
   logic        ckr = 1'b0;
@@ -74,6 +75,37 @@ module register_bench;
   int  lost_writes  = 0;
   real release_at;
 
+  // One load of the given words, then the active registers and the error
+  // flag six ckr cycles later
+  task automatic guarded_load(input logic [20:0] fcw_word, input logic mode, input logic override,
+                              input logic [15:0] kdco_word, input bit accepted, input string label);
+    logic [20:0] fcw_before      = dut.fcw;
+    logic        mode_before     = dut.preset_mode;
+    logic        override_before = dut.kdco_override;
+    logic [15:0] kdco_before     = dut.kdco_register;
+    bit          kept;
+    bit          taken;
+    write(4'd0, 24'(fcw_word));
+    write(4'd1, 24'(mode));
+    write(4'd6, 24'(kdco_word));
+    write(4'd9, 24'(override));
+    reg_load = ~reg_load;
+    repeat (6) @(negedge ckr);
+    #0.2;
+    kept  = dut.fcw === fcw_before && dut.preset_mode === mode_before
+         && dut.kdco_override === override_before && dut.kdco_register === kdco_before;
+    taken = dut.fcw === fcw_word && dut.preset_mode === mode
+         && dut.kdco_override === override && dut.kdco_register === kdco_word;
+    if (accepted)
+      log.check(taken && error === 1'b0,
+        $sformatf("%s: load taken (FCW %0d, mode %0d, override %0d, kdco %0d) and error flag low (%b)",
+                  label, dut.fcw, dut.preset_mode, dut.kdco_override, dut.kdco_register, error));
+    else
+      log.check(kept && error === 1'b1,
+        $sformatf("%s: load refused (FCW %0d, mode %0d, override %0d, kdco %0d kept) and error flag set (%b)",
+                  label, dut.fcw, dut.preset_mode, dut.kdco_override, dut.kdco_register, error));
+  endtask
+
   initial begin
     for (int phase = 0; phase < PHASES; phase++) begin
       // Reset released at this phase of reg_clk
@@ -116,6 +148,25 @@ module register_bench;
       $sformatf("%0d reset releases: shadows and read port at reset values (%0d wrong)", PHASES, reset_wrong));
     log.check(lost_writes == 0,
       $sformatf("%0d phases: FCW read back through reg_rdata (%0d wrong)", PHASES, lost_writes));
+
+    // Guards at the ends of the FCW range and at the least kdco. Each load
+    // in normal mode restarts the band search, which keeps the error flag
+    // of a failed search out of these checks.
+    stretch = 0.0;
+    rst_n   = 1'b0;
+    #100.0;
+    rst_n = 1'b1;
+    repeat (8) @(negedge ckr);
+    guarded_load(21'd943717,  1'b0, 1'b0, 16'd5872, 1'b0, "FCW 14.4 less one LSB");
+    guarded_load(21'd943718,  1'b0, 1'b0, 16'd5872, 1'b1, "FCW 14.4");
+    guarded_load(21'd1258292, 1'b0, 1'b0, 16'd5872, 1'b0, "FCW 19.2 plus one LSB");
+    guarded_load(21'd1258291, 1'b0, 1'b0, 16'd5872, 1'b1, "FCW 19.2");
+    guarded_load(21'd1572864, 1'b0, 1'b0, 16'd5872, 1'b0, "FCW 24.0");
+    guarded_load(21'd1179648, 1'b0, 1'b1, 16'd1048, 1'b0, "kdco override 1048");
+    guarded_load(21'd1179648, 1'b0, 1'b1, 16'd0,    1'b0, "kdco override 0");
+    guarded_load(21'd1179648, 1'b0, 1'b1, 16'd1049, 1'b1, "kdco override 1049");
+    guarded_load(21'd1179648, 1'b0, 1'b0, 16'd0,    1'b1, "kdco prior 0 without override");
+    guarded_load(21'd1179648, 1'b1, 1'b0, 16'd1048, 1'b0, "preset mode with kdco 1048");
     log.finish();
   end
 

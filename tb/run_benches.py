@@ -13,6 +13,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.lock_hold import NotHeld, lock_hold_time  # noqa: E402
+
 # Run name, bench module and plus arguments
 BENCHES = {
     "decoder_bench":  ("decoder_bench", []),
@@ -26,7 +30,7 @@ BENCHES = {
                                       "+fcw_step=947651", "+high=7521", "+low=6154"]),
     "loop_fast_900":  ("loop_bench", ["+step_ps=26", "+duty=0.55", "+high=5470", "+low=4475"]),
     "loop_slow_960":  ("loop_bench", ["+step_ps=80", "+band=19", "+fcw_start=1258291",
-                                      "+fcw_step=1262223", "+high=1667", "+low=1667"]),
+                                      "+fcw_step=1254359", "+high=1667", "+low=1667"]),
     "loop_slow_900":  ("loop_bench", ["+step_ps=67.6", "+duty=0.524", "+gain_mhz=0.342", "+kdco=7153",
                                       "+band16_mhz=901.163", "+fine=125", "+high=2204",
                                       "+low=2002"]),
@@ -48,8 +52,18 @@ for corner in ("tt", "slow", "fast"):
     BENCHES[f"model_preset_period_{corner}"] = ("model_bench", ["+case=preset_period", f"+corner={corner}"])
     for name in ("small_write", "large_write", "slow_reference", "dead_fine"):
         BENCHES[f"model_{name}_{corner}"] = ("model_bench", [f"+case={name}", f"+corner={corner}"])
+
+# Range guards of the register loads and the preset-mode rail
+for name in ("fcw_range", "kdco_floor", "preset_rail"):
+    BENCHES[f"model_{name}_tt"] = ("model_bench", [f"+case={name}", "+corner=tt"])
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+LOCK_CHANGE = re.compile(r"^lock_change (\S+) (\S+)$")
+RUN_END = re.compile(r"^run_end (\S+)$")
+
+# A cold start must hold lock to the end of a run at least this long past
+# its assertion (the model bench's rule for lock_us)
+HOLD_S = 5e-6
 
 
 @dataclass
@@ -62,6 +76,8 @@ class BenchResult:
     failures: list = field(default_factory=list)
     summary: tuple = None
     unknown_outputs: int = None
+    held: list = field(default_factory=list)
+    not_held: list = field(default_factory=list)
 
     @property
     def complete(self):
@@ -103,7 +119,27 @@ def run_bench(name, folder):
     if tally and SUMMARY.match(tally[-1]):
         match = SUMMARY.match(tally[-1])
         result.summary = (int(match.group(1)), int(match.group(2)))
+    if "+case=cold" in arguments:
+        judge_hold(result, lines)
     return result
+
+
+def judge_hold(result, lines):
+    """Judges the cold start's lock changes as model/loop.py judges lock_us."""
+    changes = [LOCK_CHANGE.match(line).groups() for line in lines if LOCK_CHANGE.match(line)]
+    ends = [RUN_END.match(line).group(1) for line in lines if RUN_END.match(line)]
+    try:
+        if len(ends) != 1:
+            raise ValueError(f"{len(ends)} run_end lines, not one")
+        times = [float(time) * 1e-9 for time, _ in changes]
+        values = [int(value) if value in ("0", "1") else -1 for _, value in changes]
+        asserted = lock_hold_time(times, values, float(ends[0]) * 1e-9, HOLD_S)
+        result.held.append(f"lock asserted at {asserted * 1e6:.4g} us of simulated time held to the end of the run at "
+                           f"{float(ends[0]) * 1e-3:.4g} us (at least {HOLD_S * 1e6:.3g} us)")
+    except NotHeld as reason:
+        result.not_held.append(f"lock not held: {reason}")
+    except ValueError as reason:
+        result.not_held.append(f"lock changes unreadable: {reason}")
 
 
 def main():
@@ -116,9 +152,9 @@ def main():
                 failures += 1
                 print(f"{name}: incomplete run")
                 print(result.compile_log + result.output)
-            for text in result.failures:
+            for text in result.failures + result.not_held:
                 print(f"{name}: FAIL {text}")
-            failures += len(result.failures)
+            failures += len(result.failures) + len(result.not_held)
             if name == "reset_bench":
                 unknown = result.unknown_outputs if result.unknown_outputs is not None else -1
     print(f"failures = {failures}")

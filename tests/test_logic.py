@@ -39,6 +39,8 @@ def test_bench(name, tmp_path):
 
     if name == "reset_bench":
         assert result.unknown_outputs == 0, result.output
+    if "+case=cold" in run_benches.BENCHES[name][1]:
+        assert result.held and not result.not_held, "\n".join(result.not_held) + "\n" + result.output
 
     # A listed run must fail its listed checks and nothing else.
     listed = [start for (run, start) in KNOWN_MISSES if run == name]

@@ -627,6 +627,22 @@ def spur_stage(corner, block_fit, preset, reruns, log, **options):
             "run": run}
 
 
+def lock_figures(settled, lock_ppm, tone, tone_offset, log):
+    """The settling run's lock and tone lines, or none with the reason logged.
+
+    Both stand only where the logic's mean phase error lies within
+    LOCK_WINDOW_CYCLES of the lock point, since a DCO held at one code also
+    reads a clean spectrum.
+    """
+    settled_off = abs(np.mean(settled) - PHASE_OFFSET)
+    if settled_off <= LOCK_WINDOW_CYCLES:
+        return [f"lock_ppm = {abs(lock_ppm):.4g}", f"tone_dbc = {tone:.4g}",
+                f"tone_offset_mhz = {tone_offset / 1e6:.4g}"]
+    log(f"settled phase {np.mean(settled):.4g} cycle lies {settled_off:.4g} cycle off the lock point, "
+        f"so neither lock_ppm ({abs(lock_ppm):.4g} ppm) nor tone_dbc ({tone:.4g} dBc) is printed")
+    return []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop and model benches of kitdcsynth at one corner")
     parser.add_argument("bench", nargs="?", choices=["loop", "model"], default="loop")
@@ -688,15 +704,8 @@ def main(argv=None):
     estimate = 2**22 / inverse[-1]
     fitted = 1 / (FCW_STEP * F_REF) / block_fit.step
 
-    # The lock and tone figures stand only where the loop holds its lock
-    # point, since a DCO held at one code also reads a clean spectrum.
-    settled_off = abs(np.mean(settled) - PHASE_OFFSET)
-    locked = settled_off <= LOCK_WINDOW_CYCLES
-    if locked:
-        print(f"lock_ppm = {abs(lock_ppm):.4g}")
-    else:
-        log(f"settled phase {np.mean(settled):.4g} cycle lies {settled_off:.4g} cycle off the lock point, "
-            f"so neither lock_ppm ({abs(lock_ppm):.4g} ppm) nor tone_dbc ({tone:.4g} dBc) is printed")
+    for line in lock_figures(settled, lock_ppm, tone, tone_offset, log):
+        print(line)
     # The spur row is read on the transistor spur run, so the settling run's
     # spur has a name of its own.
     try:
@@ -704,9 +713,6 @@ def main(argv=None):
         print(f"settling_spur_dbc = {spur:.4g}")
     except NotLocked as reason:
         log(f"the settling run is not locked: {reason}; no settling_spur_dbc is printed")
-    if locked:
-        print(f"tone_dbc = {tone:.4g}")
-        print(f"tone_offset_mhz = {tone_offset / 1e6:.4g}")
     print(f"settled_phase_cycles = {np.mean(settled):.4g}")
     print(f"settled_phase_rms_cycles = {np.std(settled):.4g}")
     print(f"period_estimate_steps = {estimate:.4g}")

@@ -247,7 +247,9 @@ lock_ppm                      settling          Frequency error of a linear fit 
                                                 the logic's mean phase error there lies within 1/8
                                                 cycle of the lock point
 tone_dbc                      settling          Largest phase tone of the output from fR/64 to fR/2
-                                                over the 136 cycles before the step (row loop_tone)
+                                                over the 136 cycles before the step (row loop_tone),
+                                                printed only with lock_ppm, since a DCO held at one
+                                                code also reads a clean spectrum
 settling_spur_dbc             settling          Reference spur from the phase of those edges,
                                                 printed only when the lock window is locked
 settled_phase_cycles          settling          Mean phase error of the logic over the lock window

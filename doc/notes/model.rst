@@ -720,7 +720,16 @@ on each other go side by side, at most three ngspice processes at once
    with the bias taken as on. The sequencer runs band search, gain estimate
    and tracking on its own. ``lock_us`` is the first rise of ``lock`` less
    the middle of the ``rst_n`` rise (0.45 ns). The host writes FCW 18.06
-   20 ckr cycles after lock, and the run ends at 17 us.
+   20 ckr cycles after lock, and the run ends at 17 us. ``lock_us`` is
+   printed only when lock then holds to the end of the run, which must lie
+   at least 5 us past the first rise (``measure/lock_hold.py``). The only
+   fall allowed is the one that the FCW write causes by design, within 10
+   reference cycles of the write, and lock must rise again within 200
+   cycles, sooner than a return through band search and gain estimate
+   could. A loop with a wrong-sign integral asserts lock as early as a
+   healthy one and then loses it, so a lock time alone does not tell them
+   apart. At commit 6a6f900 the tt run printed ``lock_us`` 8.794, and a
+   copy with that slip printed none (PLL logic, Section 5.5).
 2. Drifted supply, at tt only. The blocks are those fitted at 95 % supply,
    and the logic starts in preset mode with the period and K_DCO
    calibrated at the corner's own supply. The sag slows the DCO by about
@@ -746,7 +755,8 @@ figures are listed below.
    * - Figure
      - Meaning
    * - ``lock_us``
-     - Reset release to lock, band search included (row ``lock_time``)
+     - Reset release to lock, band search included, where lock then holds
+       (row ``lock_time``)
    * - ``bandwidth_mhz``, ``peaking_db``
      - -3 dB frequency and peaking of the fitted closed-loop transfer
        after the cold start's own gain calibration (rows

@@ -42,7 +42,7 @@ are listed below.
    * - Register block
      - ``register_block.sv``
      - Reset synchroniser and shadows on ``reg_clk``, read port, load
-       strobe synchroniser, active registers
+       strobe synchroniser, range guards of a load, active registers
    * - TDC decoder
      - ``tdc_decoder.sv``
      - Polarity, bubble removal, newest rising and falling edge
@@ -641,10 +641,9 @@ rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata``) and one
 lint-off for the unused low bits of the gain difference. ``make build``
 builds the d_cosim library with Verilator. ``yosys -p "read_slang rtl/*.sv
 --top pll_logic; synth -top pll_logic; check -assert"`` passes at commit
-2d1b5d3 (about 4 minutes of CPU) and gives 27971 generic cells and no latch,
-against 12741 before the start-up logic (34815 while each code conversion had
-its own product). Most of the growth is the code conversion, the band step
-scaling and the two trims.
+6a6f900 (396 s of CPU) and gives 28135 generic cells and no latch, against
+27971 before the load guards and 12741 before the start-up logic. Most of
+the size is the code conversion, the band step scaling and the two trims.
 
 5.5 Planted faults
 ~~~~~~~~~~~~~~~~~~

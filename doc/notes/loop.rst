@@ -285,7 +285,12 @@ bench_cpu_s                   all               CPU time of the bench and every 
 
 The bench exits with an error, so that no figure is taken, when the
 transistor run shows a wrong count, a first correction of the wrong sign, or
-a code slope outside half to twice the preset K_DCO. The spur run is read
+a code slope outside half to twice the preset K_DCO. ``lock_ppm`` and
+``tone_dbc`` come from one function (``lock_figures``), which the tests of
+``tests/test_loop_gates.py`` hold to the lock check. With both gates in
+place, ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` on commit
+6a6f900 printed ``lock_ppm`` 1.499 and ``tone_dbc`` -40.58 (at 0.78 MHz),
+with every row of the bench met, in 1520 s of CPU. The spur run is read
 from the schematic DCO until the extracted DCO reaches the bench through the
 configuration.
 

@@ -247,7 +247,9 @@ lock_ppm                      settling          Frequency error of a linear fit 
                                                 the logic's mean phase error there lies within 1/8
                                                 cycle of the lock point
 tone_dbc                      settling          Largest phase tone of the output from fR/64 to fR/2
-                                                over the 136 cycles before the step (row loop_tone)
+                                                over the 136 cycles before the step (row loop_tone),
+                                                printed only with lock_ppm, since a DCO held at one
+                                                code also reads a clean spectrum
 settling_spur_dbc             settling          Reference spur from the phase of those edges,
                                                 printed only when the lock window is locked
 settled_phase_cycles          settling          Mean phase error of the logic over the lock window
@@ -283,7 +285,12 @@ bench_cpu_s                   all               CPU time of the bench and every 
 
 The bench exits with an error, so that no figure is taken, when the
 transistor run shows a wrong count, a first correction of the wrong sign, or
-a code slope outside half to twice the preset K_DCO. The spur run is read
+a code slope outside half to twice the preset K_DCO. ``lock_ppm`` and
+``tone_dbc`` come from one function (``lock_figures``), which the tests of
+``tests/test_loop_gates.py`` hold to the lock check. With both gates in
+place, ``signoff sim signoff/kitdcsynth.toml loop --corner tt`` on commit
+6a6f900 printed ``lock_ppm`` 1.499 and ``tone_dbc`` -40.58 (at 0.78 MHz),
+with every row of the bench met, in 1520 s of CPU. The spur run is read
 from the schematic DCO until the extracted DCO reaches the bench through the
 configuration.
 

@@ -352,9 +352,8 @@ below with its fix and what covers it today.
      - Rows ``loop_lock`` and ``loop_lock_tt``, since the settling run
        starts in preset mode and its lock figure stands only within 1/8
        cycle of the quarter-cycle lock point. In ``tb/loop_bench.sv`` the
-       run ``loop_slow_900`` settles 0.050 and 0.055 cycle from the lock
-       point against its 0.05 check, a listed miss that keeps
-       ``logic_bench`` pending.
+       run ``loop_slow_900`` judges the model's true phase error against
+       its 0.05 cycle check (D7).
    * - B11
      - Model values were typed in (TDC, counter and retimer clock-to-output
        delays), and the duty cycle was read at the DCO output rather than
@@ -602,16 +601,14 @@ The findings below came out of later work: the first from the model once its TDC
        the case.
      - ``tests/test_model_loop.py`` and the loop runs on the drawn DCO.
    * - L19
-     - The drawn fine bank adds 69 to 318 fF of wiring to the bit nodes,
-       3.4 times the LSB node's own MIM, so the nodes no longer share one
-       time constant, and the 127 to 128 carry settles in 5.39 ns at fast
-       against the 5 ns of ``dco_code_settle``.
+     - ``dco_code_settle`` read the 127 to 128 carry at 5.39 ns at fast
+       against its 5 ns, and the finding blamed the drawn fine bank's
+       bit-node wiring. That diagnosis was wrong: the settled periods were
+       read at 1/100 of a period, where they scatter by a third of an LSB
+       (D8).
      - serious
-     - Not fixed: the unit drivers must be sized to each node's whole
-       capacitance, or the small bits' tracks shortened. Open as
-       ``kitdcsynth:spec:dco_code_settle``.
-     - ``dco_step`` at tt, slow and fast in the clean-clone CI run of
-       commit 91cdf2d (2.250, 2.645 and 5.391 ns).
+     - ``dco_step`` reads at 1/200 of a period (D8).
+     - ``dco_step`` at tt, slow and fast, as D8.
    * - L20
      - The kit's PCell library writes its modules to fixed names in the
        temporary folder, so two drawings at once (the two circuit faults'
@@ -623,3 +620,95 @@ The findings below came out of later work: the first from the model once its TDC
      - Six drawings at once, all finished with the same GDS; the faults of
        the next CI run.
 
+
+5 Findings after the layout
+---------------------------
+
+The design as landed with the drawn DCO was read again, cell by cell, with
+the layout script and its extraction, the logic, the model, the loop bench
+and the documents, and short cases were run beside it. The findings that
+concern the blocks, the logic and their figures are listed below with their
+fix and what covers it. The findings on the loop's supplies, the long
+transistor run and the integer-boundary spurs (D1, D4 and D5) are taken up
+next and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+@@D2D3@@
+   * - D6
+     - Figures that pass a broken loop. ``loop.tone_dbc`` had no lock
+       gate, and a held DCO reads a clean spectrum (-219 dBc in Icarus).
+       With a wrong-sign integral path the model's cold start asserts lock
+       at 8.71 us, as the healthy loop does, and then diverges, so
+       ``model.lock_us`` passed.
+     - serious
+     - ``tone_dbc`` is printed only when the lock check of ``lock_ppm``
+       passes. ``lock_us`` is printed only when lock holds to the end of a
+       run at least 5 us past its assertion. The one fall allowed is the
+       clear at the FCW write, with lock back within 200 cycles
+       (``measure/lock_hold.py``).
+     - ``tests/test_lock_hold.py`` and ``tests/test_loop_gates.py``. The
+       patch ``tests/faults/loop_integral_sign.patch`` is applied to a copy
+       in ``tests/test_logic.py`` and its cold start fails the same
+       judgement. On a patched copy of commit 6a6f900 the ``model`` bench
+       at tt printed no ``lock_us``.
+   * - D7
+     - ``logic_bench`` missed in ``loop_slow_900`` because of the bench. It
+       judged the logic's own quantised reading against 0.05 cycle, while
+       one TDC step at slow is 0.061 cycle.
+     - serious
+     - ``tb/loop_bench.sv`` judges the model's true phase error at the
+       same 0.05 cycle, about the lock point that the period in use gives
+       (0.25 cycle wherever the period is right).
+     - Row ``logic_bench``, 0 failures (``logic`` bench, commit 6a6f900).
+       ``loop_slow_900`` settles 0.023 and 0.028 cycle from the lock point.
+       The logic fault is judged by the row.
+   * - D8
+     - ``dco_code_settle`` missed at fast (5.391 ns against 5 ns in the
+       clean-clone CI run of commit 91cdf2d) because ``dco_step`` read the
+       period at 1/100 of a period, where settled periods scatter by about
+       a third of an LSB. The finding L19 had blamed the bit-node wiring.
+     - serious
+     - ``dco_step`` reads at 1/200 of a period at every corner.
+     - Rows ``dco_code_settle`` and ``dco_carry_kick`` (``dco_step`` at tt,
+       slow and fast, commits 86a98d5 and 0ac4328: 2.326, 2.097 and
+       1.877 ns).
+@@D9@@
+@@D10@@
+   * - D11
+     - ``layout/parallel.py`` summed junction areas by parameter name where
+       Magic had turned a finger round, so the ring nodes n0 to n2 gained
+       9.9 % of area and 12 % of perimeter (f_max 0.55 % low).
+     - minor
+     - Areas and perimeters follow their nets when devices are joined.
+     - ``tests/test_layout_parallel.py``. Every net of the joined netlist
+       carries Magic's own junction totals except ``vss``, which loses the
+       dummies. ``dco_tuning`` at three corners (commit 715e66a).
+   * - D12
+     - No range guard. FCW 24 at 50 MHz locked at 1200 MHz with lock
+       asserted, a K_DCO override of 0 clamped to about 5.7 times the loop
+       gain, and an FCW write in preset mode parked the fine code at a rail
+       with the error flag low.
+     - minor
+     - A register load with an FCW outside 14.4 to 19.2, or with a K_DCO
+       below 0.05 MHz a code while that value is in use, is refused whole
+       and sets the error flag. In preset mode 64 updates at a rail since
+       lock was last asserted set the flag.
+     - Guard checks of ``tb/register_bench.sv`` and the ``model_bench``
+       cases ``fcw_range``, ``kdco_floor`` and ``preset_rail``, run by
+       ``tests/test_logic.py``.
+   * - D13
+     - ``counter_check`` covered 345 MHz to 1.2 GHz, but the extracted DCO
+       reaches 1.66 GHz at fast, which a band search can probe.
+     - minor
+     - A case at the corner's band 31 and code 255 frequency (1660 MHz at
+       fast).
+     - Rows ``counter_errors`` and ``counter_wrap_errors`` at tt, slow and
+       fast.

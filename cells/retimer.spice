@@ -1,5 +1,5 @@
 * ============================================================================
-* retimer.spice      Two-flop retimer of the reference on ckv
+* retimer.spice      Three-flop retimer of the reference on ckv
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -41,15 +41,20 @@ xmn_in    frefb  fref   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p 
 
 * Clock phases
 * One stage to each phase keeps the sync flop's regeneration early in the period.
-xmp_ck1   ckvb   ckv    vdd    vdd  sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ four clock gates and the next inverter
-xmn_ck1   ckvb   ckv    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2/3 of the PMOS, equal edges
-xmp_ck2   ckvd   ckvb   vdd    vdd  sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ four clock gates
-xmn_ck2   ckvd   ckvb   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2/3 of the PMOS, equal edges
+xmp_ck1   ckvb   ckv    vdd    vdd  sg13_lv_pmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u $ twelve clock gates and the next inverter
+xmn_ck1   ckvb   ckv    vss    vss  sg13_lv_nmos w=0.9u  l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ 2/3 of the PMOS, equal edges
+xmp_ck2   ckvd   ckvb   vdd    vdd  sg13_lv_pmos w=1.1u  l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u $ twelve clock gates
+xmn_ck2   ckvd   ckvb   vss    vss  sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 2/3 of the PMOS, equal edges
 
 * Flops on consecutive falling edges
-xsync     frefb  sync   ckvb ckvd vdd vss retimer_flop
-xhold     sync   ckrb   ckvb ckvd vdd vss retimer_flop
+* xsync and xhold each get a whole period to resolve, so xhold is the same
+* flop as xsync: a late xsync output lands on its master, whose loop sets the
+* second stage's time constant. xlast drives the output stage only.
+xsync     frefb  sync   ckvb ckvd vdd vss retimer_flop   $ samples the reference
+xhold     sync   held   ckvb ckvd vdd vss retimer_flop   $ same as xsync, resolves its late outputs
+xlast     held   ckrb   ckvb ckvd vdd vss retimer_flop   $ same slave load as before on the driver
 cw_sync   sync   vss 1f      $ 5 um between the flops
+cw_held   held   vss 1f      $ 5 um between the flops
 
 * Output driver
 xmp_drv   ckr    ckrb   vdd    vdd  sg13_lv_pmos w=3.6u  l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ 55 fF of register, logic and wire

@@ -199,9 +199,10 @@ aout   [s4 s3 s2 s1 s0 s6 s5]  [cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0]  cnt_dac
 * Bridges in
 ain    [fref ckv]  [fref_d ckv_d]  ret_adc
 
-* Two flops on ckv falling
+* Three flops on ckv falling
 aff1   fref_d  ~ckv_d  null null  first   null  ret_dff
-aff2   first   ~ckv_d  null null  ckr_d   null  ret_dff
+aff2   first   ~ckv_d  null null  second  null  ret_dff
+aff3   second  ~ckv_d  null null  ckr_d   null  ret_dff
 
 * Bridge out
 aout   [ckr_d]  [ckr]  ret_dac

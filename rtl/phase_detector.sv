@@ -34,12 +34,12 @@ module phase_detector (
   // Variable phase at the reference edge
   // --------------------------------------------------------------------------
 
-  // ckr samples the counter on the second ckv fall after fref, which leaves
-  // one rising edge after fref when ckv was high at fref and two when low.
+  // ckr samples the counter on the third ckv fall after fref, which leaves
+  // two rising edges after fref when ckv was high at fref and three when low.
   logic [4:0]  edges_before;
   logic [20:0] variable_phase;
 
-  assign edges_before     = count - (falling_newer ? 5'd2 : 5'd1);
+  assign edges_before     = count - (falling_newer ? 5'd3 : 5'd2);
   assign variable_phase   = {edges_before, 16'd0}
                           + 21'(({20'd0, rise_delay} * {15'd0, inverse_period}) >> 14);
 

@@ -171,7 +171,7 @@ module front_end_model #(
       end
       q <= #1.0 word;
 
-      // Retimer on the second ckv fall, with an optional decision window
+      // Retimer on the third ckv fall, with an optional decision window
       first_fall = $floor(phase - duty) + 1.0 + duty;
       before_ps  = (first_fall - phase) / frequency_mhz * 1.0e6;
       after_ps   = (phase - (first_fall - 1.0)) / frequency_mhz * 1.0e6;
@@ -184,7 +184,7 @@ module front_end_model #(
       forced_count         = 0;
       count_error[sample]  = error_now;
       if (error_now != 0) count_errors = count_errors + 1;
-      ckr_phase = first_fall + 1.0 + error_now;
+      ckr_phase = first_fall + 2.0 + error_now;
       #((ckr_phase - phase) / frequency_mhz * 1.0e3);
       advance();
       ckr       = 1'b1;
@@ -193,11 +193,11 @@ module front_end_model #(
       wrap      = (edges_now / 32 - edges_before / 32 > 3) ? 2'd3 : 2'(edges_now / 32 - edges_before / 32);
       edges_before = edges_now;
 
-      // fref falls, ckr follows on the second ckv fall
+      // fref falls, ckr follows on the third ckv fall
       #(next_edge + reference_ns / 2.0 - $realtime);
       advance();
       first_fall = $floor(phase - duty) + 1.0 + duty;
-      #((first_fall + 1.0 - phase) / frequency_mhz * 1.0e3);
+      #((first_fall + 2.0 - phase) / frequency_mhz * 1.0e3);
       ckr = 1'b0;
 
       next_edge = next_edge + reference_ns;

@@ -6,8 +6,10 @@ Retimer resolution sweep
 .param fckv  = 960meg
 .param tckv  = {1/fckv}
 .param tedge = 150p
-.param tarr  = 2.5n
-.param tstop = 7.6n
+.param tarr_coarse = 2.5n
+.param tarr_fine   = 0
+.param tarr  = {tarr_coarse + tarr_fine}
+.param tstop = 8.6n
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -54,13 +56,19 @@ c_ckr       ckr  vss 10f
 * ----------------------------------------------------------------------------
 
 * Offsets are fref's lead on the fourth ckv falling edge, both read at the
-* ports. The phases run in order:
+* ports. The phases of the first pass, at the corner's temperature, run in
+* order:
 *   0  one run far ahead of the edge for the nominal delays
 *   1  coarse sweep of 31 offsets over +-0.3 of a period
 *   2  bisection of the capture boundary to 1 fs
 *   3  bisection of the window edge on the capture side (delay 1.5 times nominal)
 *   4  bisection of the window edge on the miss side
 *   5  21 even steps through the window and a window width either side
+*   6  17 distances from the boundary on each side, 1 fs to 10 ps in quarter
+*      decades, for the fit of the resolution time constant
+* The second pass repeats phases 0, 2 and 6 at -40 C, with phase 1 cut to 11
+* offsets of 0.02 period about the first pass's boundary. The option is set
+* after every reset, which restores the corner's temperature.
 * The sync flop's output falls when it captures fref.
 
 .control
@@ -68,12 +76,15 @@ set num_threads=1
 setplot const
 let period_value  = 1/960e6
 let runs     = 0
+let hot_runs = 0
+let pass     = 0
 let phase    = 0
 let step     = 0
-let leads    = vector(200)*0
-let delays   = vector(200)*0
-let edges    = vector(200)*0
-let ckr_delays = vector(200)*0
+let side     = 0
+let leads    = vector(400)*0
+let delays   = vector(400)*0
+let edges    = vector(400)*0
+let ckr_delays = vector(400)*0
 let d_sync   = 1
 let d_ckr    = 1
 let t_edge   = 0
@@ -87,15 +98,26 @@ let previous  = -0.32/960e6
 let inside   = 0
 let outside  = 0
 let target   = 0
+let boundary = 0
+let hot_boundary = 0
+let hot_d_sync = 1
+let hot_d_ckr  = 1
+let hot_decision = 0
+let failed   = 0
 
-while const.phase lt 6
+while const.pass lt 2
+while const.phase lt 7
 
   * Arrival of this run
   if const.phase eq 0
     let const.target[0] = 0.3*const.period_value
   end
   if const.phase eq 1
-    let const.target[0] = (-0.3 + 0.02*const.step)*const.period_value
+    if const.pass eq 0
+      let const.target[0] = (-0.3 + 0.02*const.step)*const.period_value
+    else
+      let const.target[0] = const.hot_boundary + (-0.1 + 0.02*const.step)*const.period_value
+    end
   end
   if const.phase eq 2
     let const.target[0] = (const.near_miss + const.near_capture)/2
@@ -113,16 +135,32 @@ while const.phase lt 6
     end
     let const.target[0] = const.window_low - width + 3*width*const.step/20
   end
+  if const.phase eq 6
+    let distance = 10^(-15 + 0.25*const.step)
+    if const.side eq 0
+      let const.target[0] = const.boundary + distance
+    else
+      let const.target[0] = const.boundary - distance
+    end
+  end
   if const.phase eq 0
     let t_arrival = 2.75e-9
   else
     let t_arrival = const.t_edge - const.t_src - const.target
   end
 
-  alterparam tarr = $&t_arrival
+  * A value in a command keeps six digits, 10 fs at this arrival, so the
+  * arrival goes in as whole picoseconds and a remainder.
+  let t_coarse = 1e-12*floor(1e12*t_arrival)
+  let t_fine = t_arrival - t_coarse
+  alterparam tarr_coarse = $&t_coarse
+  alterparam tarr_fine = $&t_fine
   reset
+  if const.pass eq 1
+    option temp=-40
+  end
   save v(ckv) v(fref) v(ckr) v(half) v(period) v(xretimer.sync)
-  tran 20p 7.6n uic
+  tran 20p 8.6n uic
   rusage time
 
   * Edges at the ports
@@ -131,6 +169,7 @@ while const.phase lt 6
   meas tran t_fall4 when v(ckv)=$&half fall=4
   meas tran t_fall5 when v(ckv)=$&half fall=5
   meas tran t_fall6 when v(ckv)=$&half fall=6
+  meas tran t_fall7 when v(ckv)=$&half fall=7
   meas tran t_fref when v(fref)=$&half rise=1
   let offset = t_fall4 - t_fref
 
@@ -152,17 +191,17 @@ while const.phase lt 6
   * Retimed clock: which edge, how late, and whether it stays high
   let edge = 0
   let settled = 0
-  meas tran ckr_peak max v(ckr) from=$&t_fall4 to=7.6e-9
+  meas tran ckr_peak max v(ckr) from=$&t_fall4 to=8.6e-9
   if ckr_peak gt half
     meas tran t_ckr when v(ckr)=$&half rise=1 td=$&t_fall4
     let t_check = t_ckr + 30e-12
-    meas tran ckr_low min v(ckr) from=$&t_check to=7.6e-9
-    let ckr_delay = t_ckr - t_fall5
-    if t_ckr gt t_fall6
-      let ckr_delay = t_ckr - t_fall6
+    meas tran ckr_low min v(ckr) from=$&t_check to=8.6e-9
+    let ckr_delay = t_ckr - t_fall6
+    if t_ckr gt t_fall7
+      let ckr_delay = t_ckr - t_fall7
       let edge = 2
     else
-      if t_ckr gt t_fall5
+      if t_ckr gt t_fall6
         let edge = 1
       end
     end
@@ -179,7 +218,13 @@ while const.phase lt 6
   let const.ckr_delays[index] = settled
   let const.runs[0] = const.runs + 1
   let phase = const.phase
-  echo "run $&index phase $&phase lead $&offset delay $&delay edge $&edge ckr $&settled"
+  let pass = const.pass
+  echo "run $&index pass $&pass phase $&phase lead $&offset delay $&delay edge $&edge ckr $&settled"
+  if const.phase eq 6
+    let fit_side = const.side
+    let fit_distance = abs(const.target - const.boundary)
+    echo "fit $&pass $&fit_side $&fit_distance $&delay $&captured"
+  end
 
   * Next run
   if const.phase eq 0
@@ -200,9 +245,18 @@ while const.phase lt 6
       end
       let const.previous[0] = const.target
       let const.step[0] = const.step + 1
-      if const.step ge 31
+      let last_step = 31
+      if const.pass eq 1
+        let last_step = 11
+      end
+      if const.step ge last_step
         let const.phase[0] = 2
         let const.step[0]  = 0
+        if const.found eq 0
+          echo "no capture boundary found in pass $&pass"
+          let const.phase[0] = 7
+          let const.failed[0] = 1
+        end
       end
     else
       if const.phase eq 2
@@ -218,6 +272,15 @@ while const.phase lt 6
           let const.step[0]    = 0
           let const.inside[0]  = const.near_capture
           let const.outside[0] = const.near_capture + 0.1*const.period_value
+          let const.boundary[0] = (const.near_capture + const.near_miss)/2
+          let decision = const.near_capture
+          let boundary = const.boundary
+          let period_now = const.period_value
+          let nominal_now = const.d_sync
+          echo "boundary $&pass $&boundary $&decision $&bracket $&period_now $&nominal_now"
+          if const.pass eq 1
+            let const.phase[0] = 6
+          end
         end
       else
         if const.phase eq 3
@@ -248,9 +311,22 @@ while const.phase lt 6
               let const.step[0]  = 0
             end
           else
-            let const.step[0] = const.step + 1
-            if const.step ge 21
-              let const.phase[0] = 6
+            if const.phase eq 5
+              let const.step[0] = const.step + 1
+              if const.step ge 21
+                let const.phase[0] = 6
+                let const.step[0]  = 0
+                let const.side[0]  = 0
+              end
+            else
+              let const.step[0] = const.step + 1
+              if const.step ge 17
+                let const.step[0] = 0
+                let const.side[0] = const.side + 1
+                if const.side ge 2
+                  let const.phase[0] = 7
+                end
+              end
             end
           end
         end
@@ -259,17 +335,33 @@ while const.phase lt 6
   end
 end
 
-* Figures
+  * Second pass at -40 C, from the first pass's boundary
+  if const.pass eq 0
+    let const.hot_runs[0] = const.runs
+    let const.hot_boundary[0] = const.boundary
+    let const.hot_decision[0] = const.near_capture
+    let const.hot_d_sync[0] = const.d_sync
+    let const.hot_d_ckr[0] = const.d_ckr
+    let const.found[0] = 0
+    let const.previous[0] = const.hot_boundary - 0.12*const.period_value
+  end
+  let const.pass[0] = const.pass + 1
+  let const.phase[0] = 0
+  let const.step[0] = 0
+  let const.side[0] = 0
+end
+
+* Figures of the first pass
 setplot const
 let resolve = 0
 let errors  = 0
 let k = 0
-while k lt const.runs
+while k lt const.hot_runs
   if const.delays[k] gt resolve
     let resolve = const.delays[k]
   end
   let ok = 0
-  let late_limit = 1.5*const.d_ckr
+  let late_limit = 1.5*const.hot_d_ckr
   if const.ckr_delays[k] gt 0
     if const.ckr_delays[k] le late_limit
       let ok = 1
@@ -290,14 +382,16 @@ while k lt const.runs
 end
 let resolve_ps  = 1e12*resolve
 let window_ps   = 1e12*(const.window_high - const.window_low)
-let decision_ps = 1e12*const.near_capture
-let nominal_ps  = 1e12*const.d_sync
+let decision_ps = 1e12*const.hot_decision
+let nominal_ps  = 1e12*const.hot_d_sync
 let runs = const.runs
-echo "resolve_ps = $&resolve_ps"
-echo "window_ps = $&window_ps"
-echo "ckr_errors = $&errors"
-echo "decision_ps = $&decision_ps"
-echo "sync_nominal_ps = $&nominal_ps"
+if const.failed eq 0
+  echo "resolve_ps = $&resolve_ps"
+  echo "window_ps = $&window_ps"
+  echo "ckr_errors = $&errors"
+  echo "decision_ps = $&decision_ps"
+  echo "sync_nominal_ps = $&nominal_ps"
+end
 echo "cycles = $&runs"
 
 * CPU time of the simulator process

@@ -64,8 +64,8 @@ c_ckr       ckr  vss 10f
 *   3  bisection of the window edge on the capture side (delay 1.5 times nominal)
 *   4  bisection of the window edge on the miss side
 *   5  21 even steps through the window and a window width either side
-*   6  17 distances from the boundary on each side, 1 fs to 10 ps in quarter
-*      decades, for the fit of the resolution time constant
+*   6  17 leads ahead of the boundary, 1 fs to 10 ps in quarter decades,
+*      for the fit of the resolution time constant
 * The second pass repeats phases 0, 2 and 6 at -40 C, with phase 1 cut to 11
 * offsets of 0.02 period about the first pass's boundary. The option is set
 * after every reset, which restores the corner's temperature.
@@ -80,7 +80,6 @@ let hot_runs = 0
 let pass     = 0
 let phase    = 0
 let step     = 0
-let side     = 0
 let leads    = vector(400)*0
 let delays   = vector(400)*0
 let edges    = vector(400)*0
@@ -136,12 +135,7 @@ while const.phase lt 7
     let const.target[0] = const.window_low - width + 3*width*const.step/20
   end
   if const.phase eq 6
-    let distance = 10^(-15 + 0.25*const.step)
-    if const.side eq 0
-      let const.target[0] = const.boundary + distance
-    else
-      let const.target[0] = const.boundary - distance
-    end
+    let const.target[0] = const.boundary + 10^(-15 + 0.25*const.step)
   end
   if const.phase eq 0
     let t_arrival = 2.75e-9
@@ -160,7 +154,9 @@ while const.phase lt 7
     option temp=-40
   end
   save v(ckv) v(fref) v(ckr) v(half) v(period) v(xretimer.sync)
-  tran 20p 8.6n uic
+  * A step of 1/200 of the period: at 20 ps the capture boundary moved by
+  * 0.57 ps and the delay at tt was not monotonic in the lead below 0.1 ps.
+  tran 5p 8.6n uic
   rusage time
 
   * Edges at the ports
@@ -221,9 +217,8 @@ while const.phase lt 7
   let pass = const.pass
   echo "run $&index pass $&pass phase $&phase lead $&offset delay $&delay edge $&edge ckr $&settled"
   if const.phase eq 6
-    let fit_side = const.side
-    let fit_distance = abs(const.target - const.boundary)
-    echo "fit $&pass $&fit_side $&fit_distance $&delay $&captured"
+    let fit_distance = const.target - const.boundary
+    echo "fit $&pass $&fit_distance $&delay $&captured"
   end
 
   * Next run
@@ -316,16 +311,11 @@ while const.phase lt 7
               if const.step ge 21
                 let const.phase[0] = 6
                 let const.step[0]  = 0
-                let const.side[0]  = 0
               end
             else
               let const.step[0] = const.step + 1
               if const.step ge 17
-                let const.step[0] = 0
-                let const.side[0] = const.side + 1
-                if const.side ge 2
-                  let const.phase[0] = 7
-                end
+                let const.phase[0] = 7
               end
             end
           end
@@ -348,7 +338,6 @@ end
   let const.pass[0] = const.pass + 1
   let const.phase[0] = 0
   let const.step[0] = 0
-  let const.side[0] = 0
 end
 
 * Figures of the first pass

@@ -11,6 +11,36 @@ from measure.checks import as_number, as_samples
 YEAR = 365.25 * 86400.0
 
 
+def read_records(text):
+    """Boundary and fit records of each pass from the retimer bench's log.
+
+    A boundary line holds pass, boundary, decision, bracket, period and
+    nominal delay, a fit line pass, distance from the boundary, delay and
+    whether the flop captured. Returns ({pass: boundary dict}, {pass: [(distance,
+    delay, captured)]}).
+    """
+    boundaries, fits = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] not in ("boundary", "fit"):
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise ValueError(f"line {number} is not a {words[0]} record: {line!r}") from None
+        expected = 6 if words[0] == "boundary" else 4
+        if len(values) != expected or not np.all(np.isfinite(values)):
+            raise ValueError(f"line {number} is not a {words[0]} record of {expected} numbers: {line!r}")
+        run = int(values[0])
+        if words[0] == "boundary":
+            if run in boundaries:
+                raise ValueError(f"line {number} repeats the boundary of pass {run}")
+            boundaries[run] = dict(zip(("boundary", "decision", "bracket", "period", "nominal"), values[1:]))
+        else:
+            fits.setdefault(run, []).append((values[1], values[2], values[3] != 0))
+    return boundaries, fits
+
+
 def fit_resolution(distances, delays, low, high, max_spread=0.25):
     """Fit delay = tau * ln(t0 / distance) over distances from low to high.
 

@@ -276,7 +276,12 @@ def oscillate(corner, band, fine, kick, name, vring):
 
 
 def retimer_delay(corner, folder):
-    """ckv_cnt falling edge to ckr rising edge, from the oscillator run's waveform."""
+    """Last retimer flop's ckv_cnt fall to ckr rise, from the oscillator run's waveform.
+
+    The behavioural retimer gives each of its three flops this delay, which
+    matters only for the last one, since the first two are read a whole
+    DCO period later.
+    """
     wave = read_wrdata(folder / "ckv.txt", list(OSCILLATOR_WAVES))
     level = corner.vdd / 2
     falls = edge_times(wave["time"], wave["ckv_cnt"], level, "fall")

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.metastability import chain_resolution, fit_resolution, fleet_years, mtbf_seconds
+from measure.metastability import chain_resolution, fit_resolution, fleet_years, mtbf_seconds, read_records
 
 TAU = 40e-12
 T0  = 3e-8
@@ -139,3 +139,38 @@ def test_bad_numbers_fail():
         mtbf_seconds(TAU, T0, float("nan"), 1e9, 1e8)
     with pytest.raises(ValueError):
         fleet_years(1.0, 0)
+
+
+# ----------------------------------------------------------------------------
+# Bench log
+# ----------------------------------------------------------------------------
+
+LOG = """run 46 pass 0 phase 2 lead 6.9751E-11 delay 7.84974E-10 edge 1 ckr 4.05561E-10
+boundary 0 7.00725E-11 7.00728E-11 6.35783E-16 1.04167E-09 2.41494E-10
+fit 0 1E-15 7.19399E-10 1
+fit 0 1.77828E-15 6.93013E-10 1
+boundary 1 6.45116E-11 6.45119E-11 6.35783E-16 1.04167E-09 2.40198E-10
+fit 1 1E-15 8.47678E-10 1
+fit 1 1E-11 0 0
+"""
+
+
+def test_log_records():
+    boundaries, fits = read_records(LOG)
+    assert sorted(boundaries) == [0, 1]
+    assert boundaries[0]["decision"] == pytest.approx(7.00728e-11)
+    assert boundaries[1]["period"] == pytest.approx(1.04167e-9)
+    assert boundaries[1]["nominal"] == pytest.approx(2.40198e-10)
+    assert fits[0] == [(1e-15, 7.19399e-10, True), (1.77828e-15, 6.93013e-10, True)]
+    assert fits[1][1] == (1e-11, 0.0, False)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(ValueError, match="line 3"):
+        read_records(LOG.replace("fit 0 1E-15 7.19399E-10 1", "fit 0 1E-15 7.19399E-10"))
+    with pytest.raises(ValueError, match="line 2"):
+        read_records(LOG.replace("boundary 0 7.00725E-11", "boundary 0 7.00725E-11x"))
+    with pytest.raises(ValueError, match="line 4"):
+        read_records(LOG.replace("fit 0 1.77828E-15", "fit 0 nan"))
+    with pytest.raises(ValueError, match="repeats"):
+        read_records(LOG.replace("boundary 1", "boundary 0"))

@@ -287,7 +287,7 @@ lead below 0.1 ps, so the fit failed there. At 5 ps the fit of the typical
 corner came within 0.2 % of tau and 1 % of T0 of a scratch run at 2 ps. The
 step costs about twice the CPU.
 
-Four resizings of the flop were tried for the MTBF in scratch runs of the
+Four resizings of the flop and one other first flop were tried for the MTBF in scratch runs of the
 bench's bisection and fit runs alone at the slow corner, with t_dec set to
 70 ps. They are listed below against the cell as it stands in the same runs.
 
@@ -315,6 +315,12 @@ bench's bisection and fit runs alone at the slow corner, with t_dec set to
    * - Same, and master inverter 2.4/1.6 um, 5 ps
      - 45.2 ps
      - 2.9e-10 years
+
+A fifth scratch run at 5 ps put the TDC's sense-amplifier flop (StrongARM
+stage and NAND latch) in place of ``xsync``, fed with the reference and its
+inverse. Its nominal delay was 366 ps, its delay at a lead of 1 fs 912 ps
+against 861 ps, and the fit range failed the test of section 4, so it
+gave no MTBF.
 
 None was kept. Within this flop tau stays at 45 to 60 ps at -40 C, while
 three flops need about 30 ps at the same T0. From the fit of the slow corner

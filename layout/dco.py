@@ -352,7 +352,7 @@ def ring_core():
 
     # vss across the stages and drivers
     vss_low, vss_high = ring_y + stage_pins["top"] + 0.3, load_y - 0.5
-    rect(cell, "Metal1", 0.3, vss_low, drivers_x[-1] + 4.5, vss_high)    # 3 um of Metal1 for the ring current
+    rect(cell, "Metal1", 0.3, vss_low, width - 0.2, vss_high)            # 3 um of Metal1 for the ring current
     ring_tie(cell, "ptap1", 5.0, vss_low + 0.1, drivers_x[-1] + 4.5, vss_high - 0.1)
 
     # vring over the loads, with one strap down to the head 1.5 um clear of the last column
@@ -421,11 +421,15 @@ def ring_core():
     rect(cell, "Metal1", drivers_x[0] - 1.3, drivers_top + 0.4, width - 4.5, drivers_top + 1.7)
     rect(cell, "NWell", drivers_x[0] - 0.6, load_y + driver_pins["base"] - 0.31, drivers_x[-1] + 3.4, drivers_top + 2.0)
 
-    # vss strap and bottom plate, the port beside the vss bar
+    # vss strap to the bottom plate
     rect(cell, "Metal3", 0.0, 0.0, 4.0, vss_high)
-    ports["vss"] = ("Metal3", 0.0, vss_high - 4.5, 4.0, vss_high)
     stack(cell, "Metal1", "Metal3", 0.3, vss_low + 0.1, 3.9, vss_high - 0.1)
     stack(cell, "Metal3", "Metal5", 1.0, 5.0, 3.9, head_y - 5.0)
+
+    # vss port at the right end of the vss bar, 0.6 um clear of the vdda and clock ports. The
+    # ring current leaves on the side that faces the near edge of the supply rings.
+    ports["vss"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, ring_y + 7.0, width, load_y + 2.5)
+    stack(cell, "Metal1", "Metal3", width - 3.8, ring_y + 7.1, width - 0.2, load_y + 2.4)
 
     # vdda strap to the head and the output stages
     ports["vdda"] = ("Metal3",) + rect(cell, "Metal3", width - 4.0, 0.0, width, ring_y + 6.4)
@@ -1044,6 +1048,7 @@ PART_GAP = 8.0         # between the parts, room for the supply straps
 SUPPLY_WIDTH = 4.0     # vdda and vss rings, about 4 mA each on Metal3 and Metal4
 SUPPLY_SPACE = 1.0
 STRAP_MAX = 10.0       # under the slit width of 30 um, and 10 mA or more
+RING_STUB = 6.0        # the ring core's vss stub, 168 Via3 for the whole ring current
 
 
 def edge_of(box, port):
@@ -1137,13 +1142,14 @@ def dco():
             via(top, "Metal3", x1, y, x2, y + BUS_WIDTH)
             via(top, "Metal3", x1, y1, x2, y2)
 
-    # Supply rings, vdda inside vss, with the substrate ties under vss
+    # Supply rings, vdda on Metal1 to Metal3 inside vss, with the substrate ties under vss
     margin = 2 * SUPPLY_SPACE
     inner = (left - margin - SUPPLY_WIDTH, min(box[1] for box in boxes.values()) - margin - SUPPLY_WIDTH,
              right + margin + SUPPLY_WIDTH, max(box[3] for box in boxes.values()) + margin + SUPPLY_WIDTH)
     outer = (inner[0] - SUPPLY_SPACE - SUPPLY_WIDTH, inner[1] - SUPPLY_SPACE - SUPPLY_WIDTH,
              inner[2] + SUPPLY_SPACE + SUPPLY_WIDTH, inner[3] + SUPPLY_SPACE + SUPPLY_WIDTH)
-    frame(top, "Metal3", inner, SUPPLY_WIDTH)
+    for side in frame_boxes(inner, SUPPLY_WIDTH):
+        stack(top, "Metal1", "Metal3", *side)
     substrate_ring(top, outer, SUPPLY_WIDTH)
 
     # Bus shields to the vss ring at both ends, on Metal4 over the vdda ring
@@ -1180,7 +1186,7 @@ def dco():
                 else:
                     strap(top, "Metal3", port, side, inner)
                 continue
-            stub = extend(top, port, side)
+            stub = extend(top, port, side, RING_STUB if (name, net) == ("ring", "vss") else 1.5)
             if net == "vss":
                 via(top, "Metal3", *stub)
                 if (name, side) in facing:
@@ -1211,11 +1217,6 @@ def frame_boxes(box, width):
     x1, y1, x2, y2 = box
     return [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
-
-
-def frame(cell, metal, box, width):
-    for side in frame_boxes(box, width):
-        rect(cell, metal, *side)
 
 
 def strap(cell, metal, port, side, box, beyond=False):

@@ -163,64 +163,63 @@ def stacked_sheet(top, side, metals):
     return parallel(*(SHEET[metal] for metal in present)), present
 
 
-def vdda_path(top):
-    """Ohms from the vdda pin to the ring core's vdda port: Metal3 ring, then one strap."""
-    pin = top.label("vdda", "Metal3")
-    frame = Frame(top, "Metal3", pin)
+def ring_strap(top, metal, frame, net):
+    """The one strap on a metal from the ring core's side to an upright side of a ring.
+
+    Returns the strap, its length from the ring core to the ring's centre line and the point
+    where it joins that line.
+    """
     ring = top.parts["ring"]
-    straps = [box for box in top.on("Metal3") if box not in frame.sides and overlap(box, ring)
+    straps = [box for box in top.on(metal) if box not in frame.sides and overlap(box, ring)
               and any(overlap(box, side) for side in frame.sides[2:])]
     if len(straps) != 1:
-        raise SystemExit(f"the ring core has {len(straps)} vdda straps to the ring, not one")
-    x1, y1, x2, y2 = straps[0]
-    height = y2 - y1
-    if x2 > frame.loop[2]:
-        length, end = frame.loop[2] - ring[2], (frame.loop[2], (y1 + y2) / 2)
-    else:
-        length, end = ring[0] - frame.loop[0], (frame.loop[0], (y1 + y2) / 2)
+        raise SystemExit(f"the ring core has {len(straps)} {net} straps to the ring, not one")
+    strap = straps[0]
+    middle = (strap[1] + strap[3]) / 2
+    if strap[2] > frame.loop[2]:
+        return strap, frame.loop[2] - ring[2], (frame.loop[2], middle)
+    return strap, ring[0] - frame.loop[0], (frame.loop[0], middle)
+
+
+def vdda_path(top):
+    """Ohms from the vdda pin to the ring core's vdda port: stacked ring, then one Metal3 strap."""
+    pin = top.label("vdda", "Metal3")
+    frame = Frame(top, "Metal3", pin)
+    sheet, metals = stacked_sheet(top, frame.sides[0], ("Metal1", "Metal2", "Metal3"))
+    strap, length, end = ring_strap(top, "Metal3", frame, "vdda")
     parts = {
-        "ring": frame.between(pin, end, SHEET["Metal3"]),
-        "strap": SHEET["Metal3"] * length / height,
+        "ring": frame.between(pin, end, sheet),
+        "strap": SHEET["Metal3"] * length / (strap[3] - strap[1]),
     }
-    return parts
+    return parts, metals
 
 
 def vss_path(top):
-    """Ohms from the vss pin to the ring core's vss port: stacked ring, one column, one bridge."""
+    """Ohms from the vss pin to the ring core's vss port: stacked ring, one Metal4 strap and the
+    Via3 cuts of its Metal3 stub at the ring core's edge."""
     pin = top.label("vss", "Metal4")
     frame = Frame(top, "Metal4", pin)
     sheet, metals = stacked_sheet(top, frame.sides[0], ("Metal1", "Metal2", "Metal3", "Metal4"))
+    strap, length, end = ring_strap(top, "Metal4", frame, "vss")
     ring = top.parts["ring"]
-
-    # Bridge: Metal4 from the ring core's side to a column that stands on the ring
-    columns = [box for box in top.on("Metal4")
-               if abs(box[1] - frame.box[1]) < TOUCH and box[3] < frame.box[3] - frame.width
-               and box[0] > frame.box[0] + frame.width and box[2] < frame.box[2] - frame.width]
-    bridges = [(bridge, column) for column in columns for bridge in top.on("Metal4")
-               if bridge != column and bridge[0] < column[2] - TOUCH and column[0] < bridge[2] - TOUCH and
-               (abs(bridge[2] - ring[0]) < TOUCH or abs(bridge[0] - ring[2]) < TOUCH)
-               and ring[1] < (bridge[1] + bridge[3]) / 2 < ring[3]]
-    if len(bridges) != 1:
-        raise SystemExit(f"the ring core has {len(bridges)} vss bridges to a column, not one")
-    bridge, column = bridges[0]
-    width = column[2] - column[0]
-    middle = (bridge[1] + bridge[3]) / 2
-    foot = ((column[0] + column[2]) / 2, frame.loop[1])
-    stub = (min(bridge[2], ring[0]) - 1.5, bridge[1], ring[0], bridge[3])
+    stubs = [box for box in top.on("Metal3") if overlap(box, strap)
+             and (abs(box[0] - ring[2]) < TOUCH or abs(box[2] - ring[0]) < TOUCH)]
+    if len(stubs) != 1:
+        raise SystemExit(f"the vss strap has {len(stubs)} Metal3 stubs at the ring core's edge, not one")
     parts = {
-        "ring": frame.between(pin, foot, sheet),
-        "column": SHEET["Metal4"] * (middle - frame.loop[1]) / width,
-        "bridge": SHEET["Metal4"] * (ring[0] - (column[0] + column[2]) / 2) / (bridge[3] - bridge[1]),
-        "stub vias": series_via(top, "Via3", overlap(bridge, stub)),
+        "ring": frame.between(pin, end, sheet),
+        "strap": SHEET["Metal4"] * length / (strap[3] - strap[1]),
+        "stub vias": series_via(top, "Via3", overlap(stubs[0], strap)),
     }
     return parts, metals
 
 
 def supply_resistance(top):
     """Total ohms of the supply wiring, vdda and vss, with its parts."""
-    vdda = vdda_path(top)
-    vss, metals = vss_path(top)
-    return sum(vdda.values()) + sum(vss.values()), {"vdda": vdda, "vss": vss, "vss metals": metals}
+    vdda, vdda_metals = vdda_path(top)
+    vss, vss_metals = vss_path(top)
+    return (sum(vdda.values()) + sum(vss.values()),
+            {"vdda": vdda, "vss": vss, "vdda metals": vdda_metals, "vss metals": vss_metals})
 
 # ----------------------------------------------------------------------------
 # Node bus

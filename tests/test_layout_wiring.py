@@ -17,6 +17,7 @@ from dco import LAYER  # noqa: E402
 M3 = wiring.SHEET["Metal3"]
 M4 = wiring.SHEET["Metal4"]
 STACK = 1 / (1 / wiring.SHEET["Metal1"] + 3 / M3)
+STACK_VDDA = 1 / (1 / wiring.SHEET["Metal1"] + 2 / M3)
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -37,14 +38,15 @@ def frame(cell, layer, x1, y1, x2, y2, width):
     box(cell, layer, x2 - width, y1 + width, x2, y2 - width)
 
 
-def drawn(tmp_path, swap_label=False, second_strap=False):
-    """A small top cell drawn like the DCO's: rings, one strap, one vss column and one bus track.
+def drawn(tmp_path, swap_label=False, second_strap=False, vss_side="right", second_vss_strap=False, stub_cuts=6):
+    """A small top cell drawn like the DCO's: rings, one strap each and one bus track.
 
-    vdda ring: Metal3, 4 wide, centre line 0..100 by 0..100, pin at (50, 100), strap at (100, 50)
-    from a ring core at x 60..80, y 40..60, 10 tall. vss ring: Metal1 to Metal4, 4 wide, centre
-    line -10..110 by -10..110, pin at (50, 110); column 2 wide at x 30..32 from the ring to a
-    bridge at y 48..52 into the ring core's left side. Bus track n0, 1 wide at y 70..71, with a
-    ring tap at x 70 and a band tap at x 20, 1 wide, each with 3 cuts at both ends.
+    vdda ring: Metal1 to Metal3, 4 wide, centre line 0..100 by 0..100, pin at (50, 100), strap
+    at (100, 50) from a ring core at x 60..80, y 40..60, 10 tall. vss ring: Metal1 to Metal4, 4
+    wide, centre line -10..110 by -10..110, pin at (50, 110); Metal4 strap 3 tall at y 56..59
+    from the ring core's right side (or left) to the ring, over a 6 um Metal3 stub with a row of
+    cuts. Bus track n0, 1 wide at y 70..71, with a ring tap at x 70 and a band tap at x 20, 1
+    wide, each with 3 cuts at both ends.
     """
     library = gdstk.Library()
     top = library.new_cell("dco")
@@ -55,7 +57,8 @@ def drawn(tmp_path, swap_label=False, second_strap=False):
         box(parts[name], "Metal1", 0, 0, x2 - x1, y2 - y1)
         top.add(gdstk.Reference(parts[name], (x1, y1)))
 
-    frame(top, "Metal3", -2, -2, 102, 102, 4)
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        frame(top, metal, -2, -2, 102, 102, 4)
     for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
         frame(top, metal, -12, -12, 112, 112, 4)
     top.add(gdstk.Label("vdda", (50, 100), layer=LAYER["Metal3"]))
@@ -64,10 +67,12 @@ def drawn(tmp_path, swap_label=False, second_strap=False):
     box(top, "Metal3", 76, 45, 102, 55)
     if second_strap:
         box(top, "Metal3", 76, 41, 102, 44)
-    box(top, "Metal4", 30, -12, 32, 52)
-    box(top, "Metal4", 30, 48, 60, 52)
-    box(top, "Metal3", 58.5, 48, 60, 52)
-    cuts(top, 58.5, 48, 60, 52, 4)
+    stub, reach = ((80, 86), 112) if vss_side == "right" else ((54, 60), -12)
+    box(top, "Metal4", min(stub[0], reach), 56, max(stub[1], reach), 59)
+    box(top, "Metal3", stub[0], 56, stub[1], 59)
+    cuts(top, stub[0], 56, stub[1], 59, stub_cuts)
+    if second_vss_strap:
+        box(top, "Metal4", 80, 41, 112, 44)
 
     box(top, "Metal3", 10, 70, 90, 71)
     top.add(gdstk.Label("n0", (50, 70.5), layer=LAYER["Metal3" if not swap_label else "Metal4"]))
@@ -84,23 +89,32 @@ def drawn(tmp_path, swap_label=False, second_strap=False):
 
 def test_supply_paths_of_a_known_drawing(tmp_path):
     top = drawn(tmp_path)
-    vdda = wiring.vdda_path(top)
-    vss, metals = wiring.vss_path(top)
+    vdda, vdda_metals = wiring.vdda_path(top)
+    vss, vss_metals = wiring.vss_path(top)
 
-    # vdda: 100 of 400 um one way, 300 the other, then 20 um of strap 10 wide
-    assert vdda["ring"] == pytest.approx(M3 / 4 * 100 * 300 / 400)
+    # vdda: 3 metals stacked, 100 of 400 um one way, 300 the other, then 20 um of strap 10 wide
+    assert vdda_metals == ["Metal1", "Metal2", "Metal3"]
+    assert vdda["ring"] == pytest.approx(STACK_VDDA / 4 * 100 * 300 / 400)
     assert vdda["strap"] == pytest.approx(M3 * 20 / 10)
 
-    # vss: 4 metals stacked, the pin 300 um round from the lower-left corner and the column's
-    # foot 41 um, so 259 of 480 um one way; column from the centre line at -10 to the bridge at 50
-    assert metals == ["Metal1", "Metal2", "Metal3", "Metal4"]
-    assert vss["ring"] == pytest.approx(STACK / 4 * 259 * 221 / 480)
-    assert vss["column"] == pytest.approx(M4 * 60 / 2)
-    assert vss["bridge"] == pytest.approx(M4 * 29 / 4)
-    assert vss["stub vias"] == pytest.approx(wiring.CUT["Via3"] / 4)
+    # vss: 4 metals stacked, the pin 300 um round from the lower-left corner and the strap's
+    # end 187.5 um, so 112.5 of 480 um one way; 30 um of strap 3 tall, 6 cuts on the stub
+    assert vss_metals == ["Metal1", "Metal2", "Metal3", "Metal4"]
+    assert vss["ring"] == pytest.approx(STACK / 4 * 112.5 * 367.5 / 480)
+    assert vss["strap"] == pytest.approx(M4 * 30 / 3)
+    assert vss["stub vias"] == pytest.approx(wiring.CUT["Via3"] / 6)
 
     total, _ = wiring.supply_resistance(top)
     assert total == pytest.approx(sum(vdda.values()) + sum(vss.values()))
+
+
+def test_vss_strap_on_the_left(tmp_path):
+    vss, _ = wiring.vss_path(drawn(tmp_path, vss_side="left", stub_cuts=5))
+
+    # the strap's end 412.5 um round, 112.5 um from the pin the other way; 70 um of strap
+    assert vss["ring"] == pytest.approx(STACK / 4 * 112.5 * 367.5 / 480)
+    assert vss["strap"] == pytest.approx(M4 * 70 / 3)
+    assert vss["stub vias"] == pytest.approx(wiring.CUT["Via3"] / 5)
 
 
 def test_bus_taps_of_a_known_drawing(tmp_path):
@@ -140,6 +154,10 @@ def test_unlabelled_or_doubled_wiring_fails(tmp_path):
         wiring.bus_taps(drawn(tmp_path, swap_label=True), "n0")
     with pytest.raises(SystemExit):
         wiring.vdda_path(drawn(tmp_path, second_strap=True))
+    with pytest.raises(SystemExit):
+        wiring.vss_path(drawn(tmp_path, second_vss_strap=True))
+    with pytest.raises(SystemExit):
+        wiring.vss_path(drawn(tmp_path, stub_cuts=0))
 
 
 CELLS = """\

@@ -42,6 +42,20 @@ xb4  qb   q    vdd  vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1530p ad=0.1530p
 .ends tdc_saff
 
 * ----------------------------------------------------------------------------
+* Chain coupling
+* ----------------------------------------------------------------------------
+
+* A weak inverter each way between tap k and tapb k. Without it, mismatch of
+* the stages lets the two chains drift apart by up to 30 ps along their
+* length, and the sampler sees the pair cross far from mid-supply.
+.subckt tdc_couple a b vdd vss
+xna  b    a    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0.0510p ps=0.98u pd=0.98u         $ minimum width, about a quarter of a delay stage
+xpa  b    a    vdd  vdd  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u         $ same ratio to xna as the delay stage
+xnb  a    b    vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0510p ad=0.0510p ps=0.98u pd=0.98u         $ matches xna
+xpb  a    b    vdd  vdd  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u         $ matches xpa
+.ends tdc_couple
+
+* ----------------------------------------------------------------------------
 * Reference clock inverter
 * ----------------------------------------------------------------------------
 
@@ -171,6 +185,49 @@ xd41   tap40  tapx   vdd vss tdc_delay
 xdb41  tapb40 tapbx  vdd vss tdc_delay
 xdum   vss    tap40  vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u   $ gate of one sampler input
 xdumb  vss    tapb40 vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 as=0.1360p ad=0.1360p ps=1.48u pd=1.48u   $ gate of one sampler input
+
+* Chain coupling, tap k to tapb k
+xc0    tap0   tapb0   vdd vss tdc_couple
+xc1    tap1   tapb1   vdd vss tdc_couple
+xc2    tap2   tapb2   vdd vss tdc_couple
+xc3    tap3   tapb3   vdd vss tdc_couple
+xc4    tap4   tapb4   vdd vss tdc_couple
+xc5    tap5   tapb5   vdd vss tdc_couple
+xc6    tap6   tapb6   vdd vss tdc_couple
+xc7    tap7   tapb7   vdd vss tdc_couple
+xc8    tap8   tapb8   vdd vss tdc_couple
+xc9    tap9   tapb9   vdd vss tdc_couple
+xc10   tap10  tapb10  vdd vss tdc_couple
+xc11   tap11  tapb11  vdd vss tdc_couple
+xc12   tap12  tapb12  vdd vss tdc_couple
+xc13   tap13  tapb13  vdd vss tdc_couple
+xc14   tap14  tapb14  vdd vss tdc_couple
+xc15   tap15  tapb15  vdd vss tdc_couple
+xc16   tap16  tapb16  vdd vss tdc_couple
+xc17   tap17  tapb17  vdd vss tdc_couple
+xc18   tap18  tapb18  vdd vss tdc_couple
+xc19   tap19  tapb19  vdd vss tdc_couple
+xc20   tap20  tapb20  vdd vss tdc_couple
+xc21   tap21  tapb21  vdd vss tdc_couple
+xc22   tap22  tapb22  vdd vss tdc_couple
+xc23   tap23  tapb23  vdd vss tdc_couple
+xc24   tap24  tapb24  vdd vss tdc_couple
+xc25   tap25  tapb25  vdd vss tdc_couple
+xc26   tap26  tapb26  vdd vss tdc_couple
+xc27   tap27  tapb27  vdd vss tdc_couple
+xc28   tap28  tapb28  vdd vss tdc_couple
+xc29   tap29  tapb29  vdd vss tdc_couple
+xc30   tap30  tapb30  vdd vss tdc_couple
+xc31   tap31  tapb31  vdd vss tdc_couple
+xc32   tap32  tapb32  vdd vss tdc_couple
+xc33   tap33  tapb33  vdd vss tdc_couple
+xc34   tap34  tapb34  vdd vss tdc_couple
+xc35   tap35  tapb35  vdd vss tdc_couple
+xc36   tap36  tapb36  vdd vss tdc_couple
+xc37   tap37  tapb37  vdd vss tdc_couple
+xc38   tap38  tapb38  vdd vss tdc_couple
+xc39   tap39  tapb39  vdd vss tdc_couple
+xc40   tap40  tapb40  vdd vss tdc_couple
 
 * Tap wires, 10 um each to the next stage and one sampler, 0.2 fF/um
 cw_tap0   tap0    vss 2f

@@ -227,17 +227,18 @@ def loop_run(corner, name, block_fit, preset, transistor, step_cycle, stop_cycle
     # DC path but that switch's leakage. Left free, the plates failed the
     # operating point at the slow corner, and held at 0 V they failed it at
     # the fast corner. Started from 0 V and then left free, they converged
-    # at all three. A run that still falls back on the transient operating
-    # point is stopped and tried with the operating point found by the
-    # Sparse solver as the start of KLU's, then with the plates free, then
-    # held. With the band units of equal MIM units, KLU failed at tt and
-    # Sparse converged there through source stepping.
+    # at all three. With the band units of equal MIM units, and again with
+    # the TDC's chain coupling, KLU failed at tt and slow and Sparse
+    # converged through source stepping. So the joined deck starts KLU from
+    # the operating point that Sparse finds, and a run that still falls back
+    # on the transient operating point is stopped and tried with KLU alone,
+    # then with the plates free, then held.
     if not joined:
         paths = attempt()
     else:
         plates = bottom_plates(corner.netlist)
-        tries = [("started from 0 V", dict(guessed=plates)),
-                 ("started from 0 V for a Sparse operating point", dict(guessed=plates, sparse=True)),
+        tries = [("started from 0 V for a Sparse operating point", dict(guessed=plates, sparse=True)),
+                 ("started from 0 V", dict(guessed=plates)),
                  ("free", {}), ("held at 0 V", dict(grounded=plates))]
         if not plates:
             log(f"no band-unit bottom plate (bbK_N on a cap_cmim) in the dco of {corner.netlist}, "

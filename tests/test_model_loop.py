@@ -54,22 +54,24 @@ def run(transistor, log=print):
 
 
 @pytest.mark.parametrize("deck", [0], indirect=True)
-def test_transistor_run_starts_the_plates_from_zero_at_the_first_try(deck):
-    run(loop.ALL_BLOCKS)
+def test_transistor_run_starts_from_the_sparse_operating_point(deck):
+    lines = []
+    run(loop.ALL_BLOCKS, lines.append)
     plates = tuple(loop.bottom_plates())
     assert len(plates) == 15
-    assert deck.tries == [((), plates, False)]
-    assert deck.sparse == []
+    assert deck.sparse == [((), plates)]
+    assert deck.tries == [((), (), True)]
+    assert any("Sparse operating point" in line for line in lines)
 
 
 @pytest.mark.parametrize("deck", [1], indirect=True)
-def test_failed_operating_point_starts_from_the_sparse_one(deck):
+def test_failed_sparse_start_falls_back_on_plates_from_zero(deck):
     lines = []
     run(loop.ALL_BLOCKS, lines.append)
     plates = tuple(loop.bottom_plates())
     assert deck.sparse == [((), plates)]
-    assert deck.tries == [((), plates, False), ((), (), True)]
-    assert any("Sparse operating point" in line for line in lines)
+    assert deck.tries == [((), (), True), ((), plates, False)]
+    assert len([line for line in lines if "run again" in line]) == 1
 
 
 @pytest.mark.parametrize("deck", [3], indirect=True)
@@ -77,7 +79,7 @@ def test_failed_operating_points_fall_back_on_free_then_held_plates(deck):
     lines = []
     run(loop.ALL_BLOCKS, lines.append)
     plates = tuple(loop.bottom_plates())
-    assert deck.tries == [((), plates, False), ((), (), True), ((), (), False), (plates, (), False)]
+    assert deck.tries == [((), (), True), ((), plates, False), ((), (), False), (plates, (), False)]
     assert len([line for line in lines if "run again" in line]) == 3
 
 

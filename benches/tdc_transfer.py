@@ -1,9 +1,8 @@
 # ============================================================================
-# tdc_transfer.py      DNL and INL of the TDC code-density ramp
+# tdc_transfer.py      TDC step, span, DNL and INL from timing
 # ============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,71 +11,142 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.edges import edge_times
-from measure.histogram import tdc_linearity, worst
+from measure.tdc_timing import (KINDS, bin_edges, decided_bits, level_crossings, sampler_offsets,
+                                timing_linearity, worst_of_kinds)
 from measure.waveform import read_wrdata
 
-SAMPLERS = 40
+SAMPLERS    = 40
+LEAF        = 10
+CONVERSIONS = 16
 
 
-def deck_figure(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise SystemExit(f"tdc_transfer.py: {name} printed {len(found)} times by the deck")
+def fail(text):
+    raise SystemExit(f"tdc_transfer.py: {text}")
+
+
+def one_edge(t, v, level, kind, what):
+    found = edge_times(t, v, level, kind, hysteresis=level / 2)
+    if found.size != 1:
+        fail(f"{found.size} {kind} edges of {what}, not 1")
     return float(found[0])
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = (folder / "run.log").read_text()
-    ramp = deck_figure(log, "ramp_ps") * 1e-12
-    step = deck_figure(log, "step_ps") * 1e-12
-    conversions = int(deck_figure(log, "conversions"))
-    warmup = int(deck_figure(log, "warmup"))
-    tref = deck_figure(log, "tref_ps") * 1e-12
+    chain = read_wrdata(folder / "tdc_chain.txt")
+    samplers = read_wrdata(folder / "tdc_samplers.txt")
 
-    wave = read_wrdata(folder / "tdc_ramp.txt")
-    t = wave["time"]
-    fref = wave["v(fref)"]
-    supply = float(np.max(fref))
+    # Chain run
+    t = chain["time"]
+    supply = float(np.max(chain["v(fref)"]))
+    mid = supply / 2
+    steps = np.diff(t)
+    if steps.max() > 1.001e-12:
+        fail(f"the chain run took a step of {steps.max() * 1e12:.3f} ps, more than 1 ps")
+    ckv = {"rise": one_edge(t, chain["v(ckv)"], mid, "rise", "ckv"),
+           "fall": one_edge(t, chain["v(ckv)"], mid, "fall", "ckv")}
+    fref = one_edge(t, chain["v(fref)"], mid, "rise", "fref in the chain run")
+    if not ckv["rise"] < ckv["fall"] < fref:
+        fail("the chain run's edges are out of order (ckv rise, ckv fall, fref)")
+    arrivals = np.array([one_edge(t, chain[f"v(xtdc.clk{j})"], mid, "rise", f"clk{j}") - fref
+                         for j in range(SAMPLERS // LEAF)])
 
-    # Sampler bits, read as the next conversion starts. The ramp runs fref at
-    # about 900 MHz, so a bit that is still resolving is read at mid-supply
-    # and counted.
-    edges = edge_times(t, fref, supply / 2, hysteresis=supply / 4)
-    edges = edges[edges + tref <= t[-1]]
-    if edges.size != conversions:
-        raise SystemExit(f"tdc_transfer.py: {edges.size} fref edges read, {conversions} expected")
-    edges = edges[warmup:]
-    q = np.empty((edges.size, SAMPLERS), dtype=int)
-    undecided = 0
+    # Both edges travel the chain at once, so every tap crosses twice between
+    # the ckv rise and fref, the rising edge's wave first. The step is the
+    # mean tap delay over the 40 stages.
+    def crossings(v, level):
+        return level_crossings(t, v, level, ckv["rise"], fref, 2)
+
+    try:
+        first, last = crossings(chain["v(xtdc.tap0)"], mid), crossings(chain["v(xtdc.tap40)"], mid)
+    except ValueError as error:
+        fail(f"chain run: {error}")
+    if not first[0] < last[0] < fref and first[1] < last[1]:
+        fail("the ckv edges do not reach tap 40 in order before fref")
+    step = float(np.mean(last - first)) / 40
+
+    # Sampler run: conversions on the differential ramp
+    ts = samplers["time"]
+    edges = edge_times(ts, samplers["v(fref)"], mid, "rise", hysteresis=mid)
+    if edges.size != CONVERSIONS:
+        fail(f"{edges.size} fref edges in the sampler run, {CONVERSIONS} expected")
+    period = float(np.median(np.diff(edges)))
+
+    # q is read at the fref fall, about when the logic captures it on the ckr
+    # fall, and again before the next fref edge, once the amplifier has
+    # precharged. A bit that turns late at an input near its offset is
+    # metastable, not a code, so a bit within vdd/4 of mid-supply at either
+    # read fails the run.
+    reads = {"at the fref fall": edges + period / 2, "before the next edge": edges + period - 0.5e-9}
+    if reads["before the next edge"][-1] > ts[-1]:
+        fail("the sampler run ends before the last conversion is read")
+    levels = {name: np.column_stack([np.interp(at, ts, samplers[f"v(q{k})"]) for k in range(SAMPLERS)])
+              for name, at in reads.items()}
+    try:
+        bits = {name: decided_bits(level, supply) for name, level in levels.items()}
+    except ValueError as error:
+        fail(f"undecided conversion: {error}")
+    if np.any(bits["at the fref fall"] != bits["before the next edge"]):
+        fail("a q bit changed between the fref fall and the next fref edge")
+
+    # Time from fref to the last entry of q into its decided band
+    settle = np.zeros((CONVERSIONS, SAMPLERS))
     for k in range(SAMPLERS):
-        level = np.interp(edges + tref, t, wave[f"v(q{k})"])
-        undecided += int(np.sum(np.abs(level - supply / 2) < supply / 4))
-        q[:, k] = level > supply / 2
+        q = samplers[f"v(q{k})"]
+        for i, edge in enumerate(edges):
+            span = np.flatnonzero((ts >= edge) & (ts <= edge + period / 2))
+            near = span[np.abs(q[span] - mid) < supply / 4]
+            settle[i, k] = ts[near[-1] + 1] - edge if near.size else 0.0
+    leaf_inputs = []
+    for j in range(SAMPLERS // LEAF):
+        clock = edge_times(ts, samplers[f"v(xtdc.clk{j})"], mid, "rise", hysteresis=mid)
+        if clock.size != CONVERSIONS:
+            fail(f"{clock.size} clk{j} edges in the sampler run, {CONVERSIONS} expected")
+        leaf_inputs.append(np.interp(clock, ts, samplers["v(vp)"] - samplers["v(vn)"]))
+    try:
+        offsets = np.concatenate([sampler_offsets(leaf_inputs[j], bits["at the fref fall"][:, j * LEAF:(j + 1) * LEAF])
+                                  for j in range(SAMPLERS // LEAF)])
+    except ValueError as error:
+        fail(str(error))
+    resolution = float(np.max(np.diff(leaf_inputs[0]))) / 2
 
-    # Histogram of each edge kind
-    result = tdc_linearity(q)
-    print(f"{'code':>4} {'rise width':>10} {'rise DNL':>9} {'rise INL':>9} {'fall width':>10} {'fall DNL':>9} {'fall INL':>9}")
+    # Bin edges of each kind of ckv edge: tap k minus tapb k crosses the
+    # offset of sampler k, less the clock arrival at its leaf
+    pairs = np.empty((SAMPLERS, 2))
+    for k in range(SAMPLERS):
+        try:
+            pairs[k] = crossings(chain[f"v(xtdc.tap{k})"] - chain[f"v(xtdc.tapb{k})"], offsets[k])
+        except ValueError as error:
+            fail(f"tap pair {k}: {error}")
+    result, times = {}, {}
+    for index, kind in enumerate(KINDS):
+        times[kind] = pairs[:, index] - ckv[kind]
+        result[kind] = timing_linearity(bin_edges(times[kind], np.repeat(arrivals, LEAF)))
+
+    # Tables
+    print(f"{'k':>3} {'offset mV':>9} {'rise edge ps':>12} {'fall edge ps':>12}")
+    for k in range(SAMPLERS):
+        print(f"{k:3d} {offsets[k] * 1e3:+9.1f} {times['rise'][k] * 1e12:12.2f} "
+              f"{times['fall'][k] * 1e12:12.2f}")
+    print(f"{'bin':>3} {'rise ps':>8} {'rise DNL':>9} {'rise INL':>9} {'fall ps':>8} {'fall DNL':>9} {'fall INL':>9}")
     rise, fall = result["rise"], result["fall"]
-    for j in range(rise["widths"].size):
-        print(
-            f"{j:4d} {rise['widths'][j]:10.2f} {rise['dnl'][j]:+9.3f} {rise['inl'][j]:+9.3f} "
-            f"{fall['widths'][j]:10.2f} {fall['dnl'][j]:+9.3f} {fall['inl'][j]:+9.3f}"
-        )
+    for k in range(rise["widths"].size):
+        print(f"{k:3d} {rise['widths'][k] * 1e12:8.2f} {rise['dnl'][k]:+9.3f} {rise['inl'][k]:+9.3f} "
+              f"{fall['widths'][k] * 1e12:8.2f} {fall['dnl'][k]:+9.3f} {fall['inl'][k]:+9.3f}")
+    print("clock arrival after fref (ps): " + " ".join(f"{value * 1e12:.2f}" for value in arrivals))
 
-    dnl = {kind: worst(result[kind]["dnl"]) for kind in result}
-    inl = {kind: worst(result[kind]["inl"]) for kind in result}
-    lsb = np.mean([result[kind]["widths"].mean() for kind in result]) * ramp
-    missing = sum(int(np.sum(result[kind]["widths"] == 0)) for kind in result)
-    for kind in result:
-        print(f"worst {kind}: DNL {dnl[kind]:+.3f} LSB, INL {inl[kind]:+.3f} LSB")
-    print(f"code LSB {lsb * 1e12:.2f} ps against a chain step of {step * 1e12:.2f} ps")
-
-    print(f"dnl_lsb = {max(abs(value) for value in dnl.values()):.4f}")
-    print(f"inl_lsb = {max(abs(value) for value in inl.values()):.4f}")
-    print(f"code_lsb_ps = {lsb * 1e12:.3f}")
-    print(f"missing_codes = {missing}")
-    print(f"undecided_bits = {undecided}")
+    dnl, dnl_kind, dnl_bin = worst_of_kinds(result, "dnl")
+    inl, inl_kind, inl_bin = worst_of_kinds(result, "inl")
+    print(f"worst DNL {dnl:+.4f} LSB ({dnl_kind} bin {dnl_bin}), worst INL {inl:+.4f} LSB ({inl_kind} bin {inl_bin})")
+    print(f"step_ps = {step * 1e12:.4f}")
+    print(f"span_ps = {40 * step * 1e12:.2f}")
+    print(f"dnl_lsb = {abs(dnl):.4f}")
+    print(f"inl_lsb = {abs(inl):.4f}")
+    print(f"bin_lsb_ps = {np.mean([result[kind]['lsb'] for kind in KINDS]) * 1e12:.3f}")
+    print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.2f}")
+    print(f"offset_resolution_mv = {resolution * 1e3:.2f}")
+    print(f"q_settle_ps = {settle.max() * 1e12:.1f}")
+    print(f"undecided_bits = 0")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
-TDC transfer: step, span, power and code density
+TDC transfer: step, span and bin edges from timing
 * ============================================================================
-* tdc_transfer.spice      TDC step, span, power and code-density ramp
+* tdc_transfer.spice      TDC step, span and bin edges from timing
 * ============================================================================
 
 .options method=trap
@@ -9,44 +9,35 @@ TDC transfer: step, span, power and code density
 * Timing
 * ----------------------------------------------------------------------------
 
-* ckv runs free at 900 MHz. fref runs at one ckv period plus ramp, so that
-* each conversion samples ckv ramp later than the one before. The control
-* block sets ramp to 1/8 of the step measured at the corner.
-.param tckv   = {1/900e6}
-.param ramp   = 5p
-.param tref   = {tckv + ramp}
-.param tckv0  = 0.25n
-.param tref0  = 8.25n
+* One ckv pulse sends a rising and a falling edge down the chains, and the
+* first fref edge comes once both have passed tap 40 (4.2 ns at slow). The
+* sampler run then converts every tref on a slow differential ramp.
+.param tckv0       = 0.2n
+.param tpulse      = 0.6n
+.param tref0       = 4.6n
+.param tref        = 20n
+.param conversions = 16
+.param vramp       = 0.3
 
 * ----------------------------------------------------------------------------
 * Supply
 * ----------------------------------------------------------------------------
 
-vsup  vsup 0    {vdd}
-rsup  vsup vdd  1
-
-* The first inverter of each clock sees a sine and draws crowbar current,
-* so it has its own supply, outside the measured power.
-vpre  vpre 0    {vdd}
+vsup  vdd  0    {vdd}
 
 * ----------------------------------------------------------------------------
 * Clock sources
 * ----------------------------------------------------------------------------
 
-* Each clock is a sine squared up by two kit inverters, standing in for the
-* DCO tap buffer and the reference buffer. A pulse source would set four
-* breakpoints a period, after each of which ngspice restarts from a tenth of
-* the step, and that cost a fifth of the ramp's time points. Behavioural
-* sources were tried as well and fail at the first step with KLU.
-vckv   ckv_sine 0 sin({vdd/2} {vdd/2} {1/tckv} 0 0 {180 - 360*tckv0/tckv})
-xpckv  ckv_src ckv_sine vpre 0 sg13g2_inv_1
+* Each clock is squared up by two kit inverters, standing in for the DCO tap
+* buffer and the reference buffer.
+vckv   ckv_pulse 0 pulse(0 {vdd} {tckv0} 50p 50p {tpulse} 1u)
+xpckv  ckv_src ckv_pulse vdd 0 sg13g2_inv_1
 xbckv  ckv ckv_src vdd 0 sg13g2_inv_2
 cw_ckv ckv 0 4f                    $ 20 um from the DCO tap
 
-* ref_sine holds at 0 up to the sine's delay, so the fref pin is low until
-* it first rises at tref0.
-vref   ref_sine 0 sin({vdd/2} {vdd/2} {1/tref} {tref0 - tref/4} 0 -90)
-xpref  ref_src ref_sine vpre 0 sg13g2_inv_1
+vref   ref_pulse 0 pulse(0 {vdd} {tref0} 50p 50p {tref/2 - 50p} {tref})
+xpref  ref_src ref_pulse vdd 0 sg13g2_inv_1
 xbref  fref ref_src vdd 0 sg13g2_inv_2
 cw_ref fref 0 8f                   $ 40 um from the reference buffer
 
@@ -143,123 +134,151 @@ cw_q38 q38 0 10f
 cw_q39 q39 0 10f
 
 * ----------------------------------------------------------------------------
+* Sampler inputs
+* ----------------------------------------------------------------------------
+
+* In the sampler run every tap k is switched to vp and every tapb k to vn,
+* which ramp apart about mid-supply from -vramp/2 to +vramp/2 over the
+* conversions. The switches are open in the chain run.
+vp     vp 0 pwl(0 {vdd/2 - vramp/4} {tref0} {vdd/2 - vramp/4} {tref0 + (conversions - 1)*tref} {vdd/2 + vramp/4})
+vn     vn 0 pwl(0 {vdd/2 + vramp/4} {tref0} {vdd/2 + vramp/4} {tref0 + (conversions - 1)*tref} {vdd/2 - vramp/4})
+vforce force 0 0
+.model sforce sw vt=0.5 vh=0.05 ron=0.01 roff=1e12
+
+sf0   xtdc.tap0   vp force 0 sforce
+sf1   xtdc.tap1   vp force 0 sforce
+sf2   xtdc.tap2   vp force 0 sforce
+sf3   xtdc.tap3   vp force 0 sforce
+sf4   xtdc.tap4   vp force 0 sforce
+sf5   xtdc.tap5   vp force 0 sforce
+sf6   xtdc.tap6   vp force 0 sforce
+sf7   xtdc.tap7   vp force 0 sforce
+sf8   xtdc.tap8   vp force 0 sforce
+sf9   xtdc.tap9   vp force 0 sforce
+sf10  xtdc.tap10  vp force 0 sforce
+sf11  xtdc.tap11  vp force 0 sforce
+sf12  xtdc.tap12  vp force 0 sforce
+sf13  xtdc.tap13  vp force 0 sforce
+sf14  xtdc.tap14  vp force 0 sforce
+sf15  xtdc.tap15  vp force 0 sforce
+sf16  xtdc.tap16  vp force 0 sforce
+sf17  xtdc.tap17  vp force 0 sforce
+sf18  xtdc.tap18  vp force 0 sforce
+sf19  xtdc.tap19  vp force 0 sforce
+sf20  xtdc.tap20  vp force 0 sforce
+sf21  xtdc.tap21  vp force 0 sforce
+sf22  xtdc.tap22  vp force 0 sforce
+sf23  xtdc.tap23  vp force 0 sforce
+sf24  xtdc.tap24  vp force 0 sforce
+sf25  xtdc.tap25  vp force 0 sforce
+sf26  xtdc.tap26  vp force 0 sforce
+sf27  xtdc.tap27  vp force 0 sforce
+sf28  xtdc.tap28  vp force 0 sforce
+sf29  xtdc.tap29  vp force 0 sforce
+sf30  xtdc.tap30  vp force 0 sforce
+sf31  xtdc.tap31  vp force 0 sforce
+sf32  xtdc.tap32  vp force 0 sforce
+sf33  xtdc.tap33  vp force 0 sforce
+sf34  xtdc.tap34  vp force 0 sforce
+sf35  xtdc.tap35  vp force 0 sforce
+sf36  xtdc.tap36  vp force 0 sforce
+sf37  xtdc.tap37  vp force 0 sforce
+sf38  xtdc.tap38  vp force 0 sforce
+sf39  xtdc.tap39  vp force 0 sforce
+sfb0   xtdc.tapb0   vn force 0 sforce
+sfb1   xtdc.tapb1   vn force 0 sforce
+sfb2   xtdc.tapb2   vn force 0 sforce
+sfb3   xtdc.tapb3   vn force 0 sforce
+sfb4   xtdc.tapb4   vn force 0 sforce
+sfb5   xtdc.tapb5   vn force 0 sforce
+sfb6   xtdc.tapb6   vn force 0 sforce
+sfb7   xtdc.tapb7   vn force 0 sforce
+sfb8   xtdc.tapb8   vn force 0 sforce
+sfb9   xtdc.tapb9   vn force 0 sforce
+sfb10  xtdc.tapb10  vn force 0 sforce
+sfb11  xtdc.tapb11  vn force 0 sforce
+sfb12  xtdc.tapb12  vn force 0 sforce
+sfb13  xtdc.tapb13  vn force 0 sforce
+sfb14  xtdc.tapb14  vn force 0 sforce
+sfb15  xtdc.tapb15  vn force 0 sforce
+sfb16  xtdc.tapb16  vn force 0 sforce
+sfb17  xtdc.tapb17  vn force 0 sforce
+sfb18  xtdc.tapb18  vn force 0 sforce
+sfb19  xtdc.tapb19  vn force 0 sforce
+sfb20  xtdc.tapb20  vn force 0 sforce
+sfb21  xtdc.tapb21  vn force 0 sforce
+sfb22  xtdc.tapb22  vn force 0 sforce
+sfb23  xtdc.tapb23  vn force 0 sforce
+sfb24  xtdc.tapb24  vn force 0 sforce
+sfb25  xtdc.tapb25  vn force 0 sforce
+sfb26  xtdc.tapb26  vn force 0 sforce
+sfb27  xtdc.tapb27  vn force 0 sforce
+sfb28  xtdc.tapb28  vn force 0 sforce
+sfb29  xtdc.tapb29  vn force 0 sforce
+sfb30  xtdc.tapb30  vn force 0 sforce
+sfb31  xtdc.tapb31  vn force 0 sforce
+sfb32  xtdc.tapb32  vn force 0 sforce
+sfb33  xtdc.tapb33  vn force 0 sforce
+sfb34  xtdc.tapb34  vn force 0 sforce
+sfb35  xtdc.tapb35  vn force 0 sforce
+sfb36  xtdc.tapb36  vn force 0 sforce
+sfb37  xtdc.tapb37  vn force 0 sforce
+sfb38  xtdc.tapb38  vn force 0 sforce
+sfb39  xtdc.tapb39  vn force 0 sforce
+
+* ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
 option klu
-let missing = 0
-
-* Step and idle power, fref held low. The run lasts 8 ns so that the second
-* wave reaches tap 40 at steps up to 115 ps.
-save v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) i(vsup) v(vsup)
-tran 10p 8n
-
-let tckv  = 1/900e6
-let twave = 0.2e-9 + 2*tckv
-let vsupply = mean(v(vsup))
-let vmid  = 0.5*vsupply
-
-* A failed meas keeps its previous value, so each result is preset to a
-* sentinel and the figures are withheld if any one is missed.
-* Two or three waves travel the chain at once, so each tap is found after
-* the previous one.
-let steps = vector(2)
-let wave = 0
-while wave < 2
-  let tfrom = twave + wave*tckv/2
-  let tap_first = -1
-  meas tran tap_first when v(xtdc.tap0)=$&vmid cross=1 td=$&tfrom
-  let missing = missing + (tap_first lt 0)
-  let tprev = tap_first
-  let k = 1
-  while k < 41
-    let tap_cross = -1
-    meas tran tap_cross when v(xtdc.tap$&k)=$&vmid cross=1 td=$&tprev
-    let missing = missing + (tap_cross lt 0)
-    let tprev = tap_cross
-    let k = k + 1
-  end
-  let steps[wave] = (tprev - tap_first)/40
-  let wave = wave + 1
-end
-let step = mean(steps)
-let step_ps = 1e12*step
-let span_ps = 40*step_ps
-
-let tidle = 8e-9 - 2*tckv
-let i_idle = 1
-meas tran i_idle avg i(vsup) from=$&tidle to=8e-9
-let missing = missing + (i_idle gt 0)
-
-* Ramp over one ckv period and two steps, after a warm-up in which the
-* samplers settle from their operating point to the conversion rate. The
-* first fref edge is placed so that the first counted conversion samples,
-* at tt, the ckv phase of the deck with pulse sources. The results of the
-* first run are kept as variables, since its vectors are out of reach once
-* the second run is the current plot.
-set warmup_ns = 20
-set tmax = 10p
-let ramp = step/8
-let tref = tckv + ramp
-let warmup = ceil($warmup_ns*1e-9/tref)
-let tstart = 2.9232e-9 + (18 - warmup)*ramp
-let conversions = warmup + ceil((tckv + 2*step)/ramp)
-let tstop = tstart + conversions*tref + 0.5e-9
-set ramp = $&ramp
-set tref = $&tref
-set tstart = $&tstart
-set tstop = $&tstop
-set conversions = $&conversions
-set warmup = $&warmup
-set vsupply = $&vsupply
-set i_idle = $&i_idle
-set step_ps = $&step_ps
-set span_ps = $&span_ps
-set missing = $&missing
-
-* alter keeps the circuit and its last solution, where alterparam and reset
-* would start the operating point again, which fails at ss and -40 C.
-let fref_hz = 1/tref
-let tdelay = tstart - tref/4
-let vhalf = vsupply/2
-alter @vref[sin] = [ $&vhalf $&vhalf $&fref_hz $&tdelay 0 -90 ]
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(fref) i(vsup)
-tran $tmax $tstop
-
-* Power at a 50 MHz reference, from the energy of a conversion
-let missing = $missing
-let tbusy = $tstart - 0.3e-9
-let i_busy = 1
-meas tran i_busy avg i(vsup) from=$&tbusy to=$tstop
-let missing = missing + (i_busy gt 0)
-let p_idle = -$vsupply*$i_idle
-let e_conv = -$vsupply*(i_busy - $i_idle)*$tref
-let power_mw = 1e3*(p_idle + e_conv*50e6)
-
 set numdgt=14
 set wr_singlescale
 set wr_vecnames
-wrdata tdc_ramp.txt v(fref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)
 
-let ramp_ps = 1e12*$ramp
-let tckv_ps = 1e12/900e6
-let tref_ps = 1e12*$tref
-if missing eq 0
-  echo "step_ps = $step_ps"
-  echo "span_ps = $span_ps"
-  echo "power_mw = $&power_mw"
-  echo "ramp_ps = $&ramp_ps"
-  echo "tckv_ps = $&tckv_ps"
-  echo "conversions = $conversions"
-  echo "warmup = $warmup"
-  echo "tref_ps = $&tref_ps"
-else
-  echo "tdc_transfer: $&missing measurements missed, no figures printed"
-end
+* Chain run at a 1 ps step, fref low while the edges travel
+save v(ckv) v(fref) v(xtdc.clk0) v(xtdc.clk1) v(xtdc.clk2) v(xtdc.clk3) v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2)
++ v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10)
++ v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17)
++ v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24)
++ v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31)
++ v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38)
++ v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tapb0) v(xtdc.tapb1) v(xtdc.tapb2) v(xtdc.tapb3) v(xtdc.tapb4)
++ v(xtdc.tapb5) v(xtdc.tapb6) v(xtdc.tapb7) v(xtdc.tapb8) v(xtdc.tapb9) v(xtdc.tapb10) v(xtdc.tapb11)
++ v(xtdc.tapb12) v(xtdc.tapb13) v(xtdc.tapb14) v(xtdc.tapb15) v(xtdc.tapb16) v(xtdc.tapb17) v(xtdc.tapb18)
++ v(xtdc.tapb19) v(xtdc.tapb20) v(xtdc.tapb21) v(xtdc.tapb22) v(xtdc.tapb23) v(xtdc.tapb24) v(xtdc.tapb25)
++ v(xtdc.tapb26) v(xtdc.tapb27) v(xtdc.tapb28) v(xtdc.tapb29) v(xtdc.tapb30) v(xtdc.tapb31) v(xtdc.tapb32)
++ v(xtdc.tapb33) v(xtdc.tapb34) v(xtdc.tapb35) v(xtdc.tapb36) v(xtdc.tapb37) v(xtdc.tapb38) v(xtdc.tapb39)
++ v(xtdc.tapb40)
+tran 1p 5.4n 0 1p
+wrdata tdc_chain.txt v(ckv) v(fref) v(xtdc.clk0) v(xtdc.clk1) v(xtdc.clk2) v(xtdc.clk3) v(xtdc.tap0)
++ v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8)
++ v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15)
++ v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22)
++ v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29)
++ v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36)
++ v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tapb0) v(xtdc.tapb1) v(xtdc.tapb2)
++ v(xtdc.tapb3) v(xtdc.tapb4) v(xtdc.tapb5) v(xtdc.tapb6) v(xtdc.tapb7) v(xtdc.tapb8) v(xtdc.tapb9)
++ v(xtdc.tapb10) v(xtdc.tapb11) v(xtdc.tapb12) v(xtdc.tapb13) v(xtdc.tapb14) v(xtdc.tapb15) v(xtdc.tapb16)
++ v(xtdc.tapb17) v(xtdc.tapb18) v(xtdc.tapb19) v(xtdc.tapb20) v(xtdc.tapb21) v(xtdc.tapb22) v(xtdc.tapb23)
++ v(xtdc.tapb24) v(xtdc.tapb25) v(xtdc.tapb26) v(xtdc.tapb27) v(xtdc.tapb28) v(xtdc.tapb29) v(xtdc.tapb30)
++ v(xtdc.tapb31) v(xtdc.tapb32) v(xtdc.tapb33) v(xtdc.tapb34) v(xtdc.tapb35) v(xtdc.tapb36) v(xtdc.tapb37)
++ v(xtdc.tapb38) v(xtdc.tapb39) v(xtdc.tapb40)
+rusage time traniter tranpoints accept rejected
 
-* Analysis time and time points
+* Sampler run. alter keeps the circuit and starts its operating point from
+* the last solution.
+alter @vforce[dc] = 1
+save v(fref) v(vp) v(vn) v(xtdc.clk0) v(xtdc.clk1) v(xtdc.clk2) v(xtdc.clk3) v(q0) v(q1) v(q2) v(q3) v(q4)
++ v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20)
++ v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35)
++ v(q36) v(q37) v(q38) v(q39)
+tran 10p 324.5n 0 100p
+wrdata tdc_samplers.txt v(fref) v(vp) v(vn) v(xtdc.clk0) v(xtdc.clk1) v(xtdc.clk2) v(xtdc.clk3) v(q0) v(q1)
++ v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17)
++ v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32)
++ v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)
 rusage time traniter tranpoints accept rejected
 
 * CPU time of the simulator process

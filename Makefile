@@ -8,7 +8,7 @@ CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 REPORT   := $(BUILD)/signoff/kitdcsynth/report.json
 
-.PHONY: all build packages osdi cosim gds sizing test loop dco dco_step tdc model budget layout datasheet results signoff clean
+.PHONY: all build packages osdi cosim gds sizing test loop dco dco_step tdc tdc-ramp model budget layout datasheet results signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -49,6 +49,7 @@ tools.model    := $(tools.all) signoff
 tools.dco      := signoff ngspice
 tools.dco_step := signoff ngspice
 tools.tdc      := signoff ngspice
+tools.tdc-ramp := signoff ngspice
 tools.gds      := signoff
 tools.layout   := $(tools.all) signoff
 tools.signoff  := $(tools.all) iverilog signoff
@@ -126,6 +127,11 @@ dco_step:
 
 tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
+
+# Code-density ramp at 50 MHz against the timing method, tt and the first
+# mismatch sample, outside CI (about 1.5 hours of CPU)
+tdc-ramp:
+	signoff sim benches/tdc_ramp.toml tdc_ramp --corner tt --samples 1 --out $(BUILD)/signoff/tdc_ramp
 
 # Draws the DCO, checks and extracts it, then reruns the loop on it
 layout: build gds

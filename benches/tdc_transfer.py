@@ -31,8 +31,8 @@ def one_edge(t, v, level, kind, what):
     return float(found[0])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def timing_method(folder):
+    """Step, sampler offsets, bin edges and linearity of each kind from the chain and sampler runs."""
     chain = read_wrdata(folder / "tdc_chain.txt")
     samplers = read_wrdata(folder / "tdc_samplers.txt")
 
@@ -123,31 +123,39 @@ def main():
         times[kind] = pairs[:, index] - ckv[kind]
         result[kind] = timing_linearity(bin_edges(times[kind], np.repeat(arrivals, LEAF)))
 
-    # Tables
+    return {"step": step, "offsets": offsets, "arrivals": arrivals, "times": times, "result": result,
+            "edges": {kind: bin_edges(times[kind], np.repeat(arrivals, LEAF)) for kind in KINDS},
+            "settle": settle, "resolution": resolution, "supply": supply}
+
+
+def report(figures):
+    offsets, times, result = figures["offsets"], figures["times"], figures["result"]
     print(f"{'k':>3} {'offset mV':>9} {'rise edge ps':>12} {'fall edge ps':>12}")
     for k in range(SAMPLERS):
-        print(f"{k:3d} {offsets[k] * 1e3:+9.1f} {times['rise'][k] * 1e12:12.2f} "
-              f"{times['fall'][k] * 1e12:12.2f}")
+        print(f"{k:3d} {offsets[k] * 1e3:+9.1f} {times['rise'][k] * 1e12:12.2f} {times['fall'][k] * 1e12:12.2f}")
     print(f"{'bin':>3} {'rise ps':>8} {'rise DNL':>9} {'rise INL':>9} {'fall ps':>8} {'fall DNL':>9} {'fall INL':>9}")
     rise, fall = result["rise"], result["fall"]
     for k in range(rise["widths"].size):
         print(f"{k:3d} {rise['widths'][k] * 1e12:8.2f} {rise['dnl'][k]:+9.3f} {rise['inl'][k]:+9.3f} "
               f"{fall['widths'][k] * 1e12:8.2f} {fall['dnl'][k]:+9.3f} {fall['inl'][k]:+9.3f}")
-    print("clock arrival after fref (ps): " + " ".join(f"{value * 1e12:.2f}" for value in arrivals))
+    print("clock arrival after fref (ps): " + " ".join(f"{value * 1e12:.2f}" for value in figures["arrivals"]))
 
     dnl, dnl_kind, dnl_bin = worst_of_kinds(result, "dnl")
     inl, inl_kind, inl_bin = worst_of_kinds(result, "inl")
     print(f"worst DNL {dnl:+.4f} LSB ({dnl_kind} bin {dnl_bin}), worst INL {inl:+.4f} LSB ({inl_kind} bin {inl_bin})")
-    print(f"step_ps = {step * 1e12:.4f}")
-    print(f"span_ps = {40 * step * 1e12:.2f}")
+    print(f"step_ps = {figures['step'] * 1e12:.4f}")
+    print(f"span_ps = {40 * figures['step'] * 1e12:.2f}")
     print(f"dnl_lsb = {abs(dnl):.4f}")
     print(f"inl_lsb = {abs(inl):.4f}")
     print(f"bin_lsb_ps = {np.mean([result[kind]['lsb'] for kind in KINDS]) * 1e12:.3f}")
     print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.2f}")
-    print(f"offset_resolution_mv = {resolution * 1e3:.2f}")
-    print(f"q_settle_ps = {settle.max() * 1e12:.1f}")
-    print(f"undecided_bits = 0")
+    print(f"offset_resolution_mv = {figures['resolution'] * 1e3:.2f}")
+    print(f"q_settle_ps = {figures['settle'].max() * 1e12:.1f}")
+    print("undecided_bits = 0")
 
+
+def main():
+    report(timing_method(Path(os.environ.get("SIGNOFF_DIR", "."))))
 
 if __name__ == "__main__":
     main()

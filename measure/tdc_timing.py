@@ -115,3 +115,37 @@ def worst_of_kinds(result, name):
         if best is None or abs(values[k]) > abs(best[0]):
             best = (float(values[k]), kind, k)
     return best
+
+
+def predicted_bits(instants, rises, falls, edges):
+    """Sampler bits that the bin edges predict for fref edges at instants.
+
+    rises and falls are the ckv edge times, and edges[kind][k] the time after
+    a ckv edge of that kind at which sampler k sees it. Sampler k reads the
+    ckv level of the last edge it sees, inverted at even k. Also returned is
+    the distance of each instant from the nearest edge of any sampler, which
+    bounds how far a bit that disagrees lies from its boundary.
+    """
+    instants = as_samples("instants", instants, min_length=1)
+    rises = as_increasing("rises", rises, min_length=1)
+    falls = as_increasing("falls", falls, min_length=1)
+    rise_edges = as_samples("rise edges", edges["rise"], min_length=1)
+    fall_edges = as_samples("fall edges", edges["fall"], min_length=1)
+    if rise_edges.size != fall_edges.size:
+        raise ValueError(f"{rise_edges.size} rise and {fall_edges.size} fall edges")
+    seen_rise = instants[:, None] - rise_edges[None, :]
+    seen_fall = instants[:, None] - fall_edges[None, :]
+    last_rise = np.searchsorted(rises, seen_rise, side="right") - 1
+    last_fall = np.searchsorted(falls, seen_fall, side="right") - 1
+    if np.any(last_rise < 0) or np.any(last_fall < 0):
+        raise ValueError("an fref edge comes before the first ckv edge of each kind has reached every sampler")
+    level = (rises[last_rise] > falls[last_fall]).astype(int)
+    even = (np.arange(rise_edges.size) % 2) == 0
+    bits = np.where(even[None, :], 1 - level, level)
+
+    def distance(times, seen, last):
+        after = np.minimum(last + 1, times.size - 1)
+        return np.minimum(np.abs(seen - times[last]), np.where(last + 1 < times.size, np.abs(times[after] - seen), np.inf))
+
+    margin = np.minimum(distance(rises, seen_rise, last_rise), distance(falls, seen_fall, last_fall))
+    return bits, margin

@@ -52,6 +52,13 @@ def test_corner_names_of_the_loop_model_and_tdc(target, bench, given, corner):
     assert f" {bench} --corner {corner}" in run.stdout
 
 
+def test_tdc_ramp_runs_tt_and_one_sample():
+    run = dry_run("tdc-ramp")
+
+    assert run.returncode == 0, run.stderr
+    assert "signoff sim benches/tdc_ramp.toml tdc_ramp --corner tt --samples 1 " in run.stdout
+
+
 def test_default_corner_is_typical():
     run = dry_run("dco_step")
 

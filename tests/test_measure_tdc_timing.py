@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from measure.tdc_timing import (bin_edges, decided_bits, level_crossings, sampler_offsets, timing_linearity,
-                                worst_of_kinds)
+from measure.tdc_timing import (bin_edges, decided_bits, level_crossings, predicted_bits, sampler_offsets,
+                                timing_linearity, worst_of_kinds)
 
 STEP   = 50e-12
 SUPPLY = 1.2
@@ -189,3 +189,43 @@ def test_worst_over_kinds_needs_both():
         worst_of_kinds({"rise": {"dnl": np.array([0.1])}}, "dnl")
     with pytest.raises(ValueError):
         worst_of_kinds({"rise": {"dnl": np.array([0.1])}, "fall": {"dnl": np.array([])}}, "dnl")
+
+
+# ----------------------------------------------------------------------------
+# Predicted bits
+# ----------------------------------------------------------------------------
+
+def test_prediction_of_a_running_clock():
+    period = 1e-9
+    rises = period * np.arange(10)
+    falls = rises + period / 2
+    edges = {"rise": STEP * (1 + np.arange(6)), "fall": STEP * (1 + np.arange(6)) + 5e-12}
+    # 130 ps after a rise the edge has passed samplers 0 and 1 only
+    bits, margin = predicted_bits([5e-9 + 130e-12], rises, falls, edges)
+    level = np.array([1, 1, 0, 0, 0, 0])
+    assert bits[0].tolist() == np.where(np.arange(6) % 2 == 0, 1 - level, level).tolist()
+    assert margin[0, 1] == pytest.approx(30e-12, abs=1e-18)
+    assert margin[0, 2] == pytest.approx(20e-12, abs=1e-18)
+
+    # 130 ps after a fall, the fall edges lie 5 ps later
+    bits, margin = predicted_bits([5.5e-9 + 130e-12], rises, falls, edges)
+    level = np.array([0, 0, 1, 1, 1, 1])
+    assert bits[0].tolist() == np.where(np.arange(6) % 2 == 0, 1 - level, level).tolist()
+    assert margin[0, 1] == pytest.approx(25e-12, abs=1e-18)
+
+
+def test_prediction_swapped_kinds_differ():
+    period = 1e-9
+    rises = period * np.arange(10)
+    falls = rises + period / 2
+    edges = {"rise": STEP * (1 + np.arange(6)), "fall": STEP * (1 + np.arange(6))}
+    bits, _ = predicted_bits([5e-9 + 130e-12], rises, falls, edges)
+    swapped, _ = predicted_bits([5e-9 + 130e-12], falls, rises, edges)
+    assert np.all(bits != swapped)
+
+
+def test_prediction_before_the_first_edge_fails():
+    with pytest.raises(ValueError, match="before the first ckv edge"):
+        predicted_bits([0.1e-9], [0.0], [0.5e-9], {"rise": [50e-12, 150e-12], "fall": [50e-12, 150e-12]})
+    with pytest.raises(ValueError):
+        predicted_bits([2e-9], [0.0], [0.5e-9], {"rise": [50e-12], "fall": [50e-12, 150e-12]})

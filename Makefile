@@ -129,7 +129,7 @@ tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
 
 # Code-density ramp at 50 MHz against the timing method, tt and the first
-# mismatch sample, outside CI (about 1.5 hours of CPU)
+# mismatch sample, outside CI (about 1.2 hours of CPU)
 tdc-ramp:
 	signoff sim benches/tdc_ramp.toml tdc_ramp --corner tt --samples 1 --out $(BUILD)/signoff/tdc_ramp
 

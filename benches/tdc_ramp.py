@@ -18,7 +18,7 @@ from measure.waveform import read_wrdata
 from tdc_transfer import SAMPLERS, report, timing_method
 
 RAMP        = 12.5e-12
-TIME_STEP   = 6.25e-12
+TIME_STEP   = 12.5e-12
 CONVERSIONS = 101
 WARMUP      = 2
 

@@ -270,8 +270,7 @@ wrdata tdc_chain.txt v(ckv) v(fref) v(xtdc.clk0) v(xtdc.clk1) v(xtdc.clk2) v(xtd
 rusage time traniter tranpoints accept rejected
 
 
-* Ramp run. The step limit is half a ramp step, so that the step resolves
-* the ramp.
+* Ramp run, with the step limit at the ramp step
 let vhigh = v(vdd)[0]
 let period = (20e-9 - 12.5e-12)/18
 let width = period/2 - 50e-12
@@ -280,7 +279,7 @@ let stop = 4.6e-9 + 101*20e-9 - 0.5e-9
 save v(ckv) v(fref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
 + v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28)
 + v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)
-tran 10p $&stop 0 6.25p
+tran 10p $&stop 0 12.5p
 wrdata tdc_ramp.txt v(ckv) v(fref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11)
 + v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26)
 + v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)

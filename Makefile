@@ -128,10 +128,28 @@ dco_step:
 tdc:
 	signoff sim $(CONFIG) tdc_transfer --corner $(CORNER) --samples 0
 
-# Code-density ramp at 50 MHz against the timing method, tt and the first
-# mismatch sample, outside CI (about 1.2 hours of CPU)
+# Code-density ramp at 50 MHz against the timing method, outside CI (about
+# 1.2 hours of CPU). signoff sim runs no single sample, so the deck gets the
+# header that signoff writes for tt sample 1 and runs in plain ngspice.
+RAMP   := $(BUILD)/tdc_ramp
+MODELS  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
 tdc-ramp:
-	signoff sim benches/tdc_ramp.toml tdc_ramp --corner tt --samples 1 --out $(BUILD)/signoff/tdc_ramp
+	@test -n "$(PDK_ROOT)" || { echo 'make tdc-ramp: PDK_ROOT is not set' >&2; exit 1; }
+	rm -rf $(RAMP) && mkdir -p $(RAMP)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RAMP)/
+	{ echo "* tdc_ramp at tt, 1.2 V, 25 C, mismatch sample 1"; \
+	  for lib in "cornerMOSlv.lib mos_tt_mismatch" "cornerMOShv.lib mos_tt_mismatch" \
+	             "cornerRES.lib res_typ_mismatch" "cornerCAP.lib cap_typ_mismatch" \
+	             "cornerHBT.lib hbt_typ_mismatch" "cornerDIO.lib dio_tt"; do echo ".lib $(MODELS)/$$lib"; done; \
+	  echo ".include $(MODELS)/sg13g2_bondpad.lib"; \
+	  echo ".option seed=1"; echo ".temp 25"; echo ".param vdd=1.2"; \
+	  echo '.include "$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"'; \
+	  echo ".include $(CURDIR)/cells/tdc.spice"; \
+	  tail -n +2 benches/tdc_ramp.spice; } > $(RAMP)/run.sp
+	cd $(RAMP) && ROOT=$(CURDIR) ngspice -b run.sp > run.log 2>&1
+	@! grep -i -E '^\s*(error|fatal)|timestep too small' $(RAMP)/run.log
+	cd $(RAMP) && { SIGNOFF_DIR=. $(PYTHON) $(CURDIR)/benches/tdc_ramp.py > ramp.log; status=$$?; cat ramp.log; exit $$status; }
 
 # Draws the DCO, checks and extracts it, then reruns the loop on it
 layout: build gds

@@ -52,11 +52,13 @@ def test_corner_names_of_the_loop_model_and_tdc(target, bench, given, corner):
     assert f" {bench} --corner {corner}" in run.stdout
 
 
-def test_tdc_ramp_runs_tt_and_one_sample():
+def test_tdc_ramp_runs_tt_sample_one():
     run = dry_run("tdc-ramp")
 
     assert run.returncode == 0, run.stderr
-    assert "signoff sim benches/tdc_ramp.toml tdc_ramp --corner tt --samples 1 " in run.stdout
+    assert "mos_tt_mismatch" in run.stdout and ".option seed=1" in run.stdout
+    assert "ngspice -b run.sp" in run.stdout
+    assert "benches/tdc_ramp.py" in run.stdout
 
 
 def test_default_corner_is_typical():

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure.edges import edge_times
 from measure.histogram import tdc_linearity
-from measure.tdc_timing import KINDS, decided_bits, predicted_bits, worst_of_kinds
+from measure.tdc_timing import KINDS, fit_aperture, worst_of_kinds
 from measure.waveform import read_wrdata
 from tdc_transfer import SAMPLERS, report, timing_method
 
@@ -81,14 +81,16 @@ def main():
     print(f"ramp worst DNL {dnl[0]:+.3f} LSB ({dnl[1]} code {dnl[2]}), worst INL {inl[0]:+.3f} LSB "
           f"({inl[1]} code {inl[2]})")
 
-    # Bits that the timing method's bin edges predict
-    predicted, margin = predicted_bits(instants, rises, falls, figures["edges"])
-    wrong = predicted != bits
+    # Bits that the timing method's bin edges predict. The edges hold no
+    # common aperture after the clock, so that one delay is fitted.
+    aperture, unlike, margins = fit_aperture(instants, rises, falls, figures["edges"], bits,
+                                             -200e-12, 400e-12, 0.1e-12)
+    print(f"aperture after the leaf clock {aperture * 1e12:.1f} ps")
     print(f"ramp_dnl_lsb = {abs(dnl[0]):.4f}")
     print(f"ramp_inl_lsb = {abs(inl[0]):.4f}")
     print(f"ramp_lsb_ps = {lsb * 1e12:.3f}")
-    print(f"bits_unlike_timing = {int(wrong.sum())}")
-    print(f"unlike_margin_ps = {(margin[wrong].max() if wrong.any() else 0.0) * 1e12:.2f}")
+    print(f"bits_unlike_timing = {unlike}")
+    print(f"unlike_margin_ps = {(margins.max() if unlike else 0.0) * 1e12:.2f}")
     print(f"ramp_q_settle_ps = {worst_settle.max() * 1e12:.1f}")
     print(f"ramp_undecided_bits = {undecided}")
     if undecided:

@@ -139,6 +139,8 @@ def predicted_bits(instants, rises, falls, edges):
     last_fall = np.searchsorted(falls, seen_fall, side="right") - 1
     if np.any(last_rise < 0) or np.any(last_fall < 0):
         raise ValueError("an fref edge comes before the first ckv edge of each kind has reached every sampler")
+    if np.any(last_rise == rises.size - 1) or np.any(last_fall == falls.size - 1):
+        raise ValueError("an fref edge comes after the last ckv edge of a kind that every sampler has seen")
     level = (rises[last_rise] > falls[last_fall]).astype(int)
     even = (np.arange(rise_edges.size) % 2) == 0
     bits = np.where(even[None, :], 1 - level, level)
@@ -149,3 +151,31 @@ def predicted_bits(instants, rises, falls, edges):
 
     margin = np.minimum(distance(rises, seen_rise, last_rise), distance(falls, seen_fall, last_fall))
     return bits, margin
+
+
+def fit_aperture(instants, rises, falls, edges, bits, start, stop, resolution):
+    """Common delay from fref to the sampling instant that best explains measured bits.
+
+    The bin edges fix where each sampler turns over relative to the others,
+    but not the aperture that all share, so the delay is searched from start
+    to stop in steps of resolution. Returns the middle of the delays with the
+    fewest bits unlike the prediction, that count, and the distance of each
+    unlike bit from its boundary.
+    """
+    bits = np.asarray(bits)
+    delays = np.arange(start, stop + resolution / 2, resolution)
+    if delays.size < 2:
+        raise ValueError("the aperture search holds fewer than two delays")
+    counts = np.empty(delays.size, dtype=int)
+    for index, delay in enumerate(delays):
+        predicted, _ = predicted_bits(np.asarray(instants) + delay, rises, falls, edges)
+        if predicted.shape != bits.shape:
+            raise ValueError(f"bits of shape {bits.shape} against {predicted.shape} predicted")
+        counts[index] = int(np.sum(predicted != bits))
+    best = np.flatnonzero(counts == counts.min())
+    if best[0] == 0 or best[-1] == delays.size - 1:
+        raise ValueError("the best aperture lies at the end of the search")
+    delay = float(delays[best[best.size // 2]])
+    predicted, margin = predicted_bits(np.asarray(instants) + delay, rises, falls, edges)
+    unlike = predicted != bits
+    return delay, int(unlike.sum()), margin[unlike]

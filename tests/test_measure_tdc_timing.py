@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from measure.tdc_timing import (bin_edges, decided_bits, level_crossings, predicted_bits, sampler_offsets,
-                                timing_linearity, worst_of_kinds)
+from measure.tdc_timing import (bin_edges, decided_bits, fit_aperture, level_crossings, predicted_bits,
+                                sampler_offsets, timing_linearity, worst_of_kinds)
 
 STEP   = 50e-12
 SUPPLY = 1.2
@@ -227,5 +227,42 @@ def test_prediction_swapped_kinds_differ():
 def test_prediction_before_the_first_edge_fails():
     with pytest.raises(ValueError, match="before the first ckv edge"):
         predicted_bits([0.1e-9], [0.0], [0.5e-9], {"rise": [50e-12, 150e-12], "fall": [50e-12, 150e-12]})
+    with pytest.raises(ValueError, match="after the last ckv edge"):
+        predicted_bits([2.2e-9], [0.0, 1e-9, 2e-9], [0.5e-9, 1.5e-9, 2.5e-9],
+                       {"rise": [50e-12, 150e-12], "fall": [50e-12, 150e-12]})
     with pytest.raises(ValueError):
         predicted_bits([2e-9], [0.0], [0.5e-9], {"rise": [50e-12], "fall": [50e-12, 150e-12]})
+
+
+def ramp_of(edges, aperture, conversions=60, step=12.5e-12):
+    period = 1.1e-9
+    rises = period * np.arange(20 * conversions)
+    falls = rises + 0.52 * period
+    instants = 22e-9 + (18 * period + step) * np.arange(conversions)
+    bits, _ = predicted_bits(instants + aperture, rises, falls, edges)
+    return instants, rises, falls, bits
+
+
+def test_aperture_found_and_nothing_unlike():
+    edges = {"rise": STEP * np.arange(8) - 30e-12, "fall": STEP * np.arange(8) - 22e-12}
+    instants, rises, falls, bits = ramp_of(edges, 70e-12)
+    delay, unlike, margins = fit_aperture(instants, rises, falls, edges, bits, -100e-12, 300e-12, 0.5e-12)
+    assert unlike == 0 and margins.size == 0
+    assert abs(delay - 70e-12) <= 12.5e-12
+
+
+def test_moved_edge_shows_as_unlike_bits_near_it():
+    edges = {"rise": STEP * np.arange(8) - 30e-12, "fall": STEP * np.arange(8) - 22e-12}
+    instants, rises, falls, bits = ramp_of(edges, 70e-12, conversions=120, step=2e-12)
+    moved = {"rise": edges["rise"].copy(), "fall": edges["fall"]}
+    moved["rise"][3] += 9e-12
+    delay, unlike, margins = fit_aperture(instants, rises, falls, moved, bits, -100e-12, 300e-12, 0.25e-12)
+    assert unlike > 0
+    assert margins.max() == pytest.approx(9e-12, abs=2.5e-12)
+
+
+def test_aperture_at_the_end_of_the_search_fails():
+    edges = {"rise": STEP * np.arange(8) - 30e-12, "fall": STEP * np.arange(8) - 22e-12}
+    instants, rises, falls, bits = ramp_of(edges, 70e-12)
+    with pytest.raises(ValueError, match="end of the search"):
+        fit_aperture(instants, rises, falls, edges, bits, -100e-12, 20e-12, 0.5e-12)

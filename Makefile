@@ -147,7 +147,7 @@ tdc-ramp:
 	  echo '.include "$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"'; \
 	  echo ".include $(CURDIR)/cells/tdc.spice"; \
 	  tail -n +2 benches/tdc_ramp.spice; } > $(RAMP)/run.sp
-	cd $(RAMP) && ROOT=$(CURDIR) ngspice -b run.sp > run.log 2>&1
+	cd $(RAMP) && PDK=ihp-sg13g2 ROOT=$(CURDIR) ngspice -b run.sp > run.log 2>&1
 	@! grep -i -E '^\s*(error|fatal)|timestep too small' $(RAMP)/run.log
 	cd $(RAMP) && { SIGNOFF_DIR=. $(PYTHON) $(CURDIR)/benches/tdc_ramp.py > ramp.log; status=$$?; cat ramp.log; exit $$status; }
 

@@ -1193,27 +1193,28 @@ supply wiring is listed below.
      - Drawn
      - Ohm
    * - ``vdda`` ring
-     - Metal3, 4 um wide, pin to the ring core's strap
-     - 4.261
+     - Metal1 to Metal3 stacked, 4 um wide, pin to the ring core's strap
+     - 1.542
    * - ``vdda`` strap
      - Metal3, 10 um by 24.9 um, ring to the ring core
      - 0.257
    * - ``vss`` ring
-     - Metal1 to Metal4 stacked, 4 um wide, pin to the column
-     - 1.516
-   * - ``vss`` column
-     - Metal4, 2 um wide, 130.3 um from the ring to the ring core's port
-     - 6.710
-   * - ``vss`` bridge
-     - Metal4 to the ring core's port, and its 27 Via3 cuts
-     - 0.798
+     - Metal1 to Metal4 stacked, 4 um wide, pin to the strap
+     - 1.073
+   * - ``vss`` strap
+     - Metal4, 6.6 um wide, about 30 um from the ring's near side to the
+       ring core's port
+     - 0.467
+   * - ``vss`` stub
+     - Metal3 stub at the ring core's port, and its 168 Via3 cuts
+     - 0.119
 
 Nearly all of the DCO's current flows through the ring core. The largest
 is 2.34 mA, at band 31 and fine code 255 at the fast corner (``i_max_ma``,
-``dco_tuning`` at fast, commit 86a98d5), and it gives 10.6 mV on the
-``vdda`` path and 21.1 mV on the ``vss`` path. The wired run lowers the
-DCO's ``vdda`` by 30.6 mV (10.6 mV and 20 mV of droop) and raises its
-ground by 21.1 mV. The bias keeps the supply, because it joins ``vdda``
+``dco_tuning`` at fast, commit 86a98d5), and it gives 4.2 mV on the
+``vdda`` path and 3.9 mV on the ``vss`` path. The wired run lowers the
+DCO's ``vdda`` by 24.2 mV (4.2 mV and 20 mV of droop) and raises its
+ground by 3.9 mV. The bias keeps the supply, because it joins ``vdda``
 outside the DCO in ``pll_analog`` and its filter holds ``vbp`` through a
 fast droop, so the head loses the drop from its gate drive.
 
@@ -1250,72 +1251,27 @@ the ring core's side, where the resistors cannot shield it, because the
 extraction gives no position for it. The ring core's own node tracks and
 the resistance inside the parts are left out.
 
-The figures of ``signoff sim signoff/kitdcsynth.toml dco_tuning --corner C``
-on commit 715e66a are listed below.
+At the slow corner band 31 reaches 972.27 MHz with the wiring against
+1019.6 MHz without it (``signoff sim signoff/kitdcsynth.toml dco_tuning
+--corner slow``, commit 1e2886b, wired current 1.293 mA), so
+``dco_range_margin`` is met there with 1.3 % to spare. tt and fast were not
+run on this drawing before the clean-clone CI run, whose figures are in the
+results table.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
+The bus resistance raises the frequency a little (+0.26 % in a scratch run
+of the wired slow copy of commit 715e66a), because it shields the banks'
+capacitance from the ring while the next stage's gate sits in the ring
+core, so the supply sets the figure. The head works in triode (Section
+5.8), so the ring follows the head's gate drive, and the supply pushing is
+121 MHz per 100 mV at slow.
 
-   * - Corner
-     - ``f_max_mhz``
-     - ``f_max_wired_mhz``
-     - Change
-     - ``i_wired_ma``
-   * - tt
-     - 1355.75
-     - 1239.22
-     - -8.6 %
-     - 1.644
-   * - slow
-     - 1019.64
-     - 937.07
-     - -8.1 %
-     - 1.217
-   * - fast
-     - 1660.06
-     - 1488.36
-     - -10.3 %
-     - 1.977
-
-The parts were taken apart at the slow corner in scratch runs of the wired
-copy of the slow run of commit 715e66a (ngspice 45 with the kit's
-``.spiceinit``, one run of 26 periods each, band 31 and fine code 255), as
-listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Case
-     - MHz
-     - Change
-   * - Capacitance-only extraction
-     - 1019.49
-     -
-   * - Bus resistance alone
-     - 1022.15
-     - +0.26 %
-   * - ``vdda`` lowered by 30.6 mV alone
-     - 963.47
-     - -5.5 %
-   * - ``vdda`` lowered and ground raised by 21.1 mV
-     - 934.89
-     - -8.3 %
-   * - All, as ``f_max_wired_mhz``
-     - 937.07
-     - -8.1 %
-
-The bus resistance raises the frequency a little, because it shields the
-banks' capacitance from the ring while the next stage's gate sits in the
-ring core, so the supply sets the figure. At the slow corner band 31
-reaches 937.1 MHz, 2.4 % short of 960 MHz, so ``dco_range_margin`` is
-missed. The head works in triode (Section 5.8), so the ring follows the
-head's gate drive, and the supply pushing is 121 MHz per 100 mV at slow. The ``vss`` column carries the whole ring current
-130 um on 2 um of Metal4 and holds half of the supply resistance. A wider
-column, or a ``vss`` strap from the ring core to the near side of the ring
-as ``vdda`` has, would remove most of it, but the drawing is unchanged
-here.
+The first drawing (commit 715e66a) read 937.07 MHz at slow and missed the
+row. Its ring core reached the ``vss`` ring through one 2 um Metal4 column
+130 um long, 6.71 of the path's 9.03 ohm, and its ``vdda`` ring was Metal3
+alone (4.26 ohm). The ground now leaves on a 6.6 um Metal4 strap to the
+near side of the ``vss`` ring, and the ``vdda`` ring is stacked on Metal1 to
+Metal3 (commit 1e2886b). The old column stays and serves only the fine bank.
+The ring nodes' wiring capacitance is unchanged to 0.01 fF.
 
 The row replaces ``dco_margin``, which added 150 fF to each ring node for
 the wiring before the layout. On the extracted DCO, whose nodes already
@@ -2229,10 +2185,6 @@ The following items are not yet done or not yet met.
   current that tracks the ring (a replica of its operating point) in place
   of the resistor, taps resized for a ring swing near 0.85 V and a fine
   bank with more range at low swing are the untried parts of that fix.
-- ``f_max_wired_mhz`` at the slow corner is 937.1 MHz against 960 MHz, with
-  the drawn supply drop at the fast corner's current, 20 mV of droop and
-  the node bus resistance (Section 5.9), so ``dco_range_margin`` is missed.
-  The ``vss`` column of the drawing holds half of the supply resistance.
 - On the capacitance-only extraction, 960 MHz at slow is reached with 6.2 %
   to spare and 720 MHz at fast with 2.8 %, and the least overlap of the
   crossings is 27.3 % at ss, -40 C, before the junction fix (Section 6.4).

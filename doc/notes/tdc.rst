@@ -1,3 +1,7 @@
+.. ============================================================================
+.. tdc.rst      TDC note
+.. ============================================================================
+
 ===============================
 TDC (time-to-digital converter)
 ===============================
@@ -15,6 +19,14 @@ through a pass gate. The inverted copy drives the tap chain (``tap0`` to
 ``tapb40``). Both chains have 41 inverters of one size and equal loads, so
 tap k and tapb k carry opposite phases of the same ckv edge with no designed
 skew.
+
+A weak inverter each way between tap k and tapb k couples the two chains.
+Without it, mismatch lets the chains drift apart by up to 32 ps along their
+length, because each stage's rise and fall delays differ and add up in
+opposite order in the two chains. The pair then crosses far from
+mid-supply, and the sampler decides low crossings later than high ones. The
+coupling holds the chains within 9 ps of each other in the mismatch samples
+tried and every pair crossing between 0.52 and 0.64 V (Section 7.2).
 
 Sampler k compares tap k (its + input) with tapb k on the rising edge of fref
 and sets ``q<k>`` when tap k is the higher. Every input pair therefore
@@ -62,447 +74,290 @@ minimum length of 0.13 um. The main choices are listed below.
 ==================  ========  ========  ==============================================
 Device              nMOS W    pMOS W    Reason
 ==================  ========  ========  ==============================================
-Delay inverter      0.55 um   0.80 um   About 42 ps step at tt into one tap load (next
-                                        inverter, one sampler input, 10 um of wire)
+Delay inverter      0.55 um   0.80 um   About 51 ps step at tt into one tap load (next
+                                        inverter, one sampler input, two coupling
+                                        inverters, 10 um of wire)
+Chain coupling      0.15 um   0.22 um   About a quarter of a delay inverter, holds the
+                                        chains within 9 ps of each other in the
+                                        mismatch samples tried
 Split pass gate     0.30 um   0.90 um   Arrives with the split inverter, within 4.5 ps
                                         at tt
 Sampler input pair  0.40 um             Light tap load, offset small against a step
 Sampler tail        2.0 um              Short aperture after the clock edge
 Sampler precharge             0.30 um   Outputs and internal nodes reset within the
-                                        shortest low phase of the testbench
+                                        10 ns low phase of fref
 NAND latch          0.60 um   1.20 um   Sets q from a partly discharged output at ss
 Clock root          3 um      6 um      Four leaf drivers and 200 um of trunk
 Clock leaf          4 um      8 um      Ten samplers and 100 um of wire
 ==================  ========  ========  ==============================================
 
 The pass gate was sized in a run of the cell alone with fref held low (tt,
-the split pass gate at 0.4/0.6, 0.7/0.4 and 0.3/0.9 um). At 0.3/0.9 um
-tap k and tapb k cross mid-supply within 0.5 ps (one edge direction) and
-4.5 ps (the other) of each other at tt, within 0.1 ps and 8.4 ps at the slow
-corner and within 0.8 ps and 3.4 ps at the fast corner. They cross each
-other between 0.50 V and 0.62 V.
+the split pass gate at 0.4/0.6, 0.7/0.4 and 0.3/0.9 um), before the chains
+were coupled. At 0.3/0.9 um tap k and tapb k crossed mid-supply within
+0.5 ps (one edge direction) and 4.5 ps (the other) of each other at tt,
+within 0.1 ps and 8.4 ps at the slow corner and within 0.8 ps and 3.4 ps at
+the fast corner.
 
-The cell holds 946 MOS devices, 760 of them in the samplers.
+The cell holds 1110 MOS devices, 760 of them in the samplers and 164 in the
+chain coupling.
 
 4 Performance
 =============
 
 The figures below come from ``benches/tdc_transfer.spice`` with
-``benches/tdc_transfer.py``, run with ``signoff sim`` at each corner on the
-deck of commit 759e9e3. The TDC and its testbench hold no kit resistor or
-capacitor, so the passive corners do not change these figures. Time points
-are those of both runs of the deck. The last column is the analysis time
-that ngspice prints, which is an elapsed time, on a machine running 7 to 11
-simulations on 8 cores. The slow and fast runs, made by one call, took
-1894 s of CPU together with their scripts.
-The deck of commit 8f8f636, which adds the print of the simulator's CPU
-time, gave the tt row again to the printed digits with ``deck_cpu_s`` of
-995.2 s.
+``benches/tdc_transfer.py`` (Sections 5 and 9), run with ``signoff sim
+signoff/kitdcsynth.toml tdc_transfer --corner C --samples 0`` on the bench
+of commit 43faabd and the cell of commit 44f6467. The later commits of the
+branch changed neither the deck nor the functions it uses. The TDC and its
+testbench hold no kit resistor or capacitor, so the passive corners do not
+change these figures. CPU is the simulator's ``deck_cpu_s``, with two or
+three runs at once on a machine shared with other simulations.
 
-=======================  =======  =======  ========  =======  =======  =========  ===========  ========
-Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   Time points  Analysis
-                                                                       ps                      s
-=======================  =======  =======  ========  =======  =======  =========  ===========  ========
-tt, 1.20 V, 25 C         42.79    1712     0.85      0.226    0.275    43.75      28 177       1069
-slow: ss, 1.14 V, 125 C  60.74    2430     0.75      0.341    0.341    62.20      21 407       595
-fast: ff, 1.26 V, -40 C  30.48    1219     0.96      0.332    0.332    31.39      37 505       1314
-=======================  =======  =======  ========  =======  =======  =========  ===========  ========
+=======================  =======  =======  =======  =======  =======  ======
+Corner                   Step ps  Span ps  DNL LSB  INL LSB  Bin ps   CPU s
+=======================  =======  =======  =======  =======  =======  ======
+tt, 1.20 V, 25 C         51.01    2040.3   0.049    0.049    50.95    211
+slow: ss, 1.14 V, 125 C  72.15    2886.0   0.050    0.050    72.07    193
+fast: ff, 1.26 V, -40 C  36.34    1453.5   0.049    0.049    36.30    236
+=======================  =======  =======  =======  =======  =======  ======
 
 The step stays within the limit of 100 ps at the slow corner and the span
-exceeds 835 ps at the fast corner. Power is scaled to a 50 MHz reference with
-ckv at 900 MHz. It is below the 1.5 mW budget, since the two chains are made
-of small inverters. The mean code width of the ramp (code LSB) is 2 % to 3 %
-longer than the chain step measured with fref held low, because the samplers
-load the taps more while they evaluate.
+exceeds 835 ps at the fast corner. With nominal devices bins 3 to 38 lie
+within 0.15 ps of the mean at tt. Bin 0 is 2.5 ps (rising ckv) and 1.4 ps
+(falling ckv) wider and the rising kind's bin 1 is 0.4 ps narrower, since
+tap 0 is driven by the split and not by a chain stage. That sets the worst
+DNL and INL at every corner, at about +0.05 LSB. The bin LSB is the mean
+bin width, 0.1 % below the step, which is read from the vdd/2 crossings of
+single taps.
 
-The deck's step limit of 10 ps is not converged. A run at tt with a 5 ps
-limit read a DNL and an INL of 0.341 LSB, since the falling-edge code 0 is
-one ramp step wider there (Section 7.1), so the tt figures of the table can
-read up to one ramp step (0.125 LSB) low. The slow and fast corners were not
-run with the 5 ps limit.
+The power of the coupled cell was last read by the code-density deck of
+commit c5e3f3f, 1.08 mW at tt with ckv at 900 MHz and fref at 50 MHz (0.95 mW
+at slow, 1.24 mW at fast), against the 1.5 mW budget. The present bench
+does not read it, and the loop bench's power row covers the whole PLL.
 
 5 Linearity
 ===========
 
-5.1 Code density
-----------------
+5.1 Bin edges from timing
+-------------------------
 
-DNL and INL come from a code-density ramp. ckv runs free at 900 MHz and fref
-runs at one ckv period plus a ramp step of 1/8 of the step measured at the
-corner, so every conversion samples ckv 1/8 LSB later than the one before.
-After 20 ns of warm-up, the ramp covers one ckv period and two steps more,
-so that an edge of each kind crosses every code from end to end whatever the
-duty cycle.
+Code j is held when a ckv edge has passed sampler j and not sampler j + 1,
+so the width of bin j is the time between the instants at which samplers j
+and j + 1 turn over. The bench finds those instants from timing rather than
+from a code-density ramp, in two runs of one deck with one circuit, so that
+a mismatch sample keeps its devices in both.
 
-Code j lies between taps j and j + 1. For each edge kind (rising and falling
-ckv), the number of consecutive conversions in which an edge sits at code j
-is the width of that code in ramp steps. Runs that touch either end of the
-ramp are not counted, and a code crossed twice gets the mean of its two runs.
-The LSB is the mean width, DNL is width/LSB - 1, and INL is the running sum of
-DNL, which is the end-point INL (zero at the lower boundary of code 0 and the
-upper boundary of code 38). The figures ``dnl_lsb`` and ``inl_lsb`` are the
-largest magnitudes over both kinds.
+The chain run sends one rising and, 0.66 ns later, one falling ckv edge down
+the chains with fref low, at a time step of 1 ps. For each edge it gives the
+time after the ckv pin at which tap k minus tapb k crosses the offset of
+sampler k. The first fref edge comes after both edges have passed tap 40,
+and gives the arrival of each leaf clock after the fref pin.
 
-The two edge kinds are kept apart on purpose. In the adjacent-tap design, a
-code alternated long and short along the chain for one kind and in the
-opposite order for the other, so a histogram of both kinds together would
-have hidden it.
+The sampler run switches every tap k to a source ``vp`` and every tapb k to
+``vn`` through switches of 0.01 Ω, open in the chain run, and converts
+16 times at 50 MHz while ``vp`` minus ``vn`` ramps from -150 to +150 mV about
+mid-supply. Each sampler must read 0 and then 1 along the ramp with exactly
+one turn, and its offset is the midpoint of the two inputs about the turn,
+within 10 mV. Tap pairs cross at about 41 mV/ps, so this places a bin edge
+within 0.25 ps. The ramp moves 1 mV/ns, so each conversion sees a settled
+input, and every conversion has the 10 ns high and 10 ns low phases of the
+product.
 
-The resolution is one ramp step, so a width reads to within 1/8 LSB and DNL
-to within about 1/8 LSB.
+Every q is read at the fref fall, about when the logic captures it on the
+ckr fall, and again 0.5 ns before the next fref edge. A bit within vdd/4 of
+mid-supply at either read, or one that changed between them, fails the run.
 
-5.2 Histogram functions
------------------------
+The bin edge of sampler k is its crossing time less the clock arrival at its
+leaf. Bin k is edge k + 1 less edge k, for each kind of ckv edge apart. The
+LSB is the mean of the 39 bins of a kind, DNL is width/LSB - 1, and INL is
+the running sum of DNL (end-point INL). ``dnl_lsb`` and ``inl_lsb`` are the
+largest magnitudes over both kinds. The two kinds are kept apart, because
+the decoder uses the first rising and the first falling edge, and a bin that
+alternates long and short along the chain for one kind and in the opposite
+order for the other would cancel in a histogram of both.
 
-The functions are in ``measure/histogram.py`` and are listed below.
+What the timing method leaves out is any effect of the samplers' decisions
+on the chain while it is sampled (kickback), and any per-sampler aperture
+other than its static offset and its leaf clock. The code-density ramp of
+Section 5.4 covers both.
+
+5.2 Measurement functions
+-------------------------
+
+The functions are in ``measure/tdc_timing.py`` and are listed below. Their
+tests are in ``tests/test_measure_tdc_timing.py``.
 
 =====================  ============================================  ==========================================
 Function               Input                                         Result
 =====================  ============================================  ==========================================
-``ckv_levels``         sampler bits, conversions x samplers (0, 1)   ckv level at each tap (even bits inverted)
-``edge_codes``         levels, ``"rise"`` or ``"fall"``              where each conversion shows that edge kind
-``code_widths``        edge codes of a ramp                          width of each code in ramp steps
-``dnl_inl``            code widths                                   DNL and end-point INL (LSB)
-``worst``              values                                        value of largest magnitude, with its sign
-``tdc_linearity``      sampler bits of a ramp                        widths, DNL and INL of each edge kind
+``level_crossings``    waveform, level, window, count                exactly count crossing times, either way
+``decided_bits``       q levels, supply                              bits, or an error at any level within
+                                                                     vdd/4 of mid-supply
+``sampler_offsets``    rising ramp inputs, bits of each sampler      offset of each sampler, or an error if one
+                                                                     never turns or turns back
+``bin_edges``          crossing times, clock arrivals                bin edge of each sampler
+``timing_linearity``   bin edges of one kind                         widths, LSB, DNL and end-point INL
+``worst_of_kinds``     results of both kinds, figure name            largest magnitude, its kind and bin
+``predicted_bits``     fref instants, ckv edges, bin edges           bits the edges predict, distance of each
+                                                                     from its boundary
+``fit_aperture``       as above and measured bits                    common aperture, bits unlike, distances
 =====================  ============================================  ==========================================
 
-``code_widths`` gives a code that no edge held, while both its neighbours
-were crossed, a width of 0, so a missing code reads -1 LSB. A code that the
-ramp did not cross from end to end, bits other than 0 and 1, and an empty
-input raise an error. The tests are in ``tests/test_measure_histogram.py``.
+Two edges out of order give a bin of negative width, which reads below
+-1 LSB. A sampler that reads 1 over the whole ramp, a garbled or
+non-increasing waveform and a missing kind raise an error, and the bench
+then prints no figure. The code-density functions of
+``measure/histogram.py`` serve the ramp of Section 5.4.
 
-5.3 Results
------------
-
-The code widths at tt and slow are within one ramp step of the mean for the
-falling kind, apart from code 0, which is 10 ramp steps wide at tt
-(+0.22 LSB) and 11 at slow (+0.34 LSB) against a mean of about 8.2. The
-rising kind alternates between 9 and 7 ramp steps along the chain (about
-+0.11 and -0.14 LSB), with single codes at 10 at the slow corner. Alternating codes are the largest term of
-DNL in the mismatch samples (Section 7.2). The worst INL with nominal
-devices is 0.341 LSB, at the slow corner.
+5.3 Mismatch samples
+--------------------
 
 The ten tt samples were run with ``signoff sim signoff/kitdcsynth.toml
-tdc_transfer --corner tt --samples 10 -j 3``, which reruns the nominal tt
-row as well, on the deck of commit 759e9e3. They are listed below against
-the CI run of commit 450f4e1, which had pulse sources and a ramp of three
-steps more than a period. Every sample used the header that signoff writes
-for a tt sample (``mos_tt_mismatch`` and the other mismatch libraries of the
-corner, ``.option seed=N`` for sample N). The last column is the analysis
-time that ngspice prints (elapsed), with three runs at once on a machine
-running 7 to 11 simulations on 8 cores.
+tdc_transfer --corner tt --samples 10 -j 1`` on the bench of commit 43faabd
+and the cell of commit 44f6467, which reran the nominal tt row as well (the
+same figures as Section 4, 215 s). Every sample used the header that signoff
+writes for a tt sample (``mos_tt_mismatch`` and the other mismatch libraries
+of the corner, ``.option seed=N`` for sample N). They are listed below, with
+the kind and bin of the worst DNL and INL. The call took 2084 s of CPU for
+its eleven runs and their scripts.
 
-======  ==========  ==========  ==========  ==========  =======  =========  ==========  ========
-Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   Undecided   Analysis
-        450f4e1     759e9e3     450f4e1     759e9e3              ps         bits        s
-======  ==========  ==========  ==========  ==========  =======  =========  ==========  ========
-1       0.460       0.394       0.460       0.476       42.79    44.06      3           1057
-2       0.341       0.269       0.362       0.447       42.74    43.77      0           1074
-3       0.388       0.511       0.388       0.372       42.73    43.76      2           824
-4       0.633       0.509       0.531       0.349       42.71    43.73      0           882
-5       0.467       0.506       0.577       0.582       42.68    43.50      1           836
-6       0.504       0.739       0.522       0.627       42.94    43.42      0           1013
-7       0.234       0.449       0.350       0.381       42.94    44.18      1           1024
-8       0.756       0.634       0.662       0.584       42.68    43.88      0           1013
-9       0.458       0.579       0.476       0.645       43.09    43.85      0           1048
-10      0.579       0.514       0.458       0.411       42.92    44.02      0           1029
-======  ==========  ==========  ==========  ==========  =======  =========  ==========  ========
+======  =======  ========  =============  ========  =============  =========  ======
+Sample  Step ps  DNL LSB   Worst DNL at   INL LSB   Worst INL at   Offset mV  CPU s
+                                                                   largest
+======  =======  ========  =============  ========  =============  =========  ======
+1       51.04    -0.074    rise, bin 19   -0.140    rise, bin 27   60         235
+2       50.90    +0.088    rise, bin 0    +0.134    fall, bin 31   60         193
+3       51.09    +0.073    fall, bin 5    +0.138    fall, bin 14   60         173
+4       50.87    +0.083    rise, bin 4    +0.180    fall, bin 20   60         172
+5       50.89    -0.077    rise, bin 29   +0.195    rise, bin 16   100        172
+6       50.88    -0.081    fall, bin 18   +0.091    rise, bin 5    60         183
+7       51.22    -0.096    rise, bin 19   +0.149    fall, bin 14   80         192
+8       51.09    +0.099    rise, bin 18   -0.138    fall, bin 23   60         179
+9       51.03    +0.060    fall, bin 15   +0.149    rise, bin 14   60         184
+10      51.17    -0.067    rise, bin 7    -0.126    rise, bin 15   60         172
+======  =======  ========  =============  ========  =============  =========  ======
 
-Seven samples miss the DNL limit of 0.5 LSB with the present deck: 3, 4, 5,
-6, 8, 9 and 10, at 0.506 to 0.739 LSB, where the CI run of commit 450f4e1
-had four (Section 7.2). Samples 3, 4 and 5 miss by less than 0.011 LSB,
-far less than the one ramp step (0.125 LSB) by which the 10 ps step limit
-misread the worst code of the nominal tt run (Section 7.1). The INL meets its limit of 1 LSB in
-every sample, at 0.349 to 0.645 LSB. The call took 10 838 s of CPU for its
-eleven runs and their scripts.
+Every sample meets the DNL limit of 0.5 LSB, at 0.060 to 0.099 LSB, and the
+INL limit of 1 LSB, at 0.091 to 0.195 LSB. The largest sampler offset is
+read to the 20 mV grid of the ramp's conversions, so the column shows the
+midpoint of the bracket (60 mV for an offset between 50 and 70 mV). The
+ramp reaches 150 mV, so sample 5's sampler of about 100 mV turns over with
+two conversions to spare.
+
+The code-density deck of commit c5e3f3f, at about 900 MHz, read 0.142 to
+0.265 LSB of DNL on the same cell. Its widths were whole ramp steps of
+1/8 LSB, so a single code read up to 0.125 LSB off, and its 10 ps step limit
+did not resolve the 5.3 ps ramp step. Section 5.4 sets the timing method
+against a ramp that has neither fault.
+
+5.4 Code-density ramp at 50 MHz
+-------------------------------
+
+``make tdc-ramp`` ran once, on commit 9c3adb3, at tt with the header of
+sample 1, in plain ngspice at one thread (5123 s of CPU for the deck and
+script). fref runs at 50 MHz and ckv at 18 periods and 12.5 ps to a
+reference period, so each conversion samples ckv 12.5 ps (1/4 LSB) later
+than the one before. The ramp covers one ckv period and two steps in 99
+counted conversions after two of warm-up, and its step limit equals the
+ramp step. The same deck holds the chain and sampler runs, and they read
+the figures of sample 1 in Section 5.3 exactly (DNL 0.0744, INL
+0.1403 LSB), so the mismatch draws are the same.
+
+No bit was within vdd/4 of mid-supply at the fref fall. With one common
+aperture of 68.3 ps after the leaf clock fitted, the timing method's bin
+edges predict 3941 of the 3960 bits, and each of the 19 others lies within
+6.4 ps of its predicted boundary, about half a ramp step and 0.13 LSB.
+
+The code-density histogram of the same ramp reads a DNL of 0.276 LSB (rising
+kind, code 12) and an INL of 0.350 LSB (rising kind, code 27), against
+0.074 and 0.140 LSB from timing. Its widths are whole ramp steps of
+1/4 LSB, so a single code reads up to 0.25 LSB off and the INL gathers
+those errors, while the bit-by-bit comparison places every edge within
+0.13 LSB. The ramp is the cross-check of the method, and the CI figure is the
+timing one.
 
 6 Crossings
 ===========
 
-The crossing runs are listed below. They used ``signoff sim
-benches/crossings.toml tdc_transfer --corner C`` on commit 7520363, with the
-sine deck of Section 5.1, four runs at a time, outside CI. CPU is the
-simulator's ``deck_cpu_s``.
+The crossings ran with ``signoff sim benches/crossings.toml tdc_transfer
+--corner ss_cold,ff_hot_low -j 1`` on the bench of commit 43faabd and the
+cell of commit 44f6467, with nominal devices. The TDC and its testbench hold
+no kit resistor or capacitor, so the two passive crossings simulate the
+same netlists as the slow and fast corners of Section 4 and were not run.
 
-=============================  =======  =======  =======  =======  =========  ======
-Case                           Step ps  Span ps  DNL LSB  INL LSB  Undecided  CPU s
-                                                                   bits
-=============================  =======  =======  =======  =======  =========  ======
-ss, 1.14 V, -40 C, wcs         59.23    2369     0.270    0.308    4          438
-ff, 1.14 V, 125 C, bcs         38.55    1542     0.225    0.265    0          620
-ss, 1.14 V, 125 C, bcs         60.74    2430     0.341    0.341    10         413
-ff, 1.26 V, -40 C, wcs         30.48    1219     0.332    0.332    0          848
-=============================  =======  =======  =======  =======  =========  ======
+=============================  =======  =======  =======  =======  ======
+Case                           Step ps  Span ps  DNL LSB  INL LSB  CPU s
+=============================  =======  =======  =======  =======  ======
+ss, 1.14 V, -40 C, wcs         69.09    2763.7   0.058    0.058    167
+ff, 1.14 V, 125 C, bcs         46.37    1854.6   0.070    0.070    170
+=============================  =======  =======  =======  =======  ======
 
-Every crossing meets the step, span, DNL and INL limits. The TDC and its
-testbench hold no kit resistor or capacitor, so the two passive crossings
-simulate the same netlist as the slow and fast corners, and they read the
-same figures as those corners in the CI run of commit bed26dd. At ss,
-1.14 V and -40 C both operating points of the deck converged, so the
-``uic`` start of the adjacent-tap design is no longer needed (Section 7.5).
-The figures carry the one-ramp-step uncertainty of the 10 ps step limit
-(Section 7.1).
+Both meet the step, span, DNL and INL limits.
 
 7 Known issues
 ==============
 
-7.1 CPU time of the ramp
-------------------------
+7.1 q settling
+--------------
 
-The time of the ramp goes into the device models. At tt a time point costs
-about 34 ms of CPU on a quiet machine, and 39 to 44 ms with step limits of
-10 to 17 ps in the runs of this section, which shared 8 cores with 9 to 11
-other simulations (32 ms with the 5 ps limit). The ramp takes
-4.2 Newton iterations a point, and 93 % of the time is spent loading the
-matrix, so the CPU time follows the number of time points. The step is
-capped at the tran step of 10 ps, where the truncation error alone would
-allow about 13.6 ps a point. The number of conversions is the ckv period
-over the ramp step plus 16, and the warm-up adds 18 (242 at tt). A
-conversion can't be made much shorter than one ckv period, since at that
-rate a few bits are already unresolved at the slow corner (Section 7.3).
+The logic reads q at the ckr fall, about 10 ns after fref, and the bench
+reads it there. With a static input within about 10 mV of a sampler's
+offset, as in the sampler run, q settles up to 1.76 ns after fref at tt
+(sample 1) and 2.17 ns at the slow corner, since the amplifier starts from a
+small difference. With the chain's own inputs in the ramp of Section 5.4, q settled within
+652 ps of fref in the median conversion and 1237 ps at worst, and 6 of the
+99 conversions took longer than 1 ns. q is therefore not always valid 1 ns
+after fref, as the plan assumed, but it is decided well before the ckr fall
+that captures it.
 
-Earlier runs compared pulse and sine sources and two longer step limits
-against the CI run of commit 450f4e1 with pulse sources, each in plain
-ngspice with the header that signoff writes for tt. They are listed below.
+7.2 Chain coupling and the loop bench
+-------------------------------------
 
-======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
-Run                     Step limit  Warm-up  Time points  CPU s   Widths       DNL LSB  INL LSB  Code LSB
-                                                                  within 1                       ps
-                                                                  (equal)
-======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
-Reference, pulse        10 ps       20 ns    35 003       1208                 0.230    0.286    43.58
-Pulse                   22 ps       20 ns    19 953       730     78/78 (47)   0.330    0.330    44.13
-Pulse                   22 ps       5 ns     18 929       689     78/78 (47)   0.328    0.328    44.20
-Sine                    14 ps       20 ns    20 190       811     78/78 (38)   0.269    0.271    43.96
-Sine                    10 ps       20 ns    28 262       965     78/78 (39)   0.225    0.258    43.75
-======================  ==========  =======  ===========  ======  ===========  =======  =======  =========
+Runs of 6 ns with fref held low, at tt with the mismatch header of each
+sample, gave the largest skew between tap k and tapb k and the range of the
+level at which they cross each other, listed below (cell of commit
+c5e3f3f and before).
 
-The sine sources set no breakpoints and need 19 % fewer time points than
-the pulse sources, so they were kept. The 22 ps and 14 ps limits were
-rejected at the time because they stretched the mean code by 1.3 % and
-0.9 % and raised the worst DNL by 0.10 and 0.039 LSB.
-
-The error of the trapezoidal rule grows as the square of the step.
-
-Accuracy rule for a cheaper ramp. The 10 ps run is itself not converged,
-so every candidate deck is judged at tt against a reference run whose step
-limit is 5 ps in both runs of the deck (plain ngspice, the header that
-signoff writes for tt, cell of commit 1765bc9). The 10 ps run of the same
-deck is compared with that reference in the same way and sets the bar. A
-candidate is accepted when all four of the following hold:
-
-- ``step_ps`` differs from the reference by no more than the 10 ps run's does,
-- the number of codes, of the 78 of both edge kinds, whose width differs from
-  the reference is no larger than the 10 ps run's,
-- no code width differs from the reference by more ramp steps than the
-  10 ps run's largest difference,
-- ``dnl_lsb`` and ``inl_lsb`` each differ from the reference by no more than
-  the 10 ps run's do.
-
-The rule was written down before any candidate's result was read and is
-kept whatever the outcome. Among the accepted candidates the one with the
-fewest time points is taken.
-
-The reference and the 10 ps run (``signoff sim`` at tt) used the deck of
-commit 1765bc9, whose ramp ran one period and three steps. Both were cut to
-one period and two steps by dropping their last conversions, which gives
-exactly the shorter ramp, since no conversion depends on a later one. Every
-candidate ran the shorter ramp, in plain ngspice with the header of tt, and
-kept the 10 ps limit in the first run, so that ``step_ps`` and the ramp step
-are those of the 10 ps run. The candidates moved the warm-up to 5 ns and
-the first fref edge by the 13 conversions saved, so that the counted
-conversions sample the same ckv phases as the 10 ps run.
-
-The reference reads a step of 42.69 ps, a DNL of 0.341 LSB and an INL of
-0.341 LSB, both at the falling-edge code 0, and a code LSB of 43.75 ps. That
-code is 11 ramp steps wide in the reference and 10 in every run with a
-limit of 10 ps or more, so the 10 ps deck reads the worst DNL at tt one
-ramp step low. The runs are listed below against the reference. The time
-points are those of the first run and the ramp together (for the reference
-and the 10 ps run, of the three-step span they ran), and CPU is the user and
-system time of the process.
-
-======================  ===========  ======  =========  ==========  ========  =======  =======  ========
-Run                     Time points  CPU s   Codes      Largest     Step ps   DNL LSB  INL LSB  Accepted
-                                             differing  difference
-                                                        (steps)
-======================  ===========  ======  =========  ==========  ========  =======  =======  ========
-Reference, 5 ps         58 347       1853                           42.692    0.341    0.341
-10 ps, 20 ns warm-up    29 070       1201    30         1           42.792    0.226    0.275    bar
-10 ps, 5 ns warm-up     26 732       1053    31         1           42.792    0.225    0.275    no
-12 ps, 5 ns warm-up     22 413       906     26         1           42.792    0.221    0.329    no
-14 ps, 5 ns warm-up     19 328       838     32         1           42.792    0.221    0.250    no
-17 ps, 5 ns warm-up     16 061       699     32         1           42.792    0.219    0.233    no
-10 ps, looser Newton    28 985       1034    30         1           42.792    0.226    0.275    yes
-======================  ===========  ======  =========  ==========  ========  =======  =======  ========
-
-No candidate that saves time points meets the rule. Against the reference the DNL of the 10 ps run
-differs by 0.114 LSB and those of the candidates by 0.116 to 0.122 LSB, since
-each keeps the worst code at 10 ramp steps while its mean code width moves
-a little. The 5 ns warm-up also changes one code more, and the 14 and 17 ps
-limits change two codes more and move the INL by 0.091 and 0.107 LSB
-against 0.066 LSB. These differences are below the ramp resolution of
-0.125 LSB, but the rule is kept. The 12 ps limit failed only on the DNL, by
-0.006 LSB.
-
-The deck therefore keeps the 10 ps limit and the 20 ns warm-up, and its
-ramp now runs one period and two steps, as Section 5.1 prescribes, where it
-ran three. This saves 8 of 250 conversions at tt, about 3 % of the time
-points, and moves the INL at tt from 0.258 to 0.275 LSB, because the
-falling-edge code 17 is no longer crossed twice and reads 9 ramp steps
-where it read a mean of 8.5. The cut of 40 % is not
-reached. The 17 ps limit would have given it (45 % fewer time points).
-The last row kept the 10 ps limit and the 20 ns warm-up and loosened the
-Newton tolerances of both runs (``abstol=1e-10 vntol=1e-5``). Every code kept
-its width and ``step_ps`` moved by 0.4 fs, so it meets the rule, but it
-takes only 1.6 % fewer Newton iterations (115 759 against 117 672) on the
-same time points. It was not landed, since the corners and samples could not
-be run again in the time left. A looser reltol, gear integration and a
-shorter first run were not tried. The deck landed gives exactly the codes of
-the 10 ps run at tt in ``signoff sim`` (28 177 time points, commit 759e9e3).
-
-7.2 Alternating codes
----------------------
-
-Without the chain coupling, the codes of rising ckv edges alternated by about
-two ramp steps (0.25 LSB) at tt, slow and ss at -40 C with nominal devices,
-while the falling-edge codes did not. In the mismatch samples the alternation
-grew. The rising-edge codes of sample 4 alternated between 11 to 13 and 3 to
-5 ramp steps from code 1 to code 38, which gave a DNL of -0.63 LSB. In the CI
-run of commit 450f4e1, four of the ten tt samples missed the DNL limit of
-0.5 LSB: 0.633 (sample 4), 0.504 (6), 0.756 (8) and 0.579 (10).
-
-The cause is the skew between the two chains. Runs of 6 ns with fref held
-low, as in the first run of the deck, at tt with the mismatch header of each
-sample, give for the first rising and falling ckv edge the time between the vdd/2
-crossings of tap k and tapb k and the level at which the two cross each
-other. They are listed below. Without the coupling, the skew walks along the
-chain, because each stage's rise and fall delays differ by mismatch and add
-up in opposite order in the two chains. The sampler then sees the pair cross
-far from mid-supply, and it decides low crossings later than high ones. The
-good sample 7 has as much skew as sample 4, so the skew read this way does
-not rank the samples. In sample 8 the largest alternation (rising-edge codes
-30 to 38, 2 to 14 ramp steps) sits where the skew is largest (20 to 32 ps).
-
-======  ============  ========  ============  =====
-Sample  Coupling      Largest   Pair          CPU s
+======  ============  ========  ============
+Sample  Coupling      Largest   Pair
                       skew ps   crossing V
-======  ============  ========  ============  =====
-4       none          15.3      0.42 to 0.77  16
-8       none          31.8      0.26 to 0.94  16
-7       none          14.2      0.43 to 0.76  15
-2       none          9.8       0.48 to 0.71  16
-4       0.15/0.22 um  7.2       0.53 to 0.64  18
-8       0.15/0.22 um  8.7       0.52 to 0.62  18
-4       0.30/0.44 um  8.0       0.53 to 0.61  17
-8       0.30/0.44 um  9.2       0.52 to 0.60  18
-======  ============  ========  ============  =====
+======  ============  ========  ============
+4       none          15.3      0.42 to 0.77
+8       none          31.8      0.26 to 0.94
+4       0.15/0.22 um  7.2       0.53 to 0.64
+8       0.15/0.22 um  8.7       0.52 to 0.62
+4       0.30/0.44 um  8.0       0.53 to 0.61
+8       0.30/0.44 um  9.2       0.52 to 0.60
+======  ============  ========  ============
 
-Three attempts were allowed: weak cross-coupled inverters between tap k and
-tapb k, a larger split, and a sampler whose aperture depends less on the
-crossing level. The first was tried first, since the skew grows along the
-chain and a larger split would only remove its start. The stronger pair
-(0.30/0.44 um) held the chains no closer than the minimum one, so the minimum
-pair was run through the ramp. The ramps used the deck of Section 9 and the
-header of each tt sample, in plain ngspice, one process a sample.
+The stronger pair held the chains no closer than the minimum one, so the
+minimum pair is in the cell. The coupling loads each tap, so the step grew
+by about 20 % at every corner.
 
-The ramps of the first attempt, at commit c5e3f3f, are listed below against
-the CI run of commit 450f4e1 without the coupling, the worst samples first
-in time (8, 4, 10 and 6). The power read 1.08 to 1.09 mW in every sample.
-The CPU times were taken on a machine running up to ten other simulations.
+With the coupling, KLU found no operating point for the transistor loop deck
+at tt and slow (clean-clone CI run of commit bac95ba). The joined deck now
+starts KLU from the operating point that the Sparse solver finds (Section 1.2
+of the loop note), and the coupling stays. The loop and model benches were run with the coupled cell on commit
+44f6467 (``signoff sim signoff/kitdcsynth.toml loop --corner C`` and
+``model --corner C``, one bench at a time). Every operating point converged
+at the first try from the Sparse start (16 and 19 s of CPU at tt, 132 and
+123 s at slow). The TDC fit read steps of 51.9 ps at tt and 73.2 ps at
+slow and held the coupled chain at slow in its 14 ns run. The loop read
+lock 1.25, 1.41 and 1.04 ppm, spur -66.3, -72.1 and -77.5 dBc, power 5.42,
+4.47 and 6.47 mW and agreement 0.99, 2.52 and 0.61 % at tt, slow and fast,
+and the tone -44.6, -39.1 and -48.2 dBc. The slow tone misses its limit of
+-40 dBc, where the uncoupled cell read -43.1 dBc on commit f40f0ae with a
+61.5 ps step. The loop bench took 1640, 1523 and 1565 s of CPU, against 940
+to 1151 s before the coupling. The model met lock time (8.87, 8.86 and
+8.77 us), bandwidth (1.71, 1.95 and 1.88 MHz), peaking and fit at all three
+corners in 397, 277 and 286 s.
 
-======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
-Sample  DNL LSB     DNL LSB     INL LSB     INL LSB     Step ps  Code LSB   CPU s   Undecided
-        before      coupled     before      coupled              ps                 bits
-======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
-1       0.460       0.226       0.460       0.340       51.31    52.42      1206    0
-2       0.341       0.226       0.362       0.255       51.17    52.24      1150    0
-3       0.388       0.223       0.388       0.282       51.36    52.52      1172    0
-4       0.633       0.221       0.531       0.324       51.14    52.16      1085    0
-5       0.467       0.228       0.577       0.276       51.16    52.19      1213    0
-6       0.504       0.225       0.522       0.225       51.16    52.27      1251    0
-7       0.234       0.265       0.350       0.291       51.49    52.69      1174    1
-8       0.756       0.226       0.662       0.291       51.36    52.52      1078    0
-9       0.458       0.146       0.476       0.291       51.30    52.49      1140    0
-10      0.579       0.142       0.458       0.208       51.44    52.39      1058    0
-======  ==========  ==========  ==========  ==========  =======  =========  ======  ==========
-
-All ten samples meet the DNL limit with the coupling, at 0.142 to
-0.265 LSB, and the INL is at most 0.340 LSB.
-
-The coupling ends the alternation. The rising-edge codes of sample 8 run
-between 7 and 10 ramp steps along the whole chain, where they ran from 2 to
-14 before. The coupling pair loads each tap, so the step grows by about 20 %
-at every corner, the power by 0.2 to 0.3 mW, and the ramp needs 14 % fewer
-conversions at the longer step. A time point of the ramp costs about 45 %
-more CPU (Section 7.1). The coupling adds 164 MOS devices to every
-transistor-level run that holds the TDC, the loop bench among them, and its
-effect on the loop bench's CPU was not measured.
-
-The coupled cell, at commit c5e3f3f, ran at the three corners as listed
-below (tt with ``make tdc``, slow and fast in plain ngspice). Every row of
-the TDC is met there. The tt CPU is the analysis time that the deck prints,
-which reads about 8 % above the CPU of the process (Section 7.1).
-
-=======================  =======  =======  ========  =======  =======  =========  ======
-Corner                   Step ps  Span ps  Power mW  DNL LSB  INL LSB  Code LSB   CPU s
-                                                                       ps
-=======================  =======  =======  ========  =======  =======  =========  ======
-tt, 1.20 V, 25 C         51.28    2051     1.08      0.226    0.226    52.31      1229
-slow: ss, 1.14 V, 125 C  72.39    2896     0.95      0.140    0.156    73.66      842
-fast: ff, 1.26 V, -40 C  36.67    1467     1.24      0.142    0.208    37.32      1682
-=======================  =======  =======  ========  =======  =======  =========  ======
-
-The coupling is nevertheless not in the cell. The TDC fit of the model and
-loop benches runs the chain for 12 ns and takes every ckv edge up to 9 ns,
-which must reach tap 40 within the run. At the slow corner the coupled
-chain's span of 2.9 ns and about 0.2 ns from ckv to tap 0 bring a ckv edge
-at 8.965 ns (the edge of an earlier fit run at that corner) to tap 40 at
-about 12.07 ns, so that fit would stop with an error and the model and loop
-rows at the slow corner would fail. The coupling can be put back from commit
-c5e3f3f once the fit's run is long enough for a span of 3 ns. The second and
-third attempts were not made.
-
-The coupling was then put back into the cell with the model's fit made
-to hold the longer chain, and the clean-clone CI run of commit bac95ba met
-every TDC row with it, DNL 0.142 to 0.265 LSB over the ten samples. The
-transistor loop deck's operating point with the coupled cell converged
-neither with the band-unit bottom plates free nor held at 0 V at tt and at
-the slow corner, so the loop bench gave no figure there (loop note,
-Section 1.2), and the coupling was taken out once more. The cell is the
-uncoupled one of commit b09cac9.
-
-7.3 Conversion rate of the ramp
--------------------------------
-
-The ramp clocks fref at about 900 MHz, so the samplers have 0.56 ns of high
-and of low phase against 10 ns in operation. q is read just before the next
-fref edge. At the slow corner 7 bits (10 with the sine sources), and at ss
-and -40 C 3 bits, were still within vdd/4 of mid-supply there and were
-decided at mid-supply. With the chain coupling of Section 7.2 it was 8 bits
-at slow and none at tt or fast. The 1 ns settling of q that the logic relies
-on was not checked for the present sampler.
-
-7.4 Delay from ckv to tap 0
+7.3 Delay from ckv to tap 0
 ---------------------------
 
 Tap 0 is three inversions and the split after ckv, about two stage delays
 later than tap 0 of the adjacent-tap design. This is a constant offset of
 every reading.
-
-7.5 Earlier issues
-------------------
-
-The adjacent-tap design decided low crossings 33 to 70 ps later than high
-ones, which made the code steps alternate long and short by nearly 1 LSB.
-The two chains remove that cause. Its operating point did not converge at
-ss, 1.14 V and -40 C, so its deck started from ``uic``. The present deck
-converges there, since the second run of the deck starts from the first
-run's solution.
-
-The cell grew from 776 to 946 MOS devices, so a transistor-level loop run
-that holds it takes longer than before.
 
 8 Design notes
 ==============
@@ -525,58 +380,66 @@ tap design)                         pair decides low crossings 33 to 70 ps     n
 First splitter cut, 0.4/0.6 um      Pass gate and inverter rise and fall       Pass gate 0.3/0.9 um
 pass gate: skew of -10 ps and       differently
 +2 ps by edge direction at tt
-q lost at ss, 125 C at the ramp's   sb left near 0.35 V once the input turns   NAND pull-up 1.2 um, so q is set from a
-900 MHz conversion rate             over, and the 0.45 um NAND pull-up too     partly discharged sb
+q lost at ss, 125 C at a 900 MHz    sb left near 0.35 V once the input turns   NAND pull-up 1.2 um, so q is set from a
+conversion rate                     over, and the 0.45 um NAND pull-up too     partly discharged sb
                                     weak to set q before precharge
 First conversions after the         Internal nodes of the amplifier kept       Internal nodes precharged with the
-operating point decided later than  charge from the last decision              outputs; 20 ns of warm-up in the ramp
+operating point decided later than  charge from the last decision              outputs
 the rest at ss, 125 C
-Duplicate time rows in the ramp     wrdata's default 8 digits                  ``set numdgt=14`` before wrdata
-file
-DNL -0.63 LSB in mismatch sample    The two chains drift apart by up to 30 ps  Weak cross-coupled inverters between tap
-4 at tt, four of ten samples over   along their length under mismatch, and     k and tapb k meet the limit (Section
-0.5 LSB                             the pairs cross far from mid-supply        7.2), not in the cell yet
-Ramp at 1208 s of CPU at tt, twice  10 ps steps over 286 ns, and the pulse     Sine sources squared up by kit inverters,
-the plan                            sources' breakpoints added 19 % more time  965 s; still above the plan (Section 7.1)
-                                    points
-Ramp with a 22 ps step limit read   Trapezoidal error adds up along the        10 ps limit kept
-0.10 LSB more DNL                   chain, 1.3 % longer codes
-Behavioural (B) clock sources       KLU with the B sources failed at the       Sine sources and kit inverters
+DNL -0.63 LSB in mismatch sample    The two chains drift apart by up to 32 ps  Weak cross-coupled inverters between tap
+4 at tt, four of ten samples over   along their length under mismatch, and     k and tapb k (Section 7.2)
+0.5 LSB                             the pairs cross far from mid-supply
+Coupling taken out once, since the  KLU found no operating point for the       The joined loop deck starts KLU from the
+loop deck did not start             joined loop deck with it at tt and slow    Sparse operating point
+Code-density ramp at 900 MHz:       fref at one ckv period plus the ramp gave  Bin edges from timing (Section 5.1), and
+bits undecided when read, 375 to    0.56 ns to precharge and decide, a 10 ps   the ramp at 50 MHz with its step limit at
+1314 s of CPU a run, DNL read one   step limit above its 5.3 ps ramp step,     the ramp step, outside CI (Section 5.4)
+ramp step low                       and 250 conversions of 10 ps steps
+Duplicate time rows in a ramp file  wrdata's default 8 digits                  ``set numdgt=14`` before wrdata
+Behavioural (B) clock sources       KLU with the B sources failed at the       Pulse sources squared up by kit inverters
 stopped at the first step           first time step ("timestep too small")
-Slow ramp of the coupled TDC        The second ckv wave of the 6 ns first run  First run lengthened to 8 ns
-printed no figures                  had not reached tap 40 at a 72 ps step
-DNL at tt 0.226 LSB against 0.341   Trapezoidal error at the 10 ps step limit  Not fixed, since a 5 ps limit doubles the
-with a 5 ps step limit              keeps the falling-edge code 0 one ramp     time points (Section 7.1)
-                                    step short
-Step limits of 12 to 17 ps and a    Worst DNL 0.002 to 0.008 LSB further from  10 ps limit and 20 ns warm-up kept, only
-5 ns warm-up rejected               the 5 ps reference than the 10 ps run      the span cut to two steps (Section 7.1)
+q within vdd/4 of mid-supply 1 ns   A static input near the offset leaves the  Bits read at the fref fall, where the
+after fref in the sampler run       amplifier a small difference to start      logic captures them (Section 7.1)
+                                    from
+``make tdc-ramp`` found no kit      The kit's .spiceinit reads ``$PDK``, which ngspice run with ``PDK=ihp-sg13g2``
+models                              named another kit in the shell
 ==================================  =========================================  ==========================================
 
 9 Testbench
 ===========
 
-``benches/tdc_transfer.spice`` drives ckv at 900 MHz from a sine through
-two kit inverters, and fref the same way. The first inverter of each clock
-has a supply of its own, outside the measured power, since it draws crowbar
-current from the sine. The clock at the TDC pins has the edges of a kit
-inverter driven by a kit inverter. A sine sets no breakpoints, where a pulse
-source set four a period (Section 7.1). The first fref edge of the ramp is
-placed so that the ramp samples, at tt, the same ckv phases as the deck with
-pulse sources, whose fref pin rose 470.8 ps after a falling ckv pin.
+``benches/tdc_transfer.spice`` drives ckv and fref from pulse sources, each
+squared up by two kit inverters standing in for the DCO tap buffer and the
+reference buffer. Each q is loaded with a kit inverter and 10 fF of route.
+The deck runs the chain run and the sampler run of Section 5.1 with the KLU
+solver and writes ``tdc_chain.txt`` and ``tdc_samplers.txt``. The chain run
+uses a 1 ps step limit, which the script checks, and the sampler run 100 ps,
+with a breakpoint at every fref edge. The sampler run's operating point
+starts from the chain run's solution.
 
-Each q is loaded with a kit inverter and 10 fF of route, and the supply
-enters through 1 Ω. The deck runs twice. The first run, 8 ns with fref held
-low, gives ``step_ps``, the mean tap delay over the 40 compared stages from
-the vdd/2 crossings of ``tap0`` to ``tap40`` for one rising and one falling
-ckv edge, and ``span_ps``, 40 times that, together with the idle supply
-current. The second run is the ramp of Section 5.1 with the KLU solver.
-Both runs cap the step at 10 ps. The ramp's limit (``tmax``) and warm-up
-(``warmup_ns``) are set in the control block. ``power_mw`` adds the idle
-chain power to the energy of a conversion times 50 MHz. If any measurement
-is missed, the deck prints no figures, so that a stale value never passes.
+``benches/tdc_transfer.py`` prints the offset and the two edge times of each
+sampler, the bins of each kind with their DNL and INL, the clock arrivals,
+and the figures listed below. Any missing edge, crossing or conversion, a
+sampler that does not turn over once, and any undecided bit end the script
+with an error and no figure.
 
-``benches/tdc_transfer.py`` reads q of each conversion just before the next
-fref edge, counts a bit that is still within vdd/4 of mid-supply there in
-``undecided_bits`` and decides it at mid-supply, drops the warm-up, and
-prints ``dnl_lsb``, ``inl_lsb``, ``code_lsb_ps`` (the mean code width, to set
-against ``step_ps``), ``missing_codes`` and the code table.
+========================  ===========================================================
+Figure                    Meaning
+========================  ===========================================================
+``step_ps``               Mean tap delay over the 40 stages, both ckv edges, from the
+                          vdd/2 crossings of ``tap0`` and ``tap40`` in the chain run
+``span_ps``               40 times ``step_ps``
+``dnl_lsb``, ``inl_lsb``  Largest DNL and INL magnitude over both kinds (Section 5.1)
+``bin_lsb_ps``            Mean bin width of both kinds
+``offset_max_mv``         Largest sampler offset magnitude
+``offset_resolution_mv``  Half the ramp step between conversions
+``q_settle_ps``           Latest time after fref at which a q leaves the band within
+                          vdd/4 of mid-supply
+``undecided_bits``        0, printed only when no bit was undecided
+========================  ===========================================================
+
+``benches/tdc_ramp.spice`` holds the same circuit and runs, and a third run
+between them, the code-density ramp of Section 5.4. ``make tdc-ramp`` writes
+it under the header that signoff writes for tt sample 1 and runs it in plain
+ngspice, since ``signoff sim`` runs no single sample, and
+``benches/tdc_ramp.py`` reads all three runs.

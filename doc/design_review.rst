@@ -641,7 +641,34 @@ next and are not in this table yet.
      - Severity
      - Fix
      - Covered by
-@@D2D3@@
+   * - D2
+     - The weak cross-coupled inverters between tap k of each TDC chain
+       met DNL in all ten mismatch samples, but were taken out because
+       KLU found no operating point for the transistor loop deck.
+     - serious
+     - The coupling is back in ``cells/tdc.spice``, and the loop deck starts
+       KLU from the Sparse operating point first, with the older starts as
+       fallbacks.
+     - ``tdc_transfer`` at tt, slow, fast and the ten tt samples (commit
+       43faabd). ``loop`` and ``model`` at tt, slow and fast on commit
+       44f6467 converged at the first start. The slow TDC step grew from
+       61.5 to 73.2 ps, and ``loop_tone`` at slow reads -39.07 dBc against
+       -40 (pending).
+   * - D3
+     - ``tdc_transfer`` clocked fref at about 900 MHz, so the samplers
+       precharged in 0.56 ns and bits at slow were still near mid-supply
+       when read, and its ramp step of 1/8 LSB lay under its 10 ps time
+       step.
+     - serious
+     - DNL and INL come from timing. Tap-pair crossings are read from one
+       chain run at a 1 ps step, and sampler offsets and clock arrivals
+       from 16 conversions at 50 MHz on a differential ramp of
+       +-150 mV. A bit within vdd/4 of mid-supply when read fails the run.
+     - ``tdc_transfer`` (DNL at most 0.099 LSB over the corners and
+       samples, commit 43faabd), ``tests/test_measure_tdc_timing.py`` and
+       ``tests/test_tdc_transfer.py``. The 50 MHz code-density ramp
+       (``make tdc-ramp``, tt sample 1, commit 9c3adb3) predicted 3941 of
+       3960 bits from the timing edges, the rest within 6.4 ps.
    * - D6
      - Figures that pass a broken loop. ``loop.tone_dbc`` had no lock
        gate, and a held DCO reads a clean spectrum (-219 dBc in Icarus).
@@ -680,8 +707,36 @@ next and are not in this table yet.
      - Rows ``dco_code_settle`` and ``dco_carry_kick`` (``dco_step`` at tt,
        slow and fast, commits 86a98d5 and 0ac4328: 2.326, 2.097 and
        1.877 ns).
-@@D9@@
-@@D10@@
+   * - D9
+     - ``dco_margin`` added 150 fF to ring nodes that already carried their
+       drawn wiring, so it counted the wiring twice, and nothing covered
+       what the capacitance-only extraction leaves out.
+     - serious
+     - ``dco_margin`` is retired. Row ``dco_range_margin`` reads band 31
+       at code 255 at slow with ``vdda`` lowered by the drawn supply
+       wiring's drop at the fast corner's 2.34 mA plus 20 mV of droop, the
+       ground raised by its own drop, and the drawn node-bus resistance
+       (``layout/wiring.py``). The first drawing read 937.07 MHz (commit
+       715e66a), because the ring core's ground ran 130 um on a 2 um
+       Metal4 column. A 6.6 um Metal4 strap and a stacked ``vdda`` ring
+       now carry the supply (commit 1e2886b).
+     - Row ``dco_range_margin`` (972.27 MHz at slow, commit 1e2886b) and
+       ``tests/test_layout_wiring.py``.
+   * - D10
+     - The retimer's synchroniser had no MTBF, and a late ckr clocks the
+       whole logic. The fitted tau at slow is 44.5 ps at 125 C and 46.5 ps
+       at -40 C, so two flops gave about 0.2 s. The earlier 692 ps at a
+       1 fs lead was a 10 fs lead, because ngspice passes six digits.
+     - serious
+     - A third flop gives ckr one ckv period later, and the phase
+       detector's count offset, the logic bench's front end and the
+       behavioural retimer follow it. Row ``retimer_mtbf`` gives the fleet
+       MTBF from the bench's fitted tau and T0 at the corner and at
+       -40 C. It reads 7.8e-10 years for a million parts at slow against
+       10, and stays open after five resizes of the flop.
+     - ``retimer_resolution`` at tt, slow and fast (commit 314fa5a) and
+       ``tests/test_measure_metastability.py``. Open as
+       ``kitdcsynth:spec:retimer_mtbf``.
    * - D11
      - ``layout/parallel.py`` summed junction areas by parameter name where
        Magic had turned a finger round, so the ring nodes n0 to n2 gained

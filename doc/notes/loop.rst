@@ -105,11 +105,12 @@ slow        transient op, stopped   dynamic gmin, 41.9 s    dynamic gmin, 36.1 s
 fast        source stepping, 73.8   transient op, stopped   source stepping, 82.4
 ==========  ======================  ======================  ======================
 
-The bench still stops a run that starts a transient operating point. It
-then finds the operating point alone with the Sparse solver, the plates
-started from 0 V, and runs the deck again with KLU started from every node
-of that solution (``.nodeset``). After that it tries the plates free, and
-then held at 0 V. It logs each attempt, so a failed attempt shows in the
+The coupled TDC chains (commit 44f6467) make KLU's own operating point
+unreliable, so the bench first finds the operating point alone with the
+Sparse solver and runs the deck with KLU started from every node of that
+solution (``.nodeset``). Only if that fails does it try KLU with the plates
+started from 0 V, then free, then held at 0 V. On commit 44f6467 every
+corner converged at the first start. It logs each attempt, so a failed attempt shows in the
 bench's CPU time.
 
 The Sparse step was added after the band units became arrays of equal MIM

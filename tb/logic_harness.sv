@@ -86,15 +86,48 @@ module logic_harness #(
   // Measures over a window of samples
   // --------------------------------------------------------------------------
 
-  function automatic real worst_deviation(input int first, input int last, input real target);
+  // Either the logic's own reading or the model's true phase error
+  function automatic real recorded(input bit true_phase, input int index);
+    return true_phase ? true_record[index] : phase_record[index];
+  endfunction
+
+  function automatic real deviation_of(input bit true_phase, input int first, input int last,
+                                       input real target);
     real worst = 0.0;
     real size;
     for (int index = first; index <= last; index++) begin
-      size = phase_record[index] - target;
+      size = recorded(true_phase, index) - target;
       if (size < 0.0) size = -size;
       if (size > worst) worst = size;
     end
     return worst;
+  endfunction
+
+  function automatic int settled_of(input bit true_phase, input int first, input int last,
+                                    input real target, input real band_width);
+    int settled = first;
+    for (int index = first; index <= last; index++)
+      if ((recorded(true_phase, index) - target > band_width) ||
+          (target - recorded(true_phase, index) > band_width))
+        settled = index + 1;
+    return settled;
+  endfunction
+
+  function automatic real worst_deviation(input int first, input int last, input real target);
+    return deviation_of(1'b0, first, last, target);
+  endfunction
+
+  function automatic real worst_true_deviation(input int first, input int last, input real target);
+    return deviation_of(1'b1, first, last, target);
+  endfunction
+
+  function automatic int settle_sample(input int first, input int last, input real target, input real band_width);
+    return settled_of(1'b0, first, last, target, band_width);
+  endfunction
+
+  function automatic int true_settle_sample(input int first, input int last, input real target,
+                                            input real band_width);
+    return settled_of(1'b1, first, last, target, band_width);
   endfunction
 
   // A reading of offset places the rising edge (1 - offset) T_V before the
@@ -105,34 +138,6 @@ module logic_harness #(
     real used = 1073741824.0 / $itor(dut.inverse_period) / 256.0;
     real truth = 1.0e6 / (fcw_value * 1000.0 / front.reference_ns) / front.step_now_ps();
     return 1.0 - (1.0 - offset) * used / truth;
-  endfunction
-
-  function automatic real worst_true_deviation(input int first, input int last, input real target);
-    real worst = 0.0;
-    real size;
-    for (int index = first; index <= last; index++) begin
-      size = true_record[index] - target;
-      if (size < 0.0) size = -size;
-      if (size > worst) worst = size;
-    end
-    return worst;
-  endfunction
-
-  function automatic int true_settle_sample(input int first, input int last, input real target,
-                                            input real band_width);
-    int settled = first;
-    for (int index = first; index <= last; index++)
-      if ((true_record[index] - target > band_width) || (target - true_record[index] > band_width))
-        settled = index + 1;
-    return settled;
-  endfunction
-
-  function automatic int settle_sample(input int first, input int last, input real target, input real band_width);
-    int settled = first;
-    for (int index = first; index <= last; index++)
-      if ((phase_record[index] - target > band_width) || (target - phase_record[index] > band_width))
-        settled = index + 1;
-    return settled;
   endfunction
 
   function automatic real frequency_ppm(input int first, input int last, input real fcw_value);

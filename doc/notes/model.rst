@@ -166,8 +166,8 @@ subcircuits and their parameters are listed below.
        ``d_dff`` on the ckr rising edge for both.
    * - ``retimer_behavioural``
      - ``clk_to_q`` (80 ps)
-     - Two ``d_dff`` on consecutive ckv falling edges, fref into the first,
-       ckr out of the second
+     - Three ``d_dff`` on consecutive ckv falling edges, fref into the
+       first, ckr out of the third
    * - ``ref_buffer_behavioural``
      - ``delay`` (60 ps), ``edge`` (30 ps)
      - ``d_buffer`` between the bridges, set so that the output crosses
@@ -186,7 +186,10 @@ run drove the three blocks from the DCO model at 903.3 MHz with a 45 ps
 step. Over 10 reference edges the ckv level recovered as q[k] XOR (k even)
 matched the delayed ckv at all 400 taps, ckr rose 108 ps after the second
 ckv falling edge after fref, and ``cnt`` equalled the number of ckv rising
-edges before the ckr edge, modulo 32, every time.
+edges before the ckr edge, modulo 32, every time. That run predates the
+third retimer flop and was not repeated. The ``model`` and ``loop`` benches
+at tt on commit 314fa5a ran the three-flop retimer, with no count error in
+the transistor run.
 
 3.1 Fitted delays
 ~~~~~~~~~~~~~~~~~

@@ -25,32 +25,31 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the clean-clone CI run of commit 91cdf2d (the
-run of e3862b0 gave the same figures), each the worst over the corners that
-its row names, with that corner in brackets.
+The figures below come from the clean-clone CI run of commit 6adf58a, each
+the worst over the corners that its row names, with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| dco_low | at most 720 MHz | 699 MHz (fast) | extracted dco, other blocks schematic | met |
-| dco_high | at least 960 MHz | 1014 MHz (slow) | extracted dco, other blocks schematic | met |
-| dco_overlap | at least 25 % | 33.94 % (slow) | extracted dco, other blocks schematic | met |
-| tdc_step | at most 100 ps | 60.74 ps (slow) | schematic | met |
-| tdc_span | at least 835 ps | 1219 ps (fast) | schematic | met |
-| tdc_dnl | at most 0.5 LSB | 0.7389 LSB (tt) | schematic | not met |
-| tdc_inl | at most 1 LSB | 0.6449 LSB (tt) | schematic | met |
-| tdc_dnl_corners | at most 0.5 LSB | 0.3406 LSB (slow) | schematic | met |
-| tdc_inl_corners | at most 1 LSB | 0.3406 LSB (slow) | schematic | met |
-| lock_time | at most 20 us | 8.815 us (slow) | model | met |
-| bandwidth_low | at least 1.6 MHz | 1.742 MHz (tt) | model | met |
-| bandwidth_high | at most 2.4 MHz | 2.047 MHz (fast) | model | met |
-| peaking | at most 1.5 dB | 0.8728 dB (fast) | model | met |
+| dco_low | at most 720 MHz | 699.6 MHz (fast) | extracted dco, other blocks schematic | met |
+| dco_high | at least 960 MHz | 1020 MHz (slow) | extracted dco, other blocks schematic | met |
+| dco_overlap | at least 25 % | 32.97 % (slow) | extracted dco, other blocks schematic | met |
+| tdc_step | at most 100 ps | 72.15 ps (slow) | schematic | met |
+| tdc_span | at least 835 ps | 1454 ps (fast) | schematic | met |
+| tdc_dnl | at most 0.5 LSB | 0.0991 LSB (tt) | schematic | met |
+| tdc_inl | at most 1 LSB | 0.1954 LSB (tt) | schematic | met |
+| tdc_dnl_corners | at most 0.5 LSB | 0.0503 LSB (slow) | schematic | met |
+| tdc_inl_corners | at most 1 LSB | 0.0503 LSB (slow) | schematic | met |
+| lock_time | at most 20 us | 9.555 us (tt) | model | met |
+| bandwidth_low | at least 1.6 MHz | 1.692 MHz (tt) | model | met |
+| bandwidth_high | at most 2.4 MHz | 1.944 MHz (slow) | model | met |
+| peaking | at most 1.5 dB | 0.8983 dB (slow) | model | met |
 | jitter | at most 15 ps | not measured |  | pending |
-| loop_lock_tt | at most 100 ppm | 1.499 ppm (tt) | model | met |
-| loop_lock | at most 100 ppm | 1.499 ppm (tt) | model | met |
-| spur | at most -35 dBc | -56.71 dBc (slow) | extracted dco, other blocks schematic | met |
-| power | at most 25 mW | 5.181 mW (tt) | extracted dco, other blocks schematic | met |
-| agreement | at most 20 % | 3.418 % (slow) | model against transistors | met |
-| logic_bench | at most 0 | 3 (tt) | RTL | not met |
+| loop_lock_tt | at most 100 ppm | 4.089 ppm (tt) | model | met |
+| loop_lock | at most 100 ppm | 18.96 ppm (fast) | model | met |
+| spur | at most -35 dBc | -69.76 dBc (slow) | extracted dco, other blocks schematic | met |
+| power | at most 25 mW | 5.435 mW (tt) | extracted dco, other blocks schematic | met |
+| agreement | at most 20 % | 3.436 % (slow) | model against transistors | met |
+| logic_bench | at most 0 | 0 (tt) | RTL | met |
 | logic_reset | at most 0 | 0 (tt) | RTL | met |
 | logic_setup | at least 0 ns | not measured |  | pending |
 | logic_hold | at least 0 ns | not measured |  | pending |
@@ -63,20 +62,21 @@ The design's own block rows, from the same run, are listed below.
 | bias_settle | at most 1 us | 0.28 us (slow) | extracted dco, other blocks schematic | met |
 | ref_hysteresis | at least 100 mV | 255.5 mV (slow) | schematic | met |
 | ref_edge | at most 100 ps | 50.96 ps (slow) | schematic | met |
-| out_edge | at most 100 ps | 84.89 ps (slow) | extracted dco, other blocks schematic | met |
-| out_duty_low | at least 45 % | 50.48 % (fast) | extracted dco, other blocks schematic | met |
-| out_duty_high | at most 55 % | 53.73 % (slow) | extracted dco, other blocks schematic | met |
+| out_edge | at most 100 ps | 84.84 ps (slow) | extracted dco, other blocks schematic | met |
+| out_duty_low | at least 45 % | 50.49 % (fast) | extracted dco, other blocks schematic | met |
+| out_duty_high | at most 55 % | 53.77 % (slow) | extracted dco, other blocks schematic | met |
 | retimer_errors | at most 0 | 0 (tt) | schematic | met |
-| retimer_resolve | at most 900 ps | 692 ps (slow) | schematic | met |
+| retimer_resolve | at most 900 ps | 735 ps (slow) | schematic | met |
+| retimer_mtbf | at least 10 years | 7.823e-10 years (slow) | schematic | not met |
 | counter_errors | at most 0 | 0 (tt) | schematic | met |
 | counter_wrap_errors | at most 0 | 0 (tt) | schematic | met |
-| dco_margin | at least 960 MHz | 712.4 MHz (slow) | extracted dco, other blocks schematic | not met |
-| dco_head_margin | at least 50 mV | -280.4 mV (slow) | extracted dco, other blocks schematic | not met |
-| dco_head_margin_cold | at least 50 mV | -86.74 mV (slow) | extracted dco, other blocks schematic | not met |
-| model_fit | at most 0.05 | 0.02613 (slow) | model | met |
-| loop_tone | at most -40 dBc | -40.58 dBc (tt) | model | met |
-| dco_carry_kick | at most 0.1 | 0.0372 (tt) | extracted dco, other blocks schematic | met |
-| dco_code_settle | at most 5 ns | 5.391 ns (fast) | extracted dco, other blocks schematic | not met |
+| dco_range_margin | at least 960 MHz | 972.3 MHz (slow) | extracted dco, other blocks schematic | met |
+| dco_head_margin | at least 50 mV | -280.3 mV (slow) | extracted dco, other blocks schematic | not met |
+| dco_head_margin_cold | at least 50 mV | -86.8 mV (slow) | extracted dco, other blocks schematic | not met |
+| model_fit | at most 0.05 | 0.02527 (slow) | model | met |
+| loop_tone | at most -40 dBc | -38.01 dBc (slow) | model | not met |
+| dco_carry_kick | at most 0.1 | 0.0146 (slow) | extracted dco, other blocks schematic | met |
+| dco_code_settle | at most 5 ns | 2.327 ns (tt) | extracted dco, other blocks schematic | met |
 
 <!-- results end -->
 
@@ -134,14 +134,15 @@ make test               # builds everything, then the measurement, results and l
 make loop CORNER=tt     # fits the blocks, runs the settling and transistor loops, prints lock, spur and power
 ```
 
-`make test` is the test command of CI (`.ci/run` calls it). At commit 91cdf2d
-it took 42 s with the build in place (400 passed, 1 listed miss). `make loop`
-takes about 14 to 20 minutes of CPU a corner and `make model` about 4 to 6
-minutes, and `doc/notes/loop.rst` and `doc/notes/model.rst` give the CPU time
-of each of their runs. `.ci/run` prints the CPU time of every bench run after
-each sign-off. The clean-clone CI run of commit 91cdf2d took 44.4 minutes on 8
-cores and its bench runs 230 minutes of CPU (224 in `kitdcsynth.toml`, faults
-included, and 6 in `dco.toml`), against 60 minutes and about 240.
+`make test` is the test command of CI (`.ci/run` calls it). In the
+clean-clone CI run of commit 6adf58a it took 58 s with the build in place
+(515 passed). `make loop` takes about 19 to 27 minutes of CPU a corner and
+`make model` about 4 to 7 minutes, and `doc/notes/loop.rst` and
+`doc/notes/model.rst` give the CPU time of each of their runs. `.ci/run`
+prints the CPU time of every bench run after each sign-off. The clean-clone
+CI run of commit 6adf58a took 40.5 minutes on 8 cores and its bench runs 187
+minutes of CPU (181 in `kitdcsynth.toml`, faults included, and 6 in
+`dco.toml`), against 60 minutes and about 240.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.

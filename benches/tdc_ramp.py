@@ -15,7 +15,7 @@ from measure.edges import edge_times
 from measure.histogram import tdc_linearity
 from measure.tdc_timing import KINDS, fit_aperture, worst_of_kinds
 from measure.waveform import read_wrdata
-from tdc_transfer import SAMPLERS, report, timing_method
+from tdc_transfer import SAMPLERS, report, settle_times, timing_method
 
 RAMP        = 12.5e-12
 TIME_STEP   = 12.5e-12
@@ -52,13 +52,7 @@ def main():
     # q at the fref fall, as in tdc_transfer, and its settling after fref
     levels = np.column_stack([np.interp(edges + period / 2, t, wave[f"v(q{k})"]) for k in range(SAMPLERS)])
     undecided = int(np.sum(np.abs(levels - mid) < supply / 4))
-    settle = np.zeros((CONVERSIONS, SAMPLERS))
-    for k in range(SAMPLERS):
-        q = wave[f"v(q{k})"]
-        for i, edge in enumerate(edges):
-            span = np.flatnonzero((t >= edge) & (t <= edge + period / 2))
-            near = span[np.abs(q[span] - mid) < supply / 4]
-            settle[i, k] = t[near[-1] + 1] - edge if near.size else 0.0
+    settle = settle_times(t, wave, edges, period, mid, supply)
     worst_settle = settle[WARMUP:].max(axis=1)
     print(f"q settled {np.median(worst_settle) * 1e12:.0f} ps after fref in the median conversion, "
           f"{worst_settle.max() * 1e12:.0f} ps at worst; {int(np.sum(worst_settle > 1e-9))} conversions "

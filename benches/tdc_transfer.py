@@ -31,6 +31,18 @@ def one_edge(t, v, level, kind, what):
     return float(found[0])
 
 
+def settle_times(t, wave, edges, period, mid, supply):
+    """Time from each fref edge to the last entry of each q into its decided band."""
+    settle = np.zeros((edges.size, SAMPLERS))
+    for k in range(SAMPLERS):
+        q = wave[f"v(q{k})"]
+        for i, edge in enumerate(edges):
+            span = np.flatnonzero((t >= edge) & (t <= edge + period / 2))
+            near = span[np.abs(q[span] - mid) < supply / 4]
+            settle[i, k] = t[near[-1] + 1] - edge if near.size else 0.0
+    return settle
+
+
 def timing_method(folder):
     """Step, sampler offsets, bin edges and linearity of each kind from the chain and sampler runs."""
     chain = read_wrdata(folder / "tdc_chain.txt")
@@ -89,14 +101,7 @@ def timing_method(folder):
     if np.any(bits["at the fref fall"] != bits["before the next edge"]):
         fail("a q bit changed between the fref fall and the next fref edge")
 
-    # Time from fref to the last entry of q into its decided band
-    settle = np.zeros((CONVERSIONS, SAMPLERS))
-    for k in range(SAMPLERS):
-        q = samplers[f"v(q{k})"]
-        for i, edge in enumerate(edges):
-            span = np.flatnonzero((ts >= edge) & (ts <= edge + period / 2))
-            near = span[np.abs(q[span] - mid) < supply / 4]
-            settle[i, k] = ts[near[-1] + 1] - edge if near.size else 0.0
+    settle = settle_times(ts, samplers, edges, period, mid, supply)
     leaf_inputs = []
     for j in range(SAMPLERS // LEAF):
         clock = edge_times(ts, samplers[f"v(xtdc.clk{j})"], mid, "rise", hysteresis=mid)

@@ -8,7 +8,7 @@ CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 REPORT   := $(BUILD)/signoff/kitdcsynth/report.json
 
-.PHONY: all build packages osdi cosim gds sizing test loop dco dco_step tdc tdc-ramp model budget layout datasheet results signoff clean
+.PHONY: all build packages osdi cosim gds sizing test loop loop-long dco dco_step tdc tdc-ramp model budget layout datasheet results signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -25,7 +25,7 @@ corner.ss   := slow
 corner.fast := fast
 corner.ff   := fast
 
-CORNER_GOALS := loop model dco dco_step tdc layout
+CORNER_GOALS := loop loop-long model dco dco_step tdc layout
 ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
 ifeq ($(corner.$(CORNER)),)
 $(error CORNER=$(CORNER) is not a corner: use tt, slow (or ss), fast (or ff))
@@ -45,6 +45,7 @@ tools.osdi     := openvaf
 tools.cosim    := verilator g++ ngspice
 tools.test     := $(tools.all) iverilog
 tools.loop     := $(tools.all) signoff
+tools.loop-long := $(tools.all) signoff
 tools.model    := $(tools.all) signoff
 tools.dco      := signoff ngspice
 tools.dco_step := signoff ngspice
@@ -113,16 +114,39 @@ test: build
 # Benches, one corner
 # ----------------------------------------------------------------------------
 
+# signoff sim keeps a command bench's output in its log until the end, so
+# the loop benches' stage lines are shown from that log as they come.
+STAGED = bash -c 'log=$(BUILD)/signoff/kitdcsynth.sim.$(1)/spec/$(1)/$(CORNER)/command.log; rm -f $$log; \
+	  signoff sim $(CONFIG) $(1) --corner $(CORNER) & sim=$$!; \
+	  tail -n +1 -F --pid=$$sim $$log 2>/dev/null | grep --line-buffered "^\# stage" & \
+	  wait $$sim; status=$$?; wait; exit $$status'
+
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@$(call STAGED,loop)
 
 model: build
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	@$(call STAGED,model)
 
-dco:
+# The whole transistor loop from four codes off, settling with the integral
+# on, then 1 mV and 10 mV of 50 MHz ripple on vdda, outside CI (about 3.6
+# hours of CPU a corner). The corner's header comes from a short signoff run
+# of the reference buffer, copied at once, so start two corners a minute apart.
+LONG := $(BUILD)/loop_long/$(CORNER)
+
+loop-long: build
+	@mkdir -p $(LONG)
+	@echo "stage $$(date +%T): corner header from signoff sim ref_buffer at $(CORNER)"
+	signoff sim $(CONFIG) ref_buffer --corner $(CORNER) > $(LONG)/corner.log 2>&1
+	cp $(BUILD)/signoff/kitdcsynth.sim.ref_buffer/spec/ref_buffer/$(CORNER)/run.sp $(LONG)/corner.sp
+	mkdir -p $(LONG)/spice && cp $(BUILD)/signoff/kitdcsynth.sim.ref_buffer/spice/.spiceinit $(LONG)/spice/
+	SPICE_USERINIT_DIR=$(CURDIR)/$(LONG)/spice bash -o pipefail -c \
+	  '$(PYTHON) -m model.loop_long --deck $(LONG)/corner.sp --folder $(LONG) 2>&1 | tee $(LONG)/long.log'
+
+# Both simulate the extracted DCO, so they draw and extract it first
+dco: gds
 	signoff sim $(CONFIG) dco_tuning --corner $(CORNER)
 
-dco_step:
+dco_step: gds
 	signoff sim $(CONFIG) dco_step --corner $(CORNER)
 
 tdc:

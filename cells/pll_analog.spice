@@ -6,16 +6,16 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
 + q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36
 + q37 q38 q39
-+ cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 ckr clk_out vdda vdd vddo vss
++ cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 ckr clk_out vdda vssa vdd vss vddo vsso
 
 * Reference path
 xref   fref fref_b vdd vss ref_buffer
 xret   fref_b ckv_cnt ckr vdd vss retimer
 
 * Oscillator
-xbias  en vbp vdda vss bias
+xbias  en vbp vdda vssa bias
 xdco   vbp band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ckv_tdc ckv_cnt ckv_out vdda vss dco
++ ckv_tdc ckv_cnt ckv_out vdda vssa dco
 
 * Phase measurement
 xtdc   ckv_tdc fref_b
@@ -26,7 +26,7 @@ xtdc   ckv_tdc fref_b
 xcnt   ckv_cnt ckr cnt4 cnt3 cnt2 cnt1 cnt0 wrap1 wrap0 vdd vss counter
 
 * Output
-xout   ckv_out clk_out vddo vss out_buffer
+xout   ckv_out clk_out vddo vsso out_buffer
 
 * Wires between blocks, 0.2 fF/um
 cw_fref_b   fref_b   vss 8f     $ 40 um, buffer to TDC driver and retimer
@@ -35,18 +35,11 @@ cw_ckv_tdc  ckv_tdc  vss 4f     $ 20 um, DCO tap to TDC chain
 cw_ckv_out  ckv_out  vss 4f     $ 20 um, DCO tap to output buffer
 cw_ckr      ckr      vss 20f    $ 100 um, retimer to counter register and logic
 
-* Decoupling, 50 pF MIM on each supply as four 12.5 pF plates of 91.3 um square
-xdec_vdda0 vdda vss cap_cmim w=91.3u l=91.3u
-xdec_vdda1 vdda vss cap_cmim w=91.3u l=91.3u
-xdec_vdda2 vdda vss cap_cmim w=91.3u l=91.3u
-xdec_vdda3 vdda vss cap_cmim w=91.3u l=91.3u
-xdec_vdd0 vdd vss cap_cmim w=91.3u l=91.3u
-xdec_vdd1 vdd vss cap_cmim w=91.3u l=91.3u
-xdec_vdd2 vdd vss cap_cmim w=91.3u l=91.3u
-xdec_vdd3 vdd vss cap_cmim w=91.3u l=91.3u
-xdec_vddo0 vddo vss cap_cmim w=91.3u l=91.3u
-xdec_vddo1 vddo vss cap_cmim w=91.3u l=91.3u
-xdec_vddo2 vddo vss cap_cmim w=91.3u l=91.3u
-xdec_vddo3 vddo vss cap_cmim w=91.3u l=91.3u
+* Decoupling
+* Each supply has its own ground pin, so the output buffer's and the TDC's
+* return currents do not flow in the DCO's ground.
+xdec_vdda  vdda vssa decap
+xdec_vdd   vdd  vss  decap
+xdec_vddo  vddo vsso decap
 
 .ends pll_analog

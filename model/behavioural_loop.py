@@ -2,6 +2,7 @@
 # behavioural_loop.py      Deck writer and runner of the behavioural loop
 # ============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -14,7 +15,10 @@ from model import spice
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 SWAPPABLE = {"dco", "tdc", "counter", "retimer"}
-ALWAYS_TRANSISTOR = ("ref_buffer", "bias", "out_buffer")
+ALWAYS_TRANSISTOR = ("ref_buffer", "bias", "out_buffer", "decap")
+SUPPLIES = (("vdda", "vssa"), ("vdd", "vss"), ("vddo", "vsso"))
+RIPPLE_HZ = 50e6
+SOURCE_NODES = {"vdda_src"}
 
 BANDS = [f"band{k}" for k in range(4, -1, -1)]
 FINES = [f"fine{k}" for k in range(7, -1, -1)]
@@ -24,6 +28,7 @@ STATE_BITS = [f"st{k}" for k in range(2, -1, -1)]
 QS = [f"q{k}" for k in range(40)]
 PHASE_BITS = [f"pe{k}" for k in range(16, -1, -1)]
 PERIOD_BITS = [f"ip{k}" for k in range(19, -1, -1)]
+INTEGRAL_BITS = [f"ig{k}" for k in range(8, -1, -1)]
 
 # Fitted values used where the fit leaves them out
 FIT_DEFAULTS = {
@@ -125,12 +130,26 @@ def host_words(preset, fcw_start, fcw_step, start_cycle, step_cycle, mode=1, ste
 # Deck
 # ----------------------------------------------------------------------------
 
+def ripple_expression(windows):
+    """B-source expression of 50 MHz sine windows (volts, start, stop) on a supply."""
+    period = 1 / RIPPLE_HZ
+    terms = []
+    for volts, start, stop in windows:
+        for edge in (start, stop):
+            if abs(edge / period - round(edge / period)) > 1e-6:
+                raise LoopError(f"ripple window edge {edge:.6g} s is not a whole reference period")
+        if not 0 <= start < stop:
+            raise LoopError(f"ripple window {start:.6g} to {stop:.6g} s is empty")
+        terms.append(f"{volts:.6g} * (u(time - {start:.9g}) - u(time - {stop:.9g}))")
+    return f"({' + '.join(terms)}) * sin({2 * math.pi * RIPPLE_HZ:.9g} * time)"
+
+
 def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
                transistor=set(), *, release_cycles=2, header=None, cells=None,
                cosim_library=None, osdi=None, edge_step=2.5e-12,
                bank_drivers=True, host_start=None, bias_on=False, kick=None,
                ring_supply=None, probes=(), mode=1, step_after_lock=0, handover=0, grounded=(),
-               guessed=(), reference_shift=0.0, start=None, operating_point=False):
+               guessed=(), reference_shift=0.0, start=None, operating_point=False, ripple=()):
     """Write loop.cir and host.mem into folder and return the deck's path.
 
     fit holds the DCO law (f_center, band_center, k_fine, k_fine2,
@@ -166,7 +185,9 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     by that many seconds. start maps nodes to the volts that the operating
     point starts from (.nodeset). operating_point writes a deck that finds
     the operating point alone with the Sparse solver and prints every node
-    to op.txt, in place of the transient.
+    to op.txt, in place of the transient. ripple lists (volts, start,
+    stop) windows of 50 MHz sine added to the board's vdda, each starting
+    and ending on a whole reference period.
     """
     if not bank_drivers and "dco" in transistor:
         raise LoopError("the transistor DCO needs its bank drivers")
@@ -224,17 +245,21 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     lines.append(f".include {ROOT / 'model' / 'behavioural.spice'}")
 
-    # Supplies
-    lines += _section("Supplies")
-    for supply in ("vdda", "vdd", "vddo"):
-        lines += [f"v_{supply:<5s} {supply}_pin  0  {{vdd}}",
-                  f"r_{supply:<5s} {supply}_pin  {supply}_l  1",
-                  f"l_{supply:<5s} {supply}_l    {supply}    1n"]
+    # Supplies and package
+    # Every supply and ground pin of the IP reaches the board through its own
+    # bond wire and pad, and the IP's own decoupling sits on chip.
+    lines += _section("Supplies and package")
+    lines.append(f".include {ROOT / 'benches' / 'package.spice'}")
+    for supply, ground in SUPPLIES:
+        if supply == "vdda" and ripple:
+            lines += [f"v_{supply:<5s} {supply}_src  0  {{vdd}}",
+                      f"b_ripple {supply}_board  {supply}_src  V = {ripple_expression(ripple)}"]
+        else:
+            lines.append(f"v_{supply:<5s} {supply}_board  0  {{vdd}}")
+        lines += [f"xpkg_{supply:<5s} {supply}_board  {supply}  package_pin",
+                  f"xpkg_{ground:<5s} 0  {ground}  package_pin"]
     if not joined:
-        lines.append("* 50 pF MIM on each supply as four 12.5 pF plates of 91.3 um square")
-        for supply in ("vdda", "vdd", "vddo"):
-            for plate in range(4):
-                lines.append(f"xdec_{supply}{plate} {supply} 0 cap_cmim w=91.3u l=91.3u")
+        lines += [f"xdec_{supply:<5s} {supply}  {ground}  decap" for supply, ground in SUPPLIES]
 
     # Reference and enable pins
     lines += _section("Reference and enable")
@@ -254,15 +279,15 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         reset = "en"
     if joined:
         lines += _wrap(["fref", "en"] + BANDS + FINES + QS + COUNTS + WRAPS +
-                       ["ckr", "clk_out", "vdda", "vdd", "vddo", "0", "pll_analog"], "xpll")
+                       ["ckr", "clk_out", "vdda", "vssa", "vdd", "vss", "vddo", "vsso", "pll_analog"], "xpll")
     elif "dco" in transistor:
-        lines += ["xref    fref  fref_b  vdd  0  ref_buffer",
-                  "xbias   en  vbp  vdda  0  bias"]
+        lines += ["xref    fref  fref_b  vdd  vss  ref_buffer",
+                  "xbias   en  vbp  vdda  vssa  bias"]
     else:
         # The behavioural DCO reads no vbp, and the fits ran with the bias
         # on, so the bias is left out. The reference buffer is its fitted
         # delay and edge. Their 36 devices took 80 % of the CPU time.
-        lines += [f"xref    fref  fref_b  vdd  0  ref_buffer_behavioural"
+        lines += [f"xref    fref  fref_b  vdd  vss  ref_buffer_behavioural"
                   f" delay={fit['reference_delay']:.6g} edge={fit['reference_edge']:.6g}"]
 
     if not joined:
@@ -271,11 +296,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         pins = BANDS + FINES
         if "dco" in transistor:
             ckv_tdc, ckv_cnt, ckv_out = "ckv_tdc", "ckv_cnt", "ckv_out"
-            lines += _wrap(["vbp"] + pins + ["ckv_tdc", "ckv_cnt", "ckv_out", "vdda", "0", "dco"],
+            lines += _wrap(["vbp"] + pins + ["ckv_tdc", "ckv_cnt", "ckv_out", "vdda", "vssa", "dco"],
                            "xdco")
         else:
             ckv_tdc = ckv_cnt = ckv_out = "ckv"
-            lines += _wrap(pins + ["ckv", "vdda", "0", "dco_fit"], "ndco")
+            lines += _wrap(pins + ["ckv", "vdda", "vssa", "dco_fit"], "ndco")
             lines += [".model dco_fit dco_behavioural"]
             for key in ("f_center", "band_center", "k_fine2", "band_ratio", "duty", "phase0"):
                 lines.append(f"+ {key:<12s}= {fit[key]:.9g}")
@@ -286,25 +311,25 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         # Phase measurement
         lines += _section("Phase measurement")
         if "tdc" in transistor:
-            lines += _wrap([ckv_tdc, "fref_b"] + QS + ["vdd", "0", "tdc"], "xtdc")
+            lines += _wrap([ckv_tdc, "fref_b"] + QS + ["vdd", "vss", "tdc"], "xtdc")
         else:
             lines += _wrap([ckv_tdc, "fref_b"] + QS +
-                           ["vdd", "0", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
+                           ["vdd", "vss", "tdc_behavioural", f"step={fit['tdc_step']:.6g}",
                             f"insertion_rise={fit['tdc_insertion_rise']:.6g}",
                             f"insertion_fall={fit['tdc_insertion_fall']:.6g}",
                             f"aperture={fit['tdc_aperture']:.6g}",
                             f"clk_to_q={fit['tdc_clk_to_q']:.6g}"], "xtdc")
         if "counter" in transistor:
-            lines += _wrap([ckv_cnt, "ckr"] + COUNTS + WRAPS + ["vdd", "0", "counter"], "xcnt")
+            lines += _wrap([ckv_cnt, "ckr"] + COUNTS + WRAPS + ["vdd", "vss", "counter"], "xcnt")
         else:
             lines += _wrap([ckv_cnt, "ckr"] + COUNTS + WRAPS +
-                           ["vdd", "0", "counter_behavioural",
+                           ["vdd", "vss", "counter_behavioural",
                             f"clk_to_q={fit['counter_clk_to_q']:.6g}",
                             f"sample_to_q={fit['counter_sample_to_q']:.6g}"], "xcnt")
         if "retimer" in transistor:
-            lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer")
+            lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  vss  retimer")
         else:
-            lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  0  retimer_behavioural"
+            lines.append(f"xret    fref_b  {ckv_cnt}  ckr  vdd  vss  retimer_behavioural"
                          f" clk_to_q={fit['retimer_clk_to_q']:.6g}")
 
         # Edge guards on the sampled clocks
@@ -318,23 +343,23 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         # Output
         lines += _section("Output")
         if "dco" in transistor:
-            lines += [f"xout    {ckv_out}  clk_out  vddo  0  out_buffer",
+            lines += [f"xout    {ckv_out}  clk_out  vddo  vsso  out_buffer",
                       "cload   clk_out  0  1p"]
         else:
             # The output buffer only delays ckv, so the behavioural deck takes
             # ckv as its output and keeps the buffer's input as a load.
-            lines += ["cin_out  ckv  0  5f     $ output buffer input, 3 um of gate"]
+            lines += ["cin_out  ckv  vss  5f     $ output buffer input, 3 um of gate"]
 
         # Wires
         lines += _section("Wires between blocks, 0.2 fF/um")
-        lines += ["cw_fref_b   fref_b   0  8f     $ 40 um, buffer to TDC driver and retimer",
-                  "cw_ckr      ckr      0  20f    $ 100 um, retimer to counter register and logic"]
+        lines += ["cw_fref_b   fref_b   vss  8f     $ 40 um, buffer to TDC driver and retimer",
+                  "cw_ckr      ckr      vss  20f    $ 100 um, retimer to counter register and logic"]
         if "dco" in transistor:
-            lines += ["cw_ckv_cnt  ckv_cnt  0  6f     $ 30 um, DCO tap to counter and retimer",
-                      "cw_ckv_tdc  ckv_tdc  0  4f     $ 20 um, DCO tap to TDC chain",
-                      "cw_ckv_out  ckv_out  0  4f     $ 20 um, DCO tap to output buffer"]
+            lines += ["cw_ckv_cnt  ckv_cnt  vss  6f     $ 30 um, DCO tap to counter and retimer",
+                      "cw_ckv_tdc  ckv_tdc  vss  4f     $ 20 um, DCO tap to TDC chain",
+                      "cw_ckv_out  ckv_out  vss  4f     $ 20 um, DCO tap to output buffer"]
         else:
-            lines += ["cw_ckv      ckv      0  14f    $ 70 um, DCO to TDC, counter, retimer, output"]
+            lines += ["cw_ckv      ckv      vss  14f    $ 70 um, DCO to TDC, counter, retimer, output"]
 
     else:
         lines += ["cload   clk_out  0  1p"]
@@ -343,7 +368,7 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     # Logic
     lines += _section("Logic")
     inputs = [output, reset, "ckr"] + WRAPS + COUNTS + QS[::-1]
-    outputs = BANDS + FINES + ["lock", "error"] + PHASE_BITS + PERIOD_BITS + STATE_BITS
+    outputs = INTEGRAL_BITS + BANDS + FINES + ["lock", "error"] + PHASE_BITS + PERIOD_BITS + STATE_BITS
     lines += _wrap(["[" ] + inputs + ["]"], "alogic_in")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]", "logic_adc"], "+")
     lines += _wrap(["["] + [f"d_{name}" for name in inputs] + ["]"], "alogic")
@@ -362,8 +387,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
     lines += _section("Bank drivers")
     for name in pins:
         if bank_drivers:
-            lines.append(f"xdrv1_{name:<6s} drv_{name:<6s} b_{name:<6s} vdd 0 sg13g2_inv_1")
-            lines.append(f"xdrv2_{name:<6s} {name:<10s} drv_{name:<6s} vdd 0 sg13g2_inv_2")
+            lines.append(f"xdrv1_{name:<6s} drv_{name:<6s} b_{name:<6s} vdd vss sg13g2_inv_1")
+            lines.append(f"xdrv2_{name:<6s} {name:<10s} drv_{name:<6s} vdd vss sg13g2_inv_2")
         else:
             lines.append(f"r_{name:<6s} b_{name:<6s} {name:<6s} 1")
 
@@ -376,7 +401,11 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         lines += _wrap([f"v({node})=0" for node in grounded] + [f"v({kick})=0{supply}"], ".ic")
         lines.append("")
     if guessed or start:
+        # A node that only voltage sources touch has no diagonal entry, and
+        # KLU cannot add one for its .nodeset, after which the transient
+        # fails with "out of memory".
         values = {**{node: 0.0 for node in guessed}, **(start or {})}
+        values = {node: value for node, value in values.items() if node not in SOURCE_NODES}
         lines += _wrap([f"v({node})={value:.9g}" for node, value in values.items()], ".nodeset")
         lines.append("")
     lines += [".control",

@@ -65,7 +65,7 @@ def _port_headers(header, folder):
         key = {"IN": "inputs.h", "OUT": "outputs.h", "INOUT": "inouts.h"}[kind]
         groups[key].append(line)
     if groups["inputs.h"] != ["VL_DATA(64,inputs,49,0)"] or \
-       groups["outputs.h"] != ["VL_DATA(64,outputs,54,0)"]:
+       groups["outputs.h"] != ["VL_DATA(64,outputs,63,0)"]:
         raise CosimError(f"unexpected ports in {header}: {groups}")
     for name, lines in groups.items():
         Path(folder, name).write_text("\n".join(lines) + "\n")

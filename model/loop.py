@@ -381,8 +381,15 @@ def held_lock_time(run, locked_edge, log):
         return None
 
 
+def stage(log, text):
+    """A line as each stage starts and ends, which make shows while signoff runs the bench."""
+    log(f"stage {time.strftime('%H:%M:%S')}: {text}")
+
+
 def model_bench(corner, log):
+    stage(log, "block fits begin")
     block_fit, _ = fit.fit_corner(corner, KICK, log=log, bits=True)
+    stage(log, "block fits end")
     preset = preset_from(block_fit)
     log(f"fit: {json.dumps(block_fit.as_dict())}")
     log(f"preset: {json.dumps(preset)}")
@@ -408,11 +415,13 @@ def model_bench(corner, log):
                        step_cycle + RESPONSE_CYCLES + 20, log)
         return sag_fit, run
 
+    stage(log, "cold start" + (" and drifted run" if drifted_case else "") + " begin")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         model_job = pool.submit(cold_start)
         drift_job = pool.submit(drifted_run) if drifted_case else None
         model = model_job.result()
         sag_fit, drift = drift_job.result() if drift_job else (None, None)
+    stage(log, "cold start" + (" and drifted run" if drifted_case else "") + " end")
     record = {"fit": block_fit.as_dict(), "preset": preset}
     if sag_fit:
         record["sag_fit"] = sag_fit.as_dict()
@@ -659,7 +668,9 @@ def main(argv=None):
         return model_bench(corner, log)
 
     # Block fits
+    stage(log, "block fits begin")
     block_fit, _ = fit.fit_corner(corner, KICK, log=log)
+    stage(log, "block fits end")
     preset = preset_from(block_fit)
     (corner.folder / "fit.json").write_text(json.dumps({"fit": block_fit.as_dict(), "preset": preset}, indent=1))
     log(f"fit: {json.dumps(block_fit.as_dict())}")
@@ -671,6 +682,7 @@ def main(argv=None):
     # side, one ngspice thread each.
     settling_preset = dict(preset, fine=preset["fine"] + settling_codes(preset))
     step_cycle = PREROLL_TRACKING_CYCLE + SETTLE_CYCLES + TONE_CYCLES + 6
+    stage(log, "settling run" + ("" if arguments.skip_transistor else " and transistor run") + " begin")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling_job = pool.submit(loop_run, corner, "settling", block_fit, settling_preset, set(), step_cycle,
                                    step_cycle + STEP_CYCLES + 6, log, handover=HANDOVER_CYCLE)
@@ -686,6 +698,7 @@ def main(argv=None):
                                          handover=HANDOVER_CYCLE)
         settling = settling_job.result()
         transistor = transistor_job.result() if transistor_job else None
+    stage(log, "settling run" + ("" if arguments.skip_transistor else " and transistor run") + " end")
 
     first = settling.tracking_edge(settling_preset["fine"])
     if first + SETTLE_CYCLES + TONE_CYCLES + 2 > step_cycle:
@@ -740,9 +753,12 @@ def main(argv=None):
     gain_ratio = gain / preset["kdco"]
     right_sign = 0.5 < gain_ratio < 2
 
+    stage(log, "behavioural reruns begin")
     reruns = rerun_agreement(corner, block_fit, preset, transistor, first_t, track, log)
+    stage(log, "behavioural reruns end, spur run begins")
 
     spur = spur_stage(corner, block_fit, preset, reruns, log)
+    stage(log, "spur run ends")
 
     print(f"power_mw = {power:.4g}")
     print(f"agreement_pct = {reruns['agreement']:.4g}")

@@ -43,7 +43,7 @@
 
 module pll_cosim #(parameter int RELEASE = 64) (
   input  logic [49:0] inputs,
-  output logic [54:0] outputs
+  output logic [63:0] outputs
 );
 
   // --------------------------------------------------------------------------
@@ -66,9 +66,22 @@ module pll_cosim #(parameter int RELEASE = 64) (
   logic [7:0]  logic_fine;
 
   assign {host_clk, rst_n, ckr, wrap, cnt, q} = inputs;
-  // The period estimate and the sequencer state are read for the benches'
-  // own figures.
-  assign outputs = {band, fine, lock, error, phase_error, logic_core.inverse_period, logic_core.state_code};
+  // The integral path, the period estimate and the sequencer state are read
+  // for the benches' own figures.
+  assign outputs = {integral_code, band, fine, lock, error, phase_error, logic_core.inverse_period,
+                    logic_core.state_code};
+
+  // Integral path in half fine codes
+  logic signed [47:0] integral_half;
+  logic        [8:0]  integral_code;
+
+  assign integral_half = (48'(logic_core.filter.base) <<< 1) + (logic_core.filter.integral >>> 31);
+
+  always_comb begin
+    if (integral_half < 0)        integral_code = '0;
+    else if (integral_half > 511) integral_code = 9'd511;
+    else                          integral_code = 9'(integral_half);
+  end
 
   // --------------------------------------------------------------------------
   // Preset hold

@@ -2,12 +2,15 @@
 # test_model_loop.py      Operating-point attempts of the loop runs
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
 
 from model import behavioural_loop, fit, loop
 from model.spice import Corner
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class Deck:
@@ -186,3 +189,44 @@ def test_plates_are_read_from_an_extracted_dco(tmp_path):
     netlist.write_text(".subckt dco vbp vdda vss\nX13 n2 bb3_2 cap_cmim l=3.4u w=3.6u m=8\n"
                        "X18 n0 bb2_0 cap_cmim l=3.4u w=3.6u m=4\nX7 fs7 vss cap_cmim l=3.6u w=3.6u m=128\n.ends\n")
     assert loop.bottom_plates(netlist) == ["xpll.xdco.bb2_0", "xpll.xdco.bb3_2"]
+
+
+# ----------------------------------------------------------------------------
+# Supplies and package
+# ----------------------------------------------------------------------------
+
+def test_every_supply_and_ground_reaches_the_board_through_a_package_pin(tmp_path):
+    text = deck_text(tmp_path)
+    for supply, ground in behavioural_loop.SUPPLIES:
+        assert re.search(rf"^xpkg_{supply}\s+{supply}_board\s+{supply}\s+package_pin$", text, re.M)
+        assert re.search(rf"^xpkg_{ground}\s+0\s+{ground}\s+package_pin$", text, re.M)
+        assert re.search(rf"^xdec_{supply}\s+{supply}\s+{ground}\s+decap$", text, re.M)
+    # No block of the IP has node 0 as its ground
+    for line in text.splitlines():
+        if re.match(r"^x(ref|bias|dco|tdc|cnt|ret|out|drv)", line, re.I):
+            assert not re.search(r"\s0\s+\S+$", line), line
+
+
+def test_the_analog_top_keeps_each_ground_off_node_0():
+    text = (ROOT / "cells" / "pll_analog.spice").read_text()
+    body = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert not any(re.search(r"\s0(\s|$)", line.split("$")[0]) for line in body)
+    top = re.search(r"^\.subckt pll_analog (.*?)^[^+]", text, re.M | re.S).group(1)
+    assert top.split()[-6:] == ["vdda", "vssa", "vdd", "vss", "vddo", "vsso"]
+    assert re.search(r"^xdco\s.*?vdda vssa dco$", text, re.M | re.S)
+
+
+def test_ripple_windows_start_and_end_on_whole_reference_periods(tmp_path):
+    text = deck_text(tmp_path, ripple=[(1e-3, 100e-9, 200e-9), (10e-3, 200e-9, 300e-9)])
+    assert "b_ripple vdda_board  vdda_src  V = (0.001 * (u(time - 1e-07) - u(time - 2e-07))" in text
+    assert "v_vdda  vdda_src  0  {vdd}" in text
+    with pytest.raises(behavioural_loop.LoopError, match="whole reference period"):
+        deck_text(tmp_path, ripple=[(1e-3, 101e-9, 200e-9)])
+    with pytest.raises(behavioural_loop.LoopError, match="empty"):
+        deck_text(tmp_path, ripple=[(1e-3, 200e-9, 200e-9)])
+
+
+def test_no_nodeset_lands_on_a_node_between_two_sources(tmp_path):
+    text = deck_text(tmp_path, ripple=[(1e-3, 100e-9, 200e-9)], start={"vdda_src": 1.2, "xa": 0.5})
+    assert "v(vdda_src)" not in text
+    assert ".nodeset v(xa)=0.5" in text

@@ -1,0 +1,207 @@
+# ============================================================================
+# loop_long.py      Long transistor loop run: lock, spur and supply ripple
+# ============================================================================
+
+import argparse
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from measure.frequency import frequency_error_ppm
+from measure.spur import NotLocked, reference_spur_dbc, sideband_dbc
+from model import fit, loop, spice
+from model.behavioural_loop import INTEGRAL_BITS
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = loop.F_REF
+CELLS = ["ref_buffer", "bias", "dco", "tdc", "counter", "retimer", "out_buffer", "decap"]
+HEADER_END = re.compile(r"^\.include .*sg13g2_stdcell\.spice")
+TITLE = re.compile(r"^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C")
+NAMES = {"tt": "tt", "ss": "slow", "ff": "fast"}
+
+SETTLE_CYCLES = 250          # from the first tracking sample, about 4.6 integral time constants
+STABLE_CYCLES = 60           # the integral's code within STABLE_CODES of its final value
+STABLE_CODES = 1.0
+SPUR_CYCLES = 32             # last locked cycles before the ripple
+LOCK_CYCLES = 30             # lock_ppm window, as the loop bench's
+RIPPLE = ((1e-3, 60), (10e-3, 60))  # volts and reference cycles, one after the other
+RIPPLE_SETTLE = 4            # cycles of each ripple window left to the loop's response
+
+
+def corner_from_deck(deck, folder, extracted):
+    """The corner of a signoff deck, with the loop bench's cells and the extracted DCO."""
+    lines = Path(deck).read_text().splitlines()
+    match = TITLE.match(lines[0]) if lines else None
+    if match is None:
+        raise SystemExit(f"{deck}: first line is not a signoff corner title")
+    end = next((index for index, line in enumerate(lines) if HEADER_END.match(line)), None)
+    if end is None:
+        raise SystemExit(f"{deck}: no standard-cell include ends the corner header")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines[:end + 1]) + "\n")
+    if not Path(extracted).is_file():
+        raise SystemExit(f"{extracted} is missing: run make gds")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(Path(extracted if cell == "dco" else ROOT / "cells" / f"{cell}.spice")
+                               .read_text() + "\n" for cell in CELLS))
+    name = NAMES.get(match.group(1), match.group(1))
+    return spice.Corner(name, float(match.group(2)), float(match.group(3)), header, netlist, folder)
+
+
+def stable_since(codes, final, tolerance):
+    """First index from which every code lies within tolerance of final."""
+    outside = np.flatnonzero(np.abs(codes - final) > tolerance)
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+def window_spur(run, start, cycles, step_cycles, log, name):
+    """Reference spur of cycles reference periods from edge start, or None if the window is not locked."""
+    edges, _, _ = run.window(start, cycles)
+    times = run.ref[start:start + cycles] + 1.75 / F_REF
+    codes = loop.bus_at(run.logic, loop.PHASE_BITS, times)
+    settled = np.where(codes >= 2**16, codes - 2**17, codes) / 4096
+    move = run.phase(start, cycles)
+    fine = run.codes_at_edges(loop.FINE_BITS)[start:start + cycles + 1]
+    log(f"{name}: edges {start} to {start + cycles}, logic phase error mean {np.mean(settled):.4f} "
+        f"span {np.ptp(settled):.4f} cycle, fine code {int(fine.min())} to {int(fine.max())}, "
+        f"output phase span {np.ptp(move):.4f} cycle")
+    try:
+        return reference_spur_dbc(edges, F_REF, settled, loop.PHASE_OFFSET, loop.LOCK_WINDOW_CYCLES,
+                                  output_phase=move, max_move=step_cycles)
+    except NotLocked as reason:
+        raw = sideband_dbc(edges, F_REF)
+        log(f"{name}: not locked ({reason}), so no spur is printed; the sideband reads {raw:.4g} dBc")
+        return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Long transistor loop run at one corner")
+    parser.add_argument("--deck", required=True, help="a deck that signoff sim wrote at the corner")
+    parser.add_argument("--folder", required=True)
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "layout" / "dco_merged.spice"))
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES,
+                        help="shorter only for a trial of the deck")
+    parser.add_argument("--ripple-cycles", type=int, default=None, help="shorter only for a trial of the deck")
+    parser.add_argument("--read", action="store_true", help="read the run already in the folder")
+    arguments = parser.parse_args(argv)
+    start_time = time.time()
+    corner = corner_from_deck(arguments.deck, Path(arguments.folder).resolve(), arguments.extracted)
+
+    def log(text):
+        print(f"# {text}", flush=True)
+
+    def stage(text):
+        loop.stage(log, text)
+
+    # Block fits, preset and the run, or a run already made
+    record_path = corner.folder / "long.json"
+    if arguments.read:
+        record = json.loads(record_path.read_text())
+        paths = {name: str(corner.folder / "long" / f"{name}.txt") for name in ("waves", "supplies")}
+        paths["logic"] = str(corner.folder / "long" / "logic.vcd")
+        paths["cpu_s"] = record["run_cpu_s"]
+        run = loop.Run(paths, corner.vdd)
+    else:
+        stage(f"block fits at {corner.name} begin")
+        block_fit, _ = fit.fit_corner(corner, loop.KICK, log=log)
+        preset = loop.preset_from(block_fit)
+        codes_off = loop.settling_codes(preset)
+        start_preset = dict(preset, fine=preset["fine"] + codes_off)
+        log(f"fit: {json.dumps(block_fit.as_dict())}")
+        log(f"preset: {json.dumps(preset)}, started {codes_off} codes above at {start_preset['fine']}")
+        stage("block fits end")
+
+        # Ripple windows start and end on the sine's zero crossings, 18 ns
+        # after a reference edge.
+        tracking = loop.PREROLL_TRACKING_CYCLE
+        cycle = tracking + arguments.settle_cycles
+        windows = []
+        for volts, cycles in RIPPLE:
+            cycles = arguments.ripple_cycles or cycles
+            windows.append((volts, (cycle + 1) / F_REF, (cycle + cycles + 1) / F_REF))
+            cycle += cycles
+        stop_cycle = cycle + 2
+        record = {"step": block_fit.step, "windows": windows, "preset": preset, "start_fine": start_preset["fine"],
+                  "settle_cycles": arguments.settle_cycles}
+        record_path.write_text(json.dumps(record, indent=1))
+
+        stage(f"transistor loop run of {stop_cycle} reference cycles begins (about 35 s of CPU a cycle)")
+        run = loop.loop_run(corner, "long", block_fit, start_preset, loop.ALL_BLOCKS, 10**4, stop_cycle, log,
+                            fcw_start=loop.FCW, handover=loop.HANDOVER_CYCLE, ripple=windows)
+        record["run_cpu_s"] = run.cpu_s
+        record_path.write_text(json.dumps(record, indent=1))
+        stage("transistor loop run ends")
+    windows = record["windows"]
+    settle_cycles = record["settle_cycles"]
+
+    # Per-cycle record
+    stage("reading the run")
+    first = loop.tracking_start(run)
+    integral = loop.bus_at(run.logic, [f"d_{bit}" for bit in INTEGRAL_BITS], run.ref - 1e-12) / 2
+    fine = run.codes_at_edges(loop.FINE_BITS)
+    phase = np.interp(run.ref, run.out, np.arange(run.out.size))
+    frequency = np.append(np.diff(phase) * F_REF, np.nan)
+    locked_at, locked_edge = loop.lock_edge(run)
+    lock_level = loop.bus_at(run.logic, ["d_lock"], run.ref - 1e-12)
+    with open(corner.folder / "cycles.csv", "w") as table:
+        table.write("edge,time_us,frequency_mhz,fine,integral,lock\n")
+        for edge in range(run.ref.size):
+            table.write(f"{edge},{run.ref[edge] * 1e6:.6f},{frequency[edge] / 1e6:.6f},{int(fine[edge])},"
+                        f"{integral[edge]:.1f},{int(lock_level[edge])}\n")
+
+    # Settling of the integral path before the ripple
+    ripple_edge = int(np.searchsorted(run.ref, windows[0][1]))
+    settled_edge = ripple_edge - 1
+    final = integral[settled_edge]
+    since = stable_since(integral[first:ripple_edge], final, STABLE_CODES) + first
+    stable = ripple_edge - since
+    print(f"tracking_edge = {first}")
+    print(f"settle_cycles = {ripple_edge - first}")
+    print(f"integral_final_code = {final:.4g}")
+    print(f"integral_stable_cycles = {stable}")
+    settled = stable >= STABLE_CYCLES and ripple_edge - first >= settle_cycles
+    if not settled:
+        log(f"the integral's code stayed within {STABLE_CODES} code of {final} for {stable} cycles before "
+            f"the ripple, not {STABLE_CYCLES}, so the loop had not settled")
+
+    # Lock before the ripple
+    edges, _, _ = run.window(ripple_edge - LOCK_CYCLES, LOCK_CYCLES)
+    _, lock_ppm = frequency_error_ppm(edges, loop.FCW * F_REF)
+    print(f"lock_ppm = {abs(lock_ppm):.4g}")
+    if locked_at is None:
+        log("the lock detector never asserted")
+    else:
+        held = bool(np.all(lock_level[locked_edge:ripple_edge] == 1))
+        print(f"lock_asserted_us = {(locked_at - loop.RESET_RELEASE) * 1e6:.4g}")
+        print(f"lock_held_to_ripple = {int(held)}")
+    step_cycles = record["step"] * loop.FCW * F_REF
+    spur = window_spur(run, ripple_edge - SPUR_CYCLES, SPUR_CYCLES, step_cycles, log, "spur window")
+    if spur is not None and settled:
+        print(f"spur_dbc = {spur:.4g}")
+    power = run.power_mw(run.ref[ripple_edge - SPUR_CYCLES], run.ref[ripple_edge], corner.vdd)
+    print(f"power_mw = {power:.4g}")
+
+    # Ripple windows
+    for volts, start, stop in windows:
+        first_edge = int(np.searchsorted(run.ref, start)) + RIPPLE_SETTLE
+        cycles = int(np.searchsorted(run.ref, stop)) - first_edge
+        name = f"ripple_{volts * 1e3:g}mv"
+        spur = window_spur(run, first_edge, cycles, step_cycles, log, f"{name} window")
+        level = lock_level[first_edge:first_edge + cycles]
+        print(f"{name}_lock_held = {int(np.all(level == 1))}")
+        if spur is not None:
+            print(f"{name}_spur_dbc = {spur:.4g}")
+    stage("reading ends")
+    print(f"run_cpu_s = {run.cpu_s:.4g}")
+    print(f"bench_cpu_s = {loop.cpu_seconds(log):.4g}")
+    print(f"bench_wall_s = {time.time() - start_time:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

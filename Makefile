@@ -8,7 +8,7 @@ CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 REPORT   := $(BUILD)/signoff/kitdcsynth/report.json
 
-.PHONY: all build packages osdi cosim gds sizing test loop dco dco_step tdc tdc-ramp model budget layout datasheet results signoff clean
+.PHONY: all build packages osdi cosim gds sizing test loop dco dco_step tdc tdc-ramp integer-spurs model budget layout datasheet results signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -39,20 +39,21 @@ override CORNER := $(corner.$(CORNER))
 
 # The tools of every goal are looked up before any work starts, so a missing
 # one stops make with its name and leaves the build as it was.
-tools.all      := openvaf verilator g++ ngspice
-tools.build    := $(tools.all) signoff
-tools.osdi     := openvaf
-tools.cosim    := verilator g++ ngspice
-tools.test     := $(tools.all) iverilog
-tools.loop     := $(tools.all) signoff
-tools.model    := $(tools.all) signoff
-tools.dco      := signoff ngspice
-tools.dco_step := signoff ngspice
-tools.tdc      := signoff ngspice
-tools.tdc-ramp := signoff ngspice
-tools.gds      := signoff
-tools.layout   := $(tools.all) signoff
-tools.signoff  := $(tools.all) iverilog signoff
+tools.all           := openvaf verilator g++ ngspice
+tools.build         := $(tools.all) signoff
+tools.osdi          := openvaf
+tools.cosim         := verilator g++ ngspice
+tools.test          := $(tools.all) iverilog
+tools.loop          := $(tools.all) signoff
+tools.model         := $(tools.all) signoff
+tools.dco           := signoff ngspice
+tools.dco_step      := signoff ngspice
+tools.tdc           := signoff ngspice
+tools.tdc-ramp      := signoff ngspice
+tools.integer-spurs := iverilog vvp
+tools.gds           := signoff
+tools.layout        := $(tools.all) signoff
+tools.signoff       := $(tools.all) iverilog signoff
 
 GOALS   := $(or $(MAKECMDGOALS),all)
 MISSING := $(sort $(foreach goal,$(GOALS),$(foreach tool,$(tools.$(goal)),$(if $(shell command -v $(tool)),,$(tool)))))
@@ -150,6 +151,12 @@ tdc-ramp:
 	cd $(RAMP) && PDK=ihp-sg13g2 ROOT=$(CURDIR) ngspice -b run.sp > run.log 2>&1
 	@! grep -i -E '^\s*(error|fatal)|timestep too small' $(RAMP)/run.log
 	cd $(RAMP) && { SIGNOFF_DIR=. $(PYTHON) $(CURDIR)/benches/tdc_ramp.py > ramp.log; status=$$?; cat ramp.log; exit $$status; }
+
+# Integer-boundary tones of the logic bench's loop model at the tt and slow
+# fits, FCW 18 + k LSB, outside CI (about 2.5 minutes of CPU, under a
+# minute on four cores)
+integer-spurs: packages
+	$(PYTHON) tb/integer_spurs.py --jobs 4
 
 # Draws the DCO, checks and extracts it, then reruns the loop on it
 layout: build gds

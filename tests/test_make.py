@@ -89,6 +89,21 @@ def test_missing_tools_named_before_any_work(tmp_path):
     assert run.stdout == ""
 
 
+def test_integer_spurs_needs_icarus_before_any_work(tmp_path):
+    run = dry_run("integer-spurs", path=str(tmp_path))
+
+    assert run.returncode != 0
+    assert "iverilog vvp not found on PATH, needed by make integer-spurs" in run.stderr
+    assert run.stdout == ""
+
+
+def test_integer_spurs_runs_four_at_once():
+    run = dry_run("integer-spurs")
+
+    assert run.returncode == 0, run.stderr
+    assert "tb/integer_spurs.py --jobs 4" in run.stdout
+
+
 def test_results_needs_the_run_named():
     run = subprocess.run([MAKE, "results", "RUN="], cwd=ROOT, env=clean_environment(),
                          capture_output=True, text=True)

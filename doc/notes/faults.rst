@@ -11,9 +11,9 @@ Planted faults
 A planted fault is a patch in ``tests/faults/`` that puts a plausible slip
 into a copy of the design. Each patch opens with a paragraph that calls it a
 deliberate test bug. A ``[[fault]]`` entry of a sign-off configuration names
-the patch, the build that the copy needs, and the row that must fail.
-Sign-off simulates that row alone on the copy, and the fault is caught only
-when the row, passing on the design, fails there. A crash is no catch.
+the patch, the build that the copy needs, and the row or check that must
+fail. Sign-off runs it alone on the copy, and the fault is caught only when
+it passes on the design and fails there. A crash is no catch.
 
 The DCO is drawn, so a slip in its schematic alone is an LVS mismatch, which
 the drawn configuration's own check finds. A circuit fault that must move a

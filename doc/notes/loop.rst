@@ -75,8 +75,9 @@ The run settles for 240 reference cycles after tracking begins, about four
 time constants of the integral path. The next 136 cycles form the tone
 window, which holds two periods of fR/64, and its last 30 cycles the lock
 window. The host writes the step to FCW 18.06 at ckr cycle 385, and the run
-goes on for 150 cycles, which the period estimate needs, to about 10.8 us. The bench stops if tracking begins too late to leave these windows
-before the step.
+goes on for 150 cycles, which the period estimate needs, to about 10.8 us.
+The bench stops if tracking begins too late to leave these windows before the
+step.
 
 1.3 Transistor run
 ~~~~~~~~~~~~~~~~~~
@@ -283,8 +284,9 @@ other figures are printed whenever its logic has tracked, locked or not.
 ---------
 
 The rows of the bench (``loop_lock_tt``, ``loop_lock``, ``loop_tone``,
-``spur``, ``power`` and ``agreement``) are given in the README's results
-table. The results below are not in that table.
+``spur``, ``power`` and ``agreement``) are given in the results table of the
+README (Section 1), from the clean-clone CI run that it names. The results
+below are not in that table.
 
 3.1 Floor of the spur figure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

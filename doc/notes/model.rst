@@ -123,17 +123,17 @@ lasts 28 ns at steps of at most 20 ps with KLU, and the rising edges of
 ``ckv_tdc`` from 8 to 28 ns, at least six, give the frequency, the duty
 cycle, the supply current and the mean ring supply (the running level).
 
-``fit_corner`` searches the bands at fine code 128 for the one nearest
-900 MHz, starting at band 15, and takes the band ratio from the band above
-(below for band 31). ``fit_band`` then runs fine codes 96, 128 and 160 from
-that band's running level and fits a quadratic, which gives ``f_center``,
+``fit_corner`` searches the bands at fine code 128 for the one nearest 900
+MHz, starting at band 15, and takes the band ratio from the band above (below
+for band 31). ``fit_band`` then runs fine codes 96, 128 and 160 from that
+band's running level and fits a quadratic, which gives ``f_center``,
 ``k_fine`` and ``k_fine2``. The code-128 run also gives the duty cycle, the
 retimer's delay (mean from a ``ckv_cnt`` fall to the ``ckr`` rise) and the
-reference buffer's delay (mean of rising and falling edges at vdd/2) and
-20 to 80 % edge. With ``bits``, as in the model bench, each fine bit is also
-run alone against code 128 (code 128 plus 2^k, and code 0 for the MSB), and
-its step is the change less the quadratic term. The runs of a fit that do not depend on each other
-go side by side.
+reference buffer's delay (mean of rising and falling edges at vdd/2) and 20
+to 80 % edge. With ``bits``, as in the model bench, each fine bit is also run
+alone against code 128 (code 128 plus 2^k, and code 0 for the MSB), and its
+step is the change less the quadratic term. The runs of a fit that do not
+depend on each other go side by side.
 
 3 XSPICE blocks
 ---------------
@@ -217,18 +217,18 @@ Fit key                                         Measurement
 ==============================================  ==============================================
 
 The sampling instant is found on the straight line of the behavioural TDC,
-not on the cell's taps, so it takes in the line's error at the taps where
-the edges stand and the samplers' kickback on the chain. At each candidate
+not on the cell's taps, so it takes in the line's error at the taps where the
+edges stand and the samplers' kickback on the chain. At each candidate
 instant from -0.3 to 0.8 ns after each reference edge, bit k of the line is
-tap k high, with tap 0 the inverse of ckv and each tap at its starting
-level until the first edge reaches it. A bit whose tap crosses within a
-quarter step of the instant may read either way. A bit whose tap crosses
-within half a step may read wrong, since the cell's DNL moves a few code
-boundaries that far, and the window is where the fewest of those are
-wrong, at most two. A bit wrong further out excludes the instant. The fit
-stops when no instant is left, when the window spreads over more than two
-steps, when it reaches an end of the span, or when the bits that change at
-the second edge cross vdd/2 fewer than 10 times. The clock-to-output comes from the second edge alone,
+tap k high, with tap 0 the inverse of ckv and each tap at its starting level
+until the first edge reaches it. A bit whose tap crosses within a quarter
+step of the instant may read either way. A bit whose tap crosses within half
+a step may read wrong, since the cell's DNL moves a few code boundaries that
+far, and the window is where the fewest of those are wrong, at most two. A
+bit wrong further out excludes the instant. The fit stops when no instant is
+left, when the window spreads over more than two steps, when it reaches an
+end of the span, or when the bits that change at the second edge cross vdd/2
+fewer than 10 times. The clock-to-output comes from the second edge alone,
 because the samplers start from an operating point in which a latch can sit
 at mid-supply.
 
@@ -273,7 +273,7 @@ step, so the window is wider than a step. A scratch fit at fast with an
 897 MHz clock and the bench's fit at 905 MHz read sampling instants 17.5 ps
 apart, so the instant is good to about half a step. As a check of the
 mapping, the behavioural TDC was run in a scratch deck on the tt TDC run's
-own ckv and fref_b waveforms with the fitted values (fits of commit 4f60b6f,
+own ckv and fref_b waveforms with the tt values of the table (scratch deck,
 not kept). It gave the cell's q codes at both reference edges, 80 bits of
 80, and a median clock-to-output of 415.1 ps against the cell's 414.6 ps.
 ``tests/test_model_fit.py`` runs the same check on ideal waveforms.
@@ -480,8 +480,9 @@ The planted fault ``model_fine_ruler_typo`` reruns this bench and must fail
 ---------
 
 The rows of the bench (``lock_time``, ``bandwidth_low``,
-``bandwidth_high``, ``peaking`` and ``model_fit``) are given in the
-README's results table. The results below are not in that table.
+``bandwidth_high``, ``peaking`` and ``model_fit``) are given in the results
+table of the README (Section 1), from the clean-clone CI run that it names.
+The results below are not in that table.
 
 7.1 Reruns with the fitted TDC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

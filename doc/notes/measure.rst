@@ -50,7 +50,7 @@ Function                    Input                                           Resu
                                                                             least residual
 ``lock_hold_time``          Lock changes, end of run, least hold, clearing  First rise of lock, or ``NotHeld``
                             writes, clear window, relock time
-``read_vcd``, ``bus_at``    VCD of one-bit wires; bus names, times          Changes of each wire; bus values
+``read_vcd``, ``bus_at``    VCD of one-bit wires, or bus names and times    Changes of each wire, or bus values
 ==========================  ==============================================  ==========================================
 
 2 Methods

@@ -31,8 +31,8 @@ File                             Content
                                  ``retimer_behavioural``,
                                  ``ref_buffer_behavioural``
 ``model/fit.py``                 Block fits at a corner (Sections 2.1 and 3.1)
-``model/pll_cosim.sv``           Cosimulated top ``pll_cosim``: ``pll_logic``
-                                 and a register host
+``model/pll_cosim.sv``           Cosimulated top ``pll_cosim``, with
+                                 ``pll_logic`` and a register host
 ``model/cosim.py``               Verilator build of ``pll_cosim``
 ``model/behavioural_loop.py``    Deck writer ``write_deck`` and runner ``run``
 ``model/spice.py``               Corner from the sign-off environment, ngspice

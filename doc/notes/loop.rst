@@ -13,7 +13,7 @@ The ``loop`` bench of ``signoff/kitdcsynth.toml`` runs
 from ``$SIGNOFF_NETLIST``, which holds the extracted DCO (``make gds``) and
 the other blocks as schematics, and the corner's models from
 ``$SIGNOFF_HEADER``. A transistor loop through settling, lock and an FCW step
-would take about 1.7 hours of CPU a corner (Section 4), so the bench makes
+would take about 1.7 hours of CPU a corner (Section 3.2), so the bench makes
 shorter runs. Block fits give the behavioural blocks and the preset
 (Section 1.1). A settling run of the behavioural loop gives the lock and tone
 figures (Section 1.2), and a transistor run of every block gives the checks,
@@ -340,13 +340,14 @@ Preset offset  Logic     Figure      Lock check
 ~~~~~~~~~~~~
 
 The transistor deck runs at about 3.4 s of CPU a simulated nanosecond at tt
-(1624 s for about 485 ns in the tt transistor run of commit 2824350). The
-split of the bench's CPU between its runs was last recorded on the drawn DCO
-before the TDC's chains were coupled (commit f40f0ae). There the transistor
-run took 498, 477 and 579 s of CPU at tt, slow and fast, the spur run 345,
-278 and 362 s, and the bench 1000, 932 and 1240 s. The coupled chains of
-commit 44f6467 raised the bench's CPU (TDC note, Section 7.2). The split of
-the later runs is not recorded in the repository.
+(1624 s for about 485 ns in the tt transistor run of commit 2824350), so the
+whole transistor loop, about 1.8 us after the preset, would take about 1.7
+hours a corner. The split of the bench's CPU between its runs was last
+recorded on the drawn DCO before the TDC's chains were coupled (commit
+f40f0ae). There the transistor run took 498, 477 and 579 s of CPU at tt, slow
+and fast, the spur run 345, 278 and 362 s, and the bench 1000, 932 and 1240
+s. The coupled chains of commit 44f6467 raised the bench's CPU (TDC note,
+Section 7.2). The split of the later runs is not recorded in the repository.
 
 4 Open items
 ------------
@@ -360,10 +361,9 @@ with what is known.
   Section 6.3) follows the step. With the uncoupled TDC the slow tone read
   -43.1 dBc (loop at slow, commit f40f0ae). No fix has been tried.
 - ``full_transistor_loop``. The whole transistor loop of the architecture
-  (settling, lock and step on transistors, about 1.8 us after the preset)
-  was not run. At 3.4 s of CPU a simulated nanosecond it would take about
-  1.7 hours a corner, so the settling, transistor and spur runs stand in its
-  place.
+  (settling, lock and step on transistors) was not run, since it would take
+  about 1.7 hours of CPU a corner (Section 3.2). The settling, transistor
+  and spur runs stand in its place.
 - ``spur_window``. The spur window holds 5 reference cycles from the lock
   point, within the logic's 16 updates of integral hold after a preset, so
   steady lock with the integral on is not in it. The loop corrects at most

@@ -192,8 +192,8 @@ cycles (scratch runs on the fits of the clean-clone CI run of commit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The decks are written by ``model/behavioural_loop.py``, which the behavioural
-loop model note describes (Section 5). The supplies are fed as in
-``write_deck``. Both loop decks use the KLU solver with trapezoidal
+loop model note describes (Section 5). The supplies and grounds are
+described in Section 1.8. Both loop decks use the KLU solver with trapezoidal
 integration, keep the SPICE default trtol of 7, which XSPICE would cut to 1,
 and bound the step to 1/50 of a DCO period. On the first 40 ns of the tt
 transistor deck, KLU gave the same ``clk_out`` edges as Sparse to within
@@ -218,6 +218,54 @@ that switch's leakage, which takes them to 0 V. They are read from the dco
 subcircuit of the run's netlist (``bbK_N`` on a ``cap_cmim``, in either
 case), 15 in the merged extracted netlist. A netlist without them runs the
 operating point with no plate guess, then from Sparse, and says so.
+
+1.8 Supplies and package
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every loop deck feeds the IP through a package. Each of the six supply and
+ground pins (``vdda``, ``vssa``, ``vdd``, ``vss``, ``vddo``, ``vsso``) has its
+own ``package_pin`` (``benches/package.spice``) from the board's source or
+node 0 to the pin on chip. No ground inside the IP is node 0. The bias cell
+and the DCO sit on ``vdda`` and ``vssa``, the output buffer on ``vddo`` and
+``vsso``, and the logic, TDC, counter, retimer and reference buffer on
+``vdd`` and ``vss``. Each supply pair carries one ``decap`` cell on chip.
+
+The package pin is listed below.
+
+==========  ========  ==============================================
+Element     Value     Reason
+==========  ========  ==============================================
+``rwire``   0.1 ohm   1 mm of 25 um gold wire and the package trace
+``lwire``   1 nH      1 mm of bond wire
+``cpad``    0.2 pF    Pad and ESD clamp to the package plane
+==========  ========  ==============================================
+
+The ``decap`` cell (``cells/decap.spice``) holds four MIM plates of 12.5 pF.
+On their own, with two bond wires, they ring near 500 MHz with a peak of
+about 190 ohm, at the tenth harmonic of the reference. A
+damping branch in parallel, 3.1 ohm of silicided poly in series with about
+204 pF of NMOS capacitance placed under the plates, moves the peak below
+the output range and holds its Q near 2. The ``supply`` bench
+(``benches/supply_impedance.py``) drives 1 A of AC current between a supply
+and its ground on chip and reads the impedance from 10 MHz to 10 GHz, with
+the plates alone as the reference case. Rows ``supply_resonance`` (the
+peak's frequency) and ``supply_damping`` (its impedance) judge it. The
+figures below are from ``signoff sim signoff/kitdcsynth.toml supply`` at
+each corner on commit 897389b, about 0.25 s of CPU a run.
+
+=======  ====================  =====================  ===================
+Corner   Damped peak           Plates alone           Largest in 720 to
+                                                      960 MHz
+=======  ====================  =====================  ===================
+tt       261.8 MHz, 5.16 ohm   502.3 MHz, 186.6 ohm   2.77 ohm
+slow     330.4 MHz, 5.48 ohm   478.6 MHz, 169.5 ohm   3.52 ohm
+fast     236.6 MHz, 5.57 ohm   529.7 MHz, 207.3 ohm   2.18 ohm
+=======  ====================  =====================  ===================
+
+The long transistor run (Section 3.3) adds a 50 MHz ripple to ``vdda``
+with a B source between the board's source and its package pin. The blocks'
+own capacitance on each supply is not in the ``supply`` bench, so its peak
+is the decoupling's and not the whole chip's.
 
 2 Figures
 ---------

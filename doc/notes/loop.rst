@@ -397,6 +397,49 @@ and fast, the spur run 345, 278 and 362 s, and the bench 1000, 932 and 1240
 s. The coupled chains of commit 44f6467 raised the bench's CPU (TDC note,
 Section 7.2). The split of the later runs is not recorded in the repository.
 
+3.4 Integer-boundary spurs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Near integer FCW the TDC's quantisation error changes slowly, by the FCW's
+fraction each reference cycle, so it becomes a sawtooth one TDC step high
+that the loop follows within its bandwidth. Neither ``tone_dbc`` nor the
+spur row sees it, since both are read at FCW 18.0 exactly. ``make
+integer-spurs`` (``tb/integer_spurs.py``) runs the logic bench's loop model
+(``tb/integer_spur_bench.sv``) in Icarus at the tt and slow fits for FCW 18 +
+k LSB, k = 0, 1, 16, 64 and 256. Each case starts cold, discards 2000
+cycles after lock and reads 32768 reference cycles, so a tone of 10 kHz
+has about 6.5 periods in the record. The output phase against FCW times
+the reference phase is judged by the loop bench's lock check first, and a
+case that fails it prints no figure. The tone is the largest output phase
+tone from 10 kHz to 25 MHz (``largest_sampled_tone_dbc``), and the rms is
+that of the output phase in time (``phase_rms_ps``), both from
+``measure/``.
+
+The results are listed below, from ``make integer-spurs`` on commit 94e3b3c
+(134.8 s of CPU, 50.1 s on four processes). Each cell gives the largest
+tone, its offset and the rms.
+
+====  ====================================  ====================================
+k     tt fit                                slow fit
+====  ====================================  ====================================
+0     -49.3 dBc at 12.26 MHz, 1.39 ps       -51.7 dBc at 2.14 MHz, 1.72 ps
+1     -28.2 dBc at 16.8 kHz, 13.97 ps       -25.3 dBc at 11.3 kHz, 19.64 ps
+16    -29.4 dBc at 280.8 kHz, 10.79 ps      -26.5 dBc at 195.3 kHz, 15.93 ps
+64    -41.4 dBc at 1.12 MHz, 3.71 ps        -34.9 dBc at 781.2 kHz, 6.79 ps
+256   -46.3 dBc at 195.3 kHz, 2.02 ps       -42.8 dBc at 195.3 kHz, 2.95 ps
+====  ====================================  ====================================
+
+At one LSB off the integer the sawtooth repeats each time the reference
+phase has moved by one TDC step, which takes the step in DCO cycles over
+2^-16 reference cycles. Its tone was read at 16.8 kHz at tt and 11.3 kHz at
+slow, in bins of 1.5 kHz. The rms at slow exceeds the 15 ps limit of the
+``jitter`` row on its own. The largest tone between 10 and 100 kHz at k = 16 is -45.8 dBc at
+tt and -44.8 dBc at slow, so the larger tones there are harmonics of the
+sawtooth. The cure is the dithered TDC reference edge of the architecture
+(Section 8), which waits until every row stands. The loop model in Icarus
+is the behavioural one, so these figures carry the model's agreement with
+the transistor loop and are not transistor figures.
+
 4 Open items
 ------------
 

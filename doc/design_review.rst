@@ -628,9 +628,7 @@ The design as landed with the drawn DCO was read again, cell by cell, with
 the layout script and its extraction, the logic, the model, the loop bench
 and the documents, and short cases were run beside it. The findings that
 concern the blocks, the logic and their figures are listed below with their
-fix and what covers it. The findings on the loop's supplies, the long
-transistor run and the integer-boundary spurs (D1, D4 and D5) are taken up
-next and are not in this table yet.
+fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -641,6 +639,18 @@ next and are not in this table yet.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - One LSB off an integer FCW the TDC's quantisation error becomes a
+       slow sawtooth one step high, which the loop follows in band. Neither
+       ``tone_dbc`` nor ``spur`` sees it, since both are read at FCW 18.0.
+     - serious
+     - Characterised now on the logic bench's loop model at the tt and
+       slow fits, FCW 18 + k LSB for k = 0, 1, 16, 64 and 256, 32768
+       cycles each. The cure, a dithered TDC reference edge (architecture,
+       Section 8), waits until every row stands and is listed in
+       ``signoff/pending``.
+     - ``make integer-spurs`` on commit 94e3b3c, tabulated in the loop
+       note, Section 3.4, for the datasheet and the jitter budget.
    * - D2
      - The weak cross-coupled inverters between tap k of each TDC chain
        met DNL in all ten mismatch samples, but were taken out because
@@ -669,6 +679,34 @@ next and are not in this table yet.
        ``tests/test_tdc_transfer.py``. The 50 MHz code-density ramp
        (``make tdc-ramp``, tt sample 1, commit 9c3adb3) predicted 3941 of
        3960 bits from the timing edges, the rest within 6.4 ps.
+   * - D4
+     - The loop decks fed each supply from an ideal source and tied every
+       ground to node 0, so no row could see supply or ground coupling,
+       while the triode head pushes the DCO by about 127 MHz per 100 mV
+       at slow.
+     - serious
+     - Every supply and ground pin of the IP passes a package pin (1 nH,
+       0.1 ohm, 0.2 pF), the DCO and bias have their own ground ``vssa``,
+       and each supply pair carries the damped ``decap`` cell, whose
+       peak lies below 720 MHz. The ripple row and the saturated head
+       of the architecture (Section 8) wait until every row stands and
+       are listed in ``signoff/pending``.
+     - Rows ``supply_resonance`` and ``supply_damping`` of the ``supply``
+       bench. ``tests/test_model_loop.py`` holds the decks to the package
+       and to no ground on node 0. The long transistor run reads the spur
+       with 1 and 10 mV of 50 MHz ripple (loop note, Section 3.3).
+   * - D5
+     - No run showed the transistor loop in lock with its integral path
+       on. The spur window of 5 cycles lies within the logic's 16 updates
+       of integral hold.
+     - serious
+     - ``make loop-long`` runs the whole transistor loop outside CI from
+       four codes off the lock code with the integral on, for 250 cycles
+       from tracking and 60 more with each ripple, and records the lock,
+       the lock detector, the spur over 32 locked cycles and the lock
+       transient.
+     - ``make loop-long`` at slow and tt (loop note, Section 3.3, and the
+       datasheet's lock transient).
    * - D6
      - Figures that pass a broken loop. ``loop.tone_dbc`` had no lock
        gate, and a held DCO reads a clean spectrum (-219 dBc in Icarus).

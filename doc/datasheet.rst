@@ -15,7 +15,7 @@ lightly starved PMOS head source from a beta-multiplier bias, is tuned by a
 5-bit MIM band bank and an 8-bit MOS fine bank. A pseudo-differential
 inverter-chain TDC of 41 stages, sampled by 40 StrongARM flip-flops on the
 reference edge, gives the positions of the DCO's rising and falling edges. A
-5-bit TSPC counter counts DCO cycles, and a two-flop retimer makes the
+5-bit TSPC counter counts DCO cycles, and a three-flop retimer makes the
 logic's clock ckr. The logic forms the phase error in DCO cycles, normalised
 to the DCO period that it measures from the spacing of the rising and falling
 edges, and a proportional-integral filter sets the fine code.
@@ -70,14 +70,29 @@ dco             vbp band[4:0] fine[7:0] ckv_tdc ckv_cnt ckv_out       Ring, band
 tdc             ckv fref q[39:0] vdd vss                              41 inverters, 40 SAFFs
 counter         ckv ckr cnt[4:0] wrap[1:0] vdd vss                    5-bit TSPC counter, register,
                                                                       saturating wrap count
-retimer         fref ckv ckr vdd vss                                  Two flops on ckv falls
+retimer         fref ckv ckr vdd vss                                  Three flops on ckv falls
 out_buffer      in out vddo vss                                       Tapered chain into 1 pF
+decap           vdd vss                                               50 pF of MIM, damped by
+                                                                      3.1 ohm and 204 pF of MOS
 ==============  ====================================================  ===========================
 
-``cells/pll_analog.spice`` joins the blocks with 50 pF of MIM decoupling on
-each supply. A higher band or fine code gives a higher frequency, and the
+``cells/pll_analog.spice`` joins the blocks with one ``decap`` cell on each
+supply pair. A higher band or fine code gives a higher frequency, and the
 bank pins are driven by kit inverters (``sg13g2_inv_1`` into
 ``sg13g2_inv_2``) from the logic.
+
+The IP has three supply pairs, listed below. Every loop deck feeds each pin
+through a bond wire and pad of 0.1 ohm, 1 nH and 0.2 pF, and the damped
+decoupling holds the peak of each supply's impedance below 720 MHz (rows
+``supply_resonance`` and ``supply_damping``).
+
+==============  ==============================================================
+Supply pair     Blocks
+==============  ==============================================================
+vdda, vssa      Bias and DCO
+vdd, vss        Reference buffer, TDC, counter, retimer and logic
+vddo, vsso      Output buffer
+==============  ==============================================================
 
 4 Logic
 -------
@@ -197,8 +212,8 @@ fitted to their own benches at the corner. A schematic figure comes from the
 SPICE netlists of the blocks with estimated wire loads. The DCO is drawn,
 and every bench simulates its extracted netlist, so the DCO and spur rows
 name the extracted DCO as their source, with the other blocks as schematics.
-The loop figures come from the shorter runs of the loop bench, which
-``doc/notes/loop.rst`` describes. Every row marked pending
+The loop figures come from the shorter runs of the loop bench, which the
+closed-loop bench note describes (Section 1). Every row marked pending
 stands in ``signoff/pending`` with its reason, and a row marked not in this
 run was added after the run that the table names.
 

@@ -102,7 +102,12 @@ the fitted codes until tracking begins at reference edge 3 with a step to FCW
 and its first correction has the right sign and gain. It gives the power,
 and its phase error is compared with a behavioural rerun from the same start
 at the transistor DCO's free-running frequency for the agreement figure.
-`doc/notes/loop.rst` describes the runs and gives their CPU time.
+The closed-loop bench note describes the runs (Section 1) and gives their CPU
+time (Section 3.2). Every loop deck feeds each supply and ground through a
+bond wire and pad, with the IP's damped decoupling on chip. The whole
+transistor loop, from four codes off to steady lock and then under supply
+ripple, runs outside CI in `make loop-long` (closed-loop bench note,
+Section 3.3).
 
 After a run of `signoff run signoff/kitdcsynth.toml`, the command below
 writes its table into this file and the datasheet.
@@ -137,8 +142,9 @@ make loop CORNER=tt     # fits the blocks, runs the settling and transistor loop
 `make test` is the test command of CI (`.ci/run` calls it). In the
 clean-clone CI run of commit 6adf58a it took 58 s with the build in place
 (515 passed). `make loop` takes about 19 to 27 minutes of CPU a corner and
-`make model` about 4 to 7 minutes, and `doc/notes/loop.rst` and
-`doc/notes/model.rst` give the CPU time of each of their runs. `.ci/run`
+`make model` about 4 to 7 minutes, and the closed-loop bench note
+(Section 3.2) and the behavioural loop model note (Section 7.3) give the CPU
+time of each of their runs. `.ci/run`
 prints the CPU time of every bench run after each sign-off. The clean-clone
 CI run of commit 6adf58a took 40.5 minutes on 8 cores and its bench runs 187
 minutes of CPU (181 in `kitdcsynth.toml`, faults included, and 6 in
@@ -163,6 +169,8 @@ before it starts and stops with the names of those missing.
 | `make build` | Python packages, the OpenVAF DCO, the Verilator logic and the drawn DCO (`make gds`) | Non-zero on a failed build |
 | `make gds` | Draws the DCO into `build/layout/dco.gds`, extracts it with Magic (`signoff extract`) and joins its parallel devices into `build/layout/dco_merged.spice`, the netlist that the benches simulate | Non-zero when the layout does not match the schematic |
 | `make layout CORNER=ss` | Draws, checks (DRC, LVS) and extracts the DCO, then reruns the `loop` bench at the corner | Non-zero on a DRC error, an LVS mismatch or a missed row of the loop |
+| `make loop-long CORNER=ss` | Builds, then runs the whole transistor loop at the corner from four codes off the lock code, 250 cycles from tracking and 60 each with 1 mV and 10 mV of 50 MHz ripple on `vdda`, outside CI (about 3.6 hours of CPU), and prints lock, the lock detector, the spur and the ripple spurs | Non-zero when a run or its reading fails |
+| `make integer-spurs` | Runs the loop model in Icarus at FCW 18 + k LSB (k = 0, 1, 16, 64 and 256) at the tt and slow fits, 32768 cycles each, and prints the largest tone from 10 kHz and the rms phase of each, outside CI (about 2 minutes of CPU) | Non-zero when a case gives no figure |
 | `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` | |
 | `make budget`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |
 
@@ -180,4 +188,4 @@ The folders are listed below.
 | `measure/`, `tests/` | Measurement code and its tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps, and their generator |
 | `signoff/` | The sign-off configurations (`kitdcsynth.toml` for the PLL, `dco.toml` for the drawn DCO), the locked limits and the pending list |
-| `doc/` | Design notes, the review table, the datasheet, the results-table generator and the DCO plots (`dco_plots.py`, which makes `dco_layout.png` and `dco_tuning.png`) |
+| `doc/` | Design notes, the review table, the datasheet, the results-table generator and the DCO plots (`dco_plots.py`, which makes `dco_layout.png` and `dco_tuning.png`) and the lock transient (`lock_plot.py`, which makes `lock_transient.png` from `make loop-long`) |

@@ -74,40 +74,35 @@ The device groups, their sizes and the reasons for them are listed below.
 ====================  =====================  ==================================
 Devices               Size                   Reason
 ====================  =====================  ==================================
-``xhead``             w=200u l=0.5u ng=100   100 bias units, so the head
-                                             current is 100 times the unit
-                                             current
+``xhead``             w=200u l=0.5u ng=100   100 bias units
 ``xdecap``            MIM 45u x 45u          3.0 pF holds ``vring`` between
                                              edges
-``xrn*``, ``xrp*``    16.8u, 33.6u, l=0.26u  Band 31 near 1200 MHz at slow and
-                                             fine code 0 (schematic). Twice the
-                                             minimum length for lower flicker
-                                             noise, PMOS twice the NMOS for
-                                             balanced edges
-``xcb*``              MIM 3.6u x 3.4u        19 fF a unit, m = 1 to 16. The
-                                             drawn DCO's adjacent bands overlap
-                                             by more than 25 % at slow, and
-                                             band 0 stays under 720 MHz at fast
+``xrn*``, ``xrp*``    16.8u, 33.6u, l=0.26u  Band 31 near 1200 MHz at slow,
+                                             code 0 (schematic). Long for lower
+                                             flicker noise, PMOS twice the NMOS
+``xcb*``              MIM 3.6u x 3.4u        19 fF, m = 1 to 16. The drawn
+                                             bands overlap by over 25 % at slow
+                                             and band 0 stays under 720 MHz at
+                                             fast
 ``xsw*``              1u a unit, l=0.13u     RC of a unit near 40 ps
 ``xbn*``, ``xbp*``    1u, 2u, l=0.13u        Static, only set the switch gates
 ``xfv0``              w=0.475u l=0.26u       Fine LSB, 0.276 MHz a step near
                                              900 MHz (tt, schematic), under the
                                              architecture's 0.28 MHz. Bits 1 to
-                                             7 are binary multiples
-``xfan*``, ``xfap*``  4u, 8u, l=0.13u        Same load on every pin, drive
-                                             128 units on the MSB
-``xfsn*``, ``xfsp*``  0.15u, 0.4u, l=0.13u   Bit unit driver, m = weight. Rise
-                                             within 5 % of the fall (tt, slow),
-                                             RC with its MIM near 0.4 ns (slow)
-``xcf*``              MIM 3.6u x 3.6u        20 fF a unit, m = weight, 2.6 pF
+                                             7 binary
+``xfan*``, ``xfap*``  4u, 8u, l=0.13u        Same on every pin, drive 128 units
                                              on the MSB
-``xt1*``              2u, 2.5u, l=0.13u      PMOS to NMOS ratio of 1.25 sets a
-                                             50 % duty cycle from the ring
-                                             swing
+``xfsn*``, ``xfsp*``  0.15u, 0.4u, l=0.13u   Unit driver, m = weight. Rise
+                                             within 5 % of the fall, RC near
+                                             0.4 ns (slow)
+``xcf*``              MIM 3.6u x 3.6u        20 fF, m = weight, 2.6 pF on the
+                                             MSB
+``xt1*``              2u, 2.5u, l=0.13u      Ratio 1.25 gives a 50 % duty cycle
+                                             from the ring swing
 ``xt2*``              8u, 12u, l=0.13u       Edges under 100 ps into 46 fF at
                                              slow
-``xdn*``, ``xdp*``    6u, 7.5u, l=0.13u      Equal to the three first tap
-                                             stages on ``n2``
+``xdn*``, ``xdp*``    6u, 7.5u, l=0.13u      The three first tap stages of
+                                             ``n2``
 ====================  =====================  ==================================
 
 1.3 Operation
@@ -328,8 +323,8 @@ slow. At slow 960 MHz is reached only in band 31, with 6.2 % to spare
 before the wiring resistance of Section 4.4 (row ``dco_range_margin``).
 Band 0 lies 2.8 % under 720 MHz at fast. On the schematic (commit 88fdee7)
 ``power_mw`` read 2.18, 1.57 and 2.82 mW and the pushing 96.7, 123.5 and
-59.9 MHz per 100 mV at tt, slow and fast. Neither has been read on the
-extracted DCO at tt and fast.
+59.9 MHz per 100 mV at tt, slow and fast. The extracted runs' power and
+pushing at tt and fast were not recorded.
 
 3.2 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -623,18 +618,18 @@ Margin at -40 C (mV)  no figure  no figure     203.6
 ====================  =========  ============  ==============
 
 Attempt 1's cold figure was lost to a fault of the bench (Section 6).
-Attempts 1 and 2 failed because the unit current of the beta multiplier
-on ``rppd`` alone spans 18.3 uA (ss, -40 C) to 47.0 uA (ff, 125 C), while
-the band range in saturation is only about 2.5 to 1. With attempt 2 at
-ss, -40 C ``vring`` was only 0.77 V and ``ckv_cnt`` never crossed half
-supply at band 31, and a scratch run at ff, 1.14 V, 125 C put band 0 at
-791 MHz, above 720 MHz. Attempt 3 flattened the unit current with ``rsil`` (bias note,
-Section 4) and held ``vring`` near 0.85 V at every corner. It met every
-DCO row but the wiring margin at tt, slow and fast, with a pushing of
-about 25 MHz per 100 mV, but ``out_buffer`` read ``duty_pct`` 56.6 % at tt
-and 58.0 % at slow, because the tap first stages were sized for a ring
-swing near 1.04 V, and the ss, -40 C crossing read ``overlap_pct`` 20.3 %,
-because the varactors switch less of their capacitance at the lower swing.
+Attempts 1 and 2 failed because the unit current on ``rppd`` alone spans
+18.3 uA (ss, -40 C) to 47.0 uA (ff, 125 C), while the band range in
+saturation is only about 2.5 to 1. With attempt 2 at ss, -40 C ``vring``
+was only 0.77 V and ``ckv_cnt`` never crossed half supply at band 31, and
+a scratch run at ff, 1.14 V, 125 C put band 0 at 791 MHz. Attempt 3
+flattened the unit current with ``rsil`` (bias note, Section 4) and held
+``vring`` near 0.85 V at every corner. It met the tuning and step rows at
+tt, slow and fast with a pushing of about 25 MHz per 100 mV, but
+``out_buffer`` read ``duty_pct`` 56.6 % at tt and 58.0 % at slow, because
+the tap first stages were sized for a ring swing near 1.04 V, and the
+ss, -40 C crossing read ``overlap_pct`` 20.3 %, because the varactors
+switch less of their capacitance at the lower swing.
 
 The untried parts of the fix are a head current that tracks the ring (a
 replica of its operating point) in place of the resistor, taps and dummy
@@ -704,10 +699,10 @@ first three were found in scratch runs of the schematic.
 - **Start-up kick into ``vbp``.** A ``vring`` start away from its running
   level raised the fast corner's frequencies by about 3 %. Both benches
   start at the running level (commits 1557e91 and 3cc056a).
-- **Cold head search lost.** With attempt 1 of Section 5.1 the ring ran
-  slower at -40 C, the tenth edge fell outside the run and failed measures
-  left the previous figures in place. The search never takes a failed run
-  and prints only a bracketed result (commit 1557e91).
+- **Cold head search lost.** With attempt 1 of Section 5.1 the tenth edge
+  fell outside the slower -40 C run, and failed measures left the previous
+  figures in place. The search takes no failed run and prints only a
+  bracketed result (commit 1557e91).
 - **Short windows.** Four cycles read ``f_max_mhz`` 0.17 % high and
   ``power_mw`` 0.5 % low at fast, because start-up settles over
   nanoseconds. Those runs keep ten cycles (commit 560d750).

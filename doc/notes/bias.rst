@@ -33,7 +33,7 @@ Port      Direction  Function
                      logic
 ``vbp``   output     Gate of the PMOS reference unit, to the DCO head
 ``vdda``  supply     1.2 V analog supply, shared with the DCO
-``vss``   ground
+``vss``   ground     Ground, ``vssa`` in ``pll_analog``, shared with the DCO
 ========  =========  ==========================================================
 
 The main devices are listed below. The enable inverter, the timer's
@@ -83,14 +83,15 @@ the head's gate-drain capacitance (tt, band 16, code 128, ``bias_startup``
 of commit 8b5d85f), so a copy of the unit on ``vbp`` swings by more than
 its mean current and the bench averages it. Leakage into ``vbp`` flows
 through the filter resistor (1 nA moves the head current by about 0.14 %),
-so no pull-up is connected to ``vbp``. The unit current moves by 3 % for a
-5 % change of ``vdda`` at tt, because there is no headroom for a cascode
-at 1.14 V.
+so no pull-up is connected to ``vbp``. The unit current moved by 3 % for a
+5 % change of ``vdda`` at tt (first cut, commit 2a194bd, scratch run),
+because there is no headroom for a cascode at 1.14 V.
 
 The noise at ``vbp`` at tt with 2 pF of head gate is listed below, from
 scratch ``.noise`` runs of the first cut (commit 2a194bd, logs not kept).
-With the DCO's 745 MHz/V from ``vbp`` (tt, band 16, code 128) it gives the
-phase noise and the jitter from 2 to 25 MHz shown, before the loop acts.
+With the first cut DCO's 745 MHz/V from ``vbp`` (tt, band 16, code 128) it
+gives the phase noise and the jitter from 2 to 25 MHz shown, before the
+loop acts.
 
 =======================================  ==============  ===========
 Figure                                   Without filter  With filter
@@ -129,26 +130,28 @@ Row            Definition
 No ``settle_us`` is printed, so the row fails, when the final copy current
 is under 5 uA. In scratch copies of the cell at tt (deck of commit
 ef235b7) a kick gate held low then gave no figure, and a bypass that never
-closes gave 1.25 us. The run ends 1.25 us after ``en``, so a slow settling
-reads a little short near the row (1 % at 1.1 us reads 1.02 us, at
-1.05 us 0.99 us). At tt the deck takes 139,796 Newton iterations and 90 s
-of user CPU, against 205,687 and 147 s for the earlier deck that ran to
-2.05 us (outside ``signoff``, commit f9a3f42). The shorter run moved
-``settle_us`` by at most 0.01 us, ``off_nw`` by 0.8 % and ``bias_uw`` and
-``ref_ua`` by 0.02 % at tt, slow and fast.
+closes gave 1.25 us. The windows end at 1.3 us, 1.25 us after ``en``, so a
+slow settling reads a little short near the row (a first-order settling
+that reaches 1 % at 1.1 us reads 1.02 us, and one at 1.05 us 0.99 us).
+
+At tt the deck of commit f9a3f42 takes 139,796 Newton iterations and 90 s
+of user CPU, against 205,687 and 147 s for the deck before commit 2ae0209,
+which ran to 2.05 us (outside ``signoff``, one after the other). The
+shorter run moved ``settle_us`` by at most 0.01 us, ``off_nw`` by 0.8 %
+and ``bias_uw`` and ``ref_ua`` by 0.02 % at tt, slow and fast.
 
 4 Results
 ---------
 
 No run log is kept in the repository. The row ``bias_settle`` is in the
-README's results table (clean-clone CI run of commit 6adf58a, extracted
-DCO). The figures of ``signoff sim signoff/kitdcsynth.toml bias_startup
---corner C`` on commit f9a3f42, with the DCO then a schematic, and of the
-crossings (``signoff sim benches/crossings.toml bias_startup --corner C``
-on commit 3678c00, the earlier deck, outside CI) are listed below. The
-cell reading "row" holds the figure of the results table. CPU is
-``deck_cpu_s`` for the corners and ngspice's analysis time, an elapsed
-time, for the crossings.
+results table of the README (Section 1), from the clean-clone CI run of
+commit 6adf58a on the extracted DCO. The figures of ``signoff sim
+signoff/kitdcsynth.toml bias_startup --corner C`` on commit f9a3f42, with
+the DCO then a schematic, and of the crossings (``signoff sim
+benches/crossings.toml bias_startup --corner C`` on commit 3678c00, the
+earlier deck, outside CI) are listed below. The cell reading "row" holds
+the figure of the results table. CPU is ``deck_cpu_s`` for the corners and
+ngspice's analysis time, an elapsed time, for the crossings.
 
 ======================  =============  ===========  ==========  ==========  =====
 Corner                  ``settle_us``  ``bias_uw``  ``ref_ua``  ``off_nw``  CPU
@@ -180,12 +183,12 @@ reasons outside the bias (commit 88fdee7).
 5 Open items
 ------------
 
-The crossings predate the shorter deck of commit f9a3f42 and the drawn DCO
-(``crossings`` in ``signoff/pending``). The bias is not drawn, so the drawn
-DCO's row ``dco_high_drawn`` is held on the bias schematic (DCO note,
-Section 5.2). The noise figures predate the 100-unit head, and the jitter
-budget that would use them is not built (``budget`` in
-``signoff/pending``).
+The crossings predate the shorter deck of commits 2ae0209 and f9a3f42 and
+the drawn DCO (``crossings`` in ``signoff/pending``). The bias is not
+drawn, so the drawn DCO's row ``dco_high_drawn`` is held on the bias
+schematic (DCO note, Section 5.2). The noise figures predate the 100-unit
+head, and the jitter budget that would use them is not built (``budget``
+in ``signoff/pending``).
 
 6 Failures and fixes
 --------------------

@@ -34,10 +34,10 @@ edge's carry, so the restart loads that carry or the present one. Every
 input of the wrap flops has a whole ckv period to settle.
 
 The count changes a little after each ckv rising edge, and ckr rises about
-the same time after a ckv falling edge (retimer note), so the register
-samples about half a DCO period away from any change of the count or the
-wrap count, and the two delays track over process, supply and
-temperature. The ports are listed below.
+the same time after a ckv falling edge (retimer note, Section 2), so the
+register samples about half a DCO period away from any change of the
+count or the wrap count, and the two delays track over process, supply
+and temperature. The ports are listed below.
 
 ====================  =========  ==============================================
 Port                  Direction  Function
@@ -61,8 +61,9 @@ spine). The device groups are listed below.
 Devices              W (um)                Reason
 ===================  ====================  ====================================
 Count clock buffer   1.2, 0.8; 7.2, 4.8    Edges under 100 ps at slow into the
-                                           44 clock gates of eleven flops
-Sample clock buffer  1.05, 0.7 twice       14 pass and keeper gates a phase
+                                           40 clock gates of the ten TSPC flops
+Sample clock buffer  1.05, 0.7 twice       Both phases for the pass and keeper
+                                           gates of the seven sample flops
 TSPC input stage     0.5 in series, 0.3    Charges the first node within a half
                                            period with a small input load
 TSPC precharge       0.4; 0.5 in series    Fast discharge keeps the ``qb``
@@ -149,15 +150,16 @@ the top case). The change kept every sample of the ``960`` and cold cases
 and moved the powers by 0.6 % at most at tt, slow and fast, against
 tolerances of 2 % and 3 %. Caps of 1/15 and 1/10 of a period in the
 ``960`` case took 1 % fewer and 15 % more iterations than 1/20. With bit 2
-of the sample register tied low (a scratch copy of the cell) the bench
-gave 9 count errors at tt, at least one in every case.
+of the sample register tied low (a scratch copy of the cell, deck of
+commit 521d0fe) the bench gave 9 count errors at tt, at least one in every
+case.
 
 3 Results
 ---------
 
 No run log is kept in the repository. The rows ``counter_errors`` and
-``counter_wrap_errors`` are in the README's results table (clean-clone CI
-run of commit 6adf58a). The figures of ``signoff sim
+``counter_wrap_errors`` are in the results table of the README (Section 1),
+from the clean-clone CI run of commit 6adf58a. The figures of ``signoff sim
 signoff/kitdcsynth.toml counter_check --corner C`` on commit e887cc0, and
 of the crossings (``signoff sim benches/crossings.toml counter_check
 --corner C`` on commit 3678c00, outside CI, with the earlier bench before
@@ -200,7 +202,7 @@ Each failure met on the counter is listed below with its cause and fix.
   and keeps the skipped edge's carry (commit b324e32).
 - **Operating point.** The bench's operating point did not converge at tt
   and ss with the PWL reference, because TSPC nodes float at DC. Every run
-  starts with ``uic``.
+  starts with ``uic`` (commit b324e32).
 - **Slow flop clock.** The first clock buffer gave 74 ps edges and 96 ps
   of delay at tt, which would pass 100 ps at slow. It was widened, and
   again for the wrap count's flops (commit b324e32).
@@ -210,9 +212,9 @@ Each failure met on the counter is listed below with its cause and fix.
   each corner (commit e887cc0).
 - **Power-up ckr pulse.** The retimer's power-up state gave a ckr pulse in
   the first nanosecond, which the bench read as a sample. ckr edges before
-  the first reference edge are skipped.
+  the first reference edge are skipped (first cut, commit 2a194bd).
 - **Shorter ``960`` case.** Gaps of 6 to 10 periods made the reference
   rise about twice as often as a real 50 MHz one and changed the retimer
-  power by 22 %. The case keeps its gaps.
+  power by 22 %. The case keeps its gaps (commit 521d0fe).
 - **Step cap at 345 MHz.** A cap of 1/20 of a period stopped with a time
-  step too small at 83 ns (tt), so the case keeps 1/40.
+  step too small at 83 ns (tt), so the case keeps 1/40 (commit 521d0fe).

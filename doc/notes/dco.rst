@@ -63,7 +63,7 @@ Port                    Direction  Function
 ``ckv_cnt``             output     Tap to the counter and retimer (about 40 fF)
 ``ckv_out``             output     Tap to the output buffer (about 5 fF)
 ``vdda``                supply     1.2 V analog supply
-``vss``                 ground
+``vss``                 ground     Ground, ``vssa`` in ``pll_analog``
 ======================  =========  ============================================
 
 1.2 Devices
@@ -278,11 +278,11 @@ driver inverters, at about 3.6 Newton iterations a point. KLU gave no gain
 on this circuit (5.3 against 5.1 s for one 1100-point run, commit
 560d750), since model evaluation takes 93 % of the time.
 
-The short windows were checked against the earlier form of ten cycles in
-16 periods at every point. Every figure at tt, slow and fast lay within
-tolerances set before the comparison (0.1 % on frequencies, 0.3 points on
-the overlap, 0.5 % on fine step, power and pushing, 2 mV on voltages,
-schematic, commit 1765bc9 against 560d750).
+The four-cycle windows were compared with ten cycles in 16 periods at
+every point, on the schematic (commit 1765bc9 against 560d750). Every
+figure at tt, slow and fast lay within tolerances set before the
+comparison (0.1 % on frequencies, 0.3 points on the overlap, 0.5 % on fine
+step, power and pushing, 2 mV on voltages).
 
 A step run at 1/200 of a period holds 49,184 to 50,972 points, about 100 s
 of the 182 to 219 s of CPU of a whole ``dco_step`` run (commits 0ac4328
@@ -293,8 +293,9 @@ and 86a98d5). The run at 1/100 at tt of Section 2.2 took 113.5 s.
 
 No run log is kept in the repository. Each figure below names its command
 and commit, and a scratch run (a deck run outside ``signoff``) is marked
-as such. The rows of the README's results table come from the clean-clone
-CI run of commit 6adf58a and are named here rather than repeated.
+as such. The rows of the results table of the README (Section 1) come
+from the clean-clone CI run of commit 6adf58a and are named here rather
+than repeated.
 
 3.1 Tuning on the extracted DCO
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -369,10 +370,11 @@ reading "row").
 
 The kick comes mostly from one ring period that is tens of picoseconds
 short or long right at the step, and its size and sign depend on the ring
-phase at the step (at tt 0.0373 cycle before the junction fix and 0.0062
-after it, with the ring 0.3 % faster). A likely cause, not confirmed, is
-the charge that the moving bit nodes couple into ``n1`` through the
-varactors, which does not cancel between bits turning on and off.
+phase at the step. At tt it read 0.0373 cycle before the junction fix, in a
+run whose commit was not recorded, and 0.0062 after it (commit 86a98d5),
+with the ring 0.3 % faster. A likely cause, not confirmed, is the charge
+that the moving bit nodes couple into ``n1`` through the varactors, which
+does not cancel between bits turning on and off.
 
 3.4 Crossings
 ~~~~~~~~~~~~~
@@ -408,7 +410,7 @@ kit's PCells (library SG13_dev) and draws the wiring with gdstk. The GDS
 goes to ``build/layout/dco.gds`` and is not committed. The cell is 225.5 um
 by 230.6 um (52 016 um2, stretch row ``dco_area``) and holds three parts,
 each a subcell of its own. They are listed below (drawing of commit
-ae543ee).
+1e2886b, which later commits leave unchanged).
 
 ============  =============  ==================================================
 Part          Size (um)      Contents
@@ -503,23 +505,24 @@ the ``loop`` bench.
 Magic's netlist (``signoff extract signoff/dco.toml dco -D merged=``) holds
 every finger and unit as a device of its own, 1333 in all, and simulated
 seven times slower than the schematic (817 s of CPU for ``dco_tuning`` at
-slow, against 115 s, first drawing). ``layout/parallel.py`` joins the
-devices of one kind and size on the same nets into one instance with
-``m``, drops the 167 dummies and keeps every wiring capacitor. Magic names
-either diffusion of a finger its drain, so a finger turned against the
-joined device brings its drain area to the joined source. Junction areas
-and perimeters are averaged net by net, so every net keeps Magic's total
-but ``vss``, which loses those of the dummies. The joined netlist
-(``build/layout/dco_merged.spice``) has the schematic's 112 devices, and
-signoff matches it against the schematic (``extracted`` in both
-configurations). ``tests/test_layout_parallel.py`` covers the join. On the
-first drawing at slow, Magic's own netlist and the joined one read
-``f_max_mhz`` 991.9 and 986.5 MHz and an overlap of 14.0 and 15.1 %, while
-the join still summed junctions by name.
+slow, against 115 s, on the first drawing, figures recorded with commit
+dcb8411). ``layout/parallel.py`` joins the devices of one kind and size on
+the same nets into one instance with ``m``, drops the 167 dummies and keeps
+every wiring capacitor. Magic names either diffusion of a finger its drain,
+so a finger turned against the joined device brings its drain area to the
+joined source. Junction areas and perimeters are averaged net by net, so
+every net keeps Magic's total but ``vss``, which loses those of the
+dummies. The joined netlist (``build/layout/dco_merged.spice``) has the
+schematic's 112 devices, and signoff matches it against the schematic
+(``extracted`` in both configurations). ``tests/test_layout_parallel.py``
+covers the join. On the first drawing at slow, Magic's own netlist and the
+joined one read ``f_max_mhz`` 991.9 and 986.5 MHz and an overlap of 14.0
+and 15.1 %, while the join of commit 4778094 still summed junctions by name
+(same record).
 
 The wiring capacitance of the main nets is listed below, each the sum of
 the extracted capacitors on the net in the joined netlist of ``make gds``
-on commit ae543ee (458 capacitors).
+on the drawing of commit 1e2886b (458 capacitors).
 
 =====================================  ==========================
 Net                                    fF
@@ -549,7 +552,7 @@ resistance of the high-end corner of the kit's Magic extraction rules
 with no temperature coefficient since the rules give none. Each supply
 ring is taken both ways round from its labelled pin, in parallel, along
 its centre line. The paths are listed below (``layout/wiring.py`` on the
-drawing of commit ae543ee).
+drawing of commit 1e2886b).
 
 =======================  =====  ==========================================
 Path                     Ohm    Drawn
@@ -624,8 +627,8 @@ saturation is only about 2.5 to 1. With attempt 2 at ss, -40 C ``vring``
 was only 0.77 V and ``ckv_cnt`` never crossed half supply at band 31, and
 a scratch run at ff, 1.14 V, 125 C put band 0 at 791 MHz. Attempt 3
 flattened the unit current with ``rsil`` (bias note, Section 4) and held
-``vring`` near 0.85 V at every corner. It met the tuning and step rows at
-tt, slow and fast with a pushing of about 25 MHz per 100 mV, but
+``vring`` near 0.85 V at every corner. It met the tuning, head and step
+rows at tt, slow and fast with a pushing of about 25 MHz per 100 mV, but
 ``out_buffer`` read ``duty_pct`` 56.6 % at tt and 58.0 % at slow, because
 the tap first stages were sized for a ring swing near 1.04 V, and the
 ss, -40 C crossing read ``overlap_pct`` 20.3 %, because the varactors
@@ -657,9 +660,10 @@ The other items are listed below.
 
 - ``dco_carry_kick_phase`` (``signoff/pending``). The step bench steps the
   code at fixed times, so the kick depends on the ring phase at the step
-  (Section 3.3) and its worst case over the phase is not known. The
-  closed loop runs on the extracted DCO in CI (rows ``spur``, ``power``,
-  ``agreement``).
+  (Section 3.3) and its worst case over the phase is not known. The loop
+  bench runs the extracted DCO in its transistor and spur runs in CI (rows
+  ``spur``, ``power`` and ``agreement``, Closed-loop bench note, Sections
+  1.3 and 1.5), where the fine code moves at the ring's own phase.
 - ``crossings`` (``signoff/pending``). The DCO crossings of Section 3.4
   predate the junction fix and the supply straps of commit 1e2886b, and
   have no wired range run.
@@ -688,11 +692,12 @@ first three were found in scratch runs of the schematic.
   switched part (commit b887e3c).
 - **Phase kick at a carry.** MIM on pins ``fine7`` to ``fine4``, charged
   through the logic's inverters, settled the large bits in nanoseconds and
-  the small ones in picoseconds, so at 128 to 127 the bank sat near code
-  255 for some nanoseconds. The transistor loop at slow gained 0.46 cycle
-  and the step bench read 0.465 cycle. Weighted unit drivers and MIM on
-  every bit node fixed it, and the varactors were narrowed by 3 % to bring
-  the fine step back under 0.28 MHz (commit 99d6805).
+  the small ones in picoseconds, so at a carry down the bank sat near code
+  255 for some nanoseconds. In the transistor loop at slow a step from 129
+  to 127 gained 0.46 cycle, and the step bench read 0.465 cycle at 128 to
+  127. Weighted unit drivers and MIM on every bit node fixed it, and the
+  varactors were narrowed by 3 % to bring the fine step back under 0.28 MHz
+  (commit 99d6805).
 - **Tap edges and duty.** Output stages of 2u and 4u gave 150 to 170 ps
   edges at slow, and a 2 to 1 first stage a duty cycle of 55 %. The stages
   of Section 1.2 date from the first cut (commit 2a194bd).
@@ -716,25 +721,29 @@ first three were found in scratch runs of the schematic.
 - **Overlap 15 % at slow on the first drawing.** Bottom plates and the
   coupling between plates of different bits made band steps of 11.4 to
   33.0 fF against a 23 fF unit. Bottom-plate tracks moved to Metal2, the
-  buses and plates were spread, and the unit became 3.4 um long (commit
-  8896c8a), since 3.3 um put band 0 at 709.9 MHz at fast.
+  buses and plates were spread (commits 993730d and 47d8372), and the unit
+  became 3.4 um long (commit 8896c8a), since 3.3 um put band 0 at
+  709.9 MHz at fast.
 - **Node capacitance.** A 290 um bus over both banks put 102 fF on each
   node, and the compact floorplan gives 67 fF (commit 8106a3a). Unshielded
   tracks gave the ring nodes 18.8 to 19.8 fF and ``fs0`` 26.9 fF to
   ``fs1``. ``vss`` shields bring the spread to 1 % and the coupling to
-  3.0 fF.
+  3.0 fF (commits 5b9c8aa and 0d1d422).
 - **DRC and LVS while drawing.** Cuts over the parts' ports (V3.a, V3.b,
   M4.c1), a ring tap under the band bank's tap (V3.a) and a jog on another
   node's jog (a short found by LVS), a 56 um strap (Slt.c.M3), lone via
   pads (M2.d, M3.d), narrow-line spaces (M3.e), a pSD notch (pSD.b), Via1
   arrays drawn twice (V1.a) and switch columns in the wrong numbering (LVS,
-  45 nets against 30) were mended. Cuts sit on stubs outside the parts,
-  straps are at most 10 um, and the script stops if the taps do not fit.
+  45 nets against 30) were mended. Cuts sit on stubs outside the parts
+  (commit 7c0fb23), straps are at most 10 um (commit f2f6c23), and the
+  script stops if the taps do not fit (commit ac7765c).
 - **Floating shields.** A shield tie 0.23 um short left the fine bank's
   shields floating, which LVS passes. The drop of ``fs0``'s capacitance to
-  the supplies from 61 to 4 fF showed it.
+  the supplies from 61 to 4 fF showed it. The shields tie through the
+  ptap line alone (commit 3631f95).
 - **Narrow node wires.** Scratch fast-corner runs put 4.4 mA/um through
-  0.3 um output risers, which are 1 um wide.
+  0.3 um output risers. The risers are 1 um and the node tracks 0.6 um
+  wide (commit 433a352).
 - **Two fault builds at once.** The kit's PCell library writes fixed file
   names in the temporary folder, and two faulted builds of the clean-clone
   CI run of commit e3862b0 stopped on each other's files. The library gets

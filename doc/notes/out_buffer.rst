@@ -36,7 +36,7 @@ Port      Direction  Function
 ``in``    input      DCO tap ``ckv_out``
 ``out``   output     ``clk_out``, 1 pF clock-tree root
 ``vddo``  supply     1.2 V output supply, kept apart from ``vdda`` and ``vdd``
-``vss``   ground
+``vss``   ground     Ground, ``vsso`` in ``pll_analog``
 ========  =========  =========================================================
 
 The load alone takes 1.3 mW at 900 MHz and 1.2 V, and the chain's own
@@ -57,8 +57,8 @@ below.
 ================  =============================================================
 Row               Definition
 ================  =============================================================
-``edge_ps``       Worse of the 20 to 80 % rise and fall times of cycle 11 (row
-                  ``out_edge``, at most 100 ps)
+``edge_ps``       Worse of the 20 to 80 % rise time of cycle 11 and fall time
+                  of cycle 10 (row ``out_edge``, at most 100 ps)
 ``duty_pct``      High time of cycle 14 over the mean period of cycles 10 to 14
                   (rows ``out_duty_low`` and ``out_duty_high``, 45 to 55 %)
 ``tap_duty_pct``  The same at ``ckv_out``
@@ -71,15 +71,15 @@ Row               Definition
 ---------
 
 No run log is kept in the repository. The rows ``out_edge``,
-``out_duty_low`` and ``out_duty_high`` are in the README's results table
-(clean-clone CI run of commit 6adf58a, extracted DCO). The figures below
-come from ``signoff sim signoff/kitdcsynth.toml out_buffer --corner C`` on
-commit db7457b (tt) and 3678c00 (slow and fast, the same bench and cells),
-and from the crossings (``signoff sim benches/crossings.toml out_buffer
---corner C`` on commit 3678c00, outside CI). The DCO was then a schematic,
-so its bands and duty cycle differ from the drawn DCO's. Edges are in ps,
-duty cycles in percent, frequencies in MHz and power in mW, and CPU is for
-one run on one core.
+``out_duty_low`` and ``out_duty_high`` are in the results table of the
+README (Section 1), from the clean-clone CI run of commit 6adf58a on the
+extracted DCO. The figures below come from ``signoff sim
+signoff/kitdcsynth.toml out_buffer --corner C`` on commit db7457b (tt) and
+3678c00 (slow and fast, the same bench and cells), and from the crossings
+(``signoff sim benches/crossings.toml out_buffer --corner C`` on commit
+3678c00, outside CI). The DCO was then a schematic, so its bands and duty
+cycle differ from the drawn DCO's. Edges are in ps, duty cycles in percent,
+frequencies in MHz and power in mW, and CPU is for one run on one core.
 
 ======================  ====  =====  ========  =====  ====  =====  ====
 Corner                  Edge  Duty   Tap duty  Freq   Band  Power  CPU

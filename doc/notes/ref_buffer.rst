@@ -35,7 +35,7 @@ Port     Direction  Function
 ``in``   input      Reference from the pin, edges up to 2 ns
 ``out``  output     ``fref_b``, to the TDC reference driver and the retimer
 ``vdd``  supply     1.2 V digital supply
-``vss``  ground
+``vss``  ground     Ground, shared with the TDC and the other digital blocks
 =======  =========  =======================================================
 
 With 2 ns input edges the output follows the input by 0.65 to 0.96 ns
@@ -74,12 +74,13 @@ Row                Definition
 ---------
 
 No run log is kept in the repository. The rows ``ref_hysteresis`` and
-``ref_edge`` are in the README's results table (clean-clone CI run of
-commit 6adf58a). The figures below come from scratch runs of the first
-cut at tt and fast (commit 2a194bd, ngspice 45 with the kit's corner
-sections, outside ``signoff``) and from the crossings (``signoff sim
-benches/crossings.toml ref_buffer --corner C`` on commit 3678c00, outside
-CI, 19 to 20 s of CPU each). The cell is unchanged since the first cut.
+``ref_edge`` are in the results table of the README (Section 1), from the
+clean-clone CI run of commit 6adf58a. The figures below come from scratch
+runs of the first cut at tt and fast (commit 2a194bd, ngspice 45 with the
+kit's corner sections, outside ``signoff``) and from the crossings
+(``signoff sim benches/crossings.toml ref_buffer --corner C`` on commit
+3678c00, outside CI, 19 to 20 s of CPU each). The cell is unchanged since
+the first cut.
 
 ======================  =================  ===========  ============  ============
 Corner                  ``hysteresis_mv``  ``edge_ps``  ``delay_ps``  ``power_uw``
@@ -102,4 +103,5 @@ the architecture's 0.1 mW at 50 MHz.
   step the ramp transient stopped at 0.63 us with "timestep too small",
   where the ramped copy switched, because the Schmitt stage's
   regenerative edge is far shorter than the step. The ramp run uses a
-  200 ps step, which reads the same thresholds within 2 mV.
+  200 ps step, which reads the same thresholds within 2 mV (first cut,
+  commit 2a194bd).

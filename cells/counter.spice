@@ -62,9 +62,9 @@ xmn_ks    nks    q      vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p 
 * Count clock buffer
 xmp_ck1   ckvb   ckv    vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ light load on the DCO tap
 xmn_ck1   ckvb   ckv    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2/3 of the PMOS, equal edges
-xmp_ck2   ck     ckvb   vdd    vdd  sg13_lv_pmos w=7.2u  l=0.13u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u $ edges under 100 ps slow into 44 clock gates
+xmp_ck2   ck     ckvb   vdd    vdd  sg13_lv_pmos w=7.2u  l=0.13u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u $ edges under 100 ps slow into 40 clock gates
 xmn_ck2   ck     ckvb   vss    vss  sg13_lv_nmos w=4.8u  l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 2/3 of the PMOS, equal edges
-cw_ck     ck     vss 7f      $ 33 um clock spine along eleven flops
+cw_ck     ck     vss 7f      $ 33 um clock spine along ten flops
 
 * Count flops
 * Bit 0 toggles from its own qb, which floats while ck is low, so nothing but gates may load qb.
@@ -209,9 +209,9 @@ xmn_o0a   dw0    dw0b   no0    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p 
 xmn_o0b   no0    lcd    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, logic unit
 
 * Sample clock, both phases local
-xmp_r1    ckrb   ckr    vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates a phase
+xmp_r1    ckrb   ckr    vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ 28 pass and keeper gates a phase, seven flops
 xmn_r1    ckrb   ckr    vss    vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 2/3 of the PMOS, equal edges
-xmp_r2    ckrd   ckrb   vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ fourteen pass and keeper gates a phase
+xmp_r2    ckrd   ckrb   vdd    vdd  sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ 28 pass and keeper gates a phase, seven flops
 xmn_r2    ckrd   ckrb   vss    vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 2/3 of the PMOS, equal edges
 
 * Sample register

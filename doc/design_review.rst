@@ -169,7 +169,7 @@ yet carries the case as a rule in its description here and as a row of
        bench. The schematic lost its ``cw_*`` wire loads.
      - ``signoff run signoff/dco.toml`` (drc, lvs, pex and the layout fault
        ``layout_fine_unit_bit``), ``dco_tuning``, ``model`` and ``loop`` on
-       the extracted DCO (DCO note, Section 6; CI of the closing run).
+       the extracted DCO (DCO note, Section 4; CI of the closing run).
    * - C2
      - A slow drift of supply (1.20 to 1.14 V) or temperature in lock moves
        a lightly starved ring by about 5 %, more than the fine range, so the
@@ -260,7 +260,7 @@ below with its fix and what covers it today.
        works in triode (-282.6 mV at slow, -91.6 mV cold, commit 2d75ecd),
        so both rows are unmet and stand in ``signoff/pending``. Three
        resizes toward a saturated head are recorded in the DCO note
-       (Section 5.10). The third met both rows but lost ``out_duty_high``
+       (Section 5.1). The third met both rows but lost ``out_duty_high``
        at tt and slow and the overlap at ss -40 C, so none was kept.
    * - B3
      - The DCO rows are met on the schematic only. Band 31 at the slow
@@ -483,9 +483,9 @@ The findings below came out of later work: the first from the model once its TDC
        share of the budget stays open (``tdc_cpu_budget``).
      - ``.ci/run`` prints the CPU of every run. The clean-clone CI run of
        commit bed26dd took 47.4 minutes and 299 CPU minutes, the CPU still
-       over budget (``ci_budget``). DCO note, Section 4.3,
-       model note, Section 9.1, loop note, Section 3, counter and bias
-       notes, Section 5, TDC note, Section 7.1 (runs of commit 759e9e3).
+       over budget (``ci_budget``). DCO note, Section 2.3,
+       behavioural loop model note, Section 7.3, closed-loop bench note,
+       Section 3.2, counter note, Section 2.2, bias note, Section 3, TDC note, Section 7.1 (runs of commit 759e9e3).
    * - L7
      - With the start-up kick gate held low, ``bias_startup`` still printed
        ``settle_us`` (1.25 us), read from a 5 pA leakage current, and failed
@@ -536,7 +536,7 @@ The findings below came out of later work: the first from the model once its TDC
        plates 1.2 um apart, and band units 3.4 um long in place of 4.2 um.
      - ``dco_tuning`` on the extracted DCO at tt, slow and fast (commit
        8106a3a): overlap 33.9 % at slow, f_min 699.0 MHz at fast (DCO note,
-       Sections 6.4 and 6.5).
+       Sections 3.1 and 6).
    * - L12
      - The first top cell ran the ring-node bus over both banks (290 um)
        and put 102 fF of wiring on each node.
@@ -557,7 +557,7 @@ The findings below came out of later work: the first from the model once its TDC
        schematic.
      - ``tests/test_layout_parallel.py``; at slow Magic's own netlist and
        the joined one read f_max 991.9 and 986.5 MHz and overlap 14.0 and
-       15.1 % (first drawing, DCO note, Section 6.3).
+       15.1 % (first drawing, DCO note, Section 4.3).
    * - L14
      - The model fit's band search needs 11 rising edges in its 20 ns
        window, and the drawn DCO's band 15 runs near 470 MHz at slow, so

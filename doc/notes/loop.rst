@@ -510,7 +510,7 @@ and fix.
        and at slow a carry from 129 to 127 kicked the ring by 0.46 cycle
        through the slow bit decoupling of ``fine7`` to ``fine4``. The ring
        supply starts at its running level, and every bit node is driven by
-       copies of one unit driver and MIM (commit 99d6805, DCO note).
+       copies of one unit driver and MIM (commit 99d6805, DCO note, Section 6).
    * - ``agreement_pct`` still read 24.2 and 39.7 % at tt and slow
        (clean-clone CI run of commit 3a2607e)
      - Ten cycles of pull-in from the preset were compared, where a static

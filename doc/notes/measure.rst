@@ -17,7 +17,7 @@ only.
 The loop and model benches use the functions listed below. The other
 modules serve the block benches and are described in their notes.
 ``counter`` serves ``counter_check`` (counter note, Section 2) and the
-counter fit, ``kick`` serves ``dco_step`` (DCO note, Section 3.2),
+counter fit, ``kick`` serves ``dco_step`` (DCO note, Section 2.2),
 ``tdc_timing`` and ``histogram`` serve ``tdc_transfer`` and ``tdc_ramp``
 (TDC note, Sections 5.2 and 5.4), and ``metastability`` serves
 ``retimer_resolution`` (retimer note, Section 4). ``process_cpu`` prints the

@@ -231,3 +231,16 @@ aout   [out_d]   [out]     ref_dac
 .model ref_dac    dac_bridge  (out_low=0 out_high={vdd} t_rise={edge / 0.6} t_fall={edge / 0.6})
 
 .ends ref_buffer_behavioural
+
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+
+* The decap cell's plates and damping branch as linear elements. Its twelve
+* wide MOS plates tripled the CPU of a behavioural run, while the behavioural
+* blocks draw no current that would bias them away from inversion.
+.subckt decap_behavioural vdd vss
+c_mim     vdd    vss    50p      $ four MIM plates of 91.3 um, 1.5 fF/um2
+r_damp    vdd    damp   3.1      $ rsil film with its contacts
+c_damp    damp   vss    204p     $ four NMOS of 2000 um by 2 um in inversion
+.ends decap_behavioural

@@ -259,7 +259,8 @@ def write_deck(folder, fit, preset, fcw_start, fcw_step, step_cycle, stop_ns,
         lines += [f"xpkg_{supply:<5s} {supply}_board  {supply}  package_pin",
                   f"xpkg_{ground:<5s} 0  {ground}  package_pin"]
     if not joined:
-        lines += [f"xdec_{supply:<5s} {supply}  {ground}  decap" for supply, ground in SUPPLIES]
+        decap = "decap" if "dco" in transistor else "decap_behavioural"
+        lines += [f"xdec_{supply:<5s} {supply}  {ground}  {decap}" for supply, ground in SUPPLIES]
 
     # Reference and enable pins
     lines += _section("Reference and enable")

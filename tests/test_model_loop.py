@@ -200,11 +200,28 @@ def test_every_supply_and_ground_reaches_the_board_through_a_package_pin(tmp_pat
     for supply, ground in behavioural_loop.SUPPLIES:
         assert re.search(rf"^xpkg_{supply}\s+{supply}_board\s+{supply}\s+package_pin$", text, re.M)
         assert re.search(rf"^xpkg_{ground}\s+0\s+{ground}\s+package_pin$", text, re.M)
-        assert re.search(rf"^xdec_{supply}\s+{supply}\s+{ground}\s+decap$", text, re.M)
+        assert re.search(rf"^xdec_{supply}\s+{supply}\s+{ground}\s+decap_behavioural$", text, re.M)
     # No block of the IP has node 0 as its ground
     for line in text.splitlines():
         if re.match(r"^x(ref|bias|dco|tdc|cnt|ret|out|drv)", line, re.I):
             assert not re.search(r"\s0\s+\S+$", line), line
+
+
+def test_a_transistor_dco_deck_takes_the_decap_cell(tmp_path):
+    text = deck_text(tmp_path, transistor={"dco"})
+    for supply, ground in behavioural_loop.SUPPLIES:
+        assert re.search(rf"^xdec_{supply}\s+{supply}\s+{ground}\s+decap$", text, re.M)
+
+
+def test_the_behavioural_decap_matches_the_cell():
+    cell = (ROOT / "cells" / "decap.spice").read_text()
+    model = (ROOT / "model" / "behavioural.spice").read_text()
+    assert len(re.findall(r"^xmim\d\s+vdd\s+vss\s+cap_cmim w=91.3u l=91.3u", cell, re.M)) == 4
+    assert len(re.findall(r"^xmd\d\s+vss\s+damp\s+vss\s+vss\s+sg13_lv_nmos w=2000u l=2u", cell, re.M)) == 4
+    body = re.search(r"^\.subckt decap_behavioural vdd vss\n(.*?)^\.ends", model, re.M | re.S).group(1)
+    assert re.search(r"^c_mim\s+vdd\s+vss\s+50p", body, re.M)
+    assert re.search(r"^r_damp\s+vdd\s+damp\s+3.1", body, re.M)
+    assert re.search(r"^c_damp\s+damp\s+vss\s+204p", body, re.M)
 
 
 def test_the_analog_top_keeps_each_ground_off_node_0():

@@ -262,6 +262,16 @@ slow     330.4 MHz, 5.48 ohm   478.6 MHz, 169.5 ohm   3.52 ohm
 fast     236.6 MHz, 5.57 ohm   529.7 MHz, 207.3 ohm   2.18 ohm
 =======  ====================  =====================  ===================
 
+Decks with the behavioural DCO take ``decap_behavioural``
+(``model/behavioural.spice``), the cell's plates and damping branch as
+linear elements (50 pF, 3.1 ohm and 204 pF). The twelve wide MOS plates of
+the cell made a behavioural run about three times slower. On 1.5 us of the
+tt model bench's cold-start deck of commit 9e1ac1f, the run took 76.3 s of
+CPU with the cell, 24.5 s with the linear elements and 18.0 s with ideal
+supplies (scratch runs, not kept). The linear elements, with the package,
+peak at 260.7 MHz and 5.12 ohm by calculation, against the ``supply``
+bench's 261.8 MHz and 5.16 ohm at tt.
+
 The long transistor run (Section 3.3) adds a 50 MHz ripple to ``vdda``
 with a B source between the board's source and its package pin. The blocks'
 own capacitance on each supply is not in the ``supply`` bench, so its peak

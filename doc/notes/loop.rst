@@ -266,7 +266,7 @@ Decks with the behavioural DCO take ``decap_behavioural``
 (``model/behavioural.spice``), the cell's plates and damping branch as
 linear elements (50 pF, 3.1 ohm and 204 pF). The twelve wide MOS plates of
 the cell made a behavioural run about three times slower. On 1.5 us of the
-tt model bench's cold-start deck of commit 9e1ac1f, the run took 76.3 s of
+tt model bench's cold-start deck of commit 914ac02, the run took 76.3 s of
 CPU with the cell, 24.5 s with the linear elements and 18.0 s with ideal
 supplies (scratch runs, not kept). The linear elements, with the package,
 peak at 260.7 MHz and 5.12 ohm by calculation, against the ``supply``

@@ -1,5 +1,5 @@
 .. ============================================================================
-.. logic.rst      PLL logic: design, registers, benches and failures
+.. logic.rst      PLL logic: design, benches and failures
 .. ============================================================================
 
 PLL logic
@@ -8,393 +8,209 @@ PLL logic
 1 Design
 --------
 
-The logic closes the phase loop of the PLL and brings it up from reset. It is
+The logic closes the phase loop and brings the PLL up from reset. It is
 synthesisable SystemVerilog in ``rtl/`` with the top module ``pll_logic``,
-and every flop is clocked by the falling edge of ckr. The TDC word ``q``, the
-count ``cnt`` and the wrap count ``wrap`` of one reference edge are captured
-on a ckr fall, the phase error and the new codes are formed during the
+and every flop is clocked by the falling edge of ckr. The TDC word ``q``,
+the count ``cnt`` and the wrap count ``wrap`` of one reference edge are
+captured on a ckr fall, the phase error and the new codes are formed in the
 following cycle, and the codes are registered on the next ckr fall, which
-gives a loop latency of 1.5 reference cycles from the sampling edge.
+gives a loop latency of 1.5 reference cycles from the sampling edge. The
+phase error follows the thesis "Time-to-Digital Converter (TDC) for WiMAX
+ADPLL in State-of-The-Art 40-nm CMOS", Section 3-5, with the TDC output
+normalised to the DCO period measured from the spacing of the rising and
+falling edges in one TDC word (Equations 3-6 and 3-7). The modules of
+``rtl/`` are named after the parts of Section 2, with ``serial_reciprocal.sv``
+as the shared divider and ``reset_release.sv`` holding the core in reset
+for 64 ckr cycles after ``rst_n`` rises.
 
-The phase error follows the thesis "Time-to-Digital Converter (TDC) for WiMAX
-ADPLL in State-of-The-Art 40-nm CMOS", Section 3-5. The TDC output is
-normalised to the DCO period, which is measured from the spacing of the
-rising and falling edges in one TDC word (Equations 3-6 and 3-7).
-
-After reset the sequencer searches the band, estimates the DCO gain and the
-period, predicts the lock code and starts tracking. Lock is flagged after 32
-cycles within a quarter cycle of the lock point. The parts and their files
-are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 24 54
-
-   * - Part
-     - File
-     - Function
-   * - Top level
-     - ``pll_logic.sv``
-     - Sample capture, trim conditions, phase error output
-   * - Reset release
-     - ``reset_release.sv``
-     - Holds the core in reset for 64 ckr cycles after ``rst_n`` rises
-   * - Register block
-     - ``register_block.sv``
-     - Reset synchroniser and shadows on ``reg_clk``, read port, load
-       strobe synchroniser, range guards of a load, active registers
-   * - TDC decoder
-     - ``tdc_decoder.sv``
-     - Polarity, bubble removal, newest rising and falling edge
-   * - Period estimate
-     - ``period_estimate.sv``
-     - Averages of T_H and T_L, reciprocal of T_V, LMS trim of 1/T_V and of
-       the decoder's T_H
-   * - Serial divider
-     - ``serial_reciprocal.sv``
-     - Restoring division of a power of two, four quotient bits a cycle
-   * - Frequency meter
-     - ``frequency_meter.sv``
-     - DCO cycles a reference cycle from count, wrap count and TDC, over 16
-       or 32 cycles
-   * - Band search
-     - ``band_search.sv``
-     - Binary search over 32 bands, then the nearer of two neighbours
-   * - Gain estimate
-     - ``gain_estimate.sv``
-     - Period at a random code, K_DCO from two codes 64 apart
-   * - Phase detector
-     - ``phase_detector.sv``
-     - Reference accumulator, variable phase, count repair, alignment,
-       near-zone error at a still FCW fraction
-   * - Loop filter
-     - ``loop_filter.sv``
-     - Proportional-integral filter in fine codes, gains from K_DCO,
-       sigma-delta on the code fraction, base shift of a band hand-over
-   * - Lock detector
-     - ``lock_detector.sv``
-     - Lock, loss of lock with a sticky flag, hold-off after an FCW write
-   * - Sequencer
-     - ``sequencer.sv``
-     - States, lock code prediction, error flag, band hand-over, codes
-
-2 Ports
--------
+1.1 Ports
+~~~~~~~~~
 
 The ports of ``pll_logic`` are listed below. ``RELEASE_CYCLES`` (64) is the
 only parameter.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 10 10 62
+===========================================  ===  ========  ===============================================
+Port                                         Dir  Width     Function
+===========================================  ===  ========  ===============================================
+``ckr``                                      in   1         Retimed reference, every flop on its falling edge
+``rst_n``                                    in   1         Asynchronous reset, active low
+``q``                                        in   40        Raw TDC word, even taps inverted
+``cnt``                                      in   5         Counter value sampled on ckr
+``wrap``                                     in   2         Saturating count of carries out of ``cnt[4]``
+                                                            between ckr edges
+``reg_clk``                                  in   1         Register clock of the host, unrelated to ckr
+``reg_write``, ``reg_addr``, ``reg_wdata``   in   1, 4, 24  Register write on the rising edge of ``reg_clk``
+``reg_load``                                 in   1         Every toggle copies the shadows to the active
+                                                            registers
+``reg_rdata``                                out  24        Register at ``reg_addr``, registered on ``reg_clk``
+``band``, ``fine``                           out  5, 8      DCO band and fine codes
+``lock``, ``error``                          out  1, 1      Lock flag and error flag
+``phase_error``                              out  17        Phase error of the last sample, signed 5.12 cycles
+===========================================  ===  ========  ===============================================
 
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - ``ckr``
-     - in
-     - 1
-     - Retimed reference, every flop on its falling edge
-   * - ``rst_n``
-     - in
-     - 1
-     - Asynchronous reset, low active
-   * - ``q``
-     - in
-     - 40
-     - Raw TDC word, even taps inverted
-   * - ``cnt``
-     - in
-     - 5
-     - Counter value sampled on ckr
-   * - ``wrap``
-     - in
-     - 2
-     - Saturating count of carries out of ``cnt[4]`` between ckr edges
-   * - ``reg_clk``
-     - in
-     - 1
-     - Register clock of the host, unrelated to ckr
-   * - ``reg_write``, ``reg_addr``, ``reg_wdata``
-     - in
-     - 1, 4, 24
-     - Register write on the rising edge of ``reg_clk``
-   * - ``reg_load``
-     - in
-     - 1
-     - Every toggle copies the shadows to the active registers
-   * - ``reg_rdata``
-     - out
-     - 24
-     - Register at ``reg_addr``, registered on ``reg_clk``
-   * - ``band``, ``fine``
-     - out
-     - 5, 8
-     - DCO band and fine codes
-   * - ``lock``, ``error``
-     - out
-     - 1, 1
-     - Lock flag and error flag
-   * - ``phase_error``
-     - out
-     - 17
-     - Phase error of the last sample, signed 5.12 cycles
+1.2 Registers
+~~~~~~~~~~~~~
 
-3 Registers
------------
-
-A host write on ``reg_clk`` goes to a shadow register. ``rst_n`` reaches the
+A host write goes to a shadow register on ``reg_clk``. ``rst_n`` reaches the
 shadows through a two-flop synchroniser on ``reg_clk``, so a write is taken
 from the third rising edge of ``reg_clk`` after ``rst_n`` rises. Every toggle
-of ``reg_load`` is synchronised through two ckr flops and copies all shadows
-to the active registers on one ckr fall. The register map is listed below.
-Addresses 0 to 9 read back their shadow, and 10 to 12 are read only.
+of ``reg_load`` passes two ckr flops and copies all shadows to the active
+registers on one ckr fall. The shadow to active paths have no synchroniser,
+because a shadow is read only on a toggle that the host gives after its last
+write, and the flow may treat them as false paths. The register map is
+listed below. Addresses 0 to 9 read back their shadow, and 10 to 12 are read
+only.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 16 8 16 52
+====  =================  =====  ======  ================================================
+Addr  Name               Width  Reset   Meaning
+====  =================  =====  ======  ================================================
+0     ``fcw``            21     18.0    Frequency control word, unsigned 5.16
+1     ``mode``           1      0       Bit 0 set for preset mode
+2     ``preset_band``    5      16      Band of preset mode
+3     ``preset_fine``    8      128     Fine code of preset mode
+4     ``preset_high``    14     3160    T_H of preset mode in TDC steps, unsigned 6.8
+5     ``preset_low``     14     3160    T_L of preset mode in TDC steps, unsigned 6.8
+6     ``kdco``           16     5872    K_DCO / fR x 2^20 (5872 is 0.28 MHz a code).
+                                        Prior of the gain estimate, and the gain in use
+                                        in preset mode or with the override
+7     ``phase_offset``   13     1024    Lock point, signed 1.12 cycle (a quarter cycle)
+8     ``preset_phase``   13     0       Centre of the first phase error of tracking,
+                                        signed 1.12 cycle
+9     ``kdco_override``  1      0       Bit 0 set: normal mode uses ``kdco`` in place of
+                                        the estimate
+10    ``status``         6      0       Bit 5 lock, bit 4 loss of lock (sticky until the
+                                        next accepted load), bit 3 error, bits 2 to 0
+                                        the sequencer state
+11    ``status_codes``   13     0       Band in bits 12 to 8, fine code in bits 7 to 0
+12    ``status_kdco``    16     0       K_DCO in use, in the format of address 6
+====  =================  =====  ======  ================================================
 
-   * - Address
-     - Name
-     - Width
-     - Reset
-     - Meaning
-   * - 0
-     - ``fcw``
-     - 21
-     - 18.0
-     - Frequency control word, unsigned 5.16
-   * - 1
-     - ``mode``
-     - 1
-     - 0
-     - Bit 0 set for preset mode
-   * - 2
-     - ``preset_band``
-     - 5
-     - 16
-     - Band of preset mode
-   * - 3
-     - ``preset_fine``
-     - 8
-     - 128
-     - Fine code of preset mode
-   * - 4
-     - ``preset_high``
-     - 14
-     - 3160
-     - T_H of preset mode in TDC steps, unsigned 6.8
-   * - 5
-     - ``preset_low``
-     - 14
-     - 3160
-     - T_L of preset mode in TDC steps, unsigned 6.8
-   * - 6
-     - ``kdco``
-     - 16
-     - 5872
-     - K_DCO / fR x 2^20 (5872 is 0.28 MHz a code). The prior of the gain
-       estimate, and the gain in use in preset mode or with the override
-   * - 7
-     - ``phase_offset``
-     - 13
-     - 1024
-     - Lock point, signed 1.12 cycle (a quarter cycle)
-   * - 8
-     - ``preset_phase``
-     - 13
-     - 0
-     - Centre of the first phase error of tracking, signed 1.12 cycle
-   * - 9
-     - ``kdco_override``
-     - 1
-     - 0
-     - Bit 0 set: normal mode uses ``kdco`` in place of the estimate
-   * - 10
-     - ``status``
-     - 6
-     - 0
-     - Bit 5 lock, bit 4 loss of lock (sticky until the next load), bit 3
-       error, bits 2 to 0 the sequencer state
-   * - 11
-     - ``status_codes``
-     - 13
-     - 0
-     - Band in bits 12 to 8, fine code in bits 7 to 0
-   * - 12
-     - ``status_kdco``
-     - 16
-     - 0
-     - K_DCO in use, in the format of address 6
+The status words cross to ``reg_clk`` through two flops each. A multi-bit
+field can be read torn while it changes, so a host reads it twice.
 
-The status words cross to ``reg_clk`` through two flops each, and a
-multi-bit field can be read torn while it changes, so a host reads it twice.
+1.3 Loads and range guards
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A load starts a preset only when it turns preset mode on or changes
 ``preset_band``, ``preset_fine``, ``preset_high``, ``preset_low`` or
 ``preset_phase``. The load synchroniser is held in the core reset, so a
 ``reg_load`` left high through the release count is taken as one load, and
-two toggles inside the release count are taken as none.
+two toggles inside the release count as none. A load is refused as a whole
+when one of the conditions below holds. The active registers then keep their
+values, the loop runs on with them, and the error flag is set until the next
+accepted load.
 
-A load is refused as a whole when one of the conditions below holds. The
-active registers then keep their values, the loop runs on with them, and
-the error flag is set until the next accepted load.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 50
-
-   * - Condition
-     - Limit
-   * - ``fcw`` outside the output range
-     - 943718 to 1258291 (the codes nearest 14.4 and 19.2)
-   * - ``kdco`` below the least DCO gain while it is in use (``mode`` or
-       ``kdco_override`` set)
-     - 1049 (0.05 MHz a code)
+==================================================  ===========================================
+Condition                                           Limit
+==================================================  ===========================================
+``fcw`` outside the output range                    943718 to 1258291 (the codes nearest 14.4
+                                                    and 19.2)
+``kdco`` below the least DCO gain while in use      1049 (0.05 MHz a code)
+(``mode`` or ``kdco_override`` set)
+==================================================  ===========================================
 
 The fine bank's gain is at least 0.05 MHz a code at every band and corner,
-so a smaller ``kdco`` can only raise the loop gain. An override of 0 was
-clamped to 1024 by the filter's reciprocal, which gave 5.7 times the loop
-gain at tt. As the prior of the gain estimate in normal mode, ``kdco`` is
+so a smaller ``kdco`` in use can only raise the loop gain. The filter's
+reciprocal clamps its divisor at 1024, and an override of 0 would give 5.7
+times the loop gain at tt. As the prior of the gain estimate, ``kdco`` is
 not checked, because it only places the first centre code.
 
-4 Operation
+2 Operation
 -----------
 
-4.1 Sequencer
-~~~~~~~~~~~~~
+2.1 Sequencer and error flag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The states of the sequencer are listed below with the code read at address
 10.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 7 12 45 36
-
-   * - Code
-     - State
-     - Action
-     - Next
-   * - 0
-     - START
-     - First cycle after the release
-     - SEARCH in normal mode
-   * - 1
-     - SEARCH
-     - Band search at fine code 128
-     - GAIN
-   * - 2
-     - GAIN
-     - Period estimate, then the frequencies 32 codes either side of the
-       predicted code
-     - PREDICT
-   * - 3
-     - PREDICT
-     - Lock code and band step from the new gain
-     - SETTLE, GAIN once more after a band step, or FAILED
-   * - 4
-     - SETTLE
-     - Codes at the prediction or the preset, until both reciprocals are
-       current
-     - TRACK on the alignment sample
-   * - 5
-     - TRACK
-     - Loop closed, lock detector running, band hand-over
-     - SEARCH on loss of lock, after 64 updates at a fine rail (normal mode
-       only), or on an FCW write of more than 4 x ``kdco`` (64 codes)
-   * - 6
-     - FAILED
-     - Error flag set, codes held, lock never asserted
-     - SEARCH on the next load
+====  =======  =========================================  ================================================
+Code  State    Action                                     Next
+====  =======  =========================================  ================================================
+0     START    First cycle after the release              SEARCH in normal mode
+1     SEARCH   Band search at fine code 128               GAIN
+2     GAIN     Period estimate, then the frequencies      PREDICT
+               32 codes either side of the centre code
+3     PREDICT  Band step and lock code from the new gain  SETTLE, GAIN once more after a band step, or
+                                                          FAILED
+4     SETTLE   Codes at the prediction or the preset      TRACK on the alignment sample
+               until both reciprocals are current
+5     TRACK    Loop closed, lock detector, hand-over      In normal mode only, SEARCH on loss of lock,
+                                                          after 64 updates at a fine rail, or on an FCW
+                                                          write of more than 4 x ``kdco`` (64 codes)
+6     FAILED   Error flag set, codes held, no lock        SEARCH on the next accepted load
+====  =======  =========================================  ================================================
 
 A preset load goes to SETTLE from any state. Preset mode never searches, and
-its FCW writes always stay in tracking. A normal-mode FCW write that stays in
+its FCW writes stay in tracking. A normal-mode FCW write that stays in
 tracking clears lock and holds the loss-of-lock count off for 128 updates.
-The sequencer's cycle counts give about 9 us from ``rst_n`` to lock: the
-release (1.3 us), the band search (158 cycles), the gain estimate (150 to
-200 cycles, most of them in the period estimate) and the lock count after
-the pull-in.
+The cycle counts give about 9 us from ``rst_n`` to lock: the release
+(1.3 us), the band search (158 cycles), the gain estimate (150 to 200
+cycles, most of them in the period estimate) and the lock count.
 
-4.2 Error flag
-~~~~~~~~~~~~~~
+The error flag is set in PREDICT when the band is 0 or 31 and the predicted
+code lies outside 16 to 239, or when the gain estimate reads below 512 (half
+the least DCO gain, a dead fine bank), and the sequencer then goes to
+FAILED. It is also set on a refused load, with the state left as it is, and
+in preset mode after 64 updates at a fine rail (code 0 or 255). A preset, a
+return to the search and an accepted load that stays in tracking clear it.
+In normal mode the rail count restarts whenever the code leaves the rail. In
+preset mode it restarts only while lock is asserted, because a target out of
+the preset band's reach wraps the phase error through 32 cycles and swings
+the code from one rail to the other about every 50 updates.
 
-The error flag is set in the cases below.
+2.2 Band search and gain estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* After the gain estimate, when the band is 0 or 31 and the predicted code
-  lies outside 16 to 239, or when the estimate reads below 512 (half the
-  least DCO gain, a dead fine bank). The sequencer goes to FAILED, holds its
-  codes and never asserts lock.
-* On a refused load (section 3). The state is left as it was.
-* In preset mode, after 64 updates at a fine rail (code 0 or 255) since
-  lock was last asserted.
+The frequency meter sums the DCO cycles between ckr samples as ``cnt`` less
+the previous ``cnt`` plus 32 x ``wrap`` (exact up to 127 cycles), adds the
+change of the rising-edge delay times 1/T_V, and drops two samples after it
+starts. The band search keeps each of the five band bits whose band runs at
+or below the FCW over 16 cycles at fine code 128, then measures the two
+bracketing bands over 32 cycles, keeps the nearer and takes their
+difference as the band step. These use the period of the last calibration
+or the reset period, whose error d moves a 32-cycle frequency by at most
+d/32 cycle.
 
-A preset, a return to the band search and any accepted load that stays in
-tracking clear it. In normal mode the rail count restarts whenever the code
-leaves the rail, and 64 consecutive updates at a rail return the sequencer
-to the band search. In preset mode the count restarts only while lock is
-asserted, because a target out of the preset band's reach wraps the phase
-error through 32 cycles and swings the code from one rail to the other about
-every 50 updates (FCW 19.0 from a preset at 18.0, tt fit), so it never
-stays 64 updates at one rail.
+The centre code is 128 plus the FCW's offset from the band over the prior
+gain, held within 32 to 223. The gain estimate measures T_H and T_L while
+the fine code jumps at random (7-bit LFSR) between 32 codes below and above
+the centre, so that the reference edge walks over the DCO phase at any FCW
+lattice. A sample showing both edges is a high time when the falling edge is
+the newer and a low time otherwise, each averaged over 32 samples or cut off
+after 192 cycles. The two codes' frequencies are then measured over 32
+cycles, and ``kdco`` is their difference in 7.16 over 4. In these windows
+the meter sums the FCW less the phase detector's repaired step. The lock
+code is the centre code plus the FCW's offset from the two frequencies'
+mean, in codes of the new gain. The band step in codes is the measured step
+times fR/K_DCO, scaled by f^2 / (f_low f_high) with 1/f taken as 1/18,
+because both banks are capacitors and the next band's gain is higher by the
+square of the frequency ratio. A predicted code outside 32 to 223 steps the
+band once toward it and reruns the gain estimate.
 
-4.3 Band search
-~~~~~~~~~~~~~~~
-
-The frequency meter sums the DCO cycles between two ckr samples as ``cnt``
-minus the previous ``cnt`` plus 32 x ``wrap``, which is exact for up to 127
-cycles, and adds the change of the rising-edge delay times 1/T_V. It drops
-two samples after a code change. A binary search over the five band bits
-keeps each bit whose band runs at or below the FCW, measured over 16 cycles.
-The two bands that bracket the FCW are then measured over 32 cycles, the
-nearer one is kept, and their difference is kept as the band step. These
-refined frequencies use the period of the last calibration, or the reset
-period. An error d in it moves a 32-cycle frequency by at most d/32 cycle.
-
-4.4 Gain and period estimate
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The predicted code is 128 plus the offset of the FCW from the band's
-frequency, divided by the prior gain (register 6). The gain estimate first
-measures T_H and T_L while the fine code jumps at random between 32 codes
-below and 32 codes above the prediction on every cycle (a 7-bit LFSR). The
-reference edge then walks over the DCO phase whatever the lattice of the
-FCW, and the mean of the two periods is the period at the prediction. A
-sample that shows both edges gives a high time when the falling edge is the
-newer, and a low time otherwise, and each is averaged over 32 samples (or
-kept after 192 cycles). The frequencies at the two codes are then measured
-over 32 cycles each, and kdco is their difference in 7.16 divided by 4.
-
-When the filter's reciprocal holds the new gain, the lock code is predicted
-as the centre code plus the offset of the FCW from the mean of the two
-frequencies, in codes. The band step in codes is the measured step times
-fR/K_DCO, scaled by f^2 / (f_low f_high) with 1/f taken as 1/18, because the
-fine and band banks are capacitors and the next band's gain is higher by the
-square of the frequency ratio.
-
-4.5 Phase detector and loop filter
+2.3 Phase detector and loop filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The TDC level at tap k is ``q[k]`` inverted on even taps, and a three-tap
-majority removes single-bit bubbles. The newest rising and falling edges give
-delays in unsigned 7.8 steps with half a step added. When no rising edge lies
-in the chain, the rising delay is the falling delay plus T_H. The variable
-phase at the reference edge is ``cnt`` - 1 or ``cnt`` - 2 (two when the
-falling edge is the newer) plus dt_r / T_V. The phase error is R_R minus
-this phase, modulo 32 cycles. A step between half a cycle and one and a half
-cycles from the previous phase error is taken as a count error and repaired
-by one cycle.
+majority removes single-bit bubbles. The newest rising and falling edges
+give delays in unsigned 7.8 steps with half a step added. With no rising
+edge in the chain, the rising delay is the falling delay plus the decoder's
+T_H. ckr samples the counter on the third ckv fall after fref, which leaves
+two rising edges after fref when ckv was high at fref and three when low, so
+the variable phase at the reference edge is ``cnt - (falling_newer ? 3 : 2)``
+plus dt_r / T_V. The phase error is R_R less this phase, modulo 32 cycles. A
+step from the previous phase error of more than half a cycle and less than
+one and a half is a count error and is repaired by one cycle. Larger steps
+and the first real sample after reset stand as they are.
 
 At the alignment sample R_R moves by whole cycles only, so that the phase
-error starts within half a cycle of ``phase_offset`` + ``preset_phase``.
-R_R's fraction then keeps the lock point a quarter cycle from the DCO's
-rising edge at an integer FCW, also in preset mode.
-
-While the FCW fraction lies within 1/64 of an integer, a reading within one
-TDC step (plus 2 LSB) of ``phase_offset`` is passed to the filter as 1/16 of
-a step with its own sign, and readings further out pass unchanged. The
-filter is listed below, with e the error, alpha = 9765/2^16 and rho =
-41104/2^24.
+error starts within half a cycle of ``phase_offset`` + ``preset_phase`` and
+R_R's fraction keeps the lock point a quarter cycle from the DCO's rising
+edge at an integer FCW, also in preset mode. While the FCW fraction lies
+within 1/64 of an integer, a reading within one TDC step (plus 2 LSB) of
+``phase_offset`` is passed to the filter as 1/16 of a step with its own
+sign. The filter is given below, with e the error, alpha = 9765/2^16 and
+rho = 41104/2^24.
 
 .. code-block:: text
 
@@ -403,111 +219,102 @@ filter is listed below, with e the error, alpha = 9765/2^16 and rho =
    code[n] = base + floor(y[n])                    limited to 0 and 255
    r[n]    = y[n] - floor(y[n])                    first-order sigma-delta
 
-fR/K_DCO is 2^32/kdco from a second divider. The integral is held for the
-first 16 updates after tracking starts.
+fR/K_DCO is 2^32/kdco from a second divider (six cycles, divisor at least
+1024). The integral is held for the first 16 updates after each filter start
+(a preset, or the end of PREDICT), so that the proportional path alone pulls
+in the start error.
 
-4.6 Trims and band hand-over in tracking
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+2.4 Lock detector
+~~~~~~~~~~~~~~~~~
+
+Lock is asserted once 32 consecutive updates have read the phase error
+within a quarter cycle of ``phase_offset``, on the next such update. Eight
+consecutive updates beyond half a cycle clear lock and set the loss-of-lock
+pulse and its sticky status bit, except in the 128 updates after an FCW
+write that stays in tracking. Lock is also cleared on a preset, a return to
+the search, the alignment sample and such a write.
+
+2.5 Trims and band hand-over
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 1/T_V off by d the phase error carries -d times the rise delay, so its
 step from one sample to the next correlates with the rise delay's step. In
 tracking at a fractional FCW, 1/T_V moves by 2^-8 of the product of the two
-steps on each update (20.8 fixed point), and steps over a quarter cycle are
-left out. The decoder's T_H, which places a rising edge past the chain, is
+steps on each update (20.8 fixed point), leaving out steps over a quarter
+cycle. The decoder's T_H, which places a rising edge past the chain, is
 trimmed by a quarter of the phase error on those samples alone. Both trims
 stop at an integer FCW and at fractions within 1/64 of k/m for m up to 8
-(14.4, 18.5 and 19.2, for example), where the few sampled phases bias them
-(section 6.6). T_V then stays as calibrated.
+(14.4, 18.5 and 19.2, for example), where the few sampled phases bias them.
 
-In tracking in normal mode, when the filter's code exceeds 239 the band moves
-up by one and the fine code and the filter's base move down by the band step
-in the same update, and below 16 the reverse. Drift of supply and temperature
-therefore never restarts the search while the band can move.
+In tracking in normal mode, when the filter's code exceeds 239 the band
+moves up by one and the fine code and the filter's base move down by the
+band step in the same update, and below 16 the reverse, so drift of supply
+and temperature does not restart the search while the band can move.
 
-5 Benches
+3 Benches
 ---------
 
-5.1 Benches and what they check
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every bench in ``tb/`` runs in Icarus. ``tb/run_benches.py`` is the
+``logic`` bench of ``signoff/kitdcsynth.toml`` (rows ``logic_bench`` and
+``logic_reset``). It runs every case, prints each failed check and prints
+``failures = N``, which counts failed checks, incomplete runs and cold
+starts whose lock does not hold, and ``unknown_outputs = N`` from
+``reset_bench``. Each cold start of ``model_bench`` prints every change of
+``lock`` and runs on to 6 us past the first rise, and ``measure/lock_hold.py``
+(which also gates the model bench's ``lock_us``) requires lock to stay high
+from its first rise to the end, at least 5 us later. ``tests/test_logic.py``
+runs each case as one test. The benches with a front end share
+``logic_harness.sv``. The benches are listed below.
 
-Every bench in ``tb/`` runs in Icarus. ``tb/run_benches.py`` compiles each
-bench module once and runs its cases, prints each failed check, and prints
-``failures = N`` (every failed check plus every incomplete run) and
-``unknown_outputs = N`` (from ``reset_bench``). It is the ``logic`` command
-bench of ``signoff/kitdcsynth.toml``, and ``tests/test_logic.py`` runs each
-case as one test that fails on a compile error, a missing tally line or a
-failed check. For each cold start of ``model_bench`` it also judges the
-printed lock changes with ``measure/lock_hold.py``, the function that gates
-the model bench's ``lock_us``: lock must hold to the end of the run, 6 us
-past its first rise, and a miss counts as a failure. The benches with a front end share ``logic_harness.sv``
-(the logic, the front-end model, the register host, the tally and the
-per-sample records and measures). They are listed below.
+==================  ========================================================
+Bench               Checks
+==================  ========================================================
+``model_bench``     At tt, slow and fast around the fitted front end: cold
+                    starts and their hold, band ends, FCW writes, supply
+                    ramps, 20 MHz reference, dead fine bank, preset period,
+                    tone at FCW 18.0. At tt the guards, and a preset-mode
+                    rail that must set the error flag 64 to 200 cycles after
+                    the code reaches it
+``loop_bench``      Five runs with linear DCO models (26, 45, 67.6 and
+                    80 ps): preset start with a 0.3-cycle error, frequency
+                    over tracking cycles 30 to 60, settled true phase error
+                    (Section 3.2) within 0.05 cycle, step to FCW + 0.06
+                    (- 0.06 from 19.2), trim of 1/T_V
+``period_bench``    Period held at a preset for 2000 samples at FCW 18.0,
+                    then trimmed to within 1 % at FCW 18.06 from a preset
+                    2.5 % low
+``decoder_bench``   Rising delay against the true delay at 26 ps, 720 MHz,
+                    55 % duty, also with the rising edge past tap 40
+``count_bench``     Count errors of one at the retimer decision point, open
+                    and closed loop
+``filter_bench``    Near-zone errors, integral hold, sigma-delta mean code
+``register_bench``  FCW loads and reset releases at 40 phases of
+                    ``reg_clk`` against ckr, read-back, and the range guards
+                    at both ends of each range, with ``kdco`` in use or as
+                    the prior
+``reset_bench``     Codes 16 and 128, lock and error low through reset,
+                    release after 64 cycles, no unknown output with unknown
+                    inputs
+==================  ========================================================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 82
-
-   * - Bench
-     - Checks
-   * - ``model_bench``
-     - Cases around the fitted front end at tt, slow and fast (section 5.2):
-       cold start to lock and its hold, band ends, FCW writes, supply
-       ramps, 20 MHz reference, dead fine bank, period held in preset mode,
-       tone at FCW 18.0. At tt only, the guards: FCW 24.0 at power-up and
-       14.39 in lock refused, ``kdco`` override 0 in lock refused, and a
-       preset-mode write to FCW 19.0 from a preset at 18.0, whose rail must
-       set the error flag 64 to 200 cycles after the code first reaches it
-   * - ``loop_bench``
-     - Preset start with a 0.3-cycle error, frequency over tracking cycles
-       30 to 60, settled phase, step to FCW + 0.06 (- 0.06 from 19.2), trim
-       of 1/T_V. Five runs with linear DCO models (26, 45, 67.6 and 80 ps).
-       The settled phase is the true phase error (section 5.3)
-   * - ``period_bench``
-     - Period held at a preset for 2000 samples at FCW 18.0, then trimmed
-       to within 1 % at FCW 18.06 from a preset 2.5 % low
-   * - ``decoder_bench``
-     - Rising delay against the true delay at 26 ps, 720 MHz, 55 % duty,
-       also when the rising edge lies past tap 40
-   * - ``count_bench``
-     - Count errors of one at the retimer decision point, open and closed
-       loop
-   * - ``filter_bench``
-     - Near-zone errors, pull-in, sigma-delta mean code, on the detector and
-       filter alone
-   * - ``register_bench``
-     - FCW loads at 40 phases of ``reg_clk`` against ckr, reset released at
-       40 phases of ``reg_clk``, read-back. Loads at FCW 14.4 and 19.2 and
-       one LSB outside, at 24.0, and with ``kdco`` 0, 1048 and 1049 in use
-       or as the prior: refused loads keep every active register and set
-       the error flag, taken loads clear it
-   * - ``reset_bench``
-     - Codes 16 and 128, lock and error low through reset, release after 64
-       cycles, no unknown output with unknown inputs
-
-The register bench is a zero-delay simulation, so it checks the load and
-reset protocol at every phase but can't show metastability. Its mixed-bit
-check fails only if a load could take a shadow in the middle of a write.
-
-5.2 Front-end model and fits
+3.1 Front-end model and fits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``front_end_model.sv`` integrates the DCO phase in real time. With a fit
 loaded, the frequency at band b and fine code c is f_b + s (K x + K2 x^2)
 with x = c - 128 and s = (f_b / f_fit)^2, times 1 + P (vdd - vdd_nominal).
-The TDC samples 40 taps one step apart, with the step times 1 + S (vdd -
-vdd_nominal), and the counter, wrap count and retimer follow the second ckv
-fall after each reference edge. The reference period can be set (20 ns by
-default). ``tb/front_end_fits.svh`` holds f_b for the 32 bands, K, K2, the
-duty, the TDC step, P, S and the retimer delay at tt, slow and fast. It is
-generated, and is not edited.
+The TDC samples 40 taps one step apart, with the step times
+1 + S (vdd - vdd_nominal). The counter, the wrap count and ckr follow the
+third ckv fall after each reference edge, as the retimer cell does.
 
-The generator ``tb/front_end_fits.py`` runs ``model/fit.py`` on the cells at
-each corner (band nearest 900 MHz, fine curve, duty, TDC step and retimer
-delay), the DCO at fine code 128 at bands 0, 4, ..., 28 and 31 (a quadratic
-in the period fills in the other bands, within 0.63 %), and the DCO and TDC at
-95 % of the corner's supply. It takes each corner's PDK lines from a deck
-that ``signoff sim`` wrote for that corner. The file was made by the commands
-below (about 14 minutes of CPU, two processes).
+``tb/front_end_fits.svh`` holds the fits at tt, slow and fast (band
+frequencies, K, K2, duty, TDC step, P, S and retimer delay). Its generator
+``tb/front_end_fits.py`` runs ``model/fit.py`` on the cells at each corner,
+the DCO at fine code 128 at bands 0, 4, ..., 28 and 31 (a quadratic in the
+period fills in the other bands within 0.63 %), and the DCO and TDC at 95 %
+of the corner's supply. The file was generated on commit b00a202 (about 14
+minutes of CPU) from the PDK lines of a deck that ``signoff sim`` wrote for
+each corner, by the commands below.
 
 .. code-block:: text
 
@@ -517,300 +324,188 @@ below (about 14 minutes of CPU, two processes).
    done
    python3 tb/front_end_fits.py --deck /tmp/tt.sp --deck /tmp/slow.sp --deck /tmp/fast.sp
 
-The fitted values are listed below.
-
-=================  ========  ========  ========
-Value              tt        slow      fast
-=================  ========  ========  ========
-Band nearest 900   19        26        11
-f at code 128      894.73    906.46    905.09
-K (MHz a code)     0.2725    0.3406    0.2471
-TDC step (ps)      47.91     67.63     34.34
-Duty               0.508     0.524     0.501
-Band 0 (MHz)       511.5     353.3     693.0
-Band 31 (MHz)      1673.2    1277.8    2016.7
-P (1/V)            1.26      1.46      0.90
-S (1/V)            -1.90     -2.08     -1.67
-=================  ========  ========  ========
-
-5.3 True phase error
+3.2 True phase error
 ~~~~~~~~~~~~~~~~~~~~
 
-The logic reads the phase in TDC steps, 0.061 cycle at the slow fit, so a
-settled reading can sit a whole step from the lock point while the DCO
-holds it closely. The loop bench therefore judges the true phase error, R_R
-less the model's DCO phase at the reference edge. The harness forms it from
-the logic's reading plus the miss of the detector's variable phase against
-the model's phase for the same sample, taken to the nearest whole cycle so
-that count offsets drop out. Where the period in use differs from the
-model's, no loop can hold the true phase at a quarter cycle: a reading of
-0.25 places the rising edge 0.75 T_V before the reference edge, with T_V
-the period in use. The bench's target is therefore 1 - 0.75 T_V / T_true,
-which is 0.25 within 0.003 cycle wherever the period is right and 0.318 in
-``loop_fast_900`` at FCW 18.0, whose preset period is 9 % short and is not
-trimmed at an integer FCW. The limit stays at 0.05 cycle.
+The logic's reading moves in TDC steps (0.061 cycle at the slow fit), so the
+loop bench judges the true phase error, R_R less the model's DCO phase at
+the reference edge (the reading plus the miss of the detector's variable
+phase against the model's, to the nearest whole cycle). A reading of 0.25
+places the rising edge 0.75 T_V before the reference edge, T_V being the
+period in use, so the target is 1 - 0.75 T_V / T_true. It is 0.25 within
+0.003 cycle wherever the period is right, and 0.318 in ``loop_fast_900`` at
+FCW 18.0, whose preset period is 9 % short and is not trimmed there.
 
-5.4 Results
-~~~~~~~~~~~
+4 Results
+---------
 
-The figures below come from the runs of ``tb/run_benches.py`` (49 runs) at
-commit 6a6f900, and ``signoff sim signoff/kitdcsynth.toml logic --corner
-tt`` on the same commit printed ``failures = 0`` and ``unknown_outputs = 0``
-in 59.4 s of CPU, so the row ``logic_bench`` is met. Lock times run from
-the rising edge of ``rst_n``, or from the FCW write, to the ``lock`` output.
-The results are listed below.
+4.1 Logic benches
+~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
+The figures below are the check lines of all 49 runs of
+``tb/run_benches.py`` at commit ae543ee, as its ``run_bench`` collects them
+(66.7 s of CPU). No check failed, every run was complete, and each of the
+nine cold starts held lock to the end of its run. The rows ``logic_bench`` and ``logic_reset`` are in the
+README's results table. Lock times run from the rise of ``rst_n``, or from
+the FCW write, to ``lock``.
 
-   * - Case
-     - Result (tt, slow, fast)
-   * - Cold start, FCW 14.4
-     - Lock 8.65, 8.71, 8.75 us. kdco +0.89, +2.10, +1.27 % against the
-       model at the lock code. T_V -0.37, -0.96, +0.05 %
-   * - Cold start, FCW 18.0
-     - Lock 8.71, 8.95, 8.57 us. kdco -0.20, -0.44, +0.15 %. T_V +0.53,
-       +0.25, -0.05 %
-   * - Cold start, FCW 19.2
-     - Lock 8.67, 8.87, 8.99 us. kdco -0.14, +0.25, -0.33 %. T_V +0.30,
-       +0.01, -0.37 %
-   * - Cold starts, hold
-     - Lock held from its first rise to the end of the run, 6 us later, in
-       all nine cold starts
-   * - Band ends (fit band, codes 8 and 247)
-     - Every target locked in the neighbouring band, inside codes 16 to 239
-       (tt: band 18 code 139 and band 20 code 121). Lock within 8.85 us of
-       reset and 8.07 us of the write to the second target
-   * - FCW 18.0 to 18.2 in lock
-     - Stays in tracking, no loss of lock, lock again within 400 cycles, at
-       every corner
-   * - FCW 14.4 to 19.2 in lock
-     - Band search rerun, lock 7.48, 7.68, 7.48 us after the write
-   * - Supply 5 % down over 200 us
-     - One hand-over upward at every corner (the ramp moves the lock code by
-       248, 222 and 209 codes). Phase error within 0.133, 0.111 and 0.100
-       cycle of 0.25, no loss of lock. T_V -0.01, +0.68, +0.29 % 1500 cycles
-       after the ramp
-   * - Supply 5 % up over 200 us (tt and slow)
-     - One hand-over downward. Phase error within 0.093 and 0.183 cycle of
-       0.25, no loss of lock. T_V -0.34 and -0.15 % after the ramp
-   * - 20 MHz reference, FCW 14.4
-     - Error flag, band 0, no lock, at every corner
-   * - Fine bank without effect
-     - Error flag (kdco 0), no lock, at every corner
-   * - Preset at FCW 19.2, true period, 1000 cycles
-     - T_V +0.01, +0.02, -0.01 %
-   * - Tone at FCW 18.0 (preset, 512 cycles after 1200)
-     - -51.7 dBc at 12.3 MHz, -52.5 dBc at 2.15 MHz, -48.5 dBc at 9.4 MHz
-   * - ``period_bench`` at FCW 18.06
-     - -0.10 % after 1000 samples, -0.48 % to 0.00 % over samples 500 to
-       1000 (limit 1 %)
-   * - ``loop_bench`` runs, settled
-     - True phase error within 0.022 (45 ps), 0.005 (26 ps, 14.4), 0.006
-       (26 ps, 18.0, of 0.318), 0.010 (80 ps, 19.2) and 0.023 cycle
-       (67.6 ps) of the lock point. The logic's readings lie within 0.040,
-       0.014, 0.016, 0.044 and 0.050 cycle of 0.25
-   * - ``loop_bench`` runs after the step
-     - True phase error within 0.009, 0.008, 0.007, 0.011 (19.14) and
-       0.028 cycle, settled after 125, 100, 144, 124 and 119 samples. The
-       logic's readings lie within 0.025, 0.020, 0.019, 0.043 and 0.055
-       cycle of 0.25
-   * - FCW 24.0 at power-up, 14.39 in lock (tt)
-     - Both refused with the error flag set. Lock at FCW 18.0 after
-       8.71 us, DCO 14.8 ppm from 900 MHz, no loss of lock
-   * - ``kdco`` override 0 in lock (tt)
-     - Refused with the error flag set, ``kdco`` in use stays at the
-       estimate (5807), lock held for 400 cycles
-   * - FCW 19.0 from a preset at 18.0 (tt)
-     - Fine code at 255 and 0 by turns, error flag set 74 cycles after the
-       code first reached 255
-   * - ``register_bench`` guards
-     - FCW 943717, 1258292 and 24.0 refused, 943718 and 1258291 taken;
-       ``kdco`` 0 and 1048 refused in use and 1049 taken; every refusal
-       kept the active registers and set the error flag
+=================================  ==================================================
+Case                               Result (tt, slow, fast)
+=================================  ==================================================
+Cold start, FCW 14.4               Lock 8.67, 8.71, 8.85 us. kdco +1.04, +2.12,
+                                   +0.91 % against the model at the lock code
+                                   (limit 3 %). T_V -0.28, -0.50, -0.55 % (limit 1 %)
+Cold start, FCW 18.0               Lock 8.67, 8.61, 8.61 us. kdco -0.49, -0.68,
+                                   -0.08 %. T_V -0.14, +0.44, +0.17 %
+Cold start, FCW 19.2               Lock 8.67, 8.79, 8.91 us. kdco -0.51, +0.14,
+                                   -0.22 %. T_V -0.13, +0.86, -0.19 %
+Band ends (codes 8 and 247)        Every target locked in the neighbouring band inside
+                                   codes 16 to 239 (18/139 and 20/121 at tt, 25/169
+                                   and 27/95 at slow, 10/114 and 12/148 at fast),
+                                   within 8.67 us of reset and 7.85 us of the write
+FCW 18.0 to 18.2 in lock           Stays in tracking, no loss of lock, lock 400 cycles
+                                   later, 1.08, 1.41, 4.56 ppm
+FCW 14.4 to 19.2 in lock           Band search rerun, lock 7.62, 7.68, 7.42 us after
+                                   the write
+Supply 5 % down over 200 us        One hand-over upward (lock code moved 247.5, 221.5,
+                                   208.5 codes). Phase error within 0.133, 0.108,
+                                   0.127 cycle of 0.25, no loss of lock. T_V -0.00,
+                                   +0.59, +0.14 % 1500 cycles after the ramp
+Supply 5 % up over 200 us          One hand-over downward (tt and slow). Phase error
+                                   within 0.089 and 0.173 cycle of 0.25, no loss of
+                                   lock. T_V -0.10 and -0.40 %
+20 MHz reference, dead fine bank   Error flag, no lock (band 0 and FAILED, kdco 0)
+Preset at FCW 19.2, 1000 cycles    T_V +0.01, +0.02, -0.01 %
+Tone at FCW 18.0                   -51.9 dBc at 12.30 MHz, -52.7 dBc at 2.15 MHz,
+                                   -48.3 dBc at 9.38 MHz (limit -40 dBc)
+FCW 24.0 at power-up, 14.39        Both refused with the error flag set. Lock at FCW
+in lock (tt)                       18.0 after 8.67 us, 18.08 ppm, no loss of lock
+``kdco`` override 0 in lock (tt)   Refused with the error flag set, ``kdco`` in use
+                                   stays at the estimate (5790), lock held 400 cycles
+FCW 19.0 from a preset at 18.0     Fine code at 255 and 0 by turns, error flag set
+(tt)                               72.9 cycles after the code first reached 255
+``loop_bench``, settled            True phase error within 0.022, 0.007, 0.006 (of
+                                   0.318), 0.010 and 0.024 cycle of the target (45,
+                                   26 at 14.4, 26 at 18.0, 80 and 67.6 ps). Readings
+                                   within 0.040, 0.013, 0.016, 0.044, 0.050 of 0.25
+``loop_bench``, after the step     True phase error within 0.011, 0.009, 0.006, 0.012
+                                   and 0.025 cycle, settled after 126, 100, 158, 123
+                                   and 119 samples (limit 500)
+``period_bench`` at FCW 18.06      -0.10 % after 1000 samples, -0.48 to 0.00 % over
+                                   samples 500 to 1000 (limit 1 %)
+``count_bench``                    Open loop 24 of 320 samples with a count error,
+                                   phi_E within 0.025 cycle of the truth. Closed loop
+                                   20 forced errors, fine code moved at most one code
+=================================  ==================================================
 
-The slow cold start at FCW 14.4 has the least margin, with T_V 0.96 % low
-against 1 % and kdco 2.10 % high against 3 %. A trial with blocks of 64
-samples in the period estimate read the same -0.96 % and added 1.4 us to
-every lock time, so the error is systematic rather than noise, and the
-blocks stay at 32 samples.
+The slow cold starts have the least margin, with kdco 2.12 % high at FCW
+14.4 against 3 % and T_V 0.86 % high at FCW 19.2 against 1 %.
 
-The RTL passes ``verilator --lint-only -Wall --top-module pll_logic
-rtl/*.sv`` with one waiver (bits 23 to 21 of ``reg_wdata``) and one
-lint-off for the unused low bits of the gain difference. ``make build``
-builds the d_cosim library with Verilator. ``yosys -p "read_slang rtl/*.sv
---top pll_logic; synth -top pll_logic; check -assert"`` passes at commit
-6a6f900 (396 s of CPU) and gives 28135 generic cells and no latch, against
-27971 before the load guards and 12741 before the start-up logic. Most of
-the size is the code conversion, the band step scaling and the two trims.
+4.2 Lint and synthesis
+~~~~~~~~~~~~~~~~~~~~~~
 
-5.5 Planted faults
+At commit ae543ee the RTL passes ``verilator --lint-only -Wall --top-module
+pll_logic rtl/*.sv`` with two lint-offs, for bits 23 to 21 of ``reg_wdata``
+and for the unused low bits of the gain difference.
+
+4.3 Planted faults
 ~~~~~~~~~~~~~~~~~~
 
-The faults below are patches that a test or signoff applies to a copy of
-the project.
+The faults are patches that a test or sign-off applies to a copy of the
+project. ``logic_handover_sign`` gives the hand-over's fine-code shift the
+wrong sign, and sign-off's ``[[fault]]`` entry requires it to fail the row
+``logic_bench``. On a copy of commit ae543ee with the patch, ``python3
+tb/run_benches.py`` printed ``failures = 15`` (76.0 s of CPU), because each
+of the five supply ramp cases made 10 to 12 hand-overs, lost lock and let
+the phase error run about 16 cycles. ``loop_integral_sign`` makes the filter
+subtract the integral increment, and ``tests/test_lock_hold.py`` requires
+the tt cold start at FCW 18.0 on the patched copy to assert lock and fail
+the hold judgement.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 40 36
+5 Open items
+------------
 
-   * - Patch
-     - Slip
-     - Caught by
-   * - ``logic_handover_sign``
-     - The hand-over's fine-code shift has the wrong sign, so a step up in
-       band also steps the fine code up
-     - ``[[fault]]`` on the row ``logic_bench``. Every supply ramp case
-       makes 10 to 12 hand-overs, loses lock and returns to the search
-   * - ``loop_integral_sign``
-     - The loop filter subtracts the integral increment
-     - ``tests/test_lock_hold.py``: the tt cold start of ``model_bench``
-       asserts lock at the healthy time and loses it 3.6 us later, so the
-       hold judgement fails
+The pending rows and known limits of the logic are listed below.
 
-On a copy of commit 6a6f900 with ``logic_handover_sign`` applied, ``signoff
-sim signoff/kitdcsynth.toml logic --corner tt`` printed ``failures = 15``
-(57.1 s of CPU) and the row missed.
+* ``logic_setup``, ``logic_hold``, ``logic_route``: the OpenROAD flow script
+  and its bench are not built, so no timing, slack or routed layout exists.
+* ``logic_register_metastability``: the register bench is a zero-delay run,
+  so the synchronisers are checked for protocol at 40 phases but not for
+  metastability.
+* ``logic_rail_count_wrap``: in tracking in normal mode the return to the
+  search after 64 consecutive updates at a rail cannot fire for a target out
+  of the band's reach, since the code swings from rail to rail as in preset
+  mode (Section 2.1). No bench case covers it.
+* ``logic_trim_small_lattice``: where the trims stop (Section 2.5), a drift
+  of the TDC step after calibration is not followed and changes the loop
+  gain.
+* ``spur_window``: the spur row's window lies within the 16 updates of
+  integral hold after a preset (Section 2.3).
+* ``tb/front_end_fits.svh`` dates from commit b00a202, before the chain
+  coupling of the TDC (51.0 ps at tt against the fit's 47.9 ps), the drawn
+  DCO and the third retimer flop, and has not been regenerated. The model's
+  ckr follows the third ckv fall by construction (commit 6496ede).
 
-With ``loop_integral_sign`` the Icarus cold starts assert lock at 8.71,
-8.95 and 8.57 us (tt, slow, fast), as the healthy logic does, and lose it
-at 12.42, 11.44 and 12.00 us of simulated time. On a copy of commit 6a6f900
-with the patch, ``signoff sim signoff/kitdcsynth.toml model --corner tt``
-saw lock rise at 8.795 us and fall at the FCW write at 9.294 us and never
-rise again, so it printed no ``lock_us`` and the row ``lock_time`` had no
-figure (546 s of CPU). The healthy run of the same commit printed
-``lock_us`` 8.794, with lock cleared by the write at 9.295 us and asserted
-again at 10.874 us (480 s of CPU).
+6 Failures and fixes
+--------------------
 
-6 Design failures
------------------
+Each entry gives a failure met in design, its cause and its fix.
 
-6.1 Count repair kept a stale prediction
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Count repair kept a stale offset
+   The repair compared the first sample with an error of zero. It starts
+   from the first real sample and acts on steps of 0.5 to 1.5 cycles.
 
-The first ``count_bench`` run showed phi_E one cycle away from the true phase
-for the whole run. The repair compared the first sample after reset with a
-previous phase error of zero and then held the offset. The repair now starts
-from the first real sample, and acts only on steps between half a cycle and
-one and a half cycles.
+Bench DCO stuck at its band frequency
+   Icarus 13 read ``$isunknown`` of a concatenation as unknown. The bench
+   tests the reduction XOR against ``1'bx``.
 
-6.2 Bench DCO stuck at its band frequency
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Limit cycle at an integer FCW
+   A half-step near-zone error gave -39.7 dBc (tt) and -37.7 dBc (slow) on
+   commit d3d78e4 (scratch tone case, log not kept). The error is 1/16 of a
+   step, passed on by the sigma-delta code (commit ff40f50).
 
-The first closed loop ran 3000 ppm low. The bench DCO tested its codes with
-``$isunknown`` on a concatenation, which Icarus 13 reported as unknown for
-known codes. The bench now tests the reduction XOR against ``1'bx``.
+Period estimate biased in lock
+   Averaging T_H and T_L on a fixed lattice in tracking read -1.33 % in
+   ``period_bench`` (commit d3d78e4). The period is measured in the gain
+   estimate only, and tracking trims 1/T_V (commit ff40f50).
 
-6.3 Limit cycle at integer FCW
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Period at a fixed code biased by the lattice
+   At a held code FCW 19.2 swept the phase slowly and T_V read +5.15 %. The
+   code jumps at random between two codes (commit ff40f50).
 
-At FCW 18.0 the TDC reading stands still, and a reading next to the lock
-point was given to the filter as half a TDC step. That kick set up a limit
-cycle. The tone case of ``model_bench`` on the logic of commit d3d78e4 (with
-the same front end, run from a scratch copy of the bench) read -39.7 dBc at
-6.15 MHz at tt, -37.7 dBc at 7.62 MHz at slow and -46.0 dBc at fast, against
--40 dBc. The near-zone error is now 1/16 of a step, a tenth of a fine code,
-which reaches the DCO through the filter's sigma-delta code, and the same
-case reads -51.7, -52.5 and -48.5 dBc.
+Trim biased at a small lattice
+   Trimming at every fraction read T_V +3.22 % at FCW 19.2 and -2.28 % at
+   14.4. The trims stop near k/m for m up to 8 (commit ff40f50).
 
-6.4 Period estimate biased in lock
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Trim stalled on a wrong preset high time
+   Edges past the chain used a preset T_H 9 % short, and the 1/T_V trim
+   stalled 5 % low. The decoder's T_H is trimmed (commit fbbee98).
 
-The first period estimate averaged T_H and T_L in tracking whenever the FCW
-fraction lay 1/64 or more from an integer. In lock the reference edge then
-visits a fixed lattice of DCO phases, and quantisation biased the averages.
-``period_bench`` read -1.33 % at FCW 18.06 (-1.71 % at worst). The
-preset-period case of ``model_bench`` on the logic of commit d3d78e4 moved a
-correct preset at FCW 19.2 by +4.57 % at slow in 1000 cycles (+0.91 % at tt,
--0.32 % at fast). The period is now measured only in the gain estimate, and
-tracking trims 1/T_V (section 4.6). The same cases read -0.10 % and +0.02 %.
+Code conversion read a stale gain
+   Icarus kept the prior gain of a module-level read. The gain is an
+   argument (commit b00a202).
 
-6.5 Period at a fixed code biased by the lattice
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Hand-over landed off the lock code
+   The next band's higher gain put the hand-over 13 codes off at slow. The
+   step is scaled by f^2 / (f_low f_high) (commit fbbee98).
 
-The first gain estimate measured the period with the code held 32 codes
-below the prediction. At FCW 19.2 that code ran the DCO at about 19.02
-reference cycles, so the phase swept slowly and T_V came out +5.15 % high
-on the first front-end model. The code now jumps at random between the two
-codes on every cycle, and the cold-start cases read T_V within 1 % at every
-corner.
+Gain estimate moved by count errors
+   A count one cycle apart from the TDC's edge order moved K_DCO by up to a
+   quarter. The windows sum the repaired phase step (commit 52f9eb7).
 
-6.6 Trim biased at a small lattice
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Rail count cleared by the phase wrap
+   In preset mode the code swings from rail to rail, so a consecutive count
+   never reached 64. It restarts only while lock is asserted (commit
+   6a6f900).
 
-With the trim running at every fractional FCW, the cold start at FCW 19.2
-read T_V +3.22 % and at FCW 14.4 -2.28 %, both on five-point lattices. The
-fixed quantisation errors of the few readings correlate with the rise delay,
-and the trim settles where they cancel, not at the true period. The trim now
-stops at fractions within 1/64 of k/m for m up to 8. At those FCWs, as at an
-integer FCW, a drift of the TDC step after calibration is not followed and
-only the loop gain drifts.
+Loop bench judged the quantised reading
+   ``loop_slow_900`` missed 0.05 cycle on the reading while the DCO held
+   0.028 cycle. The bench judges the true phase error (commit 3127233).
 
-6.7 Trim stalled on a wrong preset high time
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``loop_fast_900`` presets T_H and T_L 9 % under the truth (26 ps, 55 %
-duty). At FCW 18.06 the 1/T_V trim stalled about 5 % low and the phase error
-stayed 0.045 cycle from the lock point, because rising edges past the chain
-were still placed with the preset T_H. The decoder's T_H is now trimmed
-(section 4.6), and the run reads 0.019 cycle.
-
-6.8 Code conversion read a stale gain
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The predicted lock code and the band step were computed by a function that
-read ``inverse_gain`` from the module rather than as an argument. Icarus
-re-evaluated the continuous assignments only when their arguments changed,
-so both used the prior gain (a band step of 199 codes in place of 165 at
-slow). The gain is now an argument.
-
-6.9 Hand-over landed off the lock code
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the band step taken as the step in MHz over the gain at the lock code,
-the hand-over at code 240 landed about 13 codes off at slow, where the next
-band's gain is 13 % higher, and the phase error peaked 0.54 cycle from the
-lock point. With the f^2 scaling of section 4.4 it peaks at 0.11 cycle. The
-supply ramp also read a steady lag of about 0.3 cycle when it ran over
-40 us, which is the type-II loop's error for a frequency ramp. The case now
-ramps over 200 us.
-
-6.10 Bench cases corrected
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The 20 MHz case was first run at FCW 18.0. At slow, band 1 reaches 360 MHz
-and the loop locked there, which is correct, so the case runs at FCW 14.4
-(288 MHz), below band 0 at every corner, and now also checks that the search
-ends at band 0. Without the wrap count the search ended at band 20 to 22.
-
-Host writes made right after ``rst_n`` rose were lost behind the new reset
-synchroniser, and two loads inside the release count cancelled. The register
-host now waits for three ``reg_clk`` edges, and the preset cases wait for
-the release.
-
-The loop bench held the logic's own reading within 0.05 cycle of 0.25.
-That reading moves in TDC steps (0.061 cycle at 67.6 ps), so
-``loop_slow_900`` failed three checks (0.050 at FCW 18.0, 0.055 at 18.06,
-settling after 821 samples against 500, the last one quantised excursion)
-while the model's DCO held the lock point within 0.028 cycle from sample
-500. The bench now judges the true phase error (section 5.3) against the
-same 0.05 cycle, and the run passes with 0.023 and 0.028 cycle.
-
-``loop_slow_960`` stepped from 19.2 to 19.26, which the FCW guard now
-refuses, so it steps to 19.14.
-
-In Icarus 13 a ``fork`` in the model bench's initial block, and later a
-second process waiting on ``h.lock``, left the lock watch blind, so every
-lock time read -1 us and the cold starts failed. The waits now run as tasks
-and one process watches ``lock``.
-
-6.11 Rail count cleared by the phase wrap
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first preset-mode rail check counted consecutive updates at a rail, as
-normal mode does. With a target out of the preset band's reach the phase
-error wraps through 32 cycles and the proportional path swings the code
-from 255 to 0 and back about every 50 updates, so the count never reached
-64 and the flag stayed low. In preset mode the count now restarts only
-while lock is asserted.
+Bench cases corrected
+   The 20 MHz case runs at FCW 14.4, because at 18.0 it locked correctly in
+   band 1 at slow. The host waits three ``reg_clk`` edges after ``rst_n``.
+   A supply ramp over 40 us left the type-II lag of 0.3 cycle, so the ramps
+   last 200 us. Icarus 13 left the lock watch blind behind a ``fork``, so
+   the waits are tasks and one process watches ``lock``.

@@ -18,10 +18,31 @@ gives a loop latency of 1.5 reference cycles from the sampling edge. The
 phase error follows the thesis "Time-to-Digital Converter (TDC) for WiMAX
 ADPLL in State-of-The-Art 40-nm CMOS", Section 3-5, with the TDC output
 normalised to the DCO period measured from the spacing of the rising and
-falling edges in one TDC word (Equations 3-6 and 3-7). The modules of
-``rtl/`` are named after the parts of Section 2, with ``serial_reciprocal.sv``
-as the shared divider and ``reset_release.sv`` holding the core in reset
-for 64 ckr cycles after ``rst_n`` rises.
+falling edges in one TDC word (Equations 3-6 and 3-7). The modules are
+listed below.
+
+=========================  ======================================================
+Module                     Function
+=========================  ======================================================
+``pll_logic.sv``           Top level, sample capture, trim conditions
+``reset_release.sv``       Holds the core in reset for 64 ckr cycles after
+                           ``rst_n`` rises
+``register_block.sv``      Shadows, read port, load synchroniser, range guards,
+                           active registers
+``tdc_decoder.sv``         Polarity, bubble removal, newest rising and falling edge
+``period_estimate.sv``     T_H and T_L, reciprocal of T_V, trims of 1/T_V and T_H
+``serial_reciprocal.sv``   Restoring divider of a power of two, four quotient bits
+                           a cycle
+``frequency_meter.sv``     DCO cycles a reference cycle over 16 or 32 cycles
+``band_search.sv``         Binary search over 32 bands, then the nearer neighbour
+``gain_estimate.sv``       Period at a random code, K_DCO from two codes 64 apart
+``phase_detector.sv``      Reference accumulator, variable phase, count repair,
+                           alignment, near-zone error
+``loop_filter.sv``         Proportional-integral filter, sigma-delta code
+                           fraction, base shift of a hand-over
+``lock_detector.sv``       Lock, loss of lock, hold-off after an FCW write
+``sequencer.sv``           States, lock code prediction, error flag, hand-over
+=========================  ======================================================
 
 1.1 Ports
 ~~~~~~~~~
@@ -264,7 +285,10 @@ starts whose lock does not hold, and ``unknown_outputs = N`` from
 (which also gates the model bench's ``lock_us``) requires lock to stay high
 from its first rise to the end, at least 5 us later. ``tests/test_logic.py``
 runs each case as one test. The benches with a front end share
-``logic_harness.sv``. The benches are listed below.
+``logic_harness.sv``. ``make integer-spurs`` runs ``tb/integer_spurs.py``
+on ``integer_spur_bench.sv`` outside CI, and the closed-loop bench note
+gives its tones (Section 3.4). The benches of ``tb/run_benches.py`` are
+listed below.
 
 ==================  ========================================================
 Bench               Checks
@@ -342,12 +366,12 @@ FCW 18.0, whose preset period is 9 % short and is not trimmed there.
 4.1 Logic benches
 ~~~~~~~~~~~~~~~~~
 
-The figures below are the check lines of all 49 runs of
-``tb/run_benches.py`` at commit ae543ee, as its ``run_bench`` collects them
-(66.7 s of CPU). No check failed, every run was complete, and each of the
-nine cold starts held lock to the end of its run. The rows ``logic_bench`` and ``logic_reset`` are in the
-README's results table. Lock times run from the rise of ``rst_n``, or from
-the FCW write, to ``lock``.
+The figures below are the check lines of the 49 runs of
+``tb/run_benches.py`` on commit ae543ee, as its ``run_bench`` collects them
+(75.2 s of CPU). No check failed, every run was complete, and each of the
+nine cold starts held lock to the end of its run. The rows ``logic_bench``
+and ``logic_reset`` are in the README's results table. Lock times run from
+the rise of ``rst_n``, or from the FCW write, to ``lock``.
 
 =================================  ==================================================
 Case                               Result (tt, slow, fast)
@@ -396,6 +420,10 @@ FCW 19.0 from a preset at 18.0     Fine code at 255 and 0 by turns, error flag s
 ``count_bench``                    Open loop 24 of 320 samples with a count error,
                                    phi_E within 0.025 cycle of the truth. Closed loop
                                    20 forced errors, fine code moved at most one code
+``register_bench``                 FCW 943717, 1258292 and 24.0 refused, 943718 and
+                                   1258291 taken. ``kdco`` 0 and 1048 refused in use,
+                                   1049 taken, 0 taken as the prior. Each refusal kept
+                                   the active registers and set the error flag
 =================================  ==================================================
 
 The slow cold starts have the least margin, with kdco 2.12 % high at FCW
@@ -411,53 +439,63 @@ and for the unused low bits of the gain difference.
 4.3 Planted faults
 ~~~~~~~~~~~~~~~~~~
 
-The faults are patches that a test or sign-off applies to a copy of the
-project. ``logic_handover_sign`` gives the hand-over's fine-code shift the
-wrong sign, and sign-off's ``[[fault]]`` entry requires it to fail the row
+Two planted faults concern the logic (planted faults note, Section 1).
+``logic_handover_sign`` gives the hand-over's fine-code shift the wrong
+sign, and sign-off's ``[[fault]]`` entry requires it to fail the row
 ``logic_bench``. On a copy of commit ae543ee with the patch, ``python3
-tb/run_benches.py`` printed ``failures = 15`` (76.0 s of CPU), because each
-of the five supply ramp cases made 10 to 12 hand-overs, lost lock and let
-the phase error run about 16 cycles. ``loop_integral_sign`` makes the filter
-subtract the integral increment, and ``tests/test_lock_hold.py`` requires
-the tt cold start at FCW 18.0 on the patched copy to assert lock and fail
-the hold judgement.
+tb/run_benches.py`` printed ``failures = 15`` (70.9 s of CPU). Each of the
+five supply ramp cases made 10 to 12 hand-overs, lost lock once and let the
+phase error run about 16 cycles from the lock point.
+
+``loop_integral_sign`` makes the filter subtract the integral increment,
+and ``tests/test_lock_hold.py`` requires the tt cold start at FCW 18.0 on
+the patched copy to assert lock and fail the hold judgement. On a copy of
+commit ae543ee with the patch, all nine cold starts of ``model_bench``
+asserted lock at the times of Section 4.1 and lost it 2.5 to 4.1 us later,
+so a lock time alone does not tell the fault from the design.
 
 5 Open items
 ------------
 
-The pending rows and known limits of the logic are listed below.
+The items of ``signoff/pending`` that bear on the logic, and one known
+limit of its benches, are listed below.
 
-* ``logic_setup``, ``logic_hold``, ``logic_route``: the OpenROAD flow script
-  and its bench are not built, so no timing, slack or routed layout exists.
-* ``logic_register_metastability``: the register bench is a zero-delay run,
+* ``logic_setup``, ``logic_hold`` and ``logic_route``. The OpenROAD flow
+  script and its bench are not built, so no timing, slack or routed layout
+  exists.
+* ``logic_register_metastability``. The register bench is a zero-delay run,
   so the synchronisers are checked for protocol at 40 phases but not for
   metastability.
-* ``logic_rail_count_wrap``: in tracking in normal mode the return to the
+* ``logic_rail_count_wrap``. In tracking in normal mode the return to the
   search after 64 consecutive updates at a rail cannot fire for a target out
   of the band's reach, since the code swings from rail to rail as in preset
   mode (Section 2.1). No bench case covers it.
-* ``logic_trim_small_lattice``: where the trims stop (Section 2.5), a drift
+* ``logic_trim_small_lattice``. Where the trims stop (Section 2.5), a drift
   of the TDC step after calibration is not followed and changes the loop
   gain.
-* ``spur_window``: the spur row's window lies within the 16 updates of
+* ``spur_window``. The spur row's window lies within the 16 updates of
   integral hold after a preset (Section 2.3).
-* ``tb/front_end_fits.svh`` dates from commit b00a202, before the chain
-  coupling of the TDC (51.0 ps at tt against the fit's 47.9 ps), the drawn
-  DCO and the third retimer flop, and has not been regenerated. The model's
-  ckr follows the third ckv fall by construction (commit 6496ede).
+* ``tb/front_end_fits.svh`` dates from commit b00a202 and has not been
+  regenerated. Its TDC step of 47.9 ps at tt predates the chain coupling
+  (TDC note, Section 3.1), and its DCO and retimer fits predate the drawn
+  DCO and the third retimer flop. The model's ckr follows the third ckv
+  fall by construction (commit 6496ede).
 
 6 Failures and fixes
 --------------------
 
-Each entry gives a failure met in design, its cause and its fix.
+Each entry gives a failure met in design, its cause and its fix. The runs
+that showed the failures were made while each fix was written, and their
+logs are not in the repository.
 
 Count repair kept a stale offset
    The repair compared the first sample with an error of zero. It starts
-   from the first real sample and acts on steps of 0.5 to 1.5 cycles.
+   from the first real sample and acts on steps of 0.5 to 1.5 cycles
+   (first-cut logic, commit 2a194bd).
 
 Bench DCO stuck at its band frequency
    Icarus 13 read ``$isunknown`` of a concatenation as unknown. The bench
-   tests the reduction XOR against ``1'bx``.
+   tests the reduction XOR against ``1'bx`` (commit 2a194bd).
 
 Limit cycle at an integer FCW
    A half-step near-zone error gave -39.7 dBc (tt) and -37.7 dBc (slow) on
@@ -502,10 +540,11 @@ Loop bench judged the quantised reading
    ``loop_slow_900`` missed 0.05 cycle on the reading while the DCO held
    0.028 cycle. The bench judges the true phase error (commit 3127233).
 
-
 Bench cases corrected
-   The 20 MHz case runs at FCW 14.4, because at 18.0 it locked correctly in
-   band 1 at slow. The host waits three ``reg_clk`` edges after ``rst_n``.
-   A supply ramp over 40 us left the type-II lag of 0.3 cycle, so the ramps
-   last 200 us. Icarus 13 left the lock watch blind behind a ``fork``, so
-   the waits are tasks and one process watches ``lock``.
+   At FCW 18.0 the 20 MHz case locked correctly in band 1 at slow, so it
+   runs at FCW 14.4 (commit d65d24d). Writes right after ``rst_n`` were lost
+   behind the reset synchroniser, so the host waits three ``reg_clk`` edges
+   (commit b00a202). A supply ramp over 40 us left the type-II lag of
+   0.3 cycle, so the ramps last 200 us (commit b00a202). Icarus 13 left the
+   lock watch blind behind a ``fork``, so the waits are tasks and one
+   process watches ``lock`` (commit 6a6f900).

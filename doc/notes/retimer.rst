@@ -20,11 +20,11 @@ three flops are the same cell, since a late ``xsync`` output lands on the
 master of ``xhold``.
 
 ckr rises about 286 ps after the ckv falling edge at tt and 406 ps at slow
-(figures carried from the note of commit 25c0a30, which names no run), close
-to the counter's own delay, so the counter changes about half a DCO period
+(a run not recorded in the repository), close to the counter's own delay
+from the ckv rising edge, so the counter changes about half a DCO period
 away from the ckr edge. ``cnt`` then holds the rising edges up to the third
 ckv fall after fref, and the phase detector takes
-``count - (falling_newer ? 3 : 2)`` as the edges before fref (PLL logic,
+``cnt - (falling_newer ? 3 : 2)`` as the edges before fref (PLL logic note,
 Section 2.3). The ports are listed below.
 
 ==================  ======  ================================================
@@ -89,14 +89,15 @@ million parts in years, the lower of the bench's two passes.
 gives the rows ``retimer_errors``, ``retimer_resolve`` and ``retimer_mtbf``.
 It clocks the retimer at 960 MHz from a pulse source through 100 ohm and a
 kit inverter and feeds one reference edge through another. ckr carries
-30 fF and the counter's two clock input stages, which stand in for the
-counter. Each run lasts 8.6 ns at a step of at most 5 ps, with the reference
-at a chosen lead on the fourth ckv fall, passed as whole picoseconds and a
-remainder so that the lead is set well under 1 fs. The first pass, at the
-corner's temperature, makes about 120 runs (sweep, bisections of the
-boundary to 1 fs and of the window edges, steps through the window, and 17
-fit runs 1 fs to 10 ps ahead of the boundary). The second pass repeats the
-boundary and fit runs at -40 C. The deck's comments give the order.
+30 fF, and a kit inverter on ckr and another on ckv stand in for the
+counter's clock inputs. Each run lasts 8.6 ns at a step of at most 5 ps, with the
+reference at a chosen lead on the fourth ckv fall, passed as whole
+picoseconds and a remainder so that the lead is set well under 1 fs. The
+first pass, at the corner's temperature, makes about 120 runs (sweep,
+bisections of the boundary to 1 fs and of the window edges, steps through
+the window, and 17 fit runs 1 fs to 10 ps ahead of the boundary). The second
+pass repeats the boundary and fit runs at -40 C. The deck's comments give
+the order.
 
 The sync delay runs from the ckv fall at the port to the output's last
 crossing of vdd/2. ``fit_resolution`` fits tau and T0 over the runs 10 fs
@@ -155,50 +156,57 @@ slow. It is about 52 ps from 0.3 to 10 ps and 30 to 45 ps closer in (80 to
 master opens. The fit range passes the test of Section 3 at both
 temperatures, and the MTBF rests on extrapolating it.
 
-The loop bench's transistor run has the transistor retimer and counter feed
-the logic and ends the bench with an error on any count error
-(``model/loop.py``). Its rows are met at tt, slow and fast in the
-clean-clone CI run of commit 6adf58a, which had the three-flop retimer.
+In the loop bench's transistor run the retimer and counter cells feed the
+logic, and a wrong count ends the bench with no figure (closed-loop bench
+note, Section 1.3). The bench gave its figures at tt, slow and fast in the
+clean-clone CI run of commit 6adf58a, so the three-flop retimer counted
+right at every corner there.
 
 5 Open items
 ------------
 
-The open items of the retimer are listed below.
+The items of ``signoff/pending`` that bear on the retimer are listed below.
 
-* ``retimer_mtbf`` (pending): met at fast only, and missed at slow and
-  -40 C by about ten orders of magnitude. tau is 44 to 47 ps at slow against
-  the 30 ps that the third flop was planned for, and the second stage gains
-  only about exp(13) in place of exp(30), because ``xhold``'s own delay
-  comes out of its period. Five attempts, listed below, were not kept. From
-  the fit at slow and -40 C each further flop of this kind adds 590 ps to
-  t_r, a factor of about 3e5, so two more flops would give about 80 years
-  for the fleet. That is a projection from the fit, not simulated.
-* ``crossings`` (pending): the corner crossings of
-  ``benches/crossings.toml`` were run on the two-flop design and not again.
-* ``tdc_model_offset`` (pending): the behavioural retimer takes the fitted
-  delay for each of its three flops, and its decision instant is not fitted.
+* ``retimer_mtbf``. The row is met at fast only and misses at tt and slow
+  (Section 4), at slow by about ten orders of magnitude. tau is 44 to 47 ps
+  at slow against the 30 ps that the third flop was planned for, and the
+  second stage gains only about exp(13) in place of exp(30), because
+  ``xhold``'s own delay comes out of its period. The five attempts of
+  Section 5.1 did not bring tau down, and none was kept.
+* ``crossings``. The corner crossings of ``benches/crossings.toml`` were
+  run on the two-flop design and not again.
+* ``tdc_model_offset``. The behavioural retimer gives each of its three
+  flops the fitted delay, and its decision instant is not fitted.
 
-The attempts were scratch runs of the bench's bisection and fit runs alone
-at slow, with t_dec set to 70 ps (logs not kept), listed below against the
-cell as it stands in the same runs.
+5.1 Attempts at the MTBF
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========================================================  ========  ==============
-Cell, time step                                            tau at    Fleet MTBF
-                                                           -40 C     (years)
-=========================================================  ========  ==============
-As it stands, 20 ps (commit 926e062)                       46.6 ps   6.2e-10
-Slave keeper as the master's (0.9/0.6 um), 20 ps           58.9 ps   1.2e-11
-Same, and slave inverter 1.2/0.8 um, 20 ps                 51.6 ps   4.1e-11
-As it stands, 5 ps (commit 314fa5a)                        46.5 ps   6.0e-10
-Master keeper 1.8/1.2 um, 5 ps                             47.6 ps   1.6e-10
-Same, and master inverter 2.4/1.6 um, 5 ps                 45.2 ps   2.9e-10
-The TDC's sense-amplifier flop as ``xsync``, 5 ps          no fit    none
-=========================================================  ========  ==============
+Each attempt changed the cell in a scratch copy and ran the bench's
+bisection and fit runs alone at slow and at -40 C, with t_dec set to 70 ps
+(logs not kept). The attempts are listed below against the cell as it
+stands in the same runs, with the commit of the bench that they ran and its
+time step.
+
+==========================================  =======  ====  ==========  ==========
+Cell                                        Bench    Step  tau at      Fleet MTBF
+                                            commit   ps    -40 C (ps)  (years)
+==========================================  =======  ====  ==========  ==========
+As it stands                                926e062  20    46.6        6.2e-10
+Slave keeper as the master's (0.9/0.6 um)   926e062  20    58.9        1.2e-11
+Same, and slave inverter 1.2/0.8 um         926e062  20    51.6        4.1e-11
+As it stands                                314fa5a  5     46.5        6.0e-10
+Master keeper 1.8/1.2 um                    314fa5a  5     47.6        1.6e-10
+Same, and master inverter 2.4/1.6 um        314fa5a  5     45.2        2.9e-10
+The TDC's sense-amplifier flop as xsync     314fa5a  5     no fit      none
+==========================================  =======  ====  ==========  ==========
 
 The sense-amplifier flop, fed with the reference and its inverse, had a
 nominal delay of 366 ps and 912 ps at a lead of 1 fs (861 ps for the cell),
 and its fit range failed the test of Section 3. Within the present flop tau
-stays at 45 to 60 ps at -40 C, while three flops need about 30 ps.
+stays at 45 to 60 ps at -40 C, while three flops need about 30 ps. From the
+fit at slow and -40 C each further flop of this kind adds 590 ps to t_r, a
+factor of about 3e5, so two more flops would give about 80 years for the
+fleet. That figure is a projection from the fit and was not simulated.
 
 6 Failures and fixes
 --------------------
@@ -207,17 +215,18 @@ Each entry gives a failure met in design, its cause and its fix.
 
 Slow sync flop in the first cut
    A 0.6/0.4 um master inverter, a 0.45/0.3 um keeper and three clock
-   inverters gave 446 ps at tt and 722 ps at slow. The master loop was
-   widened and each phase passes one or two inverters (388 and 692 ps).
+   inverters made the flop slow to resolve. The master loop was widened and
+   each clock phase passes one or two inverters, before the first commit
+   (first-cut cell, commit 2a194bd).
 
 Sweep too slow with the counter as load
-   A run with the whole counter on ckr took about 20 s. The counter's clock
-   input stages stand in for it.
+   A run with the whole counter on ckr took about 20 s. Kit inverters stand
+   in for the counter's clock inputs (commit 2a194bd).
 
 Bisection stopped at 10 fs
    ngspice puts six digits of a vector into a command, 10 fs at a 3.6 ns
-   arrival. The arrival is split into picoseconds and a remainder (commit
-   926e062).
+   arrival. The arrival is passed as whole picoseconds and a remainder
+   (commit 926e062).
 
 Boundary and fit unsettled at a 20 ps step
    The boundary moved 0.57 ps and the tt delay was not monotonic below
@@ -226,6 +235,6 @@ Boundary and fit unsettled at a 20 ps step
 
 MTBF of two flops
    Two flops gave the first alone a DCO period to resolve, about 10 s of
-   MTBF at a tau of 30 ps by the architecture's estimate (Section 3). A
-   third flop gives ckr one ckv period later (commit 6496ede), and the row
-   is still missed (Section 5).
+   MTBF at a tau of 30 ps by the estimate of "kitdcsynth architecture"
+   (Section 3). A third flop gives ckr one ckv period later (commit
+   6496ede), and the row is still missed (Section 5).

@@ -56,7 +56,7 @@ sizes are listed below.
 ==================  ========  ========  =============================================
 Device              nMOS W    pMOS W    Reason
 ==================  ========  ========  =============================================
-Delay inverter      0.55 um   0.80 um   About 51 ps step at tt into one tap load
+Delay inverter      0.55 um   0.80 um   Sets the step (Section 3.1) into one tap load
                                         (next inverter, one sampler input, two
                                         coupling inverters, 10 um of wire)
 Chain coupling      0.15 um   0.22 um   About a quarter of a delay inverter
@@ -235,66 +235,72 @@ edges predict 3941 of 3960 bits, and each of the other 19 lies within
 27), because its widths are whole ramp steps of 1/4 LSB and its INL gathers
 those errors. The ramp is the cross-check of the method, and the
 signed-off figures are the timing ones. q settled within 652 ps of fref in
-the median conversion and 1237 ps at worst, 6 of 99 past 1 ns.
+the median conversion and 1237 ps at worst, and 6 of the 99 conversions
+took over 1 ns.
 
-The code-density deck of commit c5e3f3f, whose cell is the present one,
-read a power of 1.08 mW at tt with ckv at 900 MHz and fref at 50 MHz (0.95
-at slow, 1.24 mW at fast), against the TDC's 1.5 mW in the architecture's
-power budget (Section 6). The present bench does not read power, and the
-row ``power`` covers the whole PLL.
+The power was last read on the same cell by the code-density deck of
+commit c5e3f3f, as the idle power with ckv at 900 MHz plus the energy of one
+conversion at a 50 MHz reference. It read 1.08 mW at tt (``make tdc``),
+0.95 mW at slow and 1.24 mW at fast (plain ngspice under the corner header
+that signoff writes), against the TDC's 1.5 mW in the power budget of
+"kitdcsynth architecture" (Section 6). The present bench does not read
+power, and the row ``power`` covers the whole PLL.
 
 4 Open items
 ------------
 
-The open items that bear on the TDC are listed below.
+The items of ``signoff/pending`` that bear on the TDC are listed below.
 
-* ``tdc_q_settling`` (pending): with a static input within about 10 mV of a
+* ``tdc_q_settling``. With a static input within about 10 mV of a
   sampler's offset, q settled up to 1.76 ns after fref at tt (sample 1) and
-  2.17 ns at slow (``q_settle_ps``, commit 43faabd), and with the chain's
-  own inputs in the ramp 6 of 99 conversions took over 1 ns (Section 3.3).
-  q is not always valid 1 ns after fref, as the plan assumed, but it is
-  decided well before the ckr fall that captures it.
-* ``loop_tone`` (pending): the integer-FCW limit cycle grows with the TDC
-  step, which the coupling lengthened at slow. The uncoupled cell read
-  -43.1 dBc at slow with a 61.5 ps step (``loop --corner slow``, commit
-  f40f0ae).
-* ``tdc_model_offset`` (pending): the behavioural TDC samples at a fitted
-  instant, good to about half a step (model note, Section 3.1).
-* The ramp ran at tt and sample 1 only.
+  2.17 ns at slow (``q_settle_ps`` of the runs of Section 3.1), and with
+  the chain's own inputs 6 of the ramp's 99 conversions took over 1 ns
+  (Section 3.3). q is therefore not always valid 1 ns after the reference
+  edge, as the architecture's TDC entry gives ("kitdcsynth architecture",
+  Section 3), but it is decided well before the ckr fall that captures it.
+* ``loop_tone``. The integer-FCW limit cycle grows with the TDC step, which
+  the coupling lengthened at slow, and the row misses at slow. The
+  uncoupled cell read -43.1 dBc there with a 61.5 ps step (``signoff sim
+  signoff/kitdcsynth.toml loop --corner slow``, commit f40f0ae).
+* ``tdc_model_offset``. The behavioural TDC samples at a fitted instant,
+  good to about half a step (behavioural loop model note, Section 3.1).
+* The ramp of Section 3.3 ran at tt and mismatch sample 1 only.
 
 5 Failures and fixes
 --------------------
 
-Each entry gives a failure met in design, its cause and its fix.
+Each entry gives a failure met in design, its cause and its fix. The first
+three were met before the first commit, and the first-cut cell (commit
+2a194bd) holds their fixes.
 
-Step 62 ps at tt in the first cut
+Step 62 ps at tt
    Minimum inverters drove two sampler inputs and wire. The inverter is
    0.55/0.80 um and the sampler input narrower.
 
 Steps 5 to 15 ps longer after the fref edge
-   The sampler inputs load the taps more while evaluating. The step is read
-   with fref low, when the taps are sampled.
+   The sampler inputs load the taps more while they evaluate. The step is
+   read with fref low, when the taps are sampled.
 
 Sampler clock 270 ps after fref, q late at ss
-   The clock drivers were too small for their wires. Root 3/6 um, leaves
-   4/8 um.
+   The clock drivers were too small for their wires. The root is 3/6 um and
+   the leaves 4/8 um.
 
 Code steps alternating long and short by nearly 1 LSB
-   In the adjacent-tap design, adjacent taps of one chain crossed near 0.2
-   or 1.0 V by turns and low crossings were decided 33 to 70 ps late. Two
-   matched chains, sampler k comparing tap k of each (commit 8843e80).
+   Adjacent taps of one chain crossed near 0.2 or 1.0 V by turns, and the
+   low crossings were decided 33 to 70 ps late. Two matched chains, with
+   sampler k comparing tap k of each (commit 8843e80).
 
 Split skew of -10 and +2 ps by edge direction
-   A 0.4/0.6 um pass gate rose and fell unlike the inverter. Pass gate
-   0.3/0.9 um.
+   A 0.4/0.6 um pass gate rose and fell unlike the split inverter. The pass
+   gate is 0.3/0.9 um (commit 8843e80).
 
 q lost at ss, 125 C at 900 MHz conversions
-   sb stayed near 0.35 V and a 0.45 um NAND pull-up could not set q before
-   precharge. NAND pull-up 1.2 um.
+   sb stayed near 0.35 V, and a 0.45 um NAND pull-up could not set q before
+   precharge. The pull-up is 1.2 um (commit 8843e80).
 
 First conversions decided late at ss, 125 C
    The amplifier's internal nodes kept charge from the last decision. They
-   are precharged with the outputs.
+   are precharged with the outputs (commit 8843e80).
 
 DNL -0.63 LSB in mismatch sample 4
    Four of ten samples exceeded 0.5 LSB as the chains drifted apart. The
@@ -304,22 +310,25 @@ Coupling taken out twice
    The model's chain fit could not hold the coupled 2.9 ns span at slow
    (commit be25c2b), and KLU found no operating point for the transistor
    loop deck at tt and slow (clean-clone CI run of commit bac95ba). The fit
-   takes edges that reach tap 40 3.5 ns before its end (commit 67c8575),
-   the loop deck starts KLU from the Sparse operating point (loop note,
-   Section 1.2), and the coupling is back (commit 44f6467).
+   takes only ckv edges that reach tap 40 before its run ends (commit
+   67c8575), and the loop deck starts KLU from the operating point that
+   Sparse finds (closed-loop bench note, Section 1.7), which put the
+   coupling back (commit 44f6467).
 
 Code-density ramp at 900 MHz
    The amplifier had 0.56 ns to precharge and decide, the 10 ps step limit
-   did not resolve the 5.3 ps ramp step (DNL read one step low), and a run
-   took up to 1314 s. Bin edges come from timing (commit 43faabd), and the
-   ramp runs at 50 MHz outside CI (commits ba588af and 785f730).
+   did not resolve the 5.3 ps ramp step, so DNL read one step low, and a run
+   took up to 1314 s of CPU. Bin edges come from timing (commit 43faabd),
+   and the ramp runs at 50 MHz outside CI (commits ba588af and 785f730).
 
 Duplicate time rows in a ramp file
-   wrdata writes 8 digits by default. ``set numdgt=14`` precedes it.
+   wrdata writes 8 digits by default. ``set numdgt=14`` precedes it (commit
+   8843e80).
 
 Behavioural clock sources stopped at the first step
-   KLU with B sources failed with "timestep too small". Pulse sources
-   squared up by kit inverters drive the clocks.
+   KLU failed with B sources ("timestep too small"). Plain sources squared
+   up by kit inverters drive the clocks (commit 824f736, pulse sources since
+   commit 43faabd).
 
 q near mid-supply 1 ns after fref in the sampler run
    A static input near the offset leaves the amplifier a small difference.
@@ -327,5 +336,5 @@ q near mid-supply 1 ns after fref in the sampler run
    43faabd, open item ``tdc_q_settling``).
 
 ``make tdc-ramp`` found no kit models
-   The kit's ``.spiceinit`` reads ``$PDK``, which named another kit. ngspice
-   runs with ``PDK=ihp-sg13g2`` (commit 9c3adb3).
+   The kit's ``.spiceinit`` reads ``$PDK``, which named another kit.
+   ngspice runs with ``PDK=ihp-sg13g2`` (commit 9c3adb3).

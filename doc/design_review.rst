@@ -109,11 +109,13 @@ run named *pending* has not been built yet and stands in ``signoff/pending``.
    * - R10
      - A random code-density TDC bench needs hours a run.
      - serious
-     - Deterministic ramp of the reference against the DCO.
-     - The code-density ramp of ``tdc_transfer`` (rows ``tdc_dnl``,
-       ``tdc_inl`` and their corner rows). A ramp run costs 842 to 1682 s
-       of CPU against the 8 minutes planned (commit c5e3f3f), so its CPU
-       budget stands open in ``signoff/pending`` (``tdc_cpu_budget``).
+     - Bin edges from timing: a chain run gives each tap's crossing of
+       its sampler's offset and a sampler run gives the offsets (commit
+       43faabd). A deterministic code-density ramp at 50 MHz checks the
+       method outside CI.
+     - ``tdc_transfer`` (rows ``tdc_dnl``, ``tdc_inl`` and their corner
+       rows), 193 to 236 s of CPU a corner (commit 43faabd), and ``make
+       tdc-ramp`` (commit 9c3adb3). TDC note, Sections 2 and 3.
    * - R11
      - The fine-step dither was carried as 2 ps and is nearer 3.5 ps.
      - minor
@@ -477,15 +479,13 @@ The findings below came out of later work: the first from the model once its TDC
        the drifted case at tt alone (562 s at tt, 376 and 417 s at slow and
        fast, 4.4 to 4.9 minutes wall). The loop bench's fits run side by
        side. ``counter_check`` and ``bias_startup`` need 67 % and 68 % of
-       their Newton iterations. The ``tdc_transfer`` ramp runs one period
-       and two steps, 3 % fewer time points, and step limits of 12 to 17 ps
-       failed its accuracy rule against a 5 ps reference, so the TDC's
-       share of the budget stays open (``tdc_cpu_budget``).
+       their Newton iterations. ``tdc_transfer`` finds its bin edges from
+       timing in two short runs (193 to 236 s a corner, commit 43faabd).
      - ``.ci/run`` prints the CPU of every run. The clean-clone CI run of
        commit bed26dd took 47.4 minutes and 299 CPU minutes, the CPU still
        over budget (``ci_budget``). DCO note, Section 2.3,
        behavioural loop model note, Section 7.3, closed-loop bench note,
-       Section 3.2, counter note, Section 2.2, bias note, Section 3, TDC note, Section 7.1 (runs of commit 759e9e3).
+       Section 3.2, counter note, Section 2.2, bias note, Section 3, TDC note, Section 3.1 (runs of commit 43faabd).
    * - L7
      - With the start-up kick gate held low, ``bias_startup`` still printed
        ``settle_us`` (1.25 us), read from a 5 pA leakage current, and failed
@@ -522,10 +522,12 @@ The findings below came out of later work: the first from the model once its TDC
        The figures can read one ramp step (0.125 LSB) low, and three
        mismatch samples sit within 0.011 LSB of the limit.
      - serious
-     - None: a 5 ps limit doubles the ramp's time points. Open as
-       ``tdc_ramp_accuracy``.
-     - The 5 ps reference run at tt (plain ngspice, cell of commit
-       1765bc9), TDC note, Section 7.1.
+     - The signed-off figures take bin edges from timing at a checked
+       1 ps step, and the ramp left CI for a 50 MHz ramp whose step limit
+       is its 12.5 ps ramp step (commit 43faabd).
+     - ``make tdc-ramp`` (commit 9c3adb3): 3941 of 3960 bits fall as the
+       timing method's bin edges predict and the others within 6.4 ps.
+       TDC note, Section 3.3.
    * - L11
      - The drawn band bank's bottom plates (0.12 to 0.22 of each bit's MIM,
        absent from the schematic) and the coupling between plates of

@@ -148,7 +148,7 @@ skips calibration and starts the filter in SETTLE from the preset codes.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the clean-clone CI run of commit 6adf58a, each
+The figures below come from the clean-clone CI run of commit 5275ffd, each
 the worst over the corners that its row names, with that corner in brackets.
 
 ===============  ================  =================  =====================================  =======
@@ -164,15 +164,15 @@ tdc_inl          at most 1 LSB     0.1954 LSB (tt)    schematic                 
 tdc_dnl_corners  at most 0.5 LSB   0.0503 LSB (slow)  schematic                              met
 tdc_inl_corners  at most 1 LSB     0.0503 LSB (slow)  schematic                              met
 lock_time        at most 20 us     9.555 us (tt)      model                                  met
-bandwidth_low    at least 1.6 MHz  1.692 MHz (tt)     model                                  met
-bandwidth_high   at most 2.4 MHz   1.944 MHz (slow)   model                                  met
-peaking          at most 1.5 dB    0.8983 dB (slow)   model                                  met
+bandwidth_low    at least 1.6 MHz  1.696 MHz (tt)     model                                  met
+bandwidth_high   at most 2.4 MHz   1.943 MHz (slow)   model                                  met
+peaking          at most 1.5 dB    0.8963 dB (slow)   model                                  met
 jitter           at most 15 ps     not measured                                              pending
-loop_lock_tt     at most 100 ppm   4.089 ppm (tt)     model                                  met
-loop_lock        at most 100 ppm   18.96 ppm (fast)   model                                  met
-spur             at most -35 dBc   -69.76 dBc (slow)  extracted dco, other blocks schematic  met
-power            at most 25 mW     5.435 mW (tt)      extracted dco, other blocks schematic  met
-agreement        at most 20 %      3.436 % (slow)     model against transistors              met
+loop_lock_tt     at most 100 ppm   7.608 ppm (tt)     model                                  met
+loop_lock        at most 100 ppm   9.4 ppm (fast)     model                                  met
+spur             at most -35 dBc   -55.26 dBc (tt)    extracted dco, other blocks schematic  met
+power            at most 25 mW     5.468 mW (tt)      extracted dco, other blocks schematic  met
+agreement        at most 20 %      4.968 % (slow)     model against transistors              met
 logic_bench      at most 0         0 (tt)             RTL                                    met
 logic_reset      at most 0         0 (tt)             RTL                                    met
 logic_setup      at least 0 ns     not measured                                              pending
@@ -185,6 +185,8 @@ The design's own block rows, from the same run, are listed below.
 ====================  =================  ======================  =====================================  =======
 Row                   Limit              Figure                  Source                                 Status
 ====================  =================  ======================  =====================================  =======
+supply_resonance      at most 600 MHz    330.4 MHz (slow)        schematic                              met
+supply_damping        at most 10 ohm     5.574 ohm (fast)        schematic                              met
 bias_settle           at most 1 us       0.28 us (slow)          extracted dco, other blocks schematic  met
 ref_hysteresis        at least 100 mV    255.5 mV (slow)         schematic                              met
 ref_edge              at most 100 ps     50.96 ps (slow)         schematic                              met
@@ -199,8 +201,8 @@ counter_wrap_errors   at most 0          0 (tt)                  schematic      
 dco_range_margin      at least 960 MHz   972.3 MHz (slow)        extracted dco, other blocks schematic  met
 dco_head_margin       at least 50 mV     -280.3 mV (slow)        extracted dco, other blocks schematic  not met
 dco_head_margin_cold  at least 50 mV     -86.8 mV (slow)         extracted dco, other blocks schematic  not met
-model_fit             at most 0.05       0.02527 (slow)          model                                  met
-loop_tone             at most -40 dBc    -38.01 dBc (slow)       model                                  not met
+model_fit             at most 0.05       0.0245 (slow)           model                                  met
+loop_tone             at most -40 dBc    -44.56 dBc (slow)       model                                  met
 dco_carry_kick        at most 0.1        0.0146 (slow)           extracted dco, other blocks schematic  met
 dco_code_settle       at most 5 ns       2.327 ns (tt)           extracted dco, other blocks schematic  met
 ====================  =================  ======================  =====================================  =======

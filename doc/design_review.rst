@@ -664,8 +664,10 @@ fix and what covers it.
      - ``tdc_transfer`` at tt, slow, fast and the ten tt samples (commit
        43faabd). ``loop`` and ``model`` at tt, slow and fast on commit
        44f6467 converged at the first start. The slow TDC step grew from
-       61.5 to 73.2 ps, and ``loop_tone`` at slow reads -39.07 dBc against
-       -40 (pending).
+       61.5 to 73.2 ps, and ``loop_tone`` at slow read -39.07 dBc against
+       -40. With the package decks it reads -44.56 dBc (clean-clone CI run
+       of commit 5275ffd) with the limit cycle as large, so its margin
+       stays open (``loop_tone_margin``).
    * - D3
      - ``tdc_transfer`` clocked fref at about 900 MHz, so the samplers
        precharged in 0.56 ns and bits at slow were still near mid-supply

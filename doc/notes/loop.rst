@@ -400,12 +400,20 @@ Preset offset  Logic     Figure      Lock check
 The transistor deck runs at about 3.4 s of CPU a simulated nanosecond at tt
 (1624 s for about 485 ns in the tt transistor run of commit 2824350), so the
 whole transistor loop, about 1.8 us after the preset, would take about 1.7
-hours a corner. The split of the bench's CPU between its runs was last
-recorded on the drawn DCO before the TDC's chains were coupled (commit
-f40f0ae). There the transistor run took 498, 477 and 579 s of CPU at tt, slow
-and fast, the spur run 345, 278 and 362 s, and the bench 1000, 932 and 1240
-s. The coupled chains of commit 44f6467 raised the bench's CPU (TDC note,
-Section 7.2). The split of the later runs is not recorded in the repository.
+hours a corner. The split of the bench's CPU in the clean-clone CI run of
+commit 5275ffd is listed below, in seconds of ngspice CPU as the bench
+printed them. The transistor and spur runs include their Sparse operating
+points (15 to 22 s at tt and slow, 71 s at fast). The rest of the bench's
+CPU is the block fits and the script. Two long transistor runs (Section 3.3)
+shared the machine, so the wall times are not those of an idle machine.
+
+======  ========  ==========  ======  =====  =====  ====
+Corner  Settling  Transistor  Reruns  Spur   Bench  Wall
+======  ========  ==========  ======  =====  =====  ====
+tt      88.8      663.5       8.0     466.7  1389   1484
+slow    89.0      666.4       8.8     459.3  1396   1490
+fast    87.1      775.4       7.5     522.4  1676   1783
+======  ========  ==========  ======  =====  =====  ====
 
 3.4 Integer-boundary spurs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -456,11 +464,17 @@ the transistor loop and are not transistor figures.
 The items of ``signoff/pending`` that concern this bench are listed below
 with what is known.
 
-- ``loop_tone``. The slow corner misses -40 dBc with the coupled TDC and the
-  three-flop retimer. The coupling lengthens the slow TDC step from 61.5 to
-  73.2 ps, and the limit cycle of the logic at integer FCW (PLL logic note,
-  Section 6.3) follows the step. With the uncoupled TDC the slow tone read
-  -43.1 dBc (loop at slow, commit f40f0ae). No fix has been tried.
+- ``loop_tone_margin``. ``loop_tone`` is met at every corner in the
+  clean-clone CI run of commit 5275ffd (-44.56, -44.87 and -49.89 dBc at
+  slow, tt and fast) with no change to the design. At slow the same fits
+  and preset (TDC step 73.28 ps, K_DCO 0.297 MHz) read -38.01 dBc on the
+  settling deck of commit ae543ee (``signoff sim signoff/kitdcsynth.toml
+  loop --corner slow``), before the package pins and decoupling of commits
+  897389b and 9d5ddac. The settled phase rms did not fall (0.0246 against
+  0.0224 cycle), so the limit cycle of the logic at integer FCW (PLL logic
+  note, Section 6.3) is as large and only its largest tone is lower. The
+  margin rests on the deck's supply coupling, and the cure is the dithered
+  TDC reference edge (Section 3.4).
 - ``full_transistor_loop``. The whole transistor loop of the architecture
   (settling, lock and step on transistors) was not run, since it would take
   about 1.7 hours of CPU a corner (Section 3.2). The settling, transistor
@@ -479,7 +493,8 @@ with what is known.
 - ``swap_dco_tdc`` and ``tdc_model_offset`` concern the model, and the
   behavioural loop model note gives them (Section 8).
 - ``ci_budget``. The loop runs are the longest bench runs of sign-off, and
-  the row gives their CPU in the clean-clone CI run of commit 6adf58a.
+  the row gives their CPU in the clean-clone CI run of commit 5275ffd
+  (Section 3.2).
 
 ``period_error_pct`` is printed and not judged. The period estimate's bias
 in lock is a property of the logic (PLL logic note, Section 6.4).

@@ -527,10 +527,11 @@ kept), so the behavioural decks run without them.
 The bench runs its independent fits side by side, at most three ngspice
 processes at once, predicts the sagged band from one run and runs the
 drifted case at tt alone. On commit 44f6467 it took 397, 277 and 286 s of
-CPU at tt, slow and fast (TDC note, Section 7.2). Its CPU in the
-clean-clone CI run of commit 6adf58a is not recorded in the repository. A
-shorter deck for any fit would move a
-fitted value. The cold start's 17 us leave about 3 us over the response
+CPU at tt, slow and fast (TDC note, Section 7.2). With the package and the
+linear decoupling elements of the behavioural decks (closed-loop bench note,
+Section 1.8) it took 509, 324 and 347 s in the clean-clone CI run of commit
+5275ffd, while two long transistor runs shared the machine. A shorter deck
+for any fit would move a fitted value. The cold start's 17 us leave about 3 us over the response
 window after the slowest lock seen, that of the row ``lock_time`` and of the
 retired fine bit 3 fault at tt (9.554 us, commit 9db124e).
 

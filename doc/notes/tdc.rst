@@ -258,10 +258,14 @@ The items of ``signoff/pending`` that bear on the TDC are listed below.
   (Section 3.3). q is therefore not always valid 1 ns after the reference
   edge, as the architecture's TDC entry gives ("kitdcsynth architecture",
   Section 3), but it is decided well before the ckr fall that captures it.
-* ``loop_tone``. The integer-FCW limit cycle grows with the TDC step, which
-  the coupling lengthened at slow, and the row misses at slow. The
-  uncoupled cell read -43.1 dBc there with a 61.5 ps step (``signoff sim
-  signoff/kitdcsynth.toml loop --corner slow``, commit f40f0ae).
+* ``loop_tone_margin``. The integer-FCW limit cycle grows with the TDC
+  step, which the coupling lengthened at slow. The uncoupled cell read
+  -43.1 dBc there with a 61.5 ps step (``signoff sim
+  signoff/kitdcsynth.toml loop --corner slow``, commit f40f0ae), and the
+  coupled cell -38.01 dBc with a 73.3 ps step (commit ae543ee). The row is
+  met at -44.56 dBc since the loop decks got their package (clean-clone CI
+  run of commit 5275ffd), with the limit cycle as large (closed-loop bench
+  note, Section 4).
 * ``tdc_model_offset``. The behavioural TDC samples at a fitted instant,
   good to about half a step (behavioural loop model note, Section 3.1).
 * The ramp of Section 3.3 ran at tt and mismatch sample 1 only.

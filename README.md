@@ -25,7 +25,7 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the clean-clone CI run of commit 6adf58a, each
+The figures below come from the clean-clone CI run of commit 5275ffd, each
 the worst over the corners that its row names, with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
@@ -40,15 +40,15 @@ the worst over the corners that its row names, with that corner in brackets.
 | tdc_dnl_corners | at most 0.5 LSB | 0.0503 LSB (slow) | schematic | met |
 | tdc_inl_corners | at most 1 LSB | 0.0503 LSB (slow) | schematic | met |
 | lock_time | at most 20 us | 9.555 us (tt) | model | met |
-| bandwidth_low | at least 1.6 MHz | 1.692 MHz (tt) | model | met |
-| bandwidth_high | at most 2.4 MHz | 1.944 MHz (slow) | model | met |
-| peaking | at most 1.5 dB | 0.8983 dB (slow) | model | met |
+| bandwidth_low | at least 1.6 MHz | 1.696 MHz (tt) | model | met |
+| bandwidth_high | at most 2.4 MHz | 1.943 MHz (slow) | model | met |
+| peaking | at most 1.5 dB | 0.8963 dB (slow) | model | met |
 | jitter | at most 15 ps | not measured |  | pending |
-| loop_lock_tt | at most 100 ppm | 4.089 ppm (tt) | model | met |
-| loop_lock | at most 100 ppm | 18.96 ppm (fast) | model | met |
-| spur | at most -35 dBc | -69.76 dBc (slow) | extracted dco, other blocks schematic | met |
-| power | at most 25 mW | 5.435 mW (tt) | extracted dco, other blocks schematic | met |
-| agreement | at most 20 % | 3.436 % (slow) | model against transistors | met |
+| loop_lock_tt | at most 100 ppm | 7.608 ppm (tt) | model | met |
+| loop_lock | at most 100 ppm | 9.4 ppm (fast) | model | met |
+| spur | at most -35 dBc | -55.26 dBc (tt) | extracted dco, other blocks schematic | met |
+| power | at most 25 mW | 5.468 mW (tt) | extracted dco, other blocks schematic | met |
+| agreement | at most 20 % | 4.968 % (slow) | model against transistors | met |
 | logic_bench | at most 0 | 0 (tt) | RTL | met |
 | logic_reset | at most 0 | 0 (tt) | RTL | met |
 | logic_setup | at least 0 ns | not measured |  | pending |
@@ -59,6 +59,8 @@ The design's own block rows, from the same run, are listed below.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
+| supply_resonance | at most 600 MHz | 330.4 MHz (slow) | schematic | met |
+| supply_damping | at most 10 ohm | 5.574 ohm (fast) | schematic | met |
 | bias_settle | at most 1 us | 0.28 us (slow) | extracted dco, other blocks schematic | met |
 | ref_hysteresis | at least 100 mV | 255.5 mV (slow) | schematic | met |
 | ref_edge | at most 100 ps | 50.96 ps (slow) | schematic | met |
@@ -73,8 +75,8 @@ The design's own block rows, from the same run, are listed below.
 | dco_range_margin | at least 960 MHz | 972.3 MHz (slow) | extracted dco, other blocks schematic | met |
 | dco_head_margin | at least 50 mV | -280.3 mV (slow) | extracted dco, other blocks schematic | not met |
 | dco_head_margin_cold | at least 50 mV | -86.8 mV (slow) | extracted dco, other blocks schematic | not met |
-| model_fit | at most 0.05 | 0.02527 (slow) | model | met |
-| loop_tone | at most -40 dBc | -38.01 dBc (slow) | model | not met |
+| model_fit | at most 0.05 | 0.0245 (slow) | model | met |
+| loop_tone | at most -40 dBc | -44.56 dBc (slow) | model | met |
 | dco_carry_kick | at most 0.1 | 0.0146 (slow) | extracted dco, other blocks schematic | met |
 | dco_code_settle | at most 5 ns | 2.327 ns (tt) | extracted dco, other blocks schematic | met |
 
@@ -140,15 +142,16 @@ make loop CORNER=tt     # fits the blocks, runs the settling and transistor loop
 ```
 
 `make test` is the test command of CI (`.ci/run` calls it). In the
-clean-clone CI run of commit 6adf58a it took 58 s with the build in place
-(515 passed). `make loop` takes about 19 to 27 minutes of CPU a corner and
-`make model` about 4 to 7 minutes, and the closed-loop bench note
+clean-clone CI run of commit 5275ffd its tests took 53 s with the build in
+place (562 passed). `make loop` takes about 23 to 28 minutes of CPU a corner
+and `make model` about 5 to 9 minutes, and the closed-loop bench note
 (Section 3.2) and the behavioural loop model note (Section 7.3) give the CPU
-time of each of their runs. `.ci/run`
-prints the CPU time of every bench run after each sign-off. The clean-clone
-CI run of commit 6adf58a took 40.5 minutes on 8 cores and its bench runs 187
-minutes of CPU (181 in `kitdcsynth.toml`, faults included, and 6 in
-`dco.toml`), against 60 minutes and about 240.
+time of each of their runs. `.ci/run` prints the CPU time of every bench run
+after each sign-off. The clean-clone CI run of commit 5275ffd took 48.9
+minutes on 8 cores and 204.8 minutes of CPU in all, of which its bench runs
+took 201 minutes (194 in `kitdcsynth.toml`, faults included, and 6 in
+`dco.toml`), against 60 minutes and about 240. Two long transistor runs
+shared the machine during it.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.

@@ -148,7 +148,7 @@ skips calibration and starts the filter in SETTLE from the preset codes.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the clean-clone CI run of commit 5275ffd, each
+The figures below come from the clean-clone CI run of commit f1cc226, each
 the worst over the corners that its row names, with that corner in brackets.
 
 ===============  ================  =================  =====================================  =======

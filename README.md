@@ -25,7 +25,7 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the clean-clone CI run of commit 5275ffd, each
+The figures below come from the clean-clone CI run of commit f1cc226, each
 the worst over the corners that its row names, with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
@@ -142,14 +142,14 @@ make loop CORNER=tt     # fits the blocks, runs the settling and transistor loop
 ```
 
 `make test` is the test command of CI (`.ci/run` calls it). In the
-clean-clone CI run of commit 5275ffd its tests took 53 s with the build in
-place (562 passed). `make loop` takes about 23 to 28 minutes of CPU a corner
-and `make model` about 5 to 9 minutes, and the closed-loop bench note
+clean-clone CI run of commit f1cc226 its tests took 63 s with the build in
+place (562 passed). `make loop` takes about 23 to 30 minutes of CPU a corner
+and `make model` about 5 to 8 minutes, and the closed-loop bench note
 (Section 3.2) and the behavioural loop model note (Section 7.3) give the CPU
 time of each of their runs. `.ci/run` prints the CPU time of every bench run
-after each sign-off. The clean-clone CI run of commit 5275ffd took 48.9
-minutes on 8 cores and 204.8 minutes of CPU in all, of which its bench runs
-took 201 minutes (194 in `kitdcsynth.toml`, faults included, and 6 in
+after each sign-off. The clean-clone CI run of commit f1cc226 took 50.8
+minutes on 8 cores and 210.5 minutes of CPU in all, of which its bench runs
+took 206 minutes (200 in `kitdcsynth.toml`, faults included, and 6 in
 `dco.toml`), against 60 minutes and about 240. Two long transistor runs
 shared the machine during it.
 

@@ -493,8 +493,8 @@ with what is known.
 - ``swap_dco_tdc`` and ``tdc_model_offset`` concern the model, and the
   behavioural loop model note gives them (Section 8).
 - ``ci_budget``. The loop runs are the longest bench runs of sign-off, and
-  the row gives their CPU in the clean-clone CI run of commit f1cc226
-  (Section 3.2).
+  the row gives their CPU in the clean-clone CI run of commit f1cc226, and
+  Section 3.2 their split in that of commit 5275ffd.
 
 ``period_error_pct`` is printed and not judged. The period estimate's bias
 in lock is a property of the logic (PLL logic note, Section 6.4).

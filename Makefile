@@ -129,8 +129,9 @@ model: build
 	@$(call STAGED,model)
 
 # The whole transistor loop from four codes off, settling with the integral
-# on, then 1 mV and 10 mV of 50 MHz ripple on vdda, outside CI (about 3.6
-# hours of CPU a corner). The corner's header comes from a short signoff run
+# on, then 1 mV and 10 mV of 50 MHz ripple on vdda, outside CI (over 4 hours
+# of CPU a corner: the runs at slow and tt of commit 5275ffd had not ended
+# after 250 minutes each). The corner's header comes from a short signoff run
 # of the reference buffer, copied at once, so start two corners a minute apart.
 LONG := $(BUILD)/loop_long/$(CORNER)
 

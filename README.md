@@ -172,7 +172,7 @@ before it starts and stops with the names of those missing.
 | `make build` | Python packages, the OpenVAF DCO, the Verilator logic and the drawn DCO (`make gds`) | Non-zero on a failed build |
 | `make gds` | Draws the DCO into `build/layout/dco.gds`, extracts it with Magic (`signoff extract`) and joins its parallel devices into `build/layout/dco_merged.spice`, the netlist that the benches simulate | Non-zero when the layout does not match the schematic |
 | `make layout CORNER=ss` | Draws, checks (DRC, LVS) and extracts the DCO, then reruns the `loop` bench at the corner | Non-zero on a DRC error, an LVS mismatch or a missed row of the loop |
-| `make loop-long CORNER=ss` | Builds, then runs the whole transistor loop at the corner from four codes off the lock code, 250 cycles from tracking and 60 each with 1 mV and 10 mV of 50 MHz ripple on `vdda`, outside CI (about 3.6 hours of CPU), and prints lock, the lock detector, the spur and the ripple spurs | Non-zero when a run or its reading fails |
+| `make loop-long CORNER=ss` | Builds, then runs the whole transistor loop at the corner from four codes off the lock code, 250 cycles from tracking and 60 each with 1 mV and 10 mV of 50 MHz ripple on `vdda`, outside CI (over 4 hours of CPU: the runs at slow and tt of commit 5275ffd had not ended after 250 minutes each), and prints lock, the lock detector, the spur and the ripple spurs | Non-zero when a run or its reading fails |
 | `make integer-spurs` | Runs the loop model in Icarus at FCW 18 + k LSB (k = 0, 1, 16, 64 and 256) at the tt and slow fits, 32768 cycles each, and prints the largest tone from 10 kHz and the rms phase of each, outside CI (about 2 minutes of CPU) | Non-zero when a case gives no figure |
 | `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` | |
 | `make budget`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |

@@ -404,7 +404,7 @@ hours a corner. The split of the bench's CPU in the clean-clone CI run of
 commit 5275ffd is listed below, in seconds of ngspice CPU as the bench
 printed them. The transistor and spur runs include their Sparse operating
 points (15 to 22 s at tt and slow, 71 s at fast). The rest of the bench's
-CPU is the block fits and the script. Two long transistor runs (Section 3.3)
+CPU is the block fits and the script. Two long transistor runs (make loop-long)
 shared the machine, so the wall times are not those of an idle machine.
 
 ======  ========  ==========  ======  =====  =====  ====

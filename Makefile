@@ -8,7 +8,7 @@ CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 REPORT   := $(BUILD)/signoff/kitdcsynth/report.json
 
-.PHONY: all build packages osdi cosim gds sizing test loop loop-long dco dco_step tdc tdc-ramp integer-spurs model budget layout datasheet results signoff clean
+.PHONY: all build packages osdi cosim gds sizing test loop loop-long loop-long-settle loop-long-ripple dco dco_step tdc tdc-ramp integer-spurs model budget layout datasheet results signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -25,7 +25,7 @@ corner.ss   := slow
 corner.fast := fast
 corner.ff   := fast
 
-CORNER_GOALS := loop loop-long model dco dco_step tdc layout
+CORNER_GOALS := loop loop-long loop-long-settle loop-long-ripple model dco dco_step tdc layout
 ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
 ifeq ($(corner.$(CORNER)),)
 $(error CORNER=$(CORNER) is not a corner: use tt, slow (or ss), fast (or ff))
@@ -46,6 +46,8 @@ tools.cosim         := verilator g++ ngspice
 tools.test          := $(tools.all) iverilog
 tools.loop          := $(tools.all) signoff
 tools.loop-long     := $(tools.all) signoff
+tools.loop-long-settle := $(tools.all) signoff
+tools.loop-long-ripple := $(tools.all) signoff
 tools.model         := $(tools.all) signoff
 tools.dco           := signoff ngspice
 tools.dco_step      := signoff ngspice
@@ -128,21 +130,47 @@ loop: build
 model: build
 	@$(call STAGED,model)
 
-# The whole transistor loop from four codes off, settling with the integral
-# on, then 1 mV and 10 mV of 50 MHz ripple on vdda, outside CI (over 4 hours
-# of CPU a corner: the runs at slow and tt of commit 5275ffd had not ended
-# after 250 minutes each). The corner's header comes from a short signoff run
-# of the reference buffer, copied at once, so start two corners a minute apart.
+# The whole transistor loop outside CI, in two stages, each its own run of
+# about 56 s of CPU a reference cycle (the loop bench's spur run of commit
+# f1cc226). One run of both stages, 377 cycles or nearly 6 hours, would not
+# end within a 5-hour session, and the runs at slow and tt of commit 5275ffd
+# were stopped with the session after 272 minutes of CPU each. The settle
+# stage starts four codes off with the integral on and runs 255 cycles (about
+# 4 hours); the ripple stage starts at the settle stage's lock code and runs
+# 48 locked cycles, then 60 with 1 mV and 60 with 10 mV of 50 MHz ripple on
+# vdda (173 cycles, about 2.7 hours). make loop-long runs both in turn; for
+# both at once, give the ripple stage LOCK_FINE, the fine code of the loop
+# bench's spur run (spur_fine_code). The corner's header comes from a short
+# signoff run of the reference buffer, copied at once, so start runs a minute
+# apart.
 LONG := $(BUILD)/loop_long/$(CORNER)
 
-loop-long: build
-	@mkdir -p $(LONG)
+define LONG_HEADER
+	@mkdir -p $(LONG)/$(1)/spice
 	@echo "stage $$(date +%T): corner header from signoff sim ref_buffer at $(CORNER)"
-	signoff sim $(CONFIG) ref_buffer --corner $(CORNER) > $(LONG)/corner.log 2>&1
-	cp $(BUILD)/signoff/kitdcsynth.sim.ref_buffer/spec/ref_buffer/$(CORNER)/run.sp $(LONG)/corner.sp
-	mkdir -p $(LONG)/spice && cp $(BUILD)/signoff/kitdcsynth.sim.ref_buffer/spice/.spiceinit $(LONG)/spice/
-	SPICE_USERINIT_DIR=$(CURDIR)/$(LONG)/spice bash -o pipefail -c \
-	  '$(PYTHON) -m model.loop_long --deck $(LONG)/corner.sp --folder $(LONG) 2>&1 | tee $(LONG)/long.log'
+	signoff sim $(CONFIG) ref_buffer --corner $(CORNER) > $(LONG)/$(1)/corner.log 2>&1
+	cp $(BUILD)/signoff/kitdcsynth.sim.ref_buffer/spec/ref_buffer/$(CORNER)/run.sp $(LONG)/$(1)/corner.sp
+	cp $(BUILD)/signoff/kitdcsynth.sim.ref_buffer/spice/.spiceinit $(LONG)/$(1)/spice/
+endef
+
+loop-long:
+	$(MAKE) loop-long-settle CORNER=$(CORNER)
+	$(MAKE) loop-long-ripple CORNER=$(CORNER)
+
+loop-long-settle: build
+	$(call LONG_HEADER,settle)
+	SPICE_USERINIT_DIR=$(CURDIR)/$(LONG)/settle/spice bash -o pipefail -c \
+	  '$(PYTHON) -m model.loop_long --stage settle --deck $(LONG)/settle/corner.sp --folder $(LONG)/settle \
+	   2>&1 | tee $(LONG)/settle/long.log'
+
+LOCK_FINE ?= $(shell sed -n 's/^lock_fine_code = //p' $(LONG)/settle/long.log 2>/dev/null)
+
+loop-long-ripple: build
+	@test -n "$(LOCK_FINE)" || { echo "make loop-long-ripple: no lock code: run make loop-long-settle CORNER=$(CORNER) first, or give LOCK_FINE" >&2; exit 2; }
+	$(call LONG_HEADER,ripple)
+	SPICE_USERINIT_DIR=$(CURDIR)/$(LONG)/ripple/spice bash -o pipefail -c \
+	  '$(PYTHON) -m model.loop_long --stage ripple --lock-fine $(LOCK_FINE) --deck $(LONG)/ripple/corner.sp \
+	   --folder $(LONG)/ripple 2>&1 | tee $(LONG)/ripple/long.log'
 
 # Both simulate the extracted DCO, so they draw and extract it first
 dco: gds

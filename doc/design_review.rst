@@ -697,18 +697,21 @@ fix and what covers it.
        are listed in ``signoff/pending``.
      - Rows ``supply_resonance`` and ``supply_damping`` of the ``supply``
        bench. ``tests/test_model_loop.py`` holds the decks to the package
-       and to no ground on node 0. The long transistor run reads the spur
-       with 1 and 10 mV of 50 MHz ripple (loop note, Section 3.3).
+       and to no ground on node 0. The ripple stage of ``make loop-long``
+       reads the spur with 1 and 10 mV of 50 MHz ripple (loop note,
+       Section 3.3).
    * - D5
      - No run showed the transistor loop in lock with its integral path
        on. The spur window of 5 cycles lies within the logic's 16 updates
        of integral hold.
      - serious
-     - ``make loop-long`` runs the whole transistor loop outside CI from
-       four codes off the lock code with the integral on, for 250 cycles
-       from tracking and 60 more with each ripple, and records the lock,
-       the lock detector, the spur over 32 locked cycles and the lock
-       transient.
+     - ``make loop-long`` runs the whole transistor loop outside CI in
+       two stages, each its own run that fits a session: from four codes
+       off the lock code with the integral on for 250 cycles from
+       tracking, which records the integral's settling, the lock, the
+       lock detector, the spur over 32 locked cycles and the lock
+       transient; and from the lock code for 48 locked cycles and 60 more
+       with each ripple.
      - ``make loop-long`` at slow and tt (loop note, Section 3.3, and the
        datasheet's lock transient).
    * - D6

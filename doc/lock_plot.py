@@ -18,12 +18,12 @@ class PlotError(RuntimeError):
 
 
 def read_run(folder):
-    """Per-cycle rows and the ripple windows of one make loop-long run."""
+    """Per-cycle rows and the ripple windows (none in a settle stage) of one make loop-long stage."""
     folder = Path(folder)
     table, record = folder / "cycles.csv", folder / "long.json"
     for path in (table, record):
         if not path.is_file():
-            raise PlotError(f"{path} is missing: run make loop-long first")
+            raise PlotError(f"{path} is missing: run make loop-long-settle first")
     with open(table) as stream:
         rows = list(csv.DictReader(stream))
     if len(rows) < 100:
@@ -62,8 +62,11 @@ def plot(runs, png, commit):
                     axis.text((start + stop) / 2 * 1e6, 2200, f"{volts * 1e3:g} mV", ha="center", fontsize=8)
             axis.grid(alpha=0.3)
         bottom.legend(loc="upper right", fontsize=8)
-    figure.suptitle(f"Lock from four codes off, then 50 MHz ripple on vdda (make loop-long, commit {commit})",
-                    fontsize=10)
+    if any(windows for _, windows in runs.values()):
+        title = f"Lock, then 50 MHz ripple on vdda (make loop-long, commit {commit})"
+    else:
+        title = f"Lock from four codes off with the integral on (make loop-long-settle, commit {commit})"
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=100, metadata={"Software": "doc/lock_plot.py"})
 

@@ -76,8 +76,14 @@ def window_spur(run, start, cycles, step_cycles, log, name):
         return reference_spur_dbc(edges, F_REF, settled, loop.PHASE_OFFSET, loop.LOCK_WINDOW_CYCLES,
                                   output_phase=move, max_move=step_cycles)
     except NotLocked as reason:
-        raw = sideband_dbc(edges, F_REF)
-        log(f"{name}: not locked ({reason}), so no spur is printed; the sideband reads {raw:.4g} dBc")
+        try:
+            sideband = f"the sideband reads {sideband_dbc(edges, F_REF):.4g} dBc"
+        except ValueError as error:
+            sideband = f"nor a sideband ({error})"
+        log(f"{name}: not locked ({reason}), so no spur is printed; {sideband}")
+        return None
+    except ValueError as error:
+        log(f"{name}: no spur is printed ({error})")
         return None
 
 
@@ -133,7 +139,11 @@ def locked_figures(run, corner, record, end_edge, first, integral, fine, lock_le
     if not settled:
         log(f"the integral's code stayed within {STABLE_CODES} code of {final} for {stable} cycles, "
             f"not {stable_needed}, so the loop had not settled")
-    edges, _, _ = run.window(end_edge - LOCK_CYCLES, LOCK_CYCLES)
+    # A trial shorter than the windows reads what it has and says so.
+    lock_cycles, spur_cycles = min(LOCK_CYCLES, end_edge - first), min(SPUR_CYCLES, end_edge - first)
+    if spur_cycles < SPUR_CYCLES:
+        log(f"only {end_edge - first} tracking cycles: lock over {lock_cycles} and spur over {spur_cycles}")
+    edges, _, _ = run.window(end_edge - lock_cycles, lock_cycles)
     _, lock_ppm = frequency_error_ppm(edges, loop.FCW * F_REF)
     print(f"{prefix}lock_ppm = {abs(lock_ppm):.4g}")
     locked_at, locked_edge = loop.lock_edge(run)
@@ -143,13 +153,13 @@ def locked_figures(run, corner, record, end_edge, first, integral, fine, lock_le
         held = bool(np.all(lock_level[locked_edge:end_edge] == 1))
         print(f"{prefix}lock_asserted_us = {(locked_at - loop.RESET_RELEASE) * 1e6:.4g}")
         print(f"{prefix}lock_held = {int(held)}")
-    codes = fine[end_edge - SPUR_CYCLES:end_edge]
+    codes = fine[end_edge - spur_cycles:end_edge]
     print(f"{prefix}lock_fine_code = {int(np.round(np.mean(codes)))}")
     step_cycles = record["step"] * loop.FCW * F_REF
-    spur = window_spur(run, end_edge - SPUR_CYCLES, SPUR_CYCLES, step_cycles, log, f"{prefix}spur window")
+    spur = window_spur(run, end_edge - spur_cycles, spur_cycles, step_cycles, log, f"{prefix}spur window")
     if spur is not None and settled:
         print(f"{prefix}spur_dbc = {spur:.4g}")
-    power = run.power_mw(run.ref[end_edge - SPUR_CYCLES], run.ref[end_edge], corner.vdd)
+    power = run.power_mw(run.ref[end_edge - spur_cycles], run.ref[end_edge], corner.vdd)
     print(f"{prefix}power_mw = {power:.4g}")
     return step_cycles
 
@@ -232,6 +242,10 @@ def main(argv=None):
             first_edge = int(np.searchsorted(run.ref, start)) + RIPPLE_SETTLE
             cycles = int(np.searchsorted(run.ref, stop)) - first_edge
             name = f"ripple_{volts * 1e3:g}mv"
+            if cycles < 4:
+                log(f"{name} window: {cycles} cycles after the {RIPPLE_SETTLE} left to the loop's response, "
+                    "too few for a spur or the lock level, so neither is printed")
+                continue
             spur = window_spur(run, first_edge, cycles, step_cycles, log, f"{name} window")
             level = lock_level[first_edge:first_edge + cycles]
             print(f"{name}_lock_held = {int(np.all(level == 1))}")

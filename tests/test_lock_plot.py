@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import lock_plot  # noqa: E402
 
 
-def run_folder(folder, cycles):
+def run_folder(folder, cycles, windows=((1e-3, 2e-6, 3e-6), (1e-2, 3e-6, 4e-6))):
     folder.mkdir(parents=True)
     lines = ["edge,time_us,frequency_mhz,fine,integral,lock"]
     for edge in range(cycles):
@@ -19,7 +19,7 @@ def run_folder(folder, cycles):
                      f"{129.5 - edge / 200:.1f},{int(edge > 50)}")
     lines[-1] = lines[-1].replace("900.000300", "nan")
     (folder / "cycles.csv").write_text("\n".join(lines) + "\n")
-    (folder / "long.json").write_text(json.dumps({"windows": [[1e-3, 2e-6, 3e-6], [1e-2, 3e-6, 4e-6]]}))
+    (folder / "long.json").write_text(json.dumps({"windows": [list(window) for window in windows]}))
     return folder
 
 
@@ -28,6 +28,13 @@ def test_the_plot_is_drawn_from_each_run(tmp_path):
     png = tmp_path / "lock.png"
     assert lock_plot.main(["--run", f"slow={slow}", "--run", f"tt={tt}", "--commit", "abc1234",
                            "--out", str(png)]) == 0
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_a_settle_stage_with_no_ripple_window_is_drawn(tmp_path):
+    slow = run_folder(tmp_path / "slow", 255, windows=())
+    png = tmp_path / "lock.png"
+    assert lock_plot.main(["--run", f"slow={slow}", "--commit", "abc1234", "--out", str(png)]) == 0
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 

@@ -272,7 +272,8 @@ supplies (scratch runs, not kept). The linear elements, with the package,
 peak at 260.7 MHz and 5.12 ohm by calculation, against the ``supply``
 bench's 261.8 MHz and 5.16 ohm at tt.
 
-The long transistor run (Section 3.3) adds a 50 MHz ripple to ``vdda``
+The ripple stage of the long transistor run (Section 3.3) adds a 50 MHz
+ripple to ``vdda``
 with a B source between the board's source and its package pin. The blocks'
 own capacitance on each supply is not in the ``supply`` bench, so its peak
 is the decoupling's and not the whole chip's.
@@ -397,10 +398,12 @@ Preset offset  Logic     Figure      Lock check
 3.2 Run time
 ~~~~~~~~~~~~
 
-The transistor deck runs at about 3.4 s of CPU a simulated nanosecond at tt
-(1624 s for about 485 ns in the tt transistor run of commit 2824350), so the
-whole transistor loop, about 1.8 us after the preset, would take about 1.7
-hours a corner. The split of the bench's CPU in the clean-clone CI run of
+The whole-loop transistor deck runs at about 56 s of CPU a reference cycle,
+2.8 s a simulated nanosecond (the spur runs of the clean-clone CI run of
+commit f1cc226: 506 and 510 s for 9 cycles at slow and tt), so a run from
+four codes off to steady lock and through two ripple windows, 377 cycles,
+would take about 5.9 hours a corner, and make loop-long runs it in two
+stages (Section 3.3). The split of the bench's CPU in the clean-clone CI run of
 commit 5275ffd is listed below, in seconds of ngspice CPU as the bench
 printed them. The transistor and spur runs include their Sparse operating
 points (15 to 22 s at tt and slow, 71 s at fast). The rest of the bench's

@@ -146,6 +146,15 @@ def locked_figures(run, corner, record, end_edge, first, integral, fine, lock_le
     edges, _, _ = run.window(end_edge - lock_cycles, lock_cycles)
     _, lock_ppm = frequency_error_ppm(edges, loop.FCW * F_REF)
     print(f"{prefix}lock_ppm = {abs(lock_ppm):.4g}")
+    # Over 30 cycles the loop's one-step phase dither alone can read tens of
+    # ppm, so the settle stage also prints the error over all the cycles in
+    # which the integral stayed within a code: a DCO held one code off reads
+    # about 250 ppm there. In the ripple stage those cycles hold the pull-in
+    # from the preset, while the integral is held, so it is not printed.
+    if record["stage"] == "settle" and stable >= 2:
+        edges, _, _ = run.window(end_edge - stable, stable)
+        _, stable_ppm = frequency_error_ppm(edges, loop.FCW * F_REF)
+        print(f"{prefix}lock_ppm_stable = {abs(stable_ppm):.4g}")
     locked_at, locked_edge = loop.lock_edge(run)
     if locked_at is None or locked_edge >= end_edge:
         log("the lock detector did not assert before the window's end")

@@ -148,7 +148,7 @@ skips calibration and starts the filter in SETTLE from the preset codes.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the clean-clone CI run of commit f1cc226, each
+The figures below come from the clean-clone CI run of commit 3ccd764, each
 the worst over the corners that its row names, with that corner in brackets.
 
 ===============  ================  =================  =====================================  =======
@@ -218,6 +218,22 @@ The loop figures come from the shorter runs of the loop bench, which the
 closed-loop bench note describes (Section 1). Every row marked pending
 stands in ``signoff/pending`` with its reason, and a row marked not in this
 run was added after the run that the table names.
+
+5.1 Lock transient
+~~~~~~~~~~~~~~~~~~
+
+.. image:: lock_transient.png
+   :alt: Output frequency error, fine code and integral path of the whole
+         transistor loop from four codes off at slow and tt
+
+The plot shows the whole transistor loop, every block on transistors with
+the extracted DCO and the package, from four codes above the preset code
+with the integral path on, at slow and tt (``make loop-long-settle`` on
+commit 906351d, made by ``doc/lock_plot.py``). The figures of this run and
+of the ripple run are in the closed-loop bench note, Section 3.3. There the
+spur with 50 MHz ripple on ``vdda`` is set by the DCO's supply pushing, so
+``vdda`` must carry less than about 1.5 mV of 50 MHz ripple at slow for the
+spur row's -35 dBc.
 
 6 Open items
 ------------

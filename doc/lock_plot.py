@@ -49,7 +49,8 @@ def plot(runs, png, commit):
         top.set_ylabel("output frequency error (ppm)")
         top.set_title(f"{corner}, whole transistor loop")
         bottom.step(time, data["fine"], where="post", lw=0.6, color="tab:gray", label="fine code")
-        bottom.plot(time, data["integral"], lw=1.2, color="tab:red", label="integral path")
+        # Edge 0 comes before the preset, where the integral path reads its reset code.
+        bottom.plot(time[1:], data["integral"][1:], lw=1.2, color="tab:red", label="integral path")
         bottom.set_ylabel("fine code")
         bottom.set_xlabel("time (us)")
         locked = [t for t, level in zip(time, data["lock"]) if level > 0.5]

@@ -418,6 +418,140 @@ slow    89.0      666.4       8.8     459.3  1396   1490
 fast    87.1      775.4       7.5     522.4  1676   1783
 ======  ========  ==========  ======  =====  =====  ====
 
+3.3 Long transistor run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-long`` (``model/loop_long.py``) runs the whole transistor loop
+outside CI: the transistor run's deck (Section 1.3), every block on
+transistors with the extracted DCO and the package of Section 1.8, at FCW
+18.0 with the integral path on. A run of the whole sequence, 377 reference
+cycles at about 56 s of CPU a cycle (Section 3.2), would not end within a
+5-hour session, so it runs in two stages, each its own run.
+
+- ``make loop-long-settle`` starts four codes above the preset code and
+  runs 255 reference cycles, 250 of them from the first tracking sample.
+  It reads the integral path's code at each edge and the number of cycles
+  for which it has stayed within one code of its final value (at least 60
+  are needed), ``lock_ppm`` over the last 30 cycles, the lock detector's
+  assertion and whether it held to the end, the spur over the last 32
+  cycles with the loop bench's lock check, the power over them and
+  ``lock_fine_code``, the mean fine code over them.
+- ``make loop-long-ripple`` starts at the lock code and runs 48 cycles,
+  time for the lock detector's 32 near cycles, then 60 cycles with 1 mV
+  and 60 with 10 mV of 50 MHz ripple on ``vdda``. It reads the same lock
+  figures over the 48 cycles (the integral within one code for at least
+  32), then the spur of each ripple window over its last 56 cycles, 4 being
+  left to the loop's response, and whether the lock output held in them.
+
+The runs below were made on commit 906351d. The two stages ran side by
+side, since one after the other they would take about 6.5 hours a corner,
+so the ripple stage started at the loop bench's spur code
+(``spur_fine_code`` 201 at slow and 96 at tt, clean-clone CI run of commit
+3ccd764) in place of the settle stage's ``lock_fine_code``.
+
+The settle stage's figures are listed below (``make loop-long-settle`` at
+slow and tt on commit 906351d). ``lock_ppm_stable`` was added to the
+reading afterwards (commit ac34fec) and read from the same runs with
+``--read``.
+
+==============================  ==================  ==================
+Figure                          slow                tt
+==============================  ==================  ==================
+Start code, preset code         206, 202            104, 100
+``tracking_edge``               3                   3
+``settle_cycles``               251                 251
+``integral_final_code``         198                 93
+``integral_stable_cycles``      115                 109
+``lock_ppm`` (last 30 cycles)   42.74               54.11
+``lock_ppm_stable``             2.359               9.181
+``lock_asserted_us``            1.235               1.475
+``lock_held`` (to the end)      1                   1
+``lock_fine_code``              198                 93
+``spur_dbc`` (last 32 cycles)   -61.74              -61.03
+``power_mw``                    4.468               5.445
+``run_cpu_s``                   13718               13417
+==============================  ==================  ==================
+
+At tt the proportional path brings the fine code to the lock code within
+about 25 cycles, and the integral path then carries the offset from the
+start code: its code falls from 104 to 93 with a time constant of about 63
+cycles (a fit of edges 20 to 130) and stays within one code of 93 from edge
+145. The lock detector asserts at 1.475 us, 74 cycles in, and holds to the
+end. Over the last 30 cycles ``lock_ppm`` reads 54.11 ppm, since the code
+dithers over 91 to 94 and moves the phase within one TDC step, which over
+30 cycles alone reads tens of ppm; over the 109 cycles in which the
+integral stayed within a code it reads 9.181 ppm, where a DCO held one
+code off would read about 250 ppm. The spur over the last 32 cycles, with
+the integral on and settled, reads -61.03 dBc, against -55.26 dBc in the
+spur row's 5-cycle window at tt (clean-clone CI run of commit 3ccd764).
+At slow the integral falls from 206 to 198 with a time constant of about
+67 cycles and stays within one code of 198 from edge 139; the lock
+detector asserts at 1.235 us, 62 cycles in, ``lock_ppm`` reads 42.74 ppm
+over 30 cycles and 2.359 ppm over the 115 stable cycles, and the spur
+reads -61.74 dBc, against -69.84 dBc in the spur row's window at slow in
+the same CI run. So the 5-cycle window reads the steady-lock spur 5.8 dB
+high at tt and 8.1 dB low at slow; both steady-lock figures lie more than
+26 dB under the limit of -35 dBc.
+
+The ripple stage's figures are listed below (``make loop-long-ripple
+CORNER=ss LOCK_FINE=201`` and ``CORNER=tt LOCK_FINE=96`` on commit 906351d).
+The lock figures are those of its 48 lead cycles. ``run_cpu_s`` is the
+ngspice CPU of the run, with its Sparse operating point.
+
+==============================  ==================  ==================
+Figure                          slow                tt
+==============================  ==================  ==================
+``lock_asserted_us``            0.8355              0.8353
+``lock_held`` (to the ripple)   1                   1
+``integral_stable_cycles``      49 (code 200)       49 (code 95)
+``lock_ppm``                    3.339               1.358
+``lock_fine_code``              199 (198 to 201)    94 (93 to 96)
+``spur_dbc``, no ripple         -72.64              -62.22
+``power_mw``                    4.468               5.456
+``ripple_1mv_spur_dbc``         -38.3               not printed
+                                                    (sideband -39.3)
+``ripple_10mv_spur_dbc``        -17.98              not printed
+                                                    (sideband -19.17)
+``ripple_*_lock_held``          1, 1                1, 1
+``run_cpu_s``                   8968                9082
+==============================  ==================  ==================
+
+The loop locks from the spur code: its first tracking error pulls the fine
+code 10 codes up at slow and 13 at tt, and the proportional path brings it
+back within 10 cycles, while the integral is held for its 16 updates. The
+lock detector asserts at 0.835 us, and the integral ends one code below
+the start code (200 at slow, 95 at tt). The 50 MHz ripple lies far
+above the loop's bandwidth of about 2 MHz, so the DCO's pushing sets the
+spur: 121 MHz per 100 mV at slow (DCO note, Section 3.1) makes 1 mV a
+deviation of 1.21 MHz, a modulation index of 0.0242 at 50 MHz and
+sidebands of -38.3 dBc, as read, and 10 mV -18.3 dBc, against -17.98 dBc
+read. At tt, 98 MHz per 100 mV (``dco_tuning``, clean-clone CI run of
+commit 3ccd764) gives -40.2 and -20.2 dBc by the same calculation. The
+spur row's -35 dBc holds up to about 1.5 mV of 50 MHz ripple on ``vdda``
+at slow. The lock output held in every window. At tt the lock check refused both ripple windows, since
+the output phase moved 0.0490 and 0.0518 cycle over them, more than one
+TDC step (0.0467 cycle), so no spur is printed there and the raw sidebands
+(-39.3 and -19.17 dBc) are given only as readings; without ripple the same
+loop moved 0.0456 cycle and passed.
+
+The lock code of the settle stage lies below the loop bench's spur code,
+which the ripple stage took (93 against 96 at tt, 198 against 201 at
+slow), so in the ripple stage the integral was still moving towards it: it fell by one
+code over the 48 lead cycles with the lock output held. The ripple spurs
+lie at 50 MHz, far above the loop's bandwidth, so that tail does not bear
+on them.
+
+Failures:
+
+- The first plan ran the whole sequence in one run (commit 5275ffd, at
+  slow and tt). At the plan's estimate of 35 s of CPU a cycle it would
+  have taken 3.6 hours a corner, but the deck takes about 52 to 56 s a
+  cycle; the runs had not ended after 272 minutes of CPU each, were
+  stopped with the session, and no figure was read. Each stage now fits a
+  session.
+- At tt the lock check refused both ripple windows (above), so the ripple
+  spur at tt has no printed figure.
+
 3.4 Integer-boundary spurs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -478,26 +612,25 @@ with what is known.
   note, Section 6.3) is as large and only its largest tone is lower. The
   margin rests on the deck's supply coupling, and the cure is the dithered
   TDC reference edge (Section 3.4).
-- ``full_transistor_loop``. The whole transistor loop of the architecture
-  (settling, lock and step on transistors) was not run, since it would take
-  about 1.7 hours of CPU a corner (Section 3.2). The settling, transistor
-  and spur runs stand in its place.
-- ``spur_window``. The spur window holds 5 reference cycles from the lock
-  point, within the logic's 16 updates of integral hold after a preset, so
-  steady lock with the integral on is not in it. The loop corrects at most
-  once there. At slow on the drawn DCO (commit f40f0ae) the first error
-  came one TDC step above the plan (0.3079 against 0.2524 cycle), the code
-  moved from 58 to 60 and back, and the window read -56.7 dBc with the lock
-  check passed, where the schematic DCO read -76.0 dBc at slow (commit
-  4447c55). A locked loop makes such a correction whenever its phase
-  crosses a TDC step, so the spur of steady lock lies between the two
-  readings. A DCO held within about 1.5 codes of its lock code is refused
-  only by the sequencer state (Section 1.5).
+- ``full_transistor_loop``. CI does not run the whole transistor loop: at
+  about 56 s of CPU a cycle, the settle stage alone takes about 3.8 hours
+  a corner. The settling, transistor and spur runs stand in its place in
+  CI, and ``make loop-long`` runs it outside CI at slow and tt
+  (Section 3.3); it was not run at fast.
+- ``spur_window``. The spur row reads 5 reference cycles from the lock
+  point, within the logic's 16 updates of integral hold after a preset,
+  so steady lock with the integral on is not in its window. The settle
+  stage of ``make loop-long`` reads the spur over 32 cycles of steady lock
+  with the integral on: -61.74 dBc at slow and -61.03 dBc at tt (commit
+  906351d, Section 3.3), against -69.84 and -55.26 dBc in the row's
+  window, so the window reads up to 8.1 dB low, and the row's margin is
+  about 26 dB at both corners. The row's window is not changed, since a
+  32-cycle window in CI would cost about 23 more minutes of CPU a corner.
 - ``swap_dco_tdc`` and ``tdc_model_offset`` concern the model, and the
   behavioural loop model note gives them (Section 8).
 - ``ci_budget``. The loop runs are the longest bench runs of sign-off, and
-  the row gives their CPU in the clean-clone CI run of commit f1cc226, and
-  Section 3.2 their split in that of commit 5275ffd.
+  the row gives their CPU in the clean-clone CI runs of commits f1cc226
+  and 3ccd764, and Section 3.2 their split in that of commit 5275ffd.
 
 ``period_error_pct`` is printed and not judged. The period estimate's bias
 in lock is a property of the logic (PLL logic note, Section 6.4).

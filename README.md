@@ -25,7 +25,7 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the clean-clone CI run of commit f1cc226, each
+The figures below come from the clean-clone CI run of commit 3ccd764, each
 the worst over the corners that its row names, with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
@@ -150,8 +150,11 @@ time of each of their runs. `.ci/run` prints the CPU time of every bench run
 after each sign-off. The clean-clone CI run of commit f1cc226 took 50.8
 minutes on 8 cores and 210.5 minutes of CPU in all, of which its bench runs
 took 206 minutes (200 in `kitdcsynth.toml`, faults included, and 6 in
-`dco.toml`), against 60 minutes and about 240. Two long transistor runs
-shared the machine during it.
+`dco.toml`), against 60 minutes and about 240. The last, of commit 3ccd764,
+took 60.1 minutes and 255.8 minutes of CPU (bench runs 251), since the
+same decks took 20 to 40 % more CPU on the loaded machine; two long
+transistor runs shared the machine during both, and the row `ci_budget` of
+`signoff/pending` stays open.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.
@@ -193,4 +196,4 @@ The folders are listed below.
 | `measure/`, `tests/` | Measurement code and its tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps, and their generator |
 | `signoff/` | The sign-off configurations (`kitdcsynth.toml` for the PLL, `dco.toml` for the drawn DCO), the locked limits and the pending list |
-| `doc/` | Design notes, the review table, the datasheet, the results-table generator and the DCO plots (`dco_plots.py`, which makes `dco_layout.png` and `dco_tuning.png`) and the lock transient (`lock_plot.py`, which makes `lock_transient.png` from `make loop-long`) |
+| `doc/` | Design notes, the review table, the datasheet, the results-table generator and the DCO plots (`dco_plots.py`, which makes `dco_layout.png` and `dco_tuning.png`) and the lock transient (`lock_plot.py`, which makes `lock_transient.png` from `make loop-long-settle`) |

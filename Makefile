@@ -131,14 +131,14 @@ model: build
 	@$(call STAGED,model)
 
 # The whole transistor loop outside CI, in two stages, each its own run of
-# about 56 s of CPU a reference cycle (the loop bench's spur run of commit
-# f1cc226). One run of both stages, 377 cycles or nearly 6 hours, would not
-# end within a 5-hour session, and the runs at slow and tt of commit 5275ffd
+# about 52 to 54 s of CPU a reference cycle (the runs of commit 906351d).
+# One run of both stages, 377 cycles or about 5.5 hours, would not end
+# within a 5-hour session, and the runs at slow and tt of commit 5275ffd
 # were stopped with the session after 272 minutes of CPU each. The settle
 # stage starts four codes off with the integral on and runs 255 cycles (about
-# 4 hours); the ripple stage starts at the settle stage's lock code and runs
+# 3.8 hours); the ripple stage starts at the settle stage's lock code and runs
 # 48 locked cycles, then 60 with 1 mV and 60 with 10 mV of 50 MHz ripple on
-# vdda (173 cycles, about 2.7 hours). make loop-long runs both in turn; for
+# vdda (173 cycles, about 2.5 hours). make loop-long runs both in turn; for
 # both at once, give the ripple stage LOCK_FINE, the fine code of the loop
 # bench's spur run (spur_fine_code). The corner's header comes from a short
 # signoff run of the reference buffer, copied at once, so start runs a minute

@@ -98,7 +98,7 @@ def prepare(corner, log, stage):
 
 
 def transistor_run(corner, name, block_fit, start_preset, stop_cycle, windows, log, stage):
-    stage(f"transistor loop run of {stop_cycle} reference cycles begins (about 56 s of CPU a cycle)")
+    stage(f"transistor loop run of {stop_cycle} reference cycles begins (about 53 s of CPU a cycle)")
     run = loop.loop_run(corner, name, block_fit, start_preset, loop.ALL_BLOCKS, 10**4, stop_cycle, log,
                         fcw_start=loop.FCW, handover=loop.HANDOVER_CYCLE, ripple=windows)
     stage("transistor loop run ends")

@@ -398,12 +398,13 @@ Preset offset  Logic     Figure      Lock check
 3.2 Run time
 ~~~~~~~~~~~~
 
-The whole-loop transistor deck runs at about 56 s of CPU a reference cycle,
-2.8 s a simulated nanosecond (the spur runs of the clean-clone CI run of
-commit f1cc226: 506 and 510 s for 9 cycles at slow and tt), so a run from
-four codes off to steady lock and through two ripple windows, 377 cycles,
-would take about 5.9 hours a corner, and make loop-long runs it in two
-stages (Section 3.3). The split of the bench's CPU in the clean-clone CI run of
+The whole-loop transistor deck runs at 52 to 56 s of CPU a reference
+cycle, about 2.7 s a simulated nanosecond (the spur runs of the clean-clone
+CI run of commit f1cc226: 506 and 510 s for 9 cycles at slow and tt; the
+long runs of commit 906351d: 51.8 to 53.8 s a cycle), so a run from four
+codes off to steady lock and through two ripple windows, 377 cycles, would
+take about 5.5 hours a corner, and make loop-long runs it in two stages
+(Section 3.3). The split of the bench's CPU in the clean-clone CI run of
 commit 5275ffd is listed below, in seconds of ngspice CPU as the bench
 printed them. The transistor and spur runs include their Sparse operating
 points (15 to 22 s at tt and slow, 71 s at fast). The rest of the bench's
@@ -425,7 +426,7 @@ fast    87.1      775.4       7.5     522.4  1676   1783
 outside CI: the transistor run's deck (Section 1.3), every block on
 transistors with the extracted DCO and the package of Section 1.8, at FCW
 18.0 with the integral path on. A run of the whole sequence, 377 reference
-cycles at about 56 s of CPU a cycle (Section 3.2), would not end within a
+cycles at 52 to 56 s of CPU a cycle (Section 3.2), would not end within a
 5-hour session, so it runs in two stages, each its own run.
 
 - ``make loop-long-settle`` starts four codes above the preset code and
@@ -613,7 +614,7 @@ with what is known.
   margin rests on the deck's supply coupling, and the cure is the dithered
   TDC reference edge (Section 3.4).
 - ``full_transistor_loop``. CI does not run the whole transistor loop: at
-  about 56 s of CPU a cycle, the settle stage alone takes about 3.8 hours
+  about 53 s of CPU a cycle, the settle stage alone takes about 3.8 hours
   a corner. The settling, transistor and spur runs stand in its place in
   CI, and ``make loop-long`` runs it outside CI at slow and tt
   (Section 3.3); it was not run at fast.

@@ -175,9 +175,9 @@ before it starts and stops with the names of those missing.
 | `make build` | Python packages, the OpenVAF DCO, the Verilator logic and the drawn DCO (`make gds`) | Non-zero on a failed build |
 | `make gds` | Draws the DCO into `build/layout/dco.gds`, extracts it with Magic (`signoff extract`) and joins its parallel devices into `build/layout/dco_merged.spice`, the netlist that the benches simulate | Non-zero when the layout does not match the schematic |
 | `make layout CORNER=ss` | Draws, checks (DRC, LVS) and extracts the DCO, then reruns the `loop` bench at the corner | Non-zero on a DRC error, an LVS mismatch or a missed row of the loop |
-| `make loop-long CORNER=ss` | Builds, then runs `make loop-long-settle` and `make loop-long-ripple` at the corner in turn, outside CI (about 6.6 hours of CPU a corner) | Non-zero when a stage fails |
-| `make loop-long-settle CORNER=ss` | Runs the whole transistor loop from four codes off the lock code with the integral on for 250 cycles from tracking (255 reference cycles, about 4 hours of CPU), and prints the integral's settling, lock, the lock detector, the spur, power and the lock code `lock_fine_code` | Non-zero when the run or its reading fails |
-| `make loop-long-ripple CORNER=ss` | Runs the whole transistor loop from the settle stage's lock code (or `LOCK_FINE=`) for 48 locked cycles, then 60 with 1 mV and 60 with 10 mV of 50 MHz ripple on `vdda` (173 reference cycles, about 2.7 hours of CPU), and prints lock, the spur and each ripple spur with the lock detector's level | Non-zero when no lock code is given or found, or the run or its reading fails |
+| `make loop-long CORNER=ss` | Builds, then runs `make loop-long-settle` and `make loop-long-ripple` at the corner in turn, outside CI (about 6.3 hours of CPU a corner, commit 906351d) | Non-zero when a stage fails |
+| `make loop-long-settle CORNER=ss` | Runs the whole transistor loop from four codes off the lock code with the integral on for 250 cycles from tracking (255 reference cycles, about 3.8 hours of CPU), and prints the integral's settling, lock, the lock detector, the spur, power and the lock code `lock_fine_code` | Non-zero when the run or its reading fails |
+| `make loop-long-ripple CORNER=ss` | Runs the whole transistor loop from the settle stage's lock code (or `LOCK_FINE=`) for 48 locked cycles, then 60 with 1 mV and 60 with 10 mV of 50 MHz ripple on `vdda` (173 reference cycles, about 2.5 hours of CPU), and prints lock, the spur and each ripple spur with the lock detector's level | Non-zero when no lock code is given or found, or the run or its reading fails |
 | `make integer-spurs` | Runs the loop model in Icarus at FCW 18 + k LSB (k = 0, 1, 16, 64 and 256) at the tt and slow fits, 32768 cycles each, and prints the largest tone from 10 kHz and the rms phase of each, outside CI (about 2 minutes of CPU) | Non-zero when a case gives no figure |
 | `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` | |
 | `make budget`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |

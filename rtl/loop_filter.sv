@@ -27,6 +27,9 @@ module loop_filter (
   // Updates after a preset with the integral held
   localparam logic [4:0] PULL_IN_CYCLES = 5'd16;
 
+  // Updates after a band hand-over with the wider gains
+  localparam logic [4:0] WIDE_CYCLES = 5'd31;
+
   // --------------------------------------------------------------------------
   // Gains scaled by fR / K_DCO
   // --------------------------------------------------------------------------
@@ -74,23 +77,34 @@ module loop_filter (
   // Proportional and integral paths
   // --------------------------------------------------------------------------
 
-  // A band hand-over moves the base by a band step, so it may leave 0 to 255.
-  logic signed [9:0]  base;
+  logic        [7:0]  base;
   logic signed [47:0] integral;
   logic signed [39:0] proportional;
   logic signed [41:0] increment;
   logic signed [47:0] integral_sum;
   logic signed [47:0] integral_next;
+  logic signed [47:0] integral_moved;
+  logic signed [47:0] integral_held;
   logic signed [47:0] code_sum;
   logic        [15:0] residue;
   logic        [4:0]  pull_in;
   logic               integrating;
   logic signed [15:0] offset;
   logic signed [16:0] code_wide;
+  logic        [4:0]  wide;
+  logic signed [47:0] proportional_used;
+  logic signed [47:0] increment_used;
 
   assign proportional = $signed(error) * $signed({1'b0, proportional_gain});
   assign increment    = $signed(error) * $signed({1'b0, integral_gain});
-  assign integral_sum = integral + 48'(increment);
+
+  // The band step in codes drifts with temperature after calibration (about
+  // 8 % at slow), so a hand-over can land a few MHz off. Alpha x3 and rho
+  // x32 for the next 31 updates take that error into the integral before the
+  // phase error reaches half a cycle.
+  assign proportional_used = (wide != 0) ? (48'(proportional) <<< 1) + 48'(proportional) : 48'(proportional);
+  assign increment_used    = (wide != 0) ? 48'(increment) <<< 5 : 48'(increment);
+  assign integral_sum      = integral + increment_used;
 
   always_comb begin
     if (integral_sum > INTEGRAL_LIMIT)       integral_next = INTEGRAL_LIMIT;
@@ -106,13 +120,13 @@ module loop_filter (
 
   // The integral already holds the present sample, so a step in the phase
   // error moves the code through both paths on the same update.
-  assign code_sum  = (48'(proportional) <<< 8) + (integrating ? integral_next : integral)
+  assign code_sum  = (proportional_used <<< 8) + (integrating ? integral_next : integral)
                    + 48'({residue, 16'd0});
 
   // First-order sigma-delta on the code fraction, so that the mean code
   // follows the filter between codes (a code moves the DCO by 250 to 400 ppm).
   assign offset    = 16'(code_sum >>> 32);
-  assign code_wide = 17'(base) + 17'(offset);
+  assign code_wide = $signed({9'd0, base}) + 17'(offset);
 
   always_comb begin
     if (code_wide < 0)          code = 8'd0;
@@ -120,22 +134,36 @@ module loop_filter (
     else                        code = 8'(code_wide);
   end
 
+  // A band hand-over moves the integral by the band step, in the update
+  // that moves the band. The integral then holds only the drift since the
+  // last hand-over, and its limit never caps the drift that the loop follows.
+  assign integral_moved = (integrating ? integral_next : integral) + (shift ? 48'(shift_codes) <<< 32 : 48'sd0);
+
+  always_comb begin
+    if (integral_moved > INTEGRAL_LIMIT)       integral_held = INTEGRAL_LIMIT;
+    else if (integral_moved < -INTEGRAL_LIMIT) integral_held = -INTEGRAL_LIMIT;
+    else                                       integral_held = integral_moved;
+  end
+
   always_ff @(negedge ckr or negedge rst_n) begin
     if (!rst_n) begin
-      base     <= 10'sd128;
+      base     <= 8'd128;
       integral <= '0;
       residue  <= 16'h8000;
       pull_in  <= '0;
+      wide     <= '0;
     end else if (preset) begin
-      base     <= $signed({2'b00, preset_fine});
+      base     <= preset_fine;
       integral <= '0;
       residue  <= 16'h8000;
       pull_in  <= '0;
+      wide     <= '0;
     end else if (update) begin
-      if (integrating) integral <= integral_next;
-      else             pull_in  <= pull_in + 5'd1;
-      residue <= code_sum[31:16];
-      if (shift) base <= base + shift_codes;
+      if (shift)          wide <= WIDE_CYCLES;
+      else if (wide != 0) wide <= wide - 5'd1;
+      if (!integrating) pull_in <= pull_in + 5'd1;
+      integral <= integral_held;
+      residue  <= code_sum[31:16];
     end
   end
 

@@ -49,7 +49,17 @@ module front_end_model #(
   real push_per_volt  = 0.0;
   real step_per_volt  = 0.0;
 
+  // Drift at held codes (load_drift), frequency ratios to the fit's own
+  // temperature and supply at fine codes 0, 128 and 255 of each band
+  real drift_ratio    [0:95];
+  real drift_start    [0:95];
+  real drift_end      [0:95];
+  real drift_progress = 0.0;
+  bit  drift_loaded   = 1'b0;
+  bit  drifting       = 1'b0;
+
   `include "front_end_fits.svh"
+  `include "front_end_drift.svh"
 
   // --------------------------------------------------------------------------
   // DCO phase in cycles, rising edges at integers
@@ -65,6 +75,28 @@ module front_end_model #(
   real true_rise_steps [0:SAMPLES-1];
   int  count_error     [0:SAMPLES-1];
 
+  task automatic set_drift(input int band_code, input real at_zero, input real at_middle, input real at_top);
+    drift_ratio[3 * band_code]     = at_zero;
+    drift_ratio[3 * band_code + 1] = at_middle;
+    drift_ratio[3 * band_code + 2] = at_top;
+  endtask
+
+  function automatic real drift_between(input bit at_end, input int band_code, input int fine_code);
+    int  index = 3 * band_code;
+    real low   = at_end ? drift_end[index]     : drift_start[index];
+    real mid   = at_end ? drift_end[index + 1] : drift_start[index + 1];
+    real high  = at_end ? drift_end[index + 2] : drift_start[index + 2];
+    if (fine_code <= 128) return low + (mid - low) * fine_code / 128.0;
+    return mid + (high - mid) * (fine_code - 128) / 127.0;
+  endfunction
+
+  // The period moves linearly from the start condition to the end one.
+  function automatic real drift_factor(input logic [4:0] band_code, input logic [7:0] fine_code);
+    if (!drifting) return 1.0;
+    return 1.0 / ((1.0 - drift_progress) / drift_between(1'b0, int'(band_code), int'(fine_code))
+                  + drift_progress / drift_between(1'b1, int'(band_code), int'(fine_code)));
+  endfunction
+
   // The fine bank's gain follows f^2 from band to band.
   function automatic real dco_mhz(input logic [4:0] band_code, input logic [7:0] fine_code);
     real base;
@@ -77,7 +109,7 @@ module front_end_model #(
       base  = band_mhz[band_code];
       scale = (base / fit_centre_mhz) * (base / fit_centre_mhz);
       return (base + scale * (gain_mhz * offset + gain2_mhz * offset * offset))
-           * (1.0 + push_per_volt * (vdd - nominal_vdd));
+           * (1.0 + push_per_volt * (vdd - nominal_vdd)) * drift_factor(band_code, fine_code);
     end
     return band16_mhz + band_step_mhz * ($itor(int'(band_code)) - 16.0) + gain_mhz * offset;
   endfunction
@@ -101,6 +133,31 @@ module front_end_model #(
       advance();
       vdd           = start + (target - start) * index / steps;
       frequency_mhz = dco_mhz(band, fine);
+    end
+  endtask
+
+  // Start and end conditions of a drift; "fit" is the fit's own
+  task automatic use_drift(input string corner, input string from, input string to);
+    for (int index = 0; index < 96; index++) drift_ratio[index] = 1.0;
+    if (from != "fit") load_drift(corner, from);
+    if (from != "fit" && !drift_loaded) $display("FAIL no drift %s at corner %s", from, corner);
+    for (int index = 0; index < 96; index++) drift_start[index] = drift_ratio[index];
+    for (int index = 0; index < 96; index++) drift_ratio[index] = 1.0;
+    if (to != "fit") load_drift(corner, to);
+    if (to != "fit" && !drift_loaded) $display("FAIL no drift %s at corner %s", to, corner);
+    for (int index = 0; index < 96; index++) drift_end[index] = drift_ratio[index];
+    drift_progress = 0.0;
+    drifting       = 1'b1;
+  endtask
+
+  // Drift moved in 10 ns steps
+  task automatic ramp_drift(input real duration_ns);
+    int steps = $rtoi(duration_ns / 10.0);
+    for (int index = 1; index <= steps; index++) begin
+      #10.0;
+      advance();
+      drift_progress = $itor(index) / steps;
+      frequency_mhz  = dco_mhz(band, fine);
     end
   endtask
 

@@ -91,8 +91,10 @@ module model_bench;
   real   supply_factor = 0.95;
   bit    upward;
   string direction;
-  string corner    = "tt";
-  real   fcw_value = 18.0;
+  string corner     = "tt";
+  real   fcw_value  = 18.0;
+  string drift_from = "cold";
+  string drift_to   = "hot";
   int    tracked_at;
 
   task automatic power_up(input real fcw_start);
@@ -211,12 +213,15 @@ module model_bench;
   real shift_codes;
   int  band_before;
   int  lock_code;
+  string label;
 
   initial begin
     void'($value$plusargs("case=%s", case_name));
     void'($value$plusargs("corner=%s", corner));
     void'($value$plusargs("fcw=%f", fcw_value));
     void'($value$plusargs("supply=%f", supply_factor));
+    void'($value$plusargs("from=%s", drift_from));
+    void'($value$plusargs("to=%s", drift_to));
 
       // Cold start to lock
       // The run goes on to 6 us past lock, so that lock can be judged to
@@ -332,6 +337,38 @@ module model_bench;
         h.log.check(tone < 0.25,
           $sformatf("%s supply ramp: phase error within %.4f cycle of 0.25 throughout (limit 0.25)", corner, tone));
         check_calibration("after the supply ramp", 1'b0);
+      end
+
+      // Cold start at one end of the temperature (and supply) range, then the
+      // DCO drifts to the other end over 200 us, far slower than the loop.
+      else if (case_name == "drift") begin
+        h.front.use_fit(corner);
+        h.front.use_drift(corner, drift_from, drift_to);
+        label = $sformatf("%s FCW %.2f %s to %s", corner, fcw_value, drift_from, drift_to);
+        power_up(fcw_value);
+        expect_lock($sformatf("FCW %.2f at %s", fcw_value, drift_from), fcw_value);
+        band_before = int'(h.band);
+        watch_lost  = 1'b1;
+        searched    = 1'b0;
+        handovers   = 0;
+        tracked_at  = h.front.sample;
+        h.front.ramp_drift(200000.0);
+        h.wait_samples(500);
+        h.log.check(!searched && h.dut.state_code == TRACK,
+          $sformatf("%s: no return to the band search (state %0d)", label, h.dut.state_code));
+        h.log.check(lost_count == 0 && h.lock,
+          $sformatf("%s: lock held, %0d losses of lock", label, lost_count));
+        h.log.check(handovers >= 1 && int'(h.band) - band_before == (h.band > band_before ? handovers : -handovers),
+          $sformatf("%s: %0d band hand-overs, band %0d to %0d (at least one, all one way)", label, handovers,
+                    band_before, h.band));
+        tone = h.worst_deviation(tracked_at, h.front.sample - 5, 0.25);
+        h.log.check(tone < 0.5,
+          $sformatf("%s: phase error within %.4f cycle of 0.25 throughout (limit 0.5)", label, tone));
+        tone = h.fitted_ppm(h.front.sample - 105, h.front.sample - 5, fcw_value);
+        h.log.check(tone < 100.0 && tone > -100.0,
+          $sformatf("%s: frequency error %.2f ppm at the end (limit 100)", label, tone));
+        $display("drift_result %s %s %s %0d %0d %0d %0d", corner, drift_from, drift_to, lost_count,
+                 searched, handovers, int'(h.band));
       end
 
       // 20 MHz reference at FCW 14.4: 288 MHz lies below band 0 at every corner

@@ -53,6 +53,21 @@ for corner in ("tt", "slow", "fast"):
     for name in ("small_write", "large_write", "slow_reference", "dead_fine"):
         BENCHES[f"model_{name}_{corner}"] = ("model_bench", [f"+case={name}", f"+corner={corner}"])
 
+# Temperature drift after lock, from each end of -40 to 125 C to the other,
+# with the DCO's drift at the corner's process and supply
+# (tb/front_end_drift.svh); at slow also at FCW 19.2, where the hand-overs
+# fall between the top bands in use
+DRIFTS = {}
+for corner in ("tt", "slow", "fast"):
+    DRIFTS[f"model_warm_{corner}"] = (corner, "18.33", "cold", "hot")
+    DRIFTS[f"model_cool_{corner}"] = (corner, "18.33", "hot", "cold")
+DRIFTS["model_warm_top_slow"] = ("slow", "19.2", "cold", "hot")
+DRIFTS["model_cool_top_slow"] = ("slow", "19.2", "hot", "cold")
+DRIFTS["model_warm_sag_tt"] = ("tt", "18.33", "cold_high", "hot_low")
+for name, (corner, fcw, start, end) in DRIFTS.items():
+    BENCHES[name] = ("model_bench", ["+case=drift", f"+fcw={fcw}", f"+from={start}", f"+to={end}",
+                                     f"+corner={corner}"])
+
 # Range guards of the register loads and the preset-mode rail
 for name in ("fcw_range", "kdco_floor", "preset_rail"):
     BENCHES[f"model_{name}_tt"] = ("model_bench", [f"+case={name}", "+corner=tt"])
@@ -60,6 +75,7 @@ SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 LOCK_CHANGE = re.compile(r"^lock_change (\S+) (\S+)$")
 RUN_END = re.compile(r"^run_end (\S+)$")
+DRIFT_RESULT = re.compile(r"^drift_result \S+ \S+ \S+ (\d+) ([01]) (\d+) (\d+)$")
 
 # A cold start must hold lock to the end of a run at least this long past
 # its assertion (the model bench's rule for lock_us)
@@ -78,6 +94,7 @@ class BenchResult:
     unknown_outputs: int = None
     held: list = field(default_factory=list)
     not_held: list = field(default_factory=list)
+    drift_lost: bool = None
 
     @property
     def complete(self):
@@ -121,6 +138,10 @@ def run_bench(name, folder):
         result.summary = (int(match.group(1)), int(match.group(2)))
     if "+case=cold" in arguments:
         judge_hold(result, lines)
+    if "+case=drift" in arguments:
+        drifts = [DRIFT_RESULT.match(line).groups() for line in lines if DRIFT_RESULT.match(line)]
+        if len(drifts) == 1:
+            result.drift_lost = int(drifts[0][0]) > 0 or drifts[0][1] == "1"
     return result
 
 
@@ -145,6 +166,7 @@ def judge_hold(result, lines):
 def main():
     failures = 0
     unknown = 0
+    drift_losses = 0
     with tempfile.TemporaryDirectory(prefix="logic_benches_") as folder:
         for name in BENCHES:
             result = run_bench(name, folder)
@@ -155,10 +177,15 @@ def main():
             for text in result.failures + result.not_held:
                 print(f"{name}: FAIL {text}")
             failures += len(result.failures) + len(result.not_held)
+            # A drift case whose result line is missing counts as a loss.
+            if name in DRIFTS and result.drift_lost is not False:
+                drift_losses += 1
+                print(f"{name}: lock lost or band search rerun during the drift")
             if name == "reset_bench":
                 unknown = result.unknown_outputs if result.unknown_outputs is not None else -1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"drift_losses = {drift_losses}")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.4g}")
     return 0

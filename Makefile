@@ -8,7 +8,7 @@ CONFIG   := signoff/kitdcsynth.toml
 BUILD    := build
 REPORT   := $(BUILD)/signoff/kitdcsynth/report.json
 
-.PHONY: all build packages osdi cosim gds sizing test loop loop-long loop-long-settle loop-long-ripple dco dco_step tdc tdc-ramp integer-spurs model budget layout datasheet results signoff clean
+.PHONY: all build packages osdi cosim gds sizing test loop loop-long loop-long-settle loop-long-ripple dco dco_step tdc tdc-ramp integer-spurs drift-fits model budget layout datasheet results signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -54,6 +54,7 @@ tools.dco_step      := signoff ngspice
 tools.tdc           := signoff ngspice
 tools.tdc-ramp      := signoff ngspice
 tools.integer-spurs := iverilog vvp
+tools.drift-fits    := signoff ngspice
 tools.gds           := signoff
 tools.layout        := $(tools.all) signoff
 tools.signoff       := $(tools.all) iverilog signoff
@@ -210,6 +211,22 @@ tdc-ramp:
 # minute on four cores)
 integer-spurs: packages
 	$(PYTHON) tb/integer_spurs.py --jobs 4
+
+# DCO drift at held codes over temperature for the logic bench's drift
+# cases, written to tb/front_end_drift.svh, outside CI (about 2 hours of
+# CPU, 17 minutes on seven workers). Each corner's process and passives come
+# from the deck that signoff sim writes for it.
+DRIFT      := $(BUILD)/drift
+DRIFT_JOBS ?= 7
+
+drift-fits: gds
+	rm -rf $(DRIFT) && mkdir -p $(DRIFT)
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) ref_buffer --corner $$corner > $(DRIFT)/$$corner.log 2>&1 || exit 1; \
+	  cp $(BUILD)/signoff/kitdcsynth.sim.ref_buffer/spec/ref_buffer/$$corner/run.sp $(DRIFT)/$$corner.sp || exit 1; \
+	done
+	$(PYTHON) tb/front_end_drift.py --deck $(DRIFT)/tt.sp --deck $(DRIFT)/slow.sp --deck $(DRIFT)/fast.sp \
+	  --jobs $(DRIFT_JOBS)
 
 # Draws the DCO, checks and extracts it, then reruns the loop on it
 layout: build gds

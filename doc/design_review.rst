@@ -183,8 +183,11 @@ yet carries the case as a rule in its description here and as a row of
        fine code shifted by that step in the same update, before the code
        rails, without leaving tracking. Built in ``rtl/sequencer.sv``.
      - ``model_bench`` case ``supply_ramp``, with a 5 % supply sag in
-       lock at every corner and a 5 % rise at tt and slow (band hand-over
-       without loss of lock).
+       lock at every corner and a 5 % rise at tt and slow, and the drift
+       cases ``model_warm_*`` and ``model_cool_*`` (the drawn DCO from -40
+       to 125 C and back over 200 us at tt, slow and fast, also at FCW 19.2
+       at slow) and ``model_warm_sag_tt`` (-40 C 1.26 V to 125 C 1.14 V),
+       row ``logic_drift`` (band hand-over without loss of lock).
    * - C3
      - An FCW write of 5 to 18 MHz, meant to stay in tracking, drives the
        phase error above half a cycle for tens of cycles, so the
@@ -393,7 +396,7 @@ below with its fix and what covers it today.
 4 Findings in later work
 ------------------------
 
-The findings below came out of later work: the first from the model once its TDC was fitted (B11), the others from the TDC's mismatch samples, the DCO head resizes and the time of the CI run.
+The findings below came out of later work: the first from the model once its TDC was fitted (B11), the others from the TDC's mismatch samples, the DCO head resizes, the time of the CI run and the logic bench's temperature drift (D14).
 
 .. list-table::
    :header-rows: 1
@@ -812,3 +815,10 @@ fix and what covers it.
        fast).
      - Rows ``counter_errors`` and ``counter_wrap_errors`` at tt, slow and
        fast.
+   * - D14
+     - Warming from -40 to 125 C after lock lost lock, as a hand-over
+       moved only the filter's base and the 256-code integral limit capped
+       the drift.
+     - serious
+     - Hand-overs move the integral, with wider gains for 31 updates.
+     - Row ``logic_drift``.

@@ -52,6 +52,16 @@ def test_corner_names_of_the_loop_model_and_tdc(target, bench, given, corner):
     assert f" {bench} --corner {corner}" in run.stdout
 
 
+def test_drift_fits_take_the_three_corners():
+    run = dry_run("drift-fits")
+
+    assert run.returncode == 0, run.stderr
+    assert "for corner in tt slow fast; do" in run.stdout
+    assert "ref_buffer --corner $corner" in run.stdout
+    for corner in ("tt", "slow", "fast"):
+        assert f"--deck build/drift/{corner}.sp" in run.stdout
+
+
 def test_tdc_ramp_runs_tt_sample_one():
     run = dry_run("tdc-ramp")
 

@@ -58,7 +58,7 @@ alone, which LVS must catch. The faults are listed below.
      - Lock hold of the cold start
 
 The two logic faults and their runs are described in the PLL logic note,
-Section 5.5.
+Section 4.3.
 
 2 Results
 ---------

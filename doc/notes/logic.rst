@@ -39,7 +39,7 @@ Module                     Function
 ``phase_detector.sv``      Reference accumulator, variable phase, count repair,
                            alignment, near-zone error
 ``loop_filter.sv``         Proportional-integral filter, sigma-delta code
-                           fraction, base shift of a hand-over
+                           fraction, integral shift of a hand-over
 ``lock_detector.sv``       Lock, loss of lock, hold-off after an FCW write
 ``sequencer.sv``           States, lock code prediction, error flag, hand-over
 =========================  ======================================================
@@ -235,13 +235,17 @@ rho = 41104/2^24.
 
 .. code-block:: text
 
-   I[n]    = I[n-1] + rho * fR/K_DCO * e[n]        limited to +-256 codes
+   I[n]    = I[n-1] + h[n-1] + rho * fR/K_DCO * e[n]   limited to +-256 codes
    y[n]    = alpha * fR/K_DCO * e[n] + I[n] + r[n-1]
-   code[n] = base + floor(y[n])                    limited to 0 and 255
-   r[n]    = y[n] - floor(y[n])                    first-order sigma-delta
+   code[n] = base + floor(y[n]) + h[n]                limited to 0 and 255
+   r[n]    = y[n] - floor(y[n])                       first-order sigma-delta
 
 fR/K_DCO is 2^32/kdco from a second divider (six cycles, divisor at least
-1024). The integral is held for the first 16 updates after each filter start
+1024). The base is the code that the filter starts from, the preset code or
+the predicted lock code. h[n] is the shift in codes of a band hand-over on
+that update and zero on every other, and for the 31 updates after a
+hand-over alpha is three times and rho 32 times the value above (Section
+2.5). The integral is held for the first 16 updates after each filter start
 (a preset, or the end of PREDICT), so that the proportional path alone pulls
 in the start error.
 
@@ -268,19 +272,34 @@ stop at an integer FCW and at fractions within 1/64 of k/m for m up to 8
 (14.4, 18.5 and 19.2, for example), where the few sampled phases bias them.
 
 In tracking in normal mode, when the filter's code exceeds 239 the band
-moves up by one and the fine code and the filter's base move down by the
-band step in the same update, and below 16 the reverse, so drift of supply
-and temperature does not restart the search while the band can move.
+moves up by one and the fine code and the filter's integral move down by
+the band step in the same update, and below 16 the reverse. The integral
+then holds only the drift since the last hand-over, so its limit of 256
+codes does not bound the drift that the loop follows. The band step in
+codes is measured at calibration and moves with temperature (about 8 % at
+slow between -40 and 125 C), so a hand-over can land 3 to 7 MHz off. For
+the 31 updates after a hand-over the filter runs with alpha x3 and rho x32,
+which takes that error into the integral while the phase error stays
+within half a cycle of the lock point.
+
+Drift after lock does not restart the search in the cases of Section 4.1:
+the DCO's drift from either end of -40 to 125 C to the other over 200 us at
+the tt, slow and fast fits (FCW 18.33, and 19.2 at slow), the drift from
+-40 C and 1.26 V to 125 C and 1.14 V at tt, and 5 % supply ramps. Faster
+drift, and the TDC step's own drift with temperature, are not covered by
+these cases (Section 5).
 
 3 Benches
 ---------
 
 Every bench in ``tb/`` runs in Icarus. ``tb/run_benches.py`` is the
-``logic`` bench of ``signoff/kitdcsynth.toml`` (rows ``logic_bench`` and
-``logic_reset``). It runs every case, prints each failed check and prints
-``failures = N``, which counts failed checks, incomplete runs and cold
-starts whose lock does not hold, and ``unknown_outputs = N`` from
-``reset_bench``. Each cold start of ``model_bench`` prints every change of
+``logic`` bench of ``signoff/kitdcsynth.toml`` (rows ``logic_bench``,
+``logic_reset`` and ``logic_drift``). It runs every case, prints each failed
+check and prints ``failures = N``, which counts failed checks, incomplete
+runs and cold starts whose lock does not hold, ``unknown_outputs = N`` from
+``reset_bench``, and ``drift_losses = N``, the drift cases that lost lock or
+went back to the band search (a drift case with no result line counts as
+one). Each cold start of ``model_bench`` prints every change of
 ``lock`` and runs on to 6 us past the first rise, and ``measure/lock_hold.py``
 (which also gates the model bench's ``lock_us``) requires lock to stay high
 from its first rise to the end, at least 5 us later. ``tests/test_logic.py``
@@ -295,10 +314,10 @@ Bench               Checks
 ==================  ========================================================
 ``model_bench``     At tt, slow and fast around the fitted front end: cold
                     starts and their hold, band ends, FCW writes, supply
-                    ramps, 20 MHz reference, dead fine bank, preset period,
-                    tone at FCW 18.0. At tt the guards, and a preset-mode
-                    rail that must set the error flag 64 to 200 cycles after
-                    the code reaches it
+                    ramps, temperature drift after lock, 20 MHz reference,
+                    dead fine bank, preset period, tone at FCW 18.0. At tt
+                    the guards, and a preset-mode rail that must set the
+                    error flag 64 to 200 cycles after the code reaches it
 ``loop_bench``      Five runs with linear DCO models (26, 45, 67.6 and
                     80 ps): preset start with a 0.3-cycle error, frequency
                     over tracking cycles 30 to 60, settled true phase error
@@ -348,6 +367,45 @@ each corner, by the commands below.
    done
    python3 tb/front_end_fits.py --deck /tmp/tt.sp --deck /tmp/slow.sp --deck /tmp/fast.sp
 
+The drift cases start from reset at one end of the temperature range, lock,
+and then move the DCO's period linearly to the other end over 200 us (10 000
+reference cycles), and run 500 cycles more. They must stay in tracking with
+lock held and no loss of lock, make at least one hand-over with every band
+move the same way, keep the reading within 0.5 cycle of the lock point from
+the end of the lock check to the end of the run, and end within 100 ppm.
+The cases are listed below.
+
+=======================  ======  =====  ===================================
+Case                     Fit     FCW    Drift of the DCO
+=======================  ======  =====  ===================================
+``model_warm_CORNER``    each    18.33  -40 C to 125 C
+``model_cool_CORNER``    each    18.33  125 C to -40 C
+``model_warm_top_slow``  slow    19.2   -40 C to 125 C
+``model_cool_top_slow``  slow    19.2   125 C to -40 C
+``model_warm_sag_tt``    tt      18.33  -40 C and 1.26 V to 125 C and 1.14 V
+=======================  ======  =====  ===================================
+
+The drift multiplies the fitted frequency by a ratio at each band and fine
+code, interpolated in code between codes 0, 128 and 255 and taken linearly
+in period from the start condition to the end one.
+``tb/front_end_drift.svh`` holds the ratios, each the drawn DCO's frequency
+at the condition over its frequency at the fit's own temperature and supply,
+at the corner's process and passives. Its generator
+``tb/front_end_drift.py`` runs ``model/fit.py``'s oscillator deck (the
+extracted DCO with the bias cell, the kit's code drivers and its next
+stages) at every band and the three codes under each condition, 864 runs
+that took 7108 s of ngspice CPU on seven workers. Over the bands and codes
+the ratios span 1.019 to 1.025 at -40 C and 0.930 to 0.939 at 125 C at tt,
+1.080 to 1.091 at -40 C at slow, 0.898 to 0.910 at 125 C at fast, and 1.084
+to 1.095 at -40 C and 1.26 V and 0.864 to 0.869 at 125 C and 1.14 V at tt.
+The file was generated from the cells of commit 768b103 (the cells and the
+drawn DCO are unchanged at commit 948bdae) by the command below, with the
+decks of Section 3.1. ``make drift-fits`` runs the same from its own decks.
+
+.. code-block:: text
+
+   python3 tb/front_end_drift.py --deck /tmp/tt.sp --deck /tmp/slow.sp --deck /tmp/fast.sp --jobs 7
+
 3.2 True phase error
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -366,11 +424,12 @@ FCW 18.0, whose preset period is 9 % short and is not trimmed there.
 4.1 Logic benches
 ~~~~~~~~~~~~~~~~~
 
-The figures below are the check lines of the 49 runs of
-``tb/run_benches.py`` on commit ae543ee, as its ``run_bench`` collects them
-(75.2 s of CPU). No check failed, every run was complete, and each of the
-nine cold starts held lock to the end of its run. The rows ``logic_bench``
-and ``logic_reset`` are in the README's results table. Lock times run from
+The figures below are the check lines of the 58 runs of
+``tb/run_benches.py`` on commit 948bdae, as its ``run_bench`` collects them
+(93.8 s of CPU). No check failed, every run was complete, each of the nine
+cold starts held lock to the end of its run, and no drift case lost lock
+(``drift_losses = 0``). The rows ``logic_bench``, ``logic_reset`` and
+``logic_drift`` are in the README's results table. Lock times run from
 the rise of ``rst_n``, or from the FCW write, to ``lock``.
 
 =================================  ==================================================
@@ -392,12 +451,25 @@ FCW 18.0 to 18.2 in lock           Stays in tracking, no loss of lock, lock 400 
 FCW 14.4 to 19.2 in lock           Band search rerun, lock 7.62, 7.68, 7.42 us after
                                    the write
 Supply 5 % down over 200 us        One hand-over upward (lock code moved 247.5, 221.5,
-                                   208.5 codes). Phase error within 0.133, 0.108,
-                                   0.127 cycle of 0.25, no loss of lock. T_V -0.00,
-                                   +0.59, +0.14 % 1500 cycles after the ramp
+                                   208.5 codes). Phase error within 0.091, 0.108,
+                                   0.068 cycle of 0.25, no loss of lock. T_V +0.10,
+                                   +0.76, +0.30 % 1500 cycles after the ramp
 Supply 5 % up over 200 us          One hand-over downward (tt and slow). Phase error
-                                   within 0.089 and 0.173 cycle of 0.25, no loss of
-                                   lock. T_V -0.10 and -0.40 %
+                                   within 0.130 and 0.115 cycle of 0.25, no loss of
+                                   lock. T_V -0.12 and -0.12 %
+-40 to 125 C over 200 us after     Lock at -40 C 8.73, 8.83, 8.83 us. Hand-overs
+lock, FCW 18.33                    19 to 21, 25 to 26, 11 to 14. Phase error within
+                                   0.174, 0.221, 0.147 cycle of 0.25, no loss of
+                                   lock, -2.85, -0.07, +0.21 ppm at the end
+125 to -40 C over 200 us after     Lock at 125 C 8.69, 8.81, 8.77 us. Hand-overs 21
+lock, FCW 18.33                    to 19, 26 to 25, 15 to 12. Phase error within
+                                   0.299, 0.390, 0.261 cycle, no loss of lock,
+                                   +0.64, -0.42, -0.48 ppm
+Both drifts at FCW 19.2 (slow)     Hand-overs 26 to 27 and 27 to 26. Phase error
+                                   within 0.447 (warming) and 0.328 cycle, no loss
+                                   of lock, -2.38 and +0.21 ppm
+-40 C 1.26 V to 125 C 1.14 V (tt)  Six hand-overs, 17 to 23. Phase error within
+                                   0.212 cycle, no loss of lock, +0.36 ppm
 20 MHz reference, dead fine bank   Error flag, no lock (band 0 and FAILED, kdco 0)
 Preset at FCW 19.2, 1000 cycles    T_V +0.01, +0.02, -0.01 %
 Tone at FCW 18.0                   -51.9 dBc at 12.30 MHz, -52.7 dBc at 2.15 MHz,
@@ -445,7 +517,10 @@ sign, and sign-off's ``[[fault]]`` entry requires it to fail the row
 ``logic_bench``. On a copy of commit ae543ee with the patch, ``python3
 tb/run_benches.py`` printed ``failures = 15`` (70.9 s of CPU). Each of the
 five supply ramp cases made 10 to 12 hand-overs, lost lock once and let the
-phase error run about 16 cycles from the lock point.
+phase error run about 16 cycles from the lock point. On a copy of commit
+948bdae with the patch, the 58 runs, as ``run_bench`` collects them, gave
+51 failed checks: three in each supply ramp case and four in each of the
+nine drift cases, every one of which lost lock and went back to the search.
 
 ``loop_integral_sign`` makes the filter subtract the integral increment,
 and ``tests/test_lock_hold.py`` requires the tt cold start at FCW 18.0 on
@@ -475,8 +550,14 @@ limit of its benches, are listed below.
   gain.
 * ``spur_window``. The spur row's window lies within the 16 updates of
   integral hold after a preset (Section 2.3).
+* ``logic_drift_coverage``. The drift cases move the DCO alone. The TDC
+  step keeps its fit, although it too drifts with temperature, and at FCW
+  18.33, which lies within 1/64 of 1/3, the trims stop, so that drift would
+  change the loop gain as in ``logic_trim_small_lattice``. No case drifts
+  faster than 200 us from end to end of the range.
 * ``tb/front_end_fits.svh`` dates from commit b00a202 and has not been
-  regenerated. Its TDC step of 47.9 ps at tt predates the chain coupling
+  regenerated, so the drift ratios of the drawn DCO (Section 3.1) scale
+  fits of an earlier schematic. Its TDC step of 47.9 ps at tt predates the chain coupling
   (TDC note, Section 3.1), and its DCO and retimer fits predate the drawn
   DCO and the third retimer flop. The model's ckr follows the third ckv
   fall by construction (commit 6496ede).
@@ -548,3 +629,18 @@ Bench cases corrected
    0.3 cycle, so the ramps last 200 us (commit b00a202). Icarus 13 left the
    lock watch blind behind a ``fork``, so the waits are tasks and one
    process watches ``lock`` (commit 6a6f900).
+
+Lock lost when the die warmed after lock
+   The integral was limited to 256 codes and a hand-over moved the filter's
+   base, so the integral kept all the drift since lock and capped it at about
+   7 % at tt. On the RTL of commit 768b103 seven of the nine drift cases
+   lost lock and went back to the search. A hand-over now moves the integral
+   (commit 948bdae).
+
+Hand-over kick after a temperature drift
+   With the integral moved, the three slow drift cases still lost lock, and
+   tt from 125 to -40 C read 0.524 cycle. The band step in codes, measured
+   at calibration, was 3 to 7 MHz off after the drift, and alpha alone held
+   the phase about 0.86 cycle away for 7.2 MHz. Alpha x2 and rho x16 for 31
+   updates after a hand-over read 0.5115 cycle at slow and FCW 19.2, and rho
+   x32 read 0.4919. Alpha x3 and rho x32 read 0.4465 (commit 948bdae).

@@ -179,6 +179,7 @@ before it starts and stops with the names of those missing.
 | `make loop-long-settle CORNER=ss` | Runs the whole transistor loop from four codes off the lock code with the integral on for 250 cycles from tracking (255 reference cycles, about 3.8 hours of CPU), and prints the integral's settling, lock, the lock detector, the spur, power and the lock code `lock_fine_code` | Non-zero when the run or its reading fails |
 | `make loop-long-ripple CORNER=ss` | Runs the whole transistor loop from the settle stage's lock code (or `LOCK_FINE=`) for 48 locked cycles, then 60 with 1 mV and 60 with 10 mV of 50 MHz ripple on `vdda` (173 reference cycles, about 2.5 hours of CPU), and prints lock, the spur and each ripple spur with the lock detector's level | Non-zero when no lock code is given or found, or the run or its reading fails |
 | `make integer-spurs` | Runs the loop model in Icarus at FCW 18 + k LSB (k = 0, 1, 16, 64 and 256) at the tt and slow fits, 32768 cycles each, and prints the largest tone from 10 kHz and the rms phase of each, outside CI (about 2 minutes of CPU) | Non-zero when a case gives no figure |
+| `make drift-fits` | Runs the drawn DCO at every band and fine codes 0, 128 and 255 at -40 and 125 C (and at -40 C 1.26 V and 125 C 1.14 V at tt) and writes the drift ratios of the logic bench's drift cases into `tb/front_end_drift.svh`, outside CI (about 2 hours of CPU, 17 minutes on seven workers; `DRIFT_JOBS=` sets the workers) | Non-zero when a run fails |
 | `make sizing` | Rebuilds the gm/ID and delay tables in `sizing/` | |
 | `make budget`, `make datasheet` | Not built yet, listed in `signoff/pending` | Always non-zero |
 

@@ -14,7 +14,6 @@ condition of the fits in tb/front_end_fits.svh.
 
 import argparse
 import concurrent.futures
-import os
 import re
 import resource
 import sys
@@ -25,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from front_end_fits import CELLS, header_lines, make_corner  # noqa: E402
+from front_end_fits import CELLS, header_lines, make_corner, spice_home  # noqa: E402
 from model import fit, spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "layout" / "dco_merged.spice"
@@ -115,10 +114,7 @@ def main():
 
     with tempfile.TemporaryDirectory(prefix="front_end_drift_") as folder:
         work = Path(folder)
-        init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        text = init.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
-        (work / ".spiceinit").write_text(text + "set num_threads=1\nset numdgt=14\n")
-        os.environ["HOME"] = str(work)
+        spice_home(work)
         spice.SLOTS = spice.threading.BoundedSemaphore(arguments.jobs)
 
         # A condition that is the corner's own reuses the corner's runs.

@@ -61,6 +61,18 @@ def make_corner(name, vdd, temp, lines, folder):
     return spice.Corner(name, vdd, temp, header, netlist, folder)
 
 
+def spice_home(work):
+    """Makes work the HOME whose .spiceinit every ngspice run of this process reads.
+
+    ngspice reads .spiceinit from HOME when the run folder has none. $PDK may
+    name another kit in the environment, so it is spelled out.
+    """
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    text = init.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
+    (work / ".spiceinit").write_text(text + "set num_threads=1\nset numdgt=14\n")
+    os.environ["HOME"] = str(work)
+
+
 # ----------------------------------------------------------------------------
 # One corner
 # ----------------------------------------------------------------------------
@@ -166,12 +178,7 @@ def main():
     with tempfile.TemporaryDirectory(prefix="front_end_fits_") as folder:
         work = Path(folder)
 
-        # ngspice reads .spiceinit from HOME when the run folder has none.
-        # $PDK may name another kit in the environment, so it is spelled out.
-        init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        text = init.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
-        (work / ".spiceinit").write_text(text + "set num_threads=1\nset numdgt=14\n")
-        os.environ["HOME"] = str(work)
+        spice_home(work)
 
         with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(fit_one, arguments.deck, [work] * len(arguments.deck)))

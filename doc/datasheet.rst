@@ -148,7 +148,7 @@ skips calibration and starts the filter in SETTLE from the preset codes.
 
 .. results begin: make results replaces this block from a report.json
 
-The figures below come from the clean-clone CI run of commit 3ccd764, each
+The figures below come from the clean-clone CI run of commit 12d70a2, each
 the worst over the corners that its row names, with that corner in brackets.
 
 ===============  ================  =================  =====================================  =======
@@ -201,6 +201,7 @@ counter_wrap_errors   at most 0          0 (tt)                  schematic      
 dco_range_margin      at least 960 MHz   972.3 MHz (slow)        extracted dco, other blocks schematic  met
 dco_head_margin       at least 50 mV     -280.3 mV (slow)        extracted dco, other blocks schematic  not met
 dco_head_margin_cold  at least 50 mV     -86.8 mV (slow)         extracted dco, other blocks schematic  not met
+logic_drift           at most 0          0 (tt)                  RTL                                    met
 model_fit             at most 0.05       0.0245 (slow)           model                                  met
 loop_tone             at most -40 dBc    -44.56 dBc (slow)       model                                  met
 dco_carry_kick        at most 0.1        0.0146 (slow)           extracted dco, other blocks schematic  met

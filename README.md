@@ -25,7 +25,7 @@ on the kit's devices.
 
 <!-- results begin: make results replaces this block from a report.json -->
 
-The figures below come from the clean-clone CI run of commit 3ccd764, each
+The figures below come from the clean-clone CI run of commit 12d70a2, each
 the worst over the corners that its row names, with that corner in brackets.
 
 | Row | Limit | Figure | Source | Status |
@@ -75,6 +75,7 @@ The design's own block rows, from the same run, are listed below.
 | dco_range_margin | at least 960 MHz | 972.3 MHz (slow) | extracted dco, other blocks schematic | met |
 | dco_head_margin | at least 50 mV | -280.3 mV (slow) | extracted dco, other blocks schematic | not met |
 | dco_head_margin_cold | at least 50 mV | -86.8 mV (slow) | extracted dco, other blocks schematic | not met |
+| logic_drift | at most 0 | 0 (tt) | RTL | met |
 | model_fit | at most 0.05 | 0.0245 (slow) | model | met |
 | loop_tone | at most -40 dBc | -44.56 dBc (slow) | model | met |
 | dco_carry_kick | at most 0.1 | 0.0146 (slow) | extracted dco, other blocks schematic | met |
@@ -142,19 +143,16 @@ make loop CORNER=tt     # fits the blocks, runs the settling and transistor loop
 ```
 
 `make test` is the test command of CI (`.ci/run` calls it). In the
-clean-clone CI run of commit f1cc226 its tests took 63 s with the build in
-place (562 passed). `make loop` takes about 23 to 30 minutes of CPU a corner
+clean-clone CI run of commit 12d70a2 its tests took 110 s with the build in
+place (573 passed). `make loop` takes about 23 to 30 minutes of CPU a corner
 and `make model` about 5 to 8 minutes, and the closed-loop bench note
 (Section 3.2) and the behavioural loop model note (Section 7.3) give the CPU
 time of each of their runs. `.ci/run` prints the CPU time of every bench run
-after each sign-off. The clean-clone CI run of commit f1cc226 took 50.8
-minutes on 8 cores and 210.5 minutes of CPU in all, of which its bench runs
-took 206 minutes (200 in `kitdcsynth.toml`, faults included, and 6 in
-`dco.toml`), against 60 minutes and about 240. The last, of commit 3ccd764,
-took 60.1 minutes and 255.8 minutes of CPU (bench runs 251), since the
-same decks took 20 to 40 % more CPU on the loaded machine; two long
-transistor runs shared the machine during both, and the row `ci_budget` of
-`signoff/pending` stays open.
+after each sign-off. The clean-clone CI run of commit 12d70a2, alone on the
+machine, took 47.3 minutes on 8 cores and 211.4 minutes of CPU in all, of
+which its bench runs took 206 minutes (199 in `kitdcsynth.toml`, faults
+included, and 7 in `dco.toml`), against 60 minutes and 200, so the row
+`ci_budget` of `signoff/pending` stays open.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.

@@ -143,6 +143,15 @@ State  Name     Action
 The logic leaves reset 64 ckr cycles after ckr starts. A preset (mode bit 0)
 skips calibration and starts the filter in SETTLE from the preset codes.
 
+In TRACK in normal mode the band hand-over follows slow drift after lock
+without a return to the search. In the logic bench (row ``logic_drift``,
+model of the DCO fitted at each corner) lock held with no return to the
+search while the DCO drifted from either end of -40 to 125 C to the other
+over 200 us at tt, slow and fast, and from -40 C and 1.26 V to 125 C and
+1.14 V at tt, with the phase error at most 0.447 cycle from the lock point
+(PLL logic note, Section 4.1). The TDC step's own drift with temperature
+and faster drift were not run.
+
 5 Results
 ---------
 

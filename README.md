@@ -151,8 +151,9 @@ time of each of their runs. `.ci/run` prints the CPU time of every bench run
 after each sign-off. The clean-clone CI run of commit 12d70a2, alone on the
 machine, took 47.3 minutes on 8 cores and 211.4 minutes of CPU in all, of
 which its bench runs took 206 minutes (199 in `kitdcsynth.toml`, faults
-included, and 7 in `dco.toml`), against 60 minutes and 200, so the row
-`ci_budget` of `signoff/pending` stays open.
+included, and 7 in `dco.toml`), against 60 minutes and 200. The run of commit
+7b43a1c, with the same decks, took 59.9 minutes and 275.2 minutes of CPU, so
+the row `ci_budget` of `signoff/pending` stays open.
 
 The targets are listed below. `CORNER` takes `tt`, `slow` or `ss`, and `fast`
 or `ff`, since `ss` and `ff` name the processes of the slow and fast corners.

@@ -12,7 +12,6 @@ to the same code at the corner's own temperature and supply, which is the
 condition of the fits in tb/front_end_fits.svh.
 """
 
-import argparse
 import concurrent.futures
 import re
 import resource
@@ -24,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from front_end_fits import CELLS, header_lines, make_corner, spice_home  # noqa: E402
+from front_end_fits import CELLS, generator_arguments, header_lines, make_corner, spice_home  # noqa: E402
 from model import fit, spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "layout" / "dco_merged.spice"
@@ -59,7 +58,7 @@ def condition_corner(deck, condition, work):
     corner = make_corner(name, vdd, temp, lines, work / f"{name}_{condition}")
     cells = "".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in CELLS if cell != "dco")
     corner.netlist.write_text(cells + EXTRACTED.read_text() + "\n")
-    return name, corner
+    return corner
 
 
 def run_point(corner, band, code):
@@ -104,11 +103,7 @@ def svh(frequencies, settings, command):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--deck", action="append", required=True, help="a signoff deck of one corner")
-    parser.add_argument("--out", default=str(ROOT / "tb" / "front_end_drift.svh"))
-    parser.add_argument("--jobs", type=int, default=2)
-    arguments = parser.parse_args()
+    arguments = generator_arguments(__doc__, ROOT / "tb" / "front_end_drift.svh")
     if not EXTRACTED.exists():
         raise SystemExit(f"{EXTRACTED} is missing: make gds")
 
@@ -122,7 +117,7 @@ def main():
         for deck in arguments.deck:
             name = header_lines(deck)[0]
             for condition in ["fit"] + CORNER_CONDITIONS[name]:
-                _, corner = condition_corner(deck, condition, work)
+                corner = condition_corner(deck, condition, work)
                 settings[name, condition] = (corner.vdd, corner.temp)
                 if condition != "fit" and settings[name, condition] == settings[name, "fit"]:
                     same[name, condition] = (name, "fit")

@@ -168,12 +168,17 @@ def svh(results, command):
     return "\n".join(out) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def generator_arguments(description, out):
+    """Command line of a front-end generator: the corner decks, the svh and the workers."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--deck", action="append", required=True, help="a signoff deck of one corner")
-    parser.add_argument("--out", default=str(ROOT / "tb" / "front_end_fits.svh"))
+    parser.add_argument("--out", default=str(out))
     parser.add_argument("--jobs", type=int, default=2)
-    arguments = parser.parse_args()
+    return parser.parse_args()
+
+
+def main():
+    arguments = generator_arguments(__doc__, ROOT / "tb" / "front_end_fits.svh")
 
     with tempfile.TemporaryDirectory(prefix="front_end_fits_") as folder:
         work = Path(folder)

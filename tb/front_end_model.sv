@@ -136,15 +136,18 @@ module front_end_model #(
     end
   endtask
 
-  // Start and end conditions of a drift; "fit" is the fit's own
+  // Ratios of one condition into drift_ratio; "fit" is the fit's own
+  task automatic load_condition(input string corner, input string condition);
+    for (int index = 0; index < 96; index++) drift_ratio[index] = 1.0;
+    if (condition == "fit") return;
+    load_drift(corner, condition);
+    if (!drift_loaded) $display("FAIL no drift %s at corner %s", condition, corner);
+  endtask
+
   task automatic use_drift(input string corner, input string from, input string to);
-    for (int index = 0; index < 96; index++) drift_ratio[index] = 1.0;
-    if (from != "fit") load_drift(corner, from);
-    if (from != "fit" && !drift_loaded) $display("FAIL no drift %s at corner %s", from, corner);
+    load_condition(corner, from);
     for (int index = 0; index < 96; index++) drift_start[index] = drift_ratio[index];
-    for (int index = 0; index < 96; index++) drift_ratio[index] = 1.0;
-    if (to != "fit") load_drift(corner, to);
-    if (to != "fit" && !drift_loaded) $display("FAIL no drift %s at corner %s", to, corner);
+    load_condition(corner, to);
     for (int index = 0; index < 96; index++) drift_end[index] = drift_ratio[index];
     drift_progress = 0.0;
     drifting       = 1'b1;
